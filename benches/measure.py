@@ -19,6 +19,14 @@ def load_wrdata(path):
     if not lines:
         raise MeasureError(f"{path}: empty")
     names = lines[0].split()
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: repeated column names {names}; write with wr_singlescale and real vectors")
+    for name in names:
+        try:
+            float(name)
+        except ValueError:
+            continue
+        raise MeasureError(f"{path}: the first line holds numbers, not names; write with wr_vecnames")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         if not line.strip():
@@ -158,9 +166,15 @@ def average_power(time, current, voltage, start, stop):
     current is taken as flowing out of the supply into the circuit.
     """
     time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    if current.shape != time.shape or voltage.shape not in (time.shape, ()):
+        raise MeasureError("current and voltage must match the time axis")
+    if not (np.all(np.isfinite(current)) and np.all(np.isfinite(voltage))):
+        raise MeasureError("current or voltage holds a value that is not finite")
     if not (time[0] <= start < stop <= time[-1]):
         raise MeasureError(f"window {start} to {stop} lies outside the run, {time[0]} to {time[-1]}")
-    power = np.asarray(voltage, dtype=float) * np.asarray(current, dtype=float)
+    power = voltage * current
     inside = (time >= start) & (time <= stop)
     grid = np.concatenate(([start], time[inside], [stop]))
     values = np.interp(grid, time, power)
@@ -175,6 +189,10 @@ def tuning_gain(vctrl, freq):
         raise MeasureError("a tuning curve needs two or more equal-length points")
     order = np.argsort(vctrl)
     vctrl, freq = vctrl[order], freq[order]
+    if np.any(np.diff(vctrl) <= 0):
+        raise MeasureError("a tuning curve needs distinct control voltages")
+    if not np.all(np.isfinite(freq) & (freq > 0)):
+        raise MeasureError("a tuning curve needs finite positive frequencies")
     low = (freq[1] - freq[0]) / (vctrl[1] - vctrl[0]) / freq[0]
     high = (freq[-1] - freq[-2]) / (vctrl[-1] - vctrl[-2]) / freq[-1]
     return low, high

@@ -1,0 +1,52 @@
+"""Prescaler figures: wrong output periods in each mode at 6.25 GHz."""
+
+import os
+from pathlib import Path
+
+import numpy as np
+
+from measure import MeasureError, crossings, division_errors, figure, load_wrdata
+
+STARTUP_EDGES = 3
+MIN_PERIODS = 24
+MODES = {"divide4.txt": (4, 1), "divide3.txt": (3, 0)}
+
+
+def judge(path, ratio, mode_high):
+    columns = load_wrdata(path)
+    for name in ("v(clk)", "v(q)", "v(mc)", "v(vdd)"):
+        if name not in columns:
+            raise MeasureError(f"{path}: no column {name}")
+    time = columns["time"]
+    supply = float(np.median(columns["v(vdd)"]))
+    if supply <= 0.3:
+        raise MeasureError(f"{path}: supply reads {supply:g} V")
+    mode = columns["v(mc)"][len(time) // 10:]
+    if mode_high and np.min(mode) < 0.9 * supply or not mode_high and np.max(mode) > 0.1 * supply:
+        raise MeasureError(f"{path}: mc is not held at the mode of this run")
+    clock_edges = crossings(time, columns["v(clk)"], supply / 2, "rise")
+    output_edges = crossings(time, columns["v(q)"], supply / 2, "rise")
+    if len(output_edges) <= STARTUP_EDGES + MIN_PERIODS:
+        raise MeasureError(f"{path}: {len(output_edges)} output edges, too few to judge {MIN_PERIODS} periods")
+    errors, periods, counts = division_errors(clock_edges, output_edges[STARTUP_EDGES:], {ratio})
+    if periods < MIN_PERIODS:
+        raise MeasureError(f"{path}: only {periods} periods judged")
+    wrong = sorted(set(count for count in counts if count != ratio))
+    print(f"divide-by-{ratio}: {periods} periods judged, {errors} wrong, wrong counts {wrong}")
+    return errors, periods
+
+
+def main():
+    run = Path(os.environ["SIGNOFF_DIR"])
+    errors4, periods4 = judge(run / "divide4.txt", *MODES["divide4.txt"])
+    errors3, periods3 = judge(run / "divide3.txt", *MODES["divide3.txt"])
+    figure("errors", errors3 + errors4)
+    figure("periods", periods3 + periods4)
+    figure("errors_div3", errors3)
+    figure("errors_div4", errors4)
+    figure("periods_div3", periods3)
+    figure("periods_div4", periods4)
+
+
+if __name__ == "__main__":
+    main()

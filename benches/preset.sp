@@ -1,0 +1,56 @@
+preset bench: vctrl and C1 preset to vmid and to vcal
+
+vdd vdd 0 {vdd}
+vdd_cal vdd_cal 0 {vdd}
+vdrv vdrv 0 {vdd}
+
+* preset driver, 16 ns wide at the filter pin
+vpulse preset_in 0 pulse(0 {vdd} 2n 20p 20p 15.98n 100n)
+Ndrv1_p preset_b preset_in vdrv vdrv pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7
+Ndrv1_n preset_b preset_in 0 0 nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7
+Ndrv2_p preset preset_b vdrv vdrv pmos_lvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=5.02e-7 pdej=5.02e-7 ; drives both filters and both bias cells
+Ndrv2_n preset preset_b 0 0 nmos_lvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=5.02e-7 pdej=5.02e-7 ; drives both filters and both bias cells
+
+* preset to vmid
+xbias vdd 0 vdd preset ibias_cp ibias_ota vmid vcal bias
+xfilter vdd 0 vctrl preset 0 vmid vcal loop_filter
+Ncp_diode ibias_cp ibias_cp 0 0 nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7 ; pump bias diode
+Nota_diode ibias_ota ibias_ota 0 0 nmos_lvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=4.39e-7 pdej=4.39e-7 ; regulator bias diode
+* charge pump output stand-in until circuits/charge_pump.sp exists
+Cpump vctrl 0 {5f*cscale}
+
+* preset to vcal
+xbias_cal vdd_cal 0 vdd_cal preset ibias_cp_cal ibias_ota_cal vmid_cal vcal_cal bias
+xfilter_cal vdd_cal 0 vctrl_cal preset vdd_cal vmid_cal vcal_cal loop_filter
+Ncp_diode_cal ibias_cp_cal ibias_cp_cal 0 0 nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7 ; pump bias diode
+Nota_diode_cal ibias_ota_cal ibias_ota_cal 0 0 nmos_lvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=4.39e-7 pdej=4.39e-7 ; regulator bias diode
+Cpump_cal vctrl_cal 0 {5f*cscale}
+
+Cw_preset preset 0 {1f*wire}
+Cw_vctrl vctrl 0 {1f*wire}
+Cw_vmid vmid 0 {1f*wire}
+Cw_vcal vcal 0 {1f*wire}
+Cw_ibias_cp ibias_cp 0 {1f*wire}
+Cw_ibias_ota ibias_ota 0 {1f*wire}
+Cw_vctrl_cal vctrl_cal 0 {1f*wire}
+Cw_vmid_cal vmid_cal 0 {1f*wire}
+Cw_vcal_cal vcal_cal 0 {1f*wire}
+Cw_ibias_cp_cal ibias_cp_cal 0 {1f*wire}
+Cw_ibias_ota_cal ibias_ota_cal 0 {1f*wire}
+
+* both filter nodes start 100 mV from the preset target
+.ic v(vctrl)={vdd/2+0.1} v(xfilter.nzero)={vdd/2+0.1}
+.ic v(vctrl_cal)={vdd/2-0.05} v(xfilter_cal.nzero)={vdd/2-0.05}
+
+.options method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(preset) v(vctrl) v(xfilter.nzero) v(vmid) v(vctrl_cal) v(xfilter_cal.nzero) v(vcal_cal) i(vdd)
+tran 5p 42n 0 5p
+let nzero = v(xfilter.nzero)
+let nzero_cal = v(xfilter_cal.nzero)
+let idd = -i(vdd)
+wrdata preset.txt v(vdd) v(preset) v(vctrl) nzero v(vmid) v(vctrl_cal) nzero_cal v(vcal_cal) idd
+.endc
+.end

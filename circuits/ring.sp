@@ -1,0 +1,146 @@
+.subckt ring vreg vss vdd band2 band1 band0 n1 n2 n3
+
+* band decoder, t<k> high while band < k
+Nt1_p1 t1_a band2 vdd vdd pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-07 pdej=1.78e-07 ; static, drives only switch gates
+Nt1_p2 t1_b band1 t1_a vdd pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-07 pdej=1.78e-07 ; static, drives only switch gates
+Nt1_p3 t1 band0 t1_b vdd pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-07 pdej=1.78e-07 ; static, drives only switch gates
+Nt1_n2 t1 band2 vss vss nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-07 pdej=1.78e-07 ; static, drives only switch gates
+Nt1_n1 t1 band1 vss vss nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-07 pdej=1.78e-07 ; static, drives only switch gates
+Nt1_n0 t1 band0 vss vss nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-07 pdej=1.78e-07 ; static, drives only switch gates
+Nt2_p2 t2_a band2 vdd vdd pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-07 pdej=1.78e-07 ; static, drives only switch gates
+Nt2_p1 t2 band1 t2_a vdd pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-07 pdej=1.78e-07 ; static, drives only switch gates
+Nt2_n2 t2 band2 vss vss nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-07 pdej=1.78e-07 ; static, drives only switch gates
+Nt2_n1 t2 band1 vss vss nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-07 pdej=1.78e-07 ; static, drives only switch gates
+Nt3_p2 t3_a band2 vdd vdd pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-07 pdej=1.78e-07 ; static, drives only switch gates
+Nt3_p1 t3 band1 t3_a vdd pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-07 pdej=1.78e-07 ; static, drives only switch gates
+Nt3_p0 t3 band0 t3_a vdd pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-07 pdej=1.78e-07 ; static, drives only switch gates
+Nt3_n2 t3 band2 vss vss nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-07 pdej=1.78e-07 ; static, drives only switch gates
+Nt3_n1 t3 band1 t3_b vss nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-07 pdej=1.78e-07 ; static, drives only switch gates
+Nt3_n0 t3_b band0 vss vss nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-07 pdej=1.78e-07 ; static, drives only switch gates
+Nt4_p2 t4 band2 vdd vdd pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-07 pdej=1.78e-07 ; static, drives only switch gates
+Nt4_n2 t4 band2 vss vss nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-07 pdej=1.78e-07 ; static, drives only switch gates
+Nt5_p2 t5 band2 vdd vdd pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-07 pdej=1.78e-07 ; static, drives only switch gates
+Nt5_p1 t5_a band1 vdd vdd pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-07 pdej=1.78e-07 ; static, drives only switch gates
+Nt5_p0 t5 band0 t5_a vdd pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-07 pdej=1.78e-07 ; static, drives only switch gates
+Nt5_n2 t5 band2 t5_b vss nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-07 pdej=1.78e-07 ; static, drives only switch gates
+Nt5_n1 t5_b band1 vss vss nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-07 pdej=1.78e-07 ; static, drives only switch gates
+Nt5_n0 t5_b band0 vss vss nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-07 pdej=1.78e-07 ; static, drives only switch gates
+Nt6_p2 t6 band2 vdd vdd pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-07 pdej=1.78e-07 ; static, drives only switch gates
+Nt6_p1 t6 band1 vdd vdd pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-07 pdej=1.78e-07 ; static, drives only switch gates
+Nt6_n2 t6 band2 t6_a vss nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-07 pdej=1.78e-07 ; static, drives only switch gates
+Nt6_n1 t6_a band1 vss vss nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-07 pdej=1.78e-07 ; static, drives only switch gates
+Nt7_p2 t7 band2 vdd vdd pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-07 pdej=1.78e-07 ; static, drives only switch gates
+Nt7_p1 t7 band1 vdd vdd pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-07 pdej=1.78e-07 ; static, drives only switch gates
+Nt7_p0 t7 band0 vdd vdd pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-07 pdej=1.78e-07 ; static, drives only switch gates
+Nt7_n2 t7 band2 t7_a vss nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-07 pdej=1.78e-07 ; static, drives only switch gates
+Nt7_n1 t7_a band1 t7_b vss nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-07 pdej=1.78e-07 ; static, drives only switch gates
+Nt7_n0 t7_b band0 vss vss nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-07 pdej=1.78e-07 ; static, drives only switch gates
+
+* stage 1, n1 to n2
+Np1_a p1 n1 vreg vreg pmos_slvt l=20n nfin=128 asej=1.28e-13 adej=1.28e-13 psej=6.982e-06 pdej=6.982e-06 ; stacked slvt for flicker, sets band 7
+Np1_b n2 n1 p1 vreg pmos_slvt l=20n nfin=128 asej=1.28e-13 adej=1.28e-13 psej=6.982e-06 pdej=6.982e-06 ; stacked slvt for flicker, sets band 7
+Nn1_b n2 n1 m1 vss nmos_slvt l=20n nfin=96 asej=9.6e-14 adej=9.6e-14 psej=5.254e-06 pdej=5.254e-06 ; stacked slvt for flicker, sets band 7
+Nn1_a m1 n1 vss vss nmos_slvt l=20n nfin=96 asej=9.6e-14 adej=9.6e-14 psej=5.254e-06 pdej=5.254e-06 ; stacked slvt for flicker, sets band 7
+Cfix1 n2 vss {8.8f*cscale}
+Cb1_1 n2 c1_1 {18.9f*cscale}
+Nsw1_1 c1_1 t1 vss vss nmos_lvt l=20n nfin=22 asej=2.2e-14 adej=2.2e-14 psej=1.258e-06 pdej=1.258e-06 ; about 1 fin a fF, ron*c near 4 ps
+Cb1_2 n2 c1_2 {16.3f*cscale}
+Nsw1_2 c1_2 t2 vss vss nmos_lvt l=20n nfin=19 asej=1.9e-14 adej=1.9e-14 psej=1.096e-06 pdej=1.096e-06 ; about 1 fin a fF, ron*c near 4 ps
+Cb1_3 n2 c1_3 {14.0f*cscale}
+Nsw1_3 c1_3 t3 vss vss nmos_lvt l=20n nfin=17 asej=1.7e-14 adej=1.7e-14 psej=9.88e-07 pdej=9.88e-07 ; about 1 fin a fF, ron*c near 4 ps
+Cb1_4 n2 c1_4 {12.1f*cscale}
+Nsw1_4 c1_4 t4 vss vss nmos_lvt l=20n nfin=15 asej=1.5e-14 adej=1.5e-14 psej=8.8e-07 pdej=8.8e-07 ; about 1 fin a fF, ron*c near 4 ps
+Cb1_5 n2 c1_5 {10.4f*cscale}
+Nsw1_5 c1_5 t5 vss vss nmos_lvt l=20n nfin=13 asej=1.3e-14 adej=1.3e-14 psej=7.72e-07 pdej=7.72e-07 ; about 1 fin a fF, ron*c near 4 ps
+Cb1_6 n2 c1_6 {9.0f*cscale}
+Nsw1_6 c1_6 t6 vss vss nmos_lvt l=20n nfin=11 asej=1.1e-14 adej=1.1e-14 psej=6.64e-07 pdej=6.64e-07 ; about 1 fin a fF, ron*c near 4 ps
+Cb1_7 n2 c1_7 {7.2f*cscale}
+Nsw1_7 c1_7 t7 vss vss nmos_lvt l=20n nfin=9 asej=9e-15 adej=9e-15 psej=5.56e-07 pdej=5.56e-07 ; about 1 fin a fF, ron*c near 4 ps
+
+* stage 2, n2 to n3
+Np2_a p2 n2 vreg vreg pmos_slvt l=20n nfin=128 asej=1.28e-13 adej=1.28e-13 psej=6.982e-06 pdej=6.982e-06 ; stacked slvt for flicker, sets band 7
+Np2_b n3 n2 p2 vreg pmos_slvt l=20n nfin=128 asej=1.28e-13 adej=1.28e-13 psej=6.982e-06 pdej=6.982e-06 ; stacked slvt for flicker, sets band 7
+Nn2_b n3 n2 m2 vss nmos_slvt l=20n nfin=96 asej=9.6e-14 adej=9.6e-14 psej=5.254e-06 pdej=5.254e-06 ; stacked slvt for flicker, sets band 7
+Nn2_a m2 n2 vss vss nmos_slvt l=20n nfin=96 asej=9.6e-14 adej=9.6e-14 psej=5.254e-06 pdej=5.254e-06 ; stacked slvt for flicker, sets band 7
+Cfix2 n3 vss {8.8f*cscale}
+Cb2_1 n3 c2_1 {18.9f*cscale}
+Nsw2_1 c2_1 t1 vss vss nmos_lvt l=20n nfin=22 asej=2.2e-14 adej=2.2e-14 psej=1.258e-06 pdej=1.258e-06 ; about 1 fin a fF, ron*c near 4 ps
+Cb2_2 n3 c2_2 {16.3f*cscale}
+Nsw2_2 c2_2 t2 vss vss nmos_lvt l=20n nfin=19 asej=1.9e-14 adej=1.9e-14 psej=1.096e-06 pdej=1.096e-06 ; about 1 fin a fF, ron*c near 4 ps
+Cb2_3 n3 c2_3 {14.0f*cscale}
+Nsw2_3 c2_3 t3 vss vss nmos_lvt l=20n nfin=17 asej=1.7e-14 adej=1.7e-14 psej=9.88e-07 pdej=9.88e-07 ; about 1 fin a fF, ron*c near 4 ps
+Cb2_4 n3 c2_4 {12.1f*cscale}
+Nsw2_4 c2_4 t4 vss vss nmos_lvt l=20n nfin=15 asej=1.5e-14 adej=1.5e-14 psej=8.8e-07 pdej=8.8e-07 ; about 1 fin a fF, ron*c near 4 ps
+Cb2_5 n3 c2_5 {10.4f*cscale}
+Nsw2_5 c2_5 t5 vss vss nmos_lvt l=20n nfin=13 asej=1.3e-14 adej=1.3e-14 psej=7.72e-07 pdej=7.72e-07 ; about 1 fin a fF, ron*c near 4 ps
+Cb2_6 n3 c2_6 {9.0f*cscale}
+Nsw2_6 c2_6 t6 vss vss nmos_lvt l=20n nfin=11 asej=1.1e-14 adej=1.1e-14 psej=6.64e-07 pdej=6.64e-07 ; about 1 fin a fF, ron*c near 4 ps
+Cb2_7 n3 c2_7 {7.2f*cscale}
+Nsw2_7 c2_7 t7 vss vss nmos_lvt l=20n nfin=9 asej=9e-15 adej=9e-15 psej=5.56e-07 pdej=5.56e-07 ; about 1 fin a fF, ron*c near 4 ps
+
+* stage 3, n3 to n1
+Np3_a p3 n3 vreg vreg pmos_slvt l=20n nfin=128 asej=1.28e-13 adej=1.28e-13 psej=6.982e-06 pdej=6.982e-06 ; stacked slvt for flicker, sets band 7
+Np3_b n1 n3 p3 vreg pmos_slvt l=20n nfin=128 asej=1.28e-13 adej=1.28e-13 psej=6.982e-06 pdej=6.982e-06 ; stacked slvt for flicker, sets band 7
+Nn3_b n1 n3 m3 vss nmos_slvt l=20n nfin=96 asej=9.6e-14 adej=9.6e-14 psej=5.254e-06 pdej=5.254e-06 ; stacked slvt for flicker, sets band 7
+Nn3_a m3 n3 vss vss nmos_slvt l=20n nfin=96 asej=9.6e-14 adej=9.6e-14 psej=5.254e-06 pdej=5.254e-06 ; stacked slvt for flicker, sets band 7
+Cfix3 n1 vss {8.8f*cscale}
+Cb3_1 n1 c3_1 {18.9f*cscale}
+Nsw3_1 c3_1 t1 vss vss nmos_lvt l=20n nfin=22 asej=2.2e-14 adej=2.2e-14 psej=1.258e-06 pdej=1.258e-06 ; about 1 fin a fF, ron*c near 4 ps
+Cb3_2 n1 c3_2 {16.3f*cscale}
+Nsw3_2 c3_2 t2 vss vss nmos_lvt l=20n nfin=19 asej=1.9e-14 adej=1.9e-14 psej=1.096e-06 pdej=1.096e-06 ; about 1 fin a fF, ron*c near 4 ps
+Cb3_3 n1 c3_3 {14.0f*cscale}
+Nsw3_3 c3_3 t3 vss vss nmos_lvt l=20n nfin=17 asej=1.7e-14 adej=1.7e-14 psej=9.88e-07 pdej=9.88e-07 ; about 1 fin a fF, ron*c near 4 ps
+Cb3_4 n1 c3_4 {12.1f*cscale}
+Nsw3_4 c3_4 t4 vss vss nmos_lvt l=20n nfin=15 asej=1.5e-14 adej=1.5e-14 psej=8.8e-07 pdej=8.8e-07 ; about 1 fin a fF, ron*c near 4 ps
+Cb3_5 n1 c3_5 {10.4f*cscale}
+Nsw3_5 c3_5 t5 vss vss nmos_lvt l=20n nfin=13 asej=1.3e-14 adej=1.3e-14 psej=7.72e-07 pdej=7.72e-07 ; about 1 fin a fF, ron*c near 4 ps
+Cb3_6 n1 c3_6 {9.0f*cscale}
+Nsw3_6 c3_6 t6 vss vss nmos_lvt l=20n nfin=11 asej=1.1e-14 adej=1.1e-14 psej=6.64e-07 pdej=6.64e-07 ; about 1 fin a fF, ron*c near 4 ps
+Cb3_7 n1 c3_7 {7.2f*cscale}
+Nsw3_7 c3_7 t7 vss vss nmos_lvt l=20n nfin=9 asej=9e-15 adej=9e-15 psej=5.56e-07 pdej=5.56e-07 ; about 1 fin a fF, ron*c near 4 ps
+
+Cw_t1_a t1_a vss {0.15f*wire}
+Cw_t1_b t1_b vss {0.15f*wire}
+Cw_t2_a t2_a vss {0.15f*wire}
+Cw_t3_a t3_a vss {0.15f*wire}
+Cw_t3_b t3_b vss {0.15f*wire}
+Cw_t5_a t5_a vss {0.15f*wire}
+Cw_t5_b t5_b vss {0.15f*wire}
+Cw_t6_a t6_a vss {0.15f*wire}
+Cw_t7_a t7_a vss {0.15f*wire}
+Cw_t7_b t7_b vss {0.15f*wire}
+Cw_t1 t1 vss {0.15f*wire}
+Cw_t2 t2 vss {0.15f*wire}
+Cw_t3 t3 vss {0.15f*wire}
+Cw_t4 t4 vss {0.15f*wire}
+Cw_t5 t5 vss {0.15f*wire}
+Cw_t6 t6 vss {0.15f*wire}
+Cw_t7 t7 vss {0.15f*wire}
+Cw_p1 p1 vss {0.15f*wire}
+Cw_m1 m1 vss {0.15f*wire}
+Cw_c1_1 c1_1 vss {0.15f*wire}
+Cw_c1_2 c1_2 vss {0.15f*wire}
+Cw_c1_3 c1_3 vss {0.15f*wire}
+Cw_c1_4 c1_4 vss {0.15f*wire}
+Cw_c1_5 c1_5 vss {0.15f*wire}
+Cw_c1_6 c1_6 vss {0.15f*wire}
+Cw_c1_7 c1_7 vss {0.15f*wire}
+Cw_p2 p2 vss {0.15f*wire}
+Cw_m2 m2 vss {0.15f*wire}
+Cw_c2_1 c2_1 vss {0.15f*wire}
+Cw_c2_2 c2_2 vss {0.15f*wire}
+Cw_c2_3 c2_3 vss {0.15f*wire}
+Cw_c2_4 c2_4 vss {0.15f*wire}
+Cw_c2_5 c2_5 vss {0.15f*wire}
+Cw_c2_6 c2_6 vss {0.15f*wire}
+Cw_c2_7 c2_7 vss {0.15f*wire}
+Cw_p3 p3 vss {0.15f*wire}
+Cw_m3 m3 vss {0.15f*wire}
+Cw_c3_1 c3_1 vss {0.15f*wire}
+Cw_c3_2 c3_2 vss {0.15f*wire}
+Cw_c3_3 c3_3 vss {0.15f*wire}
+Cw_c3_4 c3_4 vss {0.15f*wire}
+Cw_c3_5 c3_5 vss {0.15f*wire}
+Cw_c3_6 c3_6 vss {0.15f*wire}
+Cw_c3_7 c3_7 vss {0.15f*wire}
+.ends
