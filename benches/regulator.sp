@@ -1,14 +1,15 @@
 regulator bench: vctrl sweep under the ring load, supply rejection and bandwidth
 
 vdd vdd 0 {vdd}
-vsweep vctrl 0 pwl(0 0.20 20n 0.20 21n 0.25 40n 0.25 41n 0.30 60n 0.30 61n 0.35 80n 0.35
-+ 81n 0.40 100n 0.40 101n 0.45 120n 0.45 121n 0.50 140n 0.50)
+vsweep vctrl 0 pwl(0 0.20 6n 0.20 6.5n 0.25 12n 0.25 12.5n 0.30 18n 0.30 18.5n 0.35 24n 0.35
++ 24.5n 0.40 30n 0.40 30.5n 0.45 36n 0.45 36.5n 0.50 42n 0.50)
 
 * regulator under test, bias from the bias cell
 xbias vdd 0 vdd 0 ibias_cp ibias_ota vmid vcal bias
 Ncp_diode ibias_cp ibias_cp 0 0 nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7 ; stands in for the pump's bias diode
 xreg vdd 0 vdd ibias_ota vctrl vreg regulator
-vring vreg vring 0
+vring vreg vring_sense 0
+Rsplit vring_sense vring 1m
 
 * ring in band 7, its heaviest load, with the output buffer and prescaler after it
 xring vring 0 vdd vdd vdd vdd n1 n2 n3 ring
@@ -21,7 +22,8 @@ Cw_n3 n3 0 {1f*wire}
 Cw_clk_out clk_out 0 {1f*wire}
 Cw_clk_div clk_div 0 {1f*wire}
 Cw_prescaled prescaled 0 {1f*wire}
-.ic v(n1)=0
+* consistent start for the ring: n1 low, n2 high at the first vreg, n3 low
+.ic v(n1)=0 v(n2)=0.2 v(n3)=0
 
 Cw_vctrl vctrl 0 {1f*wire}
 Cw_vreg vreg 0 {1f*wire}
@@ -53,23 +55,22 @@ Cw_ibias_ota_bw ibias_ota_bw 0 {1f*wire}
 set wr_singlescale
 set wr_vecnames
 save v(vctrl) v(vreg) v(vdd) i(vring) @n.xreg.npass[vdssat] v(vreg_ps) v(vreg_bw)
-tran 2p 140n 0 2p
+tran 4p 42n 0 4p
 let vsd = v(vdd) - v(vreg)
 let vdsat = @n.xreg.npass[vdssat]
 let iring = i(vring)
 wrdata sweep.txt v(vctrl) v(vreg) vsd vdsat iring
 
-* load of the small-signal copies at each end and the middle of the window
-meas tran vreg_020 avg v(vreg) from=12n to=20n
-meas tran iring_020 avg i(vring) from=12n to=20n
-meas tran vreg_035 avg v(vreg) from=72n to=80n
-meas tran iring_035 avg i(vring) from=72n to=80n
-meas tran vreg_050 avg v(vreg) from=132n to=140n
-meas tran iring_050 avg i(vring) from=132n to=140n
-let rload_020 = vreg_020 / iring_020
-let rload_035 = vreg_035 / iring_035
-let rload_050 = vreg_050 / iring_050
+* ring load for the small-signal copies, averaged over the last 3 ns of the
+* 0.20, 0.35 and 0.50 V steps
+linearize v(vreg) i(vring)
+let rload_020 = mean(v(vreg)[750,1499]) / mean(i(vring)[750,1499])
+let rload_035 = mean(v(vreg)[5250,5999]) / mean(i(vring)[5250,5999])
+let rload_050 = mean(v(vreg)[9750,10499]) / mean(i(vring)[9750,10499])
 echo ring load $&rload_020 $&rload_035 $&rload_050 ohm
+
+* the ring is split off for .ac, since an oscillator has no usable operating point
+alter rsplit = 1g
 
 alter rload_ps = $&rload_020
 alter rload_bw = $&rload_020
@@ -80,7 +81,7 @@ let psrr = db(v(vreg_ps))
 let gain = db(v(vreg_bw))
 wrdata ac_0.20.txt psrr gain
 
-setplot tran1
+setplot tran2
 alter rload_ps = $&rload_035
 alter rload_bw = $&rload_035
 alter vctrl_ps dc = 0.35
@@ -90,7 +91,7 @@ let psrr = db(v(vreg_ps))
 let gain = db(v(vreg_bw))
 wrdata ac_0.35.txt psrr gain
 
-setplot tran1
+setplot tran2
 alter rload_ps = $&rload_050
 alter rload_bw = $&rload_050
 alter vctrl_ps dc = 0.50

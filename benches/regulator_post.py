@@ -8,8 +8,8 @@ import numpy as np
 from measure import MeasureError, load_wrdata
 
 POINTS = [0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50]
-HOLD = 20e-9
-WINDOW = 8e-9
+HOLD = 6e-9
+WINDOW = 3e-9
 AC_POINTS = ["0.20", "0.35", "0.50"]
 
 

@@ -75,11 +75,12 @@ destroy all
 
 * Each point is a run of its own. The sweep rises in vctrl, so the frequency
 * just measured bounds the next one from below (flow, for the run length) and,
-* grown by 1.6, from above (fhigh, for a step of at most a 50th of a period).
-* Steps over 8 ps stall ngspice on the clk_out edges.
+* grown by 1.6 at the foot of the window and 1.4 above it, from above (fhigh,
+* for a step of at most a 50th of a period). Steps over 8 ps stall ngspice on
+* the clk_out edges.
 set settle = 2n
-set cycles = 6
-set flow = 0.2e9
+set cycles = 5
+set flow = 0.5e9
 set fhigh = 1.5e9
 foreach b2 0 1
   foreach b1 0 1
@@ -100,11 +101,12 @@ foreach b2 0 1
         meas tran tb when v(clk_out)=$mid rise=3 td=$settle
         let value = 2 / (tb - ta)
         set flow = $&value
-        let value = 1.6 * value
-        set fhigh = $&value
+        let value = 1.4 * value
         if $index = 0
+          let value = 1.6 * value / 1.4
           set flow_band = $flow
         end
+        set fhigh = $&value
         wrdata ring_b{$b2}{$b1}{$b0}_p{$index}.txt v(clk_out) v(vreg) i(vsense_ring) i(vsense_buffer)
         destroy all
         let value = $index + 1
