@@ -62,7 +62,9 @@ Ndiv_p div_clk_b div_clk vdd vdd pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 pse
 + v(xdivider.xswallow.t1)=0 v(xdivider.xswallow.t0)=0 v(xdivider.xswallow.t1b)={vdd} v(xdivider.xswallow.t0b)={vdd}
 + v(xdivider.xswallow.f1_y)={vdd} v(xdivider.xswallow.f0_y)={vdd} v(xdivider.mc)=0
 
-.options method=trap
+* rshunt and the 5 ps step ceiling keep ngspice from stopping on a too-small step
+* just after the clock source's corners, seen at ff with steps of 10 ps and more
+.options method=trap rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames
@@ -73,6 +75,9 @@ foreach frequency 2e9 7e9
     reset
     let stop = (2*$modulus + 3)/$frequency
     let step = 1/$frequency/50
+    if step > 5p
+      let step = 5p
+    end
     tran $&step $&stop 0 $&step uic
     wrdata divide_{$modulus}_{$frequency}.txt v(clk) v(div_clk) v(vdd)
   end

@@ -26,7 +26,9 @@ PROGRAM, SWALLOW = 6, 2
 ICP_K_DESIGN = 60e-6
 ICP_UNIT = 5e-6
 PHASE_STEP = 100e-12
+STEP_TOLERANCE = 5e-12
 WINDOW_V = (0.20, 0.50)
+BAND_RATIO = 1.16
 
 RING_SETTLE = 3e-9
 RING_STOP = 6e-9
@@ -74,8 +76,10 @@ class LoopBench:
     def simulate(self, name, body, control, parents=False):
         """Write NAME.sp, run it in the folder and return ngspice's CPU seconds."""
         includes = [self.header, *self.netlists, *(PARENTS if parents else [])]
+        # rshunt gives the TSPC and bank nodes that float at DC a path, without which the
+        # operating point does not converge; 1 Gohm on vctrl moves the phase by 0.2 ps at most
         lines = [f"loop bench: {name}", *(f'.include "{path}"' for path in includes), "", body.strip(), "",
-                 ".options method=trap", ".control", "set wr_singlescale", "set wr_vecnames",
+                 ".options method=trap rshunt=1e9", ".control", "set wr_singlescale", "set wr_vecnames",
                  *control, "quit", ".endc", ".end", ""]
         deck = self.folder / f"{name}.sp"
         deck.write_text("\n".join(lines))
@@ -153,13 +157,33 @@ Cw_prescaled prescaled 0 {{1f*wire}}
     def lock_point(self):
         """Band nearest the target at mid-rail, then the lock vctrl and K in that band."""
         middle = self.vdd / 2
-        bands = range(8)
-        middles = self.ring_frequencies("bands", [(band, middle) for band in bands])
-        band = min(bands, key=lambda one: abs(np.log(middles[one] / TARGET_HZ)))
+        found = {}
+
+        def visit(bands):
+            bands = [band for band in dict.fromkeys(bands) if 0 <= band <= 7 and band not in found]
+            if bands:
+                frequencies = self.ring_frequencies(f"bands{len(found)}", [(band, middle) for band in bands])
+                found.update(zip(bands, frequencies))
+
+        def nearest():
+            return min(found, key=lambda band: abs(np.log(found[band] / TARGET_HZ)))
+
+        # bands lie about 1.16 apart, so one run predicts the rest
+        visit([4])
+        guess = 4 + int(round(np.log(TARGET_HZ / found[4]) / np.log(BAND_RATIO)))
+        visit([guess - 1, guess, guess + 1])
+        while (band := nearest()) in (min(found), max(found)) and ({band - 1, band + 1} & set(range(8))) - set(found):
+            visit([band - 1, band + 1])
+        band = nearest()
 
         low, high = WINDOW_V
-        sweep = list(np.linspace(low, high, 7))
-        swept = np.array(self.ring_frequencies("sweep", [(band, vctrl) for vctrl in sweep]))
+        sweep = [middle - 0.05, middle, middle + 0.05]
+        swept = self.ring_frequencies("sweep", [(band, sweep[0]), (band, sweep[2])])
+        swept.insert(1, found[band])
+        if not swept[0] <= TARGET_HZ <= swept[-1]:
+            ends = self.ring_frequencies("ends", [(band, low), (band, high)])
+            sweep, swept = [low, *sweep, high], [ends[0], *swept, ends[1]]
+        swept = np.array(swept)
         if np.any(np.diff(swept) <= 0):
             raise BenchError(f"band {band} does not rise with vctrl: {swept}")
         if not swept[0] <= TARGET_HZ <= swept[-1]:
@@ -167,31 +191,36 @@ Cw_prescaled prescaled 0 {{1f*wire}}
         guess = float(np.interp(np.log(TARGET_HZ), np.log(swept), sweep))
 
         delta = 0.01
-        near = [guess - delta, guess, guess + delta]
+        near = [guess - delta, guess + delta]
         fine = np.array(self.ring_frequencies("lock", [(band, vctrl) for vctrl in near]))
-        if np.any(np.diff(fine) <= 0):
+        if not fine[1] > fine[0]:
             raise BenchError(f"band {band} does not rise with vctrl near {guess:.4f} V: {fine}")
-        vlock = float(np.interp(np.log(TARGET_HZ), np.log(fine), near,
-                                left=np.nan, right=np.nan))
-        if not np.isfinite(vlock):
-            vlock = guess + (np.log(TARGET_HZ) - np.log(fine[1])) / ((np.log(fine[2]) - np.log(fine[0])) / (2 * delta))
-        gain = float((fine[2] - fine[0]) / (2 * delta) / TARGET_HZ)
-        if not low <= vlock <= high or not gain > 0:
-            raise BenchError(f"lock at {vlock:.4f} V with K {gain:.3g}/V is outside the window")
+        gain = float(np.log(fine[1] / fine[0]) / (2 * delta))
+        vlock = guess + float(np.log(TARGET_HZ / np.sqrt(fine[0] * fine[1]))) / gain
+        if not low <= vlock <= high:
+            raise BenchError(f"lock at {vlock:.4f} V is outside the window")
         return band, vlock, gain
 
     # whole loop
 
-    def loop_body(self, band, icp_code, vlock, pump_on, reference_delay):
+    def loop_body(self, band, icp_code, vlock, pump_on, reference_delay, start_high=False):
         vdd = self.vdd
         level = dict(zip(["b2", "b1", "b0"], bits(band, 3))) | dict(zip(["i2", "i1", "i0"], bits(icp_code, 3)))
         level |= dict(zip(["p2", "p1", "p0"], bits(PROGRAM, 3))) | dict(zip(["s1", "s0"], bits(SWALLOW, 2)))
         tie = {name: "vdd" if value else "0" for name, value in level.items()}
         period = 1 / REFERENCE_HZ
+        width = period / 2 - 20e-12
+        if start_high:
+            width = min(width, reference_delay - 120e-12)
+            if width < 200e-12:
+                raise BenchError(f"a reference that starts high has no room before {reference_delay:.4g} s")
+            source = f"PULSE({vdd:.6g} 0 {reference_delay - 20e-12 - width:.6e} 20p 20p {width:.6e} {period:.6e})"
+        else:
+            source = f"PULSE(0 {vdd:.6g} {reference_delay:.6e} 20p 20p {width:.6e} {period:.6e})"
         return f"""\
 vdd vdd 0 {{vdd}}
 vdrv vdrv 0 {{vdd}}
-vsource ref_source 0 PULSE(0 {vdd:.6g} {reference_delay:.6e} 20p 20p {period / 2 - 20e-12:.6e} {period:.6e})
+vsource ref_source 0 {source}
 xdrive1 ref_source ref_mid vdrv 0 reference_inverter
 xdrive2 ref_mid ref vdrv 0 reference_inverter
 Cw_ref_mid ref_mid 0 {{1f*wire}}
@@ -202,42 +231,55 @@ x1 vdd 0 ref vdd vdd {"vdd" if pump_on else "0"} 0 0 {tie["b2"]} {tie["b1"]} {ti
 Cload clk_out 0 {{20f*cscale}}
 Cw_clk_out clk_out 0 {{1f*wire}}
 {DRIVER}
+* The PFD's reset loop gives its operating point a mid-level solution that can
+* resolve with dn held high, which would pump from t = 0 with en_cp tied high.
+* Its two state latches (uq, dq) are therefore started low, and the reference
+* starts at the divider's own level, so that neither input shows an edge at t = 0.
 .ic v(x1.vctrl)={vlock:.6g} v(x1.xfilter.nzero)={vlock:.6g} v(x1.n1)=0
++ v(x1.xpfd.uq)=0 v(x1.xpfd.dq)=0
 .save v(ref) v(div_clk) v(x1.vctrl) v(x1.up) v(x1.dn) i(vdd)
 """
 
     def first_edges(self, band, icp_code, vlock):
-        """Divider's first edge and the reference driver's delay, with the pump off."""
+        """Divider's first rising edge, its level at t = 0 and the reference driver's delay, pump off."""
         trial_delay = 1e-9
         body = self.loop_body(band, icp_code, vlock, False, trial_delay)
         step = 1 / (STEPS_PER_CYCLE * TARGET_HZ)
         self.simulate("open", body, [f"tran 1p {OPEN_STOP:.6g} 0 {step:.6g}",
                                      "wrdata open.txt v(ref) v(div_clk) v(x1.up) v(x1.dn)"], parents=True)
         data = self.waveform("open.txt", OPEN_STOP)
-        ref_edges = measure.crossings(data["time"], data["v(ref)"], self.vdd / 2)
-        div_edges = measure.crossings(data["time"], data["v(div_clk)"], self.vdd / 2)
+        time, half = data["time"], self.vdd / 2
+        ref_edges = measure.crossings(time, data["v(ref)"], half)
+        div_edges = measure.crossings(time, data["v(div_clk)"], half)
         if len(ref_edges) < 1 or len(div_edges) < 2:
             raise BenchError(f"open loop gave {len(ref_edges)} reference and {len(div_edges)} divider edges")
         driver = ref_edges[0] - trial_delay
-        self.log(f"open loop: divider edges {div_edges[:3] * 1e9} ns, driver delay {driver * 1e12:.1f} ps, "
-                 f"divider period {np.diff(div_edges).mean() * 1e9:.4f} ns")
-        return div_edges[0], driver
+        start_high = bool(data["v(div_clk)"][0] > half)
+        self.log(f"open loop: divider edges {div_edges[:3] * 1e9} ns, starting {'high' if start_high else 'low'}, "
+                 f"driver delay {driver * 1e12:.1f} ps, divider period {np.diff(div_edges).mean() * 1e9:.4f} ns")
+        return div_edges[0], start_high, driver
 
     def closed_loop(self, band, icp_code, vlock, stop=CLOSED_STOP):
-        first_divider, driver = self.first_edges(band, icp_code, vlock)
+        first_divider, start_high, driver = self.first_edges(band, icp_code, vlock)
         delay = first_divider - PHASE_STEP - driver
         if delay < 0:
             raise BenchError(f"the divider's first edge at {first_divider:.4g} s leaves no room for the reference")
-        body = self.loop_body(band, icp_code, vlock, True, delay)
+        body = self.loop_body(band, icp_code, vlock, True, delay, start_high)
         step = 1 / (STEPS_PER_CYCLE * TARGET_HZ)
         seconds = self.simulate("closed", body, [f"tran 1p {stop:.6g} 0 {step:.6g}",
-                                                 "wrdata closed.txt v(ref) v(div_clk) v(x1.vctrl) i(vdd)"],
+                                                 "wrdata closed.txt v(ref) v(div_clk) v(x1.vctrl) v(x1.up) v(x1.dn) i(vdd)"],
                                 parents=True)
         data = self.waveform("closed.txt", stop)
-        time = data["time"]
-        ref_edges = measure.crossings(time, data["v(ref)"], self.vdd / 2)
-        div_edges = measure.crossings(time, data["v(div_clk)"], self.vdd / 2)
+        time, half = data["time"], self.vdd / 2
+        ref_edges = measure.crossings(time, data["v(ref)"], half)
+        div_edges = measure.crossings(time, data["v(div_clk)"], half)
+        # with both inputs high at t = 0 the PFD gives one joint up and dn pulse, which nets no charge
+        quiet = (time > 0.5e-9) & (time < delay + driver - 20e-12)
+        if max(data["v(x1.up)"][quiet].max(), data["v(x1.dn)"][quiet].max()) > half:
+            raise BenchError("the PFD is not idle before the first compared edges")
         errors = measure.phase_errors(ref_edges, div_edges)
+        if abs(errors[0] - PHASE_STEP) > STEP_TOLERANCE:
+            raise BenchError(f"the first compared edges are {errors[0] * 1e12:.1f} ps apart, not {PHASE_STEP * 1e12:.0f} ps")
         self.log(f"first phase errors {np.round(errors[:4] * 1e12, 1)} ps, last {np.round(errors[-4:] * 1e12, 1)} ps")
         locked, mean, lock_time = measure.lock_decision(div_edges, errors, np.diff(div_edges), 1 / REFERENCE_HZ)
         end = time[-1]

@@ -9,7 +9,6 @@ from measure import MeasureError, crossings, division_errors, figure, load_wrdat
 
 STARTUP_EDGES = 3
 MIN_PERIODS = 24
-MODES = {"divide4.txt": (4, 1), "divide3.txt": (3, 0)}
 
 
 def judge(path, ratio, mode_high):
@@ -22,7 +21,8 @@ def judge(path, ratio, mode_high):
     if supply <= 0.3:
         raise MeasureError(f"{path}: supply reads {supply:g} V")
     mode = columns["v(mc)"][len(time) // 10:]
-    if mode_high and np.min(mode) < 0.9 * supply or not mode_high and np.max(mode) > 0.1 * supply:
+    held = np.min(mode) > 0.9 * supply if mode_high else np.max(mode) < 0.1 * supply
+    if not held:
         raise MeasureError(f"{path}: mc is not held at the mode of this run")
     clock_edges = crossings(time, columns["v(clk)"], supply / 2, "rise")
     output_edges = crossings(time, columns["v(q)"], supply / 2, "rise")
@@ -38,8 +38,8 @@ def judge(path, ratio, mode_high):
 
 def main():
     run = Path(os.environ["SIGNOFF_DIR"])
-    errors4, periods4 = judge(run / "divide4.txt", *MODES["divide4.txt"])
-    errors3, periods3 = judge(run / "divide3.txt", *MODES["divide3.txt"])
+    errors4, periods4 = judge(run / "divide4.txt", 4, mode_high=True)
+    errors3, periods3 = judge(run / "divide3.txt", 3, mode_high=False)
     figure("errors", errors3 + errors4)
     figure("periods", periods3 + periods4)
     figure("errors_div3", errors3)

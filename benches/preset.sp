@@ -14,17 +14,15 @@ Ndrv2_n preset preset_b 0 0 nmos_lvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=5.0
 * preset to vmid
 xbias vdd 0 vdd preset ibias_cp ibias_ota vmid vcal bias
 xfilter vdd 0 vctrl preset 0 vmid vcal loop_filter
-Ncp_diode ibias_cp ibias_cp 0 0 nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7 ; pump bias diode
 Nota_diode ibias_ota ibias_ota 0 0 nmos_lvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=4.39e-7 pdej=4.39e-7 ; regulator bias diode
-* charge pump output stand-in until circuits/charge_pump.sp exists
-Cpump vctrl 0 {5f*cscale}
+* pump disabled during the preset, largest code
+xpump vdd 0 0 vdd 0 vdd ibias_cp vdd vdd vdd 0 vctrl charge_pump
 
 * preset to vcal
 xbias_cal vdd_cal 0 vdd_cal preset ibias_cp_cal ibias_ota_cal vmid_cal vcal_cal bias
 xfilter_cal vdd_cal 0 vctrl_cal preset vdd_cal vmid_cal vcal_cal loop_filter
-Ncp_diode_cal ibias_cp_cal ibias_cp_cal 0 0 nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7 ; pump bias diode
 Nota_diode_cal ibias_ota_cal ibias_ota_cal 0 0 nmos_lvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=4.39e-7 pdej=4.39e-7 ; regulator bias diode
-Cpump_cal vctrl_cal 0 {5f*cscale}
+xpump_cal vdd_cal 0 0 vdd_cal 0 vdd_cal ibias_cp_cal vdd_cal vdd_cal vdd_cal 0 vctrl_cal charge_pump
 
 Cw_preset preset 0 {1f*wire}
 Cw_vctrl vctrl 0 {1f*wire}

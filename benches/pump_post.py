@@ -7,12 +7,11 @@ import numpy as np
 
 from measure import MeasureError, crossings, figure, load_wrdata
 
-RUN = Path(os.environ.get("SIGNOFF_DIR", "."))
 CODES = (0, 3, 7)
 POINTS = (0, 1, 2, 3)  # vctrl 0.20, 0.35, 0.50 V and mid-rail
 MID = 3
 SKEWS = (-5e-12, 0.0, 5e-12)
-WINDOW = (3e-9, 4.5e-9)
+WINDOW = (1.2e-9, 2e-9)
 
 
 def column(data, name, path):
@@ -80,27 +79,30 @@ def cycles(path):
 
 
 def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
     up, down = {}, {}
     for code in CODES:
         for point in POINTS if code != 3 else (MID,):
-            up[code, point] = held_current(RUN / f"up{code}_{point}.txt", "up", "dn")
-            down[code, point] = -held_current(RUN / f"dn{code}_{point}.txt", "dn", "up")
+            up[code, point] = held_current(folder / f"up{code}_{point}.txt", "up", "dn")
+            down[code, point] = -held_current(folder / f"dn{code}_{point}.txt", "dn", "up")
     for key in up:
         if up[key] <= 0 or down[key] <= 0:
             raise MeasureError(f"code {key[0]}, point {key[1]}: a pump current has the wrong sign")
     mismatch = max(abs(up[key] - down[key]) / ((up[key] + down[key]) / 2) for key in up)
 
-    runs = [cycles(RUN / f"skew{step}.txt") for step in range(len(SKEWS))]
-    skews = np.array([run[0] for run in runs])
-    charges = np.array([run[1] for run in runs])
+    runs = [cycles(folder / f"skew{step}.txt") for step in range(len(SKEWS))]
+    skews = np.array([result[0] for result in runs])
+    charges = np.array([result[1] for result in runs])
     if np.any(np.diff(skews) <= 0):
         raise MeasureError("the measured input skews do not rise with the set skews")
     sign = np.sign(charges)
     crossing = np.nonzero(sign[:-1] * sign[1:] <= 0)[0]
     if len(crossing):
         k = crossing[0]
+        # interpolate between the two skews that bracket zero charge
         offset = skews[k] - charges[k] * (skews[k + 1] - skews[k]) / (charges[k + 1] - charges[k])
     else:
+        # offset beyond the skews run: extrapolate the straight-line fit
         slope, intercept = np.polyfit(skews, charges, 1)
         offset = -intercept / slope
     overlaps = runs[SKEWS.index(0.0)][2]
@@ -109,7 +111,9 @@ def main():
     early = runs[SKEWS.index(-5e-12)][1]
     late = runs[SKEWS.index(5e-12)][1]
 
-    leakage = [held_off(RUN / f"off{point}.txt") for point in (0, 2)]
+    leakage = load_wrdata(folder / "off.txt")
+    if len(leakage["i(vhold)"]) != 3:
+        raise MeasureError("off.txt: the leakage sweep needs three points")
 
     figure("overlap_min_ps", min(overlaps) * 1e12)
     figure("overlap_max_ps", max(overlaps) * 1e12)
@@ -121,18 +125,7 @@ def main():
     figure("offset_ps", offset * 1e12)
     figure("qnet_fc", charges[SKEWS.index(0.0)] * 1e15)
     figure("dead_zone_ok", int(late > 0 and early < 0))
-    figure("leak_pa", max(abs(value) for value in leakage) * 1e12)
-
-
-def held_off(path):
-    """Mean current into vctrl over the last two cycles with the pump disabled."""
-    data = load_wrdata(path)
-    time = data["time"]
-    if time[-1] < 11e-9:
-        raise MeasureError(f"{path}: too short")
-    inside = (time >= 3e-9) & (time <= 11e-9)
-    grid = time[inside]
-    return float(np.trapezoid(column(data, "i(vhold)", path)[inside], grid) / (grid[-1] - grid[0]))
+    figure("leak_pa", float(np.max(np.abs(leakage["i(vhold)"]))) * 1e12)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-"""Regulator figures from the vctrl sweep and the small-signal runs."""
+"""Regulator figures from the vctrl sweep and the step responses of the small-signal copies."""
 
 import os
 from pathlib import Path
@@ -8,9 +8,13 @@ import numpy as np
 from measure import MeasureError, load_wrdata
 
 POINTS = [0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50]
+LEAD = 6e-9
 HOLD = 6e-9
 WINDOW = 3e-9
-AC_POINTS = ["0.20", "0.35", "0.50"]
+LOADS = ["020", "035", "050"]
+SUPPLY_STEP = 20e-9
+CONTROL_STEP = 45e-9
+LOOP_FREQUENCY = 11.4e6
 
 
 def window_means(columns, names):
@@ -18,7 +22,7 @@ def window_means(columns, names):
     time = columns["time"]
     means = {name: [] for name in names}
     for index in range(len(POINTS)):
-        stop = (index + 1) * HOLD
+        stop = LEAD + (index + 1) * HOLD
         inside = (time >= stop - WINDOW) & (time <= stop)
         if np.count_nonzero(inside) < 20:
             raise MeasureError(f"too few samples in the step ending at {stop:g} s")
@@ -27,62 +31,83 @@ def window_means(columns, names):
     return {name: np.array(values) for name, values in means.items()}
 
 
-def value_at(frequency, value, target):
-    if target < frequency[0] or target > frequency[-1]:
-        raise MeasureError(f"{target:g} Hz is outside the ac sweep")
-    return float(np.interp(np.log10(target), np.log10(frequency), value))
+def transfer(time, stimulus, response, start, stop, frequencies):
+    """Transfer from stimulus to response at each frequency, from a step between start and stop.
+
+    The derivatives of both waveforms are taken as impulse trains, so the transfer is the
+    ratio of their Fourier sums. The response must have settled before stop.
+    """
+    after = (time >= start) & (time <= stop)
+    t = time[after]
+    dx = np.diff(stimulus[after])
+    dy = np.diff(response[after])
+    if abs(np.sum(dx)) < 1e-4:
+        raise MeasureError("the stimulus step is missing")
+    tail = response[after][-100:]
+    if np.ptp(tail) > 0.02 * abs(np.sum(dy)) + 2e-6:
+        raise MeasureError("the step response has not settled by the end of the run")
+    mid = 0.5 * (t[1:] + t[:-1])
+    phase = np.exp(-2j * np.pi * np.outer(frequencies, mid))
+    return (phase @ dy) / (phase @ dx)
 
 
-def bandwidth(frequency, gain_db):
-    """First frequency at which the gain falls 3 dB below its low-frequency value."""
-    below = np.nonzero(gain_db < gain_db[0] - 3.0)[0]
+def bandwidth(frequencies, response):
+    """First frequency at which the magnitude falls 3 dB below the lowest frequency's."""
+    gain = 20 * np.log10(np.abs(response))
+    below = np.nonzero(gain < gain[0] - 3.0)[0]
     if len(below) == 0 or below[0] == 0:
         raise MeasureError("the closed-loop gain never falls 3 dB")
     upper = below[0]
     lower = upper - 1
-    level = gain_db[0] - 3.0
-    share = (gain_db[lower] - level) / (gain_db[lower] - gain_db[upper])
-    logf = np.log10(frequency[lower]) + share * (np.log10(frequency[upper]) - np.log10(frequency[lower]))
-    return 10 ** logf
+    share = (gain[lower] - (gain[0] - 3.0)) / (gain[lower] - gain[upper])
+    return 10 ** (np.log10(frequencies[lower]) + share * np.log10(frequencies[upper] / frequencies[lower]))
 
 
 def main():
     run = Path(os.environ["SIGNOFF_DIR"])
     sweep = load_wrdata(run / "sweep.txt")
-    for name in ["v(vctrl)", "v(vreg)", "vsd", "vdsat", "iring"]:
+    names = ["v(vctrl)", "v(vreg)", "vsd", "vdsat", "iring"]
+    for name in names:
         if name not in sweep:
             raise MeasureError(f"sweep.txt has no column {name}")
-    if sweep["time"][-1] < len(POINTS) * HOLD * 0.999:
+    if sweep["time"][-1] < (LEAD + len(POINTS) * HOLD) * 0.999:
         raise MeasureError("the sweep stopped early")
-    means = window_means(sweep, ["v(vctrl)", "v(vreg)", "vsd", "vdsat", "iring"])
+    means = window_means(sweep, names)
     ctrl = means["v(vctrl)"]
     if np.max(np.abs(ctrl - np.array(POINTS))) > 1e-3:
         raise MeasureError(f"vctrl steps are not where expected: {ctrl}")
     gain = means["v(vreg)"] / ctrl
     margin = 1e3 * (means["vsd"] - means["vdsat"])
 
-    bandwidths, psrr_1mhz, psrr_dc, peaking = [], [], [], []
-    for point in AC_POINTS:
-        ac = load_wrdata(run / f"ac_{point}.txt")
-        frequency = ac["frequency"]
-        psrr_1mhz.append(-value_at(frequency, ac["psrr"], 1e6))
-        psrr_dc.append(-value_at(frequency, ac["psrr"], 1e3))
-        bandwidths.append(bandwidth(frequency, ac["gain"]))
-        peaking.append(float(np.max(ac["gain"]) - ac["gain"][0]))
+    steps = load_wrdata(run / "steps.txt")
+    time = steps["time"]
+    if time[-1] < CONTROL_STEP + 24e-9:
+        raise MeasureError("the step run stopped early")
+    frequencies = np.logspace(5, 10.3, 400)
+    rejection_dc, rejection_1mhz, bandwidths, lags = [], [], [], []
+    for load in LOADS:
+        vdd, ctrl, vreg = (steps[f"v({node}{load})"] for node in ("vdd_step", "vctrl_step", "vreg_step"))
+        supply = transfer(time, vdd, vreg, SUPPLY_STEP - 1e-9, CONTROL_STEP - 1e-9, np.array([1e3, 1e6]))
+        rejection_dc.append(-20 * np.log10(abs(supply[0])))
+        rejection_1mhz.append(-20 * np.log10(abs(supply[1])))
+        closed = transfer(time, ctrl, vreg, CONTROL_STEP - 1e-9, time[-1], frequencies)
+        bandwidths.append(bandwidth(frequencies, closed))
+        lag = transfer(time, ctrl, vreg, CONTROL_STEP - 1e-9, time[-1], np.array([1e3, LOOP_FREQUENCY]))
+        lags.append(-np.degrees(np.angle(lag[1] / lag[0])))
 
     for point, vreg, ratio, pad, current in zip(POINTS, means["v(vreg)"], gain, margin, means["iring"]):
-        print(f"vctrl {point:.2f} V: vreg {vreg:.4f} V, gain {ratio:.4f}, margin {pad:.1f} mV, load {1e3 * current:.3f} mA")
-    for point, bw, rejection, peak in zip(AC_POINTS, bandwidths, psrr_1mhz, peaking):
-        print(f"ac at vctrl {point} V: bandwidth {bw / 1e6:.1f} MHz, rejection at 1 MHz {rejection:.1f} dB, peaking {peak:.2f} dB")
+        print(f"vctrl {point:.2f} V: vreg {vreg:.4f} V, gain {ratio:.4f}, margin {pad:.1f} mV, ring {1e3 * current:.3f} mA")
+    for load, bw, dc, low, lag in zip(LOADS, bandwidths, rejection_dc, rejection_1mhz, lags):
+        print(f"load at vctrl 0.{load[1:]} V: bandwidth {bw / 1e6:.1f} MHz, rejection {dc:.1f} dB at dc and {low:.1f} dB at 1 MHz, lag {lag:.2f} deg at 11.4 MHz")
     print(f"gain_min = {np.min(gain):.4f}")
     print(f"gain_max = {np.max(gain):.4f}")
     print(f"sat_margin_mv = {np.min(margin):.1f}")
     print(f"vreg_max_v = {np.max(means['v(vreg)']):.4f}")
-    print(f"load_max_ma = {1e3 * np.max(means['iring']):.3f}")
-    print(f"psrr_db_1mhz = {min(psrr_1mhz):.1f}")
-    print(f"psrr_db_dc = {min(psrr_dc):.1f}")
+    print(f"ring_max_ma = {1e3 * np.max(means['iring']):.3f}")
+    print(f"psrr_db_dc = {min(rejection_dc):.1f}")
+    print(f"psrr_db_1mhz = {min(rejection_1mhz):.1f}")
     print(f"bw_mhz = {min(bandwidths) / 1e6:.1f}")
-    print(f"peaking_db = {max(peaking):.2f}")
+    print(f"lag_11mhz_deg = {max(lags):.2f}")
 
 
 if __name__ == "__main__":

@@ -61,27 +61,30 @@ Cw_ibias_ota ibias_ota 0 {1f*wire}
 Cw_vmid vmid 0 {1f*wire}
 Cw_vcal vcal 0 {1f*wire}
 
-.options method=trap
+* rshunt gives the floating nodes (bank plates behind open switches, the
+* prescaler's dynamic nodes) a path at DC; without it the operating point
+* diverges at 0 C.
+.options method=trap rshunt=1e9
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk_out) v(vreg) i(vsense_ring) i(vsense_buffer) v(half)
-op
-let value = v(half)
+save v(clk_out) v(vreg) i(vsense_ring) i(vsense_buffer)
+let value = @vhalf[dc]
 set mid = $&value
-let value = 2 * v(half)
+let value = 2 * @vhalf[dc]
 set full = $&value
-destroy all
 
 * Each point is a run of its own. The sweep rises in vctrl, so the frequency
-* just measured bounds the next one from below (flow, for the run length) and,
-* grown by 1.6 at the foot of the window and 1.4 above it, from above (fhigh,
-* for a step of at most a 50th of a period). Steps over 8 ps stall ngspice on
-* the clk_out edges.
+* just measured bounds the next one from below (flow, for the run length).
+* The bound from above (fhigh, for a step of at most a 50th of a period)
+* carries the last growth over, scaled to the next vctrl step and widened by
+* 15%, since the gain only falls along the window. A point whose step proves
+* too coarse is run again. Steps are held to 5 ps even at the foot of the
+* window, because longer ones let ngspice stall on a clk_out edge now and then.
 set settle = 2n
 set cycles = 5
-set flow = 0.5e9
-set fhigh = 1.5e9
+set flow = 0.12e9
+set fhigh = 1e9
 foreach b2 0 1
   foreach b1 0 1
     foreach b0 0 1
@@ -91,24 +94,46 @@ foreach b2 0 1
       set index = 0
       foreach point 0.20 0.25 0.30 $mid 0.40 0.45 0.50
         alter vctrl dc = $point
-        let tstep = 1 / (50 * $fhigh)
-        if tstep > 8p
-          let tstep = 8p
+        if $index = 1
+          let value = 3 * $flow
+          set fhigh = $&value
         end
-        let tstop = $settle + $cycles / $flow
-        tran $&tstep $&tstop 0 $&tstep
-        meas tran ta when v(clk_out)=$mid rise=1 td=$settle
-        meas tran tb when v(clk_out)=$mid rise=3 td=$settle
-        let value = 2 / (tb - ta)
-        set flow = $&value
-        let value = 1.4 * value
+        if $index > 1
+          let value = $flow * exp(1.15 * ln($flow / $fprev) * ($point - $vlast) / $dvlast)
+          set fhigh = $&value
+        end
+        set done = 0
+        repeat 3
+          if $done = 0
+            let tstep = 1 / (50 * $fhigh)
+            if tstep > 5p
+              let tstep = 5p
+            end
+            let tstop = $settle + $cycles / $flow
+            tran $&tstep $&tstop 0 $&tstep
+            meas tran ta when v(clk_out)=$mid rise=1 td=$settle
+            meas tran tb when v(clk_out)=$mid rise=2 td=$settle
+            let value = 1 / (tb - ta)
+            if value * tstep < 0.02
+              set done = 1
+              set fmeas = $&value
+              wrdata ring_b{$b2}{$b1}{$b0}_p{$index}.txt v(clk_out) v(vreg) i(vsense_ring) i(vsense_buffer)
+            else
+              let value = 1.2 * value
+              set fhigh = $&value
+            end
+            destroy all
+          end
+        end
+        set fprev = $flow
+        set flow = $fmeas
         if $index = 0
-          let value = 1.6 * value / 1.4
           set flow_band = $flow
+        else
+          let value = $point - $vlast
+          set dvlast = $&value
         end
-        set fhigh = $&value
-        wrdata ring_b{$b2}{$b1}{$b0}_p{$index}.txt v(clk_out) v(vreg) i(vsense_ring) i(vsense_buffer)
-        destroy all
+        set vlast = $point
         let value = $index + 1
         set index = $&value
       end

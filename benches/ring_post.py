@@ -9,10 +9,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
-# must match the bench
+# the bench's settling time and point count
 SETTLE = 2e-9
 POINTS = 7
-WINDOW = (0.20, 0.50)
 
 SKIP_EDGES = 1
 STEPS_PER_PERIOD = 50
@@ -59,7 +58,7 @@ def point(path, vdd):
         if len(fall) != 1:
             raise measure.MeasureError(f"{path}: {len(fall)} falling edges in one period")
         duties.append((fall[0] - start) / (end - start))
-    ring_current = -measure.average_power(time, data["i(vsense_ring)"], np.ones_like(time), rises[0], rises[-1])
+    ring_current = measure.average_power(time, data["i(vsense_ring)"], np.ones_like(time), rises[0], rises[-1])
     return freq, 100 * float(np.mean(duties)), ring_current
 
 

@@ -1,5 +1,10 @@
 .subckt ring vreg vss vdd band2 band1 band0 n1 n2 n3
 
+* Each inverter sits on source resistors that carry about a third of its delay.
+* They bring K from about 6 to 3.5 per volt at mid-rail and keep most of the
+* devices' flicker noise out of the node current. The price is a frequency that
+* follows rscale by about a third, which the bands absorb.
+
 * band decoder, t<k> high while band < k
 Nt1_p1 t1_a band2 vdd vdd pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-07 pdej=1.78e-07 ; static, drives only switch gates
 Nt1_p2 t1_b band1 t1_a vdd pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-07 pdej=1.78e-07 ; static, drives only switch gates
@@ -37,67 +42,68 @@ Nt7_n1 t7_a band1 t7_b vss nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78
 Nt7_n0 t7_b band0 vss vss nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-07 pdej=1.78e-07 ; static, drives only switch gates
 
 * stage 1, n1 to n2
-Np1_a p1 n1 vreg vreg pmos_slvt l=20n nfin=128 asej=1.28e-13 adej=1.28e-13 psej=6.982e-06 pdej=6.982e-06 ; stacked slvt for flicker, sets band 7
-Np1_b n2 n1 p1 vreg pmos_slvt l=20n nfin=128 asej=1.28e-13 adej=1.28e-13 psej=6.982e-06 pdej=6.982e-06 ; stacked slvt for flicker, sets band 7
-Nn1_b n2 n1 m1 vss nmos_slvt l=20n nfin=96 asej=9.6e-14 adej=9.6e-14 psej=5.254e-06 pdej=5.254e-06 ; stacked slvt for flicker, sets band 7
-Nn1_a m1 n1 vss vss nmos_slvt l=20n nfin=96 asej=9.6e-14 adej=9.6e-14 psej=5.254e-06 pdej=5.254e-06 ; stacked slvt for flicker, sets band 7
-Cfix1 n2 vss {8.8f*cscale}
-Cb1_1 n2 c1_1 {18.9f*cscale}
-Nsw1_1 c1_1 t1 vss vss nmos_lvt l=20n nfin=22 asej=2.2e-14 adej=2.2e-14 psej=1.258e-06 pdej=1.258e-06 ; about 1 fin a fF, ron*c near 4 ps
-Cb1_2 n2 c1_2 {16.3f*cscale}
-Nsw1_2 c1_2 t2 vss vss nmos_lvt l=20n nfin=19 asej=1.9e-14 adej=1.9e-14 psej=1.096e-06 pdej=1.096e-06 ; about 1 fin a fF, ron*c near 4 ps
-Cb1_3 n2 c1_3 {14.0f*cscale}
-Nsw1_3 c1_3 t3 vss vss nmos_lvt l=20n nfin=17 asej=1.7e-14 adej=1.7e-14 psej=9.88e-07 pdej=9.88e-07 ; about 1 fin a fF, ron*c near 4 ps
-Cb1_4 n2 c1_4 {12.1f*cscale}
-Nsw1_4 c1_4 t4 vss vss nmos_lvt l=20n nfin=15 asej=1.5e-14 adej=1.5e-14 psej=8.8e-07 pdej=8.8e-07 ; about 1 fin a fF, ron*c near 4 ps
-Cb1_5 n2 c1_5 {10.4f*cscale}
-Nsw1_5 c1_5 t5 vss vss nmos_lvt l=20n nfin=13 asej=1.3e-14 adej=1.3e-14 psej=7.72e-07 pdej=7.72e-07 ; about 1 fin a fF, ron*c near 4 ps
-Cb1_6 n2 c1_6 {9.0f*cscale}
-Nsw1_6 c1_6 t6 vss vss nmos_lvt l=20n nfin=11 asej=1.1e-14 adej=1.1e-14 psej=6.64e-07 pdej=6.64e-07 ; about 1 fin a fF, ron*c near 4 ps
-Cb1_7 n2 c1_7 {7.2f*cscale}
-Nsw1_7 c1_7 t7 vss vss nmos_lvt l=20n nfin=9 asej=9e-15 adej=9e-15 psej=5.56e-07 pdej=5.56e-07 ; about 1 fin a fF, ron*c near 4 ps
+Rp1 vreg sp1 {180*rscale} ; about a third of the stage delay
+Rn1 sn1 vss {180*rscale} ; about a third of the stage delay
+Np1 n2 n1 sp1 vreg pmos_slvt l=20n nfin=256 asej=2.56e-13 adej=2.56e-13 psej=1.389e-05 pdej=1.389e-05 ; p/n 4:3 for balanced edges, sets band 7 near 6.1 GHz
+Nn1 n2 n1 sn1 vss nmos_slvt l=20n nfin=192 asej=1.92e-13 adej=1.92e-13 psej=1.044e-05 pdej=1.044e-05 ; p/n 4:3 for balanced edges, sets band 7 near 6.1 GHz
+Cfix1 n2 vss {5.5f*cscale}
+* bank, unit k switched in while band < k, 1.16 a band
+Cb1_1 n2 c1_1 {21.7f*cscale}
+Nsw1_1 c1_1 t1 vss vss nmos_lvt l=20n nfin=25 asej=2.5e-14 adej=2.5e-14 psej=1.42e-06 pdej=1.42e-06 ; ron*c near 4 ps
+Cb1_2 n2 c1_2 {18.9f*cscale}
+Nsw1_2 c1_2 t2 vss vss nmos_lvt l=20n nfin=22 asej=2.2e-14 adej=2.2e-14 psej=1.258e-06 pdej=1.258e-06 ; ron*c near 4 ps
+Cb1_3 n2 c1_3 {16.4f*cscale}
+Nsw1_3 c1_3 t3 vss vss nmos_lvt l=20n nfin=19 asej=1.9e-14 adej=1.9e-14 psej=1.096e-06 pdej=1.096e-06 ; ron*c near 4 ps
+Cb1_4 n2 c1_4 {14.4f*cscale}
+Nsw1_4 c1_4 t4 vss vss nmos_lvt l=20n nfin=17 asej=1.7e-14 adej=1.7e-14 psej=9.88e-07 pdej=9.88e-07 ; ron*c near 4 ps
+Cb1_5 n2 c1_5 {12.7f*cscale}
+Nsw1_5 c1_5 t5 vss vss nmos_lvt l=20n nfin=15 asej=1.5e-14 adej=1.5e-14 psej=8.8e-07 pdej=8.8e-07 ; ron*c near 4 ps
+Cb1_6 n2 c1_6 {11.3f*cscale}
+Nsw1_6 c1_6 t6 vss vss nmos_lvt l=20n nfin=13 asej=1.3e-14 adej=1.3e-14 psej=7.72e-07 pdej=7.72e-07 ; ron*c near 4 ps
+Cb1_7 n2 c1_7 {10.2f*cscale}
+Nsw1_7 c1_7 t7 vss vss nmos_lvt l=20n nfin=12 asej=1.2e-14 adej=1.2e-14 psej=7.18e-07 pdej=7.18e-07 ; ron*c near 4 ps
 
 * stage 2, n2 to n3
-Np2_a p2 n2 vreg vreg pmos_slvt l=20n nfin=128 asej=1.28e-13 adej=1.28e-13 psej=6.982e-06 pdej=6.982e-06 ; stacked slvt for flicker, sets band 7
-Np2_b n3 n2 p2 vreg pmos_slvt l=20n nfin=128 asej=1.28e-13 adej=1.28e-13 psej=6.982e-06 pdej=6.982e-06 ; stacked slvt for flicker, sets band 7
-Nn2_b n3 n2 m2 vss nmos_slvt l=20n nfin=96 asej=9.6e-14 adej=9.6e-14 psej=5.254e-06 pdej=5.254e-06 ; stacked slvt for flicker, sets band 7
-Nn2_a m2 n2 vss vss nmos_slvt l=20n nfin=96 asej=9.6e-14 adej=9.6e-14 psej=5.254e-06 pdej=5.254e-06 ; stacked slvt for flicker, sets band 7
-Cfix2 n3 vss {8.8f*cscale}
-Cb2_1 n3 c2_1 {18.9f*cscale}
-Nsw2_1 c2_1 t1 vss vss nmos_lvt l=20n nfin=22 asej=2.2e-14 adej=2.2e-14 psej=1.258e-06 pdej=1.258e-06 ; about 1 fin a fF, ron*c near 4 ps
-Cb2_2 n3 c2_2 {16.3f*cscale}
-Nsw2_2 c2_2 t2 vss vss nmos_lvt l=20n nfin=19 asej=1.9e-14 adej=1.9e-14 psej=1.096e-06 pdej=1.096e-06 ; about 1 fin a fF, ron*c near 4 ps
-Cb2_3 n3 c2_3 {14.0f*cscale}
-Nsw2_3 c2_3 t3 vss vss nmos_lvt l=20n nfin=17 asej=1.7e-14 adej=1.7e-14 psej=9.88e-07 pdej=9.88e-07 ; about 1 fin a fF, ron*c near 4 ps
-Cb2_4 n3 c2_4 {12.1f*cscale}
-Nsw2_4 c2_4 t4 vss vss nmos_lvt l=20n nfin=15 asej=1.5e-14 adej=1.5e-14 psej=8.8e-07 pdej=8.8e-07 ; about 1 fin a fF, ron*c near 4 ps
-Cb2_5 n3 c2_5 {10.4f*cscale}
-Nsw2_5 c2_5 t5 vss vss nmos_lvt l=20n nfin=13 asej=1.3e-14 adej=1.3e-14 psej=7.72e-07 pdej=7.72e-07 ; about 1 fin a fF, ron*c near 4 ps
-Cb2_6 n3 c2_6 {9.0f*cscale}
-Nsw2_6 c2_6 t6 vss vss nmos_lvt l=20n nfin=11 asej=1.1e-14 adej=1.1e-14 psej=6.64e-07 pdej=6.64e-07 ; about 1 fin a fF, ron*c near 4 ps
-Cb2_7 n3 c2_7 {7.2f*cscale}
-Nsw2_7 c2_7 t7 vss vss nmos_lvt l=20n nfin=9 asej=9e-15 adej=9e-15 psej=5.56e-07 pdej=5.56e-07 ; about 1 fin a fF, ron*c near 4 ps
+Rp2 vreg sp2 {180*rscale} ; about a third of the stage delay
+Rn2 sn2 vss {180*rscale} ; about a third of the stage delay
+Np2 n3 n2 sp2 vreg pmos_slvt l=20n nfin=256 asej=2.56e-13 adej=2.56e-13 psej=1.389e-05 pdej=1.389e-05 ; p/n 4:3 for balanced edges, sets band 7 near 6.1 GHz
+Nn2 n3 n2 sn2 vss nmos_slvt l=20n nfin=192 asej=1.92e-13 adej=1.92e-13 psej=1.044e-05 pdej=1.044e-05 ; p/n 4:3 for balanced edges, sets band 7 near 6.1 GHz
+Cfix2 n3 vss {5.5f*cscale}
+Cb2_1 n3 c2_1 {21.7f*cscale}
+Nsw2_1 c2_1 t1 vss vss nmos_lvt l=20n nfin=25 asej=2.5e-14 adej=2.5e-14 psej=1.42e-06 pdej=1.42e-06 ; ron*c near 4 ps
+Cb2_2 n3 c2_2 {18.9f*cscale}
+Nsw2_2 c2_2 t2 vss vss nmos_lvt l=20n nfin=22 asej=2.2e-14 adej=2.2e-14 psej=1.258e-06 pdej=1.258e-06 ; ron*c near 4 ps
+Cb2_3 n3 c2_3 {16.4f*cscale}
+Nsw2_3 c2_3 t3 vss vss nmos_lvt l=20n nfin=19 asej=1.9e-14 adej=1.9e-14 psej=1.096e-06 pdej=1.096e-06 ; ron*c near 4 ps
+Cb2_4 n3 c2_4 {14.4f*cscale}
+Nsw2_4 c2_4 t4 vss vss nmos_lvt l=20n nfin=17 asej=1.7e-14 adej=1.7e-14 psej=9.88e-07 pdej=9.88e-07 ; ron*c near 4 ps
+Cb2_5 n3 c2_5 {12.7f*cscale}
+Nsw2_5 c2_5 t5 vss vss nmos_lvt l=20n nfin=15 asej=1.5e-14 adej=1.5e-14 psej=8.8e-07 pdej=8.8e-07 ; ron*c near 4 ps
+Cb2_6 n3 c2_6 {11.3f*cscale}
+Nsw2_6 c2_6 t6 vss vss nmos_lvt l=20n nfin=13 asej=1.3e-14 adej=1.3e-14 psej=7.72e-07 pdej=7.72e-07 ; ron*c near 4 ps
+Cb2_7 n3 c2_7 {10.2f*cscale}
+Nsw2_7 c2_7 t7 vss vss nmos_lvt l=20n nfin=12 asej=1.2e-14 adej=1.2e-14 psej=7.18e-07 pdej=7.18e-07 ; ron*c near 4 ps
 
 * stage 3, n3 to n1
-Np3_a p3 n3 vreg vreg pmos_slvt l=20n nfin=128 asej=1.28e-13 adej=1.28e-13 psej=6.982e-06 pdej=6.982e-06 ; stacked slvt for flicker, sets band 7
-Np3_b n1 n3 p3 vreg pmos_slvt l=20n nfin=128 asej=1.28e-13 adej=1.28e-13 psej=6.982e-06 pdej=6.982e-06 ; stacked slvt for flicker, sets band 7
-Nn3_b n1 n3 m3 vss nmos_slvt l=20n nfin=96 asej=9.6e-14 adej=9.6e-14 psej=5.254e-06 pdej=5.254e-06 ; stacked slvt for flicker, sets band 7
-Nn3_a m3 n3 vss vss nmos_slvt l=20n nfin=96 asej=9.6e-14 adej=9.6e-14 psej=5.254e-06 pdej=5.254e-06 ; stacked slvt for flicker, sets band 7
-Cfix3 n1 vss {8.8f*cscale}
-Cb3_1 n1 c3_1 {18.9f*cscale}
-Nsw3_1 c3_1 t1 vss vss nmos_lvt l=20n nfin=22 asej=2.2e-14 adej=2.2e-14 psej=1.258e-06 pdej=1.258e-06 ; about 1 fin a fF, ron*c near 4 ps
-Cb3_2 n1 c3_2 {16.3f*cscale}
-Nsw3_2 c3_2 t2 vss vss nmos_lvt l=20n nfin=19 asej=1.9e-14 adej=1.9e-14 psej=1.096e-06 pdej=1.096e-06 ; about 1 fin a fF, ron*c near 4 ps
-Cb3_3 n1 c3_3 {14.0f*cscale}
-Nsw3_3 c3_3 t3 vss vss nmos_lvt l=20n nfin=17 asej=1.7e-14 adej=1.7e-14 psej=9.88e-07 pdej=9.88e-07 ; about 1 fin a fF, ron*c near 4 ps
-Cb3_4 n1 c3_4 {12.1f*cscale}
-Nsw3_4 c3_4 t4 vss vss nmos_lvt l=20n nfin=15 asej=1.5e-14 adej=1.5e-14 psej=8.8e-07 pdej=8.8e-07 ; about 1 fin a fF, ron*c near 4 ps
-Cb3_5 n1 c3_5 {10.4f*cscale}
-Nsw3_5 c3_5 t5 vss vss nmos_lvt l=20n nfin=13 asej=1.3e-14 adej=1.3e-14 psej=7.72e-07 pdej=7.72e-07 ; about 1 fin a fF, ron*c near 4 ps
-Cb3_6 n1 c3_6 {9.0f*cscale}
-Nsw3_6 c3_6 t6 vss vss nmos_lvt l=20n nfin=11 asej=1.1e-14 adej=1.1e-14 psej=6.64e-07 pdej=6.64e-07 ; about 1 fin a fF, ron*c near 4 ps
-Cb3_7 n1 c3_7 {7.2f*cscale}
-Nsw3_7 c3_7 t7 vss vss nmos_lvt l=20n nfin=9 asej=9e-15 adej=9e-15 psej=5.56e-07 pdej=5.56e-07 ; about 1 fin a fF, ron*c near 4 ps
+Rp3 vreg sp3 {180*rscale} ; about a third of the stage delay
+Rn3 sn3 vss {180*rscale} ; about a third of the stage delay
+Np3 n1 n3 sp3 vreg pmos_slvt l=20n nfin=256 asej=2.56e-13 adej=2.56e-13 psej=1.389e-05 pdej=1.389e-05 ; p/n 4:3 for balanced edges, sets band 7 near 6.1 GHz
+Nn3 n1 n3 sn3 vss nmos_slvt l=20n nfin=192 asej=1.92e-13 adej=1.92e-13 psej=1.044e-05 pdej=1.044e-05 ; p/n 4:3 for balanced edges, sets band 7 near 6.1 GHz
+Cfix3 n1 vss {5.5f*cscale}
+Cb3_1 n1 c3_1 {21.7f*cscale}
+Nsw3_1 c3_1 t1 vss vss nmos_lvt l=20n nfin=25 asej=2.5e-14 adej=2.5e-14 psej=1.42e-06 pdej=1.42e-06 ; ron*c near 4 ps
+Cb3_2 n1 c3_2 {18.9f*cscale}
+Nsw3_2 c3_2 t2 vss vss nmos_lvt l=20n nfin=22 asej=2.2e-14 adej=2.2e-14 psej=1.258e-06 pdej=1.258e-06 ; ron*c near 4 ps
+Cb3_3 n1 c3_3 {16.4f*cscale}
+Nsw3_3 c3_3 t3 vss vss nmos_lvt l=20n nfin=19 asej=1.9e-14 adej=1.9e-14 psej=1.096e-06 pdej=1.096e-06 ; ron*c near 4 ps
+Cb3_4 n1 c3_4 {14.4f*cscale}
+Nsw3_4 c3_4 t4 vss vss nmos_lvt l=20n nfin=17 asej=1.7e-14 adej=1.7e-14 psej=9.88e-07 pdej=9.88e-07 ; ron*c near 4 ps
+Cb3_5 n1 c3_5 {12.7f*cscale}
+Nsw3_5 c3_5 t5 vss vss nmos_lvt l=20n nfin=15 asej=1.5e-14 adej=1.5e-14 psej=8.8e-07 pdej=8.8e-07 ; ron*c near 4 ps
+Cb3_6 n1 c3_6 {11.3f*cscale}
+Nsw3_6 c3_6 t6 vss vss nmos_lvt l=20n nfin=13 asej=1.3e-14 adej=1.3e-14 psej=7.72e-07 pdej=7.72e-07 ; ron*c near 4 ps
+Cb3_7 n1 c3_7 {10.2f*cscale}
+Nsw3_7 c3_7 t7 vss vss nmos_lvt l=20n nfin=12 asej=1.2e-14 adej=1.2e-14 psej=7.18e-07 pdej=7.18e-07 ; ron*c near 4 ps
 
 Cw_t1_a t1_a vss {0.15f*wire}
 Cw_t1_b t1_b vss {0.15f*wire}
@@ -116,8 +122,8 @@ Cw_t4 t4 vss {0.15f*wire}
 Cw_t5 t5 vss {0.15f*wire}
 Cw_t6 t6 vss {0.15f*wire}
 Cw_t7 t7 vss {0.15f*wire}
-Cw_p1 p1 vss {0.15f*wire}
-Cw_m1 m1 vss {0.15f*wire}
+Cw_sp1 sp1 vss {0.15f*wire}
+Cw_sn1 sn1 vss {0.15f*wire}
 Cw_c1_1 c1_1 vss {0.15f*wire}
 Cw_c1_2 c1_2 vss {0.15f*wire}
 Cw_c1_3 c1_3 vss {0.15f*wire}
@@ -125,8 +131,8 @@ Cw_c1_4 c1_4 vss {0.15f*wire}
 Cw_c1_5 c1_5 vss {0.15f*wire}
 Cw_c1_6 c1_6 vss {0.15f*wire}
 Cw_c1_7 c1_7 vss {0.15f*wire}
-Cw_p2 p2 vss {0.15f*wire}
-Cw_m2 m2 vss {0.15f*wire}
+Cw_sp2 sp2 vss {0.15f*wire}
+Cw_sn2 sn2 vss {0.15f*wire}
 Cw_c2_1 c2_1 vss {0.15f*wire}
 Cw_c2_2 c2_2 vss {0.15f*wire}
 Cw_c2_3 c2_3 vss {0.15f*wire}
@@ -134,8 +140,8 @@ Cw_c2_4 c2_4 vss {0.15f*wire}
 Cw_c2_5 c2_5 vss {0.15f*wire}
 Cw_c2_6 c2_6 vss {0.15f*wire}
 Cw_c2_7 c2_7 vss {0.15f*wire}
-Cw_p3 p3 vss {0.15f*wire}
-Cw_m3 m3 vss {0.15f*wire}
+Cw_sp3 sp3 vss {0.15f*wire}
+Cw_sn3 sn3 vss {0.15f*wire}
 Cw_c3_1 c3_1 vss {0.15f*wire}
 Cw_c3_2 c3_2 vss {0.15f*wire}
 Cw_c3_3 c3_3 vss {0.15f*wire}
