@@ -30,9 +30,9 @@ STEP_TOLERANCE = 5e-12
 WINDOW_V = (0.20, 0.50)
 BAND_RATIO = 1.16
 
-RING_SETTLE = 3e-9
-RING_STOP = 6e-9
-OPEN_STOP = 12e-9
+RING_SETTLE = 2.5e-9
+RING_STOP = 5e-9
+OPEN_STOP = 10e-9
 CLOSED_STOP = 300e-9
 POWER_CYCLES = 10
 STEPS_PER_CYCLE = 50
@@ -170,11 +170,14 @@ Cw_prescaled prescaled 0 {{1f*wire}}
 
         # bands lie about 1.16 apart, so one run predicts the rest
         visit([4])
-        guess = 4 + int(round(np.log(TARGET_HZ / found[4]) / np.log(BAND_RATIO)))
-        visit([guess - 1, guess, guess + 1])
-        while (band := nearest()) in (min(found), max(found)) and ({band - 1, band + 1} & set(range(8))) - set(found):
-            visit([band - 1, band + 1])
-        band = nearest()
+        guess = min(7, max(0, 4 + int(round(np.log(TARGET_HZ / found[4]) / np.log(BAND_RATIO)))))
+        visit([guess])
+        while True:
+            band = nearest()
+            toward = band + (1 if found[band] < TARGET_HZ else -1)
+            if not 0 <= toward <= 7 or toward in found:
+                break
+            visit([toward])
 
         low, high = WINDOW_V
         sweep = [middle - 0.05, middle, middle + 0.05]

@@ -78,7 +78,8 @@ set full = $&value
 * just measured bounds the next one from below (flow, for the run length).
 * The bound from above (fhigh, for a step of at most a 50th of a period)
 * carries the last growth over, scaled to the next vctrl step and widened by
-* 15%, since the gain only falls along the window. A point whose step proves
+* 15%, since the gain only falls along the window (three times the last
+* frequency at the first step, where there is no growth yet). A point whose step proves
 * too coarse is run again. Steps are held to 5 ps even at the foot of the
 * window, because longer ones let ngspice stall on a clk_out edge now and then.
 set settle = 2n

@@ -21,7 +21,7 @@ Nout_n clk_out bo vss vss nmos_lvt l=20n nfin=16 asej=1.6e-14 adej=1.6e-14 psej=
 * clk_div path
 * Its bias sits 25 mV under the first inverter's threshold, so clk_div rests
 * low while the ring is stopped and the prescaler never sees a mid-rail clock.
-* Its duty cycle then falls to about 40% at the foot of the window.
+* Its duty cycle is about 45% across the window.
 Nrd_p vd vd vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7 ; 1:2 p/n sets the 25 mV offset
 Nrd_n vd vd vss vss nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7 ; 1:2 p/n sets the 25 mV offset
 Cc_div n2 xd {10f*cscale}

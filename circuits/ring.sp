@@ -2,8 +2,8 @@
 
 * Each inverter sits on source resistors that carry about a third of its delay.
 * They bring K from about 6 to 3.5 per volt at mid-rail and keep most of the
-* devices' flicker noise out of the node current. The price is a frequency that
-* follows rscale by about a third, which the bands absorb.
+* devices' flicker noise out of the node current. The price is some dependence
+* of the frequency on rscale, which the bands absorb.
 
 * band decoder, t<k> high while band < k
 Nt1_p1 t1_a band2 vdd vdd pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-07 pdej=1.78e-07 ; static, drives only switch gates
