@@ -50,9 +50,9 @@ Cw_div_clk div_clk 0 {1f*wire}
 Ndiv_n div_clk_b div_clk 0 0 nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7 ; 2 fins, about one pfd input
 Ndiv_p div_clk_b div_clk vdd vdd pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7 ; 2 fins, about one pfd input
 
-* every run starts one prescaler cycle before a terminal count: program count 2,
-* swallow count 0, prescaler in state 00 with q low; the first div_clk edge then
-* comes on the first input edge, so no input cycles are spent on start-up
+* Every run starts one prescaler cycle before a terminal count (program count 2,
+* swallow count 0, prescaler state 00 with q low). The first div_clk edge then
+* comes on the first input edge, so no input cycles are spent on start-up.
 .ic v(xdivider.xprescaler.o1)={vdd} v(xdivider.xprescaler.o2)={vdd} v(xdivider.xprescaler.y1)={vdd}
 + v(xdivider.xprescaler.y2)={vdd} v(xdivider.xprescaler.q1)=0 v(xdivider.xprescaler.qn)={vdd} v(xdivider.q)=0
 + v(xdivider.xprogram.c2)=0 v(xdivider.xprogram.c1)={vdd} v(xdivider.xprogram.c0)=0 v(xdivider.xprogram.ld)=0
@@ -62,8 +62,9 @@ Ndiv_p div_clk_b div_clk vdd vdd pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 pse
 + v(xdivider.xswallow.t1)=0 v(xdivider.xswallow.t0)=0 v(xdivider.xswallow.t1b)={vdd} v(xdivider.xswallow.t0b)={vdd}
 + v(xdivider.xswallow.f1_y)={vdd} v(xdivider.xswallow.f0_y)={vdd} v(xdivider.mc)=0
 
-* rshunt and the 5 ps step ceiling keep ngspice from stopping on a too-small step
-* just after the clock source's corners, seen at ff with steps of 10 ps and more
+* The step is held to 5 ps at 2 GHz too, because with 10 ps steps ngspice stops on a
+* too-small step just after the clock source's corners at ff. rshunt gives the
+* dynamic nodes a path to ground of 1 Tohm, which draws far less than leakage.
 .options method=trap rshunt=1e12
 .control
 set wr_singlescale

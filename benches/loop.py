@@ -31,7 +31,7 @@ WINDOW_V = (0.20, 0.50)
 BAND_RATIO = 1.16
 
 RING_SETTLE = 2.5e-9
-RING_STOP = 5e-9
+RING_STOP = 4.5e-9
 OPEN_STOP = 10e-9
 CLOSED_STOP = 300e-9
 POWER_CYCLES = 10
@@ -258,12 +258,20 @@ Cw_clk_out clk_out 0 {{1f*wire}}
             raise BenchError(f"open loop gave {len(ref_edges)} reference and {len(div_edges)} divider edges")
         driver = ref_edges[0] - trial_delay
         start_high = bool(data["v(div_clk)"][0] > half)
+        slow = np.diff(div_edges).mean() * REFERENCE_HZ
         self.log(f"open loop: divider edges {div_edges[:3] * 1e9} ns, starting {'high' if start_high else 'low'}, "
                  f"driver delay {driver * 1e12:.1f} ps, divider period {np.diff(div_edges).mean() * 1e9:.4f} ns")
-        return div_edges[0], start_high, driver
+        return div_edges[0], start_high, driver, slow
 
-    def closed_loop(self, band, icp_code, vlock, stop=CLOSED_STOP):
-        first_divider, start_high, driver = self.first_edges(band, icp_code, vlock)
+    def closed_loop(self, band, icp_code, vlock, gain, stop=CLOSED_STOP):
+        """Returns the figures and the lock vctrl that the loop was started from."""
+        first_divider, start_high, driver, slow = self.first_edges(band, icp_code, vlock)
+
+        # The ring bench runs 0.1 to 0.4 % faster than the whole loop at one vctrl, so the start is
+        # moved by the divider's own frequency error, and its first edge scaled to match.
+        vlock += float(np.log(slow)) / gain
+        first_divider /= slow
+        self.log(f"lock vctrl moved to {vlock:.5f} V for a divider {100 * (slow - 1):.3f} % slow")
         delay = first_divider - PHASE_STEP - driver
         if delay < 0:
             raise BenchError(f"the divider's first edge at {first_divider:.4g} s leaves no room for the reference")
@@ -288,7 +296,7 @@ Cw_clk_out clk_out 0 {{1f*wire}}
         end = time[-1]
         power = measure.average_power(time, -data["i(vdd)"], self.vdd, end - POWER_CYCLES / REFERENCE_HZ, end)
         return {"locked": locked, "static_phase_error_ps": mean * 1e12, "lock_ns": lock_time * 1e9,
-                "power_mw": power * 1e3, "cpu_s": seconds}
+                "power_mw": power * 1e3, "cpu_s": seconds, "vctrl_lock_v": vlock}
 
 
 def choose_icp(gain):
@@ -298,8 +306,8 @@ def choose_icp(gain):
 def run(bench, stop=CLOSED_STOP):
     band, vlock, gain = bench.lock_point()
     icp_code = choose_icp(gain)
-    figures = bench.closed_loop(band, icp_code, vlock, stop)
-    figures |= {"band": band, "icp_code": icp_code, "vctrl_lock_v": vlock, "k_lock_per_v": gain}
+    figures = bench.closed_loop(band, icp_code, vlock, gain, stop)
+    figures |= {"band": band, "icp_code": icp_code, "k_lock_per_v": gain}
     figures["bench_cpu_s"] = sum(bench.cpu.values())
     return figures
 

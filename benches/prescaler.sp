@@ -29,8 +29,8 @@ Cw_load load 0 {1f*wire}
 Cw_mc_unused mc_unused 0 {1f*wire}
 Cw_div_clk div_clk 0 {1f*wire}
 
-* each run starts from every node at 0 V, since the prescaler must leave any
-* power-up state by itself; the first output periods are not judged
+* Each run starts with every node at 0 V, because the prescaler must leave any
+* power-up state by itself. The first three output periods are not judged.
 .options method=trap
 .control
 set wr_singlescale

@@ -32,3 +32,94 @@ Bad input to the power and tuning-gain measurements
    average_power gave nan for a current that was not finite and a bare ValueError for unequal
    lengths, and tuning_gain divided by zero for two points at one vctrl. Both now raise a
    measurement error.
+
+Regulator, bias and loop filter
+-------------------------------
+
+Filter leakage through a floating vmid
+   With preset low, the divider's off switches let vmid drift to about 0.6 V, and the filter's slvt
+   switches then fed 500 nA into vctrl at ss, worth hundreds of picoseconds of static phase error.
+   The bias cell now parks vmid and vcal at vdd between presets and the filter switches are NMOS
+   only, so they sit at negative gate-source voltage and leak a few nanoamperes. A delay chain
+   opens the divider's bottom switch only after the filter switches are off.
+
+Divider source resistance
+   Switch on-resistance was about 75 Ω per 96 fins, which gave 156 Ω of vmid source resistance at
+   ss. A 512-fin lvt top switch and a 640-fin rvt bottom switch bring it to 92 Ω, and the bottom
+   resistor was trimmed to centre vmid within about 2 mV.
+
+Regulator peaking at light load
+   The ring draws only 0.03 to 0.8 mA, not the 1 to 3 mA first assumed. At light load the pass gate
+   sat near vdd, the OTA load left saturation, G reached 1.17 at vctrl = 0.20 V and the response
+   peaked by 3 to 4 dB. A 0.4 mA bleeder on vreg, Miller compensation and stacked OTA devices fixed
+   it.
+
+Supply rejection at the top of the window at ss
+   Rejection was 34 dB at vctrl = 0.50 V, because the single pass device sat at the edge of
+   saturation. The pass device is now two stacked slvt devices, G was lowered from 1.03 to 1.01 and
+   the OTA loads grew to 16 fins, giving 45.8 dB at 1 MHz.
+
+Operating point of large regulator decks
+   A deck holding the ring with several regulator and bias copies failed its operating point with
+   NaN on every node, and the failure came and went with unrelated edits. The regulator bench now
+   starts its transients from zero with uic and takes rejection and bandwidth from step responses.
+
+Start-up current in the bias cell
+   The start-up pull-up drew 7.5 to 11 µA at all times. Its gate now sits on the reference-resistor
+   node, so it drops to about 1 µA once the reference runs.
+
+PFD and charge pump
+-------------------
+
+Overlap too long in the first PFD
+   Reset was taken from the buffered outputs through a chain of rvt inverters, which gave 106 ps of
+   up/down overlap at tt and 120 ps at ss. Reset now comes from the latch nodes through one 3-fin rvt
+   NAND, which gives 40 to 65 ps over the corners.
+
+Up/down mismatch at the top of the window
+   Mismatch reached 9.2% at ss with vctrl = 0.50 V, because the matching amplifier's output cannot go
+   below its tail node and the 2-fin up units then lacked headroom. 4-fin up units and 16-fin PMOS
+   switches let the bias rest higher, and mismatch fell to 2.1%.
+
+Current into vctrl with the pump disabled
+   Turning only the current sources off left 77 nA, carried by the still-toggling switches from the
+   dummy node. Pass gates now hold the main switches off and the dummies on while the follower keeps
+   the node behind them at vctrl, which leaves 9 to 130 pA.
+
+Skew between up and upb
+   upb rose 5 ps after up fell, because the inverter ahead of the matching pass gate was weak on its
+   rising edge. A 5-fin PMOS there brings every edge pair within 1 ps.
+
+PFD start-up state
+   With ref and div both low, the PFD's reset loop has a mid-level operating point besides idle,
+   and ngspice can resolve it with dn held high, which would pump from t = 0 and abort some
+   transients. The benches start the two state latches low. In the product the preset phase with
+   the pump disabled covers power-up. The reset is still ended by the faster of the two latches, so
+   a start state with one latch set relies on the next edge to clear it; this is open.
+
+Ring and output buffer
+----------------------
+
+Tuning gain too high
+   The first ring (stacked slvt devices, no degeneration) gave K of 4.6 to 7.1 per volt at tt and up
+   to 8.5 at ss and 0 °C, because at vreg near 0.36 V the devices sit close to threshold. Single slvt
+   devices at twice the fins on 180 Ω source resistors bring K at the 5.0 GHz lock point to about 4
+   per volt at tt. The cost is a wider spread of the bands with temperature.
+
+Operating point at 0 °C
+   The buffer biased clk_div at mid-rail at DC, and the prescaler's dynamic stages then made the
+   operating point diverge. clk_div is now biased 25 mV below threshold, so it rests low, and the
+   benches give floating nodes a DC path with rshunt = 1 GΩ.
+
+Time step too small on clk_out edges
+   Steps of 8 ps or more sometimes stopped ngspice on a clk_out edge. The ring bench caps the step
+   at 5 ps.
+
+Duty cycle at ss and 105 °C
+   The buffer's last PMOS rose too slowly into 20 fF, giving 44% at 8.8 GHz. The last stage is now
+   20:16 fins and the middle one 6:5, giving 48.4 to 50.6% everywhere.
+
+Frequency search in the ring bench
+   A first guess of 0.5 GHz was too high for band 0 at 0.20 V and 0 °C, and the failed measurement
+   broke the points after it. The bench now starts at 0.12 GHz, carries the last growth into the
+   next guess and reruns any point whose step was too coarse.
