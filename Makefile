@@ -3,7 +3,7 @@ CONFIG := signoff/pll.toml
 WIRE ?= 1
 REPORT := build/signoff/pll-w$(WIRE)/report.json
 
-.PHONY: all signoff results test pytest pending tables swap requirements
+.PHONY: all signoff results plots test pytest pending tables swap requirements
 
 all: signoff results
 
@@ -15,6 +15,9 @@ signoff:
 
 results:
 	$(PYTHON) scripts/results.py $(REPORT)
+
+plots:
+	$(PYTHON) scripts/plots.py build/signoff/pll-w$(WIRE)/spec doc/plots
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,9 +1,4 @@
-"""Closed loop on transistors at level 10, started at the measured lock point with a 100 ps phase step.
-
-Run by signoff once a corner, from the repository root, with SIGNOFF_HEADER, SIGNOFF_NETLIST,
-SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_CORNER set. scripts/swap_loop.py runs the same steps on a
-netlist with some blocks behavioural.
-"""
+"""Closed loop on transistors at level 10, started at the measured lock point with a 100 ps phase step."""
 
 import os
 import re

@@ -66,7 +66,6 @@ def main():
     parser.add_argument("--wire", default="1")
     parser.add_argument("--folder", default="/tmp/loop/swap")
     parser.add_argument("--stop-ns", type=float, default=loop.CLOSED_STOP * 1e9, help="length of the closed-loop run")
-    parser.add_argument("--divider", help="stand-in for circuits/divider.sp")
     arguments = parser.parse_args()
 
     chosen = {"all": set(BLOCKS), "none": set()}.get(arguments.behavioural)
@@ -74,8 +73,6 @@ def main():
         chosen = {name.strip() for name in arguments.behavioural.split(",") if name.strip()}
         if unknown := chosen - set(BLOCKS):
             raise SystemExit(f"unknown blocks: {', '.join(sorted(unknown))}")
-    if arguments.divider:
-        loop.PARENTS[0] = Path(arguments.divider).resolve()
 
     folder = Path(arguments.folder)
     folder.mkdir(parents=True, exist_ok=True)

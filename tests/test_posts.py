@@ -967,7 +967,7 @@ def test_loop_pump_code_nearest_the_design_product(gain, code):
 @pytest.mark.parametrize("divider_high", [False, True], ids=["divider starts low", "divider starts high"])
 def test_loop_closed_figures(tmp_path, divider_high):
     bench = fake_loop(tmp_path, divider_high=divider_high)
-    figures = bench.closed_loop(6, 3, 0.34, stop=120e-9)
+    figures = bench.closed_loop(6, 3, 0.34, 3.0, stop=120e-9)
     # the last edge outside 10 ps of the 2 ps mean is the fourth, 13 ps late
     fourth = 2.5e-9 - 100e-12 + 3 / loop.REFERENCE_HZ + 13e-12
     assert figures["locked"] == 1
@@ -982,7 +982,7 @@ def test_loop_closed_figures(tmp_path, divider_high):
     ({"static_error": 60e-12}, 60.0), ({"static_error": -60e-12}, 60.0), ({"wobble": 15e-12}, 2.0),
 ], ids=["60 ps late", "60 ps early", "wobbling"])
 def test_loop_closed_unlocked(tmp_path, settings, error):
-    figures = fake_loop(tmp_path, **settings).closed_loop(6, 3, 0.34, stop=120e-9)
+    figures = fake_loop(tmp_path, **settings).closed_loop(6, 3, 0.34, 3.0, stop=120e-9)
     assert figures["locked"] == 0
     assert figures["static_phase_error_ps"] == pytest.approx(error, abs=0.5)
 
@@ -991,7 +991,7 @@ def test_loop_closed_unlocked(tmp_path, settings, error):
                          ids=["pump busy before the first edges", "first edges 120 ps apart", "one open edge"])
 def test_loop_closed_rejects(tmp_path, settings):
     with pytest.raises(loop.BenchError):
-        fake_loop(tmp_path, **settings).closed_loop(6, 3, 0.34, stop=120e-9)
+        fake_loop(tmp_path, **settings).closed_loop(6, 3, 0.34, 3.0, stop=120e-9)
 
 
 def test_loop_run(tmp_path):
