@@ -99,7 +99,8 @@ signoff/pending under that part's key until the part lands.
        such runs need two waves on 8 cores.
      - The loop bench starts at the measured lock vctrl with a 100 ps phase step and runs 300 ns.
        Circuit faults aim at short benches.
-     - Bench loop prints its own CPU time (cpu_s) at every corner.
+     - Bench loop prints its own CPU time at every corner. In run pll-w1 at commit dd7ed1c the
+       whole bench took 657, 640 and 675 CPU-seconds at tt, ss and ff (schematic).
    * - DR-11
      - minor
      - The register check accepted N = 0, P = 0, S = 0 and N = 8, P = 2, S = 2.
@@ -116,7 +117,8 @@ signoff/pending under that part's key until the part lands.
        loads 0 still divides level 10 correctly, while level 5 divides by 12 and locks at 3.0 GHz.
      - Bench divider on transistors: ring cycles per div_clk for all eleven (P, S) pairs at the
        lowest and highest ring frequencies.
-     - Bench divider, row divider_errors.
+     - Bench divider at every corner, 0 and 105 °C, rows divider_errors, divider_judged and
+       divider_pairs.
    * - R2-2
      - serious
      - K found from two 64-cycle counts 50 mV apart is wrong by up to 25% at K = 2 per volt, so

@@ -123,3 +123,51 @@ Frequency search in the ring bench
    A first guess of 0.5 GHz was too high for band 0 at 0.20 V and 0 °C, and the failed measurement
    broke the points after it. The bench now starts at 0.12 GHz, carries the last growth into the
    next guess and reruns any point whose step was too coarse.
+
+Divider
+-------
+
+div_clk polarity
+   The div_clk buffer was fed from the inverted terminal-count node, so div_clk was low during the
+   terminal count and rose one prescaler cycle late. Each period still counted N, and only the
+   divider bench, which starts from a forced state, showed it. The buffer now takes the true node.
+
+Operating point of the TSPC stages
+   The DC operating point failed because the TSPC dynamic nodes have no DC path. The divider benches
+   start their transients from 0 V with uic, which also exercises power-up.
+
+Time step too small at ff
+   With 10 ps steps ngspice stopped at ff and 0 °C shortly after the clock source's corners. Extra
+   driver capacitance, xmu, abstol and offset source levels did not hold. Capping the step at 5 ps
+   fixed it at every corner.
+
+Divider bench run time
+   Starting every pair from power-up and judging three periods took 6.4 CPU-minutes. Each pair now
+   starts one prescaler cycle before a terminal count and judges two periods, about 4.4 minutes.
+
+Closing the loop
+----------------
+
+The loop was closed first with every block behavioural (behavioural/), then the blocks were swapped
+to transistors one at a time with scripts/swap_loop.py. The bias, loop filter, regulator, ring and
+output buffer swapped with no fault.
+
+PFD starting with dn high
+   With the PFD and pump on transistors the loop failed to lock: the PFD came up with dn high and
+   pumped from t = 0, so the first compared edges were 551 ps apart and the loop slipped cycles. The
+   loop bench starts the PFD's two state latches low.
+
+Floating TSPC nodes in the loop decks
+   With the divider on transistors the ring measurements of the loop bench failed their operating
+   point. Every loop deck now sets rshunt = 1 GΩ, which moves the static phase by about 0.1 ps.
+
+Divider edge at t = 0
+   The transistor divider starts with div_clk high, and the PFD took that level as an edge just after
+   t = 0. A clearing reference pulse was tried and rejected, because it moved vctrl and shifted the
+   first divider edge by 19 ps. The reference now starts at the divider's own level, so the PFD gives
+   one joint up and down pulse that nets no charge.
+
+Start vctrl off at ss
+   At ss the ring bench put the lock vctrl 1.3 mV low, because a ring alone runs 0.1 to 0.4% faster
+   than the same ring inside the loop. Lock then took 181 ns. The bench now corrects the start vctrl
+   and the reference placement by the divider period that its open-loop run measures.

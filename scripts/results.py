@@ -45,7 +45,11 @@ def main(report_path):
             source = f"{netlist}, bench {bench}"
         else:
             worst, where, source = "not measured", "", ""
-        state = "stretch, " + status.get(name, "not run") if row.get("stretch") else status.get(name, "not run")
+        if row.get("stretch"):
+            met = seen and ("max" not in row or value <= row["max"]) and ("min" not in row or value >= row["min"])
+            state = "stretch, " + ("met" if met else "missed" if seen else "not measured")
+        else:
+            state = status.get(name, "not run")
         print(f"| {name} | {limit} | {worst} | {where} | {source} | {state} |")
     print(f"\nFrom {report_path.parent.name}, verdict {report['verdict']}.")
 
