@@ -852,6 +852,7 @@ class FakeLoop(loop.LoopBench):
     dn_at = None
     divider_edges_open = None
     short = 0.0
+    open_slow = 1.0
 
     def simulate(self, name, body, control, parents=False):
         state = {"vband2": 0, "vband1": 0, "vband0": 0, "vctrl": self.vdd / 2}
@@ -889,9 +890,11 @@ class FakeLoop(loop.LoopBench):
         if closed:
             errors = np.full(len(cycles), self.static_error) + self.wobble * (-1.0) ** cycles
             errors[:len(self.phase_errors)] = self.phase_errors
-            div_rises = self.first_divider + self.start_shift - loop.PHASE_STEP + period * cycles + errors
+            # started at the corrected vctrl, the divider runs at the reference rate from its scaled first edge
+            first = self.first_divider / self.open_slow
+            div_rises = first + self.start_shift - loop.PHASE_STEP + period * cycles + errors
         else:
-            div_rises = self.first_divider + period * cycles
+            div_rises = self.first_divider + period * self.open_slow * cycles
             if self.divider_edges_open is not None:
                 div_rises = div_rises[:self.divider_edges_open]
         div_falls = div_rises + period / 2
@@ -976,6 +979,13 @@ def test_loop_closed_figures(tmp_path, divider_high):
     assert figures["power_mw"] == pytest.approx(0.7 * 1.2, rel=1e-6)
     # the reference starts at the divider's level, so the PFD sees no edge at t = 0
     assert (load_wrdata(tmp_path / "closed.txt")["v(ref)"][0] > 0.35) == divider_high
+
+
+@pytest.mark.parametrize("slow", [1.004, 0.996], ids=["divider slow", "divider fast"])
+def test_loop_start_corrected_for_divider_rate(tmp_path, slow):
+    figures = fake_loop(tmp_path, open_slow=slow).closed_loop(6, 3, 0.34, 3.0, stop=120e-9)
+    assert figures["vctrl_lock_v"] == pytest.approx(0.34 + np.log(slow) / 3.0, abs=1e-7)
+    assert figures["locked"] == 1
 
 
 @pytest.mark.parametrize("settings, error", [
