@@ -3,9 +3,7 @@
 import os
 from pathlib import Path
 
-import numpy as np
-
-from measure import MeasureError, crossings, division_errors, figure, load_wrdata
+from measure import MeasureError, crossings, division_errors, figure, load_columns, supply_level
 
 FREQUENCIES = ["2e9", "7e9"]
 PAIRS = [(3, 1), (3, 2), (4, 0), (4, 1), (4, 2), (5, 0), (5, 1), (5, 2), (6, 0), (6, 1), (6, 2)]
@@ -14,14 +12,9 @@ PERIODS_PER_RUN = 2
 
 def judge(path, modulus):
     """Wrong periods and periods judged in one run; a period that never came counts as wrong."""
-    columns = load_wrdata(path)
-    for name in ("v(clk)", "v(div_clk)", "v(vdd)"):
-        if name not in columns:
-            raise MeasureError(f"{path}: no column {name}")
+    columns = load_columns(path, ("v(clk)", "v(div_clk)", "v(vdd)"))
     time = columns["time"]
-    supply = float(np.median(columns["v(vdd)"]))
-    if supply <= 0.3:
-        raise MeasureError(f"{path}: supply reads {supply:g} V")
+    supply = supply_level(columns, path)
     clock_edges = crossings(time, columns["v(clk)"], supply / 2, "rise")
     if len(clock_edges) < PERIODS_PER_RUN * modulus:
         raise MeasureError(f"{path}: {len(clock_edges)} input edges, the run stopped early")

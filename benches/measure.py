@@ -49,6 +49,23 @@ def load_wrdata(path):
     return columns
 
 
+def load_columns(path, names):
+    """load_wrdata, failing unless every named column is present."""
+    columns = load_wrdata(path)
+    for name in names:
+        if name not in columns:
+            raise MeasureError(f"{path}: no column {name}")
+    return columns
+
+
+def supply_level(columns, path, column="v(vdd)", least=0.3):
+    """Median of the supply column, failing if it reads at or below least volts."""
+    supply = float(np.median(columns[column]))
+    if supply <= least:
+        raise MeasureError(f"{path}: supply reads {supply:g} V")
+    return supply
+
+
 def crossings(time, value, level, edge="rise"):
     """Times at which value crosses level in the given direction, interpolated linearly."""
     time = np.asarray(time, dtype=float)

@@ -5,21 +5,16 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import MeasureError, crossings, division_errors, figure, load_wrdata
+from measure import MeasureError, crossings, division_errors, figure, load_columns, supply_level
 
 STARTUP_EDGES = 3
 MIN_PERIODS = 24
 
 
 def judge(path, ratio, mode_high):
-    columns = load_wrdata(path)
-    for name in ("v(clk)", "v(q)", "v(mc)", "v(vdd)"):
-        if name not in columns:
-            raise MeasureError(f"{path}: no column {name}")
+    columns = load_columns(path, ("v(clk)", "v(q)", "v(mc)", "v(vdd)"))
     time = columns["time"]
-    supply = float(np.median(columns["v(vdd)"]))
-    if supply <= 0.3:
-        raise MeasureError(f"{path}: supply reads {supply:g} V")
+    supply = supply_level(columns, path)
     mode = columns["v(mc)"][len(time) // 10:]
     held = np.min(mode) > 0.9 * supply if mode_high else np.max(mode) < 0.1 * supply
     if not held:

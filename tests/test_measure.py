@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from measure import (MeasureError, average_power, band_overlap, crossings, division_errors, figure,
-                     frequency, load_wrdata, lock_decision, phase_errors, tuning_gain)
+                     frequency, load_columns, load_wrdata, lock_decision, phase_errors, supply_level,
+                     tuning_gain)
 
 
 def write(tmp_path, text, name="run.txt"):
@@ -14,6 +15,24 @@ def write(tmp_path, text, name="run.txt"):
 
 
 # load_wrdata
+
+def test_load_columns_requires_every_name(tmp_path):
+    path = write(tmp_path, "time v(a) v(vdd)\n0 0.1 0.7\n1e-9 0.2 0.7\n")
+    assert set(load_columns(path, ["v(a)", "v(vdd)"])) == {"time", "v(a)", "v(vdd)"}
+    with pytest.raises(MeasureError, match="no column v\\(b\\)"):
+        load_columns(path, ["v(a)", "v(b)"])
+
+
+@pytest.mark.parametrize("values, level", [([0.7, 0.7, 0.69], 0.7), ([0.665, 0.0, 0.665], 0.665)])
+def test_supply_level_is_the_median(values, level):
+    assert supply_level({"v(vdd)": np.array(values)}, "run.txt") == pytest.approx(level)
+
+
+@pytest.mark.parametrize("values", [[0.0, 0.0, 0.0], [0.3, 0.3, 0.7]])
+def test_supply_level_rejects_a_dead_supply(values):
+    with pytest.raises(MeasureError, match="supply reads"):
+        supply_level({"v(vdd)": np.array(values)}, "run.txt")
+
 
 def test_load_wrdata_reads_named_columns(tmp_path):
     path = write(tmp_path, " time            v(a)            v(b)\n"

@@ -383,19 +383,11 @@ def test_checker_accepts_a_good_cell():
     ("voltage_source", "voltage source"),
     ("include_line", "control line .include"),
     ("added_resistor_term", "{value*rscale}"),
-])
-def test_checker_rejects(case, message):
-    path = CASES / f"{case}.sp"
-    problems = check_contents(path, extra=[path]) + check_wire_loads(path) + check_bulks(path)
-    assert len(problems) == 1 and message in problems[0], report(problems) or "no problem found"
-
-
-@pytest.mark.parametrize("case, message", [
     ("missing_wire_load", "net mid carries no wire load"),
     ("port_wire_load", "loads port y"),
     ("wrong_bulk", "np1 has its bulk on stack"),
 ])
-def test_checker_rejects_wiring(case, message):
+def test_checker_rejects(case, message):
     path = CASES / f"{case}.sp"
     problems = check_contents(path, extra=[path]) + check_wire_loads(path) + check_bulks(path)
     assert len(problems) == 1 and message in problems[0], report(problems) or "no problem found"
