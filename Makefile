@@ -7,19 +7,20 @@ REPORT := build/signoff/pll-w$(WIRE)/report.json
 
 all: signoff results
 
+# make and make test install what they import, so a fresh machine needs no set-up of its own
 requirements:
-	$(PYTHON) -m pip install --quiet -r requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-signoff:
+signoff: requirements
 	signoff run $(CONFIG) -D wire=$(WIRE)
 
-results:
+results: requirements
 	$(PYTHON) scripts/results.py $(REPORT)
 
-plots:
+plots: requirements
 	$(PYTHON) scripts/plots.py build/signoff/pll-w$(WIRE)/spec doc/plots
 
-pytest:
+pytest: requirements
 	$(PYTHON) -m pytest -q tests
 
 pending:
@@ -30,8 +31,8 @@ test: pytest
 	signoff run $(CONFIG)
 	@$(MAKE) --no-print-directory pending
 
-tables:
+tables: requirements
 	$(PYTHON) scripts/tables.py tables
 
-swap:
+swap: requirements
 	$(PYTHON) scripts/swap_loop.py

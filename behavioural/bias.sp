@@ -1,4 +1,4 @@
-.subckt bias_beh vdd vss en preset ibias_cp ibias_ota vmid vcal
+.subckt bias_beh vdd vss en preset cal_side ibias_cp ibias_ota vmid vcal
 .func high(x) {0.5*(1+tanh(20*(x/v(vdd,vss)-0.5)))}
 
 * mirror outputs with 50 mV of compliance

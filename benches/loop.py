@@ -112,7 +112,7 @@ vctrl vctrl 0 {vdd / 2:.6g}
 vband2 band2 0 0
 vband1 band1 0 0
 vband0 band0 0 0
-xbias vdd 0 vdd 0 ibias_cp ibias_ota vmid vcal bias
+xbias vdd 0 vdd 0 0 ibias_cp ibias_ota vmid vcal bias
 * stands in for the pump's bias diode
 Nsink ibias_cp ibias_cp 0 0 nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7
 xregulator vdd 0 vdd ibias_ota vctrl vreg regulator
@@ -223,7 +223,7 @@ xdrive1 ref_source ref_mid vdrv 0 reference_inverter
 xdrive2 ref_mid ref vdrv 0 reference_inverter
 Cw_ref_mid ref_mid 0 {{1f*wire}}
 Cw_ref ref 0 {{1f*wire}}
-x1 vdd 0 ref vdd vdd {"vdd" if pump_on else "0"} 0 0 {tie["b2"]} {tie["b1"]} {tie["b0"]}
+x1 vdd 0 ref vdd vdd {"vdd" if pump_on else "0"} 0 0 0 {tie["b2"]} {tie["b1"]} {tie["b0"]}
 + {tie["i2"]} {tie["i1"]} {tie["i0"]} {tie["p2"]} {tie["p1"]} {tie["p0"]} {tie["s1"]} {tie["s0"]}
 + clk_out div_clk pll_core
 Cload clk_out 0 {{20f*cscale}}

@@ -12,14 +12,14 @@ Ndrv2_p preset preset_b vdrv vdrv pmos_lvt l=20n nfin=8 asej=8e-15 adej=8e-15 ps
 Ndrv2_n preset preset_b 0 0 nmos_lvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=5.02e-7 pdej=5.02e-7 ; drives both filters and both bias cells
 
 * preset to vmid
-xbias vdd 0 vdd preset ibias_cp ibias_ota vmid vcal bias
+xbias vdd 0 vdd preset 0 ibias_cp ibias_ota vmid vcal bias
 xfilter vdd 0 vctrl preset 0 vmid vcal loop_filter
 Nota_diode ibias_ota ibias_ota 0 0 nmos_lvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=4.39e-7 pdej=4.39e-7 ; regulator bias diode
 * pump disabled during the preset, largest code
 xpump vdd 0 0 vdd 0 vdd ibias_cp vdd vdd vdd 0 vctrl charge_pump
 
 * preset to vcal
-xbias_cal vdd_cal 0 vdd_cal preset ibias_cp_cal ibias_ota_cal vmid_cal vcal_cal bias
+xbias_cal vdd_cal 0 vdd_cal preset 0 ibias_cp_cal ibias_ota_cal vmid_cal vcal_cal bias
 xfilter_cal vdd_cal 0 vctrl_cal preset vdd_cal vmid_cal vcal_cal loop_filter
 Nota_diode_cal ibias_ota_cal ibias_ota_cal 0 0 nmos_lvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=4.39e-7 pdej=4.39e-7 ; regulator bias diode
 xpump_cal vdd_cal 0 0 vdd_cal 0 vdd_cal ibias_cp_cal vdd_cal vdd_cal vdd_cal 0 vctrl_cal charge_pump

@@ -25,7 +25,7 @@ ven en 0 {enable*vdd}
 vhold vctrl 0 {vdd/2+vdelta}
 
 * bias cell with preset low; ibias_ota ends in a diode like the regulator's
-xbias vdd 0 vdd 0 ibias ibias_ota vmid vcal bias
+xbias vdd 0 vdd 0 0 ibias ibias_ota vmid vcal bias
 Nota ibias_ota ibias_ota 0 0 nmos_lvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=5.02e-7 pdej=5.02e-7
 
 xpfd vdd 0 ref div up upb dn dnb pfd

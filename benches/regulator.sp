@@ -11,7 +11,7 @@ vsweep vctrl 0 pwl(0 0.20 12n 0.20 12.5n 0.25 18n 0.25 18.5n 0.30 24n 0.30 24.5n
 + 30.5n 0.40 36n 0.40 36.5n 0.45 42n 0.45 42.5n 0.50 48n 0.50)
 
 * regulator under test, bias from the bias cell
-xbias vdd 0 vdd 0 ibias_cp ibias_ota vmid vcal bias
+xbias vdd 0 vdd 0 0 ibias_cp ibias_ota vmid vcal bias
 Ncp_diode ibias_cp ibias_cp 0 0 nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7 ; stands in for the pump's bias diode
 xreg vdd 0 ven ibias_ota vctrl vreg regulator
 vring vreg vring_sense 0
@@ -41,7 +41,7 @@ Cw_prescaled prescaled 0 {1f*wire}
 * step at 45 ns give the transfers by Fourier transform in the post script
 vdd_step020 vdd_step020 0 pwl(0 {vdd} 20n {vdd} 20.02n {vdd+0.01})
 vctrl_step020 vctrl_step020 0 pwl(0 0.20 45n 0.20 45.02n 0.205)
-xbias_step020 vdd_step020 0 vdd_step020 0 cp_step020 ota_step020 vmid_step020 vcal_step020 bias
+xbias_step020 vdd_step020 0 vdd_step020 0 0 cp_step020 ota_step020 vmid_step020 vcal_step020 bias
 Ncp_step020 cp_step020 cp_step020 0 0 nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7 ; stands in for the pump's bias diode
 xreg_step020 vdd_step020 0 vdd_step020 ota_step020 vctrl_step020 vreg_step020 regulator
 Rload_step020 vreg_step020 0 1k
@@ -52,7 +52,7 @@ Cw_vctrl_step020 vctrl_step020 0 {1f*wire}
 
 vdd_step035 vdd_step035 0 pwl(0 {vdd} 20n {vdd} 20.02n {vdd+0.01})
 vctrl_step035 vctrl_step035 0 pwl(0 0.35 45n 0.35 45.02n 0.355)
-xbias_step035 vdd_step035 0 vdd_step035 0 cp_step035 ota_step035 vmid_step035 vcal_step035 bias
+xbias_step035 vdd_step035 0 vdd_step035 0 0 cp_step035 ota_step035 vmid_step035 vcal_step035 bias
 Ncp_step035 cp_step035 cp_step035 0 0 nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7 ; stands in for the pump's bias diode
 xreg_step035 vdd_step035 0 vdd_step035 ota_step035 vctrl_step035 vreg_step035 regulator
 Rload_step035 vreg_step035 0 1k
@@ -63,7 +63,7 @@ Cw_vctrl_step035 vctrl_step035 0 {1f*wire}
 
 vdd_step050 vdd_step050 0 pwl(0 {vdd} 20n {vdd} 20.02n {vdd+0.01})
 vctrl_step050 vctrl_step050 0 pwl(0 0.50 45n 0.50 45.02n 0.505)
-xbias_step050 vdd_step050 0 vdd_step050 0 cp_step050 ota_step050 vmid_step050 vcal_step050 bias
+xbias_step050 vdd_step050 0 vdd_step050 0 0 cp_step050 ota_step050 vmid_step050 vcal_step050 bias
 Ncp_step050 cp_step050 cp_step050 0 0 nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7 ; stands in for the pump's bias diode
 xreg_step050 vdd_step050 0 vdd_step050 ota_step050 vctrl_step050 vreg_step050 regulator
 Rload_step050 vreg_step050 0 1k

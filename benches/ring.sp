@@ -29,7 +29,7 @@ Nd0b_p band0 band0_mid vdrv vdrv pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 pse
 Nd0b_n band0 band0_mid 0 0 nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7
 
 * blocks under test
-xbias vdd 0 vdd 0 ibias_cp ibias_ota vmid vcal bias
+xbias vdd 0 vdd 0 0 ibias_cp ibias_ota vmid vcal bias
 Ncp_diode ibias_cp ibias_cp 0 0 nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7 ; stands in for the pump's bias diode
 xregulator vdd_ring 0 vdd ibias_ota vctrl vreg regulator
 xring vreg 0 vdd_ring band2 band1 band0 n1 n2 n3 ring

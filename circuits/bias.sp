@@ -1,4 +1,4 @@
-.subckt bias vdd vss en preset ibias_cp ibias_ota vmid vcal
+.subckt bias vdd vss en preset cal_side ibias_cp ibias_ota vmid vcal
 
 * enable
 Nenb_p enb en vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7

@@ -1,6 +1,6 @@
-.subckt pll_core vdd vss ref en_bias en_reg en_cp preset sel_cal band2 band1 band0 icp2 icp1 icp0
+.subckt pll_core vdd vss ref en_bias en_reg en_cp preset sel_cal cal_side band2 band1 band0 icp2 icp1 icp0
 + p2 p1 p0 s1 s0 clk_out div_clk
-xbias vdd vss en_bias preset ibias_cp ibias_ota vmid vcal bias
+xbias vdd vss en_bias preset cal_side ibias_cp ibias_ota vmid vcal bias
 xpfd vdd vss ref div_clk up upb dn dnb pfd
 xpump vdd vss up upb dn dnb ibias_cp icp2 icp1 icp0 en_cp vctrl charge_pump
 xfilter vdd vss vctrl preset sel_cal vmid vcal loop_filter

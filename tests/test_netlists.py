@@ -14,7 +14,7 @@ CELLS = tomllib.loads((ROOT / "signoff" / "pll.toml").read_text())["library"]["c
 PARENTS = [name for name in ("divider", "pll_core") if (CIRCUITS / f"{name}.sp").is_file()]
 
 PORTS = {
-    "bias": "vdd vss en preset ibias_cp ibias_ota vmid vcal",
+    "bias": "vdd vss en preset cal_side ibias_cp ibias_ota vmid vcal",
     "pfd": "vdd vss ref div up upb dn dnb",
     "charge_pump": "vdd vss up upb dn dnb ibias icp2 icp1 icp0 en vctrl",
     "loop_filter": "vdd vss vctrl preset sel_cal vmid vcal",
