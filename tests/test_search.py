@@ -1,0 +1,133 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import search  # noqa: E402
+
+VMID_HZ = 2.2e9
+
+
+def table(gain_per_v, ratio=1.16, base=VMID_HZ):
+    def frequency(band, offset_v):
+        return base * ratio ** band * math.exp(gain_per_v * offset_v)
+    return frequency
+
+
+def counts(frequency, error=(0, 0, 0)):
+    step = search.STEP_MV * 1e-3
+    return ([search.count(frequency(band, 0.0), error=error[0]) for band in range(8)],
+            [search.count(frequency(band, step), error=error[1]) for band in range(8)],
+            [search.count(frequency(band, -step), error=error[2]) for band in range(8)])
+
+
+def true_offset_mv(frequency, gain, level, band):
+    return 1e3 * math.log((10 + level) * 250e6 / frequency(band, 0.0)) / gain
+
+
+def test_ln_q_known_values():
+    one = 1 << search.LN_BITS
+    assert search.ln_q(1000, 1000) == 0
+    assert search.ln_q(1221, 1000) / one == pytest.approx(math.log(1.221), abs=2e-3)
+    assert search.ln_q(1000, 1221) == -search.ln_q(1221, 1000)
+
+
+def test_divide_truncates_toward_zero():
+    assert search.divide(7, 2) == 3
+    assert search.divide(-7, 2) == -3
+    assert search.divide(7, -2) == -3
+    with pytest.raises(search.SearchError):
+        search.divide(1, 0)
+
+
+def test_offset_prediction_matches_an_exponential_band():
+    frequency = table(4.0)
+    choices = search.search(*counts(frequency))
+    for choice in choices:
+        assert choice.accepted
+        truth = true_offset_mv(frequency, 4.0, choice.level, choice.band)
+        assert choice.offset_mv == pytest.approx(truth, abs=0.5)
+
+
+def test_band_nearest_the_target_is_kept():
+    frequency = table(4.0)
+    choices = search.search(*counts(frequency))
+    for choice in choices:
+        others = [abs(true_offset_mv(frequency, 4.0, choice.level, band) - search.TARGET_MV) for band in range(8)]
+        assert others[choice.band] == pytest.approx(min(others), abs=0.5)
+
+
+@pytest.mark.parametrize("gain, code", [(7.2, 0), (6.0, 1), (4.0, 3), (2.0, 7), (30.0, 0), (1.0, 7)])
+def test_pump_code_for_a_known_gain(gain, code):
+    frequency = table(gain)
+    middle, high, _ = counts(frequency)
+    assert search.pump_code(high[4], middle[4]) == code
+
+
+def test_pump_code_uses_the_side_of_the_lock_point():
+    # steep below vmid, shallow above: a level locking below must take the steep side's code
+    def frequency(band, offset_v):
+        gain = 8.0 if offset_v < 0 else 2.5
+        return VMID_HZ * 1.16 ** band * math.exp(gain * offset_v)
+    middle, high, low = counts(frequency)
+    below = search.choose_level(0, [count * 2 for count in middle], [count * 2 for count in high],
+                                [count * 2 for count in low])
+    assert below.offset_mv < 0
+    assert below.code == 0
+    above = search.choose_level(0, [int(count * 0.9) for count in middle], [int(count * 0.9) for count in high],
+                                [int(count * 0.9) for count in low])
+    assert above.offset_mv > 0
+    assert above.code == round(math.log(7.2 / 2.5, 1.2))
+
+
+def test_level_no_band_covers_is_refused():
+    frequency = table(4.0, base=0.5e9)
+    choices = search.search(*counts(frequency))
+    assert not choices[10].accepted
+    assert choices[10].band == 7
+
+
+def test_ties_go_to_the_lower_band():
+    middle = [1000] * 8
+    high = [1100] * 8
+    low = [900] * 8
+    choice = search.choose_level(0, middle, high, low)
+    assert choice.band == 0
+
+
+def test_band_that_does_not_tune_is_skipped():
+    frequency = table(4.0)
+    middle, high, low = counts(frequency)
+    keep = search.choose_level(10, middle, high, low).band
+    high[keep] = middle[keep]
+    low[keep] = middle[keep]
+    assert search.choose_level(10, middle, high, low).band != keep
+
+
+@pytest.mark.parametrize("bad", [0, -3, None, 2.5, True])
+def test_garbled_counts_fail(bad):
+    middle, high, low = counts(table(4.0))
+    middle[3] = bad
+    with pytest.raises(search.SearchError):
+        search.search(middle, high, low)
+
+
+def test_missing_band_fails():
+    middle, high, low = counts(table(4.0))
+    with pytest.raises(search.SearchError):
+        search.search(middle[:7], high, low)
+
+
+def test_level_out_of_range_fails():
+    middle, high, low = counts(table(4.0))
+    with pytest.raises(search.SearchError):
+        search.choose_level(11, middle, high, low)
+
+
+def test_count_of_a_known_frequency():
+    assert search.count(2.5e9) == 1024
+    assert search.count(2.5e9, error=-1) == 1023
+    with pytest.raises(search.SearchError):
+        search.count(float("nan"))
