@@ -218,3 +218,200 @@ def tuning_gain(vctrl, freq):
 def figure(name, value):
     """One figure line as signoff reads it."""
     print(f"{name} = {value:.6g}")
+
+
+# block measurements of the model bench
+
+def window_levels(time, node, supply, current, windows, least_edges=2):
+    """Frequency of a ring node, mean supply and mean current in each (start, stop) window.
+
+    The node is crossed half-way between its own extremes in the window. A window holding fewer
+    than least_edges rising crossings gives None in place of its entry.
+    """
+    time = np.asarray(time, dtype=float)
+    arrays = [np.asarray(values, dtype=float) for values in (node, supply, current)]
+    if any(values.shape != time.shape for values in arrays):
+        raise MeasureError("node, supply and current must match the time axis")
+    found = []
+    for start, stop in windows:
+        if stop > time[-1] and stop - time[-1] < 1e-3 * (stop - start):
+            stop = time[-1]
+        if not time[0] <= start < stop <= time[-1]:
+            raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the run")
+        inside = (time >= start) & (time <= stop)
+        if np.count_nonzero(inside) < 4:
+            raise MeasureError(f"window {start:.4g} to {stop:.4g} s holds too few samples")
+        wave = arrays[0][inside]
+        level = (wave.max() + wave.min()) / 2
+        edges = crossings(time[inside], wave, level)
+        if len(edges) < least_edges or wave.max() - wave.min() < 0.05:
+            found.append(None)
+            continue
+        grid = time[inside]
+        span = grid[-1] - grid[0]
+        found.append({"f_hz": (len(edges) - 1) / (edges[-1] - edges[0]),
+                      "vreg_v": float(np.trapezoid(arrays[1][inside], grid) / span),
+                      "i_a": float(np.trapezoid(arrays[2][inside], grid) / span)})
+    return found
+
+
+def dynamic_resistance(voltage_low, voltage_high, current_low, current_high):
+    """dV/dI between two operating points of a load, which must draw more at the higher voltage."""
+    values = [voltage_low, voltage_high, current_low, current_high]
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError(f"operating points are not finite: {values}")
+    if not (voltage_high > voltage_low and current_high > current_low):
+        raise MeasureError(f"the load does not draw more at the higher voltage: {values}")
+    return (voltage_high - voltage_low) / (current_high - current_low)
+
+
+def value_before(time, value, moment, span=0.2e-9):
+    """Mean of value over span just before moment."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    inside = (time >= moment - span) & (time <= moment)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"too few samples just before {moment:.4g} s")
+    return float(np.mean(value[inside]))
+
+
+def preset_residual(time, nodes, target, moment):
+    """Distance from target of the node furthest from it at moment, with its sign."""
+    time = np.asarray(time, dtype=float)
+    if not time[0] <= moment <= time[-1]:
+        raise MeasureError(f"{moment:.4g} s lies outside the run")
+    if not nodes:
+        raise MeasureError("no node to judge")
+    distances = [float(np.interp(moment, time, np.asarray(node, dtype=float))) - target for node in nodes]
+    return max(distances, key=abs)
+
+
+def filter_fit(frequency, admittance):
+    """R1, C1 and C2 of R1 in series with C1, C2 in shunt, fitted to the admittance at the node.
+
+    Z (s (C1 + C2) + s^2 R1 C1 C2) = 1 + s R1 C1 is linear in a = C1 + C2, b = R1 C1 C2 and
+    c = R1 C1, so the fit is a linear least-squares one over every frequency, weighted to unit error.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    if frequency.shape != admittance.shape or len(frequency) < 3:
+        raise MeasureError("a filter fit needs three or more frequencies, each with its admittance")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(admittance))) or np.any(admittance == 0):
+        raise MeasureError("the admittance holds a value that is zero or not finite")
+    s = 2j * np.pi * frequency
+    impedance = 1 / admittance
+    columns = np.column_stack((impedance * s, impedance * s ** 2, -s))
+    scale = np.abs(columns).max(axis=0)
+    rows = np.vstack((np.real(columns / scale), np.imag(columns / scale)))
+    target = np.concatenate((np.ones(len(s)), np.zeros(len(s))))
+    solution = np.linalg.lstsq(rows, target, rcond=None)[0] / scale
+    total, product, time_constant = solution
+    if not (total > 0 and product > 0 and time_constant > 0):
+        raise MeasureError(f"the admittance is not that of R1 with C1 and C2: {solution}")
+    c2 = product / time_constant
+    c1 = total - c2
+    if not c1 > 0:
+        raise MeasureError(f"C1 fitted as {c1:.4g} F")
+    model = 1 / ((1 + s * time_constant) / (s * total + s ** 2 * product))
+    if np.max(np.abs(model - admittance) / np.abs(admittance)) > 0.05:
+        raise MeasureError("the admittance departs from R1 with C1 and C2 by more than 5%")
+    return {"r1_ohm": float(time_constant / c1), "c1_f": float(c1), "c2_f": float(c2)}
+
+
+def held_current(time, driven, idle, current, window):
+    """Mean current over window while driven is high and idle low."""
+    time = np.asarray(time, dtype=float)
+    start, stop = window
+    if time[-1] < stop:
+        raise MeasureError(f"the run ends at {time[-1]:.3g} s, before the window")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 5:
+        raise MeasureError("too few samples in the window")
+    high = np.asarray(driven, dtype=float)[inside]
+    low = np.asarray(idle, dtype=float)[inside]
+    supply = max(np.max(high), np.max(low))
+    if supply <= 0 or np.min(high) < 0.9 * supply or np.max(low) > 0.1 * supply:
+        raise MeasureError("the driven output is not held high with the other low")
+    grid = time[inside]
+    return float(np.trapezoid(np.asarray(current, dtype=float)[inside], grid) / (grid[-1] - grid[0]))
+
+
+def edge_delay(time, cause, effect, level):
+    """Time from the first rising crossing of cause to the first rising crossing of effect after it."""
+    causes = crossings(time, cause, level)
+    if not len(causes):
+        raise MeasureError("the cause never rises")
+    effects = crossings(time, effect, level)
+    effects = effects[effects > causes[0]]
+    if not len(effects):
+        raise MeasureError("the effect never rises after the cause")
+    return float(effects[0] - causes[0])
+
+
+def overlaps(time, first, second, level):
+    """Length of every interval in which both signals lie above level, whole intervals only."""
+    both = np.minimum(np.asarray(first, dtype=float), np.asarray(second, dtype=float))
+    rises = crossings(time, both, level, "rise")
+    falls = crossings(time, both, level, "fall")
+    found = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if len(later):
+            found.append(float(later[0] - rise))
+    if not found:
+        raise MeasureError("the two signals are never high together")
+    return found
+
+
+def settling_time(time, value, start, final, share=0.95):
+    """Time from start until value last rises through share of final, which must be positive.
+
+    A value still below share of final at the end of the run fails.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or not time[0] <= start < time[-1]:
+        raise MeasureError("the run does not reach past start")
+    if not final > 0:
+        raise MeasureError(f"the final value {final:.4g} is not positive")
+    after = time >= start
+    times, values = time[after], value[after]
+    below = np.nonzero(values < share * final)[0]
+    if not len(below):
+        return 0.0
+    last = below[-1]
+    if last == len(values) - 1:
+        raise MeasureError(f"the value is still short of {share:.0%} of {final:.4g} at the end of the run")
+    edge = crossings(times[last:last + 2], values[last:last + 2], share * final)
+    return float(edge[0] - start)
+
+
+def divider_delay(time, clock, output, level):
+    """Mean time from each rising output edge back to the latest rising clock edge before it."""
+    clocks = crossings(time, clock, level)
+    outputs = crossings(time, output, level)
+    delays = []
+    for edge in outputs:
+        earlier = clocks[clocks < edge]
+        if len(earlier):
+            delays.append(edge - earlier[-1])
+    if not delays:
+        raise MeasureError("no output edge follows a clock edge")
+    return float(np.mean(delays))
+
+
+def model_error_pct(model_errors, transistor_errors, step, cycles):
+    """Largest difference between two phase-error sequences over their first cycles edges, as a
+    percentage of the step. Both start with the step itself."""
+    model_errors = np.asarray(model_errors, dtype=float)
+    transistor_errors = np.asarray(transistor_errors, dtype=float)
+    if step <= 0 or cycles < 2:
+        raise MeasureError("the step must be positive and two or more cycles compared")
+    for name, errors in (("model", model_errors), ("transistor", transistor_errors)):
+        if errors.ndim != 1 or len(errors) < cycles:
+            raise MeasureError(f"the {name} gives {errors.size} phase errors, fewer than {cycles}")
+        if not np.all(np.isfinite(errors[:cycles])):
+            raise MeasureError(f"the {name} phase errors hold a value that is not finite")
+        if abs(errors[0] - step) > 0.05 * step:
+            raise MeasureError(f"the {name}'s first phase error is {errors[0]:.4g} s, not the step of {step:.4g} s")
+    return float(100 * np.max(np.abs(model_errors[:cycles] - transistor_errors[:cycles])) / step)

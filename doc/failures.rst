@@ -171,3 +171,32 @@ Start vctrl off at ss
    At ss the ring bench put the lock vctrl 1.3 mV low, because a ring alone runs 0.1 to 0.4% faster
    than the same ring inside the loop. Lock then took 181 ns. The bench now corrects the start vctrl
    and the reference placement by the divider period that its open-loop run measures.
+
+Model and loop benches
+----------------------
+
+clk_out period drifting after the start
+   Band-table points read on clk_out drifted by 0.8% over the first 10 ns, while the ring node n1
+   settled within 0.05% by 3 ns. The output buffer's ac coupling (200 kΩ with 10 fF) was still
+   moving its switching point. The band table is now read on n1, whose frequency clk_out follows
+   once settled.
+
+Regulator ringing after a vctrl step
+   The band table steps vctrl through its points in one run per band. After a 50 mV step the ring
+   period undershoots and rings for about 2.5 ns (0.7% low after 1.2 ns, within 0.03% after 3 ns,
+   tt). Holding each point 3 ns would have doubled the table's cost, so each point is held 1.2 ns
+   before its window. The error is worth about 2 mV of lock vctrl, inside the search's guard.
+
+Time step in the band table
+   A 12 ps step cap stopped ngspice with 'timestep too small' on the bias cell's tail node in the
+   band-table staircase. The table keeps 8 ps at most and 25 steps to the shortest period.
+
+Pump code steps in one run
+   Stepping the pump code every 1.5 ns in one run left the up current up to 1% short of a run with
+   the code fixed, since the up legs settle more slowly than the down legs. A 2.5 ns hold agrees
+   within 0.2%.
+
+Up current 98 ns after en rises
+   The model bench at tt (first run, old pump) measured the up current of the level-10 code
+   reaching 95% of its held value 97.9 ns after en rises, against 0.7 ns for the down current. This
+   is the fault of R-6 in the design review, which the pump carries.

@@ -1,0 +1,413 @@
+import copy
+import math
+
+import numpy as np
+import pytest
+
+import loop
+import measure
+from measure import MeasureError
+
+
+def square(time, frequency, low=0.0, high=0.35, phase=0.0):
+    """Square-ish wave with finite edges: a clipped sine."""
+    return low + (high - low) * np.clip(0.5 + 2 * np.sin(2 * np.pi * frequency * time + phase), 0, 1)
+
+
+# ring windows
+
+def test_window_levels_of_a_known_clock():
+    time = np.arange(0, 6e-9, 2e-12)
+    frequency = np.where(time < 3e-9, 2e9, 4e9)
+    phase = 2 * np.pi * np.cumsum(frequency) * 2e-12
+    node = 0.35 * np.clip(0.5 + 2 * np.sin(phase), 0, 1)
+    supply = np.where(time < 3e-9, 0.30, 0.36)
+    current = np.where(time < 3e-9, 200e-6, 320e-6)
+    found = measure.window_levels(time, node, supply, current, [(1e-9, 2.9e-9), (4e-9, 6e-9)])
+    assert found[0]["f_hz"] == pytest.approx(2e9, rel=2e-3)
+    assert found[1]["f_hz"] == pytest.approx(4e9, rel=2e-3)
+    assert found[0]["vreg_v"] == pytest.approx(0.30)
+    assert found[1]["i_a"] == pytest.approx(320e-6)
+
+
+def test_window_levels_marks_a_window_without_a_period():
+    time = np.arange(0, 6e-9, 2e-12)
+    node = square(time, 0.4e9)
+    found = measure.window_levels(time, node, node, node, [(0.5e-9, 1.5e-9), (0.0, 6e-9)])
+    assert found[0] is None
+    assert found[1]["f_hz"] == pytest.approx(0.4e9, rel=1e-3)
+
+
+def test_window_levels_rejects_a_window_outside_the_run():
+    time = np.arange(0, 2e-9, 2e-12)
+    node = square(time, 3e9)
+    with pytest.raises(MeasureError):
+        measure.window_levels(time, node, node, node, [(1e-9, 3e-9)])
+    with pytest.raises(MeasureError):
+        measure.window_levels(time, node[:-1], node, node, [(0, 1e-9)])
+
+
+def test_staircase_knots_hold_each_level():
+    knots = loop.staircase_knots([0.2, 0.3, 0.4], [1e-9, 2e-9, 1e-9], edge=20e-12)
+    expected = [(0.0, 0.2), (1e-9, 0.2), (1.02e-9, 0.3), (3e-9, 0.3), (3.02e-9, 0.4)]
+    assert np.allclose(knots, expected, rtol=1e-9, atol=0)
+
+
+def test_table_points_rise_and_keep_the_bias_levels():
+    bias = {"vmid_v": 0.355, "vcal_high_v": 0.405, "vcal_low_v": 0.305}
+    assert loop.table_points(bias) == pytest.approx([0.20, 0.2525, 0.305, 0.355, 0.405, 0.4525, 0.50])
+    high = loop.table_points({"vmid_v": 0.392, "vcal_high_v": 0.442, "vcal_low_v": 0.342})
+    assert high == pytest.approx([0.20, 0.271, 0.342, 0.392, 0.442, 0.471, 0.50])
+
+
+def test_table_points_refuse_levels_out_of_order():
+    with pytest.raises(loop.BenchError):
+        loop.table_points({"vmid_v": 0.355, "vcal_high_v": 0.355, "vcal_low_v": 0.305})
+    with pytest.raises(loop.BenchError):
+        loop.table_points({"vmid_v": 0.45, "vcal_high_v": 0.51, "vcal_low_v": 0.40})
+
+
+# operating point
+
+@pytest.mark.parametrize("order", [1, -1], ids=["rising", "given falling"])
+def test_dynamic_resistance(order):
+    if order == 1:
+        assert measure.dynamic_resistance(0.35, 0.36, 300e-6, 320e-6) == pytest.approx(500.0)
+    else:
+        with pytest.raises(MeasureError):
+            measure.dynamic_resistance(0.36, 0.35, 320e-6, 300e-6)
+
+
+def test_dynamic_resistance_rejects_a_current_of_the_wrong_sign():
+    with pytest.raises(MeasureError):
+        measure.dynamic_resistance(0.35, 0.36, -300e-6, -320e-6)
+    with pytest.raises(MeasureError):
+        measure.dynamic_resistance(0.35, math.nan, 300e-6, 320e-6)
+
+
+# preset
+
+def test_preset_residual_picks_the_node_furthest_off_with_its_sign():
+    time = np.linspace(0, 40e-9, 401)
+    near = np.full_like(time, 0.351)
+    far = np.full_like(time, 0.346)
+    assert measure.preset_residual(time, [near, far], 0.350, 38e-9) == pytest.approx(-0.004)
+    assert measure.preset_residual(time, [far, near], 0.350, 38e-9) == pytest.approx(-0.004)
+    assert measure.preset_residual(time, [near + 0.01, far], 0.350, 38e-9) == pytest.approx(0.011)
+
+
+def test_preset_residual_rejects_a_moment_outside_the_run():
+    time = np.linspace(0, 40e-9, 401)
+    with pytest.raises(MeasureError):
+        measure.preset_residual(time, [time], 0.35, 41e-9)
+    with pytest.raises(MeasureError):
+        measure.preset_residual(time, [], 0.35, 10e-9)
+
+
+def test_value_before():
+    time = np.linspace(0, 10e-9, 1001)
+    value = np.where(time < 5e-9, 0.3, 0.7)
+    assert measure.value_before(time, value, 4.9e-9) == pytest.approx(0.3)
+    with pytest.raises(MeasureError):
+        measure.value_before(time[:2], value[:2], 20e-9)
+
+
+# filter
+
+def admittance(frequency, r1, c1, c2):
+    s = 2j * np.pi * frequency
+    return s * c2 + s * c1 / (1 + s * r1 * c1)
+
+
+def test_filter_fit_of_a_known_filter():
+    frequency = np.logspace(4, 10, 121)
+    found = measure.filter_fit(frequency, admittance(frequency, 4e3, 20e-12, 0.45e-12))
+    assert found["r1_ohm"] == pytest.approx(4e3, rel=1e-3)
+    assert found["c1_f"] == pytest.approx(20e-12, rel=1e-3)
+    assert found["c2_f"] == pytest.approx(0.45e-12, rel=1e-3)
+
+
+def test_filter_fit_tells_c1_from_c2():
+    frequency = np.logspace(4, 10, 121)
+    found = measure.filter_fit(frequency, admittance(frequency, 2e3, 10e-12, 1e-12))
+    assert (found["r1_ohm"], found["c1_f"], found["c2_f"]) == pytest.approx((2e3, 10e-12, 1e-12), rel=1e-3)
+
+
+def test_filter_fit_rejects_what_is_not_the_filter():
+    frequency = np.logspace(4, 10, 61)
+    with pytest.raises(MeasureError):
+        measure.filter_fit(frequency, 1 / np.full(len(frequency), 1e3, dtype=complex))
+    with pytest.raises(MeasureError):
+        measure.filter_fit(frequency[:2], admittance(frequency[:2], 4e3, 20e-12, 0.45e-12))
+    broken = admittance(frequency, 4e3, 20e-12, 0.45e-12)
+    broken[5] = np.nan
+    with pytest.raises(MeasureError):
+        measure.filter_fit(frequency, broken)
+
+
+# pump
+
+def test_held_current_and_its_levels():
+    time = np.linspace(0, 2e-9, 201)
+    high = np.full_like(time, 0.7)
+    low = np.zeros_like(time)
+    current = np.full_like(time, 20e-6)
+    assert measure.held_current(time, high, low, current, (1.2e-9, 2e-9)) == pytest.approx(20e-6)
+    with pytest.raises(MeasureError):
+        measure.held_current(time, low, high, current, (1.2e-9, 2e-9))
+    with pytest.raises(MeasureError):
+        measure.held_current(time, high, low, current, (1.2e-9, 3e-9))
+
+
+def test_edge_delay_and_its_order():
+    time = np.linspace(0, 2e-9, 2001)
+    cause = np.clip((time - 0.3e-9) / 20e-12, 0, 1) * 0.7
+    effect = np.clip((time - 0.355e-9) / 20e-12, 0, 1) * 0.7
+    assert measure.edge_delay(time, cause, effect, 0.35) == pytest.approx(55e-12, abs=1e-13)
+    with pytest.raises(MeasureError):
+        measure.edge_delay(time, effect, cause, 0.35)
+
+
+def test_overlaps_of_two_pulses():
+    time = np.linspace(0, 10e-9, 10001)
+    first = np.where(((time > 1e-9) & (time < 1.30e-9)) | ((time > 5e-9) & (time < 5.06e-9)), 0.7, 0.0)
+    second = np.where(((time > 1.25e-9) & (time < 1.30e-9)) | ((time > 5.01e-9) & (time < 5.06e-9)), 0.7, 0.0)
+    assert measure.overlaps(time, first, second, 0.35) == pytest.approx([50e-12, 50e-12], abs=2e-12)
+    with pytest.raises(MeasureError):
+        measure.overlaps(time, first, np.zeros_like(time), 0.35)
+
+
+@pytest.mark.parametrize("tau, expected", [(2e-9, 2e-9 * math.log(20)), (20e-9, 20e-9 * math.log(20))])
+def test_settling_time_of_a_first_order_rise(tau, expected):
+    time = np.linspace(0, 200e-9, 20001)
+    value = np.where(time < 2e-9, 0.0, 20e-6 * (1 - np.exp(-(time - 2e-9) / tau)))
+    assert measure.settling_time(time, value, 2e-9, 20e-6) == pytest.approx(expected, rel=5e-3)
+
+
+def test_settling_time_judges_the_last_entry():
+    time = np.linspace(0, 100e-9, 10001)
+    value = np.full_like(time, 20e-6)
+    value[(time > 30e-9) & (time < 40e-9)] = 10e-6
+    assert measure.settling_time(time, value, 2e-9, 20e-6) == pytest.approx(38e-9, abs=0.02e-9)
+
+
+def test_settling_time_rejects_an_unsettled_or_negative_current():
+    time = np.linspace(0, 100e-9, 10001)
+    with pytest.raises(MeasureError):
+        measure.settling_time(time, 20e-6 * np.ones_like(time), 2e-9, -20e-6)
+    rising = 18e-6 * time / time[-1]
+    with pytest.raises(MeasureError):
+        measure.settling_time(time, rising, 2e-9, 20e-6)
+
+
+# divider
+
+def test_divider_delay_is_taken_from_the_latest_clock_edge():
+    time = np.linspace(0, 10e-9, 100001)
+    period = 200e-12
+    clock = square(time, 1 / period, high=0.7, phase=-np.pi / 2)
+    output = np.zeros_like(time)
+    clock_edges = measure.crossings(time, clock, 0.35)
+    for edge in clock_edges[[10, 30]]:
+        output[(time > edge + 77e-12) & (time < edge + 400e-12)] = 0.7
+    assert measure.divider_delay(time, clock, output, 0.35) == pytest.approx(77e-12, abs=0.3e-12)
+    with pytest.raises(MeasureError):
+        measure.divider_delay(time, clock, np.zeros_like(time), 0.35)
+
+
+# comparison
+
+def test_model_error_is_the_largest_difference_in_either_direction():
+    transistor = 100e-12 * np.exp(-np.arange(30) / 8)
+    above = transistor.copy()
+    above[6] += 7e-12
+    below = transistor.copy()
+    below[12] -= 9e-12
+    assert measure.model_error_pct(above, transistor, 100e-12, 30) == pytest.approx(7.0)
+    assert measure.model_error_pct(below, transistor, 100e-12, 30) == pytest.approx(9.0)
+    assert measure.model_error_pct(transistor, below, 100e-12, 30) == pytest.approx(9.0)
+
+
+def test_model_error_looks_at_the_first_cycles_only():
+    transistor = np.zeros(40)
+    transistor[0] = 100e-12
+    model = transistor.copy()
+    model[35] = 50e-12
+    assert measure.model_error_pct(model, transistor, 100e-12, 30) == 0.0
+    assert measure.model_error_pct(model, transistor, 100e-12, 40) == pytest.approx(50.0)
+
+
+@pytest.mark.parametrize("change", ["short", "sign", "nan", "step"])
+def test_model_error_rejects_bad_sequences(change):
+    transistor = 100e-12 * np.exp(-np.arange(30) / 8)
+    model = transistor.copy()
+    if change == "short":
+        model = model[:20]
+    elif change == "sign":
+        model = -model
+    elif change == "nan":
+        model[4] = np.nan
+    with pytest.raises(MeasureError):
+        measure.model_error_pct(model, transistor, -100e-12 if change == "step" else 100e-12, 30)
+
+
+# parameters
+
+def parameters():
+    points = [0.20, 0.255, 0.305, 0.355, 0.405, 0.455, 0.50]
+    table = {"vctrl_v": points, "f_hz": {str(band): [1e9 * (band + 1) * (1 + index) for index in range(7)]
+                                         for band in range(8)}}
+    return {"corner": "tt", "temp_c": 25.0, "vdd": 0.7, "rscale": 1.0, "cscale": 1.0, "wire": 1.0,
+            "f_ref_hz": 250e6, "window_v": [0.2, 0.5], "vmid_v": 0.355, "vcal_high_v": 0.405, "vcal_low_v": 0.305,
+            "band_table": {"0": table, "105": copy.deepcopy(table)},
+            "pump": {"up_a": [5e-6] * 8, "down_a": [5e-6] * 8, "settle_up_s": 1e-9, "settle_down_s": 1e-9},
+            "pump_design_ratio": 1.2, "filter": {"r1_ohm": 4e3, "c1_f": 20e-12, "c2_f": 0.45e-12},
+            "preset_residual_v": 1e-3,
+            "regulator": {"gain": 1.01, "f_hz": [1e3, 1e6, 1e9], "h_re": [1.01, 1.0, 0.1], "h_im": [0.0, -0.1, -0.5]},
+            "supply": {"df_rel_per_v": 0.03, "buffer_delay_s_per_v": 0.0},
+            "delays": {"pfd_s": 50e-12, "divider_s": 80e-12}, "pfd_overlap_s": 50e-12, "noise": None}
+
+
+def test_check_parameters_accepts_a_whole_dict():
+    assert loop.check_parameters(parameters()) is not None
+
+
+@pytest.mark.parametrize("path, value", [
+    (("pump", "up_a"), [5e-6] * 7), (("filter", "c1_f"), math.nan), (("vmid_v",), None),
+    (("regulator", "h_re"), []), (("delays", "pfd_s"), "50p"), (("supply", "df_rel_per_v"), math.inf),
+    (("pump", "settle_up_s"), True),
+], ids=["seven codes", "nan", "none", "empty", "text", "infinite", "bool"])
+def test_check_parameters_rejects_a_bad_entry(path, value):
+    params = parameters()
+    node = params
+    for key in path[:-1]:
+        node = node[key]
+    node[path[-1]] = value
+    with pytest.raises(loop.BenchError):
+        loop.check_parameters(params)
+
+
+@pytest.mark.parametrize("path", [("preset_residual_v",), ("pump", "settle_down_s"), ("delays", "divider_s"),
+                                  ("band_table", "105"), ("noise",)])
+def test_check_parameters_rejects_a_missing_entry(path):
+    params = parameters()
+    node = params
+    for key in path[:-1]:
+        node = node[key]
+    del node[path[-1]]
+    with pytest.raises(loop.BenchError):
+        loop.check_parameters(params)
+
+
+def test_check_parameters_rejects_a_band_that_falls():
+    params = parameters()
+    params["band_table"]["0"]["f_hz"]["3"][4] = 1e8
+    with pytest.raises(loop.BenchError):
+        loop.check_parameters(params)
+
+
+def test_check_parameters_for_the_loop_needs_less():
+    params = parameters()
+    for name in ("preset_residual_v", "supply", "noise"):
+        del params[name]
+    params["band_table"] = {"25": params["band_table"]["0"]}
+    del params["pump"]["settle_up_s"], params["pump"]["settle_down_s"]
+    assert loop.check_parameters(params, full=False) is not None
+    with pytest.raises(loop.BenchError):
+        loop.check_parameters(params)
+
+
+@pytest.mark.parametrize("gain, code", [(7.2, 0), (6.0, 1), (3.5, 4), (2.0, 7), (1.0, 7), (9.0, 0)])
+def test_code_for_gain_steps_by_1_2(gain, code):
+    assert loop.code_for_gain(gain) == code
+
+
+def test_predicted_lock_interpolates_in_log_frequency():
+    points = [0.2, 0.3, 0.4]
+    rows = {2: [2e9, 4e9, 8e9]}
+    assert loop.predicted_lock(rows, points, 2, 4e9 * math.sqrt(2)) == pytest.approx(0.35)
+    with pytest.raises(loop.BenchError):
+        loop.predicted_lock(rows, points, 2, 9e9)
+
+
+def test_print_figures_refuses_a_missing_or_odd_figure(capsys):
+    loop.print_figures({"a": 1.5, "b": 2}, ["a", "b"])
+    assert capsys.readouterr().out == "a = 1.5\nb = 2\n"
+    with pytest.raises(loop.BenchError):
+        loop.print_figures({"a": 1.5}, ["a", "b"])
+    with pytest.raises(loop.BenchError):
+        loop.print_figures({"a": math.nan}, ["a"])
+    loop.print_figures({"a": 1.5}, ["a", "b"], optional=["b"])
+
+
+def test_main_refuses_an_unknown_bench():
+    assert loop.main(["both"]) == 2
+    assert loop.main([]) == 2
+
+
+def bench_environment(monkeypatch, folder):
+    for name, value in {"SIGNOFF_DIR": folder, "SIGNOFF_HEADER": folder / "header.sp",
+                        "SIGNOFF_NETLIST": folder / "cells.spice", "SIGNOFF_VDD": "0.7", "SIGNOFF_CORNER": "tt",
+                        "SIGNOFF_TEMP": "25", "SIGNOFF_RSCALE": "1.0", "SIGNOFF_CSCALE": "1.0"}.items():
+        monkeypatch.setenv(name, str(value))
+
+
+def test_main_prints_the_loop_figures_in_order(tmp_path, monkeypatch, capsys):
+    bench_environment(monkeypatch, tmp_path)
+    figures = {name: 1.0 for name in loop.LOOP_FIGURES}
+
+    def fake(bench, environment, watch, judge_lock):
+        watch("closed loop", lambda: None)
+        return figures | {"model_error_pct": 7.5, "extra": 3.0}
+
+    monkeypatch.setattr(loop, "loop_bench", fake)
+    assert loop.main(["loop"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    names = [line.split(" = ")[0] for line in lines]
+    assert names == loop.LOOP_FIGURES + ["cpu_closed_loop_s", "cpu_s"]
+    assert "model_error_pct = 7.5" in lines
+
+
+@pytest.mark.parametrize("damage", ["missing", "nan", "raises"])
+def test_main_prints_nothing_when_a_figure_fails(tmp_path, monkeypatch, capsys, damage):
+    bench_environment(monkeypatch, tmp_path)
+
+    def fake(bench, environment, watch, judge_lock):
+        figures = {name: 1.0 for name in loop.LOW_FIGURES}
+        if damage == "missing":
+            del figures["model_error_pct"]
+        elif damage == "nan":
+            figures["model_error_pct"] = math.nan
+        else:
+            raise loop.BenchError("no lock")
+        return figures
+
+    monkeypatch.setattr(loop, "loop_bench", fake)
+    assert loop.main(["loop_low"]) == 1
+    assert " = " not in capsys.readouterr().out
+
+
+def test_main_prints_coverage_alone_in_a_coverage_run(tmp_path, monkeypatch, capsys):
+    bench_environment(monkeypatch, tmp_path)
+    monkeypatch.setattr(loop, "model_bench", lambda bench, environment, watch: ({"uncovered_levels": 2}, {"coverage_only": 1}))
+    assert loop.main(["model"]) == 0
+    names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
+    assert names == ["uncovered_levels", "cpu_s"]
+
+
+@pytest.mark.parametrize("title, corner, temp, expected", [
+    ("* tt", "tt", "25", False), ("* tt temp=0", "tt", "0", True), ("* ss temp=105", "ss", "105", True),
+    ("* ss", "ss", "105", False), ("* ff", "ff", "105", True),
+])
+def test_coverage_run_is_told_by_the_title_or_the_temperature(tmp_path, title, corner, temp, expected):
+    header = tmp_path / "header.spice"
+    header.write_text(title + "\n.temp " + temp + "\n")
+    environment = {"SIGNOFF_HEADER": str(header), "SIGNOFF_CORNER": corner, "SIGNOFF_TEMP": temp}
+    assert loop.coverage_run(environment) == expected
+
+
+def test_coverage_run_refuses_an_unknown_corner(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* xx\n")
+    with pytest.raises(loop.BenchError):
+        loop.coverage_run({"SIGNOFF_HEADER": str(header), "SIGNOFF_CORNER": "xx", "SIGNOFF_TEMP": "25"})
