@@ -1,0 +1,81 @@
+import copy
+import json
+import math
+import sys
+import time
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+import model  # noqa: E402
+from model.parameters import validate  # noqa: E402
+
+FIGURES = {"bw_min_mhz", "bw_max_mhz", "pm_min_deg", "supply_jitter_pp_ps", "relock_ns", "uncovered_levels"}
+
+
+def load(name="tt"):
+    return json.loads((ROOT / "tests" / "cases" / f"loop_{name}.json").read_text())
+
+
+def edit(params, path, value=None, delete=False):
+    params = copy.deepcopy(params)
+    node = params
+    for key in path[:-1]:
+        node = node[key]
+    if delete:
+        del node[path[-1]]
+    else:
+        node[path[-1]] = value
+    return params
+
+
+@pytest.mark.parametrize("path", [
+    ("filter", "r1_ohm"), ("pump", "up_a"), ("pump", "settle_up_s"), ("band_table", "105"),
+    ("band_table", "0", "f_hz", "7"), ("regulator", "h_im"), ("preset_residual_v",), ("delays", "divider_s"),
+    ("pfd_overlap_s",), ("supply", "df_rel_per_v"), ("vcal_low_v",), ("noise",), ("temp_c",),
+])
+def test_missing_entry_is_named(path):
+    with pytest.raises(model.ParameterError, match=path[-1]):
+        model.evaluate(edit(load(), path, delete=True))
+
+
+@pytest.mark.parametrize("path, value", [
+    (("filter", "c1_f"), math.nan),
+    (("filter", "c1_f"), -20e-12),
+    (("filter", "r1_ohm"), "4k"),
+    (("vdd",), True),
+    (("pump", "down_a"), [1e-5] * 7),
+    (("pump", "up_a"), [1e-5] * 7 + [math.inf]),
+    (("band_table", "0", "vctrl_v"), [0.2, 0.3, 0.25, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6]),
+    (("band_table", "0", "f_hz", "2"), [1e9] * 9),
+    (("regulator", "f_hz"), [1e3, 1e6, 1e7]),
+    (("window_v",), [0.5, 0.2]),
+    (("calibration_temp_c",), 25.0),
+])
+def test_garbled_entry_is_refused(path, value):
+    with pytest.raises(model.ParameterError):
+        validate(edit(load(), path, value))
+
+
+def test_garbled_noise_entry_is_refused():
+    params = load("ss")
+    with pytest.raises(model.ParameterError, match="ring_phase"):
+        validate(edit(params, ("noise", "level10", "ring_phase"), params["noise"]["level10"]["ring_phase"][:-1]))
+    with pytest.raises(model.ParameterError, match="f_hz"):
+        validate(edit(params, ("noise", "f_hz"), [value * 10 for value in params["noise"]["f_hz"]]))
+    with pytest.raises(model.ParameterError, match="band"):
+        validate(edit(params, ("noise", "level0", "band"), 8))
+
+
+@pytest.mark.parametrize("name", ["tt", "ss", "ff"])
+def test_evaluate_gives_every_figure_within_a_few_seconds(name):
+    start = time.process_time()
+    figures = model.evaluate(load(name))
+    assert time.process_time() - start < 5.0
+    assert FIGURES <= set(figures)
+    assert all(math.isfinite(value) for value in figures.values())
+    assert figures["bw_min_mhz"] <= figures["bw_max_mhz"]
+    assert ("jitter_5g0_ps" in figures) == (name == "ss")
+    json.dumps(figures)
