@@ -8,7 +8,7 @@ import numpy as np
 from . import noise, packets
 from .coverage import calibrate, f_out_hz, uncovered_levels
 from .loop import Loop
-from .parameters import TEMPERATURES_C, validate
+from .parameters import TEMPERATURES_C, ModelError, validate
 
 PASSIVE_ENDS = (0.85, 1.15)
 SUPPLY_AMPLITUDE_V = 0.010
@@ -78,10 +78,14 @@ def supply_jitter_s(corner, condition):
 
 
 def relock_worst_s(corner):
+    """Worst relock over the histories and passive ends; infinite when a stored band can't lock."""
     times = []
     for end in (None, *PASSIVE_ENDS):
         choice = None if end is None else passives(corner, end)
-        times.extend(packets.relock_histories(corner, choice).values())
+        try:
+            times.extend(packets.relock_histories(corner, choice).values())
+        except ModelError:
+            return math.inf
     return max(times)
 
 

@@ -79,3 +79,15 @@ def test_evaluate_gives_every_figure_within_a_few_seconds(name):
     assert figures["bw_min_mhz"] <= figures["bw_max_mhz"]
     assert ("jitter_5g0_ps" in figures) == (name == "ss")
     json.dumps(figures)
+
+
+def test_table_no_band_covers_fails_every_row_it_touches():
+    params = load()
+    for key in ("0", "105"):
+        rows = params["band_table"][key]["f_hz"]
+        for band in rows:
+            rows[band] = [value * 0.2 for value in rows[band]]
+    figures = model.evaluate(params)
+    assert figures["uncovered_levels"] == 11
+    assert figures["relock_ns"] == math.inf
+    assert math.isnan(figures["bw_min_mhz"]) and math.isnan(figures["pm_min_deg"])

@@ -1,0 +1,213 @@
+Phase-domain model
+==================
+
+The model in model/ judges the rows that transistor runs cannot reach in CI time: bandwidth, phase
+margin, random and supply-induced jitter, relock and calibration coverage. It is written as its
+equations in Python with NumPy and SciPy, and reads only the parameter dict that the model bench
+measures from the block benches at one corner in the same run. Every figure it gives is a model
+figure. The jitter figures are estimates from simulated device noise and sensitivities, since
+ngspice has no periodic noise analysis.
+
+Parameters
+----------
+
+The dict is checked in full before anything is computed. A missing, non-finite or wrongly shaped
+entry raises ParameterError with the entry's name, and no default stands in for a measurement.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Entry
+     - Use
+   * - band_table at 0 and 105 °C
+     - clk_out frequency of each band against vctrl, at least 7 rising points spanning the control
+       window. ln f is interpolated by a monotone cubic, so K = (1/f) df/dvctrl is continuous.
+       Outside the measured span ln f continues with its end slope.
+   * - vmid_v, vcal_high_v, vcal_low_v
+     - preset levels for the counts of the search
+   * - pump
+     - up and down current of every code. Icp is their mean. settle_up_s and settle_down_s give
+       each current's rise after en as 1 − exp(−t·ln 20/t95).
+   * - filter, rscale, cscale
+     - R1, C1 and C2 at the corner, and the factors that scale them
+   * - regulator
+     - vreg/vctrl, normalised to its value at the lowest measured frequency, since the band table
+       is already taken against vctrl. It must reach at least half the reference frequency.
+   * - delays, pfd_overlap_s
+     - PFD and divider delays, and the overlap of up and dn at reset
+   * - preset_residual_v
+     - largest offset of vctrl or C1 left by a 16 ns preset from 100 mV
+   * - supply
+     - settled fractional frequency change per volt of vdd, and the buffer's delay change per volt
+   * - noise (ss only)
+     - one-sided PSDs at 2.5 and 5.0 GHz: free-running ring phase, vreg voltage, pump current
+   * - calibration_temp_c (optional)
+     - 0 or 105 to count uncovered levels for one calibration temperature only
+
+Loop transfer
+-------------
+
+The open-loop gain at a lock point is
+
+.. math::
+
+   G(s) = \frac{I_{cp} K f_{ref}}{s} Z(s) \frac{H_{reg}(s)}{H_{reg}(0)}
+          e^{-s (T/2 + \tau_{pfd} + \tau_{div})},
+   \qquad
+   Z(s) = \frac{1 + s R_1 C_1}{s (C_1 + C_2)(1 + s R_1 C_1 C_2 / (C_1 + C_2))}
+
+with K = (1/f) df/dvctrl at the lock vctrl, T the reference period and f_ref = 1/T. The divider
+ratio cancels because K is fractional. The PFD's sampling is taken as the exact delay of half a
+reference period, e^(−sT/2), not a Padé form. The closed-loop transfer is H = G/(1 + G) and the
+error transfer E = 1 − H = 1/(1 + G).
+
+Bandwidth is the unity-gain crossover of the open loop, the lowest frequency at which \|G\| falls
+through one. Phase margin is 180° plus the phase of G there, summed from its terms and checked
+against the angle of the complex gain.
+
+Every level is judged at every combination of these conditions:
+
+* calibration at 0 °C or 105 °C, with the band and code that the search keeps there;
+* operation at 0 °C or 105 °C, with K at that band's lock vctrl on the table at the running
+  temperature;
+* R1, C1 and C2 at 0.85 and 1.15 times their nominal values (the corner's values divided by
+  rscale or cscale), with Icp following 1/R because the bias sets it through a resistor;
+* every pump code that a counting error of −1, 0 or +1 edge on each of the three counts gives.
+
+bw_min_mhz, bw_max_mhz and pm_min_deg are the extremes over all of them. A band that cannot lock
+inside the window at the running temperature is left out here and counted by the coverage.
+
+Calibration coverage
+--------------------
+
+The search rule of the sequencer (model/search.py) runs on counts made from the band table at the
+calibration temperature: each band at vmid, vcal_high and vcal_low, counted over 1024 reference
+cycles at N = 10. It runs 27 times, once for each combination of −1, 0 and +1 edge on the three
+counts, with the same error on every band. A level is uncovered when any run refuses it, or when
+any band kept by a run locks outside the window less a guard at 0 °C or at 105 °C. The lock vctrl
+is interpolated on the measured table in log frequency.
+
+The guard is 10 mV. One pump pulse at lock leaves about 2.5 mV of ripple on C2
+(17 µA for 65 ps into 0.45 pF), the table is interpolated between points 50 mV apart, and the
+supply's ±5% moves the lock point by about 1 mV. The guard covers these with margin.
+
+uncovered_levels counts the levels for calibration at calibration_temp_c when it is given, and
+otherwise the worse of the two calibration temperatures.
+
+Noise
+-----
+
+Each source reaches the output phase through the loop. With s = j2πf, Kv = K·f_out and G_reg the
+regulator's DC gain, the one-sided output phase PSDs are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Source
+     - Output phase PSD
+   * - ring
+     - S_ring · \|E\|², the ring's free-running phase noise
+   * - regulator
+     - S_vreg · \|2π Kv / (G_reg s)\|² · \|E\|²
+   * - R1
+     - 4kT·R1 · \|C1 / (C1 + C2 + s R1 C1 C2)\|² · \|H_reg/H_reg(0)\|² · \|2π Kv / s\|² · \|E\|², at
+       the corner's temperature
+   * - pump
+     - S_i · \|Z\|² · \|H_reg/H_reg(0)\|² · \|2π Kv / s\|² · \|E\|²
+
+The reference is taken as noiseless. The loop is the one of the noise entry (band, vctrl and
+code as measured) with the corner's passives. The measured PSDs are interpolated as power laws
+between their points. The variance is the integral of the summed PSD from 10 kHz to 100 MHz, and
+the rms jitter is σ_φ/(2π f_out), given in all and for each source. plot_phase_noise in
+model/noise.py draws L(f) = S_φ/2 of each source.
+
+Supply-induced jitter
+---------------------
+
+A 10 mV supply sine at 1 MHz modulates the ring by Δf = df_rel_per_v · f_out · 10 mV. The settled
+sensitivity is used because 1 MHz lies far below the regulator's bandwidth. The output phase
+deviation is Δf/(1 MHz) · \|E(1 MHz)\|, taken at level 10 in the condition of lowest bandwidth.
+The buffer adds its delay change for 20 mV peak-to-peak, and the two are added in phase.
+
+Charge-packet simulation
+------------------------
+
+Settling and relock are simulated packet by packet. The PFD is a tri-state machine on edge times.
+An edge from the idle state starts its current after the PFD delay. The opposite edge starts the
+other current, and both stop one overlap later. The filter follows its exact RC response between
+events: the total charge on C1 and C2 integrates the pump current, and the difference between
+vctrl and the R1–C1 node relaxes with R1·C1C2/(C1 + C2). The ring's phase is the integral of
+f(vctrl) from the band table, sampled every 25 ps or less, and a divider edge is placed where the
+phase crosses the next multiple of N, one divider delay later. The regulator enters as its group
+delay at 10 MHz, so everything that acts on vctrl reaches the ring that much later.
+
+phase_step starts the loop in lock at the given vctrl, with the band's curve scaled so that it
+gives the level's exact frequency there. The reference then leads by step_s at edge 0. The errors
+are the divider edge less the nearest reference edge, as the loop bench measures them, so a
+positive error means the divider is late and the first error is +step_s.
+
+Because each packet is delivered at its edge and not spread over the period, the packet loop's
+error at edge k equals that of the continuous loop without the sampling term half a period later.
+For a 10 ps step at level 10 the two agree within 3% of the step (tests). The frequency-domain
+margin, which carries e^(−sT/2) and the loop delays in full, is therefore slightly pessimistic.
+
+Relock
+------
+
+Relock runs the change from level 6 (N = 16) to level 10 (N = 20) with the stored bands and codes:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Time
+     - Event
+   * - before
+     - locked at level 6 in its stored band on the table at the running temperature
+   * - boundary
+     - divider boundary at which P and S for N = 20 take effect
+   * - next reference edge
+     - band and pump code switch to level 10's, the pump is disabled, and vctrl and C1 are
+       preset toward vmid
+   * - 2 cycles later
+     - pump enabled, with its measured settling
+   * - 4 cycles (16 ns) after the preset began
+     - preset released, loop closed
+
+During preset vctrl and C1 each approach vmid exponentially, at the rate that leaves the measured
+residual after 16 ns from a 100 mV offset, so the residual scales with the offset. The PFD keeps
+running throughout. Relock time runs from the boundary to the first divider edge after which
+every error stays under 20 ps. The errors are taken to the nearest reference edge, so a slipped
+cycle counts as settled once its phase is. A run that is not quiet for 300 ns within 1.5 µs of
+the boundary gives an infinite relock time, and so does a stored band that cannot lock level 6 or
+level 10 at the running temperature.
+
+It is run for calibration at 0 °C and operation at 105 °C, the reverse, and each end alone, at the
+corner's passives and at both ends of their spread. relock_ns is the worst of these twelve runs.
+
+Interface
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Call
+     - Returns
+   * - evaluate(params)
+     - dict of bw_min_mhz, bw_max_mhz, pm_min_deg, supply_jitter_pp_ps, relock_ns,
+       uncovered_levels, and with params["noise"] also jitter_2g5_ps, jitter_5g0_ps and the shares
+       jitter_{2g5,5g0}_{ring,vreg,r1,pump}_ps. Bandwidth, margin and supply jitter are NaN when no
+       level can lock.
+   * - extremes(params)
+     - the condition behind bw_min, bw_max and pm_min, for the bench's log
+   * - phase_step(params, level, band, vlock_v, icp_code, step_s, cycles, temp_c)
+     - array of the first cycles PFD errors in seconds, divider edge less reference edge
+   * - python3 -m model PARAMS.json [--plots DIR]
+     - prints the figures, the extremes and evaluate's CPU time, and plots the phase noise
+
+evaluate takes about 1 CPU-second a corner. The tests in tests/test_model*.py run on synthetic
+parameter dicts written by tests/cases/loop_params.py. No figure in this document comes from a
+measured corner.
