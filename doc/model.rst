@@ -88,9 +88,10 @@ counts, with the same error on every band. A level is uncovered when any run ref
 any band kept by a run locks outside the window less a guard at 0 °C or at 105 °C. The lock vctrl
 is interpolated on the measured table in log frequency.
 
-The guard is 10 mV. One pump pulse at lock leaves about 2.5 mV of ripple on C2
-(17 µA for 65 ps into 0.45 pF), the table is interpolated between points 50 mV apart, and the
-supply's ±5% moves the lock point by about 1 mV. The guard covers these with margin.
+The guard is 10 mV. The table is measured at the corner's nominal supply and at points 50 mV
+apart, so the lock point can differ from the interpolated one. Over the supply's ±5% the ring may
+move by up to 0.35% (the supply_step limit), about 2 mV at 2 per volt, and the interpolation adds
+about 1 mV. The rest is left for the ring's device mismatch, which the nominal table does not hold.
 
 uncovered_levels counts the levels for calibration at calibration_temp_c when it is given, and
 otherwise the worse of the two calibration temperatures.

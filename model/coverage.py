@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from . import search
 from .parameters import TEMPERATURES_C
 
-# the lock vctrl must sit this far inside the control window
+# supply, interpolation and mismatch moves of the lock point
 GUARD_V = 0.010
 COUNT_ERRORS = (-1, 0, 1)
 
@@ -38,7 +38,8 @@ def counts(corner, temp_c, errors=(0, 0, 0)):
     table = corner.tables[temp_c]
     result = []
     for vctrl, error in zip((corner.vmid_v, corner.vcal_high_v, corner.vcal_low_v), errors):
-        result.append([search.count(float(table.frequency(band, vctrl)), corner.f_ref_hz, error) for band in range(search.BANDS)])
+        result.append([search.count(float(table.frequency(band, vctrl)), corner.f_ref_hz, error)
+                       for band in range(search.BANDS)])
     return result
 
 
@@ -46,8 +47,8 @@ def calibrate(corner, calibration_temp_c, guard_v=GUARD_V):
     """Choice for every level at one calibration temperature, judged at both temperature ends.
 
     Every combination of -1, 0 and +1 edge on the counts at vmid, vcal_high and vcal_low is run. A
-    level is covered only when every combination keeps the same band, accepts it, and that band
-    locks inside the window less the guard at both ends. codes holds each code the combinations give.
+    level is covered only when every combination accepts a band and every band kept locks inside
+    the window less the guard at both ends. choices holds each (band, code) that a combination gives.
     """
     outcomes = {}
     for errors in itertools.product(COUNT_ERRORS, repeat=3):

@@ -13,11 +13,12 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from . import search
-from .coverage import calibrate, f_out_hz
+from .coverage import calibrate
 from .parameters import TEMPERATURES_C, ModelError
 
 NODE_S = 25e-12
 SETTLE_STEP_S = 50e-12
+RAIL_MARGIN_V = 0.05
 RING_GRID_V = 0.5e-3
 PRESET_CYCLES = 4
 PUMP_LEAD_CYCLES = 2
@@ -60,6 +61,7 @@ class PacketLoop:
     settle_down_s: float
     vmid_v: float
     preset_residual_v: float
+    vdd: float
     ring: Ring
     pump: Pump
     ratio: int
@@ -146,10 +148,11 @@ class PacketLoop:
     def current(self, time):
         if not self.enabled or self.preset_from is not None:
             return 0.0
+        # the pump can't drive vctrl past either rail
         current = 0.0
-        if self.up_on:
+        if self.up_on and self.vctrl < self.vdd:
             current += self.pump.up_a * self.settling(self.settle_up_s, time)
-        if self.down_on:
+        if self.down_on and self.vctrl > 0.0:
             current -= self.pump.down_a * self.settling(self.settle_down_s, time)
         return current
 
@@ -184,6 +187,9 @@ class PacketLoop:
             return False
         if self.settling_active(self.time):
             until = min(until, self.time + SETTLE_STEP_S)
+        near_rail = min(self.vctrl, self.vdd - self.vctrl) < RAIL_MARGIN_V
+        if near_rail and (self.up_on or self.down_on):
+            until = min(until, self.time + NODE_S)
         current = self.current(0.5 * (self.time + until))
         count = max(1, math.ceil((until - self.time) / NODE_S))
         times = self.time + (until - self.time) * np.arange(count + 1) / count
@@ -234,7 +240,7 @@ def packet_loop(corner, ring, code, vctrl, ratio, phase, passives=None):
         pfd_delay_s=corner.pfd_delay_s, divider_delay_s=corner.divider_delay_s,
         regulator_delay_s=corner.regulator.delay_s(), overlap_s=corner.pfd_overlap_s,
         settle_up_s=corner.settle_up_s, settle_down_s=corner.settle_down_s,
-        vmid_v=corner.vmid_v, preset_residual_v=corner.preset_residual_v, ring=ring,
+        vmid_v=corner.vmid_v, preset_residual_v=corner.preset_residual_v, vdd=corner.vdd, ring=ring,
         pump=Pump(corner.up_a[code] * scale_current, corner.down_a[code] * scale_current),
         ratio=ratio, vctrl=vctrl, node=vctrl, phase=phase)
 
