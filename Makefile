@@ -3,7 +3,7 @@ CONFIG := signoff/pll.toml
 WIRE ?= 1
 REPORT := build/signoff/pll-w$(WIRE)/report.json
 
-.PHONY: all signoff results plots test pytest pending tables swap requirements
+.PHONY: all signoff results plots test pytest pending tables swap requirements noise
 
 all: signoff results
 
@@ -36,3 +36,7 @@ tables: requirements
 
 swap: requirements
 	$(PYTHON) scripts/swap_loop.py
+
+# device-noise estimate at ss, levels 0 and 10, outside signoff
+noise: requirements
+	$(PYTHON) benches/noise.py
