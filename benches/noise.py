@@ -612,8 +612,22 @@ def gated_noise(grid, density, fraction, offsets, rate=REFERENCE_HZ):
 
 # one lock point
 
-def measure_point(bench, band, vctrl, icp_code, f_out, offsets):
-    """Device-noise estimate at one lock point; see measure."""
+def measure(bench, band, vctrl, icp_code, f_out, offsets):
+    """Device-noise estimate at one lock point, for the random-jitter estimate; not a measured jitter.
+
+    bench is a LoopBench on the corner's header and netlists, f_out the expected ring frequency.
+    Returns one-sided PSDs as arrays at the offsets (Hz):
+    ring_phase, the free-running phase noise of the ring and so of clk_out (rad^2/Hz), vreg held
+    noiseless and the buffer taken as noiseless, from the ring's impulse sensitivity (charge kicks on
+    n1 in one transient) and .noise of every ring device at frozen points of the cycle;
+    vreg_v, the regulator's output noise (V^2/Hz), vctrl noiseless, bias and OTA noise in, the ring
+    and buffer standing as the resistor that draws their mean current;
+    pump_i, the pump's output current noise into vctrl (A^2/Hz) with up and dn both on, times the
+    on fraction, which is the PFD's joint up and dn pulse width (simulated here with the edges
+    aligned and the pump as its load) over the reference period. pump_i_gated is the same source
+    folded through that window instead, which takes noise slower than the window at the square of
+    the fraction. isf_rms and isf_dc are of the normalised sensitivity (rad/C times q_max).
+    """
     offsets = np.asarray(offsets, dtype=float)
     if offsets.ndim != 1 or len(offsets) < 2 or np.any(offsets <= 0) or np.any(np.diff(offsets) <= 0):
         raise BenchError("offsets must be rising positive frequencies")
@@ -643,6 +657,9 @@ def measure_point(bench, band, vctrl, icp_code, f_out, offsets):
     data = bench.waveform(f"{kicks_name}.txt", stop)
     phases, shifts, residual, fitted = kick_response(data["time"], {node: data[f"v({node})"] for node in RING_NODES},
                                                      centres, width, period)
+    spread = float(np.sqrt(np.mean(shifts ** 2))) * fitted / (2 * np.pi)
+    if residual > 0.1 * spread:
+        raise BenchError(f"the kicks' rms delay of {spread:.3g} s is lost in a fit residual of {residual:.3g} s")
     isf_phase, sensitivity, departure = isf_from_kicks(phases, shifts, charges)
     if departure > LINEARITY_LIMIT:
         raise BenchError(f"kicks of twice the charge depart {100 * departure:.0f} % from the sensitivity")
@@ -694,21 +711,6 @@ def measure_point(bench, band, vctrl, icp_code, f_out, offsets):
         "ring_current_a": current,
         "cpu_s": float(sum(bench.cpu[name] for name in names)),
     }
-
-
-def measure(bench, band, vctrl, icp_code, f_out, offsets):
-    """Device-noise estimate at one lock point, for the random-jitter estimate; not a measured jitter.
-
-    bench is a LoopBench on the corner's header and netlists. Returns one-sided PSDs at the offsets:
-    ring_phase, the free-running clk_out phase noise with vreg noiseless (rad^2/Hz), from the ring's
-    impulse sensitivity (charge kicks on n1 in one transient) and .noise of every ring device at
-    frozen points of the cycle; vreg_v, the regulator's output noise with vctrl noiseless (V^2/Hz),
-    the ring and buffer standing as the resistor that draws their mean current; pump_i, the pump's
-    output current noise with up and dn both on (A^2/Hz), times the on fraction, which is the PFD's
-    joint up and dn pulse width (simulated here, edges aligned, pump as its load) over the reference
-    period. isf_rms and isf_dc are of the normalised sensitivity (sensitivity times q_max).
-    """
-    return measure_point(bench, band, vctrl, icp_code, f_out, offsets)
 
 
 # standalone run at ss
@@ -765,7 +767,8 @@ def main():
               f"(S_phi {result['ring_phase'][at]:.3g} rad^2/Hz, flicker part {result['ring_phase_flicker'][at]:.3g})")
         print(f"  ring open-loop phase estimate 10k-100M   {integrated(offsets, result['ring_phase']):.3g} rad rms")
         print(f"  isf rms {result['isf_rms']:.3f}, dc {result['isf_dc']:.4f}, q_max {result['q_max'] * 1e15:.2f} fC, "
-              f"linearity {100 * result['isf_linearity']:.1f} %, fit residual {result['kick_fit_residual_s'] * 1e15:.1f} fs")
+              f"linearity {100 * result['isf_linearity']:.1f} %, "
+              f"fit residual {result['kick_fit_residual_s'] * 1e15:.1f} fs")
         print(f"  vreg noise estimate at 1 MHz             {np.sqrt(result['vreg_v'][at]) * 1e9:.2f} nV/rtHz "
               f"(load {result['vreg_load_ohm']:.0f} ohm, static)")
         print(f"  vreg integrated estimate 10k-100M        {integrated(offsets, result['vreg_v']) * 1e6:.2f} uV rms")
