@@ -280,14 +280,18 @@ def kick_plan(start, period, charge, phases=KICK_PHASES, check_every=CHECK_EVERY
               lead=LEAD_CYCLES):
     """Centre times and charges of the kicks: one at each of phases steps of the cycle, and twice the
     charge right after every check_every-th one for the linearity check. start is a rising crossing
-    of n1."""
+    of n1.
+
+    The charges alternate in sign, so that the even part of the response, which a kick of one sign
+    would add to every sample, cancels in the sensitivity's DC value.
+    """
     steps = []
     for index in range(phases):
         steps.append((index / phases, charge))
         if index % check_every == 0:
             steps.append((index / phases, 2 * charge))
     centres = np.array([start + (lead + spacing * number + phase) * period for number, (phase, _) in enumerate(steps)])
-    charges = np.array([size for _, size in steps])
+    charges = np.array([size * (-1) ** number for number, (_, size) in enumerate(steps)])
     return centres, charges, centres[-1] + (spacing + 1) * period
 
 
@@ -383,14 +387,14 @@ def periodic_interp(phases, values, wanted):
 def isf_from_kicks(phases, shifts, charges):
     """Impulse sensitivity from the kicks, as phase shift per unit charge (rad/C) at each phase.
 
-    The smallest charge gives the sensitivity; the kicks of larger charge are compared with it at
+    The kicks of the smallest magnitude give the sensitivity; the larger ones are compared with it at
     their own phases. Returns the sorted phases, the sensitivity, and the rms departure of the larger
     kicks' sensitivity from it, relative to its rms (0 for a linear response).
     """
     phases, shifts, charges = (np.asarray(array, dtype=float) for array in (phases, shifts, charges))
-    if not (len(phases) == len(shifts) == len(charges)) or np.any(charges <= 0):
-        raise BenchError("every kick needs a phase, a shift and a positive charge")
-    smallest = np.isclose(charges, charges.min(), rtol=1e-6, atol=0)
+    if not (len(phases) == len(shifts) == len(charges)) or np.any(charges == 0):
+        raise BenchError("every kick needs a phase, a shift and a charge")
+    smallest = np.isclose(np.abs(charges), np.abs(charges).min(), rtol=1e-6, atol=0)
     if np.count_nonzero(smallest) < 8:
         raise BenchError(f"{np.count_nonzero(smallest)} kicks of the smallest charge are too few for a sensitivity")
     order = np.argsort(phases[smallest])
@@ -697,7 +701,7 @@ def measure(bench, band, vctrl, icp_code, f_out, offsets):
         "isf_phase": isf_phase,
         "isf": isf,
         "isf_linearity": departure,
-        "kick_charge_c": float(charges.min()),
+        "kick_charge_c": float(np.abs(charges).min()),
         "kick_fit_residual_s": residual,
         "q_max": q_max,
         "node_capacitance_f": float(capacitance.mean()),

@@ -22,14 +22,14 @@ def kicked_ring(charge, larger=2.0, bend=0.0, drift=2e-4, delays=(0.0, 2 / 3, 1 
     bend adds a quadratic term to the response, so that the larger kicks depart from the smaller.
     """
     centres, charges, stop = noise.kick_plan(PERIOD, PERIOD, charge)
-    charges = np.where(charges > charge, larger * charge, charges)
+    charges = np.where(np.abs(charges) > charge, larger * charges / 2, charges)
     step = PERIOD / 200
     time = np.arange(0, stop + 3 * PERIOD, step)
     phase = time / PERIOD + drift * (time / PERIOD / 100) ** 2
     jumps = np.zeros_like(time)
     for centre, size in zip(centres, charges):
         before = np.interp(centre, time, phase + jumps)
-        shift = sensitivity(np.mod(before, 1.0)) * size * (1 + bend * size / charge)
+        shift = sensitivity(np.mod(before, 1.0)) * size * (1 + bend * abs(size) / charge)
         jumps[time >= centre] += shift / (2 * np.pi)
     total = phase + jumps
     waves = {node: 0.15 + 0.15 * np.sin(2 * np.pi * (total - delay))
@@ -47,7 +47,7 @@ def test_isf_from_synthetic_kicks_matches_the_known_sinusoid():
     expected = sensitivity(isf_phase)
     assert np.sqrt(np.mean((found - expected) ** 2)) / np.sqrt(np.mean(expected ** 2)) < 0.03
     grid = np.arange(240) / 240
-    assert np.mean(noise.periodic_interp(isf_phase, found, grid)) == pytest.approx(OFFSET, rel=0.1)
+    assert np.mean(noise.periodic_interp(isf_phase, found, grid)) == pytest.approx(OFFSET, rel=0.03)
     assert departure < 0.03
     assert fitted == pytest.approx(PERIOD, rel=1e-3)
     assert residual < 20e-15
@@ -96,7 +96,8 @@ def test_a_stopped_ring_fails():
 
 def test_kick_source_puts_the_planned_charge():
     centres, charges, stop = noise.kick_plan(1e-9, PERIOD, 5e-16)
-    assert len(centres) == 30 and np.count_nonzero(charges == 1e-15) == 6
+    assert len(centres) == 30 and np.count_nonzero(np.abs(charges) == 1e-15) == 6
+    assert charges.sum() == pytest.approx(0, abs=1e-18) and np.all(charges[::2] > 0) and np.all(charges[1::2] < 0)
     text, width = noise.kick_source("n1", centres, charges, PERIOD)
     numbers = [float(value) for value in re.findall(r"[-+]?\d\.\d+e[-+]\d+", text)]
     time, current = np.array(numbers[0::2]), np.array(numbers[1::2])
