@@ -1,0 +1,207 @@
+"""Glue between pll_ctrl in the simulator and the plant: clocks, driver, requests and the check ledger."""
+
+import json
+import os
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import Timer
+from cocotb.utils import get_sim_time
+
+import logic_measure
+import plant
+from model import search
+
+WINDOW_S = search.WINDOW_CYCLES * plant.REF_PERIOD_FS * 1e-15
+OUTPUTS = ("band", "p", "s", "icp", "bias_en", "reg_en", "cp_en", "preset", "sel_cal", "cal_side",
+           "locked", "cal_error", "ready")
+RESET_VALUES = {"band": 0, "p": 3, "s": 1, "icp": 0, "bias_en": 0, "reg_en": 0, "cp_en": 0, "preset": 1,
+                "sel_cal": 0, "cal_side": 0, "locked": 0, "cal_error": 0, "ready": 0}
+
+
+class Ledger:
+    """Checks of one case, appended to the file named by LOGIC_LEDGER as they are made."""
+
+    def __init__(self, case):
+        self.case = case
+        self.failed = []
+        self.path = os.environ.get("LOGIC_LEDGER")
+
+    def check(self, name, ok, detail=""):
+        ok = bool(ok)
+        if not ok:
+            self.failed.append(f"{name}: {detail}")
+            cocotb.log.error("%s: check %s failed: %s", self.case, name, detail)
+        if self.path:
+            with open(self.path, "a") as ledger:
+                ledger.write(json.dumps({"case": self.case, "check": name, "ok": ok, "detail": str(detail)}) + "\n")
+        return ok
+
+    def close(self):
+        if self.failed:
+            raise AssertionError(f"{len(self.failed)} checks failed: " + "; ".join(self.failed))
+
+
+def value(handle):
+    return int(handle.value)
+
+
+def read_controls(dut):
+    return plant.Controls(band=value(dut.band), icp=value(dut.icp), bias_en=value(dut.bias_en),
+                          reg_en=value(dut.reg_en), cp_en=value(dut.cp_en), preset=value(dut.preset),
+                          sel_cal=value(dut.sel_cal), cal_side=value(dut.cal_side))
+
+
+class Bench:
+    """One case: the DUT held in reset, then run on the reference with the loop closed around it."""
+
+    def __init__(self, dut, loop_factory, ledger):
+        self.dut = dut
+        self.loop_factory = loop_factory
+        self.ledger = ledger
+        self.loop = None
+        self.task = None
+        self.sel_cal_rises = 0
+        self.sel_cal = 0
+
+    async def start(self, level, hold_cycles=8):
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.level.value = level
+        dut.level_req.value = 0
+        dut.cfg_we.value = 0
+        dut.cfg_addr.value = 0
+        dut.cfg_wdata.value = 0
+        dut.div_clk.value = 0
+        dut.ref_clk.value = 0
+        now = get_sim_time("fs")
+        aligned = -(-now // plant.REF_PERIOD_FS) * plant.REF_PERIOD_FS + plant.REF_PERIOD_FS
+        await Timer(aligned - now, "fs")
+        Clock(dut.ref_clk, plant.REF_PERIOD_FS, unit="fs").start(start_high=True)
+        self.loop = self.loop_factory(aligned)
+        self.next_ref = aligned
+        self.task = cocotb.start_soon(self.drive())
+        await self.cycles(hold_cycles)
+        dut.rst_n.value = 1
+
+    def stop(self):
+        if self.task is not None:
+            self.task.cancel()
+            self.task = None
+
+    async def drive(self):
+        dut = self.dut
+        while True:
+            now = get_sim_time("fs")
+            edge = self.loop.next_div_fs()
+            if edge is not None and edge < self.next_ref:
+                if edge > now:
+                    await Timer(edge - now, "fs")
+                level = self.loop.div_edge(edge, value(dut.p), value(dut.s))
+                dut.div_clk.value = level
+            else:
+                if self.next_ref > now:
+                    await Timer(self.next_ref - now, "fs")
+                controls = read_controls(dut)
+                self.sel_cal_rises += controls.sel_cal and not self.sel_cal
+                self.sel_cal = controls.sel_cal
+                self.loop.ref_edge(self.next_ref, controls)
+                self.next_ref += plant.REF_PERIOD_FS
+
+    async def cycles(self, count):
+        await Timer(count * plant.REF_PERIOD_FS, "fs")
+
+    async def wait_for(self, name, want, timeout_ns, step_ns=4):
+        """Poll an output each step until it reads want; False at the time-out."""
+        handle = getattr(self.dut, name)
+        waited = 0
+        while waited <= timeout_ns:
+            if handle.value.is_resolvable and int(handle.value) == want:
+                return True
+            await Timer(step_ns, "ns")
+            waited += step_ns
+        return False
+
+    async def request(self, level, timeout_ns=20000):
+        """Four-phase level request: level, then level_req, held until ready; True when answered."""
+        dut = self.dut
+        dut.level.value = level
+        await Timer(1, "ns")
+        dut.level_req.value = 1
+        answered = await self.wait_for("ready", 1, timeout_ns, step_ns=2)
+        dut.level_req.value = 0
+        released = await self.wait_for("ready", 0, 200, step_ns=2)
+        return answered and released
+
+    def counts(self):
+        def unpack(name):
+            word = value(getattr(self.dut, name))
+            return [(word >> (14 * band)) & 0x3FFF for band in range(8)]
+        return unpack("counts_mid"), unpack("counts_high"), unpack("counts_low")
+
+    def register(self, level):
+        word = value(self.dut.level_regs) >> (16 * level) & 0xFFFF
+        return {"n": word >> 11, "p": word >> 8 & 7, "s": word >> 6 & 3, "band": word >> 3 & 7, "icp": word & 7}
+
+    def covered(self):
+        mask = value(self.dut.covered)
+        return [bool(mask >> level & 1) for level in range(11)]
+
+    # checks shared by the cases
+    def check_counts(self, table, label="search"):
+        """Every band count equals f_div times the window, to the edge, for the table that was counted."""
+        names = ("vmid", "vcal above", "vcal below")
+        offsets = (0.0, plant.CAL_STEP_V, -plant.CAL_STEP_V)
+        wrong = []
+        for name, offset, counts in zip(names, offsets, self.counts()):
+            for band, count in enumerate(counts):
+                f_div = table.frequency(band, table.vmid + offset) / search.N_CAL
+                if not logic_measure.count_exact(count, f_div, WINDOW_S):
+                    wrong.append(f"band {band} at {name}: {count} against {f_div * WINDOW_S:.3f}")
+        self.ledger.check(f"{label} counts exact", not wrong, "; ".join(wrong))
+
+    def check_choices(self, levels=range(11), label="search"):
+        """Band, pump code and coverage of each level as the band search model gives them on the same counts."""
+        middle, high, low = self.counts()
+        try:
+            choices = search.search(middle, high, low)
+        except search.SearchError as error:
+            self.ledger.check(f"{label} counts usable", False, str(error))
+            return None
+        covered = self.covered()
+        for choice in choices:
+            if choice.level not in levels:
+                continue
+            entry = self.register(choice.level)
+            self.ledger.check(f"{label} level {choice.level} covered", covered[choice.level] == choice.accepted,
+                              f"pll_ctrl {covered[choice.level]}, model {choice.accepted}")
+            if choice.accepted:
+                self.ledger.check(f"{label} level {choice.level} band and code",
+                                  (entry["band"], entry["icp"]) == (choice.band, choice.code),
+                                  f"pll_ctrl {entry['band']}, {entry['icp']}, model {choice.band}, {choice.code}")
+        return choices
+
+    def check_applied(self, level, label=None):
+        entry = self.register(level)
+        applied = {name: value(getattr(self.dut, name)) for name in ("p", "s", "band", "icp")}
+        wanted = {name: entry[name] for name in ("p", "s", "band", "icp")}
+        self.ledger.check(label or f"level {level} codes applied", applied == wanted, f"{applied} against {wanted}")
+
+    def check_divider(self, shortest=10):
+        record = self.loop.record
+        self.ledger.check("no load while P or S move", record.races == 0, f"{record.races} loads")
+        self.ledger.check("P and S legal at every load", record.invalid_codes == 0, f"{record.invalid_codes} loads")
+        short = logic_measure.short_periods(record.periods_cycles, shortest)
+        self.ledger.check(f"no div_clk period under {shortest} ring cycles", short == 0, f"{short} periods")
+
+    def check_presets(self):
+        record = self.loop.record
+        self.ledger.check("pump on before every preset release", record.preset_falls_without_pump == 0,
+                          f"{record.preset_falls_without_pump} releases")
+        shortest = min(record.preset_spans_fs, default=None)
+        self.ledger.check("every preset at least 16 ns", shortest is not None and shortest >= 16_000_000,
+                          f"shortest {shortest} fs")
+
+    def check_outputs_known(self):
+        unknown = [name for name in OUTPUTS if not getattr(self.dut, name).value.is_resolvable]
+        self.ledger.check("outputs known", not unknown, ", ".join(unknown))

@@ -1,0 +1,280 @@
+"""Loop around pll_ctrl in the controller testbench: ring, presets, pump and filter, divider.
+
+Times cross the interface in whole femtoseconds. The ring phase is kept in ring cycles.
+"""
+
+import math
+from dataclasses import dataclass, field
+
+FS = 1e-15
+REF_PERIOD_FS = 4_000_000
+F_REF_HZ = 250e6
+CAL_STEP_V = 0.05
+PULSE_CYCLES = 3
+IDEAL_PULSE_FS = 600_000
+
+
+class PlantError(ValueError):
+    """A plant set-up or control word that the loop cannot run from."""
+
+
+@dataclass(frozen=True)
+class BandTable:
+    """Ring frequency of each band against vctrl, exponential with a gain that rises toward 0.2 V.
+
+    K(v) = floor + steep * exp(-(v - knee) / scale) per volt, so ln f is its integral.
+    """
+
+    base_hz: float = 2.2e9
+    ratio: float = 1.16
+    vdd: float = 0.70
+    floor_per_v: float = 2.0
+    steep_per_v: float = 15.5
+    knee_v: float = 0.20
+    scale_v: float = 0.065
+    shift: float = 0.0
+
+    def __post_init__(self):
+        for name in ("base_hz", "ratio", "vdd", "floor_per_v", "scale_v"):
+            value = getattr(self, name)
+            if not math.isfinite(value) or value <= 0:
+                raise PlantError(f"{name} must be positive, not {value!r}")
+        if self.steep_per_v < 0 or not -0.5 < self.shift < 0.5:
+            raise PlantError("steep_per_v must not be negative and shift must lie within 50%")
+
+    @property
+    def vmid(self):
+        return 0.508 * self.vdd
+
+    def _ln(self, v):
+        return self.floor_per_v * v - self.steep_per_v * self.scale_v * math.exp(-(v - self.knee_v) / self.scale_v)
+
+    def frequency(self, band, v):
+        if band not in range(8):
+            raise PlantError(f"band {band!r} is outside 0 to 7")
+        v = min(max(v, 0.05), self.vdd)
+        return (self.base_hz * (1 + self.shift) * self.ratio ** band
+                * math.exp(self._ln(v) - self._ln(self.vmid)))
+
+    def gain(self, v):
+        """K = (1/f) df/dv per volt."""
+        return self.floor_per_v + self.steep_per_v * math.exp(-(v - self.knee_v) / self.scale_v)
+
+    def lock_v(self, band, f_hz):
+        """vctrl at which a band runs at f_hz, by bisection over 0.05 V to vdd."""
+        low, high = 0.05, self.vdd
+        if not self.frequency(band, low) <= f_hz <= self.frequency(band, high):
+            raise PlantError(f"band {band} does not reach {f_hz:.4g} Hz")
+        for _ in range(60):
+            middle = 0.5 * (low + high)
+            if self.frequency(band, middle) < f_hz:
+                low = middle
+            else:
+                high = middle
+        return 0.5 * (low + high)
+
+
+TT = BandTable()
+# fast and hot: bands near 1.13 apart from 3.1 GHz, gain flatter above mid-rail
+FF_HOT = BandTable(base_hz=3.1e9, ratio=1.16, vdd=0.735, floor_per_v=1.4, steep_per_v=15.0)
+
+
+@dataclass
+class Controls:
+    band: int = 0
+    icp: int = 0
+    bias_en: int = 0
+    reg_en: int = 0
+    cp_en: int = 0
+    preset: int = 1
+    sel_cal: int = 0
+    cal_side: int = 0
+
+
+@dataclass
+class Filter:
+    """Series R1-C1 with the pump code's current, designed for Icp K near 60 uA/V at 9.5 MHz."""
+
+    r1_ohm: float = 3980.0
+    c1_f: float = 20e-12
+    c2_f: float = 0.44e-12
+    icp0_a: float = 60e-6 / 7.2
+    code_ratio: float = 1.2
+
+    def current(self, code):
+        if code not in range(8):
+            raise PlantError(f"pump code {code!r} is outside 0 to 7")
+        return self.icp0_a * self.code_ratio ** code
+
+
+@dataclass
+class Record:
+    rises_fs: list = field(default_factory=list)
+    periods_cycles: list = field(default_factory=list)
+    races: int = 0
+    invalid_codes: int = 0
+    pfd_errors: list = field(default_factory=list)        # (time fs, div minus ref in s)
+    preset_falls_without_pump: int = 0
+    preset_spans_fs: list = field(default_factory=list)
+
+
+class Loop:
+    """Ring, preset, pump and filter, and divider, stepped at reference and divider edges."""
+
+    def __init__(self, table=TT, loop_filter=None, start_fs=0, record_rises=False, ideal_offset_fs=None):
+        self.table = table
+        self.filter = loop_filter or Filter()
+        self.time_fs = start_fs
+        self.phase = 0.0
+        self.controls = Controls()
+        self.v1 = table.vmid
+        self.current = 0.0
+        self.frequency_hz = 0.0
+        self.record = Record()
+        self.record_rises = record_rises
+        self.level_high = False
+        self.next_rise = 10.0
+        self.next_fall = None
+        self.last_rise = None
+        self.loaded_n = 10
+        self.rise_code = (3, 1)
+        self.up_since = None
+        self.down_since = None
+        self.preset_since = start_fs
+        self.ideal_offset_fs = ideal_offset_fs
+        self.last_ref_fs = start_fs
+        self.last_rise_fs = None
+
+    def ideal(self):
+        """With ideal_offset_fs set, a closed loop gives div_clk exactly at f_ref, offset from ref_clk."""
+        return self.ideal_offset_fs is not None and not self.controls.preset and bool(self.controls.cp_en)
+
+    # vctrl
+    def preset_v(self):
+        step = CAL_STEP_V * (-1 if self.controls.cal_side else 1) if self.controls.sel_cal else 0.0
+        return self.table.vmid + step
+
+    def vctrl(self):
+        if self.controls.preset:
+            return self.preset_v()
+        return self.v1 + self.current * self.filter.r1_ohm
+
+    def _update_frequency(self):
+        on = self.controls.bias_en and self.controls.reg_en
+        self.frequency_hz = self.table.frequency(self.controls.band, self.vctrl()) if on else 0.0
+
+    def _advance(self, time_fs):
+        if time_fs < self.time_fs:
+            raise PlantError(f"time runs back from {self.time_fs} to {time_fs} fs")
+        span = (time_fs - self.time_fs) * FS
+        self.phase += self.frequency_hz * span
+        if not self.controls.preset:
+            self.v1 += self.current * span / (self.filter.c1_f + self.filter.c2_f)
+            self.v1 = min(max(self.v1, 0.0), self.table.vdd)
+        self.time_fs = time_fs
+
+    def _pump(self):
+        if not self.controls.cp_en:
+            return 0.0
+        unit = self.filter.current(self.controls.icp)
+        if self.up_since is not None:
+            return unit
+        if self.down_since is not None:
+            return -unit
+        return 0.0
+
+    # events
+    def next_div_fs(self):
+        """Time of the next divider edge at the present frequency, or None while the ring is off."""
+        if self.ideal():
+            if self.level_high:
+                return self.last_rise_fs + IDEAL_PULSE_FS
+            candidate = self.last_ref_fs + self.ideal_offset_fs
+            while candidate < self.time_fs or (self.last_rise_fs is not None
+                                               and candidate <= self.last_rise_fs + REF_PERIOD_FS // 2):
+                candidate += REF_PERIOD_FS
+            return candidate
+        if self.frequency_hz <= 0:
+            return None
+        target = self.next_fall if self.level_high else self.next_rise
+        ahead = max(target - self.phase, 0.0)
+        return self.time_fs + max(0, round(ahead / self.frequency_hz / FS))
+
+    def div_edge(self, time_fs, p, s):
+        """Divider edge at time_fs with the P and S driven at that instant; returns div_clk."""
+        self._advance(time_fs)
+        if self.ideal():
+            self.level_high = not self.level_high
+            if self.level_high:
+                self._rise(time_fs)
+            return int(self.level_high)
+        if not self.level_high:
+            self.phase = self.next_rise
+            self._rise(time_fs)
+            if self.last_rise is not None:
+                self.record.periods_cycles.append(self.next_rise - self.last_rise)
+            self.last_rise = self.next_rise
+            self.next_fall = self.next_rise + PULSE_CYCLES
+            self.rise_code = (p, s)
+            self.level_high = True
+        else:
+            self.phase = self.next_fall
+            self.level_high = False
+            self.loaded_n = self._load(p, s)
+            self.next_rise = self.last_rise + self.loaded_n
+        self.current = self._pump()
+        self._update_frequency()
+        return int(self.level_high)
+
+    def _rise(self, time_fs):
+        self.last_rise_fs = time_fs
+        if self.record_rises:
+            self.record.rises_fs.append(time_fs)
+        if self.up_since is not None:
+            self.record.pfd_errors.append((time_fs, (time_fs - self.up_since) * FS))
+            self.up_since = None
+        elif self.down_since is None:
+            self.down_since = time_fs
+
+    def _load(self, p, s):
+        # a code that moves during the load pulse loads, bit by bit, whichever value counts shortest
+        old_p, old_s = self.rise_code
+        if (p, s) != (old_p, old_s):
+            self.record.races += 1
+            p, s = p & old_p, s & old_s
+        if not (3 <= p <= 6 and s <= 2):
+            self.record.invalid_codes += 1
+        return max(3 * p + s, PULSE_CYCLES + 1)
+
+    def ref_edge(self, time_fs, controls):
+        """Reference edge at time_fs, with the controller's outputs as they stand."""
+        self._advance(time_fs)
+        self.last_ref_fs = time_fs
+        if self.down_since is not None:
+            self.record.pfd_errors.append((time_fs, -(time_fs - self.down_since) * FS))
+            self.down_since = None
+        elif self.up_since is None:
+            self.up_since = time_fs
+        self.set_controls(time_fs, controls)
+
+    def set_controls(self, time_fs, controls):
+        was_ideal = self.ideal()
+        if controls.preset and not self.controls.preset:
+            self.preset_since = time_fs
+        if self.controls.preset and not controls.preset:
+            if not controls.cp_en:
+                self.record.preset_falls_without_pump += 1
+            self.record.preset_spans_fs.append(time_fs - self.preset_since)
+        self.controls = controls
+        if was_ideal and not self.ideal():
+            # back on the ring: the pulse under way ends now
+            if self.level_high:
+                self.next_fall = self.phase
+            else:
+                self.next_rise = self.phase + 1.0
+            self.last_rise = self.phase - (PULSE_CYCLES if self.level_high else 1.0)
+        if controls.preset:
+            self.v1 = self.preset_v()
+        self.current = self._pump()
+        self._update_frequency()
+

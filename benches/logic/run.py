@@ -1,0 +1,128 @@
+"""Controller bench: the cocotb cases and the Icarus reset test, built and run in $SIGNOFF_DIR."""
+
+import json
+import os
+import re
+import resource
+import subprocess
+import sys
+import tempfile
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+sys.dont_write_bytecode = True
+
+ROOT = Path(__file__).resolve().parents[2]
+HERE = Path(__file__).resolve().parent
+RTL = ROOT / "rtl" / "pll_ctrl.sv"
+CASES = ("startup_every_level",)
+
+
+class BenchError(RuntimeError):
+    """A simulation that could not run or left no usable result."""
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def run_cases(folder, cases):
+    from cocotb_tools.runner import get_runner
+
+    ledger = folder / "ledger.jsonl"
+    ledger.unlink(missing_ok=True)
+    results = folder / "results.xml"
+    results.unlink(missing_ok=True)
+    # the runner hands sys.path to the simulator's Python as PYTHONPATH
+    for path in (str(ROOT), str(HERE)):
+        if path not in sys.path:
+            sys.path.insert(0, path)
+    runner = get_runner("icarus")
+    runner.build(sources=[RTL], hdl_toplevel="pll_ctrl", build_args=["-g2012"], build_dir=folder / "cocotb",
+                 always=True, log_file=folder / "build.log")
+    environment = {
+        "LOGIC_LEDGER": str(ledger),
+        "PYTHONDONTWRITEBYTECODE": "1",
+        "COCOTB_RANDOM_SEED": "1",
+    }
+    runner.test(test_module="test_pll_ctrl", hdl_toplevel="pll_ctrl", build_dir=folder / "cocotb",
+                test_dir=folder, results_xml=str(results), extra_env=environment, testcase=list(cases),
+                log_file=folder / "cases.log")
+    if not results.is_file():
+        raise BenchError("the cocotb run left no results.xml")
+    outcome = {}
+    for testcase in ElementTree.parse(results).getroot().iter("testcase"):
+        failed = testcase.find("failure") is not None or testcase.find("error") is not None
+        skipped = testcase.find("skipped") is not None
+        outcome[testcase.get("name")] = "skipped" if skipped else ("failed" if failed else "passed")
+    checks = []
+    if ledger.is_file():
+        for line in ledger.read_text().splitlines():
+            checks.append(json.loads(line))
+    return outcome, checks
+
+
+def run_reset(folder):
+    binary = folder / "reset.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(RTL), str(HERE / "reset_tb.sv")],
+                           capture_output=True, text=True)
+    if build.returncode != 0:
+        raise BenchError(f"iverilog failed on the reset test:\n{build.stderr}")
+    simulation = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, cwd=folder)
+    (folder / "reset.log").write_text(simulation.stdout + simulation.stderr)
+    if simulation.returncode != 0:
+        raise BenchError(f"vvp failed on the reset test:\n{simulation.stderr}")
+    found = re.search(r"^reset_unknown_outputs = (\d+)$", simulation.stdout, re.MULTILINE)
+    finished = re.search(r"^reset test finished after (\d+) resets$", simulation.stdout, re.MULTILINE)
+    if not found or not finished:
+        raise BenchError("the reset test ended without its result line")
+    return int(found.group(1)), int(finished.group(1)), simulation.stdout
+
+
+def main(argv):
+    cases = tuple(argv[1:]) or CASES
+    folder = os.environ.get("SIGNOFF_DIR")
+    folder = Path(folder) if folder else Path(tempfile.mkdtemp(prefix="logic_"))
+    folder.mkdir(parents=True, exist_ok=True)
+
+    try:
+        outcome, checks = run_cases(folder, cases)
+        unknown, resets, reset_log = run_reset(folder)
+    except BenchError as error:
+        print(f"logic bench: {error}", file=sys.stderr)
+        return 1
+
+    failures = 0
+    misses = []
+    for case in cases:
+        own = [check for check in checks if check["case"] == case]
+        failed = [check for check in own if not check["ok"]]
+        state = outcome.get(case)
+        if state is None or state == "skipped":
+            print(f"logic bench: case {case} did not run", file=sys.stderr)
+            return 1
+        if failed:
+            failures += len(failed)
+            misses.append(case)
+        elif state == "failed":
+            failures += 1
+            misses.append(case)
+        print(f"case {case}: {len(own)} checks, {len(failed)} failed, {state}")
+        for check in failed:
+            print(f"  miss: {check['check']}: {check['detail']}")
+    for line in reset_log.splitlines():
+        if line.startswith("reset "):
+            print(line)
+
+    print(f"missed cases: {', '.join(misses) if misses else 'none'}")
+    print(f"failures = {failures}")
+    print(f"cases = {len(outcome)}")
+    print(f"reset_unknown_outputs = {unknown}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
