@@ -77,7 +77,7 @@ class Bench:
         now = get_sim_time("fs")
         aligned = -(-now // plant.REF_PERIOD_FS) * plant.REF_PERIOD_FS + plant.REF_PERIOD_FS
         await Timer(aligned - now, "fs")
-        Clock(dut.ref_clk, plant.REF_PERIOD_FS, unit="fs").start(start_high=True)
+        Clock(dut.ref_clk, plant.REF_PERIOD_FS, unit="fs", impl="gpi").start(start_high=True)
         self.loop = self.loop_factory(aligned)
         self.next_ref = aligned
         self.task = cocotb.start_soon(self.drive())

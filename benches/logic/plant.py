@@ -188,7 +188,7 @@ class Loop:
         """Time of the next divider edge at the present frequency, or None while the ring is off."""
         if self.ideal():
             if self.level_high:
-                return self.last_rise_fs + IDEAL_PULSE_FS
+                return max(self.last_rise_fs + IDEAL_PULSE_FS, self.time_fs)
             candidate = self.last_ref_fs + self.ideal_offset_fs
             while candidate < self.time_fs or (self.last_rise_fs is not None
                                                and candidate <= self.last_rise_fs + REF_PERIOD_FS // 2):

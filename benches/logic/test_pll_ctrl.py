@@ -59,3 +59,305 @@ async def startup_every_level(dut):
     bench.ledger.check("no search after start-up", bench.sel_cal_rises == 8,
                        f"{bench.sel_cal_rises} rises of sel_cal")
     finish(bench)
+
+
+@cocotb.test()
+async def uncovered_level(dut):
+    """A ring too slow for the top levels: those are refused with cal_error, the others still work."""
+    table = plant.BandTable(base_hz=1.3e9)
+    bench = Bench(dut, loop_on(table), Ledger("uncovered_level"))
+    await start_and_lock(bench, 5)
+    bench.check_counts(table)
+    choices = bench.check_choices()
+    refused = [choice.level for choice in choices or [] if not choice.accepted]
+    bench.ledger.check("the model leaves level 10 uncovered", 10 in refused, f"uncovered {refused}")
+    before = {name: value(getattr(dut, name)) for name in ("p", "s", "band", "icp")}
+    answered = await bench.request(10)
+    bench.ledger.check("request for level 10 answered", answered, "ready never rose and fell")
+    bench.ledger.check("cal_error set for level 10", value(dut.cal_error) == 1, "cal_error low")
+    await bench.cycles(200)
+    after = {name: value(getattr(dut, name)) for name in ("p", "s", "band", "icp")}
+    bench.ledger.check("level 10 not entered", after == before, f"{after} against {before}")
+    bench.ledger.check("still locked at level 5", value(dut.locked) == 1, "locked fell")
+    await switch(bench, 4)
+    bench.ledger.check("cal_error cleared by a covered level", value(dut.cal_error) == 0, "cal_error high")
+    finish(bench)
+
+
+@cocotb.test()
+async def switch_16_20(dut):
+    """N from 16 to 20 and back: no short divider period, settled within 600 ns, no search."""
+    bench = Bench(dut, loop_on(plant.TT), Ledger("switch_16_20"))
+    await start_and_lock(bench, 6)
+    rises = bench.sel_cal_rises
+    for level, other in ((10, 6), (6, 10)):
+        first = len(bench.loop.record.periods_cycles)
+        start = get_sim_time("fs")
+        await switch(bench, level)
+        await bench.cycles(64)
+        stop = get_sim_time("fs")
+        settle = logic_measure.settle_time_s(bench.loop.record.pfd_errors, start, SETTLE_ERROR_S, stop)
+        bench.ledger.check(f"level {other} to {level} settles within 600 ns",
+                           settle is not None and settle <= RELOCK_LIMIT_S, f"settled after {settle} s")
+        cocotb.log.info("level %d to %d: settled to 20 ps after %s s", other, level, settle)
+        periods = bench.loop.record.periods_cycles[first:]
+        short = logic_measure.short_periods(periods, min(10 + level, 10 + other))
+        bench.ledger.check(f"level {other} to {level}: no period under {min(level, other) + 10} ring cycles",
+                           short == 0, f"{short} periods")
+        odd = sorted({round(period) for period in periods} - {10 + level, 10 + other})
+        bench.ledger.check(f"level {other} to {level}: every period N old or N new", not odd, f"periods {odd}")
+    bench.ledger.check("no search during the switch-overs", bench.sel_cal_rises == rises,
+                       f"{bench.sel_cal_rises - rises} rises of sel_cal")
+    finish(bench)
+
+
+def entry(n, p, s, band, icp):
+    return n << 11 | p << 8 | s << 6 | band << 3 | icp
+
+
+async def write(bench, address, data):
+    dut = bench.dut
+    await Timer(2, "ns")
+    dut.cfg_addr.value = address
+    dut.cfg_wdata.value = data
+    dut.cfg_we.value = 1
+    await Timer(4, "ns")
+    dut.cfg_we.value = 0
+    await Timer(6, "ns")
+
+
+@cocotb.test()
+async def illegal_writes(dut):
+    """Every illegal register write refused; a legal one taken and entered at the next switch-over."""
+    bench = Bench(dut, loop_on(plant.TT), Ledger("illegal_writes"))
+    await start_and_lock(bench, 5)
+    searched = bench.register(3)
+    legal = entry(13, 4, 1, searched["band"], min(searched["icp"] + 1, 7))
+    await write(bench, 3, legal)
+    bench.ledger.check("legal write taken", value(dut.level_regs) >> 48 & 0xFFFF == legal,
+                       f"{bench.register(3)}")
+    illegal = [(3, 0, 0, 0, "all zero"), (3, 8, 2, 2, "P 2, N 8"), (3, 14, 4, 1, "N not 3P + S"),
+               (3, 21, 7, 0, "P 7, N 21"), (3, 12, 3, 3, "S 3"), (3, 9, 3, 0, "N 9"),
+               (3, 24, 7, 3, "P 7, S 3, N 24"), (3, 31, 6, 2, "N 31"), (11, 13, 4, 1, "address 11"),
+               (15, 10, 3, 1, "address 15")]
+    for address, n, p, s, reason in illegal:
+        before = value(dut.level_regs)
+        await write(bench, address, entry(n, p, s, (searched["band"] + 3) % 8, 0))
+        bench.ledger.check(f"write refused: {reason}", value(dut.level_regs) == before, "a register changed")
+    await switch(bench, 3)
+    applied = {name: value(getattr(dut, name)) for name in ("p", "s", "band", "icp")}
+    wanted = {"p": 4, "s": 1, "band": searched["band"], "icp": min(searched["icp"] + 1, 7)}
+    bench.ledger.check("level 3 entered with the legal entry", applied == wanted, f"{applied} against {wanted}")
+    finish(bench)
+
+
+async def fast_request(bench, level, period_fs=270_270, timeout_cycles=40_000):
+    """Request from a 3.7 GHz clock unrelated to ref_clk, ready read through two of its own flops."""
+    dut = bench.dut
+    await Timer(period_fs - get_sim_time("fs") % period_fs + 13_579, "fs")
+    dut.level.value = level
+    await Timer(period_fs, "fs")
+    dut.level_req.value = 1
+    first = second = 0
+    answered = False
+    for _ in range(timeout_cycles):
+        await Timer(period_fs, "fs")
+        first, second = value(dut.ready), first
+        if dut.level_req.value == 1 and second == 1:
+            dut.level_req.value = 0
+            answered = True
+        elif answered and second == 0:
+            return True
+    return False
+
+
+@cocotb.test()
+async def fast_clock_request(dut):
+    """level_req raised and dropped on a 3.7 GHz clock of the tile's own, each request served once."""
+    bench = Bench(dut, loop_on(plant.TT), Ledger("fast_clock_request"))
+    await start_and_lock(bench, 6)
+    for level in (10, 0, 3):
+        answered = await fast_request(bench, level)
+        bench.ledger.check(f"fast request for level {level} answered", answered, "no four-phase answer")
+        locked = await bench.wait_for("locked", 1, LOCK_NS, step_ns=8)
+        bench.ledger.check(f"locked at level {level}", locked, "locked never rose")
+        bench.check_applied(level)
+    finish(bench)
+
+
+async def window_counts(bench, windows):
+    """Lock-detector counts at the end of each window, read from the controller."""
+    dut = bench.dut
+    counts = []
+    await Timer(2, "ns")
+    while len(counts) < windows:
+        await Timer(4, "ns")
+        if value(dut.timer) == 63:
+            counts.append(value(dut.window_count))
+    return counts
+
+
+@cocotb.test()
+async def exact_reference_edges(dut):
+    """div_clk exactly at f_ref with its edges 0 and 5 ps either side of ref_clk, counted 64 every window."""
+    loop = plant.Loop(plant.TT, ideal_offset_fs=0)
+    bench = Bench(dut, lambda start_fs: loop, Ledger("exact_reference_edges"))
+    await start_and_lock(bench, 5)
+    bench.check_counts(plant.TT)
+    for offset in (0, 5_000, -5_000, 0):
+        loop.ideal_offset_fs = offset
+        counts = await window_counts(bench, 8)
+        bench.ledger.check(f"edges {offset / 1000:+.0f} ps from ref_clk: every window 64",
+                           counts[1:] == [64] * 7, f"{counts}")
+        bench.ledger.check(f"edges {offset / 1000:+.0f} ps from ref_clk: stays locked", value(dut.locked) == 1,
+                           "locked fell")
+    finish(bench)
+
+
+def table_reaching(f_top_hz, shape=plant.FF_HOT):
+    """The shape's table scaled so that band 7 at vcal above runs at f_top_hz."""
+    top = shape.frequency(7, shape.vmid + plant.CAL_STEP_V)
+    return dataclasses.replace(shape, base_hz=shape.base_hz * f_top_hz / top)
+
+
+@cocotb.test()
+async def highest_rate(dut):
+    """Band 7 at 10.7 GHz while counted, div_clk near 1.07 GHz with 280 ps pulses, every count exact."""
+    table = table_reaching(10.7e9)
+    bench = Bench(dut, loop_on(table), Ledger("highest_rate"))
+    await start_and_lock(bench, 10)
+    bench.check_counts(table)
+    choices = bench.check_choices()
+    top = bench.counts()[1][7]
+    cocotb.log.info("band 7 at vcal above: %d edges in 1024 reference cycles", top)
+    bench.ledger.check("fastest count near 1.07 GHz", 4370 <= top <= 4390, f"{top}")
+    lowest = min((choice.level for choice in choices or [] if choice.accepted), default=10)
+    await switch(bench, lowest)
+    finish(bench)
+
+
+@cocotb.test()
+async def table_shifted_down_1pct(dut):
+    await shifted_table(dut, -0.01, "table_shifted_down_1pct")
+
+
+@cocotb.test()
+async def table_shifted_up_2pct(dut):
+    await shifted_table(dut, 0.02, "table_shifted_up_2pct")
+
+
+async def shifted_table(dut, shift, case):
+    table = dataclasses.replace(plant.TT, shift=shift)
+    bench = Bench(dut, loop_on(table), Ledger(case))
+    await start_and_lock(bench, 0)
+    bench.check_counts(table)
+    choices = bench.check_choices()
+    uncovered = [choice.level for choice in choices or [] if not choice.accepted]
+    bench.ledger.check("every level covered", not uncovered, f"uncovered {uncovered}")
+    await switch(bench, 10)
+    finish(bench)
+
+
+@cocotb.test()
+async def level0_fast_hot(dut):
+    """Level 0 at ff and 105 C locks below vmid, and its pump code comes from the count at vcal below."""
+    table = plant.FF_HOT
+    bench = Bench(dut, loop_on(table), Ledger("level0_fast_hot"))
+    await start_and_lock(bench, 0)
+    bench.check_counts(table)
+    choices = bench.check_choices()
+    middle, high, low = bench.counts()
+    if choices:
+        choice = choices[0]
+        bench.ledger.check("level 0 predicted below vmid", choice.offset_q < 0, f"{choice.offset_mv} mV")
+        below = search.pump_code(low[choice.band], middle[choice.band])
+        above = search.pump_code(high[choice.band], middle[choice.band])
+        bench.ledger.check("code from the count below vmid", bench.register(0)["icp"] == below,
+                           f"{bench.register(0)['icp']}, below {below}, above {above}")
+        bench.ledger.check("the two sides give different codes", below != above, f"both {below}")
+        v_lock = table.lock_v(choice.band, 2.5e9)
+        ratio = 1.2 ** below * table.gain(v_lock) / search.K_TOP_PER_V
+        cocotb.log.info("level 0: band %d, lock at %.3f V, K %.2f per volt, Icp K at %.2f of its design value",
+                        choice.band, v_lock, table.gain(v_lock), ratio)
+    bench.ledger.check("loop holds vctrl below vmid", bench.loop.v1 < table.vmid,
+                       f"{bench.loop.v1:.3f} V against vmid {table.vmid:.3f} V")
+    finish(bench)
+
+
+@cocotb.test()
+async def pump_code_worst_error(dut):
+    """K of 3.80 per volt, on the edge between codes 3 and 4: Icp K within 15% even with the worst count error."""
+    gain = 3.80
+    table = plant.BandTable(floor_per_v=gain, steep_per_v=0.0)
+    bench = Bench(dut, loop_on(table), Ledger("pump_code_worst_error"))
+    await start_and_lock(bench, 5)
+    bench.check_counts(table)
+    choices = bench.check_choices()
+    middle, high, low = bench.counts()
+    for choice in choices or []:
+        if not choice.accepted:
+            continue
+        codes = set()
+        for errors in ((a, b, c) for a in (-1, 0, 1) for b in (-1, 0, 1) for c in (-1, 0, 1)):
+            shifted = search.choose_level(choice.level, [count + errors[0] for count in middle],
+                                          [count + errors[1] for count in high], [count + errors[2] for count in low])
+            codes.add(shifted.code)
+        worst = max(abs(1.2 ** code * gain / search.K_TOP_PER_V - 1) for code in codes)
+        bench.ledger.check(f"level {choice.level}: Icp K within 15% for every count error",
+                           worst <= 0.15, f"codes {sorted(codes)}, worst {worst:.3f}")
+    finish(bench)
+
+
+@cocotb.test()
+async def loss_of_lock(dut):
+    """The ring drops 35% while locked: locked falls, the level is searched again and locks anew."""
+    bench = Bench(dut, loop_on(plant.TT), Ledger("loss_of_lock"))
+    await start_and_lock(bench, 5)
+    others = {level: bench.register(level) for level in range(11) if level != 5}
+    rises = bench.sel_cal_rises
+    slow = dataclasses.replace(plant.TT, shift=-0.35)
+    bench.loop.table = slow
+    bench.loop.set_controls(get_sim_time("fs"), bench.loop.controls)
+    fell = await bench.wait_for("locked", 0, 2_000, step_ns=4)
+    bench.ledger.check("locked falls", fell, "locked stayed high")
+    again = await bench.wait_for("locked", 1, START_NS, step_ns=40)
+    bench.ledger.check("locked again after a new search", again, "locked never rose")
+    bench.ledger.check("the bands were counted again", bench.sel_cal_rises == rises + 8,
+                       f"{bench.sel_cal_rises - rises} rises of sel_cal")
+    bench.check_counts(slow, "new search")
+    bench.check_choices(levels=[5], label="new search")
+    bench.check_applied(5)
+    changed = [level for level, old in others.items() if bench.register(level) != old]
+    bench.ledger.check("other levels left as they were", not changed, f"changed {changed}")
+    finish(bench)
+
+
+@cocotb.test()
+async def reset_mid_switch(dut):
+    """Reset during the preset of a switch-over: reset values at once, then a clean start-up."""
+    bench = Bench(dut, loop_on(plant.TT), Ledger("reset_mid_switch"))
+    await start_and_lock(bench, 6)
+    bench.check_divider()
+    dut.level.value = 10
+    await Timer(1, "ns")
+    dut.level_req.value = 1
+    inside = await bench.wait_for("preset", 1, 400, step_ns=1)
+    bench.ledger.check("switch-over reached its preset", inside, "preset never rose")
+    await Timer(1, "ns")
+    dut.rst_n.value = 0
+    await Timer(1, "ns")
+    wrong = {name: value(getattr(dut, name)) for name, want in RESET_VALUES.items()
+             if not getattr(dut, name).value.is_resolvable or value(getattr(dut, name)) != want}
+    bench.ledger.check("reset values at once", not wrong, f"{wrong}")
+    await bench.cycles(10)
+    bench.loop.record = plant.Record()
+    dut.rst_n.value = 1
+    answered = await bench.wait_for("ready", 1, START_NS, step_ns=40)
+    bench.ledger.check("request held through reset answered", answered, "ready never rose")
+    dut.level_req.value = 0
+    locked = await bench.wait_for("locked", 1, LOCK_NS, step_ns=8)
+    bench.ledger.check("locked at level 10 after reset", locked, "locked never rose")
+    bench.check_counts(plant.TT)
+    bench.check_choices()
+    bench.check_applied(10)
+    finish(bench)
