@@ -5,7 +5,7 @@ import os
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import Timer
+from cocotb.triggers import First, ReadWrite, Timer
 from cocotb.utils import get_sim_time
 
 import logic_measure
@@ -46,10 +46,11 @@ def value(handle):
     return int(handle.value)
 
 
+CONTROLS = ("band", "icp", "bias_en", "reg_en", "cp_en", "preset", "sel_cal", "cal_side")
+
+
 def read_controls(dut):
-    return plant.Controls(band=value(dut.band), icp=value(dut.icp), bias_en=value(dut.bias_en),
-                          reg_en=value(dut.reg_en), cp_en=value(dut.cp_en), preset=value(dut.preset),
-                          sel_cal=value(dut.sel_cal), cal_side=value(dut.cal_side))
+    return plant.Controls(**{name: value(getattr(dut, name)) for name in CONTROLS})
 
 
 class Bench:
@@ -74,7 +75,7 @@ class Bench:
         dut.cfg_wdata.value = 0
         dut.div_clk.value = 0
         dut.ref_clk.value = 0
-        now = get_sim_time("fs")
+        now = int(get_sim_time("fs"))
         aligned = -(-now // plant.REF_PERIOD_FS) * plant.REF_PERIOD_FS + plant.REF_PERIOD_FS
         await Timer(aligned - now, "fs")
         Clock(dut.ref_clk, plant.REF_PERIOD_FS, unit="fs", impl="gpi").start(start_high=True)
@@ -91,22 +92,61 @@ class Bench:
 
     async def drive(self):
         dut = self.dut
+        p, s = dut.p, dut.s
         while True:
             now = get_sim_time("fs")
             edge = self.loop.next_div_fs()
             if edge is not None and edge < self.next_ref:
                 if edge > now:
                     await Timer(edge - now, "fs")
-                level = self.loop.div_edge(edge, value(dut.p), value(dut.s))
+                level = self.loop.div_edge(edge, value(p), value(s))
                 dut.div_clk.value = level
+                if level and self.steady():
+                    await self.run_steady(edge)
             else:
                 if self.next_ref > now:
                     await Timer(self.next_ref - now, "fs")
-                controls = read_controls(dut)
-                self.sel_cal_rises += controls.sel_cal and not self.sel_cal
-                self.sel_cal = controls.sel_cal
-                self.loop.ref_edge(self.next_ref, controls)
+                self.loop.ref_edge(self.next_ref, self.take_controls(read_controls(dut)))
                 self.next_ref += plant.REF_PERIOD_FS
+
+    def take_controls(self, controls):
+        self.sel_cal_rises += controls.sel_cal and not self.sel_cal
+        self.sel_cal = controls.sel_cal
+        return controls
+
+    def steady(self):
+        return self.loop.steady()
+
+    async def run_steady(self, rise_fs):
+        """Hand div_clk to a simulator clock at the divided rate until a control, P or S moves.
+
+        The plant keeps its phase, so the Python edges resume where the clock stopped.
+        """
+        dut = self.dut
+        loop = self.loop
+        # controls read on a reference edge can predate that edge; a change since then would never wake the clock
+        controls = self.take_controls(read_controls(dut))
+        if controls != loop.controls:
+            loop.set_controls(int(rise_fs), controls)
+            if not loop.steady():
+                return
+        period_fs = plant.divided_period_fs(loop.frequency_hz, loop.loaded_n)
+        high_fs = plant.divided_period_fs(loop.frequency_hz, plant.PULSE_CYCLES)
+        clock = Clock(dut.div_clk, period_fs, unit="fs", period_high=high_fs, impl="gpi")
+        clock.start(start_high=True)
+        watched = [getattr(dut, name).value_change for name in CONTROLS + ("p", "s")]
+        await First(*watched)
+        # outputs that move on the same edge settle before they are read
+        await ReadWrite()
+        clock.stop()
+
+        now = int(get_sim_time("fs"))
+        periods, into = divmod(now - int(rise_fs), period_fs)
+        high = into < high_fs
+        loop.resume(now, periods, into, high)
+        dut.div_clk.value = int(high)
+        self.next_ref = (now // plant.REF_PERIOD_FS + 1) * plant.REF_PERIOD_FS
+        loop.set_controls(now, self.take_controls(read_controls(dut)))
 
     async def cycles(self, count):
         await Timer(count * plant.REF_PERIOD_FS, "fs")
@@ -155,7 +195,7 @@ class Bench:
         wrong = []
         for name, offset, counts in zip(names, offsets, self.counts()):
             for band, count in enumerate(counts):
-                f_div = table.frequency(band, table.vmid + offset) / search.N_CAL
+                f_div = 1 / (plant.divided_period_fs(table.frequency(band, table.vmid + offset), search.N_CAL) * 1e-15)
                 if not logic_measure.count_exact(count, f_div, WINDOW_S):
                     wrong.append(f"band {band} at {name}: {count} against {f_div * WINDOW_S:.3f}")
         self.ledger.check(f"{label} counts exact", not wrong, "; ".join(wrong))

@@ -14,6 +14,13 @@ PULSE_CYCLES = 3
 IDEAL_PULSE_FS = 600_000
 
 
+def divided_period_fs(f_hz, cycles):
+    """A number of ring cycles in whole femtoseconds."""
+    if not math.isfinite(f_hz) or f_hz <= 0:
+        raise PlantError(f"ring frequency must be positive, not {f_hz!r}")
+    return round(cycles / f_hz / FS)
+
+
 class PlantError(ValueError):
     """A plant set-up or control word that the loop cannot run from."""
 
@@ -235,6 +242,24 @@ class Loop:
             self.up_since = None
         elif self.down_since is None:
             self.down_since = time_fs
+
+    def steady(self):
+        """Open loop, pump off, the divider's code loaded and legal: nothing moves until a control does."""
+        p, s = self.rise_code
+        return (bool(self.controls.preset) and not self.controls.cp_en and self.frequency_hz > 0
+                and not self.ideal() and 3 * p + s == self.loaded_n and 3 <= p <= 6 and s <= 2)
+
+    def resume(self, time_fs, periods, into_fs, high):
+        """Take the divider back after `periods` whole periods and into_fs more of a steady clock."""
+        self.record.periods_cycles.extend([float(self.loaded_n)] * periods)
+        self.last_rise += periods * self.loaded_n
+        self.last_rise_fs = time_fs - into_fs
+        self.time_fs = time_fs
+        self.phase = self.last_rise + into_fs * FS * self.frequency_hz
+        self.level_high = high
+        self.next_fall = self.last_rise + PULSE_CYCLES
+        self.next_rise = self.last_rise + self.loaded_n
+        self.up_since = self.down_since = None
 
     def _load(self, p, s):
         # a code that moves during the load pulse loads, bit by bit, whichever value counts shortest
