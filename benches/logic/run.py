@@ -77,10 +77,11 @@ def run_reset(folder):
     if simulation.returncode != 0:
         raise BenchError(f"vvp failed on the reset test:\n{simulation.stderr}")
     found = re.search(r"^reset_unknown_outputs = (\d+)$", simulation.stdout, re.MULTILINE)
+    wrong = re.search(r"^reset test: (\d+) outputs wrong at reset$", simulation.stdout, re.MULTILINE)
     finished = re.search(r"^reset test finished after (\d+) resets$", simulation.stdout, re.MULTILINE)
-    if not found or not finished:
-        raise BenchError("the reset test ended without its result line")
-    return int(found.group(1)), int(finished.group(1)), simulation.stdout
+    if not found or not wrong or not finished:
+        raise BenchError("the reset test ended without its result lines")
+    return int(found.group(1)), int(wrong.group(1)), simulation.stdout
 
 
 def main(argv):
@@ -91,7 +92,7 @@ def main(argv):
 
     try:
         outcome, checks = run_cases(folder, cases)
-        unknown, resets, reset_log = run_reset(folder)
+        unknown, wrong, reset_log = run_reset(folder)
     except BenchError as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
@@ -117,6 +118,8 @@ def main(argv):
     for line in reset_log.splitlines():
         if line.startswith("reset "):
             print(line)
+    # a reset that leaves a known but wrong value is a failed check of the bench
+    failures += wrong
 
     print(f"missed cases: {', '.join(misses) if misses else 'none'}")
     print(f"failures = {failures}")
