@@ -233,7 +233,6 @@ module pll_ctrl (
   logic [3:0] last_level;
   logic every_level;
   logic [2:0] calc_band;
-  logic signed [18:0] toward;
   logic best_valid;
   logic [2:0] best_band;
   logic signed [32:0] best_offset;
@@ -272,7 +271,7 @@ module pll_ctrl (
   assign calc_entry = level_regs[calc_level];
   assign level_n = calc_entry[15:11];
   assign toward_a = 20'(level_n) << 10;
-  assign toward_b = 20'(mid_count) * 20'sd10;
+  assign toward_b = 20'(mid_count) * 20'(N_CAL);
   assign toward_next = 19'(divide_quotient);
   assign slope_next = toward_next >= 0 ? slope_high[calc_band] : slope_low[calc_band];
   assign offset_next = 33'(divide_quotient);
@@ -317,7 +316,6 @@ module pll_ctrl (
       last_level <= '0;
       every_level <= 1'b1;
       calc_band <= '0;
-      toward <= '0;
       best_valid <= 1'b0;
       best_band <= '0;
       best_offset <= '0;
@@ -456,7 +454,6 @@ module pll_ctrl (
 
         TOWARD_WAIT:
           if (divide_valid) begin
-            toward <= toward_next;
             if (slope_next > 0) begin
               divide_numerator <= 36'(STEP_Q * 33'(toward_next));
               divide_denominator <= 20'(slope_next);

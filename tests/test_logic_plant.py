@@ -1,0 +1,157 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "logic"))
+import plant  # noqa: E402
+
+REF = plant.REF_PERIOD_FS
+
+
+def test_band_table_known_values():
+    table = plant.TT
+    assert table.frequency(0, table.vmid) == pytest.approx(2.2e9)
+    assert table.frequency(5, table.vmid) / table.frequency(4, table.vmid) == pytest.approx(1.16)
+    assert table.frequency(3, table.vmid + 0.05) > table.frequency(3, table.vmid) > table.frequency(3, table.vmid - 0.05)
+
+
+def test_gain_is_the_slope_of_ln_f():
+    table = plant.TT
+    for v in (0.25, table.vmid, 0.45):
+        step = 1e-5
+        slope = (math.log(table.frequency(2, v + step)) - math.log(table.frequency(2, v - step))) / (2 * step)
+        assert slope == pytest.approx(table.gain(v), rel=1e-4)
+    assert 2.0 <= table.gain(table.vmid) <= 6.0
+    assert table.gain(0.5) < table.gain(table.vmid) < table.gain(0.25)
+
+
+def test_lock_voltage_inverts_the_table():
+    table = plant.FF_HOT
+    v = table.lock_v(0, 2.5e9)
+    assert table.frequency(0, v) == pytest.approx(2.5e9, rel=1e-9)
+    assert v < table.vmid
+    with pytest.raises(plant.PlantError):
+        table.lock_v(0, 50e9)
+
+
+@pytest.mark.parametrize("options", [{"base_hz": -1.0}, {"ratio": math.nan}, {"steep_per_v": -1.0}, {"shift": 0.9}])
+def test_garbled_table_fails(options):
+    with pytest.raises(plant.PlantError):
+        plant.BandTable(**options)
+
+
+def test_band_and_code_out_of_range_fail():
+    with pytest.raises(plant.PlantError):
+        plant.TT.frequency(8, 0.35)
+    with pytest.raises(plant.PlantError):
+        plant.Filter().current(8)
+
+
+def test_divided_period_in_femtoseconds():
+    assert plant.divided_period_fs(10e9, 10) == 1_000_000
+    assert plant.divided_period_fs(10.7e9, 3) == 280_374
+    with pytest.raises(plant.PlantError):
+        plant.divided_period_fs(0.0, 10)
+
+
+def run(loop, controls, codes, cycles, change=None):
+    """Step the loop on reference edges, P and S from codes(k) at reference cycle k."""
+    loop.set_controls(0, controls(0))
+    for k in range(1, cycles):
+        edge_time = k * REF
+        p, s = codes(k)
+        while True:
+            edge = loop.next_div_fs()
+            if edge is None or edge >= edge_time:
+                break
+            if change and loop.level_high:
+                p, s = change(k, p, s)
+            loop.div_edge(edge, p, s)
+        loop.ref_edge(edge_time, controls(k))
+
+
+def open_loop(band=3):
+    return lambda k: plant.Controls(band=band, bias_en=1, reg_en=1, preset=1)
+
+
+def test_divider_period_is_n_ring_cycles():
+    loop = plant.Loop(record_rises=True)
+    run(loop, open_loop(), lambda k: (5, 1), 40)
+    f = plant.TT.frequency(3, plant.TT.vmid)
+    assert set(loop.record.periods_cycles[2:]) == {16.0}
+    spacing = [later - earlier for earlier, later in zip(loop.record.rises_fs[2:], loop.record.rises_fs[3:])]
+    assert all(abs(gap - 16 / f / 1e-15) <= 1 for gap in spacing)
+    assert loop.record.races == 0
+
+
+def test_ring_off_gives_no_edge():
+    loop = plant.Loop()
+    loop.set_controls(0, plant.Controls(band=3, bias_en=1, reg_en=0))
+    assert loop.next_div_fs() is None
+
+
+def test_code_change_between_loads_is_clean():
+    loop = plant.Loop()
+    run(loop, open_loop(), lambda k: (5, 1) if k < 20 else (6, 2), 60)
+    periods = set(loop.record.periods_cycles[2:])
+    assert periods == {16.0, 20.0}
+    assert loop.record.races == 0
+
+
+def test_code_change_during_the_load_pulse_is_caught():
+    loop = plant.Loop()
+    # 5, 1 to 6, 2 while div_clk is high loads the bits of each that count shortest: 4, 0
+    run(loop, open_loop(), lambda k: (5, 1), 60, change=lambda k, p, s: (6, 2) if k > 20 else (p, s))
+    assert loop.record.races >= 1
+    assert min(loop.record.periods_cycles) == 12.0
+
+
+def test_illegal_code_is_counted():
+    loop = plant.Loop()
+    run(loop, open_loop(), lambda k: (2, 3), 30)
+    assert loop.record.invalid_codes > 0
+
+
+def test_presets_follow_sel_cal_and_cal_side():
+    loop = plant.Loop()
+    vmid = plant.TT.vmid
+    for sel_cal, cal_side, v in ((0, 0, vmid), (1, 0, vmid + 0.05), (1, 1, vmid - 0.05)):
+        loop.set_controls(0, plant.Controls(band=2, bias_en=1, reg_en=1, preset=1, sel_cal=sel_cal, cal_side=cal_side))
+        assert loop.vctrl() == pytest.approx(v)
+        assert loop.frequency_hz == pytest.approx(plant.TT.frequency(2, v))
+
+
+def test_preset_release_without_the_pump_is_recorded():
+    loop = plant.Loop()
+    loop.set_controls(0, plant.Controls(band=2, bias_en=1, reg_en=1, preset=1))
+    loop.set_controls(8 * REF, plant.Controls(band=2, bias_en=1, reg_en=1, preset=0, cp_en=0))
+    assert loop.record.preset_falls_without_pump == 1
+    assert loop.record.preset_spans_fs == [8 * REF]
+
+
+def test_pump_raises_vctrl_when_the_divider_lags():
+    loop = plant.Loop()
+    # band 0 at vmid runs 2.2 GHz, under level 5's 3.75 GHz, so the divider lags and up pulses win
+    run(loop, lambda k: plant.Controls(band=0, icp=3, bias_en=1, reg_en=1, cp_en=1, preset=int(k < 4)),
+        lambda k: (5, 0), 30)
+    assert loop.v1 > plant.TT.vmid
+    assert sum(error for _, error in loop.record.pfd_errors[-10:]) > 0
+
+
+def test_closed_loop_locks_at_the_level():
+    loop = plant.Loop()
+    band, level_hz = 4, 16 * 250e6
+    run(loop, lambda k: plant.Controls(band=band, icp=5, bias_en=1, reg_en=1, cp_en=1, preset=int(k < 4)),
+        lambda k: (5, 1), 400)
+    assert loop.v1 == pytest.approx(plant.TT.lock_v(band, level_hz), abs=1e-4)
+    assert max(abs(error) for _, error in loop.record.pfd_errors[-20:]) < 1e-12
+
+
+def test_ideal_divider_sits_at_its_offset():
+    loop = plant.Loop(ideal_offset_fs=-5_000, record_rises=True)
+    run(loop, lambda k: plant.Controls(band=3, icp=3, bias_en=1, reg_en=1, cp_en=1, preset=int(k < 4)),
+        lambda k: (5, 1), 40)
+    late = [rise % REF for rise in loop.record.rises_fs[-10:]]
+    assert late == [REF - 5_000] * 10
