@@ -3,7 +3,7 @@ CONFIG := signoff/pll.toml
 WIRE ?= 1
 REPORT := build/signoff/pll-w$(WIRE)/report.json
 
-.PHONY: all signoff results plots test pytest pending tables swap requirements
+.PHONY: all signoff results plots test pytest pending tables swap requirements logic
 
 all: signoff results
 
@@ -36,3 +36,8 @@ tables: requirements
 
 swap: requirements
 	$(PYTHON) scripts/swap_loop.py
+
+# controller cases and reset test alone, in a fresh folder under build/
+logic: requirements
+	rm -rf build/logic && mkdir -p build/logic
+	SIGNOFF_DIR=build/logic $(PYTHON) benches/logic/run.py

@@ -63,7 +63,11 @@ def run_cases(folder, cases):
     if ledger.is_file():
         for line in ledger.read_text().splitlines():
             checks.append(json.loads(line))
-    return outcome, checks
+    notes = []
+    log = folder / "cases.log"
+    if log.is_file():
+        notes = [line.split(" test ", 1)[1].strip() for line in log.read_text().splitlines() if " INFO     test " in line]
+    return outcome, checks, notes
 
 
 def run_reset(folder):
@@ -91,7 +95,7 @@ def main(argv):
     folder.mkdir(parents=True, exist_ok=True)
 
     try:
-        outcome, checks = run_cases(folder, cases)
+        outcome, checks, notes = run_cases(folder, cases)
         unknown, wrong, reset_log = run_reset(folder)
     except BenchError as error:
         print(f"logic bench: {error}", file=sys.stderr)
@@ -115,6 +119,8 @@ def main(argv):
         print(f"case {case}: {len(own)} checks, {len(failed)} failed, {state}")
         for check in failed:
             print(f"  miss: {check['check']}: {check['detail']}")
+    for note in notes:
+        print(f"note: {note}")
     for line in reset_log.splitlines():
         if line.startswith("reset "):
             print(line)

@@ -94,12 +94,14 @@ async def switch_16_20(dut):
         first = len(bench.loop.record.periods_cycles)
         start = get_sim_time("fs")
         await switch(bench, level)
+        locked_s = (get_sim_time("fs") - start) * 1e-15
         await bench.cycles(64)
         stop = get_sim_time("fs")
         settle = logic_measure.settle_time_s(bench.loop.record.pfd_errors, start, SETTLE_ERROR_S, stop)
         bench.ledger.check(f"level {other} to {level} settles within 600 ns",
                            settle is not None and settle <= RELOCK_LIMIT_S, f"settled after {settle} s")
-        cocotb.log.info("level %d to %d: settled to 20 ps after %s s", other, level, settle)
+        cocotb.log.info("level %d to %d: settled to 20 ps after %.0f ns, locked after %.0f ns", other, level,
+                        settle * 1e9 if settle is not None else math.nan, locked_s * 1e9)
         periods = bench.loop.record.periods_cycles[first:]
         short = logic_measure.short_periods(periods, min(10 + level, 10 + other))
         bench.ledger.check(f"level {other} to {level}: no period under {min(level, other) + 10} ring cycles",
