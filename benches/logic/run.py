@@ -91,7 +91,7 @@ def run_reset(folder):
 def main(argv):
     cases = tuple(argv[1:]) or CASES
     folder = os.environ.get("SIGNOFF_DIR")
-    folder = Path(folder) if folder else Path(tempfile.mkdtemp(prefix="logic_"))
+    folder = Path(folder).resolve() if folder else Path(tempfile.mkdtemp(prefix="logic_"))
     folder.mkdir(parents=True, exist_ok=True)
 
     try:
