@@ -26,9 +26,11 @@ signoff/pending under that part's key until the part lands.
        and locked never rises.
      - Edge counter clocked by div_clk, read into ref_clk in Gray code through two flops. P and S
        applied by a div_clk register. div_clk declared as a clock of about 700 MHz in the flow.
-     - Not built yet (logic). The controller bench will carry div_clk at exactly f_ref with its edge
-       0 and ±5 ps from ref_clk, 0.5 ns pulses at 600 MHz and f_div from 0.5 to 2.4 times f_ref,
-       counts exact within one. The flow rows time both clocks.
+     - Bench logic, cases exact_reference_edges (div_clk at exactly f_ref, edges 0 and ±5 ps from
+       ref_clk, every 64-cycle window 64) and highest_rate (band 7 at 10.7 GHz, div_clk 1.07 GHz with
+       280 ps pulses); every case compares each band count, div_clk from 0.42 to 4.3 times f_ref,
+       with the table to the edge. Rows logic_bench and logic_cases met in run ``signoff sim signoff/pll.toml logic --corner tt`` at commit 4b79f08 (RTL with the behavioural loop). The flow rows
+       are not built yet (flow).
    * - DR-2
      - serious
      - A preset of vctrl alone leaves C1 almost where it was (R1·C1 about 105 ns against a 16 ns
@@ -45,8 +47,9 @@ signoff/pending under that part's key until the part lands.
      - band[2:0] decoded inside the ring to equal frequency ratios of about 1.16 a step, each band
        tuning at least ±15%.
      - Bench ring prints each band's mid-rail frequency at every corner and both temperature ends,
-       with rows range_low, range_high and band_overlap. Row calibration_coverage and the logic
-       cases with a shifted band table are not built yet (model, logic).
+       with rows range_low, range_high and band_overlap. Bench logic, cases table_shifted_down_1pct
+       and table_shifted_up_2pct, every level covered and levels 0 and 10 locked, in run logic at
+       commit 4b79f08. Row calibration_coverage is not built yet (model).
    * - DR-4
      - serious
      - A regulator gain up to 1.5 asks for vreg above what the pass device can give at 0.665 V, so
@@ -70,8 +73,9 @@ signoff/pending under that part's key until the part lands.
        centred at 10 MHz reaches 6.4 and 15.8 MHz.
      - A 3-bit pump-current code per level, set from the measured K, holds Icp·K within ±15%.
      - Bench ring prints K at both ends of each band. Bench loop picks the code from the measured
-       K. Rows bandwidth_low and bandwidth_high and the logic case for the code are not built yet
-       (model, logic).
+       K. Bench logic, case pump_code_worst_error: the code for K = 3.80 per volt holds Icp·K within
+       15% for every count error of one edge, in run logic at commit 4b79f08. Rows bandwidth_low and
+       bandwidth_high are not built yet (model).
    * - DR-7
      - serious
      - With the zero where the margin needs it, C1 grows as Icp·K, and holding C1 at 30 pF raises
@@ -92,7 +96,8 @@ signoff/pending under that part's key until the part lands.
      - Loss of lock stayed armed during a switch-over, so the first short window of a change from
        16 to 20 started a full band search.
      - A switch-over clears locked and disarms loss of lock until four good windows.
-     - Not built yet (logic): a controller case changing 16 to 20 expects no search.
+     - Bench logic, case switch_16_20: no search, settled to 20 ps 240 and 263 ns after the
+       request, locked again after 1081 ns, in run ``signoff sim signoff/pll.toml logic --corner tt`` at commit 4b79f08 (RTL with the behavioural loop).
    * - DR-10
      - moderate
      - A transistor loop started from mid-rail at ss needs about 600 ns and 24 CPU-minutes, and nine
@@ -105,12 +110,14 @@ signoff/pending under that part's key until the part lands.
      - minor
      - The register check accepted N = 0, P = 0, S = 0 and N = 8, P = 2, S = 2.
      - Refuse a write unless 3 ≤ P ≤ 6, S ≤ 2, 10 ≤ N ≤ 20 and N = 3P + S.
-     - Not built yet (logic): a controller case writes each illegal entry.
+     - Bench logic, case illegal_writes: ten illegal entries refused, a legal one entered, in run
+       logic at commit 4b79f08.
    * - DR-12
      - minor
      - level_req as a one-cycle pulse from clk_out is missed by ref_clk about nine times in ten.
      - level_req is a level, synchronised with two flops and answered by ready.
-     - Not built yet (logic): a controller case drives level_req from an unrelated fast clock.
+     - Bench logic, case fast_clock_request: three four-phase requests from a 3.7 GHz clock, each
+       answered and locked, in run logic at commit 4b79f08.
    * - R2-1
      - serious
      - The transistor divider was checked only at N = 20. A program counter whose bit 0 always
@@ -125,7 +132,8 @@ signoff/pending under that part's key until the part lands.
        the chosen pump code leaves the bandwidth under 7 MHz.
      - Count over at least 1024 reference cycles at both vmid and vcal when measuring K, and let
        the model select the code with the worst counting error.
-     - Not built yet (logic, model).
+     - pll_ctrl counts each band over 1024 reference cycles at vmid and both vcal levels (bench
+       logic, every case). The model's selection is not built yet (model).
    * - R2-3
      - serious
      - A band chosen at one temperature may not hold at the other, since nothing measures the drift
@@ -133,3 +141,32 @@ signoff/pending under that part's key until the part lands.
      - Measure the band table at both temperatures in one run, choose at one, check that the lock
        vctrl at the other stays inside the window, both ways, and count misses as uncovered levels.
      - Not built yet (model).
+   * - R-3
+     - serious
+     - A ±8% mid-rail acceptance refuses levels that the ring can reach, such as level 10 at ss and
+       0 °C and levels 0 to 3 at ff and 105 °C.
+     - The search predicts each band's lock vctrl and K from counts at vmid and vcal over 1024
+       reference cycles and keeps the band nearest a target of +20 mV, within ±100 mV.
+     - Bench logic: every case checks pll_ctrl's band, code and coverage for each level against the
+       band search model on its own counts, and case uncovered_level refuses the model's uncovered
+       levels with cal_error, in run logic at commit 4b79f08. Row calibration_coverage is not built
+       yet (model).
+   * - R-6
+     - serious
+     - The pump reaches its up current tens of nanoseconds after en rises, and every close of the
+       loop came with the pump just enabled.
+     - The pump stays enabled through a switch-over, and after a search it is enabled 128 ns before
+       preset falls.
+     - Bench logic: every case counts preset releases with the pump off (none) and presets shorter
+       than 16 ns (none), in run logic at commit 4b79f08. The pump's own settling is judged by the
+       pump bench.
+   * - R-10
+     - serious
+     - At ff and 105 °C level 0 locks 0.1 V below vmid, where K is about twice the secant above
+       vmid, so Icp·K lands at twice its design value.
+     - K is counted on the side of vmid where the kept band's lock point lies, with a preset at
+       vmid − 50 mV (cal_side).
+     - Bench logic, case level0_fast_hot: level 0 predicted and locked below vmid, its code taken
+       from the count at vcal below, in run logic at commit 4b79f08. On that case's steep table the
+       secant still leaves Icp·K at 1.49 times its design value; the model rows bandwidth_low and
+       bandwidth_high must judge it (not built yet, model).

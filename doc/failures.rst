@@ -171,3 +171,35 @@ Start vctrl off at ss
    At ss the ring bench put the lock vctrl 1.3 mV low, because a ring alone runs 0.1 to 0.4% faster
    than the same ring inside the loop. Lock then took 181 ns. The bench now corrects the start vctrl
    and the reference placement by the divider period that its open-loop run measures.
+
+Controller
+----------
+
+Search repeated at level 10 took the start-up path
+   The first RTL told a search after loss of lock from the start-up search by its last level,
+   which is 10 in both when level 10 is in use, so the repeated search would have closed the loop
+   on level[3:0] in place of the level in use. Found on reading before any run. A flag now marks
+   the search that covers every level.
+
+Part-select of a packed array element in Icarus
+   Icarus 13 stopped with an elaboration error, and then an assertion, on level_regs[calc_level][15:11],
+   a part-select of an element chosen by a variable. The element is now read into its own signal
+   first, which Yosys and Verilator take as well.
+
+Falling edge scheduled in the past
+   In case exact_reference_edges the behavioural loop closed while div_clk was high and scheduled
+   the end of that pulse before the present time, which stopped the case. The pulse now ends no
+   earlier than the present.
+
+Level refused in case highest_rate
+   The case switched to level 0, which the fast table leaves uncovered, so the switch-over was
+   rightly refused and the case failed. It now switches to the lowest level that the band search
+   model covers on the same counts.
+
+Controls read before their own edge
+   Handing div_clk to a simulator clock while the loop is open cut the bench from 121 to 16
+   CPU-seconds, but its first version counted some bands at the wrong rate (band 1 at vmid gave 851
+   edges against 1045). Controls that change on the same edge were read one by one as they changed,
+   and controls read on a reference edge could predate that edge's own update, so a later change
+   never woke the bench. The bench now reads the controls once the edge has settled, and again when
+   it hands over. Every count then matched the table to the edge.

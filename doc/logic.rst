@@ -1,0 +1,311 @@
+Controller (pll_ctrl)
+=====================
+
+pll_ctrl starts the loop, searches the ring's bands, keeps a register for each frequency level,
+closes the loop, watches lock and changes level on request. It is synthesisable SystemVerilog in
+rtl/pll_ctrl.sv with an asynchronous active-low reset. Most of it runs on ref_clk (250 MHz). A
+small part runs on div_clk: an edge counter on its rising edge, and the register that drives p and
+s on its falling edge, which ends the divider's load pulse. Nothing else is sampled by div_clk, and
+ref_clk never samples div_clk itself.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 70
+
+   * - Port
+     - Dir
+     - Meaning
+   * - ref_clk
+     - in
+     - 250 MHz reference. Every register except the div_clk ones is clocked on its rising edge.
+   * - rst_n
+     - in
+     - Asynchronous reset, active low. Released into each clock domain through two flops.
+   * - level[3:0]
+     - in
+     - Requested level, 0 to 10 (N = 10 + level in the frequency plan). Must be stable before
+       level_req rises and while it is high.
+   * - level_req
+     - in
+     - Level request, a level signal from any clock. Synchronised with three ref_clk flops.
+   * - cfg_we, cfg_addr[3:0], cfg_wdata[15:0]
+     - in
+     - Register write, sampled on the rising edge of ref_clk while cfg_we is high.
+   * - div_clk
+     - in
+     - Divider output, a pulse of three ring periods once every N ring periods.
+   * - band[2:0]
+     - out
+     - Ring band.
+   * - p[2:0], s[1:0]
+     - out
+     - Program and swallow counts of the divider. Change only on a falling edge of div_clk.
+   * - icp[2:0]
+     - out
+     - Pump-current code, 1.2 a step.
+   * - bias_en, reg_en
+     - out
+     - Bias cell and regulator enables.
+   * - cp_en
+     - out
+     - Charge pump enable.
+   * - preset, sel_cal, cal_side
+     - out
+     - preset ties vctrl and C1 to vmid, or with sel_cal to vcal, which cal_side puts 50 mV below
+       vmid in place of 50 mV above.
+   * - locked
+     - out
+     - Four consecutive lock windows have counted 64 ± 1 div_clk edges.
+   * - cal_error
+     - out
+     - The last level asked for (by request or at start-up) is not covered and was refused.
+   * - ready
+     - out
+     - Answer to level_req (see Level requests).
+
+After reset the outputs are: band 0, p 3, s 1 (N = 10), icp 0, every enable low, preset high,
+sel_cal and cal_side low, locked, cal_error and ready low.
+
+Level registers
+---------------
+
+Each level 0 to 10 has one 16-bit register, written at its level's address. Addresses 11 to 15
+hold nothing and every write to them is refused.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bits of cfg_wdata
+     - Field
+     - Reset value
+   * - 15:11
+     - N
+     - 10 + level
+   * - 10:8
+     - P
+     - from the frequency plan
+   * - 7:6
+     - S
+     - from the frequency plan
+   * - 5:3
+     - band
+     - 0
+   * - 2:0
+     - icp
+     - 0
+
+A write is refused unless N = 3P + S, 3 ≤ P ≤ 6, S ≤ 2 and 10 ≤ N ≤ 20. A refused write changes
+nothing. A level is covered when the band search has accepted it or a legal write has filled it,
+since such a write carries its own band and code. Coverage is cleared by reset. A write takes effect
+at the next switch-over to its level, and a write in the same cycle as the search's own update of
+that level wins. The search targets the N held in the level's register.
+
+Start-up
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 45 30
+
+   * - Step
+     - Outputs
+     - Duration (reference cycles)
+   * - bias
+     - bias_en high, preset high
+     - 64
+   * - regulator
+     - reg_en high, waiting for vreg to settle
+     - 256
+   * - divider at N_cal = 10
+     - P = 3, S = 1 staged and taken by the divider
+     - until taken, at most 255
+   * - band counts
+     - each band at vmid, at vcal above (sel_cal) and at vcal below (sel_cal and cal_side), pump off
+     - 32 to settle and 1024 counted, 24 times (25 344)
+   * - arithmetic
+     - unchanged
+     - about 7 300
+   * - close
+     - the level's P and S taken, then band and icp set, preset at vmid with cp_en high
+     - 32
+   * - run
+     - preset low, lock detector running
+     -
+
+The band counts and the choice of band and code follow the band search model (model.search) bit for
+bit: the integer approximation ln(a/b) ≈ 2(a − b)/(a + b) with 16 fraction bits, divisions
+truncated toward zero, the target of +20 mV with ties to the lower band, acceptance within ±100 mV,
+and the pump code from the secant on the side of vmid where the kept band's lock point lies. One
+shared serial divider makes every division, 36 cycles each. A band with a zero count (a ring that
+did not run) is skipped; the model refuses such counts outright. The controller closes the loop on
+the level on level[3:0] when the arithmetic ends. From reset release to the closed loop takes about
+33 000 reference cycles (132 µs).
+
+The pump is enabled at the start of the closing preset, 128 ns before preset falls, so that its
+currents have settled when the loop closes.
+
+Level requests
+--------------
+
+A request is a four-phase handshake. The tile sets level, raises level_req and holds both until ready
+rises, then drops level_req, and ready falls once that is seen. A request that arrives during the
+start-up or a search is served when the loop is next closed. If the level is covered, ready rises
+when the switch-over has closed the loop on it. If it is not covered (or is above 10), cal_error is
+set, ready rises at once and the loop stays where it was. The next accepted request clears
+cal_error.
+
+A switch-over clears locked and runs:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Step
+     - Duration
+   * - level_req through three flops
+     - 2 to 3 reference cycles
+   * - new P and S staged, taken on the falling edge of div_clk after two div_clk synchronising
+       edges, acknowledged through two ref_clk flops
+     - about three div_clk periods and two reference cycles
+   * - band and icp switched, preset of vctrl and C1 at vmid
+     - 4 reference cycles (16 ns)
+   * - preset released, ready high
+     -
+
+The pump stays enabled through a switch-over, so it is on before preset falls. P and S change on a
+falling edge of div_clk, at the end of the load pulse, and then hold through a whole count, so the
+divider never loads a code that is moving.
+
+Lock detector
+-------------
+
+While the loop is closed the div_clk count is read every 64 reference cycles. A window is good when
+it holds 63, 64 or 65 edges. locked rises after four good windows in a row. Loss of lock is armed
+only while locked is high, so a switch-over, which clears locked, cannot start a search before its
+own four good windows. A bad window while locked clears locked and starts the band search again for
+the level in use: every band is counted anew, only that level's band and code are recomputed, and
+the loop is closed on it again. A loop that has not locked 32 windows (8.2 µs) after closing is
+searched again in the same way.
+
+Clock domain crossings
+----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - From
+     - To
+     - Crossing
+   * - edge counter, Gray code (div_clk rise)
+     - ref_clk
+     - two flops; a Gray word moves one bit at a time
+   * - staged P and S with a toggle (ref_clk)
+     - p, s (div_clk fall)
+     - toggle through two div_clk flops; the staged word is held until acknowledged
+   * - acknowledge toggle (div_clk fall)
+     - ref_clk
+     - two flops
+   * - level_req, level (any clock)
+     - ref_clk
+     - three and two flops
+   * - rst_n
+     - both domains
+     - asserted at once, released through two flops of each clock
+
+These paths need exceptions in timing. The divider's register and counter are timed on div_clk,
+whose fastest rate in the search is 1.07 GHz (band 7 at 10.7 GHz, divided by 10).
+
+Verification
+------------
+
+The testbench in benches/logic runs pll_ctrl in Icarus Verilog 13 under cocotb 2.1, closed around a
+behavioural loop written in Python. The loop has a band table shaped like the measured one (bands
+1.16 apart, K = 2 + 15.5·exp(−(v − 0.20 V)/65 mV) per volt at tt), presets at vmid and vmid ± 50 mV,
+a charge pump of 8.3 µA × 1.2^icp into R1 = 3.98 kΩ and C1 + C2 = 20.4 pF, updated at every edge,
+and a divider that counts N = 3P + S ring periods and gives a pulse of three. A code that changes
+while div_clk is high is loaded bit by bit as the shortest count, so the bench sees the short
+period that such a change would give. While the loop is open and the pump off, div_clk comes from a
+simulator clock at the divided rate, so the search runs quickly. Every case checks the controller's
+counts against the table to the edge and its band, code and coverage for each level against the band
+search model on those counts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Case
+     - Checks
+   * - startup_every_level
+     - start-up at level 5, then every level entered and locked with its register's codes, no
+       search after start-up
+   * - uncovered_level
+     - a ring 41% slow: the model's uncovered levels are refused with cal_error, the loop stays
+       locked, a covered level still works and clears cal_error
+   * - switch_16_20
+     - N from 16 to 20 and back: settled to 20 ps within 600 ns, no period under 16 ring cycles,
+       every period N old or N new, no search
+   * - illegal_writes
+     - ten illegal writes refused, a legal write entered at the next switch-over
+   * - fast_clock_request
+     - three requests from a 3.7 GHz clock with its own two-flop synchroniser
+   * - exact_reference_edges
+     - div_clk exactly at f_ref, its edges 0, +5 and −5 ps from ref_clk: every window 64, locked
+       throughout
+   * - highest_rate
+     - band 7 at 10.7 GHz when counted (div_clk 1.07 GHz, 280 ps pulses), every count exact
+   * - table_shifted_down_1pct, table_shifted_up_2pct
+     - band table −1% and +2%: every level covered, levels 0 and 10 lock
+   * - level0_fast_hot
+     - ff and 105 °C table: level 0 predicted and locked below vmid, its code from the count at vcal
+       below
+   * - pump_code_worst_error
+     - K of 3.80 per volt, on the edge between codes 3 and 4: Icp·K within 15% of its design value
+       for every count error of one edge at vmid and both vcal levels
+   * - loss_of_lock
+     - the ring drops 35% while locked: locked falls, the bands are counted again, only the level
+       in use is recomputed, and it locks again
+   * - reset_mid_switch
+     - reset during a switch-over's preset: reset values at once, then a clean start-up and lock
+
+Every case also checks that every preset lasts at least 16 ns and ends with the pump on, and that
+no divider load happened while P or S moved.
+
+The reset test (benches/logic/reset_tb.sv) holds every input at a known value and asserts rst_n
+at six points: at power-up, during the start-up wait, in a band count, in the search arithmetic, in
+a switch-over's preset and while locked. It samples every output bit in the middle of every
+reference cycle and 0.1 ns after each reset edge, and counts the bits ever seen as X or Z.
+
+Results of `signoff sim signoff/pll.toml logic --corner tt` at commit 4b79f08 (RTL simulation with
+the behavioural loop):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - failed checks
+     - 0 of 409
+   * - cases run
+     - 13
+   * - output bits unknown during or after reset
+     - 0 of 20
+   * - relock from level 6 to 10, to within 20 ps
+     - 240 ns (locked at 1081 ns)
+   * - relock from level 10 to 6, to within 20 ps
+     - 263 ns (locked at 1081 ns)
+   * - fastest count, band 7 at vcal above
+     - 4383 edges in 1024 reference cycles
+   * - CPU time of the bench
+     - 21.7 s
+
+At level 0 on the ff and 105 °C table the loop locks at 0.307 V, 67 mV below vmid, where K is 4.3
+per volt, while the secant over the 50 mV below vmid gives 3.0 per volt. Icp·K then lands at 1.49
+times its design value. The code follows the search rule exactly; the error comes from a secant
+that stops short of the lock point on this steep table, and the model rows bandwidth_low and
+bandwidth_high are where it must be judged.
+
+The design synthesises with `yosys -p "read_slang rtl/pll_ctrl.sv; synth -top pll_ctrl"` (6 302
+generic cells). No gate-level simulation has been run.
