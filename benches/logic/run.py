@@ -80,12 +80,43 @@ def run_reset(folder):
     (folder / "reset.log").write_text(simulation.stdout + simulation.stderr)
     if simulation.returncode != 0:
         raise BenchError(f"vvp failed on the reset test:\n{simulation.stderr}")
-    found = re.search(r"^reset_unknown_outputs = (\d+)$", simulation.stdout, re.MULTILINE)
-    wrong = re.search(r"^reset test: (\d+) outputs wrong at reset$", simulation.stdout, re.MULTILINE)
-    finished = re.search(r"^reset test finished after (\d+) resets$", simulation.stdout, re.MULTILINE)
-    if not found or not wrong or not finished:
-        raise BenchError("the reset test ended without its result lines")
-    return int(found.group(1)), int(wrong.group(1)), simulation.stdout
+    unknown, wrong = parse_reset(simulation.stdout)
+    return unknown, wrong, simulation.stdout
+
+
+def parse_reset(text):
+    """Unknown output bits and wrong reset values from the reset test's log."""
+    found = re.findall(r"^reset_unknown_outputs = (\d+)$", text, re.MULTILINE)
+    wrong = re.findall(r"^reset test: (\d+) outputs wrong at reset$", text, re.MULTILINE)
+    finished = re.findall(r"^reset test finished after (\d+) resets$", text, re.MULTILINE)
+    if len(found) != 1 or len(wrong) != 1 or len(finished) != 1:
+        raise BenchError("the reset test ended without exactly one of each result line")
+    if int(finished[0]) < 2:
+        raise BenchError(f"the reset test asserted reset {finished[0]} times")
+    return int(found[0]), int(wrong[0])
+
+
+def tally(cases, outcome, checks):
+    """Failed checks, missed cases and a line for each case; a case that did not run is an error."""
+    failures = 0
+    misses = []
+    lines = []
+    for case in cases:
+        own = [check for check in checks if check["case"] == case]
+        failed = [check for check in own if not check["ok"]]
+        state = outcome.get(case)
+        if state not in ("passed", "failed"):
+            raise BenchError(f"case {case} did not run")
+        if failed:
+            failures += len(failed)
+        elif state == "failed" or not own:
+            # a crash, or a case that made no check at all, is one failure
+            failures += 1
+        if failed or state == "failed" or not own:
+            misses.append(case)
+        lines.append(f"case {case}: {len(own)} checks, {len(failed)} failed, {state}")
+        lines.extend(f"  miss: {check['check']}: {check['detail']}" for check in failed)
+    return failures, misses, lines
 
 
 def main(argv):
@@ -101,24 +132,13 @@ def main(argv):
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
 
-    failures = 0
-    misses = []
-    for case in cases:
-        own = [check for check in checks if check["case"] == case]
-        failed = [check for check in own if not check["ok"]]
-        state = outcome.get(case)
-        if state is None or state == "skipped":
-            print(f"logic bench: case {case} did not run", file=sys.stderr)
-            return 1
-        if failed:
-            failures += len(failed)
-            misses.append(case)
-        elif state == "failed":
-            failures += 1
-            misses.append(case)
-        print(f"case {case}: {len(own)} checks, {len(failed)} failed, {state}")
-        for check in failed:
-            print(f"  miss: {check['check']}: {check['detail']}")
+    try:
+        failures, misses, lines = tally(cases, outcome, checks)
+    except BenchError as error:
+        print(f"logic bench: {error}", file=sys.stderr)
+        return 1
+    for line in lines:
+        print(line)
     for note in notes:
         print(f"note: {note}")
     for line in reset_log.splitlines():
@@ -129,7 +149,7 @@ def main(argv):
 
     print(f"missed cases: {', '.join(misses) if misses else 'none'}")
     print(f"failures = {failures}")
-    print(f"cases = {len(outcome)}")
+    print(f"cases = {len(cases)}")
     print(f"reset_unknown_outputs = {unknown}")
     print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
