@@ -175,7 +175,10 @@ A switch-over clears locked and runs:
    * - preset released, ready high
      -
 
-The pump stays enabled through a switch-over, so it is on before preset falls. P and S change on a
+Between levels 6 and 10 the preset starts 43 to 44 ns after level_req rises (testbench, see
+Verification), against 12 ns that the relock budget of the architecture allows for the switch-over
+before its 16 ns preset. The pump stays enabled through a switch-over, so it is on before preset
+falls. P and S change on a
 falling edge of div_clk, at the end of the load pulse, and then hold through a whole count, so the
 divider never loads a code that is moving.
 
@@ -242,8 +245,8 @@ search model on those counts.
      - start-up at level 5, then every level entered and locked with its register's codes, no
        search after start-up
    * - uncovered_level
-     - a ring 41% slow: the model's uncovered levels are refused with cal_error, the loop stays
-       locked, a covered level still works and clears cal_error
+     - a ring 41% slow: level 10, which the model leaves uncovered, is refused with cal_error while
+       the loop stays locked, and a covered level still works and clears cal_error
    * - switch_16_20
      - N from 16 to 20 and back: settled to 20 ps within 600 ns, no period under 16 ring cycles,
        every period N old or N new, no search
@@ -292,6 +295,8 @@ the behavioural loop):
      - 13
    * - output bits unknown during or after reset
      - 0 of 20
+   * - preset after level_req, levels 6 to 10 and back
+     - from 44 to 60 ns and from 43 to 59 ns
    * - relock from level 6 to 10, to within 20 ps
      - 240 ns (locked at 1081 ns)
    * - relock from level 10 to 6, to within 20 ps

@@ -123,6 +123,7 @@ class Record:
     pfd_errors: list = field(default_factory=list)        # (time fs, div minus ref in s)
     preset_falls_without_pump: int = 0
     preset_spans_fs: list = field(default_factory=list)
+    preset_rises_fs: list = field(default_factory=list)
 
 
 class Loop:
@@ -286,6 +287,7 @@ class Loop:
         was_ideal = self.ideal()
         if controls.preset and not self.controls.preset:
             self.preset_since = time_fs
+            self.record.preset_rises_fs.append(time_fs)
         if self.controls.preset and not controls.preset:
             if not controls.cp_en:
                 self.record.preset_falls_without_pump += 1

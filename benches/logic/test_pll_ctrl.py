@@ -95,6 +95,11 @@ async def switch_16_20(dut):
         start = get_sim_time("fs")
         await switch(bench, level)
         locked_s = (get_sim_time("fs") - start) * 1e-15
+        record = bench.loop.record
+        if record.preset_rises_fs and record.preset_rises_fs[-1] > start:
+            cocotb.log.info("level %d to %d: preset from %.0f to %.0f ns after the request", other, level,
+                            (record.preset_rises_fs[-1] - start) * 1e-6,
+                            (record.preset_rises_fs[-1] + record.preset_spans_fs[-1] - start) * 1e-6)
         await bench.cycles(64)
         stop = get_sim_time("fs")
         settle = logic_measure.settle_time_s(bench.loop.record.pfd_errors, start, SETTLE_ERROR_S, stop)
