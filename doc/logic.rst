@@ -281,7 +281,7 @@ at six points: at power-up, during the start-up wait, in a band count, in the se
 a switch-over's preset and while locked. It samples every output bit in the middle of every
 reference cycle and 0.1 ns after each reset edge, and counts the bits ever seen as X or Z.
 
-Results of `signoff sim signoff/pll.toml logic --corner tt` at commit 4b79f08 (RTL simulation with
+Results of `signoff sim signoff/pll.toml logic --corner tt` at commit 7767479 (RTL simulation with
 the behavioural loop):
 
 .. list-table::
@@ -304,7 +304,7 @@ the behavioural loop):
    * - fastest count, band 7 at vcal above
      - 4383 edges in 1024 reference cycles
    * - CPU time of the bench
-     - 21.7 s
+     - 21.2 s
 
 At level 0 on the ff and 105 °C table the loop locks at 0.307 V, 67 mV below vmid, where K is 4.3
 per volt, while the secant over the 50 mV below vmid gives 3.0 per volt. Icp·K then lands at 1.49
