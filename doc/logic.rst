@@ -272,6 +272,9 @@ search model on those counts.
        in use is recomputed, and it locks again
    * - reset_mid_switch
      - reset during a switch-over's preset: reset values at once, then a clean start-up and lock
+   * - stuck_band_decode
+     - every band at one rate: where two bands count alike the lower is kept, as in the model, and
+       such a tie is met at least once
 
 Every case also checks that every preset lasts at least 16 ns and ends with the pump on, and that
 no divider load happened while P or S moved.

@@ -507,7 +507,6 @@ module pll_ctrl (
             current_level <= level_sync;
             state <= STAGE;
           end else begin
-            current_level <= level_sync;
             cal_error <= 1'b1;
             state <= HOLD;
           end

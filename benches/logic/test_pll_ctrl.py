@@ -368,3 +368,26 @@ async def reset_mid_switch(dut):
     bench.check_choices()
     bench.check_applied(10)
     finish(bench)
+
+
+@cocotb.test()
+async def stuck_band_decode(dut):
+    """Every band at one rate, as with a stuck band decoder: a tie goes to the lower band, as in the model."""
+    table = plant.BandTable(base_hz=3.5e9, ratio=1.0)
+    bench = Bench(dut, loop_on(table), Ledger("stuck_band_decode"))
+    await start_and_lock(bench, 5)
+    bench.check_counts(table)
+    choices = bench.check_choices()
+    triples = list(zip(*bench.counts()))
+    ties = 0
+    for choice in choices or []:
+        if not choice.accepted:
+            continue
+        entry = bench.register(choice.level)["band"]
+        lower = [band for band in range(entry) if triples[band] == triples[entry]]
+        bench.ledger.check(f"level {choice.level}: no lower band with the same counts", not lower,
+                           f"band {entry}, equal below {lower}")
+        ties += any(triples[band] == triples[entry] for band in range(entry + 1, 8))
+    bench.ledger.check("a tie was met", ties > 0, "every kept band had counts of its own")
+    bench.check_applied(5)
+    finish(bench)
