@@ -284,7 +284,7 @@ at six points: at power-up, during the start-up wait, in a band count, in the se
 a switch-over's preset and while locked. It samples every output bit in the middle of every
 reference cycle and 0.1 ns after each reset edge, and counts the bits ever seen as X or Z.
 
-Results of `signoff sim signoff/pll.toml logic --corner tt` at commit 7767479 (RTL simulation with
+Results of `signoff sim signoff/pll.toml logic --corner tt` at commit 6017243 (RTL simulation with
 the behavioural loop):
 
 .. list-table::
@@ -293,9 +293,9 @@ the behavioural loop):
    * - Figure
      - Value
    * - failed checks
-     - 0 of 409
+     - 0 of 448
    * - cases run
-     - 13
+     - 14
    * - output bits unknown during or after reset
      - 0 of 20
    * - preset after level_req, levels 6 to 10 and back
@@ -307,7 +307,7 @@ the behavioural loop):
    * - fastest count, band 7 at vcal above
      - 4383 edges in 1024 reference cycles
    * - CPU time of the bench
-     - 21.2 s
+     - 21.8 s
 
 At level 0 on the ff and 105 °C table the loop locks at 0.307 V, 67 mV below vmid, where K is 4.3
 per volt, while the secant over the 50 mV below vmid gives 3.0 per volt. Icp·K then lands at 1.49
@@ -315,5 +315,5 @@ times its design value. The code follows the search rule exactly; the error come
 that stops short of the lock point on this steep table, and the model rows bandwidth_low and
 bandwidth_high are where it must be judged.
 
-The design synthesises with `yosys -p "read_slang rtl/pll_ctrl.sv; synth -top pll_ctrl"` (6 302
+The design synthesises with `yosys -p "read_slang rtl/pll_ctrl.sv; synth -top pll_ctrl"` (6 225
 generic cells). No gate-level simulation has been run.
