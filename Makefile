@@ -3,7 +3,7 @@ CONFIG := signoff/pll.toml
 WIRE ?= 1
 REPORT := build/signoff/pll-w$(WIRE)/report.json
 
-.PHONY: all signoff results plots test pytest pending tables swap requirements logic
+.PHONY: all signoff results plots test pytest pending tables swap requirements logic logic-netlist
 
 all: signoff results
 
@@ -41,3 +41,8 @@ swap: requirements
 logic: requirements
 	rm -rf build/logic && mkdir -p build/logic
 	SIGNOFF_DIR=build/logic $(PYTHON) benches/logic/run.py
+
+# the same cases and reset test on Yosys's generic netlist of pll_ctrl, outside CI
+logic-netlist: requirements
+	rm -rf build/logic-netlist && mkdir -p build/logic-netlist
+	SIGNOFF_DIR=build/logic-netlist $(PYTHON) benches/logic/run.py --netlist

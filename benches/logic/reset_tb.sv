@@ -124,7 +124,9 @@ module reset_tb;
     assert_reset("in the middle of a band count");
     resets++;
 
-    `WAIT_FOR(dut.divider.busy === 1'b1, 200000, "the search arithmetic")
+    // the arithmetic starts when the last count, band 7 at vcal below, ends
+    `WAIT_FOR(band === 3'd7 && cal_side === 1'b1, 200000, "the last band count")
+    `WAIT_FOR(sel_cal === 1'b0, 10000, "the search arithmetic")
     #3000;
     assert_reset("during the search arithmetic");
     resets++;

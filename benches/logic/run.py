@@ -30,7 +30,19 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def run_cases(folder, cases):
+def netlist(folder):
+    """pll_ctrl after Yosys's generic synthesis, for the same cases and reset test."""
+    target = folder / "pll_ctrl_netlist.v"
+    script = f"read_slang {RTL}; synth -top pll_ctrl; write_verilog -noattr {target}"
+    synthesis = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True)
+    (folder / "yosys.log").write_text(synthesis.stdout + synthesis.stderr)
+    if synthesis.returncode != 0 or not target.is_file():
+        raise BenchError(f"yosys failed:\n{synthesis.stderr}")
+    target.write_text("`timescale 1ns / 1fs\n" + target.read_text())
+    return target
+
+
+def run_cases(folder, cases, source=RTL):
     from cocotb_tools.runner import get_runner
 
     ledger = folder / "ledger.jsonl"
@@ -42,7 +54,7 @@ def run_cases(folder, cases):
         if path not in sys.path:
             sys.path.insert(0, path)
     runner = get_runner("icarus")
-    runner.build(sources=[RTL], hdl_toplevel="pll_ctrl", build_args=["-g2012"], build_dir=folder / "cocotb",
+    runner.build(sources=[source], hdl_toplevel="pll_ctrl", build_args=["-g2012"], build_dir=folder / "cocotb",
                  always=True, log_file=folder / "build.log")
     environment = {
         "LOGIC_LEDGER": str(ledger),
@@ -70,9 +82,9 @@ def run_cases(folder, cases):
     return outcome, checks, notes
 
 
-def run_reset(folder):
+def run_reset(folder, source=RTL):
     binary = folder / "reset.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(RTL), str(HERE / "reset_tb.sv")],
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(source), str(HERE / "reset_tb.sv")],
                            capture_output=True, text=True)
     if build.returncode != 0:
         raise BenchError(f"iverilog failed on the reset test:\n{build.stderr}")
@@ -120,14 +132,19 @@ def tally(cases, outcome, checks):
 
 
 def main(argv):
-    cases = tuple(argv[1:]) or CASES
+    options = [word for word in argv[1:] if word.startswith("--")]
+    if set(options) - {"--netlist"}:
+        print(f"logic bench: unknown options {options}; only --netlist is known", file=sys.stderr)
+        return 2
+    cases = tuple(word for word in argv[1:] if not word.startswith("--")) or CASES
     folder = os.environ.get("SIGNOFF_DIR")
     folder = Path(folder).resolve() if folder else Path(tempfile.mkdtemp(prefix="logic_"))
     folder.mkdir(parents=True, exist_ok=True)
 
     try:
-        outcome, checks, notes = run_cases(folder, cases)
-        unknown, wrong, reset_log = run_reset(folder)
+        source = netlist(folder) if "--netlist" in options else RTL
+        outcome, checks, notes = run_cases(folder, cases, source)
+        unknown, wrong, reset_log = run_reset(folder, source)
     except BenchError as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
