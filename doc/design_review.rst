@@ -29,7 +29,7 @@ signoff/pending under that part's key until the part lands.
      - Bench logic, cases exact_reference_edges (div_clk at exactly f_ref, edges 0 and ±5 ps from
        ref_clk, every 64-cycle window 64) and highest_rate (band 7 at 10.7 GHz, div_clk 1.07 GHz with
        280 ps pulses); every case compares each band count, div_clk from 0.42 to 4.3 times f_ref,
-       with the table to the edge. Rows logic_bench and logic_cases met in run ``signoff sim signoff/pll.toml logic --corner tt`` at commit 6017243 (RTL with the behavioural loop). The flow rows
+       with the table to the edge. Rows logic_bench and logic_cases met in run ``signoff sim signoff/pll.toml logic --corner tt`` at commit 4509329 (RTL with the behavioural loop). The flow rows
        are not built yet (flow).
    * - DR-2
      - serious
@@ -49,7 +49,7 @@ signoff/pending under that part's key until the part lands.
      - Bench ring prints each band's mid-rail frequency at every corner and both temperature ends,
        with rows range_low, range_high and band_overlap. Bench logic, cases table_shifted_down_1pct
        and table_shifted_up_2pct, every level covered and levels 0 and 10 locked, in run logic at
-       commit 6017243. Row calibration_coverage is not built yet (model).
+       commit 4509329. Row calibration_coverage is not built yet (model).
    * - DR-4
      - serious
      - A regulator gain up to 1.5 asks for vreg above what the pass device can give at 0.665 V, so
@@ -74,7 +74,7 @@ signoff/pending under that part's key until the part lands.
      - A 3-bit pump-current code per level, set from the measured K, holds Icp·K within ±15%.
      - Bench ring prints K at both ends of each band. Bench loop picks the code from the measured
        K. Bench logic, case pump_code_worst_error: the code for K = 3.80 per volt holds Icp·K within
-       15% for every count error of one edge, in run logic at commit 6017243. Rows bandwidth_low and
+       15% for every count error of one edge, in run logic at commit 4509329. Rows bandwidth_low and
        bandwidth_high are not built yet (model).
    * - DR-7
      - serious
@@ -97,7 +97,7 @@ signoff/pending under that part's key until the part lands.
        16 to 20 started a full band search.
      - A switch-over clears locked and disarms loss of lock until four good windows.
      - Bench logic, case switch_16_20: no search, settled to 20 ps 240 and 263 ns after the
-       request, locked again after 1081 ns, in run ``signoff sim signoff/pll.toml logic --corner tt`` at commit 6017243 (RTL with the behavioural loop).
+       request, locked again after 1081 ns, in run ``signoff sim signoff/pll.toml logic --corner tt`` at commit 4509329 (RTL with the behavioural loop).
    * - DR-10
      - moderate
      - A transistor loop started from mid-rail at ss needs about 600 ns and 24 CPU-minutes, and nine
@@ -111,13 +111,13 @@ signoff/pending under that part's key until the part lands.
      - The register check accepted N = 0, P = 0, S = 0 and N = 8, P = 2, S = 2.
      - Refuse a write unless 3 ≤ P ≤ 6, S ≤ 2, 10 ≤ N ≤ 20 and N = 3P + S.
      - Bench logic, case illegal_writes: ten illegal entries refused, a legal one entered, in run
-       logic at commit 6017243.
+       logic at commit 4509329.
    * - DR-12
      - minor
      - level_req as a one-cycle pulse from clk_out is missed by ref_clk about nine times in ten.
      - level_req is a level, synchronised with two flops and answered by ready.
      - Bench logic, case fast_clock_request: three four-phase requests from a 3.7 GHz clock, each
-       answered and locked, in run logic at commit 6017243.
+       answered and locked, in run logic at commit 4509329.
    * - R2-1
      - serious
      - The transistor divider was checked only at N = 20. A program counter whose bit 0 always
@@ -149,7 +149,7 @@ signoff/pending under that part's key until the part lands.
        reference cycles and keeps the band nearest a target of +20 mV, within ±100 mV.
      - Bench logic: every case checks pll_ctrl's band, code and coverage for each level against the
        band search model on its own counts, and case uncovered_level refuses the model's uncovered
-       levels with cal_error, in run logic at commit 6017243. Row calibration_coverage is not built
+       levels with cal_error, in run logic at commit 4509329. Row calibration_coverage is not built
        yet (model).
    * - R-6
      - serious
@@ -158,7 +158,7 @@ signoff/pending under that part's key until the part lands.
      - The pump stays enabled through a switch-over, and after a search it is enabled 128 ns before
        preset falls.
      - Bench logic: every case counts preset releases with the pump off (none) and presets shorter
-       than 16 ns (none), in run logic at commit 6017243. The pump's own settling is judged by the
+       than 16 ns (none), in run logic at commit 4509329. The pump's own settling is judged by the
        pump bench.
    * - R-10
      - serious
@@ -167,6 +167,6 @@ signoff/pending under that part's key until the part lands.
      - K is counted on the side of vmid where the kept band's lock point lies, with a preset at
        vmid − 50 mV (cal_side).
      - Bench logic, case level0_fast_hot: level 0 predicted and locked below vmid, its code taken
-       from the count at vcal below, in run logic at commit 6017243. On that case's steep table the
+       from the count at vcal below, in run logic at commit 4509329. On that case's steep table the
        secant still leaves Icp·K at 1.49 times its design value; the model rows bandwidth_low and
        bandwidth_high must judge it (not built yet, model).

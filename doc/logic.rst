@@ -284,7 +284,7 @@ at six points: at power-up, during the start-up wait, in a band count, in the se
 a switch-over's preset and while locked. It samples every output bit in the middle of every
 reference cycle and 0.1 ns after each reset edge, and counts the bits ever seen as X or Z.
 
-Results of `signoff sim signoff/pll.toml logic --corner tt` at commit 6017243 (RTL simulation with
+Results of `signoff sim signoff/pll.toml logic --corner tt` at commit 4509329 (RTL simulation with
 the behavioural loop):
 
 .. list-table::
@@ -307,7 +307,7 @@ the behavioural loop):
    * - fastest count, band 7 at vcal above
      - 4383 edges in 1024 reference cycles
    * - CPU time of the bench
-     - 21.8 s
+     - 24.4 s
 
 At level 0 on the ff and 105 °C table the loop locks at 0.307 V, 67 mV below vmid, where K is 4.3
 per volt, while the secant over the 50 mV below vmid gives 3.0 per volt. Icp·K then lands at 1.49
@@ -316,4 +316,6 @@ that stops short of the lock point on this steep table, and the model rows bandw
 bandwidth_high are where it must be judged.
 
 The design synthesises with `yosys -p "read_slang rtl/pll_ctrl.sv; synth -top pll_ctrl"` (6 225
-generic cells). No gate-level simulation has been run.
+generic cells). `make logic-netlist` runs the same 14 cases and the reset test on that generic
+netlist, outside CI. At commit 4509329 it gave 0 failed checks and 0 unknown output bits in 270
+CPU-seconds. No netlist from the OpenROAD flow has been simulated.
