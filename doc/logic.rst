@@ -141,7 +141,7 @@ truncated toward zero, the target of +20 mV with ties to the lower band, accepta
 and the pump code from the secant on the side of vmid where the kept band's lock point lies. One
 shared serial divider makes every division, 36 cycles each. A band with a zero count (a ring that
 did not run) is skipped; the model refuses such counts outright. The controller closes the loop on
-the level on level[3:0] when the arithmetic ends. From reset release to the closed loop takes about
+the level that level[3:0] names when the arithmetic ends. From reset release to the closed loop takes about
 33 000 reference cycles (132 µs).
 
 The pump is enabled at the start of the closing preset, 128 ns before preset falls, so that its
@@ -176,11 +176,10 @@ A switch-over clears locked and runs:
      -
 
 Between levels 6 and 10 the preset starts 43 to 44 ns after level_req rises (testbench, see
-Verification), against 12 ns that the relock budget of the architecture allows for the switch-over
-before its 16 ns preset. The pump stays enabled through a switch-over, so it is on before preset
-falls. P and S change on a
-falling edge of div_clk, at the end of the load pulse, and then hold through a whole count, so the
-divider never loads a code that is moving.
+Verification), against the 12 ns of switch-over in the relock budget of the architecture (section
+Budgets). The pump stays enabled through a switch-over, so it is on before preset falls. P and S
+change on a falling edge of div_clk, at the end of the load pulse, and then hold through a whole
+count, so the divider never loads a code that is moving.
 
 Lock detector
 -------------

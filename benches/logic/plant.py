@@ -82,7 +82,7 @@ class BandTable:
 
 
 TT = BandTable()
-# fast and hot: bands near 1.13 apart from 3.1 GHz, gain flatter above mid-rail
+# fast and hot, after the drift correction: band 0 at 3.1 GHz, gain flatter above mid-rail
 FF_HOT = BandTable(base_hz=3.1e9, ratio=1.16, vdd=0.735, floor_per_v=1.4, steep_per_v=15.0)
 
 
