@@ -29,8 +29,9 @@ signoff/pending under that part's key until the part lands.
      - Bench logic, cases exact_reference_edges (div_clk at exactly f_ref, edges 0 and ±5 ps from
        ref_clk, every 64-cycle window 64) and highest_rate (band 7 at 10.7 GHz, div_clk 1.07 GHz with
        280 ps pulses); every case compares each band count, div_clk from 0.42 to 4.3 times f_ref,
-       with the table to the edge. Rows logic_bench and logic_cases met in run ``signoff sim signoff/pll.toml logic --corner tt`` at commit 4509329 (RTL with the behavioural loop). The flow rows
-       are not built yet (flow).
+       with the table to the edge. Rows logic_bench and logic_cases met in run
+       ``signoff sim signoff/pll.toml logic --corner tt`` at commit 4509329 (RTL with the
+       behavioural loop). The flow rows are not built yet (flow).
    * - DR-2
      - serious
      - A preset of vctrl alone leaves C1 almost where it was (R1·C1 about 105 ns against a 16 ns
@@ -97,7 +98,8 @@ signoff/pending under that part's key until the part lands.
        16 to 20 started a full band search.
      - A switch-over clears locked and disarms loss of lock until four good windows.
      - Bench logic, case switch_16_20: no search, settled to 20 ps 240 and 263 ns after the
-       request, locked again after 1081 ns, in run ``signoff sim signoff/pll.toml logic --corner tt`` at commit 4509329 (RTL with the behavioural loop).
+       request, locked again after 1081 ns, in run logic at commit 4509329 (RTL with the
+       behavioural loop).
    * - DR-10
      - moderate
      - A transistor loop started from mid-rail at ss needs about 600 ns and 24 CPU-minutes, and nine
@@ -158,8 +160,8 @@ signoff/pending under that part's key until the part lands.
      - The pump stays enabled through a switch-over, and after a search it is enabled 128 ns before
        preset falls.
      - Bench logic: every case counts preset releases with the pump off (none) and presets shorter
-       than 16 ns (none), in run logic at commit 4509329. The pump's own settling is judged by the
-       pump bench.
+       than 16 ns (none), in run logic at commit 4509329. The pump's own settling after en is not
+       judged here.
    * - R-10
      - serious
      - At ff and 105 °C level 0 locks 0.1 V below vmid, where K is about twice the secant above
