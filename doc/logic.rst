@@ -140,9 +140,9 @@ bit: the integer approximation ln(a/b) ≈ 2(a − b)/(a + b) with 16 fraction b
 truncated toward zero, the target of +20 mV with ties to the lower band, acceptance within ±100 mV,
 and the pump code from the secant on the side of vmid where the kept band's lock point lies. One
 shared serial divider makes every division, 36 cycles each. A band with a zero count (a ring that
-did not run) is skipped; the model refuses such counts outright. The controller closes the loop on
-the level that level[3:0] names when the arithmetic ends. From reset release to the closed loop takes about
-33 000 reference cycles (132 µs).
+did not run) is skipped; the model refuses such counts outright. The controller closes the loop
+on the level that level[3:0] names when the arithmetic ends. From reset release to the closed loop
+takes about 33 000 reference cycles (132 µs).
 
 The pump is enabled at the start of the closing preset, 128 ns before preset falls, so that its
 currents have settled when the loop closes.
@@ -224,9 +224,9 @@ Verification
 ------------
 
 The testbench in benches/logic runs pll_ctrl in Icarus Verilog 13 under cocotb 2.1, closed around a
-behavioural loop written in Python. The loop has a band table shaped like the measured one (bands
-1.16 apart, K = 2 + 15.5·exp(−(v − 0.20 V)/65 mV) per volt at tt), presets at vmid and vmid ± 50 mV,
-a charge pump of 8.3 µA × 1.2^icp into R1 = 3.98 kΩ and C1 + C2 = 20.4 pF, updated at every edge,
+behavioural loop written in Python. The loop has a band table shaped like the measured one
+(bands 1.16 apart, K = 2 + 15.5·exp(−(v − 0.20 V)/65 mV) per volt at tt), presets at vmid and
+vmid ± 50 mV, a charge pump of 8.3 µA × 1.2^icp into R1 = 3.98 kΩ and C1 + C2 = 20.4 pF, updated at every edge,
 and a divider that counts N = 3P + S ring periods and gives a pulse of three. A code that changes
 while div_clk is high is loaded bit by bit as the shortest count, so the bench sees the short
 period that such a change would give. While the loop is open and the pump off, div_clk comes from a
