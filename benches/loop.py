@@ -110,7 +110,7 @@ def staircase_knots(levels, holds, edge=EDGE):
     return knots
 
 
-def code_for_gain(gain):
+def choose_icp(gain):
     """Pump code whose current, 1.2 a step, holds Icp K nearest its design value."""
     if not gain > 0:
         raise BenchError(f"no pump code for a gain of {gain}")
@@ -700,7 +700,7 @@ Cw_clk_out clk_out 0 {{1f*wire}}
 def run(bench, stop=None):
     """Transistor loop alone: the band nearest at mid-rail, its lock point and the closed loop."""
     band, vlock, gain = bench.lock_point()
-    icp_code = code_for_gain(gain)
+    icp_code = choose_icp(gain)
     figures = bench.closed_loop(band, icp_code, vlock, gain, stop)
     figures |= {"band": band, "icp_code": icp_code, "k_lock_per_v": gain}
     figures["bench_cpu_s"] = sum(bench.cpu.values())

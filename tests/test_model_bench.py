@@ -318,8 +318,8 @@ def test_check_parameters_for_the_loop_needs_less():
 
 
 @pytest.mark.parametrize("gain, code", [(7.2, 0), (6.0, 1), (3.5, 4), (2.0, 7), (1.0, 7), (9.0, 0)])
-def test_code_for_gain_steps_by_1_2(gain, code):
-    assert loop.code_for_gain(gain) == code
+def test_choose_icp_steps_by_1_2(gain, code):
+    assert loop.choose_icp(gain) == code
 
 
 def test_predicted_lock_interpolates_in_log_frequency():
