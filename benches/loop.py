@@ -68,6 +68,7 @@ CODE_WINDOW = 0.5e-9
 ENABLE_AT = 2e-9
 SETTLE_STOP = 100e-9
 SETTLE_SHARE = 0.95
+SETTLE_MEAN = 50e-12
 
 # preset
 PRESET_START = 2e-9
@@ -114,7 +115,7 @@ def choose_icp(gain):
     """Pump code whose current, 1.2 a step, holds Icp K nearest its design value."""
     if not gain > 0:
         raise BenchError(f"no pump code for a gain of {gain}")
-    return min(7, max(0, round(math.log(K_TOP_PER_V / gain) / math.log(PUMP_DESIGN_RATIO))))
+    return min(7, max(0, math.floor(math.log(K_TOP_PER_V / gain) / math.log(PUMP_DESIGN_RATIO) + 0.5)))
 
 
 class LoopBench:
@@ -141,9 +142,11 @@ class LoopBench:
         # the header's own .temp comes first, and the last one holds
         heat = [] if temp is None else [f".temp {temp:g}"]
         # rshunt gives the TSPC and bank nodes that float at DC a path, without which the
-        # operating point does not converge; 1 Gohm on vctrl moves the phase by 0.2 ps at most
+        # operating point does not converge; 1 Gohm on vctrl moves the phase by 0.2 ps at most.
+        # Dynamic gmin stepping can end on a false operating point of the ring decks (vreg at
+        # -426 V), so the sources are stepped instead.
         lines = [f"loop bench: {name}", *(f'.include "{path}"' for path in includes), *heat, "", body.strip(), "",
-                 ".options method=trap rshunt=1e9", ".control", "set wr_singlescale", "set wr_vecnames",
+                 ".options method=trap rshunt=1e9 gminsteps=0", ".control", "set wr_singlescale", "set wr_vecnames",
                  *control, "quit", ".endc", ".end", ""]
         deck = self.folder / f"{name}.sp"
         deck.write_text("\n".join(lines))
@@ -237,13 +240,17 @@ Cw_prescaled prescaled 0 {{1f*wire}}
         windows = [(end - hold + settle, end) for end, hold, settle in zip(ends, holds, settles)]
         return measure.window_levels(data["time"], data["v(n1)"], data["v(vreg)"], data["i(vload)"], windows)
 
-    def band_curve(self, name, band, points, periods, temp):
-        """One band's frequency at each point, held in one staircase, retried with longer holds."""
+    def band_curve(self, name, band, points, periods, temp, shortest=None):
+        """One band's frequency at each point, held in one staircase, retried with longer holds.
+
+        periods bounds each point's period from above, shortest the shortest one from below.
+        """
         periods = np.array(periods, dtype=float)
+        shortest = periods.min() / 1.35 if shortest is None else shortest
         for attempt in range(TABLE_TRIES):
             settles = [TABLE_FIRST_SETTLE] + [TABLE_SETTLE] * (len(points) - 1)
             holds = [settle + TABLE_PERIODS * period for settle, period in zip(settles, periods)]
-            step = min(TABLE_MAX_STEP, periods.min() / (1.35 * TABLE_STEPS_PER_CYCLE))
+            step = min(TABLE_MAX_STEP, shortest / TABLE_STEPS_PER_CYCLE)
             found = self.staircase(f"{name}_{attempt}", band, points, holds, settles, step, temp)
             short = [index for index, point in enumerate(found) if point is None]
             fast = [point["f_hz"] for point in found if point is not None and point["f_hz"] * step > 1 / 20]
@@ -254,23 +261,30 @@ Cw_prescaled prescaled 0 {{1f*wire}}
                 return frequencies
             for index, point in enumerate(found):
                 periods[index] = periods[index] * 3 if point is None else 1.35 / point["f_hz"]
+            shortest = min([shortest] + [1 / point["f_hz"] for point in found if point is not None])
             self.log(f"{name}: {len(short)} points short of a period, {len(fast)} too fast for the step; again")
         raise BenchError(f"band {band} at {temp:g} C: no whole period at some points after {TABLE_TRIES} runs")
 
-    def band_table(self, temps, points):
-        """clk_out frequency of every band at every point, coldest temperature and fastest band first."""
+    def band_table(self, temps, points, bounds=None):
+        """clk_out frequency of every band at every point, coldest temperature and fastest band first.
+
+        bounds may give each band's periods from above and its shortest period from below.
+        """
         table = {}
         for temp in sorted(temps):
             rows = {}
             for band in reversed(range(8)):
                 # bands lie about 1.16 apart, and a ring runs faster hot than cold
-                if band + 1 in rows:
+                shortest = None
+                if bounds is not None:
+                    periods, shortest = bounds[band]
+                elif band + 1 in rows:
                     periods = 1.35 / np.array(rows[band + 1])
                 elif table:
                     periods = 1.3 / np.array(next(iter(table.values()))[band])
                 else:
                     periods = 0.18e-9 * np.exp(4.8 * (WINDOW_V[1] - np.asarray(points)))
-                rows[band] = self.band_curve(f"table_{temp:g}c_b{band}", band, points, periods, temp)
+                rows[band] = self.band_curve(f"table_{temp:g}c_b{band}", band, points, periods, temp, shortest)
                 self.log(f"band {band} at {temp:g} C: {np.round(np.array(rows[band]) / 1e9, 4)} GHz")
             table[temp] = rows
         return table
@@ -403,7 +417,7 @@ Cw_preset preset 0 {{1f*wire}}
         vectors = "v(preset) v(vmid_mid) v(vcal_mid) v(vcal_low)"
         if residual:
             vectors += " v(vctrl_mid) v(xfilter_mid.nzero) v(vctrl_low) v(xfilter_low.nzero)"
-        self.simulate("preset", body, [f"save {vectors}", f"tran 10p {stop:.6e} 0 20p", f"wrdata preset.txt {vectors}"])
+        self.simulate("preset", body, [f"save {vectors}", f"tran 10p {stop:.6e} 0 10p", f"wrdata preset.txt {vectors}"])
         data = self.waveform("preset.txt", stop)
         time, half = data["time"], vdd / 2
         rises = measure.crossings(time, data["v(preset)"], half, "rise")
@@ -554,6 +568,8 @@ Cw_ibias_ota ibias_ota 0 {{1f*wire}}
                 data = self.waveform(f"{run}.txt", SETTLE_STOP)
                 current = data["i(vhold)"] * (1 if reference else -1)
                 final = (up if reference else down)[codes.index(settle_code)]
+                # trap leaves the held source's current alternating from point to point at ff
+                current = measure.trailing_mean(data["time"], current, SETTLE_MEAN)
                 found[f"settle_{'up' if reference else 'down'}_s"] = measure.settling_time(
                     data["time"], current, ENABLE_AT, final, SETTLE_SHARE)
         self.log("pump: up " + " ".join(f"{value * 1e6:.2f}" for value in up) + " uA, down "
@@ -967,7 +983,10 @@ def loop_bench(bench, environment, watch, judge_lock):
     if any(abs(temp - end) < 0.5 for end in TEMPERATURES_C):
         rows = table[min(TEMPERATURES_C, key=lambda end: abs(end - temp))]
     else:
-        counted = watch("band counts", bench.band_table, [temp], points[2:5])
+        # the run's temperature lies between the ends, and so do its periods
+        bounds = {band: (1.2 / np.array(table[TEMPERATURES_C[0]][band][2:5]),
+                         0.9 / max(table[TEMPERATURES_C[1]][band][2:5])) for band in range(8)}
+        counted = watch("band counts", bench.band_table, [temp], points[2:5], bounds)
         rows = {band: [math.nan, math.nan, *values, math.nan, math.nan] for band, values in counted[temp].items()}
     choice = choose(rows, points, bias, bench.level)
     operating = watch("operating point", bench.lock, choice.band, bias["vmid_v"] + choice.offset_mv * 1e-3)

@@ -386,6 +386,22 @@ def settling_time(time, value, start, final, share=0.95):
     return float(edge[0] - start)
 
 
+def trailing_mean(time, value, span):
+    """Mean of value over the span before each time point (over what there is at the start)."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or len(time) < 2 or not span > 0:
+        raise MeasureError("a trailing mean needs matching samples and a positive span")
+    area = np.concatenate(([0.0], np.cumsum((value[1:] + value[:-1]) / 2 * np.diff(time))))
+    earlier = np.maximum(time - span, time[0])
+    start_area = np.interp(earlier, time, area)
+    width = time - earlier
+    mean = value.copy()
+    inside = width > 0
+    mean[inside] = (area[inside] - start_area[inside]) / width[inside]
+    return mean
+
+
 def divider_delay(time, clock, output, level):
     """Mean time from each rising output edge back to the latest rising clock edge before it."""
     clocks = crossings(time, clock, level)

@@ -411,3 +411,14 @@ def test_coverage_run_refuses_an_unknown_corner(tmp_path):
     header.write_text("* xx\n")
     with pytest.raises(loop.BenchError):
         loop.coverage_run({"SIGNOFF_HEADER": str(header), "SIGNOFF_CORNER": "xx", "SIGNOFF_TEMP": "25"})
+
+
+def test_trailing_mean_removes_point_to_point_ringing():
+    time = np.arange(0, 10e-9, 5e-12)
+    value = 20e-6 + 1.4e-6 * (-1.0) ** np.arange(len(time))
+    smooth = measure.trailing_mean(time, value, 50e-12)
+    assert np.all(np.abs(smooth[20:] - 20e-6) < 0.15e-6)
+    ramp = measure.trailing_mean(time, time, 50e-12)
+    assert ramp[100] == pytest.approx(time[100] - 25e-12)
+    with pytest.raises(MeasureError):
+        measure.trailing_mean(time, value[:-1], 50e-12)
