@@ -1,9 +1,4 @@
-"""Block measurements, the loop's parameter dict and the closed loop on transistors.
-
-One script serves the command benches model, loop and loop_low:
-
-    python3 benches/loop.py model | loop | loop_low
-"""
+"""Block measurements, the loop's parameter dict and the transistor loop: benches model, loop and loop_low."""
 
 import math
 import os
@@ -247,11 +242,20 @@ Cw_prescaled prescaled 0 {{1f*wire}}
         """
         periods = np.array(periods, dtype=float)
         shortest = periods.min() / 1.35 if shortest is None else shortest
+        cap = TABLE_MAX_STEP
         for attempt in range(TABLE_TRIES):
             settles = [TABLE_FIRST_SETTLE] + [TABLE_SETTLE] * (len(points) - 1)
             holds = [settle + TABLE_PERIODS * period for settle, period in zip(settles, periods)]
-            step = min(TABLE_MAX_STEP, shortest / TABLE_STEPS_PER_CYCLE)
-            found = self.staircase(f"{name}_{attempt}", band, points, holds, settles, step, temp)
+            step = min(cap, shortest / TABLE_STEPS_PER_CYCLE)
+            try:
+                found = self.staircase(f"{name}_{attempt}", band, points, holds, settles, step, temp)
+            except BenchError as failure:
+                # ngspice now and then stalls on an edge at the longest steps; a shorter one passes
+                if "timestep too small" not in str(failure).lower() or attempt == TABLE_TRIES - 1:
+                    raise
+                self.log(f"{name}: {failure}; again with a shorter step")
+                cap = step / 2
+                continue
             short = [index for index, point in enumerate(found) if point is None]
             fast = [point["f_hz"] for point in found if point is not None and point["f_hz"] * step > 1 / 20]
             if not short and not fast:
@@ -959,9 +963,12 @@ def noise_parameters(bench, rows, points, bias):
         choice = choose(rows, points, bias, level)
         f_out = (10 + level) * REFERENCE_HZ
         vctrl = predicted_lock(rows, points, choice.band, f_out)
-        spectra = noise.measure(bench, choice.band, vctrl, choice.code, f_out, offsets)
+        spectra = plain(noise.measure(bench, choice.band, vctrl, choice.code, f_out, offsets))
+        # the estimate's notes in words stay in the log
+        for key in [key for key, value in spectra.items() if isinstance(value, str)]:
+            bench.log(f"noise at level {level}, {key}: {spectra.pop(key)}")
         found[f"level{level}"] = {"f_out_hz": f_out, "band": choice.band, "vctrl_v": vctrl, "icp_code": choice.code,
-                                  **plain(spectra)}
+                                  **spectra}
     return found
 
 

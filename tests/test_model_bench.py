@@ -422,3 +422,43 @@ def test_trailing_mean_removes_point_to_point_ringing():
     assert ramp[100] == pytest.approx(time[100] - 25e-12)
     with pytest.raises(MeasureError):
         measure.trailing_mean(time, value[:-1], 50e-12)
+
+
+class StairBench(loop.LoopBench):
+    """LoopBench whose staircase answers from a ring model, failing as told."""
+
+    def __init__(self, folder, failures=()):
+        super().__init__(folder, folder / "header.sp", [], 0.7)
+        self.failures = list(failures)
+        self.steps = []
+
+    def staircase(self, name, band, levels, holds, settles, step, temp=None, supply=None):
+        self.steps.append(step)
+        if self.failures:
+            raise loop.BenchError(self.failures.pop(0))
+        found = []
+        for level, hold, settle in zip(levels, holds, settles):
+            frequency = 1e9 * (1 + band) * math.exp(3 * (level - 0.2))
+            window = hold - settle
+            found.append({"f_hz": frequency, "vreg_v": level, "i_a": 1e-4} if window * frequency >= 2 else None)
+        return found
+
+
+def test_band_curve_retries_a_stalled_step_with_a_shorter_one(tmp_path):
+    bench = StairBench(tmp_path, ["closed: ngspice exit 0: ['doAnalyses: TRAN:  Timestep too small; time = 1e-8']"])
+    points = [0.2, 0.3, 0.4]
+    found = bench.band_curve("b", 2, points, [1e-9] * 3, 0.0)
+    assert found == pytest.approx([3e9 * math.exp(3 * (point - 0.2)) for point in points])
+    assert bench.steps[1] == pytest.approx(bench.steps[0] / 2)
+
+
+def test_band_curve_gives_up_on_other_failures(tmp_path):
+    with pytest.raises(loop.BenchError):
+        StairBench(tmp_path, ["unknown subckt"]).band_curve("b", 2, [0.2, 0.3], [1e-9] * 2, 0.0)
+
+
+def test_band_curve_lengthens_a_hold_without_a_period(tmp_path):
+    bench = StairBench(tmp_path)
+    found = bench.band_curve("b", 0, [0.2, 0.3], [0.8e-9, 0.8e-9], 0.0)
+    assert found == pytest.approx([1e9, 1e9 * math.exp(0.3)])
+    assert len(bench.steps) == 2
