@@ -287,7 +287,9 @@ Cw_prescaled prescaled 0 {{1f*wire}}
                 elif table:
                     periods = 1.3 / np.array(next(iter(table.values()))[band])
                 else:
+                    # band 7 reaches 10 GHz at the window top at ff
                     periods = 0.18e-9 * np.exp(4.8 * (WINDOW_V[1] - np.asarray(points)))
+                    shortest = 0.1e-9
                 rows[band] = self.band_curve(f"table_{temp:g}c_b{band}", band, points, periods, temp, shortest)
                 self.log(f"band {band} at {temp:g} C: {np.round(np.array(rows[band]) / 1e9, 4)} GHz")
             table[temp] = rows
