@@ -61,7 +61,7 @@ SUPPLY_STEP = 0.010
 CODE_HOLD = 2.5e-9
 CODE_WINDOW = 0.5e-9
 ENABLE_AT = 2e-9
-SETTLE_STOP = 100e-9
+SETTLE_STOP = 40e-9
 SETTLE_SHARE = 0.95
 SETTLE_MEAN = 50e-12
 
@@ -570,7 +570,7 @@ Cw_ibias_ota ibias_ota 0 {{1f*wire}}
             for name, reference in (("up", True), ("dn", False)):
                 run = f"pump_enable_{name}"
                 body = self.pump_body(settle_code, vctrl, enable=enable, reference=reference, divider=not reference)
-                self.simulate(run, body, [f"tran 10p {SETTLE_STOP:.6e} 0 100p", f"wrdata {run}.txt i(vhold)"])
+                self.simulate(run, body, [f"tran 10p {SETTLE_STOP:.6e} 0 10p", f"wrdata {run}.txt i(vhold)"])
                 data = self.waveform(f"{run}.txt", SETTLE_STOP)
                 current = data["i(vhold)"] * (1 if reference else -1)
                 final = (up if reference else down)[codes.index(settle_code)]
