@@ -38,6 +38,7 @@ COMPARE_CYCLES = 30
 POWER_CYCLES = 10
 STEPS_PER_CYCLE = 50
 MAX_STEP = 4e-12
+RING_START_OFFSET = 0.012
 
 # band table staircases
 # A 50 mV step of vctrl rings in the regulator for about 2 ns, by about 0.7 % of frequency
@@ -622,6 +623,8 @@ Cw_dnb dnb 0 {{1f*wire}}
         level = dict(zip(["b2", "b1", "b0"], bits(band, 3))) | dict(zip(["i2", "i1", "i0"], bits(icp_code, 3)))
         level |= dict(zip(["p2", "p1", "p0"], bits(self.program, 3))) | dict(zip(["s1", "s0"], bits(self.swallow, 2)))
         tie = {name: "vdd" if value else "0" for name, value in level.items()}
+        # vreg follows vctrl with a gain near 1
+        half = vlock / 2
         period = 1 / REFERENCE_HZ
         width = period / 2 - 20e-12
         if start_high:
@@ -649,8 +652,11 @@ Cw_clk_out clk_out 0 {{1f*wire}}
 * resolve with dn held high, which would pump from t = 0 with en_cp tied high.
 * Its two state latches (uq, dq) are therefore started low, and the reference
 * starts at the divider's own level, so that neither input shows an edge at t = 0.
-.ic v(x1.vctrl)={vlock:.6g} v(x1.xfilter.nzero)={vlock:.6g} v(x1.n1)=0
-+ v(x1.xpfd.uq)=0 v(x1.xpfd.dq)=0
+* The ring starts from its mid-level with n3 slightly off. A ring node held at a
+* rail would leave the buffer's coupling capacitors a step that takes 10 ns to
+* settle, and the divider's rate measured meanwhile would be 0.2 % off at ss.
+.ic v(x1.vctrl)={vlock:.6g} v(x1.xfilter.nzero)={vlock:.6g} v(x1.n1)={half:.6g} v(x1.n2)={half:.6g}
++ v(x1.n3)={half + RING_START_OFFSET:.6g} v(x1.xpfd.uq)=0 v(x1.xpfd.dq)=0
 .save v(ref) v(div_clk) v(x1.clk_div) v(x1.vctrl) v(x1.up) v(x1.dn) i(vdd)
 """
 
