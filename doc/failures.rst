@@ -229,6 +229,30 @@ Pump code steps in one run
    within 0.2%.
 
 Up current 98 ns after en rises
-   The model bench at tt (first run, old pump) measured the up current of the level-10 code
-   reaching 95% of its held value 97.9 ns after en rises, against 0.7 ns for the down current. This
-   is the fault of R-6 in the design review, which the pump carries.
+   The model bench at tt on the pump of run pll-w1 (commit c1e5539, schematic) measured the up
+   current of the level-10 code reaching 95% of its held value 97.9 ns after en rises, against
+   0.7 ns for the down current. This is the fault R-6 of the design review. With the charge pump and
+   bias cell of commit ced3f2b, which keep the matching loop biased, both settle within 0.1 ns.
+
+Pump enable run stopped at ff
+   The enable runs of the pump, at a 100 ps largest step, stopped with 'timestep too small' on the
+   reference driver's edge at ff. They now run 40 ns at a 10 ps step. A pump still short of 95% of
+   its current at 40 ns fails the bench.
+
+Band-table staircase stopped at ff and 0 °C
+   Band 0's staircase at ff and 0 °C stopped with 'timestep too small' on ibias_ota at an 8 ps
+   step. The same deck passes at 4 ps, so a stalled staircase is run again at half its step.
+
+Noise notes in the parameters
+   The noise estimate returns a note in words beside its spectra, which the parameter check refused
+   at ss. Notes now go to the bench's log.
+
+Divider rate read while the buffer settled
+   At ss the transistor loop's phase error decayed to 10 ps and stayed there for 30 cycles, while the
+   model reached zero by the seventh, so agreement read 27% (signoff sim of bench loop at ss,
+   commit 56ac438). The loop's ring was started with n1 held at 0 V, which leaves the output
+   buffer's coupling capacitors a step that settles with 200 kΩ and 10 fF over about 10 ns.
+   clk_div's period was still 0.2% short at 5 ns, the open-loop run read the divider 0.195% slow,
+   and the start vctrl was corrected by that much, so the loop began with a frequency error. The
+   ring now starts from its mid-level with n3 12 mV off, and clk_div's period settles by 3 ns (the
+   same open-loop deck read the divider 0.02% slow).
