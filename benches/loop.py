@@ -961,6 +961,9 @@ def coverage_figures(params):
     corner = types.SimpleNamespace(tables=tables, vmid_v=check["vmid_v"], vcal_high_v=check["vcal_high_v"],
                                    vcal_low_v=check["vcal_low_v"], f_ref_hz=check["f_ref_hz"],
                                    window_v=tuple(check["window_v"]), calibration_temp_c=check["calibration_temp_c"])
+    for item in coverage.calibrate(corner, corner.calibration_temp_c):
+        if not item.covered:
+            print(f"level {item.level} uncovered, bands {item.bands}: {item.reason}", file=sys.stderr)
     return {"uncovered_levels": coverage.uncovered_levels(corner)}
 
 

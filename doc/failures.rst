@@ -241,7 +241,9 @@ Pump enable run stopped at ff
 
 Band-table staircase stopped at ff and 0 °C
    Band 0's staircase at ff and 0 °C stopped with 'timestep too small' on ibias_ota at an 8 ps
-   step. The same deck passes at 4 ps, so a stalled staircase is run again at half its step.
+   step. The same deck passes at 4 ps, so a stalled staircase is run again at half its step. The
+   bench's note of the retry leaves out ngspice's message, since signoff takes such a line in a
+   command's output as a failure of the run.
 
 Noise notes in the parameters
    The noise estimate returns a note in words beside its spectra, which the parameter check refused
