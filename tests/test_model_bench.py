@@ -462,3 +462,30 @@ def test_band_curve_lengthens_a_hold_without_a_period(tmp_path):
     found = bench.band_curve("b", 0, [0.2, 0.3], [0.8e-9, 0.8e-9], 0.0)
     assert found == pytest.approx([1e9, 1e9 * math.exp(0.3)])
     assert len(bench.steps) == 2
+
+
+def coverage_params(scale=1.0):
+    points = [0.20, 0.2525, 0.305, 0.355, 0.405, 0.4525, 0.50]
+    rows = {str(band): [scale * 3.9e9 * 1.16 ** (band - 4) * math.exp(3.0 * (point - 0.355)) for point in points]
+            for band in range(8)}
+    table = {"vctrl_v": points, "f_hz": rows}
+    return {"window_v": [0.2, 0.5], "vmid_v": 0.355, "vcal_high_v": 0.405, "vcal_low_v": 0.305, "f_ref_hz": 250e6,
+            "calibration_temp_c": 0.0, "band_table": {"0": table, "105": copy.deepcopy(table)}}
+
+
+def test_coverage_figures_on_a_table_that_covers_every_level():
+    assert loop.coverage_figures(coverage_params()) == {"uncovered_levels": 0}
+
+
+def test_coverage_figures_count_the_levels_out_of_reach(capsys):
+    # the whole table 40% slow leaves the top levels beyond band 7
+    found = loop.coverage_figures(coverage_params(0.6))["uncovered_levels"]
+    assert found >= 1
+    assert "uncovered" in capsys.readouterr().err
+
+
+def test_coverage_figures_refuse_a_missing_level():
+    params = coverage_params()
+    del params["vcal_low_v"]
+    with pytest.raises(loop.BenchError):
+        loop.coverage_figures(params)
