@@ -236,8 +236,8 @@ Up current 98 ns after en rises
 
 Pump enable run stopped at ff
    The enable runs of the pump, at a 100 ps largest step, stopped with 'timestep too small' on the
-   reference driver's edge at ff. They now run 40 ns at a 10 ps step. A pump still short of 95% of
-   its current at 40 ns fails the bench.
+   reference driver's edge at ff. They now run 20 ns at a 10 ps step. A pump still short of 95% of
+   its current at 20 ns fails the bench.
 
 Band-table staircase stopped at ff and 0 °C
    Band 0's staircase at ff and 0 °C stopped with 'timestep too small' on ibias_ota at an 8 ps
@@ -257,4 +257,6 @@ Divider rate read while the buffer settled
    clk_div's period was still 0.2% short at 5 ns, the open-loop run read the divider 0.195% slow,
    and the start vctrl was corrected by that much, so the loop began with a frequency error. The
    ring now starts from its mid-level with n3 12 mV off, and clk_div's period settles by 3 ns (the
-   same open-loop deck read the divider 0.02% slow).
+   same open-loop deck read the divider 0.02% slow). Agreement at ss then read 9.3%, lock came
+   27.6 ns after the step and the static phase error fell from 6.9 to 0.65 ps (signoff sim of bench
+   loop at ss, commit 8874eaa, with the bias cell and charge pump of commit ced3f2b).
