@@ -263,12 +263,13 @@ Divider rate read while the buffer settled
 
 Random jitter at 2.5 GHz at ss
    The model bench at ss gave 5.13 ps at 2.5 GHz against the 5 ps limit, and 4.27 ps at 5.0 GHz
-   (model estimate, signoff sim of bench model at ss, commit ac7f76a, with the bias cell and charge
+   (model estimate, signoff sim of bench model at ss, commit 8874eaa, with the bias cell and charge
    pump of commit ced3f2b). The regulator's noise on vreg is the largest share at both levels (3.95
    and 3.24 ps), ahead of R1 (2.43 and 1.98 ps), the ring (2.11 and 1.86 ps) and the pump (0.59 and
    0.57 ps). The regulator's line of the budget is 1.0 ps (R-12), so its noise must fall.
 
 Supply jitter below zero
-   The same run gave supply_jitter_pp_ps = -16.2 at ss, and -4.6 and -4.2 ps at tt and ff. The
+   Bench model gave supply_jitter_pp_ps = -16.2 at ss and -4.2 at ff (commit 8874eaa) and -4.6 at
+   tt (commit 56ac438), each with the bias cell and charge pump of commit ced3f2b. The
    regulated ring slows as vdd rises (df/f of -0.080% for +10 mV at ss), and the model carries the
    sign of df/f into a peak-to-peak figure, which must take its magnitude.
