@@ -229,7 +229,7 @@ Pump code steps in one run
    within 0.2%.
 
 Up current 98 ns after en rises
-   The model bench at tt on the pump of run pll-w1 (commit c1e5539, schematic) measured the up
+   The model bench at tt on the pump of run pll-w1 (commit be0345f, schematic) measured the up
    current of the level-10 code reaching 95% of its held value 97.9 ns after en rises, against
    0.7 ns for the down current. This is the fault R-6 of the design review. With the charge pump and
    bias cell of commit ced3f2b, which keep the matching loop biased, both settle within 0.1 ns.
