@@ -1052,11 +1052,6 @@ def checked_figures(figures, names, optional=()):
     return found
 
 
-def print_figures(figures, names, optional=()):
-    for name, value in checked_figures(figures, names, optional):
-        measure.figure(name, value)
-
-
 def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else arguments
     if len(arguments) != 1 or arguments[0] not in ("model", "loop", "loop_low"):

@@ -330,14 +330,15 @@ def test_predicted_lock_interpolates_in_log_frequency():
         loop.predicted_lock(rows, points, 2, 9e9)
 
 
-def test_print_figures_refuses_a_missing_or_odd_figure(capsys):
-    loop.print_figures({"a": 1.5, "b": 2}, ["a", "b"])
-    assert capsys.readouterr().out == "a = 1.5\nb = 2\n"
+def test_checked_figures_refuse_a_missing_or_odd_figure():
+    assert loop.checked_figures({"a": 1.5, "b": 2}, ["a", "b"]) == [("a", 1.5), ("b", 2.0)]
     with pytest.raises(loop.BenchError):
-        loop.print_figures({"a": 1.5}, ["a", "b"])
+        loop.checked_figures({"a": 1.5}, ["a", "b"])
     with pytest.raises(loop.BenchError):
-        loop.print_figures({"a": math.nan}, ["a"])
-    loop.print_figures({"a": 1.5}, ["a", "b"], optional=["b"])
+        loop.checked_figures({"a": math.nan}, ["a"])
+    with pytest.raises(loop.BenchError):
+        loop.checked_figures({"a": "1.5"}, ["a"])
+    assert loop.checked_figures({"a": 1.5}, ["a", "b"], optional=["b"]) == [("a", 1.5)]
 
 
 def test_main_refuses_an_unknown_bench():
