@@ -172,3 +172,27 @@ signoff/pending under that part's key until the part lands.
        from the count at vcal below, in run logic at commit 4509329. On that case's steep table the
        secant still leaves Icp·K at 1.49 times its design value; the model rows bandwidth_low and
        bandwidth_high must judge it (not built yet, model).
+   * - R-4
+     - moderate
+     - At level 0 (2.5 GHz) a time step of a 50th of a ring period is 8 ps, and a loop run at ff
+       stopped with 'timestep too small' on the reference node.
+     - The transistor loop's step is at most 4 ps and at most a 50th of a ring period, and the loop
+       is compared with the model at level 0 as well as level 10.
+     - Benches loop (level 10, 200 ns after the step, row agreement) and loop_low (level 0, 30
+       reference cycles, row agreement_low), both at a 4 ps step. In signoff sim at commit 8874eaa
+       (schematic, with the bias cell and charge pump of commit ced3f2b) the model's phase error
+       stayed within 4.6% of the step of the transistors' at level 10 and 4.7% at level 0 at tt,
+       and within 9.3% at level 10 at ss. Both benches at the other corners are not yet run.
+   * - R-13
+     - serious
+     - Two loop transients per corner at 11 CPU-minutes each, block benches run twice and a fault
+       on the loop bench exceed 100 CPU-minutes for one wire setting.
+     - A CPU budget for each bench. Level 10 runs 200 ns after the step and level 0 for 30
+       reference cycles, as the separate benches loop and loop_low. The model bench's runs added at
+       0 and 105 °C for calibration_coverage measure only the bias levels and the band table.
+     - Benches model, loop and loop_low print the CPU seconds of each part (cpu_*_s) and of the
+       whole run (cpu_s). In the runs named for R-4 the model bench took 408, 559 and 482
+       CPU-seconds at tt, ss and ff (its three temperature runs each), 24 minutes against its 15.
+       Bench loop took 789 s at tt and 721 s at ss against 480 s a corner, of which the closed loop
+       alone took 580 and 513 s. Bench loop_low took 550 s at tt against 240 s, 333 s of it the
+       closed loop. These budgets are missed.

@@ -273,3 +273,10 @@ Supply jitter below zero
    tt (commit 56ac438), each with the bias cell and charge pump of commit ced3f2b. The
    regulated ring slows as vdd rises (df/f of -0.080% for +10 mV at ss), and the model carries the
    sign of df/f into a peak-to-peak figure, which must take its magnitude.
+
+Levels 0 and 1 uncovered at ff for a calibration at 105 °C
+   The model bench's run at ff and 105 °C found levels 0 and 1 refused by the search rule: no band
+   lies within ±100 mV of vmid for 2.5 or 2.75 GHz when the ring is hot (row calibration_coverage,
+   signoff sim of bench model at ff, commit 8874eaa, with the bias cell and charge pump of commit
+   ced3f2b). Calibration at 0 °C covers every level there, as it does at tt and ss. Band 0 must
+   reach lower at ff and 105 °C.
