@@ -191,8 +191,8 @@ signoff/pending under that part's key until the part lands.
        reference cycles, as the separate benches loop and loop_low. The model bench's runs added at
        0 and 105 °C for calibration_coverage measure only the bias levels and the band table.
      - Benches model, loop and loop_low print the CPU seconds of each part (cpu_*_s) and of the
-       whole run (cpu_s). In the runs named for R-4 the model bench took 408, 559 and 482
-       CPU-seconds at tt, ss and ff (its three temperature runs each), 24 minutes against its 15.
-       Bench loop took 789 s at tt and 721 s at ss against 480 s a corner, of which the closed loop
-       alone took 580 and 513 s. Bench loop_low took 550 s at tt against 240 s, 333 s of it the
+       whole run (cpu_s). The model bench took 408 CPU-seconds at tt (commit 56ac438) and 559 and
+       482 at ss and ff (commit 8874eaa), its three temperature runs each, 24 minutes against its 15.
+       Bench loop took 789 s at tt and 721 s at ss (commit 8874eaa) against 480 s a corner, of which
+       the closed loop alone took 580 and 513 s. Bench loop_low took 550 s at tt against 240 s, 333 s of it the
        closed loop. These budgets are missed.
