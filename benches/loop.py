@@ -626,6 +626,10 @@ Cw_dnb dnb 0 {{1f*wire}}
         tie = {name: "vdd" if value else "0" for name, value in level.items()}
         # vreg follows vctrl with a gain near 1
         half = vlock / 2
+        # with both inputs high at the start, each flop is held as after a reset with its clock
+        # high, so that it waits for the next rising edge (at ff it else set up at t = 0)
+        held = "" if not start_high else (f"\n+ v(x1.xpfd.u1)=0 v(x1.xpfd.u2)={vdd:.6g} v(x1.xpfd.d1)=0 "
+                                          f"v(x1.xpfd.d2)={vdd:.6g}")
         period = 1 / REFERENCE_HZ
         width = period / 2 - 20e-12
         if start_high:
@@ -657,7 +661,8 @@ Cw_clk_out clk_out 0 {{1f*wire}}
 * rail would leave the buffer's coupling capacitors a step that takes 10 ns to
 * settle, and the divider's rate measured meanwhile would be 0.2 % off at ss.
 .ic v(x1.vctrl)={vlock:.6g} v(x1.xfilter.nzero)={vlock:.6g} v(x1.n1)={half:.6g} v(x1.n2)={half:.6g}
-+ v(x1.n3)={half + RING_START_OFFSET:.6g} v(x1.xpfd.uq)=0 v(x1.xpfd.dq)=0
++ v(x1.n3)={half + RING_START_OFFSET:.6g} v(x1.xpfd.uq)=0 v(x1.xpfd.dq)=0 v(x1.xpfd.uqb)={vdd:.6g}
++ v(x1.xpfd.dqb)={vdd:.6g}{held}
 .save v(ref) v(div_clk) v(x1.clk_div) v(x1.vctrl) v(x1.up) v(x1.dn) i(vdd)
 """
 
