@@ -182,7 +182,7 @@ signoff/pending under that part's key until the part lands.
        reference cycles, row agreement_low), both at a 4 ps step. In signoff sim at commit 8874eaa
        (schematic, with the bias cell and charge pump of commit ced3f2b) the model's phase error
        stayed within 4.6% of the step of the transistors' at level 10 and 4.7% at level 0 at tt,
-       and within 9.3% at level 10 at ss. Both benches at the other corners are not yet run.
+       and within 9.3% and 6.0% at ss.
    * - R-13
      - serious
      - Two loop transients per corner at 11 CPU-minutes each, block benches run twice and a fault

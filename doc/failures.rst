@@ -280,3 +280,11 @@ Levels 0 and 1 uncovered at ff for a calibration at 105 °C
    signoff sim of bench model at ff, commit 8874eaa, with the bias cell and charge pump of commit
    ced3f2b). Calibration at 0 °C covers every level there, as it does at tt and ss. Band 0 must
    reach lower at ff and 105 °C.
+
+PFD set at the start at ff
+   At ff the loop failed its check that the PFD is idle before the first compared edges: up rose at
+   21 ps and pumped for 3.6 ns, so the divider's first edge came 470 ps early (signoff sim of bench
+   loop at ff, commit 8874eaa). Both inputs start high, and only the latches' outputs were held low
+   for the operating point, so the ref flop's inner nodes could resolve as if ref had just risen.
+   The decks now also hold each flop's inner pair as after a reset with its clock high (u1 and d1
+   low, u2 and d2 high) and the latches' complements high.
