@@ -4,8 +4,8 @@
 * bias termination, 0.2 V at 10 uA
 Rterm ibias vss 20k
 
-* 5 uA a code step for 10 uA of bias
-Bout vss vctrl I=high(v(en,vss))*0.5*v(ibias,vss)/20k
-+ *(1+4*high(v(icp2,vss))+2*high(v(icp1,vss))+high(v(icp0,vss)))
+* 8.3 uA x 1.2^code for 10 uA of bias
+Bout vss vctrl I=high(v(en,vss))*0.83*v(ibias,vss)/20k
++ *pow(1.2, 4*high(v(icp2,vss))+2*high(v(icp1,vss))+high(v(icp0,vss)))
 + *(high(v(up,vss))*min(1,max(0,v(vdd,vctrl)/0.1))-high(v(dn,vss))*min(1,max(0,v(vctrl,vss)/0.1)))
 .ends

@@ -18,8 +18,8 @@ PARENTS = [ROOT / "circuits" / "divider.sp", ROOT / "circuits" / "pll_core.sp"]
 REFERENCE_HZ = 250e6
 TARGET_HZ = 5.0e9
 PROGRAM, SWALLOW = 6, 2
-ICP_K_DESIGN = 60e-6
-ICP_UNIT = 5e-6
+ICP_K_TOP = 7.2
+ICP_RATIO = 1.2
 PHASE_STEP = 100e-12
 STEP_TOLERANCE = 5e-12
 WINDOW_V = (0.20, 0.50)
@@ -295,7 +295,7 @@ Cw_clk_out clk_out 0 {{1f*wire}}
 
 
 def choose_icp(gain):
-    return min(range(8), key=lambda code: abs(ICP_UNIT * (code + 1) * gain - ICP_K_DESIGN))
+    return int(np.clip(np.floor(np.log(ICP_K_TOP / gain) / np.log(ICP_RATIO) + 0.5), 0, 7))
 
 
 def run(bench, stop=CLOSED_STOP):

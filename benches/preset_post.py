@@ -1,4 +1,4 @@
-"""Preset residual of vctrl and C1 after a 16 ns preset to vmid and to vcal."""
+"""Preset residual of vctrl and C1 after a 16 ns preset to vmid and to vcal on either side of it."""
 
 import os
 from pathlib import Path
@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import MeasureError, crossings, load_wrdata
+from ngspice_cpu import cpu_seconds
 
 WIDTH = 16e-9
 SETTLE = 20e-9
@@ -39,20 +40,28 @@ def main():
         raise MeasureError("too few samples during the preset")
     vmid = float(np.mean(wave["v(vmid)"][before]))
     vcal = float(np.mean(wave["v(vcal_cal)"][before]))
+    vmid_low = float(np.mean(wave["v(vmid_low)"][before]))
+    vcal_low = float(np.mean(wave["v(vcal_low)"][before]))
     start = float(wave["nzero"][0]) - vmid
     if abs(start - 0.1) > 0.01:
         raise MeasureError(f"C1 starts {1e3 * start:.1f} mV from vmid, not 100 mV")
 
     residual_mid = residual(time, release, vmid, [wave["v(vctrl)"], wave["nzero"]])
     residual_cal = residual(time, release, vcal, [wave["v(vctrl_cal)"], wave["nzero_cal"]])
+    residual_low = residual(time, release, vcal_low, [wave["v(vctrl_low)"], wave["nzero_low"]])
     preset_current = float(np.mean(wave["idd"][during]))
 
-    print(f"preset width {width * 1e9:.3f} ns, vmid {vmid:.4f} V, vcal {vcal:.4f} V")
+    seconds = cpu_seconds(run / "cpu.txt")
+
+    print(f"preset width {width * 1e9:.3f} ns, vmid {vmid:.4f} V, vcal {vcal:.4f} V, vcal below vmid {vcal_low:.4f} V")
     print(f"residual_mv = {residual_mid:.2f}")
     print(f"residual_cal_mv = {residual_cal:.2f}")
     print(f"vmid_v = {vmid:.4f}")
     print(f"vcal_step_mv = {1e3 * (vcal - vmid):.1f}")
+    print(f"residual_cal_low_mv = {residual_low:.2f}")
+    print(f"vcal_low_step_mv = {1e3 * (vcal_low - vmid_low):.1f}")
     print(f"i_preset_ma = {1e3 * preset_current:.3f}")
+    print(f"cpu_s = {seconds:.2f}")
 
 
 if __name__ == "__main__":

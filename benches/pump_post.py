@@ -1,4 +1,4 @@
-"""Figures of the pump bench: PFD overlap, pump currents and matching, static phase offset."""
+"""Figures of the pump bench: PFD overlap, pump currents for every code, matching, settling after en, static phase offset."""
 
 import os
 from pathlib import Path
@@ -6,12 +6,20 @@ from pathlib import Path
 import numpy as np
 
 from measure import MeasureError, crossings, figure, load_wrdata
+from ngspice_cpu import cpu_seconds
 
-CODES = (0, 3, 7)
-POINTS = (0, 1, 2, 3)  # vctrl 0.20, 0.35, 0.50 V and mid-rail
-MID = 3
+CODES = range(8)
+RATIO = 1.2
+# held runs 0 to 7 are the codes at mid-rail, then codes 0 and 7 at vctrl 0.20 and 0.50 V
+HELD = {code: (code, "mid") for code in CODES} | {8: (0, 0.20), 9: (0, 0.50), 10: (7, 0.20), 11: (7, 0.50)}
+UP_WINDOW = (1.0e-9, 1.6e-9)
+DOWN_WINDOW = (2.7e-9, 3.3e-9)
+SETTLE_CODES = (0, 7)
+SETTLE_BAND = 0.05
+GUARD = 0.1e-9
+SMOOTH = 50e-12
+STEP = 2e-12
 SKEWS = (-5e-12, 0.0, 5e-12)
-WINDOW = (1.2e-9, 2e-9)
 
 
 def column(data, name, path):
@@ -20,23 +28,91 @@ def column(data, name, path):
     return data[name]
 
 
-def held_current(path, driven, idle):
-    """Mean current into vctrl while one PFD output is held high and the other low."""
+def check_levels(data, path, inside, high, low, supply, margin=0.1):
+    """Fails unless high stays above 1 - margin and low below margin of the supply in the samples inside."""
+    if np.count_nonzero(inside) < 5:
+        raise MeasureError(f"{path}: too few samples in a window")
+    for name in high:
+        if np.min(column(data, f"v({name})", path)[inside]) < (1 - margin) * supply:
+            raise MeasureError(f"{path}: {name} is not held high")
+    for name in low:
+        if np.max(column(data, f"v({name})", path)[inside]) > margin * supply:
+            raise MeasureError(f"{path}: {name} is not held low")
+
+
+def held_currents(path):
+    """Mean up and down currents of one held run, each positive when it flows the right way."""
     data = load_wrdata(path)
     time = data["time"]
-    if time[-1] < WINDOW[1]:
-        raise MeasureError(f"{path}: ends at {time[-1]:.3g} s, before the window")
-    inside = (time >= WINDOW[0]) & (time <= WINDOW[1])
-    if np.count_nonzero(inside) < 5:
-        raise MeasureError(f"{path}: too few samples in the window")
-    high = column(data, f"v({driven})", path)[inside]
-    low = column(data, f"v({idle})", path)[inside]
-    supply = max(np.max(high), np.max(low))
-    if np.min(high) < 0.9 * supply or np.max(low) > 0.1 * supply:
-        raise MeasureError(f"{path}: {driven} is not held high with {idle} low")
+    if time[-1] < DOWN_WINDOW[1]:
+        raise MeasureError(f"{path}: ends at {time[-1]:.3g} s, before the last window")
+    supply = max(float(np.max(column(data, f"v({name})", path))) for name in ("up", "dn", "en"))
     current = column(data, "i(vhold)", path)
-    grid = time[inside]
-    return float(np.trapezoid(current[inside], grid) / (grid[-1] - grid[0]))
+    means = []
+    for window, driven, idle in ((UP_WINDOW, "up", "dn"), (DOWN_WINDOW, "dn", "up")):
+        inside = (time >= window[0]) & (time <= window[1])
+        check_levels(data, path, inside, (driven, "en"), (idle,), supply)
+        grid = time[inside]
+        means.append(float(np.trapezoid(current[inside], grid) / (grid[-1] - grid[0])))
+    up, down = means[0], -means[1]
+    if up <= 0 or down <= 0:
+        raise MeasureError(f"{path}: a pump current has the wrong sign")
+    return up, down
+
+
+def trailing_mean(time, current, grid, width):
+    """Mean of current over [t - width, t] at each grid time t, by the integral of its samples."""
+    charge = np.concatenate(([0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)))
+    return (np.interp(grid, time, charge) - np.interp(grid - width, time, charge)) / width
+
+
+def settling(time, current, start, stop, full, band=SETTLE_BAND, width=SMOOTH):
+    """Time from start until the current, averaged over width, stays within band of full, up to stop.
+
+    A current still outside the band at stop gives the whole span, as a lower bound. The average
+    removes the trapezoidal rule's point-to-point ringing on the held source's current.
+    """
+    if full <= 0:
+        raise MeasureError("the full current must be positive")
+    if stop - start < 10 * STEP or start - width < time[0]:
+        raise MeasureError("too short a span to judge settling")
+    grid = np.arange(start, stop + STEP / 2, STEP)
+    values = trailing_mean(time, current, grid, width)
+    outside = np.nonzero(np.abs(values - full) > band * full)[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last == len(grid) - 1:
+        return float(stop - start)
+    # interpolate where the current enters the band for good
+    edge = full * (1 - band) if values[last] < full else full * (1 + band)
+    share = (values[last] - edge) / (values[last] - values[last + 1])
+    return float(grid[last] + share * STEP - start)
+
+
+def settle_run(path, up_full, down_full):
+    """Settling of the up and down currents after each rise of en."""
+    data = load_wrdata(path)
+    time = data["time"]
+    enable = column(data, "v(en)", path)
+    supply = float(np.max(enable))
+    rises = crossings(time, enable, supply / 2, "rise")
+    falls = crossings(time, enable, supply / 2, "fall")
+    if len(rises) != 2 or len(falls) != 1 or not rises[0] < falls[0] < rises[1]:
+        raise MeasureError(f"{path}: en must rise, fall and rise again")
+    if enable[0] > 0.1 * supply:
+        raise MeasureError(f"{path}: en does not start low")
+    current = column(data, "i(vhold)", path)
+    up_phase = (time >= rises[0]) & (time <= falls[0])
+    down_phase = (time >= rises[1])
+    # en switches the pump's pass gates onto the PFD outputs, which dip briefly, so only
+    # their logic levels are checked here
+    check_levels(data, path, up_phase, ("up",), ("dn",), supply, margin=0.5)
+    check_levels(data, path, down_phase, ("dn",), ("up",), supply, margin=0.5)
+    # the switches start to open before en falls through mid-supply
+    up = settling(time, current, rises[0], falls[0] - GUARD, up_full)
+    down = settling(time, -current, rises[1], time[-1], down_full)
+    return up, down
 
 
 def cycles(path):
@@ -78,17 +154,28 @@ def cycles(path):
     return skew, float(np.mean(charges)), overlaps
 
 
+def code_error(currents, ratio=RATIO):
+    """Largest |I(c)/I(0) - ratio^c| / ratio^c over the codes, in %."""
+    currents = np.asarray(currents, dtype=float)
+    if currents.shape != (8,) or np.any(currents <= 0) or not np.all(np.isfinite(currents)):
+        raise MeasureError(f"code_error needs eight positive currents, not {currents}")
+    design = ratio ** np.arange(8)
+    return float(100 * np.max(np.abs(currents / currents[0] - design) / design))
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     up, down = {}, {}
-    for code in CODES:
-        for point in POINTS if code != 3 else (MID,):
-            up[code, point] = held_current(folder / f"up{code}_{point}.txt", "up", "dn")
-            down[code, point] = -held_current(folder / f"dn{code}_{point}.txt", "dn", "up")
-    for key in up:
-        if up[key] <= 0 or down[key] <= 0:
-            raise MeasureError(f"code {key[0]}, point {key[1]}: a pump current has the wrong sign")
+    for run, key in HELD.items():
+        up[key], down[key] = held_currents(folder / f"held{run}.txt")
     mismatch = max(abs(up[key] - down[key]) / ((up[key] + down[key]) / 2) for key in up)
+    icp = [(up[code, "mid"] + down[code, "mid"]) / 2 for code in CODES]
+
+    settle_up, settle_down = [], []
+    for code in SETTLE_CODES:
+        rise_up, rise_down = settle_run(folder / f"settle{code}.txt", up[code, "mid"], down[code, "mid"])
+        settle_up.append(rise_up)
+        settle_down.append(rise_down)
 
     runs = [cycles(folder / f"skew{step}.txt") for step in range(len(SKEWS))]
     skews = np.array([result[0] for result in runs])
@@ -112,20 +199,28 @@ def main():
     late = runs[SKEWS.index(5e-12)][1]
 
     leakage = load_wrdata(folder / "off.txt")
-    if len(leakage["i(vhold)"]) != 3:
+    if len(column(leakage, "i(vhold)", "off.txt")) != 3:
         raise MeasureError("off.txt: the leakage sweep needs three points")
+    seconds = cpu_seconds(folder / "cpu.txt")
 
     figure("overlap_min_ps", min(overlaps) * 1e12)
     figure("overlap_max_ps", max(overlaps) * 1e12)
-    figure("up_ua", up[3, MID] * 1e6)
-    figure("dn_ua", down[3, MID] * 1e6)
+    figure("up_ua", up[3, "mid"] * 1e6)
+    figure("dn_ua", down[3, "mid"] * 1e6)
     figure("mismatch_max_pct", 100 * mismatch)
-    figure("icp_min_ua", (up[0, MID] + down[0, MID]) / 2 * 1e6)
-    figure("icp_max_ua", (up[7, MID] + down[7, MID]) / 2 * 1e6)
+    figure("icp_min_ua", icp[0] * 1e6)
+    figure("icp_max_ua", icp[7] * 1e6)
+    for code in CODES:
+        figure(f"icp{code}_ua", icp[code] * 1e6)
+    figure("code_error_max_pct", code_error(icp))
+    figure("settle_up_ns", max(settle_up) * 1e9)
+    figure("settle_dn_ns", max(settle_down) * 1e9)
+    figure("settle_max_ns", max(settle_up + settle_down) * 1e9)
     figure("offset_ps", offset * 1e12)
     figure("qnet_fc", charges[SKEWS.index(0.0)] * 1e15)
     figure("dead_zone_ok", int(late > 0 and early < 0))
     figure("leak_pa", float(np.max(np.abs(leakage["i(vhold)"]))) * 1e12)
+    figure("cpu_s", seconds)
 
 
 if __name__ == "__main__":

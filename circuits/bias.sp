@@ -69,10 +69,25 @@ Nsel_n sel_b ready vss vss nmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=2.86
 Nseld_p sel sel_b vdd vdd pmos_lvt l=20n nfin=16 asej=1.6e-14 adej=1.6e-14 psej=9.34e-7 pdej=9.34e-7 ; drives the 640-fin switch
 Nseld_n sel sel_b vss vss nmos_lvt l=20n nfin=16 asej=1.6e-14 adej=1.6e-14 psej=9.34e-7 pdej=9.34e-7 ; drives the 640-fin switch
 Ndiv_top dtop enb vdd vdd pmos_lvt l=20n nfin=512 asej=5.12e-13 adej=5.12e-13 psej=2.7718e-5 pdej=2.7718e-5 ; 20 ohm at ss
-Rdiv_a dtop vcal {118*rscale}
-Rdiv_b vcal vmid {22*rscale}
-Rdiv_c vmid dbot {145*rscale}
+Rdiv_a dtop vhigh {118*rscale}
+Rdiv_b vhigh vmid {22*rscale}
+Rdiv_c vmid vlow {22*rscale}
+Rdiv_d vlow dbot {123*rscale}
 Ndiv_bottom dbot sel vss vss nmos_rvt l=20n nfin=640 asej=6.4e-13 adej=6.4e-13 psej=3.463e-5 pdej=3.463e-5 ; 20 ohm at ss, rvt for the idle leakage
+
+* vcal side select
+* vcal is taken from the tap 22 ohm above vmid, or with cal_side high from the tap 22 ohm
+* below it. Both taps park at vdd between presets, and the selected gate passes it.
+Nside_p side_0b cal_side vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7 ; static select, minimum size
+Nside_n side_0b cal_side vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nsided_p side side_0b vdd vdd pmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=2.86e-7 pdej=2.86e-7 ; drives 384 fins of gate
+Nsided_n side side_0b vss vss nmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=2.86e-7 pdej=2.86e-7
+Nsidebd_p side_b side vdd vdd pmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=2.86e-7 pdej=2.86e-7 ; drives 384 fins of gate
+Nsidebd_n side_b side vss vss nmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=2.86e-7 pdej=2.86e-7
+Nhigh_n vhigh side_b vcal vss nmos_slvt l=20n nfin=192 asej=1.92e-13 adej=1.92e-13 psej=1.044e-5 pdej=1.044e-5 ; 45 ohm at ss with the pmos, slvt for 0.3 to 0.4 V
+Nhigh_p vhigh side vcal vdd pmos_slvt l=20n nfin=192 asej=1.92e-13 adej=1.92e-13 psej=1.044e-5 pdej=1.044e-5 ; 45 ohm at ss with the nmos, and passes vdd while parked
+Nlow_n vlow side vcal vss nmos_slvt l=20n nfin=192 asej=1.92e-13 adej=1.92e-13 psej=1.044e-5 pdej=1.044e-5 ; 45 ohm at ss with the pmos, slvt for 0.3 to 0.4 V
+Nlow_p vlow side_b vcal vdd pmos_slvt l=20n nfin=192 asej=1.92e-13 adej=1.92e-13 psej=1.044e-5 pdej=1.044e-5 ; 45 ohm at ss with the nmos, and passes vdd while parked
 
 Cw_enb enb vss {0.15f*wire}
 Cw_rtop rtop vss {0.15f*wire}
@@ -101,4 +116,9 @@ Cw_sel_b sel_b vss {0.15f*wire}
 Cw_sel sel vss {0.15f*wire}
 Cw_dtop dtop vss {0.15f*wire}
 Cw_dbot dbot vss {0.15f*wire}
+Cw_vhigh vhigh vss {0.15f*wire}
+Cw_vlow vlow vss {0.15f*wire}
+Cw_side_0b side_0b vss {0.15f*wire}
+Cw_side side vss {0.15f*wire}
+Cw_side_b side_b vss {0.15f*wire}
 .ends

@@ -171,3 +171,31 @@ Start vctrl off at ss
    At ss the ring bench put the lock vctrl 1.3 mV low, because a ring alone runs 0.1 to 0.4% faster
    than the same ring inside the loop. Lock then took 181 ns. The bench now corrects the start vctrl
    and the reference placement by the divider period that its open-loop run measures.
+
+Pump codes, enable and the vcal side
+------------------------------------
+
+Linear pump codes
+   The first pump stepped Icp by 5 µA a code, so neighbouring codes differed by 2x and 1.5x at the
+   low end and Icp·K landed up to a third off its design value. Code c now selects 10, 12, 14, 17, 21,
+   25, 30 or 36 units of 0.83 µA through a thermometer of seven segments, within 3% of 1.2 a code.
+
+Slow up current after enable
+   With en low the first pump turned off its matching amplifier and pulled vbp to vdd, so at ss and
+   105 °C the up current took about 70 ns to reach full value after en rose. Only the code now selects
+   the current legs. With en low both currents are steered through the dummy switches into the
+   follower, the replica loop stays biased, and both currents are within 5% in under 0.2 ns.
+
+Solver stop at the PFD reset in the held runs
+   The pump bench's held runs stopped with "timestep too small" at the PFD reset that ends the held
+   up phase, with a 20 ps largest step. A 10 ps largest step holds at every corner.
+
+Ringing on the held source's current
+   At ff the trapezoidal rule left the current of the ideal vctrl source alternating 7% about its mean
+   from one time point to the next once en had risen, and the settling figure read the whole span.
+   Settling is now judged on a 50 ps trailing mean of that current.
+
+Preset bench run time
+   A third bias cell and filter for vcal below vmid, and the larger pump, took the preset bench from
+   26 to 57 CPU-seconds at ss. Its largest time step went from 5 to 20 ps, which moved the residuals
+   by 0.01 mV, and the bench takes 17 CPU-seconds.

@@ -10,7 +10,6 @@ import divider_post
 import loop
 import preset_post
 import prescaler_post
-import pump_post
 import regulator_post
 import ring_post
 from measure import MeasureError, load_wrdata
@@ -102,7 +101,7 @@ def run_script(name, folder, **environment):
 
 def test_post_scripts_import_without_running():
     env = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
-    modules = "preset_post, regulator_post, pump_post, ring_post, prescaler_post, divider_post, loop"
+    modules = "preset_post, regulator_post, pump_post, ring_post, prescaler_post, divider_post, loop, ngspice_cpu"
     done = subprocess.run([sys.executable, "-c", f"import sys; sys.path.insert(0, 'benches'); import {modules}"],
                           cwd=ROOT, env=env, capture_output=True, text=True, timeout=60)
     assert (done.returncode, done.stdout, done.stderr) == (0, "", "")
@@ -113,10 +112,11 @@ def test_post_scripts_import_without_running():
 PRESET_ASSERT = 2.01e-9
 PRESET_VMID = 0.35
 PRESET_VCAL = 0.402
+PRESET_VCAL_LOW = 0.303
 
 
-def preset_run(folder, errors=(3e-3, -4e-3), cal_errors=(-2e-3, 1e-3), width=16e-9, stop=42e-9,
-               start=0.1, inverted=False, extra_pulse=False, drop=None):
+def preset_run(folder, errors=(3e-3, -4e-3), cal_errors=(-2e-3, 1e-3), low_errors=(1.5e-3, -0.5e-3), width=16e-9,
+               stop=42e-9, start=0.1, inverted=False, extra_pulse=False, drop=None, cpu="17.25"):
     time = grid(stop, 10e-12)
     release = PRESET_ASSERT + width
     moment = release + preset_post.SETTLE
@@ -139,12 +139,18 @@ def preset_run(folder, errors=(3e-3, -4e-3), cal_errors=(-2e-3, 1e-3), width=16e
         "v(vctrl_cal)": node(PRESET_VMID - 0.05, PRESET_VCAL, cal_errors[0]),
         "nzero_cal": node(PRESET_VMID - 0.05, PRESET_VCAL, cal_errors[1]),
         "v(vcal_cal)": pwl(time, [(release, PRESET_VCAL), (release + 1e-9, 0.30)]),
+        "v(vctrl_low)": node(PRESET_VMID + 0.05, PRESET_VCAL_LOW, low_errors[0]),
+        "nzero_low": node(PRESET_VMID + 0.05, PRESET_VCAL_LOW, low_errors[1]),
+        "v(vmid_low)": pwl(time, [(release, PRESET_VMID + 0.001), (release + 1e-9, 0.60)]),
+        "v(vcal_low)": pwl(time, [(release, PRESET_VCAL_LOW), (release + 1e-9, 0.60)]),
         "idd": pwl(time, [(PRESET_ASSERT - 10e-12, 1e-4), (PRESET_ASSERT + 10e-12, 2e-3),
                           (release - 10e-12, 2e-3), (release + 10e-12, 1e-4)]),
     }
     if drop:
         del columns[drop]
     write_wrdata(folder / "preset.txt", columns)
+    if cpu is not None:
+        (folder / "cpu.txt").write_text(cpu + "\n")
 
 
 def test_preset_residual_reads_the_worst_node_at_the_settling_time():
@@ -158,19 +164,24 @@ def test_preset_residual_reads_the_worst_node_at_the_settling_time():
         preset_post.residual(time, 25e-9, 0.35, [near])
 
 
-@pytest.mark.parametrize("errors, cal_errors, residual, residual_cal", [
-    ((3e-3, -4e-3), (-2e-3, 1e-3), 4.0, 2.0),
-    ((-4e-3, 3e-3), (1e-3, -2e-3), 4.0, 2.0),
-    ((4.5e-3, 1e-3), (0.5e-3, 2.5e-3), 4.5, 2.5),
-], ids=["nzero worst", "vctrl worst", "both above"])
-def test_preset_figures(tmp_path, monkeypatch, capsys, errors, cal_errors, residual, residual_cal):
-    preset_run(tmp_path, errors, cal_errors)
+@pytest.mark.parametrize("errors, cal_errors, low_errors, residual, residual_cal, residual_low", [
+    ((3e-3, -4e-3), (-2e-3, 1e-3), (1.5e-3, -0.5e-3), 4.0, 2.0, 1.5),
+    ((-4e-3, 3e-3), (1e-3, -2e-3), (-0.5e-3, 1.5e-3), 4.0, 2.0, 1.5),
+    ((4.5e-3, 1e-3), (0.5e-3, 2.5e-3), (-3e-3, -3.5e-3), 4.5, 2.5, 3.5),
+], ids=["nzero worst", "vctrl worst", "both on one side"])
+def test_preset_figures(tmp_path, monkeypatch, capsys, errors, cal_errors, low_errors, residual, residual_cal,
+                        residual_low):
+    preset_run(tmp_path, errors, cal_errors, low_errors)
     found = run_main(preset_post, tmp_path, monkeypatch, capsys)
     assert found["residual_mv"] == pytest.approx(residual, abs=0.011)
     assert found["residual_cal_mv"] == pytest.approx(residual_cal, abs=0.011)
+    assert found["residual_cal_low_mv"] == pytest.approx(residual_low, abs=0.011)
     assert found["vmid_v"] == pytest.approx(PRESET_VMID, abs=1e-4)
     assert found["vcal_step_mv"] == pytest.approx(1e3 * (PRESET_VCAL - PRESET_VMID), abs=0.1)
+    # the low copy's step is taken from its own vmid, 1 mV above the first copy's
+    assert found["vcal_low_step_mv"] == pytest.approx(1e3 * (PRESET_VCAL_LOW - PRESET_VMID - 0.001), abs=0.1)
     assert found["i_preset_ma"] == pytest.approx(2.0, abs=1e-3)
+    assert found["cpu_s"] == pytest.approx(17.25)
 
 
 def test_preset_script(tmp_path):
@@ -178,16 +189,18 @@ def test_preset_script(tmp_path):
     code, found, _ = run_script("preset_post.py", tmp_path)
     assert code == 0
     assert found == pytest.approx({"residual_mv": 4.0, "residual_cal_mv": 2.0, "vmid_v": 0.35,
-                                   "vcal_step_mv": 52.0, "i_preset_ma": 2.0}, abs=0.011)
+                                   "vcal_step_mv": 52.0, "residual_cal_low_mv": 1.5, "vcal_low_step_mv": -48.0,
+                                   "i_preset_ma": 2.0, "cpu_s": 17.25}, abs=0.011)
     (tmp_path / "preset.txt").unlink()
     assert run_script("preset_post.py", tmp_path)[0] != 0
 
 
 @pytest.mark.parametrize("change", [
     {"inverted": True}, {"width": 8e-9}, {"extra_pulse": True}, {"stop": 30e-9}, {"start": 0.05},
-    {"drop": "nzero_cal"}, {"drop": "idd"},
+    {"drop": "nzero_cal"}, {"drop": "idd"}, {"drop": "nzero_low"}, {"drop": "v(vcal_low)"}, {"cpu": None},
+    {"cpu": "1.2.3"},
 ], ids=["preset inverted", "preset 8 ns", "two presets", "run too short", "start 50 mV off",
-        "no nzero_cal", "no idd"])
+        "no nzero_cal", "no idd", "no nzero_low", "no vcal_low", "no cpu.txt", "garbled cpu.txt"])
 def test_preset_rejects_bad_runs(tmp_path, monkeypatch, capsys, change):
     preset_run(tmp_path, **change)
     with pytest.raises((MeasureError, KeyError)):
@@ -339,186 +352,6 @@ def test_regulator_rejects_a_missing_sweep(tmp_path, monkeypatch, capsys):
     regulator_steps(tmp_path)
     with pytest.raises(MeasureError):
         run_main(regulator_post, tmp_path, monkeypatch, capsys)
-
-
-# pump
-
-PUMP_KEYS = [(code, point) for code in pump_post.CODES
-             for point in (pump_post.POINTS if code != 3 else (pump_post.MID,))]
-
-
-def pump_currents(worst=(7, 0), up_worst=40e-6, down_worst=42e-6):
-    """Held currents in amperes: up 0.5% strong and dn 0.5% weak, but for one worse pair."""
-    up, down = {}, {}
-    for code, point in PUMP_KEYS:
-        nominal = 5e-6 * (code + 1) * (1 + 0.01 * point)
-        up[code, point], down[code, point] = 1.005 * nominal, 0.995 * nominal
-    up[worst], down[worst] = up_worst, down_worst
-    return up, down
-
-
-def held_run(path, driven, current, stop=2e-9, swapped=False):
-    time = grid(stop, 10e-12)
-    high = pulses(time, [0.33e-9], [], 0.7)
-    low = np.zeros_like(time)
-    if swapped:
-        high, low = low, high
-    levels = {"up": high, "dn": low} if driven == "up" else {"up": low, "dn": high}
-    write_wrdata(path, {"time": time, "v(up)": levels["up"], "v(dn)": levels["dn"],
-                        "i(vhold)": current * pulses(time, [0.34e-9], [], 1.0)})
-
-
-def skew_run(path, skew, overlaps=(30e-12, 48e-12, 52e-12), leak=-12.5e-9, current=20e-6, stop=11.5e-9,
-             pulsing=True, up_current=None):
-    """Three reference cycles 4 ns apart into an ideal PFD whose reset follows the later edge by the overlap."""
-    refs = np.array([1.03e-9, 5.03e-9, 9.03e-9])
-    divs = refs + skew
-    resets = np.maximum(refs, divs) + np.array(overlaps)
-    time = event_grid(stop, np.concatenate((refs, refs + 1.98e-9, divs, divs + 0.6e-9, resets)), 50e-12, 1e-12,
-                      30e-12)
-    up = pulses(time, refs, resets, 0.7, edge=10e-12) if pulsing else np.zeros_like(time)
-    down = pulses(time, divs, resets, 0.7, edge=10e-12) if pulsing else np.zeros_like(time)
-    write_wrdata(path, {"time": time, "v(ref)": pulses(time, refs, refs + 1.98e-9, 0.7),
-                        "v(div)": pulses(time, divs, divs + 0.6e-9, 0.7), "v(up)": up, "v(dn)": down,
-                        "i(vhold)": ((up_current or current) * up - current * down) / 0.7 + leak})
-
-
-def pump_run(folder, currents=None, overlaps=(30e-12, 48e-12, 52e-12), leak=-12.5e-9,
-             leakage=(4.5e-12, -13.1e-12, 2e-12), up_current=None):
-    up, down = currents or pump_currents()
-    for key in PUMP_KEYS:
-        held_run(folder / "up{}_{}.txt".format(*key), "up", up[key])
-        held_run(folder / "dn{}_{}.txt".format(*key), "dn", -down[key])
-    for step, skew in enumerate(pump_post.SKEWS):
-        skew_run(folder / f"skew{step}.txt", skew, overlaps, leak, up_current=up_current)
-    sweep = [0.2, 0.35, 0.5][:len(leakage)]
-    write_wrdata(folder / "off.txt", {"v-sweep": sweep, "v(vctrl)": sweep, "i(vhold)": leakage})
-
-
-def expected_pump(currents=None, overlaps=(30e-12, 48e-12, 52e-12), leak=-12.5e-9):
-    up, down = currents or pump_currents()
-    mid = pump_post.MID
-    # net charge in a cycle is Icp times the skew plus the leak over the 4 ns period
-    charge = {skew: 20e-6 * skew + leak * 4e-9 for skew in pump_post.SKEWS}
-    return {"overlap_min_ps": 1e12 * min(overlaps[1:]), "overlap_max_ps": 1e12 * max(overlaps[1:]),
-            "up_ua": 1e6 * up[3, mid], "dn_ua": 1e6 * down[3, mid],
-            "mismatch_max_pct": max(100 * abs(up[key] - down[key]) / ((up[key] + down[key]) / 2) for key in up),
-            "icp_min_ua": 1e6 * (up[0, mid] + down[0, mid]) / 2, "icp_max_ua": 1e6 * (up[7, mid] + down[7, mid]) / 2,
-            "offset_ps": 1e12 * -leak * 4e-9 / 20e-6, "qnet_fc": 1e15 * charge[0.0],
-            "dead_zone_ok": int(charge[5e-12] > 0 and charge[-5e-12] < 0), "leak_pa": 13.1}
-
-
-def check_pump(found, expected):
-    assert set(found) == set(expected)
-    for name, value in expected.items():
-        assert found[name] == pytest.approx(value, rel=1e-3, abs=1e-4), name
-
-
-@pytest.mark.parametrize("worst, up_worst, down_worst", [
-    ((7, 0), 40e-6, 42e-6), ((7, 0), 42e-6, 40e-6), ((0, 2), 5.4e-6, 5.1e-6), ((0, 2), 5.1e-6, 5.4e-6),
-], ids=["dn strong at code 7", "up strong at code 7", "up strong at code 0", "dn strong at code 0"])
-def test_pump_mismatch_is_the_worst_pair(tmp_path, monkeypatch, capsys, worst, up_worst, down_worst):
-    currents = pump_currents(worst, up_worst, down_worst)
-    pump_run(tmp_path, currents)
-    check_pump(run_main(pump_post, tmp_path, monkeypatch, capsys), expected_pump(currents))
-
-
-@pytest.mark.parametrize("overlaps", [(30e-12, 48e-12, 52e-12), (30e-12, 52e-12, 48e-12)],
-                         ids=["longer last", "longer first"])
-def test_pump_overlaps_after_the_start(tmp_path, monkeypatch, capsys, overlaps):
-    pump_run(tmp_path, overlaps=overlaps)
-    check_pump(run_main(pump_post, tmp_path, monkeypatch, capsys), expected_pump(overlaps=overlaps))
-
-
-@pytest.mark.parametrize("leak, offset, dead_zone_ok", [
-    (-12.5e-9, 2.5, 1), (12.5e-9, -2.5, 1), (-0.5e-6, 100.0, 0), (0.25e-6, -50.0, 0),
-], ids=["div late", "div early", "beyond the skews, late", "beyond the skews, early"])
-def test_pump_offset_is_the_skew_of_zero_charge(tmp_path, monkeypatch, capsys, leak, offset, dead_zone_ok):
-    pump_run(tmp_path, leak=leak)
-    found = run_main(pump_post, tmp_path, monkeypatch, capsys)
-    check_pump(found, expected_pump(leak=leak))
-    assert found["offset_ps"] == pytest.approx(offset, abs=1e-3)
-    assert found["dead_zone_ok"] == dead_zone_ok
-
-
-def test_pump_offset_with_a_strong_up_current(tmp_path, monkeypatch, capsys):
-    # up 21 uA, dn 20 uA: each cycle nets 1 uA over its overlap, so the two cycles
-    # after the start (48 and 52 ps) differ and their mean counts
-    pump_run(tmp_path, leak=-25e-9, up_current=21e-6)
-    found = run_main(pump_post, tmp_path, monkeypatch, capsys)
-    charge = 1e-6 * 50e-12 - 25e-9 * 4e-9
-    assert found["qnet_fc"] == pytest.approx(1e15 * charge, abs=1e-5)
-    assert found["offset_ps"] == pytest.approx(1e12 * -charge / 21e-6, abs=1e-3)
-    assert found["dead_zone_ok"] == 1
-
-
-def test_pump_leakage_is_the_largest_magnitude(tmp_path, monkeypatch, capsys):
-    pump_run(tmp_path, leakage=(-13.1e-12, 4.5e-12, 2e-12))
-    assert run_main(pump_post, tmp_path, monkeypatch, capsys)["leak_pa"] == pytest.approx(13.1)
-    pump_run(tmp_path, leakage=(2e-12, 4.5e-12, 13.1e-12))
-    assert run_main(pump_post, tmp_path, monkeypatch, capsys)["leak_pa"] == pytest.approx(13.1)
-
-
-def test_pump_script(tmp_path):
-    pump_run(tmp_path)
-    code, found, _ = run_script("pump_post.py", tmp_path)
-    assert code == 0
-    check_pump(found, expected_pump())
-    (tmp_path / "skew1.txt").unlink()
-    assert run_script("pump_post.py", tmp_path)[0] != 0
-
-
-def break_up_current(folder):
-    held_run(folder / "up3_3.txt", "up", -20e-6)
-
-
-def break_held_levels(folder):
-    held_run(folder / "dn7_1.txt", "dn", -40e-6, swapped=True)
-
-
-def break_held_length(folder):
-    held_run(folder / "up0_2.txt", "up", 5e-6, stop=1.5e-9)
-
-
-def break_skew_order(folder):
-    for step, skew in enumerate(reversed(pump_post.SKEWS)):
-        skew_run(folder / f"skew{step}.txt", skew)
-
-
-def break_overlaps(folder):
-    skew_run(folder / "skew1.txt", 0.0, pulsing=False)
-
-
-def break_skew_length(folder):
-    skew_run(folder / "skew2.txt", 5e-12, stop=6e-9)
-
-
-def break_leakage(folder):
-    write_wrdata(folder / "off.txt", {"v-sweep": [0.2, 0.5], "v(vctrl)": [0.2, 0.5], "i(vhold)": [1e-12, 2e-12]})
-
-
-def break_column(folder):
-    path = folder / "up7_3.txt"
-    path.write_text(path.read_text().replace("i(vhold)", "i(vdd)   ", 1))
-
-
-def break_number(folder):
-    path = folder / "skew0.txt"
-    lines = path.read_text().splitlines()
-    lines[500] = lines[500].replace("e", "x", 1)
-    path.write_text("\n".join(lines) + "\n")
-
-
-@pytest.mark.parametrize("damage", [
-    break_up_current, break_held_levels, break_held_length, break_skew_order, break_overlaps, break_skew_length,
-    break_leakage, break_column, break_number,
-], ids=["up current negative", "dn run holds up", "held run short", "skews reversed", "no overlap",
-        "skew run short", "two leakage points", "no i(vhold)", "garbled number"])
-def test_pump_rejects_bad_runs(tmp_path, monkeypatch, capsys, damage):
-    pump_run(tmp_path)
-    damage(tmp_path)
-    with pytest.raises((MeasureError, KeyError)):
-        run_main(pump_post, tmp_path, monkeypatch, capsys)
 
 
 # ring
@@ -962,7 +795,8 @@ def test_loop_ring_frequencies(tmp_path):
     np.testing.assert_allclose(found, [ring(band, vctrl) for band, vctrl in points], rtol=1e-6)
 
 
-@pytest.mark.parametrize("gain, code", [(3.0, 3), (6.42, 1), (1.0, 7), (20.0, 0), (4.0, 2)])
+@pytest.mark.parametrize("gain, code", [(3.0, 5), (6.42, 1), (1.0, 7), (20.0, 0), (4.0, 3), (7.2 / 1.2 ** 2.4, 2),
+                                        (7.2 / 1.2 ** 2.6, 3), (7.2, 0), (7.2 / 1.2 ** 7, 7)])
 def test_loop_pump_code_nearest_the_design_product(gain, code):
     assert loop.choose_icp(gain) == code
 
@@ -1010,7 +844,7 @@ def test_loop_run(tmp_path):
     assert figures["band"] == 6
     assert figures["vctrl_lock_v"] == pytest.approx(0.35 + np.log(5e9 / (3.9e9 * 1.16 ** 2)) / 3, abs=1e-5)
     assert figures["k_lock_per_v"] == pytest.approx(3.0, rel=1e-4)
-    assert figures["icp_code"] == 3
+    assert figures["icp_code"] == 5
     assert figures["locked"] == 1
     assert figures["bench_cpu_s"] == len(bench.cpu)
 
@@ -1024,7 +858,7 @@ def test_loop_main(tmp_path, monkeypatch, capsys):
     output = capsys.readouterr().out
     assert [line.split(" = ")[0] for line in output.splitlines()] == loop.ORDER
     found = figures_of(output)
-    assert (found["locked"], found["band"], found["icp_code"]) == (1, 6, 3)
+    assert (found["locked"], found["band"], found["icp_code"]) == (1, 6, 5)
     assert found["static_phase_error_ps"] == pytest.approx(2.0, abs=1e-3)
 
     monkeypatch.setattr(FakeLoop, "ring", staticmethod(geometric_ring(gain=-3.0)))

@@ -1,0 +1,329 @@
+import os
+
+import numpy as np
+import pytest
+
+import ngspice_cpu
+import pump_post
+from measure import MeasureError
+from test_posts import event_grid, grid, pulses, pwl, run_main, run_script, write_wrdata
+
+SUPPLY = 0.7
+MID_KEYS = [(code, "mid") for code in pump_post.CODES]
+WINDOW_KEYS = [(0, 0.20), (0, 0.50), (7, 0.20), (7, 0.50)]
+EN_RISE, EN_FALL, EN_RISE2 = 0.627e-9, 6.727e-9, 7.427e-9
+
+
+# synthetic runs
+
+def pump_currents(worst=(7, 0.2), up_worst=30e-6, down_worst=31.5e-6, errors=None):
+    """Held currents in amperes, 8 uA x 1.2^code, up 0.5% strong and dn 0.5% weak, but for one worse pair."""
+    errors = errors or {}
+    up, down = {}, {}
+    for code, point in MID_KEYS + WINDOW_KEYS:
+        nominal = 8e-6 * 1.2 ** code * (1 + errors.get(code, 0.0)) * (1 + (0.02 if point == 0.50 else 0.0))
+        up[code, point], down[code, point] = 1.005 * nominal, 0.995 * nominal
+    up[worst], down[worst] = up_worst, down_worst
+    return up, down
+
+
+def held_run(path, up_current, down_current, stop=3.3e-9, swapped=False, en=SUPPLY):
+    """ref edge at 0.33 ns holds up; div edges at 1.72 and 2.02 ns reset it and then hold dn."""
+    time = grid(stop, 10e-12)
+    up = pulses(time, [0.33e-9], [1.75e-9], SUPPLY)
+    down = pulses(time, [1.72e-9, 2.02e-9], [1.75e-9], SUPPLY)
+    if swapped:
+        up, down = down, up
+    current = up_current * up / SUPPLY - down_current * down / SUPPLY
+    write_wrdata(path, {"time": time, "v(up)": up, "v(dn)": down, "v(en)": np.full_like(time, en),
+                        "i(vhold)": current})
+
+
+def settle_of(tau, width=pump_post.SMOOTH):
+    """Settling time of 1 - exp(-t/tau) averaged over the trailing width, into a 5% band."""
+    return tau * np.log(20 * tau / width * np.expm1(width / tau))
+
+
+def rising(time, start, full, tau):
+    """full x (1 - exp(-(t - start)/tau)) after start, zero before it."""
+    late = np.maximum(time - start, 0.0)
+    return full * (1 - np.exp(-late / tau)) if tau > 0 else full * (time >= start)
+
+
+def settle_run(path, up_full, down_full, tau_up, tau_down, stop=13.6e-9, toggles=True, up_held=True):
+    time = event_grid(stop, [EN_RISE, EN_FALL, EN_RISE2], 20e-12, 1e-12, 50e-12)
+    if toggles:
+        enable = pulses(time, [EN_RISE, EN_RISE2], [EN_FALL], SUPPLY)
+    else:
+        enable = pulses(time, [EN_RISE], [], SUPPLY)
+    up = pulses(time, [0.33e-9], [6.93e-9], SUPPLY) if up_held else np.zeros_like(time)
+    down = pulses(time, [6.88e-9, 7.18e-9], [6.93e-9], SUPPLY)
+    current = np.where(time < EN_FALL, rising(time, EN_RISE, up_full, tau_up), 0.0)
+    current -= rising(time, EN_RISE2, down_full, tau_down)
+    write_wrdata(path, {"time": time, "v(up)": up, "v(dn)": down, "v(en)": enable, "i(vhold)": current})
+
+
+def skew_run(path, skew, overlaps=(30e-12, 48e-12, 52e-12), leak=-12.5e-9, current=20e-6, stop=11.5e-9,
+             pulsing=True, up_current=None):
+    """Three reference cycles 4 ns apart into an ideal PFD whose reset follows the later edge by the overlap."""
+    refs = np.array([1.03e-9, 5.03e-9, 9.03e-9])
+    divs = refs + skew
+    resets = np.maximum(refs, divs) + np.array(overlaps)
+    time = event_grid(stop, np.concatenate((refs, refs + 1.98e-9, divs, divs + 0.6e-9, resets)), 50e-12, 1e-12,
+                      30e-12)
+    up = pulses(time, refs, resets, SUPPLY, edge=10e-12) if pulsing else np.zeros_like(time)
+    down = pulses(time, divs, resets, SUPPLY, edge=10e-12) if pulsing else np.zeros_like(time)
+    write_wrdata(path, {"time": time, "v(ref)": pulses(time, refs, refs + 1.98e-9, SUPPLY),
+                        "v(div)": pulses(time, divs, divs + 0.6e-9, SUPPLY), "v(up)": up, "v(dn)": down,
+                        "i(vhold)": ((up_current or current) * up - current * down) / SUPPLY + leak})
+
+
+def pump_run(folder, currents=None, taus=None, leak=-12.5e-9, leakage=(4.5e-12, -13.1e-12, 2e-12), cpu="42.5"):
+    up, down = currents or pump_currents()
+    taus = taus or {0: (0.2e-9, 0.05e-9), 7: (0.3e-9, 0.1e-9)}
+    for run, key in pump_post.HELD.items():
+        held_run(folder / f"held{run}.txt", up[key], down[key])
+    for code in pump_post.SETTLE_CODES:
+        settle_run(folder / f"settle{code}.txt", up[code, "mid"], down[code, "mid"], *taus[code])
+    for step, skew in enumerate(pump_post.SKEWS):
+        skew_run(folder / f"skew{step}.txt", skew, leak=leak)
+    sweep = [0.2, 0.35, 0.5][:len(leakage)]
+    write_wrdata(folder / "off.txt", {"v-sweep": sweep, "v(vctrl)": sweep, "i(vhold)": leakage})
+    if cpu is not None:
+        (folder / "cpu.txt").write_text(cpu + "\n")
+
+
+def expected_pump(currents=None, taus=None, leak=-12.5e-9):
+    up, down = currents or pump_currents()
+    taus = taus or {0: (0.2e-9, 0.05e-9), 7: (0.3e-9, 0.1e-9)}
+    icp = [(up[code, "mid"] + down[code, "mid"]) / 2 for code in pump_post.CODES]
+    design = 1.2 ** np.arange(8)
+    settle_up = settle_of(max(tau[0] for tau in taus.values()))
+    settle_down = settle_of(max(tau[1] for tau in taus.values()))
+    charge = {skew: 20e-6 * skew + leak * 4e-9 for skew in pump_post.SKEWS}
+    figures = {"overlap_min_ps": 48.0, "overlap_max_ps": 52.0, "up_ua": 1e6 * up[3, "mid"],
+               "dn_ua": 1e6 * down[3, "mid"],
+               "mismatch_max_pct": max(100 * abs(up[key] - down[key]) / ((up[key] + down[key]) / 2) for key in up),
+               "icp_min_ua": 1e6 * icp[0], "icp_max_ua": 1e6 * icp[7],
+               "code_error_max_pct": 100 * max(abs(np.array(icp) / icp[0] - design) / design),
+               "settle_up_ns": 1e9 * settle_up, "settle_dn_ns": 1e9 * settle_down,
+               "settle_max_ns": 1e9 * max(settle_up, settle_down),
+               "offset_ps": 1e12 * -leak * 4e-9 / 20e-6, "qnet_fc": 1e15 * charge[0.0],
+               "dead_zone_ok": int(charge[5e-12] > 0 and charge[-5e-12] < 0), "leak_pa": 13.1, "cpu_s": 42.5}
+    figures |= {f"icp{code}_ua": 1e6 * icp[code] for code in pump_post.CODES}
+    return figures
+
+
+def check_pump(found, expected):
+    assert set(found) == set(expected)
+    for name, value in expected.items():
+        assert found[name] == pytest.approx(value, rel=2e-3, abs=2e-3), name
+
+
+# settling
+
+def test_settling_of_an_exponential():
+    time = grid(10e-9, 2e-12)
+    current = rising(time, 1e-9, 20e-6, 1e-9)
+    # about ln(20) time constants, and 25 ps more for the trailing average
+    assert settle_of(1e-9) == pytest.approx(np.log(20) * 1e-9 + 25e-12, rel=1e-3)
+    assert pump_post.settling(time, current, 1e-9, 9e-9, 20e-6) == pytest.approx(settle_of(1e-9), rel=2e-3)
+    # judged against twice the current, it never settles: the whole span is the answer
+    assert pump_post.settling(time, current, 1e-9, 9e-9, 40e-6) == pytest.approx(8e-9)
+
+
+def test_settling_from_above_and_already_settled():
+    time = grid(10e-9, 2e-12)
+    falling = 20e-6 * (1 + np.exp(-np.maximum(time - 1e-9, 0) / 0.5e-9))
+    assert pump_post.settling(time, falling, 1e-9, 9e-9, 20e-6) == pytest.approx(settle_of(0.5e-9), rel=2e-3)
+    flat = np.full_like(time, 20.5e-6)
+    assert pump_post.settling(time, flat, 1e-9, 9e-9, 20e-6) == 0.0
+
+
+def test_settling_ignores_point_to_point_ringing():
+    # the trapezoidal rule can leave the source current alternating 7% about its mean
+    time = grid(10e-9, 5e-12)
+    ringing = 20e-6 * (1 + 0.07 * (-1) ** np.arange(len(time)))
+    assert pump_post.settling(time, ringing, 1e-9, 9e-9, 20e-6) == 0.0
+    assert pump_post.settling(time, ringing, 1e-9, 9e-9, 22e-6) == pytest.approx(8e-9)
+
+
+def test_settling_rejects_bad_input():
+    time = grid(10e-9, 2e-12)
+    current = rising(time, 1e-9, 20e-6, 1e-9)
+    with pytest.raises(MeasureError):
+        pump_post.settling(time, current, 9.999e-9, 10e-9, 20e-6)
+    with pytest.raises(MeasureError):
+        pump_post.settling(time, current, 1e-9, 9e-9, -20e-6)
+
+
+# code ratios
+
+def test_code_error_of_exact_ratios_is_zero():
+    assert pump_post.code_error(8e-6 * 1.2 ** np.arange(8)) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("errors, worst", [
+    ({2: 0.04, 6: -0.02}, 4.0), ({2: -0.02, 6: 0.04}, 4.0), ({7: -0.03}, 3.0),
+], ids=["code 2 worst", "code 6 worst", "top code low"])
+def test_code_error_is_the_worst_code(errors, worst):
+    currents = 8e-6 * 1.2 ** np.arange(8) * np.array([1 + errors.get(code, 0.0) for code in range(8)])
+    assert pump_post.code_error(currents) == pytest.approx(worst, rel=1e-6)
+
+
+def test_code_error_of_linear_codes_is_large():
+    # the old rule, (code + 1) units: code 5 is 6x code 0 where 2.49x is wanted
+    assert pump_post.code_error(5e-6 * (np.arange(8) + 1)) == pytest.approx(100 * (6 / 1.2 ** 5 - 1), rel=1e-6)
+
+
+@pytest.mark.parametrize("currents", [np.ones(7), np.array([1, 1, 1, -1, 1, 1, 1, 1.0]),
+                                      np.array([1, 1, np.nan, 1, 1, 1, 1, 1.0])], ids=["seven", "negative", "nan"])
+def test_code_error_rejects_bad_currents(currents):
+    with pytest.raises(MeasureError):
+        pump_post.code_error(currents)
+
+
+# whole bench
+
+@pytest.mark.parametrize("worst, up_worst, down_worst", [
+    ((7, 0.2), 30e-6, 31.5e-6), ((7, 0.2), 31.5e-6, 30e-6), ((0, 0.5), 8.6e-6, 8.1e-6), ((4, "mid"), 16e-6, 17e-6),
+], ids=["dn strong at code 7", "up strong at code 7", "up strong at code 0", "dn strong at code 4 mid-rail"])
+def test_pump_mismatch_is_the_worst_pair(tmp_path, monkeypatch, capsys, worst, up_worst, down_worst):
+    currents = pump_currents(worst, up_worst, down_worst)
+    pump_run(tmp_path, currents)
+    check_pump(run_main(pump_post, tmp_path, monkeypatch, capsys), expected_pump(currents))
+
+
+@pytest.mark.parametrize("errors", [{2: 0.035, 5: -0.01}, {2: -0.01, 5: 0.035}], ids=["code 2", "code 5"])
+def test_pump_code_error(tmp_path, monkeypatch, capsys, errors):
+    currents = pump_currents(errors=errors)
+    pump_run(tmp_path, currents)
+    found = run_main(pump_post, tmp_path, monkeypatch, capsys)
+    check_pump(found, expected_pump(currents))
+    assert found["code_error_max_pct"] == pytest.approx(3.5, abs=0.05)
+
+
+@pytest.mark.parametrize("taus", [
+    {0: (1.0e-9, 0.05e-9), 7: (0.3e-9, 0.1e-9)}, {0: (0.3e-9, 0.05e-9), 7: (1.0e-9, 0.1e-9)},
+    {0: (0.2e-9, 0.6e-9), 7: (0.3e-9, 0.1e-9)}, {0: (0.2e-9, 0.1e-9), 7: (0.3e-9, 0.6e-9)},
+], ids=["up slow at code 0", "up slow at code 7", "dn slow at code 0", "dn slow at code 7"])
+def test_pump_settling_is_the_worst(tmp_path, monkeypatch, capsys, taus):
+    pump_run(tmp_path, taus=taus)
+    check_pump(run_main(pump_post, tmp_path, monkeypatch, capsys), expected_pump(taus=taus))
+
+
+def test_pump_settling_of_a_slow_up_current(tmp_path, monkeypatch, capsys):
+    # an up current that needs 70 ns is still low when en falls, so the whole 6 ns span counts
+    pump_run(tmp_path, taus={0: (25e-9, 0.05e-9), 7: (0.3e-9, 0.1e-9)})
+    found = run_main(pump_post, tmp_path, monkeypatch, capsys)
+    assert found["settle_up_ns"] == pytest.approx(1e9 * (EN_FALL - pump_post.GUARD - EN_RISE), abs=0.01)
+    assert found["settle_max_ns"] > 5
+
+
+@pytest.mark.parametrize("leak, offset, dead_zone_ok", [
+    (-12.5e-9, 2.5, 1), (12.5e-9, -2.5, 1), (-0.5e-6, 100.0, 0), (0.25e-6, -50.0, 0),
+], ids=["div late", "div early", "beyond the skews, late", "beyond the skews, early"])
+def test_pump_offset_is_the_skew_of_zero_charge(tmp_path, monkeypatch, capsys, leak, offset, dead_zone_ok):
+    pump_run(tmp_path, leak=leak)
+    found = run_main(pump_post, tmp_path, monkeypatch, capsys)
+    check_pump(found, expected_pump(leak=leak))
+    assert found["offset_ps"] == pytest.approx(offset, abs=1e-3)
+    assert found["dead_zone_ok"] == dead_zone_ok
+
+
+def test_pump_leakage_is_the_largest_magnitude(tmp_path, monkeypatch, capsys):
+    pump_run(tmp_path, leakage=(-13.1e-12, 4.5e-12, 2e-12))
+    assert run_main(pump_post, tmp_path, monkeypatch, capsys)["leak_pa"] == pytest.approx(13.1)
+    pump_run(tmp_path, leakage=(2e-12, 4.5e-12, 13.1e-12))
+    assert run_main(pump_post, tmp_path, monkeypatch, capsys)["leak_pa"] == pytest.approx(13.1)
+
+
+def test_pump_script(tmp_path):
+    pump_run(tmp_path)
+    code, found, _ = run_script("pump_post.py", tmp_path)
+    assert code == 0
+    check_pump(found, expected_pump())
+    (tmp_path / "settle7.txt").unlink()
+    assert run_script("pump_post.py", tmp_path)[0] != 0
+
+
+def break_held_sign(folder):
+    held_run(folder / "held3.txt", -14e-6, 14e-6)
+
+
+def break_held_levels(folder):
+    held_run(folder / "held5.txt", 20e-6, 20e-6, swapped=True)
+
+
+def break_held_enable(folder):
+    held_run(folder / "held9.txt", 8e-6, 8e-6, en=0.0)
+
+
+def break_held_length(folder):
+    held_run(folder / "held0.txt", 8e-6, 8e-6, stop=2.5e-9)
+
+
+def break_settle_toggle(folder):
+    settle_run(folder / "settle0.txt", 8e-6, 8e-6, 0.2e-9, 0.05e-9, toggles=False)
+
+
+def break_settle_held(folder):
+    settle_run(folder / "settle7.txt", 28e-6, 28e-6, 0.2e-9, 0.05e-9, up_held=False)
+
+
+def break_skew(folder):
+    skew_run(folder / "skew1.txt", 0.0, pulsing=False)
+
+
+def break_cpu_missing(folder):
+    (folder / "cpu.txt").unlink()
+
+
+def break_cpu_garbled(folder):
+    (folder / "cpu.txt").write_text("4x.1\n")
+
+
+def break_column(folder):
+    path = folder / "held4.txt"
+    path.write_text(path.read_text().replace("i(vhold)", "i(vdd)   ", 1))
+
+
+def break_number(folder):
+    path = folder / "settle0.txt"
+    lines = path.read_text().splitlines()
+    lines[300] = lines[300].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("damage", [
+    break_held_sign, break_held_levels, break_held_enable, break_held_length, break_settle_toggle,
+    break_settle_held, break_skew, break_cpu_missing, break_cpu_garbled, break_column, break_number,
+], ids=["held current negative", "dn held in the up window", "en low in a held run", "held run short",
+        "en rises once", "up not held while settling", "no overlap", "no cpu.txt", "garbled cpu.txt",
+        "no i(vhold)", "garbled number"])
+def test_pump_rejects_bad_runs(tmp_path, monkeypatch, capsys, damage):
+    pump_run(tmp_path)
+    damage(tmp_path)
+    with pytest.raises((MeasureError, KeyError)):
+        run_main(pump_post, tmp_path, monkeypatch, capsys)
+
+
+# CPU time of a deck
+
+def test_cpu_seconds_reads_the_file(tmp_path):
+    (tmp_path / "cpu.txt").write_text("12.34\n")
+    assert ngspice_cpu.cpu_seconds(tmp_path / "cpu.txt") == pytest.approx(12.34)
+
+
+@pytest.mark.parametrize("text", [None, "", "abc\n", "0\n", "-3\n", "nan\n"],
+                         ids=["missing", "empty", "garbled", "zero", "negative", "nan"])
+def test_cpu_seconds_rejects(tmp_path, text):
+    if text is not None:
+        (tmp_path / "cpu.txt").write_text(text)
+    with pytest.raises(MeasureError):
+        ngspice_cpu.cpu_seconds(tmp_path / "cpu.txt")
+
+
+def test_ngspice_seconds_needs_an_ngspice_parent():
+    with pytest.raises(RuntimeError):
+        ngspice_cpu.ngspice_seconds(os.getpid())
