@@ -80,14 +80,14 @@ Ndiv_bottom dbot sel vss vss nmos_rvt l=20n nfin=640 asej=6.4e-13 adej=6.4e-13 p
 * below it. Both taps park at vdd between presets, and the selected gate passes it.
 Nside_p side_0b cal_side vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7 ; static select, minimum size
 Nside_n side_0b cal_side vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
-Nsided_p side side_0b vdd vdd pmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=2.86e-7 pdej=2.86e-7 ; drives 384 fins of gate
+Nsided_p side side_0b vdd vdd pmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=2.86e-7 pdej=2.86e-7 ; drives 512 fins of gate
 Nsided_n side side_0b vss vss nmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=2.86e-7 pdej=2.86e-7
-Nsidebd_p side_b side vdd vdd pmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=2.86e-7 pdej=2.86e-7 ; drives 384 fins of gate
+Nsidebd_p side_b side vdd vdd pmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=2.86e-7 pdej=2.86e-7 ; drives 512 fins of gate
 Nsidebd_n side_b side vss vss nmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=2.86e-7 pdej=2.86e-7
-Nhigh_n vhigh side_b vcal vss nmos_slvt l=20n nfin=192 asej=1.92e-13 adej=1.92e-13 psej=1.044e-5 pdej=1.044e-5 ; 45 ohm at ss with the pmos, slvt for 0.3 to 0.4 V
-Nhigh_p vhigh side vcal vdd pmos_slvt l=20n nfin=192 asej=1.92e-13 adej=1.92e-13 psej=1.044e-5 pdej=1.044e-5 ; 45 ohm at ss with the nmos, and passes vdd while parked
-Nlow_n vlow side vcal vss nmos_slvt l=20n nfin=192 asej=1.92e-13 adej=1.92e-13 psej=1.044e-5 pdej=1.044e-5 ; 45 ohm at ss with the pmos, slvt for 0.3 to 0.4 V
-Nlow_p vlow side_b vcal vdd pmos_slvt l=20n nfin=192 asej=1.92e-13 adej=1.92e-13 psej=1.044e-5 pdej=1.044e-5 ; 45 ohm at ss with the nmos, and passes vdd while parked
+Nhigh_n vhigh side_b vcal vss nmos_lvt l=20n nfin=256 asej=2.56e-13 adej=2.56e-13 psej=1.389e-5 pdej=1.389e-5 ; 40 ohm at ss with the pmos at 0.3 to 0.4 V
+Nhigh_p vhigh side vcal vdd pmos_lvt l=20n nfin=256 asej=2.56e-13 adej=2.56e-13 psej=1.389e-5 pdej=1.389e-5 ; 40 ohm at ss with the nmos, and passes vdd while parked
+Nlow_n vlow side vcal vss nmos_lvt l=20n nfin=256 asej=2.56e-13 adej=2.56e-13 psej=1.389e-5 pdej=1.389e-5 ; 40 ohm at ss with the pmos at 0.3 to 0.4 V
+Nlow_p vlow side_b vcal vdd pmos_lvt l=20n nfin=256 asej=2.56e-13 adej=2.56e-13 psej=1.389e-5 pdej=1.389e-5 ; 40 ohm at ss with the nmos, and passes vdd while parked
 
 Cw_enb enb vss {0.15f*wire}
 Cw_rtop rtop vss {0.15f*wire}

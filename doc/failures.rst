@@ -197,5 +197,12 @@ Ringing on the held source's current
 
 Preset bench run time
    A third bias cell and filter for vcal below vmid, and the larger pump, took the preset bench from
-   26 to 57 CPU-seconds at ss. Its largest time step went from 5 to 20 ps, which moved the residuals
-   by 0.01 mV, and the bench takes 17 CPU-seconds.
+   26 to 57 CPU-seconds at ss. Its largest time step went from 5 to 10 ps, which moves the residuals
+   by about 0.01 mV. A 20 ps step stopped the solver at the preset release at tt.
+
+Operating point of the loop bench's ring decks
+   With the new bias cell the loop bench's lock-point deck (ring, regulator and bias at two vctrl
+   values) stopped at its first time point at tt. Dynamic gmin stepping had ended on a solution with
+   vreg at -426 V. The bias cell of run pll-w1 with one extra inverter added fails the same way, so
+   the deck's operating point and not the cell is at fault. With gmin stepping skipped
+   (``.options gminsteps=0``), ngspice steps the sources instead and the deck passes with either cell.
