@@ -62,18 +62,19 @@ op
 let supply = v(vdd)
 set supply = $&supply
 
-* held currents, up then dn, every code at mid-rail and the end codes across the window
+* held currents, up then dn: runs 0 to 7 are the codes at mid-rail, runs 8 to 11 codes 0
+* and 7 at 0.20 and 0.50 V
 alterparam period=1n
 alterparam start=0.3n
 alterparam pulses=1
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11
-  if $code < 8
-    let bits = $code
+foreach run 0 1 2 3 4 5 6 7 8 9 10 11
+  if $run < 8
+    let bits = $run
     let delta = 0
   end
-  if $code >= 8
-    let bits = 7 * floor(($code - 8) / 2)
-    let delta = 0.20 - $supply/2 + 0.30 * ($code - 2 * floor($code / 2))
+  if $run >= 8
+    let bits = 7 * floor(($run - 8) / 2)
+    let delta = 0.20 - $supply/2 + 0.30 * ($run - 2 * floor($run / 2))
   end
   let b2 = floor(bits / 4)
   let b1 = floor(bits / 2) - 2 * b2
@@ -84,7 +85,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11
   alterparam vdelta = $&delta
   reset
   tran 1p 3.3n 0 10p
-  wrdata held{$code}.txt v(up) v(dn) v(en) i(vhold)
+  wrdata held{$run}.txt v(up) v(dn) v(en) i(vhold)
 end
 
 * en toggled low and high around each held phase, end codes at mid-rail

@@ -133,3 +133,46 @@ signoff/pending under that part's key until the part lands.
      - Measure the band table at both temperatures in one run, choose at one, check that the lock
        vctrl at the other stays inside the window, both ways, and count misses as uncovered levels.
      - Not built yet (model).
+
+Review of the first transistor loop
+-----------------------------------
+
+The first transistor loop (run pll-w1) was reviewed together with its revised plan. The cases
+below are those carried by the charge pump and the bias cell. Their figures are from
+``signoff sim`` of benches pump and preset at tt, ss and ff at commit 5c3b5b7 (schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - R-2
+     - serious
+     - icp[2:0] stepped Icp linearly by 5 µA, so neighbouring codes differed by 2x and 1.5x at
+       the low end and Icp·K landed 25 to 33% off 60 µA/V for K of 6.5 to 9 per volt.
+     - Geometric codes: code c gives Icp0 × 1.2^c from 10, 12, 14, 17, 21, 25, 30 or 36 units
+       chosen by a thermometer decode, with every unit mirrored from the bias cell's current.
+     - Bench pump, row pump_code_error (at most 5%): 2.97, 3.12 and 2.96% at tt, ss and ff. Icp0
+       is 8.09, 6.62 and 10.21 µA. Rows bandwidth_low and bandwidth_high are not built yet (model).
+   * - R-6
+     - serious
+     - With en low the matching amplifier was off and vbp sat at vdd, so after en rose the up
+       current took about 70 ns to reach full value at ss and 105 °C.
+     - Only the code selects the current legs. With en low both currents flow through the dummy
+       switches into the follower, and the replica loop keeps vbp at its value.
+     - Bench pump toggles en at codes 0 and 7, row pump_settle (at most 5 ns): both currents
+       within 5% after 0.085, 0.098 and 0.075 ns at tt, ss and ff. Row relock is not built yet
+       (model).
+   * - R-10
+     - serious
+     - K counted from vmid and vmid + 50 mV is a secant far from a lock point below vmid, so at
+       level 0, ff and 105 °C Icp·K landed at 2.0 to 2.3 times its design value.
+     - The bias cell gives vcal 22 Ω of divider below vmid when cal_side is high, and 22 Ω above
+       it otherwise, through lvt transmission gates. The counting side is chosen by the logic.
+     - Bench preset, rows preset_cal_low_step (-60 to -40 mV) and preset_cal_low_residual (at most
+       5 mV at ss and ff): steps of -49.9, -46.0 and -52.9 mV and residuals of 0.88, 0.73 and
+       1.23 mV at tt, ss and ff. The logic case and the model row are not built yet (logic, model).
