@@ -206,3 +206,5 @@ Operating point of the loop bench's ring decks
    vreg at -426 V. The bias cell of run pll-w1 with one extra inverter added fails the same way, so
    the deck's operating point and not the cell is at fault. With gmin stepping skipped
    (``.options gminsteps=0``), ngspice steps the sources instead and the deck passes with either cell.
+   With that option added to the loop bench for one run at tt, outside the committed bench, the loop
+   locked in 40.7 ns at K = 3.99 per volt with pump code 3 (schematic, commit 5c3b5b7).
