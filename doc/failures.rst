@@ -203,3 +203,40 @@ Controls read before their own edge
    and controls read on a reference edge could predate that edge's own update, so a later change
    never woke the bench. The bench now reads the controls once the edge has settled, and again when
    it hands over. Every count then matched the table to the edge.
+
+Pump codes, enable and the vcal side
+------------------------------------
+
+Linear pump codes
+   The first pump stepped Icp by 5 µA a code, so neighbouring codes differed by 2x and 1.5x at the
+   low end and Icp·K landed up to a third off its design value. Code c now selects 10, 12, 14, 17, 21,
+   25, 30 or 36 units of 0.83 µA through a thermometer of seven segments, within 3% of 1.2 a code.
+
+Slow up current after enable
+   With en low the first pump turned off its matching amplifier and pulled vbp to vdd, so at ss and
+   105 °C the up current took about 70 ns to reach full value after en rose. Only the code now selects
+   the current legs. With en low both currents are steered through the dummy switches into the
+   follower, the replica loop stays biased, and both currents are within 5% in under 0.2 ns.
+
+Solver stop at the PFD reset in the held runs
+   The pump bench's held runs stopped with "timestep too small" at the PFD reset that ends the held
+   up phase, with a 20 ps largest step. A 10 ps largest step holds at every corner.
+
+Ringing on the held source's current
+   At ff the trapezoidal rule left the current of the ideal vctrl source alternating 7% about its mean
+   from one time point to the next once en had risen, and the settling figure read the whole span.
+   Settling is now judged on a 50 ps trailing mean of that current.
+
+Preset bench run time
+   A third bias cell and filter for vcal below vmid, and the larger pump, took the preset bench from
+   26 to 57 CPU-seconds at ss. Its largest time step went from 5 to 10 ps, which moves the residuals
+   by about 0.01 mV. A 20 ps step stopped the solver at the preset release at tt.
+
+Operating point of the loop bench's ring decks
+   With the new bias cell the loop bench's lock-point deck (ring, regulator and bias at two vctrl
+   values) stopped at its first time point at tt. Dynamic gmin stepping had ended on a solution with
+   vreg at -426 V. The bias cell of run pll-w1 with one extra inverter added fails the same way, so
+   the deck's operating point and not the cell is at fault. With gmin stepping skipped
+   (``.options gminsteps=0``), ngspice steps the sources instead and the deck passes with either cell.
+   With that option added to the loop bench for one run at tt, outside the committed bench, the loop
+   locked in 40.7 ns at K = 3.99 per volt with pump code 3 (schematic, commit 5c3b5b7).
