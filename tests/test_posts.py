@@ -6,7 +6,6 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-import divider_post
 import loop
 import preset_post
 import prescaler_post
@@ -102,7 +101,7 @@ def run_script(name, folder, **environment):
 
 def test_post_scripts_import_without_running():
     env = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
-    modules = "preset_post, regulator_post, pump_post, ring_post, prescaler_post, divider_post, loop"
+    modules = "preset_post, regulator_post, pump_post, ring_post, prescaler_post, divider, supply, loop"
     done = subprocess.run([sys.executable, "-c", f"import sys; sys.path.insert(0, 'benches'); import {modules}"],
                           cwd=ROOT, env=env, capture_output=True, text=True, timeout=60)
     assert (done.returncode, done.stdout, done.stderr) == (0, "", "")
@@ -739,72 +738,6 @@ def test_prescaler_script(tmp_path):
                      "periods_div3": periods3, "periods_div4": periods4}
     (tmp_path / "divide3.txt").unlink()
     assert run_script("prescaler_post.py", tmp_path)[0] != 0
-
-
-# divider
-
-def divider_run(path, modulus, frequency, counts=None, outputs=3, stop_cycles=None, supply=0.7, drop=None):
-    """Clock as the bench drives it; div_clk rises 30 ps after the clock edge that ends each count."""
-    period = 1 / frequency
-    cycles = 2 * modulus + 3 if stop_cycles is None else stop_cycles
-    clock_rises = period / 2 + 10e-12 + period * np.arange(cycles)
-    marks = np.concatenate(([0], np.cumsum(counts or [modulus] * 2)))[:outputs]
-    marks = marks[marks < cycles]
-    outputs = clock_rises[marks] + 30e-12
-    time = grid(cycles * period, min(period / 50, 5e-12) * 2)
-    columns = {"time": time, "v(clk)": pulses(time, clock_rises, clock_rises + period / 2, supply),
-               "v(div_clk)": pulses(time, outputs, outputs + period, supply), "v(vdd)": np.full_like(time, supply)}
-    if drop:
-        del columns[drop]
-    write_wrdata(path, columns)
-
-
-@pytest.mark.parametrize("counts, outputs, expected", [
-    (None, 3, (0, 2, [13, 13])),
-    ([14, 12], 3, (2, 2, [14, 12])),
-    ([12, 13], 3, (1, 2, [12, 13])),
-    (None, 2, (1, 1, [13])),
-    (None, 1, (2, 0, [])),
-    (None, 0, (2, 0, [])),
-], ids=["clean", "one late, one early", "one early", "one period", "one edge", "no edge"])
-def test_divider_judge(tmp_path, counts, outputs, expected):
-    path = tmp_path / "divide_13_7e9.txt"
-    divider_run(path, 13, 7e9, counts, outputs)
-    assert divider_post.judge(path, 13) == expected
-
-
-@pytest.mark.parametrize("change", [{"stop_cycles": 20}, {"supply": 0.0}, {"drop": "v(div_clk)"}],
-                         ids=["run too short", "no supply", "no div_clk"])
-def test_divider_judge_rejects_bad_runs(tmp_path, change):
-    path = tmp_path / "divide_13_2e9.txt"
-    divider_run(path, 13, 2e9, **change)
-    with pytest.raises(MeasureError):
-        divider_post.judge(path, 13)
-
-
-def divider_runs(folder, damaged=None):
-    damaged = damaged or {}
-    for p, s in divider_post.PAIRS:
-        for frequency in divider_post.FREQUENCIES:
-            modulus = 3 * p + s
-            divider_run(folder / f"divide_{modulus}_{frequency}.txt", modulus, float(frequency),
-                        **damaged.get((modulus, frequency), {}))
-
-
-def test_divider_figures(tmp_path, monkeypatch, capsys):
-    # N = 13 at 7 GHz has one long and one short period, N = 17 at 2 GHz no div_clk at all
-    divider_runs(tmp_path, {(13, "7e9"): {"counts": [14, 12]}, (17, "2e9"): {"outputs": 0}})
-    found = run_main(divider_post, tmp_path, monkeypatch, capsys)
-    assert found == {"divider_errors": 4, "divider_periods": 42, "pairs_ok": 9}
-
-
-def test_divider_script(tmp_path):
-    divider_runs(tmp_path)
-    code, found, _ = run_script("divider_post.py", tmp_path)
-    assert code == 0
-    assert found == {"divider_errors": 0, "divider_periods": 44, "pairs_ok": 11}
-    (tmp_path / "divide_20_7e9.txt").unlink()
-    assert run_script("divider_post.py", tmp_path)[0] != 0
 
 
 # loop

@@ -1,0 +1,426 @@
+"""Supply steps and a supply sine on the regulated ring, at lock points that the bench finds itself."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+from loop import BenchError, LoopBench, bits  # noqa: E402
+
+TARGETS_HZ = {"2g5": 2.5e9, "5g0": 5.0e9}
+WINDOW_V = (0.20, 0.50)
+HIGHEST_OFFSET_V = 0.10
+STEP_V = 0.01
+EDGE_S = 20e-12
+STEPS_PER_CYCLE = 50
+MAX_STEP_S = 5e-12
+LOCK_TOLERANCE = 0.03
+
+SURVEY_START_S = 2e-9
+HOLD_S = 1.5e-9
+COUNT_S = 1.0e-9
+SURVEY_STEP_S = 4e-12
+PROBE_V = 0.04
+PROBE_STOP_S = 4e-9
+PROBE_COUNT_S = 1.2e-9
+
+STEP_AT_S = 3e-9
+STEP_STOP_S = 11.5e-9
+TAIL_S = 3e-9
+
+SINE_HZ = 1e6
+SINE_START_S = 20e-9
+SINE_STOP_S = SINE_START_S + 1 / SINE_HZ
+
+
+# measurements
+
+def edge_train(edges, name="edge train"):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or len(edges) < 2:
+        raise measure.MeasureError(f"{name}: too few edges")
+    if not np.all(np.isfinite(edges)):
+        raise measure.MeasureError(f"{name}: holds a time that is not finite")
+    if np.any(np.diff(edges) <= 0):
+        raise measure.MeasureError(f"{name}: edge times do not rise")
+    return edges
+
+
+def window_frequency(edges, start, stop):
+    """Frequency from the rising edges between start and stop; two edges are enough."""
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if len(inside) < 2:
+        raise measure.MeasureError(f"{len(inside)} edges between {start:.4g} and {stop:.4g} s, too few for a frequency")
+    return (len(inside) - 1) / (inside[-1] - inside[0])
+
+
+def step_response(reference, stepped, step_time, tail=TAIL_S):
+    """Settled fractional frequency shift and the time error of a supply step.
+
+    reference and stepped are the rising clk_out edges of two runs that differ only by the step
+    at step_time. Each edge's time error is its distance from the reference edge of the same
+    index. A straight line fitted by least squares to the time error over the last tail seconds
+    gives the settled shift (its slope). That slope times the time since the step is removed
+    from every later edge, and the largest remainder, with its sign, is the time error.
+    """
+    reference = edge_train(reference, "reference")
+    stepped = edge_train(stepped, "stepped run")
+    count = min(len(reference), len(stepped))
+    if abs(len(reference) - len(stepped)) > 1:
+        raise measure.MeasureError(f"{len(reference)} reference and {len(stepped)} stepped edges do not pair")
+    reference, stepped = reference[:count], stepped[:count]
+    period = float(np.median(np.diff(reference)))
+    errors = stepped - reference
+    if np.any(np.abs(errors) > period / 4):
+        raise measure.MeasureError(f"edges drift apart by {np.abs(errors).max():.4g} s, over a quarter period")
+    before = reference < step_time
+    if np.count_nonzero(before) < 2:
+        raise measure.MeasureError("fewer than two edges before the step")
+    if np.abs(errors[before]).max() > 1e-3 * period:
+        raise measure.MeasureError("the runs differ before the step")
+    after = reference > step_time
+    settled = after & (reference >= reference[-1] - tail)
+    if np.count_nonzero(settled) < 5 or reference[-1] - tail <= step_time:
+        raise measure.MeasureError("too few settled edges after the step")
+    slope, intercept = np.polyfit(reference[settled], errors[settled], 1)
+    remainder = errors[after] - slope * (reference[after] - step_time)
+    worst = remainder[np.argmax(np.abs(remainder))]
+    return {"shift": float(-slope / (1 + slope)), "time_error": float(worst),
+            "offset": float(intercept + slope * step_time)}
+
+
+def largest(values):
+    """The value of largest magnitude, with its sign."""
+    values = [float(value) for value in values]
+    if not values or not all(math.isfinite(value) for value in values):
+        raise measure.MeasureError(f"no worst value among {values}")
+    return max(values, key=abs)
+
+
+def frequency_modulation(edges, modulation_hz, start, stop):
+    """Fractional frequency deviation at modulation_hz, fitted to the periods of an edge train.
+
+    Each period's frequency is placed at its midpoint. A mean, a straight drift and a sine and
+    cosine of (t - start) are fitted by least squares to the periods between start and stop.
+    Returns the mean frequency, the in-phase and quadrature parts of the fractional deviation
+    against sin(2 pi modulation_hz (t - start)), its peak and its phase in degrees.
+    """
+    edges = edge_train(edges)
+    middle = (edges[1:] + edges[:-1]) / 2
+    rate = 1 / np.diff(edges)
+    inside = (middle >= start) & (middle <= stop)
+    if stop - start < 1 / modulation_hz or np.count_nonzero(inside) < 20:
+        raise measure.MeasureError("the edges do not span a period of the modulation")
+    moment = middle[inside] - start
+    angle = 2 * np.pi * modulation_hz * moment
+    basis = np.column_stack([np.ones_like(moment), moment / (stop - start) - 0.5, np.sin(angle), np.cos(angle)])
+    mean, _, sine, cosine = np.linalg.lstsq(basis, rate[inside], rcond=None)[0]
+    in_phase, quadrature = sine / mean, cosine / mean
+    return {"mean_hz": float(mean), "in_phase": float(in_phase), "quadrature": float(quadrature),
+            "peak": float(math.hypot(in_phase, quadrature)),
+            "phase_deg": float(math.degrees(math.atan2(quadrature, in_phase)))}
+
+
+def lock_vctrl(points, target):
+    """vctrl at which ln f reaches ln target on a curve through (vctrl, f) points.
+
+    A parabola through three or more points is used between its ends, the end secant beyond.
+    """
+    points = sorted(points)
+    vctrl = np.array([point[0] for point in points])
+    rate = np.array([point[1] for point in points])
+    if len(points) < 2 or np.any(np.diff(vctrl) <= 0) or not np.all(rate > 0):
+        raise measure.MeasureError(f"no tuning curve in {points}")
+    level = np.log(rate)
+    if np.any(np.diff(level) <= 0):
+        raise measure.MeasureError(f"frequency does not rise with vctrl: {points}")
+    goal = math.log(target)
+    if goal < level[0]:
+        return float(vctrl[0] + (goal - level[0]) * (vctrl[1] - vctrl[0]) / (level[1] - level[0]))
+    if goal > level[-1]:
+        return float(vctrl[-1] + (goal - level[-1]) * (vctrl[-1] - vctrl[-2]) / (level[-1] - level[-2]))
+    if len(points) == 2:
+        return float(np.interp(goal, level, vctrl))
+    fit = np.polyfit(vctrl, level, 2)
+    roots = np.roots(fit - np.array([0, 0, goal]))
+    roots = [root.real for root in roots if abs(root.imag) < 1e-12 and vctrl[0] - 1e-9 <= root.real <= vctrl[-1] + 1e-9]
+    if not roots:
+        return float(np.interp(goal, level, vctrl))
+    return float(min(roots, key=lambda root: abs(root - np.interp(goal, level, vctrl))))
+
+
+def nearest_band(rates, target):
+    """Band whose frequency lies nearest the target on a log scale."""
+    found = {band: rate for band, rate in rates.items() if rate is not None and rate > 0}
+    if not found:
+        raise measure.MeasureError("no band was measured")
+    return min(sorted(found), key=lambda band: abs(math.log(found[band] / target)))
+
+
+# decks
+
+def max_step(frequency):
+    return min(MAX_STEP_S, 1 / (STEPS_PER_CYCLE * frequency))
+
+
+def pwl(knots):
+    return "pwl(" + " ".join(f"{moment:.6g} {value:.6g}" for moment, value in knots) + ")"
+
+
+def code_waveform(levels, vdd):
+    """PWL of one code bit holding each level for its span: levels is a list of (start, bit)."""
+    knots = [(0.0, vdd * levels[0][1])]
+    for (start, bit), (_, previous) in zip(levels[1:], levels[:-1]):
+        if bit != previous:
+            knots += [(start, vdd * previous), (start + EDGE_S, vdd * bit)]
+    if len(knots) == 1:
+        return f"{knots[0][1]:.6g}"
+    return pwl(knots)
+
+
+def ring_body(supply, vctrl, codes):
+    """Bias, regulator, ring, output buffer and prescaler on one supply source.
+
+    codes holds the source value of band2, band1 and band0, each driven through two inverters
+    on the same supply, as the controller's register would drive them.
+    """
+    lines = [f"vdd vdd 0 {supply}", f"vctrl vctrl 0 {vctrl}"]
+    for bit, source in zip((2, 1, 0), codes):
+        lines += [
+            f"vband{bit} band{bit}_in 0 {source}",
+            f"Nd{bit}a_p band{bit}_mid band{bit}_in vdd vdd pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7",
+            f"Nd{bit}a_n band{bit}_mid band{bit}_in 0 0 nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7",
+            f"Nd{bit}b_p band{bit} band{bit}_mid vdd vdd pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7",
+            f"Nd{bit}b_n band{bit} band{bit}_mid 0 0 nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7",
+            f"Cw_band{bit} band{bit} 0 {{1f*wire}}",
+        ]
+    lines += [
+        "xbias vdd 0 vdd 0 0 ibias_cp ibias_ota vmid vcal bias",
+        "* stands in for the pump's bias diode",
+        "Nsink ibias_cp ibias_cp 0 0 nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7",
+        "xregulator vdd 0 vdd ibias_ota vctrl vreg regulator",
+        "xring vreg 0 vdd band2 band1 band0 n1 n2 n3 ring",
+        "xbuffer vdd 0 vreg n1 n2 clk_out clk_div output_buffer",
+        "xprescaler vdd 0 clk_div vdd prescaled prescaler",
+        "Cload clk_out 0 {20f*cscale}",
+    ]
+    lines += [f"Cw_{net} {net} 0 {{1f*wire}}" for net in
+              ("vctrl", "ibias_cp", "ibias_ota", "vmid", "vcal", "vreg", "n1", "n2", "n3", "clk_out", "clk_div", "prescaled")]
+    # .ic on a ring node made the first time step fail at some lock points, so a small charge
+    # kick on n3 starts the ring from its operating point instead
+    lines += ["ikick 0 n3 pulse(0 100u 20p 5p 5p 20p 1)"]
+    return "\n".join(lines) + "\n"
+
+
+class SupplyBench:
+    """Lock points found by measurement, then supply steps at each of them."""
+
+    def __init__(self, bench):
+        self.bench = bench
+        self.vdd = bench.vdd
+        self.log = bench.log
+
+    def staircase(self, name, holds, step=SURVEY_STEP_S):
+        """Frequency at each (band, vctrl) of holds, in one transient that holds each for HOLD_S."""
+        vdd = self.vdd
+        starts = [0.0] + [SURVEY_START_S + index * HOLD_S for index in range(1, len(holds))]
+        ends = [SURVEY_START_S + index * HOLD_S for index in range(1, len(holds) + 1)]
+        codes = []
+        for position in range(3):
+            levels = [(start, bits(band, 3)[position]) for start, (band, _) in zip(starts, holds)]
+            codes.append(code_waveform(levels, vdd))
+        knots = [(0.0, holds[0][1])]
+        for start, (_, vctrl), (_, previous) in zip(starts[1:], holds[1:], holds[:-1]):
+            knots += [(start, previous), (start + EDGE_S, vctrl)]
+        stop = ends[-1]
+        body = ring_body("{vdd}", pwl(knots), codes)
+        self.bench.simulate(name, body, [f"tran 1p {stop:.6g} 0 {step:.6g}", f"wrdata {name}.txt v(clk_out)"])
+        data = self.bench.waveform(f"{name}.txt", stop)
+        edges = measure.crossings(data["time"], data["v(clk_out)"], vdd / 2)
+        rates = []
+        for (band, vctrl), end in zip(holds, ends):
+            rates.append(window_frequency(edges, end - COUNT_S, end))
+            self.log(f"{name}: band {band} vctrl {vctrl:.4f} V: {rates[-1] / 1e9:.4f} GHz")
+        return rates
+
+    def vmid(self):
+        """The bias cell's vmid with preset asserted, from its operating point."""
+        body = "\n".join([
+            "vdd vdd 0 {vdd}",
+            "xbias vdd 0 vdd vdd 0 ibias_cp ibias_ota vmid vcal bias",
+            "* stands in for the pump's bias diode",
+            "Nsink ibias_cp ibias_cp 0 0 nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7",
+            "* the regulator's bias input",
+            "Nota ibias_ota ibias_ota 0 0 nmos_lvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=5.02e-7 pdej=5.02e-7",
+            *(f"Cw_{net} {net} 0 {{1f*wire}}" for net in ("ibias_cp", "ibias_ota", "vmid", "vcal")),
+        ])
+        self.bench.simulate("vmid", body, ["op", "let value = v(vmid)", "echo vmid_value $&value"])
+        text = (self.bench.folder / "vmid.log").read_text()
+        found = [line.split()[1] for line in text.splitlines() if line.startswith("vmid_value ")]
+        try:
+            value = float(found[-1])
+        except (IndexError, ValueError):
+            raise BenchError("the vmid run printed no value") from None
+        if not 0.3 * self.vdd < value < 0.7 * self.vdd:
+            raise BenchError(f"vmid reads {value:.4f} V")
+        self.log(f"vmid {value:.4f} V")
+        return value
+
+    def probe(self, name, band, vctrls, highest_hz):
+        """Frequency at each vctrl in one band, one transient each from the operating point."""
+        vdd = self.vdd
+        codes = ["{vdd}" if bit else "0" for bit in bits(band, 3)]
+        body = ring_body("{vdd}", f"{vctrls[0]:.6g}", codes)
+        control = []
+        for index, vctrl in enumerate(vctrls):
+            control += [f"alter vctrl dc = {vctrl:.6g}", f"tran 1p {PROBE_STOP_S:.6g} 0 {max_step(highest_hz):.6g}",
+                        f"wrdata {name}_{index}.txt v(clk_out)", "destroy all"]
+        self.bench.simulate(name, body, control)
+        rates = []
+        for index, vctrl in enumerate(vctrls):
+            data = self.bench.waveform(f"{name}_{index}.txt", PROBE_STOP_S)
+            edges = measure.crossings(data["time"], data["v(clk_out)"], vdd / 2)
+            rates.append(window_frequency(edges, PROBE_STOP_S - PROBE_COUNT_S, PROBE_STOP_S))
+            self.log(f"{name}: band {band} vctrl {vctrl:.4f} V: {rates[-1] / 1e9:.4f} GHz")
+        return rates
+
+    def lock_points(self):
+        """Band and vctrl of each target level, and the highest lock vctrl's point."""
+        middle = self.vdd / 2
+        # bands in rising order, so that each hold opens one more bank switch
+        survey = self.staircase("survey", [(band, middle) for band in range(8)])
+        rates = dict(enumerate(survey))
+        chosen = {label: nearest_band(rates, target) for label, target in TARGETS_HZ.items()}
+        points = {}
+        low, high = WINDOW_V
+        for label, target in TARGETS_HZ.items():
+            band = chosen[label]
+            # a band switch or a vctrl step leaves the ring settling for nanoseconds, so each
+            # probe starts from its own operating point
+            ends = (middle - PROBE_V, middle + PROBE_V)
+            probed = self.probe(f"probe_{label}", band, ends, 1.3 * rates[band])
+            curve = [(ends[0], probed[0]), (middle, rates[band]), (ends[1], probed[1])]
+            vctrl = lock_vctrl(curve, target)
+            if not low <= vctrl <= high:
+                raise BenchError(f"{label}: band {band} locks at {vctrl:.4f} V, outside the window")
+            points[label] = {"band": band, "vctrl": vctrl, "expected_hz": target, "curve": curve}
+            self.log(f"{label}: band {band}, lock vctrl {vctrl:.4f} V")
+        vmid = self.vmid()
+        band = chosen["5g0"]
+        vctrl = vmid + HIGHEST_OFFSET_V
+        curve = points["5g0"]["curve"]
+        slope = math.log(curve[2][1] / curve[1][1]) / PROBE_V
+        guess = curve[2][1] * math.exp(slope * (vctrl - curve[2][0]))
+        points["top"] = {"band": band, "vctrl": vctrl, "expected_hz": guess, "curve": curve}
+        self.log(f"top: band {band} at vmid {vmid:.4f} V + {HIGHEST_OFFSET_V * 1e3:.0f} mV, about {guess / 1e9:.3f} GHz")
+        return points, vmid
+
+    def steps(self, label, band, vctrl, expected_hz):
+        """Reference run and 10 mV steps both ways at one point; time errors and settled shifts."""
+        vdd = self.vdd
+        supply = f"pwl(0 {{vdd}} {STEP_AT_S:.6g} {{vdd}} {STEP_AT_S + EDGE_S:.6g} {{vdd+delta}})"
+        codes = ["{vdd}" if bit else "0" for bit in bits(band, 3)]
+        body = ".param delta=0\n" + ring_body(supply, f"{vctrl:.6g}", codes)
+        step = max_step(expected_hz)
+        name = f"steps_{label}"
+        control = []
+        for index, delta in enumerate((0.0, STEP_V, -STEP_V)):
+            control += [f"alterparam delta = {delta:.6g}", "reset", f"tran 1p {STEP_STOP_S:.6g} 0 {step:.6g}",
+                        f"wrdata {name}_{index}.txt v(clk_out)", "destroy all"]
+        self.bench.simulate(name, body, control)
+        trains = []
+        for index in range(3):
+            data = self.bench.waveform(f"{name}_{index}.txt", STEP_STOP_S)
+            trains.append(measure.crossings(data["time"], data["v(clk_out)"], vdd / 2))
+        rate = window_frequency(trains[0], STEP_AT_S, STEP_STOP_S)
+        up = step_response(trains[0], trains[1], STEP_AT_S)
+        down = step_response(trains[0], trains[2], STEP_AT_S)
+        self.log(f"{label}: band {band} vctrl {vctrl:.4f} V at {rate / 1e9:.4f} GHz, "
+                 f"up {100 * up['shift']:+.4f} % {up['time_error'] * 1e12:+.2f} ps, "
+                 f"down {100 * down['shift']:+.4f} % {down['time_error'] * 1e12:+.2f} ps")
+        return {"rate": rate, "up": up, "down": down}
+
+
+def step_figures(points, results):
+    """Figures of every point, then the worst of all."""
+    figures = {}
+    shifts, errors = [], []
+    for label in points:
+        result = results[label]
+        figures[f"band_{label}"] = points[label]["band"]
+        figures[f"vctrl_{label}_v"] = points[label]["vctrl"]
+        figures[f"f_{label}_ghz"] = result["rate"] / 1e9
+        figures[f"df_up_{label}_pct"] = 100 * result["up"]["shift"]
+        figures[f"df_down_{label}_pct"] = 100 * result["down"]["shift"]
+        figures[f"fast_step_{label}_ps"] = abs(largest([result["up"]["time_error"], result["down"]["time_error"]])) * 1e12
+        shifts += [result["up"]["shift"], result["down"]["shift"]]
+        errors += [result["up"]["time_error"], result["down"]["time_error"]]
+    figures["df_max_pct"] = 100 * abs(largest(shifts))
+    figures["fast_step_ps"] = 1e12 * abs(largest(errors))
+    middle = results["5g0"]
+    figures["df_rel_per_v"] = (middle["up"]["shift"] - middle["down"]["shift"]) / (2 * STEP_V)
+    return figures
+
+
+def run_steps(bench):
+    supply = SupplyBench(bench)
+    points, vmid = supply.lock_points()
+    results = {}
+    for label, point in points.items():
+        result = supply.steps(label, point["band"], point["vctrl"], point["expected_hz"])
+        if label in TARGETS_HZ and abs(result["rate"] / point["expected_hz"] - 1) > LOCK_TOLERANCE:
+            raise BenchError(f"{label}: the ring runs at {result['rate'] / 1e9:.4f} GHz, off its level by over "
+                             f"{100 * LOCK_TOLERANCE:.0f} %")
+        results[label] = result
+    figures = step_figures(points, results)
+    figures["vmid_v"] = vmid
+    return figures
+
+
+def run_sine(bench):
+    """The 10 mV 1 MHz supply sine at the 5.0 GHz lock point, one cycle after a settling start."""
+    supply = SupplyBench(bench)
+    points, _ = supply.lock_points()
+    point = points["5g0"]
+    vdd = bench.vdd
+    source = f"sin({vdd:.6g} {STEP_V:.6g} {SINE_HZ:.6g} {SINE_START_S:.6g})"
+    codes = ["{vdd}" if bit else "0" for bit in bits(point["band"], 3)]
+    body = ring_body(source, f"{point['vctrl']:.6g}", codes)
+    step = max_step(point["expected_hz"])
+    bench.simulate("sine", body, [f"tran 1p {SINE_STOP_S:.6g} 0 {step:.6g}", "wrdata sine.txt v(clk_out)"])
+    data = bench.waveform("sine.txt", SINE_STOP_S)
+    edges = measure.crossings(data["time"], data["v(clk_out)"], vdd / 2)
+    found = frequency_modulation(edges, SINE_HZ, SINE_START_S, SINE_STOP_S)
+    return {"band_5g0": point["band"], "vctrl_5g0_v": point["vctrl"], "f_5g0_ghz": found["mean_hz"] / 1e9,
+            "fm_peak_pct": 100 * found["peak"], "fm_in_phase_rel_per_v": found["in_phase"] / STEP_V,
+            "fm_quadrature_rel_per_v": found["quadrature"] / STEP_V, "fm_phase_deg": found["phase_deg"],
+            "time_error_peak_ps": 1e12 * found["peak"] / (2 * np.pi * SINE_HZ)}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--sine", action="store_true", help="run the 1 MHz supply sine instead of the steps")
+    arguments = parser.parse_args(argv)
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    bench = LoopBench(folder, os.environ["SIGNOFF_HEADER"], [os.environ["SIGNOFF_NETLIST"]],
+                      os.environ["SIGNOFF_VDD"], log=lambda text: print(text, file=sys.stderr, flush=True))
+    print(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}", file=sys.stderr, flush=True)
+    try:
+        figures = run_sine(bench) if arguments.sine else run_steps(bench)
+    except (BenchError, measure.MeasureError) as failure:
+        print(f"supply bench failed: {failure}", file=sys.stderr)
+        return 1
+    figures["cpu_s"] = sum(bench.cpu.values())
+    for name, value in figures.items():
+        measure.figure(name, value)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

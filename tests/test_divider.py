@@ -1,0 +1,160 @@
+import numpy as np
+import pytest
+
+import divider
+from measure import MeasureError
+
+SUPPLY = 0.7
+
+
+def write_wrdata(path, columns):
+    names = list(columns)
+    data = np.column_stack([np.asarray(columns[name], dtype=float) for name in names])
+    lines = ["".join(f" {name:<17}" for name in names)]
+    lines += ["".join(f" {value: .10e}" for value in row) for row in data]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def edges_for(pairs, frequency, counts=None, tail=2):
+    """Clock rises as the bench drives them, and div_clk 30 ps after the rise that ends each count."""
+    period = 1 / frequency
+    counts = counts if counts is not None else [3 * p + s for p, s in pairs]
+    cycles = sum(counts) + tail + 1
+    clock = period / 2 + 10e-12 + period * np.arange(cycles)
+    marks = np.concatenate(([0], np.cumsum(counts)))
+    return clock, clock[marks] + 30e-12, period * (cycles + 0.5)
+
+
+def square(time, rises, width, high=SUPPLY, edge=10e-12):
+    value = np.zeros_like(time)
+    for rise in rises:
+        value += np.clip((time - rise + edge / 2) / edge, 0, 1) - np.clip((time - rise - width + edge / 2) / edge, 0, 1)
+    return high * value
+
+
+def write_run(path, pairs, frequency, counts=None, supply=SUPPLY, drop=None, cut=None):
+    clock, output, stop = edges_for(pairs, frequency, counts)
+    period = 1 / frequency
+    time = np.arange(0.0, stop, period / 40)
+    columns = {"time": time, "v(clk)": square(time, clock, period / 2, supply),
+               "v(div_clk)": square(time, output, 3 * period, supply), "v(vdd)": np.full_like(time, supply)}
+    if drop:
+        del columns[drop]
+    if cut:
+        columns = {name: value[time < cut] for name, value in columns.items()}
+    write_wrdata(path, columns)
+    return stop
+
+
+# schedule and codes
+
+def test_schedule_changes_codes_between_loads():
+    pairs = divider.sequence(1)
+    period = 1 / 7e9
+    boundaries, changes = divider.schedule(pairs, 7e9)
+    assert len(boundaries) == len(pairs) + 1 and len(changes) == len(pairs) - 1
+    assert np.diff(boundaries) / period == pytest.approx([3 * p + s for p, s in pairs])
+    for boundary, following, change in zip(boundaries[:-1], boundaries[1:], changes):
+        assert boundary + 4 * period < change < following - 3 * period
+
+
+def test_code_sources_follow_the_sequence():
+    pairs = [(3, 1), (6, 2)]
+    text = divider.code_sources(pairs, [1e-9], 0.7)
+    assert "vcode_p2 p2_source 0 pwl(0 0 1e-09 0 1.02e-09 0.7)" in text
+    assert "vcode_p1 p1_source 0 0.7" in text
+    assert "vcode_p0 p0_source 0 pwl(0 0.7 1e-09 0.7 1.02e-09 0)" in text
+    assert "vcode_s1 s1_source 0 pwl(0 0 1e-09 0 1.02e-09 0.7)" in text
+    assert "vcode_s0 s0_source 0 pwl(0 0.7 1e-09 0.7 1.02e-09 0)" in text
+    assert text.count("{1k*rscale}") == 5
+
+
+def test_sequence_repeats_every_pair():
+    assert divider.sequence(2) == divider.PAIRS * 2
+    assert len(divider.PAIRS) == 11 and {3 * p + s for p, s in divider.PAIRS} == set(range(10, 21))
+
+
+# judging
+
+def test_judge_counts_every_period_of_a_clean_sequence():
+    pairs = divider.sequence(2)
+    clock, output, _ = edges_for(pairs, 9e9)
+    wrong, judged, counts, extra = divider.judge(clock, output, pairs)
+    assert counts == [3 * p + s for p, s in pairs]
+    assert sum(wrong.values()) == 0 and extra == 0
+    assert all(value == 2 for value in judged.values())
+
+
+@pytest.mark.parametrize("counts, wrong_pairs", [
+    ([10, 12, 11, 13, 14, 15, 16, 17, 18, 19, 20], {(3, 2), (4, 0)}),
+    ([10, 11, 12, 13, 14, 15, 16, 17, 18, 19, 21], {(6, 2)}),
+    ([11, 11, 12, 13, 14, 15, 16, 17, 18, 19, 20], {(3, 1)}),
+], ids=["two swapped", "last long", "first long"])
+def test_judge_names_the_pairs_that_miscount(counts, wrong_pairs):
+    pairs = divider.sequence(1)
+    clock, output, _ = edges_for(pairs, 7e9, counts)
+    wrong, judged, found, extra = divider.judge(clock, output, pairs)
+    assert found == counts
+    assert {pair for pair, count in wrong.items() if count} == wrong_pairs
+    assert sum(judged.values()) == 11 and extra == 0
+
+
+def test_judge_counts_missing_and_extra_periods_as_wrong():
+    pairs = divider.sequence(1)
+    clock, output, _ = edges_for(pairs, 7e9)
+    wrong, judged, _, extra = divider.judge(clock, output[:-3], pairs)
+    assert sum(judged.values()) == 8 and sum(wrong.values()) == 3
+    assert {pair for pair, count in wrong.items() if count} == set(pairs[-3:])
+    halved = np.sort(np.concatenate([output, output[:-1] + np.diff(output) / 2]))
+    wrong, judged, _, extra = divider.judge(clock, halved, pairs)
+    assert extra == 11 and sum(wrong.values()) == 11
+
+
+def test_judge_rejects_a_clock_that_never_ran():
+    with pytest.raises(MeasureError):
+        divider.judge([1e-9], [1e-9, 2e-9], divider.sequence(1))
+
+
+def test_judge_file_reads_a_run(tmp_path):
+    pairs = divider.sequence(1)
+    path = tmp_path / "divide.txt"
+    stop = write_run(path, pairs, 7e9)
+    wrong, judged, counts, extra = divider.judge_file(path, pairs, stop * 0.99)
+    assert counts == [3 * p + s for p, s in pairs] and sum(wrong.values()) == 0
+
+
+@pytest.mark.parametrize("change", [{"supply": 0.0}, {"drop": "v(div_clk)"}, {"cut": 1e-9}],
+                         ids=["no supply", "no div_clk", "run too short"])
+def test_judge_file_rejects_bad_runs(tmp_path, change):
+    pairs = divider.sequence(1)
+    path = tmp_path / "divide.txt"
+    stop = write_run(path, pairs, 7e9, **change)
+    with pytest.raises(MeasureError):
+        divider.judge_file(path, pairs, stop * 0.99)
+
+
+def test_judge_file_rejects_a_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        divider.judge_file(tmp_path / "absent.txt", divider.sequence(1), 1e-9)
+
+
+# figures
+
+def answer(pairs, bad=()):
+    wrong = {pair: int(pair in bad) for pair in pairs}
+    judged = {pair: pairs.count(pair) for pair in pairs}
+    return wrong, judged, [], 0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_figures_total_every_run(order):
+    runs = [(("2", 2e9), answer(divider.sequence(1), {(4, 1)})), (("7", 7e9), answer(divider.sequence(1))),
+            (("top", 10.8e9), answer(divider.sequence(2), {(6, 2)}))]
+    figures = divider.figures_of(dict(runs[::order]))
+    assert figures == {"divider_errors": 2, "divider_periods": 44, "top_periods": 22, "pairs_ok": 9}
+
+
+def test_figures_fail_every_pair_on_an_extra_edge():
+    wrong, judged, counts, _ = answer(divider.sequence(1))
+    figures = divider.figures_of({("2", 2e9): (wrong, judged, counts, 1)})
+    assert figures["pairs_ok"] == 0 and figures["divider_errors"] == 1

@@ -1,0 +1,179 @@
+import math
+
+import numpy as np
+import pytest
+
+import supply
+from measure import MeasureError
+
+PERIOD = 200e-12
+STEP_AT = 3e-9
+STOP = 11.5e-9
+
+
+def reference_train(period=PERIOD, start=0.1e-9, stop=STOP):
+    return np.arange(start, stop, period)
+
+
+def bump(since, peak=-20e-12, final=-8e-12, tau=0.4e-9):
+    """Time error of a fast step: a peak near tau that settles to final."""
+    since = np.maximum(since, 0.0)
+    return peak * (since / tau) * np.exp(1 - since / tau) + final * (1 - np.exp(-since / tau))
+
+
+def stepped_train(reference, slope, **shape):
+    since = np.maximum(reference - STEP_AT, 0.0)
+    return reference + slope * since + bump(since, **shape)
+
+
+# settled shift and time error
+
+@pytest.mark.parametrize("slope", [4e-4, -6e-4])
+def test_step_response_gives_the_settled_shift_and_the_bump(slope):
+    reference = reference_train()
+    found = supply.step_response(reference, stepped_train(reference, slope), STEP_AT)
+    assert found["shift"] == pytest.approx(-slope / (1 + slope), rel=1e-3)
+    since = reference[reference > STEP_AT] - STEP_AT
+    worst = bump(since)[np.argmax(np.abs(bump(since)))]
+    assert worst < -20e-12
+    assert found["time_error"] == pytest.approx(worst, abs=0.05e-12)
+    assert found["offset"] == pytest.approx(-8e-12, abs=0.05e-12)
+
+
+def test_a_slower_ring_after_the_step_reads_as_a_negative_shift():
+    reference = reference_train()
+    found = supply.step_response(reference, stepped_train(reference, 1e-3, peak=15e-12, final=5e-12), STEP_AT)
+    assert found["shift"] < 0
+    assert found["time_error"] > 14e-12
+
+
+def test_step_response_pairs_a_run_that_lost_its_last_edge():
+    reference = reference_train()
+    found = supply.step_response(reference, stepped_train(reference, 4e-4)[:-1], STEP_AT)
+    assert found["shift"] == pytest.approx(-4e-4 / (1 + 4e-4), rel=1e-3)
+
+
+@pytest.mark.parametrize("change", ["empty", "falling", "nan", "differ before", "no tail", "far apart", "unpaired"])
+def test_step_response_rejects_bad_trains(change):
+    reference = reference_train()
+    stepped = stepped_train(reference, 4e-4)
+    step_at = STEP_AT
+    if change == "empty":
+        stepped = np.array([])
+    elif change == "falling":
+        stepped = stepped[::-1]
+    elif change == "nan":
+        stepped[30] = np.nan
+    elif change == "differ before":
+        stepped[2] += 1e-12
+    elif change == "no tail":
+        step_at = STOP - 1e-9
+    elif change == "far apart":
+        stepped = stepped + np.where(reference > 6e-9, 60e-12, 0.0)
+    elif change == "unpaired":
+        stepped = stepped[:-3]
+    with pytest.raises(MeasureError):
+        supply.step_response(reference, stepped, step_at)
+
+
+# worst of several
+
+@pytest.mark.parametrize("values", [[0.2, -0.7, 0.5], [0.5, -0.7, 0.2]])
+def test_largest_keeps_the_sign_of_the_biggest(values):
+    assert supply.largest(values) == -0.7
+
+
+@pytest.mark.parametrize("values", [[], [0.1, math.nan]])
+def test_largest_rejects_nothing_to_pick(values):
+    with pytest.raises(MeasureError):
+        supply.largest(values)
+
+
+def point(up_shift, down_shift, up_error, down_error, rate=5e9):
+    return {"rate": rate, "up": {"shift": up_shift, "time_error": up_error},
+            "down": {"shift": down_shift, "time_error": down_error}}
+
+
+def test_step_figures_take_the_worst_point_and_direction():
+    points = {label: {"band": band, "vctrl": 0.33} for label, band in (("2g5", 2), ("5g0", 6), ("top", 6))}
+    results = {"2g5": point(-5e-4, 6e-4, -20e-12, 21e-12), "5g0": point(-4e-4, 4.5e-4, -17e-12, 18e-12),
+               "top": point(-7e-4, 7.6e-4, -11e-12, 12e-12)}
+    figures = supply.step_figures(points, results)
+    assert figures["df_max_pct"] == pytest.approx(0.076)
+    assert figures["fast_step_ps"] == pytest.approx(21)
+    assert figures["fast_step_5g0_ps"] == pytest.approx(18)
+    assert figures["df_rel_per_v"] == pytest.approx(-0.0425)
+    swapped = {"2g5": point(6e-4, -5e-4, 21e-12, -20e-12), "5g0": results["5g0"],
+               "top": point(7.6e-4, -7e-4, -12e-12, 11e-12)}
+    figures = supply.step_figures(points, swapped)
+    assert figures["df_max_pct"] == pytest.approx(0.076)
+    assert figures["fast_step_ps"] == pytest.approx(21)
+
+
+# frequency modulation
+
+def modulated_train(frequency, depth, modulation=1e6, start=20e-9, stop=1.02e-6, drift=0.0):
+    """Edges of a clock whose frequency is f (1 + depth sin(2 pi fm (t - start)) + drift (t - start) / span)."""
+    time = np.arange(0.0, stop, 0.25e-12)
+    since = np.maximum(time - start, 0.0)
+    span = stop - start
+    omega = 2 * np.pi * modulation
+    phase = frequency * (time + depth * (1 - np.cos(omega * since)) / omega + drift * since ** 2 / (2 * span))
+    return np.interp(np.arange(np.ceil(phase[0]), np.floor(phase[-1])), phase, time)
+
+
+@pytest.mark.parametrize("depth", [4e-4, -3e-4])
+def test_frequency_modulation_gives_depth_and_phase(depth):
+    edges = modulated_train(5e9, depth, drift=2e-4)
+    found = supply.frequency_modulation(edges, 1e6, 20e-9, 1.02e-6)
+    assert found["peak"] == pytest.approx(abs(depth), rel=0.02)
+    assert found["in_phase"] == pytest.approx(depth, rel=0.02)
+    assert abs(found["quadrature"]) < 0.02 * abs(depth)
+    assert abs(found["phase_deg"]) == pytest.approx(0.0 if depth > 0 else 180.0, abs=2.0)
+    assert found["mean_hz"] == pytest.approx(5e9 * (1 + 1e-4), rel=2e-5)
+
+
+def test_frequency_modulation_needs_a_whole_cycle():
+    edges = modulated_train(5e9, 4e-4, stop=0.5e-6)
+    with pytest.raises(MeasureError):
+        supply.frequency_modulation(edges, 1e6, 20e-9, 0.5e-6)
+
+
+# lock search
+
+def curve(vctrl, gain=4.0, middle=0.33, rate=5e9):
+    return [(value, rate * math.exp(gain * (value - middle))) for value in vctrl]
+
+
+@pytest.mark.parametrize("target, expected", [(5.2e9, 0.33 + math.log(1.04) / 4), (4.6e9, 0.33 + math.log(0.92) / 4),
+                                              (6.5e9, 0.33 + math.log(1.3) / 4)])
+def test_lock_vctrl_inverts_the_tuning_curve(target, expected):
+    points = curve([0.29, 0.33, 0.37])
+    assert supply.lock_vctrl(points, target) == pytest.approx(expected, abs=1e-6)
+    assert supply.lock_vctrl(points[::-1], target) == pytest.approx(expected, abs=1e-6)
+
+
+def test_lock_vctrl_rejects_a_falling_curve():
+    with pytest.raises(MeasureError):
+        supply.lock_vctrl([(0.29, 5.2e9), (0.33, 5.0e9), (0.37, 5.5e9)], 5.1e9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_nearest_band_is_nearest_on_a_log_scale(order):
+    rates = dict(enumerate([1.852e9, 2.177e9, 2.564e9, 3.020e9, 3.570e9, 4.224e9, 4.991e9, 5.877e9]))
+    rates = dict(list(rates.items())[::order])
+    assert supply.nearest_band(rates, 2.5e9) == 2
+    assert supply.nearest_band(rates, 5.0e9) == 6
+
+
+def test_window_frequency_counts_edges_inside_the_window():
+    edges = np.arange(0.0, 4e-9, 400e-12)
+    assert supply.window_frequency(edges, 2.9e-9, 4e-9) == pytest.approx(2.5e9)
+    with pytest.raises(MeasureError):
+        supply.window_frequency(edges, 3.7e-9, 4e-9)
+
+
+def test_code_waveform_switches_only_where_the_bit_changes():
+    assert supply.code_waveform([(0.0, 1), (2e-9, 1)], 0.7) == "0.7"
+    text = supply.code_waveform([(0.0, 0), (2e-9, 1), (3.5e-9, 1), (5e-9, 0)], 0.7)
+    assert text == "pwl(0 0 2e-09 0 2.02e-09 0.7 5e-09 0.7 5.02e-09 0)"
