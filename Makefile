@@ -3,7 +3,7 @@ CONFIG := signoff/pll.toml
 WIRE ?= 1
 REPORT := build/signoff/pll-w$(WIRE)/report.json
 
-.PHONY: all signoff results plots test pytest pending tables swap requirements
+.PHONY: all signoff results plots test pytest pending tables swap requirements supply-sine
 
 all: signoff results
 
@@ -36,3 +36,7 @@ tables: requirements
 
 swap: requirements
 	$(PYTHON) scripts/swap_loop.py
+
+# 10 mV 1 MHz supply sine at the 5.0 GHz lock point, slow corner; about 20 CPU-minutes, outside CI
+supply-sine: requirements
+	signoff sim benches/supply_sine.toml supply_sine --corner ss -D wire=$(WIRE)

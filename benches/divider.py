@@ -20,10 +20,12 @@ TOP_BAND = 7
 TOP_VCTRL = 0.50
 TOP_MARGIN = 1.02
 TOP_ROUNDING_HZ = 0.1e9
-TOP_STEP_S = 2e-12
+TOP_STEP_S = 2.5e-12
+TOP_STOP_S = 3e-9
 TOP_ROUNDS = 2
 STEPS_PER_CYCLE = 50
-MAX_STEP_S = 5e-12
+MAX_STEP_S = 10e-12
+FALLBACK_STEP_S = 5e-12
 CHANGE_CYCLES = 6
 TAIL_CYCLES = 2
 EDGE_S = 20e-12
@@ -135,7 +137,7 @@ def judge(clock_edges, output_edges, pairs):
 
 def top_frequency(bench):
     """Band 7 at the top of the window, measured, with a small margin, rounded up."""
-    found = SupplyBench(bench).staircase("top", [(TOP_BAND, TOP_VCTRL)], TOP_STEP_S)
+    found = SupplyBench(bench).staircase("top", [(TOP_BAND, TOP_VCTRL)], TOP_STEP_S, TOP_STOP_S)
     return found[0], math.ceil(found[0] * TOP_MARGIN / TOP_ROUNDING_HZ) * TOP_ROUNDING_HZ
 
 
@@ -144,12 +146,24 @@ def run_divider(bench, frequency, rounds, name):
     boundaries, changes = schedule(pairs, frequency)
     period = 1 / frequency
     stop = boundaries[-1] + TAIL_CYCLES * period
-    step = min(MAX_STEP_S, period / STEPS_PER_CYCLE)
     half = period / 2
     body = BODY % {"half": f"{half:.6g}", "high": f"{half - 20e-12:.6g}", "period": f"{period:.6g}",
                    "codes": code_sources(pairs, changes, bench.vdd)}
-    bench.simulate(name, body, [f"tran {step:.6g} {stop:.6g} 0 {step:.6g} uic",
-                                f"wrdata {name}.txt v(clk) v(div_clk) v(vdd)"])
+    step = min(MAX_STEP_S, period / STEPS_PER_CYCLE)
+    control = [f"tran {step:.6g} {stop:.6g} 0 {step:.6g} uic", f"wrdata {name}.txt v(clk) v(div_clk) v(vdd)"]
+    try:
+        bench.simulate(name, body, control)
+    except BenchError as failure:
+        # At ff and 0 C ngspice can stop on a too-small step with steps of 7 ps or more,
+        # while 5 ps always held, so such a run is repeated at 5 ps.
+        if step <= FALLBACK_STEP_S or "timestep too small" not in str(failure).lower():
+            raise
+        bench.log(f"{name}: {failure}; run again with {FALLBACK_STEP_S * 1e12:g} ps steps")
+        seconds = bench.cpu[name]
+        control = [f"tran {FALLBACK_STEP_S:.6g} {stop:.6g} 0 {FALLBACK_STEP_S:.6g} uic",
+                   f"wrdata {name}.txt v(clk) v(div_clk) v(vdd)"]
+        bench.simulate(name, body, control)
+        bench.cpu[name] += seconds
     return judge_file(bench.folder / f"{name}.txt", pairs, stop)
 
 

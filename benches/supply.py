@@ -226,11 +226,12 @@ class SupplyBench:
         self.vdd = bench.vdd
         self.log = bench.log
 
-    def staircase(self, name, holds, step=SURVEY_STEP_S):
-        """Frequency at each (band, vctrl) of holds, in one transient that holds each for HOLD_S."""
+    def staircase(self, name, holds, step=SURVEY_STEP_S, first=SURVEY_START_S + HOLD_S):
+        """Frequency at each (band, vctrl) of holds, in one transient that holds the first until
+        first and every other for HOLD_S."""
         vdd = self.vdd
-        starts = [0.0] + [SURVEY_START_S + index * HOLD_S for index in range(1, len(holds))]
-        ends = [SURVEY_START_S + index * HOLD_S for index in range(1, len(holds) + 1)]
+        ends = [first + index * HOLD_S for index in range(len(holds))]
+        starts = [0.0] + ends[:-1]
         codes = []
         for position in range(3):
             levels = [(start, bits(band, 3)[position]) for start, (band, _) in zip(starts, holds)]
@@ -239,7 +240,7 @@ class SupplyBench:
         for start, (_, vctrl), (_, previous) in zip(starts[1:], holds[1:], holds[:-1]):
             knots += [(start, previous), (start + EDGE_S, vctrl)]
         stop = ends[-1]
-        body = ring_body("{vdd}", pwl(knots), codes)
+        body = ring_body("{vdd}", pwl(knots) if len(knots) > 1 else f"{knots[0][1]:.6g}", codes)
         self.bench.simulate(name, body, [f"tran 1p {stop:.6g} 0 {step:.6g}", f"wrdata {name}.txt v(clk_out)"])
         data = self.bench.waveform(f"{name}.txt", stop)
         edges = measure.crossings(data["time"], data["v(clk_out)"], vdd / 2)
