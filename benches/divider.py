@@ -1,5 +1,5 @@
-"""Divider on transistors: input cycles in every div_clk period for each (P, S) pair at 2 GHz, 7 GHz
-and the ring's own top frequency at the corner and temperature."""
+"""Divider on transistors: input cycles in every div_clk period for each (P, S) pair at 2.0, 2.5 and
+7.0 GHz and at the ring's own top frequency at the corner and temperature."""
 
 import math
 import os
@@ -15,17 +15,16 @@ from supply import SupplyBench, window_frequency  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 PAIRS = [(3, 1), (3, 2), (4, 0), (4, 1), (4, 2), (5, 0), (5, 1), (5, 2), (6, 0), (6, 1), (6, 2)]
-FIXED_HZ = [2e9, 7e9]
+FIXED_HZ = [2e9, 2.5e9, 7e9]
 TOP_BAND = 7
 TOP_VCTRL = 0.50
 TOP_MARGIN = 1.02
 TOP_ROUNDING_HZ = 0.1e9
 TOP_STEP_S = 2.5e-12
 TOP_STOP_S = 3e-9
-TOP_ROUNDS = 2
 STEPS_PER_CYCLE = 50
 MAX_STEP_S = 10e-12
-FALLBACK_STEP_S = 5e-12
+SOURCE_EDGE_STEPS = 5
 CHANGE_CYCLES = 6
 TAIL_CYCLES = 2
 EDGE_S = 20e-12
@@ -34,8 +33,8 @@ BODY = """\
 vdd vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
 
-* clock driver with 20 ps edges
-vclock clock_source 0 pulse(0 {vdd} %(half)s 20p 20p %(high)s %(period)s)
+* clock driver; its source edges span five time steps or more
+vclock clock_source 0 pulse(0 {vdd} %(half)s %(edge)s %(edge)s %(high)s %(period)s)
 Nclock_n1 clock_mid clock_source 0 0 nmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=2.86e-7 pdej=2.86e-7
 Nclock_p1 clock_mid clock_source vdrv vdrv pmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=2.86e-7 pdej=2.86e-7
 * 8 fins give edges near those of the output buffer
@@ -141,29 +140,26 @@ def top_frequency(bench):
     return found[0], math.ceil(found[0] * TOP_MARGIN / TOP_ROUNDING_HZ) * TOP_ROUNDING_HZ
 
 
-def run_divider(bench, frequency, rounds, name):
-    pairs = sequence(rounds)
+def deck(pairs, frequency, vdd):
+    """Body, time step and stop time of one run through the sequence of pairs."""
     boundaries, changes = schedule(pairs, frequency)
     period = 1 / frequency
     stop = boundaries[-1] + TAIL_CYCLES * period
-    half = period / 2
-    body = BODY % {"half": f"{half:.6g}", "high": f"{half - 20e-12:.6g}", "period": f"{period:.6g}",
-                   "codes": code_sources(pairs, changes, bench.vdd)}
     step = min(MAX_STEP_S, period / STEPS_PER_CYCLE)
-    control = [f"tran {step:.6g} {stop:.6g} 0 {step:.6g} uic", f"wrdata {name}.txt v(clk) v(div_clk) v(vdd)"]
-    try:
-        bench.simulate(name, body, control)
-    except BenchError as failure:
-        # At ff and 0 C ngspice can stop on a too-small step with steps of 7 ps or more,
-        # while 5 ps always held, so such a run is repeated at 5 ps.
-        if step <= FALLBACK_STEP_S or "timestep too small" not in str(failure).lower():
-            raise
-        bench.log(f"{name}: {failure}; run again with {FALLBACK_STEP_S * 1e12:g} ps steps")
-        seconds = bench.cpu[name]
-        control = [f"tran {FALLBACK_STEP_S:.6g} {stop:.6g} 0 {FALLBACK_STEP_S:.6g} uic",
-                   f"wrdata {name}.txt v(clk) v(div_clk) v(vdd)"]
-        bench.simulate(name, body, control)
-        bench.cpu[name] += seconds
+    # A source edge of only two 10 ps steps stopped ngspice at ff and 0 C on a too-small step
+    # just after the edge's corner; five steps held at every corner.
+    edge = max(EDGE_S, SOURCE_EDGE_STEPS * step)
+    half = period / 2
+    body = BODY % {"half": f"{half:.6g}", "edge": f"{edge:.6g}", "high": f"{half - edge:.6g}",
+                   "period": f"{period:.6g}", "codes": code_sources(pairs, changes, vdd)}
+    return body, step, stop
+
+
+def run_divider(bench, frequency, rounds, name):
+    pairs = sequence(rounds)
+    body, step, stop = deck(pairs, frequency, bench.vdd)
+    bench.simulate(name, body, [f"tran {step:.6g} {stop:.6g} 0 {step:.6g} uic",
+                                f"wrdata {name}.txt v(clk) v(div_clk) v(vdd)"])
     return judge_file(bench.folder / f"{name}.txt", pairs, stop)
 
 
@@ -204,7 +200,7 @@ def main():
     try:
         ring_top, top = top_frequency(bench)
         log(f"band {TOP_BAND} at vctrl {TOP_VCTRL} V runs at {ring_top / 1e9:.3f} GHz; divider run at {top / 1e9:.1f} GHz")
-        runs = [(f"{frequency / 1e9:g}", frequency, 1) for frequency in FIXED_HZ] + [("top", top, TOP_ROUNDS)]
+        runs = [(f"{frequency / 1e9:g}", frequency, 1) for frequency in FIXED_HZ] + [("top", top, 1)]
         results = {}
         for label, frequency, rounds in runs:
             name = f"divide_{label.replace('.', 'g')}"

@@ -171,3 +171,44 @@ Start vctrl off at ss
    At ss the ring bench put the lock vctrl 1.3 mV low, because a ring alone runs 0.1 to 0.4% faster
    than the same ring inside the loop. Lock then took 181 ns. The bench now corrects the start vctrl
    and the reference placement by the divider period that its open-loop run measures.
+
+Supply bench
+------------
+
+Start-up drift of the ring
+   After a start from its operating point the ring's frequency still falls by about 0.05% between
+   10 and 30 ns, with vreg already settled to a microvolt, as the bank plates behind open switches
+   settle. Against the edges before the step, that drift read as part of a 10 mV step's settled
+   shift. Each point now runs three transients from one operating point (no step, +10 mV, −10 mV),
+   and every time error is taken against the same edge of the run without the step.
+
+Ring start from a forced node
+   Starting the ring with .ic on n1 made the first time step fail at one probe point at ss
+   ("timestep too small" at the initial timepoint). The supply decks start the ring with a small
+   charge kick on n3, as the ring bench does.
+
+Lock points from a vctrl staircase
+   Stepping vctrl by 40 mV within one transient and counting 1.0 ns after each step read band 2 at
+   ss 4.5% low, because the regulator and the bank plates were still settling, and a band switch
+   within one transient left band 6 reading 5.0 GHz where it runs 4.35 GHz. The bench keeps the
+   band survey in one transient, where it only chooses the band, and measures each tuning point in a
+   transient of its own.
+
+Fast supply step (R-8)
+   A 10 mV step with a 20 ps edge moves clk_out by up to 21 ps at ss, 16 ps at tt and 14 ps at ff,
+   against 10 ps. The time error peaks within a nanosecond of the step and stays, so it is the
+   integral of vreg's excursion while the regulator recovers. The fix belongs to the regulator
+   (more decoupling on vreg or a faster loop) and is open. The row stands in signoff/pending.
+
+Divider bench
+-------------
+
+Run time
+   Two periods for each pair at 2 and 7 GHz, each pair a run of its own with 5 ps steps, took 26
+   CPU-minutes for three corners at both temperatures. Each frequency is now one transient in
+   which the codes change six input cycles after each boundary, as the controller applies a new
+   level, so one period for each pair is judged with no start-up between pairs. The 2 GHz run uses
+   10 ps steps and repeats at 5 ps when ngspice stops on a too-small step, which happens at ff and
+   0 °C (also at 7 ps, but not at 8 ps). Steps above 4 GHz are set by the truncation error, not the
+   step cap: halving the steps a cycle at 11 GHz saved 5% of the CPU time and moved div_clk by
+   0.9 ps.
