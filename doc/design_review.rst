@@ -54,8 +54,9 @@ signoff/pending under that part's key until the part lands.
      - 1.0 ≤ G ≤ 1.2 set by a feedback divider, OTA input pair chosen for the 0.20 to 0.50 V
        window.
      - Bench regulator: vctrl from 0.20 to 0.50 V at tt and ss, rows regulator_gain_low,
-       regulator_gain_high and regulator_saturation. The supply bench at the highest lock vctrl is
-       not built yet.
+       regulator_gain_high and regulator_saturation. Bench supply at vmid + 100 mV, the highest lock vctrl
+       that the search accepts, gives 0.036, 0.076 and 0.032% for 10 mV at tt, ss and ff
+       (schematic, commit d30183d).
    * - DR-5
      - serious
      - At 15 MHz the plan's own phase budget summed to 54°, and a 100 MHz regulator with slow
@@ -85,8 +86,11 @@ signoff/pending under that part's key until the part lands.
      - supply_step allows 0.1% per 10 mV, which through a 7 MHz loop gives 27 to 32 ps
        peak-to-peak at 1 MHz, and more with the pump and buffer lines, against 30 ps.
      - Regulator supply rejection of at least 40 dB from DC to 1 MHz at ss.
-     - Bench regulator prints the rejection at 1 MHz. The supply bench with the 1 MHz sine and
-       row supply_jitter are not built yet (supply, model).
+     - Bench regulator prints the rejection at 1 MHz. Bench supply prints the settled shift for
+       10 mV steps both ways at the 2.5 and 5.0 GHz lock points and at vmid + 100 mV (row
+       supply_step): 0.036, 0.076 and 0.032% at tt, ss and ff (schematic, commit d30183d). The
+       1 MHz sine at ss on transistors is ``make supply-sine``, outside CI; its run is recorded
+       under Supply sensitivity in the documentation. Row supply_jitter is not built yet (model).
    * - DR-9
      - moderate
      - Loss of lock stayed armed during a switch-over, so the first short window of a change from

@@ -1,0 +1,134 @@
+Supply sensitivity
+==================
+
+The ring runs from vreg, which the regulator derives from vctrl, so a change of the tile's supply
+(vdd) reaches clk_out only through the regulator's rejection, the band switches (whose gates are
+driven from vdd), the output buffer and the bias cell. The supply bench (benches/supply.py, bench
+supply) measures that path on transistors with the blocks as they sit in the loop: bias, regulator,
+ring, and output buffer with its 20 fF tile clock on clk_out and the prescaler on clk_div. The band
+code comes through two inverters on the same supply, as the controller's register would drive it.
+vctrl is held by the bench, as the loop filter holds it over a few nanoseconds.
+
+Lock points
+-----------
+
+The bench finds its own lock points at each corner, so that it follows any change of the band
+table.
+
+1. One transient steps the band code from 0 to 7 at vctrl = vdd/2, 1.5 ns a band (the first band
+   3.5 ns), and counts clk_out over the last nanosecond of each band. The band nearest each level
+   on a log scale is kept for 2.5 and for 5.0 GHz.
+2. Each kept band is measured at vdd/2 ± 40 mV, each point in a transient of its own, 4 ns from its
+   operating point, and a parabola in ln f through the three points gives the lock vctrl.
+3. vmid is the bias cell's output with preset asserted, from its operating point. The third point
+   is vmid + 100 mV, the highest lock vctrl that the search accepts, in the band of the 5.0 GHz
+   point. That band runs above 5.0 GHz there, since the row concerns the regulated ring's supply
+   sensitivity at that vctrl rather than a level.
+
+A lock point whose reference run lands more than 3% from its level fails the bench.
+
+Steps
+-----
+
+Each point runs three transients from one operating point: no step, a 10 mV step up and a 10 mV
+step down, each with a 20 ps edge at 3 ns, to 11.5 ns. The time step is a 50th of the point's
+period (at most 5 ps). The time error of each rising clk_out edge is its distance from the same edge
+of the run without the step. Taking it against that run, rather than against the edges before the
+step, cancels the ring's own drift after its start (see the design failures).
+
+* The settled shift is the slope s of a least-squares line through the time error over the last
+  3 ns of the run (5.5 to 8.5 ns after the step), as Δf/f = −s/(1 + s). At ss, band 6 at vmid, a
+  40 ns run showed that the slope in that window still reads about 10% above its value 35 ns
+  after the step, so the figure errs high.
+* The fast-step time error (R-8) is what remains after the line's slope times the time since the
+  step is removed from every later edge, taken at its largest over the 8.5 ns after the step. It
+  peaks within a nanosecond of the step and then stays, as the phase lost while vreg recovers.
+
+supply.df_max_pct (row supply_step) is the largest settled shift of both steps at the three points,
+and supply.fast_step_ps (row supply_fast_step) the largest time error. The bench also prints each
+point's band, vctrl, frequency, both shifts and time error, vmid, and df_rel_per_v, the settled
+fractional frequency change per volt of vdd at the 5.0 GHz point, which the phase-domain model
+takes as the ring's supply sensitivity.
+
+Results
+-------
+
+Schematic, wire loads at 1. tt and ff come from ``signoff sim signoff/pll.toml supply`` at commit
+d30183d; ss comes from the same script at that commit run outside signoff on the same netlists and
+corner header.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - 2.5 GHz point: band, vctrl (V), frequency (GHz)
+     - 1, 0.352, 2.496
+     - 2, 0.325, 2.495
+     - 0, 0.333, 2.501
+   * - settled shift, +10 mV and −10 mV (%)
+     - −0.029, +0.028
+     - −0.059, +0.062
+     - −0.008, +0.010
+   * - fast-step time error (ps)
+     - 15.6
+     - 21.2
+     - 13.8
+   * - 5.0 GHz point: band, vctrl (V), frequency (GHz)
+     - 6, 0.336, 4.997
+     - 6, 0.333, 4.991
+     - 4, 0.371, 4.995
+   * - settled shift, +10 mV and −10 mV (%)
+     - −0.022, +0.018
+     - −0.043, +0.045
+     - −0.019, +0.017
+   * - fast-step time error (ps)
+     - 15.8
+     - 18.6
+     - 10.1
+   * - vmid + 100 mV: band, vctrl (V), frequency (GHz)
+     - 6, 0.450, 6.987
+     - 6, 0.430, 6.302
+     - 4, 0.469, 6.518
+   * - settled shift, +10 mV and −10 mV (%)
+     - −0.034, +0.036
+     - −0.071, +0.076
+     - −0.030, +0.032
+   * - fast-step time error (ps)
+     - 8.7
+     - 12.1
+     - 6.3
+   * - supply.df_max_pct, limit 0.1
+     - 0.036
+     - 0.076
+     - 0.032
+   * - supply.fast_step_ps, limit 10
+     - 15.8
+     - 21.2
+     - 13.8
+   * - df_rel_per_v at 5.0 GHz (1/V)
+     - −0.020
+     - −0.044
+     - −0.018
+   * - CPU time (s)
+     - 112
+     - 108
+     - 100
+
+Row supply_step is met at every corner, with the least margin at vmid + 100 mV at ss. Row
+supply_fast_step is missed at every corner and stands in signoff/pending. A rising supply slows the
+ring once it has settled, while the fast step first speeds it up: vreg follows the step for a few
+hundred picoseconds before the regulator pulls it back.
+
+Supply sine
+-----------
+
+``make supply-sine`` runs the 10 mV 1 MHz supply sine at ss on transistors, outside CI, through
+``signoff sim benches/supply_sine.toml supply_sine --corner ss``. It finds the 5.0 GHz lock point as
+the step bench does, starts the sine at 20 ns and runs one whole cycle of it. A mean, a straight
+drift and a sine and cosine at 1 MHz are fitted to the frequency of every clk_out period. The run
+prints the peak fractional frequency deviation (fm_peak_pct), its in-phase and quadrature parts per
+volt against the supply sine (fm_in_phase_rel_per_v, fm_quadrature_rel_per_v), their phase, and the
+peak time error that the deviation would cause with the loop open (time_error_peak_ps).
