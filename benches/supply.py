@@ -95,6 +95,17 @@ def step_response(reference, stepped, step_time, tail=TAIL_S):
             "offset": float(intercept + slope * step_time)}
 
 
+def delay_change(reference_out, stepped_out, reference_ring, stepped_ring, step_time, tail=TAIL_S):
+    """Settled change of the delay from a ring node to clk_out caused by a step.
+
+    Both pairs of edge trains go through step_response, and the settled time error of the ring
+    node is taken from that of clk_out, which leaves the output buffer's own part.
+    """
+    out = step_response(reference_out, stepped_out, step_time, tail)
+    ring = step_response(reference_ring, stepped_ring, step_time, tail)
+    return out["offset"] - ring["offset"]
+
+
 def largest(values):
     """The value of largest magnitude, with its sign."""
     values = [float(value) for value in values]
@@ -184,7 +195,7 @@ def code_waveform(levels, vdd):
     return pwl(knots)
 
 
-def ring_body(supply, vctrl, codes):
+def ring_body(supply, vctrl, codes, saved=("clk_out",)):
     """Bias, regulator, ring, output buffer and prescaler on one supply source.
 
     codes holds the source value of band2, band1 and band0, each driven through two inverters
@@ -214,7 +225,7 @@ def ring_body(supply, vctrl, codes):
               ("vctrl", "ibias_cp", "ibias_ota", "vmid", "vcal", "vreg", "n1", "n2", "n3", "clk_out", "clk_div", "prescaled")]
     # .ic on a ring node made the first time step fail at some lock points, so a small charge
     # kick on n3 starts the ring from its operating point instead
-    lines += ["ikick 0 n3 pulse(0 100u 20p 5p 5p 20p 1)"]
+    lines += ["ikick 0 n3 pulse(0 100u 20p 5p 5p 20p 1)", ".save " + " ".join(f"v({net})" for net in saved)]
     return "\n".join(lines) + "\n"
 
 
@@ -327,21 +338,29 @@ class SupplyBench:
         vdd = self.vdd
         supply = f"pwl(0 {{vdd}} {STEP_AT_S:.6g} {{vdd}} {STEP_AT_S + EDGE_S:.6g} {{vdd+delta}})"
         codes = ["{vdd}" if bit else "0" for bit in bits(band, 3)]
-        body = ".param delta=0\n" + ring_body(supply, f"{vctrl:.6g}", codes)
+        body = ".param delta=0\n" + ring_body(supply, f"{vctrl:.6g}", codes, ("clk_out", "n1"))
         step = max_step(expected_hz)
         name = f"steps_{label}"
         control = []
         for index, delta in enumerate((0.0, STEP_V, -STEP_V)):
             control += [f"alterparam delta = {delta:.6g}", "reset", f"tran 1p {STEP_STOP_S:.6g} 0 {step:.6g}",
-                        f"wrdata {name}_{index}.txt v(clk_out)", "destroy all"]
+                        f"wrdata {name}_{index}.txt v(clk_out) v(n1)", "destroy all"]
         self.bench.simulate(name, body, control)
-        trains = []
+        trains, rings = [], []
         for index in range(3):
             data = self.bench.waveform(f"{name}_{index}.txt", STEP_STOP_S)
             trains.append(measure.crossings(data["time"], data["v(clk_out)"], vdd / 2))
+            if index == 0:
+                # n1 swings between the rails of vreg, so it is cut at its own middle before the
+                # step, on the falling edge that leads to a rising clk_out
+                early = (data["time"] > 1e-9) & (data["time"] < STEP_AT_S)
+                middle = (data["v(n1)"][early].max() + data["v(n1)"][early].min()) / 2
+            rings.append(measure.crossings(data["time"], data["v(n1)"], middle, "fall"))
         rate = window_frequency(trains[0], STEP_AT_S, STEP_STOP_S)
         up = step_response(trains[0], trains[1], STEP_AT_S)
         down = step_response(trains[0], trains[2], STEP_AT_S)
+        up["delay"] = delay_change(trains[0], trains[1], rings[0], rings[1], STEP_AT_S)
+        down["delay"] = delay_change(trains[0], trains[2], rings[0], rings[2], STEP_AT_S)
         self.log(f"{label}: band {band} vctrl {vctrl:.4f} V at {rate / 1e9:.4f} GHz, "
                  f"up {100 * up['shift']:+.4f} % {up['time_error'] * 1e12:+.2f} ps, "
                  f"down {100 * down['shift']:+.4f} % {down['time_error'] * 1e12:+.2f} ps")
@@ -366,6 +385,7 @@ def step_figures(points, results):
     figures["fast_step_ps"] = 1e12 * abs(largest(errors))
     middle = results["5g0"]
     figures["df_rel_per_v"] = (middle["up"]["shift"] - middle["down"]["shift"]) / (2 * STEP_V)
+    figures["buffer_delay_ps_per_v"] = 1e12 * (middle["up"]["delay"] - middle["down"]["delay"]) / (2 * STEP_V)
     return figures
 
 

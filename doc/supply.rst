@@ -132,3 +132,27 @@ drift and a sine and cosine at 1 MHz are fitted to the frequency of every clk_ou
 prints the peak fractional frequency deviation (fm_peak_pct), its in-phase and quadrature parts per
 volt against the supply sine (fm_in_phase_rel_per_v, fm_quadrature_rel_per_v), their phase, and the
 peak time error that the deviation would cause with the loop open (time_error_peak_ps).
+
+The sine was run once, at commit 8387b0f (schematic, ss, wire loads at 1), and took 730 CPU-seconds,
+706 of them in the 1.02 µs transient.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, 5.0 GHz point
+   * - lock point: band, vctrl (V), mean frequency (GHz)
+     - 6, 0.333, 4.987
+   * - peak frequency deviation for 10 mV at 1 MHz (%)
+     - 0.041
+   * - in-phase and quadrature parts (1/V)
+     - −0.040 and +0.011
+   * - phase against the supply sine (degrees)
+     - 165
+   * - peak time error with the loop open (ps)
+     - 66
+
+The in-phase part, −0.040 per volt, agrees with the settled step at the same corner and lock point
+(−0.044 per volt, which errs about 10% high as noted above), so the 1 MHz response can be taken from
+the settled step, as the budget assumes. The deviation is 0.041% against the 0.046% that the 15 ps
+supply line of the jitter budget allows.

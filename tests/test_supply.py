@@ -76,6 +76,16 @@ def test_step_response_rejects_bad_trains(change):
         supply.step_response(reference, stepped, step_at)
 
 
+@pytest.mark.parametrize("delay", [0.8e-12, -1.2e-12])
+def test_delay_change_leaves_the_buffer_part(delay):
+    ring = reference_train()
+    ring_stepped = stepped_train(ring, 4e-4)
+    since = np.maximum(ring - STEP_AT, 0.0)
+    settling = delay * (1 - np.exp(-since / 0.5e-9))
+    found = supply.delay_change(ring + 30e-12, ring_stepped + 30e-12 + settling, ring, ring_stepped, STEP_AT)
+    assert found == pytest.approx(delay, abs=0.02e-12)
+
+
 # worst of several
 
 @pytest.mark.parametrize("values", [[0.2, -0.7, 0.5], [0.5, -0.7, 0.2]])
@@ -89,9 +99,9 @@ def test_largest_rejects_nothing_to_pick(values):
         supply.largest(values)
 
 
-def point(up_shift, down_shift, up_error, down_error, rate=5e9):
-    return {"rate": rate, "up": {"shift": up_shift, "time_error": up_error},
-            "down": {"shift": down_shift, "time_error": down_error}}
+def point(up_shift, down_shift, up_error, down_error, rate=5e9, up_delay=0.4e-12, down_delay=-0.3e-12):
+    return {"rate": rate, "up": {"shift": up_shift, "time_error": up_error, "delay": up_delay},
+            "down": {"shift": down_shift, "time_error": down_error, "delay": down_delay}}
 
 
 def test_step_figures_take_the_worst_point_and_direction():
@@ -103,6 +113,7 @@ def test_step_figures_take_the_worst_point_and_direction():
     assert figures["fast_step_ps"] == pytest.approx(21)
     assert figures["fast_step_5g0_ps"] == pytest.approx(18)
     assert figures["df_rel_per_v"] == pytest.approx(-0.0425)
+    assert figures["buffer_delay_ps_per_v"] == pytest.approx(35)
     swapped = {"2g5": point(6e-4, -5e-4, 21e-12, -20e-12), "5g0": results["5g0"],
                "top": point(7.6e-4, -7e-4, -12e-12, 11e-12)}
     figures = supply.step_figures(points, swapped)
