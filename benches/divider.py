@@ -1,4 +1,4 @@
-"""Divider on transistors: input cycles in every div_clk period for each (P, S) pair at 2.0, 2.5 and
+"""Divider on transistors: input cycles in every div_clk period for each (P, S) pair at 2.0, 5.0 and
 7.0 GHz and at the ring's own top frequency at the corner and temperature."""
 
 import math
@@ -15,7 +15,7 @@ from supply import SupplyBench, window_frequency  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 PAIRS = [(3, 1), (3, 2), (4, 0), (4, 1), (4, 2), (5, 0), (5, 1), (5, 2), (6, 0), (6, 1), (6, 2)]
-FIXED_HZ = [2e9, 2.5e9, 7e9]
+FIXED_HZ = [2e9, 5e9, 7e9]
 TOP_BAND = 7
 TOP_VCTRL = 0.50
 TOP_MARGIN = 1.02
@@ -24,6 +24,8 @@ TOP_STEP_S = 2.5e-12
 TOP_STOP_S = 3e-9
 STEPS_PER_CYCLE = 50
 MAX_STEP_S = 10e-12
+# with 7 and 10 ps steps ngspice stopped on a too-small step at ff and 0 C, now and then
+MAX_STEP_FF_S = 5e-12
 SOURCE_EDGE_STEPS = 5
 CHANGE_CYCLES = 6
 TAIL_CYCLES = 2
@@ -140,14 +142,13 @@ def top_frequency(bench):
     return found[0], math.ceil(found[0] * TOP_MARGIN / TOP_ROUNDING_HZ) * TOP_ROUNDING_HZ
 
 
-def deck(pairs, frequency, vdd):
+def deck(pairs, frequency, vdd, process="tt"):
     """Body, time step and stop time of one run through the sequence of pairs."""
     boundaries, changes = schedule(pairs, frequency)
     period = 1 / frequency
     stop = boundaries[-1] + TAIL_CYCLES * period
-    step = min(MAX_STEP_S, period / STEPS_PER_CYCLE)
-    # A source edge of only two 10 ps steps stopped ngspice at ff and 0 C on a too-small step
-    # just after the edge's corner; five steps held at every corner.
+    step = min(MAX_STEP_FF_S if process == "ff" else MAX_STEP_S, period / STEPS_PER_CYCLE)
+    # the source edge spans five steps or more, so that no step straddles its corners
     edge = max(EDGE_S, SOURCE_EDGE_STEPS * step)
     half = period / 2
     body = BODY % {"half": f"{half:.6g}", "edge": f"{edge:.6g}", "high": f"{half - edge:.6g}",
@@ -155,9 +156,9 @@ def deck(pairs, frequency, vdd):
     return body, step, stop
 
 
-def run_divider(bench, frequency, rounds, name):
+def run_divider(bench, frequency, rounds, name, process="tt"):
     pairs = sequence(rounds)
-    body, step, stop = deck(pairs, frequency, bench.vdd)
+    body, step, stop = deck(pairs, frequency, bench.vdd, process)
     bench.simulate(name, body, [f"tran {step:.6g} {stop:.6g} 0 {step:.6g} uic",
                                 f"wrdata {name}.txt v(clk) v(div_clk) v(vdd)"])
     return judge_file(bench.folder / f"{name}.txt", pairs, stop)
@@ -204,7 +205,7 @@ def main():
         results = {}
         for label, frequency, rounds in runs:
             name = f"divide_{label.replace('.', 'g')}"
-            answer = run_divider(bench, frequency, rounds, name)
+            answer = run_divider(bench, frequency, rounds, name, os.environ.get("SIGNOFF_PROCESS", "tt"))
             results[(label, frequency)] = answer
             log(f"{frequency / 1e9:.1f} GHz: counts {answer[2]}, expected "
                 f"{[3 * p + s for p, s in sequence(rounds)]}, {sum(answer[0].values()) + answer[3]} wrong")

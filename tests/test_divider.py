@@ -69,11 +69,12 @@ def test_code_sources_follow_the_sequence():
     assert text.count("{1k*rscale}") == 5
 
 
-@pytest.mark.parametrize("frequency, step, edge", [(2e9, 10e-12, 50e-12), (2.5e9, 8e-12, 40e-12),
-                                                  (7e9, 1 / 7e9 / 50, 20e-12), (11e9, 1 / 11e9 / 50, 20e-12)])
-def test_deck_sets_step_and_source_edges(frequency, step, edge):
+@pytest.mark.parametrize("frequency, process, step, edge", [
+    (2e9, "tt", 10e-12, 50e-12), (2e9, "ff", 5e-12, 25e-12), (2.5e9, "ss", 8e-12, 40e-12),
+    (5e9, "ff", 4e-12, 20e-12), (11e9, "tt", 1 / 11e9 / 50, 20e-12)])
+def test_deck_sets_step_and_source_edges(frequency, process, step, edge):
     pairs = divider.sequence(1)
-    body, found_step, stop = divider.deck(pairs, frequency, 0.7)
+    body, found_step, stop = divider.deck(pairs, frequency, 0.7, process)
     assert found_step == pytest.approx(step)
     assert stop == pytest.approx((0.5 + sum(3 * p + s for p, s in pairs) + divider.TAIL_CYCLES) / frequency)
     period = 1 / frequency
@@ -160,7 +161,7 @@ def answer(pairs, bad=()):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_figures_total_every_run(order):
-    runs = [(("2", 2e9), answer(divider.sequence(1), {(4, 1)})), (("2.5", 2.5e9), answer(divider.sequence(1))),
+    runs = [(("2", 2e9), answer(divider.sequence(1), {(4, 1)})), (("5", 5e9), answer(divider.sequence(1))),
             (("7", 7e9), answer(divider.sequence(1))), (("top", 10.8e9), answer(divider.sequence(2), {(6, 2)}))]
     figures = divider.figures_of(dict(runs[::order]))
     assert figures == {"divider_errors": 2, "divider_periods": 55, "top_periods": 22, "pairs_ok": 9}
