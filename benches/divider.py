@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 from loop import BenchError, LoopBench, bits  # noqa: E402
-from supply import SupplyBench, window_frequency  # noqa: E402
+from supply import SupplyBench  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 PAIRS = [(3, 1), (3, 2), (4, 0), (4, 1), (4, 2), (5, 0), (5, 1), (5, 2), (6, 0), (6, 1), (6, 2)]

@@ -207,8 +207,15 @@ Run time
    Two periods for each pair at 2 and 7 GHz, each pair a run of its own with 5 ps steps, took 26
    CPU-minutes for three corners at both temperatures. Each frequency is now one transient in
    which the codes change six input cycles after each boundary, as the controller applies a new
-   level, so one period for each pair is judged with no start-up between pairs. The 2 GHz run uses
-   10 ps steps and repeats at 5 ps when ngspice stops on a too-small step, which happens at ff and
-   0 °C (also at 7 ps, but not at 8 ps). Steps above 4 GHz are set by the truncation error, not the
-   step cap: halving the steps a cycle at 11 GHz saved 5% of the CPU time and moved div_clk by
-   0.9 ps.
+   level, so one period for each pair is judged with no start-up between pairs. Above 4 GHz the
+   time step is set by the truncation error rather than the step cap (halving the steps a cycle at
+   11 GHz saved 5% of the CPU time and moved div_clk by 0.9 ps), so a set of eleven periods costs
+   about 27 CPU-seconds at any frequency there, and the 44 periods of row divider_judged come from
+   2.0, 5.0 and 7.0 GHz and the ring's top frequency.
+
+Time step at 2 GHz
+   With 7 or 10 ps steps at 2 GHz ngspice stopped on a too-small step at ff and 0 °C, at different
+   times in different runs, also with source edges of five steps and with gear integration. A
+   rerun at 5 ps after such a stop would hide the stop from the log that sign-off reads. The
+   divider bench therefore caps the step at 5 ps at ff and at 10 ps elsewhere, where no stop was
+   seen in eight runs.

@@ -46,16 +46,17 @@ step, cancels the ring's own drift after its start (see the design failures).
 
 supply.df_max_pct (row supply_step) is the largest settled shift of both steps at the three points,
 and supply.fast_step_ps (row supply_fast_step) the largest time error. The bench also prints each
-point's band, vctrl, frequency, both shifts and time error, vmid, and df_rel_per_v, the settled
-fractional frequency change per volt of vdd at the 5.0 GHz point, which the phase-domain model
-takes as the ring's supply sensitivity.
+point's band, vctrl, frequency, both shifts and time error, and vmid. For the phase-domain model it
+prints two sensitivities at the 5.0 GHz point: df_rel_per_v, the settled fractional frequency
+change per volt of vdd, and buffer_delay_ps_per_v, the settled change of the delay from the ring
+node n1 (cut at the middle of its swing, falling) to a rising clk_out, per volt of vdd, which is
+the difference of the two nodes' settled time errors.
 
 Results
 -------
 
-Schematic, wire loads at 1. tt and ff come from ``signoff sim signoff/pll.toml supply`` at commit
-d30183d; ss comes from the same script at that commit run outside signoff on the same netlists and
-corner header.
+Schematic, wire loads at 1, from ``signoff sim signoff/pll.toml supply`` at each corner, run at
+commit 47677d9 (the bench is unchanged since).
 
 .. list-table::
    :header-rows: 1
@@ -112,10 +113,14 @@ corner header.
      - −0.020
      - −0.044
      - −0.018
+   * - buffer_delay_ps_per_v at 5.0 GHz (ps/V)
+     - −114
+     - −170
+     - −60
    * - CPU time (s)
-     - 112
-     - 108
-     - 100
+     - 97
+     - 99
+     - 123
 
 Row supply_step is met at every corner, with the least margin at vmid + 100 mV at ss. Row
 supply_fast_step is missed at every corner and stands in signoff/pending. A rising supply slows the

@@ -1,0 +1,64 @@
+Divider at the ring's top frequency
+===================================
+
+The divider must count every (P, S) pair correctly at any frequency the ring can reach in the
+control window, because the band search runs every band at vmid and vcal. The divider bench
+(benches/divider.py, bench divider) therefore measures the ring's top frequency itself at each
+corner and temperature, as band 7 at vctrl = 0.50 V with the regulator, bias and output buffer, and
+runs the divider at that frequency plus 2%, rounded up to 0.1 GHz. It also runs 2.0 GHz, below the
+lowest ring frequency of the first ring, where leakage of the dynamic nodes matters most, and 5.0 and
+7.0 GHz.
+
+At each frequency one transient takes the divider through all eleven pairs in turn. The run
+starts one prescaler cycle before a terminal count, and the codes of the next pair change six input
+cycles after each boundary, as the controller applies a new level, so every period follows a real
+load of new codes. Each period must hold exactly 3P + S input edges. The clock comes through two
+inverters with the edges of the output buffer, the codes through 1 kΩ, and div_clk drives one PFD
+input.
+
+Results
+-------
+
+Schematic, wire loads at 1, ``signoff sim signoff/pll.toml divider`` at commit 3f07d9b.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and temperature
+     - Band 7 at 0.50 V (GHz)
+     - Divider run (GHz)
+     - Wrong periods
+     - CPU time (s)
+   * - tt, 0 °C
+     - 8.57
+     - 8.8
+     - 0 of 44
+     - 122
+   * - tt, 105 °C
+     - 9.34
+     - 9.6
+     - 0 of 44
+     - 115
+   * - ss, 0 °C
+     - 7.39
+     - 7.6
+     - 0 of 44
+     - 116
+   * - ss, 105 °C
+     - 8.09
+     - 8.3
+     - 0 of 44
+     - 117
+   * - ff, 0 °C
+     - 9.89
+     - 10.1
+     - 0 of 44
+     - 122
+   * - ff, 105 °C
+     - 10.73
+     - 11.0
+     - 0 of 44
+     - 131
+
+The six runs took 723 CPU-seconds, at the bench's line of 12 CPU-minutes. Rows divider_errors,
+divider_judged, divider_judged_top and divider_pairs are met at every corner and temperature.
