@@ -5,9 +5,9 @@ The divider must count every (P, S) pair correctly at any frequency the ring can
 control window, because the band search runs every band at vmid and vcal. The divider bench
 (benches/divider.py, bench divider) therefore measures the ring's top frequency itself at each
 corner and temperature, as band 7 at vctrl = 0.50 V with the regulator, bias and output buffer, and
-runs the divider at that frequency plus 2%, rounded up to 0.1 GHz. It also runs 2.0 GHz, below the
-lowest ring frequency of the first ring, where leakage of the dynamic nodes matters most, and 5.0 and
-7.0 GHz.
+runs the divider at that frequency plus 2%, rounded up to 0.1 GHz. It also runs 2.0 GHz, near the
+bottom of the ring's range, where leakage of the dynamic nodes matters most, and 5.0 and 7.0 GHz.
+The bottom of the range itself (1.89 GHz at ff and 105 °C in the first ring) is not run.
 
 At each frequency one transient takes the divider through all eleven pairs in turn. The run
 starts one prescaler cycle before a terminal count, and the codes of the next pair change six input
