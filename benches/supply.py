@@ -166,12 +166,12 @@ def lock_vctrl(points, target):
     return float(min(roots, key=lambda root: abs(root - np.interp(goal, level, vctrl))))
 
 
-def nearest_band(rates, target):
-    """Band whose frequency lies nearest the target on a log scale."""
+def bands_by_distance(rates, target):
+    """Bands in order of their frequency's distance from the target on a log scale."""
     found = {band: rate for band, rate in rates.items() if rate is not None and rate > 0}
     if not found:
         raise measure.MeasureError("no band was measured")
-    return min(sorted(found), key=lambda band: abs(math.log(found[band] / target)))
+    return sorted(sorted(found), key=lambda band: abs(math.log(found[band] / target)))
 
 
 # decks
@@ -302,29 +302,34 @@ class SupplyBench:
             self.log(f"{name}: band {band} vctrl {vctrl:.4f} V: {rates[-1] / 1e9:.4f} GHz")
         return rates
 
+    def lock_in_band(self, label, target, middle, rates):
+        """Lock point in the band nearest the target at middle, or in the next nearest band if
+        that one's lock vctrl falls outside the window."""
+        low, high = WINDOW_V
+        for band in bands_by_distance(rates, target)[:2]:
+            # a band switch or a vctrl step leaves the ring settling for nanoseconds, so each
+            # probe starts from its own operating point
+            ends = (middle - PROBE_V, middle + PROBE_V)
+            probed = self.probe(f"probe_{label}_{band}", band, ends, 1.3 * rates[band])
+            curve = [(ends[0], probed[0]), (middle, rates[band]), (ends[1], probed[1])]
+            vctrl = lock_vctrl(curve, target)
+            if low <= vctrl <= high:
+                self.log(f"{label}: band {band}, lock vctrl {vctrl:.4f} V")
+                return {"band": band, "vctrl": vctrl, "expected_hz": target, "curve": curve}
+            self.log(f"{label}: band {band} would lock at {vctrl:.4f} V, outside the window")
+        raise BenchError(f"{label}: no band locks inside the window")
+
     def lock_points(self):
         """Band and vctrl of each target level, and the highest lock vctrl's point."""
         middle = self.vdd / 2
         # bands in rising order, so that each hold opens one more bank switch
         survey = self.staircase("survey", [(band, middle) for band in range(8)])
         rates = dict(enumerate(survey))
-        chosen = {label: nearest_band(rates, target) for label, target in TARGETS_HZ.items()}
         points = {}
-        low, high = WINDOW_V
         for label, target in TARGETS_HZ.items():
-            band = chosen[label]
-            # a band switch or a vctrl step leaves the ring settling for nanoseconds, so each
-            # probe starts from its own operating point
-            ends = (middle - PROBE_V, middle + PROBE_V)
-            probed = self.probe(f"probe_{label}", band, ends, 1.3 * rates[band])
-            curve = [(ends[0], probed[0]), (middle, rates[band]), (ends[1], probed[1])]
-            vctrl = lock_vctrl(curve, target)
-            if not low <= vctrl <= high:
-                raise BenchError(f"{label}: band {band} locks at {vctrl:.4f} V, outside the window")
-            points[label] = {"band": band, "vctrl": vctrl, "expected_hz": target, "curve": curve}
-            self.log(f"{label}: band {band}, lock vctrl {vctrl:.4f} V")
+            points[label] = self.lock_in_band(label, target, middle, rates)
         vmid = self.vmid()
-        band = chosen["5g0"]
+        band = points["5g0"]["band"]
         vctrl = vmid + HIGHEST_OFFSET_V
         curve = points["5g0"]["curve"]
         slope = math.log(curve[2][1] / curve[1][1]) / PROBE_V

@@ -173,8 +173,60 @@ def test_lock_vctrl_rejects_a_falling_curve():
 def test_nearest_band_is_nearest_on_a_log_scale(order):
     rates = dict(enumerate([1.852e9, 2.177e9, 2.564e9, 3.020e9, 3.570e9, 4.224e9, 4.991e9, 5.877e9]))
     rates = dict(list(rates.items())[::order])
-    assert supply.nearest_band(rates, 2.5e9) == 2
-    assert supply.nearest_band(rates, 5.0e9) == 6
+    assert supply.bands_by_distance(rates, 2.5e9)[:3] == [2, 1, 3]
+    assert supply.bands_by_distance(rates, 5.0e9)[:3] == [6, 7, 5]
+
+
+def test_bands_by_distance_rejects_an_empty_survey():
+    with pytest.raises(MeasureError):
+        supply.bands_by_distance({0: 0.0, 1: None}, 5e9)
+
+
+class RingModel(supply.SupplyBench):
+    """Lock search on a ring of known bands and gain, with no simulation."""
+
+    def __init__(self, gain=3.5, base=2.05e9, vdd=0.7, vmid=0.35):
+        self.vdd, self.gain, self.base, self.vmid_v = vdd, gain, base, vmid
+        self.log = lambda text: None
+        self.probed = []
+
+    def rate(self, band, vctrl):
+        return self.base * 1.16 ** band * math.exp(self.gain * (vctrl - self.vdd / 2))
+
+    def staircase(self, name, holds, step=None, first=None):
+        return [self.rate(band, vctrl) for band, vctrl in holds]
+
+    def probe(self, name, band, vctrls, highest_hz):
+        self.probed.append(band)
+        return [self.rate(band, vctrl) for vctrl in vctrls]
+
+    def vmid(self):
+        return self.vmid_v
+
+
+def test_lock_points_find_each_level_and_the_top_point():
+    ring = RingModel()
+    points, vmid = ring.lock_points()
+    assert [points[label]["band"] for label in ("2g5", "5g0", "top")] == [1, 6, 6]
+    for label, target in (("2g5", 2.5e9), ("5g0", 5e9)):
+        assert ring.rate(points[label]["band"], points[label]["vctrl"]) == pytest.approx(target, rel=1e-4)
+    assert points["top"]["vctrl"] == pytest.approx(0.45)
+    assert points["top"]["expected_hz"] == pytest.approx(ring.rate(6, 0.45), rel=1e-4)
+
+
+def test_lock_points_move_to_the_next_band_when_the_nearest_locks_outside_the_window():
+    # band 6 lies 7% above 5.0 GHz and would lock 140 mV below vdd/2, under the window at 0.665 V;
+    # band 5 lies 8% below and locks 156 mV above it
+    ring = RingModel(gain=0.5, base=5e9 * math.exp(0.07) / 1.16 ** 6, vdd=0.665, vmid=0.338)
+    points, _ = ring.lock_points()
+    assert ring.probed == [1, 6, 5]
+    assert points["5g0"]["band"] == 5
+    assert points["5g0"]["vctrl"] == pytest.approx(0.3325 + math.log(5e9 / ring.rate(5, 0.3325)) / 0.5, abs=1e-4)
+
+
+def test_lock_points_fail_when_no_band_locks():
+    with pytest.raises(supply.BenchError):
+        RingModel(gain=0.05).lock_points()
 
 
 def test_window_frequency_counts_edges_inside_the_window():
