@@ -28,6 +28,8 @@ MAX_STEP_S = 10e-12
 MAX_STEP_FF_S = 5e-12
 SOURCE_EDGE_STEPS = 5
 CHANGE_CYCLES = 6
+# the forced start state needs about 200 ps to settle, so no clock edge comes before
+FIRST_EDGE_S = 250e-12
 TAIL_CYCLES = 2
 EDGE_S = 20e-12
 
@@ -36,7 +38,7 @@ vdd vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
 
 * clock driver; its source edges span five time steps or more
-vclock clock_source 0 pulse(0 {vdd} %(half)s %(edge)s %(edge)s %(high)s %(period)s)
+vclock clock_source 0 pulse(0 {vdd} %(delay)s %(edge)s %(edge)s %(high)s %(period)s)
 Nclock_n1 clock_mid clock_source 0 0 nmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=2.86e-7 pdej=2.86e-7
 Nclock_p1 clock_mid clock_source vdrv vdrv pmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=2.86e-7 pdej=2.86e-7
 * 8 fins give edges near those of the output buffer
@@ -85,8 +87,7 @@ def schedule(pairs, frequency):
     that boundary's load and well before the next one, as the controller applies a new level.
     """
     period = 1 / frequency
-    first = period / 2
-    boundaries = [first]
+    boundaries = [max(period / 2, FIRST_EDGE_S)]
     for program, swallow in pairs:
         boundaries.append(boundaries[-1] + (3 * program + swallow) * period)
     changes = [boundary + (CHANGE_CYCLES - 0.25) * period for boundary in boundaries[:len(pairs) - 1]]
@@ -151,7 +152,7 @@ def deck(pairs, frequency, vdd, process="tt"):
     # the source edge spans five steps or more, so that no step straddles its corners
     edge = max(EDGE_S, SOURCE_EDGE_STEPS * step)
     half = period / 2
-    body = BODY % {"half": f"{half:.6g}", "edge": f"{edge:.6g}", "high": f"{half - edge:.6g}",
+    body = BODY % {"delay": f"{boundaries[0]:.6g}", "edge": f"{edge:.6g}", "high": f"{half - edge:.6g}",
                    "period": f"{period:.6g}", "codes": code_sources(pairs, changes, vdd)}
     return body, step, stop
 

@@ -196,7 +196,7 @@ Lock points from a vctrl staircase
 
 Fast supply step (R-8)
    A 10 mV step with a 20 ps edge moves clk_out by up to 21 ps at ss, 16 ps at tt and 14 ps at ff,
-   against 10 ps. The time error peaks within a nanosecond of the step and stays, so it is the
+   against 10 ps. The time error builds up over about 2 ns after the step and stays, so it is the
    integral of vreg's excursion while the regulator recovers. The fix belongs to the regulator
    (more decoupling on vreg or a faster loop) and is open. The row stands in signoff/pending.
 
@@ -219,3 +219,10 @@ Time step at 2 GHz
    rerun at 5 ps after such a stop would hide the stop from the log that sign-off reads. The
    divider bench therefore caps the step at 5 ps at ff and at 10 ps elsewhere, where no stop was
    seen in eight runs.
+
+First period at high frequency
+   With every wire load doubled, at ss and 105 °C and 8.0 GHz, the first judged period counted 11
+   for N = 10. The first clock edge came 98 ps after the start, before the forced start state had
+   settled, so div_clk rose by itself 0.3 ps ahead of the second clock edge. A leading pair showed
+   the same extra count on whatever pair came first. The first clock edge now comes no earlier than
+   250 ps, and every pair counts right there.

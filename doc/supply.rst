@@ -17,7 +17,8 @@ table.
 
 1. One transient steps the band code from 0 to 7 at vctrl = vdd/2, 1.5 ns a band (the first band
    3.5 ns), and counts clk_out over the last nanosecond of each band. The band nearest each level
-   on a log scale is kept for 2.5 and for 5.0 GHz.
+   on a log scale is kept for 2.5 and for 5.0 GHz, or the next nearest where the first would lock
+   outside the control window.
 2. Each kept band is measured at vdd/2 ± 40 mV, each point in a transient of its own, 4 ns from its
    operating point, and a parabola in ln f through the three points gives the lock vctrl.
 3. vmid is the bias cell's output with preset asserted, from its operating point. The third point
@@ -42,7 +43,8 @@ step, cancels the ring's own drift after its start (see the design failures).
   after the step, so the figure errs high.
 * The fast-step time error (R-8) is what remains after the line's slope times the time since the
   step is removed from every later edge, taken at its largest over the 8.5 ns after the step. It
-  peaks within a nanosecond of the step and then stays, as the phase lost while vreg recovers.
+  builds up over about 2 ns after the step and then stays, as the phase gained while vreg
+  recovers.
 
 supply.df_max_pct (row supply_step) is the largest settled shift of both steps at the three points,
 and supply.fast_step_ps (row supply_fast_step) the largest time error. The bench also prints each
@@ -124,8 +126,8 @@ commit 47677d9 (the bench is unchanged since).
 
 Row supply_step is met at every corner, with the least margin at vmid + 100 mV at ss. Row
 supply_fast_step is missed at every corner and stands in signoff/pending. A rising supply slows the
-ring once it has settled, while the fast step first speeds it up: vreg follows the step for a few
-hundred picoseconds before the regulator pulls it back.
+ring once it has settled, while the fast step first speeds it up, because vreg follows the step for
+a few hundred picoseconds before the regulator pulls it back.
 
 Supply sine
 -----------

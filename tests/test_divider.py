@@ -52,6 +52,9 @@ def test_schedule_changes_codes_between_loads():
     pairs = divider.sequence(1)
     period = 1 / 7e9
     boundaries, changes = divider.schedule(pairs, 7e9)
+    assert boundaries[0] == pytest.approx(250e-12)
+    assert divider.schedule(pairs, 2e9)[0][0] == pytest.approx(250e-12)
+    assert divider.schedule(pairs, 1e9)[0][0] == pytest.approx(500e-12)
     assert len(boundaries) == len(pairs) + 1 and len(changes) == len(pairs) - 1
     assert np.diff(boundaries) / period == pytest.approx([3 * p + s for p, s in pairs])
     for boundary, following, change in zip(boundaries[:-1], boundaries[1:], changes):
@@ -76,9 +79,10 @@ def test_deck_sets_step_and_source_edges(frequency, process, step, edge):
     pairs = divider.sequence(1)
     body, found_step, stop = divider.deck(pairs, frequency, 0.7, process)
     assert found_step == pytest.approx(step)
-    assert stop == pytest.approx((0.5 + sum(3 * p + s for p, s in pairs) + divider.TAIL_CYCLES) / frequency)
     period = 1 / frequency
-    assert f"pulse(0 {{vdd}} {period / 2:.6g} {edge:.6g} {edge:.6g} {period / 2 - edge:.6g} {period:.6g})" in body
+    first = max(period / 2, 250e-12)
+    assert stop == pytest.approx(first + (sum(3 * p + s for p, s in pairs) + divider.TAIL_CYCLES) * period)
+    assert f"pulse(0 {{vdd}} {first:.6g} {edge:.6g} {edge:.6g} {period / 2 - edge:.6g} {period:.6g})" in body
     assert "%" not in body and "xdivider vdd 0 clk p2 p1 p0 s1 s0 div_clk divider" in body
 
 
