@@ -56,7 +56,7 @@ signoff/pending under that part's key until the part lands.
      - Bench regulator: vctrl from 0.20 to 0.50 V at tt and ss, rows regulator_gain_low,
        regulator_gain_high and regulator_saturation. Bench supply at vmid + 100 mV, the highest lock vctrl
        that the search accepts, gives 0.036, 0.076 and 0.032% for 10 mV at tt, ss and ff
-       (schematic, commit 47677d9).
+       (schematic, commit 43cf4dc).
    * - DR-5
      - serious
      - At 15 MHz the plan's own phase budget summed to 54°, and a 100 MHz regulator with slow
@@ -88,7 +88,7 @@ signoff/pending under that part's key until the part lands.
      - Regulator supply rejection of at least 40 dB from DC to 1 MHz at ss.
      - Bench regulator prints the rejection at 1 MHz. Bench supply prints the settled shift for
        10 mV steps both ways at the 2.5 and 5.0 GHz lock points and at vmid + 100 mV (row
-       supply_step): 0.036, 0.076 and 0.032% at tt, ss and ff (schematic, commit 47677d9). The
+       supply_step): 0.036, 0.076 and 0.032% at tt, ss and ff (schematic, commit 43cf4dc). The
        1 MHz sine at ss on transistors is ``make supply-sine``, outside CI; its run is recorded
        under Supply sensitivity in the documentation. Row supply_jitter is not built yet (model).
    * - DR-9
@@ -146,11 +146,11 @@ signoff/pending under that part's key until the part lands.
      - Bench divider measures band 7 at vctrl = 0.50 V at the corner and temperature and runs all
        eleven (P, S) pairs at that frequency plus 2%, rounded up to 0.1 GHz, besides 2.0, 5.0 and
        7.0 GHz, one period for each pair at each frequency (rows divider_errors, divider_judged,
-       divider_judged_top, divider_pairs). Run at commit 3f07d9b (schematic, ``signoff sim`` of
+       divider_judged_top, divider_pairs). Run at commit 3a2f714 (schematic, ``signoff sim`` of
        bench divider at tt, ss and ff): band 7 reaches 8.57 and 9.34 GHz at tt,
        7.39 and 8.09 GHz at ss and 9.89 and 10.73 GHz at ff (0 and 105 °C), the divider ran at 8.8,
        9.6, 7.6, 8.3, 10.1 and 11.0 GHz, and every one of the 44 periods counted N at each corner and
-       temperature. The six runs took 723 CPU-seconds.
+       temperature. The six runs took 713 CPU-seconds.
    * - R-8
      - moderate
      - A 10 mV supply step with a 20 ps edge lifts vreg by 3.6 to 4.6 mV for about a nanosecond,
@@ -159,6 +159,6 @@ signoff/pending under that part's key until the part lands.
      - At most 10 ps of clk_out time error for a fast 10 mV step (row supply_fast_step).
      - Bench supply applies the step both ways at the 2.5 and 5.0 GHz lock points and at
        vmid + 100 mV and prints the largest time error after the settled shift is removed. Run at
-       commit 47677d9 (schematic): 15.8, 21.2 and 13.8 ps at tt, ss and ff, each at the
+       commit 43cf4dc (schematic): 15.8, 21.2 and 13.8 ps at tt, ss and ff, each at the
        2.5 or 5.0 GHz point. The row is missed and stands in signoff/pending until the regulator
        is changed.

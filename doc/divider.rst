@@ -19,7 +19,7 @@ input.
 Results
 -------
 
-Schematic, wire loads at 1, ``signoff sim signoff/pll.toml divider`` at commit 3f07d9b.
+Schematic, wire loads at 1, ``signoff sim signoff/pll.toml divider`` at commit 3a2f714.
 
 .. list-table::
    :header-rows: 1
@@ -33,32 +33,35 @@ Schematic, wire loads at 1, ``signoff sim signoff/pll.toml divider`` at commit 3
      - 8.57
      - 8.8
      - 0 of 44
-     - 122
+     - 108
    * - tt, 105 °C
      - 9.34
      - 9.6
      - 0 of 44
-     - 115
+     - 112
    * - ss, 0 °C
      - 7.39
      - 7.6
      - 0 of 44
-     - 116
+     - 118
    * - ss, 105 °C
      - 8.09
      - 8.3
      - 0 of 44
-     - 117
+     - 111
    * - ff, 0 °C
      - 9.89
      - 10.1
      - 0 of 44
-     - 122
+     - 133
    * - ff, 105 °C
      - 10.73
      - 11.0
      - 0 of 44
      - 131
 
-The six runs took 723 CPU-seconds, at the bench's line of 12 CPU-minutes. Rows divider_errors,
-divider_judged, divider_judged_top and divider_pairs are met at every corner and temperature.
+The six runs took 713 CPU-seconds, just inside the bench's line of 12 CPU-minutes, with ff the
+dearest because its 2.0 GHz run needs 5 ps steps. Rows divider_errors, divider_judged,
+divider_judged_top and divider_pairs are met at every corner and temperature. With every wire load
+doubled (``-D wire=2``), tt at commit 3f07d9b and ss at commit 3a2f714 also counted every period
+right, with band 7 at 8.25 and 9.01 GHz at tt and 7.11 and 7.79 GHz at ss.

@@ -58,7 +58,8 @@ Results
 -------
 
 Schematic, wire loads at 1, from ``signoff sim signoff/pll.toml supply`` at each corner, run at
-commit 47677d9 (the bench is unchanged since).
+commit 43cf4dc. A run at ss with every wire load doubled (``-D wire=2``, commit 3f07d9b) gave 0.071%
+and 21.0 ps.
 
 .. list-table::
    :header-rows: 1
@@ -120,9 +121,9 @@ commit 47677d9 (the bench is unchanged since).
      - −170
      - −60
    * - CPU time (s)
-     - 97
-     - 99
-     - 123
+     - 95
+     - 96
+     - 108
 
 Row supply_step is met at every corner, with the least margin at vmid + 100 mV at ss. Row
 supply_fast_step is missed at every corner and stands in signoff/pending. A rising supply slows the
