@@ -216,9 +216,9 @@ Run time
 Time step at 2 GHz
    With 7 or 10 ps steps at 2 GHz ngspice stopped on a too-small step at ff and 0 °C, at different
    times in different runs, also with source edges of five steps and with gear integration. A
-   rerun at 5 ps after such a stop would hide the stop from the log that sign-off reads. The
-   divider bench therefore caps the step at 5 ps at ff and at 10 ps elsewhere, where no stop was
-   seen in eight runs.
+   rerun at 5 ps after such a stop was tried, and sign-off counted the logged stop as a failed
+   run. The divider bench therefore caps the step at 5 ps at ff and at 10 ps elsewhere, where no stop was
+   seen in more than twenty runs at tt and ss, with wire loads at 1 and 2.
 
 First period at high frequency
    With every wire load doubled, at ss and 105 °C and 8.0 GHz, the first judged period counted 11
