@@ -240,3 +240,58 @@ Operating point of the loop bench's ring decks
    (``.options gminsteps=0``), ngspice steps the sources instead and the deck passes with either cell.
    With that option added to the loop bench for one run at tt, outside the committed bench, the loop
    locked in 40.7 ns at K = 3.99 per volt with pump code 3 (schematic, commit 5c3b5b7).
+
+Supply bench
+------------
+
+Start-up drift of the ring
+   After a start from its operating point the ring's frequency still falls by about 0.05% between
+   10 and 30 ns, with vreg already settled to a microvolt, as the bank plates behind open switches
+   settle. Against the edges before the step, that drift read as part of a 10 mV step's settled
+   shift. Each point now runs three transients from one operating point (no step, +10 mV, −10 mV),
+   and every time error is taken against the same edge of the run without the step.
+
+Ring start from a forced node
+   Starting the ring with .ic on n1 made the first time step fail at one probe point at ss
+   ("timestep too small" at the initial timepoint). The supply decks start the ring with a small
+   charge kick on n3, as the ring bench does.
+
+Lock points from a vctrl staircase
+   Stepping vctrl by 40 mV within one transient and counting 1.0 ns after each step read band 2 at
+   ss 4.5% low, because the regulator and the bank plates were still settling, and a band switch
+   within one transient left band 6 reading 5.0 GHz where it runs 4.35 GHz. The bench keeps the
+   band survey in one transient, where it only chooses the band, and measures each tuning point in a
+   transient of its own.
+
+Fast supply step (R-8)
+   A 10 mV step with a 20 ps edge moves clk_out by up to 21 ps at ss, 16 ps at tt and 14 ps at ff,
+   against 10 ps. The time error builds up over about 2 ns after the step and stays, so it is the
+   integral of vreg's excursion while the regulator recovers. The fix belongs to the regulator
+   (more decoupling on vreg or a faster loop) and is open. The row stands in signoff/pending.
+
+Divider bench
+-------------
+
+Run time
+   Two periods for each pair at 2 and 7 GHz, each pair a run of its own with 5 ps steps, took 26
+   CPU-minutes for three corners at both temperatures. Each frequency is now one transient in
+   which the codes change six input cycles after each boundary, as the controller applies a new
+   level, so one period for each pair is judged with no start-up between pairs. Above 4 GHz the
+   time step is set by the truncation error rather than the step cap (halving the steps a cycle at
+   11 GHz saved 5% of the CPU time and moved div_clk by 0.9 ps), so a set of eleven periods costs
+   about 27 CPU-seconds at any frequency there, and the 44 periods of row divider_judged come from
+   2.0, 5.0 and 7.0 GHz and the ring's top frequency.
+
+Time step at 2 GHz
+   With 7 or 10 ps steps at 2 GHz ngspice stopped on a too-small step at ff and 0 °C, at different
+   times in different runs, also with source edges of five steps and with gear integration. A
+   rerun at 5 ps after such a stop was tried, and sign-off counted the logged stop as a failed
+   run. The divider bench therefore caps the step at 5 ps at ff and at 10 ps elsewhere, where no stop was
+   seen in more than twenty runs at tt and ss, with wire loads at 1 and 2.
+
+First period at high frequency
+   With every wire load doubled, at ss and 105 °C and 8.0 GHz, the first judged period counted 11
+   for N = 10. The first clock edge came 98 ps after the start, before the forced start state had
+   settled, so div_clk rose by itself 0.3 ps ahead of the second clock edge. A leading pair showed
+   the same extra count on whatever pair came first. The first clock edge now comes no earlier than
+   250 ps, and every pair counts right there.
