@@ -1,9 +1,8 @@
-regulator bench: vctrl sweep under the ring load, supply rejection and bandwidth
+regulator bench: vctrl sweep under the ring load
 
 * the ring is a switching load, so each vctrl step is held for 6 ns and its figures
-* are averaged over the last 3 ns of the step rather than taken from .dc. both
-* transients start from zero (uic): an operating point of the whole deck with the
-* ring in it does not converge reliably.
+* are averaged over the last 3 ns of the step rather than taken from .dc. the
+* steps and the noise run on copies in a deck of their own (benches/regulator.py).
 
 vdd vdd 0 {vdd}
 ven ven 0 {vdd}
@@ -36,50 +35,13 @@ Cw_clk_out clk_out 0 {1f*wire}
 Cw_clk_div clk_div 0 {1f*wire}
 Cw_prescaled prescaled 0 {1f*wire}
 
-* small-signal copies at vctrl = 0.20, 0.35 and 0.50 V, each loaded by the ring's
-* dynamic resistance from the sweep: a 10 mV supply step at 20 ns and a 5 mV vctrl
-* step at 45 ns give the transfers by Fourier transform in the post script
-vdd_step020 vdd_step020 0 pwl(0 {vdd} 20n {vdd} 20.02n {vdd+0.01})
-vctrl_step020 vctrl_step020 0 pwl(0 0.20 45n 0.20 45.02n 0.205)
-xbias_step020 vdd_step020 0 vdd_step020 0 0 cp_step020 ota_step020 vmid_step020 vcal_step020 bias
-Ncp_step020 cp_step020 cp_step020 0 0 nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7 ; stands in for the pump's bias diode
-xreg_step020 vdd_step020 0 vdd_step020 ota_step020 vctrl_step020 vreg_step020 regulator
-Rload_step020 vreg_step020 0 1k
-Cw_vreg_step020 vreg_step020 0 {1f*wire}
-Cw_ota_step020 ota_step020 0 {1f*wire}
-Cw_cp_step020 cp_step020 0 {1f*wire}
-Cw_vctrl_step020 vctrl_step020 0 {1f*wire}
-
-vdd_step035 vdd_step035 0 pwl(0 {vdd} 20n {vdd} 20.02n {vdd+0.01})
-vctrl_step035 vctrl_step035 0 pwl(0 0.35 45n 0.35 45.02n 0.355)
-xbias_step035 vdd_step035 0 vdd_step035 0 0 cp_step035 ota_step035 vmid_step035 vcal_step035 bias
-Ncp_step035 cp_step035 cp_step035 0 0 nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7 ; stands in for the pump's bias diode
-xreg_step035 vdd_step035 0 vdd_step035 ota_step035 vctrl_step035 vreg_step035 regulator
-Rload_step035 vreg_step035 0 1k
-Cw_vreg_step035 vreg_step035 0 {1f*wire}
-Cw_ota_step035 ota_step035 0 {1f*wire}
-Cw_cp_step035 cp_step035 0 {1f*wire}
-Cw_vctrl_step035 vctrl_step035 0 {1f*wire}
-
-vdd_step050 vdd_step050 0 pwl(0 {vdd} 20n {vdd} 20.02n {vdd+0.01})
-vctrl_step050 vctrl_step050 0 pwl(0 0.50 45n 0.50 45.02n 0.505)
-xbias_step050 vdd_step050 0 vdd_step050 0 0 cp_step050 ota_step050 vmid_step050 vcal_step050 bias
-Ncp_step050 cp_step050 cp_step050 0 0 nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7 ; stands in for the pump's bias diode
-xreg_step050 vdd_step050 0 vdd_step050 ota_step050 vctrl_step050 vreg_step050 regulator
-Rload_step050 vreg_step050 0 1k
-Cw_vreg_step050 vreg_step050 0 {1f*wire}
-Cw_ota_step050 ota_step050 0 {1f*wire}
-Cw_cp_step050 cp_step050 0 {1f*wire}
-Cw_vctrl_step050 vctrl_step050 0 {1f*wire}
-
-.options method=trap
 .control
 set wr_singlescale
 set wr_vecnames
 
 * sweep
 save v(vctrl) v(vreg) v(xreg.pass_mid) i(vring) @n.xreg.npass_b[vdssat]
-tran 4p 48n 0 4p uic
+tran 4p 48n 0 4p
 * margin of the lower, saturated half of the stacked pass device
 let vsd = v(xreg.pass_mid) - v(vreg)
 let vdsat = @n.xreg.npass_b[vdssat]
@@ -104,16 +66,5 @@ let rload_020 = (v1 - v0) / (i1 - i0)
 let rload_035 = (v4 - v2) / (i4 - i2)
 let rload_050 = (v6 - v5) / (i6 - i5)
 echo ring dynamic resistance $&rload_020 $&rload_035 $&rload_050 ohm
-alter rload_step020 = $&rload_020
-alter rload_step035 = $&rload_035
-alter rload_step050 = $&rload_050
-
-* steps on the copies, ring and regulator under test switched off
-alter ven dc = 0
-alter rsplit = 1g
-save v(vdd_step020) v(vctrl_step020) v(vreg_step020) v(vdd_step035) v(vctrl_step035) v(vreg_step035) v(vdd_step050) v(vctrl_step050) v(vreg_step050)
-tran 20p 70n 0 20p uic
-linearize
-wrdata steps.txt v(vdd_step020) v(vctrl_step020) v(vreg_step020) v(vdd_step035) v(vctrl_step035) v(vreg_step035) v(vdd_step050) v(vctrl_step050) v(vreg_step050)
 .endc
 .end

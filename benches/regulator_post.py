@@ -13,8 +13,9 @@ HOLD = 6e-9
 WINDOW = 3e-9
 LOADS = ["020", "035", "050"]
 SUPPLY_STEP = 20e-9
-CONTROL_STEP = 45e-9
+CONTROL_STEP = 120e-9
 LOOP_FREQUENCY = 11.4e6
+NOISE_BAND = (100e3, 100e6)
 
 
 def window_means(columns, names):
@@ -63,6 +64,27 @@ def bandwidth(frequencies, response):
     return 10 ** (np.log10(frequencies[lower]) + share * np.log10(frequencies[upper] / frequencies[lower]))
 
 
+def noise_density(frequency, spectrum, band=NOISE_BAND):
+    """RMS density of a one-sided noise spectrum (V/rtHz) over band, in V/rtHz.
+
+    The power is integrated by the trapezoid rule and spread over the band, so the figure is
+    the flat density that carries the same power.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    spectrum = np.asarray(spectrum, dtype=float)
+    low, high = band
+    if frequency.shape != spectrum.shape or frequency.ndim != 1 or len(frequency) < 10:
+        raise MeasureError("a noise spectrum needs ten or more points, one density for each frequency")
+    if not (np.all(np.isfinite(spectrum)) and np.all(spectrum >= 0)):
+        raise MeasureError("the noise spectrum holds a negative or non-finite density")
+    if frequency[0] > low * 1.001 or frequency[-1] < high * 0.999:
+        raise MeasureError(f"the noise spectrum spans {frequency[0]:.3g} to {frequency[-1]:.3g} Hz, "
+                           f"not {low:.3g} to {high:.3g} Hz")
+    inside = (frequency >= low * 0.999) & (frequency <= high * 1.001)
+    power = np.trapezoid(spectrum[inside] ** 2, frequency[inside])
+    return float(np.sqrt(power / (frequency[inside][-1] - frequency[inside][0])))
+
+
 def main():
     run = Path(os.environ["SIGNOFF_DIR"])
     sweep = load_wrdata(run / "sweep.txt")
@@ -95,6 +117,12 @@ def main():
         lag = transfer(time, ctrl, vreg, CONTROL_STEP - 1e-9, time[-1], np.array([1e3, LOOP_FREQUENCY]))
         lags.append(-np.degrees(np.angle(lag[1] / lag[0])))
 
+    noise = load_wrdata(run / "noise.txt")
+    if "frequency" not in noise or "onoise_spectrum" not in noise:
+        raise MeasureError("noise.txt needs the columns frequency and onoise_spectrum")
+    density = noise_density(noise["frequency"], noise["onoise_spectrum"])
+    spot = np.interp([1e6, 10e6], noise["frequency"], noise["onoise_spectrum"])
+
     for point, vreg, ratio, pad, current in zip(POINTS, means["v(vreg)"], gain, margin, means["iring"]):
         print(f"vctrl {point:.2f} V: vreg {vreg:.4f} V, gain {ratio:.4f}, margin {pad:.1f} mV, ring {1e3 * current:.3f} mA")
     for load, bw, dc, low, lag in zip(LOADS, bandwidths, rejection_dc, rejection_1mhz, lags):
@@ -108,6 +136,9 @@ def main():
     print(f"psrr_db_1mhz = {min(rejection_1mhz):.1f}")
     print(f"bw_mhz = {min(bandwidths) / 1e6:.1f}")
     print(f"lag_11mhz_deg = {max(lags):.2f}")
+    print(f"vreg_noise_nv = {1e9 * density:.3f}")
+    print(f"vreg_noise_1mhz_nv = {1e9 * spot[0]:.3f}")
+    print(f"vreg_noise_10mhz_nv = {1e9 * spot[1]:.3f}")
 
 
 if __name__ == "__main__":

@@ -49,19 +49,19 @@ Nn1 n2 n1 sn1 vss nmos_slvt l=20n nfin=192 asej=1.92e-13 adej=1.92e-13 psej=1.04
 Cfix1 n2 vss {5.5f*cscale}
 * bank, unit k switched in while band < k, 1.16 a band
 Cb1_1 n2 c1_1 {21.7f*cscale}
-Nsw1_1 c1_1 t1 vss vss nmos_lvt l=20n nfin=25 asej=2.5e-14 adej=2.5e-14 psej=1.42e-06 pdej=1.42e-06 ; ron*c near 4 ps
+Nsw1_1 c1_1 t1 vss vss nmos_lvt l=20n nfin=50 asej=5e-14 adej=5e-14 psej=2.77e-06 pdej=2.77e-06 ; ron*c near 2 ps, keeps the bank's own drift with temperature small
 Cb1_2 n2 c1_2 {18.9f*cscale}
-Nsw1_2 c1_2 t2 vss vss nmos_lvt l=20n nfin=22 asej=2.2e-14 adej=2.2e-14 psej=1.258e-06 pdej=1.258e-06 ; ron*c near 4 ps
+Nsw1_2 c1_2 t2 vss vss nmos_lvt l=20n nfin=44 asej=4.4e-14 adej=4.4e-14 psej=2.446e-06 pdej=2.446e-06 ; ron*c near 2 ps, keeps the bank's own drift with temperature small
 Cb1_3 n2 c1_3 {16.4f*cscale}
-Nsw1_3 c1_3 t3 vss vss nmos_lvt l=20n nfin=19 asej=1.9e-14 adej=1.9e-14 psej=1.096e-06 pdej=1.096e-06 ; ron*c near 4 ps
+Nsw1_3 c1_3 t3 vss vss nmos_lvt l=20n nfin=38 asej=3.8e-14 adej=3.8e-14 psej=2.122e-06 pdej=2.122e-06 ; ron*c near 2 ps, keeps the bank's own drift with temperature small
 Cb1_4 n2 c1_4 {14.4f*cscale}
-Nsw1_4 c1_4 t4 vss vss nmos_lvt l=20n nfin=17 asej=1.7e-14 adej=1.7e-14 psej=9.88e-07 pdej=9.88e-07 ; ron*c near 4 ps
+Nsw1_4 c1_4 t4 vss vss nmos_lvt l=20n nfin=34 asej=3.4e-14 adej=3.4e-14 psej=1.906e-06 pdej=1.906e-06 ; ron*c near 2 ps, keeps the bank's own drift with temperature small
 Cb1_5 n2 c1_5 {12.7f*cscale}
-Nsw1_5 c1_5 t5 vss vss nmos_lvt l=20n nfin=15 asej=1.5e-14 adej=1.5e-14 psej=8.8e-07 pdej=8.8e-07 ; ron*c near 4 ps
+Nsw1_5 c1_5 t5 vss vss nmos_lvt l=20n nfin=30 asej=3e-14 adej=3e-14 psej=1.69e-06 pdej=1.69e-06 ; ron*c near 2 ps, keeps the bank's own drift with temperature small
 Cb1_6 n2 c1_6 {11.3f*cscale}
-Nsw1_6 c1_6 t6 vss vss nmos_lvt l=20n nfin=13 asej=1.3e-14 adej=1.3e-14 psej=7.72e-07 pdej=7.72e-07 ; ron*c near 4 ps
+Nsw1_6 c1_6 t6 vss vss nmos_lvt l=20n nfin=26 asej=2.6e-14 adej=2.6e-14 psej=1.474e-06 pdej=1.474e-06 ; ron*c near 2 ps, keeps the bank's own drift with temperature small
 Cb1_7 n2 c1_7 {10.2f*cscale}
-Nsw1_7 c1_7 t7 vss vss nmos_lvt l=20n nfin=12 asej=1.2e-14 adej=1.2e-14 psej=7.18e-07 pdej=7.18e-07 ; ron*c near 4 ps
+Nsw1_7 c1_7 t7 vss vss nmos_lvt l=20n nfin=24 asej=2.4e-14 adej=2.4e-14 psej=1.366e-06 pdej=1.366e-06 ; ron*c near 2 ps, keeps the bank's own drift with temperature small
 
 * stage 2, n2 to n3
 Rp2 vreg sp2 {180*rscale} ; about a third of the stage delay
@@ -70,19 +70,19 @@ Np2 n3 n2 sp2 vreg pmos_slvt l=20n nfin=256 asej=2.56e-13 adej=2.56e-13 psej=1.3
 Nn2 n3 n2 sn2 vss nmos_slvt l=20n nfin=192 asej=1.92e-13 adej=1.92e-13 psej=1.044e-05 pdej=1.044e-05 ; p/n 4:3 for balanced edges, sets band 7 near 6.1 GHz
 Cfix2 n3 vss {5.5f*cscale}
 Cb2_1 n3 c2_1 {21.7f*cscale}
-Nsw2_1 c2_1 t1 vss vss nmos_lvt l=20n nfin=25 asej=2.5e-14 adej=2.5e-14 psej=1.42e-06 pdej=1.42e-06 ; ron*c near 4 ps
+Nsw2_1 c2_1 t1 vss vss nmos_lvt l=20n nfin=50 asej=5e-14 adej=5e-14 psej=2.77e-06 pdej=2.77e-06 ; ron*c near 2 ps, keeps the bank's own drift with temperature small
 Cb2_2 n3 c2_2 {18.9f*cscale}
-Nsw2_2 c2_2 t2 vss vss nmos_lvt l=20n nfin=22 asej=2.2e-14 adej=2.2e-14 psej=1.258e-06 pdej=1.258e-06 ; ron*c near 4 ps
+Nsw2_2 c2_2 t2 vss vss nmos_lvt l=20n nfin=44 asej=4.4e-14 adej=4.4e-14 psej=2.446e-06 pdej=2.446e-06 ; ron*c near 2 ps, keeps the bank's own drift with temperature small
 Cb2_3 n3 c2_3 {16.4f*cscale}
-Nsw2_3 c2_3 t3 vss vss nmos_lvt l=20n nfin=19 asej=1.9e-14 adej=1.9e-14 psej=1.096e-06 pdej=1.096e-06 ; ron*c near 4 ps
+Nsw2_3 c2_3 t3 vss vss nmos_lvt l=20n nfin=38 asej=3.8e-14 adej=3.8e-14 psej=2.122e-06 pdej=2.122e-06 ; ron*c near 2 ps, keeps the bank's own drift with temperature small
 Cb2_4 n3 c2_4 {14.4f*cscale}
-Nsw2_4 c2_4 t4 vss vss nmos_lvt l=20n nfin=17 asej=1.7e-14 adej=1.7e-14 psej=9.88e-07 pdej=9.88e-07 ; ron*c near 4 ps
+Nsw2_4 c2_4 t4 vss vss nmos_lvt l=20n nfin=34 asej=3.4e-14 adej=3.4e-14 psej=1.906e-06 pdej=1.906e-06 ; ron*c near 2 ps, keeps the bank's own drift with temperature small
 Cb2_5 n3 c2_5 {12.7f*cscale}
-Nsw2_5 c2_5 t5 vss vss nmos_lvt l=20n nfin=15 asej=1.5e-14 adej=1.5e-14 psej=8.8e-07 pdej=8.8e-07 ; ron*c near 4 ps
+Nsw2_5 c2_5 t5 vss vss nmos_lvt l=20n nfin=30 asej=3e-14 adej=3e-14 psej=1.69e-06 pdej=1.69e-06 ; ron*c near 2 ps, keeps the bank's own drift with temperature small
 Cb2_6 n3 c2_6 {11.3f*cscale}
-Nsw2_6 c2_6 t6 vss vss nmos_lvt l=20n nfin=13 asej=1.3e-14 adej=1.3e-14 psej=7.72e-07 pdej=7.72e-07 ; ron*c near 4 ps
+Nsw2_6 c2_6 t6 vss vss nmos_lvt l=20n nfin=26 asej=2.6e-14 adej=2.6e-14 psej=1.474e-06 pdej=1.474e-06 ; ron*c near 2 ps, keeps the bank's own drift with temperature small
 Cb2_7 n3 c2_7 {10.2f*cscale}
-Nsw2_7 c2_7 t7 vss vss nmos_lvt l=20n nfin=12 asej=1.2e-14 adej=1.2e-14 psej=7.18e-07 pdej=7.18e-07 ; ron*c near 4 ps
+Nsw2_7 c2_7 t7 vss vss nmos_lvt l=20n nfin=24 asej=2.4e-14 adej=2.4e-14 psej=1.366e-06 pdej=1.366e-06 ; ron*c near 2 ps, keeps the bank's own drift with temperature small
 
 * stage 3, n3 to n1
 Rp3 vreg sp3 {180*rscale} ; about a third of the stage delay
@@ -91,19 +91,19 @@ Np3 n1 n3 sp3 vreg pmos_slvt l=20n nfin=256 asej=2.56e-13 adej=2.56e-13 psej=1.3
 Nn3 n1 n3 sn3 vss nmos_slvt l=20n nfin=192 asej=1.92e-13 adej=1.92e-13 psej=1.044e-05 pdej=1.044e-05 ; p/n 4:3 for balanced edges, sets band 7 near 6.1 GHz
 Cfix3 n1 vss {5.5f*cscale}
 Cb3_1 n1 c3_1 {21.7f*cscale}
-Nsw3_1 c3_1 t1 vss vss nmos_lvt l=20n nfin=25 asej=2.5e-14 adej=2.5e-14 psej=1.42e-06 pdej=1.42e-06 ; ron*c near 4 ps
+Nsw3_1 c3_1 t1 vss vss nmos_lvt l=20n nfin=50 asej=5e-14 adej=5e-14 psej=2.77e-06 pdej=2.77e-06 ; ron*c near 2 ps, keeps the bank's own drift with temperature small
 Cb3_2 n1 c3_2 {18.9f*cscale}
-Nsw3_2 c3_2 t2 vss vss nmos_lvt l=20n nfin=22 asej=2.2e-14 adej=2.2e-14 psej=1.258e-06 pdej=1.258e-06 ; ron*c near 4 ps
+Nsw3_2 c3_2 t2 vss vss nmos_lvt l=20n nfin=44 asej=4.4e-14 adej=4.4e-14 psej=2.446e-06 pdej=2.446e-06 ; ron*c near 2 ps, keeps the bank's own drift with temperature small
 Cb3_3 n1 c3_3 {16.4f*cscale}
-Nsw3_3 c3_3 t3 vss vss nmos_lvt l=20n nfin=19 asej=1.9e-14 adej=1.9e-14 psej=1.096e-06 pdej=1.096e-06 ; ron*c near 4 ps
+Nsw3_3 c3_3 t3 vss vss nmos_lvt l=20n nfin=38 asej=3.8e-14 adej=3.8e-14 psej=2.122e-06 pdej=2.122e-06 ; ron*c near 2 ps, keeps the bank's own drift with temperature small
 Cb3_4 n1 c3_4 {14.4f*cscale}
-Nsw3_4 c3_4 t4 vss vss nmos_lvt l=20n nfin=17 asej=1.7e-14 adej=1.7e-14 psej=9.88e-07 pdej=9.88e-07 ; ron*c near 4 ps
+Nsw3_4 c3_4 t4 vss vss nmos_lvt l=20n nfin=34 asej=3.4e-14 adej=3.4e-14 psej=1.906e-06 pdej=1.906e-06 ; ron*c near 2 ps, keeps the bank's own drift with temperature small
 Cb3_5 n1 c3_5 {12.7f*cscale}
-Nsw3_5 c3_5 t5 vss vss nmos_lvt l=20n nfin=15 asej=1.5e-14 adej=1.5e-14 psej=8.8e-07 pdej=8.8e-07 ; ron*c near 4 ps
+Nsw3_5 c3_5 t5 vss vss nmos_lvt l=20n nfin=30 asej=3e-14 adej=3e-14 psej=1.69e-06 pdej=1.69e-06 ; ron*c near 2 ps, keeps the bank's own drift with temperature small
 Cb3_6 n1 c3_6 {11.3f*cscale}
-Nsw3_6 c3_6 t6 vss vss nmos_lvt l=20n nfin=13 asej=1.3e-14 adej=1.3e-14 psej=7.72e-07 pdej=7.72e-07 ; ron*c near 4 ps
+Nsw3_6 c3_6 t6 vss vss nmos_lvt l=20n nfin=26 asej=2.6e-14 adej=2.6e-14 psej=1.474e-06 pdej=1.474e-06 ; ron*c near 2 ps, keeps the bank's own drift with temperature small
 Cb3_7 n1 c3_7 {10.2f*cscale}
-Nsw3_7 c3_7 t7 vss vss nmos_lvt l=20n nfin=12 asej=1.2e-14 adej=1.2e-14 psej=7.18e-07 pdej=7.18e-07 ; ron*c near 4 ps
+Nsw3_7 c3_7 t7 vss vss nmos_lvt l=20n nfin=24 asej=2.4e-14 adej=2.4e-14 psej=1.366e-06 pdej=1.366e-06 ; ron*c near 2 ps, keeps the bank's own drift with temperature small
 
 Cw_t1_a t1_a vss {0.15f*wire}
 Cw_t1_b t1_b vss {0.15f*wire}

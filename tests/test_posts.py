@@ -237,20 +237,38 @@ def regulator_sweep(folder, gains=REGULATOR_GAINS, margins=REGULATOR_MARGINS, cu
     write_wrdata(folder / "sweep.txt", columns)
 
 
-def regulator_steps(folder, bandwidths=REGULATOR_BANDWIDTHS, supply=REGULATOR_SUPPLY, stop=70e-9,
+def regulator_steps(folder, bandwidths=REGULATOR_BANDWIDTHS, supply=REGULATOR_SUPPLY,
+                    stop=regulator_post.CONTROL_STEP + 25e-9,
                     control_step=5e-3, supply_step=0.01):
     time = grid(stop, 20e-12)
     columns = {"time": time}
     for load, control, bandwidth, (settled, peak) in zip(regulator_post.LOADS, (0.20, 0.35, 0.50), bandwidths,
                                                          supply):
         tau = 1 / (2 * np.pi * bandwidth)
-        ripple = supply_step * ((settled + peak) * first_order(time, 20e-9, 20e-12, 0)
-                                - peak * first_order(time, 20e-9, 20e-12, SUPPLY_TAU))
-        columns[f"v(vdd_step{load})"] = 0.7 + supply_step * first_order(time, 20e-9, 20e-12, 0)
-        columns[f"v(vctrl_step{load})"] = control + control_step * first_order(time, 45e-9, 20e-12, 0)
-        closed = control + control_step * first_order(time, 45e-9, 20e-12, tau)
+        supply_at, control_at = regulator_post.SUPPLY_STEP, regulator_post.CONTROL_STEP
+        ripple = supply_step * ((settled + peak) * first_order(time, supply_at, 20e-12, 0)
+                                - peak * first_order(time, supply_at, 20e-12, SUPPLY_TAU))
+        columns[f"v(vdd_step{load})"] = 0.7 + supply_step * first_order(time, supply_at, 20e-12, 0)
+        columns[f"v(vctrl_step{load})"] = control + control_step * first_order(time, control_at, 20e-12, 0)
+        closed = control + control_step * first_order(time, control_at, 20e-12, tau)
         columns[f"v(vreg_step{load})"] = 1.05 * closed + ripple
     write_wrdata(folder / "steps.txt", columns)
+
+
+def regulator_noise(folder, flat=3e-9, corner=1e6, stop=100e6, drop=None):
+    """Flat density with a 1/f rise below corner, written as the regulator bench writes it."""
+    frequency = np.logspace(5, np.log10(stop), 61)
+    columns = {"frequency": frequency, "onoise_spectrum": flat * np.sqrt(1 + corner / frequency)}
+    if drop:
+        del columns[drop]
+    write_wrdata(folder / "noise.txt", columns)
+
+
+def noise_expected(flat=3e-9, corner=1e6):
+    # power of flat^2 (1 + corner/f) from 100 kHz to 100 MHz, spread over the band
+    power = flat ** 2 * ((100e6 - 100e3) + corner * np.log(1000))
+    return {"vreg_noise_nv": 1e9 * np.sqrt(power / (100e6 - 100e3)),
+            "vreg_noise_1mhz_nv": 1e9 * flat * np.sqrt(2), "vreg_noise_10mhz_nv": 1e9 * flat * np.sqrt(1.1)}
 
 
 def rejection_db(settled, peak, frequency):
@@ -267,7 +285,7 @@ def expected_regulator(gains=REGULATOR_GAINS, margins=REGULATOR_MARGINS, current
             "psrr_db_dc": min(-20 * np.log10(settled) for settled, _ in supply),
             "psrr_db_1mhz": min(rejection_db(settled, peak, 1e6) for settled, peak in supply),
             "bw_mhz": min(bandwidths) * np.sqrt(10 ** 0.3 - 1) / 1e6,
-            "lag_11mhz_deg": max(np.degrees(np.arctan(11.4e6 / bandwidth)) for bandwidth in bandwidths)}
+            "lag_11mhz_deg": max(np.degrees(np.arctan(11.4e6 / bandwidth)) for bandwidth in bandwidths)} | noise_expected()
 
 
 def check_regulator(found, expected):
@@ -278,6 +296,8 @@ def check_regulator(found, expected):
         assert found[name] == pytest.approx(expected[name], abs=0.15), name
     assert found["ring_max_ma"] == pytest.approx(expected["ring_max_ma"], abs=2e-3)
     assert found["bw_mhz"] == pytest.approx(expected["bw_mhz"], rel=0.01)
+    for name in ("vreg_noise_nv", "vreg_noise_1mhz_nv", "vreg_noise_10mhz_nv"):
+        assert found[name] == pytest.approx(expected[name], rel=0.01), name
 
 
 def test_regulator_bandwidth_of_a_single_pole():
@@ -304,6 +324,7 @@ def test_regulator_figures(tmp_path, monkeypatch, capsys, order):
     loads = {"bandwidths": REGULATOR_BANDWIDTHS[order], "supply": REGULATOR_SUPPLY[order]}
     regulator_sweep(tmp_path, **values)
     regulator_steps(tmp_path, **loads)
+    regulator_noise(tmp_path)
     found = run_main(regulator_post, tmp_path, monkeypatch, capsys)
     check_regulator(found, expected_regulator(**values, **loads))
 
@@ -311,6 +332,7 @@ def test_regulator_figures(tmp_path, monkeypatch, capsys, order):
 def test_regulator_script(tmp_path):
     regulator_sweep(tmp_path)
     regulator_steps(tmp_path)
+    regulator_noise(tmp_path)
     code, found, _ = run_script("regulator_post.py", tmp_path)
     assert code == 0
     check_regulator(found, expected_regulator())
@@ -322,7 +344,7 @@ def test_regulator_script(tmp_path):
     ({"stop": 40e-9}, {}),
     ({"drop": "vdsat"}, {}),
     ({"points": (0.20, 0.25, 0.30, 0.36, 0.40, 0.45, 0.50)}, {}),
-    ({}, {"stop": 60e-9}),
+    ({}, {"stop": regulator_post.CONTROL_STEP + 15e-9}),
     ({}, {"control_step": 0.0}),
     ({}, {"supply_step": 0.0}),
     ({}, {"bandwidths": (300e6, 5e6, 250e6)}),
@@ -331,12 +353,52 @@ def test_regulator_script(tmp_path):
 def test_regulator_rejects_bad_runs(tmp_path, monkeypatch, capsys, sweep, steps):
     regulator_sweep(tmp_path, **sweep)
     regulator_steps(tmp_path, **steps)
+    regulator_noise(tmp_path)
     with pytest.raises(MeasureError):
         run_main(regulator_post, tmp_path, monkeypatch, capsys)
 
 
 def test_regulator_rejects_a_missing_sweep(tmp_path, monkeypatch, capsys):
     regulator_steps(tmp_path)
+    regulator_noise(tmp_path)
+    with pytest.raises(MeasureError):
+        run_main(regulator_post, tmp_path, monkeypatch, capsys)
+
+
+def test_regulator_noise_density_of_known_spectra():
+    frequency = np.logspace(5, 8, 61)
+    assert regulator_post.noise_density(frequency, np.full(61, 4e-9)) == pytest.approx(4e-9, rel=1e-9)
+    # a 1/f^2 power spectrum, 10 nV/rtHz at 1 MHz, integrates to 1e-16 * 1e12 * (1/1e5 - 1/1e8)
+    shaped = 10e-9 * 1e6 / frequency
+    expected = np.sqrt(1e-16 * 1e12 * (1e-5 - 1e-8) / (1e8 - 1e5))
+    assert regulator_post.noise_density(frequency, shaped) == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("change", ["short", "negative", "nan", "few", "unequal"])
+def test_regulator_noise_density_rejects_bad_spectra(change):
+    frequency = np.logspace(5, 8, 61)
+    spectrum = np.full(61, 4e-9)
+    if change == "short":
+        frequency = np.logspace(5, 7, 61)
+    elif change == "negative":
+        spectrum[30] = -1e-9
+    elif change == "nan":
+        spectrum[30] = np.nan
+    elif change == "few":
+        frequency, spectrum = frequency[::10], spectrum[::10]
+    else:
+        spectrum = spectrum[:-1]
+    with pytest.raises(MeasureError):
+        regulator_post.noise_density(frequency, spectrum)
+
+
+@pytest.mark.parametrize("noise", [{"stop": 10e6}, {"drop": "onoise_spectrum"}, None],
+                         ids=["spectrum stops at 10 MHz", "no spectrum column", "no noise file"])
+def test_regulator_rejects_a_bad_noise_run(tmp_path, monkeypatch, capsys, noise):
+    regulator_sweep(tmp_path)
+    regulator_steps(tmp_path)
+    if noise is not None:
+        regulator_noise(tmp_path, **noise)
     with pytest.raises(MeasureError):
         run_main(regulator_post, tmp_path, monkeypatch, capsys)
 
