@@ -10,78 +10,29 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import ring_post  # noqa: E402
 from loop import BenchError, LoopBench  # noqa: E402
+from regulator import split_deck  # noqa: E402
 
 TEMPERATURES = (0, 105)
 BANDS = range(8)
-# the lvt sensor diode falls about 37 mV from 0 to 105 C at every corner
+# the lvt sensor diode falls 35 to 37 mV from 0 to 105 C
 SENSOR_DROP = 0.02
 COLUMNS = ["v(clk_out)", "v(vreg)", "v(sense)", "i(vsense_ring)", "i(vsense_buffer)"]
 
-BODY = """\
-vdd vdd 0 {vdd}
-vdrv vdrv 0 {vdd}
-
-* supplies measured apart
-vsense_ring vdd vdd_ring 0
-vsense_buffer vdd vdd_buffer 0
-
-* stimulus
-vctrl vctrl 0 {vdd/2}
-
-* band code through two inverters each
-vband2 band2_in 0 0
-vband1 band1_in 0 0
-vband0 band0_in 0 0
-Nd2a_p band2_mid band2_in vdrv vdrv pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7
-Nd2a_n band2_mid band2_in 0 0 nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7
-Nd2b_p band2 band2_mid vdrv vdrv pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7
-Nd2b_n band2 band2_mid 0 0 nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7
-Nd1a_p band1_mid band1_in vdrv vdrv pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7
-Nd1a_n band1_mid band1_in 0 0 nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7
-Nd1b_p band1 band1_mid vdrv vdrv pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7
-Nd1b_n band1 band1_mid 0 0 nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7
-Nd0a_p band0_mid band0_in vdrv vdrv pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7
-Nd0a_n band0_mid band0_in 0 0 nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7
-Nd0b_p band0 band0_mid vdrv vdrv pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7
-Nd0b_n band0 band0_mid 0 0 nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7
-
-* blocks under test
-xbias vdd 0 vdd 0 0 ibias_cp ibias_ota vmid vcal bias
-Ncp_diode ibias_cp ibias_cp 0 0 nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7 ; stands in for the pump's bias diode
-xregulator vdd_ring 0 vdd ibias_ota vctrl vreg regulator
-xring vreg 0 vdd_ring band2 band1 band0 n1 n2 n3 ring
-xbuffer vdd_buffer 0 vreg n1 n2 clk_out clk_div output_buffer
-
-* loads: tile clock and the prescaler in divide-by-4
-Ctile clk_out 0 {20f*cscale}
-xprescaler vdd 0 clk_div vdd q prescaler
-
-* The operating point leaves the ring balanced at its metastable point with the
-* coupling capacitors of the buffer at their mean, so a small charge kick on n3,
-* which the buffer does not see, starts it without a duty-cycle transient.
-ikick 0 n3 pulse(0 100u 20p 5p 5p 20p 1)
-
+RING_DECK = Path(__file__).resolve().parent / "ring.sp"
+SENSOR = """
 * temperature sensor, read back to prove that each run took its temperature
 isense 0 sense 1u
 Nsense sense sense 0 0 nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
-
-* wires between blocks
-Cw_vctrl vctrl 0 {1f*wire}
-Cw_vreg vreg 0 {1f*wire}
-Cw_n1 n1 0 {1f*wire}
-Cw_n2 n2 0 {1f*wire}
-Cw_n3 n3 0 {1f*wire}
-Cw_band2 band2 0 {1f*wire}
-Cw_band1 band1 0 {1f*wire}
-Cw_band0 band0 0 {1f*wire}
-Cw_clk_out clk_out 0 {1f*wire}
-Cw_clk_div clk_div 0 {1f*wire}
-Cw_q q 0 {1f*wire}
-Cw_ibias_cp ibias_cp 0 {1f*wire}
-Cw_ibias_ota ibias_ota 0 {1f*wire}
-Cw_vmid vmid 0 {1f*wire}
-Cw_vcal vcal 0 {1f*wire}
 """
+
+
+def drift_body():
+    """The ring bench's circuit held at mid-rail, with the temperature sensor."""
+    body = split_deck(RING_DECK.read_text())[0]
+    if body.count("\nvctrl vctrl 0 0.2\n") != 1:
+        raise BenchError("the ring deck's vctrl source is not where the drift bench expects it")
+    return body.replace("\nvctrl vctrl 0 0.2\n", "\nvctrl vctrl 0 {vdd/2}\n") + SENSOR
+
 
 # Each temperature overrides the corner's own. The first guess in each band is the
 # last band's frequency, which is lower, and a point whose step proves too coarse
@@ -180,7 +131,7 @@ def main():
     control = CONTROL.format(columns=" ".join(COLUMNS), half=f"{vdd / 2:.6g}", vdd=f"{vdd:.6g}",
                              temperatures=" ".join(str(value) for value in TEMPERATURES)).splitlines()
     try:
-        bench.simulate("drift", BODY, control)
+        bench.simulate("drift", drift_body(), control)
         frequencies, drop = measure_run(folder, vdd)
         cold, hot = (frequencies[temperature] for temperature in TEMPERATURES)
         drifts, worst = drift_figures(cold, hot)

@@ -8,21 +8,21 @@ Ngate_off gate en vdd vdd pmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=2.86e
 
 * error amplifier
 * The input pair is deliberately unequal: an slvt stack on vctrl against a wide rvt
-* device on fb, about 100 times lower in current density, under an slvt cascode.
+* device on fb, about 160 times lower in current density, under an slvt cascode.
 * Its offset is the rvt-slvt threshold step (flat in temperature and nearly flat
-* over process) less n*kT/q*ln(100), so fb sits a little above vctrl at 25 C and
-* about 25 mV below it at 105 C. vreg then falls about 0.4 mV/C at fixed vctrl,
+* over process) less n*kT/q*ln(160), so fb sits near vctrl at 25 C and about
+* 30 mV below it at 105 C. vreg then falls about 0.4 mV/C at fixed vctrl,
 * which cancels most of the ring's own rise with temperature near threshold. The
 * slope is held by the gain rows, since vreg/vctrl may move only between 1.0 and
 * 1.2 from 25 C at tt to 105 C at ss.
 Nbias ibias ibias vss vss nmos_lvt l=20n nfin=32 asej=3.2e-14 adej=3.2e-14 psej=1.798e-6 pdej=1.798e-6 ; 10 uA in weak inversion, so the tail stays in weak inversion too
 * The bias cell's noise reaches vreg through the unequal pair, so the bias node is
-* filtered at about 5 MHz. Its supply dependence takes the same path and offsets
+* filtered at about 10 MHz. Its supply dependence takes the same path and offsets
 * the pass device's own, so the corner must stay well above 1 MHz.
-Cfilter ibias vss {10p*cscale}
+Cfilter ibias vss {5p*cscale} ; about 10 MHz with the diode
 Ntail tail ibias vss vss nmos_lvt l=20n nfin=1280 asej=1.28e-12 adej=1.28e-12 psej=6.919e-5 pdej=6.919e-5 ; 400 uA for about 3 nV/rtHz at vreg, still on at vctrl = 0.20 V
 Nin_fb_a mirror fb in_fb vss nmos_slvt l=20n nfin=4096 asej=4.096e-12 adej=4.096e-12 psej=2.2125e-4 pdej=2.2125e-4 ; cascode, keeps the mirror node's supply swing off the offset device
-Nin_fb_b in_fb fb tail vss nmos_rvt l=20n nfin=20480 asej=2.048e-11 adej=2.048e-11 psej=1.1060e-3 pdej=1.1060e-3 ; sets the offset and its -0.35 mV/C slope
+Nin_fb_b in_fb fb tail vss nmos_rvt l=20n nfin=30720 asej=3.072e-11 adej=3.072e-11 psej=1.6589e-3 pdej=1.6589e-3 ; sets the offset and its -0.37 mV/C slope
 Nin_ctrl_a gate vctrl in_ctrl vss nmos_slvt l=20n nfin=384 asej=3.84e-13 adej=3.84e-13 psej=2.0806e-5 pdej=2.0806e-5 ; stacked for gain, weak inversion at vctrl = 0.20 V
 Nin_ctrl_b in_ctrl vctrl tail vss nmos_slvt l=20n nfin=384 asej=3.84e-13 adej=3.84e-13 psej=2.0806e-5 pdej=2.0806e-5 ; stacked for gain, weak inversion at vctrl = 0.20 V
 Nload_d_a mirror mirror load_d vdd pmos_slvt l=20n nfin=480 asej=4.8e-13 adej=4.8e-13 psej=2.599e-5 pdej=2.599e-5 ; stacked for gain, weak inversion leaves the mirror node room at vctrl = 0.50 V
@@ -33,13 +33,13 @@ Ccomp gate comp {1p*cscale}
 Rzero comp vreg {300*rscale}
 
 * pass device and feedback
-* G = 1 + rtop/rbottom = 1.15 with the pair's offset on top. rtop is kept small because
-* its noise reaches vreg whole, and the divider's 0.4 to 1 mA is the light-load
+* G = 1 + rtop/rbottom = 1.18 with the pair's offset on top. rtop is kept small because
+* its noise reaches vreg whole, and the divider's 0.2 to 0.6 mA is the light-load
 * floor that keeps the pass gate inside the amplifier's swing.
-Npass_a pass_mid gate vdd vdd pmos_slvt l=20n nfin=9600 asej=9.6e-12 adej=9.6e-12 psej=5.1847e-4 pdej=5.1847e-4 ; upper half twice as wide, so the lower half keeps its saturation at vctrl = 0.50 V
-Npass_b vreg gate pass_mid vdd pmos_slvt l=20n nfin=4800 asej=4.8e-12 adej=4.8e-12 psej=2.5927e-4 pdej=2.5927e-4 ; stacked for the output resistance that rejection needs at the top of the window
-Rtop vreg fb {100*rscale}
-Rbottom fb vss {667*rscale}
+Npass_a pass_mid gate vdd vdd pmos_slvt l=20n nfin=14400 asej=1.44e-11 adej=1.44e-11 psej=7.7767e-4 pdej=7.7767e-4 ; upper half twice as wide, so the lower half keeps its saturation at vctrl = 0.50 V
+Npass_b vreg gate pass_mid vdd pmos_slvt l=20n nfin=7200 asej=7.2e-12 adej=7.2e-12 psej=3.8887e-4 pdej=3.8887e-4 ; stacked for the output resistance that rejection needs at the top of the window
+Rtop vreg fb {150*rscale}
+Rbottom fb vss {855*rscale}
 Cdecouple vreg vss {2p*cscale}
 
 Cw_enb enb vss {0.15f*wire}

@@ -133,3 +133,24 @@ signoff/pending under that part's key until the part lands.
      - Measure the band table at both temperatures in one run, choose at one, check that the lock
        vctrl at the other stays inside the window, both ways, and count misses as uncovered levels.
      - Not built yet (model).
+   * - R-9
+     - serious
+     - At mid-rail a band of the first ring ran 26 to 36% faster at 105 °C than at 0 °C, because its
+       devices sit near threshold. A band stored cold then locks hot where K is nearly twice the
+       value the pump code was chosen for, and a mid-rail preset is far from the level.
+     - The regulator's input pair is unequal (an slvt stack on vctrl, a wide rvt device on fb), so
+       vreg falls about 0.4 mV/°C at fixed vctrl. Its gain is 1.14 to 1.18 at 25 °C, which puts the
+       ring near 0.40 V at mid-rail, and the bank switches are twice as wide. The offset is bounded by
+       the gain rows (see the design failure notes).
+     - Bench drift (each band at mid-rail at 0 and 105 °C in one run), row ring_drift at most 10%.
+       Schematic runs at the final design: 9.06% at tt and 9.93% at ss, band 1 the worst. K at
+       mid-rail is 3.5 to 3.8 per volt at ss and 0 °C, 2.8 to 3.0 at 105 °C (bench ring).
+   * - R-12
+     - serious
+     - The regulator gave 11 nV/√Hz at vreg (tt, vctrl 0.35 V, ring as its load), against the 1.0 ps
+       line of the revised jitter budget that needs about 3.4 nV/√Hz.
+     - Amplifier tail from 20 µA to 400 µA in weak inversion, top feedback resistor from 500 Ω to
+       150 Ω, and a 5 pF capacitor on the bias diode. The divider replaces the 0.4 mA bleeder.
+     - Bench regulator prints vreg_noise_nv, the density that carries the noise power from 100 kHz
+       to 100 MHz on the mid-rail copy loaded by the ring's resistance: 3.35 nV/√Hz at tt and
+       4.13 nV/√Hz at ss (schematic).

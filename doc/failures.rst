@@ -171,3 +171,51 @@ Start vctrl off at ss
    At ss the ring bench put the lock vctrl 1.3 mV low, because a ring alone runs 0.1 to 0.4% faster
    than the same ring inside the loop. Lock then took 181 ns. The bench now corrects the start vctrl
    and the reference placement by the divider period that its open-loop run measures.
+
+Regulator and ring, temperature drift and noise
+-----------------------------------------------
+
+Temperature offset bounded by the gain rows
+   An offset of −0.6 to −0.8 mV/°C in vreg was planned to cancel the first ring's 26 to 36% rise in
+   mid-rail frequency from 0 to 105 °C. An offset b moves vreg/vctrl by b/vctrl, which is 5b at
+   vctrl = 0.20 V, and the gain rows hold that ratio between 1.0 and 1.2 at 25 °C (tt) and 105 °C
+   (ss), so the offset can change by at most 40 mV between the two. The regulator now falls
+   about 0.40 mV/°C at fixed vctrl, and its gain was raised from 1.01 to about 1.18 so that the ring
+   sits near 0.40 V at mid-rail, where its own rise is about 22% and K about 3.5 per volt. Three
+   designs were run on the ring bench at ss (schematic): 0.43 mV/°C with a 1.2 gain gave 9.1%, the
+   same with a cascoded offset device and a 1.15 gain gave 10.0%, and the final 0.40 mV/°C with a
+   1.18 gain gives 9.9% (bench drift 9.93%). The row is met with little margin at ss.
+
+Bank switches drifting with temperature
+   The switched bands drifted 2 to 3% more than band 7, because the on-resistance of the bank
+   switches rises with temperature and isolates part of each capacitor when hot. The switches were
+   doubled (ron·c near 2 ps), which brought bands 0 to 7 within 1.1% of each other.
+
+Regulator peaking after the amplifier current rose
+   The amplifier tail went from 20 µA to 400 µA for noise, and with the old 40 fF Miller capacitor the
+   closed loop peaked by 10 to 18 dB. At ss and 0 °C band 1 at vctrl = 0.20 V then rang for several
+   nanoseconds and the ring bench's period check failed. A 1 pF Miller capacitor with a 300 Ω zero
+   resistor, and a wider upper pass device, remove the peaking.
+
+Supply rejection of the unequal input pair
+   With the offset device alone on fb, rejection fell to 34 dB at ss, because its drain follows the
+   supply through the load mirror, and to 28 dB at vctrl = 0.50 V, where the mirror node left it no
+   headroom. An slvt cascode above the offset device and 480-fin loads in weak inversion restored
+   43 to 48 dB at 1 MHz for vctrl = 0.35 and 0.50 V. At vctrl = 0.20 V and ss the figure is 39.7 dB,
+   0.3 dB short of the 40 dB line, and this is open.
+
+Bias filter against supply rejection
+   A 1 µs filter on the tail bias cut the bias cell's noise, but the bias cell's supply dependence
+   takes the same path and cancels part of the pass device's own, so rejection at 1 MHz fell below
+   40 dB. A 5 pF capacitor on the bias diode (about 10 MHz) keeps most of the noise gain and the
+   rejection.
+
+Operating point for the regulator's .noise
+   ngspice found no operating point with the ring in the regulator deck, nor for the three regulator
+   copies with their bias cells in one deck. The regulator bench now runs the sweep with the ring,
+   then each loaded copy alone from its operating point, and .noise on the mid-rail copy.
+
+CPU time of plain decks
+   ngspice's rusage reports elapsed time, not CPU time, so a plain deck cannot print its CPU
+   seconds. The ring and regulator benches are now command benches that run their decks through the
+   loop bench's runner, which reads the CPU time of each ngspice run.

@@ -7,7 +7,9 @@ import numpy as np
 import pytest
 
 import drift
-from measure import MeasureError
+import regulator
+from loop import BenchError
+from measure import MeasureError, load_wrdata
 from test_posts import ring_clock
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -99,9 +101,6 @@ def test_drift_bench_fails_without_ngspice_output(tmp_path):
 
 # regulator bench
 
-import regulator  # noqa: E402
-from loop import BenchError  # noqa: E402
-
 
 def test_regulator_deck_splits_into_netlist_and_control():
     body, control = regulator.split_deck(regulator.DECK.read_text())
@@ -152,7 +151,6 @@ def test_regulator_copies_merge_on_one_time_axis(tmp_path):
     for name in ("020", "035", "050"):
         write_copy(tmp_path, name, time)
     regulator.merge_steps(tmp_path)
-    from measure import load_wrdata
     merged = load_wrdata(tmp_path / "steps.txt")
     assert len(merged) == 10
     np.testing.assert_allclose(merged["v(vreg_step050)"], 0.55)
@@ -176,3 +174,15 @@ def test_bench_scripts_import_without_running():
     done = subprocess.run([sys.executable, "-c", "import sys; sys.path.insert(0, 'benches'); import drift, regulator"],
                           cwd=ROOT, env=env, capture_output=True, text=True, timeout=60)
     assert (done.returncode, done.stdout, done.stderr) == (0, "", "")
+
+
+def test_drift_body_holds_the_ring_deck_at_mid_rail(tmp_path, monkeypatch):
+    body = drift.drift_body()
+    assert "\nvctrl vctrl 0 {vdd/2}\n" in body and "vctrl vctrl 0 0.2" not in body
+    assert "Nsense sense sense 0 0 nmos_lvt" in body
+    assert "xring vreg 0 vdd_ring band2 band1 band0 n1 n2 n3 ring" in body
+    moved = tmp_path / "ring.sp"
+    moved.write_text(drift.RING_DECK.read_text().replace("vctrl vctrl 0 0.2", "vctrl vctrl 0 0.3"))
+    monkeypatch.setattr(drift, "RING_DECK", moved)
+    with pytest.raises(BenchError):
+        drift.drift_body()
