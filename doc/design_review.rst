@@ -143,8 +143,9 @@ signoff/pending under that part's key until the part lands.
        ring near 0.40 V at mid-rail, and the bank switches are twice as wide. The offset is bounded by
        the gain rows (see the design failure notes).
      - Bench drift (each band at mid-rail at 0 and 105 °C in one run), row ring_drift at most 10%.
-       Schematic runs at the final design: 9.06% at tt and 9.93% at ss, band 1 the worst. K at
-       mid-rail is 3.5 to 3.8 per volt at ss and 0 °C, 2.8 to 3.0 at 105 °C (bench ring).
+       Schematic runs at the final design: 9.06% at tt, 9.93% at ss and 7.88% at ff, band 0 or 1
+       the worst. K at mid-rail (bench ring, 0.30 to 0.40 V) is 3.7 to 3.9 per volt at ss and
+       0 °C, 2.9 to 3.2 at ss and 105 °C, and 2.2 to 3.5 at tt and ff.
    * - R-12
      - serious
      - The regulator gave 11 nV/√Hz at vreg (tt, vctrl 0.35 V, ring as its load), against the 1.0 ps
