@@ -30,7 +30,7 @@ Nload_d_b load_d mirror vdd vdd pmos_slvt l=20n nfin=480 asej=4.8e-13 adej=4.8e-
 Nload_a gate mirror load vdd pmos_slvt l=20n nfin=480 asej=4.8e-13 adej=4.8e-13 psej=2.599e-5 pdej=2.599e-5 ; stacked for gain, weak inversion leaves the mirror node room at vctrl = 0.50 V
 Nload_b load mirror vdd vdd pmos_slvt l=20n nfin=480 asej=4.8e-13 adej=4.8e-13 psej=2.599e-5 pdej=2.599e-5 ; stacked for gain, weak inversion leaves the mirror node room at vctrl = 0.50 V
 Ccomp gate comp {1p*cscale}
-Rzero comp vreg {300*rscale}
+Rzero comp vreg {200*rscale}
 
 * pass device and feedback
 * G = 1 + rtop/rbottom = 1.18 with the pair's offset on top. rtop is kept small because
