@@ -219,3 +219,14 @@ CPU time of plain decks
    ngspice's rusage reports elapsed time, not CPU time, so a plain deck cannot print its CPU
    seconds. The ring and regulator benches are now command benches that run their decks through the
    loop bench's runner, which reads the CPU time of each ngspice run.
+
+Fast supply step through the Miller capacitor
+   A 10 mV supply step with a 20 ps edge lifts vreg by about 4.8 mV within 0.3 ns at ss, which
+   decays in about 0.5 ns. The pass gate follows the supply through the pass device's gate
+   capacitance, and the 1 pF Miller capacitor carries that step into vreg. A check deck of the
+   regulator, ring, buffer and prescaler at mid-rail (run twice, with and without the step, clk_out
+   edges compared) gives 12.3 ps of clk_out time error at ss (band 6, 4.8 GHz), 6.4 ps at tt and
+   3.7 ps at ff, against 15 ps for the first regulator in the same deck and the 10 ps line. Larger
+   decoupling on vreg and a capacitor from the gate to vdd did not change the figure, and moving the
+   compensation to the gate or to the amplifier's stack node made the loop peak by 5 to 30 dB. This
+   is open.
