@@ -154,4 +154,4 @@ signoff/pending under that part's key until the part lands.
        150 Ω, and a 5 pF capacitor on the bias diode. The divider replaces the 0.4 mA bleeder.
      - Bench regulator prints vreg_noise_nv, the density that carries the noise power from 100 kHz
        to 100 MHz on the mid-rail copy loaded by the ring's resistance: 3.35 nV/√Hz at tt and
-       4.13 nV/√Hz at ss (schematic).
+       4.15 nV/√Hz at ss (schematic).

@@ -194,8 +194,11 @@ Bank switches drifting with temperature
 Regulator peaking after the amplifier current rose
    The amplifier tail went from 20 µA to 400 µA for noise, and with the old 40 fF Miller capacitor the
    closed loop peaked by 10 to 18 dB. At ss and 0 °C band 1 at vctrl = 0.20 V then rang for several
-   nanoseconds and the ring bench's period check failed. A 1 pF Miller capacitor with a 300 Ω zero
-   resistor, and a wider upper pass device, remove the peaking.
+   nanoseconds and the ring bench's period check failed. A 1 pF Miller capacitor with a 200 Ω zero
+   resistor, and a wider upper pass device, remove the peaking. The zero resistor was first 300 Ω,
+   which let the loop peak by 15 dB under a 600 Ω load at ff and vctrl = 0.50 V. With 200 Ω an AC
+   check of the regulator alone, loaded by 600 Ω to 8 kΩ, peaks by at most 2.9 dB at ff (0 °C) and
+   1.5 dB at tt and not at all at ss (105 °C).
 
 Supply rejection of the unequal input pair
    With the offset device alone on fb, rejection fell to 34 dB at ss, because its drain follows the
