@@ -246,3 +246,26 @@ below are those carried by the charge pump and the bias cell. Their figures are 
        commit 43cf4dc (schematic): 15.8, 21.2 and 13.8 ps at tt, ss and ff, each at the
        2.5 or 5.0 GHz point. The row is missed and stands in signoff/pending until the regulator
        is changed.
+
+   * - R-9
+     - serious
+     - At mid-rail a band of the first ring ran 26 to 36% faster at 105 °C than at 0 °C, because its
+       devices sit near threshold. A band stored cold then locks hot where K is nearly twice the
+       value the pump code was chosen for, and a mid-rail preset is far from the level.
+     - The regulator's input pair is unequal (an slvt stack on vctrl, a wide rvt device on fb), so
+       vreg falls about 0.4 mV/°C at fixed vctrl. Its gain is 1.14 to 1.18 at 25 °C, which puts the
+       ring near 0.40 V at mid-rail, and the bank switches are twice as wide. The offset is bounded by
+       the gain rows (see the design failure notes).
+     - Bench drift (each band at mid-rail at 0 and 105 °C in one run), row ring_drift at most 10%.
+       Schematic runs at the final design: 9.06% at tt, 9.93% at ss and 7.88% at ff, band 0 or 1
+       the worst. K at mid-rail (bench ring, 0.30 to 0.40 V) is 3.7 to 3.9 per volt at ss and
+       0 °C, 2.9 to 3.2 at ss and 105 °C, and 2.2 to 3.5 at tt and ff.
+   * - R-12
+     - serious
+     - The regulator gave 11 nV/√Hz at vreg (tt, vctrl 0.35 V, ring as its load), against the 1.0 ps
+       line of the revised jitter budget that needs about 3.4 nV/√Hz.
+     - Amplifier tail from 20 µA to 400 µA in weak inversion, top feedback resistor from 500 Ω to
+       150 Ω, and a 5 pF capacitor on the bias diode. The divider replaces the 0.4 mA bleeder.
+     - Bench regulator prints vreg_noise_nv, the density that carries the noise power from 100 kHz
+       to 100 MHz on the mid-rail copy loaded by the ring's resistance: 3.35 nV/√Hz at tt and
+       4.15 nV/√Hz at ss (schematic).
