@@ -41,8 +41,12 @@ def main(report_path):
             pick = max if "max" in row else min
             value, where, netlist = pick(seen, key=lambda entry: entry[0])
             worst = f"{value:.4g} {unit}".strip()
-            bench = row["figure"].split(".")[0]
+            bench, figure = row["figure"].split(".", 1)
             source = f"{netlist}, bench {bench}"
+            if bench == "model":
+                source = f"model on {netlist} block benches"
+            elif figure == "model_error_pct":
+                source = f"model against {netlist}, bench {bench}"
         else:
             worst, where, source = "not measured", "", ""
         if row.get("stretch"):
