@@ -3,7 +3,7 @@ CONFIG := signoff/pll.toml
 WIRE ?= 1
 REPORT := build/signoff/pll-w$(WIRE)/report.json
 
-.PHONY: all signoff results plots test pytest pending tables swap requirements noise logic logic-netlist
+.PHONY: all signoff results plots test pytest pending tables swap requirements noise logic logic-netlist supply-sine
 
 all: signoff results
 
@@ -50,3 +50,7 @@ logic: requirements
 logic-netlist: requirements
 	rm -rf build/logic-netlist && mkdir -p build/logic-netlist
 	SIGNOFF_DIR=build/logic-netlist $(PYTHON) benches/logic/run.py --netlist
+
+# 10 mV 1 MHz supply sine at the 5.0 GHz lock point, slow corner; about 20 CPU-minutes, outside CI
+supply-sine: requirements
+	signoff sim benches/supply_sine.toml supply_sine --corner ss -D wire=$(WIRE)

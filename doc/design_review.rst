@@ -58,8 +58,9 @@ signoff/pending under that part's key until the part lands.
      - 1.0 ≤ G ≤ 1.2 set by a feedback divider, OTA input pair chosen for the 0.20 to 0.50 V
        window.
      - Bench regulator: vctrl from 0.20 to 0.50 V at tt and ss, rows regulator_gain_low,
-       regulator_gain_high and regulator_saturation. The supply bench at the highest lock vctrl is
-       not built yet.
+       regulator_gain_high and regulator_saturation. Bench supply at vmid + 100 mV, the highest lock vctrl
+       that the search accepts, gives 0.036, 0.076 and 0.032% for 10 mV at tt, ss and ff
+       (schematic, commit 43cf4dc).
    * - DR-5
      - serious
      - At 15 MHz the plan's own phase budget summed to 54°, and a 100 MHz regulator with slow
@@ -90,8 +91,11 @@ signoff/pending under that part's key until the part lands.
      - supply_step allows 0.1% per 10 mV, which through a 7 MHz loop gives 27 to 32 ps
        peak-to-peak at 1 MHz, and more with the pump and buffer lines, against 30 ps.
      - Regulator supply rejection of at least 40 dB from DC to 1 MHz at ss.
-     - Bench regulator prints the rejection at 1 MHz. The supply bench with the 1 MHz sine and
-       row supply_jitter are not built yet (supply, model).
+     - Bench regulator prints the rejection at 1 MHz. Bench supply prints the settled shift for
+       10 mV steps both ways at the 2.5 and 5.0 GHz lock points and at vmid + 100 mV (row
+       supply_step): 0.036, 0.076 and 0.032% at tt, ss and ff (schematic, commit 43cf4dc). The
+       1 MHz sine at ss on transistors is ``make supply-sine``, outside CI; its run is recorded
+       under Supply sensitivity in the documentation. Row supply_jitter is not built yet (model).
    * - DR-9
      - moderate
      - Loss of lock stayed armed during a switch-over, so the first short window of a change from
@@ -172,6 +176,99 @@ signoff/pending under that part's key until the part lands.
        from the count at vcal below, in run logic at commit 4509329. On that case's steep table the
        secant still leaves Icp·K at 1.49 times its design value; the model rows bandwidth_low and
        bandwidth_high must judge it (not built yet, model).
+
+
+Review of the first transistor loop
+-----------------------------------
+
+The first transistor loop (run pll-w1) was reviewed together with its revised plan. The cases
+below are those carried by the charge pump and the bias cell. Their figures are from
+``signoff sim`` of benches pump and preset at tt, ss and ff at commit 5c3b5b7 (schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - R-2
+     - serious
+     - icp[2:0] stepped Icp linearly by 5 µA, so neighbouring codes differed by 2x and 1.5x at
+       the low end and Icp·K landed 25 to 33% off 60 µA/V for K of 6.5 to 9 per volt.
+     - Geometric codes: code c gives Icp0 × 1.2^c from 10, 12, 14, 17, 21, 25, 30 or 36 units
+       chosen by a thermometer decode, with every unit mirrored from the bias cell's current.
+     - Bench pump, row pump_code_error (at most 5%): 2.97, 3.12 and 2.96% at tt, ss and ff. Icp0
+       is 8.09, 6.62 and 10.21 µA. Rows bandwidth_low and bandwidth_high are not built yet (model).
+   * - R-6
+     - serious
+     - With en low the matching amplifier was off and vbp sat at vdd, so after en rose the up
+       current took about 70 ns to reach full value at ss and 105 °C.
+     - Only the code selects the current legs. With en low both currents flow through the dummy
+       switches into the follower, and the replica loop keeps vbp at its value.
+     - Bench pump toggles en at codes 0 and 7, row pump_settle (at most 5 ns): both currents
+       within 5% after 0.085, 0.098 and 0.075 ns at tt, ss and ff. Row relock is not built yet
+       (model).
+   * - R-10
+     - serious
+     - K counted from vmid and vmid + 50 mV is a secant far from a lock point below vmid, so at
+       level 0, ff and 105 °C Icp·K landed at 2.0 to 2.3 times its design value.
+     - The bias cell gives vcal 22 Ω of divider below vmid when cal_side is high, and 22 Ω above
+       it otherwise, through lvt transmission gates. The counting side is chosen by the logic.
+     - Bench preset, rows preset_cal_low_step (-60 to -40 mV) and preset_cal_low_residual (at most
+       5 mV at ss and ff): steps of -49.9, -46.0 and -52.9 mV and residuals of 0.88, 0.73 and
+       1.23 mV at tt, ss and ff. The logic case and the model row are not built yet (logic, model).
+
+   * - R-7
+     - minor
+     - The band search runs every band at vmid and vcal, and band 7 reaches 8.9 GHz at mid-rail and
+       10.7 GHz at the top of the window at ff and 105 °C, while the divider bench checked 2 and
+       7 GHz only, and no row held the divider to the ring's top frequency as the ring changes.
+     - The divider counts correctly up to the ring's top frequency at every corner and temperature.
+     - Bench divider measures band 7 at vctrl = 0.50 V at the corner and temperature and runs all
+       eleven (P, S) pairs at that frequency plus 2%, rounded up to 0.1 GHz, besides 2.0, 5.0 and
+       7.0 GHz, one period for each pair at each frequency (rows divider_errors, divider_judged,
+       divider_judged_top, divider_pairs). Run at commit 3a2f714 (schematic, ``signoff sim`` of
+       bench divider at tt, ss and ff): band 7 reaches 8.57 and 9.34 GHz at tt,
+       7.39 and 8.09 GHz at ss and 9.89 and 10.73 GHz at ff (0 and 105 °C), the divider ran at 8.8,
+       9.6, 7.6, 8.3, 10.1 and 11.0 GHz, and every one of the 44 periods counted N at each corner and
+       temperature. The six runs took 713 CPU-seconds.
+   * - R-8
+     - moderate
+     - A 10 mV supply step with a 20 ps edge lifts vreg by 3.6 to 4.6 mV for about a nanosecond,
+       because vreg has only 2 pF against a 235 MHz regulator loop, worth 18 to 27 ps of clock time
+       error at K of 3 to 4 per volt. No row judged a fast step.
+     - At most 10 ps of clk_out time error for a fast 10 mV step (row supply_fast_step).
+     - Bench supply applies the step both ways at the 2.5 and 5.0 GHz lock points and at
+       vmid + 100 mV and prints the largest time error after the settled shift is removed. Run at
+       commit 43cf4dc (schematic): 15.8, 21.2 and 13.8 ps at tt, ss and ff, each at the
+       2.5 or 5.0 GHz point. The row is missed and stands in signoff/pending until the regulator
+       is changed.
+
+   * - R-9
+     - serious
+     - At mid-rail a band of the first ring ran 26 to 36% faster at 105 °C than at 0 °C, because its
+       devices sit near threshold. A band stored cold then locks hot where K is nearly twice the
+       value the pump code was chosen for, and a mid-rail preset is far from the level.
+     - The regulator's input pair is unequal (an slvt stack on vctrl, a wide rvt device on fb), so
+       vreg falls about 0.4 mV/°C at fixed vctrl. Its gain is 1.14 to 1.18 at 25 °C, which puts the
+       ring near 0.40 V at mid-rail, and the bank switches are twice as wide. The offset is bounded by
+       the gain rows (see the design failure notes).
+     - Bench drift (each band at mid-rail at 0 and 105 °C in one run), row ring_drift at most 10%.
+       Schematic runs at the final design: 9.06% at tt, 9.93% at ss and 7.88% at ff, band 0 or 1
+       the worst. K at mid-rail (bench ring, 0.30 to 0.40 V) is 3.7 to 3.9 per volt at ss and
+       0 °C, 2.9 to 3.2 at ss and 105 °C, and 2.2 to 3.5 at tt and ff.
+   * - R-12
+     - serious
+     - The regulator gave 11 nV/√Hz at vreg (tt, vctrl 0.35 V, ring as its load), against the 1.0 ps
+       line of the revised jitter budget that needs about 3.4 nV/√Hz.
+     - Amplifier tail from 20 µA to 400 µA in weak inversion, top feedback resistor from 500 Ω to
+       150 Ω, and a 5 pF capacitor on the bias diode. The divider replaces the 0.4 mA bleeder.
+     - Bench regulator prints vreg_noise_nv, the density that carries the noise power from 100 kHz
+       to 100 MHz on the mid-rail copy loaded by the ring's resistance: 3.35 nV/√Hz at tt and
+       4.15 nV/√Hz at ss (schematic).
    * - R-4
      - moderate
      - At level 0 (2.5 GHz) a time step of a 50th of a ring period is 8 ps, and a loop run at ff

@@ -204,6 +204,160 @@ Controls read before their own edge
    never woke the bench. The bench now reads the controls once the edge has settled, and again when
    it hands over. Every count then matched the table to the edge.
 
+Pump codes, enable and the vcal side
+------------------------------------
+
+Linear pump codes
+   The first pump stepped Icp by 5 µA a code, so neighbouring codes differed by 2x and 1.5x at the
+   low end and Icp·K landed up to a third off its design value. Code c now selects 10, 12, 14, 17, 21,
+   25, 30 or 36 units of 0.83 µA through a thermometer of seven segments, within 3% of 1.2 a code.
+
+Slow up current after enable
+   With en low the first pump turned off its matching amplifier and pulled vbp to vdd, so at ss and
+   105 °C the up current took about 70 ns to reach full value after en rose. Only the code now selects
+   the current legs. With en low both currents are steered through the dummy switches into the
+   follower, the replica loop stays biased, and both currents are within 5% in under 0.2 ns.
+
+Solver stop at the PFD reset in the held runs
+   The pump bench's held runs stopped with "timestep too small" at the PFD reset that ends the held
+   up phase, with a 20 ps largest step. A 10 ps largest step holds at every corner.
+
+Ringing on the held source's current
+   At ff the trapezoidal rule left the current of the ideal vctrl source alternating 7% about its mean
+   from one time point to the next once en had risen, and the settling figure read the whole span.
+   Settling is now judged on a 50 ps trailing mean of that current.
+
+Preset bench run time
+   A third bias cell and filter for vcal below vmid, and the larger pump, took the preset bench from
+   26 to 57 CPU-seconds at ss. Its largest time step went from 5 to 10 ps, which moves the residuals
+   by about 0.01 mV. A 20 ps step stopped the solver at the preset release at tt.
+
+Operating point of the loop bench's ring decks
+   With the new bias cell the loop bench's lock-point deck (ring, regulator and bias at two vctrl
+   values) stopped at its first time point at tt. Dynamic gmin stepping had ended on a solution with
+   vreg at -426 V. The bias cell of run pll-w1 with one extra inverter added fails the same way, so
+   the deck's operating point and not the cell is at fault. With gmin stepping skipped
+   (``.options gminsteps=0``), ngspice steps the sources instead and the deck passes with either cell.
+   With that option added to the loop bench for one run at tt, outside the committed bench, the loop
+   locked in 40.7 ns at K = 3.99 per volt with pump code 3 (schematic, commit 5c3b5b7).
+
+Supply bench
+------------
+
+Start-up drift of the ring
+   After a start from its operating point the ring's frequency still falls by about 0.05% between
+   10 and 30 ns, with vreg already settled to a microvolt, as the bank plates behind open switches
+   settle. Against the edges before the step, that drift read as part of a 10 mV step's settled
+   shift. Each point now runs three transients from one operating point (no step, +10 mV, −10 mV),
+   and every time error is taken against the same edge of the run without the step.
+
+Ring start from a forced node
+   Starting the ring with .ic on n1 made the first time step fail at one probe point at ss
+   ("timestep too small" at the initial timepoint). The supply decks start the ring with a small
+   charge kick on n3, as the ring bench does.
+
+Lock points from a vctrl staircase
+   Stepping vctrl by 40 mV within one transient and counting 1.0 ns after each step read band 2 at
+   ss 4.5% low, because the regulator and the bank plates were still settling, and a band switch
+   within one transient left band 6 reading 5.0 GHz where it runs 4.35 GHz. The bench keeps the
+   band survey in one transient, where it only chooses the band, and measures each tuning point in a
+   transient of its own.
+
+Fast supply step (R-8)
+   A 10 mV step with a 20 ps edge moves clk_out by up to 21 ps at ss, 16 ps at tt and 14 ps at ff,
+   against 10 ps. The time error builds up over about 2 ns after the step and stays, so it is the
+   integral of vreg's excursion while the regulator recovers. The fix belongs to the regulator
+   (more decoupling on vreg or a faster loop) and is open. The row stands in signoff/pending.
+
+Divider bench
+-------------
+
+Run time
+   Two periods for each pair at 2 and 7 GHz, each pair a run of its own with 5 ps steps, took 26
+   CPU-minutes for three corners at both temperatures. Each frequency is now one transient in
+   which the codes change six input cycles after each boundary, as the controller applies a new
+   level, so one period for each pair is judged with no start-up between pairs. Above 4 GHz the
+   time step is set by the truncation error rather than the step cap (halving the steps a cycle at
+   11 GHz saved 5% of the CPU time and moved div_clk by 0.9 ps), so a set of eleven periods costs
+   about 27 CPU-seconds at any frequency there, and the 44 periods of row divider_judged come from
+   2.0, 5.0 and 7.0 GHz and the ring's top frequency.
+
+Time step at 2 GHz
+   With 7 or 10 ps steps at 2 GHz ngspice stopped on a too-small step at ff and 0 °C, at different
+   times in different runs, also with source edges of five steps and with gear integration. A
+   rerun at 5 ps after such a stop was tried, and sign-off counted the logged stop as a failed
+   run. The divider bench therefore caps the step at 5 ps at ff and at 10 ps elsewhere, where no stop was
+   seen in more than twenty runs at tt and ss, with wire loads at 1 and 2.
+
+First period at high frequency
+   With every wire load doubled, at ss and 105 °C and 8.0 GHz, the first judged period counted 11
+   for N = 10. The first clock edge came 98 ps after the start, before the forced start state had
+   settled, so div_clk rose by itself 0.3 ps ahead of the second clock edge. A leading pair showed
+   the same extra count on whatever pair came first. The first clock edge now comes no earlier than
+   250 ps, and every pair counts right there.
+
+Regulator and ring, temperature drift and noise
+-----------------------------------------------
+
+Temperature offset bounded by the gain rows
+   An offset of −0.6 to −0.8 mV/°C in vreg was planned to cancel the first ring's 26 to 36% rise in
+   mid-rail frequency from 0 to 105 °C. An offset b moves vreg/vctrl by b/vctrl, which is 5b at
+   vctrl = 0.20 V, and the gain rows hold that ratio between 1.0 and 1.2 at 25 °C (tt) and 105 °C
+   (ss), so the offset can change by at most 40 mV between the two. The regulator now falls
+   about 0.40 mV/°C at fixed vctrl, and its gain was raised from 1.01 to about 1.18 so that the ring
+   sits near 0.40 V at mid-rail, where its own rise is about 22% and K about 3.5 per volt. Three
+   designs were run on the ring bench at ss (schematic): 0.43 mV/°C with a 1.2 gain gave 9.1%, the
+   same with a cascoded offset device and a 1.15 gain gave 10.0%, and the final 0.40 mV/°C with a
+   1.18 gain gives 9.9% (bench drift 9.93%). The row is met with little margin at ss.
+
+Bank switches drifting with temperature
+   The switched bands drifted 2 to 3% more than band 7, because the on-resistance of the bank
+   switches rises with temperature and isolates part of each capacitor when hot. The switches were
+   doubled (ron·c near 2 ps), which brought bands 0 to 7 within 1.1% of each other.
+
+Regulator peaking after the amplifier current rose
+   The amplifier tail went from 20 µA to 400 µA for noise, and with the old 40 fF Miller capacitor the
+   closed loop peaked by 10 to 18 dB. At ss and 0 °C band 1 at vctrl = 0.20 V then rang for several
+   nanoseconds and the ring bench's period check failed. A 1 pF Miller capacitor with a 200 Ω zero
+   resistor, and a wider upper pass device, remove the peaking. The zero resistor was first 300 Ω,
+   which let the loop peak by 15 dB under a 600 Ω load at ff and vctrl = 0.50 V. With 200 Ω an AC
+   check of the regulator alone, loaded by 600 Ω to 8 kΩ, peaks by at most 2.9 dB at ff (0 °C) and
+   1.5 dB at tt and not at all at ss (105 °C).
+
+Supply rejection of the unequal input pair
+   With the offset device alone on fb, rejection fell to 34 dB at ss, because its drain follows the
+   supply through the load mirror, and to 28 dB at vctrl = 0.50 V, where the mirror node left it no
+   headroom. An slvt cascode above the offset device and 480-fin loads in weak inversion restored
+   43 to 48 dB at 1 MHz for vctrl = 0.35 and 0.50 V. At vctrl = 0.20 V and ss the figure is 39.7 dB,
+   0.3 dB short of the 40 dB line, and this is open.
+
+Bias filter against supply rejection
+   A 1 µs filter on the tail bias cut the bias cell's noise, but the bias cell's supply dependence
+   takes the same path and cancels part of the pass device's own, so rejection at 1 MHz fell below
+   40 dB. A 5 pF capacitor on the bias diode (about 10 MHz) keeps most of the noise gain and the
+   rejection.
+
+Operating point for the regulator's .noise
+   ngspice found no operating point with the ring in the regulator deck, nor for the three regulator
+   copies with their bias cells in one deck. The regulator bench now runs the sweep with the ring,
+   then each loaded copy alone from its operating point, and .noise on the mid-rail copy.
+
+CPU time of plain decks
+   ngspice's rusage reports elapsed time, not CPU time, so a plain deck cannot print its CPU
+   seconds. The ring and regulator benches are now command benches that run their decks through the
+   loop bench's runner, which reads the CPU time of each ngspice run.
+
+Fast supply step through the Miller capacitor
+   A 10 mV supply step with a 20 ps edge lifts vreg by about 4.8 mV within 0.3 ns at ss, which
+   decays in about 0.5 ns. The pass gate follows the supply through the pass device's gate
+   capacitance, and the 1 pF Miller capacitor carries that step into vreg. A check deck of the
+   regulator, ring, buffer and prescaler at mid-rail (run twice, with and without the step, clk_out
+   edges compared) gives 12.3 ps of clk_out time error at ss (band 6, 4.8 GHz), 6.4 ps at tt and
+   3.7 ps at ff, against 15 ps for the first regulator in the same deck and the 10 ps line. Larger
+   decoupling on vreg and a capacitor from the gate to vdd did not change the figure, and moving the
+   compensation to the gate or to the amplifier's stack node made the loop peak by 5 to 30 dB. This
+   is open.
+
 Model and loop benches
 ----------------------
 
