@@ -420,7 +420,8 @@ Random jitter at 2.5 GHz at ss
    (model estimate, signoff sim of bench model at ss, commit 8874eaa, with the bias cell and charge
    pump of commit ced3f2b). The regulator's noise on vreg is the largest share at both levels (3.95
    and 3.24 ps), ahead of R1 (2.43 and 1.98 ps), the ring (2.11 and 1.86 ps) and the pump (0.59 and
-   0.57 ps). The regulator's line of the budget is 1.0 ps (R-12), so its noise must fall.
+   0.57 ps). That run had the regulator of run pll-w1, whose noise R-12 has since lowered from 11 to
+   3.35 nV/√Hz at tt, so the figure must be taken again on the present regulator.
 
 Supply jitter below zero
    Bench model gave supply_jitter_pp_ps = -16.2 at ss and -4.2 at ff (commit 8874eaa) and -4.6 at
