@@ -279,7 +279,8 @@ below are those carried by the charge pump and the bias cell. Their figures are 
        reference cycles, row agreement_low), both at a 4 ps step. In signoff sim at commit 8874eaa
        (schematic, with the bias cell and charge pump of commit ced3f2b) the model's phase error
        stayed within 4.6% of the step of the transistors' at level 10 and 4.7% at level 0 at tt,
-       and within 9.3% and 6.0% at ss. These runs had the ring and regulator of run pll-w1.
+       and within 9.3% and 6.0% at ss. At ff (commit 8b26c79) it stayed within 3.5% and 3.6%. These
+       runs had the ring and regulator of run pll-w1.
    * - R-13
      - serious
      - Two loop transients per corner at 11 CPU-minutes each, block benches run twice and a fault
@@ -290,6 +291,7 @@ below are those carried by the charge pump and the bias cell. Their figures are 
      - Benches model, loop and loop_low print the CPU seconds of each part (cpu_*_s) and of the
        whole run (cpu_s). The model bench took 408 CPU-seconds at tt (commit 56ac438) and 559 and
        482 at ss and ff (commit 8874eaa), its three temperature runs each, 24 minutes against its 15.
-       Bench loop took 789 s at tt and 721 s at ss (commit 8874eaa) against 480 s a corner, of which
-       the closed loop alone took 580 and 513 s. Bench loop_low took 550 and 508 s at tt and ss
-       against 240 s, 333 and 329 s of it the closed loop. These budgets are missed.
+       Bench loop took 789, 721 and 782 s at tt, ss and ff (commits 8874eaa and 8b26c79) against
+       480 s a corner, of which the closed loop alone took 580, 513 and 585 s. Bench loop_low took
+       550, 508 and 534 s against 240 s, 333, 329 and 310 s of it the closed loop. These budgets are
+       missed.

@@ -442,4 +442,5 @@ PFD set at the start at ff
    loop at ff, commit 8874eaa). Both inputs start high, and only the latches' outputs were held low
    for the operating point, so the ref flop's inner nodes could resolve as if ref had just risen.
    The decks now also hold each flop's inner pair as after a reset with its clock high (u1 and d1
-   low, u2 and d2 high) and the latches' complements high.
+   low, u2 and d2 high) and the latches' complements high. The loop then locked at ff 75.9 ns after
+   the step with agreement 3.5% (commit 8b26c79).
