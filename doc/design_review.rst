@@ -291,6 +291,8 @@ below are those carried by the charge pump and the bias cell. Their figures are 
      - Benches model, loop and loop_low print the CPU seconds of each part (cpu_*_s) and of the
        whole run (cpu_s). The model bench took 408 CPU-seconds at tt (commit 56ac438) and 559 and
        482 at ss and ff (commit 8874eaa), its three temperature runs each, 24 minutes against its 15.
+       On the present ring and regulator it took 449 s at tt (commit 3cf6c00), 140 s of the corner's
+       own run in the band table.
        Bench loop took 789, 721 and 782 s at tt, ss and ff (commits 8874eaa and 8b26c79) against
        480 s a corner, of which the closed loop alone took 580, 513 and 585 s. Bench loop_low took
        550, 508 and 534 s against 240 s, 333, 329 and 310 s of it the closed loop. These budgets are
