@@ -3,7 +3,8 @@ CONFIG := signoff/pll.toml
 WIRE ?= 1
 REPORT := build/signoff/pll-w$(WIRE)/report.json
 
-.PHONY: all signoff results plots test pytest pending tables swap requirements noise logic logic-netlist
+.PHONY: all signoff results plots test pytest pending tables swap requirements noise logic logic-netlist \
+	acquire-tt acquire-ss-hot
 
 all: signoff results
 
@@ -50,3 +51,13 @@ logic: requirements
 logic-netlist: requirements
 	rm -rf build/logic-netlist && mkdir -p build/logic-netlist
 	SIGNOFF_DIR=build/logic-netlist $(PYTHON) benches/logic/run.py --netlist
+
+# level 10 acquired from the switch-over's preset, on transistors beside the model, outside CI
+ACQUIRE_FLAGS ?=
+
+acquire-tt: requirements
+	$(PYTHON) benches/acquisition.py tt --plot doc/plots/acquisition_tt.png $(ACQUIRE_FLAGS)
+
+# band and code chosen at 0 C, loop run at 105 C
+acquire-ss-hot: requirements
+	$(PYTHON) benches/acquisition.py ss-hot --plot doc/plots/acquisition_ss_hot.png $(ACQUIRE_FLAGS)

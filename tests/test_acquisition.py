@@ -1,0 +1,180 @@
+import copy
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+import acquisition  # noqa: E402
+from measure import MeasureError  # noqa: E402
+from model.acquisition import Start, preset_start  # noqa: E402
+from model.parameters import ModelError, ParameterError  # noqa: E402
+
+PERIOD = 4e-9
+
+
+def decaying(amplitude=200e-12, tau=50e-9, edges=150, offset=0.0):
+    times = (np.arange(edges) + 1) * PERIOD
+    return times, offset + amplitude * np.exp(-times / tau)
+
+
+# settling time
+
+def test_settling_of_a_known_decay():
+    times, errors = decaying()
+    # 200 ps e^(-t/50 ns) falls under 20 ps at 50 ns ln 10 = 115.1 ns, so the first edge under is at 116 ns
+    assert acquisition.settling_time(times, errors) == pytest.approx(116e-9, abs=1e-12)
+
+
+def test_settling_does_not_depend_on_the_sign():
+    times, errors = decaying()
+    assert acquisition.settling_time(times, -errors) == acquisition.settling_time(times, errors)
+
+
+def test_settling_catches_a_doubled_error():
+    times, errors = decaying()
+    # twice the error needs 50 ns ln 2 longer
+    assert acquisition.settling_time(times, 2 * errors) == pytest.approx(152e-9, abs=1e-12)
+
+
+def test_settling_counts_from_the_start_given():
+    times, errors = decaying()
+    assert acquisition.settling_time(times, errors, start=16e-9) == pytest.approx(100e-9, abs=1e-12)
+
+
+def test_late_excursion_moves_the_settling():
+    times, errors = decaying()
+    errors = errors.copy()
+    errors[60] = -25e-12
+    assert acquisition.settling_time(times, errors) == pytest.approx(times[61], abs=1e-12)
+
+
+def test_unsettled_run_is_infinite():
+    times, errors = decaying(offset=30e-12)
+    assert acquisition.settling_time(times, errors) == math.inf
+    times, errors = decaying()
+    errors = errors.copy()
+    errors[-5] = 40e-12
+    assert acquisition.settling_time(times, errors) == math.inf
+
+
+@pytest.mark.parametrize("times, errors", [
+    ([], []),
+    (np.arange(30) * PERIOD, np.zeros(29)),
+    (np.arange(30) * PERIOD, np.full(30, np.nan)),
+    (np.arange(30)[::-1] * PERIOD, np.zeros(30)),
+])
+def test_settling_refuses_garbled_traces(times, errors):
+    with pytest.raises(MeasureError):
+        acquisition.settling_time(times, errors)
+
+
+# trace difference
+
+def test_difference_on_shared_reference_edges():
+    times, errors = decaying()
+    other = errors.copy()
+    other[40] += 7e-12
+    other[90] -= 9e-12
+    difference, compared = acquisition.trace_difference((times, errors), (times + other - errors, other))
+    assert difference == pytest.approx(9e-12, abs=1e-15)
+    assert compared == len(times)
+
+
+def test_difference_is_symmetric_and_doubles():
+    times, errors = decaying()
+    other = 0.5 * errors
+    forward = acquisition.trace_difference((times + errors, errors), (times + other, other))
+    backward = acquisition.trace_difference((times + other, other), (times + errors, errors))
+    doubled = acquisition.trace_difference((times + 2 * errors, 2 * errors), (times + other, other))
+    assert forward == backward
+    assert forward[0] == pytest.approx(0.5 * errors[0], rel=1e-9)
+    assert doubled[0] == pytest.approx(1.5 * errors[0], rel=1e-9)
+
+
+def test_difference_pairs_across_a_missing_edge():
+    times, errors = decaying()
+    difference, compared = acquisition.trace_difference((times, errors), (np.delete(times, 3), np.delete(errors, 3)))
+    assert difference == 0.0
+    assert compared == len(times) - 1
+
+
+def test_difference_refuses_disjoint_or_garbled_traces():
+    times, errors = decaying(edges=10)
+    with pytest.raises(MeasureError):
+        acquisition.trace_difference((times, errors), (times + 100 * PERIOD, errors))
+    with pytest.raises(MeasureError):
+        acquisition.trace_difference((times, errors[:-1]), (times, errors))
+    with pytest.raises(MeasureError):
+        acquisition.trace_difference((times, np.full(10, np.nan)), (times, errors))
+
+
+# header
+
+def test_headers_carry_the_corner():
+    tt = acquisition.header_text("tt", 25.0)
+    ss = acquisition.header_text("ss-hot", 0.0)
+    assert "7nm_TT.pm" in tt and ".temp 25" in tt and ".param vdd=0.7\n" in tt and ".param rscale=1\n" in tt
+    assert "7nm_SS.pm" in ss and ".temp 0" in ss and ".param vdd=0.665" in ss and ".param cscale=1.15" in ss
+    assert ".option seed=1" in ss and ".param wire=1" in ss
+
+
+# model from the preset
+
+def params():
+    loaded = json.loads((ROOT / "tests" / "cases" / "loop_tt.json").read_text())
+    vctrl = loaded["band_table"]["0"]["vctrl_v"]
+    loaded["band_table"] = {"run": {"vctrl_v": vctrl, "f_hz": {"5": loaded["band_table"]["0"]["f_hz"]["5"]}}}
+    return loaded
+
+
+def start(parameters, reference_s=2.2e-9):
+    # a point of the table, so that the held rate is known exactly
+    return Start(reference_s=reference_s, divider_s=7e-9, preset_v=0.35, enable_s=8e-9, release_s=16e-9)
+
+
+def test_model_acquires_from_the_preset():
+    parameters = params()
+    times, errors = preset_start(parameters, "run", 5, 3, 20, start(parameters), 1.5e-6)
+    assert len(times) == len(errors) > 300
+    assert np.max(np.abs(errors)) > 100e-12
+    assert np.all(np.abs(errors[-20:]) < 5e-12)
+    assert acquisition.settling_time(times, errors) < 1.5e-6
+
+
+def test_model_holds_the_open_loop_rate_during_preset():
+    parameters = params()
+    preset = start(parameters)
+    times, _ = preset_start(parameters, "run", 5, 3, 20, preset, 40e-9)
+    curve = parameters["band_table"]["run"]
+    rate = math.exp(np.interp(preset.preset_v, curve["vctrl_v"], np.log(curve["f_hz"]["5"])))
+    held = times[times < preset.release_s]
+    assert held[held < preset.divider_s + 1e-15][-1] == pytest.approx(preset.divider_s, abs=1e-13)
+    assert np.diff(held) == pytest.approx(20 / rate, rel=2e-3)
+
+
+def test_model_error_follows_the_reference():
+    parameters = params()
+    early = preset_start(parameters, "run", 5, 3, 20, start(parameters, 2.2e-9), 12e-9)
+    late = preset_start(parameters, "run", 5, 3, 20, start(parameters, 2.3e-9), 12e-9)
+    # a reference 100 ps later makes every open-loop error 100 ps smaller
+    assert late[1] - early[1] == pytest.approx(np.full(len(early[1]), -100e-12), abs=1e-15)
+
+
+def test_model_refuses_a_bad_start():
+    parameters = params()
+    late_enable = Start(reference_s=2e-9, divider_s=7e-9, preset_v=parameters["vmid_v"], enable_s=20e-9,
+                        release_s=16e-9)
+    with pytest.raises(ModelError):
+        preset_start(parameters, "run", 5, 3, 20, late_enable, 100e-9)
+    broken = copy.deepcopy(parameters)
+    del broken["filter"]["r1_ohm"]
+    with pytest.raises(ParameterError):
+        preset_start(broken, "run", 5, 3, 20, start(parameters), 100e-9)
+    with pytest.raises(ParameterError):
+        preset_start(parameters, "run", 4, 3, 20, start(parameters), 100e-9)
