@@ -65,28 +65,32 @@ def settling_time(times, errors, limit=SETTLE_LIMIT, start=0.0, quiet=QUIET_CYCL
 
 
 def trace_difference(first, second, period=PERIOD, after=0.0):
-    """Largest difference of two (times, errors) traces, paired on their nearest reference edge.
+    """Largest difference of two (times, errors) traces, each read at the other's divider edges.
 
-    Only divider edges after after count, and a reference edge met by two divider edges of one trace
-    is left out of the pairing.
+    Errors are unwrapped over whole periods before they are interpolated, and each difference is
+    taken modulo the period, because an error just under half a period and one just over it (a
+    slipped cycle) are nearly the same phase. Only edges after after, inside the other trace's
+    span, count. Returns the difference and the number of edges compared.
     """
-    def paired(trace):
+    def checked(trace):
         times, errors = (np.asarray(item, dtype=float) for item in trace)
-        if times.ndim != 1 or times.shape != errors.shape or not len(times):
-            raise MeasureError("a trace needs one error for each divider edge")
-        if not (np.all(np.isfinite(times)) and np.all(np.isfinite(errors))):
-            raise MeasureError("a trace holds a value that is not finite")
-        keep = times > after
-        index = np.rint((times[keep] - errors[keep]) / period).astype(int)
-        values, counts = np.unique(index, return_counts=True)
-        single = set(values[counts == 1].tolist())
-        return {key: error for key, error in zip(index.tolist(), errors[keep]) if key in single}
+        if times.ndim != 1 or times.shape != errors.shape or len(times) < 2:
+            raise MeasureError("a trace needs two or more divider edges, each with one error")
+        if not (np.all(np.isfinite(times)) and np.all(np.isfinite(errors))) or np.any(np.diff(times) <= 0):
+            raise MeasureError("a trace's edges must be finite and rising, and its errors finite")
+        return times, np.unwrap(errors, period=period)
 
-    one, two = paired(first), paired(second)
-    common = sorted(set(one) & set(two))
-    if not common:
-        raise MeasureError("the traces share no reference edge")
-    return float(max(abs(one[key] - two[key]) for key in common)), len(common)
+    def read(one, other):
+        times = one[0][(one[0] > after) & (one[0] >= other[0][0]) & (one[0] <= other[0][-1])]
+        ours = np.interp(times, *one)
+        theirs = np.interp(times, *other)
+        return (ours - theirs + period / 2) % period - period / 2
+
+    one, two = checked(first), checked(second)
+    differences = np.concatenate((read(one, two), read(two, one)))
+    if not len(differences):
+        raise MeasureError("the traces share no span of time")
+    return float(np.max(np.abs(differences))), len(differences)
 
 
 def header_text(corner, temp):
@@ -160,14 +164,15 @@ def transistor_run(bench, band, code, preset_v, fastest_hz, stop):
     if not len(reference) or not len(before):
         raise BenchError("no reference edge or no divider edge before the pump was enabled")
     errors = measure.phase_errors(reference, divider)
-    # the ring's own rate under the preset, after its start-up
+    # the ring's own rate under the preset, after its start-up and before the pump can move vctrl
     ring = measure.crossings(time_axis, data["v(x1.clk_div)"], half)
-    held = ring[(ring > REFERENCE_S) & (ring < releases[0])]
+    held = ring[(ring > REFERENCE_S) & (ring < enables[0])]
     if len(held) < 10:
-        raise BenchError(f"the ring gave {len(held)} edges under the preset")
+        raise BenchError(f"the ring gave {len(held)} edges under the preset before the pump was enabled")
     return {
         "reference_s": float(reference[0]), "divider_s": divider, "errors_s": errors,
         "anchor_s": float(before[-1]), "enable_s": float(enables[0]), "release_s": float(releases[0]),
+        "held_v": measure.value_before(time_axis, data["v(x1.vctrl)"], enables[0]),
         "preset_v": measure.value_before(time_axis, data["v(x1.vctrl)"], releases[0]),
         "node_v": measure.value_before(time_axis, data["v(x1.xfilter.nzero)"], releases[0]),
         "divider_delay_s": measure.divider_delay(time_axis, data["v(x1.clk_div)"], data["v(div_clk)"], half),
@@ -194,7 +199,8 @@ def band_curve(bench, band, points, counted, temp):
 
 def model_run(params, band, code, run, stop, scale=1.0):
     from model.acquisition import Start, preset_start
-    start = Start(reference_s=run["reference_s"], divider_s=run["anchor_s"], preset_v=run["preset_v"],
+    # C1 holds the preset's charge, and vctrl follows it within R1 C2 after the release
+    start = Start(reference_s=run["reference_s"], divider_s=run["anchor_s"], preset_v=run["node_v"],
                   enable_s=run["enable_s"], release_s=run["release_s"])
     return preset_start(params, "run", band, code, RATIO, start, stop, scale)
 
@@ -205,8 +211,12 @@ def plot(path, title, transistor, model, aligned):
     import matplotlib.pyplot as plt
     figure, axes = plt.subplots(figsize=(6.0, 3.2), dpi=100)
     traces = ((transistor, "schematic", "-"), (model, "model", "--"), (aligned, "model, curve at the loop's rate", ":"))
+    # the model's divider runs from t = 0, the transistor ring only once it has started
+    first = float(np.min(transistor[0]))
     for (times, errors), label, style in traces:
-        axes.plot(np.asarray(times) * 1e9, np.asarray(errors) * 1e12, style, linewidth=1.0, label=label)
+        times, errors = np.asarray(times), np.asarray(errors)
+        shown = times >= first - 1e-12
+        axes.plot(times[shown] * 1e9, errors[shown] * 1e12, style, linewidth=1.0, label=label)
     axes.axhspan(-20, 20, color="0.9", zorder=0)
     axes.set_xlabel("time from preset rise (ns)")
     axes.set_ylabel("PFD phase error (ps)")
@@ -216,6 +226,14 @@ def plot(path, title, transistor, model, aligned):
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
+
+
+def replot(folder, path):
+    record = json.loads((folder / "acquisition.json").read_text())
+    figures = record["figures"]
+    title = (f"level {LEVEL}, {record['corner']} {record['run_temp_c']:g} C, band {figures['band']} and code "
+             f"{figures['icp_code']} from {record['calibration_temp_c']:g} C, commit {record['commit']}")
+    plot(path, title, *((record[key]["time_s"], record[key]["error_s"]) for key in ("schematic", "model", "model_aligned")))
 
 
 def commit():
@@ -271,7 +289,7 @@ def acquire(corner, folder, stop, plot_path, log, circuits=ROOT / "circuits"):
     transistor = (run["divider_s"], run["errors_s"])
     model = watch("model", model_run, params, band, code, run, stop)
     # the same with the curve moved to the rate the ring showed in the loop under the preset
-    curve_rate = float(np.exp(np.interp(run["preset_v"], points, np.log(curve))))
+    curve_rate = float(np.exp(np.interp(run["held_v"], points, np.log(curve))))
     scale = run["preset_hz"] / curve_rate
     aligned = watch("model", model_run, params, band, code, run, stop, scale)
     transistor_settle = settling_time(*transistor)
@@ -285,7 +303,8 @@ def acquire(corner, folder, stop, plot_path, log, circuits=ROOT / "circuits"):
 
     figures = {
         "band": band, "icp_code": code, "offset_mv": choice.offset_mv, "vlock_v": operating["vctrl_v"],
-        "k_lock_per_v": operating["k_per_v"], "preset_vctrl_v": run["preset_v"], "preset_c1_v": run["node_v"],
+        "k_lock_per_v": operating["k_per_v"], "held_vctrl_v": run["held_v"], "preset_vctrl_v": run["preset_v"],
+        "preset_c1_v": run["node_v"],
         "vctrl_end_v": run["vctrl_end_v"], "f_vmid_run_ghz": float(np.interp(bias["vmid_v"], points, curve)) / 1e9,
         "settle_schematic_ns": transistor_settle * 1e9, "settle_model_ns": model_settle * 1e9,
         "static_phase_error_schematic_ps": static * 1e12, "locked_schematic": locked,
@@ -305,16 +324,15 @@ def acquire(corner, folder, stop, plot_path, log, circuits=ROOT / "circuits"):
         "target": f"acquire-{corner}", "commit": commit(), "corner": corner, "vdd": vdd, "rscale": scale,
         "run_temp_c": run_temp, "calibration_temp_c": calibration_temp, "stop_s": stop,
         "figures": plain(figures), "cpu_s": seconds, "cpu_parts_s": plain(parts),
-        "start": {key: run[key] for key in ("reference_s", "anchor_s", "enable_s", "release_s", "preset_v")},
+        "start": {key: run[key] for key in ("reference_s", "anchor_s", "enable_s", "release_s", "held_v", "preset_v",
+                                            "node_v")},
         "schematic": {"time_s": plain(run["divider_s"]), "error_s": plain(run["errors_s"])},
         "model": {"time_s": plain(model[0]), "error_s": plain(model[1])},
         "model_aligned": {"scale": scale, "time_s": plain(aligned[0]), "error_s": plain(aligned[1])},
     }
     (folder / "acquisition.json").write_text(json.dumps(record, indent=1))
     if plot_path is not None:
-        title = (f"level {LEVEL}, {corner} {run_temp:g} C, band {band} and code {code} from {calibration_temp:g} C, "
-                 f"commit {record['commit']}")
-        plot(plot_path, title, transistor, model, aligned)
+        replot(folder, plot_path)
     return figures, seconds, parts
 
 
@@ -325,12 +343,19 @@ def main(arguments=None):
     parser.add_argument("--folder", type=Path)
     parser.add_argument("--plot", type=Path)
     parser.add_argument("--circuits", type=Path, default=ROOT / "circuits", help="folder of the leaf cells")
+    parser.add_argument("--replot", action="store_true", help="only draw the plot again from the run's record")
     options = parser.parse_args(arguments)
     sys.path.insert(0, str(ROOT))
     folder = (options.folder or ROOT / "build" / f"acquire-{options.corner}").resolve()
 
     def log(text):
         print(text, file=sys.stderr, flush=True)
+
+    if options.replot:
+        if options.plot is None:
+            parser.error("--replot needs --plot")
+        replot(folder, options.plot)
+        return 0
 
     try:
         figures, seconds, parts = acquire(options.corner, folder, options.stop, options.plot, log,

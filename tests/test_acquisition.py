@@ -76,32 +76,46 @@ def test_settling_refuses_garbled_traces(times, errors):
 
 # trace difference
 
-def test_difference_on_shared_reference_edges():
+def test_difference_of_a_known_offset():
     times, errors = decaying()
     other = errors.copy()
     other[40] += 7e-12
     other[90] -= 9e-12
-    difference, compared = acquisition.trace_difference((times, errors), (times + other - errors, other))
-    assert difference == pytest.approx(9e-12, abs=1e-15)
-    assert compared == len(times)
+    difference, compared = acquisition.trace_difference((times, errors), (times, other))
+    assert difference == pytest.approx(9e-12, abs=1e-16)
+    assert compared == 2 * len(times)
 
 
 def test_difference_is_symmetric_and_doubles():
     times, errors = decaying()
     other = 0.5 * errors
-    forward = acquisition.trace_difference((times + errors, errors), (times + other, other))
-    backward = acquisition.trace_difference((times + other, other), (times + errors, errors))
-    doubled = acquisition.trace_difference((times + 2 * errors, 2 * errors), (times + other, other))
+    forward = acquisition.trace_difference((times, errors), (times, other))
+    backward = acquisition.trace_difference((times, other), (times, errors))
+    doubled = acquisition.trace_difference((times, 2 * errors), (times, other))
     assert forward == backward
     assert forward[0] == pytest.approx(0.5 * errors[0], rel=1e-9)
     assert doubled[0] == pytest.approx(1.5 * errors[0], rel=1e-9)
 
 
-def test_difference_pairs_across_a_missing_edge():
-    times, errors = decaying()
-    difference, compared = acquisition.trace_difference((times, errors), (np.delete(times, 3), np.delete(errors, 3)))
-    assert difference == 0.0
-    assert compared == len(times) - 1
+def test_difference_reads_between_edges():
+    # a ramp of 1 ps a nanosecond against the same ramp sampled 2 ns later, 5 ps up
+    times = np.arange(1, 60) * PERIOD
+    ramp = (times, times * 1e-3)
+    shifted = (times + 2e-9, (times + 2e-9) * 1e-3 + 5e-12)
+    assert acquisition.trace_difference(ramp, shifted)[0] == pytest.approx(5e-12, abs=1e-16)
+    assert acquisition.trace_difference(ramp, (shifted[0], shifted[1] - 10e-12))[0] == pytest.approx(5e-12, abs=1e-16)
+
+
+def test_difference_wraps_a_slipped_cycle():
+    times = np.arange(1, 41) * PERIOD
+    errors = 1.90e-9 + 2e-12 * np.arange(40)
+    slipped = errors.copy()
+    slipped[errors >= PERIOD / 2] -= PERIOD
+    # the second trace lies 30 ps behind in phase, across the slip of both
+    later = slipped - 30e-12
+    later[later < -PERIOD / 2] += PERIOD
+    difference, _ = acquisition.trace_difference((times, slipped), (times, later))
+    assert difference == pytest.approx(30e-12, abs=1e-15)
 
 
 def test_difference_refuses_disjoint_or_garbled_traces():
@@ -112,6 +126,8 @@ def test_difference_refuses_disjoint_or_garbled_traces():
         acquisition.trace_difference((times, errors[:-1]), (times, errors))
     with pytest.raises(MeasureError):
         acquisition.trace_difference((times, np.full(10, np.nan)), (times, errors))
+    with pytest.raises(MeasureError):
+        acquisition.trace_difference((times[::-1], errors), (times, errors))
 
 
 # header
