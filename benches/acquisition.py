@@ -233,7 +233,8 @@ def replot(folder, path):
     figures = record["figures"]
     title = (f"level {LEVEL}, {record['corner']} {record['run_temp_c']:g} C, band {figures['band']} and code "
              f"{figures['icp_code']} from {record['calibration_temp_c']:g} C, commit {record['commit']}")
-    plot(path, title, *((record[key]["time_s"], record[key]["error_s"]) for key in ("schematic", "model", "model_aligned")))
+    traces = [(record[key]["time_s"], record[key]["error_s"]) for key in ("schematic", "model", "model_aligned")]
+    plot(path, title, *traces)
 
 
 def commit():

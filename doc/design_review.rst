@@ -172,3 +172,17 @@ signoff/pending under that part's key until the part lands.
        from the count at vcal below, in run logic at commit 4509329. On that case's steep table the
        secant still leaves Icp·K at 1.49 times its design value; the model rows bandwidth_low and
        bandwidth_high must judge it (not built yet, model).
+   * - R-5, R-11
+     - moderate
+     - The transistor loop had only been started from its exact lock vctrl, so acquisition from
+       the switch-over's preset (vmid, up to ±8% of frequency error, or more with a band stored at
+       the other temperature end) had never run on transistors, and relock rested on the model
+       alone.
+     - The whole transistor loop is run once from the preset at level 10 for 600 ns, outside CI,
+       beside the model started from the same state: at tt with the band chosen at 25 °C, and at ss
+       and 105 °C with the band chosen at 0 °C.
+     - ``make acquire-tt`` and ``make acquire-ss-hot`` at commit 43e758f (section Results of the
+       acquisition document). Settled to 20 ps 310 and 446 ns after the preset rose (schematic),
+       against 302 and 458 ns (model), with static phase errors of +2.96 and −4.39 ps (schematic)
+       and at most 233 ps between the traces. The datasheet does not carry these figures yet. The
+       model's relock row over its twelve conditions is not among them (model).

@@ -232,3 +232,20 @@ Up current 98 ns after en rises
    The model bench at tt (first run, old pump) measured the up current of the level-10 code
    reaching 95% of its held value 97.9 ns after en rises, against 0.7 ns for the down current. This
    is the fault of R-6 in the design review, which the pump carries.
+
+Acquisition bench
+-----------------
+
+Phase-error traces paired across half a period
+   Pairing the schematic and model errors by their nearest reference edge gave a difference of
+   3.6 ns at ss and 105 °C (first run of acquire-ss-hot, commit 896cfc1). The error passed half a reference period at 72 ns in the schematic and
+   at 64 ns in the model, so between those times the two traces named different reference edges
+   for nearly the same phase. Each trace is now unwrapped, read at the other's divider edges, and
+   the difference taken modulo the period, which gives 233 ps (acquire-ss-hot at commit 43e758f).
+
+vctrl pulled during the preset
+   With the pump enabled 8 ns before the release, its down pulses pulled vctrl 6.3 mV below its held
+   level through the 1.5 kΩ vctrl preset switch at ss and 105 °C, while C1 moved 0.6 mV (schematic,
+   acquire-ss-hot). The model
+   was first started from vctrl's level, which put C1's charge 6 mV low. It now starts from C1's
+   level, since vctrl returns to C1 within R1·C2 of the release.
