@@ -3,7 +3,7 @@ CONFIG := signoff/pll.toml
 WIRE ?= 1
 REPORT := build/signoff/pll-w$(WIRE)/report.json
 
-.PHONY: all signoff results plots test pytest pending tables swap requirements noise logic logic-netlist supply-sine
+.PHONY: all signoff results plots test pytest pending tables swap requirements noise logic logic-netlist supply-sine \ acquire-tt acquire-ss-hot
 
 all: signoff results
 
@@ -54,3 +54,13 @@ logic-netlist: requirements
 # 10 mV 1 MHz supply sine at the 5.0 GHz lock point, slow corner; about 20 CPU-minutes, outside CI
 supply-sine: requirements
 	signoff sim benches/supply_sine.toml supply_sine --corner ss -D wire=$(WIRE)
+
+# level 10 acquired from the switch-over's preset, on transistors beside the model, outside CI
+ACQUIRE_FLAGS ?=
+
+acquire-tt: requirements
+	$(PYTHON) benches/acquisition.py tt --plot doc/plots/acquisition_tt.png $(ACQUIRE_FLAGS)
+
+# band and code chosen at 0 C, loop run at 105 C
+acquire-ss-hot: requirements
+	$(PYTHON) benches/acquisition.py ss-hot --plot doc/plots/acquisition_ss_hot.png $(ACQUIRE_FLAGS)
