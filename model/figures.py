@@ -71,7 +71,7 @@ def conditions(corner):
 def supply_jitter_s(corner, condition):
     """Peak-to-peak clk_out time error for the 1 MHz supply sine, through the loop and the buffer."""
     f_out = f_out_hz(condition.level, corner.f_ref_hz)
-    deviation_hz = corner.df_rel_per_v * f_out * SUPPLY_AMPLITUDE_V
+    deviation_hz = abs(corner.df_rel_per_v) * f_out * SUPPLY_AMPLITUDE_V
     phase_rad = deviation_hz / SUPPLY_HZ * abs(complex(condition.loop.error(SUPPLY_HZ)))
     loop_pp = 2 * phase_rad / (2 * math.pi * f_out)
     return loop_pp + abs(corner.buffer_delay_s_per_v) * 2 * SUPPLY_AMPLITUDE_V

@@ -91,3 +91,13 @@ def test_table_no_band_covers_fails_every_row_it_touches():
     assert figures["uncovered_levels"] == 11
     assert figures["relock_ns"] == math.inf
     assert math.isnan(figures["bw_min_mhz"]) and math.isnan(figures["pm_min_deg"])
+
+
+def test_supply_jitter_takes_the_size_of_a_falling_sensitivity():
+    quiet_buffer = edit(load(), ("supply", "buffer_delay_s_per_v"), 0.0)
+    rising = model.evaluate(edit(quiet_buffer, ("supply", "df_rel_per_v"), 0.03))["supply_jitter_pp_ps"]
+    falling = model.evaluate(edit(quiet_buffer, ("supply", "df_rel_per_v"), -0.03))["supply_jitter_pp_ps"]
+    doubled = model.evaluate(edit(quiet_buffer, ("supply", "df_rel_per_v"), -0.06))["supply_jitter_pp_ps"]
+    assert rising > 0
+    assert falling == pytest.approx(rising)
+    assert doubled == pytest.approx(2 * rising, rel=0.05)
