@@ -133,16 +133,32 @@ class LoopBench:
             f"set num_threads=1\nosdi {root}/asap7/models/osdi/bsimcmg.osdi\n")
 
     def simulate(self, name, body, control, parents=False, temp=None):
-        """Write NAME.sp, run it in the folder and return ngspice's CPU seconds."""
+        """Write NAME.sp, run it in the folder and return ngspice's CPU seconds.
+
+        A deck whose operating point fails with the sources stepped is run once more with gmin
+        stepping, which the ring and regulator decks need at some corners.
+        """
+        try:
+            return self.run_deck(name, body, control, parents, temp, "gminsteps=0")
+        except BenchError as failure:
+            if "operating point could not be simulated" not in str(failure):
+                raise
+            self.log(f"{name}: no operating point with the sources stepped, run again with gmin stepping")
+            spent = self.cpu[name]
+            seconds = self.run_deck(name, body, control, parents, temp, "")
+            self.cpu[name] = spent + seconds
+            return spent + seconds
+
+    def run_deck(self, name, body, control, parents, temp, stepping):
         includes = [self.header, *self.netlists, *(PARENTS if parents else [])]
         # the header's own .temp comes first, and the last one holds
         heat = [] if temp is None else [f".temp {temp:g}"]
         # rshunt gives the TSPC and bank nodes that float at DC a path, without which the
         # operating point does not converge; 1 Gohm on vctrl moves the phase by 0.2 ps at most.
         # Dynamic gmin stepping can end on a false operating point of the ring decks (vreg at
-        # -426 V), so the sources are stepped instead.
+        # -426 V), so the sources are stepped first.
         lines = [f"loop bench: {name}", *(f'.include "{path}"' for path in includes), *heat, "", body.strip(), "",
-                 ".options method=trap rshunt=1e9 gminsteps=0", ".control", "set wr_singlescale", "set wr_vecnames",
+                 f".options method=trap rshunt=1e9 {stepping}".rstrip(), ".control", "set wr_singlescale", "set wr_vecnames",
                  *control, "quit", ".endc", ".end", ""]
         deck = self.folder / f"{name}.sp"
         deck.write_text("\n".join(lines))

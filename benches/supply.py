@@ -313,6 +313,13 @@ class SupplyBench:
             probed = self.probe(f"probe_{label}_{band}", band, ends, 1.3 * rates[band])
             curve = [(ends[0], probed[0]), (middle, rates[band]), (ends[1], probed[1])]
             vctrl = lock_vctrl(curve, target)
+
+            # K grows fast towards the foot of the window, so a lock point beyond the probes is
+            # probed itself and the curve fitted again
+            if low <= vctrl <= high and not ends[0] <= vctrl <= ends[1]:
+                extra = self.probe(f"probe_{label}_{band}_far", band, [vctrl], 1.3 * max(rates[band], target))
+                curve = sorted(curve + [(vctrl, extra[0])])
+                vctrl = lock_vctrl(curve[:3] if vctrl < ends[0] else curve[-3:], target)
             if low <= vctrl <= high:
                 self.log(f"{label}: band {band}, lock vctrl {vctrl:.4f} V")
                 return {"band": band, "vctrl": vctrl, "expected_hz": target, "curve": curve}

@@ -152,7 +152,7 @@ signoff/pending under that part's key until the part lands.
      - A ±8% mid-rail acceptance refuses levels that the ring can reach, such as level 10 at ss and
        0 °C and levels 0 to 3 at ff and 105 °C.
      - The search predicts each band's lock vctrl and K from counts at vmid and vcal over 1024
-       reference cycles and keeps the band nearest a target of +20 mV, within ±100 mV.
+       reference cycles and keeps the band nearest a target of +20 mV, from 130 mV below vmid to 100 mV above it.
      - Bench logic: every case checks pll_ctrl's band, code and coverage for each level against the
        band search model on its own counts, and case uncovered_level refuses the model's uncovered
        levels with cal_error, in run logic at commit 4509329. Row calibration_coverage is not built

@@ -427,14 +427,19 @@ Supply jitter below zero
    Bench model gave supply_jitter_pp_ps = -16.2 at ss and -4.2 at ff (commit 8874eaa) and -4.6 at
    tt (commit 56ac438), each with the bias cell and charge pump of commit ced3f2b. The
    regulated ring slows as vdd rises (df/f of -0.080% for +10 mV at ss), and the model carries the
-   sign of df/f into a peak-to-peak figure, which must take its magnitude.
+   sign of df/f into a peak-to-peak figure, which must take its magnitude. The model now takes
+   the size of df/f (test test_supply_jitter_takes_the_size_of_a_falling_sensitivity).
 
 Levels 0 and 1 uncovered at ff for a calibration at 105 °C
    The model bench's run at ff and 105 °C found levels 0 and 1 refused by the search rule: no band
    lies within ±100 mV of vmid for 2.5 or 2.75 GHz when the ring is hot (row calibration_coverage,
    signoff sim of bench model at ff, commit 8874eaa, with the bias cell and charge pump of commit
-   ced3f2b). Calibration at 0 °C covers every level there, as it does at tt and ss. Band 0 must
-   reach lower at ff and 105 °C.
+   ced3f2b). Calibration at 0 °C covers every level there, as it does at tt and ss. The present
+   ring gives the same two levels 122 and 107 mV below vmid at ff and 105 °C (run pll-w1 at commit
+   356a315), inside the window but outside the rule's acceptance. The window reaches 167 mV below
+   vmid at ff and 130 mV below it at ss, so the rule now accepts a lock point from 130 mV below vmid
+   to 100 mV above it, in model/search.py and pll_ctrl alike. The model still refuses any level
+   whose lock point leaves the window less its 10 mV guard at either temperature end.
 
 PFD set at the start at ff
    At ff the loop failed its check that the PFD is idle before the first compared edges: up rose at

@@ -137,7 +137,7 @@ Start-up
 
 The band counts and the choice of band and code follow the band search model (model.search) bit for
 bit: the integer approximation ln(a/b) ≈ 2(a − b)/(a + b) with 16 fraction bits, divisions
-truncated toward zero, the target of +20 mV with ties to the lower band, acceptance within ±100 mV,
+truncated toward zero, the target of +20 mV with ties to the lower band, acceptance from 130 mV below vmid to 100 mV above it,
 and the pump code from the secant on the side of vmid where the kept band's lock point lies. One
 shared serial divider makes every division, 36 cycles each. A band with a zero count (a ring that
 did not run) is skipped; the model refuses such counts outright. The controller closes the loop

@@ -14,7 +14,9 @@ CODES = 8
 
 STEP_MV = 50
 TARGET_MV = 20
-ACCEPT_MV = 100
+# a lock point may lie further below vmid than above it, since the window reaches lower
+ACCEPT_BELOW_MV = 130
+ACCEPT_ABOVE_MV = 100
 K_TOP_PER_V = 7.2
 CODE_RATIO = 1.2
 
@@ -39,7 +41,8 @@ class Choice:
 
     @property
     def accepted(self):
-        return self.band is not None and abs(self.offset_q) <= ACCEPT_MV << OFFSET_BITS
+        return (self.band is not None
+                and -(ACCEPT_BELOW_MV << OFFSET_BITS) <= self.offset_q <= ACCEPT_ABOVE_MV << OFFSET_BITS)
 
     @property
     def offset_mv(self):

@@ -42,7 +42,8 @@ module pll_ctrl (
   localparam int LN_BITS = 16;
   localparam logic signed [32:0] STEP_Q = 33'sd12800;
   localparam logic signed [33:0] TARGET_Q = 34'sd5120;
-  localparam logic [32:0] ACCEPT_Q = 33'd25600;
+  localparam logic signed [32:0] ACCEPT_ABOVE_Q = 33'sd25600;
+  localparam logic signed [32:0] ACCEPT_BELOW_Q = -33'sd33280;
 
   localparam int COUNT_BITS = 14;
 
@@ -259,7 +260,6 @@ module pll_ctrl (
   logic signed [18:0] side_slope;
   logic [17:0] side_magnitude;
   logic [2:0] code;
-  logic [32:0] best_magnitude;
   logic accepted;
   logic [15:0] target_entry;
   logic window_good;
@@ -281,8 +281,7 @@ module pll_ctrl (
                                                            : 34'(best_offset) - TARGET_Q;
   assign side_slope = best_offset >= 0 ? slope_high[best_band] : slope_low[best_band];
   assign side_magnitude = side_slope < 0 ? 18'(-side_slope) : 18'(side_slope);
-  assign best_magnitude = best_offset < 0 ? 33'(-best_offset) : 33'(best_offset);
-  assign accepted = best_valid && best_magnitude <= ACCEPT_Q;
+  assign accepted = best_valid && best_offset >= ACCEPT_BELOW_Q && best_offset <= ACCEPT_ABOVE_Q;
   assign target_entry = level_regs[current_level];
   assign window_good = window_count >= COUNT_BITS'(LOCK_WINDOW - 1)
                        && window_count <= COUNT_BITS'(LOCK_WINDOW + 1);

@@ -873,3 +873,36 @@ def test_loop_simulate_reads_the_log(tmp_path, monkeypatch, log, code, fails):
     else:
         bench.simulate("check", "", [])
     assert (tmp_path / "run" / "check.sp").read_text().startswith("loop bench: check\n")
+
+
+@pytest.mark.parametrize("second, passes", [("Circuit: loop bench: check\n", True),
+                                            ("Error: The operating point could not be simulated successfully.\n", False)],
+                         ids=["gmin stepping converges", "both fail"])
+def test_loop_simulate_falls_back_to_gmin_stepping(tmp_path, monkeypatch, second, passes):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    failure = "Error: The operating point could not be simulated successfully.\n"
+    (tools / "ngspice").write_text(
+        "#!/bin/sh\nif grep -q gminsteps=0 \"$2\"; then\ncat <<'EOF'\n" + failure + "EOF\nelse\ncat <<'EOF'\n"
+        + second + "EOF\nfi\nexit 0\n")
+    (tools / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    bench = loop.LoopBench(tmp_path / "run", tmp_path / "header.sp", [], 0.7)
+    if passes:
+        bench.simulate("check", "", [])
+    else:
+        with pytest.raises(loop.BenchError, match="operating point"):
+            bench.simulate("check", "", [])
+    assert "gminsteps=0" not in (tmp_path / "run" / "check.sp").read_text()
+
+
+def test_loop_simulate_does_not_rerun_other_failures(tmp_path, monkeypatch):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    (tools / "ngspice").write_text("#!/bin/sh\necho run >> runs.txt\necho 'Error: unknown subckt: x1'\nexit 0\n")
+    (tools / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    bench = loop.LoopBench(tmp_path / "run", tmp_path / "header.sp", [], 0.7)
+    with pytest.raises(loop.BenchError):
+        bench.simulate("check", "", [])
+    assert (tmp_path / "run" / "runs.txt").read_text().count("run") == 1

@@ -131,3 +131,9 @@ def test_count_of_a_known_frequency():
     assert search.count(2.5e9, error=-1) == 1023
     with pytest.raises(search.SearchError):
         search.count(float("nan"))
+
+
+@pytest.mark.parametrize("offset_mv, accepted", [(-129.0, True), (-131.0, False), (99.0, True), (101.0, False)])
+def test_acceptance_reaches_further_below_vmid(offset_mv, accepted):
+    choice = search.Choice(0, 0, round(offset_mv * (1 << search.OFFSET_BITS)), 0)
+    assert choice.accepted == accepted

@@ -219,9 +219,26 @@ def test_lock_points_move_to_the_next_band_when_the_nearest_locks_outside_the_wi
     # band 5 lies 8% below and locks 156 mV above it
     ring = RingModel(gain=0.5, base=5e9 * math.exp(0.07) / 1.16 ** 6, vdd=0.665, vmid=0.338)
     points, _ = ring.lock_points()
-    assert ring.probed == [1, 6, 5]
+    assert ring.probed == [1, 1, 6, 5, 5]
     assert points["5g0"]["band"] == 5
     assert points["5g0"]["vctrl"] == pytest.approx(0.3325 + math.log(5e9 / ring.rate(5, 0.3325)) / 0.5, abs=1e-4)
+
+
+class SteepRing(RingModel):
+    """Gain that grows towards the foot of the window, as the ring's does."""
+
+    def rate(self, band, vctrl):
+        offset = vctrl - self.vdd / 2
+        return self.base * 1.16 ** band * math.exp(self.gain * offset - 40.0 * min(offset, 0.0) ** 2)
+
+
+def test_lock_point_beyond_the_probes_is_probed_and_refitted():
+    # level 0 lies 85 mV below vdd/2 in band 0, where the curve bends away from the probes' fit
+    ring = SteepRing(gain=3.5, base=2.5e9 * math.exp(0.30), vdd=0.735)
+    points, _ = ring.lock_points()
+    assert points["2g5"]["band"] == 0
+    assert ring.probed[:2] == [0, 0]
+    assert ring.rate(0, points["2g5"]["vctrl"]) == pytest.approx(2.5e9, rel=0.01)
 
 
 def test_lock_points_fail_when_no_band_locks():
