@@ -41,5 +41,6 @@ wrdata divide4.txt v(clk) v(q) v(mc) v(vdd)
 alter vmode dc = 0
 tran 3.2p 18n 0 3.2p uic
 wrdata divide3.txt v(clk) v(q) v(mc) v(vdd)
+shell python3 $ROOT/benches/ngspice_cpu.py cpu.txt
 .endc
 .end

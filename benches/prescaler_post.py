@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import MeasureError, crossings, division_errors, figure, load_columns, supply_level
+from ngspice_cpu import cpu_seconds
 
 STARTUP_EDGES = 3
 MIN_PERIODS = 24
@@ -41,6 +42,7 @@ def main():
     figure("errors_div4", errors4)
     figure("periods_div3", periods3)
     figure("periods_div4", periods4)
+    figure("cpu_s", cpu_seconds(run / "cpu.txt"))
 
 
 if __name__ == "__main__":

@@ -619,18 +619,25 @@ def test_prescaler_figures(tmp_path, monkeypatch, capsys, wrong4, wrong3):
         counts3[8 + 5 * index] = 2
     periods4 = prescaler_run(tmp_path / "divide4.txt", 4, counts4)
     periods3 = prescaler_run(tmp_path / "divide3.txt", 3, counts3)
+    (tmp_path / "cpu.txt").write_text("12.5\n")
     found = run_main(prescaler_post, tmp_path, monkeypatch, capsys)
     assert found == {"errors": wrong3 + wrong4, "periods": periods3 + periods4, "errors_div3": wrong3,
-                     "errors_div4": wrong4, "periods_div3": periods3, "periods_div4": periods4}
+                     "errors_div4": wrong4, "periods_div3": periods3, "periods_div4": periods4, "cpu_s": 12.5}
 
 
 def test_prescaler_script(tmp_path):
     periods4 = prescaler_run(tmp_path / "divide4.txt", 4)
     periods3 = prescaler_run(tmp_path / "divide3.txt", 3)
+    (tmp_path / "cpu.txt").write_text("12.5\n")
     code, found, _ = run_script("prescaler_post.py", tmp_path)
     assert code == 0
     assert found == {"errors": 0, "periods": periods3 + periods4, "errors_div3": 0, "errors_div4": 0,
-                     "periods_div3": periods3, "periods_div4": periods4}
+                     "periods_div3": periods3, "periods_div4": periods4, "cpu_s": 12.5}
+    (tmp_path / "cpu.txt").write_text("12,5\n")
+    assert run_script("prescaler_post.py", tmp_path)[0] != 0
+    (tmp_path / "cpu.txt").unlink()
+    assert run_script("prescaler_post.py", tmp_path)[0] != 0
+    (tmp_path / "cpu.txt").write_text("12.5\n")
     (tmp_path / "divide3.txt").unlink()
     assert run_script("prescaler_post.py", tmp_path)[0] != 0
 
