@@ -435,11 +435,17 @@ Levels 0 and 1 uncovered at ff for a calibration at 105 °C
    lies within ±100 mV of vmid for 2.5 or 2.75 GHz when the ring is hot (row calibration_coverage,
    signoff sim of bench model at ff, commit 8874eaa, with the bias cell and charge pump of commit
    ced3f2b). Calibration at 0 °C covers every level there, as it does at tt and ss. The present
-   ring gives the same two levels 122 and 107 mV below vmid at ff and 105 °C (run pll-w1 at commit
-   356a315), inside the window but outside the rule's acceptance. The window reaches 167 mV below
-   vmid at ff and 130 mV below it at ss, so the rule now accepts a lock point from 130 mV below vmid
-   to 100 mV above it, in model/search.py and pll_ctrl alike. The model still refuses any level
-   whose lock point leaves the window less its 10 mV guard at either temperature end.
+   ring refuses the same two levels at ff and 105 °C (run pll-w1 at commit 356a315), where band 0
+   runs 3.65 GHz at mid-rail and tunes down to 2.56 GHz at 0.25 V, so both lie inside the window
+   but more than 100 mV below vmid. The window reaches about 167 mV below vmid at ff and 130 mV
+   below it at ss, so the rule now accepts a predicted lock point from 130 mV below vmid to 100 mV
+   above it, in model/search.py and pll_ctrl alike, and the model still refuses any level whose
+   lock point leaves the window less its 10 mV guard at either temperature end. Level 1 is covered
+   since (signoff sim of bench model at ff, commit cff85d4). Level 0 is not: the secant from
+   vmid − 50 mV is far shallower than the curve further down, so its predicted lock point lies
+   beyond the acceptance. A slower band 0 would bring level 0 nearer vmid, but the pump code would
+   still come from that shallow secant while the lock point's K is steep, which drives the
+   bandwidth over 15 MHz, as level 1 already reaches 14.6 MHz there. The row stays open.
 
 PFD set at the start at ff
    At ff the loop failed its check that the PFD is idle before the first compared edges: up rose at
