@@ -39,8 +39,9 @@ signoff/pending under that part's key until the part lands.
      - The loop filter's preset switches tie both vctrl and the R1-C1 node to vmid, or to vcal when
        sel_cal is high. The bias cell's vmid and vcal divider is switched on only during preset.
      - Bench preset: C1 and vctrl 100 mV above vmid, 16 ns preset, residual 20 ns after release,
-       row preset_residual (at most 5 mV) at ss and ff. The model's relock row will use the
-       measured residual (not built yet).
+       row preset_residual (at most 5 mV) at ss and ff. The model's relock row uses the residual
+       that the model bench measures: 452, 444 and 428 ns at tt, ss and ff (model, run pll-w1 at commit 356a315, ff by
+       signoff sim at commit cff85d4).
    * - DR-3
      - serious
      - A binary capacitor bank steps the bands by 21 to 26%, against a ±8% acceptance, so a ring
@@ -50,7 +51,9 @@ signoff/pending under that part's key until the part lands.
      - Bench ring prints each band's mid-rail frequency at every corner and both temperature ends,
        with rows range_low, range_high and band_overlap. Bench logic, cases table_shifted_down_1pct
        and table_shifted_up_2pct, every level covered and levels 0 and 10 locked, in run logic at
-       commit 4509329. Row calibration_coverage is not built yet (model).
+       commit 4509329. Row calibration_coverage: no level uncovered at tt and ss for a calibration
+       at either temperature end, level 0 uncovered at ff for a calibration at 105 °C (model, run pll-w1 at commit 356a315
+       and signoff sim at commit cff85d4), open on the pending list.
    * - DR-4
      - serious
      - A regulator gain up to 1.5 asks for vreg above what the pass device can give at 0.665 V, so
@@ -58,17 +61,19 @@ signoff/pending under that part's key until the part lands.
      - 1.0 ≤ G ≤ 1.2 set by a feedback divider, OTA input pair chosen for the 0.20 to 0.50 V
        window.
      - Bench regulator: vctrl from 0.20 to 0.50 V at tt and ss, rows regulator_gain_low,
-       regulator_gain_high and regulator_saturation. Bench supply at vmid + 100 mV, the highest lock vctrl
-       that the search accepts, gives 0.036, 0.076 and 0.032% for 10 mV at tt, ss and ff
-       (schematic, commit 43cf4dc).
+       regulator_gain_high and regulator_saturation. Bench supply at vmid + 100 mV, the highest lock
+       vctrl that the search accepts, and at the 2.5 and 5.0 GHz lock points gives at most 0.018,
+       0.017 and 0.015% for 10 mV at tt, ss and ff (schematic, run pll-w1 at commit 356a315, ff by signoff sim at
+       commit cff85d4).
    * - DR-5
      - serious
      - At 15 MHz the plan's own phase budget summed to 54°, and a 100 MHz regulator with slow
        passives took it to 46 to 50°.
      - Regulator closed-loop bandwidth of at least 200 MHz at ss, filter zero near 2 MHz with
        C1/C2 near 45, bandwidth held to 7.6 to 11.4 MHz by the pump-current code.
-     - Bench regulator prints the closed-loop bandwidth. Row phase_margin with the regulator's
-       measured transfer is not built yet (model).
+     - Bench regulator prints the closed-loop bandwidth: 382 and 231 MHz at tt and ss (signoff sim
+       at commit cff85d4). Row phase_margin with the regulator's measured transfer: at least 59.5,
+       59.1 and 60.0° at tt, ss and ff (model, run pll-w1 at commit 356a315, ff at commit cff85d4).
    * - DR-6
      - serious
      - K varies 1.7 to 2.5 times over lock points and corners, and the bias adds ±10%, so a loop
@@ -77,7 +82,8 @@ signoff/pending under that part's key until the part lands.
      - Bench ring prints K at both ends of each band. Bench loop picks the code from the measured
        K. Bench logic, case pump_code_worst_error: the code for K = 3.80 per volt holds Icp·K within
        15% for every count error of one edge, in run logic at commit 4509329. Rows bandwidth_low and
-       bandwidth_high are not built yet (model).
+       bandwidth_high: 7.04 to 11.41, 7.35 to 11.89 and 7.41 to 14.57 MHz at tt, ss and ff (model,
+       run pll-w1 at commit 356a315, ff at commit cff85d4).
    * - DR-7
      - serious
      - With the zero where the margin needs it, C1 grows as Icp·K, and holding C1 at 30 pF raises
@@ -85,7 +91,7 @@ signoff/pending under that part's key until the part lands.
      - K targeted at 2 to 4 per volt, Icp·K at most 95 µA/V, C1 + C2 at most 40 pF, R1 its own
        line of the jitter budget.
      - Bench ring prints K, bench loop prints the K at its lock point. Rows jitter_2g5 and
-       jitter_5g0 with R1's share are not built yet (model).
+       jitter_5g0 at ss: 3.05 and 2.64 ps, R1's share 2.24 and 1.87 ps (model estimate, run pll-w1 at commit 356a315).
    * - DR-8
      - moderate
      - supply_step allows 0.1% per 10 mV, which through a 7 MHz loop gives 27 to 32 ps
@@ -93,9 +99,11 @@ signoff/pending under that part's key until the part lands.
      - Regulator supply rejection of at least 40 dB from DC to 1 MHz at ss.
      - Bench regulator prints the rejection at 1 MHz. Bench supply prints the settled shift for
        10 mV steps both ways at the 2.5 and 5.0 GHz lock points and at vmid + 100 mV (row
-       supply_step): 0.036, 0.076 and 0.032% at tt, ss and ff (schematic, commit 43cf4dc). The
-       1 MHz sine at ss on transistors is ``make supply-sine``, outside CI; its run is recorded
-       under Supply sensitivity in the documentation. Row supply_jitter is not built yet (model).
+       supply_step): 0.018, 0.017 and 0.015% at tt, ss and ff (schematic, run pll-w1 at commit 356a315, ff at commit
+       cff85d4). Rejection at 1 MHz is 43.6 dB at tt and 39.7 dB at ss at vctrl = 0.20 V, open on
+       the pending list. The 1 MHz sine at ss on transistors is ``make supply-sine``, outside CI,
+       run once on the first loop's regulator (document Supply sensitivity). Row supply_jitter:
+       1.39, 1.64 and 0.06 ps peak-to-peak at tt, ss and ff (model, same runs).
    * - DR-9
      - moderate
      - Loss of lock stayed armed during a switch-over, so the first short window of a change from
@@ -139,51 +147,24 @@ signoff/pending under that part's key until the part lands.
      - Count over at least 1024 reference cycles at both vmid and vcal when measuring K, and let
        the model select the code with the worst counting error.
      - pll_ctrl counts each band over 1024 reference cycles at vmid and both vcal levels (bench
-       logic, every case). The model's selection is not built yet (model).
+       logic, every case). The model takes the code with the worst counting error of one edge on
+       each count (row calibration_coverage and the bandwidth rows, run pll-w1 at commit 356a315).
    * - R2-3
      - serious
      - A band chosen at one temperature may not hold at the other, since nothing measures the drift
        across 0 to 105 °C, and each run of calibration_coverage searches afresh.
      - Measure the band table at both temperatures in one run, choose at one, check that the lock
        vctrl at the other stays inside the window, both ways, and count misses as uncovered levels.
-     - Not built yet (model).
-   * - R-3
-     - serious
-     - A ±8% mid-rail acceptance refuses levels that the ring can reach, such as level 10 at ss and
-       0 °C and levels 0 to 3 at ff and 105 °C.
-     - The search predicts each band's lock vctrl and K from counts at vmid and vcal over 1024
-       reference cycles and keeps the band nearest a target of +20 mV, from 130 mV below vmid to 100 mV above it.
-     - Bench logic: every case checks pll_ctrl's band, code and coverage for each level against the
-       band search model on its own counts, and case uncovered_level refuses the model's uncovered
-       levels with cal_error, in run logic at commit 4509329. Row calibration_coverage is not built
-       yet (model).
-   * - R-6
-     - serious
-     - The pump reaches its up current tens of nanoseconds after en rises, and every close of the
-       loop came with the pump just enabled.
-     - The pump stays enabled through a switch-over, and after a search it is enabled 128 ns before
-       preset falls.
-     - Bench logic: every case counts preset releases with the pump off (none) and presets shorter
-       than 16 ns (none), in run logic at commit 4509329. The pump's own settling after en is not
-       judged here.
-   * - R-10
-     - serious
-     - At ff and 105 °C level 0 locks 0.1 V below vmid, where K is about twice the secant above
-       vmid, so Icp·K lands at twice its design value.
-     - K is counted on the side of vmid where the kept band's lock point lies, with a preset at
-       vmid − 50 mV (cal_side).
-     - Bench logic, case level0_fast_hot: level 0 predicted and locked below vmid, its code taken
-       from the count at vcal below, in run logic at commit 4509329. On that case's steep table the
-       secant still leaves Icp·K at 1.49 times its design value; the model rows bandwidth_low and
-       bandwidth_high must judge it (not built yet, model).
+     - Bench model measures the band table at 0 and 105 °C in one run, chooses at one end and
+       checks the lock point at both, both ways (row calibration_coverage, run pll-w1 at commit 356a315).
 
 
 Review of the first transistor loop
 -----------------------------------
 
-The first transistor loop (run pll-w1) was reviewed together with its revised plan. The cases
-below are those carried by the charge pump and the bias cell. Their figures are from
-``signoff sim`` of benches pump and preset at tt, ss and ff at commit 5c3b5b7 (schematic).
+The first transistor loop (run pll-w1 at commit 1a0ecbb) was reviewed together with its revised
+plan. Each case below names the run that covers it. Figures marked model come from the
+phase-domain model on the same run's block benches.
 
 .. list-table::
    :header-rows: 1
@@ -194,6 +175,16 @@ below are those carried by the charge pump and the bias cell. Their figures are 
      - Failing case
      - Fix
      - Test or run that covers it
+   * - R-1
+     - serious
+     - The regulator gave 11 nV/√Hz at vreg and R1 8.1 nV/√Hz, worth about 3.1 and 2.3 ps through
+       K·f of 19.5 GHz/V behind a 9.5 MHz loop, so the 5 ps rows were at risk and the 4 ps stretch
+       rows likely missed.
+     - The regulator was made quieter (R-12), R1's line set at its floor, and K at the ss lock
+       points held near 3 per volt by the drift repair (R-9).
+     - Bench model at ss, rows jitter_2g5 and jitter_5g0 with each source's share: 3.05 and
+       2.64 ps in all, ring 1.76 and 1.61, R1 2.24 and 1.87, regulator 0.92 and 0.77, pump 0.59 and
+       0.54 ps (model estimate, run pll-w1 at commit 356a315). Both stretch rows are met.
    * - R-2
      - serious
      - icp[2:0] stepped Icp linearly by 5 µA, so neighbouring codes differed by 2x and 1.5x at
@@ -201,74 +192,20 @@ below are those carried by the charge pump and the bias cell. Their figures are 
      - Geometric codes: code c gives Icp0 × 1.2^c from 10, 12, 14, 17, 21, 25, 30 or 36 units
        chosen by a thermometer decode, with every unit mirrored from the bias cell's current.
      - Bench pump, row pump_code_error (at most 5%): 2.97, 3.12 and 2.96% at tt, ss and ff. Icp0
-       is 8.09, 6.62 and 10.21 µA. Rows bandwidth_low and bandwidth_high are not built yet (model).
-   * - R-6
+       is 8.09, 6.62 and 10.21 µA (run pll-w1 at commit 356a315). Rows bandwidth_low and bandwidth_high: 7.04 to
+       14.57 MHz over the corners (model, same run, ff by signoff sim at commit cff85d4).
+   * - R-3
      - serious
-     - With en low the matching amplifier was off and vbp sat at vdd, so after en rose the up
-       current took about 70 ns to reach full value at ss and 105 °C.
-     - Only the code selects the current legs. With en low both currents flow through the dummy
-       switches into the follower, and the replica loop keeps vbp at its value.
-     - Bench pump toggles en at codes 0 and 7, row pump_settle (at most 5 ns): both currents
-       within 5% after 0.085, 0.098 and 0.075 ns at tt, ss and ff. Row relock is not built yet
-       (model).
-   * - R-10
-     - serious
-     - K counted from vmid and vmid + 50 mV is a secant far from a lock point below vmid, so at
-       level 0, ff and 105 °C Icp·K landed at 2.0 to 2.3 times its design value.
-     - The bias cell gives vcal 22 Ω of divider below vmid when cal_side is high, and 22 Ω above
-       it otherwise, through lvt transmission gates. The counting side is chosen by the logic.
-     - Bench preset, rows preset_cal_low_step (-60 to -40 mV) and preset_cal_low_residual (at most
-       5 mV at ss and ff): steps of -49.9, -46.0 and -52.9 mV and residuals of 0.88, 0.73 and
-       1.23 mV at tt, ss and ff. The logic case and the model row are not built yet (logic, model).
-
-   * - R-7
-     - minor
-     - The band search runs every band at vmid and vcal, and band 7 reaches 8.9 GHz at mid-rail and
-       10.7 GHz at the top of the window at ff and 105 °C, while the divider bench checked 2 and
-       7 GHz only, and no row held the divider to the ring's top frequency as the ring changes.
-     - The divider counts correctly up to the ring's top frequency at every corner and temperature.
-     - Bench divider measures band 7 at vctrl = 0.50 V at the corner and temperature and runs all
-       eleven (P, S) pairs at that frequency plus 2%, rounded up to 0.1 GHz, besides 2.0, 5.0 and
-       7.0 GHz, one period for each pair at each frequency (rows divider_errors, divider_judged,
-       divider_judged_top, divider_pairs). Run at commit 3a2f714 (schematic, ``signoff sim`` of
-       bench divider at tt, ss and ff): band 7 reaches 8.57 and 9.34 GHz at tt,
-       7.39 and 8.09 GHz at ss and 9.89 and 10.73 GHz at ff (0 and 105 °C), the divider ran at 8.8,
-       9.6, 7.6, 8.3, 10.1 and 11.0 GHz, and every one of the 44 periods counted N at each corner and
-       temperature. The six runs took 713 CPU-seconds.
-   * - R-8
-     - moderate
-     - A 10 mV supply step with a 20 ps edge lifts vreg by 3.6 to 4.6 mV for about a nanosecond,
-       because vreg has only 2 pF against a 235 MHz regulator loop, worth 18 to 27 ps of clock time
-       error at K of 3 to 4 per volt. No row judged a fast step.
-     - At most 10 ps of clk_out time error for a fast 10 mV step (row supply_fast_step).
-     - Bench supply applies the step both ways at the 2.5 and 5.0 GHz lock points and at
-       vmid + 100 mV and prints the largest time error after the settled shift is removed. Run at
-       commit 43cf4dc (schematic): 15.8, 21.2 and 13.8 ps at tt, ss and ff, each at the
-       2.5 or 5.0 GHz point. The row is missed and stands in signoff/pending until the regulator
-       is changed.
-
-   * - R-9
-     - serious
-     - At mid-rail a band of the first ring ran 26 to 36% faster at 105 °C than at 0 °C, because its
-       devices sit near threshold. A band stored cold then locks hot where K is nearly twice the
-       value the pump code was chosen for, and a mid-rail preset is far from the level.
-     - The regulator's input pair is unequal (an slvt stack on vctrl, a wide rvt device on fb), so
-       vreg falls about 0.4 mV/°C at fixed vctrl. Its gain is 1.14 to 1.18 at 25 °C, which puts the
-       ring near 0.40 V at mid-rail, and the bank switches are twice as wide. The offset is bounded by
-       the gain rows (see the design failure notes).
-     - Bench drift (each band at mid-rail at 0 and 105 °C in one run), row ring_drift at most 10%.
-       Schematic runs at the final design: 9.06% at tt, 9.93% at ss and 7.88% at ff, band 0 or 1
-       the worst. K at mid-rail (bench ring, 0.30 to 0.40 V) is 3.7 to 3.9 per volt at ss and
-       0 °C, 2.9 to 3.2 at ss and 105 °C, and 2.2 to 3.5 at tt and ff.
-   * - R-12
-     - serious
-     - The regulator gave 11 nV/√Hz at vreg (tt, vctrl 0.35 V, ring as its load), against the 1.0 ps
-       line of the revised jitter budget that needs about 3.4 nV/√Hz.
-     - Amplifier tail from 20 µA to 400 µA in weak inversion, top feedback resistor from 500 Ω to
-       150 Ω, and a 5 pF capacitor on the bias diode. The divider replaces the 0.4 mA bleeder.
-     - Bench regulator prints vreg_noise_nv, the density that carries the noise power from 100 kHz
-       to 100 MHz on the mid-rail copy loaded by the ring's resistance: 3.35 nV/√Hz at tt and
-       4.15 nV/√Hz at ss (schematic).
+     - A ±8% mid-rail acceptance refuses levels that the ring can reach, such as level 10 at ss and
+       0 °C and levels 0 to 3 at ff and 105 °C.
+     - The search predicts each band's lock vctrl and K from counts at vmid and vcal over 1024
+       reference cycles and keeps the band nearest a target of +20 mV, from 130 mV below vmid to 100 mV above it.
+     - Bench logic: every case checks pll_ctrl's band, code and coverage for each level against the
+       band search model on its own counts, and case uncovered_level refuses the model's uncovered
+       levels with cal_error, in run logic at commit 4509329. Row calibration_coverage on the
+       measured tables: no level uncovered at tt and ss, level 0 uncovered at ff for a calibration at
+       105 °C (run pll-w1 at commit 356a315 and signoff sim at commit cff85d4), open on the pending list after three
+       recorded attempts (design failure notes).
    * - R-4
      - moderate
      - At level 0 (2.5 GHz) a time step of a 50th of a ring period is 8 ps, and a loop run at ff
@@ -276,28 +213,9 @@ below are those carried by the charge pump and the bias cell. Their figures are 
      - The transistor loop's step is at most 4 ps and at most a 50th of a ring period, and the loop
        is compared with the model at level 0 as well as level 10.
      - Benches loop (level 10, 200 ns after the step, row agreement) and loop_low (level 0, 30
-       reference cycles, row agreement_low), both at a 4 ps step. In signoff sim at commit 8874eaa
-       (schematic, with the bias cell and charge pump of commit ced3f2b) the model's phase error
-       stayed within 4.6% of the step of the transistors' at level 10 and 4.7% at level 0 at tt,
-       and within 9.3% and 6.0% at ss. At ff (commit 8b26c79) it stayed within 3.5% and 3.6%. These
-       runs had the ring and regulator of run pll-w1.
-   * - R-13
-     - serious
-     - Two loop transients per corner at 11 CPU-minutes each, block benches run twice and a fault
-       on the loop bench exceed 100 CPU-minutes for one wire setting.
-     - A CPU budget for each bench. Level 10 runs 200 ns after the step and level 0 for 30
-       reference cycles, as the separate benches loop and loop_low. The model bench's runs added at
-       0 and 105 °C for calibration_coverage measure only the bias levels and the band table.
-     - Benches model, loop and loop_low print the CPU seconds of each part (cpu_*_s) and of the
-       whole run (cpu_s). The model bench took 408 CPU-seconds at tt (commit 56ac438) and 559 and
-       482 at ss and ff (commit 8874eaa), its three temperature runs each, 24 minutes against its 15.
-       On the present ring and regulator it took 449 s at tt (commit 3cf6c00), 140 s of the corner's
-       own run in the band table.
-       Bench loop took 789, 721 and 782 s at tt, ss and ff (commits 8874eaa and 8b26c79) against
-       480 s a corner, of which the closed loop alone took 580, 513 and 585 s. Bench loop_low took
-       550, 508 and 534 s against 240 s, 333, 329 and 310 s of it the closed loop. These budgets are
-       missed.
-
+       reference cycles, row agreement_low), both at every corner: the model stays within 2.5, 6.9
+       and 2.8% of the step of the transistors at level 10 and within 3.8, 5.2 and 3.6% at level 0,
+       at tt, ss and ff (run pll-w1 at commit 356a315).
    * - R-5, R-11
      - moderate
      - The transistor loop had only been started from its exact lock vctrl, so acquisition from
@@ -310,5 +228,82 @@ below are those carried by the charge pump and the bias cell. Their figures are 
      - ``make acquire-tt`` and ``make acquire-ss-hot`` at commit 43e758f (section Results of the
        acquisition document). Settled to 20 ps 310 and 446 ns after the preset rose (schematic),
        against 302 and 458 ns (model), with static phase errors of +2.96 and −4.39 ps (schematic)
-       and at most 233 ps between the traces. The datasheet does not carry these figures yet. The
-       model's relock row over its twelve conditions is not among them (model).
+       and at most 233 ps between the traces. These runs had the ring and regulator of the first
+       loop; they have not been repeated on the present ones.
+   * - R-6
+     - serious
+     - With en low the matching amplifier was off and vbp sat at vdd, so after en rose the up
+       current took about 70 ns to reach full value at ss and 105 °C.
+     - Only the code selects the current legs. With en low both currents flow through the dummy
+       switches into the follower, and the replica loop keeps vbp at its value.
+     - Bench pump toggles en at codes 0 and 7, row pump_settle (at most 5 ns): both currents
+       within 5% after 0.085, 0.098 and 0.075 ns at tt, ss and ff (run pll-w1 at commit 356a315). Bench logic: every
+       case counts preset releases with the pump off (none), in run logic at commit 4509329. The
+       model's relock takes the measured settling: 452, 444 and 428 ns (model, same run).
+   * - R-7
+     - minor
+     - The band search runs every band at vmid and vcal, and band 7 reaches 8.9 GHz at mid-rail and
+       10.7 GHz at the top of the window at ff and 105 °C, while the divider bench checked 2 and
+       7 GHz only, and no row held the divider to the ring's top frequency as the ring changes.
+     - The divider counts correctly up to the ring's top frequency at every corner and temperature.
+     - Bench divider measures band 7 at vctrl = 0.50 V at the corner and temperature and runs all
+       eleven (P, S) pairs at that frequency plus 2%, rounded up to 0.1 GHz, besides 2.0, 5.0 and
+       7.0 GHz, one period for each pair at each frequency (rows divider_errors, divider_judged,
+       divider_judged_top, divider_pairs). In run pll-w1 at commit 356a315 (schematic) band 7
+       reaches 8.92 and 8.98 GHz at tt, 7.75 and 7.77 GHz at ss and 10.23 and 10.32 GHz at ff
+       (0 and 105 °C), the divider ran at 9.1, 9.2, 8.0, 8.0, 10.5 and 10.6 GHz, and every one of
+       the 44 periods counted N at each corner and temperature. The six runs took 762 CPU-seconds.
+   * - R-8
+     - moderate
+     - A 10 mV supply step with a 20 ps edge lifts vreg by 3.6 to 4.6 mV for about a nanosecond,
+       because vreg has only 2 pF against a 235 MHz regulator loop, worth 18 to 27 ps of clock time
+       error at K of 3 to 4 per volt. No row judged a fast step.
+     - At most 10 ps of clk_out time error for a fast 10 mV step (row supply_fast_step).
+     - Bench supply applies the step both ways at the 2.5 and 5.0 GHz lock points and at
+       vmid + 100 mV and prints the largest time error after the settled shift is removed. Run at
+       commit 43cf4dc with the first regulator (schematic): 15.8, 21.2 and 13.8 ps at tt, ss and ff.
+       With the present regulator 7.1, 13.5 and 7.5 ps (run pll-w1 at commit 356a315, ff by signoff sim at commit cff85d4).
+       Open on the pending list after three recorded attempts (design failure notes).
+   * - R-9
+     - serious
+     - At mid-rail a band of the first ring ran 26 to 36% faster at 105 °C than at 0 °C, because its
+       devices sit near threshold. A band stored cold then locks hot where K is nearly twice the
+       value the pump code was chosen for, and a mid-rail preset is far from the level.
+     - The regulator's input pair is unequal (an slvt stack on vctrl, a wide rvt device on fb), so
+       vreg falls about 0.4 mV/°C at fixed vctrl. Its gain is 1.14 to 1.18 at 25 °C, which puts the
+       ring near 0.40 V at mid-rail, and the bank switches are twice as wide. The offset is bounded by
+       the gain rows (see the design failure notes).
+     - Bench drift (each band at mid-rail at 0 and 105 °C in one run), row ring_drift at most 10%.
+       9.06% at tt, 9.93% at ss and 7.87% at ff, band 0 to 2 the worst (schematic, run pll-w1 at commit 356a315). K at mid-rail (bench ring, 0.30 to 0.40 V) is 3.7 to 3.9 per volt at ss and
+       0 °C, 2.9 to 3.2 at ss and 105 °C, and 2.2 to 3.5 at tt and ff.
+   * - R-10
+     - serious
+     - K counted from vmid and vmid + 50 mV is a secant far from a lock point below vmid, so at
+       level 0, ff and 105 °C Icp·K landed at 2.0 to 2.3 times its design value.
+     - The bias cell gives vcal 22 Ω of divider below vmid when cal_side is high, and 22 Ω above
+       it otherwise, through lvt transmission gates. The counting side is chosen by the logic.
+     - Bench preset, rows preset_cal_low_step (-60 to -40 mV) and preset_cal_low_residual (at most
+       5 mV at ss and ff): steps of -49.9, -46.0 and -52.9 mV and residuals of 0.88, 0.73 and
+       1.23 mV at tt, ss and ff (run pll-w1 at commit 356a315). Bench logic, case level0_fast_hot: level 0 locked below
+       vmid with its code from the count at vcal below (run logic at commit 4509329). The model's
+       bandwidth rows take the code from the secant on the lock point's side at every level (same
+       run): the highest, 14.57 MHz at ff, belongs to level 1 locked 60 mV below vmid.
+   * - R-12
+     - serious
+     - The regulator gave 11 nV/√Hz at vreg (tt, vctrl 0.35 V, ring as its load), against the 1.0 ps
+       line of the revised jitter budget that needs about 3.4 nV/√Hz.
+     - Amplifier tail from 20 µA to 400 µA in weak inversion, top feedback resistor from 500 Ω to
+       150 Ω, and a 5 pF capacitor on the bias diode. The divider replaces the 0.4 mA bleeder.
+     - Bench regulator prints vreg_noise_nv, the density that carries the noise power from 100 kHz
+       to 100 MHz on the mid-rail copy loaded by the ring's resistance: 3.35 nV/√Hz at tt and
+       4.15 nV/√Hz at ss (schematic).
+   * - R-13
+     - serious
+     - Two loop transients per corner at 11 CPU-minutes each, block benches run twice and a fault
+       on the loop bench exceed 100 CPU-minutes for one wire setting.
+     - A CPU budget for each bench. Level 10 runs 200 ns after the step and level 0 for 30
+       reference cycles, as the separate benches loop and loop_low. The model bench's runs added at
+       0 and 105 °C for calibration_coverage measure only the bias levels and the band table.
+     - Every bench prints its CPU seconds. The whole run took about 142 CPU-minutes (run pll-w1 at commit 356a315, with
+       the reruns named in the datasheet's CPU table): loop 38, loop_low 26, ring 25, model 24 and
+       divider 13, against lines of 24, 12, 8, 15 and 12. The budget is missed.

@@ -476,3 +476,29 @@ vctrl pulled during the preset
    acquire-ss-hot). The model
    was first started from vctrl's level, which put C1's charge 6 mV low. It now starts from C1's
    level, since vctrl returns to C1 within R1·C2 of the release.
+
+Whole sign-off run
+------------------
+
+Operating point of the ring and regulator decks with the sources stepped
+   In the first whole run after the blocks were merged (run pll-w1 at commit 356a315) the ring
+   bench at ff and 0 °C and the regulator bench's mid-rail copy at tt and ss found no operating
+   point ('Transient op failed, timestep too small'). The loop decks had been moved to source
+   stepping (gminsteps=0), because gmin stepping could end on a false solution with the new bias
+   cell, and the ring and regulator benches use the same runner, whose decks had been designed with
+   gmin stepping. The runner now runs a deck once more with gmin stepping when its operating point
+   fails with the sources stepped, and logs it. Both benches then passed (signoff sim at commit
+   cff85d4), the ring at ff and 0 °C at twice its CPU time.
+
+Supply bench lock point beyond its probes at ff
+   At ff and 0 °C level 0 lies in band 0 near 0.29 V, 80 mV below vmid, while the bench probes
+   40 mV either side of vmid. The parabola through the probes put the lock point at 0.276 V, where
+   the ring ran 2.353 GHz, 5.9% below its level, and the bench stopped (run pll-w1 at commit
+   356a315). K grows fast towards the foot of the window. A lock point predicted beyond the probes is
+   now probed itself and the curve fitted again through the nearest three points, and the bench
+   found 2.504 GHz at 0.288 V (signoff sim at commit cff85d4).
+
+Prescaler bench without CPU seconds
+   The prescaler deck printed no CPU time. It now ends with the same ngspice_cpu line as the pump
+   and preset decks, and its post script prints cpu_s: 42 CPU-seconds at each temperature
+   (signoff sim at commit a3d6408).
