@@ -271,6 +271,13 @@ Each source reaches the output through the loop at the level's own lock point.
 The PFD, divider, buffer and bias cell lines of the budget are not estimated apart. The bias cell's
 noise enters through the regulator's and the pump's .noise runs.
 
+.. image:: plots/phase_noise_5g0_ss.png
+
+The plot shows each source's share of the output phase noise at 5.0 GHz at ss (model estimate,
+run pll-w1 at commit 356a315). It was drawn by
+``python3 -m model build/signoff/pll-w1/spec/model/ss/parameters.json --plots doc/plots`` from
+that run's parameter dict, which also writes the 2.5 GHz plot.
+
 Closed loop on transistors, benches loop and loop_low (schematic, with the model beside it)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
