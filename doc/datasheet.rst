@@ -447,7 +447,8 @@ and then 105 °C in one run. The ff 0 °C column comes from ``signoff sim`` at c
 
 .. image:: plots/tuning_tt_105c.png
 
-The tuning plots are those of the first loop's run and are not yet redrawn for the present ring.
+The tuning plots and the lock transient were drawn by ``make plots`` (scripts/plots.py) from run
+pll-w1 at commit 356a315 (schematic).
 
 Regulator and supply, benches regulator and supply (schematic)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
