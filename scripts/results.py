@@ -43,7 +43,9 @@ def main(report_path):
             worst = f"{value:.4g} {unit}".strip()
             bench, figure = row["figure"].split(".", 1)
             source = f"{netlist}, bench {bench}"
-            if bench == "model":
+            if bench == "logic":
+                source = "RTL in Icarus, bench logic"
+            elif bench == "model":
                 source = f"model on {netlist} block benches"
             elif figure == "model_error_pct":
                 source = f"model against {netlist}, bench {bench}"
