@@ -140,8 +140,9 @@ class LoopBench:
         """
         try:
             return self.run_deck(name, body, control, parents, temp, "gminsteps=0")
-        except BenchError as failure:
-            if "operating point could not be simulated" not in str(failure):
+        except BenchError:
+            text = (self.folder / f"{name}.log").read_text(errors="replace")
+            if "operating point could not be simulated" not in text:
                 raise
             self.log(f"{name}: no operating point with the sources stepped, run again with gmin stepping")
             spent = self.cpu[name]
