@@ -178,12 +178,8 @@ gives the sequences, the register map and the handshake.
 Measured performance
 --------------------
 
-Figures come from the sign-off run ``signoff run signoff/pll.toml`` (pll-w1, wire loads at 1) at
-commit 356a315, except where a table names ``signoff sim`` of one bench at commit cff85d4. That
-commit lets a deck whose operating point fails with the sources stepped run again with gmin
-stepping, after the ring bench at ff and 0 °C and the regulator bench at tt and ss found no
-operating point in the whole run, and it lets the supply bench probe a lock point that lies beyond
-its first probes. Neither change touches a block. The wire = 2 run is not made yet.
+Figures come from the sign-off run ``signoff run signoff/pll.toml`` (pll-w1, wire loads at 1) that
+``.ci/run`` made on a clean clone at commit e8588a4. The wire = 2 run is not made yet.
 
 Loop, bench model (model)
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -203,7 +199,7 @@ temperature end, for calibration at the temperature named.
    * - Figure
      - tt
      - ss
-     - ff (signoff sim at cff85d4)
+     - ff
    * - lowest bandwidth (MHz)
      - 7.04
      - 7.35
@@ -274,7 +270,7 @@ noise enters through the regulator's and the pump's .noise runs.
 .. image:: plots/phase_noise_5g0_ss.png
 
 The plot shows each source's share of the output phase noise at 5.0 GHz at ss (model estimate,
-run pll-w1 at commit 356a315). It was drawn by
+run pll-w1 at commit e8588a4). It was drawn by
 ``python3 -m model build/signoff/pll-w1/spec/model/ss/parameters.json --plots doc/plots`` from
 that run's parameter dict, which also writes the 2.5 GHz plot.
 
@@ -369,7 +365,7 @@ Ring, benches ring and drift (schematic)
 
 Ring, regulator, output buffer and bias together, clk_out into 20 fF and clk_div into the
 prescaler, every band over vctrl = 0.20 to 0.50 V. Bench drift runs every band at mid-rail at 0
-and then 105 °C in one run. The ff 0 °C column comes from ``signoff sim`` at commit cff85d4.
+and then 105 °C in one run.
 
 .. list-table::
    :header-rows: 1
@@ -448,12 +444,11 @@ and then 105 °C in one run. The ff 0 °C column comes from ``signoff sim`` at c
 .. image:: plots/tuning_tt_105c.png
 
 The tuning plots and the lock transient were drawn by ``make plots`` (scripts/plots.py) from run
-pll-w1 at commit 356a315 (schematic).
+pll-w1 at commit e8588a4 (schematic).
 
 Regulator and supply, benches regulator and supply (schematic)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The regulator figures come from ``signoff sim`` at commit cff85d4 and the ff supply column likewise.
 The supply bench finds the 2.5 and 5.0 GHz lock points and vmid + 100 mV, and steps vdd by 10 mV
 both ways with a 20 ps edge.
 
@@ -568,14 +563,13 @@ The cocotb bench runs pll_ctrl against a behavioural loop (ring phase from the b
 divider from P and S, a charge-packet loop) in fourteen cases, from start-up at every level to
 reset in the middle of a switch-over, and checks every band, code and coverage against the search
 rule on the controller's own counts. It found 0 failed checks in 14 cases, and the reset test found
-0 output bits unknown (run pll-w1 at commit 356a315). The controller has not been through the
+0 output bits unknown (run pll-w1 at commit e8588a4). The controller has not been through the
 OpenROAD flow yet.
 
 CPU time
 --------
 
-Each bench prints its CPU seconds. In run pll-w1 at commit 356a315 (ring at ff and 0 °C, regulator
-and supply at ff from ``signoff sim`` at commit cff85d4, prescaler at commit a3d6408):
+Each bench prints its CPU seconds. In run pll-w1 at commit e8588a4, on 8 cores:
 
 .. list-table::
    :header-rows: 1
@@ -584,38 +578,39 @@ and supply at ff from ``signoff sim`` at commit cff85d4, prescaler at commit a3d
      - CPU minutes
      - Budget line
    * - loop, level 10
-     - 38.3
+     - 41.5
      - 24
    * - loop_low, level 0
-     - 26.0
+     - 27.8
      - 12
    * - model (nine runs)
-     - 23.6
+     - 23.8
      - 15
    * - ring (six runs)
-     - 24.6
+     - 24.3
      - 8
    * - divider
-     - 12.7
+     - 13.0
      - 12
    * - supply
-     - 5.7
+     - 5.2
      - 6
    * - drift
-     - 2.6
+     - 2.9
      - 2
    * - pump, preset, regulator, prescaler
-     - 8.1
+     - 9.5
      - 6
    * - logic
-     - 0.4
+     - 0.5
      - 5 with the flow
    * - total
-     - 142
+     - 148.7
      - 100
 
-The run exceeds its budget of 100 CPU-minutes for one wire setting by about 40%. On a machine with
-2 cores one wire setting takes about 70 minutes of the 120 that CI has. The largest savings open
+The run exceeds its budget of 100 CPU-minutes for one wire setting by about half. On a machine
+with 2 cores one wire setting takes about 75 minutes of the 120 that CI has. The ring bench at ff
+and 0 °C runs its deck twice, because its operating point needs gmin stepping there. The largest savings open
 are a band table at the run's own temperature for the two loop benches, which today measure both
 ends for the model's checks (about 2 CPU-minutes a run), and fewer points per band in the ring
 bench.

@@ -40,8 +40,7 @@ signoff/pending under that part's key until the part lands.
        sel_cal is high. The bias cell's vmid and vcal divider is switched on only during preset.
      - Bench preset: C1 and vctrl 100 mV above vmid, 16 ns preset, residual 20 ns after release,
        row preset_residual (at most 5 mV) at ss and ff. The model's relock row uses the residual
-       that the model bench measures: 452, 444 and 428 ns at tt, ss and ff (model, run pll-w1 at commit 356a315, ff by
-       signoff sim at commit cff85d4).
+       that the model bench measures: 452, 444 and 428 ns at tt, ss and ff (model, run pll-w1 at commit e8588a4).
    * - DR-3
      - serious
      - A binary capacitor bank steps the bands by 21 to 26%, against a ±8% acceptance, so a ring
@@ -52,8 +51,7 @@ signoff/pending under that part's key until the part lands.
        with rows range_low, range_high and band_overlap. Bench logic, cases table_shifted_down_1pct
        and table_shifted_up_2pct, every level covered and levels 0 and 10 locked, in run logic at
        commit 4509329. Row calibration_coverage: no level uncovered at tt and ss for a calibration
-       at either temperature end, level 0 uncovered at ff for a calibration at 105 °C (model, run pll-w1 at commit 356a315
-       and signoff sim at commit cff85d4), open on the pending list.
+       at either temperature end, level 0 uncovered at ff for a calibration at 105 °C (model, run pll-w1 at commit e8588a4), open on the pending list.
    * - DR-4
      - serious
      - A regulator gain up to 1.5 asks for vreg above what the pass device can give at 0.665 V, so
@@ -63,17 +61,15 @@ signoff/pending under that part's key until the part lands.
      - Bench regulator: vctrl from 0.20 to 0.50 V at tt and ss, rows regulator_gain_low,
        regulator_gain_high and regulator_saturation. Bench supply at vmid + 100 mV, the highest lock
        vctrl that the search accepts, and at the 2.5 and 5.0 GHz lock points gives at most 0.018,
-       0.017 and 0.015% for 10 mV at tt, ss and ff (schematic, run pll-w1 at commit 356a315, ff by signoff sim at
-       commit cff85d4).
+       0.017 and 0.015% for 10 mV at tt, ss and ff (schematic, run pll-w1 at commit e8588a4).
    * - DR-5
      - serious
      - At 15 MHz the plan's own phase budget summed to 54°, and a 100 MHz regulator with slow
        passives took it to 46 to 50°.
      - Regulator closed-loop bandwidth of at least 200 MHz at ss, filter zero near 2 MHz with
        C1/C2 near 45, bandwidth held to 7.6 to 11.4 MHz by the pump-current code.
-     - Bench regulator prints the closed-loop bandwidth: 382 and 231 MHz at tt and ss (signoff sim
-       at commit cff85d4). Row phase_margin with the regulator's measured transfer: at least 59.5,
-       59.1 and 60.0° at tt, ss and ff (model, run pll-w1 at commit 356a315, ff at commit cff85d4).
+     - Bench regulator prints the closed-loop bandwidth: 382 and 231 MHz at tt and ss (run pll-w1 at commit e8588a4). Row phase_margin with the regulator's measured transfer: at least 59.5,
+       59.1 and 60.0° at tt, ss and ff (model, run pll-w1 at commit e8588a4).
    * - DR-6
      - serious
      - K varies 1.7 to 2.5 times over lock points and corners, and the bias adds ±10%, so a loop
@@ -83,7 +79,7 @@ signoff/pending under that part's key until the part lands.
        K. Bench logic, case pump_code_worst_error: the code for K = 3.80 per volt holds Icp·K within
        15% for every count error of one edge, in run logic at commit 4509329. Rows bandwidth_low and
        bandwidth_high: 7.04 to 11.41, 7.35 to 11.89 and 7.41 to 14.57 MHz at tt, ss and ff (model,
-       run pll-w1 at commit 356a315, ff at commit cff85d4).
+       run pll-w1 at commit e8588a4).
    * - DR-7
      - serious
      - With the zero where the margin needs it, C1 grows as Icp·K, and holding C1 at 30 pF raises
@@ -91,7 +87,7 @@ signoff/pending under that part's key until the part lands.
      - K targeted at 2 to 4 per volt, Icp·K at most 95 µA/V, C1 + C2 at most 40 pF, R1 its own
        line of the jitter budget.
      - Bench ring prints K, bench loop prints the K at its lock point. Rows jitter_2g5 and
-       jitter_5g0 at ss: 3.05 and 2.64 ps, R1's share 2.24 and 1.87 ps (model estimate, run pll-w1 at commit 356a315).
+       jitter_5g0 at ss: 3.05 and 2.64 ps, R1's share 2.24 and 1.87 ps (model estimate, run pll-w1 at commit e8588a4).
    * - DR-8
      - moderate
      - supply_step allows 0.1% per 10 mV, which through a 7 MHz loop gives 27 to 32 ps
@@ -99,8 +95,7 @@ signoff/pending under that part's key until the part lands.
      - Regulator supply rejection of at least 40 dB from DC to 1 MHz at ss.
      - Bench regulator prints the rejection at 1 MHz. Bench supply prints the settled shift for
        10 mV steps both ways at the 2.5 and 5.0 GHz lock points and at vmid + 100 mV (row
-       supply_step): 0.018, 0.017 and 0.015% at tt, ss and ff (schematic, run pll-w1 at commit 356a315, ff at commit
-       cff85d4). Rejection at 1 MHz is 43.6 dB at tt and 39.7 dB at ss at vctrl = 0.20 V, open on
+       supply_step): 0.018, 0.017 and 0.015% at tt, ss and ff (schematic, run pll-w1 at commit e8588a4). Rejection at 1 MHz is 43.6 dB at tt and 39.7 dB at ss at vctrl = 0.20 V, open on
        the pending list. The 1 MHz sine at ss on transistors is ``make supply-sine``, outside CI,
        run once on the first loop's regulator (document Supply sensitivity). Row supply_jitter:
        1.39, 1.64 and 0.06 ps peak-to-peak at tt, ss and ff (model, same runs).
@@ -148,7 +143,7 @@ signoff/pending under that part's key until the part lands.
        the model select the code with the worst counting error.
      - pll_ctrl counts each band over 1024 reference cycles at vmid and both vcal levels (bench
        logic, every case). The model takes the code with the worst counting error of one edge on
-       each count (row calibration_coverage and the bandwidth rows, run pll-w1 at commit 356a315).
+       each count (row calibration_coverage and the bandwidth rows, run pll-w1 at commit e8588a4).
    * - R2-3
      - serious
      - A band chosen at one temperature may not hold at the other, since nothing measures the drift
@@ -156,7 +151,7 @@ signoff/pending under that part's key until the part lands.
      - Measure the band table at both temperatures in one run, choose at one, check that the lock
        vctrl at the other stays inside the window, both ways, and count misses as uncovered levels.
      - Bench model measures the band table at 0 and 105 °C in one run, chooses at one end and
-       checks the lock point at both, both ways (row calibration_coverage, run pll-w1 at commit 356a315).
+       checks the lock point at both, both ways (row calibration_coverage, run pll-w1 at commit e8588a4).
 
 
 Review of the first transistor loop
@@ -184,7 +179,7 @@ phase-domain model on the same run's block benches.
        points held near 3 per volt by the drift repair (R-9).
      - Bench model at ss, rows jitter_2g5 and jitter_5g0 with each source's share: 3.05 and
        2.64 ps in all, ring 1.76 and 1.61, R1 2.24 and 1.87, regulator 0.92 and 0.77, pump 0.59 and
-       0.54 ps (model estimate, run pll-w1 at commit 356a315). Both stretch rows are met.
+       0.54 ps (model estimate, run pll-w1 at commit e8588a4). Both stretch rows are met.
    * - R-2
      - serious
      - icp[2:0] stepped Icp linearly by 5 µA, so neighbouring codes differed by 2x and 1.5x at
@@ -192,8 +187,8 @@ phase-domain model on the same run's block benches.
      - Geometric codes: code c gives Icp0 × 1.2^c from 10, 12, 14, 17, 21, 25, 30 or 36 units
        chosen by a thermometer decode, with every unit mirrored from the bias cell's current.
      - Bench pump, row pump_code_error (at most 5%): 2.97, 3.12 and 2.96% at tt, ss and ff. Icp0
-       is 8.09, 6.62 and 10.21 µA (run pll-w1 at commit 356a315). Rows bandwidth_low and bandwidth_high: 7.04 to
-       14.57 MHz over the corners (model, same run, ff by signoff sim at commit cff85d4).
+       is 8.09, 6.62 and 10.21 µA (run pll-w1 at commit e8588a4). Rows bandwidth_low and bandwidth_high: 7.04 to
+       14.57 MHz over the corners (model, same run).
    * - R-3
      - serious
      - A ±8% mid-rail acceptance refuses levels that the ring can reach, such as level 10 at ss and
@@ -204,7 +199,7 @@ phase-domain model on the same run's block benches.
        band search model on its own counts, and case uncovered_level refuses the model's uncovered
        levels with cal_error, in run logic at commit 4509329. Row calibration_coverage on the
        measured tables: no level uncovered at tt and ss, level 0 uncovered at ff for a calibration at
-       105 °C (run pll-w1 at commit 356a315 and signoff sim at commit cff85d4), open on the pending list after three
+       105 °C (run pll-w1 at commit e8588a4), open on the pending list after three
        recorded attempts (design failure notes).
    * - R-4
      - moderate
@@ -215,7 +210,7 @@ phase-domain model on the same run's block benches.
      - Benches loop (level 10, 200 ns after the step, row agreement) and loop_low (level 0, 30
        reference cycles, row agreement_low), both at every corner: the model stays within 2.5, 6.9
        and 2.8% of the step of the transistors at level 10 and within 3.8, 5.2 and 3.6% at level 0,
-       at tt, ss and ff (run pll-w1 at commit 356a315).
+       at tt, ss and ff (run pll-w1 at commit e8588a4).
    * - R-5, R-11
      - moderate
      - The transistor loop had only been started from its exact lock vctrl, so acquisition from
@@ -237,7 +232,7 @@ phase-domain model on the same run's block benches.
      - Only the code selects the current legs. With en low both currents flow through the dummy
        switches into the follower, and the replica loop keeps vbp at its value.
      - Bench pump toggles en at codes 0 and 7, row pump_settle (at most 5 ns): both currents
-       within 5% after 0.085, 0.098 and 0.075 ns at tt, ss and ff (run pll-w1 at commit 356a315). Bench logic: every
+       within 5% after 0.085, 0.098 and 0.075 ns at tt, ss and ff (run pll-w1 at commit e8588a4). Bench logic: every
        case counts preset releases with the pump off (none), in run logic at commit 4509329. The
        model's relock takes the measured settling: 452, 444 and 428 ns (model, same run).
    * - R-7
@@ -249,7 +244,7 @@ phase-domain model on the same run's block benches.
      - Bench divider measures band 7 at vctrl = 0.50 V at the corner and temperature and runs all
        eleven (P, S) pairs at that frequency plus 2%, rounded up to 0.1 GHz, besides 2.0, 5.0 and
        7.0 GHz, one period for each pair at each frequency (rows divider_errors, divider_judged,
-       divider_judged_top, divider_pairs). In run pll-w1 at commit 356a315 (schematic) band 7
+       divider_judged_top, divider_pairs). In run pll-w1 at commit e8588a4 (schematic) band 7
        reaches 8.92 and 8.98 GHz at tt, 7.75 and 7.77 GHz at ss and 10.23 and 10.32 GHz at ff
        (0 and 105 °C), the divider ran at 9.1, 9.2, 8.0, 8.0, 10.5 and 10.6 GHz, and every one of
        the 44 periods counted N at each corner and temperature. The six runs took 762 CPU-seconds.
@@ -262,7 +257,7 @@ phase-domain model on the same run's block benches.
      - Bench supply applies the step both ways at the 2.5 and 5.0 GHz lock points and at
        vmid + 100 mV and prints the largest time error after the settled shift is removed. Run at
        commit 43cf4dc with the first regulator (schematic): 15.8, 21.2 and 13.8 ps at tt, ss and ff.
-       With the present regulator 7.1, 13.5 and 7.5 ps (run pll-w1 at commit 356a315, ff by signoff sim at commit cff85d4).
+       With the present regulator 7.1, 13.5 and 7.5 ps (run pll-w1 at commit e8588a4).
        Open on the pending list after three recorded attempts (design failure notes).
    * - R-9
      - serious
@@ -274,7 +269,7 @@ phase-domain model on the same run's block benches.
        ring near 0.40 V at mid-rail, and the bank switches are twice as wide. The offset is bounded by
        the gain rows (see the design failure notes).
      - Bench drift (each band at mid-rail at 0 and 105 °C in one run), row ring_drift at most 10%.
-       9.06% at tt, 9.93% at ss and 7.87% at ff, band 0 to 2 the worst (schematic, run pll-w1 at commit 356a315). K at mid-rail (bench ring, 0.30 to 0.40 V) is 3.7 to 3.9 per volt at ss and
+       9.06% at tt, 9.93% at ss and 7.87% at ff, band 0 to 2 the worst (schematic, run pll-w1 at commit e8588a4). K at mid-rail (bench ring, 0.30 to 0.40 V) is 3.7 to 3.9 per volt at ss and
        0 °C, 2.9 to 3.2 at ss and 105 °C, and 2.2 to 3.5 at tt and ff.
    * - R-10
      - serious
@@ -284,7 +279,7 @@ phase-domain model on the same run's block benches.
        it otherwise, through lvt transmission gates. The counting side is chosen by the logic.
      - Bench preset, rows preset_cal_low_step (-60 to -40 mV) and preset_cal_low_residual (at most
        5 mV at ss and ff): steps of -49.9, -46.0 and -52.9 mV and residuals of 0.88, 0.73 and
-       1.23 mV at tt, ss and ff (run pll-w1 at commit 356a315). Bench logic, case level0_fast_hot: level 0 locked below
+       1.23 mV at tt, ss and ff (run pll-w1 at commit e8588a4). Bench logic, case level0_fast_hot: level 0 locked below
        vmid with its code from the count at vcal below (run logic at commit 4509329). The model's
        bandwidth rows take the code from the secant on the lock point's side at every level (same
        run): the highest, 14.57 MHz at ff, belongs to level 1 locked 60 mV below vmid.
@@ -304,6 +299,6 @@ phase-domain model on the same run's block benches.
      - A CPU budget for each bench. Level 10 runs 200 ns after the step and level 0 for 30
        reference cycles, as the separate benches loop and loop_low. The model bench's runs added at
        0 and 105 °C for calibration_coverage measure only the bias levels and the band table.
-     - Every bench prints its CPU seconds. The whole run took about 142 CPU-minutes (run pll-w1 at commit 356a315, with
-       the reruns named in the datasheet's CPU table): loop 38, loop_low 26, ring 25, model 24 and
+     - Every bench prints its CPU seconds. The whole run took about 149 CPU-minutes (run pll-w1 at
+       commit e8588a4, .ci/run on a clean clone): loop 42, loop_low 28, ring 24, model 24 and
        divider 13, against lines of 24, 12, 8, 15 and 12. The budget is missed.
