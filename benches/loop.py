@@ -132,6 +132,13 @@ class LoopBench:
         (self.folder / ".spiceinit").write_text(
             f"set num_threads=1\nosdi {root}/asap7/models/osdi/bsimcmg.osdi\n")
 
+    @classmethod
+    def from_environment(cls, extra_netlists=(), **keywords):
+        """A runner in the command bench's own folder, on its header and netlist, logging to stderr."""
+        return cls(Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
+                   [os.environ["SIGNOFF_NETLIST"], *extra_netlists], os.environ["SIGNOFF_VDD"],
+                   log=lambda text: print(text, file=sys.stderr, flush=True), **keywords)
+
     def simulate(self, name, body, control, parents=False, temp=None):
         """Write NAME.sp, run it in the folder and return ngspice's CPU seconds.
 

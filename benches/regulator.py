@@ -1,6 +1,5 @@
 """Regulator bench: the sweep under the ring, then steps and output noise on loaded copies."""
 
-import os
 import re
 import sys
 from pathlib import Path
@@ -94,9 +93,8 @@ def ring_resistances(log):
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    bench = LoopBench(folder, os.environ["SIGNOFF_HEADER"], [os.environ["SIGNOFF_NETLIST"]],
-                      os.environ["SIGNOFF_VDD"], log=lambda text: print(text, file=sys.stderr, flush=True))
+    bench = LoopBench.from_environment()
+    folder = bench.folder
     try:
         body, control = split_deck(DECK.read_text())
         bench.simulate("sweep", body, control)

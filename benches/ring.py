@@ -1,6 +1,5 @@
 """Ring bench: runs benches/ring.sp on the corner's netlists, then the band table of ring_post."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -14,9 +13,7 @@ DECK = Path(__file__).resolve().parent / "ring.sp"
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    bench = LoopBench(folder, os.environ["SIGNOFF_HEADER"], [os.environ["SIGNOFF_NETLIST"]],
-                      os.environ["SIGNOFF_VDD"], log=lambda text: print(text, file=sys.stderr, flush=True))
+    bench = LoopBench.from_environment()
     try:
         bench.simulate("ring", *split_deck(DECK.read_text()))
         ring_post.main()

@@ -440,9 +440,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--sine", action="store_true", help="run the 1 MHz supply sine instead of the steps")
     arguments = parser.parse_args(argv)
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    bench = LoopBench(folder, os.environ["SIGNOFF_HEADER"], [os.environ["SIGNOFF_NETLIST"]],
-                      os.environ["SIGNOFF_VDD"], log=lambda text: print(text, file=sys.stderr, flush=True))
+    bench = LoopBench.from_environment()
     print(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}", file=sys.stderr, flush=True)
     try:
         figures = run_sine(bench) if arguments.sine else run_steps(bench)

@@ -913,3 +913,18 @@ def test_loop_simulate_does_not_rerun_other_failures(tmp_path, monkeypatch):
     with pytest.raises(loop.BenchError):
         bench.simulate("check", "", [])
     assert (tmp_path / "run" / "runs.txt").read_text().count("run") == 1
+
+
+def test_loop_bench_from_environment(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_VDD", "0.665")
+    bench = loop.LoopBench.from_environment(extra_netlists=[tmp_path / "divider.sp"], level=0)
+    assert bench.folder == tmp_path / "run"
+    assert bench.netlists == [tmp_path / "cells.spice", tmp_path / "divider.sp"]
+    assert bench.vdd == pytest.approx(0.665)
+    assert bench.target == pytest.approx(2.5e9)
+    monkeypatch.delenv("SIGNOFF_HEADER")
+    with pytest.raises(KeyError):
+        loop.LoopBench.from_environment()
