@@ -179,7 +179,8 @@ Measured performance
 --------------------
 
 Figures come from the sign-off run ``signoff run signoff/pll.toml`` (pll-w1, wire loads at 1) that
-``.ci/run`` made on a clean clone at commit e8588a4. The wire = 2 run is not made yet.
+``.ci/run`` made on a clean clone at commit e8588a4. The same run at commit 434f31c, after a change
+of the benches' runner alone, printed the same figures. The wire = 2 run is not made yet.
 
 Loop, bench model (model)
 ~~~~~~~~~~~~~~~~~~~~~~~~~

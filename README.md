@@ -79,7 +79,7 @@ Every figure below is the worst over the corners and temperatures that its row n
 | regulator_rejection | at least 40 dB | 39.7 dB | ss | schematic, bench regulator | pending |
 | agreement_low | at most 20 % | 5.227 % | ss | model against schematic, bench loop_low | pass |
 
-From run pll-w1 of `.ci/run` on a clean clone at commit e8588a4, verdict SIGNOFF OPEN.
+From run pll-w1 of `.ci/run` on a clean clone at commit e8588a4, verdict SIGNOFF OPEN; the same run at commit 434f31c printed the same figures.
 
 The closed loop on transistors locks at every corner from a 100 ps phase step at level 10, and the model follows the transistors' phase error within 7% of the step at levels 10 and 0. Power is that of the whole locked core at tt, bench drivers excluded. doc/datasheet.rst gives the figures of every bench at every corner.
 
