@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-from loop import BenchError, LoopBench, bits  # noqa: E402
+from loop import STEPS_PER_CYCLE, BenchError, LoopBench, bits  # noqa: E402
 from supply import SupplyBench  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,7 +22,6 @@ TOP_MARGIN = 1.02
 TOP_ROUNDING_HZ = 0.1e9
 TOP_STEP_S = 2.5e-12
 TOP_STOP_S = 3e-9
-STEPS_PER_CYCLE = 50
 MAX_STEP_S = 10e-12
 # with 7 and 10 ps steps ngspice stopped on a too-small step at ff and 0 C, now and then
 MAX_STEP_FF_S = 5e-12

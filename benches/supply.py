@@ -10,14 +10,12 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-from loop import BenchError, LoopBench, bits  # noqa: E402
+from loop import STEPS_PER_CYCLE, WINDOW_V, BenchError, LoopBench, bits  # noqa: E402
 
 TARGETS_HZ = {"2g5": 2.5e9, "5g0": 5.0e9}
-WINDOW_V = (0.20, 0.50)
 HIGHEST_OFFSET_V = 0.10
 STEP_V = 0.01
 EDGE_S = 20e-12
-STEPS_PER_CYCLE = 50
 MAX_STEP_S = 5e-12
 LOCK_TOLERANCE = 0.03
 
