@@ -1,21 +1,31 @@
 PYTHON ?= python3
 CONFIG := signoff/pll.toml
 WIRE ?= 1
-REPORT := build/signoff/pll-w$(WIRE)/report.json
+RUNS := build/signoff/pll-w1 build/signoff/pll-w2
 
-.PHONY: all signoff results plots test pytest pending tables swap requirements noise logic logic-netlist supply-sine \ acquire-tt acquire-ss-hot
+.PHONY: all signoff runs results cpu plots test pytest pending tables swap requirements noise logic logic-netlist \
+	supply-sine acquire-tt acquire-ss-hot
 
-all: signoff results
+all: runs results
 
 # make and make test install what they import, so a fresh machine needs no set-up of its own
 requirements:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
+# one wire setting
 signoff: requirements
 	signoff run $(CONFIG) -D wire=$(WIRE)
 
+# both wire settings side by side, then the CPU that each bench printed
+runs: requirements
+	bash scripts/signoff_runs.sh $(CONFIG)
+
+# worst of both runs
 results: requirements
-	$(PYTHON) scripts/results.py $(REPORT)
+	$(PYTHON) scripts/results.py $(addsuffix /report.json,$(RUNS))
+
+cpu:
+	$(PYTHON) scripts/cpu.py $(RUNS)
 
 plots: requirements
 	$(PYTHON) scripts/plots.py build/signoff/pll-w$(WIRE)/spec doc/plots
@@ -28,8 +38,7 @@ pending:
 	@cat signoff/pending
 
 test: pytest
-	signoff run $(CONFIG)
-	@$(MAKE) --no-print-directory pending
+	@bash scripts/signoff_runs.sh $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 tables: requirements
 	$(PYTHON) scripts/tables.py tables

@@ -17,7 +17,11 @@ def rows_of(config):
     return rows + data.get("spec", [])
 
 
-def main(report_path):
+STATES = ("fail", "pending", "pass")
+
+
+def run_values(report_path):
+    """Row states and (value, where, netlist) entries of one run."""
     report_path = Path(report_path)
     report = json.loads(report_path.read_text())
     spec = report["checks"].get("spec")
@@ -25,9 +29,30 @@ def main(report_path):
         sys.exit(f"{report_path}: no spec check")
     status = {item["name"]: ("pending" if item.get("pending") else item["status"]) for item in spec["items"]}
     values = {}
+    run = report_path.parent.name
     with open(report_path.parent / "spec" / "values.csv", newline="") as stream:
         for line in csv.DictReader(stream):
-            values.setdefault(line["row"], []).append((float(line["value"]), line["where"], line["netlist"]))
+            values.setdefault(line["row"], []).append((float(line["value"]), f"{run} {line['where']}",
+                                                       line["netlist"]))
+    return report, status, values
+
+
+def worst_state(states):
+    """fail before pending before pass; a row missing from any run is not run."""
+    if not states or None in states:
+        return "not run"
+    for state in STATES:
+        if state in states:
+            return state
+    return states[0]
+
+
+def main(report_paths):
+    runs = [run_values(path) for path in report_paths]
+    values = {}
+    for _, _, seen in runs:
+        for row, entries in seen.items():
+            values.setdefault(row, []).extend(entries)
 
     print(f"| Row | Limit | Worst | Where | Source | Status |")
     print("|---|---|---|---|---|---|")
@@ -55,12 +80,14 @@ def main(report_path):
             met = seen and ("max" not in row or value <= row["max"]) and ("min" not in row or value >= row["min"])
             state = "stretch, " + ("met" if met else "missed" if seen else "not measured")
         else:
-            state = status.get(name, "not run")
+            state = worst_state([status.get(name) for _, status, _ in runs])
         print(f"| {name} | {limit} | {worst} | {where} | {source} | {state} |")
-    print(f"\nFrom {report_path.parent.name}, verdict {report['verdict']}.")
+    names = ", ".join(f"{Path(path).parent.name} (verdict {report['verdict']})"
+                      for path, (report, _, _) in zip(report_paths, runs))
+    print(f"\nWorst of {names}." if len(runs) > 1 else f"\nFrom {names}.")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit("usage: results.py build/signoff/NAME/report.json")
-    main(sys.argv[1])
+    if len(sys.argv) < 2:
+        sys.exit("usage: results.py build/signoff/NAME/report.json ...")
+    main(sys.argv[1:])

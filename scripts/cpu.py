@@ -1,0 +1,84 @@
+"""CPU seconds that each bench printed in one or more sign-off runs, by bench and in total."""
+
+import re
+import sys
+from pathlib import Path
+
+LOGS = ("command.log", "run.log", "post.log")
+FIGURE = re.compile(r"^\s*cpu_s\s*=\s*(\S+)\s*$", re.M)
+BUDGET_MIN = 100.0
+
+
+class CpuError(RuntimeError):
+    pass
+
+
+def run_seconds(folder):
+    """CPU seconds of one bench run: the last cpu_s that its logs print."""
+    found = []
+    for name in LOGS:
+        path = folder / name
+        if path.is_file():
+            found += FIGURE.findall(path.read_text(errors="replace"))
+    if not found:
+        raise CpuError(f"{folder}: no cpu_s in {', '.join(LOGS)}")
+    try:
+        seconds = float(found[-1])
+    except ValueError:
+        raise CpuError(f"{folder}: cpu_s is {found[-1]!r}") from None
+    if not seconds >= 0 or seconds == float("inf"):
+        raise CpuError(f"{folder}: cpu_s is {seconds}")
+    return seconds
+
+
+def run_table(run):
+    """{bench: {corner: seconds}} of the run folder build/signoff/NAME."""
+    spec = Path(run) / "spec"
+    if not spec.is_dir():
+        raise CpuError(f"{run}: no spec folder")
+    table = {}
+    for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
+        for corner in sorted(path for path in bench.iterdir() if path.is_dir()):
+            table.setdefault(bench.name, {})[corner.name] = run_seconds(corner)
+    if not table:
+        raise CpuError(f"{run}: no bench ran")
+    return table
+
+
+def report(runs):
+    tables = {Path(run).name: run_table(run) for run in runs}
+    benches = sorted({bench for table in tables.values() for bench in table})
+    names = list(tables)
+    lines = ["| Bench | " + " | ".join(f"{name} runs | {name} CPU-min" for name in names) + " |",
+             "|---|" + "---|---|" * len(names)]
+    for bench in benches:
+        cells = []
+        for name in names:
+            corners = tables[name].get(bench, {})
+            cells += [str(len(corners)), f"{sum(corners.values()) / 60:.1f}" if corners else "not run"]
+        lines.append(f"| {bench} | " + " | ".join(cells) + " |")
+    totals = {name: sum(sum(corners.values()) for corners in table.values()) / 60 for name, table in tables.items()}
+    lines.append("| total | " + " | ".join(f" | {totals[name]:.1f}" for name in names) + " |")
+    for name, total in totals.items():
+        state = "within" if total <= BUDGET_MIN else "over"
+        lines.append(f"{name}: {total:.1f} CPU-minutes, {state} the line of {BUDGET_MIN:g} a wire setting")
+    if len(totals) > 1:
+        lines.append(f"all runs: {sum(totals.values()):.1f} CPU-minutes")
+    return "\n".join(lines), totals
+
+
+def main(arguments):
+    if not arguments:
+        print("usage: cpu.py build/signoff/NAME ...", file=sys.stderr)
+        return 2
+    try:
+        text, _ = report(arguments)
+    except CpuError as failure:
+        print(f"cpu: {failure}", file=sys.stderr)
+        return 1
+    print(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,54 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("cpu", ROOT / "scripts" / "cpu.py")
+cpu = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(cpu)
+
+
+def bench_run(root, bench, corner, log, text):
+    folder = root / "spec" / bench / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / log).write_text(text)
+    return folder
+
+
+def test_totals_by_bench_and_run(tmp_path):
+    one, two = tmp_path / "pll-w1", tmp_path / "pll-w2"
+    bench_run(one, "loop", "tt", "command.log", "band 3\ncpu_s = 600\n")
+    bench_run(one, "loop", "ss", "command.log", "cpu_s = 1200\n")
+    bench_run(one, "pump", "tt", "post.log", "cpu_s = 60\n")
+    bench_run(two, "loop", "tt", "command.log", "cpu_s = 900\n")
+    text, totals = cpu.report([one, two])
+    assert totals == pytest.approx({"pll-w1": 31.0, "pll-w2": 15.0})
+    assert "| loop | 2 | 30.0 | 1 | 15.0 |" in text
+    assert "| pump | 1 | 1.0 | 0 | not run |" in text
+    assert "all runs: 46.0 CPU-minutes" in text
+
+
+def test_last_figure_of_a_run_counts(tmp_path):
+    folder = bench_run(tmp_path, "ring", "tt", "command.log", "cpu_s = 10\nretry\ncpu_s = 25.5\n")
+    assert cpu.run_seconds(folder) == 25.5
+
+
+def test_over_the_line_is_said(tmp_path):
+    bench_run(tmp_path / "pll-w1", "loop", "tt", "command.log", "cpu_s = 6060\n")
+    text, _ = cpu.report([tmp_path / "pll-w1"])
+    assert "101.0 CPU-minutes, over the line" in text
+
+
+@pytest.mark.parametrize("text", ["no figure here\n", "cpu_s = fast\n", "cpu_s = nan\n", "cpu_s = -3\n"])
+def test_missing_or_garbled_figure_fails(tmp_path, text):
+    bench_run(tmp_path / "pll-w1", "loop", "tt", "command.log", "cpu_s = 5\n")
+    bench_run(tmp_path / "pll-w1", "ring", "tt", "command.log", text)
+    with pytest.raises(cpu.CpuError, match="ring"):
+        cpu.report([tmp_path / "pll-w1"])
+
+
+def test_missing_run_fails(tmp_path):
+    with pytest.raises(cpu.CpuError, match="no spec folder"):
+        cpu.report([tmp_path / "pll-w2"])
+    assert cpu.main([str(tmp_path / "pll-w2")]) == 1

@@ -1,0 +1,54 @@
+import importlib.util
+import json
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("results", ROOT / "scripts" / "results.py")
+results = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(results)
+
+
+def write_run(root, name, rows, states, verdict="OPEN"):
+    folder = root / name
+    (folder / "spec").mkdir(parents=True)
+    items = [{"name": row, "status": state} if state != "pending" else {"name": row, "status": "fail", "pending": "x"}
+             for row, state in states.items()]
+    (folder / "report.json").write_text(json.dumps({"verdict": verdict, "checks": {"spec": {"items": items}}}))
+    lines = ["row,where,value,unit,netlist"] + [f"{row},{where},{value},u,schematic" for row, where, value in rows]
+    (folder / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
+    return folder / "report.json"
+
+
+def table_line(text, row):
+    return next(line for line in text.splitlines() if line.startswith(f"| {row} |"))
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worse_of_two_runs_in_either_order(tmp_path, capsys, order):
+    one = write_run(tmp_path, "pll-w1", [("bandwidth_low", "tt", 7.4), ("power", "ss", 1.0)],
+                    {"bandwidth_low": "pass", "power": "pass"})
+    two = write_run(tmp_path, "pll-w2", [("bandwidth_low", "tt", 7.1), ("power", "ss", 1.2)],
+                    {"bandwidth_low": "pass", "power": "fail"})
+    results.main([one, two] if order == 0 else [two, one])
+    text = capsys.readouterr().out
+    assert "| 7.1 MHz | pll-w2 tt |" in table_line(text, "bandwidth_low")
+    line = table_line(text, "power")
+    assert "| 1.2 mW | pll-w2 ss |" in line and line.endswith("| fail |")
+    assert "Worst of" in text
+
+
+def test_worst_state():
+    assert results.worst_state(["pass", "pending"]) == "pending"
+    assert results.worst_state(["pending", "fail"]) == "fail"
+    assert results.worst_state(["pass", "pass"]) == "pass"
+    assert results.worst_state(["pass", None]) == "not run"
+
+
+def test_report_without_spec_check_fails(tmp_path):
+    folder = tmp_path / "pll-w1"
+    folder.mkdir()
+    (folder / "report.json").write_text(json.dumps({"verdict": "FAIL", "checks": {}}))
+    with pytest.raises(SystemExit):
+        results.main([folder / "report.json"])

@@ -89,8 +89,9 @@ The closed loop on transistors locks at every corner from a 100 ps phase step at
 
 | Command | What it does |
 |---|---|
-| `make` | Installs the Python requirements, makes the sign-off run (`signoff run signoff/pll.toml`) and prints the results table. |
-| `make test` | Installs the Python requirements, runs the project's own tests (pytest), then the whole sign-off run, then prints the list of what is not met yet (signoff/pending). This is what CI runs. |
+| `make` | Installs the Python requirements, makes both sign-off runs side by side (wire loads at 1 and doubled, `signoff run signoff/pll.toml -D wire=1` and `-D wire=2`), prints each bench's CPU time and the results table, the worse of the two runs. |
+| `make signoff WIRE=2` | One sign-off run, at the wire setting given. |
+| `make test` | Installs the Python requirements, runs the project's own tests (pytest), then both whole sign-off runs side by side, the CPU time of each bench in each run, and the list of what is not met yet (signoff/pending). It fails when either run ends SIGNOFF FAIL. This is what CI runs. |
 | `make tables` | Regenerates the gm/ID and inverter-delay tables in tables/ that the blocks were sized from. |
 | `make swap` | Runs the loop with a chosen set of blocks behavioural, for repeating the block-by-block swaps. |
 | `make logic`, `make logic-netlist` | The controller's cocotb cases and reset test alone, on the RTL or on Yosys's generic netlist. |
