@@ -47,6 +47,42 @@ def worst_state(states):
     return states[0]
 
 
+def source_of(row, netlist):
+    bench, figure = row["figure"].split(".", 1)
+    if bench == "logic":
+        return "RTL in Icarus, bench logic"
+    if bench == "model":
+        return f"model on {netlist} block benches"
+    if figure == "model_error_pct":
+        return f"model against {netlist}, bench {bench}"
+    return f"{netlist}, bench {bench}"
+
+
+def judged(row, seen, states):
+    """Worst (value, where, netlist) of seen, or None, and the row's state."""
+    worst = None
+    if seen:
+        pick = max if "max" in row else min
+        worst = pick(seen, key=lambda entry: entry[0])
+    if row.get("stretch"):
+        if worst is None:
+            return worst, "stretch, not measured"
+        value = worst[0]
+        met = ("max" not in row or value <= row["max"]) and ("min" not in row or value >= row["min"])
+        return worst, "stretch, " + ("met" if met else "missed")
+    return worst, worst_state(states)
+
+
+def limit_text(row):
+    unit = row.get("unit", "")
+    return " and ".join(f"{word} {row[key]:g} {unit}".strip()
+                        for key, word in (("min", "at least"), ("max", "at most")) if key in row)
+
+
+def value_text(row, worst):
+    return "not measured" if worst is None else f"{worst[0]:.4g} {row.get('unit', '')}".strip()
+
+
 def main(report_paths):
     runs = [run_values(path) for path in report_paths]
     values = {}
@@ -58,36 +94,57 @@ def main(report_paths):
     print("|---|---|---|---|---|---|")
     for row in rows_of(ROOT / "signoff" / "pll.toml"):
         name = row["name"]
-        unit = row.get("unit", "")
-        limit = " and ".join(f"{word} {row[key]:g} {unit}".strip()
-                             for key, word in (("min", "at least"), ("max", "at most")) if key in row)
-        seen = values.get(name, [])
-        if seen:
-            pick = max if "max" in row else min
-            value, where, netlist = pick(seen, key=lambda entry: entry[0])
-            worst = f"{value:.4g} {unit}".strip()
-            bench, figure = row["figure"].split(".", 1)
-            source = f"{netlist}, bench {bench}"
-            if bench == "logic":
-                source = "RTL in Icarus, bench logic"
-            elif bench == "model":
-                source = f"model on {netlist} block benches"
-            elif figure == "model_error_pct":
-                source = f"model against {netlist}, bench {bench}"
-        else:
-            worst, where, source = "not measured", "", ""
-        if row.get("stretch"):
-            met = seen and ("max" not in row or value <= row["max"]) and ("min" not in row or value >= row["min"])
-            state = "stretch, " + ("met" if met else "missed" if seen else "not measured")
-        else:
-            state = worst_state([status.get(name) for _, status, _ in runs])
-        print(f"| {name} | {limit} | {worst} | {where} | {source} | {state} |")
+        worst, state = judged(row, values.get(name, []), [status.get(name) for _, status, _ in runs])
+        where, source = ("", "") if worst is None else (worst[1], source_of(row, worst[2]))
+        print(f"| {name} | {limit_text(row)} | {value_text(row, worst)} | {where} | {source} | {state} |")
     names = ", ".join(f"{Path(path).parent.name} (verdict {report['verdict']})"
                       for path, (report, _, _) in zip(report_paths, runs))
     print(f"\nWorst of {names}." if len(runs) > 1 else f"\nFrom {names}.")
 
 
+def corner_temps():
+    limits = tomllib.loads((ROOT / "signoff" / "pll.limits.toml").read_text())
+    return {corner["name"]: corner["temp"] for corner in limits.get("corner", [])}
+
+
+def place(where, temps):
+    """'ss temp=0' as 'ss, 0 C', and a bare corner with its own temperature."""
+    corner, _, rest = where.partition(" ")
+    if rest.startswith("temp="):
+        return f"{corner}, {rest[5:]} C"
+    return f"{corner}, {temps[corner]:g} C" + (f", {rest}" if rest else "") if corner in temps else where
+
+
+def side_by_side(report_paths):
+    """reStructuredText table with each run's worst figure and where it fell, row by row."""
+    runs = [run_values(path) for path in report_paths]
+    names = [Path(path).parent.name for path in report_paths]
+    temps = corner_temps()
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Row", "     - Limit"]
+    lines += [f"     - {name}" for name in names] + ["     - Source", "     - Status"]
+    for row in rows_of(ROOT / "signoff" / "pll.toml"):
+        name = row["name"]
+        cells, sources, states = [], [], []
+        for _, status, seen in runs:
+            worst, state = judged(row, seen.get(name, []), [status.get(name)])
+            where = "" if worst is None else " (" + place(worst[1].split(" ", 1)[1], temps) + ")"
+            cells.append(value_text(row, worst) + where)
+            if worst is not None:
+                sources.append(source_of(row, worst[2]))
+            states.append(state)
+        state = states[0] if len(set(states)) == 1 else ", ".join(f"{state} ({run})" for state, run in zip(states, names))
+        lines += [f"   * - {name}", f"     - {limit_text(row)}"] + [f"     - {cell}" for cell in cells]
+        lines += [f"     - {sources[0] if sources else ''}", f"     - {state}"]
+    return "\n".join(lines)
+
+
 if __name__ == "__main__":
-    if len(sys.argv) < 2:
-        sys.exit("usage: results.py build/signoff/NAME/report.json ...")
-    main(sys.argv[1:])
+    arguments = sys.argv[1:]
+    rst = arguments[:1] == ["--rst"]
+    arguments = arguments[1:] if rst else arguments
+    if not arguments:
+        sys.exit("usage: results.py [--rst] build/signoff/NAME/report.json ...")
+    if rst:
+        print(side_by_side(arguments))
+    else:
+        main(arguments)

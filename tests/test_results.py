@@ -52,3 +52,13 @@ def test_report_without_spec_check_fails(tmp_path):
     (folder / "report.json").write_text(json.dumps({"verdict": "FAIL", "checks": {}}))
     with pytest.raises(SystemExit):
         results.main([folder / "report.json"])
+
+
+def test_side_by_side_gives_each_run_its_own_worst(tmp_path):
+    one = write_run(tmp_path, "pll-w1", [("bandwidth_low", "tt temp=25", 7.4), ("bandwidth_low", "ss", 7.2)],
+                    {"bandwidth_low": "pass"})
+    two = write_run(tmp_path, "pll-w2", [("bandwidth_low", "ff", 6.9)], {"bandwidth_low": "fail"})
+    text = results.side_by_side([one, two])
+    block = text.split("   * - bandwidth_low\n", 1)[1].split("   * - ", 1)[0]
+    assert "     - 7.2 MHz (ss, 105 C)\n     - 6.9 MHz (ff, 0 C)\n" in block
+    assert "pass (pll-w1), fail (pll-w2)" in block
