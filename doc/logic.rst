@@ -138,8 +138,9 @@ Start-up
 The band counts and the choice of band and code follow the band search model (model.search) bit for
 bit: the integer approximation ln(a/b) ≈ 2(a − b)/(a + b) with 16 fraction bits, divisions
 truncated toward zero, the target of +20 mV with ties to the lower band, acceptance from 130 mV below vmid to 100 mV above it,
-and the pump code from the secant on the side of vmid where the kept band's lock point lies. One
-shared serial divider makes every division, 36 cycles each. A band with a zero count (a ring that
+and the pump code from the slope at the kept band's predicted lock point, taken as linear in vctrl
+through the two secants (at 25 mV either side of vmid). One shared serial divider makes every
+division, 36 cycles each. A band with a zero count (a ring that
 did not run) is skipped; the model refuses such counts outright. The controller closes the loop
 on the level that level[3:0] names when the arithmetic ends. From reset release to the closed loop
 takes about 33 000 reference cycles (132 µs).
@@ -309,10 +310,11 @@ the behavioural loop):
      - 24.4 s
 
 At level 0 on the ff and 105 °C table the loop locks at 0.307 V, 67 mV below vmid, where K is 4.3
-per volt, while the secant over the 50 mV below vmid gives 3.0 per volt. Icp·K then lands at 1.49
-times its design value. The code follows the search rule exactly; the error comes from a secant
-that stops short of the lock point on this steep table, and the model rows bandwidth_low and
-bandwidth_high are where it must be judged.
+per volt, while the secant over the 50 mV below vmid gives 3.0 per volt. The slope at the predicted
+lock point takes code 4, and Icp·K lands at 1.24 times its design value (1.49 with the secant
+below vmid alone, the rule before). The remaining error comes from a table whose K rises faster
+than linearly toward 0.2 V, and the model rows bandwidth_low and bandwidth_high are where it must
+be judged.
 
 The design synthesises with `yosys -p "read_slang rtl/pll_ctrl.sv; synth -top pll_ctrl"` (6 225
 generic cells). `make logic-netlist` runs the same 14 cases and the reset test on that generic

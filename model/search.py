@@ -22,6 +22,8 @@ CODE_RATIO = 1.2
 
 LN_BITS = 16
 OFFSET_BITS = 8
+# the two secants are the slopes at 25 mV either side of vmid
+HALF_STEP_Q = (STEP_MV << OFFSET_BITS) // 2
 
 # ln(a/b) for a code c is compared with these, the geometric midpoints between codes
 CODE_THRESHOLDS = tuple(round(K_TOP_PER_V * STEP_MV * 1e-3 * (1 << LN_BITS) / CODE_RATIO ** (code + 0.5))
@@ -88,9 +90,20 @@ def band_offset_q(n, count_mid, count_high, count_low):
     return divide((STEP_MV << OFFSET_BITS) * toward, slope)
 
 
-def pump_code(count_side, count_mid):
-    """Code whose current, 1.2 a step, holds Icp x K nearest its design value for the secant K."""
-    slope = abs(ln_q(count_side, count_mid))
+def lock_slope(offset_q, count_mid, count_high, count_low):
+    """ln f against vctrl at the predicted lock point, per 50 mV, in fixed point.
+
+    The slope is taken as linear in vctrl through the two secants. The secant on the lock
+    point's side alone reads K low for a lock point beyond vcal, where a ring tunes more
+    steeply, and the code then set Icp x K up to 1.7 times its design value.
+    """
+    above = ln_q(count_high, count_mid)
+    below = ln_q(count_mid, count_low)
+    return below + divide((above - below) * (offset_q + HALF_STEP_Q), 2 * HALF_STEP_Q)
+
+
+def pump_code(slope):
+    """Code whose current, 1.2 a step, holds Icp x K nearest its design value; a slope of 0 or less takes code 7."""
     return sum(1 for threshold in CODE_THRESHOLDS if slope < threshold)
 
 
@@ -108,8 +121,8 @@ def choose_level(level, counts_mid, counts_high, counts_low):
     if best is None:
         return Choice(level, None, None, None)
     band, offset = best
-    side = counts_high[band] if offset >= 0 else counts_low[band]
-    return Choice(level, band, offset, pump_code(side, counts_mid[band]))
+    return Choice(level, band, offset, pump_code(lock_slope(offset, counts_mid[band], counts_high[band],
+                                                            counts_low[band])))
 
 
 def search(counts_mid, counts_high, counts_low, levels=LEVELS):

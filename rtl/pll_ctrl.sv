@@ -41,6 +41,7 @@ module pll_ctrl (
   localparam int N_CAL = 10;
   localparam int LN_BITS = 16;
   localparam logic signed [32:0] STEP_Q = 33'sd12800;
+  localparam logic signed [32:0] HALF_STEP_Q = 33'sd6400;
   localparam logic signed [33:0] TARGET_Q = 34'sd5120;
   localparam logic signed [32:0] ACCEPT_ABOVE_Q = 33'sd25600;
   localparam logic signed [32:0] ACCEPT_BELOW_Q = -33'sd33280;
@@ -204,6 +205,7 @@ module pll_ctrl (
     TOWARD_WAIT,
     OFFSET_WAIT,
     NEXT_BAND,
+    LOCK_SLOPE_WAIT,
     LEVEL_DONE,
     SEARCH_DONE,
     STAGE,
@@ -237,6 +239,7 @@ module pll_ctrl (
   logic best_valid;
   logic [2:0] best_band;
   logic signed [32:0] best_offset;
+  logic signed [21:0] lock_slope;
 
   logic [3:0] current_level;
   logic from_request;
@@ -257,8 +260,8 @@ module pll_ctrl (
   logic signed [32:0] offset_next;
   logic signed [33:0] offset_distance;
   logic signed [33:0] best_distance;
-  logic signed [18:0] side_slope;
-  logic [17:0] side_magnitude;
+  logic signed [19:0] slope_span;
+  logic signed [32:0] lock_place;
   logic [2:0] code;
   logic accepted;
   logic [15:0] target_entry;
@@ -279,18 +282,19 @@ module pll_ctrl (
                                                              : 34'(offset_next) - TARGET_Q;
   assign best_distance = (34'(best_offset) - TARGET_Q) < 0 ? TARGET_Q - 34'(best_offset)
                                                            : 34'(best_offset) - TARGET_Q;
-  assign side_slope = best_offset >= 0 ? slope_high[best_band] : slope_low[best_band];
-  assign side_magnitude = side_slope < 0 ? 18'(-side_slope) : 18'(side_slope);
+  // the slope at the lock point, linear in vctrl through the secants at 25 mV either side of vmid
+  assign slope_span = 20'(slope_high[best_band]) - 20'(slope_low[best_band]);
+  assign lock_place = best_offset + HALF_STEP_Q;
   assign accepted = best_valid && best_offset >= ACCEPT_BELOW_Q && best_offset <= ACCEPT_ABOVE_Q;
   assign target_entry = level_regs[current_level];
   assign window_good = window_count >= COUNT_BITS'(LOCK_WINDOW - 1)
                        && window_count <= COUNT_BITS'(LOCK_WINDOW + 1);
 
-  // pump code thresholds, the geometric midpoints between codes of 1.2
-  assign code = 3'(side_magnitude < 18'd21537) + 3'(side_magnitude < 18'd17948)
-                + 3'(side_magnitude < 18'd14956) + 3'(side_magnitude < 18'd12464)
-                + 3'(side_magnitude < 18'd10386) + 3'(side_magnitude < 18'd8655)
-                + 3'(side_magnitude < 18'd7213);
+  // pump code thresholds, the geometric midpoints between codes of 1.2; a slope of 0 or less takes code 7
+  assign code = 3'(lock_slope < 22'sd21537) + 3'(lock_slope < 22'sd17948)
+                + 3'(lock_slope < 22'sd14956) + 3'(lock_slope < 22'sd12464)
+                + 3'(lock_slope < 22'sd10386) + 3'(lock_slope < 22'sd8655)
+                + 3'(lock_slope < 22'sd7213);
 
   assign window_count = count_now - window_start;
 
@@ -318,6 +322,7 @@ module pll_ctrl (
       best_valid <= 1'b0;
       best_band <= '0;
       best_offset <= '0;
+      lock_slope <= '0;
       current_level <= '0;
       from_request <= 1'b0;
       good_windows <= '0;
@@ -473,12 +478,26 @@ module pll_ctrl (
             state <= NEXT_BAND;
           end
 
+        // an accepted level's offset lies within 130 mV of vmid, so the product fits 36 bits
         NEXT_BAND:
           if (calc_band == 3'd7) begin
-            state <= LEVEL_DONE;
+            if (accepted) begin
+              divide_numerator <= 36'(slope_span) * 36'(lock_place);
+              divide_denominator <= 20'(2 * HALF_STEP_Q);
+              divide_start <= 1'b1;
+              state <= LOCK_SLOPE_WAIT;
+            end else begin
+              state <= LEVEL_DONE;
+            end
           end else begin
             calc_band <= calc_band + 1'b1;
             state <= TOWARD_START;
+          end
+
+        LOCK_SLOPE_WAIT:
+          if (divide_valid) begin
+            lock_slope <= 22'(slope_low[best_band]) + 22'(divide_quotient);
+            state <= LEVEL_DONE;
           end
 
         LEVEL_DONE: begin

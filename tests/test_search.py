@@ -62,24 +62,42 @@ def test_band_nearest_the_target_is_kept():
 @pytest.mark.parametrize("gain, code", [(7.2, 0), (6.0, 1), (4.0, 3), (2.0, 7), (30.0, 0), (1.0, 7)])
 def test_pump_code_for_a_known_gain(gain, code):
     frequency = table(gain)
-    middle, high, _ = counts(frequency)
-    assert search.pump_code(high[4], middle[4]) == code
-
-
-def test_pump_code_uses_the_side_of_the_lock_point():
-    # steep below vmid, shallow above: a level locking below must take the steep side's code
-    def frequency(band, offset_v):
-        gain = 8.0 if offset_v < 0 else 2.5
-        return VMID_HZ * 1.16 ** band * math.exp(gain * offset_v)
     middle, high, low = counts(frequency)
-    below = search.choose_level(0, [count * 2 for count in middle], [count * 2 for count in high],
-                                [count * 2 for count in low])
-    assert below.offset_mv < 0
-    assert below.code == 0
-    above = search.choose_level(0, [int(count * 0.9) for count in middle], [int(count * 0.9) for count in high],
-                                [int(count * 0.9) for count in low])
-    assert above.offset_mv > 0
-    assert above.code == round(math.log(7.2 / 2.5, 1.2))
+    for offset_mv in (-120, 0, 20, 90):
+        assert search.pump_code(search.lock_slope(offset_mv << search.OFFSET_BITS, middle[4], high[4], low[4])) == code
+
+
+def test_slope_of_zero_or_less_takes_the_largest_code():
+    assert search.pump_code(0) == 7
+    assert search.pump_code(-500) == 7
+
+
+def quadratic(gain_per_v, curvature_per_v2):
+    """Exponential band whose K = gain + 2 curvature v varies linearly with the offset v from vmid."""
+    def frequency(band, offset_v):
+        return VMID_HZ * 1.16 ** band * math.exp(gain_per_v * offset_v + curvature_per_v2 * offset_v ** 2)
+    return frequency
+
+
+@pytest.mark.parametrize("offset_mv", [-120, -60, 0, 40, 90])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_lock_slope_follows_a_gain_linear_in_vctrl(offset_mv, sign):
+    # K from 4 per volt at vmid, rising toward one end by 10 per volt per volt
+    frequency = quadratic(4.0, sign * -5.0)
+    middle, high, low = counts(frequency)
+    slope = search.lock_slope(offset_mv << search.OFFSET_BITS, middle[4], high[4], low[4])
+    truth = 4.0 + 2 * sign * -5.0 * offset_mv * 1e-3
+    assert slope / (1 << search.LN_BITS) / (search.STEP_MV * 1e-3) == pytest.approx(truth, abs=0.08)
+
+
+def test_lock_point_beyond_vcal_takes_a_steeper_slope_than_its_secant():
+    # steep below vmid: a level locking 100 mV below takes more than the secant below
+    frequency = quadratic(4.0, -20.0)
+    middle, high, low = counts(frequency)
+    below = search.ln_q(middle[4], low[4])
+    assert search.lock_slope(-100 << search.OFFSET_BITS, middle[4], high[4], low[4]) > 1.5 * below
+    above = search.ln_q(high[4], middle[4])
+    assert search.lock_slope(100 << search.OFFSET_BITS, middle[4], high[4], low[4]) < above
 
 
 def test_level_no_band_covers_is_refused():

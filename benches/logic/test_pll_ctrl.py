@@ -267,7 +267,7 @@ async def shifted_table(dut, shift, case):
 
 @cocotb.test()
 async def level0_fast_hot(dut):
-    """Level 0 at ff and 105 C locks below vmid, and its pump code comes from the count at vcal below."""
+    """Level 0 at ff and 105 C locks below vmid, and its pump code comes from the slope there, steeper than either secant."""
     table = plant.FF_HOT
     bench = Bench(dut, loop_on(table), Ledger("level0_fast_hot"))
     await start_and_lock(bench, 0)
@@ -276,16 +276,18 @@ async def level0_fast_hot(dut):
     middle, high, low = bench.counts()
     if choices:
         choice = choices[0]
+        band = choice.band
         bench.ledger.check("level 0 predicted below vmid", choice.offset_q < 0, f"{choice.offset_mv} mV")
-        below = search.pump_code(low[choice.band], middle[choice.band])
-        above = search.pump_code(high[choice.band], middle[choice.band])
-        bench.ledger.check("code from the count below vmid", bench.register(0)["icp"] == below,
-                           f"{bench.register(0)['icp']}, below {below}, above {above}")
-        bench.ledger.check("the two sides give different codes", below != above, f"both {below}")
-        v_lock = table.lock_v(choice.band, 2.5e9)
-        ratio = 1.2 ** below * table.gain(v_lock) / search.K_TOP_PER_V
+        slope = search.lock_slope(choice.offset_q, middle[band], high[band], low[band])
+        below = search.ln_q(middle[band], low[band])
+        bench.ledger.check("code from the slope at the lock point", bench.register(0)["icp"] == search.pump_code(slope),
+                           f"{bench.register(0)['icp']}, slope {slope}")
+        bench.ledger.check("slope at the lock point steeper than the secant below", slope > below,
+                           f"{slope} against {below}")
+        v_lock = table.lock_v(band, 2.5e9)
+        ratio = 1.2 ** bench.register(0)["icp"] * table.gain(v_lock) / search.K_TOP_PER_V
         cocotb.log.info("level 0: band %d, lock at %.3f V, K %.2f per volt, Icp K at %.2f of its design value",
-                        choice.band, v_lock, table.gain(v_lock), ratio)
+                        band, v_lock, table.gain(v_lock), ratio)
     bench.ledger.check("loop holds vctrl below vmid", bench.loop.v1 < table.vmid,
                        f"{bench.loop.v1:.3f} V against vmid {table.vmid:.3f} V")
     finish(bench)
