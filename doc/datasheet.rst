@@ -167,11 +167,11 @@ Start-up and level change
 After reset pll_ctrl enables the bias cell and then the regulator, and counts div_clk over 1024
 reference cycles in every band at vmid, at vcal above and at vcal below, with the divider at
 N = 10. From these counts it predicts each band's lock vctrl for every level and keeps the band
-whose lock point lies nearest 20 mV above vmid. A level is accepted when that point lies from
-130 mV below vmid to 100 mV above it, and its pump code comes from the count on the side of vmid
-where the lock point lies. A level that no band covers sets cal_error and is refused. The loop is
-then preset to vmid with the pump enabled and closed. Reset release to a closed loop takes about
-132 µs. A level change applies P and S at a divider boundary, presets vctrl and C1 to vmid for 16
+whose lock point lies nearest 20 mV above vmid. The lock point is predicted from the counts with a
+slope linear in vctrl through the two secants, and a level is accepted when it lies from 130 mV
+below vmid to 100 mV above it. Its pump code comes from the slope at that point. A level that no
+band covers sets cal_error and is refused. The loop is then preset to vmid with the pump enabled
+and closed. Reset release to locked takes about 162 µs. A level change applies P and S at a divider boundary, presets vctrl and C1 to vmid for 16
 ns with the stored band and code, and closes the loop again. The document Controller (pll_ctrl)
 gives the sequences, the register map and the handshake.
 

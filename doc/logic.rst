@@ -142,8 +142,11 @@ and the pump code from the slope at the kept band's predicted lock point, taken 
 through the two secants (at 25 mV either side of vmid). One shared serial divider makes every
 division, 36 cycles each. A band with a zero count (a ring that
 did not run) is skipped; the model refuses such counts outright. The controller closes the loop
-on the level that level[3:0] names when the arithmetic ends. From reset release to the closed loop
-takes about 33 000 reference cycles (132 µs).
+on the level that level[3:0] names when the arithmetic ends. Each band's predicted offset takes
+two estimates: the first divides by the secant on its side of vmid, and the second by the slope
+half-way to the first, which is the mean slope over the span when the slope is linear in vctrl.
+In the bench's start-up case locked rose 162.4 µs after reset release, on the behavioural plant at
+tt.
 
 The pump is enabled at the start of the closing preset, 128 ns before preset falls, so that its
 currents have settled when the loop closes.

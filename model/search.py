@@ -24,6 +24,9 @@ LN_BITS = 16
 OFFSET_BITS = 8
 # the two secants are the slopes at 25 mV either side of vmid
 HALF_STEP_Q = (STEP_MV << OFFSET_BITS) // 2
+# bounds that keep the second estimate inside pll_ctrl's 36-bit products and 20-bit divisor
+GUESS_LIMIT_Q = 256 << OFFSET_BITS
+SLOPE_LIMIT = (1 << 19) - 1
 
 # ln(a/b) for a code c is compared with these, the geometric midpoints between codes
 CODE_THRESHOLDS = tuple(round(K_TOP_PER_V * STEP_MV * 1e-3 * (1 << LN_BITS) / CODE_RATIO ** (code + 0.5))
@@ -79,15 +82,26 @@ def check_count(name, value):
 
 
 def band_offset_q(n, count_mid, count_high, count_low):
-    """Predicted lock vctrl of one band for divider ratio n, in mV above vmid (fixed point), or None."""
+    """Predicted lock vctrl of one band for divider ratio n, in mV above vmid (fixed point), or None.
+
+    A first estimate divides by the secant on its side of vmid. The second divides by the slope
+    half-way to the first, which is the mean slope over the span when the slope is linear in
+    vctrl. The secant alone put level 0 at ff beyond the acceptance, where the ring tunes more
+    steeply than between vmid and vcal.
+    """
     toward = ln_q(n * WINDOW_CYCLES, N_CAL * count_mid)
     if toward >= 0:
-        slope = ln_q(count_high, count_mid)
+        side = ln_q(count_high, count_mid)
     else:
-        slope = ln_q(count_mid, count_low)
-    if slope <= 0:
+        side = ln_q(count_mid, count_low)
+    if side <= 0:
         return None
-    return divide((STEP_MV << OFFSET_BITS) * toward, slope)
+    guess = divide((STEP_MV << OFFSET_BITS) * toward, side)
+    guess = max(-GUESS_LIMIT_Q, min(GUESS_LIMIT_Q, guess))
+    mean = min(lock_slope(guess >> 1, count_mid, count_high, count_low), SLOPE_LIMIT)
+    if mean <= 0:
+        return None
+    return divide((STEP_MV << OFFSET_BITS) * toward, mean)
 
 
 def lock_slope(offset_q, count_mid, count_high, count_low):

@@ -42,6 +42,8 @@ module pll_ctrl (
   localparam int LN_BITS = 16;
   localparam logic signed [32:0] STEP_Q = 33'sd12800;
   localparam logic signed [32:0] HALF_STEP_Q = 33'sd6400;
+  localparam logic signed [32:0] GUESS_LIMIT_Q = 33'sd65536;
+  localparam logic signed [21:0] SLOPE_LIMIT = 22'sd524287;
   localparam logic signed [33:0] TARGET_Q = 34'sd5120;
   localparam logic signed [32:0] ACCEPT_ABOVE_Q = 33'sd25600;
   localparam logic signed [32:0] ACCEPT_BELOW_Q = -33'sd33280;
@@ -203,6 +205,8 @@ module pll_ctrl (
     SLOPE_WAIT,
     TOWARD_START,
     TOWARD_WAIT,
+    GUESS_WAIT,
+    MEAN_WAIT,
     OFFSET_WAIT,
     NEXT_BAND,
     LOCK_SLOPE_WAIT,
@@ -240,6 +244,7 @@ module pll_ctrl (
   logic [2:0] best_band;
   logic signed [32:0] best_offset;
   logic signed [21:0] lock_slope;
+  logic signed [18:0] toward;
 
   logic [3:0] current_level;
   logic from_request;
@@ -260,6 +265,11 @@ module pll_ctrl (
   logic signed [32:0] offset_next;
   logic signed [33:0] offset_distance;
   logic signed [33:0] best_distance;
+  logic signed [32:0] guess;
+  logic signed [32:0] half_guess;
+  logic signed [19:0] band_span;
+  logic signed [21:0] mean_slope;
+  logic signed [21:0] mean_divisor;
   logic signed [19:0] slope_span;
   logic signed [32:0] lock_place;
   logic [2:0] code;
@@ -282,6 +292,14 @@ module pll_ctrl (
                                                              : 34'(offset_next) - TARGET_Q;
   assign best_distance = (34'(best_offset) - TARGET_Q) < 0 ? TARGET_Q - 34'(best_offset)
                                                            : 34'(best_offset) - TARGET_Q;
+  // second estimate: the slope half-way to the first, bounded as in the band search model
+  assign guess = offset_next > GUESS_LIMIT_Q ? GUESS_LIMIT_Q
+                 : offset_next < -GUESS_LIMIT_Q ? -GUESS_LIMIT_Q : offset_next;
+  assign half_guess = (guess >>> 1) + HALF_STEP_Q;
+  assign band_span = 20'(slope_high[calc_band]) - 20'(slope_low[calc_band]);
+  assign mean_slope = 22'(slope_low[calc_band]) + 22'(divide_quotient);
+  assign mean_divisor = mean_slope > SLOPE_LIMIT ? SLOPE_LIMIT : mean_slope;
+
   // the slope at the lock point, linear in vctrl through the secants at 25 mV either side of vmid
   assign slope_span = 20'(slope_high[best_band]) - 20'(slope_low[best_band]);
   assign lock_place = best_offset + HALF_STEP_Q;
@@ -323,6 +341,7 @@ module pll_ctrl (
       best_band <= '0;
       best_offset <= '0;
       lock_slope <= '0;
+      toward <= '0;
       current_level <= '0;
       from_request <= 1'b0;
       good_windows <= '0;
@@ -458,9 +477,30 @@ module pll_ctrl (
 
         TOWARD_WAIT:
           if (divide_valid) begin
+            toward <= toward_next;
             if (slope_next > 0) begin
               divide_numerator <= 36'(STEP_Q * 33'(toward_next));
               divide_denominator <= 20'(slope_next);
+              divide_start <= 1'b1;
+              state <= GUESS_WAIT;
+            end else begin
+              state <= NEXT_BAND;
+            end
+          end
+
+        GUESS_WAIT:
+          if (divide_valid) begin
+            divide_numerator <= 36'(band_span) * 36'(half_guess);
+            divide_denominator <= 20'(2 * HALF_STEP_Q);
+            divide_start <= 1'b1;
+            state <= MEAN_WAIT;
+          end
+
+        MEAN_WAIT:
+          if (divide_valid) begin
+            if (mean_divisor > 0) begin
+              divide_numerator <= 36'(STEP_Q * 33'(toward));
+              divide_denominator <= 20'(mean_divisor);
               divide_start <= 1'b1;
               state <= OFFSET_WAIT;
             end else begin

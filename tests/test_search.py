@@ -155,3 +155,31 @@ def test_count_of_a_known_frequency():
 def test_acceptance_reaches_further_below_vmid(offset_mv, accepted):
     choice = search.Choice(0, 0, round(offset_mv * (1 << search.OFFSET_BITS)), 0)
     assert choice.accepted == accepted
+
+
+def true_curved_offset_mv(frequency, target_hz, band):
+    low, high = -0.3, 0.3
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        low, high = (middle, high) if frequency(band, middle) < target_hz else (low, middle)
+    return 1e3 * 0.5 * (low + high)
+
+
+@pytest.mark.parametrize("level, base", [(0, 2.9e9), (0, 2.75e9), (2, 3.3e9), (10, 4.5e9)])
+def test_offset_of_a_band_steeper_below_vmid(level, base):
+    # K = 4 - 40 v per volt: twice as steep 100 mV below vmid as at vmid
+    def frequency(band, offset_v):
+        return base * math.exp(4.0 * offset_v - 20.0 * offset_v ** 2)
+    middle, high, low = counts(frequency)
+    offset = search.band_offset_q(10 + level, middle[0], high[0], low[0]) / (1 << search.OFFSET_BITS)
+    truth = true_curved_offset_mv(frequency, (10 + level) * 250e6, 0)
+    secant = 1e3 * math.log((10 + level) * 250e6 / frequency(0, 0.0)) / (search.ln_q(middle[0], low[0]) / 65536 / 0.05)
+    assert offset == pytest.approx(truth, abs=max(2.0, 0.06 * abs(truth)))
+    if truth < -60:
+        assert abs(secant - truth) > 2 * abs(offset - truth)
+
+
+def test_far_band_is_bounded_and_still_refused():
+    middle, high, low = [1000] * 8, [1001] * 8, [999] * 8
+    choice = search.choose_level(10, middle, high, low)
+    assert choice.band == 0 and not choice.accepted

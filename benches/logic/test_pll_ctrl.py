@@ -50,7 +50,9 @@ def finish(bench, shortest=10):
 async def startup_every_level(dut):
     """Start-up at level 5, the search checked against the model, then every level entered and locked."""
     bench = Bench(dut, loop_on(plant.TT), Ledger("startup_every_level"))
+    started = get_sim_time("ns")
     await start_and_lock(bench, 5)
+    cocotb.log.info("start-up: locked %.1f us after reset", (get_sim_time("ns") - started) / 1e3)
     bench.check_counts(plant.TT)
     bench.check_choices()
     bench.check_applied(5)
