@@ -2,13 +2,12 @@ ring bench: every band across the control window, on clk_out
 
 vdd vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
-vhalf half 0 {vdd/2}
 
 * supplies measured apart
 vsense_ring vdd vdd_ring 0
 vsense_buffer vdd vdd_buffer 0
 
-* stimulus
+* stimulus, replaced by the bench script for each run
 vctrl vctrl 0 0.2
 
 * band code through two inverters each
@@ -66,83 +65,6 @@ Cw_vcal vcal 0 {1f*wire}
 * diverges at 0 C.
 .options method=trap rshunt=1e9
 .control
-set wr_singlescale
-set wr_vecnames
 save v(clk_out) v(vreg) i(vsense_ring) i(vsense_buffer)
-let value = @vhalf[dc]
-set mid = $&value
-let value = 2 * @vhalf[dc]
-set full = $&value
-
-* Each point is a run of its own. The sweep rises in vctrl, so the frequency
-* just measured bounds the next one from below (flow, for the run length).
-* The bound from above (fhigh, for a step of at most a 50th of a period)
-* carries the last growth over, scaled to the next vctrl step and widened by
-* 15%, since the gain only falls along the window (three times the last
-* frequency at the first step, where there is no growth yet). A point whose step proves
-* too coarse is run again. Steps are held to 5 ps even at the foot of the
-* window, because longer ones let ngspice stall on a clk_out edge now and then.
-set settle = 2n
-set cycles = 5
-set flow = 0.12e9
-set fhigh = 1e9
-foreach b2 0 1
-  foreach b1 0 1
-    foreach b0 0 1
-      alter vband2 dc = $b2 * $full
-      alter vband1 dc = $b1 * $full
-      alter vband0 dc = $b0 * $full
-      set index = 0
-      foreach point 0.20 0.25 0.30 $mid 0.40 0.45 0.50
-        alter vctrl dc = $point
-        if $index = 1
-          let value = 3 * $flow
-          set fhigh = $&value
-        end
-        if $index > 1
-          let value = $flow * exp(1.15 * ln($flow / $fprev) * ($point - $vlast) / $dvlast)
-          set fhigh = $&value
-        end
-        set done = 0
-        repeat 3
-          if $done = 0
-            let tstep = 1 / (50 * $fhigh)
-            if tstep > 5p
-              let tstep = 5p
-            end
-            let tstop = $settle + $cycles / $flow
-            tran $&tstep $&tstop 0 $&tstep
-            meas tran ta when v(clk_out)=$mid rise=1 td=$settle
-            meas tran tb when v(clk_out)=$mid rise=2 td=$settle
-            let value = 1 / (tb - ta)
-            if value * tstep < 0.02
-              set done = 1
-              set fmeas = $&value
-              wrdata ring_b{$b2}{$b1}{$b0}_p{$index}.txt v(clk_out) v(vreg) i(vsense_ring) i(vsense_buffer)
-            else
-              let value = 1.2 * value
-              set fhigh = $&value
-            end
-            destroy all
-          end
-        end
-        set fprev = $flow
-        set flow = $fmeas
-        if $index = 0
-          set flow_band = $flow
-        else
-          let value = $point - $vlast
-          set dvlast = $&value
-        end
-        set vlast = $point
-        let value = $index + 1
-        set index = $&value
-      end
-      let value = 1.3 * $flow_band
-      set fhigh = $&value
-      set flow = $flow_band
-    end
-  end
-end
 .endc
 .end
