@@ -1,3 +1,4 @@
+import json
 import os
 import subprocess
 import sys
@@ -422,7 +423,7 @@ RING_VCTRL = (0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50)
 
 def ring_clock(path, frequency, duty=0.5, current=0.4e-3, cycles=7, steps=60, drift=0.0, stop=None,
                glitch=False, start_up=False):
-    """clk_out at the given frequency after the settling time.
+    """clk_out at the given frequency after the settling time of a run of its own.
 
     Before it, clk_out is low, or with start_up it runs 30% slow and its first period after the
     settling time is 30% long.
@@ -449,6 +450,35 @@ def ring_clock(path, frequency, duty=0.5, current=0.4e-3, cycles=7, steps=60, dr
                         "i(vsense_buffer)": np.full_like(time, 0.2e-3)})
 
 
+def ring_column(path, holds, vdd=0.7, steps=60, settle=0.3e-9, periods=3.1):
+    """A run of the bench: each hold is (frequency, duty, current, drift) and lasts a settling time
+    and the given number of periods. Returns the (start, stop) window of each hold.
+
+    Every hold starts low with a rising edge a fifth of a period in, so its settling time holds a
+    phase jump and a runt.
+    """
+    times, clocks, currents, windows, start = [], [], [], [], 0.0
+    for frequency, duty, current, drift in holds:
+        period = 1 / frequency
+        stop = start + settle + periods * period
+        count = int(np.ceil((stop - start) / period)) + 1
+        lengths = period * (1 + drift * np.arange(count) / count)
+        rises = start + 0.2 * period + np.concatenate(([0.0], np.cumsum(lengths)))
+        falls = rises[:-1] + duty * lengths
+        time = np.arange(start, stop, period / steps)
+        times.append(time)
+        clocks.append(pulses(time, rises, falls, vdd, edge=period / 10))
+        currents.append(np.full_like(time, current))
+        windows.append((start + settle, stop))
+        start = stop
+    time = np.concatenate(times + [[start]])
+    clock = np.concatenate(clocks + [[0.0]])
+    current = np.concatenate(currents + [[currents[-1][-1]]])
+    write_wrdata(path, {"time": time, "v(clk_out)": clock, "v(vreg)": np.full_like(time, 0.36),
+                        "i(vsense_ring)": current, "i(vsense_buffer)": np.full_like(time, 0.2e-3)})
+    return windows
+
+
 def ring_model(band, vctrl):
     """2.1 GHz at mid-rail in band 0, bands 1.16 apart, K rising with the band."""
     return 2.1e9 * 1.16 ** band * np.exp(ring_gain(band) * (vctrl - 0.35))
@@ -458,12 +488,24 @@ def ring_gain(band):
     return 2.5 + 0.2 * band
 
 
-def ring_run(folder, model=ring_model, duties=None):
+def ring_current(band, index):
+    return 1e-4 * (1 + band) + 1e-5 * index
+
+
+def ring_run(folder, model=ring_model, duties=None, order=range(8), plan=None):
+    """The bench's runs, one column of vctrl each, and its plan."""
     duties = duties or {}
-    for band in range(8):
-        for index, vctrl in enumerate(RING_VCTRL):
-            ring_clock(folder / f"ring_b{band:03b}_p{index}.txt", model(band, vctrl), duties.get((band, index), 0.5),
-                       current=1e-4 * (1 + band) + 1e-5 * index)
+    runs = []
+    for index, vctrl in enumerate(RING_VCTRL):
+        holds = [(model(band, vctrl), duties.get((band, index), 0.5), ring_current(band, index), 0.0)
+                 for band in order]
+        file = f"ring_c{index}_0.txt"
+        windows = ring_column(Path(folder) / file, holds)
+        runs.append({"file": file, "points": [{"band": band, "index": index, "start": start, "stop": stop}
+                                              for band, (start, stop) in zip(order, windows)]})
+    plan = {"vctrl": list(RING_VCTRL), "runs": runs} if plan is None else plan
+    (Path(folder) / ring_post.PLAN).write_text(json.dumps(plan))
+    return plan
 
 
 def expected_ring(model=ring_model, duties=None):
@@ -484,7 +526,7 @@ def expected_ring(model=ring_model, duties=None):
                      f"k_high_b{band}": (1 - np.exp(-step)) / 0.05}
     every_duty = [100 * duties.get((band, index), 0.5) for band in range(8) for index in range(7)]
     return expected | {"duty_min_pct": min(every_duty), "duty_max_pct": max(every_duty),
-                       "i_ring_ma": 1e3 * (8e-4 + 3e-5)}
+                       "i_ring_ma": 1e3 * ring_current(7, 3)}
 
 
 def check_ring(found, expected):
@@ -511,12 +553,48 @@ def test_ring_point_rejects_bad_runs(tmp_path, change):
         ring_post.point(tmp_path / "clock.txt", 0.7)
 
 
+def test_ring_windows_of_known_clocks(tmp_path):
+    holds = [(1.3e9, 0.47, 0.4e-3, 0.0), (6.1e9, 0.53, 0.9e-3, 0.0), (2.2e9, 0.5, 0.6e-3, 0.0)]
+    windows = ring_column(tmp_path / "run.txt", holds)
+    data = load_wrdata(tmp_path / "run.txt")
+    for (frequency, duty, current, _), (start, stop) in zip(holds, windows):
+        found = ring_post.window_point(data, start, stop, 0.7, "run")
+        assert found[0] == pytest.approx(frequency, rel=1e-6)
+        assert found[1] == pytest.approx(100 * duty, abs=1e-3)
+        assert found[2] == pytest.approx(current, rel=1e-6)
+
+
+@pytest.mark.parametrize("change", [
+    {"steps": 40}, {"drift": 0.05}, {"periods": 1.9}, {"glitch": True}, {"cut": True},
+], ids=["step over a 50th", "period drifting", "too few edges", "runt pulse", "run ends in the window"])
+def test_ring_window_rejects_bad_runs(tmp_path, change):
+    holds = [(2.2e9, 0.5, 0.6e-3, 0.0), (4.2e9, 0.5, 0.6e-3, change.get("drift", 0.0))]
+    windows = ring_column(tmp_path / "run.txt", holds, steps=change.get("steps", 60),
+                          periods=change.get("periods", 3.1))
+    data = load_wrdata(tmp_path / "run.txt")
+    start, stop = windows[1]
+    if change.get("glitch"):
+        # a runt low pulse in the middle of the window's second high phase
+        middle = ring_post.rising_edges(data["time"], data["v(clk_out)"], 0.7, start, stop)[1] + 0.25 / 4.2e9
+        data["v(clk_out)"] = np.where(abs(data["time"] - middle) < 0.1 / 4.2e9, 0.0, data["v(clk_out)"])
+    if change.get("cut"):
+        data = {name: values[data["time"] < stop - 0.2e-9] for name, values in data.items()}
+    with pytest.raises(MeasureError):
+        ring_post.window_point(data, start, stop, 0.7, "run")
+
+
 @pytest.mark.parametrize("duties", [{(2, 5): 0.46, (6, 0): 0.54}, {(2, 5): 0.54, (6, 0): 0.46}],
                          ids=["low first", "high first"])
 def test_ring_figures(tmp_path, monkeypatch, capsys, duties):
     ring_run(tmp_path, duties=duties)
     found = run_main(ring_post, tmp_path, monkeypatch, capsys, SIGNOFF_VDD="0.7")
     check_ring(found, expected_ring(duties=duties))
+
+
+def test_ring_figures_do_not_hang_on_the_band_order(tmp_path, monkeypatch, capsys):
+    ring_run(tmp_path, order=[5, 2, 7, 0, 3, 6, 1, 4])
+    found = run_main(ring_post, tmp_path, monkeypatch, capsys, SIGNOFF_VDD="0.7")
+    check_ring(found, expected_ring())
 
 
 def narrow_pair(band, vctrl):
@@ -537,8 +615,40 @@ def test_ring_script(tmp_path):
     assert code == 0
     check_ring(found, expected_ring())
     assert run_script("ring_post.py", tmp_path)[0] != 0
-    (tmp_path / "ring_b101_p6.txt").unlink()
+    (tmp_path / "ring_c5_0.txt").unlink()
     assert run_script("ring_post.py", tmp_path, SIGNOFF_VDD="0.7")[0] != 0
+
+
+def drop_point(plan):
+    plan["runs"][3]["points"].pop(2)
+
+
+def repeat_point(plan):
+    plan["runs"][3]["points"].append(dict(plan["runs"][2]["points"][0]))
+
+
+def garble(plan):
+    del plan["runs"][1]["file"]
+
+
+@pytest.mark.parametrize("change", [drop_point, repeat_point, garble, None],
+                         ids=["point missing", "point twice", "run without a file", "no plan"])
+def test_ring_rejects_a_bad_plan(tmp_path, monkeypatch, capsys, change):
+    plan = ring_run(tmp_path)
+    if change is None:
+        (tmp_path / ring_post.PLAN).unlink()
+    else:
+        change(plan)
+        (tmp_path / ring_post.PLAN).write_text(json.dumps(plan))
+    with pytest.raises(MeasureError):
+        run_main(ring_post, tmp_path, monkeypatch, capsys, SIGNOFF_VDD="0.7")
+
+
+def test_ring_rejects_an_unreadable_plan(tmp_path, monkeypatch, capsys):
+    ring_run(tmp_path)
+    (tmp_path / ring_post.PLAN).write_text('{"runs": [{"file": "ring_c0_0.txt", "points": [')
+    with pytest.raises(MeasureError):
+        run_main(ring_post, tmp_path, monkeypatch, capsys, SIGNOFF_VDD="0.7")
 
 
 def falling_band(band, vctrl):
