@@ -31,7 +31,7 @@ PROBE_SETTLE = 0.8e-9
 
 # windows and steps
 WINDOW_PERIODS = 3.05
-MAX_STEP = 5e-12
+MAX_STEP = 8e-12
 TRIES = 3
 
 # bounds
@@ -126,15 +126,24 @@ class RingTable:
         A probe only bounds the runs after it, so it gives its mean frequency alone, unchecked.
         """
         longest = list(longest)
+        cap = MAX_STEP
         for attempt in range(TRIES):
             label = f"{name}_{attempt}"
-            step = min(MAX_STEP, 1 / (ring_post.STEPS_PER_PERIOD * fastest))
+            step = min(cap, 1 / (ring_post.STEPS_PER_PERIOD * fastest))
             holds, windows = schedule(len(bands), longest, first)
             stop = sum(holds)
             body = stimulus(self.body, self.vdd, self.vctrl[index], bands, holds)
             control = [*self.control, f"tran {step:.6e} {stop:.9e} 0 {step:.6e}",
                        f"wrdata {label}.txt {' '.join(ring_post.COLUMNS)}"]
-            self.bench.simulate(label, body, control)
+            try:
+                self.bench.simulate(label, body, control)
+            except BenchError as failure:
+                # ngspice now and then stalls on a clk_out edge at the longest steps; a shorter one passes
+                if "timestep too small" not in str(failure).lower() or attempt == TRIES - 1:
+                    raise
+                self.bench.log(f"{label}: the solver stalled at a {step * 1e12:.1f} ps step; again at half of it")
+                cap = step / 2
+                continue
             data = self.bench.waveform(f"{label}.txt", stop)
             short, fast = self.survey(data, windows, longest, step)
             if not short and not fast and probe:

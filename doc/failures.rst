@@ -113,7 +113,7 @@ Operating point at 0 °C
 
 Time step too small on clk_out edges
    Steps of 8 ps or more sometimes stopped ngspice on a clk_out edge. The ring bench caps the step
-   at 5 ps.
+   at 8 ps and runs a column again at half the step when ngspice stops.
 
 Duty cycle at ss and 105 °C
    The buffer's last PMOS rose too slowly into 20 fF, giving 44% at 8.8 GHz. The last stage is now
@@ -121,8 +121,9 @@ Duty cycle at ss and 105 °C
 
 Frequency search in the ring bench
    A first guess of 0.5 GHz was too high for band 0 at 0.20 V and 0 °C, and the failed measurement
-   broke the points after it. The bench now starts at 0.12 GHz, carries the last growth into the
-   next guess and reruns any point whose step was too coarse.
+   broke the points after it. The bench now takes its bounds from a probe of band 7 at 0.50 V and
+   from the column of vctrl above, and reruns any column whose step was too coarse or whose hold
+   was short of three periods.
 
 Divider
 -------

@@ -114,3 +114,59 @@ def test_survey_widens_short_windows_and_bounds_a_coarse_step():
     assert fast == pytest.approx(1.1 * 6e9, rel=1e-2)
     short, fast = ring.RingTable.survey(table, data, windows[:1], [1e-9], 4e-12)
     assert (short, fast) == ([], None)
+
+
+class FakeBench:
+    """Writes a clk_out at one frequency for each deck, after the given number of solver stalls."""
+
+    def __init__(self, folder, frequency, stalls=0):
+        self.folder, self.frequency, self.stalls = folder, frequency, stalls
+        self.vdd, self.steps, self.cpu = VDD, [], {}
+        self.log = lambda text: None
+
+    def simulate(self, name, body, control):
+        tran = next(line for line in control if line.startswith("tran")).split()
+        step, stop = float(tran[1]), float(tran[2])
+        self.steps.append(step)
+        if self.stalls:
+            self.stalls -= 1
+            raise BenchError(f"{name}: ngspice exit 0: ['Error: Transient op failed, timestep too small']")
+        time = np.append(np.arange(0.0, stop, step), stop)
+        clock = VDD / 2 * (1 + np.sin(2 * np.pi * self.frequency * time))
+        columns = {"time": time, "v(clk_out)": clock, "i(vsense_ring)": np.full_like(time, 1e-3)}
+        lines = [" ".join(columns)] + [" ".join(f"{value:.12e}" for value in row) for row in zip(*columns.values())]
+        (self.folder / f"{name}.txt").write_text("\n".join(lines) + "\n")
+
+    def waveform(self, file, stop):
+        return ring_post.measure.load_wrdata(self.folder / file)
+
+
+def fake_table(bench):
+    table = ring.RingTable.__new__(ring.RingTable)
+    table.bench, table.vdd, table.vctrl = bench, VDD, VCTRL
+    table.body = split_deck(ring.DECK.read_text())[0]
+    table.control, table.runs, table.found = [], [], {}
+    return table
+
+
+def test_column_halves_the_step_after_a_stall(tmp_path):
+    bench = FakeBench(tmp_path, 2e9, stalls=1)
+    found = fake_table(bench).column("ring_c3", 3, [0, 1], [0.6e-9, 0.6e-9], 4e9)
+    assert bench.steps == pytest.approx([5e-12, 2.5e-12])
+    assert found[1][0] == pytest.approx(2e9, rel=1e-3)
+
+
+def test_column_widens_short_windows(tmp_path):
+    bench = FakeBench(tmp_path, 2e9)
+    table = fake_table(bench)
+    found = table.column("ring_c3", 3, [0, 1], [0.1e-9, 0.1e-9], 4e9)
+    assert len(bench.steps) == 3
+    assert found[0][0] == pytest.approx(2e9, rel=1e-3)
+    assert [point["band"] for point in table.runs[0]["points"]] == [0, 1]
+    assert table.runs[0]["file"] == "ring_c3_2.txt"
+
+
+def test_column_gives_up_after_its_tries(tmp_path):
+    bench = FakeBench(tmp_path, 2e9, stalls=3)
+    with pytest.raises(BenchError):
+        fake_table(bench).column("ring_c3", 3, [0, 1], [0.6e-9, 0.6e-9], 4e9)
