@@ -31,7 +31,7 @@ PROBE_SETTLE = 0.8e-9
 
 # windows and steps
 WINDOW_PERIODS = 3.05
-MAX_STEP = 8e-12
+MAX_STEP = 7e-12
 TRIES = 3
 
 # bounds

@@ -113,7 +113,7 @@ Operating point at 0 °C
 
 Time step too small on clk_out edges
    Steps of 8 ps or more sometimes stopped ngspice on a clk_out edge. The ring bench caps the step
-   at 8 ps and runs a column again at half the step when ngspice stops.
+   at 7 ps and runs a column again at half the step when ngspice stops.
 
 Duty cycle at ss and 105 °C
    The buffer's last PMOS rose too slowly into 20 fF, giving 44% at 8.8 GHz. The last stage is now
