@@ -117,7 +117,6 @@ class RingTable:
         self.body = split_deck(DECK.read_text())[0]
         self.control = split_deck(DECK.read_text())[1]
         self.runs = []
-        self.found = {}
 
     def column(self, name, index, bands, longest, fastest, first=None, probe=False):
         """clk_out frequency, duty and ring current of each band at point index, run again with
@@ -154,7 +153,6 @@ class RingTable:
                 found = {}
                 for band, (start, end) in zip(bands, windows):
                     found[band] = ring_post.window_point(data, start, end, self.vdd, f"{label} band {band}")
-                    self.found[band, index] = found[band]
                 self.runs.append({"file": f"{label}.txt", "points": [
                     {"band": band, "index": index, "start": start, "stop": end}
                     for band, (start, end) in zip(bands, windows)]})

@@ -145,7 +145,7 @@ def fake_table(bench):
     table = ring.RingTable.__new__(ring.RingTable)
     table.bench, table.vdd, table.vctrl = bench, VDD, VCTRL
     table.body = split_deck(ring.DECK.read_text())[0]
-    table.control, table.runs, table.found = [], [], {}
+    table.control, table.runs = [], []
     return table
 
 
