@@ -373,10 +373,10 @@ Cw_prescaled prescaled 0 {{1f*wire}}
             raise BenchError(f"lock at {vlock:.4f} V is outside the window")
         return vlock, gain
 
-    def lock(self, band, guess, tries=3, tolerance=0.002):
+    def lock(self, band, guess, tries=3, tolerance=0.002, supply_step=True):
         """Operating point at the lock vctrl, run again from each estimate until it moves less than tolerance."""
         for _ in range(tries):
-            found = self.operating_point(band, guess)
+            found = self.operating_point(band, guess, supply_step=supply_step)
             if abs(found["vctrl_v"] - guess) < tolerance:
                 return found
             guess = found["vctrl_v"]
@@ -399,17 +399,18 @@ Cw_prescaled prescaled 0 {{1f*wire}}
         if any(point is None for point in found):
             raise BenchError("the ring gave no whole period in a window of the operating run")
         low, high = found[:2]
-        stepped = found[2] if supply_step else high
         gain = math.log(high["f_hz"] / low["f_hz"]) / (2 * LOCK_DELTA)
         if not gain > 0:
             raise BenchError(f"band {band} does not rise with vctrl near {vlock:.4f} V")
         vcentre = vlock + math.log(self.target / math.sqrt(low["f_hz"] * high["f_hz"])) / gain
         load = measure.dynamic_resistance(low["vreg_v"], high["vreg_v"], low["i_a"], high["i_a"])
-        supply_gain = (stepped["f_hz"] / high["f_hz"] - 1) / SUPPLY_STEP
-        self.log(f"operating point: band {band}, vctrl {vcentre:.5f} V, K {gain:.3f}/V, ring load {load:.0f} ohm, "
-                 f"supply {supply_gain * 100 * SUPPLY_STEP:.4f} % per 10 mV")
-        return {"vctrl_v": vcentre, "k_per_v": gain, "load_ohm": load, "df_rel_per_v": supply_gain,
-                "vreg_v": 0.5 * (low["vreg_v"] + high["vreg_v"])}
+        point = {"vctrl_v": vcentre, "k_per_v": gain, "load_ohm": load, "vreg_v": 0.5 * (low["vreg_v"] + high["vreg_v"])}
+        note = ""
+        if supply_step:
+            point["df_rel_per_v"] = (found[2]["f_hz"] / high["f_hz"] - 1) / SUPPLY_STEP
+            note = f", supply {point['df_rel_per_v'] * 100 * SUPPLY_STEP:.4f} % per 10 mV"
+        self.log(f"operating point: band {band}, vctrl {vcentre:.5f} V, K {gain:.3f}/V, ring load {load:.0f} ohm{note}")
+        return point
 
     # bias, filter and preset
 
@@ -920,31 +921,38 @@ def plain(value):
     return value
 
 
-def measure_parameters(bench, params, watch, level, table, points, bias, lock_v, divider=True, operating=None):
-    """Pump, filter, regulator, supply, delays and overlap at level's lock point, into params."""
+def measure_parameters(bench, params, watch, level, table, points, bias, lock_v, divider=True, operating=None,
+                       settle=True):
+    """Pump, filter, regulator, supply, delays and overlap at level's lock point, into params.
+
+    Without settle the pump's settling is not run, and the supply entry is left out unless the
+    operating point carries it.
+    """
     choice = choose(table, points, bias, level)
     if operating is None:
         operating = watch("operating point", bench.operating_point, choice.band, lock_v)
-    pump = watch("pump", bench.pump, operating["vctrl_v"], settle_code=choice.code)
-    params["pump"] = {"up_a": pump["up_a"], "down_a": pump["down_a"], "settle_up_s": pump["settle_up_s"],
-                      "settle_down_s": pump["settle_down_s"]}
+    pump = watch("pump", bench.pump, operating["vctrl_v"], settle_code=choice.code if settle else None)
+    params["pump"] = {"up_a": pump["up_a"], "down_a": pump["down_a"]}
+    if settle:
+        params["pump"] |= {"settle_up_s": pump["settle_up_s"], "settle_down_s": pump["settle_down_s"]}
     params["filter"] = watch("filter", bench.filter_values)
     params["regulator"] = watch("regulator", bench.regulator_transfer, operating["vctrl_v"], operating["load_ohm"])
-    # the buffer's delay against vdd is not measured, so the model takes it as zero
-    params["supply"] = {"df_rel_per_v": operating["df_rel_per_v"], "buffer_delay_s_per_v": 0.0}
+    if "df_rel_per_v" in operating:
+        # the buffer's delay against vdd is not measured, so the model takes it as zero
+        params["supply"] = {"df_rel_per_v": operating["df_rel_per_v"], "buffer_delay_s_per_v": 0.0}
     params["delays"] = {"pfd_s": pump["pfd_s"], "divider_s": watch("divider", bench.divider_delay) if divider else None}
     params["pfd_overlap_s"] = pump["overlap_s"]
     params["noise"] = None
     return choice, operating
 
 
-def common_parameters(bench, environment, watch, residual=True):
-    """Corner entries, bias levels and the band table at both temperature ends."""
+def common_parameters(bench, environment, watch, residual=True, temps=TEMPERATURES_C):
+    """Corner entries, bias levels and the band table at temps, both temperature ends unless told."""
     params = corner_parameters(environment)
     bias = watch("bias and preset", bench.preset, residual=residual)
     params |= bias
     points = table_points(bias)
-    table = watch("band table", bench.band_table, TEMPERATURES_C, points)
+    table = watch("band table", bench.band_table, temps, points)
     params["band_table"] = {f"{key:g}": table_entry(points, rows) for key, rows in table.items()}
     return params, bias, points, table
 
@@ -952,13 +960,11 @@ def common_parameters(bench, environment, watch, residual=True):
 def model_bench(bench, environment, watch):
     """Parameters of the corner, then the model's figures."""
     import model
-    coverage_only = coverage_run(environment)
-    params, bias, points, table = common_parameters(bench, environment, watch, residual=not coverage_only)
+    if coverage_run(environment):
+        return coverage_bench(bench, environment, watch), {"coverage_only": 1}
+    params, bias, points, table = common_parameters(bench, environment, watch)
     temp = params["temp_c"]
     nearest = min(TEMPERATURES_C, key=lambda end: abs(end - temp))
-    if coverage_only:
-        params["calibration_temp_c"] = float(nearest)
-        return watch("model", coverage_figures, params), {"coverage_only": 1}
 
     # level 10's lock point from the table nearest the run's temperature
     choice = choose(table[nearest], points, bias, 10)
@@ -975,25 +981,128 @@ def model_bench(bench, environment, watch):
                      "k_10_per_v": operating["k_per_v"]}
 
 
-def coverage_figures(params):
-    """Levels left uncovered by a calibration at params' calibration temperature, judged at both ends.
+class MeasuredCurves:
+    """Band curves at one temperature, each over the points measured for it so far.
 
-    Only the band table and the bias levels are measured in these runs, so the model's coverage is
-    run on them alone.
+    Between a band's points ln f is the model's monotone cubic, whose piece next to a window end
+    rests on the three points nearest that end. A lock point is judged against the window's
+    guard, so a curve is only needed out to the end that some level's frequency lies toward.
     """
-    from model import coverage, parameters
+
+    def __init__(self, window):
+        self.window = window
+        self.points = {band: {} for band in range(8)}
+
+    def add(self, band, points, frequencies):
+        self.points[band].update((float(point), float(value)) for point, value in zip(points, frequencies))
+
+    def curve(self, band):
+        points = sorted(self.points[band])
+        values = np.array([self.points[band][point] for point in points])
+        if len(points) < 2 or np.any(values <= 0) or np.any(np.diff(values) <= 0):
+            raise BenchError(f"band {band} has no rising curve: {dict(zip(points, values))}")
+        return points, values
+
+    def frequency(self, band, vctrl):
+        for point, value in self.points[band].items():
+            if abs(point - vctrl) < 1e-9:
+                return value
+        raise BenchError(f"band {band} is not measured at {vctrl:.4f} V")
+
+    def lock(self, band, frequency_hz):
+        from model.parameters import BandTable
+        points, values = self.curve(band)
+        if frequency_hz < values[0] and points[0] > self.window[0] + 1e-9 \
+                or frequency_hz > values[-1] and points[-1] < self.window[1] - 1e-9:
+            raise BenchError(f"band {band} is not measured out to {frequency_hz / 1e9:.3f} GHz")
+        return BandTable(points, np.log(values)[np.newaxis, :]).lock(0, frequency_hz)
+
+
+def coverage_corner(params, tables):
+    """The entries the coverage reads, checked, with the measured curves at each temperature end."""
     check = plain(params)
     for name in ("vmid_v", "vcal_high_v", "vcal_low_v", "f_ref_hz", "calibration_temp_c"):
         if not isinstance(check.get(name), float) or not math.isfinite(check[name]):
             raise BenchError(f"parameter {name} is missing or not finite")
-    tables = {end: parameters.band_table(check, f"{end:g}") for end in TEMPERATURES_C}
-    corner = types.SimpleNamespace(tables=tables, vmid_v=check["vmid_v"], vcal_high_v=check["vcal_high_v"],
-                                   vcal_low_v=check["vcal_low_v"], f_ref_hz=check["f_ref_hz"],
-                                   window_v=tuple(check["window_v"]), calibration_temp_c=check["calibration_temp_c"])
+    if set(tables) != set(TEMPERATURES_C):
+        raise BenchError(f"curves at {sorted(tables)} C, not at both temperature ends")
+    return types.SimpleNamespace(tables=tables, vmid_v=check["vmid_v"], vcal_high_v=check["vcal_high_v"],
+                                 vcal_low_v=check["vcal_low_v"], f_ref_hz=check["f_ref_hz"],
+                                 window_v=tuple(check["window_v"]), calibration_temp_c=check["calibration_temp_c"])
+
+
+def coverage_figures(corner):
+    """Levels left uncovered by a calibration at the corner's calibration temperature, judged at both ends."""
+    from model import coverage
     for item in coverage.calibrate(corner, corner.calibration_temp_c):
         if not item.covered:
             print(f"level {item.level} uncovered, bands {item.bands}: {item.reason}", file=sys.stderr)
     return {"uncovered_levels": coverage.uncovered_levels(corner)}
+
+
+def kept_frequencies(corner):
+    """Output frequency of each level that the search keeps on a band, by band, at any counting error."""
+    from model import coverage
+    kept = {}
+    for level, choices in coverage.search_outcomes(corner, corner.calibration_temp_c).items():
+        for choice in choices:
+            if choice.accepted:
+                kept.setdefault(choice.band, set()).add(coverage.f_out_hz(level, corner.f_ref_hz))
+    return kept
+
+
+def measure_ends(bench, corner, points, kept):
+    """The kept bands at the other temperature end, then each curve out to the window end a level needs."""
+    calibration = corner.calibration_temp_c
+    other = next(end for end in TEMPERATURES_C if end != calibration)
+    middle = points[2:5]
+    # a ring runs up to 1.45 times faster at 105 C than at 0 C
+    longest, fastest = (1.3, 0.65) if other > calibration else (1.6, 0.95)
+    for band in sorted(kept, reverse=True):
+        rates = np.array([corner.tables[calibration].frequency(band, point) for point in middle])
+        found = bench.band_curve(f"middle_{other:g}c_b{band}", band, middle, longest / rates, other,
+                                 fastest / rates.max())
+        corner.tables[other].add(band, middle, found)
+
+    for end in TEMPERATURES_C:
+        curves = corner.tables[end]
+        for band, targets in sorted(kept.items(), reverse=True):
+            bottom, top = curves.frequency(band, points[2]), curves.frequency(band, points[4])
+            if min(targets) < bottom:
+                # the window's bottom runs down to about 0.46 of vcal below's rate
+                lower = points[:2]
+                periods = 1.3 / bottom * np.exp(8.0 * (points[2] - np.asarray(lower)))
+                curves.add(band, lower, bench.band_curve(f"bottom_{end:g}c_b{band}", band, lower, periods, end,
+                                                         0.9 / bottom))
+            if max(targets) > top:
+                upper = points[5:]
+                curves.add(band, upper, bench.band_curve(f"top_{end:g}c_b{band}", band, upper, [1.3 / top] * 2, end,
+                                                         0.7 / top))
+
+
+def coverage_bench(bench, environment, watch):
+    """Levels uncovered by a calibration at the temperature end nearest the run, judged at both ends.
+
+    Every band is counted at vcal below, vmid and vcal above at the calibration temperature. Only
+    the bands that the search keeps for a level are measured at the other end, and only out to a
+    window end where a level's frequency lies beyond vcal.
+    """
+    params = corner_parameters(environment)
+    bias = watch("bias and preset", bench.preset, residual=False)
+    params |= bias
+    points = table_points(bias)
+    calibration = min(TEMPERATURES_C, key=lambda end: abs(end - params["temp_c"]))
+    params["calibration_temp_c"] = float(calibration)
+    corner = coverage_corner(params, {end: MeasuredCurves(WINDOW_V) for end in TEMPERATURES_C})
+
+    counted = watch("band counts", bench.band_table, [calibration], points[2:5])[calibration]
+    for band, row in counted.items():
+        corner.tables[calibration].add(band, points[2:5], row)
+    kept = kept_frequencies(corner)
+    bench.log("kept bands: " + ", ".join(f"{band} for {sorted(round(value / 1e9, 2) for value in targets)} GHz"
+                                         for band, targets in sorted(kept.items())))
+    watch("band ends", measure_ends, bench, corner, points, kept)
+    return watch("model", coverage_figures, corner)
 
 
 def noise_parameters(bench, rows, points, bias):
@@ -1021,34 +1130,29 @@ def json_text(params):
 def loop_bench(bench, environment, watch, judge_lock):
     """The corner's parameters, the closed loop at the bench's level and the model's phase step beside it.
 
-    Band and pump code come from the search rule on counts at the run's own temperature. The
-    parameter dict is the model bench's, with the supply and pump settling taken at this level's
-    lock point and the divider's delay from the open-loop run; the phase step uses neither.
+    The band table is measured at the run's own temperature alone. Band and pump code come from the
+    search rule on its counts, and the phase step runs on it. The parameter dict holds what a loop
+    started in lock reads, with the divider's delay from the open-loop run.
     """
-    import model
-    params, bias, points, table = common_parameters(bench, environment, watch, residual=True)
-    temp = params["temp_c"]
-    if any(abs(temp - end) < 0.5 for end in TEMPERATURES_C):
-        rows = table[min(TEMPERATURES_C, key=lambda end: abs(end - temp))]
-    else:
-        # the run's temperature lies between the ends, and so do its periods
-        bounds = {band: (1.2 / np.array(table[TEMPERATURES_C[0]][band][2:5]),
-                         0.9 / max(table[TEMPERATURES_C[1]][band][2:5])) for band in range(8)}
-        counted = watch("band counts", bench.band_table, [temp], points[2:5], bounds)
-        rows = {band: [math.nan, math.nan, *values, math.nan, math.nan] for band, values in counted[temp].items()}
+    from model import packets, parameters
+    temp = float(environment["SIGNOFF_TEMP"])
+    params, bias, points, table = common_parameters(bench, environment, watch, residual=False, temps=[temp])
+    rows = table[temp]
     choice = choose(rows, points, bias, bench.level)
-    operating = watch("operating point", bench.lock, choice.band, bias["vmid_v"] + choice.offset_mv * 1e-3)
+    operating = watch("operating point", bench.lock, choice.band, bias["vmid_v"] + choice.offset_mv * 1e-3,
+                      supply_step=False)
     measure_parameters(bench, params, watch, bench.level, rows, points, bias, operating["vctrl_v"], divider=False,
-                       operating=operating)
+                       operating=operating, settle=False)
     band, code = choice.band, choice.code
     cycles = None if judge_lock else COMPARE_CYCLES - 0.5
     figures = watch("closed loop", bench.closed_loop, band, code, operating["vctrl_v"], operating["k_per_v"],
                     cycles=cycles, judge_lock=judge_lock)
     params["delays"]["divider_s"] = bench.divider_s
-    params = check_parameters(plain(params))
+    params = check_parameters(plain(params), full=False)
     (bench.folder / "parameters.json").write_text(json_text(params))
-    predicted = watch("model", model.phase_step, params, bench.level, band, figures["vctrl_lock_v"], code, PHASE_STEP,
-                      COMPARE_CYCLES, temp)
+    predicted = watch("model", lambda: packets.phase_step(parameters.step_corner(params, temp), bench.level, band,
+                                                          figures["vctrl_lock_v"], code, PHASE_STEP, COMPARE_CYCLES,
+                                                          temp))
     bench.log(f"model phase errors {np.round(np.asarray(predicted[:8]) * 1e12, 1)} ps")
     error = measure.model_error_pct(predicted, figures["errors"], PHASE_STEP, COMPARE_CYCLES)
     result = {"model_error_pct": error, "band": band, "icp_code": code, "vctrl_lock_v": figures["vctrl_lock_v"],

@@ -43,6 +43,15 @@ def counts(corner, temp_c, errors=(0, 0, 0)):
     return result
 
 
+def search_outcomes(corner, calibration_temp_c):
+    """Every level's choices from the counts at calibration_temp_c, over every counting error."""
+    outcomes = {}
+    for errors in itertools.product(COUNT_ERRORS, repeat=3):
+        for choice in search.search(*counts(corner, calibration_temp_c, errors)):
+            outcomes.setdefault(choice.level, []).append(choice)
+    return outcomes
+
+
 def calibrate(corner, calibration_temp_c, guard_v=GUARD_V):
     """Choice for every level at one calibration temperature, judged at both temperature ends.
 
@@ -50,12 +59,7 @@ def calibrate(corner, calibration_temp_c, guard_v=GUARD_V):
     level is covered only when every combination accepts a band and every band kept locks inside
     the window less the guard at both ends. choices holds each (band, code) that a combination gives.
     """
-    outcomes = {}
-    for errors in itertools.product(COUNT_ERRORS, repeat=3):
-        choices = search.search(*counts(corner, calibration_temp_c, errors))
-        for choice in choices:
-            outcomes.setdefault(choice.level, []).append(choice)
-
+    outcomes = search_outcomes(corner, calibration_temp_c)
     low, high = corner.window_v
     result = []
     for level, found in sorted(outcomes.items()):

@@ -213,7 +213,9 @@ class Corner:
     calibration_temp_c: float | None
 
     def table(self, temp_c):
-        """Band table at temp_c, blended in ln f between the two measured ends."""
+        """Band table at temp_c: measured there, or blended in ln f between the two measured ends."""
+        if temp_c in self.tables:
+            return self.tables[temp_c]
         cold, hot = TEMPERATURES_C
         if not cold <= temp_c <= hot:
             raise ModelError(f"no band table reaches {temp_c} C")
@@ -254,8 +256,8 @@ def noise_level(params, key, length):
     )
 
 
-def validate(params):
-    """Corner built from params, or ParameterError naming the first bad entry."""
+def checked_bias(params):
+    """Window, supply and the bias levels, with vcal below, vmid and vcal above rising."""
     if not isinstance(params, dict):
         raise ParameterError("the parameters must be a dict")
     corner = entry(params, ("corner",))
@@ -269,11 +271,12 @@ def validate(params):
     vcal_low = number(params, ("vcal_low_v",), 0.0, vmid)
     if not vcal_low < vmid < vcal_high:
         raise ParameterError("vcal_low_v, vmid_v and vcal_high_v must rise")
+    return {"name": corner, "vdd": vdd, "window_v": (float(window[0]), float(window[1])), "vmid_v": vmid,
+            "vcal_high_v": vcal_high, "vcal_low_v": vcal_low}
 
-    tables = {temp: band_table(params, key) for temp, key in zip(TEMPERATURES_C, ("0", "105"))}
 
-    up = series(params, ("pump", "up_a"), length=CODES, positive=True)
-    down = series(params, ("pump", "down_a"), length=CODES, positive=True)
+def checked_loop(params):
+    """Pump currents, filter, regulator and delays, which every loop figure reads."""
     regulator_gain = number(params, ("regulator", "gain"), positive=True)
     regulator_f = series(params, ("regulator", "f_hz"), least=3, positive=True, rising=True)
     real = series(params, ("regulator", "h_re"), length=len(regulator_f))
@@ -284,6 +287,29 @@ def validate(params):
     f_ref = number(params, ("f_ref_hz",), positive=True)
     if regulator_f[-1] < max(NOISE_SPAN_HZ[1], f_ref / 2):
         raise ParameterError(f"regulator.f_hz ends at {regulator_f[-1]:.4g} Hz, short of half the reference")
+    return {
+        "temp_c": number(params, ("temp_c",), -55.0, 150.0),
+        "rscale": number(params, ("rscale",), positive=True),
+        "cscale": number(params, ("cscale",), positive=True),
+        "f_ref_hz": f_ref,
+        "up_a": series(params, ("pump", "up_a"), length=CODES, positive=True),
+        "down_a": series(params, ("pump", "down_a"), length=CODES, positive=True),
+        "design_ratio": number(params, ("pump_design_ratio",), 1.0, 2.0),
+        "r1_ohm": number(params, ("filter", "r1_ohm"), positive=True),
+        "c1_f": number(params, ("filter", "c1_f"), positive=True),
+        "c2_f": number(params, ("filter", "c2_f"), 0.0),
+        "regulator": Regulator(regulator_gain, regulator_f, transfer),
+        "pfd_delay_s": number(params, ("delays", "pfd_s"), 0.0, 1e-9),
+        "divider_delay_s": number(params, ("delays", "divider_s"), 0.0, 2e-9),
+        "pfd_overlap_s": number(params, ("pfd_overlap_s",), 0.0, 1e-9),
+    }
+
+
+def validate(params):
+    """Corner built from params, or ParameterError naming the first bad entry."""
+    bias = checked_bias(params)
+    tables = {temp: band_table(params, key) for temp, key in zip(TEMPERATURES_C, ("0", "105"))}
+    loop = checked_loop(params)
 
     noise = entry(params, ("noise",))
     noise_f = None
@@ -302,33 +328,36 @@ def validate(params):
             raise ParameterError(f"calibration_temp_c must be 0 or 105, not {calibration}")
 
     return Corner(
-        name=corner,
-        temp_c=number(params, ("temp_c",), -55.0, 150.0),
-        vdd=vdd,
-        rscale=number(params, ("rscale",), positive=True),
-        cscale=number(params, ("cscale",), positive=True),
-        f_ref_hz=f_ref,
-        window_v=(float(window[0]), float(window[1])),
-        vmid_v=vmid,
-        vcal_high_v=vcal_high,
-        vcal_low_v=vcal_low,
+        **bias,
+        **loop,
         tables=tables,
-        up_a=up,
-        down_a=down,
         settle_up_s=number(params, ("pump", "settle_up_s"), 0.0, 1e-6),
         settle_down_s=number(params, ("pump", "settle_down_s"), 0.0, 1e-6),
-        design_ratio=number(params, ("pump_design_ratio",), 1.0, 2.0),
-        r1_ohm=number(params, ("filter", "r1_ohm"), positive=True),
-        c1_f=number(params, ("filter", "c1_f"), positive=True),
-        c2_f=number(params, ("filter", "c2_f"), 0.0),
         preset_residual_v=number(params, ("preset_residual_v",), 0.0, 0.1),
-        regulator=Regulator(regulator_gain, regulator_f, transfer),
         df_rel_per_v=number(params, ("supply", "df_rel_per_v")),
         buffer_delay_s_per_v=number(params, ("supply", "buffer_delay_s_per_v")),
-        pfd_delay_s=number(params, ("delays", "pfd_s"), 0.0, 1e-9),
-        divider_delay_s=number(params, ("delays", "divider_s"), 0.0, 2e-9),
-        pfd_overlap_s=number(params, ("pfd_overlap_s",), 0.0, 1e-9),
         noise_f_hz=noise_f,
         noise=levels,
         calibration_temp_c=calibration,
     )
+
+
+def step_corner(params, temp_c):
+    """Corner for a phase step at temp_c, from the entries that a loop started in lock reads.
+
+    The band table may be the one measured at temp_c alone, keyed by that temperature, or the two
+    ends. Pump settling, the preset residual, the supply and the noise are not read and may be
+    missing.
+    """
+    bias = checked_bias(params)
+    temp_c = float(temp_c)
+    key = f"{temp_c:g}"
+    if key in entry(params, ("band_table",)):
+        tables = {temp_c: band_table(params, key)}
+    else:
+        tables = {temp: band_table(params, name) for temp, name in zip(TEMPERATURES_C, ("0", "105"))}
+    # The pump of a loop started in lock has been enabled since long before, so settling never
+    # scales its current, and zero settling times give exactly the same steps.
+    return Corner(**bias, **checked_loop(params), tables=tables, settle_up_s=0.0, settle_down_s=0.0,
+                  preset_residual_v=None, df_rel_per_v=None, buffer_delay_s_per_v=None, noise_f_hz=None,
+                  noise=None, calibration_temp_c=None)

@@ -465,28 +465,148 @@ def test_band_curve_lengthens_a_hold_without_a_period(tmp_path):
     assert len(bench.steps) == 2
 
 
-def coverage_params(scale=1.0):
-    points = [0.20, 0.2525, 0.305, 0.355, 0.405, 0.4525, 0.50]
-    rows = {str(band): [scale * 3.9e9 * 1.16 ** (band - 4) * math.exp(3.0 * (point - 0.355)) for point in points]
-            for band in range(8)}
-    table = {"vctrl_v": points, "f_hz": rows}
-    return {"window_v": [0.2, 0.5], "vmid_v": 0.355, "vcal_high_v": 0.405, "vcal_low_v": 0.305, "f_ref_hz": 250e6,
-            "calibration_temp_c": 0.0, "band_table": {"0": table, "105": copy.deepcopy(table)}}
+def ring_rate(band, vctrl, temp, scale=1.0, heat=0.3, lift=0.0):
+    """A ring that runs 1.16 a band apart at K = 3 per volt, faster hot by lift and by heat at the window's bottom."""
+    hot = 1 + temp / 105 * (lift + heat * (0.5 - vctrl) / 0.3)
+    return scale * 3.9e9 * 1.16 ** (band - 4) * math.exp(3.0 * (vctrl - 0.355)) * hot
+
+
+BIAS = {"vmid_v": 0.355, "vcal_high_v": 0.405, "vcal_low_v": 0.305}
+POINTS = [0.20, 0.2525, 0.305, 0.355, 0.405, 0.4525, 0.50]
+
+
+def coverage_params(calibration=0.0):
+    return {"window_v": [0.2, 0.5], **BIAS, "f_ref_hz": 250e6, "calibration_temp_c": calibration}
+
+
+def full_tables(**ring):
+    """Both temperature ends as the model reads them, all bands at all seven points."""
+    from model.parameters import BandTable
+    return {temp: BandTable(POINTS, np.log([[ring_rate(band, point, temp, **ring) for point in POINTS]
+                                            for band in range(8)]))
+            for temp in loop.TEMPERATURES_C}
+
+
+def full_curves(scale=1.0):
+    tables = {temp: loop.MeasuredCurves(loop.WINDOW_V) for temp in loop.TEMPERATURES_C}
+    for temp, curves in tables.items():
+        for band in range(8):
+            curves.add(band, POINTS, [ring_rate(band, point, temp, scale) for point in POINTS])
+    return tables
+
+
+class RingBench(loop.LoopBench):
+    """LoopBench whose bias and staircases answer from ring_rate, noting each staircase."""
+
+    def __init__(self, folder, **ring):
+        super().__init__(folder, folder / "header.sp", [], 0.7)
+        self.ring = ring
+        self.runs = []
+
+    def preset(self, residual=True):
+        return dict(BIAS)
+
+    def staircase(self, name, band, levels, holds, settles, step, temp=None, supply=None):
+        self.runs.append((name, band, temp, tuple(levels)))
+        return [{"f_hz": ring_rate(band, level, temp, **self.ring), "vreg_v": level, "i_a": 1e-4} for level in levels]
+
+
+def coverage_environment(temp):
+    return {"SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": str(temp), "SIGNOFF_VDD": "0.7", "SIGNOFF_RSCALE": "1",
+            "SIGNOFF_CSCALE": "1"}
+
+
+def model_coverage(calibration, **ring):
+    """The model's own coverage on both full tables, as the bench judged it before it measured less."""
+    import types
+    from model import coverage
+    corner = types.SimpleNamespace(tables=full_tables(**ring), window_v=(0.2, 0.5), f_ref_hz=250e6,
+                                   calibration_temp_c=calibration, **BIAS)
+    return coverage.uncovered_levels(corner), [item for item in coverage.calibrate(corner, calibration)
+                                               if not item.covered]
 
 
 def test_coverage_figures_on_a_table_that_covers_every_level():
-    assert loop.coverage_figures(coverage_params()) == {"uncovered_levels": 0}
+    corner = loop.coverage_corner(coverage_params(), full_curves())
+    assert loop.coverage_figures(corner) == {"uncovered_levels": 0}
 
 
 def test_coverage_figures_count_the_levels_out_of_reach(capsys):
     # the whole table 40% slow leaves the top levels beyond band 7
-    found = loop.coverage_figures(coverage_params(0.6))["uncovered_levels"]
-    assert found >= 1
+    corner = loop.coverage_corner(coverage_params(), full_curves(0.6))
+    assert loop.coverage_figures(corner)["uncovered_levels"] >= 1
     assert "uncovered" in capsys.readouterr().err
 
 
-def test_coverage_figures_refuse_a_missing_level():
+def test_coverage_corner_refuses_a_missing_level_or_end():
     params = coverage_params()
     del params["vcal_low_v"]
     with pytest.raises(loop.BenchError):
-        loop.coverage_figures(params)
+        loop.coverage_corner(params, full_curves())
+    curves = full_curves()
+    del curves[105.0]
+    with pytest.raises(loop.BenchError):
+        loop.coverage_corner(coverage_params(), curves)
+
+
+COVERAGE_CASES = {
+    "covered cold": (0.0, {}, 0), "covered hot": (105.0, {}, 0), "slow ring": (0.0, {"scale": 0.75}, 0),
+    "bottom levels refused": (105.0, {"scale": 1.3, "heat": 0.5}, 2), "top levels beyond band 7": (0.0, {"scale": 0.6}, 1),
+    "hot ring below the window": (0.0, {"heat": 0.7}, 6), "cold ring above the window": (105.0, {"lift": 0.45}, 9),
+}
+
+
+@pytest.mark.parametrize("temp, ring, uncovered", COVERAGE_CASES.values(), ids=COVERAGE_CASES.keys())
+def test_coverage_bench_judges_as_the_model_on_full_tables(tmp_path, capsys, temp, ring, uncovered):
+    expected, missed = model_coverage(temp, **ring)
+    assert expected == uncovered
+    bench = RingBench(tmp_path, **ring)
+    figures = loop.coverage_bench(bench, coverage_environment(temp), loop.Stopwatch(bench))
+    assert figures == {"uncovered_levels": expected}
+    printed = [line for line in capsys.readouterr().err.splitlines() if "uncovered" in line]
+    assert printed == [f"level {item.level} uncovered, bands {item.bands}: {item.reason}" for item in missed]
+    # fewer points than the two full tables
+    assert sum(len(levels) for _, _, _, levels in bench.runs) < 2 * 8 * 7
+
+
+def test_coverage_bench_reaches_a_window_end_only_where_a_level_needs_it(tmp_path):
+    bench = RingBench(tmp_path, heat=0.7)
+    loop.coverage_bench(bench, coverage_environment(0.0), loop.Stopwatch(bench))
+    names = [name for name, _, _, _ in bench.runs]
+    assert any(name.startswith("bottom_105c") for name in names)
+    assert not any(name.startswith("top_") for name in names)
+    assert any(name.startswith("middle_105c") for name in names)
+    bench = RingBench(tmp_path, lift=0.45)
+    loop.coverage_bench(bench, coverage_environment(105.0), loop.Stopwatch(bench))
+    assert any(name.startswith("top_0c") for name, _, _, _ in bench.runs)
+
+
+def test_coverage_bench_counts_at_the_nearest_end(tmp_path):
+    bench = RingBench(tmp_path)
+    loop.coverage_bench(bench, coverage_environment(105.0), loop.Stopwatch(bench))
+    counted = [(temp, levels) for name, _, temp, levels in bench.runs if name.startswith("table_")]
+    assert len(counted) == 8
+    assert all(temp == 105.0 and levels == tuple(POINTS[2:5]) for temp, levels in counted)
+
+
+def test_measured_curves_lock_as_the_full_table_near_each_end():
+    from model.parameters import BandTable
+    rates = [ring_rate(3, point, 0.0) for point in POINTS]
+    full = BandTable(POINTS, np.log([rates]))
+    curves = loop.MeasuredCurves(loop.WINDOW_V)
+    curves.add(3, POINTS[:5], rates[:5])
+    low = float(np.exp(full.log_f(0, 0.21)))
+    for target in (low * 0.999, low * 1.001):
+        assert curves.lock(3, target) == pytest.approx(full.lock(0, target), abs=1e-9)
+    # nothing is measured above vcal, so a level beyond it can't be judged
+    with pytest.raises(loop.BenchError):
+        curves.lock(3, rates[4] * 1.01)
+    with pytest.raises(loop.BenchError):
+        curves.frequency(3, 0.45)
+
+
+def test_measured_curves_refuse_a_falling_band():
+    curves = loop.MeasuredCurves(loop.WINDOW_V)
+    curves.add(2, POINTS[2:5], [3e9, 2.9e9, 3.2e9])
+    with pytest.raises(loop.BenchError):
+        curves.lock(2, 3e9)
