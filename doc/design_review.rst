@@ -297,8 +297,10 @@ phase-domain model on the same run's block benches.
      - Two loop transients per corner at 11 CPU-minutes each, block benches run twice and a fault
        on the loop bench exceed 100 CPU-minutes for one wire setting.
      - A CPU budget for each bench. Level 10 runs 200 ns after the step and level 0 for 30
-       reference cycles, as the separate benches loop and loop_low. The model bench's runs added at
-       0 and 105 °C for calibration_coverage measure only the bias levels and the band table.
+       reference cycles, as the separate benches loop and loop_low, which measure the band table at
+       their own temperature only. The model bench's runs added at 0 and 105 °C for
+       calibration_coverage measure only the bias levels, the counts and the kept bands' points
+       that the coverage judges.
      - Every bench prints its CPU seconds. The whole run took about 149 CPU-minutes (run pll-w1 at
        commit e8588a4, .ci/run on a clean clone): loop 42, loop_low 28, ring 24, model 24 and
        divider 13, against lines of 24, 12, 8, 15 and 12. The budget is missed.

@@ -96,6 +96,14 @@ about 1 mV. The rest is left for the ring's device mismatch, which the nominal t
 uncovered_levels counts the levels for calibration at calibration_temp_c when it is given, and
 otherwise the worse of the two calibration temperatures.
 
+The runs that signoff adds for the row calibration_coverage measure less than a whole table, and
+judge exactly as on one. Every band is counted at vcal_low, vmid and vcal_high at the calibration
+temperature. The bands that any of the 27 runs keeps are then measured at the same three points at
+the other end. A lock point between vcal_low and vcal_high lies inside the guard whatever the rest
+of the curve, and the monotone cubic near a window end rests only on the three points nearest that
+end, so a band is measured out to a window end only where a level kept on it lies beyond vcal at
+that temperature.
+
 Noise
 -----
 
@@ -148,6 +156,14 @@ phase_step starts the loop in lock at the given vctrl, with the band's curve sca
 gives the level's exact frequency there. The reference then leads by step_s at edge 0. The errors
 are the divider edge less the nearest reference edge, as the loop bench measures them, so a
 positive error means the divider is late and the first error is +step_s.
+
+The loop benches measure the band table at their own temperature only, and they run no pump
+settling, preset or supply step. parameters.step_corner builds the corner for a phase step from
+what a loop started in lock reads: the bias levels, the pump currents, the filter, the regulator,
+the delays and the overlap, with the band table keyed by the run's temperature (or both ends,
+blended as above). A pump enabled long before the step has settled, so the settling times are
+taken as zero there, which gives the same errors as the measured ones. validate still asks for
+every entry and for both temperature ends.
 
 Because each packet is delivered at its edge and not spread over the period, the packet loop's
 error at edge k equals that of the continuous loop without the sampling term half a period later.
@@ -206,6 +222,8 @@ Interface
      - the condition behind bw_min, bw_max and pm_min, for the bench's log
    * - phase_step(params, level, band, vlock_v, icp_code, step_s, cycles, temp_c)
      - array of the first cycles PFD errors in seconds, divider edge less reference edge
+   * - packets.phase_step(parameters.step_corner(params, temp_c), level, band, vlock_v, icp_code, step_s, cycles, temp_c)
+     - the same errors from a dict with the band table at temp_c alone, as the loop benches call it
    * - python3 -m model PARAMS.json [--plots DIR]
      - prints the figures, the extremes and evaluate's CPU time, and plots the phase noise
 

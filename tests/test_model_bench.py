@@ -1,5 +1,7 @@
 import copy
+import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -610,3 +612,82 @@ def test_measured_curves_refuse_a_falling_band():
     curves.add(2, POINTS[2:5], [3e9, 2.9e9, 3.2e9])
     with pytest.raises(loop.BenchError):
         curves.lock(2, 3e9)
+
+
+class LoopFake(RingBench):
+    """RingBench that also answers the loop bench's block runs, and closes the loop with the model on the
+    table at 25 C, so that the bench's own phase step must agree with it exactly."""
+
+    def __init__(self, folder, level=10, closed_temp=25.0, **ring):
+        super().__init__(folder, **ring)
+        self.level = level
+        self.target = (10 + level) * loop.REFERENCE_HZ
+        self.closed_temp = closed_temp
+        self.asked = {}
+        cases = Path(__file__).resolve().parent / "cases" / "loop_tt.json"
+        self.regulator = json.loads(cases.read_text())["regulator"]
+
+    def preset(self, residual=True):
+        self.asked["residual"] = residual
+        return dict(BIAS)
+
+    def lock(self, band, guess, tries=3, tolerance=0.002, supply_step=True):
+        self.asked["supply_step"] = supply_step
+        return {"vctrl_v": guess, "k_per_v": 3.0, "load_ohm": 400.0, "vreg_v": guess}
+
+    def pump(self, vctrl, codes=range(8), settle_code=None):
+        self.asked["settle_code"] = settle_code
+        return {"up_a": [10e-6 * 1.2 ** code for code in range(8)], "down_a": [10e-6 * 1.2 ** code for code in range(8)],
+                "pfd_s": 50e-12, "overlap_s": 50e-12}
+
+    def filter_values(self):
+        return {"r1_ohm": 4e3, "c1_f": 20e-12, "c2_f": 0.45e-12}
+
+    def regulator_transfer(self, vctrl, load_ohm):
+        return self.regulator
+
+    def closed_loop(self, band, icp_code, vlock, gain, stop=None, judge_lock=True, cycles=None):
+        from model import packets
+        from model.parameters import step_corner
+        self.divider_s = 80e-12
+        table = {"vctrl_v": POINTS, "f_hz": {str(item): [ring_rate(item, point, self.closed_temp, **self.ring)
+                                                         for point in POINTS]
+                                              for item in range(8)}}
+        params = {"corner": "tt", "temp_c": 25.0, "vdd": 0.7, "rscale": 1.0, "cscale": 1.0, "f_ref_hz": 250e6,
+                  "window_v": [0.2, 0.5], **BIAS, "band_table": {"25": table}, "pump": self.pump(vlock),
+                  "pump_design_ratio": 1.2, "filter": self.filter_values(), "regulator": self.regulator,
+                  "delays": {"pfd_s": 50e-12, "divider_s": 80e-12}, "pfd_overlap_s": 50e-12}
+        params["pump"] = {key: params["pump"][key] for key in ("up_a", "down_a")}
+        errors = packets.phase_step(step_corner(params, 25.0), self.level, band, vlock, icp_code, loop.PHASE_STEP,
+                                    loop.COMPARE_CYCLES, 25.0)
+        return {"vctrl_lock_v": vlock, "errors": errors, "locked": True, "static_phase_error_ps": 1.0,
+                "lock_ns": 60.0, "power_mw": 1.0}
+
+
+def test_loop_bench_measures_at_its_own_temperature_only(tmp_path):
+    bench = LoopFake(tmp_path)
+    watch = loop.Stopwatch(bench)
+    figures = loop.loop_bench(bench, coverage_environment(25.0), watch, judge_lock=True)
+    assert figures["model_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert {temp for _, _, temp, _ in bench.runs} == {25.0}
+    assert all(levels == tuple(POINTS) for _, _, _, levels in bench.runs)
+    assert bench.asked == {"residual": False, "supply_step": False, "settle_code": None}
+    written = json.loads((tmp_path / "parameters.json").read_text())
+    assert set(written["band_table"]) == {"25"}
+    assert "supply" not in written and "settle_up_s" not in written["pump"]
+    assert "band counts" not in watch.parts
+
+
+def test_loop_low_bench_gives_no_lock_figures(tmp_path):
+    bench = LoopFake(tmp_path, level=0)
+    figures = loop.loop_bench(bench, coverage_environment(25.0), loop.Stopwatch(bench), judge_lock=False)
+    assert figures["model_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert "locked" not in figures
+    assert bench.asked["settle_code"] is None
+
+
+def test_loop_bench_tells_a_step_on_another_table(tmp_path):
+    # a ring that runs much faster hot has another slope at 0 C than at 25 C
+    bench = LoopFake(tmp_path, closed_temp=0.0, heat=0.9)
+    figures = loop.loop_bench(bench, coverage_environment(25.0), loop.Stopwatch(bench), judge_lock=True)
+    assert figures["model_error_pct"] > 1.0
