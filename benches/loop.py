@@ -731,6 +731,9 @@ Cw_clk_out clk_out 0 {{1f*wire}}
         if stop is None:
             stop = first_divider + (AFTER_STEP if cycles is None else cycles / REFERENCE_HZ)
         body = self.loop_body(band, icp_code, vlock, True, delay, start_high)
+        # Nine tenths of this run's CPU time is device evaluation, at 3.6 Newton iterations a point with
+        # every step at its limit. Sparse in place of KLU, reltol 2e-3 and a looser vntol and abstol
+        # each saved less than 5 %, so the solver keeps its defaults.
         seconds = self.simulate("closed", body, [f"tran 1p {stop:.6g} 0 {self.time_step():.6g}",
                                                  "wrdata closed.txt v(ref) v(div_clk) v(x1.vctrl) v(x1.up) v(x1.dn) i(vdd)"],
                                 parents=True)
