@@ -27,8 +27,11 @@ results: requirements
 cpu:
 	$(PYTHON) scripts/cpu.py $(RUNS)
 
+# COMMIT names the commit that the runs were made at
+COMMIT ?= $(shell git rev-parse --short HEAD)
+
 plots: requirements
-	$(PYTHON) scripts/plots.py build/signoff/pll-w$(WIRE)/spec doc/plots
+	$(PYTHON) scripts/plots.py doc/plots $(COMMIT) $(RUNS)
 
 pytest: requirements
 	$(PYTHON) -m pytest -q tests

@@ -85,8 +85,8 @@ def jitter(corner, level):
     return total, shares
 
 
-def plot_phase_noise(corner, level, path):
-    """Phase noise L(f) = S_phi/2 of each source and the total, as a PNG."""
+def plot_phase_noise(corner, level, path, note=None):
+    """Phase noise L(f) = S_phi/2 of each source and the total, as a PNG; note names the run in the title."""
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -102,8 +102,9 @@ def plot_phase_noise(corner, level, path):
     axes.semilogx(frequency, 10 * np.log10(resample(corner.noise_f_hz, entry.ring_phase, frequency) / 2), "k:",
                   label="ring, free-running")
     seconds, _ = jitter(corner, level)
-    axes.set_title(f"{entry.f_out_hz / 1e9:.2f} GHz at {corner.name}, {corner.temp_c:g} C: "
-                   f"{seconds * 1e12:.2f} ps rms (model estimate)")
+    title = (f"{entry.f_out_hz / 1e9:.2f} GHz at {corner.name}, {corner.temp_c:g} C: "
+             f"{seconds * 1e12:.2f} ps rms (model estimate)")
+    axes.set_title(title if note is None else f"{title}\n{note}", fontsize=9)
     axes.set_xlabel("offset frequency (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_ylim(bottom=max(axes.get_ylim()[0], -200))

@@ -1,8 +1,10 @@
 import copy
+import dataclasses
 import json
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 from scipy.optimize import brentq
 
@@ -39,10 +41,12 @@ def test_shifted_table_stays_covered(shift):
 
 
 def test_table_no_band_covers():
+    # band 7, the fastest, reaches 2.5 GHz only 109 mV above vmid, beyond the acceptance
     corner = validate(scaled(load(), 0.3))
     missing = [item.level for item in coverage.calibrate(corner, 0.0) if not item.covered]
-    assert missing == list(range(1, 11))
-    assert coverage.uncovered_levels(corner) == 10
+    assert missing == list(range(11))
+    assert coverage.uncovered_levels(corner) == 11
+    assert corner.tables[0.0].lock(7, 2.5e9) - corner.vmid_v > search.ACCEPT_ABOVE_MV * 1e-3
 
 
 def test_worst_calibration_history_in_both_orders():
@@ -78,34 +82,39 @@ def test_lock_interpolated_in_log_frequency():
     assert table.lock(3, 100e9) != table.lock(3, 100e9)
 
 
-def threshold_vcal(params, level=10):
-    """vcal_high that puts the kept band's secant on a code threshold, so a count of one moves the code."""
-    corner = validate(params)
-    band, code = next(item for item in coverage.calibrate(corner, 0.0) if item.level == level).choices[0]
-    table = corner.tables[0.0]
-    middle = float(table.frequency(band, corner.vmid_v))
-    threshold = search.CODE_THRESHOLDS[code - 1] / (1 << search.LN_BITS)
+def level_code(corner, band_level, vcal_high):
+    """Code the rule gives for a level with vcal_high moved and exact counts."""
+    moved = dataclasses.replace(corner, vcal_high_v=vcal_high)
+    return search.search(*coverage.counts(moved, 0.0), levels=[band_level])[0].code
 
-    def error(vctrl):
-        high = float(table.frequency(band, vctrl))
-        return 2 * (high - middle) / (high + middle) - threshold
-    return brentq(error, corner.vmid_v + 1e-3, 0.5), code
+
+def threshold_vcal(params, level=10):
+    """vcal_high on the edge where the kept band's code changes, so a count of one moves the code."""
+    corner = validate(params)
+    code = level_code(corner, level, corner.vcal_high_v)
+    low = corner.vcal_high_v
+    high = next(vctrl for vctrl in np.arange(low, 0.5, 0.5e-3) if level_code(corner, level, vctrl) != code)
+    for _ in range(40):
+        middle = 0.5 * (low + high)
+        low, high = (middle, high) if level_code(corner, level, middle) == code else (low, middle)
+    return low, code, level_code(corner, level, high)
 
 
 def test_counting_error_takes_both_codes():
     params = load()
-    params["vcal_high_v"], code = threshold_vcal(params)
+    params["vcal_high_v"], code, other = threshold_vcal(params)
+    assert abs(other - code) == 1
     corner = validate(params)
     item = next(item for item in coverage.calibrate(corner, 0.0) if item.level == 10)
-    assert sorted(code for _, code in item.choices) == [code - 1, code]
+    assert sorted({code for _, code in item.choices}) == sorted([code, other])
     found = {(entry.code, entry.passive_end) for entry in conditions(corner) if entry.level == 10
              and entry.calibration_temp_c == 0.0}
-    assert {code - 1, code} <= {entry[0] for entry in found}
+    assert {code, other} <= {entry[0] for entry in found}
 
 
 def test_bandwidth_extremes_take_the_codes_that_move_them():
     params = load()
-    params["vcal_high_v"], code = threshold_vcal(params)
+    params["vcal_high_v"], _, _ = threshold_vcal(params)
     picks = extremes(params)
     assert picks["bw_min"]["code"] < picks["bw_max"]["code"] or picks["bw_min"]["k_per_v"] < picks["bw_max"]["k_per_v"]
     figures = model.evaluate(params)
