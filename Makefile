@@ -2,8 +2,10 @@ PYTHON ?= python3
 CONFIG := signoff/pll.toml
 WIRE ?= 1
 RUNS := build/signoff/pll-w1 build/signoff/pll-w2
+# the commit that the runs were made at, for the datasheet and the plots
+COMMIT ?= $(shell git rev-parse --short HEAD)
 
-.PHONY: all signoff runs results cpu plots test pytest pending tables swap requirements noise logic logic-netlist \
+.PHONY: all signoff runs results cpu datasheet plots test pytest pending tables swap requirements noise logic logic-netlist \
 	supply-sine acquire-tt acquire-ss-hot
 
 all: runs results
@@ -27,8 +29,9 @@ results: requirements
 cpu:
 	$(PYTHON) scripts/cpu.py $(RUNS)
 
-# COMMIT names the commit that the runs were made at
-COMMIT ?= $(shell git rev-parse --short HEAD)
+# the datasheet's measured figures, both runs side by side
+datasheet: requirements
+	$(PYTHON) scripts/datasheet.py $(COMMIT) $(RUNS) > doc/measured.rst
 
 plots: requirements
 	$(PYTHON) scripts/plots.py doc/plots $(COMMIT) $(RUNS)

@@ -111,8 +111,8 @@ def place(where, temps):
     """'ss temp=0' as 'ss, 0 C', and a bare corner with its own temperature."""
     corner, _, rest = where.partition(" ")
     if rest.startswith("temp="):
-        return f"{corner}, {rest[5:]} C"
-    return f"{corner}, {temps[corner]:g} C" + (f", {rest}" if rest else "") if corner in temps else where
+        return f"{corner}, {rest[5:]} °C"
+    return f"{corner}, {temps[corner]:g} °C" + (f", {rest}" if rest else "") if corner in temps else where
 
 
 def side_by_side(report_paths):

@@ -60,5 +60,5 @@ def test_side_by_side_gives_each_run_its_own_worst(tmp_path):
     two = write_run(tmp_path, "pll-w2", [("bandwidth_low", "ff", 6.9)], {"bandwidth_low": "fail"})
     text = results.side_by_side([one, two])
     block = text.split("   * - bandwidth_low\n", 1)[1].split("   * - ", 1)[0]
-    assert "     - 7.2 MHz (ss, 105 C)\n     - 6.9 MHz (ff, 0 C)\n" in block
+    assert "     - 7.2 MHz (ss, 105 °C)\n     - 6.9 MHz (ff, 0 °C)\n" in block
     assert "pass (pll-w1), fail (pll-w2)" in block
