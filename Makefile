@@ -3,7 +3,7 @@ CONFIG := signoff/pll.toml
 WIRE ?= 1
 REPORT := build/signoff/pll-w$(WIRE)/report.json
 
-.PHONY: all signoff results plots test pytest pending tables swap requirements noise logic logic-netlist supply-sine \ acquire-tt acquire-ss-hot
+.PHONY: all signoff results plots test pytest pending tables swap requirements noise logic logic-netlist supply-sine \ acquire-tt acquire-ss-hot mismatch-seeds
 
 all: signoff results
 
@@ -64,3 +64,14 @@ acquire-tt: requirements
 # band and code chosen at 0 C, loop run at 105 C
 acquire-ss-hot: requirements
 	$(PYTHON) benches/acquisition.py ss-hot --plot doc/plots/acquisition_ss_hot.png $(ACQUIRE_FLAGS)
+
+# more mismatch seeds than CI runs, outside signoff; figures land in build/mismatch-seeds/*/figures.txt
+SEEDS ?= 9-40
+TEMPS ?= 0 105
+CORNER ?= ss
+PART ?= both
+
+mismatch-seeds: requirements
+	for temp in $(TEMPS); do \
+		$(PYTHON) benches/mismatch.py --corner $(CORNER) --temp $$temp --wire $(WIRE) --seeds $(SEEDS) --part $(PART) || exit 1; \
+	done

@@ -1,0 +1,130 @@
+"""Per-instance threshold offsets: a bench body and its cells rewritten with delvtrand on every device."""
+
+import zlib
+
+import numpy as np
+
+SIGMA_V = 0.010
+
+
+class NetlistError(RuntimeError):
+    """A netlist that can't be expanded."""
+
+
+def logical_lines(text):
+    """Lines with comments dropped and continuations joined."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise NetlistError(f"a continuation with no line before it: {raw!r}")
+            lines[-1] += " " + stripped[1:].strip()
+            continue
+        lines.append(stripped)
+    return lines
+
+
+def read_cells(text):
+    """Subcircuits of a netlist: name to (ports, lines)."""
+    cells, current = {}, None
+    for line in logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if current is not None:
+                raise NetlistError(f"subcircuit {current} is not closed before {words[1]}")
+            if len(words) < 2:
+                raise NetlistError("a .subckt line without a name")
+            if any("=" in word or word.lower() == "params:" for word in words[2:]):
+                raise NetlistError(f"subcircuit {words[1]} has parameters, which the expansion does not carry")
+            current = words[1].lower()
+            if current in cells:
+                raise NetlistError(f"subcircuit {current} is defined twice")
+            cells[current] = (words[2:], [])
+        elif keyword == ".ends":
+            if current is None:
+                raise NetlistError(".ends with no subcircuit open")
+            current = None
+        elif current is not None:
+            cells[current][1].append(line)
+    if current is not None:
+        raise NetlistError(f"subcircuit {current} has no .ends")
+    return cells
+
+
+def draw(seed, path, sigma=SIGMA_V):
+    """Threshold offset of the device at path for seed, in volts; the same pair always gives the same value."""
+    generator = np.random.default_rng([int(seed), zlib.crc32(path.lower().encode())])
+    return float(sigma * generator.standard_normal())
+
+
+def instance_cell(words):
+    """Subcircuit name of an X line: its last word that is not a parameter."""
+    names = [word for word in words[1:] if "=" not in word]
+    if len(names) < 2:
+        raise NetlistError(f"instance {words[0]} names no subcircuit")
+    return names[-1].lower()
+
+
+class Expansion:
+    """One seed's copy of a body: a private subcircuit for every instance, delvtrand on every device."""
+
+    def __init__(self, cells, seed, sigma=SIGMA_V):
+        self.cells = cells
+        self.seed = seed
+        self.sigma = sigma
+        self.copies = []
+        self.offsets = {}
+
+    def device(self, line, prefix):
+        words = line.split()
+        if any(word.lower().startswith("delvtrand=") for word in words):
+            raise NetlistError(f"{words[0]} already carries delvtrand")
+        path = prefix + words[0].lower()
+        offset = draw(self.seed, path, self.sigma)
+        self.offsets[path] = offset
+        return f"{line} delvtrand={offset:.6e}"
+
+    def instance(self, line, prefix, stack):
+        words = line.split()
+        cell = instance_cell(words)
+        if cell not in self.cells:
+            raise NetlistError(f"instance {words[0]} calls {cell}, which the netlist does not define")
+        if cell in stack:
+            raise NetlistError(f"subcircuit {cell} contains itself")
+        path = prefix + words[0].lower()
+        copy = f"{cell}__{path.replace('.', '__')}"
+        ports, body = self.cells[cell]
+        lines = [self.element(item, path + ".", stack + (cell,)) for item in body]
+        self.copies.append("\n".join([f".subckt {copy} {' '.join(ports)}", *lines, ".ends"]))
+        position = len(words) - 1 - [word.lower() for word in reversed(words)].index(cell)
+        words[position] = copy
+        return " ".join(words)
+
+    def element(self, line, prefix, stack=()):
+        first = line[0].lower()
+        if first == "n":
+            return self.device(line, prefix)
+        if first == "x":
+            return self.instance(line, prefix, stack)
+        if first == ".":
+            if line.split()[0].lower() in (".subckt", ".ends", ".include", ".lib"):
+                raise NetlistError(f"{line.split()[0]} in a body to be expanded")
+        return line
+
+    def expand(self, body):
+        lines = [self.element(line, "") for line in logical_lines(body)]
+        if not self.offsets:
+            raise NetlistError("the body holds no device to give an offset")
+        return "\n".join(self.copies + [""] + lines) + "\n"
+
+
+def expand(body, netlist_text, seed, sigma=SIGMA_V):
+    """The body with its own copy of every subcircuit instance for seed, and the offsets by device path."""
+    expansion = Expansion(read_cells(netlist_text), seed, sigma)
+    text = expansion.expand(body)
+    return text, expansion.offsets
