@@ -39,6 +39,12 @@ PUMP_VCTRL = (0.36,)
 PUMP_STEP = 10e-12
 EDGE = 20e-12
 
+# The default chgtol (10 fC) is far above the charge of a femtofarad node, so the error control
+# all but ignores those nodes: the pump's zero-charge skew moved by up to 4 ps between runs that
+# differed only in reltol and step. With 0.1 fC it stays within 0.3 ps of a run at a quarter of
+# the step, and the stalls seen at ff and 0 C are gone.
+CHARGE_TOLERANCE = "chgtol=1e-16"
+
 # devices whose offsets ngspice is asked to print back, one per cell
 PROBES = {"prescaler": ["xprescaler.nsample1_a", "xswallow.nloadbn", "xprogram.np2bn"],
           "pump": ["xpfd.nug1p1", "xcp.nswu", "xbias.nenb_p"]}
@@ -147,9 +153,10 @@ def simulate_retrying(bench, name, body, control, ladder):
     """
     for attempt, (options, step) in enumerate(ladder):
         deck = name if attempt == 0 else f"{name}_retry{attempt}"
-        extra = f".options {options}\n" if options else ""
+        # set in the control section, since the runner's own .options line comes last in the deck
+        settings = [f"option {options}"] if options else []
         try:
-            bench.simulate(deck, body + extra, control(step, deck))
+            bench.simulate(deck, body, settings + control(step, deck))
             return deck
         except BenchError as failure:
             if "timestep too small" not in str(failure).lower() or attempt == len(ladder) - 1:
@@ -221,7 +228,8 @@ def prescaler_seed(bench, netlist_text, seed, sigma=SIGMA_V):
                       f"wrdata {deck}_div{ratio}.txt v(clk) v(q) v(mc) v(vdd)"]
         return lines + probe_lines(PROBES["prescaler"])
 
-    ladder = [("", PRESCALER_STEP), ("reltol=1e-4", PRESCALER_STEP), ("reltol=1e-4", PRESCALER_STEP / 2)]
+    ladder = [(CHARGE_TOLERANCE, PRESCALER_STEP), (CHARGE_TOLERANCE + " reltol=1e-4", PRESCALER_STEP),
+              (CHARGE_TOLERANCE + " reltol=1e-4", PRESCALER_STEP / 2)]
     deck = simulate_retrying(bench, f"prescaler_seed{seed}", body, control, ladder)
     check_probes(bench.folder / f"{deck}.log", PROBES["prescaler"], offsets)
     errors, periods, details = 0, 0, []
@@ -325,7 +333,8 @@ def pump_seed(bench, netlist_text, seed, levels=PUMP_VCTRL, sigma=SIGMA_V):
             lines += [f"tran 1p {stop:.6g} 0 {step:.4g}", f"wrdata {deck}_v{index}.txt v(ref) v(div) i(vhold)"]
         return lines + probe_lines(PROBES["pump"])
 
-    ladder = [("reltol=1e-4", PUMP_STEP), ("reltol=1e-4", PUMP_STEP / 4), ("", PUMP_STEP / 2)]
+    ladder = [(CHARGE_TOLERANCE, PUMP_STEP), (CHARGE_TOLERANCE + " reltol=1e-4", PUMP_STEP),
+              (CHARGE_TOLERANCE + " reltol=1e-4", PUMP_STEP / 4)]
     deck = simulate_retrying(bench, f"pump_seed{seed}", body, control, ladder)
     check_probes(bench.folder / f"{deck}.log", PROBES["pump"], offsets)
     offsets_s = []

@@ -410,8 +410,9 @@ def test_a_stalled_seed_runs_again_down_the_ladder():
     deck = mismatch.simulate_retrying(bench, "pump_seed2", "body\n", control, LADDER)
     assert deck == "pump_seed2_retry2"
     assert [run[0] for run in bench.runs] == ["pump_seed2", "pump_seed2_retry1", "pump_seed2_retry2"]
-    assert bench.runs[0][1] == "body\n" and bench.runs[1][1].endswith(".options reltol=1e-4\n")
-    assert bench.runs[2][2] == ["tran 1p 10n 0 2.5e-12", "wrdata pump_seed2_retry2.txt v(a)"]
+    assert all(run[1] == "body\n" for run in bench.runs)
+    assert bench.runs[0][2] == ["tran 1p 10n 0 1e-11", "wrdata pump_seed2.txt v(a)"]
+    assert bench.runs[2][2] == ["option reltol=1e-4", "tran 1p 10n 0 2.5e-12", "wrdata pump_seed2_retry2.txt v(a)"]
     assert len(bench.lines) == 2
     assert not any("timestep too small" in line.lower() for line in bench.lines)
 
