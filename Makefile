@@ -70,8 +70,9 @@ SEEDS ?= 9-40
 TEMPS ?= 0 105
 CORNER ?= ss
 PART ?= both
+MISMATCH_FLAGS ?=
 
 mismatch-seeds: requirements
 	for temp in $(TEMPS); do \
-		$(PYTHON) benches/mismatch.py --corner $(CORNER) --temp $$temp --wire $(WIRE) --seeds $(SEEDS) --part $(PART) || exit 1; \
+		$(PYTHON) benches/mismatch.py --corner $(CORNER) --temp $$temp --wire $(WIRE) --seeds $(SEEDS) --part $(PART) $(MISMATCH_FLAGS) || exit 1; \
 	done

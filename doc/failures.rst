@@ -502,3 +502,30 @@ Prescaler bench without CPU seconds
    The prescaler deck printed no CPU time. It now ends with the same ngspice_cpu line as the pump
    and preset decks, and its post script prints cpu_s: 42 CPU-seconds at each temperature
    (signoff sim at commit a3d6408).
+
+Mismatch
+--------
+
+Static phase error of the pump under mismatch
+   With 10 mV sigma of delvtrand on every device, the zero-charge skew of the PFD and pump at
+   vctrl = 0.36 V and code 5 spreads with a sigma of 11 to 12 ps over seeds 1 to 8, and seed 3
+   reaches +24.9 ps at tt, +23.7 ps at ss and +20.7 ps at ff against 10 ps (stretch row
+   static_phase_error_mismatch, schematic, ``signoff sim signoff/pll.toml mismatch`` at commit
+   5b7e802). Without offsets the same deck gives +2.1 ps at tt and +1.9 ps at ss. The pump carries
+   most of it: with draws on the pump's devices alone seeds 3 and 7 reach +21.8 and −19.6 ps, with
+   draws on the PFD alone no seed passes 4.6 ps (scratch runs at ss and 105 °C before the charge
+   tolerance below was set, so good to about 4 ps). The main up and down legs and their replica
+   legs each carry a share of about the same size. Every leg is one wide instance that takes one
+   offset, so its current is off by gm/ID times that offset, and the static error is that share
+   of Icp times the 66 ps up/down overlap. The circuits were not changed here. The repair would
+   build each leg from unit instances, so that their offsets average, run the mirrors at a lower
+   gm/ID (two stacked devices), and keep the overlap near its 30 ps floor.
+
+Charge per cycle with the default charge tolerance
+   The mismatch bench's zero-charge skew of one seed at ff moved from −11.9 ps to −16.2 ps between
+   runs that differed only in reltol and step, and three or four of eight seeds stopped at ff and
+   0 °C on a too-small time step at the reference driver. ngspice's default chgtol of 10 fC is far
+   above the charge of a femtofarad node, so the step control all but ignored those nodes. The
+   bench's decks now set chgtol = 1e-16, which agrees with a quarter of the step and a tenfold
+   tighter tolerance within 0.3 ps, and no seed stalls. The pump bench's offset_ps is taken with the
+   default and may carry the same error.

@@ -1,0 +1,109 @@
+Mismatch
+========
+
+The mismatch bench (benches/mismatch.py, bench mismatch) gives every transistor of the prescaler,
+its two counters, the PFD, the charge pump and the bias cell a threshold offset of its own, and runs
+each seed of a fixed list as one chip. The offset is the BSIM-CMG instance parameter delvtrand, in
+volts, drawn from a normal distribution with a sigma of 10 mV. No row of the ASAP7 configuration
+has samples, so the bench loops over its seeds itself.
+
+Offsets
+-------
+
+The circuits are never edited. For each seed the bench reads the cells from ``$SIGNOFF_NETLIST``
+and writes a deck in ``$SIGNOFF_DIR`` in which every subcircuit instance calls a private copy of its
+subcircuit, named after the instance path (``prescaler__xprescaler``), and every device line of
+the copy ends in ``delvtrand=``. The value comes from a NumPy generator seeded with the seed and a
+CRC-32 of the device's path (``xswallow.nloadbn``). This has three consequences:
+
+* every instance of a cell gets its own draws, so a flip-flop used four times gets four sets;
+* a seed gives the same draws in every run, so the runs at 0 °C and 105 °C see the same chips;
+* a draw does not depend on the order of the lines, so a device added elsewhere moves no other.
+
+The bench's own drivers get offsets too. After each run ngspice prints delvtrand of three devices
+in different cells, and the bench fails unless they equal the draws. tests/test_mismatch.py checks
+the expansion on a small netlist (four instances of one cell, a nested pair, repeatability, the
+sigma of 4000 draws) and runs ngspice on two instances of an inverter to show that each holds its
+own value.
+
+Prescaler
+---------
+
+The prescaler is driven and loaded as in the prescaler bench: 6.25 GHz through two inverters (8
+fins at the output) from a source with 20 ps edges, mc from a 2-fin driver, and q loaded by the
+swallow and program counters counting P = 6, S = 2. Each seed runs two transients from 0 V, since
+the prescaler must leave any power-up state by itself: divide-by-4, then divide-by-3, each with a
+3.2 ps step. From 2 ns on, the bench judges 9 output periods in each mode. A period is right when
+it spans exactly 4 (or 3) rising clock edges. A period missing from the window counts as wrong, so
+a prescaler that stops or never starts gives as many errors as the window holds periods. The
+figure prescaler_errors is the sum of wrong periods over both modes and every seed, and
+prescaler_periods is the number judged.
+
+Static phase error
+------------------
+
+In lock the loop rests where the net charge into the loop filter over a reference cycle is zero.
+The skew between div and ref at the PFD inputs at which this happens is the static phase error.
+It is set by the PFD and the pump (and the leakage on vctrl) at the lock voltage, while the filter
+and the ring only set how quickly the loop gets there. The bench therefore holds vctrl with a
+source and runs the PFD and the pump alone. This costs one transient of 15 ns a seed, where a
+closed loop at level 10 costs about 600 CPU-seconds.
+
+The deck is that of the pump bench: ref and div each through two inverters, en high through the
+controller's output stage, and the bias cell with its preset low and ibias_ota into a diode. One
+transient holds four reference cycles. The first, at zero skew, settles the pump, and div is then
+moved by −25, 0 and +25 ps. The bench takes the skew from the rising crossings of ref and div at
+half the supply and integrates the held source's current over each cycle, from half a period before
+the reference edge to half a period after it. The charge is a straight line in the skew on either
+side of the point where up and down start together (its slope is the up current on one side and the
+down current on the other). The zero is therefore interpolated between the two skews that bracket
+it, and a zero beyond ±25 ps is found by extending the nearest pair.
+
+vctrl is held at 0.36 V, the middle of the level-10 lock points (0.353 V at ss, 0.357 V at tt and
+0.372 V at ff in run pll-w1 at commit e8588a4, bench loop), and the pump runs code 5. Level 10 runs
+code 5 at tt and code 6 at ss and ff, and code 5 has one leg fewer to average its offsets over.
+Other points can be run outside CI with ``make mismatch-seeds MISMATCH_FLAGS=--vctrl=0.35,0.37``.
+
+The figure static_phase_error_ps is the largest magnitude over the seeds.
+static_phase_error_signed_ps gives its sign (positive when div lags ref), static_phase_error_seed
+the seed and static_phase_error_sigma_ps the spread over the seeds.
+
+Runs and budget
+---------------
+
+The pump part runs in the corners' own runs (tt at 25 °C, ss at 105 °C, ff at 0 °C), which are the
+runs of static_phase_error_mismatch. The prescaler part runs in the runs that signoff adds at 0 °C
+and 105 °C for prescaler_mismatch, which the title line of the header names (``* ss temp=0``).
+Each run logs the part it leaves out. With eight pump seeds and six prescaler seeds the five runs
+stay within the bench's 8 CPU-minutes for each wire setting.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Seeds
+     - Runs
+     - CPU time a seed (s)
+   * - pump and PFD
+     - 1 to 8
+     - tt, ss, ff
+     - 5 to 8
+   * - prescaler
+     - 1 to 6
+     - ss at 0 °C and 105 °C
+     - 17 to 21
+
+Charge tolerance
+~~~~~~~~~~~~~~~~
+
+Every deck of the bench sets ``chgtol=1e-16``. With the default of 10 fC, far above the charge of
+a femtofarad node, the zero-charge skew of one seed moved by up to 4 ps between runs that differed
+only in reltol and step, and three to four seeds in eight stalled at ff and 0 °C. With 0.1 fC
+seed 7 at ff gave −16.17 ps, against −16.33 ps with 0.01 fC and −16.42 ps with a quarter of the
+step and reltol = 1e-4, and no seed stalled. A seed that still stalls is run again with
+reltol = 1e-4, then with a quarter of the step, and the log says so.
+
+Results
+-------
+
+RESULTS
