@@ -27,7 +27,7 @@ PUMP_SEEDS = tuple(range(1, 9))
 CLOCK_PERIOD = 160e-12
 PRESCALER_STEP = 3.2e-12
 JUDGE_START = 2e-9
-JUDGED_PERIODS = 8
+JUDGED_PERIODS = 9
 MODES = ((4, True), (3, False))
 
 # pump and PFD at the level-10 lock point
@@ -147,8 +147,8 @@ class MismatchError(RuntimeError):
 def simulate_retrying(bench, name, body, control, ladder):
     """Run a seed's deck, again down the ladder of (options, step) while the solver stalls.
 
-    Some seeds stall ngspice on a source's corner (the pump deck at ff and 0 C, three seeds of
-    eight with the default reltol); a tighter reltol or a shorter step passes them.
+    With the default chgtol three or four pump seeds in eight stalled at ff and 0 C. None has
+    since, but a seed that does is run again with a tighter reltol, then a shorter step.
     control(step, deck) gives the deck's control lines.
     """
     for attempt, (options, step) in enumerate(ladder):
@@ -209,7 +209,7 @@ def judge_mode(path, ratio, mode_high, stop):
 
 def mode_stop(ratio):
     # half a clock period past the last whole count, so no clock edge sits on the window's end
-    return JUDGE_START + ((JUDGED_PERIODS + 2) * ratio + 0.5) * CLOCK_PERIOD
+    return JUDGE_START + ((JUDGED_PERIODS + 1) * ratio + 0.5) * CLOCK_PERIOD
 
 
 def prescaler_seed(bench, netlist_text, seed, sigma=SIGMA_V):

@@ -241,7 +241,7 @@ def test_a_written_run_is_judged(tmp_path):
     wrong4, judged4, _ = mismatch.judge_mode(tmp_path / "div4.txt", 4, True, mismatch.mode_stop(4))
     wrong3, judged3, _ = mismatch.judge_mode(tmp_path / "div3.txt", 3, False, mismatch.mode_stop(3))
     assert (wrong4, wrong3) == (0, 0)
-    assert judged4 == judged3 == mismatch.JUDGED_PERIODS + 1
+    assert judged4 == judged3 == mismatch.JUDGED_PERIODS
     prescaler_run(tmp_path / "bad.txt", 4, True, counts=[4] * 8 + [5, 3] + [4] * 30)
     assert mismatch.judge_mode(tmp_path / "bad.txt", 4, True, mismatch.mode_stop(4))[0] == 2
 
