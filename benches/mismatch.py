@@ -212,9 +212,9 @@ def mode_stop(ratio):
     return JUDGE_START + ((JUDGED_PERIODS + 1) * ratio + 0.5) * CLOCK_PERIOD
 
 
-def prescaler_seed(bench, netlist_text, seed, sigma=SIGMA_V):
+def prescaler_seed(bench, netlist_text, seed, sigma=SIGMA_V, within=None):
     """Wrong periods and periods judged in both modes for one seed."""
-    body, offsets = expand(PRESCALER_BODY, netlist_text, seed, sigma)
+    body, offsets = expand(PRESCALER_BODY, netlist_text, seed, sigma, within)
     # every run starts at 0 V, since the prescaler must leave any power-up state by itself
     if not MODES[0][1]:
         raise MismatchError("the first mode must start with mc high, as the mode source does")
@@ -320,9 +320,9 @@ def zero_charge_skew(skews, charges):
     return float(skews[low] - charges[low] * (skews[high] - skews[low]) / (charges[high] - charges[low]))
 
 
-def pump_seed(bench, netlist_text, seed, levels=PUMP_VCTRL, sigma=SIGMA_V):
+def pump_seed(bench, netlist_text, seed, levels=PUMP_VCTRL, sigma=SIGMA_V, within=None):
     """Zero-charge skew at each held vctrl for one seed, in seconds."""
-    body, offsets = expand(pump_body(bench.vdd, levels[0]), netlist_text, seed, sigma)
+    body, offsets = expand(pump_body(bench.vdd, levels[0]), netlist_text, seed, sigma, within)
     stop = pump_stop(len(SKEWS))
 
     def control(step, deck):
@@ -389,10 +389,10 @@ def worst(values):
 
 # runs
 
-def run_prescaler(bench, netlist_text, seeds, sigma=SIGMA_V):
+def run_prescaler(bench, netlist_text, seeds, sigma=SIGMA_V, within=None):
     errors, periods = {}, 0
     for seed in seeds:
-        errors[seed], judged = prescaler_seed(bench, netlist_text, seed, sigma)
+        errors[seed], judged = prescaler_seed(bench, netlist_text, seed, sigma, within)
         periods += judged
     failing = [seed for seed in seeds if errors[seed]]
     if failing:
@@ -401,10 +401,10 @@ def run_prescaler(bench, netlist_text, seeds, sigma=SIGMA_V):
             "prescaler_failing_seeds": len(failing), "prescaler_seeds": len(seeds)}
 
 
-def run_pump(bench, netlist_text, seeds, levels=PUMP_VCTRL, sigma=SIGMA_V):
+def run_pump(bench, netlist_text, seeds, levels=PUMP_VCTRL, sigma=SIGMA_V, within=None):
     found = {}
     for seed in seeds:
-        for index, offset in enumerate(pump_seed(bench, netlist_text, seed, levels, sigma)):
+        for index, offset in enumerate(pump_seed(bench, netlist_text, seed, levels, sigma, within)):
             found[(seed, levels[index])] = offset
     (seed, vctrl), offset = worst(found)
     bench.log(f"pump: worst seed {seed} at vctrl {vctrl:.3f} V, {offset * 1e12:+.2f} ps")
@@ -473,21 +473,25 @@ def seeds_run(arguments):
     """More seeds outside signoff, in build/mismatch-seeds."""
     seeds = parse_seeds(arguments.seeds)
     header, vdd, process = corner_header(arguments.corner, arguments.temp, arguments.wire)
+    group = re.sub(r"\W+", "_", arguments.only).strip("_")
     folder = (ROOT / "build" / "mismatch-seeds" /
-              f"{arguments.corner}_{arguments.temp:g}c_w{arguments.wire:g}_{arguments.part}_{arguments.sigma_mv:g}mv")
+              f"{arguments.corner}_{arguments.temp:g}c_w{arguments.wire:g}_{arguments.part}_{arguments.sigma_mv:g}mv"
+              f"{'_' + group if group else ''}")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.sp").write_text(header)
     bench = LoopBench(folder, folder / "header.sp", [], vdd, log=lambda text: print(text, file=sys.stderr, flush=True))
     netlist_text = "\n".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in CELLS)
     sigma = arguments.sigma_mv * 1e-3
     levels = tuple(float(level) for level in arguments.vctrl.split(","))
+    within = arguments.only.split("+") if arguments.only else None
     bench.log(f"mismatch seeds {seeds[0]} to {seeds[-1]} ({len(seeds)}), corner {arguments.corner} at "
-              f"{arguments.temp:g} C, wire {arguments.wire:g}, {arguments.sigma_mv:g} mV sigma, schematic, in {folder}")
+              f"{arguments.temp:g} C, wire {arguments.wire:g}, {arguments.sigma_mv:g} mV sigma"
+              f"{' on ' + arguments.only if within else ''}, schematic, in {folder}")
     figures = {}
     if arguments.part in ("prescaler", "both"):
-        figures |= run_prescaler(bench, netlist_text, seeds, sigma)
+        figures |= run_prescaler(bench, netlist_text, seeds, sigma, within)
     if arguments.part in ("pump", "both"):
-        figures |= run_pump(bench, netlist_text, seeds, levels, sigma)
+        figures |= run_pump(bench, netlist_text, seeds, levels, sigma, within)
     return bench, figures
 
 
@@ -504,6 +508,7 @@ def main(argv=None):
             parser.add_argument("--part", choices=("prescaler", "pump", "both"), default="both")
             parser.add_argument("--vctrl", default=",".join(f"{level:g}" for level in PUMP_VCTRL))
             parser.add_argument("--sigma-mv", type=float, default=SIGMA_V * 1e3)
+            parser.add_argument("--only", default="", help="device path prefixes joined by +, the rest drawn as 0")
             bench, figures = seeds_run(parser.parse_args(argv))
         else:
             bench, figures = signoff_run()

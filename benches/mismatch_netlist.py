@@ -73,10 +73,11 @@ def instance_cell(words):
 class Expansion:
     """One seed's copy of a body: a private subcircuit for every instance, delvtrand on every device."""
 
-    def __init__(self, cells, seed, sigma=SIGMA_V):
+    def __init__(self, cells, seed, sigma=SIGMA_V, within=None):
         self.cells = cells
         self.seed = seed
         self.sigma = sigma
+        self.within = within
         self.copies = []
         self.offsets = {}
 
@@ -85,7 +86,9 @@ class Expansion:
         if any(word.lower().startswith("delvtrand=") for word in words):
             raise NetlistError(f"{words[0]} already carries delvtrand")
         path = prefix + words[0].lower()
-        offset = draw(self.seed, path, self.sigma)
+        # devices outside the named groups keep an offset of zero, to split the spread by group
+        inside = self.within is None or path.startswith(tuple(group.lower() for group in self.within))
+        offset = draw(self.seed, path, self.sigma) if inside else 0.0
         self.offsets[path] = offset
         return f"{line} delvtrand={offset:.6e}"
 
@@ -123,8 +126,11 @@ class Expansion:
         return "\n".join(self.copies + [""] + lines) + "\n"
 
 
-def expand(body, netlist_text, seed, sigma=SIGMA_V):
-    """The body with its own copy of every subcircuit instance for seed, and the offsets by device path."""
-    expansion = Expansion(read_cells(netlist_text), seed, sigma)
+def expand(body, netlist_text, seed, sigma=SIGMA_V, within=None):
+    """The body with its own copy of every subcircuit instance for seed, and the offsets by device path.
+
+    within, a list of path prefixes, keeps the offsets on those devices alone.
+    """
+    expansion = Expansion(read_cells(netlist_text), seed, sigma, within)
     text = expansion.expand(body)
     return text, expansion.offsets

@@ -78,6 +78,17 @@ def test_same_seed_repeats_and_another_differs():
     assert draw(7, "XA.NM1") == offsets["xa.nm1"]
 
 
+def test_a_group_keeps_its_draws_and_the_rest_are_zero():
+    _, everything = expand(BODY, CELLS, seed=5)
+    text, offsets = expand(BODY, CELLS, seed=5, within=["xp.", "XB."])
+    for path, value in offsets.items():
+        if path.startswith(("xp.", "xb.")):
+            assert value == everything[path] != 0.0
+        else:
+            assert value == 0.0
+    assert len(offsets_of(text)) == len(everything)
+
+
 def test_draws_have_the_stated_sigma():
     values = np.array([draw(seed, f"x{index}.n1") for seed in (1, 2) for index in range(2000)])
     assert abs(np.mean(values)) < 0.0008
