@@ -508,18 +508,18 @@ Mismatch
 
 Static phase error of the pump under mismatch
    With 10 mV sigma of delvtrand on every device, the zero-charge skew of the PFD and pump at
-   vctrl = 0.36 V and code 5 spreads with a sigma of 11 to 12 ps over seeds 1 to 8, and seed 3
-   reaches +24.9 ps at tt, +23.7 ps at ss and +20.7 ps at ff against 10 ps (stretch row
-   static_phase_error_mismatch, schematic, ``signoff sim signoff/pll.toml mismatch`` at commit
-   5b7e802). Without offsets the same deck gives +2.1 ps at tt and +1.9 ps at ss. The pump carries
-   most of it: with draws on the pump's devices alone seeds 3 and 7 reach +21.8 and −19.6 ps, with
-   draws on the PFD alone no seed passes 4.6 ps (scratch runs at ss and 105 °C before the charge
-   tolerance below was set, so good to about 4 ps). The main up and down legs and their replica
-   legs each carry a share of about the same size. Every leg is one wide instance that takes one
-   offset, so its current is off by gm/ID times that offset, and the static error is that share
-   of Icp times the 66 ps up/down overlap. The circuits were not changed here. The repair would
+   vctrl = 0.36 V and code 5 reaches +24.9 ps at tt, +23.7 ps at ss and +20.7 ps at ff over seeds
+   1 to 8 (seed 3), against 10 ps (stretch row static_phase_error_mismatch, schematic,
+   ``signoff sim signoff/pll.toml mismatch -j 2`` at commit 5b7e802). Seeds 9 to 40 at ss spread
+   wider, with a sigma of 23 ps at 0 °C and 19 ps at 105 °C, and seed 21 reaches +71.5 ps at 0 °C
+   (``make mismatch-seeds`` at commit 81dfefd). Without offsets the deck gives about +2 ps. With
+   the draws kept on one group of devices (commit fc96eee), the pump's up and down current legs,
+   main and replica, give most of it (+49.6 ps for seed 21), while the switches with their gate
+   drive and the PFD stay within 7.1 ps. Every leg is one wide instance that takes a single offset,
+   so its current is off by gm/ID times that offset, and the static error is that share of Icp
+   times the up/down overlap (66 ps at ss). The circuits were not changed here. The repair would
    build each leg from unit instances, so that their offsets average, run the mirrors at a lower
-   gm/ID (two stacked devices), and keep the overlap near its 30 ps floor.
+   gm/ID (two stacked devices), and keep the overlap nearer its 30 ps floor.
 
 Charge per cycle with the default charge tolerance
    The mismatch bench's zero-charge skew of one seed at ff moved from −11.9 ps to −16.2 ps between

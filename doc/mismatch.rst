@@ -87,7 +87,7 @@ stay within the bench's 8 CPU-minutes for each wire setting.
    * - pump and PFD
      - 1 to 8
      - tt, ss, ff
-     - 5 to 8
+     - 5 to 9
    * - prescaler
      - 1 to 6
      - ss at 0 °C and 105 °C
@@ -106,4 +106,164 @@ reltol = 1e-4, then with a quarter of the step, and the log says so.
 Results
 -------
 
-RESULTS
+Schematic, ``signoff sim signoff/pll.toml mismatch -j 2`` at commit 5b7e802, with wire loads at 1
+and again with ``-D wire=2``. The runs are those of a sign-off run: the pump at tt, ss and ff, the
+prescaler at ss and 0 °C and at ss and 105 °C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Figure
+     - wire = 1
+     - wire = 2
+     - CPU time (s), wire = 1 and 2
+   * - ss, 0 °C
+     - wrong prescaler periods, seeds 1 to 6
+     - 0 of 108
+     - 0 of 108
+     - 113, 107
+   * - ss, 105 °C
+     - wrong prescaler periods, seeds 1 to 6
+     - 0 of 108
+     - 0 of 108
+     - 114, 104
+   * - tt, 25 °C
+     - static phase error, worst of seeds 1 to 8 (ps)
+     - +24.9 (seed 3)
+     - +24.7 (seed 3)
+     - 65, 51
+   * - ss, 105 °C
+     - static phase error, worst of seeds 1 to 8 (ps)
+     - +23.7 (seed 3)
+     - +25.6 (seed 3)
+     - 55, 50
+   * - ff, 0 °C
+     - static phase error, worst of seeds 1 to 8 (ps)
+     - +20.7 (seed 3)
+     - +22.5 (seed 3)
+     - 72, 56
+
+The five runs took 418 CPU-seconds with wire loads at 1 and 367 with wire loads at 2, on a machine
+shared with other runs. prescaler_mismatch is met. static_phase_error_mismatch, a stretch row, is
+missed at every corner: the spread over the seeds has a sigma of 10.6 to 12.3 ps. The zero-charge
+skew of each seed with wire loads at 1 is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - tt (ps)
+     - ss (ps)
+     - ff (ps)
+   * - 1
+     - +5.6
+     - +4.8
+     - +4.7
+   * - 2
+     - −5.1
+     - −6.6
+     - −4.1
+   * - 3
+     - +24.9
+     - +23.7
+     - +20.7
+   * - 4
+     - +11.3
+     - +11.3
+     - +9.3
+   * - 5
+     - −9.5
+     - −9.8
+     - −7.9
+   * - 6
+     - +5.6
+     - +6.2
+     - +4.8
+   * - 7
+     - −17.9
+     - −17.8
+     - −16.2
+   * - 8
+     - +4.8
+     - +4.2
+     - +5.2
+
+Without offsets (``--sigma-mv 0``) the deck gives +2.1 ps at tt and +1.9 ps at ss. The design
+failure notes give the cause and the repair.
+
+More seeds
+----------
+
+``make mismatch-seeds`` runs more seeds outside CI, by default seeds 9 to 40 at ss, 0 °C and
+105 °C, both parts, into ``build/mismatch-seeds/`` (``SEEDS``, ``TEMPS``, ``CORNER``, ``PART`` and
+``MISMATCH_FLAGS`` change that). It was run once at commit 81dfefd, schematic, wire loads at 1, as
+``make mismatch-seeds SEEDS=9-40 TEMPS=0`` and ``make mismatch-seeds SEEDS=9-40 TEMPS=105``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, seeds 9 to 40
+     - ss, 0 °C
+     - ss, 105 °C
+   * - wrong prescaler periods
+     - 0 of 576
+     - 0 of 576
+   * - static phase error, worst seed (ps)
+     - +71.5 (seed 21)
+     - +56.8 (seed 21)
+   * - static phase error, second seed (ps)
+     - +66.3 (seed 25)
+     - +50.1 (seed 25)
+   * - spread over the seeds, sigma (ps)
+     - 23.3
+     - 18.7
+   * - CPU time (s)
+     - 766
+     - 764
+
+The prescaler counted every judged period of all 40 seeds at both temperatures. The pump's spread
+is wider than seeds 1 to 8 showed, and seeds 21 and 25 lie beyond +25 ps, where the zero is found
+by extending the line through the 0 and +25 ps cycles.
+
+Two more runs at commit fc96eee support the choices above. Seeds 1 to 8 at ss and 105 °C with
+``MISMATCH_FLAGS=--vctrl=0.35,0.37`` and seeds 21, 25, 3 and 7 at ss and 0 °C at the same two
+points moved by less than 1 ps between 0.35 and 0.37 V, so one point stands for the level-10 lock
+range. With ``MISMATCH_FLAGS=--only=GROUP`` the draws stay on one group of devices and the rest
+are zero. Seeds 21, 25, 3 and 7 at ss and 0 °C gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices with offsets
+     - Seed 21 (ps)
+     - Seed 25 (ps)
+     - Seed 3 (ps)
+     - Seed 7 (ps)
+   * - every device
+     - +71.5
+     - +66.3
+     - +29.8
+     - −20.5
+   * - charge pump (``xcp.``)
+     - +74.4
+     - +55.8
+     - +29.9
+     - −22.8
+   * - up and down legs, main and replica (``xcp.nup``, ``xcp.ndn``, ``xcp.nrup``, ``xcp.nrdn``)
+     - +49.6
+     - +50.5
+     - +38.9
+     - −22.0
+   * - switches, their gate drive and en (``xcp.nsw``, ``xcp.ngu``, ``xcp.ngd``, ``xcp.nen``)
+     - +7.1
+     - +3.6
+     - +4.6
+     - +6.5
+   * - PFD (``xpfd.``)
+     - +3.8
+     - +4.7
+     - +5.5
+     - +5.8
+
+The current legs carry the spread. The design failure notes give the cause and the repair.
