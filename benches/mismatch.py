@@ -447,7 +447,7 @@ def corner_header(corner, temp, wire):
     header = (f"* {corner} temp={temp:g}\n.include {pdk}/asap7/models/ngspice/{model}\n.option seed=1\n"
               f".temp {temp:g}\n.param vdd={item['vdd']:g}\n.param rscale={params['rscale']:g}\n"
               f".param cscale={params['cscale']:g}\n.param wire={wire:g}\n")
-    return header, item["vdd"], item["process"]
+    return header, item["vdd"]
 
 
 def signoff_run():
@@ -472,7 +472,7 @@ def signoff_run():
 def seeds_run(arguments):
     """More seeds outside signoff, in build/mismatch-seeds."""
     seeds = parse_seeds(arguments.seeds)
-    header, vdd, process = corner_header(arguments.corner, arguments.temp, arguments.wire)
+    header, vdd = corner_header(arguments.corner, arguments.temp, arguments.wire)
     group = re.sub(r"\W+", "_", arguments.only).strip("_")
     folder = (ROOT / "build" / "mismatch-seeds" /
               f"{arguments.corner}_{arguments.temp:g}c_w{arguments.wire:g}_{arguments.part}_{arguments.sigma_mv:g}mv"

@@ -435,3 +435,13 @@ def test_a_seed_that_always_stalls_or_fails_otherwise_fails():
     with pytest.raises(mismatch.BenchError):
         mismatch.simulate_retrying(other, "pump_seed2", "body\n", control, LADDER)
     assert len(other.runs) == 1
+
+
+def test_a_header_outside_signoff_follows_the_locked_corner():
+    header, vdd = mismatch.corner_header("ss", 0.0, 2.0)
+    assert vdd == pytest.approx(0.665)
+    assert header.splitlines()[0] == "* ss temp=0"
+    for line in ("7nm_SS.pm", ".temp 0\n", ".param vdd=0.665\n", ".param rscale=1.15\n", ".param wire=2\n"):
+        assert line in header
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.corner_header("sf", 25.0, 1.0)
