@@ -145,7 +145,8 @@ prescaler at ss and 0 °C and at ss and 105 °C.
      - 72, 56
 
 The five runs took 418 CPU-seconds with wire loads at 1 and 367 with wire loads at 2, on a machine
-shared with other runs. prescaler_mismatch is met. static_phase_error_mismatch, a stretch row, is
+shared with other runs. A repeat with wire loads at 1 at commit 4881018 gave every figure again to
+the last digit, in 367 CPU-seconds. prescaler_mismatch is met. static_phase_error_mismatch, a stretch row, is
 missed at every corner: the spread over the seeds has a sigma of 10.6 to 12.3 ps. The zero-charge
 skew of each seed with wire loads at 1 is:
 
