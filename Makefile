@@ -5,8 +5,8 @@ RUNS := build/signoff/pll-w1 build/signoff/pll-w2
 # the commit that the runs were made at, for the datasheet and the plots
 COMMIT ?= $(shell git rev-parse --short HEAD)
 
-.PHONY: all signoff runs results cpu datasheet plots test pytest pending tables swap requirements noise logic logic-netlist \
-	supply-sine acquire-tt acquire-ss-hot
+.PHONY: all signoff runs results cpu datasheet plots test pytest pending tables swap requirements noise logic \
+	logic-netlist supply-sine acquire-tt acquire-ss-hot mismatch-seeds
 
 all: runs results
 
@@ -79,3 +79,15 @@ acquire-tt: requirements
 # band and code chosen at 0 C, loop run at 105 C
 acquire-ss-hot: requirements
 	$(PYTHON) benches/acquisition.py ss-hot --plot doc/plots/acquisition_ss_hot.png $(ACQUIRE_FLAGS)
+
+# more mismatch seeds than CI runs, outside signoff; figures land in build/mismatch-seeds/*/figures.txt
+SEEDS ?= 9-40
+TEMPS ?= 0 105
+CORNER ?= ss
+PART ?= both
+MISMATCH_FLAGS ?=
+
+mismatch-seeds: requirements
+	for temp in $(TEMPS); do \
+		$(PYTHON) benches/mismatch.py --corner $(CORNER) --temp $$temp --wire $(WIRE) --seeds $(SEEDS) --part $(PART) $(MISMATCH_FLAGS) || exit 1; \
+	done

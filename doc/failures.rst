@@ -503,3 +503,30 @@ Prescaler bench without CPU seconds
    The prescaler deck printed no CPU time. It now ends with the same ngspice_cpu line as the pump
    and preset decks, and its post script prints cpu_s: 42 CPU-seconds at each temperature
    (signoff sim at commit a3d6408).
+
+Mismatch
+--------
+
+Static phase error of the pump under mismatch
+   With 10 mV sigma of delvtrand on every device, the zero-charge skew of the PFD and pump at
+   vctrl = 0.36 V and code 5 reaches +24.9 ps at tt, +23.7 ps at ss and +20.7 ps at ff over seeds
+   1 to 8 (seed 3), against 10 ps (stretch row static_phase_error_mismatch, schematic,
+   ``signoff sim signoff/pll.toml mismatch -j 2`` at commit 5b7e802). Seeds 9 to 40 at ss spread
+   wider, with a sigma of 23 ps at 0 °C and 19 ps at 105 °C, and seed 21 reaches +71.5 ps at 0 °C
+   (``make mismatch-seeds`` at commit 81dfefd). Without offsets the deck gives about +2 ps. With
+   the draws kept on one group of devices (commit fc96eee), the pump's up and down current legs,
+   main and replica, give most of it (+49.6 ps for seed 21), while the switches with their gate
+   drive and the PFD stay within 7.1 ps. Every leg is one wide instance that takes a single offset,
+   so its current is off by gm/ID times that offset, and the static error is that share of Icp
+   times the up/down overlap (66 ps at ss). The circuits were not changed here. The repair would
+   build each leg from unit instances, so that their offsets average, run the mirrors at a lower
+   gm/ID (two stacked devices), and keep the overlap nearer its 30 ps floor.
+
+Charge per cycle with the default charge tolerance
+   The mismatch bench's zero-charge skew of one seed at ff moved from −11.9 ps to −16.2 ps between
+   runs that differed only in reltol and step, and three or four of eight seeds stopped at ff and
+   0 °C on a too-small time step at the reference driver. ngspice's default chgtol of 10 fC is far
+   above the charge of a femtofarad node, so the step control all but ignored those nodes. The
+   bench's decks now set chgtol = 1e-16, which agrees with a quarter of the step and a tenfold
+   tighter tolerance within 0.3 ps, and no seed stalls. The pump bench's offset_ps is taken with the
+   default and may carry the same error.
