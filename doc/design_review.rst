@@ -280,9 +280,12 @@ phase-domain model on the same run's block benches.
      - Bench preset, rows preset_cal_low_step (-60 to -40 mV) and preset_cal_low_residual (at most
        5 mV at ss and ff): steps of -49.9, -46.0 and -52.9 mV and residuals of 0.88, 0.73 and
        1.23 mV at tt, ss and ff (run pll-w1 at commit e8588a4). Bench logic, case level0_fast_hot: level 0 locked below
-       vmid with its code from the count at vcal below (run logic at commit 4509329). The model's
-       bandwidth rows take the code from the secant on the lock point's side at every level (same
-       run): the highest, 14.57 MHz at ff, belongs to level 1 locked 60 mV below vmid.
+       vmid with its code from the count at vcal below (run logic at commit 4509329). The
+       run with doubled wire loads showed that a secant was still too shallow (design failure
+       notes): the code now comes from the slope at the predicted lock point, linear in vctrl
+       through both secants, and case level0_fast_hot checks that slope on the controller. The
+       model's bandwidth rows take the rule's code at every level: 7.71 to 12.37 MHz at wire = 1
+       and 7.74 to 12.22 MHz at wire = 2 (model, runs pll-w1 and pll-w2 at commit a7d6c15).
    * - R-12
      - serious
      - The regulator gave 11 nV/√Hz at vreg (tt, vctrl 0.35 V, ring as its load), against the 1.0 ps

@@ -530,3 +530,31 @@ Charge per cycle with the default charge tolerance
    bench's decks now set chgtol = 1e-16, which agrees with a quarter of the step and a tenfold
    tighter tolerance within 0.3 ps, and no seed stalls. The pump bench's offset_ps is taken with the
    default and may carry the same error.
+
+Doubled wire loads
+------------------
+
+Bandwidth over its limit at ff with every wire load doubled
+   The first run with every wire load doubled (pll-w2 at commit 7a18507, stopped after its model
+   bench) gave bandwidth_high = 16.60 MHz at ff against 15 MHz, and a phase margin of 57.4°. The
+   case was level 0 calibrated at 105 °C and run at 0 °C with the passives at ×0.85: band 0 locked
+   79 mV below vmid, where K is 4.91 per volt, with pump code 5. The doubled wires slow the ring by
+   2 to 3.5%, so level 0 passed the search at this calibration, which had refused it at wire = 1.
+   Its code came from the secant between vcal below and vmid, whose slope belongs 25 mV below vmid,
+   while the ring tunes more steeply further down, so Icp·K landed at 125 µA/V. The pump code now
+   comes from the slope at the predicted lock point, taken as linear in vctrl through the two
+   secants, in model/search.py and pll_ctrl alike (cocotb case level0_fast_hot checks it on the
+   controller). With it the model gave 7.71 to 12.37 MHz at wire = 1 and 7.74 to 12.22 MHz at
+   wire = 2 over the three corners (model, runs pll-w1 and pll-w2 at commit a7d6c15), and the
+   lowest bandwidth at tt rose from 7.04 to 7.71 MHz.
+
+Level 0 at ff for a calibration at 105 °C, fourth attempt
+   The same secant also set the predicted lock point: ln of the target over the count divided by a
+   slope that is too shallow for a point 100 mV or more below vmid, so level 0 at ff and 105 °C
+   was predicted beyond the acceptance (the three attempts above). The rule now makes a second
+   estimate with the slope half-way to the first, which is the mean slope over the span when the
+   slope is linear in vctrl. Both estimates use the shared divider of pll_ctrl, and the products
+   are bounded so that they fit its 36-bit numerator. calibration_coverage then found no
+   uncovered level at any corner or calibration temperature, at either wire setting (model, runs
+   pll-w1 and pll-w2 at commit a7d6c15). The start-up takes about 30 µs longer for the extra
+   divisions: locked rose 162.4 µs after reset release in the logic bench's start-up case.
