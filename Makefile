@@ -64,3 +64,16 @@ acquire-tt: requirements
 # band and code chosen at 0 C, loop run at 105 C
 acquire-ss-hot: requirements
 	$(PYTHON) benches/acquisition.py ss-hot --plot doc/plots/acquisition_ss_hot.png $(ACQUIRE_FLAGS)
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI; every wire
+# load doubled unless WIRE is given, and two ngspice runs at a time
+.PHONY: crossings
+crossings: WIRE = 2
+CROSSINGS_CORES ?= 2
+
+# the tables are written even when a row fails, and the target fails if either step does
+crossings: requirements
+	signoff run benches/crossings.toml -D wire=$(WIRE) -j $(CROSSINGS_CORES); status=$$?; \
+	$(PYTHON) scripts/crossings.py build/signoff/crossings-w$(WIRE) > build/signoff/crossings-w$(WIRE)/tables.rst \
+	  || status=$$(( status ? status : 1 )); \
+	echo "tables for doc/crossings.rst: build/signoff/crossings-w$(WIRE)/tables.rst"; exit $$status
