@@ -502,3 +502,30 @@ Prescaler bench without CPU seconds
    The prescaler deck printed no CPU time. It now ends with the same ngspice_cpu line as the pump
    and preset decks, and its post script prints cpu_s: 42 CPU-seconds at each temperature
    (signoff sim at commit a3d6408).
+
+Crossings
+---------
+
+Supply bench survey window at ss and 0 °C
+   With wire loads doubled, bands 0 and 1 run 1.68 and 1.95 GHz at vdd/2 at ss, 0.665 V and
+   0 °C, and the supply bench's 1 ns count window held a single clk_out edge, so the bench stopped
+   (run crossings-w2 at commit 51f31b3). A copy with 2.5 ns holds and 2 ns windows ran. The fix,
+   not yet applied, is a window of at least three periods of the slowest band.
+
+Regulator .noise operating point at ss and 0 °C
+   The regulator bench's mid-rail copy found its transient operating point but not the one of
+   the .noise that follows, by any stepping method (run crossings-w2 at commit 51f31b3). Giving
+   the .noise the transient's operating point as .nodeset lines converged at once in a copy of
+   the bench. The fix, not yet applied, is that .nodeset in the bench.
+
+Divider at the ring's top frequency at ss, 105 °C and low passives
+   With rscale and cscale at 0.85, band 7 runs 9.64 GHz at vctrl = 0.50 V at ss, 0.665 V and
+   105 °C, and at the bench's 9.9 GHz the pair P = 3, S = 1 counted 11 input cycles instead of 10
+   (run crossings-w1 at commit 51f31b3). The divider counted right up to 9.8 GHz. The swallow
+   counter's path to mc is the one to speed up. Not yet mended.
+
+Ring drift and regulator headroom at the crossings
+   The ring's mid-rail drift from 0 to 105 °C is 10.41% at ff and 0.665 V, the regulator's
+   pass stack is 7 mV short of saturation at vctrl = 0.50 V at ss and 0 °C, and vreg/vctrl
+   reaches 1.216 at 0 °C (run crossings-w2 at commit 51f31b3). The causes and the proposed mends
+   are in Crossings, Misses. None is applied yet.

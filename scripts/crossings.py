@@ -10,7 +10,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "benches" / "crossings.toml"
-CPU_LINE = re.compile(r"^\s*cpu_s\s*=\s*(\S+)\s*$")
+# the run's pointers to its own log files, which mean nothing in a document
+LOG_POINTER = re.compile(r" \(see /[^)]*\)|; see build/\S+")
 
 
 class TableError(RuntimeError):
@@ -64,27 +65,45 @@ def load_verdicts(path):
     verdicts = {}
     for item in items:
         status = "pending" if item.get("pending") else item["status"]
-        verdicts[item["name"]] = (status, item.get("text", ""))
+        verdicts[item["name"]] = (status, LOG_POINTER.sub("", item.get("text", "")))
     return report.get("verdict", "?"), verdicts
 
 
-def cpu_of(folder):
-    """CPU seconds that a bench printed in one run folder, or None where it printed none."""
+def printed(folder, name):
+    """A figure that a bench printed in one run folder, or None where it printed none."""
+    pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$")
     found = []
-    for name in ("command.log", "post.log"):
-        log = Path(folder) / name
+    for log_name in ("command.log", "post.log"):
+        log = Path(folder) / log_name
         if log.is_file():
             for line in log.read_text(errors="replace").splitlines():
-                match = CPU_LINE.match(line)
+                match = pattern.match(line)
                 if match:
-                    found.append(number(match.group(1), f"{log}: cpu_s"))
+                    found.append(number(match.group(1), f"{log}: {name}"))
     if len(found) > 1:
-        raise TableError(f"{folder}: {len(found)} CPU figures")
+        raise TableError(f"{folder}: {name} printed {len(found)} times")
     return found[0] if found else None
 
 
 def cpu_table(spec_folder, benches, corners):
-    return {bench: {corner: cpu_of(Path(spec_folder) / bench / corner) for corner in corners} for bench in benches}
+    return {bench: {corner: printed(Path(spec_folder) / bench / corner, "cpu_s") for corner in corners}
+            for bench in benches}
+
+
+def fill_from_logs(values, rows, corners, spec_folder):
+    """Figures of rows that the run left out of values.csv, because another crossing gave no
+    value, are read from the bench's own log and marked."""
+    marked = set()
+    for row in rows:
+        seen = values.setdefault(row["name"], {})
+        bench, name = row["figure"].split(".", 1)
+        for corner in corners:
+            if corner not in seen:
+                value = printed(Path(spec_folder) / bench / corner, name)
+                if value is not None:
+                    seen[corner] = value
+                    marked.add((row["name"], corner))
+    return marked
 
 
 def limit_text(row):
@@ -93,8 +112,10 @@ def limit_text(row):
     return " and ".join(words)
 
 
-def cell(value):
-    return "no value" if value is None else f"{value:.4g}"
+def cell(value, marked=False):
+    if value is None:
+        return "no value"
+    return f"{value:.4g} (log)" if marked else f"{value:.4g}"
 
 
 def list_table(header, lines, widths=None):
@@ -108,12 +129,13 @@ def list_table(header, lines, widths=None):
     return "\n".join(out)
 
 
-def row_table(rows, corners, values, verdicts):
+def row_table(rows, corners, values, verdicts, marked=frozenset()):
     lines = []
     for row in rows:
         seen = values.get(row["name"], {})
         status = "stretch" if row.get("stretch") else verdicts.get(row["name"], ("not run", ""))[0]
-        lines.append([row["name"], limit_text(row), *(cell(seen.get(corner)) for corner in corners), status])
+        lines.append([row["name"], limit_text(row),
+                      *(cell(seen.get(corner), (row["name"], corner) in marked) for corner in corners), status])
     return list_table(["Row", "Limit", *corners, "Verdict"], lines)
 
 
@@ -133,10 +155,15 @@ def render(run_folder, config=CONFIG):
     corners, benches, rows = load_config(config)
     values = load_values(run_folder / "spec" / "values.csv")
     verdict, verdicts = load_verdicts(run_folder / "report.json")
+    marked = fill_from_logs(values, rows, corners, run_folder / "spec")
     cpu, total = cpu_rst(cpu_table(run_folder / "spec", benches, corners), corners)
     notes = [f"* {name}: {verdicts[name][1]}" for name in (row["name"] for row in rows)
              if name in verdicts and verdicts[name][0] != "pass"]
-    parts = [f"Run {run_folder.name}, verdict {verdict}.", row_table(rows, corners, values, verdicts),
+    lead = f"Run {run_folder.name}, verdict {verdict}."
+    if marked:
+        lead += (" Figures marked (log) are missing from the run's values.csv, because the row gave no value at"
+                 " another crossing, and were read from the bench's own log.")
+    parts = [lead, row_table(rows, corners, values, verdicts, marked),
              "Rows not passed, as the run reported them:", "\n".join(notes) or "none",
              f"CPU seconds, {total / 60:.1f} CPU-minutes in all:", cpu]
     return "\n\n".join(parts) + "\n"

@@ -59,7 +59,8 @@ pump_settle,hot,0.125,ns,schematic
 
 REPORT = json.dumps({"verdict": "SIGNOFF FAIL", "checks": {"spec": {"items": [
     {"name": "range_high", "status": "fail", "text": "4.25 GHz (at least 5) at hot; 2 values from 4.25 to 7.5, 1 outside"},
-    {"name": "pump_settle", "status": "error", "text": "1 of 2 runs gave no value: at cold"}]}}})
+    {"name": "pump_settle", "status": "error", "text": "1 of 2 runs gave no value: at cold, ngspice exit 0: ['Error'] "
+     "(see /tmp/run/spec/pump/cold/deck.log); see build/signoff/run/spec/pump/cold/post.log"}]}}})
 
 LOGS = {("ring", "cold", "command.log"): "f_high_ghz = 7.5\ncpu_s = 120\n",
         ("ring", "hot", "command.log"): "f_high_ghz = 4.25\ncpu_s = 30.5\n",
@@ -78,7 +79,25 @@ def test_values_land_under_their_own_crossing(tmp_path):
     assert lines[start + 2:start + 5] == ["     - no value", "     - 0.125", "     - error"]
     assert "     - stretch" in lines
     assert "* range_high: 4.25 GHz (at least 5) at hot; 2 values from 4.25 to 7.5, 1 outside" in lines
+    assert "* pump_settle: 1 of 2 runs gave no value: at cold, ngspice exit 0: ['Error']" in lines
     assert "Run " + tmp_path.name + ", verdict SIGNOFF FAIL." in lines
+
+
+def test_figures_missing_from_the_values_come_from_the_logs(tmp_path):
+    values = "row,where,value,unit,netlist\nrange_high,cold,7.5,GHz,schematic\n"
+    config = write_run(tmp_path, values, REPORT, LOGS)
+    lines = crossings.render(tmp_path, config).splitlines()
+    start = lines.index("   * - range_high")
+    assert lines[start + 2:start + 4] == ["     - 7.5", "     - 4.25 (log)"]
+    start = lines.index("   * - pump_settle")
+    assert lines[start + 2:start + 4] == ["     - no value", "     - 0.125 (log)"]
+    assert "read from the bench's own log" in lines[0]
+
+
+def test_figure_printed_twice_fails(tmp_path):
+    write_run(tmp_path, logs={("ring", "cold", "command.log"): "f_high_ghz = 7.5\nf_high_ghz = 7.6\n"})
+    with pytest.raises(crossings.TableError, match="printed 2 times"):
+        crossings.printed(tmp_path / "spec" / "ring" / "cold", "f_high_ghz")
 
 
 def test_cpu_seconds_by_bench_and_crossing(tmp_path):

@@ -1,0 +1,665 @@
+Crossings
+=========
+
+The locked corners pair slow transistors with the low supply, the high temperature and the high
+passives, and fast transistors with the opposite ends. The specification's ranges allow other
+pairings, and each block's shortest bench is run once at four of them, outside CI, with every wire
+load doubled. The crossings are corners of their own in benches/crossings.toml, which neither
+includes nor changes the locked limits, and ``make crossings`` runs them (``signoff run
+benches/crossings.toml -D wire=2 -j 2``, with ``WIRE`` and ``CROSSINGS_CORES`` as options) and
+writes the tables below from the run's report and the benches' logs with scripts/crossings.py.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Transistors
+     - vdd (V)
+     - Temperature (°C)
+     - rscale and cscale
+   * - ss_cold
+     - ss
+     - 0.665
+     - 0
+     - 1.15
+   * - ff_hot_low
+     - ff
+     - 0.665
+     - 105
+     - 0.85
+   * - ss_passives_low
+     - ss
+     - 0.665
+     - 105
+     - 0.85
+   * - ff_passives_high
+     - ff
+     - 0.735
+     - 0
+     - 1.15
+
+Benches and rows
+----------------
+
+The benches are those of signoff/pll.toml, unchanged, and every block is in at least one of them.
+The loop, model and mismatch benches are not run here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Blocks
+   * - ring, supply, regulator, drift
+     - bias, regulator, ring, output_buffer, prescaler
+   * - prescaler
+     - prescaler, swallow_counter, program_counter
+   * - divider
+     - bias, regulator, ring, output_buffer, prescaler, swallow_counter, program_counter
+   * - pump
+     - bias, pfd, charge_pump
+   * - preset
+     - bias, loop_filter, charge_pump
+
+Every row of these benches is judged at every crossing with the limit that the locked limits or
+signoff/pll.toml give it, including the rows that those hold at fewer corners. A crossing fixes its
+own temperature, so the rows that the locked limits take at 0 and 105 °C are taken once, at the
+crossing's temperature. The drift bench still runs 0 and 105 °C itself. regulator_noise is printed
+as a stretch row and gates nothing, because its limit is the regulator's line of the jitter budget
+at tt.
+
+Results with wire loads doubled
+-------------------------------
+
+Schematic figures from run crossings-w2 (``signoff run benches/crossings.toml -D wire=2 -j 2``) on
+the circuits, benches and configuration of commit 51f31b3, verdict SIGNOFF FAIL. A verdict covers
+the four crossings together. Figures marked (log) are missing from the run's values.csv, because the
+row gave no value at another crossing, and were read from the bench's own log.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss_cold
+     - ff_hot_low
+     - ss_passives_low
+     - ff_passives_high
+     - Verdict
+   * - range_low
+     - at most 2.5 GHz
+     - 0.6712
+     - 1.869
+     - 1.274
+     - 0.9181
+     - pass
+   * - range_high
+     - at least 5 GHz
+     - 7.486
+     - 10.02
+     - 9.327
+     - 7.776
+     - pass
+   * - band_overlap
+     - at least 10 %
+     - 92.92
+     - 89.79
+     - 92.83
+     - 90.88
+     - pass
+   * - supply_step
+     - at most 0.1 %
+     - no value
+     - 0.05337 (log)
+     - 0.02184 (log)
+     - 0.009688 (log)
+     - error
+   * - prescaler_div
+     - at most 0 periods
+     - 0
+     - 0
+     - 0
+     - 0
+     - pass
+   * - prescaler_judged
+     - at least 48 periods
+     - 68
+     - 70
+     - 68
+     - 68
+     - pass
+   * - pump_code_error
+     - at most 5 %
+     - 2.958
+     - 3.243
+     - 3.136
+     - 2.923
+     - pass
+   * - pump_settle
+     - at most 5 ns
+     - 0.1065
+     - 0.08836
+     - 0.1073
+     - 0.08239
+     - pass
+   * - pump_mismatch
+     - at most 5 %
+     - 0.3159
+     - 0.428
+     - 0.4009
+     - 0.3143
+     - pass
+   * - pfd_overlap_low
+     - at least 30 ps
+     - 67.47
+     - 53.78
+     - 71.97
+     - 43.83
+     - pass
+   * - pfd_overlap_high
+     - at most 80 ps
+     - 67.52
+     - 53.78
+     - 71.98
+     - 43.84
+     - pass
+   * - preset_residual
+     - at most 5 mV
+     - 0.52
+     - 0.91
+     - 0.74
+     - 0.77
+     - pass
+   * - preset_cal_low_residual
+     - at most 5 mV
+     - 0.69
+     - 1.08
+     - 0.87
+     - 0.95
+     - pass
+   * - preset_cal_low_step
+     - at least -60 mV and at most -40 mV
+     - -46.8
+     - -47
+     - -44.8
+     - -53.7
+     - pass
+   * - divider_errors
+     - at most 0 periods
+     - 0
+     - 0
+     - 0
+     - 0
+     - pass
+   * - divider_judged
+     - at least 44 periods
+     - 44
+     - 44
+     - 44
+     - 44
+     - pass
+   * - divider_judged_top
+     - at least 11 periods
+     - 11
+     - 11
+     - 11
+     - 11
+     - pass
+   * - divider_pairs
+     - at least 11 pairs
+     - 11
+     - 11
+     - 11
+     - 11
+     - pass
+   * - supply_fast_step
+     - at most 10 ps
+     - no value
+     - 12.23 (log)
+     - 10.43 (log)
+     - 7.22 (log)
+     - error
+   * - regulator_gain_low
+     - at least 1
+     - no value
+     - 1.038 (log)
+     - 1.018 (log)
+     - 1.173 (log)
+     - error
+   * - regulator_gain_high
+     - at most 1.2
+     - no value
+     - 1.075 (log)
+     - 1.066 (log)
+     - 1.216 (log)
+     - error
+   * - regulator_saturation
+     - at least 0 mV
+     - no value
+     - 13 (log)
+     - 9.7 (log)
+     - 64.8 (log)
+     - error
+   * - regulator_rejection
+     - at least 40 dB
+     - no value
+     - 38 (log)
+     - 42 (log)
+     - 47.5 (log)
+     - error
+   * - regulator_noise
+     - at most 3.4 nV/rtHz
+     - no value
+     - 3.692 (log)
+     - 3.795 (log)
+     - 3.216 (log)
+     - stretch
+   * - ring_drift
+     - at most 10 %
+     - 9.916
+     - 10.41
+     - 7.783
+     - 9.484
+     - fail
+
+Misses
+------
+
+Every block works at every crossing with wire loads doubled, and the prescaler, divider, pump and
+preset meet all their rows there. The ring covers 2.5 to 5.0 GHz with at least 89.2% band overlap at
+both wire settings. The ring, the regulator and the supply path miss rows, the divider misses one
+with wire loads at 1, and two benches stop before their figures at ss_cold. The misses below were
+analysed, and no circuit or bench was changed for them. Where a figure comes from a modified copy of
+a bench, the copy was run with ``signoff sim`` at the same crossing and wire setting, and was not
+committed.
+
+Ring drift at ff_hot_low
+   The ring's mid-rail frequency rises 10.41% from 0 to 105 °C in band 0 (3.005 to 3.318 GHz) and
+   9.50% in band 7, against 10% (10.42% with wire loads at 1). The other crossings give 9.92%
+   (ss_cold), 7.78% (ss_passives_low) and 9.46% (ff_passives_high). At 0.665 V the fast ring sits
+   nearest its threshold, where its own rise with temperature is steepest, and the regulator's
+   offset slope (about −0.37 mV/°C at fb) no longer cancels enough of it. With K near 2.7 per volt
+   at mid-rail in band 0, about 3.3 mV more offset over 105 °C would take the drift below 9.5%. That
+   is a current-density ratio of the unequal input pair raised from 160 to about 210 (the rvt device
+   from 30720 to about 40000 fins). This estimate was not simulated. It lowers vreg/vctrl at 105 °C
+   by about 0.5%, which regulator_gain_low (1.018 at ss_passives_low) can take.
+
+Divider at the ring's top frequency at ss_passives_low, wire loads at 1
+   Band 7 runs 9.64 GHz at vctrl = 0.50 V, so the divider bench runs 9.9 GHz, and the pair P = 3, S
+   = 1 counts 11 input cycles in its period instead of 10 (one wrong period of 44, divider_errors
+   and divider_pairs). The count is one divide-by-4 too many, so the swallow counter's mode control
+   reached the prescaler late. With wire loads doubled band 7 runs 9.32 GHz, the bench runs 9.6 GHz
+   and every period is right. A copy of the bench that runs only the divider at chosen frequencies
+   found every period right at 9.6, 9.7 and 9.8 GHz and the same wrong period at 10.2 GHz, so the
+   divider has about 1.6% above the ring's top where the row asks for 2% and the rounding. The path
+   from q through the swallow counter's count flip-flops (one fin) to mc must settle within two
+   input periods. Two fins in that path, or a band 7 that stops lower when the passives are low,
+   would mend it. Neither is simulated.
+
+Regulator noise operating point at ss_cold
+   The regulator bench stopped at its mid-rail copy, at both wire settings. The transient's
+   operating point of that deck converged with source stepping, after gmin stepping failed, but the
+   operating point of the following .noise failed with every method ('Transient op failed, timestep
+   too small' in its log), and no figure was printed. The transient itself ran, with vreg at 0.4103
+   V for vctrl = 0.35 V. A copy of the bench that first runs the copy's transient operating point
+   and gives it to the .noise deck as .nodeset lines converged at once. Its figures at ss_cold are:
+   vreg/vctrl 1.167 to 1.215, saturation margin −7.0 mV at vctrl = 0.50 V, rejection 41.5 dB at 1
+   MHz, noise 3.38 nV/√Hz. The mend is that .nodeset in benches/regulator.py.
+
+Regulator headroom and gain at 0 °C
+   With the bench mended, the regulator misses two rows at ss_cold. At vctrl = 0.50 V vreg reaches
+   0.583 V, which leaves 82 mV across the pass stack at a ring current of 0.77 mA, 7 mV short of
+   saturation (regulator_saturation). At vctrl = 0.20 V vreg/vctrl is 1.215 at ss_cold and 1.216 at
+   ff_passives_high (regulator_gain_high, limit 1.2), because the input pair's offset, which falls
+   with temperature by design, puts fb about 7 mV above vctrl at 0 °C. Over the four crossings the
+   ratio spans 1.018 to 1.216, nearly all of the window of 1.0 to 1.2, so the divider ratio alone
+   has about 0.5% to spare: G = 1 + rtop/rbottom lowered from 1.175 to 1.160 (rtop 150 to 137 Ω)
+   would put the range at 1.005 to 1.200 and give the pass stack about 8 mV more at ss_cold. That is
+   not simulated. A pass stack with more fins in its upper half gives the saturation margin without
+   moving the gain.
+
+Regulator rejection at ff_hot_low
+   Rejection at 1 MHz is 38.0 dB at vctrl = 0.20 V (38.1 dB at DC), against 40 dB, at both wire
+   settings. At 0.35 and 0.50 V it is 52.3 and 51.6 dB. This is the same cause as the open row at ss
+   in the locked run (39.7 dB at 0.20 V): the unequal input pair costs loop gain at the bottom of
+   the window, where its current density is lowest. The 2.5 GHz level locks at 0.254 V at this
+   crossing.
+
+Supply bench survey at ss_cold
+   The supply bench counts clk_out over the last 1 ns of each 1.5 ns band hold at vdd/2. At ss_cold
+   bands 0 and 1 run 1.68 and 1.95 GHz there (periods 0.60 and 0.51 ns), so the window can hold a
+   single rising edge, and the bench stopped ('1 edges between 4e-09 and 5e-09 s'). A copy with 2.5
+   ns holds and 2 ns windows ran, and gave a settled shift of 0.0115% (supply_step, limit 0.1%) and
+   a fast-step error of 12.59 ps (supply_fast_step), the 2.5 GHz point in band 3 at 0.321 V. The
+   mend is a count window of at least three periods of the slowest band at vdd/2.
+
+Fast supply step
+   supply_fast_step is 12.23 ps at ff_hot_low (2.5 GHz point), 10.43 ps at ss_passives_low and 12.59
+   ps at ss_cold (from the modified copy), against 10 ps, and 7.22 ps at ff_passives_high. With wire
+   loads at 1 it is 12.83, 12.23, 10.39 and 6.83 ps. The row is already open at the locked corners
+   after three recorded attempts (13.5 ps at ss).
+
+The stretch row regulator_noise reads 3.69 nV/√Hz at ff_hot_low, 3.80 at ss_passives_low, 3.22 at
+ff_passives_high and 3.38 at ss_cold (modified copy), against the tt line of 3.4. At ss_cold the
+pump bench prints an offset of 5.36 ps and dead_zone_ok = 0, because both of its ±5 ps skews fall on
+one side of that offset. This is not a dead zone: the up/down overlap is 67.5 ps there.
+
+Results with wire loads at 1
+----------------------------
+
+Schematic figures from run crossings-w1 (``make crossings WIRE=1``) on the circuits, benches and
+configuration of commit 51f31b3, verdict SIGNOFF FAIL. At ss_cold the supply bench's survey found
+two edges in every window here, and the regulator bench stopped as with wire loads doubled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss_cold
+     - ff_hot_low
+     - ss_passives_low
+     - ff_passives_high
+     - Verdict
+   * - range_low
+     - at most 2.5 GHz
+     - 0.6757
+     - 1.884
+     - 1.285
+     - 0.9241
+     - pass
+   * - range_high
+     - at least 5 GHz
+     - 7.751
+     - 10.33
+     - 9.652
+     - 8.02
+     - pass
+   * - band_overlap
+     - at least 10 %
+     - 92.57
+     - 89.23
+     - 92.43
+     - 90.43
+     - pass
+   * - supply_step
+     - at most 0.1 %
+     - 0.01158
+     - 0.05669
+     - 0.02404
+     - 0.01003
+     - pass
+   * - prescaler_div
+     - at most 0 periods
+     - 0
+     - 0
+     - 0
+     - 0
+     - pass
+   * - prescaler_judged
+     - at least 48 periods
+     - 68
+     - 67
+     - 67
+     - 67
+     - pass
+   * - pump_code_error
+     - at most 5 %
+     - 2.959
+     - 3.243
+     - 3.136
+     - 2.923
+     - pass
+   * - pump_settle
+     - at most 5 ns
+     - 0.09389
+     - 0.08276
+     - 0.09716
+     - 0.07556
+     - pass
+   * - pump_mismatch
+     - at most 5 %
+     - 0.3159
+     - 0.4253
+     - 0.399
+     - 0.312
+     - pass
+   * - pfd_overlap_low
+     - at least 30 ps
+     - 60.28
+     - 49.76
+     - 66.58
+     - 40.43
+     - pass
+   * - pfd_overlap_high
+     - at most 80 ps
+     - 60.34
+     - 49.76
+     - 66.58
+     - 40.44
+     - pass
+   * - preset_residual
+     - at most 5 mV
+     - 0.52
+     - 0.91
+     - 0.74
+     - 0.74
+     - pass
+   * - preset_cal_low_residual
+     - at most 5 mV
+     - 0.68
+     - 1.09
+     - 0.87
+     - 0.97
+     - pass
+   * - preset_cal_low_step
+     - at least -60 mV and at most -40 mV
+     - -46.8
+     - -47
+     - -44.8
+     - -53.7
+     - pass
+   * - divider_errors
+     - at most 0 periods
+     - 0
+     - 0
+     - 1
+     - 0
+     - fail
+   * - divider_judged
+     - at least 44 periods
+     - 44
+     - 44
+     - 44
+     - 44
+     - pass
+   * - divider_judged_top
+     - at least 11 periods
+     - 11
+     - 11
+     - 11
+     - 11
+     - pass
+   * - divider_pairs
+     - at least 11 pairs
+     - 11
+     - 11
+     - 10
+     - 11
+     - fail
+   * - supply_fast_step
+     - at most 10 ps
+     - 12.83
+     - 12.23
+     - 10.39
+     - 6.833
+     - fail
+   * - regulator_gain_low
+     - at least 1
+     - no value
+     - 1.038 (log)
+     - 1.018 (log)
+     - 1.173 (log)
+     - error
+   * - regulator_gain_high
+     - at most 1.2
+     - no value
+     - 1.075 (log)
+     - 1.066 (log)
+     - 1.216 (log)
+     - error
+   * - regulator_saturation
+     - at least 0 mV
+     - no value
+     - 13 (log)
+     - 9.7 (log)
+     - 64.8 (log)
+     - error
+   * - regulator_rejection
+     - at least 40 dB
+     - no value
+     - 38 (log)
+     - 42.1 (log)
+     - 47.5 (log)
+     - error
+   * - regulator_noise
+     - at most 3.4 nV/rtHz
+     - no value
+     - 3.692 (log)
+     - 3.795 (log)
+     - 3.216 (log)
+     - stretch
+   * - ring_drift
+     - at most 10 %
+     - 9.927
+     - 10.42
+     - 7.787
+     - 9.471
+     - fail
+
+CPU time
+--------
+
+Each run took about 46 CPU-minutes on two cores, about 25 minutes of wall time on a shared machine.
+The ring bench is the dearest at about 3.5 CPU-minutes a crossing. The CPU seconds that each bench
+printed are below. The regulator bench at ss_cold, and the supply bench at ss_cold with wire
+loads doubled, stopped before printing theirs, and the totals leave those runs out.
+
+With wire loads doubled (run crossings-w2, 45.9 CPU-minutes):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ss_cold
+     - ff_hot_low
+     - ss_passives_low
+     - ff_passives_high
+   * - ring
+     - 219.3
+     - 202.1
+     - 198.2
+     - 218.1
+   * - prescaler
+     - 43.4
+     - 49.98
+     - 52.51
+     - 46.87
+   * - divider
+     - 118.4
+     - 130.8
+     - 109.3
+     - 128.9
+   * - supply
+     - no value
+     - 142.1
+     - 137.3
+     - 112.5
+   * - pump
+     - 71.06
+     - 60.26
+     - 53.15
+     - 60.07
+   * - preset
+     - 43.53
+     - 36.15
+     - 37.73
+     - 46.27
+   * - regulator
+     - no value
+     - 72.77
+     - 69.75
+     - 70.94
+   * - drift
+     - 49.07
+     - 56.79
+     - 52.69
+     - 62.12
+   * - total
+     - 545
+     - 751
+     - 711
+     - 746
+
+With wire loads at 1 (run crossings-w1, 46.0 CPU-minutes):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ss_cold
+     - ff_hot_low
+     - ss_passives_low
+     - ff_passives_high
+   * - ring
+     - 205.1
+     - 192.7
+     - 188.9
+     - 194.8
+   * - prescaler
+     - 52.21
+     - 55.53
+     - 58.59
+     - 62.12
+   * - divider
+     - 122.2
+     - 135.2
+     - 129.4
+     - 139.8
+   * - supply
+     - 99.88
+     - 94.55
+     - 98.05
+     - 109.8
+   * - pump
+     - 83.34
+     - 78.22
+     - 55.78
+     - 64.64
+   * - preset
+     - 38.49
+     - 28.52
+     - 30.02
+     - 38.86
+   * - regulator
+     - no value
+     - 63.83
+     - 60.24
+     - 74.86
+   * - drift
+     - 52.42
+     - 55.61
+     - 49.72
+     - 49.63
+   * - total
+     - 654
+     - 704
+     - 671
+     - 735
+
+Not run
+-------
+
+The loop, model, loop_low and mismatch benches were not run at the crossings, so the loop's rows
+(bandwidth, phase margin, jitter, relock, calibration coverage, lock and agreement) are judged at
+the locked corners only. The modified copies of the supply, regulator and divider benches named
+above were run once each at one crossing and are not part of the configuration.
