@@ -73,7 +73,9 @@ Results with wire loads doubled
 Schematic figures from run crossings-w2 (``signoff run benches/crossings.toml -D wire=2 -j 2``) on
 the circuits, benches and configuration of commit 51f31b3, verdict SIGNOFF FAIL. A verdict covers
 the four crossings together. Figures marked (log) are missing from the run's values.csv, because the
-row gave no value at another crossing, and were read from the bench's own log.
+row gave no value at another crossing, and were read from the bench's own log. The same run repeated
+with the misses listed as open rows (``make crossings`` at commit 3f3014f) printed the same figures,
+and its verdict was SIGNOFF OPEN. The Verdict column is that of the first run.
 
 .. list-table::
    :header-rows: 1
@@ -539,7 +541,7 @@ two edges in every window here, and the regulator bench stopped as with wire loa
 CPU time
 --------
 
-Each run took about 46 CPU-minutes on two cores, about 25 minutes of wall time on a shared machine.
+Each run took 43 to 46 CPU-minutes on two cores, about 25 minutes of wall time on a shared machine.
 The ring bench is the dearest at about 3.5 CPU-minutes a crossing. The CPU seconds that each bench
 printed are below. The regulator bench at ss_cold, and the supply bench at ss_cold with wire
 loads doubled, stopped before printing theirs, and the totals leave those runs out.
