@@ -91,3 +91,16 @@ mismatch-seeds: requirements
 	for temp in $(TEMPS); do \
 		$(PYTHON) benches/mismatch.py --corner $(CORNER) --temp $$temp --wire $(WIRE) --seeds $(SEEDS) --part $(PART) $(MISMATCH_FLAGS) || exit 1; \
 	done
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI; every wire
+# load doubled unless WIRE is given, and two ngspice runs at a time
+.PHONY: crossings
+crossings: WIRE = 2
+CROSSINGS_CORES ?= 2
+
+# the tables are written even when a row fails, and the target fails if either step does
+crossings: requirements
+	signoff run benches/crossings.toml -D wire=$(WIRE) -j $(CROSSINGS_CORES); status=$$?; \
+	$(PYTHON) scripts/crossings.py build/signoff/crossings-w$(WIRE) > build/signoff/crossings-w$(WIRE)/tables.rst \
+	  || status=$$(( status ? status : 1 )); \
+	echo "tables for doc/crossings.rst: build/signoff/crossings-w$(WIRE)/tables.rst"; exit $$status
