@@ -3,11 +3,15 @@
 set -u
 config=${1:-signoff/pll.toml}
 wires=${WIRES:-1 2}
+# the runs share the cores, so that neither oversubscribes them
+count=$(echo $wires | wc -w)
+jobs=${JOBS:-$(( $(nproc) / count ))}
+[ "$jobs" -ge 1 ] || jobs=1
 mkdir -p build
 
 for wire in $wires; do
   rm -f "build/pll-w$wire.status"
-  ( signoff run "$config" -D wire="$wire" 2>&1; echo $? > "build/pll-w$wire.status" ) \
+  ( signoff run "$config" -D wire="$wire" -j "$jobs" 2>&1; echo $? > "build/pll-w$wire.status" ) \
     | tee "build/pll-w$wire.log" | sed -u "s/^/pll-w$wire: /" &
 done
 wait
