@@ -18,7 +18,7 @@ SHIFT_PCT = 5.0
 
 # the shifts that the datasheet must explain: band table, K at the lock points, loop dynamics, power
 SHIFTED = {"ring": re.compile(r"^(f_(low|high|mid_b\d)_ghz|k_mid_b\d)$"),
-           "model": re.compile(r"^(bw_m(in|ax)_mhz|pm_min_deg|jitter_\w+_ps|relock_ns|k_10_per_v)$"),
+           "model": re.compile(r"^(bw_m(in|ax)_mhz|pm_min_deg|(supply_)?jitter_\w+_ps|relock_ns|k_10_per_v)$"),
            "loop": re.compile(r"^(k_lock_per_v|lock_ns|power_mw)$"),
            "loop_low": re.compile(r"^k_lock_per_v$")}
 

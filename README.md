@@ -98,6 +98,9 @@ The closed loop on transistors locks at every corner from a 100 ps phase step at
 | `make noise` | The device-noise estimate at ss, levels 0 and 10, outside the sign-off run. |
 | `make acquire-tt`, `make acquire-ss-hot` | The transistor loop from the switch-over's preset at level 10 for 600 ns, beside the model (about 30 CPU-minutes each). |
 | `make supply-sine` | A 10 mV, 1 MHz supply sine on transistors at ss, at the 5.0 GHz lock point. |
+| `make mismatch-seeds` | More mismatch seeds than CI runs (SEEDS=9-40 by default), at ss, 0 and 105 °C. |
+| `make crossings` | Each block's shortest bench at the crossings of the specification's ranges, with wire loads doubled (WIRE=2), outside CI. |
+| `make datasheet`, `make plots` | The datasheet's measured tables (doc/measured.rst) and plots from the two runs in build/signoff, naming COMMIT. |
 
 The project needs `signoff`, the sign-off tool installed on this machine, along with ngspice 45, the
 ASAP7 kit under `$PDK_ROOT`, Icarus Verilog 13 and Yosys. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN
