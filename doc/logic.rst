@@ -265,8 +265,11 @@ search model on those counts.
    * - table_shifted_down_1pct, table_shifted_up_2pct
      - band table −1% and +2%: every level covered, levels 0 and 10 lock
    * - level0_fast_hot
-     - ff and 105 °C table: level 0 predicted and locked below vmid, its code from the count at vcal
-       below
+     - ff and 105 °C table: level 0 predicted and locked below vmid, its code from the slope at the
+       predicted lock point, steeper than the secant below vmid
+   * - seeded_tables
+     - four band tables drawn from a fixed seed (base, band ratio and the shape of K): the counts,
+       and every level's band, code and coverage equal the band search model's
    * - pump_code_worst_error
      - K of 3.80 per volt, on the edge between codes 3 and 4: Icp·K within 15% of its design value
        for every count error of one edge at vmid and both vcal levels
@@ -320,6 +323,7 @@ than linearly toward 0.2 V, and the model rows bandwidth_low and bandwidth_high 
 be judged.
 
 The design synthesises with `yosys -p "read_slang rtl/pll_ctrl.sv; synth -top pll_ctrl"` (6 225
-generic cells). `make logic-netlist` runs the same 14 cases and the reset test on that generic
-netlist, outside CI. At commit 4509329 it gave 0 failed checks and 0 unknown output bits in 270
-CPU-seconds. No netlist from the OpenROAD flow has been simulated.
+generic cells at commit 4509329). `make logic-netlist` runs the same cases and the reset test on
+that generic netlist, outside CI. At commit 4509329, with 14 cases and the search rule of that
+commit, it gave 0 failed checks and 0 unknown output bits in 270 CPU-seconds; it has not been run
+on the present rule. No netlist from the OpenROAD flow has been simulated.

@@ -17,7 +17,7 @@ HERE = Path(__file__).resolve().parent
 RTL = ROOT / "rtl" / "pll_ctrl.sv"
 CASES = ("startup_every_level", "uncovered_level", "switch_16_20", "illegal_writes", "fast_clock_request",
          "exact_reference_edges", "highest_rate", "table_shifted_down_1pct", "table_shifted_up_2pct",
-         "level0_fast_hot", "pump_code_worst_error", "loss_of_lock", "reset_mid_switch", "stuck_band_decode")
+         "level0_fast_hot", "seeded_tables", "pump_code_worst_error", "loss_of_lock", "reset_mid_switch", "stuck_band_decode")
 
 
 class BenchError(RuntimeError):

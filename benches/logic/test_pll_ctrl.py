@@ -295,6 +295,32 @@ async def level0_fast_hot(dut):
     finish(bench)
 
 
+RANDOM_TABLES_SEED = 20261222
+
+
+@cocotb.test()
+async def seeded_tables(dut):
+    """Four band tables drawn from a fixed seed: every level's band, code and coverage as the model gives them."""
+    import random
+    draw = random.Random(RANDOM_TABLES_SEED)
+    ledger = Ledger("seeded_tables")
+    for index in range(4):
+        table = plant.BandTable(base_hz=draw.uniform(1.6e9, 3.4e9), ratio=draw.uniform(1.12, 1.2),
+                                floor_per_v=draw.uniform(1.2, 4.0), steep_per_v=draw.uniform(0.0, 20.0),
+                                scale_v=draw.uniform(0.04, 0.09))
+        bench = Bench(dut, loop_on(table), ledger)
+        counts = [[search.count(table.frequency(band, table.vmid + offset)) for band in range(8)]
+                  for offset in (0.0, plant.CAL_STEP_V, -plant.CAL_STEP_V)]
+        accepted = [choice.level for choice in search.search(*counts) if choice.accepted]
+        level = min(accepted, key=lambda item: abs(item - 5)) if accepted else 5
+        await start_and_lock(bench, level, label=f"table {index} start-up")
+        bench.check_counts(table, label=f"table {index}")
+        bench.check_choices(label=f"table {index}")
+        if index < 3:
+            bench.stop()
+    finish(bench)
+
+
 @cocotb.test()
 async def pump_code_worst_error(dut):
     """K of 3.80 per volt, on the edge between codes 3 and 4: Icp K within 15% even with the worst count error."""
