@@ -307,3 +307,42 @@ phase-domain model on the same run's block benches.
      - Every bench prints its CPU seconds. The whole run took about 149 CPU-minutes (run pll-w1 at
        commit e8588a4, .ci/run on a clean clone): loop 42, loop_low 28, ring 24, model 24 and
        divider 13, against lines of 24, 12, 8, 15 and 12. The budget is missed.
+
+Run with every wire load doubled
+--------------------------------
+
+ASAP7 has no analog layout here, so a second sign-off run with every wire load doubled (run
+pll-w2, 0.3 fF on every net inside a block and 2 fF on every net between blocks) stands in for a
+drawn layout, beside the run with the estimated loads (pll-w1). Its first pass, at commit 7a18507,
+was stopped once its model bench had shown the first case below. The cases are kept with the same
+columns; figures marked model come from the phase-domain model on the same run's block benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - W-1
+     - serious
+     - bandwidth_high reached 16.60 MHz at ff (limit 15) with a phase margin of 57.4°: level 0
+       calibrated at 105 °C and run at 0 °C locked 79 mV below vmid at K = 4.91 per volt with a
+       code chosen for the secant 25 mV below vmid (model, run pll-w2 at commit 7a18507).
+     - The pump code comes from the slope at the predicted lock point, linear in vctrl through
+       the secants on both sides of vmid, in the band search model and pll_ctrl alike.
+     - Bench model, rows bandwidth_low, bandwidth_high and phase_margin at both wire settings:
+       7.71 to 12.37 MHz and at least 59.5° at wire = 1, 7.74 to 12.22 MHz and at least 59.3° at
+       wire = 2 (model, runs pll-w1 and pll-w2 at commit a7d6c15). Bench logic, cases
+       level0_fast_hot and seeded_tables.
+   * - W-2
+     - serious
+     - Level 0 at ff for a calibration at 105 °C stayed uncovered at both wire settings, open after
+       three attempts on calibration_coverage: the secant put its lock point beyond the acceptance.
+     - The lock point is estimated twice, the second time with the slope half-way to the first
+       estimate, which is the mean slope over the span for a slope linear in vctrl.
+     - Bench model at each corner and at 0 and 105 °C, row calibration_coverage: no level uncovered
+       at either wire setting (model, runs pll-w1 and pll-w2 at commit a7d6c15). Bench logic, case
+       seeded_tables.
