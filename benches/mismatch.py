@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-from loop import BenchError, LoopBench, bits, coverage_run, pwl  # noqa: E402
+from loop import BenchError, LoopBench, bits, coverage_run, pfd_drivers, pwl  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from mismatch_netlist import SIGMA_V, NetlistError, expand  # noqa: E402
 
@@ -88,17 +88,7 @@ vdd vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
 
 * reference and divider edges through two inverters each
-vrefsrc refsrc 0 %(reference)s
-vdivsrc divsrc 0 %(divider)s
-Nrd1p refa refsrc vdrv vdrv pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7
-Nrd1n refa refsrc 0 0 nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7
-Nrd2p ref refa vdrv vdrv pmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=2.86e-7 pdej=2.86e-7
-Nrd2n ref refa 0 0 nmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=2.86e-7 pdej=2.86e-7
-Ndd1p diva divsrc vdrv vdrv pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7
-Ndd1n diva divsrc 0 0 nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7
-Ndd2p div diva vdrv vdrv pmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=2.86e-7 pdej=2.86e-7
-Ndd2n div diva 0 0 nmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=2.86e-7 pdej=2.86e-7
-
+%(drivers)s
 * en held high through the controller's output stage
 vensrc ensrc 0 {vdd}
 Ned1p ena ensrc vdrv vdrv pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
@@ -264,7 +254,7 @@ def pump_body(vdd, vctrl):
     code = bits(PUMP_CODE, 3)
     reference = (f"pulse(0 {{vdd}} {FIRST_EDGE:.6g} {EDGE:.6g} {EDGE:.6g} "
                  f"{REFERENCE_PERIOD / 2 - EDGE:.6g} {REFERENCE_PERIOD:.6g})")
-    return PUMP_BODY % {"reference": reference, "divider": divider_source(SKEWS, vdd), "vctrl": f"{vctrl:.6g}",
+    return PUMP_BODY % {"drivers": pfd_drivers(reference, divider_source(SKEWS, vdd)), "vctrl": f"{vctrl:.6g}",
                         "icp2": f"{code[0] * vdd:.6g}", "icp1": f"{code[1] * vdd:.6g}",
                         "icp0": f"{code[2] * vdd:.6g}"}
 

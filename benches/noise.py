@@ -13,7 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import MeasureError, crossings, frequency, load_columns  # noqa: E402
-from loop import REFERENCE_HZ, BenchError, LoopBench, bits, choose_icp  # noqa: E402
+from loop import REFERENCE_HZ, BenchError, LoopBench, bits, choose_icp, pfd_drivers  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["bias", "pfd", "charge_pump", "loop_filter", "regulator", "ring", "output_buffer", "prescaler",
@@ -507,17 +507,8 @@ def pfd_overlap(bench, name, vctrl, icp_code):
     period = 1 / REFERENCE_HZ
     body = f"""\
 vdrv vdrv 0 {{vdd}}
-vrefsrc refsrc 0 pulse(0 {vdd:.6g} 1n 20p 20p {period / 2 - 20e-12:.6e} {period:.6e})
-vdivsrc divsrc 0 pulse(0 {vdd:.6g} 1n 20p 20p {DIVIDER_PULSE:.6e} {period:.6e})
-Nrd1p refa refsrc vdrv vdrv pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7
-Nrd1n refa refsrc 0 0 nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7
-Nrd2p ref refa vdrv vdrv pmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=2.86e-7 pdej=2.86e-7
-Nrd2n ref refa 0 0 nmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=2.86e-7 pdej=2.86e-7
-Ndd1p diva divsrc vdrv vdrv pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7
-Ndd1n diva divsrc 0 0 nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7
-Ndd2p div diva vdrv vdrv pmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=2.86e-7 pdej=2.86e-7
-Ndd2n div diva 0 0 nmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=2.86e-7 pdej=2.86e-7
-vdd vdd 0 {{vdd}}
+{pfd_drivers(f"pulse(0 {vdd:.6g} 1n 20p 20p {period / 2 - 20e-12:.6e} {period:.6e})",
+             f"pulse(0 {vdd:.6g} 1n 20p 20p {DIVIDER_PULSE:.6e} {period:.6e})")}vdd vdd 0 {{vdd}}
 ven en 0 {{vdd}}
 {pump_controls(vdd, icp_code)}
 vhold vctrl 0 {vctrl:.6g}

@@ -3,16 +3,11 @@ import pytest
 
 import divider
 from measure import MeasureError
+from wrdata_files import write_wrdata
 
 SUPPLY = 0.7
 
 
-def write_wrdata(path, columns):
-    names = list(columns)
-    data = np.column_stack([np.asarray(columns[name], dtype=float) for name in names])
-    lines = ["".join(f" {name:<17}" for name in names)]
-    lines += ["".join(f" {value: .10e}" for value in row) for row in data]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def edges_for(pairs, frequency, counts=None, tail=2):

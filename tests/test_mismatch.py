@@ -10,6 +10,7 @@ import mismatch
 import mismatch_netlist
 from measure import MeasureError
 from mismatch_netlist import NetlistError, draw, expand, read_cells
+from wrdata_files import write_wrdata
 
 CELLS = """\
 .subckt flop vdd vss d clk q
@@ -220,12 +221,6 @@ def test_an_empty_window_fails():
         mismatch.prescaler_errors(clock, output_edges(clock, [4] * 30), 4, 5e-9, 5.5e-9)
 
 
-def write_wrdata(path, columns):
-    names = list(columns)
-    data = np.column_stack([np.asarray(columns[name], dtype=float) for name in names])
-    lines = ["".join(f" {name:<17}" for name in names)]
-    lines += ["".join(f" {value: .10e}" for value in row) for row in data]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def square(time, rises, width, high, edge=20e-12):

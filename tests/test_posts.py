@@ -13,19 +13,13 @@ import prescaler_post
 import regulator_post
 import ring_post
 from measure import MeasureError, load_wrdata
+from wrdata_files import write_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 
 
 # waveform files
 
-def write_wrdata(path, columns):
-    """A file as ngspice's wrdata leaves it with wr_singlescale and wr_vecnames."""
-    names = list(columns)
-    data = np.column_stack([np.asarray(columns[name], dtype=float) for name in names])
-    lines = ["".join(f" {name:<17}" for name in names)]
-    lines += ["".join(f" {value: .10e}" for value in row) for row in data]
-    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def grid(stop, step):
