@@ -322,8 +322,9 @@ below vmid alone, the rule before). The remaining error comes from a table whose
 than linearly toward 0.2 V, and the model rows bandwidth_low and bandwidth_high are where it must
 be judged.
 
-The design synthesises with `yosys -p "read_slang rtl/pll_ctrl.sv; synth -top pll_ctrl"` (6 225
-generic cells at commit 4509329). `make logic-netlist` runs the same cases and the reset test on
-that generic netlist, outside CI. At commit 4509329, with 14 cases and the search rule of that
-commit, it gave 0 failed checks and 0 unknown output bits in 270 CPU-seconds; it has not been run
-on the present rule. No netlist from the OpenROAD flow has been simulated.
+The design synthesises with `yosys -p "read_slang rtl/pll_ctrl.sv; synth -top pll_ctrl"` into
+9 196 generic cells, against 6 225 before the lock-point rule, whose one 20 by 17 bit multiplier
+serves both slope products. `make logic-netlist` runs the same cases and the reset test on that
+generic netlist, outside CI. At commit 5cf6e05, with the lock-point rule but two multipliers, it
+gave 0 failed checks in 15 cases and 0 unknown output bits in 528.5 CPU-seconds. No netlist from
+the OpenROAD flow has been simulated.

@@ -266,12 +266,15 @@ module pll_ctrl (
   logic signed [33:0] offset_distance;
   logic signed [33:0] best_distance;
   logic signed [32:0] guess;
-  logic signed [32:0] half_guess;
+  logic signed [16:0] half_guess;
   logic signed [19:0] band_span;
   logic signed [21:0] mean_slope;
   logic signed [21:0] mean_divisor;
   logic signed [19:0] slope_span;
-  logic signed [32:0] lock_place;
+  logic signed [16:0] lock_place;
+  logic signed [19:0] product_span;
+  logic signed [16:0] product_place;
+  logic signed [36:0] product;
   logic [2:0] code;
   logic accepted;
   logic [15:0] target_entry;
@@ -295,14 +298,20 @@ module pll_ctrl (
   // second estimate: the slope half-way to the first, bounded as in the band search model
   assign guess = offset_next > GUESS_LIMIT_Q ? GUESS_LIMIT_Q
                  : offset_next < -GUESS_LIMIT_Q ? -GUESS_LIMIT_Q : offset_next;
-  assign half_guess = (guess >>> 1) + HALF_STEP_Q;
+  assign half_guess = 17'((guess >>> 1) + HALF_STEP_Q);
   assign band_span = 20'(slope_high[calc_band]) - 20'(slope_low[calc_band]);
   assign mean_slope = 22'(slope_low[calc_band]) + 22'(divide_quotient);
   assign mean_divisor = mean_slope > SLOPE_LIMIT ? SLOPE_LIMIT : mean_slope;
 
   // the slope at the lock point, linear in vctrl through the secants at 25 mV either side of vmid
   assign slope_span = 20'(slope_high[best_band]) - 20'(slope_low[best_band]);
-  assign lock_place = best_offset + HALF_STEP_Q;
+  assign lock_place = 17'(best_offset + HALF_STEP_Q);
+
+  // one multiplier for both slope products; a guess is bounded and an accepted offset lies within
+  // 130 mV of vmid, so either place term fits 17 bits
+  assign product_span = state == GUESS_WAIT ? band_span : slope_span;
+  assign product_place = state == GUESS_WAIT ? half_guess : lock_place;
+  assign product = product_span * product_place;
   assign accepted = best_valid && best_offset >= ACCEPT_BELOW_Q && best_offset <= ACCEPT_ABOVE_Q;
   assign target_entry = level_regs[current_level];
   assign window_good = window_count >= COUNT_BITS'(LOCK_WINDOW - 1)
@@ -490,7 +499,7 @@ module pll_ctrl (
 
         GUESS_WAIT:
           if (divide_valid) begin
-            divide_numerator <= 36'(band_span) * 36'(half_guess);
+            divide_numerator <= 36'(product);
             divide_denominator <= 20'(2 * HALF_STEP_Q);
             divide_start <= 1'b1;
             state <= MEAN_WAIT;
@@ -518,11 +527,10 @@ module pll_ctrl (
             state <= NEXT_BAND;
           end
 
-        // an accepted level's offset lies within 130 mV of vmid, so the product fits 36 bits
         NEXT_BAND:
           if (calc_band == 3'd7) begin
             if (accepted) begin
-              divide_numerator <= 36'(slope_span) * 36'(lock_place);
+              divide_numerator <= 36'(product);
               divide_denominator <= 20'(2 * HALF_STEP_Q);
               divide_start <= 1'b1;
               state <= LOCK_SLOPE_WAIT;
