@@ -13,6 +13,7 @@ from loop import BenchError, LoopBench  # noqa: E402
 
 DECK = Path(__file__).resolve().parent / "regulator.sp"
 RESISTANCE = re.compile(r"ring dynamic resistance\s+(\S+)\s+(\S+)\s+(\S+)\s+ohm")
+OPERATING_POINT = "Initial Transient Solution"
 
 # The sweep deck, ring included, is a poor start for small-signal work, so the steps
 # and .noise run on regulator copies loaded by the ring's dynamic resistance that the
@@ -30,12 +31,13 @@ Cw_ota_step{name} ota_step{name} 0 {{1f*wire}}
 Cw_cp_step{name} cp_step{name} 0 {{1f*wire}}
 Cw_vctrl_step{name} vctrl_step{name} 0 {{1f*wire}}
 """
-NOISE_CONTROL = ["delete all", "noise v(vreg_step035) vctrl_step035 dec 20 100k 100meg", "setplot previous",
+NOISE_COPY = "035"
+NOISE_CONTROL = ["noise v(vreg_step035) vctrl_step035 dec 20 100k 100meg", "setplot previous",
                  "wrdata noise.txt onoise_spectrum"]
 
 
 def copy_deck(name, load):
-    """One regulator copy at its vctrl, with its step control and, at mid-rail, the noise run.
+    """One regulator copy at its vctrl, with its step control.
 
     Each copy runs alone, because the three bias cells together defeat ngspice's operating point.
     """
@@ -43,9 +45,56 @@ def copy_deck(name, load):
     body = COPY.format(name=name, vctrl=f"{vctrl:.2f}", stepped=f"{vctrl + 0.005:.3f}", load=load) + ".options sparse\n"
     nodes = " ".join(f"v({node}{name})" for node in ("vdd_step", "vctrl_step", "vreg_step"))
     control = [f"save {nodes}", "tran 20p 145n 0 20p", "linearize", f"wrdata steps{name}.txt {nodes}"]
-    if name == "035":
-        control += NOISE_CONTROL
     return body, control
+
+
+def noise_deck(load, point):
+    """The mid-rail copy's .noise, started from that copy's transient operating point.
+
+    At ss and 0 C the .noise finds no operating point of its own by any stepping method, while
+    the transient's converges, so every node is given that solution as a .nodeset.
+    """
+    body, _ = copy_deck(NOISE_COPY, load)
+    body += "".join(f".nodeset v({node})={value:.9g}\n" for node, value in point.items())
+    return body, NOISE_CONTROL
+
+
+def operating_point(log):
+    """Node voltages of the one transient operating point that ngspice printed, without branch
+    currents and device-internal nodes."""
+    lines = log.splitlines()
+    starts = [index for index, line in enumerate(lines) if line.strip() == OPERATING_POINT]
+    if len(starts) != 1:
+        raise BenchError(f"the log holds {len(starts)} transient operating points, not one")
+    rows = iter(lines[starts[0] + 1:])
+    for line in rows:
+        if line.split()[:2] == ["Node", "Voltage"]:
+            break
+    else:
+        raise BenchError("the transient operating point has no table")
+    point = {}
+    for line in rows:
+        fields = line.split()
+        if not fields:
+            if point:
+                break
+            continue
+        if set(line.strip()) <= {"-", " "}:
+            continue
+        if len(fields) != 2:
+            raise BenchError(f"an operating point line reads {line!r}")
+        node, text = fields
+        try:
+            value = float(text)
+        except ValueError:
+            raise BenchError(f"node {node} reads {text!r}") from None
+        if not np.isfinite(value):
+            raise BenchError(f"node {node} reads {text!r}")
+        if "#" not in node:
+            point[node] = value
+    if not point:
+        raise BenchError("the transient operating point lists no node")
+    return point
 
 
 def merge_steps(folder):
@@ -101,6 +150,9 @@ def main():
         loads = ring_resistances((folder / "sweep.log").read_text(errors="replace"))
         for name, load in zip(regulator_post.LOADS, loads):
             bench.simulate(f"copy{name}", *copy_deck(name, load))
+            if name == NOISE_COPY:
+                point = operating_point((folder / f"copy{name}.log").read_text(errors="replace"))
+                bench.simulate(f"noise{name}", *noise_deck(load, point))
         merge_steps(folder)
         regulator_post.main()
     except (BenchError, measure.MeasureError) as failure:

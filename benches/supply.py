@@ -23,6 +23,8 @@ SURVEY_START_S = 2e-9
 HOLD_S = 1.5e-9
 COUNT_S = 1.0e-9
 SURVEY_STEP_S = 4e-12
+SURVEY_PERIODS = 3
+PILOT_COUNT_S = 2e-9
 PROBE_V = 0.04
 PROBE_STOP_S = 4e-9
 PROBE_COUNT_S = 1.2e-9
@@ -136,6 +138,13 @@ def frequency_modulation(edges, modulation_hz, start, stop):
             "phase_deg": float(math.degrees(math.atan2(quadrature, in_phase)))}
 
 
+def survey_window(slowest_hz, periods=SURVEY_PERIODS, shortest=COUNT_S):
+    """Count window that spans the given number of periods of the slowest band, and no less than shortest."""
+    if not (math.isfinite(slowest_hz) and slowest_hz > 0):
+        raise measure.MeasureError(f"no survey window for a band at {slowest_hz!r} Hz")
+    return max(shortest, periods / slowest_hz)
+
+
 def lock_vctrl(points, target):
     """vctrl at which ln f reaches ln target on a curve through (vctrl, f) points.
 
@@ -235,11 +244,11 @@ class SupplyBench:
         self.vdd = bench.vdd
         self.log = bench.log
 
-    def staircase(self, name, holds, step=SURVEY_STEP_S, first=SURVEY_START_S + HOLD_S):
+    def staircase(self, name, holds, step=SURVEY_STEP_S, first=SURVEY_START_S + HOLD_S, hold=HOLD_S, count=COUNT_S):
         """Frequency at each (band, vctrl) of holds, in one transient that holds the first until
-        first and every other for HOLD_S."""
+        first and every other for hold, counted over the last count of each."""
         vdd = self.vdd
-        ends = [first + index * HOLD_S for index in range(len(holds))]
+        ends = [first + index * hold for index in range(len(holds))]
         starts = [0.0] + ends[:-1]
         codes = []
         for position in range(3):
@@ -255,7 +264,7 @@ class SupplyBench:
         edges = measure.crossings(data["time"], data["v(clk_out)"], vdd / 2)
         rates = []
         for (band, vctrl), end in zip(holds, ends):
-            rates.append(window_frequency(edges, end - COUNT_S, end))
+            rates.append(window_frequency(edges, end - count, end))
             self.log(f"{name}: band {band} vctrl {vctrl:.4f} V: {rates[-1] / 1e9:.4f} GHz")
         return rates
 
@@ -327,8 +336,19 @@ class SupplyBench:
     def lock_points(self):
         """Band and vctrl of each target level, and the highest lock vctrl's point."""
         middle = self.vdd / 2
+
+        # band 0 is the slowest, and a short run of it alone sizes the survey's count window
+        first = SURVEY_START_S + HOLD_S
+        pilot = self.staircase("pilot", [(0, middle)], first=first, count=PILOT_COUNT_S)[0]
+        window = survey_window(pilot)
+        hold = HOLD_S - COUNT_S + window
+        self.log(f"survey: count window {window * 1e9:.3f} ns for band 0 at {pilot / 1e9:.4f} GHz")
+
         # bands in rising order, so that each hold opens one more bank switch
-        survey = self.staircase("survey", [(band, middle) for band in range(8)])
+        survey = self.staircase("survey", [(band, middle) for band in range(8)], first=first - HOLD_S + hold,
+                                hold=hold, count=window)
+        if min(survey) * window < 0.9 * SURVEY_PERIODS:
+            raise BenchError(f"a band runs at {min(survey) / 1e9:.4f} GHz, too slow for its {window * 1e9:.3f} ns window")
         rates = dict(enumerate(survey))
         points = {}
         for label, target in TARGETS_HZ.items():

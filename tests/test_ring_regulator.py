@@ -134,7 +134,55 @@ def test_regulator_copy_takes_its_load_and_point():
     assert "vctrl_step050 vctrl_step050 0 ac 1 pwl(0 0.50 120n 0.50 120.02n 0.505)" in body
     assert body.rstrip().endswith(".options sparse")
     assert not any(line.startswith("noise") for line in control)
-    assert any(line.startswith("noise v(vreg_step035)") for line in regulator.copy_deck("035", 1052.0)[1])
+    assert not any(line.startswith("noise") for line in regulator.copy_deck("035", 1052.0)[1])
+
+
+OPERATING_LOG = """Circuit: loop bench: copy035
+
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd_step035                              0.665
+vctrl_step035                             0.35
+xreg_step035.fb                       0.349049
+xreg_step035.n1#dnode                 0.201
+vreg_step035                          0.410285
+vdd_step035#branch                  -0.0015443
+
+Reference value :  0.00000e+00
+No. of Data Rows : 7251
+"""
+
+
+def test_operating_point_reads_the_transient_solution():
+    point = regulator.operating_point(OPERATING_LOG)
+    assert point == {"vdd_step035": 0.665, "vctrl_step035": 0.35, "xreg_step035.fb": 0.349049,
+                     "vreg_step035": 0.410285}
+
+
+@pytest.mark.parametrize("log", [
+    "no table\n",
+    OPERATING_LOG + OPERATING_LOG,
+    OPERATING_LOG.replace("0.349049", "nan"),
+    OPERATING_LOG.replace("0.349049", "0.34x"),
+    OPERATING_LOG.replace("xreg_step035.fb                       0.349049", "xreg_step035.fb  0.349049  7"),
+    "Initial Transient Solution\n\nNode Voltage\n----  ----\n\n",
+], ids=["missing", "twice", "nan", "garbled", "extra field", "empty"])
+def test_operating_point_rejects_a_bad_log(log):
+    with pytest.raises(BenchError):
+        regulator.operating_point(log)
+
+
+def test_noise_deck_starts_from_the_copy_operating_point():
+    body, control = regulator.noise_deck(1052.0, {"vreg_step035": 0.410285, "xreg_step035.fb": 0.349049})
+    assert "Rload_step035 vreg_step035 0 1052" in body
+    assert ".nodeset v(vreg_step035)=0.410285" in body.splitlines()
+    assert ".nodeset v(xreg_step035.fb)=0.349049" in body.splitlines()
+    assert control[0] == "noise v(vreg_step035) vctrl_step035 dec 20 100k 100meg"
+    assert control[-1] == "wrdata noise.txt onoise_spectrum"
+    assert not any(line.startswith("tran") for line in control)
 
 
 def write_copy(folder, name, time):

@@ -193,7 +193,7 @@ class RingModel(supply.SupplyBench):
     def rate(self, band, vctrl):
         return self.base * 1.16 ** band * math.exp(self.gain * (vctrl - self.vdd / 2))
 
-    def staircase(self, name, holds, step=None, first=None):
+    def staircase(self, name, holds, step=None, first=None, hold=None, count=None):
         return [self.rate(band, vctrl) for band, vctrl in holds]
 
     def probe(self, name, band, vctrls, highest_hz):
@@ -257,3 +257,89 @@ def test_code_waveform_switches_only_where_the_bit_changes():
     assert supply.code_waveform([(0.0, 1), (2e-9, 1)], 0.7) == "0.7"
     text = supply.code_waveform([(0.0, 0), (2e-9, 1), (3.5e-9, 1), (5e-9, 0)], 0.7)
     assert text == "pwl(0 0 2e-09 0 2.02e-09 0.7 5e-09 0.7 5.02e-09 0)"
+
+
+@pytest.mark.parametrize("rate, window", [(5e9, 1e-9), (2.4e9, 1.25e-9), (1.68e9, 1.7857e-9)])
+def test_survey_window_spans_three_periods_of_the_slowest_band(rate, window):
+    assert supply.survey_window(rate) == pytest.approx(window, rel=1e-4)
+
+
+@pytest.mark.parametrize("rate", [0.0, -2e9, float("nan"), float("inf")])
+def test_survey_window_rejects_a_garbled_rate(rate):
+    with pytest.raises(MeasureError):
+        supply.survey_window(rate)
+
+
+class ClockBench:
+    """Stands in for the loop bench: clk_out is a square wave at the rate of the band that the
+    deck's code sources select, read back from the deck text."""
+
+    def __init__(self, rates, vdd=0.665):
+        self.rates, self.vdd = rates, vdd
+        self.log = lambda text: None
+        self.runs = []
+
+    def simulate(self, name, body, control):
+        codes = {}
+        for line in body.splitlines():
+            fields = line.split(maxsplit=3)
+            if fields and fields[0].startswith("vband"):
+                codes[int(fields[0][5:])] = fields[3]
+        stop = float(next(line for line in control if line.startswith("tran")).split()[2])
+        self.runs.append((name, codes, stop))
+
+    def level(self, source, time):
+        if not source.startswith("pwl("):
+            return np.full_like(time, float(source))
+        knots = np.array(source[4:-1].split(), dtype=float).reshape(-1, 2)
+        return np.interp(time, knots[:, 0], knots[:, 1])
+
+    def waveform(self, name, stop):
+        _, codes, _ = self.runs[-1]
+        time = np.arange(0.0, stop + 0.5e-12, 1e-12)
+        band = sum((self.level(codes[bit], time) > self.vdd / 2).astype(int) << bit for bit in range(3))
+        phase = np.cumsum(np.asarray(self.rates)[band]) * 1e-12
+        return {"time": time, "v(clk_out)": self.vdd * (phase % 1.0 < 0.5)}
+
+
+def test_survey_counts_three_periods_of_a_slow_band_0():
+    # bands 0 and 1 at 1.68 and 1.95 GHz, as with wire loads doubled at ss and 0 C, where a 1 ns
+    # window holds a single edge
+    rates = [1.68e9 * 1.16 ** band for band in range(8)]
+    bench = ClockBench(rates)
+    survey = supply.SupplyBench(bench)
+    pilot = survey.staircase("pilot", [(0, 0.3325)], first=3.5e-9, count=supply.PILOT_COUNT_S)[0]
+    window = supply.survey_window(pilot)
+    assert window * rates[0] == pytest.approx(3, rel=0.01)
+    with pytest.raises(MeasureError):
+        survey.staircase("survey", [(band, 0.3325) for band in range(8)])
+    found = survey.staircase("survey", [(band, 0.3325) for band in range(8)], first=2.5e-9 + window,
+                             hold=0.5e-9 + window, count=window)
+    assert found == pytest.approx(rates, rel=0.005)
+
+
+class NotedRing(RingModel):
+    """RingModel that notes each staircase's timing and can slow one band."""
+
+    def __init__(self, slow_band=None, **shape):
+        super().__init__(**shape)
+        self.slow_band, self.staircases = slow_band, []
+
+    def staircase(self, name, holds, step=None, first=None, hold=None, count=None):
+        self.staircases.append((name, first, hold, count))
+        return [self.rate(band, vctrl) / (4 if band == self.slow_band else 1) for band, vctrl in holds]
+
+
+def test_lock_points_size_the_survey_from_the_pilot():
+    ring = NotedRing(base=1.68e9, vdd=0.665)
+    ring.lock_points()
+    (pilot, *_), (survey, first, hold, count) = ring.staircases[:2]
+    assert pilot == "pilot" and survey == "survey"
+    assert count == pytest.approx(3 / 1.68e9)
+    assert hold == pytest.approx(count + 0.5e-9)
+    assert first == pytest.approx(2e-9 + hold)
+
+
+def test_lock_points_fail_when_a_band_is_slower_than_the_pilot():
+    with pytest.raises(supply.BenchError):
+        NotedRing(slow_band=3, base=1.68e9, vdd=0.665).lock_points()
