@@ -75,7 +75,9 @@ the circuits, benches and configuration of commit 51f31b3, verdict SIGNOFF FAIL.
 the four crossings together. Figures marked (log) are missing from the run's values.csv, because the
 row gave no value at another crossing, and were read from the bench's own log. The same run repeated
 with the misses listed as open rows (``make crossings`` at commit 3f3014f) printed the same figures,
-and its verdict was SIGNOFF OPEN. The Verdict column is that of the first run.
+and its verdict was SIGNOFF OPEN. The Verdict column is that of the first run. The supply and
+regulator benches, which gave no value at ss_cold here, have since been mended and run alone at
+that crossing, and their figures are given under Misses.
 
 .. list-table::
    :header-rows: 1
@@ -299,13 +301,16 @@ Divider at the ring's top frequency at ss_passives_low, wire loads at 1
 
 Regulator noise operating point at ss_cold
    The regulator bench stopped at its mid-rail copy, at both wire settings. The transient's
-   operating point of that deck converged with source stepping, after gmin stepping failed, but the
-   operating point of the following .noise failed with every method ('Transient op failed, timestep
-   too small' in its log), and no figure was printed. The transient itself ran, with vreg at 0.4103
-   V for vctrl = 0.35 V. A copy of the bench that first runs the copy's transient operating point
-   and gives it to the .noise deck as .nodeset lines converged at once. Its figures at ss_cold are:
-   vreg/vctrl 1.167 to 1.215, saturation margin −7.0 mV at vctrl = 0.50 V, rejection 41.5 dB at 1
-   MHz, noise 3.38 nV/√Hz. The mend is that .nodeset in benches/regulator.py.
+   operating point of that deck converged, but the operating point of the following .noise failed
+   with every method ('Transient op failed, timestep too small' in its log), and no figure was
+   printed. The bench now runs the .noise in a deck of its own, with the copy's transient operating
+   point given as .nodeset lines. Mended, the bench ran at ss_cold (``signoff sim
+   benches/crossings.toml regulator --corner ss_cold -D wire=2 -j 2`` at commit f48e615, schematic)
+   and printed vreg/vctrl 1.167 to 1.215, saturation margin −7.0 mV at vctrl = 0.50 V, rejection
+   41.5 dB at 1 MHz (42.1 dB at DC) at vctrl = 0.35 V and noise 3.384 nV/√Hz, in 50.6 CPU-seconds.
+   With ``-D wire=1`` it printed the same figures to these digits, in 54.3 CPU-seconds. Its figures
+   at tt and ss (``signoff sim signoff/pll.toml regulator``) are the same before and after the
+   change.
 
 Regulator headroom and gain at 0 °C
    With the bench mended, the regulator misses two rows at ss_cold. At vctrl = 0.50 V vreg reaches
@@ -327,21 +332,25 @@ Regulator rejection at ff_hot_low
    crossing.
 
 Supply bench survey at ss_cold
-   The supply bench counts clk_out over the last 1 ns of each 1.5 ns band hold at vdd/2. At ss_cold
-   bands 0 and 1 run 1.68 and 1.95 GHz there (periods 0.60 and 0.51 ns), so the window can hold a
-   single rising edge, and the bench stopped ('1 edges between 4e-09 and 5e-09 s'). A copy with 2.5
-   ns holds and 2 ns windows ran, and gave a settled shift of 0.0115% (supply_step, limit 0.1%) and
-   a fast-step error of 12.59 ps (supply_fast_step), the 2.5 GHz point in band 3 at 0.321 V. The
-   mend is a count window of at least three periods of the slowest band at vdd/2.
+   The supply bench counted clk_out over the last 1 ns of each 1.5 ns band hold at vdd/2. At
+   ss_cold bands 0 and 1 run 1.68 and 1.95 GHz there (periods 0.60 and 0.51 ns), so the window
+   could hold a single rising edge, and the bench stopped ('1 edges between 4e-09 and 5e-09 s').
+   The bench now runs band 0, the slowest band, alone for 3.5 ns first, and the survey's count
+   window is three of its periods, or 1 ns where that is longer, with 0.5 ns before it in each hold.
+   Mended, the bench ran at ss_cold with wire loads doubled (``signoff sim benches/crossings.toml
+   supply --corner ss_cold -D wire=2 -j 2`` at commit f48e615, schematic), with a count window of
+   1.789 ns for band 0 at 1.677 GHz. It printed a settled shift of 0.0123% (supply_step, limit
+   0.1%) and a fast-step error of 12.70 ps (supply_fast_step), the 2.5 GHz point in band 3 at
+   0.321 V, in 108.6 CPU-seconds.
 
 Fast supply step
-   supply_fast_step is 12.23 ps at ff_hot_low (2.5 GHz point), 10.43 ps at ss_passives_low and 12.59
-   ps at ss_cold (from the modified copy), against 10 ps, and 7.22 ps at ff_passives_high. With wire
+   supply_fast_step is 12.23 ps at ff_hot_low (2.5 GHz point), 10.43 ps at ss_passives_low and 12.70
+   ps at ss_cold (mended bench, above), against 10 ps, and 7.22 ps at ff_passives_high. With wire
    loads at 1 it is 12.83, 12.23, 10.39 and 6.83 ps. The row is already open at the locked corners
    after three recorded attempts (13.5 ps at ss).
 
 The stretch row regulator_noise reads 3.69 nV/√Hz at ff_hot_low, 3.80 at ss_passives_low, 3.22 at
-ff_passives_high and 3.38 at ss_cold (modified copy), against the tt line of 3.4. At ss_cold the
+ff_passives_high and 3.38 at ss_cold (mended bench), against the tt line of 3.4. At ss_cold the
 pump bench prints an offset of 5.36 ps and dead_zone_ok = 0, because both of its ±5 ps skews fall on
 one side of that offset. This is not a dead zone: the up/down overlap is 67.5 ps there.
 
@@ -350,7 +359,8 @@ Results with wire loads at 1
 
 Schematic figures from run crossings-w1 (``make crossings WIRE=1``) on the circuits, benches and
 configuration of commit 51f31b3, verdict SIGNOFF FAIL. At ss_cold the supply bench's survey found
-two edges in every window here, and the regulator bench stopped as with wire loads doubled.
+two edges in every window here, and the regulator bench stopped as with wire loads doubled (its
+figures since the mend are under Misses).
 
 .. list-table::
    :header-rows: 1

@@ -565,14 +565,20 @@ Crossings
 Supply bench survey window at ss and 0 °C
    With wire loads doubled, bands 0 and 1 run 1.68 and 1.95 GHz at vdd/2 at ss, 0.665 V and
    0 °C, and the supply bench's 1 ns count window held a single clk_out edge, so the bench stopped
-   (run crossings-w2 at commit 51f31b3). A copy with 2.5 ns holds and 2 ns windows ran. The fix,
-   not yet applied, is a window of at least three periods of the slowest band.
+   (run crossings-w2 at commit 51f31b3). The survey is now preceded by a 3.5 ns run of band 0
+   alone, the slowest band, and the survey's count window is three of its periods, or 1 ns where
+   that is longer. Each hold keeps 0.5 ns before its window. At ss_cold with wire loads doubled the
+   window is 1.789 ns and the bench ran to its figures (``signoff sim benches/crossings.toml supply
+   --corner ss_cold -D wire=2`` at commit f48e615). At tt and ss the longer window moves the lock
+   points by 0.2 mV at most, and supply_step and supply_fast_step by less than 1%.
 
 Regulator .noise operating point at ss and 0 °C
    The regulator bench's mid-rail copy found its transient operating point but not the one of
-   the .noise that follows, by any stepping method (run crossings-w2 at commit 51f31b3). Giving
-   the .noise the transient's operating point as .nodeset lines converged at once in a copy of
-   the bench. The fix, not yet applied, is that .nodeset in the bench.
+   the .noise that follows, by any stepping method (run crossings-w2 at commit 51f31b3). The
+   .noise now runs in a deck of its own, with every node of the copy's transient operating point,
+   read from that run's log, given as a .nodeset. At ss_cold the bench then ran at both wire
+   settings (``signoff sim benches/crossings.toml regulator --corner ss_cold`` with ``-D wire=2``
+   and ``-D wire=1`` at commit f48e615), and its figures at tt and ss did not change.
 
 Divider at the ring's top frequency at ss, 105 °C and low passives
    With rscale and cscale at 0.85, band 7 runs 9.64 GHz at vctrl = 0.50 V at ss, 0.665 V and
