@@ -310,7 +310,7 @@ Regulator noise operating point at ss_cold
    41.5 dB at 1 MHz (42.1 dB at DC) at vctrl = 0.35 V and noise 3.384 nV/√Hz, in 50.6 CPU-seconds.
    With ``-D wire=1`` it printed the same figures to these digits, in 54.3 CPU-seconds. Its figures
    at tt and ss (``signoff sim signoff/pll.toml regulator``) are the same before and after the
-   change.
+   change, and so are those at the other three crossings at both wire settings.
 
 Regulator headroom and gain at 0 °C
    With the bench mended, the regulator misses two rows at ss_cold. At vctrl = 0.50 V vreg reaches
@@ -341,7 +341,8 @@ Supply bench survey at ss_cold
    supply --corner ss_cold -D wire=2 -j 2`` at commit f48e615, schematic), with a count window of
    1.789 ns for band 0 at 1.677 GHz. It printed a settled shift of 0.0123% (supply_step, limit
    0.1%) and a fast-step error of 12.70 ps (supply_fast_step), the 2.5 GHz point in band 3 at
-   0.321 V, in 108.6 CPU-seconds.
+   0.321 V, in 108.6 CPU-seconds. Run the same way at ff_hot_low, ss_passives_low and
+   ff_passives_high, it printed 0.0534, 0.0225 and 0.0089% and 12.23, 10.43 and 7.27 ps.
 
 Fast supply step
    supply_fast_step is 12.23 ps at ff_hot_low (2.5 GHz point), 10.43 ps at ss_passives_low and 12.70
