@@ -15,8 +15,9 @@ Lock points
 The bench finds its own lock points at each corner, so that it follows any change of the band
 table.
 
-1. One transient steps the band code from 0 to 7 at vctrl = vdd/2, 1.5 ns a band (the first band
-   3.5 ns), and counts clk_out over the last nanosecond of each band. The band nearest each level
+1. A first transient runs band 0, the slowest, alone for 3.5 ns at vctrl = vdd/2. A second steps
+   the band code from 0 to 7, and counts clk_out over a window of three band-0 periods (at least
+   1 ns) at the end of each band's hold, which keeps 0.5 ns before its window. The band nearest each level
    on a log scale is kept for 2.5 and for 5.0 GHz, or the next nearest where the first would lock
    outside the control window.
 2. Each kept band is measured at vdd/2 ± 40 mV, each point in a transient of its own, 4 ns from its
