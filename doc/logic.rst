@@ -325,6 +325,6 @@ be judged.
 The design synthesises with `yosys -p "read_slang rtl/pll_ctrl.sv; synth -top pll_ctrl"` into
 9 196 generic cells, against 6 225 before the lock-point rule, whose one 20 by 17 bit multiplier
 serves both slope products. `make logic-netlist` runs the same cases and the reset test on that
-generic netlist, outside CI. At commit 5cf6e05, with the lock-point rule but two multipliers, it
-gave 0 failed checks in 15 cases and 0 unknown output bits in 528.5 CPU-seconds. No netlist from
+generic netlist, outside CI. At commit fb3267e it gave 0 failed checks in 15 cases and 0 unknown
+output bits in 493.0 CPU-seconds. No netlist from
 the OpenROAD flow has been simulated.
