@@ -88,9 +88,9 @@ Nfl_1a fl_a dld vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7
 Nfl_1b fl_x clk fl_a vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7 ; 1 fin, q runs at 2.3 GHz at most
 Nfl_1c fl_x dld vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7 ; 1 fin, q runs at 2.3 GHz at most
 Nfl_2a fl_y clk vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7 ; 1 fin, q runs at 2.3 GHz at most
-Nfl_2b fl_y fl_x fl_f vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7 ; 1 fin, q runs at 2.3 GHz at most
-Nfl_2c fl_f clk vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7 ; 1 fin, q runs at 2.3 GHz at most
-Nfl_3a ld fl_y vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7 ; 1 fin, q runs at 2.3 GHz at most
+Nfl_2b fl_y fl_x fl_f vss nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7 ; 2 fins, fl_y falls first on the way to div_clk
+Nfl_2c fl_f clk vss vss nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7 ; 2 fins, fl_y falls first on the way to div_clk
+Nfl_3a ld fl_y vdd vdd pmos_lvt l=20n nfin=3 asej=3e-15 adej=3e-15 psej=2.32e-7 pdej=2.32e-7 ; 3 fins, ld rises into seven gates on the way to div_clk
 Nfl_3b ld clk fl_j vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7 ; 1 fin, q runs at 2.3 GHz at most
 Nfl_3c fl_j fl_y vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7 ; 1 fin, q runs at 2.3 GHz at most
 Nc2bn c2b c2 vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7 ; 1 fin, two gate loads
@@ -105,8 +105,8 @@ Nldbp ldb ld vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pd
 * outputs
 Nloadn load ldb vss vss nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7 ; 2 fins into 1 fF and the swallow counter's select
 Nloadp load ldb vdd vdd pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7 ; 2 fins into 1 fF and the swallow counter's select
-Ndivn divb ld vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7 ; 1 fin, first stage of the div_clk buffer
-Ndivp divb ld vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7 ; 1 fin, first stage of the div_clk buffer
+Ndivn divb ld vss vss nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7 ; 2 fins into the 8 fins of the div_clk stage
+Ndivp divb ld vdd vdd pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7 ; 2 fins into the 8 fins of the div_clk stage
 Ndiv_clkn div_clk divb vss vss nmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=2.86e-7 pdej=2.86e-7 ; 4 fins, leaves the divider for the phase detector
 Ndiv_clkp div_clk divb vdd vdd pmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=2.86e-7 pdej=2.86e-7 ; 4 fins, leaves the divider for the phase detector
 
