@@ -559,6 +559,22 @@ Level 0 at ff for a calibration at 105 °C, fourth attempt
    pll-w1 and pll-w2 at commit a7d6c15). The start-up takes about 30 µs longer for the extra
    divisions: locked rose 162.4 µs after reset release in the logic bench's start-up case.
 
+Divider at the ring's top frequency at ss and 105 °C with doubled wire loads
+   With every wire load doubled, band 7 runs 7.51 GHz at ss and 105 °C, and at the bench's
+   7.7 GHz the pair P = 3, S = 1 counted 11 input cycles instead of 10 (run pll-w2 at commit
+   a7d6c15, and at commit 69db283). The division itself was right, since every div_clk period held
+   N input periods within 0.07 of one, and the swallow counter's mc reached the prescaler in time.
+   The bench counts clk edges between div_clk edges, and div_clk lagged its clk edge by 132 ps,
+   one input period at 7.6 GHz. The first div_clk edge leaves the forced start state 6 to 8 ps sooner
+   than the later ones, so from 7.6 GHz on it fell before its clk edge and the next one after, and
+   the first period took one edge too many. Runs of the bench's deck one frequency at a time
+   counted right up to 7.5 GHz. The miss at 9.9 GHz with the passives at ×0.85 (Crossings below)
+   has the same cause, with a lag of 102 ps at wire = 1. Stage 2 and the pull-up of the program
+   counter's ld flop and the first div_clk inverter were enlarged (Divider at the ring's top
+   frequency, Delay to div_clk). The lag fell to 99 ps at wire = 2 and 77 ps at wire = 1, and the
+   divider counted right up to 10.0 and at least 12.0 GHz. The divider bench then met its rows at
+   ss, tt and ff at wire = 2 and at ss at wire = 1 (runs pll-w1 and pll-w2 at commit a2db583).
+
 Crossings
 ---------
 
