@@ -573,7 +573,7 @@ Divider at the ring's top frequency at ss and 105 °C with doubled wire loads
    counter's ld flop and the first div_clk inverter were enlarged (Divider at the ring's top
    frequency, Delay to div_clk). The lag fell to 99 ps at wire = 2 and 77 ps at wire = 1, and the
    divider counted right up to 10.0 and at least 12.0 GHz. The divider bench then met its rows at
-   ss, tt and ff at wire = 2 and at ss at wire = 1 (runs pll-w1 and pll-w2 at commit a2db583).
+   ss, tt and ff with both wire settings (signoff sim of bench divider at commit a2db583).
 
 Crossings
 ---------
