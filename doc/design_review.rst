@@ -346,3 +346,12 @@ columns; figures marked model come from the phase-domain model on the same run's
      - Bench model at each corner and at 0 and 105 °C, row calibration_coverage: no level uncovered
        at either wire setting (model, runs pll-w1 and pll-w2 at commit a7d6c15). Bench logic, case
        seeded_tables.
+   * - W-3
+     - serious
+     - Bench divider at ss and 105 °C counted 11 for P = 3, S = 1 at 7.7 GHz, the ring's top
+       frequency plus 2% with doubled wire loads (run pll-w2 at commit a7d6c15): div_clk lagged its
+       clk edge by one input period, and the first edge out of the start state came sooner.
+     - Stage 2 and the pull-up of the program counter's ld flop and the first div_clk inverter
+       enlarged: the lag fell from 132 to 99 ps at wire = 2 and from 102 to 77 ps at wire = 1.
+     - Bench divider, rows divider_errors, divider_judged, divider_judged_top and divider_pairs at
+       every corner and both temperatures, in both runs of the sign-off.
