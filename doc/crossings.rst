@@ -270,9 +270,9 @@ Misses
 
 Every block works at every crossing with wire loads doubled, and the prescaler, divider, pump and
 preset meet all their rows there. The ring covers 2.5 to 5.0 GHz with at least 89.2% band overlap at
-both wire settings. The ring, the regulator and the supply path miss rows, the divider misses one
-with wire loads at 1, and two benches stop before their figures at ss_cold. The misses below were
-analysed, and no circuit or bench was changed for them. Where a figure comes from a modified copy of
+both wire settings. The ring, the regulator and the supply path miss rows, the divider missed one
+with wire loads at 1, and two benches stopped before their figures at ss_cold. The misses below were
+analysed; the divider and the two benches have been mended since, as their entries say. Where a figure comes from a modified copy of
 a bench, the copy was run with ``signoff sim`` at the same crossing and wire setting, and was not
 committed.
 
@@ -295,9 +295,15 @@ Divider at the ring's top frequency at ss_passives_low, wire loads at 1
    and every period is right. A copy of the bench that runs only the divider at chosen frequencies
    found every period right at 9.6, 9.7 and 9.8 GHz and the same wrong period at 10.2 GHz, so the
    divider has about 1.6% above the ring's top where the row asks for 2% and the rounding. The path
-   from q through the swallow counter's count flip-flops (one fin) to mc must settle within two
-   input periods. Two fins in that path, or a band 7 that stops lower when the passives are low,
-   would mend it. Neither is simulated.
+   from q through the swallow counter's count flip-flops (one fin) to mc was suspected first.
+
+   The cause was later found in the delay from clk to div_clk (102 ps, about one input period at
+   9.9 GHz), against which the first div_clk edge out of the bench's start state comes a few
+   picoseconds sooner; the division itself was right (design failure notes, Doubled wire loads).
+   The program counter's output path was made faster, and the divider bench then met every row at
+   ss_passives_low with wire loads at 1: 0 wrong periods of 44 and 11 pairs right at 9.9 GHz
+   (signoff sim of bench divider on this configuration, commit f5f3760). The tables above are
+   still those of the runs before the mend.
 
 Regulator noise operating point at ss_cold
    The regulator bench stopped at its mid-rail copy, at both wire settings. The transient's

@@ -268,8 +268,9 @@ ranges allow (ss and 0 °C; ff, 105 °C and 0.665 V; ss transistors with passive
 transistors with passives ×1.15), with every wire load doubled by default. The document Crossings
 records the runs. The ring, prescaler, pump and preset meet every row there. The misses are listed
 on signoff/pending under the key crossings with their figures: ring drift 10.41% at ff, 105 °C
-and 0.665 V, the regulator's headroom and gain at ss and 0 °C, supply rejection and the fast
-supply step, and the divider at ss with passives ×0.85 at wire = 1.
+and 0.665 V, the regulator's headroom and gain at ss and 0 °C, supply rejection at ff, 105 °C
+and 0.665 V, and the fast supply step. The divider's miss at ss with passives ×0.85 and the two
+benches that stopped at ss and 0 °C were mended.
 
 Acquisition from the preset (schematic and model, outside CI)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -599,8 +599,11 @@ Regulator .noise operating point at ss and 0 °C
 Divider at the ring's top frequency at ss, 105 °C and low passives
    With rscale and cscale at 0.85, band 7 runs 9.64 GHz at vctrl = 0.50 V at ss, 0.665 V and
    105 °C, and at the bench's 9.9 GHz the pair P = 3, S = 1 counted 11 input cycles instead of 10
-   (run crossings-w1 at commit 51f31b3). The divider counted right up to 9.8 GHz. The swallow
-   counter's path to mc is the one to speed up. Not yet mended.
+   (run crossings-w1 at commit 51f31b3). The divider counted right up to 9.8 GHz. The cause was
+   the delay from clk to div_clk, as at doubled wire loads above, and not the swallow counter's
+   path to mc. With the program counter's faster output, the divider bench met every row there:
+   0 wrong periods of 44, 11 pairs right at 9.9 GHz (signoff sim of bench divider on
+   benches/crossings.toml at ss_passives_low, wire = 1, commit f5f3760).
 
 Ring drift and regulator headroom at the crossings
    The ring's mid-rail drift from 0 to 105 °C is 10.41% at ff and 0.665 V, the regulator's
