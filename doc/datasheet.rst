@@ -309,12 +309,23 @@ CPU time
 ~~~~~~~~
 
 Each bench prints its CPU seconds, and the table above gives each bench's total in each run. The
-two runs share the machine's cores. The budget is 100 CPU-minutes for each wire setting, so that
-CI fits 120 minutes on a machine with 2 cores.
+two runs share the machine's cores, four each on 8 cores. The budget is 100 CPU-minutes for each
+wire setting, so that CI fits 120 minutes on a machine with 2 cores. It is missed: the runs at
+commit f5f3760 took 119.7 and 116.5 CPU-minutes, 236.2 together, and the whole of ``.ci/run`` took
+about 32 minutes on 8 cores. On 2 cores the runs alone would take about 118 minutes. The two
+closed-loop benches take 37 and 19 CPU-minutes a wire setting, of which the transistor transients
+are 31 to 33 and 14 to 15, at the step of at most 4 ps that R-4 sets; .options trials (sparse,
+reltol, vntol and abstol) saved under 5% each and were not kept. The band table at the run's own
+temperature in the loop benches, a ring bench of one transient per vctrl point and coverage runs
+that measure only the points the judgement reads took one wire setting from 131.7 CPU-minutes
+(run pll-w1 at commit 7a18507, alone on the machine) to 113.5 without the mismatch bench, which
+adds 6.2.
 
 Open items
 ----------
 
 signoff/pending lists every row not met, each with its reason. After three recorded attempts
-regulator_rejection (39.7 dB at ss) and supply_fast_step (13.5 ps at ss) stay open. The OpenROAD
+regulator_rejection (39.7 dB at ss at both wire settings) and supply_fast_step (13.37 ps at ss at
+wire = 1 and 13.93 ps at wire = 2) stay open. The stretch row static_phase_error_mismatch is
+missed (about 25 ps against 10 ps). The crossings' misses are listed under the key crossings. The OpenROAD
 flow of the controller and its rows, and the four planted faults, are not built yet.

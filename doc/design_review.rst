@@ -304,9 +304,11 @@ phase-domain model on the same run's block benches.
        their own temperature only. The model bench's runs added at 0 and 105 °C for
        calibration_coverage measure only the bias levels, the counts and the kept bands' points
        that the coverage judges.
-     - Every bench prints its CPU seconds. The whole run took about 149 CPU-minutes (run pll-w1 at
-       commit e8588a4, .ci/run on a clean clone): loop 42, loop_low 28, ring 24, model 24 and
-       divider 13, against lines of 24, 12, 8, 15 and 12. The budget is missed.
+     - Every bench prints its CPU seconds, and make test sums them for each run. The two runs took
+       119.7 and 116.5 CPU-minutes, 236.2 together against 200 (runs pll-w1 and pll-w2 at commit
+       f5f3760, .ci/run on a clean clone): loop 37 and 36, loop_low 19 and 19, model 18, divider
+       12 to 13, ring 8, mismatch 6, against lines of 24, 12, 15, 12, 8 and 8. The budget is
+       missed, by the two closed-loop transients.
 
 Run with every wire load doubled
 --------------------------------

@@ -25,63 +25,74 @@ pre-layout: every figure below comes from the schematic or from the phase-domain
 
 ## Results
 
-Every figure below is the worst over the corners and temperatures that its row names, in the sign-off run named under the table (wire loads at 1). Rows judged on the phase-domain model say so in the Source column; the model takes its parameters from the block benches of the same run at the same corner, and its random jitter is an estimate from simulated device noise and sensitivities. Every other figure comes from the schematic. The table was written by `scripts/results.py` from that run's report. Rows marked pending are on the list in signoff/pending with their reasons: the mismatch bench, the controller's OpenROAD flow, the run with every wire load doubled and the planted faults are not built yet, and three rows are open after three recorded attempts.
+The project makes two sign-off runs side by side: pll-w1 with the estimated wire loads and pll-w2
+with every wire load doubled, which stands in for a drawn layout. Every figure below is the worse of
+the two runs, over the corners and temperatures that its row names; the Where column names the run.
+Rows judged on the phase-domain model say so in the Source column; the model takes its parameters
+from the block benches of the same run at the same corner, and its random jitter is an estimate
+from simulated device noise and sensitivities. Every other figure comes from the schematic. The
+table was written by `scripts/results.py` from both runs' reports. Rows marked pending are on the
+list in signoff/pending with their reasons: two rows are open after three recorded attempts, and
+the controller's OpenROAD flow and the planted faults are not built yet.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| range_low | at most 2.5 GHz | 1.9 GHz | ff temp=105 | schematic, bench ring | pass |
-| range_high | at least 5 GHz | 7.751 GHz | ss temp=0 | schematic, bench ring | pass |
-| band_overlap | at least 10 % | 88.16 % | ss temp=105 | schematic, bench ring | pass |
-| supply_step | at most 0.1 % | 0.01774 % | tt | schematic, bench supply | pass |
-| prescaler_div | at most 0 periods | 0 periods | ss temp=0 | schematic, bench prescaler | pass |
-| prescaler_judged | at least 48 periods | 67 periods | ss temp=105 | schematic, bench prescaler | pass |
-| prescaler_mismatch | at most 0 periods | not measured |  |  | pending |
-| bandwidth_low | at least 7 MHz | 7.04 MHz | tt | model on schematic block benches | pass |
-| bandwidth_high | at most 15 MHz | 14.57 MHz | ff | model on schematic block benches | pass |
-| phase_margin | at least 55 deg | 59.07 deg | ss | model on schematic block benches | pass |
-| jitter_2g5 | at most 5 ps | 3.049 ps | ss | model on schematic block benches | pass |
-| jitter_5g0 | at most 5 ps | 2.64 ps | ss | model on schematic block benches | pass |
-| supply_jitter | at most 30 ps | 1.639 ps | ss | model on schematic block benches | pass |
-| relock | at most 600 ns | 452 ns | tt | model on schematic block benches | pass |
-| calibration_coverage | at most 0 levels | 1 levels | ff temp=105 | model on schematic block benches | pending |
-| lock_tt | at least 1 | 1 | tt | schematic, bench loop | pass |
-| lock | at least 1 | 1 | tt | schematic, bench loop | pass |
-| agreement | at most 20 % | 6.878 % | ss | model against schematic, bench loop | pass |
-| power | at most 14 mW | 1.072 mW | tt | schematic, bench loop | pass |
-| logic_bench | at most 0 checks | 0 checks | tt | RTL in Icarus, bench logic | pass |
-| logic_cases | at least 6 cases | 14 cases | tt | RTL in Icarus, bench logic | pass |
-| logic_reset | at most 0 outputs | 0 outputs | tt | RTL in Icarus, bench logic | pass |
+| range_low | at most 2.5 GHz | 1.899 GHz | pll-w1 ff temp=105 | schematic, bench ring | pass |
+| range_high | at least 5 GHz | 7.493 GHz | pll-w2 ss temp=0 | schematic, bench ring | pass |
+| band_overlap | at least 10 % | 88.2 % | pll-w1 ss temp=105 | schematic, bench ring | pass |
+| supply_step | at most 0.1 % | 0.02724 % | pll-w2 ss | schematic, bench supply | pass |
+| prescaler_div | at most 0 periods | 0 periods | pll-w1 ss temp=0 | schematic, bench prescaler | pass |
+| prescaler_judged | at least 48 periods | 67 periods | pll-w1 ss temp=105 | schematic, bench prescaler | pass |
+| prescaler_mismatch | at most 0 periods | 0 periods | pll-w1 ss temp=0 | schematic, bench mismatch | pass |
+| bandwidth_low | at least 7 MHz | 7.711 MHz | pll-w1 tt | model on schematic block benches | pass |
+| bandwidth_high | at most 15 MHz | 12.37 MHz | pll-w1 ff | model on schematic block benches | pass |
+| phase_margin | at least 55 deg | 59.42 deg | pll-w2 ss | model on schematic block benches | pass |
+| jitter_2g5 | at most 5 ps | 3.046 ps | pll-w1 ss | model on schematic block benches | pass |
+| jitter_5g0 | at most 5 ps | 2.638 ps | pll-w1 ss | model on schematic block benches | pass |
+| supply_jitter | at most 30 ps | 1.732 ps | pll-w2 ss | model on schematic block benches | pass |
+| relock | at most 600 ns | 460 ns | pll-w2 ss | model on schematic block benches | pass |
+| calibration_coverage | at most 0 levels | 0 levels | pll-w1 tt temp=0 | model on schematic block benches | pass |
+| lock_tt | at least 1 | 1 | pll-w1 tt | schematic, bench loop | pass |
+| lock | at least 1 | 1 | pll-w1 tt | schematic, bench loop | pass |
+| agreement | at most 20 % | 7.41 % | pll-w2 ss | model against schematic, bench loop | pass |
+| power | at most 14 mW | 1.107 mW | pll-w2 tt | schematic, bench loop | pass |
+| logic_bench | at most 0 checks | 0 checks | pll-w1 tt | RTL in Icarus, bench logic | pass |
+| logic_cases | at least 6 cases | 15 cases | pll-w1 tt | RTL in Icarus, bench logic | pass |
+| logic_reset | at most 0 outputs | 0 outputs | pll-w1 tt | RTL in Icarus, bench logic | pass |
 | flow_setup_slack | at least 0 ns | not measured |  |  | pending |
 | flow_hold_slack | at least 0 ns | not measured |  |  | pending |
 | flow_violations | at most 0 violations | not measured |  |  | pending |
-| static_phase_error | at most 10 ps | 3.784 ps | tt | schematic, bench loop | stretch, met |
-| static_phase_error_mismatch | at most 10 ps | not measured |  |  | stretch, not measured |
-| jitter_2g5_stretch | at most 4 ps | 3.049 ps | ss | model on schematic block benches | stretch, met |
-| jitter_5g0_stretch | at most 4 ps | 2.64 ps | ss | model on schematic block benches | stretch, met |
-| pump_code_error | at most 5 % | 3.124 % | ss | schematic, bench pump | pass |
-| pump_settle | at most 5 ns | 0.09823 ns | ss | schematic, bench pump | pass |
-| preset_cal_low_residual | at most 5 mV | 1.23 mV | ff | schematic, bench preset | pass |
-| preset_cal_low_step | at least -60 mV and at most -40 mV | -46 mV | ss | schematic, bench preset | pass |
-| divider_errors | at most 0 periods | 0 periods | tt temp=0 | schematic, bench divider | pass |
-| divider_judged | at least 44 periods | 44 periods | tt temp=0 | schematic, bench divider | pass |
-| divider_judged_top | at least 11 periods | 11 periods | tt temp=0 | schematic, bench divider | pass |
-| divider_pairs | at least 11 pairs | 11 pairs | tt temp=0 | schematic, bench divider | pass |
-| supply_fast_step | at most 10 ps | 13.48 ps | ss | schematic, bench supply | pending |
-| pump_mismatch | at most 5 % | 0.3802 % | ff | schematic, bench pump | pass |
-| pfd_overlap_low | at least 30 ps | 40.43 ps | ff | schematic, bench pump | pass |
-| pfd_overlap_high | at most 80 ps | 66.57 ps | ss | schematic, bench pump | pass |
-| preset_residual | at most 5 mV | 0.98 mV | ff | schematic, bench preset | pass |
-| regulator_gain_low | at least 1 | 1.036 | ss | schematic, bench regulator | pass |
-| regulator_gain_high | at most 1.2 | 1.152 | tt | schematic, bench regulator | pass |
-| regulator_saturation | at least 0 mV | 8.7 mV | ss | schematic, bench regulator | pass |
-| ring_drift | at most 10 % | 9.927 % | ss | schematic, bench drift | pass |
-| regulator_noise | at most 3.4 nV/rtHz | 3.352 nV/rtHz | tt | schematic, bench regulator | pass |
-| regulator_rejection | at least 40 dB | 39.7 dB | ss | schematic, bench regulator | pending |
-| agreement_low | at most 20 % | 5.227 % | ss | model against schematic, bench loop_low | pass |
+| static_phase_error | at most 10 ps | 3.635 ps | pll-w1 tt | schematic, bench loop | stretch, met |
+| static_phase_error_mismatch | at most 10 ps | 25.63 ps | pll-w2 ss | schematic, bench mismatch | stretch, missed |
+| jitter_2g5_stretch | at most 4 ps | 3.046 ps | pll-w1 ss | model on schematic block benches | stretch, met |
+| jitter_5g0_stretch | at most 4 ps | 2.638 ps | pll-w1 ss | model on schematic block benches | stretch, met |
+| pump_code_error | at most 5 % | 3.124 % | pll-w1 ss | schematic, bench pump | pass |
+| pump_settle | at most 5 ns | 0.1088 ns | pll-w2 ss | schematic, bench pump | pass |
+| preset_cal_low_residual | at most 5 mV | 1.23 mV | pll-w1 ff | schematic, bench preset | pass |
+| preset_cal_low_step | at least -60 mV and at most -40 mV | -46 mV | pll-w1 ss | schematic, bench preset | pass |
+| divider_errors | at most 0 periods | 0 periods | pll-w1 tt temp=0 | schematic, bench divider | pass |
+| divider_judged | at least 44 periods | 44 periods | pll-w1 tt temp=0 | schematic, bench divider | pass |
+| divider_judged_top | at least 11 periods | 11 periods | pll-w1 tt temp=0 | schematic, bench divider | pass |
+| divider_pairs | at least 11 pairs | 11 pairs | pll-w1 tt temp=0 | schematic, bench divider | pass |
+| supply_fast_step | at most 10 ps | 13.93 ps | pll-w2 ss | schematic, bench supply | pending |
+| pump_mismatch | at most 5 % | 0.3867 % | pll-w2 ff | schematic, bench pump | pass |
+| pfd_overlap_low | at least 30 ps | 40.43 ps | pll-w1 ff | schematic, bench pump | pass |
+| pfd_overlap_high | at most 80 ps | 71.96 ps | pll-w2 ss | schematic, bench pump | pass |
+| preset_residual | at most 5 mV | 1.01 mV | pll-w2 ff | schematic, bench preset | pass |
+| regulator_gain_low | at least 1 | 1.036 | pll-w1 ss | schematic, bench regulator | pass |
+| regulator_gain_high | at most 1.2 | 1.152 | pll-w1 tt | schematic, bench regulator | pass |
+| regulator_saturation | at least 0 mV | 8.7 mV | pll-w1 ss | schematic, bench regulator | pass |
+| ring_drift | at most 10 % | 9.927 % | pll-w1 ss | schematic, bench drift | pass |
+| regulator_noise | at most 3.4 nV/rtHz | 3.352 nV/rtHz | pll-w1 tt | schematic, bench regulator | pass |
+| regulator_rejection | at least 40 dB | 39.7 dB | pll-w1 ss | schematic, bench regulator | pending |
+| agreement_low | at most 20 % | 6.618 % | pll-w2 ss | model against schematic, bench loop_low | pass |
 
-From run pll-w1 of `.ci/run` on a clean clone at commit e8588a4, verdict SIGNOFF OPEN; the same run at commit 434f31c printed the same figures.
+From runs pll-w1 and pll-w2 of `.ci/run` on a clean clone at commit f5f3760, both SIGNOFF OPEN.
+doc/datasheet.rst gives both runs' figures side by side for every bench at every corner.
 
-The closed loop on transistors locks at every corner from a 100 ps phase step at level 10, and the model follows the transistors' phase error within 7% of the step at levels 10 and 0. Power is that of the whole locked core at tt, bench drivers excluded. doc/datasheet.rst gives the figures of every bench at every corner.
+The closed loop on transistors locks at every corner from a 100 ps phase step at level 10, and the
+model follows the transistors' phase error within 7.5% of the step at levels 10 and 0. Power is that
+of the whole locked core at tt, bench drivers excluded.
 
 ![lock transient](doc/plots/lock_tt.png)
 
