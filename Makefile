@@ -6,7 +6,7 @@ RUNS := build/signoff/pll-w1 build/signoff/pll-w2
 COMMIT ?= $(shell git rev-parse --short HEAD)
 
 .PHONY: all signoff runs results cpu datasheet plots test pytest pending tables swap requirements noise logic \
-	logic-netlist supply-sine acquire-tt acquire-ss-hot mismatch-seeds
+	logic-netlist supply-sine acquire-tt acquire-ss-hot mismatch-seeds flow layout-plot
 
 all: runs results
 
@@ -65,6 +65,16 @@ logic: requirements
 logic-netlist: requirements
 	rm -rf build/logic-netlist && mkdir -p build/logic-netlist
 	SIGNOFF_DIR=build/logic-netlist $(PYTHON) benches/logic/run.py --netlist
+
+# the controller's routed layout in build/flow, as the flow bench makes it; about 30 CPU-minutes
+FLOW_THREADS ?= 4
+
+flow:
+	bash flow/run.sh build/flow $(FLOW_THREADS)
+
+# the routed controller drawn by KLayout, naming the commit that the layout was made at
+layout-plot: flow
+	$(PYTHON_EXE) scripts/layout_plot.py doc/plots/pll_ctrl_layout.png "flow/run.sh at commit $(COMMIT)"
 
 # 10 mV 1 MHz supply sine at the 5.0 GHz lock point, slow corner; about 20 CPU-minutes, outside CI
 supply-sine: requirements

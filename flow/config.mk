@@ -1,0 +1,22 @@
+export PLATFORM     = asap7
+export DESIGN_NAME  = pll_ctrl
+export FLOW_DIR    := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
+
+export VERILOG_FILES      = $(FLOW_DIR)../rtl/pll_ctrl.sv
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(FLOW_DIR)pll_ctrl.sdc
+
+# synthesis maps at the slow corner; repair sees slow and fast together
+export CORNER            = WC
+export CORNERS           = slow fast
+export SLOW_LIB_FILES    = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES    = $(BC_NLDM_LIB_FILES)
+# hold is repaired 10 ps past zero because the flow times both corners in one session, and the
+# sign-off one at a time
+export HOLD_SLACK_MARGIN = 10
+
+# floorplan
+export CORE_UTILIZATION  = 35
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN       = 2
+export PLACE_DENSITY     = 0.45

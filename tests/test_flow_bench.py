@@ -1,0 +1,88 @@
+import importlib.util
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.dont_write_bytecode = True
+SPEC = importlib.util.spec_from_file_location("flow_bench", Path(__file__).resolve().parent.parent / "benches" / "flow.py")
+flow_bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(flow_bench)
+
+TIMING = """Warning 1212: a.lib line 13156, timing group from output port.
+setup_slack_ps = 89.75
+hold_slack_ps = 28.15
+clocks = 2
+Startpoint: edge_count[0]$_DFF_PN0_
+"""
+
+LIBRARIES = """SLOW_LIB_FILES: /lib/a_SS.lib.gz /lib/b_SS.lib
+FAST_LIB_FILES: /lib/a_FF.lib.gz
+"""
+
+
+def test_timing_known_answer():
+    assert flow_bench.parse_timing(TIMING) == (89.75, 28.15)
+    assert flow_bench.parse_timing(TIMING.replace("= 28.15", "= -3.5")) == (89.75, -3.5)
+
+
+@pytest.mark.parametrize("text", [
+    TIMING.replace("hold_slack_ps = 28.15\n", ""),
+    TIMING.replace("setup_slack_ps = 89.75", "setup_slack_ps = INF ps"),
+    TIMING + "setup_slack_ps = 12.0\n",
+    TIMING.replace("clocks = 2", "clocks = 1"),
+    "",
+])
+def test_timing_missing_or_garbled_fails(text):
+    with pytest.raises(flow_bench.BenchError):
+        flow_bench.parse_timing(text)
+
+
+def test_worst_in_ns_either_order():
+    # setup worst at slow, hold worst at fast, and the other way round
+    assert flow_bench.worst({"slow": (89.75, 64.0), "fast": (212.5, 28.25)}) == pytest.approx((0.08975, 0.02825), abs=1e-9)
+    assert flow_bench.worst({"slow": (212.5, 28.25), "fast": (89.75, 64.0)}) == pytest.approx((0.08975, 0.02825), abs=1e-9)
+    assert flow_bench.worst({"slow": (-12.0, 5.0), "fast": (40.0, -1.5)}) == pytest.approx((-0.012, -0.0015), abs=1e-9)
+
+
+def test_worst_needs_both_corners():
+    with pytest.raises(flow_bench.BenchError):
+        flow_bench.worst({"slow": (89.75, 64.0)})
+
+
+def test_libraries_known_answer():
+    assert flow_bench.parse_libraries(LIBRARIES) == {"slow": ["/lib/a_SS.lib.gz", "/lib/b_SS.lib"],
+                                                     "fast": ["/lib/a_FF.lib.gz"]}
+
+
+@pytest.mark.parametrize("text", [
+    LIBRARIES.splitlines()[0],
+    LIBRARIES.replace("/lib/a_FF.lib.gz", ""),
+    LIBRARIES + LIBRARIES.splitlines()[1],
+])
+def test_libraries_missing_fails(text):
+    with pytest.raises(flow_bench.BenchError):
+        flow_bench.parse_libraries(text)
+
+
+def test_metric(tmp_path):
+    report = tmp_path / "6_report.json"
+    report.write_text(json.dumps({"finish__power__total": 0.000986, "flag": True, "text": "n/a"}))
+    assert flow_bench.metric(report, "finish__power__total") == 0.000986
+    for key in ("detailedroute__route__drc_errors", "flag", "text"):
+        with pytest.raises(flow_bench.BenchError):
+            flow_bench.metric(report, key)
+    report.write_text("{\"finish__power__total\": ")
+    with pytest.raises(flow_bench.BenchError):
+        flow_bench.metric(report, "finish__power__total")
+    with pytest.raises(flow_bench.BenchError):
+        flow_bench.metric(tmp_path / "none.json", "finish__power__total")
+
+
+def test_flow_cpu(tmp_path):
+    (tmp_path / "1_synth.log").write_text("Elapsed time: 0:17.66[h:]min:sec. CPU time: user 17.42 sys 0.70 (102%).\n")
+    (tmp_path / "5_2_route.log").write_text("x\nElapsed time: 6:38. CPU time: user 1480.5 sys 3.5 (370%).\n")
+    assert flow_bench.flow_cpu_seconds(tmp_path) == pytest.approx(1502.12)
+    with pytest.raises(flow_bench.BenchError):
+        flow_bench.flow_cpu_seconds(tmp_path / "empty")
