@@ -121,13 +121,13 @@ Start-up
      - 256
    * - divider at N_cal = 10
      - P = 3, S = 1 staged and taken by the divider
-     - until taken, at most 255
+     - until taken, at most 256
    * - band counts
      - each band at vmid, at vcal above (sel_cal) and at vcal below (sel_cal and cal_side), pump off
      - 32 to settle and 1024 counted, 24 times (25 344)
    * - arithmetic
      - unchanged
-     - about 7 300
+     - about 14 600 (the bench's start-up case below, 162.4 µs to lock, less the other steps)
    * - close
      - the level's P and S taken, then band and icp set, preset at vmid with cp_en high
      - 32

@@ -118,6 +118,21 @@ TABLES = [
         ("failed checks", "failures", "{:.0f}"),
         ("cases", "cases", "{:.0f}"),
         ("unknown output bits in the reset test", "reset_unknown_outputs", "{:.0f}")]),
+    ("Controller layout, bench flow (routed by the stock flow, timed on OpenROAD's extraction at its slow and fast "
+     "Liberty corners)", "flow", ["tt"], [
+        ("worst setup slack, 5% derate (ns)", "setup_slack_ns", "{:.4f}"),
+        ("setup slack at slow (ns)", "setup_slack_slow_ns", "{:.4f}"),
+        ("setup slack at fast (ns)", "setup_slack_fast_ns", "{:.4f}"),
+        ("worst hold slack, 5% derate (ns)", "hold_slack_ns", "{:.4f}"),
+        ("hold slack at slow (ns)", "hold_slack_slow_ns", "{:.4f}"),
+        ("hold slack at fast (ns)", "hold_slack_fast_ns", "{:.4f}"),
+        ("routing violations", "route_violations", "{:.0f}"),
+        ("cells, fill excluded", "cells", "{:.0f}"),
+        ("cell area (um2)", "cell_area_um2", "{:.0f}"),
+        ("die area (um2)", "die_area_um2", "{:.0f}"),
+        ("power, the flow's estimate (mW)", "power_mw", "{:.3f}"),
+        ("unknown output bits in the reset test on the routed netlist", "reset_unknown_outputs", "{:.0f}"),
+        ("CPU seconds of the layout build", "layout_cpu_s", "{:.0f}")]),
 ]
 
 
