@@ -1,16 +1,21 @@
 giatileclock datasheet
 ======================
 
-giatileclock is an integer-N PLL that clocks one tile of a many-core processor on ASAP7. A
-three-stage inverter ring on a regulated supply is divided by N = 3P + S through a TSPC
-divide-by-3/4 prescaler and TSPC program and swallow counters, compared with a 250 MHz reference
-in a NAND-based tri-state PFD, and steered by a charge pump through a second-order passive filter.
-The ring's supply (vreg) follows the control voltage through a five-transistor OTA and a PMOS pass
-device, which also isolates the ring from the tile's supply and carries an offset that cancels most
-of the ring's drift with temperature. Eight switched-capacitor bands, decoded to equal frequency
-ratios, set the range. The controller pll_ctrl starts the loop, searches the bands by counting the
-divider against the reference, keeps a band and a pump code for every level, watches lock and
-changes level on request.
+giatileclock is an integer-N PLL that clocks one tile of a many-core processor on ASAP7. It
+multiplies a 250 MHz reference by N = 10 to 20 to give 2.5 to 5.0 GHz in 250 MHz levels, from the
+tile's own 0.7 V supply. A three-stage inverter ring on a regulated supply is divided by N = 3P + S
+through a TSPC divide-by-3/4 prescaler and TSPC program and swallow counters, compared with the
+reference in a NAND-based tri-state PFD, and steered by a charge pump through a second-order
+passive filter. The ring's supply (vreg) follows the control voltage through a five-transistor OTA
+and a PMOS pass device, which also isolates the ring from the tile's supply and carries an offset
+that cancels most of the ring's drift with temperature. Eight switched-capacitor bands, decoded to
+equal frequency ratios, set the range. The controller pll_ctrl starts the loop, searches the bands
+by counting the divider against the reference, keeps a band and a pump code for every level,
+watches lock and changes level on request.
+
+The IP has two parts, which the tile connects as given under Pins: the analog core, the SPICE
+subcircuit pll_core in circuits/pll_core.sp with its leaf cells, and the controller pll_ctrl, in
+synthesisable SystemVerilog in rtl/pll_ctrl.sv.
 
 The design is pre-layout. Figures marked schematic come from transistor simulations of the blocks,
 with junction areas and estimated wire loads, once as estimated (wire = 1) and once with every
@@ -19,6 +24,45 @@ phase-domain model, whose parameters the model bench measures on the same schema
 corner in the same run. Random jitter is an estimate from simulated device noise and sensitivities,
 since ngspice has no periodic noise analysis, and the reference is taken as noiseless. No figure
 comes from an extracted layout.
+
+Block diagram
+-------------
+
+::
+
+                  up, dn                  vctrl                vreg
+   ref --> [ PFD ] ----> [ charge pump ] --+--> [ regulator  ] ----> [ ring,     ] ---> [ output ] ---> clk_out
+              ^                ^           |    [ 5T OTA and ]       [ 3 stages, ]      [ buffer ]
+              |           icp, en_cp       |    [ PMOS pass  ]       [ 8 bands   ]          |
+              |                            |          ^                    ^             clk_div
+              |                    [ loop filter ]  en_reg             band[2:0]            |
+              |                    [ R1, C1, C2  ]                                          v
+              |                            ^                        [ TSPC 3/4 prescaler (TG), ]
+              |                 preset to vmid or vcal              [ swallow and program      ]
+              |                            |                        [ counters, N = 3P + S     ]
+              |                    [ bias cell   ] <-- en_bias            ^              |
+              |                                                          p, s            |
+              |                                                                          |
+              +-------------------------------- div_clk ---------------------------------+
+
+                          +--------------------------------+
+   ref_clk (250 MHz) --+->| ref                            |
+                       |  |            pll_core            |---> clk_out
+                       |  |  en_bias, en_reg, en_cp,       |
+                       |  |  preset, sel_cal, cal_side,    |
+                       |  |  band, icp, p, s       div_clk |---+
+                       |  +--------------------------------+   |
+                       |                  ^                    |
+                       |                  | analog controls    |
+                       |  +--------------------------------+   |
+                       +->| ref_clk                div_clk |<--+
+   rst_n ---------------->| rst_n                          |
+   level, level_req ----->|            pll_ctrl            |---> locked, cal_error, ready
+   cfg_we, cfg_addr, ---->| cfg_*                          |
+   cfg_wdata              +--------------------------------+
+
+The bias cell also feeds the pump and the regulator their bias currents. The ring runs on vreg,
+and the output buffer restores its swing to vdd for clk_out and for the prescaler (clk_div).
 
 Operating conditions
 --------------------
@@ -45,7 +89,8 @@ Frequency plan
 --------------
 
 Each output cycle starts with the prescaler dividing by 4 while the swallow counter runs down from
-S, then divides by 3 for the remaining P − S prescaler cycles, so N = 4S + 3(P − S) = 3P + S.
+S, then divides by 3 for the remaining P − S prescaler cycles, so N = 4S + 3(P − S) = 3P + S. The
+level registers are loaded with this plan at reset.
 
 .. list-table::
    :header-rows: 1
@@ -102,43 +147,506 @@ S, then divides by 3 for the remaining P − S prescaler cycles, so N = 4S + 3(P
 Pins
 ----
 
-The analog core is the subcircuit pll_core in circuits/pll_core.sp. Its digital inputs swing 0 to
-vdd. The controller's ports and registers are given in the document Controller (pll_ctrl).
+Every signal pin of both parts is a CMOS level from 0 to vdd. The controller is standard-cell logic
+whose outputs drive the core's control pins directly, with no level shifter, so both parts run from
+the same vdd. The ring runs on vreg, which is internal to the core.
+
+Analog core (pll_core)
+~~~~~~~~~~~~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
+   :widths: 20 10 14 56
 
    * - Pin
      - Direction
+     - Level
      - Function
    * - vdd, vss
      - supply
-     - tile supply and ground
+     - 0.7 V ±5%
+     - tile supply and ground, shared with pll_ctrl
    * - ref
      - in
-     - 250 MHz reference
+     - 0 to vdd
+     - 250 MHz reference, rising edges compared in the PFD
    * - en_bias, en_reg, en_cp
      - in
-     - enable the bias cell, the regulator and the charge pump
+     - 0 to vdd
+     - enable the bias cell, the regulator and the charge pump. With en_reg low the regulator
+       holds its pass device off. With en_cp low the pump's currents flow through its dummy
+       switches, and 12 to 80 pA of leakage reaches vctrl (bench pump, schematic).
    * - preset, sel_cal, cal_side
      - in
+     - 0 to vdd
      - while preset is high, vctrl and the filter's R1-C1 node are tied to vmid (sel_cal low) or
        to vcal (sel_cal high), which lies 50 mV above vmid, or 50 mV below it with cal_side high
    * - band2 to band0
      - in
+     - 0 to vdd
      - ring band, 0 slowest, 7 fastest
    * - icp2 to icp0
      - in
-     - pump current, Icp0 × 1.2^code, with Icp0 near 8.1 µA at tt
+     - 0 to vdd
+     - pump current, Icp0 × 1.2^code, with Icp0 8.09 µA at tt (bench pump, schematic)
    * - p2 to p0, s1, s0
      - in
-     - program count P (3 to 6) and swallow count S (0 to 2)
+     - 0 to vdd
+     - program count P (3 to 6) and swallow count S (0 to 2). Loaded at the divider boundary, so
+       they must not change while div_clk is high.
    * - clk_out
      - out
-     - output clock, full vdd swing, into 20 fF
+     - 0 to vdd
+     - output clock, restored to full vdd swing, into 20 fF of tile clock
    * - div_clk
      - out
-     - divider output, one prescaler cycle wide, rising at the divider boundary
+     - 0 to vdd
+     - divider output, one prescaler cycle (three ring periods) wide, rising at the divider boundary
+
+Controller (pll_ctrl)
+~~~~~~~~~~~~~~~~~~~~~
+
+Most of pll_ctrl runs on the rising edge of ref_clk. div_clk clocks an edge counter on its rising
+edge and the register that drives p and s on its falling edge, which ends the divider's load pulse.
+The Reset column gives each output while rst_n is low.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 7 20 10 39
+
+   * - Port
+     - Dir
+     - Clock domain
+     - Reset
+     - Meaning
+   * - ref_clk
+     - in
+     - clock
+     -
+     - 250 MHz reference, the same net as the core's ref
+   * - rst_n
+     - in
+     - asynchronous
+     -
+     - reset, active low, asserted at once and released through two flops of each clock
+   * - level[3:0]
+     - in
+     - asynchronous
+     -
+     - requested level, 0 to 10, synchronised with two ref_clk flops. Must be stable before
+       level_req rises and while it is high.
+   * - level_req
+     - in
+     - asynchronous
+     -
+     - level request, a level signal from any clock, synchronised with three ref_clk flops
+   * - cfg_we, cfg_addr[3:0], cfg_wdata[15:0]
+     - in
+     - ref_clk
+     -
+     - register write, sampled on the rising edge of ref_clk while cfg_we is high (Register map)
+   * - div_clk
+     - in
+     - clock
+     -
+     - divider output from the core, at most 1.07 GHz during the band search
+   * - band[2:0]
+     - out
+     - ref_clk
+     - 0
+     - ring band
+   * - p[2:0], s[1:0]
+     - out
+     - div_clk, falling
+     - 3, 1
+     - program and swallow counts (N = 10 at reset)
+   * - icp[2:0]
+     - out
+     - ref_clk
+     - 0
+     - pump-current code, 1.2 a step
+   * - bias_en, reg_en, cp_en
+     - out
+     - ref_clk
+     - 0
+     - bias cell, regulator and charge pump enables
+   * - preset
+     - out
+     - ref_clk
+     - 1
+     - ties vctrl and C1 to vmid, or to vcal with sel_cal
+   * - sel_cal, cal_side
+     - out
+     - ref_clk
+     - 0
+     - select vcal, and put vcal below vmid in place of above it
+   * - locked
+     - out
+     - ref_clk
+     - 0
+     - four consecutive lock windows have counted 64 ± 1 div_clk edges
+   * - cal_error
+     - out
+     - ref_clk
+     - 0
+     - the last level asked for (by request or at start-up) is not covered and was refused
+   * - ready
+     - out
+     - ref_clk
+     - 0
+     - answer to level_req (Level change)
+
+The div_clk rate of 1.07 GHz is that of band 7 at the top of the control window at ff and 105 °C
+in the architecture's first ring (10.7 GHz, divided by 10). The present ring reaches 10.33 GHz there
+(bench ring, run pll-w1, schematic). The paths between ref_clk and div_clk are synchronisers (the
+edge count in Gray code through two flops, and P and S with a toggle handshake) and need timing
+exceptions. The document Controller (pll_ctrl) lists each crossing.
+
+Connections
+~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - pll_ctrl
+     - pll_core
+   * - ref_clk
+     - ref
+   * - div_clk
+     - div_clk
+   * - bias_en, reg_en, cp_en
+     - en_bias, en_reg, en_cp
+   * - preset, sel_cal, cal_side
+     - preset, sel_cal, cal_side
+   * - band[2], band[1], band[0]
+     - band2, band1, band0
+   * - icp[2], icp[1], icp[0]
+     - icp2, icp1, icp0
+   * - p[2], p[1], p[0], s[1], s[0]
+     - p2, p1, p0, s1, s0
+
+The tile drives vdd, vss, ref_clk, rst_n, level, level_req and the cfg port, and takes clk_out,
+locked, cal_error and ready. No netlist of the whole IP exists. The transistor benches set the
+core's control pins from the bench, and the logic bench runs pll_ctrl around a behavioural loop, so
+the two parts have not been simulated together.
+
+Register map
+------------
+
+pll_ctrl holds one 16-bit register for each level, written through the cfg port. The registers
+cannot be read back.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cfg_addr
+     - Register
+     - Reset value
+   * - 0 to 10
+     - level register of that level
+     - the level's N, P and S from the frequency plan, band 0, icp 0
+   * - 11 to 15
+     - none
+     - every write is refused
+
+.. list-table:: Level register fields
+   :header-rows: 1
+
+   * - Bits
+     - Field
+     - Reset value
+     - Meaning
+   * - 15:11
+     - N
+     - 10 + level
+     - division ratio, checked against P and S on a write
+   * - 10:8
+     - P
+     - N / 3, from the frequency plan
+     - program count, 3 to 6
+   * - 7:6
+     - S
+     - N mod 3, from the frequency plan
+     - swallow count, 0 to 2
+   * - 5:3
+     - band
+     - 0
+     - ring band used at this level
+   * - 2:0
+     - icp
+     - 0
+     - pump-current code used at this level
+
+.. list-table:: Reset values
+   :header-rows: 1
+
+   * - cfg_addr
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+     - 9
+     - 10
+   * - Value
+     - 0x5340
+     - 0x5B80
+     - 0x6400
+     - 0x6C40
+     - 0x7480
+     - 0x7D00
+     - 0x8540
+     - 0x8D80
+     - 0x9600
+     - 0x9E40
+     - 0xA680
+
+A write is refused unless cfg_addr ≤ 10, N = 3P + S, 3 ≤ P ≤ 6, S ≤ 2 and 10 ≤ N ≤ 20. A refused
+write changes nothing, and the controller gives no sign of it. A legal write replaces the whole
+register and marks its level covered, since it carries its own band and code. It takes effect at
+the next switch-over to its level, so a write to the level in use is applied by requesting that
+level again.
+
+The band search targets the N held in the register of each level it computes. It replaces the band
+and icp of every level it accepts, keeping N, P and S, and clears the coverage of every level it
+refuses. The start-up search computes every level, and a search after loss of lock computes the
+level in use. A write made before or during a search can therefore be overwritten by it, except in
+the cycle of the search's own update of that level, where the write wins. Coverage is cleared by
+reset.
+
+Operation
+---------
+
+Every time below is given in reference cycles, as set by the constants of rtl/pll_ctrl.sv, and in
+time at 250 MHz (4 ns a cycle). Where a step waits for the loop or for div_clk, the table says so.
+
+Start-up
+~~~~~~~~
+
+After reset release pll_ctrl enables the bias cell and then the regulator, counts div_clk in every
+band at three preset levels with the divider at N = 10, computes a band and a pump code for every
+level, and closes the loop on the level that level[3:0] names when the arithmetic ends. The level
+must be covered (Calibration error).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 40 24 18
+
+   * - Step
+     - Outputs
+     - Reference cycles
+     - Time
+   * - reset release
+     - rst_n through two ref_clk flops
+     - 2
+     - 8 ns
+   * - bias
+     - bias_en high, preset high at vmid
+     - 64 (BIAS_WAIT)
+     - 256 ns
+   * - regulator
+     - reg_en high, waiting for vreg to settle
+     - 256 (VREG_WAIT)
+     - 1.024 µs
+   * - divider at N = 10
+     - P = 3, S = 1 staged and taken on a falling edge of div_clk
+     - until taken, at most 256 (ACK_TIMEOUT + 1)
+     - at most 1.024 µs
+   * - band counts
+     - band 0 to 7 in turn, each at vmid, at vcal above (sel_cal) and at vcal below (sel_cal and
+       cal_side), pump off. Each point settles for 32 cycles (SETTLE) and is counted over 1024
+       (CAL_WINDOW).
+     - 24 × 1056 = 25 344
+     - 101.4 µs
+   * - arithmetic
+     - unchanged
+     - about 14 600
+     - 58.4 µs
+   * - close
+     - the level's P and S staged and taken, then band and icp set and cp_en high, with preset at
+       vmid
+     - 32 (COLD_PRESET_CYCLES) after P and S are taken
+     - 128 ns
+   * - acquisition
+     - preset low, lock detector running
+     - at least 256 (4 × LOCK_WINDOW), set by the loop
+     - at least 1.024 µs
+
+The arithmetic time is counted from the controller's state machine, for every band counted and
+every level accepted. One shared serial divider makes every division in 38 cycles (36 steps and
+the hand-over), and the search makes 16 divisions for the slopes and 33 for each of the eleven
+levels. Reset release to the closed loop therefore takes about 40 300 reference cycles (161 µs).
+Lock then takes as long as the loop needs to give four good windows. In the logic bench's case
+startup_every_level locked rose 162.4 µs after reset release (RTL with the behavioural loop at tt,
+commit 39687ac).
+
+The band counts and the choice of band and code follow the band search model (model.search) bit
+for bit. From the three counts of each band the controller predicts each band's lock vctrl for
+every level, with a slope linear in vctrl through the two secants (at 25 mV either side of vmid),
+and keeps the band whose lock point lies nearest 20 mV above vmid, the lower band on a tie. A
+level is accepted when that lock point lies from 130 mV below vmid to 100 mV above it. Its pump
+code comes from the slope at that point, so that Icp·K lands near its design value of 60 µA/V. A
+band with a zero count (a ring that did not run) is skipped. The document Controller (pll_ctrl)
+gives the fixed-point arithmetic.
+
+The pump is enabled at the start of the closing preset, 128 ns before preset falls, so that its
+currents have settled when the loop closes.
+
+Level change
+~~~~~~~~~~~~
+
+A level change is a four-phase handshake. The tile sets level, raises level_req and holds both
+until ready rises, then drops level_req, and ready falls 3 to 4 cycles after level_req falls. If
+the level is covered, pll_ctrl clears locked and runs the switch-over below, and ready rises when
+the loop is closed on the new level. If it is not covered (or is above 10), cal_error rises and
+ready rises with it, 3 to 4 cycles after level_req, and the loop stays on its level. The next
+accepted request clears cal_error. A request that arrives during the start-up or a search is
+served when the loop is next closed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 26 22
+
+   * - Step
+     - Reference cycles
+     - Time
+   * - level_req through three ref_clk flops, request taken, locked low
+     - 3 to 4
+     - 12 to 16 ns
+   * - new P and S staged
+     - 1
+     - 4 ns
+   * - P and S taken on the third falling edge of div_clk, acknowledged through two ref_clk flops
+     - 2 to 3 div_clk periods, then 2 to 3
+     - 16 to 24 ns with div_clk at 250 MHz (loop locked)
+   * - band and icp switched, vctrl and C1 preset to vmid, pump kept on
+     - 4 (PRESET_CYCLES)
+     - 16 ns
+   * - preset low, ready high, lock detector restarted
+     -
+     -
+   * - locked high after four good windows
+     - at least 256, set by the loop
+     - at least 1.024 µs
+
+P and S change on a falling edge of div_clk, at the end of the load pulse, and hold through the
+whole count that follows, so the divider loads them at its next boundary, never loads a code that is
+moving and gives no short div_clk period. In the logic bench the preset began 43 to 44 ns after
+level_req rose, between levels 6 and 10 both ways (run logic at commit 4509329, RTL with the
+behavioural loop), against 12 ns of switch-over in the architecture's relock budget. The relock row
+is judged on the model from the divider boundary that applies the new N. The model starts the preset
+at the first reference edge after that boundary, with the pump off for its first two cycles, while
+pll_ctrl starts it once the acknowledge of P and S has returned, with the pump on.
+
+Lock detector
+~~~~~~~~~~~~~
+
+While the loop is closed the div_clk count is read every 64 reference cycles (LOCK_WINDOW, 256
+ns). A window is good when it holds 63, 64 or 65 edges, and locked rises after four good windows
+in a row (LOCK_GOOD). Loss of lock is armed only while locked is high, so a switch-over, which
+clears locked, cannot start a search before its own four good windows. A bad window while locked is
+loss of lock, seen at the end of that window, so how soon it is seen depends on how far the loop
+has moved. A loop that has not locked 32 windows (LOCK_TIMEOUT, 2048 cycles, 8.192 µs) after
+closing is treated the same way.
+
+Modes and status outputs
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 9 8 21 38
+
+   * - Mode
+     - locked
+     - cal_error
+     - ready
+     - Analog controls
+     - clk_out
+   * - reset (rst_n low)
+     - 0
+     - 0
+     - 0
+     - every enable low, preset high, band 0, icp 0, N = 10
+     - regulator off
+   * - start-up wait
+     - 0
+     - 0
+     - 0
+     - bias_en, then reg_en high, preset at vmid
+     - band 0 at vmid once vreg rises
+   * - band search
+     - 0
+     - 0
+     - 0
+     - preset at vmid or vcal, cp_en low, N = 10, band 0 to 7
+     - each band's frequency at the three preset levels, not the requested one
+   * - closing and acquisition
+     - 0
+     - held
+     - held
+     - cp_en high, preset for 32 cycles then low
+     - settling to the level's frequency
+   * - locked
+     - 1
+     - held
+     - per handshake
+     - cp_en high, preset low
+     - the level's frequency, N × 250 MHz
+   * - switch-over
+     - 0
+     - 0
+     - 1 when the preset falls
+     - cp_en high, preset for 4 cycles
+     - moving from the old level to the new
+   * - request for an uncovered level
+     - held
+     - 1
+     - 1 at once
+     - unchanged
+     - unchanged, on the level in use
+   * - loss of lock and re-search
+     - 0
+     - held
+     - held
+     - cp_en low, preset high, as the band search
+     - as the band search
+   * - calibration error, loop open
+     - 0
+     - 1
+     - held
+     - cp_en low, preset at vmid, band 7, N = 10
+     - band 7 at vmid, not a level
+
+Held means unchanged from the mode before. clk_out is at the requested frequency only while locked
+is high. During a search it runs in every band at the preset levels, well above 5.0 GHz in the
+upper bands (band 7 runs 8.50 GHz at mid-rail at ff and 105 °C, bench ring, run pll-w1,
+schematic), so the tile must gate clk_out with locked.
+
+Loss of lock and re-search
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Loss of lock, or a loop that has not locked within 32 windows, clears locked, turns the pump off,
+presets vctrl to vmid and starts the band search again for the level in use. Every band is counted
+anew (25 344 cycles, 101.4 µs), only that level's band and code are recomputed (about 1 900
+cycles, 7.6 µs, counted from the state machine as above), and the loop is closed on it with the
+32-cycle preset. If the level is accepted, locked rises again after four good windows, and no
+other output shows that a search took place. If the search refuses it, the controller enters the
+calibration error below.
+
+Calibration error
+~~~~~~~~~~~~~~~~~
+
+A level is covered when the band search has accepted it or a legal write has filled its register.
+A level that no band covers sets cal_error and is never entered. At start-up, or after a re-search
+that refuses the level in use, the loop stays open: preset holds vctrl at vmid with the pump off,
+the ring stays in band 7 and the divider at N = 10, and locked stays low. A request for a covered
+level, or a legal write followed by a request for its level, then closes the loop and clears
+cal_error. While the loop runs, a request for an uncovered level only sets cal_error and answers
+with ready, and the loop stays on the level in use.
 
 Loop components
 ---------------
@@ -161,36 +669,22 @@ Loop components
      - 60 µA/V, by the code chosen for K at the predicted lock point (code = round(log1.2(7.2 per
        volt / K)))
    * - Regulator gain G = vreg/vctrl
-     - 1.04 to 1.07 at ss, 1.14 to 1.15 at tt, over vctrl = 0.20 to 0.50 V
-
-Start-up and level change
--------------------------
-
-After reset pll_ctrl enables the bias cell and then the regulator, and counts div_clk over 1024
-reference cycles in every band at vmid, at vcal above and at vcal below, with the divider at
-N = 10. From these counts it predicts each band's lock vctrl for every level and keeps the band
-whose lock point lies nearest 20 mV above vmid. The lock point is predicted from the counts with a
-slope linear in vctrl through the two secants, and a level is accepted when it lies from 130 mV
-below vmid to 100 mV above it. Its pump code comes from the slope at that point. A level that no
-band covers sets cal_error and is refused. The loop is then preset to vmid with the pump enabled
-and closed. Reset release to locked takes about 162 µs. A level change applies P and S at a
-divider boundary, presets vctrl and C1 to vmid for 16 ns with the stored band and code, and
-closes the loop again. The document Controller (pll_ctrl)
-gives the sequences, the register map and the handshake.
+     - 1.04 to 1.07 at ss, 1.14 to 1.15 at tt, over vctrl = 0.20 to 0.50 V (bench regulator,
+       schematic)
 
 Measured performance
 --------------------
 
-Every figure below comes from the two sign-off runs that ``make test`` makes side by side, at the
-commit that the first line of the tables names: pll-w1 with the estimated wire loads (0.15 fF on
-every net inside a block, 1 fF on every net between blocks) and pll-w2 with every wire load doubled.
-Each cell gives the two runs' figures as pll-w1 / pll-w2. The tables were written by ``make
-datasheet`` (scripts/datasheet.py) from the lines that the benches printed in those runs. Figures
-of bench model are model figures on parameters that the bench measured on the schematic at the
-same corner in the same run. The random jitter is a model estimate from simulated device noise and
-sensitivities, since ngspice has no periodic noise analysis, with the reference taken as
-noiseless. Every other figure is schematic. The results table of the README takes the worse of the
-two runs for each row.
+Unless a subsection names another run, every figure below comes from the two sign-off runs that
+``make test`` makes side by side, at the commit that the first line of the tables names: pll-w1 with
+the estimated wire loads (0.15 fF on every net inside a block, 1 fF on every net between blocks) and
+pll-w2 with every wire load doubled. Each cell gives the two runs' figures as pll-w1 / pll-w2. The
+tables were written by ``make datasheet`` (scripts/datasheet.py) from the lines that the benches
+printed in those runs. Figures of bench model are model figures on parameters that the bench
+measured on the schematic at the same corner in the same run. The random jitter is a model estimate
+from simulated device noise and sensitivities, since ngspice has no periodic noise analysis, with
+the reference taken as noiseless. Every other figure is schematic. The results table of the README
+takes the worse of the two runs for each row.
 
 Bandwidth is the unity-gain crossover of the open-loop gain, and phase margin is taken there, with
 the PFD's sampling delay, the regulator's measured transfer and the divider and PFD delays. Each
@@ -213,8 +707,8 @@ Shifts between the two wire settings
 
 Doubling every wire load slows the ring at mid-rail by 0.7% in band 0 up to 3.5% in band 7 (bench
 ring), since the fixed bank and wire capacitance weighs most where the ring is fastest, so level
-10's lock point moves 5 to 11 mV up the control window (bench loop). No band table, bandwidth, phase margin,
-random jitter or power figure moves by more than 5%. The shifts that do are these:
+10's lock point moves 5 to 11 mV up the control window (bench loop). No band table, bandwidth, phase
+margin, random jitter or power figure moves by more than 5%. The shifts that do are these:
 
 * Relock at tt falls from 448 to 364 ns. At wire = 1 a calibration at 105 °C keeps band 4 for level
   10 with its lock point 62 mV above vmid at 0 °C, so the switch-over's mid-rail preset leaves the
@@ -266,11 +760,10 @@ Crossings
 ``make crossings`` runs each block's shortest bench at the crossings that the specification's
 ranges allow (ss and 0 °C; ff, 105 °C and 0.665 V; ss transistors with passives ×0.85; ff
 transistors with passives ×1.15), with every wire load doubled by default. The document Crossings
-records the runs. The ring, prescaler, pump and preset meet every row there. The misses are listed
-on signoff/pending under the key crossings with their figures: ring drift 10.41% at ff, 105 °C
-and 0.665 V, the regulator's headroom and gain at ss and 0 °C, supply rejection at ff, 105 °C
-and 0.665 V, and the fast supply step. The divider's miss at ss with passives ×0.85 and the two
-benches that stopped at ss and 0 °C were mended.
+records the runs. The prescaler, divider, pump and preset meet every row there. The misses of the
+ring drift, the regulator and the fast supply step are given with their figures under Limitations.
+The divider's miss at ss with passives ×0.85 and the two benches that stopped at ss and 0 °C were
+mended.
 
 Acquisition from the preset (schematic and model, outside CI)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -304,28 +797,157 @@ preset gives the set-up and the plots.
      - 1854
      - 1935
 
+Random jitter estimate
+----------------------
 
-CPU time
-~~~~~~~~
+ngspice has no periodic noise analysis and its devices are silent in transient, so the random
+jitter (rows jitter_2g5 and jitter_5g0, and their stretch rows) is a model estimate from simulated
+device noise and sensitivities. The model bench makes it at ss, at the lock points of 2.5 and
+5.0 GHz that the band search keeps, in both sign-off runs.
 
-Each bench prints its CPU seconds, and the table above gives each bench's total in each run. The
-two runs share the machine's cores, four each on 8 cores. The budget is 100 CPU-minutes for each
-wire setting, so that CI fits 120 minutes on a machine with 2 cores. It is missed: the runs at
-commit f5f3760 took 119.7 and 116.5 CPU-minutes, 236.2 together, and the whole of ``.ci/run`` took
-about 32 minutes on 8 cores. On 2 cores the runs alone would take about 118 minutes. The two
-closed-loop benches take 37 and 19 CPU-minutes a wire setting, of which the transistor transients
-are 31 to 33 and 14 to 15, at the step of at most 4 ps that R-4 sets; .options trials (sparse,
-reltol, vntol and abstol) saved under 5% each and were not kept. The band table at the run's own
-temperature in the loop benches, a ring bench of one transient per vctrl point and coverage runs
-that measure only the points the judgement reads took one wire setting from 131.7 CPU-minutes
-(run pll-w1 at commit 7a18507, alone on the machine) to 113.5 without the mismatch bench, which
-adds 6.2.
+.. list-table::
+   :header-rows: 1
+   :widths: 14 50 36
 
-Open items
-----------
+   * - Source
+     - Simulated on the schematic
+     - Reaches the output phase
+   * - ring
+     - .noise of every ring device at 16 frozen points of the settled cycle, with vreg held
+       noiseless, and the ring's impulse sensitivity from charge kicks on the running ring at 24
+       phases of its cycle in one transient
+     - as the ring's free-running phase noise, through the loop's error transfer
+   * - regulator
+     - .noise at vreg at the lock point, with the bias and OTA noise in, the ring and buffer
+       standing as the resistor that draws their mean current
+     - through K·f_out and the error transfer
+   * - R1
+     - 4kT·R1 at the corner's temperature
+     - through the filter, the regulator and the error transfer
+   * - pump
+     - .noise of the output current with up and dn both on, bias noise in, times the fraction of
+       the reference period for which both are on
+     - through the filter, the regulator and the error transfer
 
-signoff/pending lists every row not met, each with its reason. After three recorded attempts
-regulator_rejection (39.7 dB at ss at both wire settings) and supply_fast_step (13.37 ps at ss at
-wire = 1 and 13.93 ps at wire = 2) stay open. The stretch row static_phase_error_mismatch is
-missed (about 25 ps against 10 ps). The crossings' misses are listed under the key crossings. The OpenROAD
-flow of the controller and its rows, and the four planted faults, are not built yet.
+The reference is taken as noiseless, and the PFD, the divider and the output buffer add no noise
+in the estimate. The loop is that of the lock point as measured (band, vctrl and pump code) with
+the corner's passives. The summed phase noise is integrated from 10 kHz to 100 MHz, and the rms
+jitter is σ_φ/(2π f_out), given in all and for each source in the table Random jitter at ss above.
+The document Phase-domain model gives the transfers. Supply-induced jitter is not estimated in
+this way. The model takes it from the settled sensitivity of clk_out to vdd, simulated on the
+schematic at level 10's lock point.
+
+Limitations
+-----------
+
+The design is pre-layout. The analog core has no drawn layout, no figure comes from an extracted
+netlist, and the doubled wire loads of run pll-w2 stand in for a layout's parasitics. The controller
+and the core have not been simulated together (Connections), and the switch-over takes longer than
+its line in the architecture's relock budget (Level change).
+
+signoff/pending lists every row that is not met, each with its reason. At commit f5f3760, the
+commit of the figures above, it held these rows, with each run's figure at the corner where the
+row is worst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 16 16 36
+
+   * - Row
+     - Limit
+     - pll-w1
+     - pll-w2
+     - State
+   * - supply_fast_step
+     - at most 10 ps
+     - 13.37 ps (ss, 105 °C)
+     - 13.93 ps (ss, 105 °C)
+     - open after three recorded attempts. The step reaches the ring through the regulator's 1 pF
+       Miller capacitor, and larger vreg decoupling, a gate-to-vdd capacitor and moving the
+       compensation were tried (design failure notes, R-8).
+   * - regulator_rejection
+     - at least 40 dB
+     - 39.7 dB (ss, 105 °C)
+     - 39.7 dB (ss, 105 °C)
+     - open after three recorded attempts. The figure is at 1 MHz and vctrl = 0.20 V (40.4 dB at
+       DC, 43 to 48 dB at 0.35 and 0.50 V), where the unequal input pair that carries the
+       temperature offset costs loop gain.
+   * - flow_setup_slack, flow_hold_slack, flow_violations
+     - at least 0 ns, at least 0 ns, at most 0 violations
+     - not measured
+     - not measured
+     - the controller's OpenROAD flow was not built
+   * - planted faults
+     - four entries
+     - not built
+     - not built
+     - two in circuits (one moving a model row), one in the logic, one in the layout where there
+       is one
+   * - static_phase_error_mismatch (stretch)
+     - at most 10 ps
+     - 24.93 ps (tt, 25 °C)
+     - 25.63 ps (ss, 105 °C)
+     - missed and printed, gates nothing (Mismatch)
+
+The crossings of the specification's ranges (Crossings) miss these rows, listed in signoff/pending
+under the key crossings. Every figure is schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 30 36
+
+   * - Row
+     - Limit
+     - Figure
+     - Run
+   * - ring_drift
+     - at most 10 %
+     - 10.41 % at ff_hot_low, band 0
+     - crossings-w2 (10.42 % in crossings-w1), commit 51f31b3
+   * - regulator_gain_high
+     - at most 1.2
+     - 1.215 at ss_cold and 1.216 at ff_passives_high, vctrl = 0.20 V
+     - regulator bench alone at ss_cold at commit f48e615, and crossings-w2 at commit 51f31b3,
+       both wire settings alike
+   * - regulator_saturation
+     - at least 0 mV
+     - −7.0 mV at ss_cold, vctrl = 0.50 V
+     - regulator bench alone at ss_cold at commit f48e615, both wire settings
+   * - regulator_rejection
+     - at least 40 dB
+     - 38.0 dB at ff_hot_low, 1 MHz, vctrl = 0.20 V
+     - crossings-w2 and crossings-w1, commit 51f31b3
+   * - supply_fast_step
+     - at most 10 ps
+     - 12.70 ps at ss_cold, 12.23 ps at ff_hot_low, 10.43 ps at ss_passives_low
+     - supply bench alone at each crossing with wire loads doubled, commit f48e615
+
+The mends proposed for the ring drift and the regulator's headroom and gain are in the document
+Crossings and have not been applied or simulated.
+
+CPU budget
+~~~~~~~~~~
+
+Each bench prints its CPU seconds, and the table CPU time under Measured performance gives each
+bench's total in each run. The two runs share the machine's cores, four each on 8 cores. The budget
+is 100 CPU-minutes for each wire setting, so that CI fits 120 minutes on a machine with 2 cores. It
+is missed: the runs at commit f5f3760 took 119.7 and 116.5 CPU-minutes, 236.2 together, and the
+whole of ``.ci/run`` took about 32 minutes on 8 cores. On 2 cores the runs alone would take about
+118 minutes. The two closed-loop benches take 37 and 19 CPU-minutes a wire setting, of which the
+transistor transients are 31 to 33 and 14 to 15, at the step of at most 4 ps that R-4 sets. Trials
+of .options (sparse, reltol, vntol and abstol) saved under 5% each and were not kept. The band table
+at the run's own temperature in the loop benches, a ring bench of one transient per vctrl point and
+coverage runs that measure only the points the judgement reads took one wire setting from 131.7
+CPU-minutes (run pll-w1 at commit 7a18507, alone on the machine) to 113.5 without the mismatch
+bench, which adds 6.2.
+
+Controller layout
+-----------------
+
+The controller is taken through the stock OpenROAD flow for asap7 by flow/run.sh.
+
+Sign-off verdict
+----------------
+
+``signoff`` is the project's sign-off, and only a run whose last line reads SIGNOFF PASS is signed
+off.
