@@ -13,8 +13,8 @@ equal frequency ratios, set the range. The controller pll_ctrl starts the loop, 
 by counting the divider against the reference, keeps a band and a pump code for every level,
 watches lock and changes level on request.
 
-The IP has two parts, which the tile connects as given under Pins: the analog core, the SPICE
-subcircuit pll_core in circuits/pll_core.sp with its leaf cells, and the controller pll_ctrl, in
+The IP has two parts, which the tile connects as given under Pins. The analog core is the SPICE
+subcircuit pll_core in circuits/pll_core.sp with its leaf cells, and the controller pll_ctrl is
 synthesisable SystemVerilog in rtl/pll_ctrl.sv.
 
 The design is pre-layout. Figures marked schematic come from transistor simulations of the blocks,
@@ -642,7 +642,7 @@ Calibration error
 
 A level is covered when the band search has accepted it or a legal write has filled its register.
 A level that no band covers sets cal_error and is never entered. At start-up, or after a re-search
-that refuses the level in use, the loop stays open: preset holds vctrl at vmid with the pump off,
+that refuses the level in use, the loop stays open. Preset holds vctrl at vmid with the pump off,
 the ring stays in band 7 and the divider at N = 10, and locked stays low. A request for a covered
 level, or a legal write followed by a request for its level, then closes the loop and clears
 cal_error. While the loop runs, a request for an uncovered level only sets cal_error and answers
