@@ -51,6 +51,10 @@ def source_of(row, netlist):
     bench, figure = row["figure"].split(".", 1)
     if bench == "logic":
         return "RTL in Icarus, bench logic"
+    if bench == "flow" and figure.startswith("reset_"):
+        return "routed netlist in Icarus, bench flow"
+    if bench == "flow":
+        return "routed layout, OpenROAD extraction, bench flow"
     if bench == "model":
         return f"model on {netlist} block benches"
     if figure == "model_error_pct":

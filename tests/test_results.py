@@ -62,3 +62,10 @@ def test_side_by_side_gives_each_run_its_own_worst(tmp_path):
     block = text.split("   * - bandwidth_low\n", 1)[1].split("   * - ", 1)[0]
     assert "     - 7.2 MHz (ss, 105 °C)\n     - 6.9 MHz (ff, 0 °C)\n" in block
     assert "pass (pll-w1), fail (pll-w2)" in block
+
+
+def test_source_names_the_flow_bench_view():
+    assert results.source_of({"figure": "flow.hold_slack_ns"}, "schematic") == "routed layout, OpenROAD extraction, bench flow"
+    assert results.source_of({"figure": "flow.reset_unknown_outputs"}, "schematic") == "routed netlist in Icarus, bench flow"
+    assert results.source_of({"figure": "logic.failures"}, "schematic") == "RTL in Icarus, bench logic"
+    assert results.source_of({"figure": "pump.mismatch_max_pct"}, "schematic") == "schematic, bench pump"
