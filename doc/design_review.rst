@@ -25,13 +25,17 @@ signoff/pending under that part's key until the part lands.
        to 600 MHz, and samples on the edge itself once locked, so calibration picks arbitrary bands
        and locked never rises.
      - Edge counter clocked by div_clk, read into ref_clk in Gray code through two flops. P and S
-       applied by a div_clk register. div_clk declared as a clock of about 700 MHz in the flow.
+       applied by a div_clk register. div_clk declared in the flow at the fastest rate of the
+       search, 1.07 GHz.
      - Bench logic, cases exact_reference_edges (div_clk at exactly f_ref, edges 0 and ±5 ps from
        ref_clk, every 64-cycle window 64) and highest_rate (band 7 at 10.7 GHz, div_clk 1.07 GHz with
        280 ps pulses); every case compares each band count, div_clk from 0.42 to 4.3 times f_ref,
        with the table to the edge. Rows logic_bench and logic_cases met in run
        ``signoff sim signoff/pll.toml logic --corner tt`` at commit 4509329 (RTL with the
-       behavioural loop). The flow rows are not built yet (flow).
+       behavioural loop). Bench flow times the routed controller with div_clk at 934.6 ps and
+       280.4 ps high at the slow and fast corners, rows flow_setup_slack, flow_hold_slack and
+       flow_violations met (setup 0.0935 ns, hold 0.0281 ns, no violation, routed layout, run
+       ``signoff sim signoff/pll.toml flow --corner tt`` at commit 611cd0f).
    * - DR-2
      - serious
      - A preset of vctrl alone leaves C1 almost where it was (R1·C1 about 105 ns against a 16 ns

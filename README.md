@@ -6,7 +6,8 @@ regulated-ring PLL that multiplies a 250 MHz reference by N = 10 to 20 (N = 3P +
 stage is a TSPC divide-by-3/4 prescaler whose mode select uses transmission gates in the critical
 path, with no NOR gates. A controller in SystemVerilog (pll_ctrl) starts the loop, searches the
 bands by counting the divider against the reference, and changes level on request. The design is
-pre-layout: every figure below comes from the schematic or from the phase-domain model.
+pre-layout: every figure below comes from the schematic or from the phase-domain model, except
+the controller's flow rows, which come from its routed layout.
 
 The IP has two parts: the analog core, the SPICE subcircuit pll_core in circuits/pll_core.sp, and
 the controller pll_ctrl in rtl/pll_ctrl.sv, which the tile connects pin for pin. The datasheet is
