@@ -845,7 +845,7 @@ netlist, and the doubled wire loads of run pll-w2 stand in for a layout's parasi
 and the core have not been simulated together (Connections), and the switch-over takes longer than
 its line in the architecture's relock budget (Level change).
 
-signoff/pending lists every row that is not met, each with its reason. At commit f5f3760, the
+signoff/pending lists every row that is not met, each with its reason. At commit 6307d77, the
 commit of the figures above, it held these rows, with each run's figure at the corner where the
 row is worst.
 
@@ -872,17 +872,6 @@ row is worst.
      - open after three recorded attempts. The figure is at 1 MHz and vctrl = 0.20 V (40.4 dB at
        DC, 43 to 48 dB at 0.35 and 0.50 V), where the unequal input pair that carries the
        temperature offset costs loop gain.
-   * - flow_setup_slack, flow_hold_slack, flow_violations
-     - at least 0 ns, at least 0 ns, at most 0 violations
-     - not measured
-     - not measured
-     - the controller's OpenROAD flow was not built
-   * - planted faults
-     - four entries
-     - not built
-     - not built
-     - two in circuits (one moving a model row), one in the logic, one in the layout where there
-       is one
    * - static_phase_error_mismatch (stretch)
      - at most 10 ps
      - 24.93 ps (tt, 25 °C)
@@ -931,15 +920,26 @@ CPU budget
 Each bench prints its CPU seconds, and the table CPU time under Measured performance gives each
 bench's total in each run. The two runs share the machine's cores, four each on 8 cores. The budget
 is 100 CPU-minutes for each wire setting, so that CI fits 120 minutes on a machine with 2 cores. It
-is missed: the runs at commit f5f3760 took 119.7 and 116.5 CPU-minutes, 236.2 together, and the
-whole of ``.ci/run`` took about 32 minutes on 8 cores. On 2 cores the runs alone would take about
-118 minutes. The two closed-loop benches take 37 and 19 CPU-minutes a wire setting, of which the
-transistor transients are 31 to 33 and 14 to 15, at the step of at most 4 ps that R-4 sets. Trials
-of .options (sparse, reltol, vntol and abstol) saved under 5% each and were not kept. The band table
-at the run's own temperature in the loop benches, a ring bench of one transient per vctrl point and
-coverage runs that measure only the points the judgement reads took one wire setting from 131.7
-CPU-minutes (run pll-w1 at commit 7a18507, alone on the machine) to 113.5 without the mismatch
-bench, which adds 6.2.
+is missed. In ``.ci/run`` at commit 6307d77 the benches took 133.0 CPU-minutes in run pll-w1 and
+171.2 in run pll-w2, 304.2 together, and the planted faults another 15.0 and 14.8. The whole of
+``.ci/run`` took about 56 minutes on 8 cores. On 2 cores it would not finish in 120 minutes. Three
+parts carry the excess:
+
+- The controller's layout is built once, by whichever run's flow bench starts first (pll-w2 in
+  that run), in 38.7 CPU-minutes, most of it in detailed routing. The other run's flow bench waits
+  for it and then times it. Each run's reset test on the routed netlist takes about 6 CPU-minutes
+  in Icarus.
+- The two closed-loop benches take 39 to 40 and 20 to 21 CPU-minutes a wire setting, of which
+  the transistor transients are most, at the step of at most 4 ps that R-4 sets. Trials of
+  .options (sparse, reltol, vntol and abstol) saved under 5% each and were not kept.
+- The fault that leaves C2 ten times too large reruns the model bench at three corners, about
+  12 CPU-minutes a run.
+
+The layout fault would rebuild the layout in each run, so it runs with ``--release`` only. Earlier
+cuts (the band table at the run's own temperature in the loop benches, a ring bench of one
+transient per vctrl point, and coverage runs that measure only the points the judgement reads)
+took one wire setting from 131.7 CPU-minutes (run pll-w1 at commit 7a18507, alone on the machine)
+to 113.5 without the mismatch bench.
 
 Controller layout
 -----------------
@@ -976,14 +976,59 @@ are the detailed router's count after its last iteration. The bench also runs th
 reset test on the routed netlist in Icarus with the platform's cell models. Its figures, the cell
 count, area and the flow's power estimate (default switching activity at the corners it loaded)
 are in the table "Controller layout, bench flow" under Measured performance; they come from the
-routed layout, not from the schematic or the model. The layout takes about 35 CPU-minutes to build,
-most of it in detailed routing, and the reset test on the routed netlist about 6.
+routed layout, not from the schematic or the model. The layout took 38.7 CPU-minutes to build in
+``.ci/run`` at commit 6307d77, most of it in detailed routing, and the reset test on the routed
+netlist about 6.
 
 .. image:: plots/pll_ctrl_layout.png
    :width: 60%
 
 The routed controller, metal 1 to metal 7, drawn by scripts/layout_plot.py with KLayout from the
 GDS that flow/run.sh made (``make layout-plot``); the run is named under the drawing.
+
+Planted faults
+--------------
+
+Four slips that a designer could make are kept as patches in tests/faults. Each patch says in its
+first lines that it is a deliberate test bug, and the sign-off applies it to a copy of the project
+and reruns the one row named, which must then fail. The figures below are from signoff sim on a
+patched copy at commit 9337d37 (circuit faults) and on the flow bench at commit 5571aa2 (layout
+fault), and from the logic bench on a patched copy at commit 5571aa2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 34 14 34
+
+   * - Fault
+     - Slip
+     - Row
+     - Clean and faulted
+   * - loop_filter_c2_decimal
+     - C2 entered as 4.5 pF instead of 0.45 pF, which moves the filter's second pole from about
+       90 MHz onto the loop's crossover
+     - phase_margin
+     - 59.4 to 60.9° clean, 29.6 to 30.9° faulted, at tt, ss and ff and both wire settings (model)
+   * - prescaler_missing_pullup
+     - the second flip-flop's NAND of q1 and s drawn without the PMOS on s, so the divide-by-3
+       mode passes through the state it should skip
+     - prescaler_div
+     - 0 wrong periods clean, 25 of 59 faulted (each divide-by-3 period counts 4), at ss, 0 and
+       105 °C, both wire settings (schematic)
+   * - ps_on_reference_clock
+     - the P and S register clocked by ref_clk instead of div_clk's falling edge, so a new code
+       can land in the divider's load pulse
+     - logic_bench
+     - 0 failed checks clean, 28 faulted in 10 of the 15 cases, short div_clk periods and loads
+       while P or S move among them (RTL in Icarus)
+   * - ref_clock_on_wrong_port
+     - ref_clk declared in the flow's constraints on the port ref, the analog core's name, so the
+       flow builds no reference clock tree and repairs no hold on it
+     - flow_hold_slack
+     - +0.028 ns clean, −0.287 ns faulted (setup −0.218 ns as well), routed layout
+
+In ``.ci/run`` at commit 6307d77 the faults check of each run caught the first three (3 of 3
+items passed in pll-w1 and in pll-w2). The layout fault rebuilds the whole layout in its copy,
+about 35 CPU-minutes, so it is marked to run with ``--release`` only, and CI's runs leave it out.
 
 Sign-off verdict
 ----------------

@@ -36,10 +36,10 @@ with every wire load doubled, which stands in for a drawn layout. Every figure b
 the two runs, over the corners and temperatures that its row names; the Where column names the run.
 Rows judged on the phase-domain model say so in the Source column; the model takes its parameters
 from the block benches of the same run at the same corner, and its random jitter is an estimate
-from simulated device noise and sensitivities. Every other figure comes from the schematic. The
-table was written by `scripts/results.py` from both runs' reports. Rows marked pending are on the
-list in signoff/pending with their reasons: two rows are open after three recorded attempts, and
-at commit f5f3760 the controller's OpenROAD flow and the planted faults were not built yet.
+from simulated device noise and sensitivities. The controller's flow rows come from its routed layout, and
+every other figure from the schematic. The table was written by `scripts/results.py` from both
+runs' reports. Rows marked pending are on the list in signoff/pending with their reasons: two rows
+are open after three recorded attempts.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -65,9 +65,9 @@ at commit f5f3760 the controller's OpenROAD flow and the planted faults were not
 | logic_bench | at most 0 checks | 0 checks | pll-w1 tt | RTL in Icarus, bench logic | pass |
 | logic_cases | at least 6 cases | 15 cases | pll-w1 tt | RTL in Icarus, bench logic | pass |
 | logic_reset | at most 0 outputs | 0 outputs | pll-w1 tt | RTL in Icarus, bench logic | pass |
-| flow_setup_slack | at least 0 ns | not measured |  |  | pending |
-| flow_hold_slack | at least 0 ns | not measured |  |  | pending |
-| flow_violations | at most 0 violations | not measured |  |  | pending |
+| flow_setup_slack | at least 0 ns | 0.0935 ns | pll-w1 tt | routed layout, OpenROAD extraction, bench flow | pass |
+| flow_hold_slack | at least 0 ns | 0.0281 ns | pll-w1 tt | routed layout, OpenROAD extraction, bench flow | pass |
+| flow_violations | at most 0 violations | 0 violations | pll-w1 tt | routed layout, OpenROAD extraction, bench flow | pass |
 | static_phase_error | at most 10 ps | 3.635 ps | pll-w1 tt | schematic, bench loop | stretch, met |
 | static_phase_error_mismatch | at most 10 ps | 25.63 ps | pll-w2 ss | schematic, bench mismatch | stretch, missed |
 | jitter_2g5_stretch | at most 4 ps | 3.046 ps | pll-w1 ss | model on schematic block benches | stretch, met |
@@ -92,8 +92,10 @@ at commit f5f3760 the controller's OpenROAD flow and the planted faults were not
 | regulator_noise | at most 3.4 nV/rtHz | 3.352 nV/rtHz | pll-w1 tt | schematic, bench regulator | pass |
 | regulator_rejection | at least 40 dB | 39.7 dB | pll-w1 ss | schematic, bench regulator | pending |
 | agreement_low | at most 20 % | 6.618 % | pll-w2 ss | model against schematic, bench loop_low | pass |
+| flow_reset | at most 0 outputs | 0 outputs | pll-w1 tt | routed netlist in Icarus, bench flow | pass |
+| flow_reset_values | at most 0 resets | 0 resets | pll-w1 tt | routed netlist in Icarus, bench flow | pass |
 
-From runs pll-w1 and pll-w2 of `.ci/run` on a clean clone at commit f5f3760, both SIGNOFF OPEN.
+From runs pll-w1 and pll-w2 of `.ci/run` on a clean clone at commit 6307d77, both SIGNOFF OPEN.
 The datasheet gives both runs' figures side by side for every bench at every corner.
 
 The closed loop on transistors locks at every corner from a 100 ps phase step at level 10, and the
@@ -118,6 +120,8 @@ of the whole locked core at tt, bench drivers excluded.
 | `make mismatch-seeds` | More mismatch seeds than CI runs (SEEDS=9-40 by default), at ss, 0 and 105 °C. |
 | `make crossings` | Each block's shortest bench at the crossings of the specification's ranges, with wire loads doubled (WIRE=2), outside CI. |
 | `make datasheet`, `make plots` | The datasheet's measured tables (doc/measured.rst) and plots from the two runs in build/signoff, naming COMMIT. |
+| `make flow` | The controller's routed layout in build/flow from flow/run.sh, as the flow bench makes it (about 35 CPU-minutes; kept while its sources are unchanged). |
+| `make layout-plot` | doc/plots/pll_ctrl_layout.png, the routed controller drawn by KLayout ($PYTHON_EXE). |
 
 ## Requirements
 
