@@ -1029,9 +1029,18 @@ fault), and from the logic bench on a patched copy at commit 5571aa2.
 In ``.ci/run`` at commit 6307d77 the faults check of each run caught the first three (3 of 3
 items passed in pll-w1 and in pll-w2). The layout fault rebuilds the whole layout in its copy,
 about 35 CPU-minutes, so it is marked to run with ``--release`` only, and CI's runs leave it out.
+The release run at the same commit caught all four (Sign-off verdict).
 
 Sign-off verdict
 ----------------
 
 ``signoff`` is the project's sign-off, and only a run whose last line reads SIGNOFF PASS is signed
 off.
+
+``signoff run signoff/pll.toml --release`` was run once, at commit 6307d77 with wire loads at 1, in
+the clean clone of that commit's ``.ci/run``. Its last line was SIGNOFF FAIL, so this release is not
+signed off. At a release nothing may stay open, and the two rows open after three recorded
+attempts failed: supply_fast_step (13.37 ps at ss against 10 ps) and regulator_rejection (39.7 dB
+at ss against 40 dB). The other 45 of the spec check's 47 items passed, and the faults check caught all four planted
+faults, the layout fault among them (4 of 4 items). CI's runs, which list those two rows as
+pending, end SIGNOFF OPEN.
