@@ -3,7 +3,6 @@
 import json
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -24,12 +23,6 @@ CORNERS = ("slow", "fast")
 
 class BenchError(RuntimeError):
     """A step that could not run or left no usable result."""
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def run(command, log, **options):
@@ -111,15 +104,10 @@ def reset_test(folder):
     if not models:
         raise BenchError("no asap7 cell models under $FLOW_HOME/platforms/asap7/verilog/stdcell")
     models.append(models[0].parent / "empty.v")
-    binary = folder / "reset_routed.vvp"
-    run(["iverilog", "-g2012", "-o", str(binary), str(HERE / "logic/reset_tb.sv"), str(RESULTS / "6_final.v"),
-         *map(str, models)], folder / "reset_build.log")
-    text = run(["vvp", "-n", str(binary)], folder / "reset_routed.log", cwd=folder)
     try:
-        unknown, wrong = logic_run.parse_reset(text)
+        return logic_run.run_reset(folder, RESULTS / "6_final.v", models)
     except logic_run.BenchError as error:
         raise BenchError(str(error)) from None
-    return unknown, wrong, text
 
 
 def flow_cpu_seconds(logs):
@@ -180,9 +168,9 @@ def main():
             print(f"routed {line}")
     print(f"reset_unknown_outputs = {unknown}")
     print(f"reset_wrong_outputs = {wrong}")
-    # the layout may have been built before this run, by make flow
+    # the layout may have been built before this bench, by make flow or the other run's flow bench
     print(f"layout_cpu_s = {layout_cpu:.1f}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"cpu_s = {logic_run.cpu_seconds():.1f}")
     return 0
 
 

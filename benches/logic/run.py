@@ -82,10 +82,10 @@ def run_cases(folder, cases, source=RTL):
     return outcome, checks, notes
 
 
-def run_reset(folder, source=RTL):
+def run_reset(folder, source=RTL, libraries=()):
     binary = folder / "reset.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(source), str(HERE / "reset_tb.sv")],
-                           capture_output=True, text=True)
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(HERE / "reset_tb.sv"), str(source),
+                            *map(str, libraries)], capture_output=True, text=True)
     if build.returncode != 0:
         raise BenchError(f"iverilog failed on the reset test:\n{build.stderr}")
     simulation = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, cwd=folder)
