@@ -1,11 +1,12 @@
 PYTHON ?= python3
 CONFIG := signoff/pll.toml
+CONTROL := signoff/pll_ctrl.toml
 WIRE ?= 1
-RUNS := build/signoff/pll-w1 build/signoff/pll-w2
+RUNS := build/signoff/pll-w1 build/signoff/pll-w2 build/signoff/pll_ctrl
 # the commit that the runs were made at, for the datasheet and the plots
 COMMIT ?= $(shell git rev-parse --short HEAD)
 
-.PHONY: all signoff runs results cpu datasheet plots test pytest pending tables swap requirements noise logic \
+.PHONY: all signoff signoff-ctrl runs results cpu datasheet plots test pytest pending tables swap requirements noise logic \
 	logic-netlist supply-sine acquire-tt acquire-ss-hot mismatch-seeds flow layout-plot
 
 all: runs results
@@ -18,23 +19,27 @@ requirements:
 signoff: requirements
 	signoff run $(CONFIG) -D wire=$(WIRE)
 
-# both wire settings side by side, then the CPU that each bench printed
-runs: requirements
-	bash scripts/signoff_runs.sh $(CONFIG)
+# the controller alone, once
+signoff-ctrl: requirements
+	signoff run $(CONTROL)
 
-# worst of both runs
+# both wire settings and the controller side by side, then the CPU that each bench printed
+runs: requirements
+	bash scripts/signoff_runs.sh $(CONFIG) $(CONTROL)
+
+# worst of the runs, each row over its own configuration's runs
 results: requirements
 	$(PYTHON) scripts/results.py $(addsuffix /report.json,$(RUNS))
 
 cpu:
 	$(PYTHON) scripts/cpu.py $(RUNS)
 
-# the datasheet's measured figures, both runs side by side
+# the datasheet's measured figures, the runs side by side
 datasheet: requirements
 	$(PYTHON) scripts/datasheet.py $(COMMIT) $(RUNS) > doc/measured.rst
 
 plots: requirements
-	$(PYTHON) scripts/plots.py doc/plots $(COMMIT) $(RUNS)
+	$(PYTHON) scripts/plots.py doc/plots $(COMMIT) $(wordlist 1,2,$(RUNS))
 
 pytest: requirements
 	$(PYTHON) -m pytest -q tests
@@ -44,7 +49,7 @@ pending:
 	@cat signoff/pending
 
 test: pytest
-	@bash scripts/signoff_runs.sh $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+	@bash scripts/signoff_runs.sh $(CONFIG) $(CONTROL); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 tables: requirements
 	$(PYTHON) scripts/tables.py tables

@@ -6,7 +6,9 @@ from pathlib import Path
 
 LOGS = ("command.log", "run.log", "post.log")
 FIGURE = re.compile(r"^\s*cpu_s\s*=\s*(\S+)\s*$", re.M)
-BUDGET_MIN = 100.0
+# lines of the architecture's budget: one run of the analog core, the controller's run, all of CI
+RUN_LINES_MIN = {"pll-w": 95.0, "pll_ctrl": 10.0}
+CI_LINE_MIN = 200.0
 
 
 class CpuError(RuntimeError):
@@ -45,6 +47,14 @@ def run_table(run):
     return table
 
 
+def run_line(name):
+    """Budget line of a run folder's name, or None."""
+    for prefix, line in RUN_LINES_MIN.items():
+        if name.startswith(prefix):
+            return line
+    return None
+
+
 def report(runs):
     tables = {Path(run).name: run_table(run) for run in runs}
     benches = sorted({bench for table in tables.values() for bench in table})
@@ -60,10 +70,16 @@ def report(runs):
     totals = {name: sum(sum(corners.values()) for corners in table.values()) / 60 for name, table in tables.items()}
     lines.append("| total | " + " | ".join(f" | {totals[name]:.1f}" for name in names) + " |")
     for name, total in totals.items():
-        state = "within" if total <= BUDGET_MIN else "over"
-        lines.append(f"{name}: {total:.1f} CPU-minutes, {state} the line of {BUDGET_MIN:g} a wire setting")
+        line = run_line(name)
+        if line is None:
+            lines.append(f"{name}: {total:.1f} CPU-minutes, no line in the budget")
+        else:
+            state = "within" if total <= line else "over"
+            lines.append(f"{name}: {total:.1f} CPU-minutes, {state} its line of {line:g}")
     if len(totals) > 1:
-        lines.append(f"all runs: {sum(totals.values()):.1f} CPU-minutes")
+        whole = sum(totals.values())
+        state = "within" if whole <= CI_LINE_MIN else "over"
+        lines.append(f"all runs: {whole:.1f} CPU-minutes, {state} the line of {CI_LINE_MIN:g} for all of CI")
     return "\n".join(lines), totals
 
 

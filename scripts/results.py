@@ -1,6 +1,8 @@
 """Results table of a sign-off run, from its report.json and spec/values.csv."""
 
 import csv
+import fnmatch
+import re
 import json
 import sys
 import tomllib
@@ -15,6 +17,25 @@ def rows_of(config):
     for include in [data.get("include")] if isinstance(data.get("include"), str) else data.get("include", []):
         rows += rows_of(ROOT / include)
     return rows + data.get("spec", [])
+
+
+CONFIGS = (ROOT / "signoff" / "pll.toml", ROOT / "signoff" / "pll_ctrl.toml")
+
+
+def run_pattern(config):
+    """The run folders' names of a configuration: its name with each $variable as a wildcard."""
+    name = tomllib.loads(config.read_text()).get("name", config.stem)
+    return re.sub(r"\$\w+", "*", name)
+
+
+def configured_rows(names):
+    """(row, run names that judge it) for every row of every configuration, in file order."""
+    listed = []
+    for config in CONFIGS:
+        pattern = run_pattern(config)
+        runs = [name for name in names if fnmatch.fnmatchcase(name, pattern)]
+        listed += [(row, runs) for row in rows_of(config)]
+    return listed
 
 
 STATES = ("fail", "pending", "pass")
@@ -62,12 +83,22 @@ def source_of(row, netlist):
     return f"{netlist}, bench {bench}"
 
 
+def margin(row, value):
+    """Distance of value inside the row's nearer limit; negative outside it."""
+    sides = []
+    if "min" in row:
+        sides.append(value - row["min"])
+    if "max" in row:
+        sides.append(row["max"] - value)
+    return min(sides)
+
+
 def judged(row, seen, states):
-    """Worst (value, where, netlist) of seen, or None, and the row's state."""
+    """Worst (value, where, netlist) of seen, the one nearest or furthest past a limit, or None, and the
+    row's state."""
     worst = None
     if seen:
-        pick = max if "max" in row else min
-        worst = pick(seen, key=lambda entry: entry[0])
+        worst = min(seen, key=lambda entry: margin(row, entry[0]))
     if row.get("stretch"):
         if worst is None:
             return worst, "stretch, not measured"
@@ -88,22 +119,21 @@ def value_text(row, worst):
 
 
 def main(report_paths):
-    runs = [run_values(path) for path in report_paths]
-    values = {}
-    for _, _, seen in runs:
-        for row, entries in seen.items():
-            values.setdefault(row, []).extend(entries)
+    runs = {Path(path).parent.name: run_values(path) for path in report_paths}
 
     print(f"| Row | Limit | Worst | Where | Source | Status |")
     print("|---|---|---|---|---|---|")
-    for row in rows_of(ROOT / "signoff" / "pll.toml"):
+    for row, names in configured_rows(list(runs)):
+        if not names:
+            continue
         name = row["name"]
-        worst, state = judged(row, values.get(name, []), [status.get(name) for _, status, _ in runs])
+        seen = [entry for run in names for entry in runs[run][2].get(name, [])]
+        worst, state = judged(row, seen, [runs[run][1].get(name) for run in names])
         where, source = ("", "") if worst is None else (worst[1], source_of(row, worst[2]))
         print(f"| {name} | {limit_text(row)} | {value_text(row, worst)} | {where} | {source} | {state} |")
-    names = ", ".join(f"{Path(path).parent.name} (verdict {report['verdict']})"
-                      for path, (report, _, _) in zip(report_paths, runs))
-    print(f"\nWorst of {names}." if len(runs) > 1 else f"\nFrom {names}.")
+    names = ", ".join(f"{name} (verdict {report['verdict']})" for name, (report, _, _) in runs.items())
+    print(f"\nWorst of {names}, each row over the runs of its own configuration." if len(runs) > 1
+          else f"\nFrom {names}.")
 
 
 def corner_temps():
@@ -126,17 +156,22 @@ def side_by_side(report_paths):
     temps = corner_temps()
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Row", "     - Limit"]
     lines += [f"     - {name}" for name in names] + ["     - Source", "     - Status"]
-    for row in rows_of(ROOT / "signoff" / "pll.toml"):
+    for row, judging in configured_rows(names):
+        if not judging:
+            continue
         name = row["name"]
         cells, sources, states = [], [], []
-        for _, status, seen in runs:
+        for run, (_, status, seen) in zip(names, runs):
+            if run not in judging:
+                cells.append("")
+                continue
             worst, state = judged(row, seen.get(name, []), [status.get(name)])
             where = "" if worst is None else " (" + place(worst[1].split(" ", 1)[1], temps) + ")"
             cells.append(value_text(row, worst) + where)
             if worst is not None:
                 sources.append(source_of(row, worst[2]))
             states.append(state)
-        state = states[0] if len(set(states)) == 1 else ", ".join(f"{state} ({run})" for state, run in zip(states, names))
+        state = states[0] if len(set(states)) == 1 else ", ".join(f"{state} ({run})" for state, run in zip(states, judging))
         lines += [f"   * - {name}", f"     - {limit_text(row)}"] + [f"     - {cell}" for cell in cells]
         lines += [f"     - {sources[0] if sources else ''}", f"     - {state}"]
     return "\n".join(lines)

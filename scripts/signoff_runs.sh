@@ -1,29 +1,40 @@
 #!/usr/bin/env bash
-# Both wire settings side by side, each with its own log; fails when either run fails.
+# Both wire settings of the analog core and one run of the controller side by side, each with its own
+# log; fails when any run fails.
 set -u
 config=${1:-signoff/pll.toml}
+control=${2:-signoff/pll_ctrl.toml}
 wires=${WIRES:-1 2}
-# the runs share the cores, so that neither oversubscribes them
-count=$(echo $wires | wc -w)
-jobs=${JOBS:-$(( $(nproc) / count ))}
-[ "$jobs" -ge 1 ] || jobs=1
 mkdir -p build
 
+# the controller's run is mostly one layout build, so it takes one core and the two analog runs share
+# the rest
+count=$(echo $wires | wc -w)
+jobs=${JOBS:-$(( ($(nproc) - 1) / count ))}
+[ "$jobs" -ge 1 ] || jobs=1
+
+names=()
+start() {
+  local name=$1; shift
+  names+=("$name")
+  rm -f "build/$name.status"
+  ( signoff run "$@" 2>&1; echo $? > "build/$name.status" ) | tee "build/$name.log" | sed -u "s/^/$name: /" &
+}
+
 for wire in $wires; do
-  rm -f "build/pll-w$wire.status"
-  ( signoff run "$config" -D wire="$wire" -j "$jobs" 2>&1; echo $? > "build/pll-w$wire.status" ) \
-    | tee "build/pll-w$wire.log" | sed -u "s/^/pll-w$wire: /" &
+  start "pll-w$wire" "$config" -D wire="$wire" -j "$jobs"
 done
+start pll_ctrl "$control" -j 1
 wait
 
 status=0
-for wire in $wires; do
-  code=$(cat "build/pll-w$wire.status" 2>/dev/null || echo "no exit status")
-  echo "pll-w$wire: $(tail -n 1 "build/pll-w$wire.log" 2>/dev/null) (exit $code)"
+for name in "${names[@]}"; do
+  code=$(cat "build/$name.status" 2>/dev/null || echo "no exit status")
+  echo "$name: $(tail -n 1 "build/$name.log" 2>/dev/null) (exit $code)"
   [ "$code" = 0 ] || status=1
 done
 
 runs=()
-for wire in $wires; do runs+=("build/signoff/pll-w$wire"); done
+for name in "${names[@]}"; do runs+=("build/signoff/$name"); done
 python3 scripts/cpu.py "${runs[@]}" || status=1
 exit $status

@@ -26,7 +26,7 @@ def test_totals_by_bench_and_run(tmp_path):
     assert totals == pytest.approx({"pll-w1": 31.0, "pll-w2": 15.0})
     assert "| loop | 2 | 30.0 | 1 | 15.0 |" in text
     assert "| pump | 1 | 1.0 | 0 | not run |" in text
-    assert "all runs: 46.0 CPU-minutes" in text
+    assert "all runs: 46.0 CPU-minutes, within the line of 200 for all of CI" in text
 
 
 def test_last_figure_of_a_run_counts(tmp_path):
@@ -35,9 +35,25 @@ def test_last_figure_of_a_run_counts(tmp_path):
 
 
 def test_over_the_line_is_said(tmp_path):
-    bench_run(tmp_path / "pll-w1", "loop", "tt", "command.log", "cpu_s = 6060\n")
+    bench_run(tmp_path / "pll-w1", "loop", "tt", "command.log", "cpu_s = 5760\n")
     text, _ = cpu.report([tmp_path / "pll-w1"])
-    assert "101.0 CPU-minutes, over the line" in text
+    assert "pll-w1: 96.0 CPU-minutes, over its line of 95" in text
+
+
+def test_each_run_has_its_own_line(tmp_path):
+    bench_run(tmp_path / "pll-w2", "loop", "tt", "command.log", "cpu_s = 5640\n")
+    bench_run(tmp_path / "pll_ctrl", "flow", "tt", "command.log", "cpu_s = 660\n")
+    text, _ = cpu.report([tmp_path / "pll-w2", tmp_path / "pll_ctrl"])
+    assert "pll-w2: 94.0 CPU-minutes, within its line of 95" in text
+    assert "pll_ctrl: 11.0 CPU-minutes, over its line of 10" in text
+    assert "all runs: 105.0 CPU-minutes, within the line of 200" in text
+
+
+def test_all_of_ci_over_its_line(tmp_path):
+    for name in ("pll-w1", "pll-w2", "pll_ctrl"):
+        bench_run(tmp_path / name, "loop", "tt", "command.log", "cpu_s = 4020\n")
+    text, _ = cpu.report([tmp_path / name for name in ("pll-w1", "pll-w2", "pll_ctrl")])
+    assert "all runs: 201.0 CPU-minutes, over the line of 200 for all of CI" in text
 
 
 @pytest.mark.parametrize("text", ["no figure here\n", "cpu_s = fast\n", "cpu_s = nan\n", "cpu_s = -3\n"])

@@ -56,3 +56,11 @@ def test_shifts_over_five_percent_either_way(second, moved):
 def test_corner_labels():
     assert datasheet.corner_label("ss_temp_0") == "ss 0 °C"
     assert datasheet.corner_label("tt") == "tt"
+
+
+def test_controller_cells_come_from_the_run_that_has_the_bench():
+    runs = [{"model": {"tt": {"bw_min_mhz": 7.5}}}, {"model": {"tt": {"bw_min_mhz": 7.2}}},
+            {"logic": {"tt": {"failures": 0.0}}}]
+    assert datasheet.cell(runs, "logic", "tt", "failures", "{:.0f}") == "0"
+    assert datasheet.cell(runs, "model", "tt", "bw_min_mhz", "{:.1f}") == "7.5 / 7.2"
+    assert datasheet.cell(runs, "flow", "tt", "cells", "{:.0f}") == "not run / not run / not run"

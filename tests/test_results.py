@@ -69,3 +69,37 @@ def test_source_names_the_flow_bench_view():
     assert results.source_of({"figure": "flow.reset_unknown_outputs"}, "schematic") == "routed netlist in Icarus, bench flow"
     assert results.source_of({"figure": "logic.failures"}, "schematic") == "RTL in Icarus, bench logic"
     assert results.source_of({"figure": "pump.mismatch_max_pct"}, "schematic") == "schematic, bench pump"
+
+
+TWO_SIDED = {"name": "preset_cal_low_step", "figure": "preset.vcal_low_step_mv", "min": -60, "max": -40,
+             "unit": "mV"}
+
+
+@pytest.mark.parametrize("values, worst", [([-45.0, -55.0, -41.0], -41.0), ([-41.0, -55.0, -45.0], -41.0),
+                                           ([-45.0, -58.0, -50.0], -58.0), ([-58.0, -50.0, -45.0], -58.0),
+                                           ([-39.0, -61.5], -61.5), ([-61.5, -39.0], -61.5)])
+def test_two_sided_row_takes_the_value_nearest_or_furthest_past_either_limit(values, worst):
+    seen = [(value, f"pll-w1 corner{index}", "schematic") for index, value in enumerate(values)]
+    found, _ = results.judged(TWO_SIDED, seen, ["pass"])
+    assert found[0] == worst
+
+
+@pytest.mark.parametrize("row, values, worst", [({"max": 5}, [1.0, 4.0, 2.0], 4.0), ({"max": 5}, [4.0, 1.0], 4.0),
+                                               ({"min": 40}, [45.0, 39.7, 43.0], 39.7),
+                                               ({"min": 40}, [39.7, 45.0], 39.7)])
+def test_one_sided_rows_in_either_order(row, values, worst):
+    seen = [(value, "pll-w1 tt", "schematic") for value in values]
+    found, _ = results.judged(dict(row, name="x", figure="b.x"), seen, ["pass"])
+    assert found[0] == worst
+
+
+def test_controller_rows_come_from_the_controller_run_alone(tmp_path, capsys):
+    analog = write_run(tmp_path, "pll-w1", [("bandwidth_low", "tt", 7.4)], {"bandwidth_low": "pass"})
+    control = write_run(tmp_path, "pll_ctrl", [("relock_locked", "tt", 512.0)], {"relock_locked": "pass"})
+    results.main([analog, control])
+    text = capsys.readouterr().out
+    assert table_line(text, "relock_locked").endswith("| pll_ctrl tt | RTL in Icarus, bench logic | pass |")
+    assert table_line(text, "bandwidth_low").endswith("| pass |")
+    rst = results.side_by_side([analog, control])
+    block = rst.split("   * - relock_locked\n", 1)[1].split("   * - ", 1)[0]
+    assert "     - \n     - 512 ns (tt, 25 °C)\n" in block

@@ -31,9 +31,11 @@ their timing, the modes of operation and the measured figures.
 
 ## Results
 
-The project makes two sign-off runs side by side: pll-w1 with the estimated wire loads and pll-w2
-with every wire load doubled, which stands in for a drawn layout. Every figure below is the worse of
-the two runs, over the corners and temperatures that its row names; the Where column names the run.
+The project makes three sign-off runs side by side. The analog core and the loop (signoff/pll.toml)
+run twice, pll-w1 with the estimated wire loads and pll-w2 with every wire load doubled, which stands
+in for a drawn layout. The controller (signoff/pll_ctrl.toml), which no corner or wire load bears on,
+runs once as pll_ctrl. Every figure below is the worst of the runs of its own configuration, over the
+corners and temperatures that its row names; the Where column names the run.
 Rows judged on the phase-domain model say so in the Source column; the model takes its parameters
 from the block benches of the same run at the same corner, and its random jitter is an estimate
 from simulated device noise and sensitivities. The controller's flow rows come from its routed layout, and
@@ -108,9 +110,10 @@ of the whole locked core at tt, bench drivers excluded.
 
 | Command | What it does |
 |---|---|
-| `make` | Installs the Python requirements, makes both sign-off runs side by side (wire loads at 1 and doubled, `signoff run signoff/pll.toml -D wire=1` and `-D wire=2`), prints each bench's CPU time and the results table, the worse of the two runs. |
-| `make signoff WIRE=2` | One sign-off run, at the wire setting given. |
-| `make test` | Installs the Python requirements, runs the project's own tests (pytest), then both whole sign-off runs side by side, the CPU time of each bench in each run, and the list of what is not met yet (signoff/pending). It fails when either run ends SIGNOFF FAIL. This is what CI runs. |
+| `make` | Installs the Python requirements, makes the three sign-off runs side by side (`signoff run signoff/pll.toml -D wire=1` and `-D wire=2`, and `signoff run signoff/pll_ctrl.toml`), prints each bench's CPU time and the results table. |
+| `make signoff WIRE=2` | One sign-off run of the analog core, at the wire setting given. |
+| `make signoff-ctrl` | One sign-off run of the controller. |
+| `make test` | Installs the Python requirements, runs the project's own tests (pytest), then the three whole sign-off runs side by side, the CPU time of each bench in each run against its line of the budget, and the list of what is not met yet (signoff/pending). It fails when any run ends SIGNOFF FAIL. This is what CI runs. |
 | `make tables` | Regenerates the gm/ID and inverter-delay tables in tables/ that the blocks were sized from. |
 | `make swap` | Runs the loop with a chosen set of blocks behavioural, for repeating the block-by-block swaps. |
 | `make logic`, `make logic-netlist` | The controller's cocotb cases and reset test alone, on the RTL or on Yosys's generic netlist. |
@@ -119,7 +122,7 @@ of the whole locked core at tt, bench drivers excluded.
 | `make supply-sine` | A 10 mV, 1 MHz supply sine on transistors at ss, at the 5.0 GHz lock point. |
 | `make mismatch-seeds` | More mismatch seeds than CI runs (SEEDS=9-40 by default), at ss, 0 and 105 °C. |
 | `make crossings` | Each block's shortest bench at the crossings of the specification's ranges, with wire loads doubled (WIRE=2), outside CI. |
-| `make datasheet`, `make plots` | The datasheet's measured tables (doc/measured.rst) and plots from the two runs in build/signoff, naming COMMIT. |
+| `make datasheet`, `make plots` | The datasheet's measured tables (doc/measured.rst) from the three runs in build/signoff and the plots from the two runs of the analog core, naming COMMIT. |
 | `make flow` | The controller's routed layout in build/flow from flow/run.sh, as the flow bench makes it (about 35 CPU-minutes; kept while its sources are unchanged). |
 | `make layout-plot` | doc/plots/pll_ctrl_layout.png, the routed controller drawn by KLayout ($PYTHON_EXE). |
 
@@ -129,7 +132,7 @@ The project needs these tools on the machine. None of them is part of this repos
 
 | Tool | Use |
 |---|---|
-| `signoff` | The sign-off tool, installed separately (`signoff help` documents it). It runs the benches of signoff/pll.toml at every corner and judges each row against the specification's limits. The last line of a run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending, which CI prints, and SIGNOFF FAIL fails `make test`. |
+| `signoff` | The sign-off tool, installed separately (`signoff help` documents it). It runs the benches of signoff/pll.toml at every corner and those of signoff/pll_ctrl.toml once, and judges each row against the specification's limits. The last line of a run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending, which CI prints, and SIGNOFF FAIL fails `make test`. |
 | ngspice 45 and the ASAP7 kit under `$PDK_ROOT` | Every transistor bench. |
 | Icarus Verilog 13 and Yosys | The controller's bench, reset test and generic netlist. |
 | OpenROAD with its stock flow scripts | The controller's flow (flow/run.sh). |
@@ -145,7 +148,7 @@ The project needs these tools on the machine. None of them is part of this repos
 | model/ | The phase-domain model, and the sequencer's band and pump-code rule that the controller shares. |
 | benches/ | ngspice decks and command benches with their measurement scripts; benches/logic/ holds the controller's cocotb bench. |
 | behavioural/ | Behavioural models of each block, used only while closing the loop block by block. |
-| signoff/ | The sign-off configuration, the locked limits and the pending list. |
+| signoff/ | The two sign-off configurations (pll.toml for the analog core and the loop, pll_ctrl.toml for the controller), their locked limits and the pending list. |
 | tables/ | Sizing tables, generated by scripts/tables.py. |
 | flow/ | The controller's OpenROAD flow: flow/config.mk (the design's settings for the stock asap7 flow), flow/pll_ctrl.sdc (the constraints on ref_clk and div_clk) and flow/run.sh, which runs it. |
 | scripts/ | The side-by-side sign-off runs, the results table, the datasheet's measured figures, the plots, the CPU and crossings tables, the sizing tables and the block-by-block loop swaps. |
