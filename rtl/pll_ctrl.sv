@@ -9,6 +9,7 @@ module pll_ctrl (
     input  logic [3:0]  cfg_addr,
     input  logic [15:0] cfg_wdata,
     input  logic        div_clk,
+    input  logic        inwin,
     output logic [2:0]  band,
     output logic [2:0]  p,
     output logic [1:0]  s,
@@ -21,6 +22,8 @@ module pll_ctrl (
     output logic        cal_side,
     output logic        locked,
     output logic        cal_error,
+    output logic        cfg_error,
+    output logic [15:0] cfg_rdata,
     output logic        ready
 );
 
@@ -163,6 +166,13 @@ module pll_ctrl (
       level_meta <= level;
       level_sync <= level_meta;
     end
+
+  // window sampler, one update per reference cycle at any phase
+  logic [1:0] inwin_sync;
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n)
+    if (!ref_rst_n) inwin_sync <= '0;
+    else inwin_sync <= {inwin_sync[0], inwin};
 
   // register writes
   logic [4:0] write_n;
@@ -662,6 +672,16 @@ module pll_ctrl (
         level_regs[cfg_addr] <= cfg_wdata;
         covered[cfg_addr] <= 1'b1;
       end
+    end
+
+  // register port status and read-back
+  always_ff @(posedge ref_clk or negedge ref_rst_n)
+    if (!ref_rst_n) begin
+      cfg_error <= 1'b0;
+      cfg_rdata <= '0;
+    end else begin
+      if (cfg_we) cfg_error <= !write_legal;
+      cfg_rdata <= cfg_addr <= 4'(LEVELS - 1) ? level_regs[cfg_addr] : '0;
     end
 
 endmodule

@@ -14,9 +14,10 @@ from model import search
 
 WINDOW_S = search.WINDOW_CYCLES * plant.REF_PERIOD_FS * 1e-15
 OUTPUTS = ("band", "p", "s", "icp", "bias_en", "reg_en", "cp_en", "preset", "sel_cal", "cal_side",
-           "locked", "cal_error", "ready")
+           "locked", "cal_error", "cfg_error", "cfg_rdata", "ready")
 RESET_VALUES = {"band": 0, "p": 3, "s": 1, "icp": 0, "bias_en": 0, "reg_en": 0, "cp_en": 0, "preset": 1,
-                "sel_cal": 0, "cal_side": 0, "locked": 0, "cal_error": 0, "ready": 0}
+                "sel_cal": 0, "cal_side": 0, "locked": 0, "cal_error": 0, "cfg_error": 0, "cfg_rdata": 0,
+                "ready": 0}
 
 
 class Ledger:
@@ -74,6 +75,7 @@ class Bench:
         dut.cfg_addr.value = 0
         dut.cfg_wdata.value = 0
         dut.div_clk.value = 0
+        dut.inwin.value = 0
         dut.ref_clk.value = 0
         now = int(get_sim_time("fs"))
         aligned = -(-now // plant.REF_PERIOD_FS) * plant.REF_PERIOD_FS + plant.REF_PERIOD_FS

@@ -10,6 +10,7 @@ module reset_tb;
   logic [3:0] cfg_addr;
   logic [15:0] cfg_wdata;
   logic div_clk;
+  logic inwin;
 
   logic [2:0] band;
   logic [2:0] p;
@@ -23,15 +24,17 @@ module reset_tb;
   logic cal_side;
   logic locked;
   logic cal_error;
+  logic cfg_error;
+  logic [15:0] cfg_rdata;
   logic ready;
 
   pll_ctrl dut (.*);
 
-  localparam logic [19:0] RESET_OUTPUTS = {3'd0, 3'd3, 2'd1, 3'd0, 1'b0, 1'b0, 1'b0, 1'b1, 1'b0, 1'b0,
-                                           1'b0, 1'b0, 1'b0};
+  localparam logic [36:0] RESET_OUTPUTS = {3'd0, 3'd3, 2'd1, 3'd0, 1'b0, 1'b0, 1'b0, 1'b1, 1'b0, 1'b0,
+                                           1'b0, 1'b0, 1'b0, 16'd0, 1'b0};
 
-  wire [19:0] outputs = {band, p, s, icp, bias_en, reg_en, cp_en, preset, sel_cal, cal_side,
-                         locked, cal_error, ready};
+  wire [36:0] outputs = {band, p, s, icp, bias_en, reg_en, cp_en, preset, sel_cal, cal_side,
+                         locked, cal_error, cfg_error, cfg_rdata, ready};
 
   // every input known from time zero
   initial begin
@@ -42,6 +45,7 @@ module reset_tb;
     cfg_addr = 4'd0;
     cfg_wdata = 16'd0;
     div_clk = 1'b0;
+    inwin = 1'b0;
     rst_n = 1'b0;
   end
 
@@ -72,12 +76,12 @@ module reset_tb;
   end
 
   // unknown outputs, sampled mid-cycle and just after each reset edge
-  logic [19:0] ever_unknown = '0;
+  logic [36:0] ever_unknown = '0;
   integer wrong_values = 0;
   logic watching = 1'b0;
 
   task automatic sample;
-    for (int i = 0; i < 20; i++)
+    for (int i = 0; i < 37; i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) ever_unknown[i] = 1'b1;
   endtask
 
