@@ -32,9 +32,8 @@ module pll_ctrl (
   localparam int VREG_WAIT = 256;
   localparam int SETTLE = 32;
   localparam int CAL_WINDOW = 1024;
-  localparam int LOCK_WINDOW = 64;
-  localparam int LOCK_GOOD = 4;
-  localparam int LOCK_TIMEOUT = 32;
+  localparam int LOCK_CYCLES = 16;
+  localparam int LOCK_TIMEOUT = 2048;
   localparam int PRESET_CYCLES = 4;
   localparam int COLD_PRESET_CYCLES = 32;
   localparam int ACK_TIMEOUT = 255;
@@ -258,8 +257,13 @@ module pll_ctrl (
 
   logic [3:0] current_level;
   logic from_request;
-  logic [2:0] good_windows;
-  logic [5:0] windows;
+  logic [10:0] written;
+  logic [COUNT_BITS-1:0] count_last;
+  logic [COUNT_BITS-1:0] count_step;
+  logic signed [4:0] count_error;
+  logic signed [5:0] count_error_next;
+  logic slipped;
+  logic [4:0] inwin_run;
 
   // arithmetic operands
   logic [COUNT_BITS-1:0] mid_count;
@@ -288,7 +292,6 @@ module pll_ctrl (
   logic [2:0] code;
   logic accepted;
   logic [15:0] target_entry;
-  logic window_good;
 
   assign mid_count = counts_mid[calc_band];
   assign high_count = counts_high[calc_band];
@@ -324,8 +327,12 @@ module pll_ctrl (
   assign product = product_span * product_place;
   assign accepted = best_valid && best_offset >= ACCEPT_BELOW_Q && best_offset <= ACCEPT_ABOVE_Q;
   assign target_entry = level_regs[current_level];
-  assign window_good = window_count >= COUNT_BITS'(LOCK_WINDOW - 1)
-                       && window_count <= COUNT_BITS'(LOCK_WINDOW + 1);
+
+  // count error since the preset ended: div_clk edges less reference cycles
+  assign count_step = count_now - count_last;
+  assign count_error_next = 6'(count_error) - 6'sd1
+                            + (count_step > COUNT_BITS'(7) ? 6'sd7 : 6'(signed'({1'b0, count_step[2:0]})));
+  assign slipped = count_error_next >= 6'sd2 || count_error_next <= -6'sd2;
 
   // pump code thresholds, the geometric midpoints between codes of 1.2; a slope of 0 or less takes code 7
   assign code = 3'(lock_slope < 22'sd21537) + 3'(lock_slope < 22'sd17948)
@@ -363,8 +370,10 @@ module pll_ctrl (
       toward <= '0;
       current_level <= '0;
       from_request <= 1'b0;
-      good_windows <= '0;
-      windows <= '0;
+      written <= '0;
+      count_last <= '0;
+      count_error <= '0;
+      inwin_run <= '0;
       divide_start <= 1'b0;
       divide_numerator <= '0;
       divide_denominator <= '0;
@@ -385,6 +394,7 @@ module pll_ctrl (
     end else begin
       divide_start <= 1'b0;
       timer <= timer + 1'b1;
+      count_last <= count_now;
 
       case (state)
         // start-up
@@ -558,9 +568,12 @@ module pll_ctrl (
             state <= LEVEL_DONE;
           end
 
+        // a level written since the search began keeps what was written
         LEVEL_DONE: begin
-          covered[calc_level] <= accepted;
-          if (accepted) level_regs[calc_level] <= {calc_entry[15:6], best_band, code};
+          if (!written[calc_level]) begin
+            covered[calc_level] <= accepted;
+            if (accepted) level_regs[calc_level] <= {calc_entry[15:6], best_band, code};
+          end
           calc_band <= '0;
           best_valid <= 1'b0;
           if (calc_level == last_level) begin
@@ -612,9 +625,8 @@ module pll_ctrl (
         PRESET:
           if (timer == 11'(COLD_PRESET_CYCLES - 1)) begin
             preset <= 1'b0;
-            window_start <= count_now;
-            good_windows <= '0;
-            windows <= '0;
+            count_error <= '0;
+            inwin_run <= '0;
             timer <= '0;
             if (from_request) ready <= 1'b1;
             from_request <= 1'b0;
@@ -623,28 +635,35 @@ module pll_ctrl (
 
         // lock detector and level requests
         RUN, HOLD: begin
-          if (timer == 11'(LOCK_WINDOW - 1)) timer <= '0;
-          if (state == RUN && timer == 11'(LOCK_WINDOW - 1)) begin
-            window_start <= count_now;
-            if (windows != '1) windows <= windows + 1'b1;
-            if (window_good) begin
-              if (good_windows != 3'(LOCK_GOOD)) good_windows <= good_windows + 1'b1;
-              if (good_windows == 3'(LOCK_GOOD - 1)) locked <= 1'b1;
+          // A slip before lock, or lock itself, moves the count's origin. The acquisition may end
+          // whole cycles away from where it began, and once in the window every later read in lock
+          // lies within one edge of a read taken there.
+          if (state == RUN) begin
+            if (slipped) begin
+              count_error <= '0;
+              inwin_run <= '0;
             end else begin
-              good_windows <= '0;
+              count_error <= 5'(count_error_next);
+              if (!inwin_sync[1]) inwin_run <= '0;
+              else if (inwin_run != 5'(LOCK_CYCLES)) inwin_run <= inwin_run + 1'b1;
+              if (!locked && inwin_sync[1] && inwin_run == 5'(LOCK_CYCLES - 1)) begin
+                locked <= 1'b1;
+                count_error <= '0;
+              end
             end
           end
 
           if (!request_sync[2] && ready) ready <= 1'b0;
 
-          if (state == RUN && timer == 11'(LOCK_WINDOW - 1)
-              && ((locked && !window_good) || (!locked && windows == 6'(LOCK_TIMEOUT - 1)))) begin
+          // loss of lock, or no lock before the time-out: search this level again
+          if (state == RUN && (locked ? slipped : timer == 11'(LOCK_TIMEOUT - 1))) begin
             locked <= 1'b0;
             cp_en <= 1'b0;
             preset <= 1'b1;
             calc_level <= current_level;
             last_level <= current_level;
             every_level <= 1'b0;
+            written <= '0;
             stage_p <= 3'd3;
             stage_s <= 2'd1;
             ps_request <= !ps_request;
@@ -671,6 +690,7 @@ module pll_ctrl (
       if (cfg_we && write_legal) begin
         level_regs[cfg_addr] <= cfg_wdata;
         covered[cfg_addr] <= 1'b1;
+        written[cfg_addr] <= 1'b1;
       end
     end
 

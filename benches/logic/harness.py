@@ -65,6 +65,7 @@ class Bench:
         self.task = None
         self.sel_cal_rises = 0
         self.sel_cal = 0
+        self.inwin = 0
 
     async def start(self, level, hold_cycles=8):
         dut = self.dut
@@ -98,18 +99,30 @@ class Bench:
         while True:
             now = get_sim_time("fs")
             edge = self.loop.next_div_fs()
-            if edge is not None and edge < self.next_ref:
+            pump = self.loop.next_pump_fs()
+            if pump is not None and pump < self.next_ref and (edge is None or pump < edge):
+                if pump > now:
+                    await Timer(pump - now, "fs")
+                self.loop.pump_edge(pump)
+            elif edge is not None and edge < self.next_ref:
                 if edge > now:
                     await Timer(edge - now, "fs")
                 level = self.loop.div_edge(edge, value(p), value(s))
                 dut.div_clk.value = level
+                self.sample_window()
                 if level and self.steady():
                     await self.run_steady(edge)
             else:
                 if self.next_ref > now:
                     await Timer(self.next_ref - now, "fs")
                 self.loop.ref_edge(self.next_ref, self.take_controls(read_controls(dut)))
+                self.sample_window()
                 self.next_ref += plant.REF_PERIOD_FS
+
+    def sample_window(self):
+        if self.loop.inwin != self.inwin:
+            self.inwin = self.loop.inwin
+            self.dut.inwin.value = self.inwin
 
     def take_controls(self, controls):
         self.sel_cal_rises += controls.sel_cal and not self.sel_cal

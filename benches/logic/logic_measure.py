@@ -1,6 +1,7 @@
 """Measurements of the controller testbench, taken on the plant's records."""
 
 import math
+import re
 
 
 class MeasureError(ValueError):
@@ -86,3 +87,29 @@ def settle_time_s(errors, start_fs, limit_s, stop_fs):
     if last_outside is None:
         return 0.0
     return (last_outside - start_fs) * 1e-15
+
+
+RELOCK_NOTE = re.compile(r"^relock (\d+) to (\d+): locked_after_switch_ns (\S+)$")
+
+
+def locked_after_switch_ns(notes, switches=((16, 20), (20, 16))):
+    """The worse time from level_req to locked over the switch-overs, each noted exactly once."""
+    found = {}
+    for note in notes:
+        match = RELOCK_NOTE.match(note.strip())
+        if not match:
+            continue
+        switch = (int(match.group(1)), int(match.group(2)))
+        try:
+            time_ns = float(match.group(3))
+        except ValueError:
+            raise MeasureError(f"relock time {match.group(3)!r} is not a number") from None
+        if not math.isfinite(time_ns) or time_ns <= 0:
+            raise MeasureError(f"relock time {time_ns!r} is not a positive number")
+        if switch in found:
+            raise MeasureError(f"relock {switch[0]} to {switch[1]} noted twice")
+        found[switch] = time_ns
+    missing = [f"{old} to {new}" for old, new in switches if (old, new) not in found]
+    if missing:
+        raise MeasureError(f"no relock time for {', '.join(missing)}")
+    return max(found[switch] for switch in switches)

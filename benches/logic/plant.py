@@ -12,6 +12,8 @@ F_REF_HZ = 250e6
 CAL_STEP_V = 0.05
 PULSE_CYCLES = 3
 IDEAL_PULSE_FS = 600_000
+# the PFD bench's window at the slow corner; to be replaced by that bench's own figure
+WINDOW_S = 20e-12
 
 
 def divided_period_fs(f_hz, cycles):
@@ -85,6 +87,34 @@ TT = BandTable()
 # fast and hot, after the drift correction: band 0 at 3.1 GHz, gain flatter above mid-rail
 FF_HOT = BandTable(base_hz=3.1e9, ratio=1.16, vdd=0.735, floor_per_v=1.4, steep_per_v=15.0)
 
+# slow corner's loop at 105 C with every wire load doubled, from run pll-w2 at commit 6307d77
+# (schematic block benches, as the datasheet's measured tables give them)
+SS_VDD_V = 0.665
+SS_BAND0_MID_HZ = 1.84e9            # bench ring, band 0 at mid-rail
+SS_BAND7_MID_HZ = 5.37e9            # bench ring, band 7 at mid-rail
+SS_K_MID_PER_V = 2.99               # bench ring, band 6 at mid-rail
+SS_K_LOCK_PER_V = 2.58              # bench loop, level 10's lock point in band 6
+SS_LOCK_V = 0.364                   # bench loop, level 10's lock vctrl
+SS_ICP0_A = 6.62e-6                 # bench pump, code 0
+SS_R1_OHM = 4000.0 * 1.15           # datasheet's R1, C1 and C2 at the corner's rscale and cscale
+SS_C1_F = 20e-12 * 1.15
+SS_C2_F = 0.45e-12 * 1.15
+SS_REGULATOR_HZ = 231e6             # bench regulator, vctrl to vreg bandwidth
+SS_DIVIDER_DELAY_S = 99e-12         # benches prescaler and divider, clk to div_clk at ss, 105 C
+# the regulator taken as one pole at its bandwidth, so its group delay is 1/(2 pi f)
+SS_LOOP_DELAY_S = 1 / (2 * math.pi * SS_REGULATOR_HZ) + SS_DIVIDER_DELAY_S
+
+
+def slow_corner_table():
+    """Band table through the ss ring's mid-rail rates, its gain fitted to K at mid-rail and at the lock point."""
+    vmid = 0.508 * SS_VDD_V
+    scale = 0.065
+    decay = math.exp(-(SS_LOCK_V - vmid) / scale)
+    floor = (SS_K_LOCK_PER_V - SS_K_MID_PER_V * decay) / (1 - decay)
+    steep = (SS_K_MID_PER_V - floor) * math.exp((vmid - 0.20) / scale)
+    return BandTable(base_hz=SS_BAND0_MID_HZ, ratio=(SS_BAND7_MID_HZ / SS_BAND0_MID_HZ) ** (1 / 7),
+                     vdd=SS_VDD_V, floor_per_v=floor, steep_per_v=steep, knee_v=0.20, scale_v=scale)
+
 
 @dataclass
 class Controls:
@@ -114,6 +144,10 @@ class Filter:
         return self.icp0_a * self.code_ratio ** code
 
 
+def slow_corner_filter():
+    return Filter(r1_ohm=SS_R1_OHM, c1_f=SS_C1_F, c2_f=SS_C2_F, icp0_a=SS_ICP0_A)
+
+
 @dataclass
 class Record:
     rises_fs: list = field(default_factory=list)
@@ -129,7 +163,10 @@ class Record:
 class Loop:
     """Ring, preset, pump and filter, and divider, stepped at reference and divider edges."""
 
-    def __init__(self, table=TT, loop_filter=None, start_fs=0, record_rises=False, ideal_offset_fs=None):
+    def __init__(self, table=TT, loop_filter=None, start_fs=0, record_rises=False, ideal_offset_fs=None,
+                 delay_s=0.0):
+        if not math.isfinite(delay_s) or not 0 <= delay_s < REF_PERIOD_FS * FS:
+            raise PlantError(f"loop delay must lie within one reference period, not {delay_s!r}")
         self.table = table
         self.filter = loop_filter or Filter()
         self.time_fs = start_fs
@@ -152,6 +189,10 @@ class Loop:
         self.ideal_offset_fs = ideal_offset_fs
         self.last_ref_fs = start_fs
         self.last_rise_fs = None
+        self.delay_fs = round(delay_s / FS)
+        self.pending = []
+        self.inwin = 0
+        self.railed_hz = None
 
     def ideal(self):
         """With ideal_offset_fs set, a closed loop gives div_clk exactly at f_ref, offset from ref_clk."""
@@ -169,7 +210,38 @@ class Loop:
 
     def _update_frequency(self):
         on = self.controls.bias_en and self.controls.reg_en
-        self.frequency_hz = self.table.frequency(self.controls.band, self.vctrl()) if on else 0.0
+        if on and self.railed_hz is not None and not self.controls.preset:
+            self.frequency_hz = self.railed_hz
+        else:
+            self.frequency_hz = self.table.frequency(self.controls.band, self.vctrl()) if on else 0.0
+
+    def rail(self, time_fs, f_hz):
+        """Pin the ring at f_hz, whatever vctrl, while the loop is closed; None releases it."""
+        if f_hz is not None and (not math.isfinite(f_hz) or f_hz <= 0):
+            raise PlantError(f"railed frequency must be positive, not {f_hz!r}")
+        self._advance(time_fs)
+        self.railed_hz = f_hz
+        self._update_frequency()
+
+    def _set_pump(self, time_fs):
+        if self.delay_fs:
+            self.pending.append((time_fs + self.delay_fs, self._pump()))
+        else:
+            self.current = self._pump()
+
+    def next_pump_fs(self):
+        """Time at which a delayed pump change reaches vctrl, or None."""
+        return self.pending[0][0] if self.pending else None
+
+    def pump_edge(self, time_fs):
+        self._advance(time_fs)
+        while self.pending and self.pending[0][0] <= time_fs:
+            self.current = self.pending.pop(0)[1]
+        self._update_frequency()
+
+    def _error(self, time_fs, error_s):
+        self.record.pfd_errors.append((time_fs, error_s))
+        self.inwin = int(abs(error_s) < WINDOW_S)
 
     def _advance(self, time_fs):
         if time_fs < self.time_fs:
@@ -230,7 +302,7 @@ class Loop:
             self.level_high = False
             self.loaded_n = self._load(p, s)
             self.next_rise = self.last_rise + self.loaded_n
-        self.current = self._pump()
+        self._set_pump(time_fs)
         self._update_frequency()
         return int(self.level_high)
 
@@ -239,7 +311,7 @@ class Loop:
         if self.record_rises:
             self.record.rises_fs.append(time_fs)
         if self.up_since is not None:
-            self.record.pfd_errors.append((time_fs, (time_fs - self.up_since) * FS))
+            self._error(time_fs, (time_fs - self.up_since) * FS)
             self.up_since = None
         elif self.down_since is None:
             self.down_since = time_fs
@@ -248,7 +320,7 @@ class Loop:
         """Open loop, pump off, the divider's code loaded and legal: nothing moves until a control does."""
         p, s = self.rise_code
         return (bool(self.controls.preset) and not self.controls.cp_en and self.frequency_hz > 0
-                and not self.ideal() and 3 * p + s == self.loaded_n and 3 <= p <= 6 and s <= 2)
+                and not self.pending and not self.ideal() and 3 * p + s == self.loaded_n and 3 <= p <= 6 and s <= 2)
 
     def resume(self, time_fs, periods, into_fs, high):
         """Take the divider back after `periods` whole periods and into_fs more of a steady clock."""
@@ -277,7 +349,7 @@ class Loop:
         self._advance(time_fs)
         self.last_ref_fs = time_fs
         if self.down_since is not None:
-            self.record.pfd_errors.append((time_fs, -(time_fs - self.down_since) * FS))
+            self._error(time_fs, -(time_fs - self.down_since) * FS)
             self.down_since = None
         elif self.up_since is None:
             self.up_since = time_fs
@@ -302,6 +374,6 @@ class Loop:
             self.last_rise = self.phase - (PULSE_CYCLES if self.level_high else 1.0)
         if controls.preset:
             self.v1 = self.preset_v()
-        self.current = self._pump()
+        self._set_pump(time_fs)
         self._update_frequency()
 

@@ -75,6 +75,9 @@ module reset_tb;
     end
   end
 
+  // the closed loop puts div_clk 1 ps after ref_clk, well inside the PFD's window
+  always @(posedge ref_clk) #0.7 inwin = preset === 1'b0 && cp_en === 1'b1;
+
   // unknown outputs, sampled mid-cycle and just after each reset edge
   logic [36:0] ever_unknown = '0;
   integer wrong_values = 0;

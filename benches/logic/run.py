@@ -14,10 +14,14 @@ sys.dont_write_bytecode = True
 
 ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+
+import logic_measure  # noqa: E402
 RTL = ROOT / "rtl" / "pll_ctrl.sv"
 CASES = ("startup_every_level", "uncovered_level", "switch_16_20", "illegal_writes", "fast_clock_request",
          "exact_reference_edges", "highest_rate", "table_shifted_down_1pct", "table_shifted_up_2pct",
-         "level0_fast_hot", "seeded_tables", "pump_code_worst_error", "loss_of_lock", "reset_mid_switch", "stuck_band_decode")
+         "level0_fast_hot", "seeded_tables", "pump_code_worst_error", "loss_of_lock", "reset_mid_switch", "stuck_band_decode",
+         "railed_off_0_2pct", "railed_off_1_5pct", "relock_16_20", "relock_20_16", "register_port")
 
 
 class BenchError(RuntimeError):
@@ -164,10 +168,20 @@ def main(argv):
     # a reset that leaves a known but wrong value is a failed check of the bench
     failures += wrong
 
+    relock_ns = None
+    if {"relock_16_20", "relock_20_16"} <= set(cases):
+        try:
+            relock_ns = logic_measure.locked_after_switch_ns(notes)
+        except logic_measure.MeasureError as error:
+            print(f"logic bench: {error}", file=sys.stderr)
+            failures += 1
+
     print(f"missed cases: {', '.join(misses) if misses else 'none'}")
     print(f"failures = {failures}")
     print(f"cases = {len(cases)}")
     print(f"reset_unknown_outputs = {unknown}")
+    if relock_ns is not None:
+        print(f"locked_after_switch_ns = {relock_ns:.1f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 

@@ -4,7 +4,7 @@ import dataclasses
 import math
 
 import cocotb
-from cocotb.triggers import Timer
+from cocotb.triggers import First, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 import logic_measure
@@ -194,15 +194,18 @@ async def fast_clock_request(dut):
     finish(bench)
 
 
-async def window_counts(bench, windows):
-    """Lock-detector counts at the end of each window, read from the controller."""
+async def window_counts(bench, windows, cycles=64):
+    """div_clk edges read into the reference domain over successive windows, read mid-cycle."""
     dut = bench.dut
     counts = []
-    await Timer(2, "ns")
+    now = int(get_sim_time("fs"))
+    await Timer(plant.REF_PERIOD_FS - now % plant.REF_PERIOD_FS + plant.REF_PERIOD_FS // 2, "fs")
+    last = value(dut.count_now)
     while len(counts) < windows:
-        await Timer(4, "ns")
-        if value(dut.timer) == 63:
-            counts.append(value(dut.window_count))
+        await bench.cycles(cycles)
+        now = value(dut.count_now)
+        counts.append((now - last) % (1 << 14))
+        last = now
     return counts
 
 
@@ -421,3 +424,185 @@ async def stuck_band_decode(dut):
     bench.ledger.check("a tie was met", ties > 0, "every kept band had counts of its own")
     bench.check_applied(5)
     finish(bench)
+
+
+async def rail_and_lose(bench, offset, limit_ns):
+    """Pin the ring offset from its locked rate: locked falls within limit_ns and the level is searched."""
+    dut = bench.dut
+    loop = bench.loop
+    rises = bench.sel_cal_rises
+    locked_hz = loop.loaded_n * plant.F_REF_HZ
+    started = get_sim_time("ns")
+    loop.rail(int(get_sim_time("fs")), locked_hz * (1 + offset))
+    label = f"railed {offset * 100:+.1f}%"
+    fell = await bench.wait_for("locked", 0, limit_ns, step_ns=4)
+    fell_ns = get_sim_time("ns") - started
+    bench.ledger.check(f"{label}: locked falls within {limit_ns / 1000:.0f} us", fell, "locked stayed high")
+    searched = await bench.wait_for("sel_cal", 1, 8_000, step_ns=4)
+    loop.rail(int(get_sim_time("fs")), None)
+    bench.ledger.check(f"{label}: the search starts", searched and bench.sel_cal_rises > rises,
+                       f"{bench.sel_cal_rises - rises} rises of sel_cal")
+    cocotb.log.info("ring railed %+.1f%% off: locked fell %.0f ns later", offset * 100, fell_ns)
+    again = await bench.wait_for("locked", 1, START_NS, step_ns=40)
+    bench.ledger.check(f"{label}: locked again after the search", again, "locked never rose")
+    bench.check_applied(5, f"{label}: level 5 codes applied again")
+
+
+@cocotb.test()
+async def railed_off_0_2pct(dut):
+    """The ring pinned 0.2% fast and then 0.2% slow after lock, no vctrl able to pull it back."""
+    bench = Bench(dut, loop_on(plant.TT), Ledger("railed_off_0_2pct"))
+    await start_and_lock(bench, 5)
+    for offset in (0.002, -0.002):
+        await rail_and_lose(bench, offset, 10_000)
+    finish(bench)
+
+
+@cocotb.test()
+async def railed_off_1_5pct(dut):
+    """The ring pinned 1.5% fast and then 1.5% slow after lock, below the old 64-cycle window's reach."""
+    bench = Bench(dut, loop_on(plant.TT), Ledger("railed_off_1_5pct"))
+    await start_and_lock(bench, 5)
+    for offset in (0.015, -0.015):
+        await rail_and_lose(bench, offset, 2_000)
+    finish(bench)
+
+
+def slow_corner_loop(start_fs):
+    return plant.Loop(plant.slow_corner_table(), loop_filter=plant.slow_corner_filter(), start_fs=start_fs,
+                      delay_s=plant.SS_LOOP_DELAY_S)
+
+
+async def relock(dut, case, first, second):
+    """Start-up at one level on the slow corner's loop, then a switch-over with its stored band."""
+    bench = Bench(dut, slow_corner_loop, Ledger(case))
+    await start_and_lock(bench, first)
+    bench.check_counts(plant.slow_corner_table())
+    bench.check_choices()
+    rises = bench.sel_cal_rises
+    rise = {}
+
+    async def watch():
+        await RisingEdge(dut.locked)
+        rise["fs"] = get_sim_time("fs")
+
+    watcher = cocotb.start_soon(watch())
+    dut.level.value = second
+    await Timer(1, "ns")
+    start = get_sim_time("fs")
+    dut.level_req.value = 1
+    answered = await bench.wait_for("ready", 1, 2_000, step_ns=2)
+    dut.level_req.value = 0
+    released = await bench.wait_for("ready", 0, 200, step_ns=2)
+    bench.ledger.check(f"request for level {second} answered", answered and released, "no four-phase answer")
+    await First(watcher.complete, Timer(LOCK_NS, "ns"))
+    locked = "fs" in rise
+    if not locked:
+        watcher.cancel()
+    bench.ledger.check(f"locked at level {second}", locked, "locked never rose")
+    bench.check_applied(second)
+    if locked:
+        locked_ns = (rise["fs"] - start) * 1e-6
+        cocotb.log.info("relock %d to %d: locked_after_switch_ns %.1f", 10 + first, 10 + second, locked_ns)
+        bench.ledger.check(f"level {first} to {second}: locked within 600 ns", locked_ns <= RELOCK_LIMIT_S * 1e9,
+                           f"{locked_ns:.1f} ns")
+        await bench.cycles(64)
+        errors = [abs(error) for time, error in bench.loop.record.pfd_errors if time >= rise["fs"]]
+        worst = max(errors, default=None)
+        bench.ledger.check(f"level {first} to {second}: PFD error within 20 ps once locked",
+                           worst is not None and worst <= SETTLE_ERROR_S, f"worst {worst} s")
+    bench.ledger.check("no search during the switch-over", bench.sel_cal_rises == rises,
+                       f"{bench.sel_cal_rises - rises} rises of sel_cal")
+    finish(bench)
+
+
+@cocotb.test()
+async def relock_16_20(dut):
+    """Slow corner's loop: N from 16 to 20 with the stored band, locked within 600 ns of level_req."""
+    await relock(dut, "relock_16_20", 6, 10)
+
+
+@cocotb.test()
+async def relock_20_16(dut):
+    """Slow corner's loop: N from 20 to 16 with the stored band, locked within 600 ns of level_req."""
+    await relock(dut, "relock_20_16", 10, 6)
+
+
+async def read(bench, address):
+    """cfg_rdata two reference cycles after cfg_addr is set, since it is registered on ref_clk."""
+    bench.dut.cfg_addr.value = address
+    await bench.cycles(2)
+    return value(bench.dut.cfg_rdata)
+
+
+def predicted(table):
+    counts = [[search.count(table.frequency(band, table.vmid + offset)) for band in range(8)]
+              for offset in (0.0, plant.CAL_STEP_V, -plant.CAL_STEP_V)]
+    return {choice.level: choice for choice in search.search(*counts)}
+
+
+@cocotb.test()
+async def register_port(dut):
+    """cfg_rdata and cfg_error: read-back of every register, refused and legal writes, writes around a search."""
+    bench = Bench(dut, loop_on(plant.TT), Ledger("register_port"))
+    choices = predicted(plant.TT)
+    early = choices[8]
+    during = choices[7]
+    early_word = entry(18, 6, 0, early.band, (early.code + 1) % 8)
+    during_word = entry(17, 5, 2, during.band, (during.code + 7) % 8)
+
+    await bench.start(5)
+    await bench.cycles(20)
+    bench.ledger.check("cfg_error low after reset", value(dut.cfg_error) == 0, "cfg_error high")
+    await write(bench, 8, early_word)
+    searching = await bench.wait_for("sel_cal", 1, 20_000, step_ns=20)
+    bench.ledger.check("the start-up search began", searching, "sel_cal never rose")
+    await write(bench, 7, during_word)
+    locked = await bench.wait_for("locked", 1, START_NS, step_ns=40)
+    bench.ledger.check("start-up locks at level 5", locked, "locked never rose")
+    bench.check_outputs_known()
+    bench.check_choices(levels=[level for level in range(11) if level not in (7, 8)])
+    bench.ledger.check("write before the search kept", bench.register(8) == decode(early_word),
+                       f"{bench.register(8)}")
+    bench.ledger.check("write during the search kept", bench.register(7) == decode(during_word),
+                       f"{bench.register(7)}")
+
+    # read-back of every address after the search
+    words = value(dut.level_regs)
+    for address in range(16):
+        want = words >> (16 * address) & 0xFFFF if address <= 10 else 0
+        got = await read(bench, address)
+        bench.ledger.check(f"address {address} reads back", got == want, f"{got:#06x} against {want:#06x}")
+        if address <= 10 and address not in (7, 8):
+            choice = choices[address]
+            bench.ledger.check(f"address {address} holds the searched band and code",
+                               (got >> 3 & 7, got & 7) == (choice.band, choice.code),
+                               f"{got >> 3 & 7}, {got & 7} against {choice.band}, {choice.code}")
+
+    # refused writes set cfg_error and change nothing, a legal one clears it
+    searched = bench.register(3)
+    legal = entry(13, 4, 1, searched["band"], (searched["icp"] + 1) % 8)
+    for address, word, reason in ((3, entry(14, 4, 1, 0, 0), "N not 3P + S"), (12, legal, "address 12")):
+        before = value(dut.level_regs)
+        await write(bench, address, word)
+        bench.ledger.check(f"{reason}: cfg_error set", value(dut.cfg_error) == 1, "cfg_error low")
+        bench.ledger.check(f"{reason}: no register changed", value(dut.level_regs) == before, "a register changed")
+    await write(bench, 3, legal)
+    bench.ledger.check("legal write clears cfg_error", value(dut.cfg_error) == 0, "cfg_error high")
+    got = await read(bench, 3)
+    bench.ledger.check("write then read", got == legal, f"{got:#06x} against {legal:#06x}")
+    await write(bench, 3, entry(9, 3, 0, 0, 0))
+    bench.ledger.check("refused write after a legal one sets cfg_error", value(dut.cfg_error) == 1, "cfg_error low")
+    got = await read(bench, 3)
+    bench.ledger.check("refused write leaves the read-back", got == legal, f"{got:#06x} against {legal:#06x}")
+    await write(bench, 3, legal)
+    bench.ledger.check("legal write clears cfg_error again", value(dut.cfg_error) == 0, "cfg_error high")
+
+    # the written levels are entered as written
+    await switch(bench, 7)
+    await switch(bench, 3)
+    finish(bench)
+
+
+def decode(word):
+    return {"n": word >> 11, "p": word >> 8 & 7, "s": word >> 6 & 3, "band": word >> 3 & 7, "icp": word & 7}
