@@ -100,3 +100,22 @@ def test_garbled_error_record_fails():
         logic_measure.settle_time_s([(4, math.nan)], 0, 20e-12, 1_000_000)
     with pytest.raises(MeasureError):
         logic_measure.settle_time_s(decaying(), 0, -20e-12, 240_000_000)
+
+
+def test_relock_takes_the_worse_switch_over_in_either_order():
+    for notes in (["relock 16 to 20: locked_after_switch_ns 459.0", "relock 20 to 16: locked_after_switch_ns 435.0"],
+                  ["relock 20 to 16: locked_after_switch_ns 459.0", "relock 16 to 20: locked_after_switch_ns 435.0"]):
+        assert logic_measure.locked_after_switch_ns(["start-up: locked 161.6 us after reset"] + notes) == 459.0
+
+
+@pytest.mark.parametrize("notes", [
+    ["relock 16 to 20: locked_after_switch_ns 459.0"],
+    ["relock 16 to 20: locked_after_switch_ns 459.0", "relock 16 to 20: locked_after_switch_ns 435.0"],
+    ["relock 16 to 20: locked_after_switch_ns 459.0", "relock 20 to 16: locked_after_switch_ns fast"],
+    ["relock 16 to 20: locked_after_switch_ns 459.0", "relock 20 to 16: locked_after_switch_ns nan"],
+    ["relock 16 to 20: locked_after_switch_ns -4", "relock 20 to 16: locked_after_switch_ns 435.0"],
+    [],
+])
+def test_missing_or_garbled_relock_fails(notes):
+    with pytest.raises(MeasureError):
+        logic_measure.locked_after_switch_ns(notes)

@@ -64,6 +64,10 @@ def run(loop, controls, codes, cycles, change=None):
         p, s = codes(k)
         while True:
             edge = loop.next_div_fs()
+            pump = loop.next_pump_fs()
+            if pump is not None and pump < edge_time and (edge is None or pump < edge):
+                loop.pump_edge(pump)
+                continue
             if edge is None or edge >= edge_time:
                 break
             if change and loop.level_high:
@@ -155,3 +159,117 @@ def test_ideal_divider_sits_at_its_offset():
         lambda k: (5, 1), 40)
     late = [rise % REF for rise in loop.record.rises_fs[-10:]]
     assert late == [REF - 5_000] * 10
+
+
+def closed(band=4, icp=5, release=4):
+    return lambda k: plant.Controls(band=band, icp=icp, bias_en=1, reg_en=1, cp_en=1, preset=int(k < release))
+
+
+@pytest.mark.parametrize("offset_fs, inside", [(5_000, 1), (19_000, 1), (21_000, 0), (60_000, 0)])
+def test_window_follows_the_pfd_error(offset_fs, inside):
+    loop = plant.Loop(ideal_offset_fs=offset_fs)
+    run(loop, closed(band=3, icp=3), lambda k: (5, 1), 20)
+    assert loop.record.pfd_errors[-1][1] == pytest.approx(offset_fs * 1e-15)
+    assert loop.inwin == inside
+
+
+@pytest.mark.parametrize("error_s, inside", [(-19e-12, 1), (-21e-12, 0), (19e-12, 1), (21e-12, 0), (0.0, 1)])
+def test_window_is_the_same_for_either_sign(error_s, inside):
+    loop = plant.Loop()
+    loop._error(0, error_s)
+    assert loop.inwin == inside
+
+
+def test_window_opens_only_once_the_loop_settles():
+    loop = plant.Loop()
+    seen = []
+    controls = closed()
+
+    def note(k):
+        seen.append(loop.inwin)
+        return controls(k)
+    run(loop, note, lambda k: (5, 1), 400)
+    assert seen[10] == 0
+    assert seen[-20:] == [1] * 20
+
+
+def test_railed_ring_ignores_vctrl_and_drifts_out_of_the_window():
+    loop = plant.Loop()
+    run(loop, closed(), lambda k: (5, 1), 400)
+    assert loop.inwin == 1
+    railed = 16 * 250e6 * 1.002
+    loop.rail(loop.time_fs, railed)
+    assert loop.frequency_hz == railed
+    loop.v1 = 0.0
+    loop.set_controls(loop.time_fs, closed()(400))
+    assert loop.frequency_hz == railed
+    start = loop.time_fs
+    errors = len(loop.record.pfd_errors)
+    for k in range(1, 30):
+        edge_time = start + k * REF
+        while (edge := loop.next_div_fs()) is not None and edge < edge_time:
+            loop.div_edge(edge, 5, 1)
+        loop.ref_edge(edge_time, closed()(400))
+    drift = [error for _, error in loop.record.pfd_errors[errors:]]
+    # 0.2% fast gains 8 ps on the reference every cycle
+    assert drift[-1] - drift[-2] == pytest.approx(-8e-12, rel=0.01)
+    assert loop.inwin == 0
+
+
+def test_rail_gives_way_to_the_preset_and_to_its_release():
+    loop = plant.Loop()
+    loop.set_controls(0, plant.Controls(band=2, bias_en=1, reg_en=1, preset=1))
+    loop.rail(0, 4e9)
+    assert loop.frequency_hz == pytest.approx(plant.TT.frequency(2, plant.TT.vmid))
+    loop.set_controls(REF, plant.Controls(band=2, bias_en=1, reg_en=1, cp_en=1, preset=0))
+    assert loop.frequency_hz == 4e9
+    loop.rail(2 * REF, None)
+    assert loop.frequency_hz == pytest.approx(plant.TT.frequency(2, plant.TT.vmid))
+    for bad in (0.0, -1e9, math.nan):
+        with pytest.raises(plant.PlantError):
+            loop.rail(2 * REF, bad)
+
+
+def test_pump_change_reaches_vctrl_after_the_delay():
+    loop = plant.Loop(delay_s=0.5e-9)
+    loop.set_controls(0, plant.Controls(band=0, icp=3, bias_en=1, reg_en=1, cp_en=1, preset=0))
+    loop.pump_edge(loop.next_pump_fs())
+    loop.ref_edge(REF, loop.controls)
+    assert loop.current == 0.0
+    assert loop.next_pump_fs() == REF + 500_000
+    loop.pump_edge(REF + 500_000)
+    assert loop.current == pytest.approx(loop.filter.current(3))
+    assert loop.next_pump_fs() is None
+
+
+@pytest.mark.parametrize("delay_s", [-1e-12, 4e-9, math.nan])
+def test_garbled_delay_fails(delay_s):
+    with pytest.raises(plant.PlantError):
+        plant.Loop(delay_s=delay_s)
+
+
+def test_delayed_loop_still_locks_at_the_level():
+    loop = plant.Loop(delay_s=plant.SS_LOOP_DELAY_S)
+    band, level_hz = 4, 16 * 250e6
+    run(loop, closed(band=band), lambda k: (5, 1), 600)
+    assert loop.v1 == pytest.approx(plant.TT.lock_v(band, level_hz), abs=1e-4)
+    assert max(abs(error) for _, error in loop.record.pfd_errors[-20:]) < 1e-12
+
+
+def test_slow_corner_table_meets_its_measured_points():
+    table = plant.slow_corner_table()
+    assert table.vmid == pytest.approx(0.33782)
+    assert table.frequency(0, table.vmid) == pytest.approx(1.84e9)
+    assert table.frequency(7, table.vmid) == pytest.approx(5.37e9)
+    assert table.gain(table.vmid) == pytest.approx(2.99)
+    assert table.gain(0.364) == pytest.approx(2.58)
+    # level 10 locks in band 6 near the measured 0.364 V
+    assert table.lock_v(6, 5e9) == pytest.approx(0.364, abs=0.005)
+
+
+def test_slow_corner_filter_and_delay():
+    loop_filter = plant.slow_corner_filter()
+    assert (loop_filter.r1_ohm, loop_filter.c1_f, loop_filter.c2_f) == pytest.approx((4600.0, 23e-12, 0.5175e-12))
+    assert loop_filter.current(0) == pytest.approx(6.62e-6)
+    assert loop_filter.current(7) == pytest.approx(6.62e-6 * 1.2 ** 7)
+    assert plant.SS_LOOP_DELAY_S == pytest.approx(0.689e-9 + 99e-12, abs=1e-12)
