@@ -149,7 +149,16 @@ module reset_tb;
     `WAIT_FOR(ready === 1'b1, 200000, "ready after reset")
     level_req = 1'b0;
     `WAIT_FOR(locked === 1'b1, 5000, "lock after the switch-over")
+
+    // a refused write and a read of level 5, so that cfg_error and cfg_rdata are set when reset comes
+    @(negedge ref_clk);
+    cfg_addr = 4'd5;
+    cfg_we = 1'b1;
+    @(negedge ref_clk);
+    cfg_we = 1'b0;
     #500;
+    if (cfg_error !== 1'b1 || cfg_rdata === 16'd0)
+      $display("reset test: cfg_error %b and cfg_rdata %h before reset", cfg_error, cfg_rdata);
     assert_reset("while locked");
     resets++;
 
