@@ -37,6 +37,11 @@ Ports
    * - div_clk
      - in
      - Divider output, a pulse of three ring periods once every N ring periods.
+   * - inwin
+     - in
+     - From the PFD's window sampler, high when the up XOR dn pulse of the last reference cycle was
+       narrower than its reference delay of about 20 ps. It changes once a reference cycle at any
+       time relative to ref_clk and is synchronised with two ref_clk flops.
    * - band[2:0]
      - out
      - Ring band.
@@ -58,22 +63,31 @@ Ports
        vmid in place of 50 mV above.
    * - locked
      - out
-     - Four consecutive lock windows have counted 64 ± 1 div_clk edges.
+     - The loop is locked (see Lock detector).
    * - cal_error
      - out
      - The last level asked for (by request or at start-up) is not covered and was refused.
+   * - cfg_error
+     - out
+     - The last write was refused. Set by a refused write and cleared by the next legal one.
+   * - cfg_rdata[15:0]
+     - out
+     - The register that cfg_addr named at the last rising edge of ref_clk, 0 for addresses 11 to
+       15.
    * - ready
      - out
      - Answer to level_req (see Level requests).
 
 After reset the outputs are: band 0, p 3, s 1 (N = 10), icp 0, every enable low, preset high,
-sel_cal and cal_side low, locked, cal_error and ready low.
+sel_cal and cal_side low, locked, cal_error, cfg_error and ready low, cfg_rdata 0.
 
 Level registers
 ---------------
 
-Each level 0 to 10 has one 16-bit register, written at its level's address. Addresses 11 to 15
-hold nothing and every write to them is refused.
+Each level 0 to 10 has one 16-bit register, written and read at its level's address. Addresses 11
+to 15 hold nothing, read as 0, and every write to them is refused. Every field reads back,
+including the band and icp that a search has filled, so that a tile can save its calibration and
+write it back later.
 
 .. list-table::
    :header-rows: 1
@@ -98,10 +112,20 @@ hold nothing and every write to them is refused.
      - 0
 
 A write is refused unless N = 3P + S, 3 ≤ P ≤ 6, S ≤ 2 and 10 ≤ N ≤ 20. A refused write changes
-nothing. A level is covered when the band search has accepted it or a legal write has filled it,
-since such a write carries its own band and code. Coverage is cleared by reset. A write takes effect
-at the next switch-over to its level, and a write in the same cycle as the search's own update of
-that level wins. The search targets the N held in the level's register.
+no register and sets cfg_error, which the next legal write clears. cfg_we is sampled on every
+rising edge of ref_clk, so a write held for several cycles is taken once a cycle. cfg_rdata is
+registered on ref_clk. It shows a new cfg_addr, or a register that a write has just changed, one
+cycle after the edge that took it.
+
+A level is covered when the band search has accepted it or a legal write has filled it, since such
+a write carries its own band and code. Coverage is cleared by reset. A write takes effect at the
+next switch-over to its level. The search targets the N held in the level's register.
+
+A legal write wins over the search. The search does not touch the register or the coverage of a
+level that has been written since it began, and for the start-up search since reset, so a tile can
+restore a saved calibration at any time after reset without losing it. Each search after loss of
+lock starts a new record of written levels, so it recomputes the level in use unless that level is
+written again while it runs.
 
 Start-up
 --------
@@ -127,7 +151,7 @@ Start-up
      - 32 to settle and 1024 counted, 24 times (25 344)
    * - arithmetic
      - unchanged
-     - about 14 600 (the bench's start-up case below, 162.4 µs to lock, less the other steps)
+     - about 14 600 (the bench's start-up case below, 161.6 µs to lock, less the other steps)
    * - close
      - the level's P and S taken, then band and icp set, preset at vmid with cp_en high
      - 32
@@ -145,8 +169,8 @@ did not run) is skipped; the model refuses such counts outright. The controller 
 on the level that level[3:0] names when the arithmetic ends. Each band's predicted offset takes
 two estimates: the first divides by the secant on its side of vmid, and the second by the slope
 half-way to the first, which is the mean slope over the span when the slope is linear in vctrl.
-In the bench's start-up case locked rose 162.4 µs after reset release, on the behavioural plant at
-tt.
+In the bench's start-up case locked rose 161.6 µs after reset release, on the behavioural plant at
+tt (commit ce3007d).
 
 The pump is enabled at the start of the closing preset, 128 ns before preset falls, so that its
 currents have settled when the loop closes.
@@ -188,13 +212,33 @@ count, so the divider never loads a code that is moving.
 Lock detector
 -------------
 
-While the loop is closed the div_clk count is read every 64 reference cycles. A window is good when
-it holds 63, 64 or 65 edges. locked rises after four good windows in a row. Loss of lock is armed
-only while locked is high, so a switch-over, which clears locked, cannot start a search before its
-own four good windows. A bad window while locked clears locked and starts the band search again for
-the level in use: every band is counted anew, only that level's band and code are recomputed, and
-the loop is closed on it again. A loop that has not locked 32 windows (8.2 µs) after closing is
-searched again in the same way.
+Lock is judged on two things together: the PFD's window sampler (inwin) and the count error. The
+count error is the number of div_clk edges read into the ref_clk domain less the number of reference
+cycles, accumulated every cycle from the end of the preset.
+
+locked rises after 16 consecutive reference cycles with the synchronised inwin high and the count
+error within one edge. After a switch-over with a stored band this happens within 600 ns of the
+request (Verification). Once locked is high, a count error of two edges in either direction is loss
+of lock. It clears locked and starts the band search again for the level in use: every band is
+counted anew, only that level's band and code are recomputed, and the loop is closed on it again.
+A loop that has not locked 2048 reference cycles (8.2 µs) after the preset ends is searched again
+in the same way. A switch-over clears locked, so loss of lock is disarmed until the new level has
+locked.
+
+Each read of the Gray-coded count can miss an edge that falls close to the sampling ref_clk edge,
+and in lock every div_clk edge does. The count error therefore moves by one edge with no change of
+phase, and two edges is the least error that a locked loop cannot show. Two places move the count's
+origin to the present read:
+
+* Lock. The acquisition may end whole cycles away from where it began (the PFD slips cycles when
+  the preset leaves the ring far off frequency). When locked rises the phase lies inside the window,
+  so every later read of a locked loop lies within one edge of a read taken there.
+* A count error of two edges before lock. The acquisition has slipped a cycle, and the run of
+  cycles in the window starts again.
+
+Loss of lock therefore needs a phase drift of one to two reference cycles (4 to 8 ns). By this rule
+a ring railed 0.1% off frequency, which drifts one cycle in 1000 reference cycles, is seen within
+2000 cycles (8 µs).
 
 Clock domain crossings
 ----------------------
@@ -217,6 +261,9 @@ Clock domain crossings
    * - level_req, level (any clock)
      - ref_clk
      - three and two flops
+   * - inwin (the PFD's window sampler)
+     - ref_clk
+     - two flops
    * - rst_n
      - both domains
      - asserted at once, released through two flops of each clock
@@ -233,8 +280,47 @@ behavioural loop written in Python. The loop has a band table shaped like the me
 vmid ± 50 mV, a charge pump of 8.3 µA × 1.2^icp into R1 = 3.98 kΩ and C1 + C2 = 20.4 pF, updated at every edge,
 and a divider that counts N = 3P + S ring periods and gives a pulse of three. A code that changes
 while div_clk is high is loaded bit by bit as the shortest count, so the bench sees the short
-period that such a change would give. While the loop is open and the pump off, div_clk comes from a
-simulator clock at the divided rate, so the search runs quickly. Every case checks the controller's
+period that such a change would give. The loop drives inwin from its own PFD error, once a
+reference cycle when the later of the two edges ends the up or dn pulse: high when the error is
+under a window of 20 ps in magnitude. That window stands for the PFD bench's window at the slow
+corner until that bench gives its figure. While the loop is open and the pump off, div_clk comes
+from a simulator clock at the divided rate, so the search runs quickly.
+
+The relock cases run the loop with the slow corner's parameters, from run pll-w2 at commit 6307d77
+(ss, 105 °C, every wire load doubled, schematic block benches as the datasheet's measured tables
+give them):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Source
+   * - band 0 and band 7 at mid-rail
+     - 1.84 and 5.37 GHz
+     - bench ring
+   * - K at mid-rail, band 6
+     - 2.99 per volt
+     - bench ring
+   * - K at level 10's lock point (0.364 V, band 6)
+     - 2.58 per volt
+     - bench loop
+   * - pump code 0, 1.2 a step
+     - 6.62 µA
+     - bench pump
+   * - R1, C1, C2
+     - 4.6 kΩ, 23 pF, 0.5175 pF
+     - the design values times the corner's rscale and cscale of 1.15
+   * - loop delay, on the pump's current
+     - 0.788 ns
+     - the regulator as one pole at its 231 MHz bandwidth (bench regulator), 0.689 ns, and the
+       divider's 99 ps from clk to div_clk (benches prescaler and divider)
+
+Its band table has the shape of the tt one, K = floor + steep·exp(−(v − 0.20 V)/65 mV), with floor
+and steep fitted to the two measured values of K. The PFD's own delay was not printed by any run and
+is left out. The PFD's sampling needs no delay of its own, since the loop's pump acts on the edges
+themselves. tests/cases/loop_ss.json holds an ss parameter set written by the project for the
+model's tests, not measured, so no value is taken from it. Every case checks the controller's
 counts against the table to the edge and its band, code and coverage for each level against the band
 search model on those counts.
 
@@ -258,8 +344,8 @@ search model on those counts.
    * - fast_clock_request
      - three requests from a 3.7 GHz clock with its own two-flop synchroniser
    * - exact_reference_edges
-     - div_clk exactly at f_ref, its edges 0, +5 and −5 ps from ref_clk: every window 64, locked
-       throughout
+     - div_clk exactly at f_ref, its edges 0, +5 and −5 ps from ref_clk: 64 edges read in every
+       64 reference cycles, locked throughout
    * - highest_rate
      - band 7 at 10.7 GHz when counted (div_clk 1.07 GHz, 280 ps pulses), every count exact
    * - table_shifted_down_1pct, table_shifted_up_2pct
@@ -281,6 +367,21 @@ search model on those counts.
    * - stuck_band_decode
      - every band at one rate: where two bands count alike the lower is kept, as in the model, and
        such a tie is met at least once
+   * - railed_off_0_2pct, railed_off_1_5pct
+     - after lock at level 5 the ring is pinned 0.2% (or 1.5%) fast and then as far slow, with no
+       vctrl able to pull it back: locked falls within 10 µs (2 µs at 1.5%), the search starts, and
+       the level locks again on its own codes once the ring is released
+   * - relock_16_20, relock_20_16
+     - the slow corner's loop: start-up at level 6 (or 10), then a switch-over to level 10 (or 6)
+       with its stored band. locked rises within 600 ns of level_req, the PFD error stays within
+       20 ps for 64 cycles after it, and no search starts. The worse time of the two is the figure
+       locked_after_switch_ns.
+   * - register_port
+     - a write before the start-up search (level 8) and one during it (level 7) both kept, the
+       other levels as the model gives them. Every address 0 to 15 read back after the search, with
+       each searched level's band and code and 0 above 10. A refused write sets cfg_error and
+       changes nothing, a legal write clears it, and a write-then-read round trip. Levels 7 and 3
+       entered as written.
 
 Every case also checks that every preset lasts at least 16 ns and ends with the pump on, and that
 no divider load happened while P or S moved.
@@ -290,8 +391,8 @@ at six points: at power-up, during the start-up wait, in a band count, in the se
 a switch-over's preset and while locked. It samples every output bit in the middle of every
 reference cycle and 0.1 ns after each reset edge, and counts the bits ever seen as X or Z.
 
-Results of `signoff sim signoff/pll.toml logic --corner tt` at commit 4509329 (RTL simulation with
-the behavioural loop):
+Results of ``signoff sim signoff/pll_ctrl.toml logic --corner tt`` at commit ce3007d (RTL
+simulation with the behavioural loop):
 
 .. list-table::
    :header-rows: 1
@@ -299,21 +400,33 @@ the behavioural loop):
    * - Figure
      - Value
    * - failed checks
-     - 0 of 448
+     - 0 of 725
    * - cases run
-     - 14
+     - 20
    * - output bits unknown during or after reset
-     - 0 of 20
-   * - preset after level_req, levels 6 to 10 and back
+     - 0 of 37
+   * - locked_after_switch_ns, slow corner's loop, 16 to 20 and 20 to 16
+     - 459.0 ns (459.0 and 435.0)
+   * - preset after level_req, levels 6 to 10 and back, tt
      - from 44 to 60 ns and from 43 to 59 ns
-   * - relock from level 6 to 10, to within 20 ps
-     - 240 ns (locked at 1081 ns)
-   * - relock from level 10 to 6, to within 20 ps
-     - 263 ns (locked at 1081 ns)
+   * - level 6 to 10 at tt, settled to within 20 ps and locked
+     - 236 ns and 313 ns
+   * - level 10 to 6 at tt, settled to within 20 ps and locked
+     - 275 ns and 353 ns
+   * - locked falling after the ring is railed +0.2% and −0.2%
+     - 2020 ns and 4016 ns
+   * - locked falling after the ring is railed +1.5% and −1.5%
+     - 284 ns and 552 ns
+   * - start-up, reset release to locked, tt
+     - 161.6 µs
    * - fastest count, band 7 at vcal above
      - 4383 edges in 1024 reference cycles
    * - CPU time of the bench
-     - 24.4 s
+     - 71.2 s
+
+At 0.2% the ring drifts 8 ps a reference cycle, so the fast side lost lock after about one cycle
+of drift (505 reference cycles) and the slow side after about two. The rule allows that asymmetry
+when the read that set the count's origin at lock missed the div_clk edge beside it.
 
 At level 0 on the ff and 105 °C table the loop locks at 0.307 V, 67 mV below vmid, where K is 4.3
 per volt, while the secant over the 50 mV below vmid gives 3.0 per volt. The slope at the predicted
@@ -323,8 +436,9 @@ than linearly toward 0.2 V, and the model rows bandwidth_low and bandwidth_high 
 be judged.
 
 The design synthesises with `yosys -p "read_slang rtl/pll_ctrl.sv; synth -top pll_ctrl"` into
-9 196 generic cells, against 6 225 before the lock-point rule, whose one 20 by 17 bit multiplier
-serves both slope products. `make logic-netlist` runs the same cases and the reset test on that
-generic netlist, outside CI. At commit fb3267e it gave 0 failed checks in 15 cases and 0 unknown
-output bits in 493.0 CPU-seconds. No netlist from
-the OpenROAD flow has been simulated.
+9 826 generic cells at commit ce3007d, against 9 196 with the window-count lock detector and no
+read-back, and 6 225 before the lock-point rule, whose one 20 by 17 bit multiplier serves both
+slope products. `make logic-netlist` runs the same cases and the reset test on that generic
+netlist, outside CI. At commit fb3267e, before the present lock detector and register port, it gave
+0 failed checks in 15 cases and 0 unknown output bits in 493.0 CPU-seconds. It has not been run on
+the present RTL. No netlist from the OpenROAD flow has been simulated.
