@@ -58,7 +58,7 @@ Block diagram
                        +->| ref_clk                div_clk |<--+
    rst_n ---------------->| rst_n                          |
    level, level_req ----->|            pll_ctrl            |---> locked, cal_error, ready
-   cfg_we, cfg_addr, ---->| cfg_*                          |
+   cfg_we, cfg_addr, ---->| cfg_*                   cfg_*  |---> cfg_error, cfg_rdata
    cfg_wdata              +--------------------------------+
 
 The bias cell also feeds the pump and the regulator their bias currents. The ring runs on vreg,
@@ -250,6 +250,13 @@ The Reset column gives each output while rst_n is low.
      - clock
      -
      - divider output from the core, at most 1.07 GHz during the band search
+   * - inwin
+     - in
+     - asynchronous
+     -
+     - from the PFD's window sampler, high when the up XOR dn pulse of the last reference cycle was
+       narrower than its reference delay of about 20 ps; changes once a reference cycle, synchronised
+       with two ref_clk flops
    * - band[2:0]
      - out
      - ref_clk
@@ -284,12 +291,22 @@ The Reset column gives each output while rst_n is low.
      - out
      - ref_clk
      - 0
-     - four consecutive lock windows have counted 64 ± 1 div_clk edges
+     - the loop is locked (Lock detector)
    * - cal_error
      - out
      - ref_clk
      - 0
      - the last level asked for (by request or at start-up) is not covered and was refused
+   * - cfg_error
+     - out
+     - ref_clk
+     - 0
+     - the last write was refused; set by a refused write, cleared by the next legal one
+   * - cfg_rdata[15:0]
+     - out
+     - ref_clk
+     - 0
+     - the register that cfg_addr named at the last rising edge of ref_clk (Register map)
    * - ready
      - out
      - ref_clk
@@ -324,17 +341,22 @@ Connections
      - icp2, icp1, icp0
    * - p[2], p[1], p[0], s[1], s[0]
      - p2, p1, p0, s1, s0
+   * - inwin
+     - the output of the window sampler beside the PFD
 
 The tile drives vdd, vss, ref_clk, rst_n, level, level_req and the cfg port, and takes clk_out,
-locked, cal_error and ready. No netlist of the whole IP exists. The transistor benches set the
+locked, cal_error, cfg_error, cfg_rdata and ready. No netlist of the whole IP exists. The transistor benches set the
 core's control pins from the bench, and the logic bench runs pll_ctrl around a behavioural loop, so
 the two parts have not been simulated together.
 
 Register map
 ------------
 
-pll_ctrl holds one 16-bit register for each level, written through the cfg port. The registers
-cannot be read back.
+pll_ctrl holds one 16-bit register for each level, written and read through the cfg port. Every
+field reads back on cfg_rdata, including the band and icp that a search has filled, so a tile can
+save its calibration and write it back later. cfg_rdata is registered on ref_clk and shows the
+register that cfg_addr named at the last rising edge, so a new address, or a register that a write
+has just changed, appears one cycle after the edge that took it.
 
 .. list-table::
    :header-rows: 1
@@ -347,7 +369,7 @@ cannot be read back.
      - the level's N, P and S from the frequency plan, band 0, icp 0
    * - 11 to 15
      - none
-     - every write is refused
+     - read as 0; every write is refused
 
 .. list-table:: Level register fields
    :header-rows: 1
@@ -406,7 +428,9 @@ cannot be read back.
      - 0xA680
 
 A write is refused unless cfg_addr ≤ 10, N = 3P + S, 3 ≤ P ≤ 6, S ≤ 2 and 10 ≤ N ≤ 20. A refused
-write changes nothing, and the controller gives no sign of it. A legal write replaces the whole
+write changes no register and sets cfg_error, and the next legal write clears it. cfg_we is sampled
+on every rising edge of ref_clk, so a write held for several cycles is taken once a cycle. A legal
+write replaces the whole
 register and marks its level covered, since it carries its own band and code. It takes effect at
 the next switch-over to its level, so a write to the level in use is applied by requesting that
 level again.
@@ -414,9 +438,10 @@ level again.
 The band search targets the N held in the register of each level it computes. It replaces the band
 and icp of every level it accepts, keeping N, P and S, and clears the coverage of every level it
 refuses. The start-up search computes every level, and a search after loss of lock computes the
-level in use. A write made before or during a search can therefore be overwritten by it, except in
-the cycle of the search's own update of that level, where the write wins. Coverage is cleared by
-reset.
+level in use. A legal write wins over the search: the search leaves alone the register and the
+coverage of every level written since it began, and for the start-up search since reset, so a saved
+calibration can be written back at any time after reset. A search after loss of lock recomputes the
+level in use unless that level is written again while it runs. Coverage is cleared by reset.
 
 Operation
 ---------
@@ -473,16 +498,16 @@ must be covered (Calibration error).
      - 128 ns
    * - acquisition
      - preset low, lock detector running
-     - at least 256 (4 × LOCK_WINDOW), set by the loop
-     - at least 1.024 µs
+     - at least 16 (LOCK_CYCLES) after inwin is synchronised, set by the loop
+     - at least 64 ns
 
 The arithmetic time is counted from the controller's state machine, for every band counted and
 every level accepted. One shared serial divider makes every division in 38 cycles (36 steps and
 the hand-over), and the search makes 16 divisions for the slopes and 33 for each of the eleven
 levels. Reset release to the closed loop therefore takes about 40 300 reference cycles (161 µs).
-Lock then takes as long as the loop needs to give four good windows. In the logic bench's case
-startup_every_level locked rose 162.4 µs after reset release (RTL with the behavioural loop at tt,
-commit 39687ac).
+Lock then takes as long as the loop needs to settle into the PFD's window. In the logic bench's case
+startup_every_level locked rose 161.6 µs after reset release (RTL with the behavioural loop at tt,
+run logic at commit ce3007d).
 
 The band counts and the choice of band and code follow the band search model (model.search) bit
 for bit. From the three counts of each band the controller predicts each band's lock vctrl for
@@ -529,14 +554,14 @@ served when the loop is next closed.
    * - preset low, ready high, lock detector restarted
      -
      -
-   * - locked high after four good windows
-     - at least 256, set by the loop
-     - at least 1.024 µs
+   * - locked high after 16 cycles in the PFD's window, inwin synchronised with two flops
+     - at least 18, set by the loop
+     - at least 72 ns
 
 P and S change on a falling edge of div_clk, at the end of the load pulse, and hold through the
 whole count that follows, so the divider loads them at its next boundary, never loads a code that is
 moving and gives no short div_clk period. In the logic bench the preset began 43 to 44 ns after
-level_req rose, between levels 6 and 10 both ways (run logic at commit 4509329, RTL with the
+level_req rose, between levels 6 and 10 both ways (run logic at commit ce3007d, RTL with the
 behavioural loop), against 12 ns of switch-over in the architecture's relock budget. The relock row
 is judged on the model from the divider boundary that applies the new N. The model starts the preset
 at the first reference edge after that boundary, with the pump off for its first two cycles, while
@@ -545,13 +570,40 @@ pll_ctrl starts it once the acknowledge of P and S has returned, with the pump o
 Lock detector
 ~~~~~~~~~~~~~
 
-While the loop is closed the div_clk count is read every 64 reference cycles (LOCK_WINDOW, 256
-ns). A window is good when it holds 63, 64 or 65 edges, and locked rises after four good windows
-in a row (LOCK_GOOD). Loss of lock is armed only while locked is high, so a switch-over, which
-clears locked, cannot start a search before its own four good windows. A bad window while locked is
-loss of lock, seen at the end of that window, so how soon it is seen depends on how far the loop
-has moved. A loop that has not locked 32 windows (LOCK_TIMEOUT, 2048 cycles, 8.192 µs) after
-closing is treated the same way.
+While the loop is closed pll_ctrl accumulates the count error, the div_clk edges read into the
+ref_clk domain less the reference cycles, every cycle from the end of the preset. locked rises
+after 16 consecutive reference cycles (LOCK_CYCLES) with the synchronised inwin high and the count
+error within one edge. Once locked is high, a count error of two edges in either direction is loss
+of lock. A switch-over clears locked, so loss of lock is disarmed until the new level has locked.
+A loop that has not locked 2048 cycles (LOCK_TIMEOUT, 8.192 µs) after the preset ends is treated as
+a loss of lock.
+
+A read of the count can miss a div_clk edge that falls beside the sampling ref_clk edge, as every
+edge does in lock, so the count error moves by one edge with no change of phase. Its origin moves to
+the present read when locked rises, since the acquisition may end whole cycles from where it began,
+and when it reaches two edges before lock, which also restarts the 16 cycles. Loss of lock
+therefore needs a drift of one to two reference cycles. By this rule a ring 0.1% off frequency is
+seen within 2000 cycles (8 µs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - level_req to locked, levels 16 to 20 and 20 to 16 with stored bands, the slow corner's loop
+       (locked_after_switch_ns)
+     - 459.0 ns (16 to 20) and 435.0 ns (20 to 16)
+   * - level_req to locked, levels 6 to 10 and 10 to 6, tt
+     - 313 and 353 ns
+   * - locked falling after the ring is railed 0.2% fast and 0.2% slow
+     - 2020 and 4016 ns
+   * - locked falling after the ring is railed 1.5% fast and 1.5% slow
+     - 284 and 552 ns
+
+These figures come from ``signoff sim signoff/pll_ctrl.toml logic --corner tt`` at commit ce3007d,
+the RTL around the logic bench's behavioural loop. The slow corner's loop takes its parameters from
+run pll-w2 at commit 6307d77 (ss, 105 °C, schematic block benches), as the document Controller
+(pll_ctrl) lists them. The PFD's window is taken there as 20 ps until the PFD bench gives its figure.
 
 Modes and status outputs
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -629,11 +681,11 @@ schematic), so the tile must gate clk_out with locked.
 Loss of lock and re-search
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Loss of lock, or a loop that has not locked within 32 windows, clears locked, turns the pump off,
+Loss of lock, or a loop that has not locked within 2048 cycles, clears locked, turns the pump off,
 presets vctrl to vmid and starts the band search again for the level in use. Every band is counted
 anew (25 344 cycles, 101.4 µs), only that level's band and code are recomputed (about 1 900
 cycles, 7.6 µs, counted from the state machine as above), and the loop is closed on it with the
-32-cycle preset. If the level is accepted, locked rises again after four good windows, and no
+32-cycle preset. If the level is accepted, locked rises again by the lock detector's rule, and no
 other output shows that a search took place. If the search refuses it, the controller enters the
 calibration error below.
 
