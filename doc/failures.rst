@@ -610,3 +610,22 @@ Ring drift and regulator headroom at the crossings
    pass stack is 7 mV short of saturation at vctrl = 0.50 V at ss and 0 °C, and vreg/vctrl
    reaches 1.216 at 0 °C (run crossings-w2 at commit 51f31b3). The causes and the proposed mends
    are in Crossings, Misses. None is applied yet.
+
+Lock detector on the PFD window
+-------------------------------
+
+False loss of lock from the count's origin at the end of the preset
+   The first version of the present lock detector took the count error from the end of the
+   preset until loss of lock. In case exact_reference_edges the loop's jump onto the reference
+   moved the divider's phase by a whole cycle after that origin, and the count error read −1
+   with the loop locked. A later read that missed the div_clk edge beside the sampling ref_clk
+   edge gave −2, so locked fell and a search started. The counts read 56 to 58 edges in 64 cycles
+   and the case failed three checks (``python3 benches/logic/run.py`` with cases railed_off_0_2pct,
+   railed_off_1_5pct and exact_reference_edges, on the working copy before commit e763caa). The
+   count's origin now moves to the present read when locked rises, where the phase is known to lie
+   in the window, and the case passed.
+
+Search start looked for too soon in the railed cases
+   The railed cases waited 2 µs for sel_cal after locked fell, but sel_cal first rises after band
+   0's count at vmid, about 4.2 µs into the search, so the check failed although the search had
+   started and the level locked again (same run). The check now waits 8 µs.
