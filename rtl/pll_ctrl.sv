@@ -328,7 +328,7 @@ module pll_ctrl (
   assign accepted = best_valid && best_offset >= ACCEPT_BELOW_Q && best_offset <= ACCEPT_ABOVE_Q;
   assign target_entry = level_regs[current_level];
 
-  // count error since the preset ended: div_clk edges less reference cycles
+  // count error, div_clk edges read less reference cycles
   assign count_step = count_now - count_last;
   assign count_error_next = 6'(count_error) - 6'sd1
                             + (count_step > COUNT_BITS'(7) ? 6'sd7 : 6'(signed'({1'b0, count_step[2:0]})));
@@ -635,9 +635,9 @@ module pll_ctrl (
 
         // lock detector and level requests
         RUN, HOLD: begin
-          // A slip before lock, or lock itself, moves the count's origin. The acquisition may end
-          // whole cycles away from where it began, and once in the window every later read in lock
-          // lies within one edge of a read taken there.
+          // lock, or a slip before it, moves the count's origin to the present read. The
+          // acquisition may end whole cycles from where it began, and from a read taken in the
+          // window every later read of a locked loop lies within one edge.
           if (state == RUN) begin
             if (slipped) begin
               count_error <= '0;
