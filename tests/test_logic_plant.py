@@ -273,3 +273,10 @@ def test_slow_corner_filter_and_delay():
     assert loop_filter.current(0) == pytest.approx(6.62e-6)
     assert loop_filter.current(7) == pytest.approx(6.62e-6 * 1.2 ** 7)
     assert plant.SS_LOOP_DELAY_S == pytest.approx(0.689e-9 + 99e-12, abs=1e-12)
+
+
+def test_shut_window_never_opens():
+    loop = plant.Loop()
+    loop.window_s = 0.0
+    loop._error(0, 0.0)
+    assert loop.inwin == 0

@@ -192,6 +192,7 @@ class Loop:
         self.delay_fs = round(delay_s / FS)
         self.pending = []
         self.inwin = 0
+        self.window_s = WINDOW_S
         self.railed_hz = None
 
     def ideal(self):
@@ -241,7 +242,7 @@ class Loop:
 
     def _error(self, time_fs, error_s):
         self.record.pfd_errors.append((time_fs, error_s))
-        self.inwin = int(abs(error_s) < WINDOW_S)
+        self.inwin = int(abs(error_s) < self.window_s)
 
     def _advance(self, time_fs):
         if time_fs < self.time_fs:

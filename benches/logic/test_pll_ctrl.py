@@ -606,3 +606,38 @@ async def register_port(dut):
 
 def decode(word):
     return {"n": word >> 11, "p": word >> 8 & 7, "s": word >> 6 & 3, "band": word >> 3 & 7, "icp": word & 7}
+
+
+@cocotb.test()
+async def window_never_opens(dut):
+    """inwin held low after the start-up search: no lock, and the level is searched again at the time-out."""
+    bench = Bench(dut, loop_on(plant.TT), Ledger("window_never_opens"))
+    await bench.start(5)
+    bench.loop.window_s = 0.0
+    closed = await bench.wait_for("cp_en", 1, START_NS, step_ns=40)
+    bench.ledger.check("the loop is closed after the start-up search", closed, "cp_en never rose")
+    released = await bench.wait_for("preset", 0, 400, step_ns=4)
+    started = get_sim_time("ns")
+    rises = bench.sel_cal_rises
+    rise = {}
+
+    async def watch():
+        await RisingEdge(dut.locked)
+        rise["ns"] = get_sim_time("ns")
+
+    watcher = cocotb.start_soon(watch())
+    again = await bench.wait_for("cp_en", 0, 10_000, step_ns=8)
+    waited = get_sim_time("ns") - started
+    bench.ledger.check("preset released", released, "preset stayed high")
+    bench.ledger.check("the search starts again after the time-out", again and 8_000 <= waited <= 8_400,
+                       f"cp_en fell {waited} ns after the preset")
+    bench.ledger.check("locked never rose with the window shut", "ns" not in rise, f"rose at {rise}")
+    watcher.cancel()
+    cocotb.log.info("window shut: the search started again %.0f ns after the preset fell", waited)
+    bench.loop.window_s = plant.WINDOW_S
+    locked = await bench.wait_for("locked", 1, START_NS, step_ns=40)
+    bench.ledger.check("locked once the window works", locked, "locked never rose")
+    bench.ledger.check("the bands were counted again", bench.sel_cal_rises >= rises + 8,
+                       f"{bench.sel_cal_rises - rises} rises of sel_cal")
+    bench.check_applied(5)
+    finish(bench)
