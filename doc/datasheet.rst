@@ -507,7 +507,7 @@ the hand-over), and the search makes 16 divisions for the slopes and 33 for each
 levels. Reset release to the closed loop therefore takes about 40 300 reference cycles (161 µs).
 Lock then takes as long as the loop needs to settle into the PFD's window. In the logic bench's case
 startup_every_level locked rose 161.6 µs after reset release (RTL with the behavioural loop at tt,
-run logic at commit ce3007d).
+run logic at commit 8c860a1).
 
 The band counts and the choice of band and code follow the band search model (model.search) bit
 for bit. From the three counts of each band the controller predicts each band's lock vctrl for
@@ -561,7 +561,7 @@ served when the loop is next closed.
 P and S change on a falling edge of div_clk, at the end of the load pulse, and hold through the
 whole count that follows, so the divider loads them at its next boundary, never loads a code that is
 moving and gives no short div_clk period. In the logic bench the preset began 43 to 44 ns after
-level_req rose, between levels 6 and 10 both ways (run logic at commit ce3007d, RTL with the
+level_req rose, between levels 6 and 10 both ways (run logic at commit 8c860a1, RTL with the
 behavioural loop), against 12 ns of switch-over in the architecture's relock budget. The relock row
 is judged on the model from the divider boundary that applies the new N. The model starts the preset
 at the first reference edge after that boundary, with the pump off for its first two cycles, while
@@ -600,7 +600,7 @@ seen within 2000 cycles (8 µs).
    * - locked falling after the ring is railed 1.5% fast and 1.5% slow
      - 284 and 552 ns
 
-These figures come from ``signoff sim signoff/pll_ctrl.toml logic --corner tt`` at commit ce3007d,
+These figures come from ``signoff sim signoff/pll_ctrl.toml logic --corner tt`` at commit 8c860a1,
 the RTL around the logic bench's behavioural loop. The slow corner's loop takes its parameters from
 run pll-w2 at commit 6307d77 (ss, 105 °C, schematic block benches), as the document Controller
 (pll_ctrl) lists them. The PFD's window is taken there as 20 ps until the PFD bench gives its figure.

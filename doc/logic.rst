@@ -170,7 +170,7 @@ on the level that level[3:0] names when the arithmetic ends. Each band's predict
 two estimates: the first divides by the secant on its side of vmid, and the second by the slope
 half-way to the first, which is the mean slope over the span when the slope is linear in vctrl.
 In the bench's start-up case locked rose 161.6 µs after reset release, on the behavioural plant at
-tt (commit ce3007d).
+tt (commit 8c860a1).
 
 The pump is enabled at the start of the closing preset, 128 ns before preset falls, so that its
 currents have settled when the loop closes.
@@ -382,6 +382,9 @@ search model on those counts.
        each searched level's band and code and 0 above 10. A refused write sets cfg_error and
        changes nothing, a legal write clears it, and a write-then-read round trip. Levels 7 and 3
        entered as written.
+   * - window_never_opens
+     - inwin held low after the start-up search: locked never rises, the level is searched again
+       2048 reference cycles after the preset falls, and it locks once inwin works again
 
 Every case also checks that every preset lasts at least 16 ns and ends with the pump on, and that
 no divider load happened while P or S moved.
@@ -391,7 +394,7 @@ at six points: at power-up, during the start-up wait, in a band count, in the se
 a switch-over's preset and while locked. It samples every output bit in the middle of every
 reference cycle and 0.1 ns after each reset edge, and counts the bits ever seen as X or Z.
 
-Results of ``signoff sim signoff/pll_ctrl.toml logic --corner tt`` at commit ce3007d (RTL
+Results of ``signoff sim signoff/pll_ctrl.toml logic --corner tt`` at commit 8c860a1 (RTL
 simulation with the behavioural loop):
 
 .. list-table::
@@ -400,9 +403,9 @@ simulation with the behavioural loop):
    * - Figure
      - Value
    * - failed checks
-     - 0 of 725
+     - 0 of 737
    * - cases run
-     - 20
+     - 21
    * - output bits unknown during or after reset
      - 0 of 37
    * - locked_after_switch_ns, slow corner's loop, 16 to 20 and 20 to 16
@@ -421,8 +424,10 @@ simulation with the behavioural loop):
      - 161.6 µs
    * - fastest count, band 7 at vcal above
      - 4383 edges in 1024 reference cycles
+   * - search started again with the window shut, after the preset fell
+     - 8192 ns
    * - CPU time of the bench
-     - 71.2 s
+     - 62.9 s
 
 At 0.2% the ring drifts 8 ps a reference cycle, so the fast side lost lock after about one cycle
 of drift (505 reference cycles) and the slow side after about two. The rule allows that asymmetry
@@ -436,7 +441,7 @@ than linearly toward 0.2 V, and the model rows bandwidth_low and bandwidth_high 
 be judged.
 
 The design synthesises with `yosys -p "read_slang rtl/pll_ctrl.sv; synth -top pll_ctrl"` into
-9 826 generic cells at commit ce3007d, against 9 196 with the window-count lock detector and no
+9 826 generic cells at commit 8c860a1, against 9 196 with the window-count lock detector and no
 read-back, and 6 225 before the lock-point rule, whose one 20 by 17 bit multiplier serves both
 slope products. `make logic-netlist` runs the same cases and the reset test on that generic
 netlist, outside CI. At commit fb3267e, before the present lock detector and register port, it gave
