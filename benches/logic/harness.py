@@ -14,9 +14,10 @@ from model import search
 
 WINDOW_S = search.WINDOW_CYCLES * plant.REF_PERIOD_FS * 1e-15
 OUTPUTS = ("band", "p", "s", "icp", "bias_en", "reg_en", "cp_en", "preset", "sel_cal", "cal_side",
-           "locked", "cal_error", "ready")
+           "locked", "cal_error", "cfg_error", "cfg_rdata", "ready")
 RESET_VALUES = {"band": 0, "p": 3, "s": 1, "icp": 0, "bias_en": 0, "reg_en": 0, "cp_en": 0, "preset": 1,
-                "sel_cal": 0, "cal_side": 0, "locked": 0, "cal_error": 0, "ready": 0}
+                "sel_cal": 0, "cal_side": 0, "locked": 0, "cal_error": 0, "cfg_error": 0, "cfg_rdata": 0,
+                "ready": 0}
 
 
 class Ledger:
@@ -64,6 +65,7 @@ class Bench:
         self.task = None
         self.sel_cal_rises = 0
         self.sel_cal = 0
+        self.inwin = 0
 
     async def start(self, level, hold_cycles=8):
         dut = self.dut
@@ -74,6 +76,7 @@ class Bench:
         dut.cfg_addr.value = 0
         dut.cfg_wdata.value = 0
         dut.div_clk.value = 0
+        dut.inwin.value = 0
         dut.ref_clk.value = 0
         now = int(get_sim_time("fs"))
         aligned = -(-now // plant.REF_PERIOD_FS) * plant.REF_PERIOD_FS + plant.REF_PERIOD_FS
@@ -96,18 +99,30 @@ class Bench:
         while True:
             now = get_sim_time("fs")
             edge = self.loop.next_div_fs()
-            if edge is not None and edge < self.next_ref:
+            pump = self.loop.next_pump_fs()
+            if pump is not None and pump < self.next_ref and (edge is None or pump < edge):
+                if pump > now:
+                    await Timer(pump - now, "fs")
+                self.loop.pump_edge(pump)
+            elif edge is not None and edge < self.next_ref:
                 if edge > now:
                     await Timer(edge - now, "fs")
                 level = self.loop.div_edge(edge, value(p), value(s))
                 dut.div_clk.value = level
+                self.sample_window()
                 if level and self.steady():
                     await self.run_steady(edge)
             else:
                 if self.next_ref > now:
                     await Timer(self.next_ref - now, "fs")
                 self.loop.ref_edge(self.next_ref, self.take_controls(read_controls(dut)))
+                self.sample_window()
                 self.next_ref += plant.REF_PERIOD_FS
+
+    def sample_window(self):
+        if self.loop.inwin != self.inwin:
+            self.inwin = self.loop.inwin
+            self.dut.inwin.value = self.inwin
 
     def take_controls(self, controls):
         self.sel_cal_rises += controls.sel_cal and not self.sel_cal
