@@ -52,11 +52,10 @@ TABLE_STEPS_PER_CYCLE = 25
 TABLE_TRIES = 3
 EDGE = 20e-12
 
-# lock point, regulator load and supply step
+# lock point and regulator load
 LOCK_DELTA = 0.005
 OPERATING_SETTLE = 3.5e-9
 OPERATING_WINDOW = 1.0e-9
-SUPPLY_STEP = 0.010
 
 # pump
 CODE_HOLD = 2.5e-9
@@ -391,29 +390,22 @@ Cw_prescaled prescaled 0 {{1f*wire}}
             raise BenchError(f"lock at {vlock:.4f} V is outside the window")
         return vlock, gain
 
-    def lock(self, band, guess, tries=3, tolerance=0.002, supply_step=True):
+    def lock(self, band, guess, tries=3, tolerance=0.002):
         """Operating point at the lock vctrl, run again from each estimate until it moves less than tolerance."""
         for _ in range(tries):
-            found = self.operating_point(band, guess, supply_step=supply_step)
+            found = self.operating_point(band, guess)
             if abs(found["vctrl_v"] - guess) < tolerance:
                 return found
             guess = found["vctrl_v"]
         raise BenchError(f"the lock vctrl of band {band} still moves after {tries} runs: {guess:.4f} V")
 
-    def operating_point(self, band, vlock, temp=None, supply_step=True):
-        """Ring at vlock -+ LOCK_DELTA, then a settled 10 mV supply step at vlock + LOCK_DELTA.
-
-        Returns the lock vctrl and K from the two vctrl holds, the regulator's load (its dynamic
-        resistance) and the fractional frequency change per volt of vdd.
-        """
-        levels = [vlock - LOCK_DELTA, vlock + LOCK_DELTA, vlock + LOCK_DELTA][:3 if supply_step else 2]
+    def operating_point(self, band, vlock, temp=None):
+        """Ring at vlock -+ LOCK_DELTA: the lock vctrl, K and the regulator's load (its dynamic resistance)."""
+        levels = [vlock - LOCK_DELTA, vlock + LOCK_DELTA]
         holds = [OPERATING_SETTLE + OPERATING_WINDOW] * len(levels)
         settles = [OPERATING_SETTLE] * len(levels)
-        supply_at = holds[0] + holds[1]
-        supply = [(0.0, self.vdd), (supply_at, self.vdd), (supply_at + EDGE, self.vdd + SUPPLY_STEP)]
         step = min(MAX_STEP, 1 / (STEPS_PER_CYCLE * self.target))
-        found = self.staircase(f"operating_{len(self.cpu)}", band, levels, holds, settles, step, temp,
-                               supply if supply_step else None)
+        found = self.staircase(f"operating_{len(self.cpu)}", band, levels, holds, settles, step, temp)
         if any(point is None for point in found):
             raise BenchError("the ring gave no whole period in a window of the operating run")
         low, high = found[:2]
@@ -423,11 +415,7 @@ Cw_prescaled prescaled 0 {{1f*wire}}
         vcentre = vlock + math.log(self.target / math.sqrt(low["f_hz"] * high["f_hz"])) / gain
         load = measure.dynamic_resistance(low["vreg_v"], high["vreg_v"], low["i_a"], high["i_a"])
         point = {"vctrl_v": vcentre, "k_per_v": gain, "load_ohm": load, "vreg_v": 0.5 * (low["vreg_v"] + high["vreg_v"])}
-        note = ""
-        if supply_step:
-            point["df_rel_per_v"] = (found[2]["f_hz"] / high["f_hz"] - 1) / SUPPLY_STEP
-            note = f", supply {point['df_rel_per_v'] * 100 * SUPPLY_STEP:.4f} % per 10 mV"
-        self.log(f"operating point: band {band}, vctrl {vcentre:.5f} V, K {gain:.3f}/V, ring load {load:.0f} ohm{note}")
+        self.log(f"operating point: band {band}, vctrl {vcentre:.5f} V, K {gain:.3f}/V, ring load {load:.0f} ohm")
         return point
 
     # bias, filter and preset
@@ -944,10 +932,9 @@ def plain(value):
 
 def measure_parameters(bench, params, watch, level, table, points, bias, lock_v, divider=True, operating=None,
                        settle=True):
-    """Pump, filter, regulator, supply, delays and overlap at level's lock point, into params.
+    """Pump, filter, regulator, delays and overlap at level's lock point, into params.
 
-    Without settle the pump's settling is not run, and the supply entry is left out unless the
-    operating point carries it.
+    Without settle the pump's settling is not run.
     """
     choice = choose(table, points, bias, level)
     if operating is None:
@@ -958,9 +945,6 @@ def measure_parameters(bench, params, watch, level, table, points, bias, lock_v,
         params["pump"] |= {"settle_up_s": pump["settle_up_s"], "settle_down_s": pump["settle_down_s"]}
     params["filter"] = watch("filter", bench.filter_values)
     params["regulator"] = watch("regulator", bench.regulator_transfer, operating["vctrl_v"], operating["load_ohm"])
-    if "df_rel_per_v" in operating:
-        # the buffer's delay against vdd is not measured, so the model takes it as zero
-        params["supply"] = {"df_rel_per_v": operating["df_rel_per_v"], "buffer_delay_s_per_v": 0.0}
     params["delays"] = {"pfd_s": pump["pfd_s"], "divider_s": watch("divider", bench.divider_delay) if divider else None}
     params["pfd_overlap_s"] = pump["overlap_s"]
     params["noise"] = None
@@ -991,6 +975,8 @@ def model_bench(bench, environment, watch):
     choice = choose(table[nearest], points, bias, 10)
     guess = predicted_lock(table[nearest], points, choice.band, TARGET_HZ)
     choice, operating = measure_parameters(bench, params, watch, 10, table[nearest], points, bias, guess)
+    spots = supply_points(table, points, bias, temp, choice.band, operating["vctrl_v"])
+    params["supply"] = watch("supply", supply_parameters, bench, spots)
     if params["corner"] == "ss":
         params["noise"] = watch("noise", noise_parameters, bench, table[nearest], points, bias)
     params = check_parameters(plain(params))
@@ -1126,6 +1112,52 @@ def coverage_bench(bench, environment, watch):
     return watch("model", coverage_figures, corner)
 
 
+def rows_at(table, temp):
+    """Band rows at temp, blended in ln f between the two temperature ends as the model blends them."""
+    cold, hot = TEMPERATURES_C
+    share = min(1.0, max(0.0, (temp - cold) / (hot - cold)))
+    return {band: np.exp((1 - share) * np.log(table[cold][band]) + share * np.log(table[hot][band]))
+            for band in table[cold]}
+
+
+def supply_points(table, points, bias, temp, band, vlock):
+    """Band, vctrl and expected frequency at the supply bench's three lock points, at the run's temperature.
+
+    Level 0 takes the band that the search gives it on the table nearest the run, level 10 its
+    measured lock point, and the third lies 100 mV above vmid in level 10's band, the highest
+    lock vctrl that the search accepts for any level.
+    """
+    from model import search
+    nearest = min(TEMPERATURES_C, key=lambda end: abs(end - temp))
+    rows = rows_at(table, temp)
+
+    def expected(band, vctrl):
+        return float(np.exp(np.interp(vctrl, points, np.log(rows[band]))))
+
+    low = choose(table[nearest], points, bias, 0).band
+    top = bias["vmid_v"] + search.ACCEPT_ABOVE_MV * 1e-3
+    return {"2g5": {"band": low, "vctrl_v": predicted_lock(rows, points, low, 10 * REFERENCE_HZ),
+                    "f_hz": 10 * REFERENCE_HZ},
+            "5g0": {"band": band, "vctrl_v": vlock, "f_hz": TARGET_HZ},
+            "top": {"band": band, "vctrl_v": top, "f_hz": expected(band, top)}}
+
+
+def supply_parameters(bench, spots):
+    """Ring df/f and buffer delay change per volt of vdd, each at its worst over the lock points."""
+    import supply
+    measured = supply.SupplyBench(bench)
+    found = {}
+    for label, spot in spots.items():
+        found[label] = measured.sensitivity(label, spot["band"], spot["vctrl_v"], spot["f_hz"])
+        if abs(found[label]["rate"] / spot["f_hz"] - 1) > supply.LOCK_TOLERANCE:
+            raise BenchError(f"supply point {label}: the ring runs at {found[label]['rate'] / 1e9:.4f} GHz, not near "
+                             f"{spot['f_hz'] / 1e9:.4f} GHz")
+    worst = supply.worst_sensitivities(found)
+    bench.log(f"supply: worst df/f {worst['df_rel_per_v']:+.5f} per V, "
+              f"worst buffer delay {worst['buffer_delay_s_per_v'] * 1e12:+.1f} ps/V")
+    return worst
+
+
 def noise_parameters(bench, rows, points, bias):
     import noise
     offsets = np.logspace(4, 8, 41)
@@ -1160,8 +1192,7 @@ def loop_bench(bench, environment, watch, judge_lock):
     params, bias, points, table = common_parameters(bench, environment, watch, residual=False, temps=[temp])
     rows = table[temp]
     choice = choose(rows, points, bias, bench.level)
-    operating = watch("operating point", bench.lock, choice.band, bias["vmid_v"] + choice.offset_mv * 1e-3,
-                      supply_step=False)
+    operating = watch("operating point", bench.lock, choice.band, bias["vmid_v"] + choice.offset_mv * 1e-3)
     measure_parameters(bench, params, watch, bench.level, rows, points, bias, operating["vctrl_v"], divider=False,
                        operating=operating, settle=False)
     band, code = choice.band, choice.code

@@ -363,30 +363,37 @@ class SupplyBench:
         self.log(f"top: band {band} at vmid {vmid:.4f} V + {HIGHEST_OFFSET_V * 1e3:.0f} mV, about {guess / 1e9:.3f} GHz")
         return points, vmid
 
-    def steps(self, label, band, vctrl, expected_hz):
-        """Reference run and 10 mV steps both ways at one point; time errors and settled shifts."""
+    def step_runs(self, label, band, vctrl, expected_hz, deltas):
+        """Rising clk_out and falling n1 edges of one run for each supply step in deltas, the first 0.
+
+        Returns the first run's frequency after the step time and the edge trains in the order of deltas.
+        """
         vdd = self.vdd
         supply = f"pwl(0 {{vdd}} {STEP_AT_S:.6g} {{vdd}} {STEP_AT_S + EDGE_S:.6g} {{vdd+delta}})"
         codes = ["{vdd}" if bit else "0" for bit in bits(band, 3)]
         body = ".param delta=0\n" + ring_body(supply, f"{vctrl:.6g}", codes, ("clk_out", "n1"))
+        if deltas[0] != 0:
+            raise BenchError(f"{label}: the first run must hold the supply still, not step it by {deltas[0]} V")
         step = max_step(expected_hz)
         name = f"steps_{label}"
         control = []
-        for index, delta in enumerate((0.0, STEP_V, -STEP_V)):
+        for index, delta in enumerate(deltas):
             control += [f"alterparam delta = {delta:.6g}", "reset", f"tran 1p {STEP_STOP_S:.6g} 0 {step:.6g}",
                         f"wrdata {name}_{index}.txt v(clk_out) v(n1)", "destroy all"]
         self.bench.simulate(name, body, control)
-        trains, rings = [], []
-        for index in range(3):
-            data = self.bench.waveform(f"{name}_{index}.txt", STEP_STOP_S)
-            trains.append(measure.crossings(data["time"], data["v(clk_out)"], vdd / 2))
-            if index == 0:
-                # n1 swings between the rails of vreg, so it is cut at its own middle before the
-                # step, on the falling edge that leads to a rising clk_out
-                early = (data["time"] > 1e-9) & (data["time"] < STEP_AT_S)
-                middle = (data["v(n1)"][early].max() + data["v(n1)"][early].min()) / 2
-            rings.append(measure.crossings(data["time"], data["v(n1)"], middle, "fall"))
-        rate = window_frequency(trains[0], STEP_AT_S, STEP_STOP_S)
+        runs = [self.bench.waveform(f"{name}_{index}.txt", STEP_STOP_S) for index in range(len(deltas))]
+
+        # n1 swings between the rails of vreg, so it is cut at its own middle before the step, on
+        # the falling edge that leads to a rising clk_out
+        early = (runs[0]["time"] > 1e-9) & (runs[0]["time"] < STEP_AT_S)
+        middle = (runs[0]["v(n1)"][early].max() + runs[0]["v(n1)"][early].min()) / 2
+        trains = [measure.crossings(data["time"], data["v(clk_out)"], vdd / 2) for data in runs]
+        rings = [measure.crossings(data["time"], data["v(n1)"], middle, "fall") for data in runs]
+        return window_frequency(trains[0], STEP_AT_S, STEP_STOP_S), trains, rings
+
+    def steps(self, label, band, vctrl, expected_hz):
+        """Reference run and 10 mV steps both ways at one point; time errors and settled shifts."""
+        rate, trains, rings = self.step_runs(label, band, vctrl, expected_hz, (0.0, STEP_V, -STEP_V))
         up = step_response(trains[0], trains[1], STEP_AT_S)
         down = step_response(trains[0], trains[2], STEP_AT_S)
         up["delay"] = delay_change(trains[0], trains[1], rings[0], rings[1], STEP_AT_S)
@@ -395,6 +402,27 @@ class SupplyBench:
                  f"up {100 * up['shift']:+.4f} % {up['time_error'] * 1e12:+.2f} ps, "
                  f"down {100 * down['shift']:+.4f} % {down['time_error'] * 1e12:+.2f} ps")
         return {"rate": rate, "up": up, "down": down}
+
+    def sensitivity(self, label, band, vctrl, expected_hz):
+        """Settled df/f and buffer delay change per volt of vdd at one point, from a run without and
+        one with a 10 mV step up."""
+        rate, trains, rings = self.step_runs(label, band, vctrl, expected_hz, (0.0, STEP_V))
+        up = step_response(trains[0], trains[1], STEP_AT_S)
+        found = {"rate": rate, "df_rel_per_v": up["shift"] / STEP_V,
+                 "buffer_delay_s_per_v": delay_change(trains[0], trains[1], rings[0], rings[1], STEP_AT_S) / STEP_V}
+        if not all(math.isfinite(value) for value in found.values()):
+            raise measure.MeasureError(f"{label}: a supply sensitivity is not finite: {found}")
+        self.log(f"{label}: band {band} vctrl {vctrl:.4f} V at {rate / 1e9:.4f} GHz, "
+                 f"df/f {found['df_rel_per_v']:+.5f} per V, buffer {found['buffer_delay_s_per_v'] * 1e12:+.1f} ps/V")
+        return found
+
+
+def worst_sensitivities(results):
+    """df/f and buffer delay change per volt, each the one of largest magnitude over the points, with its sign."""
+    if not results:
+        raise measure.MeasureError("no point to take the supply sensitivities from")
+    return {name: largest([result[name] for result in results.values()])
+            for name in ("df_rel_per_v", "buffer_delay_s_per_v")}
 
 
 def step_figures(points, results):

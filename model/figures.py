@@ -68,13 +68,24 @@ def conditions(corner):
     return found
 
 
-def supply_jitter_s(corner, condition):
-    """Peak-to-peak clk_out time error for the 1 MHz supply sine, through the loop and the buffer."""
+def supply_jitter_terms_s(corner, condition):
+    """Peak-to-peak clk_out time error for the 1 MHz supply sine through the loop and through the buffer.
+
+    The ring's frequency deviation, integrated to phase and high-passed by the error transfer, gives
+    the loop's part. The buffer's delay change reaches clk_out directly, since the divider is not
+    driven from clk_out.
+    """
     f_out = f_out_hz(condition.level, corner.f_ref_hz)
     deviation_hz = abs(corner.df_rel_per_v) * f_out * SUPPLY_AMPLITUDE_V
     phase_rad = deviation_hz / SUPPLY_HZ * abs(complex(condition.loop.error(SUPPLY_HZ)))
     loop_pp = 2 * phase_rad / (2 * math.pi * f_out)
-    return loop_pp + abs(corner.buffer_delay_s_per_v) * 2 * SUPPLY_AMPLITUDE_V
+    buffer_pp = 2 * abs(corner.buffer_delay_s_per_v) * SUPPLY_AMPLITUDE_V
+    return loop_pp, buffer_pp
+
+
+def supply_jitter_s(corner, condition):
+    """Both parts added in size, which bounds the peak-to-peak sum at any phase between them."""
+    return sum(supply_jitter_terms_s(corner, condition))
 
 
 def relock_worst_s(corner):
@@ -108,9 +119,13 @@ def evaluate(params):
     top = [item for item in found if item.level == SUPPLY_LEVEL]
     if top:
         slowest = min(top, key=lambda item: item.crossover_hz)
+        loop_pp, buffer_pp = supply_jitter_terms_s(corner, slowest)
         figures["supply_jitter_pp_ps"] = supply_jitter_s(corner, slowest) * 1e12
+        figures["supply_jitter_loop_pp_ps"] = loop_pp * 1e12
+        figures["supply_jitter_buffer_pp_ps"] = buffer_pp * 1e12
     else:
-        figures["supply_jitter_pp_ps"] = math.nan
+        figures |= {"supply_jitter_pp_ps": math.nan, "supply_jitter_loop_pp_ps": math.nan,
+                    "supply_jitter_buffer_pp_ps": math.nan}
 
     figures["relock_ns"] = relock_worst_s(corner) * 1e9
 

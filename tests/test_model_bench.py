@@ -631,8 +631,7 @@ class LoopFake(RingBench):
         self.asked["residual"] = residual
         return dict(BIAS)
 
-    def lock(self, band, guess, tries=3, tolerance=0.002, supply_step=True):
-        self.asked["supply_step"] = supply_step
+    def lock(self, band, guess, tries=3, tolerance=0.002):
         return {"vctrl_v": guess, "k_per_v": 3.0, "load_ohm": 400.0, "vreg_v": guess}
 
     def pump(self, vctrl, codes=range(8), settle_code=None):
@@ -671,7 +670,7 @@ def test_loop_bench_measures_at_its_own_temperature_only(tmp_path):
     assert figures["model_error_pct"] == pytest.approx(0.0, abs=1e-9)
     assert {temp for _, _, temp, _ in bench.runs} == {25.0}
     assert all(levels == tuple(POINTS) for _, _, _, levels in bench.runs)
-    assert bench.asked == {"residual": False, "supply_step": False, "settle_code": None}
+    assert bench.asked == {"residual": False, "settle_code": None}
     written = json.loads((tmp_path / "parameters.json").read_text())
     assert set(written["band_table"]) == {"25"}
     assert "supply" not in written and "settle_up_s" not in written["pump"]
