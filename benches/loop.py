@@ -985,7 +985,8 @@ def model_bench(bench, environment, watch):
     for name, item in model.extremes(params).items():
         bench.log(f"{name}: " + ", ".join(f"{key} {value:.4g}" for key, value in item.items()))
     return figures, {"band_10": choice.band, "icp_code_10": choice.code, "vctrl_10_v": operating["vctrl_v"],
-                     "k_10_per_v": operating["k_per_v"]}
+                     "k_10_per_v": operating["k_per_v"], "df_rel_per_v": params["supply"]["df_rel_per_v"],
+                     "buffer_delay_ps_per_v": params["supply"]["buffer_delay_s_per_v"] * 1e12}
 
 
 class MeasuredCurves:
@@ -1215,7 +1216,7 @@ def loop_bench(bench, environment, watch, judge_lock):
 
 
 MODEL_FIGURES = ["bw_min_mhz", "bw_max_mhz", "pm_min_deg", "jitter_2g5_ps", "jitter_5g0_ps", "supply_jitter_pp_ps",
-                 "relock_ns", "uncovered_levels"]
+                 "supply_jitter_loop_pp_ps", "supply_jitter_buffer_pp_ps", "relock_ns", "uncovered_levels"]
 LOOP_FIGURES = ["locked", "static_phase_error_ps", "lock_ns", "power_mw", "model_error_pct", "band", "icp_code",
                 "vctrl_lock_v", "k_lock_per_v"]
 LOW_FIGURES = ["model_error_pct", "band", "icp_code", "vctrl_lock_v", "k_lock_per_v"]
