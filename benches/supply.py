@@ -421,8 +421,13 @@ def worst_sensitivities(results):
     """df/f and buffer delay change per volt, each the one of largest magnitude over the points, with its sign."""
     if not results:
         raise measure.MeasureError("no point to take the supply sensitivities from")
-    return {name: largest([result[name] for result in results.values()])
-            for name in ("df_rel_per_v", "buffer_delay_s_per_v")}
+    worst = {}
+    for name in ("df_rel_per_v", "buffer_delay_s_per_v"):
+        values = {label: result.get(name, math.nan) for label, result in results.items()}
+        if not all(math.isfinite(value) for value in values.values()):
+            raise measure.MeasureError(f"{name} is missing or not finite: {values}")
+        worst[name] = largest(values.values())
+    return worst
 
 
 def step_figures(points, results):

@@ -266,7 +266,7 @@ def parameters():
             "pump_design_ratio": 1.2, "filter": {"r1_ohm": 4e3, "c1_f": 20e-12, "c2_f": 0.45e-12},
             "preset_residual_v": 1e-3,
             "regulator": {"gain": 1.01, "f_hz": [1e3, 1e6, 1e9], "h_re": [1.01, 1.0, 0.1], "h_im": [0.0, -0.1, -0.5]},
-            "supply": {"df_rel_per_v": 0.03, "buffer_delay_s_per_v": 0.0},
+            "supply": {"df_rel_per_v": 0.03, "buffer_delay_s_per_v": -1.5e-10},
             "delays": {"pfd_s": 50e-12, "divider_s": 80e-12}, "pfd_overlap_s": 50e-12, "noise": None}
 
 
@@ -277,8 +277,9 @@ def test_check_parameters_accepts_a_whole_dict():
 @pytest.mark.parametrize("path, value", [
     (("pump", "up_a"), [5e-6] * 7), (("filter", "c1_f"), math.nan), (("vmid_v",), None),
     (("regulator", "h_re"), []), (("delays", "pfd_s"), "50p"), (("supply", "df_rel_per_v"), math.inf),
-    (("pump", "settle_up_s"), True),
-], ids=["seven codes", "nan", "none", "empty", "text", "infinite", "bool"])
+    (("pump", "settle_up_s"), True), (("supply", "buffer_delay_s_per_v"), math.nan),
+    (("supply", "buffer_delay_s_per_v"), None),
+], ids=["seven codes", "nan", "none", "empty", "text", "infinite", "bool", "buffer nan", "buffer none"])
 def test_check_parameters_rejects_a_bad_entry(path, value):
     params = parameters()
     node = params
@@ -290,7 +291,8 @@ def test_check_parameters_rejects_a_bad_entry(path, value):
 
 
 @pytest.mark.parametrize("path", [("preset_residual_v",), ("pump", "settle_down_s"), ("delays", "divider_s"),
-                                  ("band_table", "105"), ("noise",)])
+                                  ("band_table", "105"), ("noise",), ("supply", "buffer_delay_s_per_v"),
+                                  ("supply", "df_rel_per_v")])
 def test_check_parameters_rejects_a_missing_entry(path):
     params = parameters()
     node = params
@@ -690,3 +692,104 @@ def test_loop_bench_tells_a_step_on_another_table(tmp_path):
     bench = LoopFake(tmp_path, closed_temp=0.0, heat=0.9)
     figures = loop.loop_bench(bench, coverage_environment(25.0), loop.Stopwatch(bench), judge_lock=True)
     assert figures["model_error_pct"] > 1.0
+
+
+# supply sensitivities
+
+def warm_rate(band, vctrl, temp):
+    """A ring at K = 3 per volt, 1.16 a band apart, 10% faster in ln f at 105 C than at 0 C."""
+    return 2.2e9 * 1.16 ** band * math.exp(3.0 * (vctrl - 0.355) + 0.1 * temp / 105)
+
+
+def warm_table():
+    return {temp: {band: [warm_rate(band, point, temp) for point in POINTS] for band in range(8)}
+            for temp in loop.TEMPERATURES_C}
+
+
+@pytest.mark.parametrize("temp", [25.0, 105.0])
+def test_supply_points_are_level_0_level_10_and_the_top_of_the_search(temp):
+    table = warm_table()
+    spots = loop.supply_points(table, POINTS, BIAS, temp, 6, 0.3601)
+    nearest = 0.0 if temp < 52.5 else 105.0
+    low = loop.choose(table[nearest], POINTS, BIAS, 0).band
+    assert spots["2g5"]["band"] == low
+    lock = 0.355 + (math.log(2.5e9 / (2.2e9 * 1.16 ** low)) - 0.1 * temp / 105) / 3.0
+    assert spots["2g5"]["vctrl_v"] == pytest.approx(lock, abs=1e-9)
+    assert spots["2g5"]["f_hz"] == 2.5e9
+    assert spots["5g0"] == {"band": 6, "vctrl_v": 0.3601, "f_hz": 5.0e9}
+    assert spots["top"]["band"] == 6
+    assert spots["top"]["vctrl_v"] == pytest.approx(0.455)
+    assert spots["top"]["f_hz"] == pytest.approx(warm_rate(6, 0.455, temp), rel=1e-9)
+
+
+SENSITIVITIES = {"2g5": (2.5e9, -0.006, -197e-12), "5g0": (5.0e9, 0.0006, -145e-12), "top": (6.0e9, -0.0155, -137e-12)}
+
+
+def fake_sensitivity(values):
+    def sensitivity(self, label, band, vctrl, expected_hz):
+        rate, df, delay = values[label]
+        return {"rate": rate, "df_rel_per_v": df, "buffer_delay_s_per_v": delay}
+    return sensitivity
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_supply_parameters_take_each_worst_over_the_points(tmp_path, monkeypatch, order):
+    import supply
+    monkeypatch.setattr(supply.SupplyBench, "sensitivity", fake_sensitivity(SENSITIVITIES))
+    spots = {label: {"band": 6, "vctrl_v": 0.35, "f_hz": rate} for label, (rate, _, _) in SENSITIVITIES.items()}
+    spots = dict(list(spots.items())[::order])
+    found = loop.supply_parameters(loop.LoopBench(tmp_path, tmp_path / "header.sp", [], 0.665), spots)
+    assert found == {"df_rel_per_v": -0.0155, "buffer_delay_s_per_v": -197e-12}
+
+
+def test_supply_parameters_refuse_a_point_off_its_frequency(tmp_path, monkeypatch):
+    import supply
+    values = dict(SENSITIVITIES, top=(6.3e9, -0.0155, -137e-12))
+    monkeypatch.setattr(supply.SupplyBench, "sensitivity", fake_sensitivity(values))
+    spots = {label: {"band": 6, "vctrl_v": 0.35, "f_hz": rate} for label, (rate, _, _) in SENSITIVITIES.items()}
+    with pytest.raises(loop.BenchError, match="top"):
+        loop.supply_parameters(loop.LoopBench(tmp_path, tmp_path / "header.sp", [], 0.665), spots)
+
+
+class ModelFake(LoopFake):
+    """LoopFake that also answers the model bench's own block runs."""
+
+    def preset(self, residual=True):
+        return dict(BIAS, preset_residual_v=1e-3)
+
+    def operating_point(self, band, vlock, temp=None):
+        return {"vctrl_v": vlock, "k_per_v": 3.0, "load_ohm": 400.0, "vreg_v": vlock}
+
+    def pump(self, vctrl, codes=range(8), settle_code=None):
+        return super().pump(vctrl, codes, settle_code) | {"settle_up_s": 1e-9, "settle_down_s": 1e-9}
+
+    def divider_delay(self):
+        return 80e-12
+
+
+@pytest.mark.parametrize("damage", [None, "missing", "nan"])
+def test_model_bench_prints_nothing_without_both_supply_parts(tmp_path, monkeypatch, capsys, damage):
+    import supply
+    bench_environment(monkeypatch, tmp_path)
+    (tmp_path / "header.sp").write_text("* tt\n")
+    monkeypatch.setattr(loop, "LoopBench", lambda folder, *arguments, **keywords: ModelFake(Path(folder)))
+
+    def sensitivity(self, label, band, vctrl, expected_hz):
+        found = {"rate": expected_hz, "df_rel_per_v": -0.01, "buffer_delay_s_per_v": -150e-12}
+        if damage == "missing" and label == "top":
+            del found["buffer_delay_s_per_v"]
+        elif damage == "nan" and label == "2g5":
+            found["df_rel_per_v"] = math.nan
+        return found
+
+    monkeypatch.setattr(supply.SupplyBench, "sensitivity", sensitivity)
+    result = loop.main(["model"])
+    captured = capsys.readouterr()
+    if damage is None:
+        assert result == 0
+        assert "buffer_delay_ps_per_v = -150" in captured.out
+        assert "supply_jitter_buffer_pp_ps = 3" in captured.out
+    else:
+        assert result == 1
+        assert " = " not in captured.out
+        assert "model bench failed" in captured.err

@@ -34,7 +34,8 @@ def edit(params, path, value=None, delete=False):
 @pytest.mark.parametrize("path", [
     ("filter", "r1_ohm"), ("pump", "up_a"), ("pump", "settle_up_s"), ("band_table", "105"),
     ("band_table", "0", "f_hz", "7"), ("regulator", "h_im"), ("preset_residual_v",), ("delays", "divider_s"),
-    ("pfd_overlap_s",), ("supply", "df_rel_per_v"), ("vcal_low_v",), ("noise",), ("temp_c",),
+    ("pfd_overlap_s",), ("supply", "df_rel_per_v"), ("supply", "buffer_delay_s_per_v"), ("vcal_low_v",), ("noise",),
+    ("temp_c",),
 ])
 def test_missing_entry_is_named(path):
     with pytest.raises(model.ParameterError, match=path[-1]):
@@ -53,6 +54,8 @@ def test_missing_entry_is_named(path):
     (("regulator", "f_hz"), [1e3, 1e6, 1e7]),
     (("window_v",), [0.5, 0.2]),
     (("calibration_temp_c",), 25.0),
+    (("supply", "buffer_delay_s_per_v"), math.nan),
+    (("supply", "df_rel_per_v"), "-0.02"),
 ])
 def test_garbled_entry_is_refused(path, value):
     with pytest.raises(model.ParameterError):
@@ -101,3 +104,36 @@ def test_supply_jitter_takes_the_size_of_a_falling_sensitivity():
     assert rising > 0
     assert falling == pytest.approx(rising)
     assert doubled == pytest.approx(2 * rising, rel=0.05)
+
+
+class ErrorTransfer:
+    def __init__(self, value):
+        self.value = value
+
+    def error(self, f_hz):
+        assert f_hz == 1e6
+        return self.value
+
+
+@pytest.mark.parametrize("df_rel_per_v, delay_s_per_v", [(-0.04, -150e-12), (0.04, 150e-12), (-0.04, 150e-12)])
+def test_supply_jitter_adds_the_loop_and_buffer_parts_by_hand(df_rel_per_v, delay_s_per_v):
+    from types import SimpleNamespace
+    from model import figures
+    corner = SimpleNamespace(f_ref_hz=250e6, df_rel_per_v=df_rel_per_v, buffer_delay_s_per_v=delay_s_per_v)
+    condition = SimpleNamespace(level=10, loop=ErrorTransfer(0.03 + 0.04j))
+    # loop: 2 x 0.04/V x 10 mV x |E| 0.05 / (2 pi 1 MHz) = 6.3662 ps; buffer: 2 x 150 ps/V x 10 mV = 3 ps
+    loop_pp, buffer_pp = figures.supply_jitter_terms_s(corner, condition)
+    assert loop_pp == pytest.approx(6.3662e-12, rel=1e-4)
+    assert buffer_pp == pytest.approx(3.0e-12, rel=1e-9)
+    assert figures.supply_jitter_s(corner, condition) == pytest.approx(9.3662e-12, rel=1e-4)
+    # the output frequency cancels, since df/f is fractional
+    assert figures.supply_jitter_s(corner, SimpleNamespace(level=0, loop=condition.loop)) == \
+        pytest.approx(9.3662e-12, rel=1e-4)
+
+
+def test_evaluate_prints_both_supply_parts():
+    params = edit(load(), ("supply", "buffer_delay_s_per_v"), -2e-10)
+    found = model.evaluate(params)
+    assert found["supply_jitter_buffer_pp_ps"] == pytest.approx(4.0)
+    assert found["supply_jitter_pp_ps"] == pytest.approx(found["supply_jitter_loop_pp_ps"] + 4.0)
+    assert found["supply_jitter_loop_pp_ps"] > 0

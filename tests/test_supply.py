@@ -343,3 +343,69 @@ def test_lock_points_size_the_survey_from_the_pilot():
 def test_lock_points_fail_when_a_band_is_slower_than_the_pilot():
     with pytest.raises(supply.BenchError):
         NotedRing(slow_band=3, base=1.68e9, vdd=0.665).lock_points()
+
+
+# sensitivities for the model
+
+class StepBench:
+    """Stands in for the loop bench in a step deck: a ring whose frequency moves by df_rel_per_v and a
+    buffer whose delay moves by delay_per_v once the supply has stepped by the run's delta."""
+
+    def __init__(self, df_rel_per_v, delay_per_v, rate=5e9, vdd=0.665):
+        self.df_rel_per_v, self.delay_per_v, self.rate, self.vdd = df_rel_per_v, delay_per_v, rate, vdd
+        self.log = lambda text: None
+        self.deltas = []
+
+    def simulate(self, name, body, control):
+        assert "{vdd+delta}" in body
+        self.deltas = [float(line.split("=")[1]) for line in control if line.startswith("alterparam delta")]
+
+    def phase(self, time, delta):
+        since = np.maximum(time - supply.STEP_AT_S, 0.0)
+        return self.rate * (time + self.df_rel_per_v * delta * since)
+
+    def waveform(self, name, stop):
+        delta = self.deltas[int(name.rsplit("_", 1)[1].split(".")[0])]
+        time = np.arange(0.0, stop + 0.25e-12, 0.5e-12)
+        since = np.maximum(time - supply.STEP_AT_S, 0.0)
+        delay = 25e-12 + self.delay_per_v * delta * (1 - np.exp(-since / 0.5e-9))
+        return {"time": time, "v(n1)": 0.15 + 0.15 * np.sin(2 * np.pi * self.phase(time, delta)),
+                "v(clk_out)": self.vdd / 2 * (1 + np.sin(2 * np.pi * self.phase(time - delay, delta)))}
+
+
+@pytest.mark.parametrize("df_rel_per_v, delay_per_v", [(-0.044, -170e-12), (0.02, 60e-12)])
+def test_sensitivity_gives_the_ring_and_buffer_parts(df_rel_per_v, delay_per_v):
+    bench = StepBench(df_rel_per_v, delay_per_v)
+    found = supply.SupplyBench(bench).sensitivity("5g0", 6, 0.333, 5e9)
+    assert bench.deltas == [0.0, supply.STEP_V]
+    assert found["rate"] == pytest.approx(5e9, rel=1e-4)
+    assert found["df_rel_per_v"] == pytest.approx(df_rel_per_v, rel=0.02)
+    assert found["buffer_delay_s_per_v"] == pytest.approx(delay_per_v, rel=0.02)
+
+
+def test_step_runs_need_a_still_first_run():
+    with pytest.raises(supply.BenchError):
+        supply.SupplyBench(StepBench(-0.04, -1e-10)).step_runs("5g0", 6, 0.333, 5e9, (supply.STEP_V, 0.0))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_sensitivities_take_each_largest_with_its_sign(order):
+    found = {"2g5": {"df_rel_per_v": -0.059, "buffer_delay_s_per_v": -96e-12},
+             "5g0": {"df_rel_per_v": -0.044, "buffer_delay_s_per_v": -172e-12},
+             "top": {"df_rel_per_v": 0.071, "buffer_delay_s_per_v": 120e-12}}
+    found = dict(list(found.items())[::order])
+    assert supply.worst_sensitivities(found) == {"df_rel_per_v": 0.071, "buffer_delay_s_per_v": -172e-12}
+
+
+@pytest.mark.parametrize("damage", ["missing", "nan", "empty"])
+def test_worst_sensitivities_refuse_a_missing_part(damage):
+    found = {"2g5": {"df_rel_per_v": -0.059, "buffer_delay_s_per_v": -96e-12},
+             "5g0": {"df_rel_per_v": -0.044, "buffer_delay_s_per_v": -172e-12}}
+    if damage == "missing":
+        del found["5g0"]["buffer_delay_s_per_v"]
+    elif damage == "nan":
+        found["2g5"]["df_rel_per_v"] = math.nan
+    else:
+        found = {}
+    with pytest.raises(MeasureError):
+        supply.worst_sensitivities(found)
