@@ -39,7 +39,9 @@ entry raises ParameterError with the entry's name, and no default stands in for 
    * - preset_residual_v
      - largest offset of vctrl or C1 left by a 16 ns preset from 100 mV
    * - supply
-     - settled fractional frequency change per volt of vdd, and the buffer's delay change per volt
+     - the ring's settled fractional frequency change per volt of vdd (df_rel_per_v) and the
+       output buffer's delay change per volt (buffer_delay_s_per_v), each the largest in size over
+       three lock points, with its sign. Both are required.
    * - noise (ss only)
      - one-sided PSDs at 2.5 and 5.0 GHz: free-running ring phase, vreg voltage, pump current
    * - calibration_temp_c (optional)
@@ -135,10 +137,77 @@ model/noise.py draws L(f) = S_φ/2 of each source.
 Supply-induced jitter
 ---------------------
 
-A 10 mV supply sine at 1 MHz modulates the ring by Δf = df_rel_per_v · f_out · 10 mV. The settled
-sensitivity is used because 1 MHz lies far below the regulator's bandwidth. The output phase
-deviation is Δf/(1 MHz) · \|E(1 MHz)\|, taken at level 10 in the condition of lowest bandwidth.
-The buffer adds its delay change for 20 mV peak-to-peak, and the two are added in phase.
+A supply sine of amplitude v_s = 10 mV at f_s = 1 MHz reaches clk_out by two paths. The ring's
+frequency moves by s_f · f_out · v_s, with s_f = df_rel_per_v, and the loop high-passes the phase
+that this builds by E. The output buffer's delay moves by s_d · v_s, with s_d =
+buffer_delay_s_per_v, and the loop does not see it, because the divider is clocked from clk_div,
+not clk_out. The peak-to-peak parts are
+
+.. math::
+
+   t_{loop} = \frac{2 \, |s_f| \, v_s \, |E(f_s)|}{2 \pi f_s},
+   \qquad
+   t_{buf} = 2 \, |s_d| \, v_s
+
+f_out cancels because the ring's sensitivity is fractional. The settled sensitivity is used
+because 1 MHz lies far below the regulator's bandwidth. E is taken at level 10 in the condition of
+lowest bandwidth, where \|E(1 MHz)\| is largest.
+
+Both parts are sines at f_s. The loop's part is the integral of the frequency deviation, a quarter
+cycle from the supply, turned further by the phase of E(f_s), while the buffer's part follows the
+supply itself. Their phases therefore differ by 90° plus the phase of E, with the signs of the two
+sensitivities on top, and they neither add nor cancel in full. supply_jitter_pp_ps is
+t_loop + t_buf, which bounds the peak-to-peak sum at any phase and for either sign.
+supply_jitter_loop_pp_ps and supply_jitter_buffer_pp_ps give the two parts.
+
+The model bench measures both sensitivities itself, on the supply bench's step deck (document
+Supply sensitivity), at three lock points at the run's temperature:
+
+* level 0 (2.5 GHz), in the band that the search gives it on the table nearest the run, at the
+  vctrl where that band reaches 2.5 GHz on the table blended to the run's temperature;
+* level 10 (5.0 GHz), at its measured lock point;
+* vmid + 100 mV in level 10's band. The search accepts no lock point higher above vmid, so no
+  level calibrated at the run's temperature locks higher. The ring's sensitivity grows toward the
+  top of the window, and the supply bench uses the same point.
+
+Each point runs the deck twice from one operating point, once with the supply held and once with
+a 10 mV step up at 3 ns, to 11.5 ns. df_rel_per_v is the settled shift of clk_out and
+buffer_delay_s_per_v the settled change of the delay from n1 to clk_out, both divided by 10 mV,
+measured as the supply bench measures them. Each entry is the value of largest size over the three
+points. The bench fails, and prints no figure, when a point runs more than 3% from its expected
+frequency or when either entry is missing or not finite. A lock point calibrated at one
+temperature end and run at the other can lie above vmid + 100 mV, and is not measured. Nor is
+the delay change of the clk_div path and the divider, which the loop follows at 1 MHz.
+
+Schematic, wire loads at 1, ``signoff sim -j 1 signoff/pll.toml model --corner tt`` and
+``--corner ss``, run at commit 3c3caf8. The figures are the model's on the measured sensitivities.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - df_rel_per_v, largest (1/V)
+     - −0.0158 (vmid + 100 mV)
+     - −0.0155 (vmid + 100 mV)
+   * - buffer_delay_s_per_v, largest (ps/V)
+     - −115 (5.0 GHz point)
+     - −197 (2.5 GHz point)
+   * - supply_jitter_loop_pp_ps
+     - 3.91
+     - 3.24
+   * - supply_jitter_buffer_pp_ps
+     - 2.30
+     - 3.95
+   * - supply_jitter_pp_ps (row supply_jitter, limit 30)
+     - 6.21
+     - 7.19
+   * - CPU time of the three points (s)
+     - 55.8
+     - 48.9
+
+The sensitivities at each point are listed in the document Supply sensitivity.
 
 Charge-packet simulation
 ------------------------
@@ -214,8 +283,8 @@ Interface
    * - Call
      - Returns
    * - evaluate(params)
-     - dict of bw_min_mhz, bw_max_mhz, pm_min_deg, supply_jitter_pp_ps, relock_ns,
-       uncovered_levels, and with params["noise"] also jitter_2g5_ps, jitter_5g0_ps and the shares
+     - dict of bw_min_mhz, bw_max_mhz, pm_min_deg, supply_jitter_pp_ps with its parts
+       supply_jitter_loop_pp_ps and supply_jitter_buffer_pp_ps, relock_ns, uncovered_levels, and with params["noise"] also jitter_2g5_ps, jitter_5g0_ps and the shares
        jitter_{2g5,5g0}_{ring,vreg,r1,pump}_ps. Bandwidth, margin and supply jitter are NaN when no
        level can lock.
    * - extremes(params)
@@ -228,5 +297,5 @@ Interface
      - prints the figures, the extremes and evaluate's CPU time, and plots the phase noise
 
 evaluate takes about 1 CPU-second a corner. The tests in tests/test_model*.py run on synthetic
-parameter dicts written by tests/cases/loop_params.py. No figure in this document comes from a
-measured corner.
+parameter dicts written by tests/cases/loop_params.py. The supply-induced jitter results name
+their runs, and no other figure in this document comes from a measured corner.

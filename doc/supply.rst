@@ -49,11 +49,11 @@ step, cancels the ring's own drift after its start (see the design failures).
 
 supply.df_max_pct (row supply_step) is the largest settled shift of both steps at the three points,
 and supply.fast_step_ps (row supply_fast_step) the largest time error. The bench also prints each
-point's band, vctrl, frequency, both shifts and time error, and vmid. For the phase-domain model it
-prints two sensitivities at the 5.0 GHz point: df_rel_per_v, the settled fractional frequency
-change per volt of vdd, and buffer_delay_ps_per_v, the settled change of the delay from the ring
-node n1 (cut at the middle of its swing, falling) to a rising clk_out, per volt of vdd, which is
-the difference of the two nodes' settled time errors.
+point's band, vctrl, frequency, both shifts and time error, and vmid. It also prints two
+sensitivities at the 5.0 GHz point: df_rel_per_v, the settled fractional frequency change per volt
+of vdd, and buffer_delay_ps_per_v, the settled change of the delay from the ring node n1 (cut at
+the middle of its swing, falling) to a rising clk_out, per volt of vdd, which is the difference of
+the two nodes' settled time errors. Both are taken from the steps up and down.
 
 Results
 -------
@@ -130,6 +130,55 @@ Row supply_step is met at every corner, with the least margin at vmid + 100 mV a
 supply_fast_step is missed at every corner and stands in signoff/pending. A rising supply slows the
 ring once it has settled, while the fast step first speeds it up, because vreg follows the step for
 a few hundred picoseconds before the regulator pulls it back.
+
+Sensitivities for the model
+---------------------------
+
+The supply-jitter figure of the model (row supply_jitter) adds the ring's path through the loop
+and the output buffer's path, as given in the document Phase-domain model, section Supply-induced
+jitter. The model bench does not read this bench's figures, since benches share no results. It
+runs this bench's step deck and measurements itself, at three lock points taken from its own band
+table: level 0's (2.5 GHz), level 10's (5.0 GHz) and vmid + 100 mV in level 10's band. Each point
+has two runs, with the supply held and with the 10 mV step up, which is cheaper than the three
+runs here. The model takes each sensitivity at its largest size over the three points, with its
+sign.
+
+Schematic, wire loads at 1, from ``signoff sim -j 1 signoff/pll.toml model --corner tt`` and
+``--corner ss`` at commit 3c3caf8:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - tt: band, vctrl (V), GHz
+     - tt: df/f (1/V), buffer (ps/V)
+     - ss: band, vctrl (V), GHz
+     - ss: df/f (1/V), buffer (ps/V)
+   * - 2.5 GHz
+     - 0, 0.358, 2.496
+     - −0.0066, −110
+     - 2, 0.334, 2.524
+     - −0.0057, −197
+   * - 5.0 GHz
+     - 5, 0.356, 4.992
+     - −0.0108, −115
+     - 6, 0.353, 4.995
+     - +0.0006, −145
+   * - vmid + 100 mV
+     - 5, 0.450, 6.279
+     - −0.0158, −87
+     - 6, 0.430, 5.967
+     - −0.0155, −137
+   * - largest
+     -
+     - −0.0158, −115
+     -
+     - −0.0155, −197
+
+With these the model gives supply_jitter_pp_ps = 6.21 ps at tt (3.91 ps through the loop and
+2.30 ps in the buffer) and 7.19 ps at ss (3.24 ps and 3.95 ps). The three points took 55.8
+CPU-seconds at tt and 48.9 at ss. The model bench's lock-point run no longer carries a supply step,
+which shortens it by a third.
 
 Supply sine
 -----------
