@@ -261,7 +261,7 @@ Cw_prescaled prescaled 0 {{1f*wire}}
             self.log(f"band {band} vctrl {vctrl:.4f} V: {found[-1] / 1e9:.4f} GHz")
         return found
 
-    def staircase(self, name, band, levels, holds, settles, step, temp=None, supply=None):
+    def staircase(self, name, band, levels, holds, settles, step, temp=None):
         """Frequency, mean vreg and mean ring current at the end of each hold of a vctrl staircase.
 
         The frequency is taken on the ring node n1, since clk_out's ac-coupled buffer keeps
@@ -269,7 +269,7 @@ Cw_prescaled prescaled 0 {{1f*wire}}
         """
         stop = float(np.sum(holds))
         source = pwl(staircase_knots(levels, holds))
-        body = self.ring_body(band, source, "{vdd}" if supply is None else pwl(supply))
+        body = self.ring_body(band, source)
         self.simulate(name, body, [f"tran 1p {stop:.6e} 0 {step:.6e}", f"wrdata {name}.txt v(n1) v(vreg) i(vload)"],
                       temp=temp)
         data = self.waveform(f"{name}.txt", stop)

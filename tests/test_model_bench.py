@@ -437,7 +437,7 @@ class StairBench(loop.LoopBench):
         self.failures = list(failures)
         self.steps = []
 
-    def staircase(self, name, band, levels, holds, settles, step, temp=None, supply=None):
+    def staircase(self, name, band, levels, holds, settles, step, temp=None):
         self.steps.append(step)
         if self.failures:
             raise loop.BenchError(self.failures.pop(0))
@@ -510,7 +510,7 @@ class RingBench(loop.LoopBench):
     def preset(self, residual=True):
         return dict(BIAS)
 
-    def staircase(self, name, band, levels, holds, settles, step, temp=None, supply=None):
+    def staircase(self, name, band, levels, holds, settles, step, temp=None):
         self.runs.append((name, band, temp, tuple(levels)))
         return [{"f_hz": ring_rate(band, level, temp, **self.ring), "vreg_v": level, "i_a": 1e-4} for level in levels]
 
