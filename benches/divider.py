@@ -1,5 +1,5 @@
-"""Divider on transistors: input cycles in every div_clk period for each (P, S) pair at 2.0, 5.0 and
-7.0 GHz and at the ring's own top frequency at the corner and temperature."""
+"""Divider on transistors: input cycles in every div_clk period for each (P, S) pair at 2.0 and 7.0 GHz
+and, twice, at the ring's own top frequency at the corner and temperature."""
 
 import math
 import os
@@ -15,8 +15,9 @@ from supply import SupplyBench  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 PAIRS = [(3, 1), (3, 2), (4, 0), (4, 1), (4, 2), (5, 0), (5, 1), (5, 2), (6, 0), (6, 1), (6, 2)]
-FIXED_HZ = [2e9, 5e9, 7e9]
+FIXED_HZ = [2e9, 7e9]
 TOP_BAND = 7
+TOP_ROUNDS = 2
 TOP_VCTRL = 0.50
 TOP_MARGIN = 1.02
 TOP_ROUNDING_HZ = 0.1e9
@@ -71,7 +72,13 @@ Cw_div_clk_b div_clk_b 0 {1f*wire}
 
 
 def sequence(rounds):
-    return [pair for _ in range(rounds) for pair in PAIRS]
+    """Every pair once a round, the odd rounds in reverse, so each pair also follows a longer count."""
+    return [pair for round_index in range(rounds) for pair in (PAIRS if round_index % 2 == 0 else PAIRS[::-1])]
+
+
+def plan(top):
+    """(label, frequency, rounds) of each divider run, with top the frequency run for the ring's top."""
+    return [(f"{frequency / 1e9:g}", frequency, 1) for frequency in FIXED_HZ] + [("top", top, TOP_ROUNDS)]
 
 
 def code_bits(pair):
@@ -201,9 +208,8 @@ def main():
     try:
         ring_top, top = top_frequency(bench)
         log(f"band {TOP_BAND} at vctrl {TOP_VCTRL} V runs at {ring_top / 1e9:.3f} GHz; divider run at {top / 1e9:.1f} GHz")
-        runs = [(f"{frequency / 1e9:g}", frequency, 1) for frequency in FIXED_HZ] + [("top", top, 1)]
         results = {}
-        for label, frequency, rounds in runs:
+        for label, frequency, rounds in plan(top):
             name = f"divide_{label.replace('.', 'g')}"
             answer = run_divider(bench, frequency, rounds, name, os.environ.get("SIGNOFF_PROCESS", "tt"))
             results[(label, frequency)] = answer

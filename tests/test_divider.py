@@ -82,11 +82,42 @@ def test_deck_sets_step_and_source_edges(frequency, process, step, edge):
 
 
 def test_sequence_repeats_every_pair():
-    assert divider.sequence(2) == divider.PAIRS * 2
+    assert divider.sequence(1) == divider.PAIRS
+    assert divider.sequence(2) == divider.PAIRS + divider.PAIRS[::-1]
+    assert divider.sequence(3)[22:] == divider.PAIRS
     assert len(divider.PAIRS) == 11 and {3 * p + s for p, s in divider.PAIRS} == set(range(10, 21))
 
 
+def test_plan_judges_two_rounds_at_the_top_only():
+    runs = divider.plan(9.1e9)
+    assert [(label, rounds) for label, _, rounds in runs] == [("2", 1), ("7", 1), ("top", 2)]
+    assert [frequency for _, frequency, _ in runs] == pytest.approx([2e9, 7e9, 9.1e9])
+    periods = {label: len(divider.sequence(rounds)) for label, _, rounds in runs}
+    assert periods["top"] == 22 and sum(periods.values()) == 44
+
+
+def test_code_sources_hold_the_codes_across_the_turn():
+    pairs = divider.sequence(2)
+    _, changes = divider.schedule(pairs, 9e9)
+    text = divider.code_sources(pairs, changes, 0.7)
+    turn = changes[10]
+    # p = 6 and s = 2 on either side of the turn, so no source moves there
+    assert f"{turn:.6g} " not in text
+    assert f"{changes[9]:.6g} " in text and f"{changes[11]:.6g} " in text
+
+
 # judging
+
+def test_judge_names_a_miscount_in_the_reversed_round():
+    pairs = divider.sequence(2)
+    counts = [3 * p + s for p, s in pairs]
+    counts[12] += 1
+    clock, output, _ = edges_for(pairs, 9e9, counts)
+    wrong, judged, found, extra = divider.judge(clock, output, pairs)
+    assert found == counts and pairs[12] == (6, 1)
+    assert {pair: count for pair, count in wrong.items() if count} == {(6, 1): 1}
+    assert sum(judged.values()) == 22 and extra == 0
+
 
 def test_judge_counts_every_period_of_a_clean_sequence():
     pairs = divider.sequence(2)
@@ -160,10 +191,17 @@ def answer(pairs, bad=()):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_figures_total_every_run(order):
-    runs = [(("2", 2e9), answer(divider.sequence(1), {(4, 1)})), (("5", 5e9), answer(divider.sequence(1))),
-            (("7", 7e9), answer(divider.sequence(1))), (("top", 10.8e9), answer(divider.sequence(2), {(6, 2)}))]
+    runs = [(("2", 2e9), answer(divider.sequence(1), {(4, 1)})), (("7", 7e9), answer(divider.sequence(1))),
+            (("top", 10.8e9), answer(divider.sequence(2), {(6, 2)}))]
     figures = divider.figures_of(dict(runs[::order]))
-    assert figures == {"divider_errors": 2, "divider_periods": 55, "top_periods": 22, "pairs_ok": 9}
+    assert figures == {"divider_errors": 2, "divider_periods": 44, "top_periods": 22, "pairs_ok": 9}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_figures_count_top_periods_from_the_top_run_only(order):
+    runs = [(("2", 2e9), answer(divider.sequence(2))), (("top", 9.1e9), answer(divider.sequence(1)))]
+    figures = divider.figures_of(dict(runs[::order]))
+    assert figures["top_periods"] == 11 and figures["divider_periods"] == 33
 
 
 def test_figures_fail_every_pair_on_an_extra_edge():
