@@ -40,6 +40,7 @@ EDGE = 20e-12
 SETTLE_LIMIT = 20e-12
 QUIET_CYCLES = 20
 FAST_MARGIN = 1.05
+PFD_STARTS = ("cleared", "up")
 
 
 def settling_time(times, errors, limit=SETTLE_LIMIT, start=0.0, quiet=QUIET_CYCLES):
@@ -95,7 +96,9 @@ def trace_difference(first, second, period=PERIOD, after=0.0):
 
 def header_text(corner, temp):
     model, vdd, scale, _, _ = CORNERS[corner]
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise BenchError("PDK_ROOT is not set; it must name the folder that holds asap7")
     return (f"* {corner} temp={temp:g}\n.include {pdk}/asap7/models/ngspice/{model}\n.option seed=1\n.temp {temp:g}\n"
             f".param vdd={vdd:g}\n.param rscale={scale:g}\n.param cscale={scale:g}\n.param wire=1\n")
 
@@ -108,8 +111,22 @@ def make_bench(folder, corner, temp, log, circuits):
                      log=log, level=LEVEL)
 
 
-def acquisition_body(bench, band, code, preset_v):
+def pfd_start_lines(pfd_start, vdd):
+    """Comment and .ic continuation for the PFD's latches, cleared or with up set after a reference edge."""
+    if pfd_start == "cleared":
+        return "* the PFD's two state latches start cleared, as in the loop bench", "+ v(x1.xpfd.uq)=0 v(x1.xpfd.dq)=0"
+    if pfd_start == "up":
+        # The reference starts low, which forces the ref flop's inner nodes, so only the latch is set.
+        # The div flop is held as after a reset, so a div_clk that starts high can't set dn as well.
+        return ("* the PFD starts with up set, as if a reference edge had just arrived",
+                f"+ v(x1.xpfd.uq)={vdd:.6g} v(x1.xpfd.uqb)=0 v(x1.xpfd.dq)=0 v(x1.xpfd.dqb)={vdd:.6g}\n"
+                f"+ v(x1.xpfd.d1)=0 v(x1.xpfd.d2)={vdd:.6g}")
+    raise BenchError(f"unknown PFD start {pfd_start!r}, expected one of {', '.join(PFD_STARTS)}")
+
+
+def acquisition_body(bench, band, code, preset_v, pfd_start="cleared"):
     vdd = bench.vdd
+    start_comment, start_lines = pfd_start_lines(pfd_start, vdd)
     level = bits(band, 3) + bits(code, 3) + bits(PROGRAM, 3) + bits(SWALLOW, 2)
     tie = " ".join("vdd" if value else "0" for value in level)
     width = PERIOD / 2 - EDGE
@@ -139,18 +156,19 @@ x1 vdd 0 ref vdd vdd en_cp preset 0 0 {tie} clk_out div_clk pll_core
 Cload clk_out 0 {{20f*cscale}}
 Cw_clk_out clk_out 0 {{1f*wire}}
 {DRIVER}
-* the PFD's two state latches start cleared, as in the loop bench
+{start_comment}
 .ic v(x1.vctrl)={preset_v:.6g} v(x1.xfilter.nzero)={preset_v:.6g} v(x1.n1)=0
-+ v(x1.xpfd.uq)=0 v(x1.xpfd.dq)=0
-.save v(ref) v(div_clk) v(x1.clk_div) v(x1.vctrl) v(x1.xfilter.nzero) v(preset) v(en_cp)
+{start_lines}
+.save v(ref) v(div_clk) v(x1.clk_div) v(x1.vctrl) v(x1.xfilter.nzero) v(preset) v(en_cp) v(x1.up) v(x1.dn)
 """
 
 
-def transistor_run(bench, band, code, preset_v, fastest_hz, stop):
+def transistor_run(bench, band, code, preset_v, fastest_hz, stop, pfd_start="cleared"):
     step = min(MAX_STEP, 1 / (STEPS_PER_CYCLE * fastest_hz))
-    bench.log(f"acquisition: band {band}, code {code}, step {step * 1e12:.2f} ps, {stop * 1e9:.0f} ns")
-    vectors = "v(ref) v(div_clk) v(x1.clk_div) v(x1.vctrl) v(x1.xfilter.nzero) v(preset) v(en_cp)"
-    bench.simulate("acquisition", acquisition_body(bench, band, code, preset_v),
+    bench.log(f"acquisition: band {band}, code {code}, step {step * 1e12:.2f} ps, {stop * 1e9:.0f} ns, "
+              f"PFD {pfd_start}")
+    vectors = "v(ref) v(div_clk) v(x1.clk_div) v(x1.vctrl) v(x1.xfilter.nzero) v(preset) v(en_cp) v(x1.up) v(x1.dn)"
+    bench.simulate("acquisition", acquisition_body(bench, band, code, preset_v, pfd_start),
                    [f"tran 1p {stop:.6g} 0 {step:.6g}", f"wrdata acquisition.txt {vectors}"], parents=True)
     data = bench.waveform("acquisition.txt", stop)
     time_axis, half = data["time"], bench.vdd / 2
@@ -163,6 +181,10 @@ def transistor_run(bench, band, code, preset_v, fastest_hz, stop):
     before = divider[divider < enables[0]]
     if not len(reference) or not len(before):
         raise BenchError("no reference edge or no divider edge before the pump was enabled")
+    up_first, dn_first = (float(data[name][0]) > half for name in ("v(x1.up)", "v(x1.dn)"))
+    if (up_first, dn_first) != (pfd_start == "up", False):
+        raise BenchError(f"the PFD started with up {'high' if up_first else 'low'} and dn "
+                         f"{'high' if dn_first else 'low'}, not {pfd_start}")
     errors = measure.phase_errors(reference, divider)
     # the ring's own rate under the preset, after its start-up and before the pump can move vctrl
     ring = measure.crossings(time_axis, data["v(x1.clk_div)"], half)
@@ -178,7 +200,14 @@ def transistor_run(bench, band, code, preset_v, fastest_hz, stop):
         "divider_delay_s": measure.divider_delay(time_axis, data["v(x1.clk_div)"], data["v(div_clk)"], half),
         "vctrl_end_v": float(np.mean(data["v(x1.vctrl)"][time_axis > stop - 20 * PERIOD])),
         "preset_hz": measure.frequency(held), "step_s": step,
+        "first_up_fall_s": first_fall(time_axis, data["v(x1.up)"], half),
     }
+
+
+def first_fall(time_axis, values, level):
+    """First falling crossing, or nan where the signal never falls."""
+    falls = measure.crossings(time_axis, values, level, "fall")
+    return float(falls[0]) if len(falls) else math.nan
 
 
 def band_counts(bench, bias, temp):
@@ -231,8 +260,9 @@ def plot(path, title, transistor, model, aligned):
 def replot(folder, path):
     record = json.loads((folder / "acquisition.json").read_text())
     figures = record["figures"]
+    start = "" if record.get("pfd_start", "cleared") == "cleared" else f", PFD started with {record['pfd_start']} set"
     title = (f"level {LEVEL}, {record['corner']} {record['run_temp_c']:g} C, band {figures['band']} and code "
-             f"{figures['icp_code']} from {record['calibration_temp_c']:g} C, commit {record['commit']}")
+             f"{figures['icp_code']} from {record['calibration_temp_c']:g} C{start}, commit {record['commit']}")
     traces = [(record[key]["time_s"], record[key]["error_s"]) for key in ("schematic", "model", "model_aligned")]
     plot(path, title, *traces)
 
@@ -245,7 +275,7 @@ def commit():
         return "unknown"
 
 
-def acquire(corner, folder, stop, plot_path, log, circuits=ROOT / "circuits"):
+def acquire(corner, folder, stop, plot_path, log, circuits=ROOT / "circuits", pfd_start="cleared"):
     _, vdd, scale, run_temp, calibration_temp = CORNERS[corner]
     bench = make_bench(folder, corner, run_temp, log, circuits)
     calibration = bench if calibration_temp == run_temp else \
@@ -282,7 +312,7 @@ def acquire(corner, folder, stop, plot_path, log, circuits=ROOT / "circuits"):
 
     # transistor loop from the preset
     fastest = FAST_MARGIN * max(target, float(np.interp(bias["vmid_v"], points, curve)))
-    run = watch("acquisition", transistor_run, bench, band, code, bias["vmid_v"], fastest, stop)
+    run = watch("acquisition", transistor_run, bench, band, code, bias["vmid_v"], fastest, stop, pfd_start)
     params["delays"]["divider_s"] = run["divider_delay_s"]
     params = check_parameters(plain(params), full=False)
     (folder / "parameters.json").write_text(json.dumps(params, indent=1))
@@ -314,7 +344,7 @@ def acquire(corner, folder, stop, plot_path, log, circuits=ROOT / "circuits"):
         "largest_difference_ps": difference * 1e12, "compared_edges": compared,
         "preset_rate_loop_ghz": run["preset_hz"] / 1e9, "preset_rate_curve_ghz": curve_rate / 1e9,
         "settle_model_aligned_ns": aligned_settle * 1e9, "largest_difference_aligned_ps": aligned_difference * 1e12,
-        "step_ps": run["step_s"] * 1e12,
+        "step_ps": run["step_s"] * 1e12, "first_up_fall_ns": run["first_up_fall_s"] * 1e9,
     }
     seconds = sum(bench.cpu.values()) + (0.0 if calibration is bench else sum(calibration.cpu.values())) \
         + time.process_time()
@@ -322,7 +352,8 @@ def acquire(corner, folder, stop, plot_path, log, circuits=ROOT / "circuits"):
     if calibration is not bench:
         parts |= {f"{name} at {calibration_temp:g} C": value for name, value in watch_calibration.parts.items()}
     record = {
-        "target": f"acquire-{corner}", "commit": commit(), "corner": corner, "vdd": vdd, "rscale": scale,
+        "target": f"acquire-{corner}", "commit": commit(), "corner": corner, "pfd_start": pfd_start, "vdd": vdd,
+        "rscale": scale,
         "run_temp_c": run_temp, "calibration_temp_c": calibration_temp, "stop_s": stop,
         "figures": plain(figures), "cpu_s": seconds, "cpu_parts_s": plain(parts),
         "start": {key: run[key] for key in ("reference_s", "anchor_s", "enable_s", "release_s", "held_v", "preset_v",
@@ -344,10 +375,13 @@ def main(arguments=None):
     parser.add_argument("--folder", type=Path)
     parser.add_argument("--plot", type=Path)
     parser.add_argument("--circuits", type=Path, default=ROOT / "circuits", help="folder of the leaf cells")
+    parser.add_argument("--pfd-start", choices=PFD_STARTS, default="cleared",
+                        help="the PFD's latches at the start: both cleared, or up set as after a reference edge")
     parser.add_argument("--replot", action="store_true", help="only draw the plot again from the run's record")
     options = parser.parse_args(arguments)
     sys.path.insert(0, str(ROOT))
-    folder = (options.folder or ROOT / "build" / f"acquire-{options.corner}").resolve()
+    suffix = "" if options.pfd_start == "cleared" else f"-pfd-{options.pfd_start}"
+    folder = (options.folder or ROOT / "build" / f"acquire-{options.corner}{suffix}").resolve()
 
     def log(text):
         print(text, file=sys.stderr, flush=True)
@@ -360,7 +394,7 @@ def main(arguments=None):
 
     try:
         figures, seconds, parts = acquire(options.corner, folder, options.stop, options.plot, log,
-                                           options.circuits.resolve())
+                                           options.circuits.resolve(), options.pfd_start)
     except (BenchError, MeasureError, ValueError, RuntimeError) as failure:
         print(f"acquisition at {options.corner} failed: {type(failure).__name__}: {failure}", file=sys.stderr)
         return 1

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Run the level-10 loop of benches/loop.py with a chosen set of blocks behavioural.
 
-    python3 scripts/swap_loop.py --behavioural all --folder /tmp/loop/all
+    python3 scripts/swap_loop.py --behavioural all --folder build/swap/all
     python3 scripts/swap_loop.py --behavioural pfd,charge_pump --corner ss
 
 Each behavioural block is taken from behavioural/NAME.sp under the transistor cell's own name,
@@ -34,7 +34,9 @@ def corner_of(name, wire):
 
 
 def header(corner, params):
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SystemExit("PDK_ROOT is not set; it must name the folder that holds asap7")
     lines = [f".include {root}/asap7/models/ngspice/7nm_{corner['process'].upper()}.pm", ".option seed=1",
              f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
     lines += [f".param {key}={value}" for key, value in params.items()]
@@ -64,7 +66,7 @@ def main():
                         help="blocks to run behavioural, comma-separated, or all or none")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--wire", default="1")
-    parser.add_argument("--folder", default="/tmp/loop/swap")
+    parser.add_argument("--folder", default=str(ROOT / "build" / "swap"))
     parser.add_argument("--stop-ns", type=float, default=loop.CLOSED_STOP * 1e9, help="length of the closed-loop run")
     arguments = parser.parse_args()
 

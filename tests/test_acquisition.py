@@ -132,12 +132,67 @@ def test_difference_refuses_disjoint_or_garbled_traces():
 
 # header
 
-def test_headers_carry_the_corner():
+def test_header_needs_the_kit(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(acquisition.BenchError, match="PDK_ROOT"):
+        acquisition.header_text("tt", 25.0)
+
+
+# PFD start
+
+class Supply:
+    vdd = 0.7
+
+
+def initial_conditions(body):
+    lines = body.splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith(".ic "))
+    block = [lines[start]]
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        block.append(line)
+    return dict(item.split("=") for line in block for item in line.split()[1:])
+
+
+def test_pfd_starts_cleared_by_default():
+    found = initial_conditions(acquisition.acquisition_body(Supply(), 5, 4, 0.35))
+    assert found["v(x1.xpfd.uq)"] == "0" and found["v(x1.xpfd.dq)"] == "0"
+    assert found["v(x1.vctrl)"] == "0.35" and found["v(x1.xfilter.nzero)"] == "0.35"
+
+
+def test_pfd_starts_with_up_set():
+    body = acquisition.acquisition_body(Supply(), 5, 4, 0.35, "up")
+    found = initial_conditions(body)
+    assert found["v(x1.xpfd.uq)"] == "0.7" and found["v(x1.xpfd.uqb)"] == "0"
+    assert found["v(x1.xpfd.dq)"] == "0" and found["v(x1.xpfd.dqb)"] == "0.7"
+    assert found["v(x1.xpfd.d1)"] == "0" and found["v(x1.xpfd.d2)"] == "0.7"
+    assert found["v(x1.vctrl)"] == "0.35"
+    # the latches' outputs are saved, so the run can confirm how the PFD started
+    save = next(line for line in body.splitlines() if line.startswith(".save"))
+    assert "v(x1.up)" in save.split() and "v(x1.dn)" in save.split()
+
+
+def test_unknown_pfd_start_fails():
+    with pytest.raises(acquisition.BenchError, match="down"):
+        acquisition.acquisition_body(Supply(), 5, 4, 0.35, "down")
+
+
+def test_first_fall_of_a_pulse():
+    time = np.linspace(0, 10e-9, 1001)
+    up = np.where(time < 3e-9, 0.7, 0.0)
+    assert acquisition.first_fall(time, up, 0.35) == pytest.approx(3e-9, abs=10e-12)
+    assert math.isnan(acquisition.first_fall(time, np.zeros_like(time), 0.35))
+
+
+def test_headers_carry_the_corner(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "kit")
     tt = acquisition.header_text("tt", 25.0)
     ss = acquisition.header_text("ss-hot", 0.0)
     assert "7nm_TT.pm" in tt and ".temp 25" in tt and ".param vdd=0.7\n" in tt and ".param rscale=1\n" in tt
     assert "7nm_SS.pm" in ss and ".temp 0" in ss and ".param vdd=0.665" in ss and ".param cscale=1.15" in ss
     assert ".option seed=1" in ss and ".param wire=1" in ss
+    assert ".include kit/asap7/models/ngspice/7nm_TT.pm" in tt
 
 
 # model from the preset

@@ -42,7 +42,8 @@ def write_run(folder, values=None, report=None, logs=None):
     if values is not None:
         (spec / "values.csv").write_text(values)
     if report is not None:
-        (folder / "report.json").write_text(report)
+        # signoff points at a log by its absolute path in the run folder
+        (folder / "report.json").write_text(report.replace("RUN", str(folder)))
     for (bench, corner, name), text in (logs or {}).items():
         (spec / bench / corner).mkdir(parents=True, exist_ok=True)
         (spec / bench / corner / name).write_text(text)
@@ -60,7 +61,7 @@ pump_settle,hot,0.125,ns,schematic
 REPORT = json.dumps({"verdict": "SIGNOFF FAIL", "checks": {"spec": {"items": [
     {"name": "range_high", "status": "fail", "text": "4.25 GHz (at least 5) at hot; 2 values from 4.25 to 7.5, 1 outside"},
     {"name": "pump_settle", "status": "error", "text": "1 of 2 runs gave no value: at cold, ngspice exit 0: ['Error'] "
-     "(see /tmp/run/spec/pump/cold/deck.log); see build/signoff/run/spec/pump/cold/post.log"}]}}})
+     "(see RUN/spec/pump/cold/deck.log); see build/signoff/run/spec/pump/cold/post.log"}]}}})
 
 LOGS = {("ring", "cold", "command.log"): "f_high_ghz = 7.5\ncpu_s = 120\n",
         ("ring", "hot", "command.log"): "f_high_ghz = 4.25\ncpu_s = 30.5\n",

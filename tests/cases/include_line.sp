@@ -5,7 +5,7 @@ Nn y a vss vss nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.7
 .ends
 
 .subckt good_cell vdd vss a y
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include ../../circuits/ring.sp
 xfirst a mid vdd vss case_inverter
 R1 mid filtered {4k*rscale}
 C1 filtered vss {20f * cscale}
