@@ -296,11 +296,11 @@ The Reset column gives each output while rst_n is low.
      - 0
      - answer to level_req (Level change)
 
-The div_clk rate of 1.07 GHz is that of band 7 at the top of the control window at ff and 105 °C
-in the architecture's first ring (10.7 GHz, divided by 10). The present ring reaches 10.33 GHz there
-(bench ring, run pll-w1, schematic). The paths between ref_clk and div_clk are synchronisers (the
-edge count in Gray code through two flops, and P and S with a toggle handshake) and need timing
-exceptions. The document Controller (pll_ctrl) lists each crossing.
+The div_clk rate of 1.07 GHz is that of band 7 at the top of the control window at ff and 105 °C in
+the first ring (10.7 GHz, divided by 10), as given in the architecture (section Logic). The present
+ring reaches 10.33 GHz there (bench ring, run pll-w1, schematic). The paths between ref_clk and
+div_clk are synchronisers (the edge count in Gray code through two flops, and P and S with a toggle
+handshake) and need timing exceptions. The document Controller (pll_ctrl) lists each crossing.
 
 Connections
 ~~~~~~~~~~~
@@ -537,10 +537,11 @@ P and S change on a falling edge of div_clk, at the end of the load pulse, and h
 whole count that follows, so the divider loads them at its next boundary, never loads a code that is
 moving and gives no short div_clk period. In the logic bench the preset began 43 to 44 ns after
 level_req rose, between levels 6 and 10 both ways (run logic at commit 4509329, RTL with the
-behavioural loop), against 12 ns of switch-over in the architecture's relock budget. The relock row
-is judged on the model from the divider boundary that applies the new N. The model starts the preset
-at the first reference edge after that boundary, with the pump off for its first two cycles, while
-pll_ctrl starts it once the acknowledge of P and S has returned, with the pump on.
+behavioural loop), against 12 ns of switch-over in the relock budget of the architecture (section
+Budgets). The relock row is judged on the model from the divider boundary that applies the new N.
+The model starts the preset at the first reference edge after that boundary, with the pump off for
+its first two cycles, while pll_ctrl starts it once the acknowledge of P and S has returned, with
+the pump on.
 
 Lock detector
 ~~~~~~~~~~~~~
@@ -719,9 +720,8 @@ margin, random jitter or power figure moves by more than 5%. The shifts that do 
   10 mV higher, where the ring tunes less steeply. The pump code is the same (6).
 * Supply-induced jitter moves from 1.49 to 0.09 ps at tt, from 1.31 to 1.73 ps at ss and from 0.06
   to 0.23 ps at ff. It follows the settled sensitivity of clk_out to vdd at level 10's lock point,
-  which the regulator's offset brings close to zero there, and which changes sign across the
-  window (−0.60 and −0.04% per volt at tt). A few millivolts of lock point move it by a large
-  share, while it stays under 2 ps against 30 ps.
+  which the regulator's offset brings close to zero there (−0.60 and −0.04% per volt at tt). A
+  few millivolts of lock point move it by a large share, while it stays under 2 ps against 30 ps.
 
 The divider needed a mend at wire = 2 (design failure notes, Doubled wire loads), and the search
 rule's pump code and lock-point prediction were changed for the bandwidth at ff, which the first
@@ -842,8 +842,8 @@ Limitations
 
 The design is pre-layout. The analog core has no drawn layout, no figure comes from an extracted
 netlist, and the doubled wire loads of run pll-w2 stand in for a layout's parasitics. The controller
-and the core have not been simulated together (Connections), and the switch-over takes longer than
-its line in the architecture's relock budget (Level change).
+and the core have not been simulated together (Connections), and the switch-over (Level change)
+takes longer than its line in the relock budget of the architecture (section Budgets).
 
 signoff/pending lists every row that is not met, each with its reason. At commit 6307d77, the
 commit of the figures above, it held these rows, with each run's figure at the corner where the

@@ -1,11 +1,11 @@
 Design review
 =============
 
-The architecture was reviewed once before any design work, by reviewers who had only the
-specification, the locked limits and the plan. They worked concrete cases by hand and by small
-phase-domain calculations; no circuit was simulated for the review. Every finding was fixed in the
-plan before the blocks were drawn. A second reading of the plan added cases R2-1 to R2-3, which are
-kept here with the same columns.
+The architecture was reviewed before any design work against the specification, the locked limits
+and the plan alone. Concrete cases were worked by hand and with small phase-domain calculations, and
+no circuit was simulated for the review. Every finding was fixed in the plan before the blocks were
+drawn. A second reading of the plan added cases R2-1 to R2-3, which are kept here with the same
+columns.
 
 "Not built yet" names the part that will carry the case. Such a case also stands in
 signoff/pending under that part's key until the part lands.

@@ -6,13 +6,17 @@ control window, because the band search runs every band at vmid and vcal. The di
 (benches/divider.py, bench divider) therefore measures the ring's top frequency itself at each
 corner and temperature, as band 7 at vctrl = 0.50 V with the regulator, bias and output buffer, and
 runs the divider at that frequency plus 2%, rounded up to 0.1 GHz. It also runs 2.0 GHz, near the
-bottom of the ring's range, where leakage of the dynamic nodes matters most, and 5.0 and 7.0 GHz.
+bottom of the ring's range, where leakage of the dynamic nodes matters most, and 7.0 GHz.
 The bottom of the range itself (1.89 GHz at ff and 105 °C in the first ring) is not run.
 
-At each frequency one transient takes the divider through all eleven pairs in turn. The run
-starts one prescaler cycle before a terminal count, and the codes of the next pair change six input
-cycles after each boundary, as the controller applies a new level, so every period follows a real
-load of new codes. Each period must hold exactly 3P + S input edges. The clock comes through two
+At 2.0 and 7.0 GHz one transient takes the divider through all eleven pairs in turn. At the top
+frequency the transient takes it through them twice, the second time in reverse order, so that every
+pair is also loaded after a longer count. The pair (6, 2) at the turn is judged twice in a row with
+no change of code. The run starts one prescaler cycle before a terminal count, and the codes of the
+next pair change six input cycles after each boundary, as the controller applies a new level, so
+every period but the second of (6, 2) follows a real load of new codes. Each period must hold
+exactly 3P + S input edges, which gives 44 judged periods at each corner and temperature, 22 of them
+at the top frequency (rows divider_judged and divider_judged_top). The clock comes through two
 inverters with the edges of the output buffer, the codes through 1 kΩ, and div_clk drives one PFD
 input.
 
@@ -77,8 +81,55 @@ frequency run between 7.2 GHz and the figure in the table counted right.
 Results
 -------
 
-Schematic, ``signoff sim signoff/pll.toml divider`` at commit a2db583, with ``-D wire=2`` for the
-doubled wire loads (runs pll-w1 and pll-w2).
+Schematic, wire loads at 1, ``signoff sim -j 1 signoff/pll.toml divider --corner tt`` and
+``--corner ss`` at commit 9cfa599 (two rounds at the top frequency).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and temperature
+     - Band 7 at 0.50 V (GHz)
+     - Divider run (GHz)
+     - Wrong periods
+     - Periods at the top frequency
+     - CPU time (s)
+   * - tt, 0 °C
+     - 8.92
+     - 9.1
+     - 0 of 44
+     - 22
+     - 110.0
+   * - tt, 105 °C
+     - 8.98
+     - 9.2
+     - 0 of 44
+     - 22
+     - 113.5
+   * - ss, 0 °C
+     - 7.75
+     - 8.0
+     - 0 of 44
+     - 22
+     - 113.2
+   * - ss, 105 °C
+     - 7.77
+     - 8.0
+     - 0 of 44
+     - 22
+     - 113.6
+
+Every pair counted right in both rounds at the top frequency, and rows divider_errors,
+divider_judged, divider_judged_top (at least 22) and divider_pairs are met in all four runs. The
+transient at the top frequency took 51 to 57 CPU-seconds, the 2.0 and 7.0 GHz runs 26 to 30 each and
+the ring's top frequency 3 to 5. At tt the bench took 223.5 CPU-seconds for both temperatures,
+against 238.2 with 5.0 GHz and one round at the top frequency at commit 2215634 (``signoff sim
+signoff/pll.toml divider --corner tt``, both temperatures at once), and at ss 226.7. ff and the
+doubled wire loads were not run with two rounds.
+
+The runs below, at commit a2db583, judged one period for each pair at 2.0, 5.0 and 7.0 GHz and at
+the top frequency, 11 of them at the top frequency, against the row's earlier bar of 11. Schematic,
+``signoff sim signoff/pll.toml divider``, with ``-D wire=2`` for the doubled wire loads (runs pll-w1
+and pll-w2).
 
 .. list-table::
    :header-rows: 1
@@ -162,8 +213,8 @@ doubled wire loads (runs pll-w1 and pll-w2).
      - 0 of 44
      - 144
 
-Rows divider_errors, divider_judged, divider_judged_top and divider_pairs are met in every run
-above. At the divider run the delay from clk to div_clk is 72 to 78 ps at ss and 56 to 61 ps at tt
+Rows divider_errors, divider_judged, divider_judged_top (then at least 11) and divider_pairs were
+met in every run above. At the divider run the delay from clk to div_clk is 72 to 78 ps at ss and 56 to 61 ps at tt
 with wire loads at 1 (input periods of 125 and 109 ps), and 99 ps at ss and 71 to 77 ps at tt with
 wire loads doubled (130 and 112 ps). The six runs took 769 CPU-seconds at wire = 1 and 780 at
 wire = 2, with ff the dearest because its 2.0 GHz run needs 5 ps steps. At ss and wire = 2 the

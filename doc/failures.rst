@@ -280,8 +280,10 @@ Run time
    level, so one period for each pair is judged with no start-up between pairs. Above 4 GHz the
    time step is set by the truncation error rather than the step cap (halving the steps a cycle at
    11 GHz saved 5% of the CPU time and moved div_clk by 0.9 ps), so a set of eleven periods costs
-   about 27 CPU-seconds at any frequency there, and the 44 periods of row divider_judged come from
-   2.0, 5.0 and 7.0 GHz and the ring's top frequency.
+   about 27 CPU-seconds at any frequency there, and the 44 periods of row divider_judged came from
+   2.0, 5.0 and 7.0 GHz and the ring's top frequency. The 5.0 GHz run has since given way to a
+   second round at the top frequency, so that two periods of each pair are judged there (row
+   divider_judged_top, 22 periods).
 
 Time step at 2 GHz
    With 7 or 10 ps steps at 2 GHz ngspice stopped on a too-small step at ff and 0 °C, at different
@@ -446,7 +448,8 @@ Levels 0 and 1 uncovered at ff for a calibration at 105 °C
    vmid − 50 mV is far shallower than the curve further down, so its predicted lock point lies
    beyond the acceptance. A slower band 0 would bring level 0 nearer vmid, but the pump code would
    still come from that shallow secant while the lock point's K is steep, which drives the
-   bandwidth over 15 MHz, as level 1 already reaches 14.6 MHz there. The row stays open.
+   bandwidth over 15 MHz, as level 1 already reaches 14.6 MHz there. The row stayed open until the
+   fourth attempt below.
 
 PFD set at the start at ff
    At ff the loop failed its check that the PFD is idle before the first compared edges: up rose at

@@ -127,7 +127,9 @@ and 21.0 ps.
      - 108
 
 Row supply_step is met at every corner, with the least margin at vmid + 100 mV at ss. Row
-supply_fast_step is missed at every corner and stands in signoff/pending. A rising supply slows the
+supply_fast_step was missed at every corner in these runs. In runs pll-w1 and pll-w2 at commit
+6307d77 (schematic) it is met at tt and ff with 7.1 and 7.5 ps and missed at ss with 13.4 ps, and
+13.9 ps with every wire load doubled, so it stands in signoff/pending. A rising supply slows the
 ring once it has settled, while the fast step first speeds it up, because vreg follows the step for
 a few hundred picoseconds before the regulator pulls it back.
 
