@@ -114,7 +114,7 @@ def make_bench(folder, corner, temp, log, circuits):
 def pfd_start_lines(pfd_start, vdd):
     """Comment and .ic continuation for the PFD's latches, cleared or with up set after a reference edge."""
     if pfd_start == "cleared":
-        return "* the PFD's two state latches start cleared, as in the loop bench", "+ v(x1.xpfd.uq)=0 v(x1.xpfd.dq)=0"
+        return "* the PFD's two latch outputs are held low for the operating point", "+ v(x1.xpfd.uq)=0 v(x1.xpfd.dq)=0"
     if pfd_start == "up":
         # The reference starts low, which forces the ref flop's inner nodes, so only the latch is set.
         # The div flop is held as after a reset, so a div_clk that starts high can't set dn as well.
@@ -260,7 +260,7 @@ def plot(path, title, transistor, model, aligned):
 def replot(folder, path):
     record = json.loads((folder / "acquisition.json").read_text())
     figures = record["figures"]
-    start = "" if record.get("pfd_start", "cleared") == "cleared" else f", PFD started with {record['pfd_start']} set"
+    start = "" if record.get("pfd_start", "cleared") == "cleared" else f", PFD {record['pfd_start']} at start"
     title = (f"level {LEVEL}, {record['corner']} {record['run_temp_c']:g} C, band {figures['band']} and code "
              f"{figures['icp_code']} from {record['calibration_temp_c']:g} C{start}, commit {record['commit']}")
     traces = [(record[key]["time_s"], record[key]["error_s"]) for key in ("schematic", "model", "model_aligned")]
@@ -376,7 +376,8 @@ def main(arguments=None):
     parser.add_argument("--plot", type=Path)
     parser.add_argument("--circuits", type=Path, default=ROOT / "circuits", help="folder of the leaf cells")
     parser.add_argument("--pfd-start", choices=PFD_STARTS, default="cleared",
-                        help="the PFD's latches at the start: both cleared, or up set as after a reference edge")
+                        help="the PFD's latches at the start: both outputs held low for the operating point, or up "
+                             "set as after a reference edge with the div flop as after a reset")
     parser.add_argument("--replot", action="store_true", help="only draw the plot again from the run's record")
     options = parser.parse_args(arguments)
     sys.path.insert(0, str(ROOT))

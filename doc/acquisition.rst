@@ -192,3 +192,109 @@ model with its curve at the loop's rate (dotted). The grey band is ±20 ps.
 
 The same at ss and 105 °C with the band and code kept at 0 °C, run acquire-ss-hot at commit
 43e758f. The jumps of 4 ns are the error passing half a reference period, not slipped cycles.
+
+PFD started with its up latch set
+---------------------------------
+
+``--pfd-start up`` starts the run with the PFD's up latch set, the state that a reference edge
+leaves until the divider edge that ends it. The initial conditions set uq high and uqb low, hold dq
+low and dqb high, and hold the div flop as after a reset (d1 low, d2 high), so that a div_clk that
+starts high can't set dn as well. The reference starts low, which leaves the ref flop's inner nodes
+in the one state that follows a reference pulse. The run goes to build/acquire-tt-pfd-up, and it
+stops with an error unless up starts high and dn low. The default start, ``--pfd-start cleared``,
+is the one described above.
+
+A 40 ns run first (``--stop 40e-9``, folder build/acquire-tt-pfd-up-short) took 103.5
+CPU-seconds in its transistor transient, so the whole 600 ns run was expected to take about 26
+CPU-minutes and was run as it stands. Both starts were then run at tt with the cells of the same
+commit, one after the other, at commit 9800940 (the bench as at e30f65f)::
+
+   python3 benches/acquisition.py tt --pfd-start up --plot doc/plots/acquisition_tt_pfd_up.png
+   python3 benches/acquisition.py tt
+
+The second run wrote no plot, so doc/plots/acquisition_tt.png is still that of commit 43e758f.
+Both loops locked. Schematic for the transistor loop, model for the packet simulation, which starts
+from a cleared PFD in both runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 24 24
+
+   * - Figure
+     - Kind
+     - Up latch set
+     - Default start
+   * - Band, pump code, predicted offset at calibration
+     - schematic
+     - 5, 5, +8.1 mV
+     - 5, 5, +8.1 mV
+   * - Ring under the preset: band curve, loop
+     - schematic
+     - 4.887 GHz, 4.923 GHz
+     - 4.887 GHz, 4.923 GHz
+   * - Lock vctrl, K there
+     - schematic
+     - 0.3562 V, 3.06 per volt
+     - 0.3562 V, 3.06 per volt
+   * - First fall of up
+     - schematic
+     - 5.03 ns
+     - 2.13 ns
+   * - vctrl and C1 when preset fell
+     - schematic
+     - 358.9 mV, 351.3 mV
+     - 349.8 mV, 349.8 mV
+   * - Settling time to 20 ps, from the preset's rise
+     - schematic
+     - 242 ns
+     - 266 ns
+   * - Static phase error (mean of the last 20 edges), locked
+     - schematic
+     - +2.96 ps, yes
+     - +3.23 ps, yes
+   * - Settling time to 20 ps, from the preset's rise
+     - model
+     - 254 ns
+     - 262 ns
+   * - Largest difference of the traces
+     - model against schematic
+     - 1922 ps
+     - 22 ps
+   * - CPU time: transistor loop, whole target
+     -
+     - 1557 s, 1656 s
+     - 1586 s, 1690 s
+
+The transistor divider starts with div_clk high and gives its first rising edge at 4.93 ns, 2.90 ns
+after the first reference edge, and the pump is enabled at 8 ns. With up set, up stayed high until
+that divider edge reset both latches at 5.03 ns, and the reference edge at 2.03 ns found it already
+set. From then on each reference edge was paired with the divider edge after it, so the PFD saw the
+divider 2.97 ns late when the pump was enabled and pumped up. vctrl rose 8.8 mV above its held
+level before the release, through the vctrl switch. The ring, 1.5% slow under the preset, caught up
+the 2.97 ns with no slipped cycle. The plot's error is taken to the nearest reference edge, so it
+shows the same course as an error near −1.0 ns that grows to −1.89 ns at 24 ns and then jumps by
+4 ns.
+
+The default start did not run from a cleared PFD. Only uq and dq are held for its operating point,
+and with div_clk high the div flop resolved as if div_clk had just risen, so dn rose 24 ps after the
+start and the reference edge at 2.03 ns reset both. Each divider edge was then paired with the
+reference edge after it, the PFD saw the divider about 1 ns early and pumped down, and the largest
+error after the release was −814 ps at 17 ns. The model's divider, set to give the transistor
+divider's edge at 4.93 ns, runs from t = 0 and gives an edge at 0.83 to 0.85 ns, before the first
+reference edge, so the model pairs the edges in the same way as this run. That is why the model
+followed the default start within 22 ps, while the start with up set, which settled from the other
+side, differed from it by up to 1922 ps.
+
+Each start therefore settled from the opposite side of the same initial phase, both within 600 ns,
+the start with up set 24 ns sooner. In both runs the latches were resolved by the first edges
+before the pump was enabled, so only the order of those edges and the latch state that the
+operating point left decided which side the loop started from. The runs of commit 43e758f
+in the table above used the earlier search rule (code 4) and the cells of commit a3f5605, and are
+not a like-for-like comparison with these.
+
+.. image:: plots/acquisition_tt_pfd_up.png
+   :alt: PFD phase error against time from the preset's rise, tt, PFD started with up set
+
+PFD phase error at tt with the PFD's up latch set at the start, run acquire-tt-pfd-up at commit
+9800940: schematic (solid), model from a cleared PFD (dashed) and the model with its curve at the
+loop's rate (dotted). The grey band is ±20 ps.

@@ -460,6 +460,16 @@ PFD set at the start at ff
    low, u2 and d2 high) and the latches' complements high. The loop then locked at ff 75.9 ns after
    the step with agreement 3.5% (commit 8b26c79).
 
+PFD set at the start of the acquisition runs
+   The acquisition bench holds only the PFD latches' outputs for its operating point. At tt, with
+   div_clk starting high, the div flop resolved as if div_clk had just risen, dn rose 24 ps after
+   the start, and the first reference edge reset both, so the default start paired each divider
+   edge with the next reference edge (run acquire-tt at commit 9800940, schematic). The pump is
+   enabled only at 8 ns, so no charge was pumped, and the loop locked. The start with the up latch
+   set holds the div flop as after a reset and paired the edges the other way (run
+   acquire-tt-pfd-up, same commit). The default start is left as it was run at commit 43e758f,
+   and it is described as it behaves in the acquisition document.
+
    The model bench at tt (first run, old pump) measured the up current of the level-10 code
    reaching 95% of its held value 97.9 ns after en rises, against 0.7 ns for the down current. This
    is the fault of R-6 in the design review, which the pump carries.
