@@ -81,8 +81,9 @@ frequency run between 7.2 GHz and the figure in the table counted right.
 Results
 -------
 
-Schematic, wire loads at 1, ``signoff sim -j 1 signoff/pll.toml divider --corner tt`` and
-``--corner ss`` at commit 9cfa599 (two rounds at the top frequency).
+Schematic, wire loads at 1, ``signoff sim -j 1 signoff/pll.toml divider --corner tt``, ``--corner
+ss`` and ``--corner ff`` (two rounds at the top frequency), tt and ss at commit 9cfa599 and ff at
+commit ea3be3d, where the bench and the cells are unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -117,14 +118,27 @@ Schematic, wire loads at 1, ``signoff sim -j 1 signoff/pll.toml divider --corner
      - 0 of 44
      - 22
      - 113.6
+   * - ff, 0 °C
+     - 10.23
+     - 10.5
+     - 0 of 44
+     - 22
+     - 140.0
+   * - ff, 105 °C
+     - 10.32
+     - 10.6
+     - 0 of 44
+     - 22
+     - 135.6
 
 Every pair counted right in both rounds at the top frequency, and rows divider_errors,
-divider_judged, divider_judged_top (at least 22) and divider_pairs are met in all four runs. The
-transient at the top frequency took 51 to 57 CPU-seconds, the 2.0 and 7.0 GHz runs 26 to 30 each and
-the ring's top frequency 3 to 5. At tt the bench took 223.5 CPU-seconds for both temperatures,
-against 238.2 with 5.0 GHz and one round at the top frequency at commit 2215634 (``signoff sim
-signoff/pll.toml divider --corner tt``, both temperatures at once), and at ss 226.7. ff and the
-doubled wire loads were not run with two rounds.
+divider_judged, divider_judged_top (at least 22) and divider_pairs are met in all six runs. The
+transient at the top frequency took 51 to 70 CPU-seconds, the 7.0 GHz run 26 to 30, the 2.0 GHz run
+26 to 30 at tt and ss and 39 to 43 at ff, where its step is 5 ps, and the ring's top frequency 3 to
+5. At tt the bench took 223.5 CPU-seconds for both temperatures, against 238.2 with 5.0 GHz and one
+round at the top frequency at commit 2215634 (``signoff sim signoff/pll.toml divider --corner tt``,
+both temperatures at once). The three corners took 725.8 CPU-seconds (12.1 CPU-minutes) at
+wire = 1, against 769 for the runs below. The doubled wire loads were not run with two rounds.
 
 The runs below, at commit a2db583, judged one period for each pair at 2.0, 5.0 and 7.0 GHz and at
 the top frequency, 11 of them at the top frequency, against the row's earlier bar of 11. Schematic,
