@@ -15,7 +15,7 @@ from supply import SupplyBench  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 PAIRS = [(3, 1), (3, 2), (4, 0), (4, 1), (4, 2), (5, 0), (5, 1), (5, 2), (6, 0), (6, 1), (6, 2)]
-FIXED_HZ = [2e9, 7e9]
+FIXED_HZ = [2e9, 5e9, 7e9]
 TOP_BAND = 7
 TOP_ROUNDS = 2
 TOP_VCTRL = 0.50

@@ -84,6 +84,9 @@ Results
 Schematic, wire loads at 1, ``signoff sim -j 1 signoff/pll.toml divider --corner tt``, ``--corner
 ss`` and ``--corner ff`` (two rounds at the top frequency), tt and ss at commit 9cfa599 and ff at
 commit ea3be3d, where the bench and the cells are unchanged.
+These runs judged 2.0 and 7.0 GHz and two rounds at the top frequency, 44 periods. The bench now runs
+5.0 GHz as well, the divider's input at level 10, so that it judges 55 periods (row divider_judged);
+the sign-off runs named in the datasheet give its figures.
 
 .. list-table::
    :header-rows: 1

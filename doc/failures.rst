@@ -281,9 +281,11 @@ Run time
    time step is set by the truncation error rather than the step cap (halving the steps a cycle at
    11 GHz saved 5% of the CPU time and moved div_clk by 0.9 ps), so a set of eleven periods costs
    about 27 CPU-seconds at any frequency there, and the 44 periods of row divider_judged came from
-   2.0, 5.0 and 7.0 GHz and the ring's top frequency. The 5.0 GHz run has since given way to a
-   second round at the top frequency, so that two periods of each pair are judged there (row
-   divider_judged_top, 22 periods).
+   2.0, 5.0 and 7.0 GHz and the ring's top frequency. A second round at the top frequency has since
+   been added, so that two periods of each pair are judged there (row divider_judged_top, 22
+   periods), and row divider_judged counts 55. Dropping the 5.0 GHz run to pay for that round was
+   tried and undone, because 5.0 GHz is the divider's input at level 10 and no row may lose what it
+   judges.
 
 Time step at 2 GHz
    With 7 or 10 ps steps at 2 GHz ngspice stopped on a too-small step at ff and 0 °C, at different

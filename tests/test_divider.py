@@ -90,10 +90,10 @@ def test_sequence_repeats_every_pair():
 
 def test_plan_judges_two_rounds_at_the_top_only():
     runs = divider.plan(9.1e9)
-    assert [(label, rounds) for label, _, rounds in runs] == [("2", 1), ("7", 1), ("top", 2)]
-    assert [frequency for _, frequency, _ in runs] == pytest.approx([2e9, 7e9, 9.1e9])
+    assert [(label, rounds) for label, _, rounds in runs] == [("2", 1), ("5", 1), ("7", 1), ("top", 2)]
+    assert [frequency for _, frequency, _ in runs] == pytest.approx([2e9, 5e9, 7e9, 9.1e9])
     periods = {label: len(divider.sequence(rounds)) for label, _, rounds in runs}
-    assert periods["top"] == 22 and sum(periods.values()) == 44
+    assert periods["top"] == 22 and sum(periods.values()) == 55
 
 
 def test_code_sources_hold_the_codes_across_the_turn():
