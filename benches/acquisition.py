@@ -135,7 +135,11 @@ Cw_preset_mid preset_mid 0 {{1f*wire}}
 Cw_preset preset 0 {{1f*wire}}
 Cw_enable_mid enable_mid 0 {{1f*wire}}
 Cw_en_cp en_cp 0 {{1f*wire}}
-x1 vdd 0 ref vdd vdd en_cp preset 0 0 {tie} clk_out div_clk pll_core
+x1 vdd 0 ref vdd vdd en_cp preset 0 0 {tie} clk_out div_clk inwin pll_core
+* inwin into a flop-sized input
+Ninwin_p inwin_q inwin vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Ninwin_n inwin_q inwin 0 0 nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Cw_inwin inwin 0 {{1f*wire}}
 Cload clk_out 0 {{20f*cscale}}
 Cw_clk_out clk_out 0 {{1f*wire}}
 {DRIVER}

@@ -558,7 +558,11 @@ ven en 0 {enable}
 vhold vctrl 0 {vctrl:.6g}
 xbias vdd 0 vdd 0 0 ibias ibias_ota vmid vcal bias
 Nota ibias_ota ibias_ota 0 0 nmos_lvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=5.02e-7 pdej=5.02e-7
-xpfd vdd 0 ref div up upb dn dnb pfd
+xpfd vdd 0 ref div up upb dn dnb inwin pfd
+* inwin into a flop-sized input
+Ninwin_p inwin_q inwin vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Ninwin_n inwin_q inwin 0 0 nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Cw_inwin inwin 0 {{1f*wire}}
 xcp vdd 0 up upb dn dnb ibias {tie[0]} {tie[1]} {tie[2]} en vctrl charge_pump
 {codes}
 Cw_refa refa 0 {{1f*wire}}
@@ -642,7 +646,11 @@ vsource clk_source 0 pulse(0 {vdd:.6g} 0.2n 20p 20p {period / 2 - 20e-12:.6e} {p
 xdrive1 clk_source clk_mid vdrv 0 reference_inverter
 xdrive2 clk_mid clk_div vdrv 0 reference_inverter
 xdivider vdd 0 clk_div {" ".join(tie)} div_clk divider
-xpfd vdd 0 0 div_clk up upb dn dnb pfd
+xpfd vdd 0 0 div_clk up upb dn dnb inwin pfd
+* inwin into a flop-sized input
+Ninwin_p inwin_q inwin vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Ninwin_n inwin_q inwin 0 0 nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Cw_inwin inwin 0 {{1f*wire}}
 Cw_clk_mid clk_mid 0 {{1f*wire}}
 Cw_clk_div clk_div 0 {{1f*wire}}
 Cw_div_clk div_clk 0 {{1f*wire}}
@@ -692,7 +700,11 @@ Cw_ref_mid ref_mid 0 {{1f*wire}}
 Cw_ref ref 0 {{1f*wire}}
 x1 vdd 0 ref vdd vdd {"vdd" if pump_on else "0"} 0 0 0 {tie["b2"]} {tie["b1"]} {tie["b0"]}
 + {tie["i2"]} {tie["i1"]} {tie["i0"]} {tie["p2"]} {tie["p1"]} {tie["p0"]} {tie["s1"]} {tie["s0"]}
-+ clk_out div_clk pll_core
++ clk_out div_clk inwin pll_core
+* inwin into a flop-sized input
+Ninwin_p inwin_q inwin vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Ninwin_n inwin_q inwin 0 0 nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Cw_inwin inwin 0 {{1f*wire}}
 Cload clk_out 0 {{20f*cscale}}
 Cw_clk_out clk_out 0 {{1f*wire}}
 {DRIVER}

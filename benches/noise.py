@@ -515,7 +515,11 @@ vhold vctrl 0 {vctrl:.6g}
 xbias vdd 0 vdd 0 0 ibias_cp ibias_ota vmid vcal bias
 * ibias_ota ends in a diode like the regulator's
 Nota ibias_ota ibias_ota 0 0 nmos_lvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=5.02e-7 pdej=5.02e-7
-xpfd vdd 0 ref div up upb dn dnb pfd
+xpfd vdd 0 ref div up upb dn dnb inwin pfd
+* inwin into a flop-sized input
+Ninwin_p inwin_q inwin vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Ninwin_n inwin_q inwin 0 0 nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Cw_inwin inwin 0 {{1f*wire}}
 xcp vdd 0 up upb dn dnb ibias_cp icp2 icp1 icp0 en vctrl charge_pump
 {WIRES}Cw_ref ref 0 {{1f*wire}}
 Cw_div div 0 {{1f*wire}}

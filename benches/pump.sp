@@ -35,7 +35,7 @@ vhold vctrl 0 {vdd/2+vdelta}
 xbias vdd 0 vdd 0 0 ibias ibias_ota vmid vcal bias
 Nota ibias_ota ibias_ota 0 0 nmos_lvt l=20n nfin=8 asej=8e-15 adej=8e-15 psej=5.02e-7 pdej=5.02e-7
 
-xpfd vdd 0 ref div up upb dn dnb pfd
+xpfd vdd 0 ref div up upb dn dnb inwin pfd
 xcp vdd 0 up upb dn dnb ibias icp2 icp1 icp0 en vctrl charge_pump
 
 Cw_ref ref 0 {1f*wire}
@@ -48,6 +48,15 @@ Cw_dnb dnb 0 {1f*wire}
 Cw_ibias ibias 0 {1f*wire}
 Cw_ibias_ota ibias_ota 0 {1f*wire}
 Cw_vctrl vctrl 0 {1f*wire}
+Cw_inwin inwin 0 {1f*wire}
+
+* inwin into a flop-sized input
+Ninwin_p inwin_q inwin vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Ninwin_n inwin_q inwin 0 0 nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+
+* temperature sensor, read back to prove that each window run took its temperature
+isense 0 sense 1u
+Nsense sense sense 0 0 nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
 
 * Start with both flops cleared. Left alone, the operating point leaves them half set and
 * the first steps can fail.
@@ -126,6 +135,22 @@ alterparam en0=0
 reset
 dc vhold 0.2 0.5 0.15
 wrdata off.txt v(vctrl) i(vhold)
+
+* lock window: div runs 2 ps a cycle slower than a 1 ns ref, so the skew climbs from
+* -26 to +26 ps in 27 cycles. Each temperature overrides the corner's own, so these
+* runs come last.
+alterparam en0=1
+alterparam period=1n
+alterparam start=1n
+alterparam divstart=1n
+alterparam skew=-26p
+alterparam divperiod=1.002n
+foreach temperature 0 105
+  reset
+  option temp = $temperature
+  tran 1p 28n 0 5p
+  wrdata window{$temperature}.txt v(ref) v(div) v(inwin) v(sense)
+end
 
 shell python3 $ROOT/benches/ngspice_cpu.py cpu.txt
 .endc

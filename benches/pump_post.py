@@ -1,4 +1,5 @@
-"""Figures of the pump bench: PFD overlap, pump currents for every code, matching, settling after en, static phase offset."""
+"""Figures of the pump bench: PFD overlap and lock window, pump currents for every code, matching, settling after en,
+static phase offset."""
 
 import os
 from pathlib import Path
@@ -20,6 +21,11 @@ GUARD = 0.1e-9
 SMOOTH = 50e-12
 STEP = 2e-12
 SKEWS = (-5e-12, 0.0, 5e-12)
+WINDOW_TEMPERATURES = (0, 105)
+# inwin is read three quarters of a reference period after each ref edge
+WINDOW_READ = 0.75
+# the lvt sensor diode falls 35 to 37 mV from 0 to 105 C
+SENSOR_DROP = 0.02
 
 
 def column(data, name, path):
@@ -163,6 +169,87 @@ def code_error(currents, ratio=RATIO):
     return float(100 * np.max(np.abs(currents / currents[0] - design) / design))
 
 
+def window_cycles(path):
+    """Skew (div less ref) and inwin of each reference cycle of one window run, and the sensor's level."""
+    data = load_wrdata(path)
+    time = data["time"]
+    ref = column(data, "v(ref)", path)
+    inwin = column(data, "v(inwin)", path)
+    sense = column(data, "v(sense)", path)
+    supply = float(np.max(ref))
+    half = supply / 2
+    ref_edges = crossings(time, ref, half)
+    div_edges = crossings(time, column(data, "v(div)", path), half)
+    if len(ref_edges) < 4 or len(div_edges) < 4:
+        raise MeasureError(f"{path}: too few input edges")
+    period = float(np.median(np.diff(ref_edges)))
+    skews, inside = [], []
+    for edge in ref_edges:
+        moment = edge + WINDOW_READ * period
+        if moment > time[-1]:
+            break
+        skew = div_edges[np.argmin(np.abs(div_edges - edge))] - edge
+        if abs(skew) > period / 4:
+            raise MeasureError(f"{path}: no div edge near the ref edge at {edge:.4g} s")
+        level = float(np.interp(moment, time, inwin))
+        if 0.1 * supply < level < 0.9 * supply:
+            raise MeasureError(f"{path}: inwin is {level:.3f} V at {moment:.4g} s, neither high nor low")
+        skews.append(skew)
+        inside.append(level > half)
+    return np.array(skews), np.array(inside), float(np.median(sense))
+
+
+def window_edges(skews, inside):
+    """Window width with ref early (skew > 0) and with ref late, from cycles of known skew and inwin.
+
+    Each edge lies midway between the widest skew still inside and the narrowest one outside on its
+    side. inwin must be high at the smallest skew and fall exactly once on each side.
+    """
+    skews = np.asarray(skews, dtype=float)
+    inside = np.asarray(inside)
+    if skews.ndim != 1 or skews.shape != inside.shape or len(skews) < 4 or not np.all(np.isfinite(skews)):
+        raise MeasureError("window_edges needs one finite skew and one inwin state for each of four or more cycles")
+    if inside.dtype != bool:
+        raise MeasureError("inwin states must be booleans")
+    centre = int(np.argmin(np.abs(skews)))
+    if not inside[centre]:
+        raise MeasureError(f"inwin is low at the smallest skew, {skews[centre] * 1e12:.1f} ps")
+    widths = []
+    for sign in (1, -1):
+        chosen = sign * skews > 0
+        chosen[centre] = True
+        order = np.argsort(sign * skews[chosen])
+        values, states = (sign * skews[chosen])[order], inside[chosen][order]
+        if states.all():
+            raise MeasureError(f"inwin never falls on the {'ref early' if sign > 0 else 'ref late'} side")
+        last = int(np.argmin(states)) - 1
+        if states[last + 1:].any():
+            raise MeasureError(f"inwin rises again beyond the {'ref early' if sign > 0 else 'ref late'} edge")
+        widths.append(float((values[last] + values[last + 1]) / 2))
+    return widths[0], widths[1]
+
+
+def window_extremes(widths):
+    """Narrowest and widest of the window widths."""
+    values = np.asarray(list(widths), dtype=float)
+    if values.ndim != 1 or len(values) == 0 or not np.all(np.isfinite(values) & (values > 0)):
+        raise MeasureError(f"window widths must be finite and positive, not {values}")
+    return float(np.min(values)), float(np.max(values))
+
+
+def window_runs(folder):
+    """Window widths for both signs at each temperature, failing if the sensor shows no change of temperature."""
+    widths, sensors = {}, {}
+    for temperature in WINDOW_TEMPERATURES:
+        skews, inside, sensors[temperature] = window_cycles(folder / f"window{temperature}.txt")
+        widths[temperature] = window_edges(skews, inside)
+    drop = sensors[WINDOW_TEMPERATURES[0]] - sensors[WINDOW_TEMPERATURES[-1]]
+    if drop < SENSOR_DROP:
+        raise MeasureError(f"the sensor moved {1e3 * drop:.1f} mV between the window runs; "
+                           "they did not take their temperatures")
+    return widths
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     up, down = {}, {}
@@ -201,10 +288,17 @@ def main():
     leakage = load_wrdata(folder / "off.txt")
     if len(column(leakage, "i(vhold)", "off.txt")) != 3:
         raise MeasureError("off.txt: the leakage sweep needs three points")
+    windows = window_runs(folder)
+    narrowest, widest = window_extremes(width for pair in windows.values() for width in pair)
     seconds = cpu_seconds(folder / "cpu.txt")
 
     figure("overlap_min_ps", min(overlaps) * 1e12)
     figure("overlap_max_ps", max(overlaps) * 1e12)
+    for temperature, (ref_early, ref_late) in windows.items():
+        figure(f"window_ref_early_t{temperature}_ps", ref_early * 1e12)
+        figure(f"window_ref_late_t{temperature}_ps", ref_late * 1e12)
+    figure("window_min_ps", narrowest * 1e12)
+    figure("window_max_ps", widest * 1e12)
     figure("up_ua", up[3, "mid"] * 1e6)
     figure("dn_ua", down[3, "mid"] * 1e6)
     figure("mismatch_max_pct", 100 * mismatch)

@@ -1,4 +1,4 @@
-.subckt pfd vdd vss ref div up upb dn dnb
+.subckt pfd vdd vss ref div up upb dn dnb inwin
 
 * ref flop, d tied high
 Nug1p1 u1 u4 vdd vdd pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7 ; 2 fins, logic speed at ss
@@ -100,6 +100,90 @@ Nrgp2 rstb dq vdd vdd pmos_rvt l=20n nfin=3 asej=3e-15 adej=3e-15 psej=2.32e-7 p
 Nrgn1 rstb uq rg_s1 vss nmos_rvt l=20n nfin=3 asej=3e-15 adej=3e-15 psej=2.32e-7 pdej=2.32e-7
 Nrgn2 rg_s1 dq vss vss nmos_rvt l=20n nfin=3 asej=3e-15 adej=3e-15 psej=2.32e-7 pdej=2.32e-7
 
+* window taps
+Nwtup wut up vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7 ; 1-fin taps keep the load on up and dn small
+Nwtun wut up vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwtdp wdt dn vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwtdn wdt dn vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+
+* ref early: dn sampled at the delayed up edge
+Nwac1p wac1 wut vdd vdd pmos_slvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7 ; slvt chain, the reference delay; least spread over the corners
+Nwac1n wac1 wut vss vss nmos_slvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwac2p wac2 wac1 vdd vdd pmos_slvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwac2n wac2 wac1 vss vss nmos_slvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwac3p wac3 wac2 vdd vdd pmos_slvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwac3n wac3 wac2 vss vss nmos_slvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwac4p wac4 wac3 vdd vdd pmos_slvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwac4n wac4 wac3 vss vss nmos_slvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwac5p wac5 wac4 vdd vdd pmos_slvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7 ; 2-fin tail trims this side to match the dn-side window
+Nwac5n wac5 wac4 vss vss nmos_slvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7
+Nwac6p wac6 wac5 vdd vdd pmos_slvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7
+Nwac6n wac6 wac5 vss vss nmos_slvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7
+Nwac7p wack wac6 vdd vdd pmos_slvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7
+Nwac7n wack wac6 vss vss nmos_slvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7
+Nwadp wadd wdt vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7 ; data takes the same tap and one stage
+Nwadn wadd wdt vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwat1n wadd wac6 wam vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwat1p wadd wack wam vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7 ; master passes while the delayed up is low
+Nwai1p wamb wam vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwai1n wamb wam vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwai2p wamf wamb vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7 ; master keeper through the clocked gate
+Nwai2n wamf wamb vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwat2n wamf wack wam vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwat2p wamf wac6 wam vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwai5p wami wamb vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7 ; isolates the master from the slave's charge
+Nwai5n wami wamb vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwat3n wami wack was vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwat3p wami wac6 was vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwai3p waqn was vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7 ; slave holds the result for the cycle
+Nwai3n waqn was vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwai4p wasf waqn vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwai4n wasf waqn vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwat4n wasf wac6 was vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwat4p wasf wack was vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+
+* ref late: up sampled at the delayed dn edge
+Nwbc1p wbc1 wdt vdd vdd pmos_slvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7 ; same first stage as the up side, so the taps load alike
+Nwbc1n wbc1 wdt vss vss nmos_slvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwbc2p wbc2 wbc1 vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7 ; three lvt stages lengthen this side to centre the window on the pfd's own offset
+Nwbc2n wbc2 wbc1 vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwbc3p wbc3 wbc2 vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwbc3n wbc3 wbc2 vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwbc4p wbc4 wbc3 vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwbc4n wbc4 wbc3 vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwbc5p wbc5 wbc4 vdd vdd pmos_slvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwbc5n wbc5 wbc4 vss vss nmos_slvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwbc6p wbc6 wbc5 vdd vdd pmos_slvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwbc6n wbc6 wbc5 vss vss nmos_slvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwbc7p wbck wbc6 vdd vdd pmos_slvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwbc7n wbck wbc6 vss vss nmos_slvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwbdp wbdd wut vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwbdn wbdd wut vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwbt1n wbdd wbc6 wbm vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwbt1p wbdd wbck wbm vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwbi1p wbmb wbm vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwbi1n wbmb wbm vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwbi2p wbmf wbmb vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwbi2n wbmf wbmb vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwbt2n wbmf wbck wbm vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwbt2p wbmf wbc6 wbm vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwbi5p wbmi wbmb vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwbi5n wbmi wbmb vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwbt3n wbmi wbck wbs vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwbt3p wbmi wbc6 wbs vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwbi3p wbqn wbs vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwbi3n wbqn wbs vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwbi4p wbsf wbqn vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwbi4n wbsf wbqn vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwbt4n wbsf wbc6 wbs vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwbt4p wbsf wbck wbs vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+
+* inwin high when both samples saw the other edge in time
+Nwop1 wo_s1 waqn vdd vdd pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7 ; 2 fins drive the 1 fF wire and a flop input
+Nwop2 inwin wbqn wo_s1 vdd pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7
+Nwon1 inwin waqn vss vss nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7
+Nwon2 inwin wbqn vss vss nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7
+
 Cw_u1 u1 vss {0.15f*wire}
 Cw_u2 u2 vss {0.15f*wire}
 Cw_u3 u3 vss {0.15f*wire}
@@ -136,4 +220,37 @@ Cw_da da vss {0.15f*wire}
 Cw_dc dc vss {0.15f*wire}
 Cw_rstb rstb vss {0.15f*wire}
 Cw_rg_s1 rg_s1 vss {0.15f*wire}
+Cw_wut wut vss {0.15f*wire}
+Cw_wdt wdt vss {0.15f*wire}
+Cw_wac1 wac1 vss {0.15f*wire}
+Cw_wac2 wac2 vss {0.15f*wire}
+Cw_wac3 wac3 vss {0.15f*wire}
+Cw_wac4 wac4 vss {0.15f*wire}
+Cw_wac5 wac5 vss {0.15f*wire}
+Cw_wac6 wac6 vss {0.15f*wire}
+Cw_wack wack vss {0.15f*wire}
+Cw_wadd wadd vss {0.15f*wire}
+Cw_wam wam vss {0.15f*wire}
+Cw_wamb wamb vss {0.15f*wire}
+Cw_wamf wamf vss {0.15f*wire}
+Cw_wami wami vss {0.15f*wire}
+Cw_was was vss {0.15f*wire}
+Cw_waqn waqn vss {0.15f*wire}
+Cw_wasf wasf vss {0.15f*wire}
+Cw_wbc1 wbc1 vss {0.15f*wire}
+Cw_wbc2 wbc2 vss {0.15f*wire}
+Cw_wbc3 wbc3 vss {0.15f*wire}
+Cw_wbc4 wbc4 vss {0.15f*wire}
+Cw_wbc5 wbc5 vss {0.15f*wire}
+Cw_wbc6 wbc6 vss {0.15f*wire}
+Cw_wbck wbck vss {0.15f*wire}
+Cw_wbdd wbdd vss {0.15f*wire}
+Cw_wbm wbm vss {0.15f*wire}
+Cw_wbmb wbmb vss {0.15f*wire}
+Cw_wbmf wbmf vss {0.15f*wire}
+Cw_wbmi wbmi vss {0.15f*wire}
+Cw_wbs wbs vss {0.15f*wire}
+Cw_wbqn wbqn vss {0.15f*wire}
+Cw_wbsf wbsf vss {0.15f*wire}
+Cw_wo_s1 wo_s1 vss {0.15f*wire}
 .ends

@@ -15,7 +15,7 @@ PARENTS = [name for name in ("divider", "pll_core") if (CIRCUITS / f"{name}.sp")
 
 PORTS = {
     "bias": "vdd vss en preset cal_side ibias_cp ibias_ota vmid vcal",
-    "pfd": "vdd vss ref div up upb dn dnb",
+    "pfd": "vdd vss ref div up upb dn dnb inwin",
     "charge_pump": "vdd vss up upb dn dnb ibias icp2 icp1 icp0 en vctrl",
     "loop_filter": "vdd vss vctrl preset sel_cal vmid vcal",
     "regulator": "vdd vss en ibias vctrl vreg",

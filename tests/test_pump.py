@@ -78,7 +78,34 @@ def skew_run(path, skew, overlaps=(30e-12, 48e-12, 52e-12), leak=-12.5e-9, curre
                         "i(vhold)": ((up_current or current) * up - current * down) / SUPPLY + leak})
 
 
-def pump_run(folder, currents=None, taus=None, leak=-12.5e-9, leakage=(4.5e-12, -13.1e-12, 2e-12), cpu="42.5"):
+WINDOW_PERIOD = 1e-9
+WINDOW_SKEWS = np.arange(-26e-12, 27e-12, 2e-12)
+# the test pfd's window: ref early to 15 ps and ref late to 11 ps at 0 C, 17 and 13 ps at 105 C
+WINDOWS = {0: (15e-12, 11e-12), 105: (17e-12, 13e-12)}
+
+
+def window_run(path, inside, skews=WINDOW_SKEWS, sense=0.30, undecided=None):
+    """ref at 1 ns and div at the given skews, with inwin set 100 ps after each ref edge to inside(skew)."""
+    refs = 1e-9 + WINDOW_PERIOD * np.arange(len(skews))
+    divs = refs + skews
+    stop = refs[-1] + WINDOW_PERIOD
+    time = event_grid(stop, np.concatenate((refs, divs, refs + 0.1e-9)), 20e-12, 0.5e-12, 30e-12)
+    states = np.array([SUPPLY if inside(skew) else 0.0 for skew in skews])
+    cycle = np.clip(np.searchsorted(refs + 0.1e-9, time) - 1, 0, len(skews) - 1)
+    inwin = np.where(time < refs[0] + 0.1e-9, SUPPLY, states[cycle])
+    if undecided is not None:
+        inwin[cycle == undecided] = SUPPLY / 2
+    write_wrdata(path, {"time": time, "v(ref)": pulses(time, refs, refs + WINDOW_PERIOD / 2, SUPPLY, edge=10e-12),
+                        "v(div)": pulses(time, divs, divs + WINDOW_PERIOD / 2, SUPPLY, edge=10e-12),
+                        "v(inwin)": inwin, "v(sense)": np.full_like(time, sense)})
+
+
+def inside_of(early, late):
+    return lambda skew: -late < skew < early
+
+
+def pump_run(folder, currents=None, taus=None, leak=-12.5e-9, leakage=(4.5e-12, -13.1e-12, 2e-12), cpu="42.5",
+             windows=None):
     up, down = currents or pump_currents()
     taus = taus or {0: (0.2e-9, 0.05e-9), 7: (0.3e-9, 0.1e-9)}
     for run, key in pump_post.HELD.items():
@@ -87,13 +114,15 @@ def pump_run(folder, currents=None, taus=None, leak=-12.5e-9, leakage=(4.5e-12, 
         settle_run(folder / f"settle{code}.txt", up[code, "mid"], down[code, "mid"], *taus[code])
     for step, skew in enumerate(pump_post.SKEWS):
         skew_run(folder / f"skew{step}.txt", skew, leak=leak)
+    for temperature, (early, late) in (windows or WINDOWS).items():
+        window_run(folder / f"window{temperature}.txt", inside_of(early, late), sense=0.32 - 0.00035 * temperature)
     sweep = [0.2, 0.35, 0.5][:len(leakage)]
     write_wrdata(folder / "off.txt", {"v-sweep": sweep, "v(vctrl)": sweep, "i(vhold)": leakage})
     if cpu is not None:
         (folder / "cpu.txt").write_text(cpu + "\n")
 
 
-def expected_pump(currents=None, taus=None, leak=-12.5e-9):
+def expected_pump(currents=None, taus=None, leak=-12.5e-9, windows=None):
     up, down = currents or pump_currents()
     taus = taus or {0: (0.2e-9, 0.05e-9), 7: (0.3e-9, 0.1e-9)}
     icp = [(up[code, "mid"] + down[code, "mid"]) / 2 for code in pump_post.CODES]
@@ -111,6 +140,12 @@ def expected_pump(currents=None, taus=None, leak=-12.5e-9):
                "offset_ps": 1e12 * -leak * 4e-9 / 20e-6, "qnet_fc": 1e15 * charge[0.0],
                "dead_zone_ok": int(charge[5e-12] > 0 and charge[-5e-12] < 0), "leak_pa": 13.1, "cpu_s": 42.5}
     figures |= {f"icp{code}_ua": 1e6 * icp[code] for code in pump_post.CODES}
+    windows = windows or WINDOWS
+    for temperature, (early, late) in windows.items():
+        figures[f"window_ref_early_t{temperature}_ps"] = 1e12 * early
+        figures[f"window_ref_late_t{temperature}_ps"] = 1e12 * late
+    widths = [width for pair in windows.values() for width in pair]
+    figures |= {"window_min_ps": 1e12 * min(widths), "window_max_ps": 1e12 * max(widths)}
     return figures
 
 
@@ -181,6 +216,87 @@ def test_code_error_of_linear_codes_is_large():
 def test_code_error_rejects_bad_currents(currents):
     with pytest.raises(MeasureError):
         pump_post.code_error(currents)
+
+
+# lock window
+
+def window_cycles_of(tmp_path, inside, **options):
+    window_run(tmp_path / "window.txt", inside, **options)
+    return pump_post.window_cycles(tmp_path / "window.txt")
+
+
+def test_window_cycles_read_skew_and_inwin(tmp_path):
+    skews, inside, sense = window_cycles_of(tmp_path, inside_of(15e-12, 11e-12), sense=0.31)
+    assert skews == pytest.approx(WINDOW_SKEWS, abs=0.05e-12)
+    assert list(inside) == [bool(-11e-12 < skew < 15e-12) for skew in WINDOW_SKEWS]
+    assert sense == pytest.approx(0.31)
+
+
+@pytest.mark.parametrize("early, late", [(15e-12, 11e-12), (11e-12, 15e-12), (13e-12, 13e-12), (25e-12, 3e-12)],
+                         ids=["ref early wider", "ref late wider", "equal", "far apart"])
+def test_window_edges_of_a_staircase(tmp_path, early, late):
+    # edges lie on odd picoseconds, midway between the 2 ps steps
+    skews, inside, _ = window_cycles_of(tmp_path, inside_of(early, late))
+    assert pump_post.window_edges(skews, inside) == pytest.approx((early, late), abs=0.05e-12)
+
+
+def test_window_edges_swap_with_the_sign_of_the_skew():
+    skews = np.arange(-20e-12, 21e-12, 2e-12)
+    inside = np.array([-7e-12 < skew < 17e-12 for skew in skews])
+    assert pump_post.window_edges(skews, inside) == pytest.approx((17e-12, 7e-12))
+    assert pump_post.window_edges(-skews, inside) == pytest.approx((7e-12, 17e-12))
+    # the order of the cycles does not matter
+    assert pump_post.window_edges(skews[::-1], inside[::-1]) == pytest.approx((17e-12, 7e-12))
+
+
+@pytest.mark.parametrize("widths, extremes", [((11e-12, 15e-12, 13e-12, 17e-12), (11e-12, 17e-12)),
+                                              ((17e-12, 13e-12, 15e-12, 11e-12), (11e-12, 17e-12))],
+                         ids=["rising", "falling"])
+def test_window_extremes_in_both_orders(widths, extremes):
+    assert pump_post.window_extremes(widths) == pytest.approx(extremes)
+
+
+@pytest.mark.parametrize("windows", [{0: (15e-12, 11e-12), 105: (17e-12, 13e-12)},
+                                     {0: (17e-12, 13e-12), 105: (11e-12, 15e-12)}], ids=["hot wider", "cold wider"])
+def test_window_figures_of_the_bench(tmp_path, monkeypatch, capsys, windows):
+    pump_run(tmp_path, windows=windows)
+    check_pump(run_main(pump_post, tmp_path, monkeypatch, capsys), expected_pump(windows=windows))
+
+
+@pytest.mark.parametrize("skews, inside", [
+    (np.arange(-10e-12, 11e-12, 2e-12), [abs(skew) > 1e-12 for skew in np.arange(-10e-12, 11e-12, 2e-12)]),
+    (np.arange(-10e-12, 11e-12, 2e-12), [True] * 11),
+    (np.arange(-10e-12, 11e-12, 2e-12), [skew < 5e-12 for skew in np.arange(-10e-12, 11e-12, 2e-12)]),
+    (np.arange(-10e-12, 11e-12, 2e-12), [abs(skew) < 5e-12 or abs(skew - 8e-12) < 1e-12
+                                          for skew in np.arange(-10e-12, 11e-12, 2e-12)]),
+    (np.arange(-10e-12, 11e-12, 2e-12), [1] * 11),
+    ([0.0, np.nan, 2e-12, 4e-12], [True, True, False, False]),
+    ([0.0, 2e-12], [True, False]),
+], ids=["low at zero", "never falls", "never falls ref late", "rises again", "not booleans", "nan skew", "too short"])
+def test_window_edges_reject(skews, inside):
+    with pytest.raises(MeasureError):
+        pump_post.window_edges(np.asarray(skews), np.asarray(inside))
+
+
+@pytest.mark.parametrize("widths", [(), (13e-12, np.nan), (13e-12, 0.0)], ids=["none", "nan", "zero"])
+def test_window_extremes_reject(widths):
+    with pytest.raises(MeasureError):
+        pump_post.window_extremes(widths)
+
+
+def test_window_cycles_reject_an_undecided_inwin(tmp_path):
+    with pytest.raises(MeasureError):
+        window_cycles_of(tmp_path, inside_of(15e-12, 11e-12), undecided=5)
+
+
+def test_window_needs_both_temperatures(tmp_path, monkeypatch, capsys):
+    pump_run(tmp_path)
+    window_run(tmp_path / "window105.txt", inside_of(15e-12, 11e-12), sense=0.315)
+    with pytest.raises(MeasureError):
+        run_main(pump_post, tmp_path, monkeypatch, capsys)
+    (tmp_path / "window105.txt").unlink()
+    with pytest.raises((MeasureError, OSError)):
+        run_main(pump_post, tmp_path, monkeypatch, capsys)
 
 
 # whole bench
