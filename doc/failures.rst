@@ -610,3 +610,30 @@ Ring drift and regulator headroom at the crossings
    pass stack is 7 mV short of saturation at vctrl = 0.50 V at ss and 0 °C, and vreg/vctrl
    reaches 1.216 at 0 °C (run crossings-w2 at commit 51f31b3). The causes and the proposed mends
    are in Crossings, Misses. None is applied yet.
+
+Lock window sampler
+-------------------
+
+The first sampler trials ran in a scratch transient outside sign-off, at tt and 25 °C, with the PFD,
+the pump and the bias cell of bench pump and a skew that climbed 2 ps a cycle from -28 to +28 ps.
+That deck was not kept, and its figures were superseded by bench pump.
+
+Hysteresis in a NAND sampling flop
+   The first sampler used the PFD's own six-NAND flop, with dn sampled at the delayed up edge and
+   the reverse. Data that arrived after the clock could still set the flop, and whether it did
+   depended on the state that the flop held from the cycle before. The window ran from -2 to
+   +16 ps, 7 ps off centre though both sides are built alike. The samplers are now master-slave
+   transmission-gate flops. Their master always starts a cycle from the low data level, so their
+   decision does not depend on the previous result.
+
+Slave charge kicking the master
+   In the transmission-gate flop the slave's held node was switched straight onto the master's
+   output, and the charge shared at the clock edge pushed a slow master towards the slave's old
+   state. The window edge on the side that changed from out to in lay about 5 ps further in than
+   on the side that changed from in to out. An inverter between master and slave removed it.
+
+Window off centre
+   With equal delay chains the window ran from -11 to +17 ps at tt, because up rises about 2 ps
+   before dn for in-phase inputs and the sampler added about 1 ps more. The ref-early chain has its
+   last three stages at 2 fins and the ref-late chain three lvt stages, which centres it to within
+   about 2 ps at tt, ss and ff.
