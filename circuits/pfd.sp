@@ -115,14 +115,14 @@ Nwac3p wac3 wac2 vdd vdd pmos_slvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e
 Nwac3n wac3 wac2 vss vss nmos_slvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
 Nwac4p wac4 wac3 vdd vdd pmos_slvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
 Nwac4n wac4 wac3 vss vss nmos_slvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
-Nwac5p wac5 wac4 vdd vdd pmos_slvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7 ; 2-fin tail trims this side to match the dn-side window
+Nwac5p wac5 wac4 vdd vdd pmos_slvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7 ; 2-fin stages see the wire load less, so the window moves less with it
 Nwac5n wac5 wac4 vss vss nmos_slvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7
 Nwac6p wac6 wac5 vdd vdd pmos_slvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7
 Nwac6n wac6 wac5 vss vss nmos_slvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7
 Nwac7p wack wac6 vdd vdd pmos_slvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7
 Nwac7n wack wac6 vss vss nmos_slvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7
-Nwadp wadd wdt vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7 ; data takes the same tap and one stage
-Nwadn wadd wdt vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwae1p wadd wdt vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7 ; data takes the same tap and one stage
+Nwae1n wadd wdt vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
 Nwat1n wadd wac6 wam vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
 Nwat1p wadd wack wam vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7 ; master passes while the delayed up is low
 Nwai1p wamb wam vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
@@ -145,37 +145,41 @@ Nwat4p wasf wack was vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-
 * ref late: up sampled at the delayed dn edge
 Nwbc1p wbc1 wdt vdd vdd pmos_slvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7 ; same first stage as the up side, so the taps load alike
 Nwbc1n wbc1 wdt vss vss nmos_slvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
-Nwbc2p wbc2 wbc1 vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7 ; three lvt stages lengthen this side to centre the window on the pfd's own offset
-Nwbc2n wbc2 wbc1 vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
-Nwbc3p wbc3 wbc2 vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
-Nwbc3n wbc3 wbc2 vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
-Nwbc4p wbc4 wbc3 vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
-Nwbc4n wbc4 wbc3 vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
-Nwbc5p wbc5 wbc4 vdd vdd pmos_slvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
-Nwbc5n wbc5 wbc4 vss vss nmos_slvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
-Nwbc6p wbc6 wbc5 vdd vdd pmos_slvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
-Nwbc6n wbc6 wbc5 vss vss nmos_slvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
-Nwbc7p wbck wbc6 vdd vdd pmos_slvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
-Nwbc7n wbck wbc6 vss vss nmos_slvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
-Nwbdp wbdd wut vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
-Nwbdn wbdd wut vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
-Nwbt1n wbdd wbc6 wbm vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwbc2p wbc2 wbc1 vdd vdd pmos_slvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7 ; two more stages than the up side centre the window on the pfd's own offset
+Nwbc2n wbc2 wbc1 vss vss nmos_slvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7
+Nwbc3p wbc3 wbc2 vdd vdd pmos_slvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7
+Nwbc3n wbc3 wbc2 vss vss nmos_slvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7
+Nwbc4p wbc4 wbc3 vdd vdd pmos_slvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7
+Nwbc4n wbc4 wbc3 vss vss nmos_slvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7
+Nwbc5p wbc5 wbc4 vdd vdd pmos_slvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7
+Nwbc5n wbc5 wbc4 vss vss nmos_slvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7
+Nwbc6p wbc6 wbc5 vdd vdd pmos_slvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7
+Nwbc6n wbc6 wbc5 vss vss nmos_slvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7
+Nwbc7p wbc7 wbc6 vdd vdd pmos_slvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7
+Nwbc7n wbc7 wbc6 vss vss nmos_slvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7
+Nwbc8p wbc8 wbc7 vdd vdd pmos_slvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7
+Nwbc8n wbc8 wbc7 vss vss nmos_slvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7
+Nwbc9p wbck wbc8 vdd vdd pmos_slvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7
+Nwbc9n wbck wbc8 vss vss nmos_slvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7
+Nwbe1p wbdd wut vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwbe1n wbdd wut vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwbt1n wbdd wbc8 wbm vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
 Nwbt1p wbdd wbck wbm vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
 Nwbi1p wbmb wbm vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
 Nwbi1n wbmb wbm vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
 Nwbi2p wbmf wbmb vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
 Nwbi2n wbmf wbmb vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
 Nwbt2n wbmf wbck wbm vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
-Nwbt2p wbmf wbc6 wbm vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwbt2p wbmf wbc8 wbm vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
 Nwbi5p wbmi wbmb vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
 Nwbi5n wbmi wbmb vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
 Nwbt3n wbmi wbck wbs vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
-Nwbt3p wbmi wbc6 wbs vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwbt3p wbmi wbc8 wbs vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
 Nwbi3p wbqn wbs vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
 Nwbi3n wbqn wbs vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
 Nwbi4p wbsf wbqn vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
 Nwbi4n wbsf wbqn vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
-Nwbt4n wbsf wbc6 wbs vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
+Nwbt4n wbsf wbc8 wbs vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
 Nwbt4p wbsf wbck wbs vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
 
 * inwin high when both samples saw the other edge in time
@@ -243,6 +247,8 @@ Cw_wbc3 wbc3 vss {0.15f*wire}
 Cw_wbc4 wbc4 vss {0.15f*wire}
 Cw_wbc5 wbc5 vss {0.15f*wire}
 Cw_wbc6 wbc6 vss {0.15f*wire}
+Cw_wbc7 wbc7 vss {0.15f*wire}
+Cw_wbc8 wbc8 vss {0.15f*wire}
 Cw_wbck wbck vss {0.15f*wire}
 Cw_wbdd wbdd vss {0.15f*wire}
 Cw_wbm wbm vss {0.15f*wire}
