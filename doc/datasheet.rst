@@ -209,10 +209,11 @@ Analog core (pll_core)
        delayed, so inwin is high when the up XOR dn pulse of the last reference cycle was
        narrower than the window, or absent, and low when it was wider. It changes shortly after
        the later rising edge and holds for the rest of the cycle, for two ref_clk flops in the
-       controller. Window 13.2 to 15.1 ps at tt, 14.9 to 16.9 ps at ss and 13.3 ps at ff, over
-       both signs of the error at 0 and 105 °C (bench pump, schematic, ``signoff sim
-       signoff/pll.toml pump`` at each corner, wire loads at 1, commit 96c359a). The bench steps
-       the skew by 2 ps a cycle, so each edge is known to ±1 ps.
+       controller. Window 13.2 to 15.1 ps at tt, 14.9 to 15.1 ps at ss and 13.3 to 15.3 ps at
+       ff, over both signs of the error at 0 and 105 °C, and 17.0 to 19.1 ps at ss with wire
+       loads doubled (bench pump, schematic, ``signoff sim signoff/pll.toml pump`` at each
+       corner, and at ss with ``-D wire=2``, commit 634272b). The bench steps the skew by 2 ps a
+       cycle, so each edge is known to ±1 ps.
 
 Controller (pll_ctrl)
 ~~~~~~~~~~~~~~~~~~~~~

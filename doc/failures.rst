@@ -634,6 +634,18 @@ Slave charge kicking the master
 
 Window off centre
    With equal delay chains the window ran from -11 to +17 ps at tt, because up rises about 2 ps
-   before dn for in-phase inputs and the sampler added about 1 ps more. The ref-early chain has its
-   last three stages at 2 fins and the ref-late chain three lvt stages, which centres it to within
-   about 2 ps at tt, ss and ff.
+   before dn for in-phase inputs and the sampler added about 1 ps more. The ref-early chain was given
+   three 2-fin stages at its end and the ref-late chain three lvt stages, which centred it to within
+   about 2 ps at tt, ss and ff with wire loads at 1 (``signoff sim signoff/pll.toml pump`` at each
+   corner, commit 96c359a).
+
+Window wider with wire loads doubled
+   With every wire load doubled, the ref-late window at ss grew from 16.9 ps to about 25 ps at 0 °C
+   and beyond the 26 ps that the bench steps to at 105 °C, so the bench stopped, while the ref-early
+   side grew by 2 to 3 ps (``signoff sim signoff/pll.toml pump --corner ss -D wire=2`` at commit
+   4bf166e). The window is the delay of a long chain less that of a short data path and the flop's
+   setup, so the chain's extra wire load is not cancelled, and the ref-late chain's 1-fin lvt stages
+   felt it most. That chain is now nine 2-fin slvt stages after a 1-fin first stage, which carry
+   their wire load with twice the current. The window at ss is then 17.0 to 19.1 ps with wire
+   loads doubled and 14.9 to 15.1 ps with them at 1 (the same commands at commit 634272b), so the
+   doubled wire load still costs most of the margin to 20 ps.
