@@ -644,3 +644,42 @@ Search start looked for too soon in the railed cases
    The railed cases waited 2 µs for sel_cal after locked fell, but sel_cal first rises after band
    0's count at vmid, about 4.2 µs into the search, so the check failed although the search had
    started and the level locked again (same run). The check now waits 8 µs.
+
+Lock window sampler
+-------------------
+
+The first sampler trials ran in a scratch transient outside sign-off, at tt and 25 °C, with the PFD,
+the pump and the bias cell of bench pump and a skew that climbed 2 ps a cycle from -28 to +28 ps.
+That deck was not kept, and its figures were superseded by bench pump.
+
+Hysteresis in a NAND sampling flop
+   The first sampler used the PFD's own six-NAND flop, with dn sampled at the delayed up edge and
+   the reverse. Data that arrived after the clock could still set the flop, and whether it did
+   depended on the state that the flop held from the cycle before. The window ran from -2 to
+   +16 ps, 7 ps off centre though both sides are built alike. The samplers are now master-slave
+   transmission-gate flops. Their master always starts a cycle from the low data level, so their
+   decision does not depend on the previous result.
+
+Slave charge kicking the master
+   In the transmission-gate flop the slave's held node was switched straight onto the master's
+   output, and the charge shared at the clock edge pushed a slow master towards the slave's old
+   state. The window edge on the side that changed from out to in lay about 5 ps further in than
+   on the side that changed from in to out. An inverter between master and slave removed it.
+
+Window off centre
+   With equal delay chains the window ran from -11 to +17 ps at tt, because up rises about 2 ps
+   before dn for in-phase inputs and the sampler added about 1 ps more. The ref-early chain was given
+   three 2-fin stages at its end and the ref-late chain three lvt stages, which centred it to within
+   about 2 ps at tt, ss and ff with wire loads at 1 (``signoff sim signoff/pll.toml pump`` at each
+   corner, commit 96c359a).
+
+Window wider with wire loads doubled
+   With every wire load doubled, the ref-late window at ss grew from 16.9 ps to about 25 ps at 0 °C
+   and beyond the 26 ps that the bench steps to at 105 °C, so the bench stopped, while the ref-early
+   side grew by 2 to 3 ps (``signoff sim signoff/pll.toml pump --corner ss -D wire=2`` at commit
+   4bf166e). The window is the delay of a long chain less that of a short data path and the flop's
+   setup, so the chain's extra wire load is not cancelled, and the ref-late chain's 1-fin lvt stages
+   felt it most. That chain is now nine 2-fin slvt stages after a 1-fin first stage, which carry
+   their wire load with twice the current. The window at ss is then 17.0 to 19.1 ps with wire
+   loads doubled and 14.9 to 15.1 ps with them at 1 (the same commands at commit 634272b), so the
+   doubled wire load still costs most of the margin to 20 ps.
