@@ -267,7 +267,7 @@ The Reset column gives each output while rst_n is low.
      - asynchronous
      -
      - from the PFD's window sampler, high when the up XOR dn pulse of the last reference cycle was
-       narrower than its reference delay of about 20 ps; changes once a reference cycle, synchronised
+       narrower than its reference delay (13 to 19 ps over the corners, bench pump); changes once a reference cycle, synchronised
        with two ref_clk flops
    * - band[2:0]
      - out

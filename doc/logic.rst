@@ -40,7 +40,7 @@ Ports
    * - inwin
      - in
      - From the PFD's window sampler, high when the up XOR dn pulse of the last reference cycle was
-       narrower than its reference delay of about 20 ps. It changes once a reference cycle at any
+       narrower than its reference delay, 13 to 19 ps over the corners (bench pump). It changes once a reference cycle at any
        time relative to ref_clk and is synchronised with two ref_clk flops.
    * - band[2:0]
      - out
@@ -282,8 +282,9 @@ and a divider that counts N = 3P + S ring periods and gives a pulse of three. A 
 while div_clk is high is loaded bit by bit as the shortest count, so the bench sees the short
 period that such a change would give. The loop drives inwin from its own PFD error, once a
 reference cycle when the later of the two edges ends the up or dn pulse: high when the error is
-under a window of 20 ps in magnitude. That window stands for the PFD bench's window at the slow
-corner until that bench gives its figure. While the loop is open and the pump off, div_clk comes
+under a window of 14.9 ps in magnitude. That is the narrowest window that bench pump gives at ss
+(14.93 ps at 105 °C with wire loads at 1, schematic, ``signoff sim signoff/pll.toml pump --corner
+ss`` at commit 634272b), since a narrower window makes locked rise later. While the loop is open and the pump off, div_clk comes
 from a simulator clock at the divided rate, so the search runs quickly.
 
 The relock cases run the loop with the slow corner's parameters, from run pll-w2 at commit 6307d77

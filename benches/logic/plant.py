@@ -12,8 +12,9 @@ F_REF_HZ = 250e6
 CAL_STEP_V = 0.05
 PULSE_CYCLES = 3
 IDEAL_PULSE_FS = 600_000
-# the PFD bench's window at the slow corner; to be replaced by that bench's own figure
-WINDOW_S = 20e-12
+# narrowest window of bench pump at ss, 14.93 ps at 105 C with wire loads at 1 (schematic, commit
+# 634272b); the narrower the window, the later locked rises
+WINDOW_S = 14.9e-12
 
 
 def divided_period_fs(f_hz, cycles):
