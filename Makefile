@@ -67,7 +67,7 @@ logic-netlist: requirements
 	SIGNOFF_DIR=build/logic-netlist $(PYTHON) benches/logic/run.py --netlist
 
 # the controller's routed layout in build/flow, as the flow bench makes it; about 30 CPU-minutes
-FLOW_THREADS ?= 4
+FLOW_THREADS ?= 2
 
 flow:
 	bash flow/run.sh build/flow $(FLOW_THREADS)

@@ -15,8 +15,15 @@ export FAST_LIB_FILES    = $(BC_NLDM_LIB_FILES)
 # sign-off one at a time
 export HOLD_SLACK_MARGIN = 10
 
-# floorplan
-export CORE_UTILIZATION  = 35
+# floorplan and placement
+export CORE_UTILIZATION  = 25
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
-export PLACE_DENSITY     = 0.45
+export PLACE_DENSITY     = 0.40
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+export GPL_TIMING_DRIVEN      = 0
+export GPL_ROUTABILITY_DRIVEN = 0
+
+# routing
+export DETAILED_ROUTE_ARGS = -no_pin_access -droute_end_iter 64 -verbose 1

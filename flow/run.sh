@@ -4,26 +4,19 @@
 set -euo pipefail
 
 here=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
-root=$(dirname "$here")
 work=${1:?usage: flow/run.sh WORK_DIR [THREADS]}
 threads=${2:-2}
 : "${FLOW_HOME:?FLOW_HOME must name the stock OpenROAD flow}"
 
-mkdir -p "$work"
-work=$(cd "$work" && pwd)
-sources=$(cd "$root" && sha256sum rtl/pll_ctrl.sv flow/config.mk flow/pll_ctrl.sdc flow/run.sh)
-
-# one caller builds at a time; the others then find the layout made
-exec 9> "$work.lock"
-flock 9
-
-# the stock flow does not remake its results when the SDC or this configuration changes, so a
-# layout made from other sources is thrown away whole
-if [[ -f $work/sources.sha256 && -f $work/results/asap7/pll_ctrl/base/6_final.gds
-      && $(< "$work/sources.sha256") == "$sources" ]]; then
-  echo "flow: $work holds the layout of these sources"
-  exit 0
+# Every build starts from an empty folder, because the stock flow does not remake its results when
+# the SDC or this configuration changes. Only a folder that holds a build of the flow is emptied.
+if [[ -e $work && ! -f $work/.flow_work && ! -d $work/logs/asap7/pll_ctrl && -n $(ls -A "$work") ]]; then
+  echo "flow: $work is not empty and was not made by flow/run.sh" >&2
+  exit 1
 fi
-rm -rf "${work:?}"/*
+rm -rf "$work"
+mkdir -p "$work"
+touch "$work/.flow_work"
+work=$(cd "$work" && pwd)
+
 make -C "$FLOW_HOME" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" NUM_CORES="$threads" finish
-printf '%s\n' "$sources" > "$work/sources.sha256"

@@ -86,3 +86,40 @@ def test_flow_cpu(tmp_path):
     assert flow_bench.flow_cpu_seconds(tmp_path) == pytest.approx(1502.12)
     with pytest.raises(flow_bench.BenchError):
         flow_bench.flow_cpu_seconds(tmp_path / "empty")
+
+
+CROSSING = """crossing gray_count paths = 14 slack_ps = 612.30
+crossing ps_request paths = 1 slack_ps = 3720.05
+crossing ps_ack paths = 1 slack_ps = 3698.41
+crossing ps_code paths = 5 slack_ps = 3655.90
+crossing_unlimited = 0
+"""
+
+
+def test_crossings_known_answer():
+    assert flow_bench.parse_crossings(TIMING + CROSSING) == (612.30, 21)
+    # the worst is taken wherever it lies in the report
+    late = CROSSING.replace("612.30", "4010.00").replace("3698.41", "-41.25")
+    assert flow_bench.parse_crossings(late) == (-41.25, 21)
+
+
+@pytest.mark.parametrize("text", [
+    CROSSING.replace("crossing ps_ack paths = 1 slack_ps = 3698.41\n", ""),
+    CROSSING.replace("ps_code paths = 5 slack_ps = 3655.90", "ps_code paths = 0 slack_ps = none"),
+    CROSSING.replace("slack_ps = 612.30", "slack_ps = INF"),
+    CROSSING + "crossing gray_count paths = 14 slack_ps = 700.0\n",
+    CROSSING.replace("gray_count", "gray"),
+    CROSSING.replace("crossing_unlimited = 0", "crossing_unlimited = 2"),
+    CROSSING.replace("crossing_unlimited = 0\n", ""),
+    "",
+])
+def test_crossings_missing_garbled_or_empty_fails(text):
+    with pytest.raises(flow_bench.BenchError):
+        flow_bench.parse_crossings(text)
+
+
+def test_worst_crossing_either_order():
+    assert flow_bench.worst_crossing({"slow": (612.3, 21), "fast": (805.0, 20)}) == pytest.approx((0.6123, 20))
+    assert flow_bench.worst_crossing({"slow": (805.0, 20), "fast": (612.3, 21)}) == pytest.approx((0.6123, 20))
+    with pytest.raises(flow_bench.BenchError):
+        flow_bench.worst_crossing({"fast": (612.3, 21)})
