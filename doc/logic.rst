@@ -221,8 +221,43 @@ Clock domain crossings
      - both domains
      - asserted at once, released through two flops of each clock
 
-These paths need exceptions in timing. The divider's register and counter are timed on div_clk,
-whose fastest rate in the search is 1.07 GHz (band 7 at 10.7 GHz, divided by 10).
+The divider's register and counter are timed on div_clk, whose fastest rate in the search is
+1.07 GHz (band 7 at 10.7 GHz, divided by 10). Each path from one clock to the other is held to a
+maximum delay from the launching register's clock pin to the first flop of its synchroniser, with
+clock latency ignored (set_max_delay -ignore_clock_latency), so that only the data path counts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Launched by
+     - Captured by
+     - Limit
+   * - Gray count
+     - edge_gray (div_clk rise)
+     - gray_meta (ref_clk)
+     - 934.6 ps
+   * - P/S request
+     - ps_request (ref_clk)
+     - ps_request_sync[0] (div_clk fall)
+     - 4000 ps
+   * - acknowledge
+     - ps_ack (div_clk fall)
+     - ps_ack_sync[0] (ref_clk)
+     - 4000 ps
+   * - staged codes
+     - stage_p, stage_s (ref_clk)
+     - p, s (div_clk fall)
+     - 4000 ps
+
+The Gray word's limit is one div_clk period at its fastest rate, so that no two of its bits are in
+flight at once. The handshakes get one reference period. The limits start from the launching clock
+rather than from named registers, because synthesis merges the top bit of edge_gray with the top
+bit of edge_count. No hold check is made between the clocks. No clock group or clock-to-clock false
+path is declared either, because in OpenSTA a false path overrides a maximum delay whatever the
+false path names. rst_n is not timed to div_clk, since the div_clk reset synchroniser takes it at
+any phase, and inwin is not timed at all. The same limits are in the flow's constraints
+(flow/pll_ctrl.sdc) and in the flow bench's own (benches/flow_signoff.sdc).
 
 Verification
 ------------

@@ -20,10 +20,14 @@ export CORE_UTILIZATION  = 25
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.40
+# padding leaves every cell's pins free of its neighbours, so pin access finds far fewer patterns
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export GPL_TIMING_DRIVEN      = 0
 export GPL_ROUTABILITY_DRIVEN = 0
 
 # routing
+export MAX_ROUTING_LAYER   = M5
+# The detailed router takes the access points that global routing stored instead of searching
+# them again. These arguments replace the stock ones, which are the same without -no_pin_access.
 export DETAILED_ROUTE_ARGS = -no_pin_access -droute_end_iter 64 -verbose 1
