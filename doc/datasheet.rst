@@ -945,11 +945,14 @@ Controller layout
 -----------------
 
 The controller is taken through the stock OpenROAD flow for asap7 by flow/run.sh, from
-rtl/pll_ctrl.sv to a routed and filled layout in build/flow. Synthesis maps onto the slow (SS)
-Liberty, and placement, clock-tree and routing repairs see the slow and fast (FF) Liberty together,
-with hold repaired 10 ps past zero. The core is 35% utilised. The flow's constraints
-(flow/pll_ctrl.sdc) declare the two clocks below, asynchronous to each other, with a 5% derate and
-20 ps of uncertainty. Inputs arrive, and outputs are taken, 20% of a period after their clock edge.
+rtl/pll_ctrl.sv to a routed and filled layout. Every build starts from an empty folder, build/flow
+for ``make flow`` and the bench's own folder for the bench flow, and reads nothing that an earlier
+build made. Synthesis maps onto the slow (SS) Liberty, and placement, clock-tree and routing
+repairs see the slow and fast (FF) Liberty together, with hold repaired 10 ps past zero. The core
+is 25% utilised with padded cells and routed on M2 to M5 (Controller, Layout). The flow's
+constraints (flow/pll_ctrl.sdc) declare the two clocks below with a 5% derate and 20 ps of
+uncertainty. Inputs arrive, and outputs are taken, 20% of a period after their clock edge. Every
+path between the clocks is held to a data-path limit (Controller, Clock domain crossings).
 
 .. list-table::
    :header-rows: 1
@@ -967,18 +970,18 @@ with hold repaired 10 ps past zero. The core is 35% utilised. The flow's constra
      - 280.4 ps
      - the fastest rate of the band search, band 7 at 10.7 GHz divided by 10, high for three ring periods
 
-The bench flow runs flow/run.sh, which keeps a layout only while rtl/pll_ctrl.sv and the flow's
-three files are unchanged, and times the routed netlist with OpenROAD's extraction (6_final.spef)
-in OpenSTA, one corner loaded at a time. It takes its clocks and its 5% derate from its own
-constraints (benches/flow_signoff.sdc), not from the flow's, so that a clock that the flow never
-saw is still timed. The setup and hold rows take the worst of the two corners. The route violations
-are the detailed router's count after its last iteration. The bench also runs the logic bench's
-reset test on the routed netlist in Icarus with the platform's cell models. Its figures, the cell
-count, area and the flow's power estimate (default switching activity at the corners it loaded)
-are in the table "Controller layout, bench flow" under Measured performance; they come from the
-routed layout, not from the schematic or the model. The layout took 38.7 CPU-minutes to build in
-``.ci/run`` at commit 6307d77, most of it in detailed routing, and the reset test on the routed
-netlist about 6.
+The bench flow builds its own layout with flow/run.sh in its own folder on every run, and times
+the routed netlist with OpenROAD's extraction (6_final.spef) in OpenSTA, one corner loaded at a
+time. It takes its clocks, crossing limits and 5% derate from its own constraints
+(benches/flow_signoff.sdc), not from the flow's, so that a clock or crossing that the flow never
+saw is still timed. The setup, hold and crossing rows take the worst of the two corners. The bench
+fails when a crossing limit constrains no path, or when a path between the clocks is timed at the
+clocks' phase. The route violations are the detailed router's count after its last iteration. The
+bench also runs the logic bench's reset test on the routed netlist in Icarus with the platform's
+cell models. Its figures, the cell count, area and the flow's power estimate (default switching
+activity at the corners it loaded) are in the table "Controller layout, bench flow" under Measured
+performance. They come from the routed layout, not from the schematic or the model. Since the bench
+builds the layout, its CPU time includes the build (Controller, Layout).
 
 .. image:: plots/pll_ctrl_layout.png
    :width: 60%

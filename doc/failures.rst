@@ -610,3 +610,53 @@ Ring drift and regulator headroom at the crossings
    pass stack is 7 mV short of saturation at vctrl = 0.50 V at ss and 0 °C, and vreg/vctrl
    reaches 1.216 at 0 °C (run crossings-w2 at commit 51f31b3). The causes and the proposed mends
    are in Crossings, Misses. None is applied yet.
+
+Controller layout
+-----------------
+
+Layout build far above its CPU line
+   The controller's layout took 39 CPU-minutes at commit 00d1d06 against a line of about 8, and
+   no routing setting tried brings it there. Each build below ran flow/run.sh's make command on 2
+   threads, and each reached zero routing violations where it ran to the end. Two full passes of
+   the detailed router over every net cost about 10 CPU-minutes each, whatever the density,
+   padding or top layer, and the router leaves about 2 400 violations after the first pass, so
+   the second is always run. The cost follows the netlist (about 11 100 cells and 38 000 pins),
+   not the floorplan.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Build
+        - Settings
+        - CPU-minutes
+        - Detailed routing
+        - Result
+      * - commit 2215634 (RTL before inwin)
+        - CORE_UTILIZATION 25, PLACE_DENSITY 0.35, otherwise as at 00d1d06
+        - 32.1 (logs), 32.5 (time)
+        - 24.3, of which pin access 2.2 and the first two passes 9.8 and 9.4
+        - 0 violations, setup +92.6 ps (slow), hold +27.0 ps (fast)
+      * - commit b83cc91
+        - as above with PLACE_DENSITY 0.40, padding 2 and 1 sites, global placement without
+          its timing and routability passes, pin access reused by the router
+        - stopped in the second routing pass
+        - first pass 10.1, 2 435 violations after it
+        - synthesis to global routing took 4.8 CPU-minutes against 6.6
+      * - commit b83cc91 with ABC_AREA 1 and MAX_ROUTING_LAYER M5
+        - as above
+        - 29.4 (logs), 29.7 (time)
+        - 22.0, first two passes 9.3 and 10.3
+        - 0 violations, setup +74.5 ps (slow), hold +29.9 ps (fast). Synthesis gave 11 471
+          cells against 11 130 without ABC_AREA, which was dropped for that reason.
+      * - commit 906bceb, ``signoff sim signoff/pll_ctrl.toml flow --corner tt``
+        - as above without ABC_AREA
+        - 29.9 (logs), bench 36.3 with the routed reset test
+        - 23.3, first two passes 10.0 and 10.7
+        - 0 violations, setup +78.9 ps (slow), hold +29.5 ps (fast), crossings +771.4 ps
+
+   Padding cut pin access from 2.1 CPU-minutes to 14 s, and the router now reuses that pin access
+   instead of repeating it. Turning off the placer's timing and routability passes saved about
+   40 CPU-seconds. The slack figures are from benches/flow_sta.tcl on each build's 6_final.v and
+   6_final.spef with benches/flow_signoff.sdc and the platform's RVT Liberty at SS or FF (routed
+   layout). Bringing the build near 8 CPU-minutes needs a smaller netlist or a router that ends
+   clean after one pass.

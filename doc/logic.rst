@@ -363,3 +363,77 @@ serves both slope products. `make logic-netlist` runs the same cases and the res
 generic netlist, outside CI. At commit fb3267e it gave 0 failed checks in 15 cases and 0 unknown
 output bits in 493.0 CPU-seconds. No netlist from
 the OpenROAD flow has been simulated.
+
+Layout
+------
+
+flow/run.sh builds pll_ctrl with the stock OpenROAD flow for asap7 (``make finish``) into an empty
+folder on 2 threads, with the settings of flow/config.mk below. Synthesis maps onto the slow
+Liberty, and the repairs after placement, clock-tree synthesis and global routing see the slow and
+fast Liberty together.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 48
+
+   * - Setting
+     - Value
+     - Reason
+   * - CORE_UTILIZATION
+     - 25%
+     - room for the router
+   * - PLACE_DENSITY
+     - 0.40
+     - above the padded cells' own density
+   * - CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, CELL_PAD_IN_SITES_DETAIL_PLACEMENT
+     - 2 and 1 sites
+     - pins free of their neighbours, which cut pin access from 2.1 CPU-minutes to 14 s
+   * - GPL_TIMING_DRIVEN, GPL_ROUTABILITY_DRIVEN
+     - 0
+     - saves about 40 CPU-seconds, and the timing repair after placement meets setup without them
+   * - MAX_ROUTING_LAYER
+     - M5
+     - no signal was routed above M5 when M7 was allowed
+   * - DETAILED_ROUTE_ARGS
+     - -no_pin_access -droute_end_iter 64 -verbose 1
+     - the detailed router reuses the access points stored by global routing
+   * - HOLD_SLACK_MARGIN
+     - 10 ps
+     - the flow times both corners in one session, the bench one at a time
+
+In the run below the detailed router took 23.3 of the build's 29.9 CPU-minutes, 10.0 and 10.7 of
+them in its first two passes, each over every net. The build therefore misses its line of about 8
+CPU-minutes (Design failures, Controller layout). The bench's own CPU time includes the build.
+
+Results of ``signoff sim signoff/pll_ctrl.toml flow --corner tt`` at commit 906bceb (routed layout,
+timed at the slow and fast corners with benches/flow_signoff.sdc):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - worst setup slack, 5% derate
+     - 0.0789 ns (slow 0.0789, fast 0.1911)
+   * - worst hold slack, 5% derate
+     - 0.0295 ns (slow 0.0645, fast 0.0295)
+   * - worst crossing slack
+     - 0.7714 ns (slow 0.7714, fast 0.8600), Gray count
+   * - crossing endpoints constrained
+     - 21 (14 Gray bits, 1 request, 1 acknowledge, 5 P and S bits)
+   * - routing violations
+     - 0
+   * - cells, fill excluded
+     - 13 719
+   * - cell area
+     - 1568.1 µm²
+   * - die area
+     - 6268.5 µm²
+   * - power, the flow's estimate
+     - 1.101 mW
+   * - unknown output bits and wrong resets in the routed reset test
+     - 0 and 0, in 6 resets
+   * - CPU time of the build, from the flow's logs
+     - 1792.2 s (29.9 minutes)
+   * - CPU time of the bench, build included
+     - 2178.5 s
