@@ -995,8 +995,10 @@ Planted faults
 Four slips that a designer could make are kept as patches in tests/faults. Each patch says in its
 first lines that it is a deliberate test bug, and the sign-off applies it to a copy of the project
 and reruns the one row named, which must then fail. The figures below are from signoff sim on a
-patched copy at commit 9337d37 (circuit faults) and on the flow bench at commit 5571aa2 (layout
-fault), and from the logic bench on a patched copy at commit 5571aa2.
+patched copy at commit 9337d37 (circuit faults), and from the logic bench on a patched copy at
+commit 5571aa2. For the layout fault, the clean figure is from ``signoff sim signoff/pll_ctrl.toml
+flow --corner tt`` at commit 906bceb, and the faulted one from flow/run.sh and the flow bench's
+timing step on a patched copy of the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -1027,11 +1029,12 @@ fault), and from the logic bench on a patched copy at commit 5571aa2.
      - ref_clk declared in the flow's constraints on the port ref, the analog core's name, so the
        flow builds no reference clock tree and repairs no hold on it
      - flow_hold_slack
-     - +0.028 ns clean, −0.287 ns faulted (setup −0.218 ns as well), routed layout
+     - +0.0295 ns clean, −0.137 ns faulted (setup −0.027 ns as well), routed layout
 
 In ``.ci/run`` at commit 6307d77 the faults check of each run caught the first three (3 of 3
-items passed in pll-w1 and in pll-w2). The layout fault rebuilds the whole layout in its copy,
-about 35 CPU-minutes, so it is marked to run with ``--release`` only, and CI's runs leave it out.
+items passed in pll-w1 and in pll-w2). The layout fault rebuilds the whole layout in its copy
+(1590.9 CPU-seconds by the flow's logs on the patched copy of commit 906bceb), so it is marked to
+run with ``--release`` only, and CI's runs leave it out.
 The release run at the same commit caught all four (Sign-off verdict).
 
 Sign-off verdict
