@@ -519,7 +519,7 @@ the hand-over), and the search makes 16 divisions for the slopes and 33 for each
 levels. Reset release to the closed loop therefore takes about 40 300 reference cycles (161 µs).
 Lock then takes as long as the loop needs to settle into the PFD's window. In the logic bench's case
 startup_every_level locked rose 161.6 µs after reset release (RTL with the behavioural loop at tt,
-run logic at commit 8c860a1).
+run logic at commit 86059bb).
 
 The band counts and the choice of band and code follow the band search model (model.search) bit
 for bit. From the three counts of each band the controller predicts each band's lock vctrl for
@@ -605,18 +605,19 @@ seen within 2000 cycles (8 µs).
      - Value
    * - level_req to locked, levels 16 to 20 and 20 to 16 with stored bands, the slow corner's loop
        (locked_after_switch_ns)
-     - 459.0 ns (16 to 20) and 435.0 ns (20 to 16)
+     - 483.0 ns (16 to 20) and 459.0 ns (20 to 16)
    * - level_req to locked, levels 6 to 10 and 10 to 6, tt
-     - 313 and 353 ns
+     - 329 and 369 ns
    * - locked falling after the ring is railed 0.2% fast and 0.2% slow
      - 2020 and 4016 ns
    * - locked falling after the ring is railed 1.5% fast and 1.5% slow
      - 284 and 552 ns
 
-These figures come from ``signoff sim signoff/pll_ctrl.toml logic --corner tt`` at commit 8c860a1,
+These figures come from ``signoff sim signoff/pll_ctrl.toml logic --corner tt`` at commit 86059bb,
 the RTL around the logic bench's behavioural loop. The slow corner's loop takes its parameters from
 run pll-w2 at commit 6307d77 (ss, 105 °C, schematic block benches), as the document Controller
-(pll_ctrl) lists them. The PFD's window is taken there as 20 ps until the PFD bench gives its figure.
+(pll_ctrl) lists them. The PFD's window is taken there as 14.9 ps, the narrowest that bench pump
+gives at ss (schematic, commit 634272b).
 
 Modes and status outputs
 ~~~~~~~~~~~~~~~~~~~~~~~~

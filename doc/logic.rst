@@ -170,7 +170,7 @@ on the level that level[3:0] names when the arithmetic ends. Each band's predict
 two estimates: the first divides by the secant on its side of vmid, and the second by the slope
 half-way to the first, which is the mean slope over the span when the slope is linear in vctrl.
 In the bench's start-up case locked rose 161.6 µs after reset release, on the behavioural plant at
-tt (commit 8c860a1).
+tt (commit 86059bb).
 
 The pump is enabled at the start of the closing preset, 128 ns before preset falls, so that its
 currents have settled when the loop closes.
@@ -430,7 +430,7 @@ at six points: at power-up, during the start-up wait, in a band count, in the se
 a switch-over's preset and while locked. It samples every output bit in the middle of every
 reference cycle and 0.1 ns after each reset edge, and counts the bits ever seen as X or Z.
 
-Results of ``signoff sim signoff/pll_ctrl.toml logic --corner tt`` at commit 8c860a1 (RTL
+Results of ``signoff sim signoff/pll_ctrl.toml logic --corner tt`` at commit 86059bb (RTL
 simulation with the behavioural loop):
 
 .. list-table::
@@ -445,13 +445,13 @@ simulation with the behavioural loop):
    * - output bits unknown during or after reset
      - 0 of 37
    * - locked_after_switch_ns, slow corner's loop, 16 to 20 and 20 to 16
-     - 459.0 ns (459.0 and 435.0)
+     - 483.0 ns (483.0 and 459.0)
    * - preset after level_req, levels 6 to 10 and back, tt
      - from 44 to 60 ns and from 43 to 59 ns
    * - level 6 to 10 at tt, settled to within 20 ps and locked
-     - 236 ns and 313 ns
+     - 236 ns and 329 ns
    * - level 10 to 6 at tt, settled to within 20 ps and locked
-     - 275 ns and 353 ns
+     - 275 ns and 369 ns
    * - locked falling after the ring is railed +0.2% and −0.2%
      - 2020 ns and 4016 ns
    * - locked falling after the ring is railed +1.5% and −1.5%

@@ -165,18 +165,19 @@ def closed(band=4, icp=5, release=4):
     return lambda k: plant.Controls(band=band, icp=icp, bias_en=1, reg_en=1, cp_en=1, preset=int(k < release))
 
 
-@pytest.mark.parametrize("offset_fs, inside", [(5_000, 1), (19_000, 1), (21_000, 0), (60_000, 0)])
-def test_window_follows_the_pfd_error(offset_fs, inside):
+@pytest.mark.parametrize("share, inside", [(0.25, 1), (0.95, 1), (1.05, 0), (3.0, 0)])
+def test_window_follows_the_pfd_error(share, inside):
+    offset_fs = round(share * plant.WINDOW_S / plant.FS)
     loop = plant.Loop(ideal_offset_fs=offset_fs)
     run(loop, closed(band=3, icp=3), lambda k: (5, 1), 20)
     assert loop.record.pfd_errors[-1][1] == pytest.approx(offset_fs * 1e-15)
     assert loop.inwin == inside
 
 
-@pytest.mark.parametrize("error_s, inside", [(-19e-12, 1), (-21e-12, 0), (19e-12, 1), (21e-12, 0), (0.0, 1)])
-def test_window_is_the_same_for_either_sign(error_s, inside):
+@pytest.mark.parametrize("share, inside", [(-0.95, 1), (-1.05, 0), (0.95, 1), (1.05, 0), (0.0, 1)])
+def test_window_is_the_same_for_either_sign(share, inside):
     loop = plant.Loop()
-    loop._error(0, error_s)
+    loop._error(0, share * plant.WINDOW_S)
     assert loop.inwin == inside
 
 
