@@ -573,7 +573,7 @@ served when the loop is next closed.
 P and S change on a falling edge of div_clk, at the end of the load pulse, and hold through the
 whole count that follows, so the divider loads them at its next boundary, never loads a code that is
 moving and gives no short div_clk period. In the logic bench the preset began 43 to 44 ns after
-level_req rose, between levels 6 and 10 both ways (run logic at commit 8c860a1, RTL with the
+level_req rose, between levels 6 and 10 both ways (run logic at commit 86059bb, RTL with the
 behavioural loop), against 12 ns of switch-over in the relock budget of the architecture (section
 Budgets). The relock row is judged on the model from the divider boundary that applies the new N.
 The model starts the preset at the first reference edge after that boundary, with the pump off for

@@ -361,3 +361,166 @@ columns; figures marked model come from the phase-domain model on the same run's
        enlarged: the lag fell from 132 to 99 ps at wire = 2 and from 102 to 77 ps at wire = 1.
      - Bench divider, rows divider_errors, divider_judged, divider_judged_top and divider_pairs at
        every corner and both temperatures, in both runs of the sign-off.
+
+
+Review of the integer design as built
+-------------------------------------
+
+The integer design as built (a clean clone of commit 00d1d06, both runs SIGNOFF OPEN) was reviewed
+together with the plan of its fractional mode. The first table holds the cases found in the design,
+the second those found in the fractional plan. "To be covered by" names the work that will carry a
+case that no run covers yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - R-14
+     - serious
+     - The lock detector judged each 64-cycle window alone, so a steady frequency error below 1/64
+       was never seen: with the ring held 1.2% and 1.5% fast and vctrl unable to pull it back,
+       locked stayed high for 5 µs while the PFD error grew past 1.6 ns.
+     - The count error is accumulated from the end of the preset, and loss of lock is declared
+       at two edges either way, which clears locked and starts the search for that level.
+     - Bench logic, cases railed_off_0_2pct and railed_off_1_5pct, both signs: locked fell 2020
+       and 4016 ns after the ring was held 0.2% fast and slow, and 284 and 552 ns after 1.5%, and
+       the search started each time (``signoff sim signoff/pll_ctrl.toml logic --corner tt`` at
+       commit 86059bb, RTL with the behavioural loop).
+   * - R-15
+     - serious
+     - locked needed four good 64-cycle windows, so it rose at least 1.08 µs after a level
+       change, against the 600 ns in which the phase had settled.
+     - locked rises after 16 consecutive reference cycles with the PFD's window sampler high and
+       the accumulated count error within one edge.
+     - Row relock_locked (at most 600 ns): 483 ns for 16 to 20 and 459 ns for 20 to 16 with stored
+       bands, the loop carrying the slow corner's parameters and the PFD window at 14.9 ps (same
+       run). Levels 6 to 10 and back at tt lock 329 and 369 ns after the request.
+   * - R-16
+     - moderate
+     - The supply-jitter figure left out the output buffer's delay change and took the ring's
+       df/f at one lock point, near a sign change.
+     - The model bench measures both itself, at the 2.5 and 5.0 GHz lock points and at vmid +
+       100 mV, and takes each at its worst; it fails when either is missing.
+     - Row supply_jitter: 7.19 ps at ss (3.24 ps through the loop, 3.95 ps in the buffer) and
+       6.21 ps at tt (model, ``signoff sim -j 1 signoff/pll.toml model`` at commit 3c3caf8).
+       Tests in tests/test_model_bench.py refuse parameters without either term.
+   * - R-17
+     - moderate
+     - Only set_clock_groups related ref_clk and div_clk, so the Gray-coded count, the P and S bus
+       and the handshakes were not timed at all.
+     - Each crossing has a maximum delay counted from its launching clock: 934.6 ps on the Gray
+       bits, 4000 ps on each handshake and on P and S. The clock groups are gone.
+     - Row flow_crossing_slack: 0.771 ns on 21 constrained endpoints (routed layout,
+       ``signoff sim signoff/pll_ctrl.toml flow --corner tt`` at commit 906bceb). The bench fails
+       when a crossing constrains no path.
+   * - R-18
+     - serious
+     - The mismatch bench drew one offset for every instance whatever its width, so building a
+       leg from unit instances would lower its figure with no change in the real matching.
+     - One draw a device, parallel instances sharing it; pump legs at lower gm/ID and an overlap
+       nearer its floor.
+     - To be covered by the regulator and pump margin work: the mismatch bench with one draw a
+       device, row static_phase_error_mismatch.
+   * - R-19
+     - serious
+     - A fast supply step moves clk_out 13.4 ps at ss (13.9 ps with doubled wire loads), through
+       the 1 pF Miller capacitor on vreg; rejection at vctrl = 0.20 V is 39.7 dB.
+     - Compensation off vreg, a capacitor from the pass gate to vdd and the zero re-tuned, judged
+       together; the temperature slope moved out of the input pair.
+     - To be covered by the regulator and pump margin work: rows supply_fast_step and
+       regulator_rejection, each attempt recorded. Both stand on the pending list.
+   * - R-20
+     - rule
+     - flow/run.sh kept the routed layout between runs and benches, so one run timed the layout
+       that the other had built.
+     - The flow bench builds its own layout in its own folder every run and reads nothing made
+       before.
+     - Bench flow in signoff/pll_ctrl.toml, run once in CI. The build's CPU time stays above
+       its line (Design failures, Controller layout).
+   * - R-21
+     - budget
+     - CI took 46 minutes and 260 to 304 CPU-minutes, against 30 minutes and 200.
+     - The controller's rows run once, in pll_ctrl; the remaining lines to be cut by the regulator
+       and pump margin work.
+     - CPU table printed by CI, each run against its line and all of CI against 200 CPU-minutes.
+   * - R-22
+     - moderate
+     - The two open rows were labelled unmet after three attempts that the records did not carry.
+     - Each attempt is recorded with its change, its figure and its run; until three are, a row
+       stands as open.
+     - To be covered by the regulator and pump margin work: doc/failures.rst and signoff/pending.
+   * - R-23
+     - moderate
+     - Row divider_judged_top had been lowered from 22 to 11 periods when the bench went to one
+       judged period a pair.
+     - Two rounds of the eleven pairs at the ring's top frequency, the second in reverse order.
+       The 2.0, 5.0 and 7.0 GHz runs stay, so row divider_judged counts 55.
+     - Rows divider_judged_top (at least 22) and divider_judged (at least 55): 22 and 55 periods,
+       0 wrong, at tt at 0 and 105 °C (schematic, ``signoff sim -j 1 signoff/pll.toml divider
+       --corner tt`` at commit 05efa08).
+   * - R-24
+     - minor
+     - Stale sentences, machine paths in three files, a sentence naming reviewers as people,
+       citations of the plan without a section, a two-sided worst picked one way only, and the PFD's
+       start with one latch set never run.
+     - Corrected; the results table takes a two-sided row's worst as the value nearest or furthest
+       past either limit.
+     - Read again in doc/ and the README; tests/test_results.py picks the worst of a two-sided row
+       in both orders. make acquire-tt with the PFD's up latch set locked in 242 ns with a static
+       phase error of 2.96 ps (schematic, commit 9800940, Acquisition).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - R-25
+     - serious
+     - A cycle whose add leaves residue r ends r·T early, but the plan delayed ref_clk by +r·T and
+       set the code on the same edge as P and S. At F = 256 that gives 229 ps rms of PFD error; at
+       F = ½ the two slips cancel.
+     - Delay (1 − r)·T, with one more div_clk register on the code than on P and S.
+     - To be covered by the fractional mode: logic and model cases at F = 256 and a third
+       fraction, and bench loop_frac on transistors.
+   * - R-26
+     - serious
+     - The loop tracks the residue at low fractions, so the LMS update on early goes the wrong way
+       and G drifts; at mid fractions the BBPD reads the pump's offset.
+     - Correlate against the residue filtered by a replica of 1 − H, and trim the BBPD's threshold
+       with an integrator of its sign.
+     - To be covered by the fractional mode: logic cases at F = 256, 65280 and a third fraction with
+       an offset; rows frac_jitter_2g5 and frac_jitter_5g0.
+   * - R-27
+     - serious
+     - G had no first value, and a G fixed at tt is 26% low at ff and 43% high at ss.
+     - G measured at start-up in a fractional pass, seeded by the ratio of N + F/65536, readable
+       and writable through the cfg port.
+     - To be covered by the fractional mode: a logic case from start-up into a fractional level,
+       row frac_relock.
+   * - R-28
+     - serious
+     - A BBPD bit has no size and its sign is constant in lock, so it cannot qualify locked; up and
+       dn are each wider than a 20 ps window.
+     - A window sampler in the PFD on up XOR dn against a delay chain, held from one reference
+       cycle to the next (port inwin); 16 cycles in the window.
+     - Rows pfd_window_low and pfd_window_high (10 to 20 ps): 13.2 to 15.3 ps at tt, ss and ff and
+       at 0 and 105 °C for both signs with wire loads at 1, and 17.0 to 19.1 ps at ss with them
+       doubled (schematic, ``signoff sim signoff/pll.toml pump`` at commit 634272b). Row
+       relock_locked as for R-15.
+   * - R-29
+     - budget
+     - The plan's per-bench lines lay below the measured CPU, the layout took 39 CPU-minutes
+       against "near 10", and each run building its own layout brought CI to about 370.
+     - The controller's rows in their own configuration, run once with one layout; the flow's
+       routing settings; a line per bench from measurement.
+     - CPU table printed by CI. The layout build stays near 30 CPU-minutes (Design failures,
+       Controller layout).
