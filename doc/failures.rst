@@ -733,3 +733,16 @@ Layout build far above its CPU line
    6_final.spef with benches/flow_signoff.sdc and the platform's RVT Liberty at SS or FF (routed
    layout). Bringing the build near 8 CPU-minutes needs a smaller netlist or a router that ends
    clean after one pass.
+
+   Flops without reset were tried next. The stock mapping puts every flop with an asynchronous
+   reset on DFFASRHQNx1, whose set pin takes a tie cell of its own, so 1 284 tie cells stood
+   beside 1 282 such flops. The band counts, slopes, division operands and lock-point terms were
+   taken out of the reset (they are written before they are read), which left 418 set-reset flops
+   and 420 tie cells, with the logic bench still passing every case and the reset test clean
+   (``python3 benches/logic/run.py`` on a working copy of commit 8f241ba with that change, not kept). The detailed router's first
+   pass took 11.3 CPU-minutes and left 2 537 violations, against 11.1 CPU-minutes and 2 370 for
+   the RTL with every reset (``FLOW_THREADS=3 signoff sim signoff/pll_ctrl.toml flow --corner tt``,
+   on that working copy and on commit 8f241ba, 3 threads each; the working copy's build was stopped
+   in the router's third pass). The tie cells do not set
+   the router's cost, so the change was not kept. On 3 threads the whole detailed route of commit
+   8f241ba took 26.4 CPU-minutes, against 23.3 on 2, so the bench stays on 2.
