@@ -354,7 +354,7 @@ Fast supply step
    supply_fast_step is 12.23 ps at ff_hot_low (2.5 GHz point), 10.43 ps at ss_passives_low and 12.70
    ps at ss_cold (mended bench, above), against 10 ps, and 7.22 ps at ff_passives_high. With wire
    loads at 1 it is 12.83, 12.23, 10.39 and 6.83 ps. The row is already open at the locked corners
-   after three recorded attempts (13.5 ps at ss).
+   (13.5 ps at ss).
 
 The stretch row regulator_noise reads 3.69 nV/√Hz at ff_hot_low, 3.80 at ss_passives_low, 3.22 at
 ff_passives_high and 3.38 at ss_cold (mended bench), against the tt line of 3.4. At ss_cold the

@@ -927,14 +927,14 @@ row is worst.
      - at most 10 ps
      - 13.37 ps (ss, 105 °C)
      - 13.93 ps (ss, 105 °C)
-     - open after three recorded attempts. The step reaches the ring through the regulator's 1 pF
+     - open, with fewer than three attempts recorded with their change, figure and run. The step reaches the ring through the regulator's 1 pF
        Miller capacitor, and larger vreg decoupling, a gate-to-vdd capacitor and moving the
        compensation were tried (design failure notes, R-8).
    * - regulator_rejection
      - at least 40 dB
      - 39.7 dB (ss, 105 °C)
      - 39.7 dB (ss, 105 °C)
-     - open after three recorded attempts. The figure is at 1 MHz and vctrl = 0.20 V (40.4 dB at
+     - open, with fewer than three attempts recorded with their change, figure and run. The figure is at 1 MHz and vctrl = 0.20 V (40.4 dB at
        DC, 43 to 48 dB at 0.35 and 0.50 V), where the unequal input pair that carries the
        temperature offset costs loop gain.
    * - static_phase_error_mismatch (stretch)
@@ -1110,8 +1110,8 @@ off.
 
 ``signoff run signoff/pll.toml --release`` was run once, at commit 6307d77 with wire loads at 1, in
 the clean clone of that commit's ``.ci/run``. Its last line was SIGNOFF FAIL, so this release is not
-signed off. At a release nothing may stay open, and the two rows open after three recorded
-attempts failed: supply_fast_step (13.37 ps at ss against 10 ps) and regulator_rejection (39.7 dB
+signed off. At a release nothing may stay open, and the two open rows
+failed: supply_fast_step (13.37 ps at ss against 10 ps) and regulator_rejection (39.7 dB
 at ss against 40 dB). The other 45 of the spec check's 47 items passed, and the faults check caught all four planted
 faults, the layout fault among them (4 of 4 items). CI's runs, which list those two rows as
 pending, end SIGNOFF OPEN.

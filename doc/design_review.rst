@@ -262,7 +262,8 @@ phase-domain model on the same run's block benches.
        vmid + 100 mV and prints the largest time error after the settled shift is removed. Run at
        commit 43cf4dc with the first regulator (schematic): 15.8, 21.2 and 13.8 ps at tt, ss and ff.
        With the present regulator 7.1, 13.5 and 7.5 ps (run pll-w1 at commit e8588a4).
-       Open on the pending list after three recorded attempts (design failure notes).
+       Open on the pending list; the design failure notes do not yet record three attempts with
+       their change, figure and run (R-22).
    * - R-9
      - serious
      - At mid-rail a band of the first ring ran 26 to 36% faster at 105 °C than at 0 °C, because its

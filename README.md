@@ -41,7 +41,7 @@ from the block benches of the same run at the same corner, and its random jitter
 from simulated device noise and sensitivities. The controller's flow rows come from its routed layout, and
 every other figure from the schematic. The table was written by `scripts/results.py` from both
 runs' reports. Rows marked pending are on the list in signoff/pending with their reasons: two rows
-are open after three recorded attempts.
+are open, and their attempts are not yet recorded with the change, figure and run of each.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
