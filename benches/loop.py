@@ -597,7 +597,8 @@ Cw_ibias_ota ibias_ota 0 {{1f*wire}}
             raise BenchError(f"a pump current has the wrong sign: up {up}, down {down}")
 
         body = self.pump_body(3, vctrl, reference=True, divider=True, period=4e-9, pulses=3)
-        self.simulate("pump_overlap", body, ["tran 2p 10n 0 10p", "wrdata pump_overlap.txt v(up) v(dn)"])
+        # a 10 ps step cap stopped ngspice on a too-small step at ff after the window sampler joined the PFD
+        self.simulate("pump_overlap", body, ["tran 2p 10n 0 5p", "wrdata pump_overlap.txt v(up) v(dn)"])
         data = self.waveform("pump_overlap.txt", 10e-9)
         overlaps = measure.overlaps(data["time"], data["v(up)"], data["v(dn)"], self.vdd / 2)
         found |= {"pfd_s": float(np.mean(delays)), "overlap_s": float(np.mean(overlaps))}

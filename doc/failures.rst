@@ -684,6 +684,14 @@ Window wider with wire loads doubled
    loads doubled and 14.9 to 15.1 ps with them at 1 (the same commands at commit 634272b), so the
    doubled wire load still costs most of the margin to 20 ps.
 
+Too-small step in the overlap deck at ff
+   In the clean clone's CI run of commit 42364e1 the model and loop benches' overlap deck at ff
+   with wire loads at 1 stopped 0.425 ns in with "Timestep too small" (run pll-w1), so every model
+   and loop row at ff gave no value there, while the same deck passed at tt and ss and at ff with
+   wire loads doubled. Run by hand on that run's deck, the stop recurs with a 10 ps step cap and
+   goes with a 5 ps cap, with gear integration or with a 1 ps first step and a 4 ps cap. The deck
+   now caps the step at 5 ps.
+
 Controller layout
 -----------------
 
