@@ -39,8 +39,8 @@ corners and temperatures that its row names; the Where column names the run.
 Rows judged on the phase-domain model say so in the Source column; the model takes its parameters
 from the block benches of the same run at the same corner, and its random jitter is an estimate
 from simulated device noise and sensitivities. The controller's flow rows come from its routed layout, and
-every other figure from the schematic. The table was written by `scripts/results.py` from both
-runs' reports. Rows marked pending are on the list in signoff/pending with their reasons: two rows
+every other figure from the schematic. The table was written by `scripts/results.py` from the
+three runs' reports. Rows marked pending are on the list in signoff/pending with their reasons: two rows
 are open, and their attempts are not yet recorded with the change, figure and run of each.
 
 | Row | Limit | Worst | Where | Source | Status |
