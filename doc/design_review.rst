@@ -54,8 +54,10 @@ signoff/pending under that part's key until the part lands.
      - Bench ring prints each band's mid-rail frequency at every corner and both temperature ends,
        with rows range_low, range_high and band_overlap. Bench logic, cases table_shifted_down_1pct
        and table_shifted_up_2pct, every level covered and levels 0 and 10 locked, in run logic at
-       commit 4509329. Row calibration_coverage: no level uncovered at tt and ss for a calibration
-       at either temperature end, level 0 uncovered at ff for a calibration at 105 °C (model, run pll-w1 at commit e8588a4), open on the pending list.
+       commit 4509329. Row calibration_coverage: no level uncovered at any corner for a
+       calibration at either temperature end, at both wire settings (model, runs pll-w1 and pll-w2
+       of the clean-clone CI at commit d812fdb). Level 0 at ff for a calibration at 105 °C was
+       uncovered before the second estimate of the lock point (W-2).
    * - DR-4
      - serious
      - A regulator gain up to 1.5 asks for vreg above what the pass device can give at 0.665 V, so
