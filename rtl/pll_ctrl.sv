@@ -40,27 +40,37 @@ module pll_ctrl (
 
   // search rule, in the fixed point of the band search model
   localparam int LEVELS = 11;
-  localparam int N_CAL = 10;
-  localparam int LN_BITS = 16;
-  localparam logic signed [32:0] STEP_Q = 33'sd12800;
-  localparam logic signed [32:0] HALF_STEP_Q = 33'sd6400;
-  localparam logic signed [32:0] GUESS_LIMIT_Q = 33'sd65536;
+  localparam logic [18:0] STEP_Q = 19'd12800;
+  localparam logic signed [21:0] HALF_STEP_Q = 22'sd6400;
+  localparam logic [19:0] GUESS_LIMIT_Q = 20'd65536;
   localparam logic signed [21:0] SLOPE_LIMIT = 22'sd524287;
-  localparam logic signed [33:0] TARGET_Q = 34'sd5120;
-  localparam logic signed [32:0] ACCEPT_ABOVE_Q = 33'sd25600;
-  localparam logic signed [32:0] ACCEPT_BELOW_Q = -33'sd33280;
+  localparam logic signed [21:0] TARGET_Q = 22'sd5120;
+  localparam logic signed [20:0] ACCEPT_ABOVE_Q = 21'sd25600;
+  localparam logic signed [20:0] ACCEPT_BELOW_Q = -21'sd33280;
+  // one past the farthest accepted offset from the target (5120 + 33280)
+  localparam logic [15:0] FAR_Q = 16'd38401;
 
   localparam int COUNT_BITS = 14;
 
-  // level register fields
-  function automatic logic [15:0] default_entry(input int index);
-    logic [4:0] n;
+  // level register word from its stored fields: N = 10 + index, and P and S from N = 3P + S
+  function automatic logic [15:0] entry_word(input logic [3:0] index, input logic [2:0] band_value,
+                                             input logic [2:0] icp_value);
     logic [2:0] p_value;
     logic [1:0] s_value;
-    n = 5'(10 + index);
-    p_value = 3'(n / 3);
-    s_value = 2'(n % 3);
-    return {n, p_value, s_value, 3'd0, 3'd0};
+    case (index)
+      4'd0: {p_value, s_value} = {3'd3, 2'd1};
+      4'd1: {p_value, s_value} = {3'd3, 2'd2};
+      4'd2: {p_value, s_value} = {3'd4, 2'd0};
+      4'd3: {p_value, s_value} = {3'd4, 2'd1};
+      4'd4: {p_value, s_value} = {3'd4, 2'd2};
+      4'd5: {p_value, s_value} = {3'd5, 2'd0};
+      4'd6: {p_value, s_value} = {3'd5, 2'd1};
+      4'd7: {p_value, s_value} = {3'd5, 2'd2};
+      4'd8: {p_value, s_value} = {3'd6, 2'd0};
+      4'd9: {p_value, s_value} = {3'd6, 2'd1};
+      default: {p_value, s_value} = {3'd6, 2'd2};
+    endcase
+    return {5'd10 + 5'(index), p_value, s_value, band_value, icp_value};
   endfunction
 
   function automatic logic [COUNT_BITS-1:0] gray_to_binary(input logic [COUNT_BITS-1:0] gray);
@@ -107,16 +117,12 @@ module pll_ctrl (
   logic [COUNT_BITS-1:0] gray_sync;
   logic [COUNT_BITS-1:0] count_now;
 
-  always_ff @(posedge ref_clk or negedge ref_rst_n)
-    if (!ref_rst_n) begin
-      gray_meta <= '0;
-      gray_sync <= '0;
-      count_now <= '0;
-    end else begin
-      gray_meta <= edge_gray;
-      gray_sync <= gray_meta;
-      count_now <= gray_to_binary(gray_sync);
-    end
+  // sampled on every reference edge, reset included, so they need no reset of their own
+  always_ff @(posedge ref_clk) begin
+    gray_meta <= edge_gray;
+    gray_sync <= gray_meta;
+    count_now <= gray_to_binary(gray_sync);
+  end
 
   // P and S change on the falling edge of div_clk, which ends the divider's load pulse, so they
   // hold still through a whole count and the next load.
@@ -156,15 +162,13 @@ module pll_ctrl (
   logic [3:0] level_sync;
 
   always_ff @(posedge ref_clk or negedge ref_rst_n)
-    if (!ref_rst_n) begin
-      request_sync <= '0;
-      level_meta <= '0;
-      level_sync <= '0;
-    end else begin
-      request_sync <= {request_sync[1:0], level_req};
-      level_meta <= level;
-      level_sync <= level_meta;
-    end
+    if (!ref_rst_n) request_sync <= '0;
+    else request_sync <= {request_sync[1:0], level_req};
+
+  always_ff @(posedge ref_clk) begin
+    level_meta <= level;
+    level_sync <= level_meta;
+  end
 
   // window sampler, one update per reference cycle at any phase
   logic [1:0] inwin_sync;
@@ -186,22 +190,17 @@ module pll_ctrl (
                        && write_n >= 5'd10 && write_n <= 5'd20
                        && write_n == 5'({2'b0, write_p} * 5'd3 + {3'b0, write_s});
 
-  // division, truncated toward zero
-  logic divide_start;
-  logic signed [35:0] divide_numerator;
-  logic signed [19:0] divide_denominator;
-  logic divide_valid;
-  logic signed [35:0] divide_quotient;
-
-  pll_ctrl_divide divider (
-      .clk(ref_clk),
-      .rst_n(ref_rst_n),
-      .start(divide_start),
-      .numerator(divide_numerator),
-      .denominator(divide_denominator),
-      .valid(divide_valid),
-      .quotient(divide_quotient)
-  );
+  // serial arithmetic: a 20-step shift-and-add multiply, then a 20-step restoring division in the
+  // same register, signs kept apart, so (a x b) / c is truncated toward zero as in the model
+  logic arith_start;
+  logic multiplying;
+  logic dividing;
+  logic arith_done;
+  logic [4:0] steps;
+  logic [18:0] remainder;
+  logic [19:0] quotient;
+  logic negative;
+  logic overflow;
 
   // sequencer
   typedef enum logic [4:0] {
@@ -210,16 +209,16 @@ module pll_ctrl (
     CAL_DIVIDER,
     CAL_SETTLE,
     CAL_COUNT,
-    SLOPE_START,
-    SLOPE_WAIT,
-    TOWARD_START,
-    TOWARD_WAIT,
-    GUESS_WAIT,
-    MEAN_WAIT,
-    OFFSET_WAIT,
-    NEXT_BAND,
-    LOCK_SLOPE_WAIT,
-    LEVEL_DONE,
+    SLOPE,
+    LEVEL_START,
+    TOWARD,
+    GUESS,
+    MEAN,
+    RETOWARD,
+    OFFSET,
+    LOCK_SLOPE,
+    NEXT_LEVEL,
+    SEARCH_END,
     SEARCH_DONE,
     STAGE,
     APPLY,
@@ -232,115 +231,223 @@ module pll_ctrl (
   logic [10:0] timer;
   logic [1:0] point;
   logic [2:0] cal_band;
-
-  logic [7:0][COUNT_BITS-1:0] counts_mid;
-  logic [7:0][COUNT_BITS-1:0] counts_high;
-  logic [7:0][COUNT_BITS-1:0] counts_low;
+  logic band_counted;
   logic [COUNT_BITS-1:0] window_start;
   logic [COUNT_BITS-1:0] window_count;
+  logic [COUNT_BITS-1:0] mid;
 
+  // level registers; N is not stored, since a legal write has N = 3P + S and 10 <= N <= 20
+  logic [10:0][3:0] level_index;
+  logic [10:0][2:0] level_band;
+  logic [10:0][2:0] level_icp;
   logic [10:0][15:0] level_regs;
   logic [10:0] covered;
-
-  logic signed [18:0] slope_high [8];
-  logic signed [18:0] slope_low [8];
-  logic slope_side;
-  logic [3:0] calc_level;
-  logic [3:0] last_level;
-  logic every_level;
-  logic [2:0] calc_band;
-  logic best_valid;
-  logic [2:0] best_band;
-  logic signed [32:0] best_offset;
-  logic signed [21:0] lock_slope;
-  logic signed [18:0] toward;
-
-  logic [3:0] current_level;
-  logic from_request;
   logic [10:0] written;
-  logic [COUNT_BITS-1:0] count_last;
-  logic [COUNT_BITS-1:0] count_step;
+
+  // best band so far for each level, a ring turned once a level so that entry 0 is calc_level's
+  logic [10:0][15:0] best_distance;
+  logic [10:0] best_accepted;
+  logic [10:0][2:0] best_band;
+  logic [10:0][2:0] best_code;
+
+  logic [3:0] calc_level;
+  logic [3:0] current_level;
+  logic every_level;
+  logic from_request;
+
+  // secants of the band in hand; |2(a - b)/(a + b)| < 2, so each is below 2^17 in magnitude
+  logic signed [17:0] slope_high;
+  logic signed [17:0] slope_low;
+  logic [18:0] divisor_hold;
+
+  logic [3:0] count_last;
+  logic [3:0] count_step;
   logic signed [4:0] count_error;
   logic signed [5:0] count_error_next;
   logic slipped;
   logic [4:0] inwin_run;
 
   // arithmetic operands
-  logic [COUNT_BITS-1:0] mid_count;
-  logic [COUNT_BITS-1:0] high_count;
-  logic [COUNT_BITS-1:0] low_count;
-  logic band_counted;
-  logic [15:0] calc_entry;
+  logic level_in_search;
   logic [4:0] level_n;
-  logic signed [19:0] toward_a;
-  logic signed [19:0] toward_b;
-  logic signed [18:0] toward_next;
-  logic signed [18:0] slope_next;
-  logic signed [32:0] offset_next;
-  logic signed [33:0] offset_distance;
-  logic signed [33:0] best_distance;
-  logic signed [32:0] guess;
-  logic signed [16:0] half_guess;
-  logic signed [19:0] band_span;
-  logic signed [21:0] mean_slope;
-  logic signed [21:0] mean_divisor;
-  logic signed [19:0] slope_span;
-  logic signed [16:0] lock_place;
-  logic signed [19:0] product_span;
-  logic signed [16:0] product_place;
-  logic signed [36:0] product;
+  logic toward_step;
+  logic multiply_step;
+  logic [17:0] ln_a;
+  logic [17:0] ln_b;
+  logic signed [18:0] ln_difference;
+  logic [17:0] ln_magnitude;
+  logic [17:0] ln_sum;
+  logic signed [20:0] quotient_signed;
+  logic signed [17:0] guess;
+  logic signed [21:0] place;
+  logic [19:0] place_magnitude;
+  logic signed [18:0] span;
+  logic [17:0] span_magnitude;
+  logic signed [21:0] slope_sum;
+  logic signed [17:0] side;
+  logic signed [21:0] offset_error;
+  logic [21:0] offset_error_magnitude;
+  logic [15:0] offset_distance;
+  logic offset_accepted;
   logic [2:0] code;
-  logic accepted;
+  logic [17:0] multiplicand;
+  logic [18:0] divisor;
+  logic [19:0] product_sum;
+  logic [19:0] shifted;
+  logic [20:0] trial;
   logic [15:0] target_entry;
+  logic [15:0] read_entry;
 
-  assign mid_count = counts_mid[calc_band];
-  assign high_count = counts_high[calc_band];
-  assign low_count = counts_low[calc_band];
-  assign band_counted = mid_count != '0 && high_count != '0 && low_count != '0;
-  assign calc_entry = level_regs[calc_level];
-  assign level_n = calc_entry[15:11];
-  assign toward_a = 20'(level_n) << 10;
-  assign toward_b = 20'(mid_count) * 20'(N_CAL);
-  assign toward_next = 19'(divide_quotient);
-  assign slope_next = toward_next >= 0 ? slope_high[calc_band] : slope_low[calc_band];
-  assign offset_next = 33'(divide_quotient);
-  assign offset_distance = (34'(offset_next) - TARGET_Q) < 0 ? TARGET_Q - 34'(offset_next)
-                                                             : 34'(offset_next) - TARGET_Q;
-  assign best_distance = (34'(best_offset) - TARGET_Q) < 0 ? TARGET_Q - 34'(best_offset)
-                                                           : 34'(best_offset) - TARGET_Q;
-  // second estimate: the slope half-way to the first, bounded as in the band search model
-  assign guess = offset_next > GUESS_LIMIT_Q ? GUESS_LIMIT_Q
-                 : offset_next < -GUESS_LIMIT_Q ? -GUESS_LIMIT_Q : offset_next;
-  assign half_guess = 17'((guess >>> 1) + HALF_STEP_Q);
-  assign band_span = 20'(slope_high[calc_band]) - 20'(slope_low[calc_band]);
-  assign mean_slope = 22'(slope_low[calc_band]) + 22'(divide_quotient);
-  assign mean_divisor = mean_slope > SLOPE_LIMIT ? SLOPE_LIMIT : mean_slope;
+  for (genvar i = 0; i < LEVELS; i++) begin : level_words
+    assign level_regs[i] = entry_word(level_index[i], level_band[i], level_icp[i]);
+  end
 
-  // the slope at the lock point, linear in vctrl through the secants at 25 mV either side of vmid
-  assign slope_span = 20'(slope_high[best_band]) - 20'(slope_low[best_band]);
-  assign lock_place = 17'(best_offset + HALF_STEP_Q);
-
-  // one multiplier for both slope products; a guess is bounded and an accepted offset lies within
-  // 130 mV of vmid, so either place term fits 17 bits
-  assign product_span = state == GUESS_WAIT ? band_span : slope_span;
-  assign product_place = state == GUESS_WAIT ? half_guess : lock_place;
-  assign product = product_span * product_place;
-  assign accepted = best_valid && best_offset >= ACCEPT_BELOW_Q && best_offset <= ACCEPT_ABOVE_Q;
-  assign target_entry = level_regs[current_level];
-
-  // count error, div_clk edges read less reference cycles
-  assign count_step = count_now - count_last;
-  assign count_error_next = 6'(count_error) - 6'sd1
-                            + (count_step > COUNT_BITS'(7) ? 6'sd7 : 6'(signed'({1'b0, count_step[2:0]})));
-  assign slipped = count_error_next >= 6'sd2 || count_error_next <= -6'sd2;
-
-  // pump code thresholds, the geometric midpoints between codes of 1.2; a slope of 0 or less takes code 7
-  assign code = 3'(lock_slope < 22'sd21537) + 3'(lock_slope < 22'sd17948)
-                + 3'(lock_slope < 22'sd14956) + 3'(lock_slope < 22'sd12464)
-                + 3'(lock_slope < 22'sd10386) + 3'(lock_slope < 22'sd8655)
-                + 3'(lock_slope < 22'sd7213);
+  assign target_entry = entry_word(level_index[current_level], level_band[current_level],
+                                   level_icp[current_level]);
+  assign read_entry = entry_word(level_index[cfg_addr], level_band[cfg_addr], level_icp[cfg_addr]);
 
   assign window_count = count_now - window_start;
+  assign level_in_search = every_level || calc_level == current_level;
+  assign level_n = 5'd10 + 5'(level_index[calc_level]);
+
+  // ln(a/b) as 2(a - b)/(a + b): the high count against mid, mid against the low count, or the
+  // level's N x 1024 against 10 x mid; the count just taken is held in window_start meanwhile
+  assign toward_step = state == TOWARD || state == RETOWARD;
+  assign ln_a = toward_step ? 18'(level_n) << 10 : point == 2'd1 ? 18'(window_start) : 18'(mid);
+  assign ln_b = toward_step ? 18'(mid) * 18'd10 : point == 2'd1 ? 18'(mid) : 18'(window_start);
+  assign ln_difference = $signed({1'b0, ln_a}) - $signed({1'b0, ln_b});
+  assign ln_magnitude = ln_difference < 0 ? 18'(-ln_difference) : 18'(ln_difference);
+  assign ln_sum = ln_a + ln_b;
+
+  assign quotient_signed = negative ? -$signed({1'b0, quotient}) : $signed({1'b0, quotient});
+
+  // first estimate bounded as in the band search model, then the place half-way to it, or the
+  // place of the predicted lock point
+  assign guess = overflow || quotient > GUESS_LIMIT_Q ? (negative ? -18'sd65536 : 18'sd65536)
+                 : 18'(quotient_signed);
+  assign place = (state == MEAN ? 22'(guess >>> 1) : 22'(quotient_signed)) + HALF_STEP_Q;
+  assign place_magnitude = place < 0 ? 20'(-place) : 20'(place);
+  assign span = 19'(slope_high) - 19'(slope_low);
+  assign span_magnitude = span < 0 ? 18'(-span) : 18'(span);
+  assign slope_sum = 22'(slope_low) + 22'(quotient_signed);
+  assign side = quotient_signed >= 0 ? slope_high : slope_low;
+
+  // The distance from the target saturates at FAR_Q. Every offset within the acceptance lies
+  // within 38400 of the target, so the nearest band is found exactly whenever any accepted band
+  // could be nearest, and ties still go to the first band counted. When every band is farther,
+  // the kept band is not accepted, and the level is left uncovered as the model leaves it.
+  assign offset_error = 22'(quotient_signed) - TARGET_Q;
+  assign offset_error_magnitude = offset_error < 0 ? 22'(-offset_error) : 22'(offset_error);
+  assign offset_distance = overflow || offset_error_magnitude >= 22'(FAR_Q) ? FAR_Q
+                           : 16'(offset_error_magnitude);
+  assign offset_accepted = !overflow && quotient_signed >= ACCEPT_BELOW_Q && quotient_signed <= ACCEPT_ABOVE_Q;
+
+  // pump code thresholds, the geometric midpoints between codes of 1.2; a slope of 0 or less takes code 7
+  assign code = 3'(slope_sum < 22'sd21537) + 3'(slope_sum < 22'sd17948)
+                + 3'(slope_sum < 22'sd14956) + 3'(slope_sum < 22'sd12464)
+                + 3'(slope_sum < 22'sd10386) + 3'(slope_sum < 22'sd8655)
+                + 3'(slope_sum < 22'sd7213);
+
+  // operands, held still by the sequencer for the whole operation
+  assign multiply_step = state == GUESS || state == MEAN || state == OFFSET || state == LOCK_SLOPE;
+  assign multiplicand = state == GUESS || state == OFFSET ? 18'(STEP_Q) : span_magnitude;
+  assign divisor = state == GUESS || state == OFFSET ? divisor_hold
+                   : state == MEAN || state == LOCK_SLOPE ? STEP_Q : 19'(ln_sum);
+
+  assign product_sum = 20'(remainder) + (quotient[0] ? 20'(multiplicand) : 20'd0);
+  assign shifted = {remainder, quotient[19]};
+  assign trial = {1'b0, shifted} - {2'b0, divisor};
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n)
+    if (!ref_rst_n) begin
+      multiplying <= 1'b0;
+      dividing <= 1'b0;
+      arith_done <= 1'b0;
+      steps <= '0;
+    end else begin
+      arith_done <= 1'b0;
+      steps <= steps - 1'b1;
+      if (arith_start) begin
+        multiplying <= multiply_step;
+        dividing <= !multiply_step;
+        steps <= 5'd19;
+      end else if (steps == '0) begin
+        if (multiplying) begin
+          multiplying <= 1'b0;
+          dividing <= 1'b1;
+          steps <= 5'd19;
+        end else if (dividing) begin
+          dividing <= 1'b0;
+          arith_done <= 1'b1;
+        end
+      end
+    end
+
+  // Every operand fits: a product is below 2^35 and a divisor below 2^19. A quotient of 2^20 or
+  // more is flagged as overflow, which only the first estimate and the offset can reach.
+  always_ff @(posedge ref_clk)
+    if (arith_start) begin
+      case (state)
+        GUESS, OFFSET: remainder <= '0;
+        MEAN, LOCK_SLOPE: begin
+          remainder <= '0;
+          quotient <= place_magnitude;
+          negative <= (span < 0) != (place < 0);
+        end
+        default: begin
+          {remainder, quotient} <= 39'(ln_magnitude) << 17;
+          negative <= ln_difference < 0;
+        end
+      endcase
+    end else if (multiplying) begin
+      {remainder, quotient} <= {product_sum, quotient[19:1]};
+    end else if (dividing) begin
+      if (steps == 5'd19) overflow <= remainder >= divisor;
+      if (!trial[20]) {remainder, quotient} <= {trial[18:0], quotient[18:0], 1'b1};
+      else {remainder, quotient} <= {shifted[18:0], quotient[18:0], 1'b0};
+    end
+
+  // count error, div_clk edges read less reference cycles. div_clk gives at most five edges a
+  // reference cycle (1.07 GHz), so the read step is taken from the low four bits.
+  assign count_step = count_now[3:0] - count_last;
+  assign count_error_next = 6'(count_error) - 6'sd1
+                            + (count_step > 4'd7 ? 6'sd7 : 6'(signed'({1'b0, count_step[2:0]})));
+  assign slipped = count_error_next >= 6'sd2 || count_error_next <= -6'sd2;
+
+  // search storage, always written before it is read
+  always_ff @(posedge ref_clk) begin
+    count_last <= count_now[3:0];
+
+    if (state == CAL_SETTLE && timer == 11'(SETTLE - 1)) window_start <= count_now;
+    if (state == CAL_COUNT && timer == 11'(CAL_WINDOW - 1)) begin
+      if (point == 2'd0) mid <= window_count;
+      else window_start <= window_count;
+    end
+
+    if (state == SLOPE && arith_done) begin
+      if (point == 2'd1) slope_high <= 18'(quotient_signed);
+      else slope_low <= 18'(quotient_signed);
+    end
+    if (state == TOWARD && arith_done) divisor_hold <= 19'(side);
+    if (state == MEAN && arith_done) divisor_hold <= slope_sum > SLOPE_LIMIT ? 19'(SLOPE_LIMIT) : 19'(slope_sum);
+
+    if (state == LEVEL_START && cal_band == '0) begin
+      best_distance[0] <= '1;
+      best_accepted[0] <= 1'b0;
+    end
+    if (state == OFFSET && arith_done && offset_distance < best_distance[0]) begin
+      best_distance[0] <= offset_distance;
+      best_accepted[0] <= offset_accepted;
+      best_band[0] <= cal_band;
+    end
+    if (state == LOCK_SLOPE && arith_done) best_code[0] <= code;
+    if (state == NEXT_LEVEL) begin
+      best_distance <= {best_distance[0], best_distance[10:1]};
+      best_accepted <= {best_accepted[0], best_accepted[10:1]};
+      best_band <= {best_band[0], best_band[10:1]};
+      best_code <= {best_code[0], best_code[10:1]};
+    end
+  end
 
   always_ff @(posedge ref_clk or negedge ref_rst_n)
     if (!ref_rst_n) begin
@@ -348,35 +455,21 @@ module pll_ctrl (
       timer <= '0;
       point <= '0;
       cal_band <= '0;
-      counts_mid <= '0;
-      counts_high <= '0;
-      counts_low <= '0;
-      window_start <= '0;
-      for (int i = 0; i < LEVELS; i++) level_regs[i] <= default_entry(i);
-      covered <= '0;
-      for (int i = 0; i < 8; i++) begin
-        slope_high[i] <= '0;
-        slope_low[i] <= '0;
+      band_counted <= 1'b0;
+      for (int i = 0; i < LEVELS; i++) begin
+        level_index[i] <= 4'(i);
+        level_band[i] <= '0;
+        level_icp[i] <= '0;
       end
-      slope_side <= 1'b0;
-      calc_level <= '0;
-      last_level <= '0;
-      every_level <= 1'b1;
-      calc_band <= '0;
-      best_valid <= 1'b0;
-      best_band <= '0;
-      best_offset <= '0;
-      lock_slope <= '0;
-      toward <= '0;
-      current_level <= '0;
-      from_request <= 1'b0;
+      covered <= '0;
       written <= '0;
-      count_last <= '0;
+      calc_level <= '0;
+      current_level <= '0;
+      every_level <= 1'b1;
+      from_request <= 1'b0;
       count_error <= '0;
       inwin_run <= '0;
-      divide_start <= 1'b0;
-      divide_numerator <= '0;
-      divide_denominator <= '0;
+      arith_start <= 1'b0;
       stage_p <= 3'd3;
       stage_s <= 2'd1;
       ps_request <= 1'b0;
@@ -392,9 +485,8 @@ module pll_ctrl (
       cal_error <= 1'b0;
       ready <= 1'b0;
     end else begin
-      divide_start <= 1'b0;
+      arith_start <= 1'b0;
       timer <= timer + 1'b1;
-      count_last <= count_now;
 
       case (state)
         // start-up
@@ -409,8 +501,6 @@ module pll_ctrl (
 
         REGULATOR:
           if (timer == 11'(VREG_WAIT - 1)) begin
-            calc_level <= 4'd0;
-            last_level <= 4'(LEVELS - 1);
             every_level <= 1'b1;
             stage_p <= 3'd3;
             stage_s <= 2'd1;
@@ -419,11 +509,12 @@ module pll_ctrl (
             state <= CAL_DIVIDER;
           end
 
-        // band counts: every band at vmid, vcal above and vcal below
+        // each band in turn: counts at vmid, vcal above and vcal below, then every level
         CAL_DIVIDER:
           if (ps_done || timer == 11'(ACK_TIMEOUT)) begin
             cal_band <= '0;
             point <= '0;
+            calc_level <= '0;
             band <= '0;
             preset <= 1'b1;
             sel_cal <= 1'b0;
@@ -434,154 +525,133 @@ module pll_ctrl (
 
         CAL_SETTLE:
           if (timer == 11'(SETTLE - 1)) begin
-            window_start <= count_now;
             timer <= '0;
             state <= CAL_COUNT;
           end
 
         CAL_COUNT:
           if (timer == 11'(CAL_WINDOW - 1)) begin
-            case (point)
-              2'd0: counts_mid[cal_band] <= window_count;
-              2'd1: counts_high[cal_band] <= window_count;
-              default: counts_low[cal_band] <= window_count;
-            endcase
             timer <= '0;
-            if (point == 2'd2 && cal_band == 3'd7) begin
-              sel_cal <= 1'b0;
-              cal_side <= 1'b0;
-              calc_band <= '0;
-              slope_side <= 1'b0;
-              state <= SLOPE_START;
-            end else begin
-              if (point == 2'd2) begin
-                point <= '0;
-                cal_band <= cal_band + 1'b1;
-                band <= cal_band + 1'b1;
-              end else begin
-                point <= point + 1'b1;
+            case (point)
+              2'd0: begin
+                band_counted <= window_count != '0;
+                point <= 2'd1;
+                sel_cal <= 1'b1;
+                state <= CAL_SETTLE;
               end
-              sel_cal <= point != 2'd2;
-              cal_side <= point == 2'd1;
+              2'd1: begin
+                band_counted <= band_counted && window_count != '0;
+                cal_side <= 1'b1;
+                arith_start <= 1'b1;
+                state <= SLOPE;
+              end
+              default: begin
+                band_counted <= band_counted && window_count != '0;
+                sel_cal <= 1'b0;
+                cal_side <= 1'b0;
+                if (cal_band != 3'd7) band <= cal_band + 1'b1;
+                arith_start <= 1'b1;
+                state <= SLOPE;
+              end
+            endcase
+          end
+
+        // slope above vmid while the ring settles for the count below, then the slope below
+        SLOPE:
+          if (arith_done) begin
+            timer <= '0;
+            if (point == 2'd1) begin
+              point <= 2'd2;
+              state <= CAL_SETTLE;
+            end else begin
+              point <= '0;
+              state <= LEVEL_START;
+            end
+          end
+
+        // predicted lock offset of this band at each level searched; a band with a zero count is
+        // skipped
+        LEVEL_START:
+          if (band_counted && level_in_search) begin
+            arith_start <= 1'b1;
+            state <= TOWARD;
+          end else begin
+            state <= NEXT_LEVEL;
+          end
+
+        TOWARD:
+          if (arith_done) begin
+            if (side > 0) begin
+              arith_start <= 1'b1;
+              state <= GUESS;
+            end else begin
+              state <= NEXT_LEVEL;
+            end
+          end
+
+        GUESS:
+          if (arith_done) begin
+            arith_start <= 1'b1;
+            state <= MEAN;
+          end
+
+        // the offset divides the same toward term again, so it is recomputed rather than kept
+        MEAN:
+          if (arith_done) begin
+            if (slope_sum > 0) begin
+              arith_start <= 1'b1;
+              state <= RETOWARD;
+            end else begin
+              state <= NEXT_LEVEL;
+            end
+          end
+
+        RETOWARD:
+          if (arith_done) begin
+            arith_start <= 1'b1;
+            state <= OFFSET;
+          end
+
+        // a new nearest band takes its pump code while its slopes are at hand
+        OFFSET:
+          if (arith_done) begin
+            if (offset_distance < best_distance[0] && offset_accepted) begin
+              arith_start <= 1'b1;
+              state <= LOCK_SLOPE;
+            end else begin
+              state <= NEXT_LEVEL;
+            end
+          end
+
+        LOCK_SLOPE:
+          if (arith_done) state <= NEXT_LEVEL;
+
+        NEXT_LEVEL:
+          if (calc_level == 4'(LEVELS - 1)) begin
+            calc_level <= '0;
+            if (cal_band == 3'd7) begin
+              state <= SEARCH_END;
+            end else begin
+              cal_band <= cal_band + 1'b1;
+              timer <= '0;
               state <= CAL_SETTLE;
             end
-          end
-
-        // slopes above and below vmid, ln(high/mid) and ln(mid/low)
-        SLOPE_START: begin
-          divide_numerator <= slope_side ? 36'(signed'({1'b0, mid_count}) - signed'({1'b0, low_count})) <<< (LN_BITS + 1)
-                                         : 36'(signed'({1'b0, high_count}) - signed'({1'b0, mid_count})) <<< (LN_BITS + 1);
-          divide_denominator <= slope_side ? 20'(mid_count) + 20'(low_count) : 20'(high_count) + 20'(mid_count);
-          if (slope_side ? (mid_count == '0 && low_count == '0) : (high_count == '0 && mid_count == '0))
-            divide_denominator <= 20'sd1;
-          divide_start <= 1'b1;
-          state <= SLOPE_WAIT;
-        end
-
-        SLOPE_WAIT:
-          if (divide_valid) begin
-            if (slope_side) slope_low[calc_band] <= 19'(divide_quotient);
-            else slope_high[calc_band] <= 19'(divide_quotient);
-            slope_side <= !slope_side;
-            if (slope_side) calc_band <= calc_band + 1'b1;
-            if (slope_side && calc_band == 3'd7) begin
-              calc_band <= '0;
-              best_valid <= 1'b0;
-              state <= TOWARD_START;
-            end else begin
-              state <= SLOPE_START;
-            end
-          end
-
-        // each level: predicted lock offset of every band, nearest the target kept
-        TOWARD_START:
-          if (band_counted) begin
-            divide_numerator <= 36'(toward_a - toward_b) <<< (LN_BITS + 1);
-            divide_denominator <= toward_a + toward_b;
-            divide_start <= 1'b1;
-            state <= TOWARD_WAIT;
           end else begin
-            state <= NEXT_BAND;
-          end
-
-        TOWARD_WAIT:
-          if (divide_valid) begin
-            toward <= toward_next;
-            if (slope_next > 0) begin
-              divide_numerator <= 36'(STEP_Q * 33'(toward_next));
-              divide_denominator <= 20'(slope_next);
-              divide_start <= 1'b1;
-              state <= GUESS_WAIT;
-            end else begin
-              state <= NEXT_BAND;
-            end
-          end
-
-        GUESS_WAIT:
-          if (divide_valid) begin
-            divide_numerator <= 36'(product);
-            divide_denominator <= 20'(2 * HALF_STEP_Q);
-            divide_start <= 1'b1;
-            state <= MEAN_WAIT;
-          end
-
-        MEAN_WAIT:
-          if (divide_valid) begin
-            if (mean_divisor > 0) begin
-              divide_numerator <= 36'(STEP_Q * 33'(toward));
-              divide_denominator <= 20'(mean_divisor);
-              divide_start <= 1'b1;
-              state <= OFFSET_WAIT;
-            end else begin
-              state <= NEXT_BAND;
-            end
-          end
-
-        OFFSET_WAIT:
-          if (divide_valid) begin
-            if (!best_valid || offset_distance < best_distance) begin
-              best_valid <= 1'b1;
-              best_band <= calc_band;
-              best_offset <= offset_next;
-            end
-            state <= NEXT_BAND;
-          end
-
-        NEXT_BAND:
-          if (calc_band == 3'd7) begin
-            if (accepted) begin
-              divide_numerator <= 36'(product);
-              divide_denominator <= 20'(2 * HALF_STEP_Q);
-              divide_start <= 1'b1;
-              state <= LOCK_SLOPE_WAIT;
-            end else begin
-              state <= LEVEL_DONE;
-            end
-          end else begin
-            calc_band <= calc_band + 1'b1;
-            state <= TOWARD_START;
-          end
-
-        LOCK_SLOPE_WAIT:
-          if (divide_valid) begin
-            lock_slope <= 22'(slope_low[best_band]) + 22'(divide_quotient);
-            state <= LEVEL_DONE;
+            calc_level <= calc_level + 1'b1;
+            state <= LEVEL_START;
           end
 
         // a level written since the search began keeps what was written
-        LEVEL_DONE: begin
-          if (!written[calc_level]) begin
-            covered[calc_level] <= accepted;
-            if (accepted) level_regs[calc_level] <= {calc_entry[15:6], best_band, code};
-          end
-          calc_band <= '0;
-          best_valid <= 1'b0;
-          if (calc_level == last_level) begin
-            state <= SEARCH_DONE;
-          end else begin
-            calc_level <= calc_level + 1'b1;
-            state <= TOWARD_START;
-          end
+        SEARCH_END: begin
+          for (int i = 0; i < LEVELS; i++)
+            if ((every_level || 4'(i) == current_level) && !written[i]) begin
+              covered[i] <= best_accepted[i];
+              if (best_accepted[i]) begin
+                level_band[i] <= best_band[i];
+                level_icp[i] <= best_code[i];
+              end
+            end
+          state <= SEARCH_DONE;
         end
 
         SEARCH_DONE:
@@ -660,8 +730,6 @@ module pll_ctrl (
             locked <= 1'b0;
             cp_en <= 1'b0;
             preset <= 1'b1;
-            calc_level <= current_level;
-            last_level <= current_level;
             every_level <= 1'b0;
             written <= '0;
             stage_p <= 3'd3;
@@ -688,7 +756,9 @@ module pll_ctrl (
 
       // a legal write wins over the search's own update of that level
       if (cfg_we && write_legal) begin
-        level_regs[cfg_addr] <= cfg_wdata;
+        level_index[cfg_addr] <= 4'(write_n - 5'd10);
+        level_band[cfg_addr] <= cfg_wdata[5:3];
+        level_icp[cfg_addr] <= cfg_wdata[2:0];
         covered[cfg_addr] <= 1'b1;
         written[cfg_addr] <= 1'b1;
       end
@@ -701,66 +771,7 @@ module pll_ctrl (
       cfg_rdata <= '0;
     end else begin
       if (cfg_we) cfg_error <= !write_legal;
-      cfg_rdata <= cfg_addr <= 4'(LEVELS - 1) ? level_regs[cfg_addr] : '0;
-    end
-
-endmodule
-
-module pll_ctrl_divide (
-    input  logic               clk,
-    input  logic               rst_n,
-    input  logic               start,
-    input  logic signed [35:0] numerator,
-    input  logic signed [19:0] denominator,
-    output logic               valid,
-    output logic signed [35:0] quotient
-);
-
-  logic [35:0] dividend;
-  logic [19:0] divisor;
-  logic [19:0] remainder;
-  logic [5:0] steps;
-  logic negative;
-  logic busy;
-  logic [20:0] shifted;
-  logic [21:0] trial;
-
-  assign shifted = {remainder, dividend[35]};
-  assign trial = {1'b0, shifted} - {2'b0, divisor};
-  assign quotient = negative ? -$signed(dividend) : $signed(dividend);
-
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      dividend <= '0;
-      divisor <= '0;
-      remainder <= '0;
-      steps <= '0;
-      negative <= 1'b0;
-      busy <= 1'b0;
-      valid <= 1'b0;
-    end else begin
-      valid <= 1'b0;
-      if (start) begin
-        dividend <= numerator < 0 ? 36'(-numerator) : 36'(numerator);
-        divisor <= denominator < 0 ? 20'(-denominator) : 20'(denominator);
-        remainder <= '0;
-        steps <= 6'd36;
-        negative <= (numerator < 0) != (denominator < 0);
-        busy <= 1'b1;
-      end else if (busy) begin
-        if (!trial[21]) begin
-          remainder <= trial[19:0];
-          dividend <= {dividend[34:0], 1'b1};
-        end else begin
-          remainder <= shifted[19:0];
-          dividend <= {dividend[34:0], 1'b0};
-        end
-        steps <= steps - 1'b1;
-        if (steps == 6'd1) begin
-          busy <= 1'b0;
-          valid <= 1'b1;
-        end
-      end
+      cfg_rdata <= cfg_addr <= 4'(LEVELS - 1) ? read_entry : '0;
     end
 
 endmodule

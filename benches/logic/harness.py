@@ -66,6 +66,8 @@ class Bench:
         self.sel_cal_rises = 0
         self.sel_cal = 0
         self.inwin = 0
+        self.watchers = []
+        self.band_counts = [[0] * 8 for _ in range(3)]
 
     async def start(self, level, hold_cycles=8):
         dut = self.dut
@@ -85,6 +87,8 @@ class Bench:
         self.loop = self.loop_factory(aligned)
         self.next_ref = aligned
         self.task = cocotb.start_soon(self.drive())
+        self.band_counts = [[0] * 8 for _ in range(3)]
+        self.watchers = [cocotb.start_soon(self.watch_counts(name)) for name in ("sel_cal", "cal_side")]
         await self.cycles(hold_cycles)
         dut.rst_n.value = 1
 
@@ -92,6 +96,30 @@ class Bench:
         if self.task is not None:
             self.task.cancel()
             self.task = None
+        for watcher in self.watchers:
+            watcher.cancel()
+        self.watchers = []
+
+    async def watch_counts(self, name):
+        """Each band count as the controller takes it.
+
+        pll_ctrl keeps only the band in hand, so the counts are read as each window ends. That edge
+        raises sel_cal after the count at vmid (held in mid), raises cal_side after the count at
+        vcal above and drops sel_cal after the count at vcal below (both held in window_start).
+        """
+        dut = self.dut
+        handle = getattr(dut, name)
+        while True:
+            await handle.value_change
+            await ReadWrite()
+            if not (handle.value.is_resolvable and dut.rst_n.value.is_resolvable and value(dut.rst_n)):
+                continue
+            rose = value(handle) == 1
+            if name == "cal_side" and not rose:
+                continue
+            point = 1 if name == "cal_side" else (0 if rose else 2)
+            count = value(dut.mid if point == 0 else dut.window_start)
+            self.band_counts[point][value(dut.cal_band)] = count
 
     async def drive(self):
         dut = self.dut
@@ -189,10 +217,7 @@ class Bench:
         return answered and released
 
     def counts(self):
-        def unpack(name):
-            word = value(getattr(self.dut, name))
-            return [(word >> (14 * band)) & 0x3FFF for band in range(8)]
-        return unpack("counts_mid"), unpack("counts_high"), unpack("counts_low")
+        return tuple(list(counts) for counts in self.band_counts)
 
     def register(self, level):
         word = value(self.dut.level_regs) >> (16 * level) & 0xFFFF
