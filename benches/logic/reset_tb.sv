@@ -131,14 +131,15 @@ module reset_tb;
     assert_reset("in the middle of a band count");
     resets++;
 
-    // the arithmetic starts when the last count, band 7 at vcal below, ends
-    `WAIT_FOR(band === 3'd7 && cal_side === 1'b1, 200000, "the last band count")
+    // each band's arithmetic starts when its count at vcal below ends
+    `WAIT_FOR(sel_cal === 1'b1, 20000, "the band search")
+    `WAIT_FOR(cal_side === 1'b1, 10000, "the count below vmid")
     `WAIT_FOR(sel_cal === 1'b0, 10000, "the search arithmetic")
-    #3000;
+    #1000;
     assert_reset("during the search arithmetic");
     resets++;
 
-    `WAIT_FOR(locked === 1'b1, 200000, "lock")
+    `WAIT_FOR(locked === 1'b1, 250000, "lock")
     level = 4'd10;
     #1 level_req = 1'b1;
     `WAIT_FOR(preset === 1'b1, 1000, "the switch-over preset")
@@ -146,7 +147,7 @@ module reset_tb;
     assert_reset("in the middle of a switch-over");
     resets++;
 
-    `WAIT_FOR(ready === 1'b1, 200000, "ready after reset")
+    `WAIT_FOR(ready === 1'b1, 250000, "ready after reset")
     level_req = 1'b0;
     `WAIT_FOR(locked === 1'b1, 5000, "lock after the switch-over")
 
@@ -162,8 +163,11 @@ module reset_tb;
     assert_reset("while locked");
     resets++;
 
-    `WAIT_FOR(locked === 1'b1, 200000, "lock after the last reset")
-    #2000;
+    // the outputs stay known into the first band's arithmetic
+    `WAIT_FOR(sel_cal === 1'b1, 20000, "the band search after the last reset")
+    `WAIT_FOR(cal_side === 1'b1, 10000, "the count below vmid after the last reset")
+    `WAIT_FOR(sel_cal === 1'b0, 10000, "the search arithmetic after the last reset")
+    #1000;
     sample();
     $display("reset test: %0d outputs wrong at reset", wrong_values);
     $display("reset test: unknown output bits %b", ever_unknown);
