@@ -500,9 +500,9 @@ must be covered (Calibration error).
      - 24 × 1056 = 25 344
      - 101.4 µs
    * - arithmetic
-     - unchanged
-     - about 14 600
-     - 58.4 µs
+     - after each band's counts, sel_cal low and band on the next band
+     - 15 950 to 19 184 in all
+     - 63.8 to 76.7 µs
    * - close
      - the level's P and S staged and taken, then band and icp set and cp_en high, with preset at
        vmid
@@ -514,12 +514,14 @@ must be covered (Calibration error).
      - at least 64 ns
 
 The arithmetic time is counted from the controller's state machine, for every band counted and
-every level accepted. One shared serial divider makes every division in 38 cycles (36 steps and
-the hand-over), and the search makes 16 divisions for the slopes and 33 for each of the eleven
-levels. Reset release to the closed loop therefore takes about 40 300 reference cycles (161 µs).
-Lock then takes as long as the loop needs to settle into the PFD's window. In the logic bench's case
-startup_every_level locked rose 161.6 µs after reset release (RTL with the behavioural loop at tt,
-run logic at commit 86059bb).
+every level accepted. The search runs band by band: each band's two secants, and then that band
+judged for all eleven levels, before the next band is counted. One shared serial unit makes every
+product and quotient, 22 cycles for a division alone and 42 for a product divided. A band takes
+1 936 cycles, and each time a band becomes a level's nearest accepted band its pump code takes 42
+more, once to eight times a level. Reset release to the closed loop therefore takes about 41 700
+to 44 900 reference cycles (167 to 180 µs). Lock then takes as long as the loop needs to settle
+into the PFD's window. In the logic bench's case startup_every_level locked rose 168.6 µs after
+reset release (RTL with the behavioural loop at tt, run logic at commit 04fe874).
 
 The band counts and the choice of band and code follow the band search model (model.search) bit
 for bit. From the three counts of each band the controller predicts each band's lock vctrl for

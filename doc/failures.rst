@@ -754,3 +754,51 @@ Layout build far above its CPU line
    in the router's third pass). The tie cells do not set
    the router's cost, so the change was not kept. On 3 threads the whole detailed route of commit
    8f241ba took 26.4 CPU-minutes, against 23.3 on 2, so the bench stays on 2.
+
+Controller netlist halved for the layout build
+   Since no routing setting moved the build, the netlist was made smaller. pll_ctrl now counts one
+   band's three points, divides its two secants as their windows end and judges that band for
+   every level before counting the next, so no band's counts are kept. Each level keeps its nearest
+   band, that band's pump code and its distance from the target, saturated just past the
+   acceptance. One serial unit multiplies by shift and add and then divides in the same register,
+   in place of the combinational 20 by 17 bit multiplier and the 36-bit divider with its operand
+   registers. The level registers hold N as a 4-bit index, and the search's storage and the
+   sampled synchronisers carry no reset. The logic bench passed every case on the new RTL (0 of
+   737 checks failed, ``signoff sim signoff/pll_ctrl.toml logic --corner tt`` at commit 04fe874).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Commit 8dcaf9b
+        - Commit 04fe874
+      * - cells after the stock flow's synthesis (``make ... synth`` on flow/config.mk)
+        - 11 378
+        - 5 042
+      * - flops, of which with reset
+        - 1 282, 1 282
+        - 712, 281
+      * - cells after placement, fill excluded
+        - 13 719 (commit 906bceb)
+        - 6 101
+      * - build, CPU-minutes from the flow's logs
+        - 29.9 (commit 906bceb)
+        - 14.8
+      * - detailed routing (5_2_route), CPU-minutes
+        - 23.3 (commit 906bceb)
+        - 11.4, first two passes 5.2 and 5.1
+      * - violations after the router's first pass
+        - about 2 400
+        - 919
+
+   The build at commit 04fe874 is ``signoff sim signoff/pll_ctrl.toml flow --corner tt`` on 2
+   threads (routed layout). It ended with 0 violations, setup slack +60.3 ps (slow), hold +29.8 ps
+   (fast) and crossing slack +784.5 ps, and the bench took 983.8 CPU-seconds with the routed reset
+   test. With the logic bench's 84.5 s the controller's run comes to about 17.8 CPU-minutes, still
+   above its line of 10 in the architecture (Budgets), and detailed routing is still most of it.
+   The synthesis figures are from the stock flow's synthesis alone on each commit's RTL (25 to 35 s
+   each). Three further changes were weighed the same way and not kept, because each gave more
+   cells: one read port shared by the search and the closing (5 077), the pump-code thresholds
+   compared on 15 bits (5 080), and the binary count taken combinationally from the Gray
+   synchroniser (5 157). ABC_AREA gave 4 842 cells on the same RTL, but was left out of the flow's
+   settings, which have been timed and routed without it.

@@ -87,7 +87,8 @@ Level registers
 Each level 0 to 10 has one 16-bit register, written and read at its level's address. Addresses 11
 to 15 hold nothing, read as 0, and every write to them is refused. Every field reads back,
 including the band and icp that a search has filled, so that a tile can save its calibration and
-write it back later.
+write it back later. A legal write fixes N, P and S together, so the controller stores them as one
+4-bit index (N − 10) and rebuilds the word on read-back.
 
 .. list-table::
    :header-rows: 1
@@ -150,8 +151,8 @@ Start-up
      - each band at vmid, at vcal above (sel_cal) and at vcal below (sel_cal and cal_side), pump off
      - 32 to settle and 1024 counted, 24 times (25 344)
    * - arithmetic
-     - unchanged
-     - about 14 600 (the bench's start-up case below, 161.6 µs to lock, less the other steps)
+     - after each band's counts, sel_cal low and band already on the next band
+     - about 16 400 in all (the bench's start-up case below, 168.6 µs to lock, less the other steps)
    * - close
      - the level's P and S taken, then band and icp set, preset at vmid with cp_en high
      - 32
@@ -163,14 +164,59 @@ The band counts and the choice of band and code follow the band search model (mo
 bit: the integer approximation ln(a/b) ≈ 2(a − b)/(a + b) with 16 fraction bits, divisions
 truncated toward zero, the target of +20 mV with ties to the lower band, acceptance from 130 mV below vmid to 100 mV above it,
 and the pump code from the slope at the kept band's predicted lock point, taken as linear in vctrl
-through the two secants (at 25 mV either side of vmid). One shared serial divider makes every
-division, 36 cycles each. A band with a zero count (a ring that
+through the two secants (at 25 mV either side of vmid). A band with a zero count (a ring that
 did not run) is skipped; the model refuses such counts outright. The controller closes the loop
 on the level that level[3:0] names when the arithmetic ends. Each band's predicted offset takes
 two estimates: the first divides by the secant on its side of vmid, and the second by the slope
 half-way to the first, which is the mean slope over the span when the slope is linear in vctrl.
-In the bench's start-up case locked rose 161.6 µs after reset release, on the behavioural plant at
-tt (commit 86059bb).
+In the bench's start-up case locked rose 168.6 µs after reset release, on the behavioural plant at
+tt (commit 04fe874).
+
+The search runs band by band. The count at vmid is kept, the secant above vmid is divided while
+the ring settles for the count below, and the secant below once that count ends. The band is
+then judged for every level searched, in level order, before the next band is counted. Each level
+keeps only its nearest band so far, that band's pump code and its distance from the target. The
+distance saturates at 38 401 (in the model's fixed point of 1/256 mV), one more than the farthest
+accepted offset lies from the target, so every choice that can end in an accepted band is made
+exactly, and a level whose nearest band lies farther is left uncovered whichever band is kept.
+When the last band has been judged, each level searched and not written since the search began
+takes its kept band and code if the offset was accepted.
+
+One serial unit makes every product and quotient. It multiplies by shift and add over 20 cycles
+and then divides in the same 39-bit register over 20 more, signs kept apart, so (a × b)/c is
+truncated toward zero as the model's divisions are. A secant or the first term of a prediction
+(ln of N·1024 over 10 times the count at vmid) needs the division only. Counted from the state
+machine, a level takes 172 cycles of one band's arithmetic, and 42 more when the band becomes its
+nearest accepted one and the pump code is worked out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Operation
+     - Product
+     - Divisor
+   * - secant above or below vmid
+     - 2^17 × (count difference)
+     - sum of the two counts
+   * - ln of the level's target over the count at vmid (toward)
+     - 2^17 × (N·1024 − 10·count)
+     - N·1024 + 10·count
+   * - first estimate
+     - 12 800 × toward
+     - secant on toward's side
+   * - mean slope
+     - (secant above − secant below) × (first estimate / 2 + 6 400)
+     - 12 800
+   * - toward again, then the offset
+     - 12 800 × toward
+     - mean slope, at most 2^19 − 1
+   * - slope at the lock point
+     - (secant above − secant below) × (offset + 6 400)
+     - 12 800
+
+toward is made twice because keeping it would cost a register, and its division takes only 22
+cycles. A quotient of 2^20 or more sets an overflow flag, which bounds the first estimate at
+±65 536 and marks the offset as far, as the model's bounds do.
 
 The pump is enabled at the start of the closing preset, 128 ns before preset falls, so that its
 currents have settled when the loop closes.
@@ -358,7 +404,8 @@ is left out. The PFD's sampling needs no delay of its own, since the loop's pump
 themselves. tests/cases/loop_ss.json holds an ss parameter set written by the project for the
 model's tests, not measured, so no value is taken from it. Every case checks the controller's
 counts against the table to the edge and its band, code and coverage for each level against the band
-search model on those counts.
+search model on those counts. The controller keeps only the band in hand, so the bench reads each
+count on the edge that ends its window (mid for the count at vmid, window_start for the others).
 
 .. list-table::
    :header-rows: 1
@@ -427,10 +474,12 @@ no divider load happened while P or S moved.
 
 The reset test (benches/logic/reset_tb.sv) holds every input at a known value and asserts rst_n
 at six points: at power-up, during the start-up wait, in a band count, in the search arithmetic, in
-a switch-over's preset and while locked. It samples every output bit in the middle of every
-reference cycle and 0.1 ns after each reset edge, and counts the bits ever seen as X or Z.
+a switch-over's preset and while locked. The reset in the search arithmetic falls 1 µs into the
+first band's arithmetic, and after the last reset the test runs on until 1 µs into the first
+band's arithmetic again. It samples every output bit in the middle of every reference cycle and
+0.1 ns after each reset edge, and counts the bits ever seen as X or Z.
 
-Results of ``signoff sim signoff/pll_ctrl.toml logic --corner tt`` at commit 86059bb (RTL
+Results of ``signoff sim signoff/pll_ctrl.toml logic --corner tt`` at commit 04fe874 (RTL
 simulation with the behavioural loop):
 
 .. list-table::
@@ -457,13 +506,13 @@ simulation with the behavioural loop):
    * - locked falling after the ring is railed +1.5% and −1.5%
      - 284 ns and 552 ns
    * - start-up, reset release to locked, tt
-     - 161.6 µs
+     - 168.6 µs
    * - fastest count, band 7 at vcal above
      - 4383 edges in 1024 reference cycles
    * - search started again with the window shut, after the preset fell
      - 8192 ns
    * - CPU time of the bench
-     - 62.9 s
+     - 84.5 s
 
 At 0.2% the ring drifts 8 ps a reference cycle, so the fast side lost lock after about one cycle
 of drift (505 reference cycles) and the slow side after about two. The rule allows that asymmetry
@@ -477,12 +526,16 @@ than linearly toward 0.2 V, and the model rows bandwidth_low and bandwidth_high 
 be judged.
 
 The design synthesises with `yosys -p "read_slang rtl/pll_ctrl.sv; synth -top pll_ctrl"` into
-9 826 generic cells at commit 8c860a1, against 9 196 with the window-count lock detector and no
-read-back, and 6 225 before the lock-point rule, whose one 20 by 17 bit multiplier serves both
-slope products. `make logic-netlist` runs the same cases and the reset test on that generic
-netlist, outside CI. At commit fb3267e, before the present lock detector and register port, it gave
-0 failed checks in 15 cases and 0 unknown output bits in 493.0 CPU-seconds. It has not been run on
-the present RTL. The routed
+4 187 generic cells at commit 04fe874, against 9 826 at commit 8dcaf9b, before the band-outer
+search and the serial multiply-divide unit. The stock flow's synthesis (Layout) gives 5 042 cells
+with 712 flops against 11 378 with 1 282. Of the 712 flops, 431 carry no reset: the search's
+storage and arithmetic, which are always written before they are read, and the Gray count's and
+level's synchronisers, which sample on every reference edge, reset included.
+`make logic-netlist` runs the same cases and the reset test on that generic netlist, outside CI.
+At commit fb3267e, before the present lock detector and register port, it gave 0 failed checks in
+15 cases and 0 unknown output bits in 493.0 CPU-seconds. It has not been run in full on the
+present RTL. The reset test alone gave 0 unknown output bits and 0 wrong resets on the generic
+netlist of commit 04fe874 (iverilog and vvp on Yosys's write_verilog output, by hand). The routed
 netlist from the OpenROAD flow runs the reset test in bench flow (Layout).
 
 Layout
@@ -522,11 +575,12 @@ fast Liberty together.
      - 10 ps
      - the flow times both corners in one session, the bench one at a time
 
-In the run below the detailed router took 23.3 of the build's 29.9 CPU-minutes, 10.0 and 10.7 of
-them in its first two passes, each over every net. The build therefore misses its line of about 8
-CPU-minutes (Design failures, Controller layout). The bench's own CPU time includes the build.
+In the run below the detailed router took 11.4 of the build's 14.8 CPU-minutes, 5.2 and 5.1 of
+them in its first two passes, each over every net. The build therefore still misses its line of
+about 8 CPU-minutes (Design failures, Controller layout). The bench's own CPU time includes the
+build.
 
-Results of ``signoff sim signoff/pll_ctrl.toml flow --corner tt`` at commit 906bceb (routed layout,
+Results of ``signoff sim signoff/pll_ctrl.toml flow --corner tt`` at commit 04fe874 (routed layout,
 timed at the slow and fast corners with benches/flow_signoff.sdc):
 
 .. list-table::
@@ -535,26 +589,26 @@ timed at the slow and fast corners with benches/flow_signoff.sdc):
    * - Figure
      - Value
    * - worst setup slack, 5% derate
-     - 0.0789 ns (slow 0.0789, fast 0.1911)
+     - 0.0603 ns (slow 0.0603, fast 0.1705)
    * - worst hold slack, 5% derate
-     - 0.0295 ns (slow 0.0645, fast 0.0295)
+     - 0.0298 ns (slow 0.0597, fast 0.0298)
    * - worst crossing slack
-     - 0.7714 ns (slow 0.7714, fast 0.8600), Gray count
+     - 0.7845 ns (slow 0.7845, fast 0.8670)
    * - crossing endpoints constrained
      - 21 (14 Gray bits, 1 request, 1 acknowledge, 5 P and S bits)
    * - routing violations
      - 0
    * - cells, fill excluded
-     - 13 719
+     - 6 101
    * - cell area
-     - 1568.1 µm²
+     - 734 µm²
    * - die area
-     - 6268.5 µm²
+     - 3095.1 µm²
    * - power, the flow's estimate
-     - 1.101 mW
+     - 0.724 mW
    * - unknown output bits and wrong resets in the routed reset test
      - 0 and 0, in 6 resets
    * - CPU time of the build, from the flow's logs
-     - 1792.2 s (29.9 minutes)
+     - 885.9 s (14.8 minutes)
    * - CPU time of the bench, build included
-     - 2178.5 s
+     - 983.8 s
