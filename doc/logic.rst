@@ -534,7 +534,8 @@ level's synchronisers, which sample on every reference edge, reset included.
 `make logic-netlist` runs the same cases and the reset test on that generic netlist, outside CI.
 At commit fb3267e, before the present lock detector and register port, it gave 0 failed checks in
 15 cases and 0 unknown output bits in 493.0 CPU-seconds. It has not been run in full on the
-present RTL. The reset test alone gave 0 unknown output bits and 0 wrong resets on the generic
+present RTL, whose level_regs is a word rebuilt for the bench, so the generic netlist keeps only its
+band and icp bits and the cases that read N, P and S there would need cfg_rdata. The reset test alone gave 0 unknown output bits and 0 wrong resets on the generic
 netlist of commit 04fe874 (iverilog and vvp on Yosys's write_verilog output, by hand). The routed
 netlist from the OpenROAD flow runs the reset test in bench flow (Layout).
 
