@@ -240,7 +240,6 @@ module pll_ctrl (
   logic [10:0][3:0] level_index;
   logic [10:0][2:0] level_band;
   logic [10:0][2:0] level_icp;
-  logic [10:0][15:0] level_regs;
   logic [10:0] covered;
   logic [10:0] written;
 
@@ -297,10 +296,6 @@ module pll_ctrl (
   logic [20:0] trial;
   logic [15:0] target_entry;
   logic [15:0] read_entry;
-
-  for (genvar i = 0; i < LEVELS; i++) begin : level_words
-    assign level_regs[i] = entry_word(level_index[i], level_band[i], level_icp[i]);
-  end
 
   assign target_entry = entry_word(level_index[current_level], level_band[current_level],
                                    level_icp[current_level]);

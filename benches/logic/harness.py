@@ -219,8 +219,22 @@ class Bench:
     def counts(self):
         return tuple(list(counts) for counts in self.band_counts)
 
+    def words(self):
+        """The eleven level registers as one 176-bit word, level 0 lowest, in the cfg port's layout.
+
+        pll_ctrl stores N as the index N - 10 beside band and icp, and P and S follow from N = 3P + S.
+        """
+        index, band, icp = (value(getattr(self.dut, name)) for name in ("level_index", "level_band", "level_icp"))
+        words = 0
+        for level in range(11):
+            n = 10 + (index >> 4 * level & 0xF)
+            p, s = divmod(n, 3)
+            word = n << 11 | p << 8 | s << 6 | (band >> 3 * level & 7) << 3 | icp >> 3 * level & 7
+            words |= word << (16 * level)
+        return words
+
     def register(self, level):
-        word = value(self.dut.level_regs) >> (16 * level) & 0xFFFF
+        word = self.words() >> (16 * level) & 0xFFFF
         return {"n": word >> 11, "p": word >> 8 & 7, "s": word >> 6 & 3, "band": word >> 3 & 7, "icp": word & 7}
 
     def covered(self):

@@ -143,16 +143,16 @@ async def illegal_writes(dut):
     searched = bench.register(3)
     legal = entry(13, 4, 1, searched["band"], min(searched["icp"] + 1, 7))
     await write(bench, 3, legal)
-    bench.ledger.check("legal write taken", value(dut.level_regs) >> 48 & 0xFFFF == legal,
+    bench.ledger.check("legal write taken", bench.words() >> 48 & 0xFFFF == legal,
                        f"{bench.register(3)}")
     illegal = [(3, 0, 0, 0, "all zero"), (3, 8, 2, 2, "P 2, N 8"), (3, 14, 4, 1, "N not 3P + S"),
                (3, 21, 7, 0, "P 7, N 21"), (3, 12, 3, 3, "S 3"), (3, 9, 3, 0, "N 9"),
                (3, 24, 7, 3, "P 7, S 3, N 24"), (3, 31, 6, 2, "N 31"), (11, 13, 4, 1, "address 11"),
                (15, 10, 3, 1, "address 15")]
     for address, n, p, s, reason in illegal:
-        before = value(dut.level_regs)
+        before = bench.words()
         await write(bench, address, entry(n, p, s, (searched["band"] + 3) % 8, 0))
-        bench.ledger.check(f"write refused: {reason}", value(dut.level_regs) == before, "a register changed")
+        bench.ledger.check(f"write refused: {reason}", bench.words() == before, "a register changed")
     await switch(bench, 3)
     applied = {name: value(getattr(dut, name)) for name in ("p", "s", "band", "icp")}
     wanted = {"p": 4, "s": 1, "band": searched["band"], "icp": min(searched["icp"] + 1, 7)}
@@ -568,7 +568,7 @@ async def register_port(dut):
                        f"{bench.register(7)}")
 
     # read-back of every address after the search
-    words = value(dut.level_regs)
+    words = bench.words()
     for address in range(16):
         want = words >> (16 * address) & 0xFFFF if address <= 10 else 0
         got = await read(bench, address)
@@ -583,10 +583,10 @@ async def register_port(dut):
     searched = bench.register(3)
     legal = entry(13, 4, 1, searched["band"], (searched["icp"] + 1) % 8)
     for address, word, reason in ((3, entry(14, 4, 1, 0, 0), "N not 3P + S"), (12, legal, "address 12")):
-        before = value(dut.level_regs)
+        before = bench.words()
         await write(bench, address, word)
         bench.ledger.check(f"{reason}: cfg_error set", value(dut.cfg_error) == 1, "cfg_error low")
-        bench.ledger.check(f"{reason}: no register changed", value(dut.level_regs) == before, "a register changed")
+        bench.ledger.check(f"{reason}: no register changed", bench.words() == before, "a register changed")
     await write(bench, 3, legal)
     bench.ledger.check("legal write clears cfg_error", value(dut.cfg_error) == 0, "cfg_error high")
     got = await read(bench, 3)
