@@ -71,8 +71,8 @@ logic-netlist: requirements
 	rm -rf build/logic-netlist && mkdir -p build/logic-netlist
 	SIGNOFF_DIR=build/logic-netlist $(PYTHON) benches/logic/run.py --netlist
 
-# the controller's routed layout in build/flow, as the flow bench makes it; about 30 CPU-minutes
-FLOW_THREADS ?= 2
+# the controller's routed layout in build/flow, as the flow bench makes it; about 13 CPU-minutes
+FLOW_THREADS ?= 1
 
 flow:
 	bash flow/run.sh build/flow $(FLOW_THREADS)

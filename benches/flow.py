@@ -165,7 +165,7 @@ def main():
     work = folder / "layout"
     results = work / "results" / BASE
     logs = work / "logs" / BASE
-    threads = os.environ.get("FLOW_THREADS", "2")
+    threads = os.environ.get("FLOW_THREADS", "1")
     try:
         if "FLOW_HOME" not in os.environ:
             raise BenchError("FLOW_HOME is not set")

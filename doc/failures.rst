@@ -755,6 +755,47 @@ Layout build far above its CPU line
    the router's cost, so the change was not kept. On 3 threads the whole detailed route of commit
    8f241ba took 26.4 CPU-minutes, against 23.3 on 2, so the bench stays on 2.
 
+Layout build settings on the smaller netlist
+   The RTL of commit 04fe874 was built four times with flow/run.sh's make command on one thread
+   each, four builds side by side, to see whether any setting still moves the build. The figures
+   are CPU-minutes from the flow's step logs (routed layout); every build ended with 0 violations
+   and positive setup and hold slack at the flow's own report.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Settings
+        - Cells after synthesis
+        - Build
+        - Detailed routing
+        - First pass, violations after it
+      * - as in flow/config.mk
+        - 5 042
+        - 13.0
+        - 10.4
+        - 4.3, 919
+      * - CORE_UTILIZATION 50, PLACE_DENSITY 0.60
+        - 5 042
+        - 13.2
+        - 10.6
+        - 3.9, 1 142
+      * - as above with ABC_AREA 1
+        - 4 842
+        - 13.2
+        - 10.7
+        - 3.8, 1 226
+      * - as above without ABC_AREA, ROUTING_LAYER_ADJUSTMENT 0.7
+        - 5 042
+        - 13.7
+        - 11.1
+        - 4.0, 1 142
+
+   A denser floorplan makes each pass cheaper but leaves more violations, so the router works
+   longer on them, and the two balance. The same build on 2 threads took 14.8 CPU-minutes (the
+   flow bench at commit 04fe874), so the bench and flow/run.sh now build on one thread. The
+   controller's run is on its own core beside the two analog runs, so one thread costs no wall time
+   in CI.
+
 Controller netlist halved for the layout build
    Since no routing setting moved the build, the netlist was made smaller. pll_ctrl now counts one
    band's three points, divides its two secants as their windows end and judges that band for

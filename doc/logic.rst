@@ -532,18 +532,16 @@ with 712 flops against 11 378 with 1 282. Of the 712 flops, 431 carry no reset: 
 storage and arithmetic, which are always written before they are read, and the Gray count's and
 level's synchronisers, which sample on every reference edge, reset included.
 `make logic-netlist` runs the same cases and the reset test on that generic netlist, outside CI.
-At commit fb3267e, before the present lock detector and register port, it gave 0 failed checks in
-15 cases and 0 unknown output bits in 493.0 CPU-seconds. It has not been run in full on the
-present RTL, whose level_regs is a word rebuilt for the bench, so the generic netlist keeps only its
-band and icp bits and the cases that read N, P and S there would need cfg_rdata. The reset test alone gave 0 unknown output bits and 0 wrong resets on the generic
-netlist of commit 04fe874 (iverilog and vvp on Yosys's write_verilog output, by hand). The routed
+At commit e8ea722 it gave 0 failed checks in 21 cases (737 checks) and 0 unknown output bits in
+397.0 CPU-seconds. The bench reads the level registers as their stored fields (the index N − 10,
+band and icp), whose names the generic netlist keeps. The routed
 netlist from the OpenROAD flow runs the reset test in bench flow (Layout).
 
 Layout
 ------
 
 flow/run.sh builds pll_ctrl with the stock OpenROAD flow for asap7 (``make finish``) into an empty
-folder on 2 threads, with the settings of flow/config.mk below. Synthesis maps onto the slow
+folder on one thread, with the settings of flow/config.mk below. Synthesis maps onto the slow
 Liberty, and the repairs after placement, clock-tree synthesis and global routing see the slow and
 fast Liberty together.
 

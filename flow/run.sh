@@ -5,7 +5,7 @@ set -euo pipefail
 
 here=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
 work=${1:?usage: flow/run.sh WORK_DIR [THREADS]}
-threads=${2:-2}
+threads=${2:-1}
 : "${FLOW_HOME:?FLOW_HOME must name the stock OpenROAD flow}"
 
 # Every build starts from an empty folder, because the stock flow does not remake its results when
