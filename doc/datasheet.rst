@@ -985,28 +985,27 @@ CPU budget
 ~~~~~~~~~~
 
 Each bench prints its CPU seconds, and the table CPU time under Measured performance gives each
-bench's total in each run. The two runs share the machine's cores, four each on 8 cores. The budget
-is 100 CPU-minutes for each wire setting, so that CI fits 120 minutes on a machine with 2 cores. It
-is missed. In ``.ci/run`` at commit 6307d77 the benches took 133.0 CPU-minutes in run pll-w1 and
-171.2 in run pll-w2, 304.2 together, and the planted faults another 15.0 and 14.8. The whole of
-``.ci/run`` took about 56 minutes on 8 cores. On 2 cores it would not finish in 120 minutes. Three
-parts carry the excess:
+bench's total in each run. CI runs pll-w1, pll-w2 and pll_ctrl side by side
+(scripts/signoff_runs.sh), pll_ctrl on one core and the two analog runs sharing the others. The
+architecture's budget (Budgets) gives each analog run 95 CPU-minutes, pll_ctrl 10 and all of CI
+200, so that CI fits 120 minutes on a machine with 2 cores, and scripts/cpu.py prints every run
+against its line at the end of CI. In the clean-clone CI run at commit d812fdb the benches took
+143.2 CPU-minutes in pll-w1, 137.2 in pll-w2 and 40.7 in pll_ctrl, 321.2 together, and every line
+was missed. The whole of ``.ci/run`` took about 65 minutes on 8 cores.
 
-- The controller's layout is built once, by whichever run's flow bench starts first (pll-w2 in
-  that run), in 38.7 CPU-minutes, most of it in detailed routing. The other run's flow bench waits
-  for it and then times it. Each run's reset test on the routed netlist takes about 6 CPU-minutes
-  in Icarus.
-- The two closed-loop benches take 39 to 40 and 20 to 21 CPU-minutes a wire setting, of which
-  the transistor transients are most, at the step of at most 4 ps that R-4 sets. Trials of
-  .options (sparse, reltol, vntol and abstol) saved under 5% each and were not kept.
-- The fault that leaves C2 ten times too large reruns the model bench at three corners, about
-  12 CPU-minutes a run.
+- In each analog run the two closed-loop benches take 37 to 38 and 23 to 25 CPU-minutes, most of
+  it in the transistor transients at the step of at most 4 ps that R-4 sets, the model bench about
+  21 and the divider bench 18 to 19. Trials of .options (sparse, reltol, vntol and abstol) saved
+  under 5% each and were not kept.
+- In pll_ctrl the flow bench took 39.4 CPU-minutes, most of it in detailed routing of a netlist of
+  11 378 cells. The controller was since rewritten to about half that netlist (Design failures,
+  Controller layout), and the layout is built on one thread.
 
-The layout fault would rebuild the layout in each run, so it runs with ``--release`` only. Earlier
-cuts (the band table at the run's own temperature in the loop benches, a ring bench of one
-transient per vctrl point, and coverage runs that measure only the points the judgement reads)
-took one wire setting from 131.7 CPU-minutes (run pll-w1 at commit 7a18507, alone on the machine)
-to 113.5 without the mismatch bench.
+The layout fault would rebuild the layout, so it runs with ``--release`` only. Earlier cuts (the
+band table at the run's own temperature in the loop benches, a ring bench of one transient per
+vctrl point, and coverage runs that measure only the points the judgement reads) took one wire
+setting from 131.7 CPU-minutes (run pll-w1 at commit 7a18507, alone on the machine) to 113.5
+without the mismatch bench.
 
 Controller layout
 -----------------
