@@ -132,7 +132,7 @@ of the whole locked core at tt, bench drivers excluded.
 | `make mismatch-seeds` | More mismatch seeds than CI runs (SEEDS=9-40 by default), at ss, 0 and 105 °C. |
 | `make crossings` | Each block's shortest bench at the crossings of the specification's ranges, with wire loads doubled (WIRE=2), outside CI. |
 | `make datasheet`, `make plots` | The datasheet's measured tables (doc/measured.rst) from the three runs in build/signoff and the plots from the two runs of the analog core, naming COMMIT. |
-| `make flow` | The controller's routed layout in build/flow from flow/run.sh, built afresh as the flow bench builds its own (about 30 CPU-minutes). |
+| `make flow` | The controller's routed layout in build/flow from flow/run.sh, built afresh as the flow bench builds its own (about 13 CPU-minutes on one thread). |
 | `make layout-plot` | doc/plots/pll_ctrl_layout.png, the routed controller drawn by KLayout ($PYTHON_EXE). |
 
 ## Requirements
