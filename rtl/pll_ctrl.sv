@@ -216,7 +216,9 @@ module pll_ctrl (
     MEAN,
     RETOWARD,
     OFFSET,
+    JUDGE,
     LOCK_SLOPE,
+    STORE_CODE,
     NEXT_LEVEL,
     SEARCH_END,
     SEARCH_DONE,
@@ -243,11 +245,20 @@ module pll_ctrl (
   logic [10:0] covered;
   logic [10:0] written;
 
-  // best band so far for each level, a ring turned once a level so that entry 0 is calc_level's
+  // Best band so far for each level, in a ring turned on every cycle so that only the entry
+  // leaving position 0 has a multiplexer. Position k holds level ring_phase + k (mod 11), and the
+  // sequencer waits for its level to come round before it reads or writes.
   logic [10:0][15:0] best_distance;
   logic [10:0] best_accepted;
   logic [10:0][2:0] best_band;
   logic [10:0][2:0] best_code;
+  logic [3:0] ring_phase;
+  logic ring_aligned;
+  logic [15:0] kept_distance;
+  logic kept_accepted;
+  logic [2:0] kept_band;
+  logic [2:0] kept_code;
+  logic nearer;
 
   logic [3:0] calc_level;
   logic [3:0] current_level;
@@ -409,6 +420,32 @@ module pll_ctrl (
                             + (count_step > 4'd7 ? 6'sd7 : 6'(signed'({1'b0, count_step[2:0]})));
   assign slipped = count_error_next >= 6'sd2 || count_error_next <= -6'sd2;
 
+  assign ring_aligned = ring_phase == calc_level;
+  assign nearer = offset_distance < best_distance[0];
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n)
+    if (!ref_rst_n) ring_phase <= '0;
+    else ring_phase <= ring_phase == 4'(LEVELS - 1) ? '0 : ring_phase + 1'b1;
+
+  always_comb begin
+    kept_distance = best_distance[0];
+    kept_accepted = best_accepted[0];
+    kept_band = best_band[0];
+    kept_code = best_code[0];
+    if (ring_aligned) begin
+      if (state == LEVEL_START && cal_band == '0) begin
+        kept_distance = '1;
+        kept_accepted = 1'b0;
+      end
+      if (state == JUDGE && nearer) begin
+        kept_distance = offset_distance;
+        kept_accepted = offset_accepted;
+        kept_band = cal_band;
+      end
+      if (state == STORE_CODE) kept_code = code;
+    end
+  end
+
   // search storage, always written before it is read
   always_ff @(posedge ref_clk) begin
     count_last <= count_now[3:0];
@@ -426,22 +463,10 @@ module pll_ctrl (
     if (state == TOWARD && arith_done) divisor_hold <= 19'(side);
     if (state == MEAN && arith_done) divisor_hold <= slope_sum > SLOPE_LIMIT ? 19'(SLOPE_LIMIT) : 19'(slope_sum);
 
-    if (state == LEVEL_START && cal_band == '0) begin
-      best_distance[0] <= '1;
-      best_accepted[0] <= 1'b0;
-    end
-    if (state == OFFSET && arith_done && offset_distance < best_distance[0]) begin
-      best_distance[0] <= offset_distance;
-      best_accepted[0] <= offset_accepted;
-      best_band[0] <= cal_band;
-    end
-    if (state == LOCK_SLOPE && arith_done) best_code[0] <= code;
-    if (state == NEXT_LEVEL) begin
-      best_distance <= {best_distance[0], best_distance[10:1]};
-      best_accepted <= {best_accepted[0], best_accepted[10:1]};
-      best_band <= {best_band[0], best_band[10:1]};
-      best_code <= {best_code[0], best_code[10:1]};
-    end
+    best_distance <= {kept_distance, best_distance[10:1]};
+    best_accepted <= {kept_accepted, best_accepted[10:1]};
+    best_band <= {kept_band, best_band[10:1]};
+    best_code <= {kept_code, best_code[10:1]};
   end
 
   always_ff @(posedge ref_clk or negedge ref_rst_n)
@@ -567,7 +592,9 @@ module pll_ctrl (
         // predicted lock offset of this band at each level searched; a band with a zero count is
         // skipped
         LEVEL_START:
-          if (band_counted && level_in_search) begin
+          if (cal_band == '0 && !ring_aligned) begin
+            state <= LEVEL_START;
+          end else if (band_counted && level_in_search) begin
             arith_start <= 1'b1;
             state <= TOWARD;
           end else begin
@@ -607,10 +634,13 @@ module pll_ctrl (
             state <= OFFSET;
           end
 
-        // a new nearest band takes its pump code while its slopes are at hand
         OFFSET:
-          if (arith_done) begin
-            if (offset_distance < best_distance[0] && offset_accepted) begin
+          if (arith_done) state <= JUDGE;
+
+        // a new nearest band takes its pump code while its slopes are at hand
+        JUDGE:
+          if (ring_aligned) begin
+            if (nearer && offset_accepted) begin
               arith_start <= 1'b1;
               state <= LOCK_SLOPE;
             end else begin
@@ -619,7 +649,10 @@ module pll_ctrl (
           end
 
         LOCK_SLOPE:
-          if (arith_done) state <= NEXT_LEVEL;
+          if (arith_done) state <= STORE_CODE;
+
+        STORE_CODE:
+          if (ring_aligned) state <= NEXT_LEVEL;
 
         NEXT_LEVEL:
           if (calc_level == 4'(LEVELS - 1)) begin
@@ -637,17 +670,19 @@ module pll_ctrl (
           end
 
         // a level written since the search began keeps what was written
-        SEARCH_END: begin
-          for (int i = 0; i < LEVELS; i++)
-            if ((every_level || 4'(i) == current_level) && !written[i]) begin
-              covered[i] <= best_accepted[i];
-              if (best_accepted[i]) begin
-                level_band[i] <= best_band[i];
-                level_icp[i] <= best_code[i];
+        // calc_level is back at 0, so the ring is in level order once aligned
+        SEARCH_END:
+          if (ring_aligned) begin
+            for (int i = 0; i < LEVELS; i++)
+              if ((every_level || 4'(i) == current_level) && !written[i]) begin
+                covered[i] <= best_accepted[i];
+                if (best_accepted[i]) begin
+                  level_band[i] <= best_band[i];
+                  level_icp[i] <= best_code[i];
+                end
               end
-            end
-          state <= SEARCH_DONE;
-        end
+            state <= SEARCH_DONE;
+          end
 
         SEARCH_DONE:
           if (!every_level) begin
