@@ -190,8 +190,9 @@ module pll_ctrl (
                        && write_n >= 5'd10 && write_n <= 5'd20
                        && write_n == 5'({2'b0, write_p} * 5'd3 + {3'b0, write_s});
 
-  // serial arithmetic: a 20-step shift-and-add multiply, then a 20-step restoring division in the
-  // same register, signs kept apart, so (a x b) / c is truncated toward zero as in the model
+  // Serial arithmetic: a 20-step shift-and-add multiply, then a 20-step restoring division in the
+  // same register, signs kept apart, so (a x b) / c is truncated toward zero as in the model. A
+  // multiplier in two's complement is negated bit by bit as it is shifted out, low bit first.
   logic arith_start;
   logic multiplying;
   logic dividing;
@@ -201,6 +202,9 @@ module pll_ctrl (
   logic [19:0] quotient;
   logic negative;
   logic overflow;
+  logic multiplier_negative;
+  logic seen_one;
+  logic multiplier_bit;
 
   // sequencer
   typedef enum logic [4:0] {
@@ -290,7 +294,6 @@ module pll_ctrl (
   logic signed [20:0] quotient_signed;
   logic signed [17:0] guess;
   logic signed [21:0] place;
-  logic [19:0] place_magnitude;
   logic signed [18:0] span;
   logic [17:0] span_magnitude;
   logic signed [21:0] slope_sum;
@@ -317,10 +320,11 @@ module pll_ctrl (
   assign level_n = 5'd10 + 5'(level_index[calc_level]);
 
   // ln(a/b) as 2(a - b)/(a + b): the high count against mid, mid against the low count, or the
-  // level's N x 1024 against 10 x mid; the count just taken is held in window_start meanwhile
+  // level's N x 1024 against 10 x mid; the count just taken is held in window_start meanwhile.
+  // The low count stands as a against mid, and the sign of the result is turned instead.
   assign toward_step = state == TOWARD || state == RETOWARD;
-  assign ln_a = toward_step ? 18'(level_n) << 10 : point == 2'd1 ? 18'(window_start) : 18'(mid);
-  assign ln_b = toward_step ? 18'(mid) * 18'd10 : point == 2'd1 ? 18'(mid) : 18'(window_start);
+  assign ln_a = toward_step ? 18'(level_n) << 10 : 18'(window_start);
+  assign ln_b = toward_step ? 18'(mid) * 18'd10 : 18'(mid);
   assign ln_difference = $signed({1'b0, ln_a}) - $signed({1'b0, ln_b});
   assign ln_magnitude = ln_difference < 0 ? 18'(-ln_difference) : 18'(ln_difference);
   assign ln_sum = ln_a + ln_b;
@@ -332,7 +336,6 @@ module pll_ctrl (
   assign guess = overflow || quotient > GUESS_LIMIT_Q ? (negative ? -18'sd65536 : 18'sd65536)
                  : 18'(quotient_signed);
   assign place = (state == MEAN ? 22'(guess >>> 1) : 22'(quotient_signed)) + HALF_STEP_Q;
-  assign place_magnitude = place < 0 ? 20'(-place) : 20'(place);
   assign span = 19'(slope_high) - 19'(slope_low);
   assign span_magnitude = span < 0 ? 18'(-span) : 18'(span);
   assign slope_sum = 22'(slope_low) + 22'(quotient_signed);
@@ -360,7 +363,8 @@ module pll_ctrl (
   assign divisor = state == GUESS || state == OFFSET ? divisor_hold
                    : state == MEAN || state == LOCK_SLOPE ? STEP_Q : 19'(ln_sum);
 
-  assign product_sum = 20'(remainder) + (quotient[0] ? 20'(multiplicand) : 20'd0);
+  assign multiplier_bit = quotient[0] ^ (seen_one && multiplier_negative);
+  assign product_sum = 20'(remainder) + (multiplier_bit ? 20'(multiplicand) : 20'd0);
   assign shifted = {remainder, quotient[19]};
   assign trial = {1'b0, shifted} - {2'b0, divisor};
 
@@ -393,20 +397,24 @@ module pll_ctrl (
   // more is flagged as overflow, which only the first estimate and the offset can reach.
   always_ff @(posedge ref_clk)
     if (arith_start) begin
+      seen_one <= 1'b0;
+      multiplier_negative <= 1'b0;
       case (state)
         GUESS, OFFSET: remainder <= '0;
         MEAN, LOCK_SLOPE: begin
           remainder <= '0;
-          quotient <= place_magnitude;
+          quotient <= 20'(place);
+          multiplier_negative <= place < 0;
           negative <= (span < 0) != (place < 0);
         end
         default: begin
           {remainder, quotient} <= 39'(ln_magnitude) << 17;
-          negative <= ln_difference < 0;
+          negative <= (ln_difference < 0) != (point == 2'd2 && !toward_step);
         end
       endcase
     end else if (multiplying) begin
       {remainder, quotient} <= {product_sum, quotient[19:1]};
+      seen_one <= seen_one || quotient[0];
     end else if (dividing) begin
       if (steps == 5'd19) overflow <= remainder >= divisor;
       if (!trial[20]) {remainder, quotient} <= {trial[18:0], quotient[18:0], 1'b1};
