@@ -291,14 +291,20 @@ module pll_ctrl (
   logic signed [18:0] ln_difference;
   logic [17:0] ln_magnitude;
   logic [17:0] ln_sum;
-  logic signed [20:0] quotient_signed;
-  logic signed [17:0] guess;
+  logic quotient_zero;
+  logic [16:0] guess_magnitude;
+  logic halving;
+  logic [21:0] sum_magnitude;
+  logic sum_carry;
   logic signed [21:0] place;
   logic signed [18:0] span;
   logic [17:0] span_magnitude;
   logic signed [21:0] slope_sum;
   logic signed [17:0] side;
   logic signed [21:0] offset_error;
+  logic signed [21:0] sum_a;
+  logic signed [21:0] sum_b;
+  logic signed [21:0] shared_sum;
   logic [21:0] offset_error_magnitude;
   logic [15:0] offset_distance;
   logic offset_accepted;
@@ -329,27 +335,38 @@ module pll_ctrl (
   assign ln_magnitude = ln_difference < 0 ? 18'(-ln_difference) : 18'(ln_difference);
   assign ln_sum = ln_a + ln_b;
 
-  assign quotient_signed = negative ? -$signed({1'b0, quotient}) : $signed({1'b0, quotient});
+  assign quotient_zero = quotient == '0;
 
   // first estimate bounded as in the band search model, then the place half-way to it, or the
   // place of the predicted lock point
-  assign guess = overflow || quotient > GUESS_LIMIT_Q ? (negative ? -18'sd65536 : 18'sd65536)
-                 : 18'(quotient_signed);
-  assign place = (state == MEAN ? 22'(guess >>> 1) : 22'(quotient_signed)) + HALF_STEP_Q;
+  assign guess_magnitude = overflow || quotient > GUESS_LIMIT_Q ? 17'd65536 : 17'(quotient);
+
+  // One adder serves the place as an operation starts, the offset from the target while the band
+  // is judged, the secant as it is kept and the slope sum otherwise. A negative result enters as
+  // its one's complement with a carry in; half of a negative estimate rounds down, so its carry
+  // is dropped when the estimate is odd.
+  assign halving = state == MEAN && arith_start;
+  assign sum_magnitude = halving ? 22'(guess_magnitude >> 1) : 22'(quotient);
+  assign sum_a = negative ? ~sum_magnitude : sum_magnitude;
+  assign sum_carry = negative && !(halving && guess_magnitude[0]);
+  assign sum_b = arith_start ? HALF_STEP_Q : state == JUDGE ? -TARGET_Q
+                 : state == SLOPE ? '0 : 22'(slope_low);
+  assign shared_sum = sum_a + sum_b + 22'(sum_carry);
+  assign place = shared_sum;
   assign span = 19'(slope_high) - 19'(slope_low);
   assign span_magnitude = span < 0 ? 18'(-span) : 18'(span);
-  assign slope_sum = 22'(slope_low) + 22'(quotient_signed);
-  assign side = quotient_signed >= 0 ? slope_high : slope_low;
+  assign slope_sum = shared_sum;
+  assign side = negative && !quotient_zero ? slope_low : slope_high;
 
   // The distance from the target saturates at FAR_Q. Every offset within the acceptance lies
   // within 38400 of the target, so the nearest band is found exactly whenever any accepted band
   // could be nearest, and ties still go to the first band counted. When every band is farther,
   // the kept band is not accepted, and the level is left uncovered as the model leaves it.
-  assign offset_error = 22'(quotient_signed) - TARGET_Q;
+  assign offset_error = shared_sum;
   assign offset_error_magnitude = offset_error < 0 ? 22'(-offset_error) : 22'(offset_error);
   assign offset_distance = overflow || offset_error_magnitude >= 22'(FAR_Q) ? FAR_Q
                            : 16'(offset_error_magnitude);
-  assign offset_accepted = !overflow && quotient_signed >= ACCEPT_BELOW_Q && quotient_signed <= ACCEPT_ABOVE_Q;
+  assign offset_accepted = !overflow && quotient <= (negative ? 20'(-ACCEPT_BELOW_Q) : 20'(ACCEPT_ABOVE_Q));
 
   // pump code thresholds, the geometric midpoints between codes of 1.2; a slope of 0 or less takes code 7
   assign code = 3'(slope_sum < 22'sd21537) + 3'(slope_sum < 22'sd17948)
@@ -465,8 +482,8 @@ module pll_ctrl (
     end
 
     if (state == SLOPE && arith_done) begin
-      if (point == 2'd1) slope_high <= 18'(quotient_signed);
-      else slope_low <= 18'(quotient_signed);
+      if (point == 2'd1) slope_high <= 18'(shared_sum);
+      else slope_low <= 18'(shared_sum);
     end
     if (state == TOWARD && arith_done) divisor_hold <= 19'(side);
     if (state == MEAN && arith_done) divisor_hold <= slope_sum > SLOPE_LIMIT ? 19'(SLOPE_LIMIT) : 19'(slope_sum);
