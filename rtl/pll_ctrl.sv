@@ -296,16 +296,16 @@ module pll_ctrl (
   logic halving;
   logic [21:0] sum_magnitude;
   logic sum_carry;
+  logic below_target;
+  logic sum_invert;
   logic signed [21:0] place;
   logic signed [18:0] span;
   logic [17:0] span_magnitude;
   logic signed [21:0] slope_sum;
   logic signed [17:0] side;
-  logic signed [21:0] offset_error;
   logic signed [21:0] sum_a;
   logic signed [21:0] sum_b;
   logic signed [21:0] shared_sum;
-  logic [21:0] offset_error_magnitude;
   logic [15:0] offset_distance;
   logic offset_accepted;
   logic [2:0] code;
@@ -341,15 +341,18 @@ module pll_ctrl (
   // place of the predicted lock point
   assign guess_magnitude = overflow || quotient > GUESS_LIMIT_Q ? 17'd65536 : 17'(quotient);
 
-  // One adder serves the place as an operation starts, the offset from the target while the band
-  // is judged, the secant as it is kept and the slope sum otherwise. A negative result enters as
-  // its one's complement with a carry in; half of a negative estimate rounds down, so its carry
-  // is dropped when the estimate is odd.
+  // One adder serves the place as an operation starts, the distance from the target while the
+  // band is judged, the secant as it is kept and the slope sum otherwise. A negative term enters
+  // as its one's complement with a carry in; half of a negative estimate rounds down, so its
+  // carry is dropped when the estimate is odd. Below the target the distance is taken as target
+  // less offset, so it comes out positive.
   assign halving = state == MEAN && arith_start;
+  assign below_target = state == JUDGE && (negative || quotient < 20'(TARGET_Q));
+  assign sum_invert = negative != below_target;
   assign sum_magnitude = halving ? 22'(guess_magnitude >> 1) : 22'(quotient);
-  assign sum_a = negative ? ~sum_magnitude : sum_magnitude;
-  assign sum_carry = negative && !(halving && guess_magnitude[0]);
-  assign sum_b = arith_start ? HALF_STEP_Q : state == JUDGE ? -TARGET_Q
+  assign sum_a = sum_invert ? ~sum_magnitude : sum_magnitude;
+  assign sum_carry = sum_invert && !(halving && guess_magnitude[0]);
+  assign sum_b = arith_start ? HALF_STEP_Q : below_target ? TARGET_Q : state == JUDGE ? -TARGET_Q
                  : state == SLOPE ? '0 : 22'(slope_low);
   assign shared_sum = sum_a + sum_b + 22'(sum_carry);
   assign place = shared_sum;
@@ -362,10 +365,7 @@ module pll_ctrl (
   // within 38400 of the target, so the nearest band is found exactly whenever any accepted band
   // could be nearest, and ties still go to the first band counted. When every band is farther,
   // the kept band is not accepted, and the level is left uncovered as the model leaves it.
-  assign offset_error = shared_sum;
-  assign offset_error_magnitude = offset_error < 0 ? 22'(-offset_error) : 22'(offset_error);
-  assign offset_distance = overflow || offset_error_magnitude >= 22'(FAR_Q) ? FAR_Q
-                           : 16'(offset_error_magnitude);
+  assign offset_distance = overflow || $unsigned(shared_sum) >= 22'(FAR_Q) ? FAR_Q : 16'(shared_sum);
   assign offset_accepted = !overflow && quotient <= (negative ? 20'(-ACCEPT_BELOW_Q) : 20'(ACCEPT_ABOVE_Q));
 
   // pump code thresholds, the geometric midpoints between codes of 1.2; a slope of 0 or less takes code 7
