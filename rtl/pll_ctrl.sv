@@ -300,7 +300,7 @@ module pll_ctrl (
   logic sum_invert;
   logic signed [21:0] place;
   logic signed [18:0] span;
-  logic [17:0] span_magnitude;
+  logic span_negative;
   logic signed [21:0] slope_sum;
   logic signed [17:0] side;
   logic signed [21:0] sum_a;
@@ -357,7 +357,7 @@ module pll_ctrl (
   assign shared_sum = sum_a + sum_b + 22'(sum_carry);
   assign place = shared_sum;
   assign span = 19'(slope_high) - 19'(slope_low);
-  assign span_magnitude = span < 0 ? 18'(-span) : 18'(span);
+  assign span_negative = span < 0 && state != GUESS && state != OFFSET;
   assign slope_sum = shared_sum;
   assign side = negative && !quotient_zero ? slope_low : slope_high;
 
@@ -376,12 +376,15 @@ module pll_ctrl (
 
   // operands, held still by the sequencer for the whole operation
   assign multiply_step = state == GUESS || state == MEAN || state == OFFSET || state == LOCK_SLOPE;
-  assign multiplicand = state == GUESS || state == OFFSET ? 18'(STEP_Q) : span_magnitude;
+  // a negative span is added as its complement with a carry in, which makes its magnitude
+  assign multiplicand = state == GUESS || state == OFFSET ? 18'(STEP_Q)
+                        : span_negative ? ~18'(span) : 18'(span);
   assign divisor = state == GUESS || state == OFFSET ? divisor_hold
                    : state == MEAN || state == LOCK_SLOPE ? STEP_Q : 19'(ln_sum);
 
   assign multiplier_bit = quotient[0] ^ (seen_one && multiplier_negative);
-  assign product_sum = 20'(remainder) + (multiplier_bit ? 20'(multiplicand) : 20'd0);
+  assign product_sum = 20'(remainder) + (multiplier_bit ? 20'(multiplicand) : 20'd0)
+                       + 20'(multiplier_bit && span_negative);
   assign shifted = {remainder, quotient[19]};
   assign trial = {1'b0, shifted} - {2'b0, divisor};
 
