@@ -802,3 +802,73 @@ Controller netlist halved for the layout build
    compared on 15 bits (5 080), and the binary count taken combinationally from the Gray
    synchroniser (5 157). ABC_AREA gave 4 842 cells on the same RTL, but was left out of the flow's
    settings, which have been timed and routed without it.
+
+Controller netlist cut again
+   The halved controller still took about 17.8 CPU-minutes in its run, against the line of 10, so
+   its storage and datapath were cut further with the search left as it was. The per-level best
+   now lies in a ring that moves on every reference cycle, and the sequencer waits up to 10 cycles
+   for a level's entry to reach position 0, so only that entry has a multiplexer. One adder forms
+   the place of a slope product, the distance from the target and the slope sum, with a negative
+   quotient entering as its complement and a carry in, and an offset below the target taken from
+   the target, so the distance comes out positive. The serial unit negates a negative place bit by
+   bit as it shifts it out and adds a negative span as its complement with a carry. The low count
+   enters the secant below vmid as the first term, with the sign of the result turned. Each step
+   was kept only when the stock flow's synthesis gave fewer cells and the logic bench passed every
+   case (``signoff sim signoff/pll_ctrl.toml logic --corner tt``, 0 of 758 checks failed at each
+   kept commit, start-up to lock 171.0 µs against 168.6 µs before the ring).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Commit
+        - Step
+        - Cells, stock synthesis
+        - Cells, ABC_AREA=1
+      * - e8ea722
+        - before
+        - 5 056
+        - 4 899
+      * - 9d4f3db
+        - best entries in a ring turned every cycle
+        - 4 555
+        - 4 367
+      * - a9c5b98
+        - low count as the first term, place negated serially
+        - 4 472
+        - 4 284
+      * - cd6a6e1
+        - one adder for place, offset and slope sum
+        - 4 395
+        - 4 335
+      * - dd80335
+        - distance formed positive in that adder
+        - 4 347
+        - 4 309
+      * - e7169be
+        - negative span added as its complement
+        - 4 298
+        - 4 239
+
+   The flops went from 712 (281 with reset) to 720 (287). ``FLOW_THREADS=1 signoff sim signoff/pll_ctrl.toml flow --corner tt`` at
+   commit e7169be (routed layout) ended with 0 violations, setup slack +54.7 ps (slow), hold
+   +29.4 ps (fast) and crossing slack +784.4 ps, on 5 287 placed cells. The build took 715.3
+   CPU-seconds and the bench 806.2. The detailed router (5_2_route) took 569.6 CPU-seconds, in
+   passes of 3 min 57 s (749 violations left), 4 min 23 s (78), 47 s (35) and 8 s (0). The same
+   bench at commit a9c5b98 on 5 473 placed cells gave 0 violations, setup +77.3 ps, hold +28.6 ps
+   and crossing +782.2 ps, a build of 702.2 and a bench of 805.2 CPU-seconds, and 561.1 in the
+   detailed router, in passes of 3 min 44 s (838), 4 min 27 s (78), 47 s (16) and 6 s (0). The
+   build of commit 04fe874 above, on 2 threads, had taken 14.8 CPU-minutes, 11.4 of them in
+   detailed routing, for 6 101 placed cells. The router's second pass took about 4.4 minutes in
+   both new builds and did not follow the 3% fewer cells of commit e7169be. With the logic bench's
+   80.1 CPU-seconds the controller's run is about 14.8 CPU-minutes, still above its line of 10 in
+   the architecture (Budgets).
+
+   Several changes were tried the same way and not kept. A serial unit that forms every dividend
+   by its multiply and negates a negative quotient in 20 more cycles gave 4 500 cells on top of
+   commit 9d4f3db, but start-up to lock rose from 171.0 to 207.7 µs and the logic bench printed
+   88 CPU-seconds against 66.4. The serial negation of the place alone (4 568) and the low count
+   as the first term alone (4 632), each on top of commit 9d4f3db, gave more cells, though
+   together they gave fewer. On top of commit e7169be, one read port for the search and the
+   closing gave 4 326, and cfg_rdata rebuilt from the stored fields after its register 4 430. The
+   cell counts of the stock mapping move by up to 100 for a small change of RTL, so each step was
+   judged on its own count.

@@ -152,7 +152,7 @@ Start-up
      - 32 to settle and 1024 counted, 24 times (25 344)
    * - arithmetic
      - after each band's counts, sel_cal low and band already on the next band
-     - about 16 400 in all (the bench's start-up case below, 168.6 µs to lock, less the other steps)
+     - about 17 000 in all (the bench's start-up case below, 171.0 µs to lock, less the other steps)
    * - close
      - the level's P and S taken, then band and icp set, preset at vmid with cp_en high
      - 32
@@ -169,8 +169,8 @@ did not run) is skipped; the model refuses such counts outright. The controller 
 on the level that level[3:0] names when the arithmetic ends. Each band's predicted offset takes
 two estimates: the first divides by the secant on its side of vmid, and the second by the slope
 half-way to the first, which is the mean slope over the span when the slope is linear in vctrl.
-In the bench's start-up case locked rose 168.6 µs after reset release, on the behavioural plant at
-tt (commit 04fe874).
+In the bench's start-up case locked rose 171.0 µs after reset release, on the behavioural plant at
+tt (commit e7169be).
 
 The search runs band by band. The count at vmid is kept, the secant above vmid is divided while
 the ring settles for the count below, and the secant below once that count ends. The band is
@@ -182,12 +182,27 @@ exactly, and a level whose nearest band lies farther is left uncovered whichever
 When the last band has been judged, each level searched and not written since the search began
 takes its kept band and code if the offset was accepted.
 
+The kept entries of the eleven levels lie in a ring that moves one place on every reference
+cycle, so only the entry leaving position 0 passes through a multiplexer. The sequencer reads and
+writes a level's entry as it passes position 0, and waits up to 10 cycles for it to come round:
+when the first band clears the entry, when a band is judged, when a pump code is stored, and once
+at the end of the search, where the ring is back in level order and every level is read at once.
+
 One serial unit makes every product and quotient. It multiplies by shift and add over 20 cycles
 and then divides in the same 39-bit register over 20 more, signs kept apart, so (a × b)/c is
-truncated toward zero as the model's divisions are. A secant or the first term of a prediction
-(ln of N·1024 over 10 times the count at vmid) needs the division only. Counted from the state
-machine, a level takes 172 cycles of one band's arithmetic, and 42 more when the band becomes its
-nearest accepted one and the pump code is worked out.
+truncated toward zero as the model's divisions are. A negative place (the multiplier of the two
+slope products) is negated bit by bit as it is shifted out, and a negative span is added as its
+complement with a carry in, so neither has a negator of its own. A secant or the first term of a
+prediction (ln of N·1024 over 10 times the count at vmid) needs the division only. The secant
+below vmid is taken as the low count against mid with the sign of the result turned, so both
+secants read the same two registers. Counted from the state machine, a level takes 172 cycles of
+one band's arithmetic and 1 to 11 more for its judgement, and another 43 to 53 when the band
+becomes its nearest accepted one and the pump code is worked out.
+
+Around the unit, one adder forms the place of a slope product as the operation starts, the
+distance from the target while a band is judged, the secant as it is kept and the slope sum
+otherwise. A negative quotient enters it as its complement with a carry in, and an offset below
+the target is taken from the target, so the distance comes out positive.
 
 .. list-table::
    :header-rows: 1
@@ -479,7 +494,7 @@ first band's arithmetic, and after the last reset the test runs on until 1 µs i
 band's arithmetic again. It samples every output bit in the middle of every reference cycle and
 0.1 ns after each reset edge, and counts the bits ever seen as X or Z.
 
-Results of ``signoff sim signoff/pll_ctrl.toml logic --corner tt`` at commit 04fe874 (RTL
+Results of ``signoff sim signoff/pll_ctrl.toml logic --corner tt`` at commit e7169be (RTL
 simulation with the behavioural loop):
 
 .. list-table::
@@ -488,7 +503,7 @@ simulation with the behavioural loop):
    * - Figure
      - Value
    * - failed checks
-     - 0 of 737
+     - 0 of 758
    * - cases run
      - 21
    * - output bits unknown during or after reset
@@ -506,13 +521,13 @@ simulation with the behavioural loop):
    * - locked falling after the ring is railed +1.5% and −1.5%
      - 284 ns and 552 ns
    * - start-up, reset release to locked, tt
-     - 168.6 µs
+     - 171.0 µs
    * - fastest count, band 7 at vcal above
      - 4383 edges in 1024 reference cycles
    * - search started again with the window shut, after the preset fell
      - 8192 ns
    * - CPU time of the bench
-     - 84.5 s
+     - 80.1 s
 
 At 0.2% the ring drifts 8 ps a reference cycle, so the fast side lost lock after about one cycle
 of drift (505 reference cycles) and the slow side after about two. The rule allows that asymmetry
@@ -526,9 +541,9 @@ than linearly toward 0.2 V, and the model rows bandwidth_low and bandwidth_high 
 be judged.
 
 The design synthesises with `yosys -p "read_slang rtl/pll_ctrl.sv; synth -top pll_ctrl"` into
-4 187 generic cells at commit 04fe874, against 9 826 at commit 8dcaf9b, before the band-outer
-search and the serial multiply-divide unit. The stock flow's synthesis (Layout) gives 5 042 cells
-with 712 flops against 11 378 with 1 282. Of the 712 flops, 431 carry no reset: the search's
+4 018 generic cells at commit e7169be, against 9 826 at commit 8dcaf9b, before the band-outer
+search and the serial multiply-divide unit. The stock flow's synthesis (Layout) gives 4 298 cells
+with 720 flops against 11 378 with 1 282. Of the 720 flops, 433 carry no reset: the search's
 storage and arithmetic, which are always written before they are read, and the Gray count's and
 level's synchronisers, which sample on every reference edge, reset included.
 `make logic-netlist` runs the same cases and the reset test on that generic netlist, outside CI.
@@ -576,13 +591,13 @@ fast Liberty together.
      - 10 ps
      - the flow times both corners in one session, the bench one at a time
 
-In the run below the detailed router took 11.4 of the build's 14.8 CPU-minutes, 5.2 and 5.1 of
-them in its first two passes, each over every net. The build therefore still misses its line of
-about 8 CPU-minutes (Design failures, Controller layout). The bench's own CPU time includes the
-build.
+In the run below, on one thread, the detailed router (5_2_route) took 9.5 of the build's 11.9
+CPU-minutes, 4.0 and 4.4 of them in its first two passes, each over every net. The build
+therefore still misses its line of about 8 CPU-minutes (Design failures, Controller layout). The
+bench's own CPU time includes the build.
 
-Results of ``signoff sim signoff/pll_ctrl.toml flow --corner tt`` at commit 04fe874 (routed layout,
-timed at the slow and fast corners with benches/flow_signoff.sdc):
+Results of ``FLOW_THREADS=1 signoff sim signoff/pll_ctrl.toml flow --corner tt`` at commit e7169be
+(routed layout, timed at the slow and fast corners with benches/flow_signoff.sdc):
 
 .. list-table::
    :header-rows: 1
@@ -590,26 +605,26 @@ timed at the slow and fast corners with benches/flow_signoff.sdc):
    * - Figure
      - Value
    * - worst setup slack, 5% derate
-     - 0.0603 ns (slow 0.0603, fast 0.1705)
+     - 0.0547 ns (slow 0.0547, fast 0.1684)
    * - worst hold slack, 5% derate
-     - 0.0298 ns (slow 0.0597, fast 0.0298)
+     - 0.0294 ns (slow 0.0593, fast 0.0294)
    * - worst crossing slack
-     - 0.7845 ns (slow 0.7845, fast 0.8670)
+     - 0.7844 ns (slow 0.7844, fast 0.8662)
    * - crossing endpoints constrained
      - 21 (14 Gray bits, 1 request, 1 acknowledge, 5 P and S bits)
    * - routing violations
      - 0
    * - cells, fill excluded
-     - 6 101
+     - 5 287
    * - cell area
-     - 734 µm²
+     - 671.1 µm²
    * - die area
-     - 3095.1 µm²
+     - 2827.3 µm²
    * - power, the flow's estimate
-     - 0.724 mW
+     - 0.72 mW
    * - unknown output bits and wrong resets in the routed reset test
      - 0 and 0, in 6 resets
    * - CPU time of the build, from the flow's logs
-     - 885.9 s (14.8 minutes)
+     - 715.3 s (11.9 minutes)
    * - CPU time of the bench, build included
-     - 983.8 s
+     - 806.2 s
