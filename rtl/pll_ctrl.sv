@@ -190,8 +190,9 @@ module pll_ctrl (
                        && write_n >= 5'd10 && write_n <= 5'd20
                        && write_n == 5'({2'b0, write_p} * 5'd3 + {3'b0, write_s});
 
-  // serial arithmetic: a 20-step shift-and-add multiply, then a 20-step restoring division in the
-  // same register, signs kept apart, so (a x b) / c is truncated toward zero as in the model
+  // Serial arithmetic: a 20-step shift-and-add multiply, then a 20-step restoring division in the
+  // same register, signs kept apart, so (a x b) / c is truncated toward zero as in the model. A
+  // multiplier in two's complement is negated bit by bit as it is shifted out, low bit first.
   logic arith_start;
   logic multiplying;
   logic dividing;
@@ -201,6 +202,9 @@ module pll_ctrl (
   logic [19:0] quotient;
   logic negative;
   logic overflow;
+  logic multiplier_negative;
+  logic seen_one;
+  logic multiplier_bit;
 
   // sequencer
   typedef enum logic [4:0] {
@@ -216,7 +220,9 @@ module pll_ctrl (
     MEAN,
     RETOWARD,
     OFFSET,
+    JUDGE,
     LOCK_SLOPE,
+    STORE_CODE,
     NEXT_LEVEL,
     SEARCH_END,
     SEARCH_DONE,
@@ -243,11 +249,20 @@ module pll_ctrl (
   logic [10:0] covered;
   logic [10:0] written;
 
-  // best band so far for each level, a ring turned once a level so that entry 0 is calc_level's
+  // Best band so far for each level, in a ring turned on every cycle so that only the entry
+  // leaving position 0 has a multiplexer. Position k holds level ring_phase + k (mod 11), and the
+  // sequencer waits for its level to come round before it reads or writes.
   logic [10:0][15:0] best_distance;
   logic [10:0] best_accepted;
   logic [10:0][2:0] best_band;
   logic [10:0][2:0] best_code;
+  logic [3:0] ring_phase;
+  logic ring_aligned;
+  logic [15:0] kept_distance;
+  logic kept_accepted;
+  logic [2:0] kept_band;
+  logic [2:0] kept_code;
+  logic nearer;
 
   logic [3:0] calc_level;
   logic [3:0] current_level;
@@ -276,16 +291,21 @@ module pll_ctrl (
   logic signed [18:0] ln_difference;
   logic [17:0] ln_magnitude;
   logic [17:0] ln_sum;
-  logic signed [20:0] quotient_signed;
-  logic signed [17:0] guess;
+  logic quotient_zero;
+  logic [16:0] guess_magnitude;
+  logic halving;
+  logic [21:0] sum_magnitude;
+  logic sum_carry;
+  logic below_target;
+  logic sum_invert;
   logic signed [21:0] place;
-  logic [19:0] place_magnitude;
   logic signed [18:0] span;
-  logic [17:0] span_magnitude;
+  logic span_negative;
   logic signed [21:0] slope_sum;
   logic signed [17:0] side;
-  logic signed [21:0] offset_error;
-  logic [21:0] offset_error_magnitude;
+  logic signed [21:0] sum_a;
+  logic signed [21:0] sum_b;
+  logic signed [21:0] shared_sum;
   logic [15:0] offset_distance;
   logic offset_accepted;
   logic [2:0] code;
@@ -306,36 +326,47 @@ module pll_ctrl (
   assign level_n = 5'd10 + 5'(level_index[calc_level]);
 
   // ln(a/b) as 2(a - b)/(a + b): the high count against mid, mid against the low count, or the
-  // level's N x 1024 against 10 x mid; the count just taken is held in window_start meanwhile
+  // level's N x 1024 against 10 x mid; the count just taken is held in window_start meanwhile.
+  // The low count stands as a against mid, and the sign of the result is turned instead.
   assign toward_step = state == TOWARD || state == RETOWARD;
-  assign ln_a = toward_step ? 18'(level_n) << 10 : point == 2'd1 ? 18'(window_start) : 18'(mid);
-  assign ln_b = toward_step ? 18'(mid) * 18'd10 : point == 2'd1 ? 18'(mid) : 18'(window_start);
+  assign ln_a = toward_step ? 18'(level_n) << 10 : 18'(window_start);
+  assign ln_b = toward_step ? 18'(mid) * 18'd10 : 18'(mid);
   assign ln_difference = $signed({1'b0, ln_a}) - $signed({1'b0, ln_b});
   assign ln_magnitude = ln_difference < 0 ? 18'(-ln_difference) : 18'(ln_difference);
   assign ln_sum = ln_a + ln_b;
 
-  assign quotient_signed = negative ? -$signed({1'b0, quotient}) : $signed({1'b0, quotient});
+  assign quotient_zero = quotient == '0;
 
   // first estimate bounded as in the band search model, then the place half-way to it, or the
   // place of the predicted lock point
-  assign guess = overflow || quotient > GUESS_LIMIT_Q ? (negative ? -18'sd65536 : 18'sd65536)
-                 : 18'(quotient_signed);
-  assign place = (state == MEAN ? 22'(guess >>> 1) : 22'(quotient_signed)) + HALF_STEP_Q;
-  assign place_magnitude = place < 0 ? 20'(-place) : 20'(place);
+  assign guess_magnitude = overflow || quotient > GUESS_LIMIT_Q ? 17'd65536 : 17'(quotient);
+
+  // One adder serves the place as an operation starts, the distance from the target while the
+  // band is judged, the secant as it is kept and the slope sum otherwise. A negative term enters
+  // as its one's complement with a carry in; half of a negative estimate rounds down, so its
+  // carry is dropped when the estimate is odd. Below the target the distance is taken as target
+  // less offset, so it comes out positive.
+  assign halving = state == MEAN && arith_start;
+  assign below_target = state == JUDGE && (negative || quotient < 20'(TARGET_Q));
+  assign sum_invert = negative != below_target;
+  assign sum_magnitude = halving ? 22'(guess_magnitude >> 1) : 22'(quotient);
+  assign sum_a = sum_invert ? ~sum_magnitude : sum_magnitude;
+  assign sum_carry = sum_invert && !(halving && guess_magnitude[0]);
+  assign sum_b = arith_start ? HALF_STEP_Q : below_target ? TARGET_Q : state == JUDGE ? -TARGET_Q
+                 : state == SLOPE ? '0 : 22'(slope_low);
+  assign shared_sum = sum_a + sum_b + 22'(sum_carry);
+  assign place = shared_sum;
   assign span = 19'(slope_high) - 19'(slope_low);
-  assign span_magnitude = span < 0 ? 18'(-span) : 18'(span);
-  assign slope_sum = 22'(slope_low) + 22'(quotient_signed);
-  assign side = quotient_signed >= 0 ? slope_high : slope_low;
+  assign span_negative = span < 0 && state != GUESS && state != OFFSET;
+  assign slope_sum = shared_sum;
+  assign side = negative && !quotient_zero ? slope_low : slope_high;
 
   // The distance from the target saturates at FAR_Q. Every offset within the acceptance lies
   // within 38400 of the target, so the nearest band is found exactly whenever any accepted band
   // could be nearest, and ties still go to the first band counted. When every band is farther,
   // the kept band is not accepted, and the level is left uncovered as the model leaves it.
-  assign offset_error = 22'(quotient_signed) - TARGET_Q;
-  assign offset_error_magnitude = offset_error < 0 ? 22'(-offset_error) : 22'(offset_error);
-  assign offset_distance = overflow || offset_error_magnitude >= 22'(FAR_Q) ? FAR_Q
-                           : 16'(offset_error_magnitude);
-  assign offset_accepted = !overflow && quotient_signed >= ACCEPT_BELOW_Q && quotient_signed <= ACCEPT_ABOVE_Q;
+  assign offset_distance = overflow || $unsigned(shared_sum) >= 22'(FAR_Q) ? FAR_Q : 16'(shared_sum);
+  assign offset_accepted = !overflow && quotient <= (negative ? 20'(-ACCEPT_BELOW_Q) : 20'(ACCEPT_ABOVE_Q));
 
   // pump code thresholds, the geometric midpoints between codes of 1.2; a slope of 0 or less takes code 7
   assign code = 3'(slope_sum < 22'sd21537) + 3'(slope_sum < 22'sd17948)
@@ -345,11 +376,15 @@ module pll_ctrl (
 
   // operands, held still by the sequencer for the whole operation
   assign multiply_step = state == GUESS || state == MEAN || state == OFFSET || state == LOCK_SLOPE;
-  assign multiplicand = state == GUESS || state == OFFSET ? 18'(STEP_Q) : span_magnitude;
+  // a negative span is added as its complement with a carry in, which makes its magnitude
+  assign multiplicand = state == GUESS || state == OFFSET ? 18'(STEP_Q)
+                        : span_negative ? ~18'(span) : 18'(span);
   assign divisor = state == GUESS || state == OFFSET ? divisor_hold
                    : state == MEAN || state == LOCK_SLOPE ? STEP_Q : 19'(ln_sum);
 
-  assign product_sum = 20'(remainder) + (quotient[0] ? 20'(multiplicand) : 20'd0);
+  assign multiplier_bit = quotient[0] ^ (seen_one && multiplier_negative);
+  assign product_sum = 20'(remainder) + (multiplier_bit ? 20'(multiplicand) : 20'd0)
+                       + 20'(multiplier_bit && span_negative);
   assign shifted = {remainder, quotient[19]};
   assign trial = {1'b0, shifted} - {2'b0, divisor};
 
@@ -382,20 +417,24 @@ module pll_ctrl (
   // more is flagged as overflow, which only the first estimate and the offset can reach.
   always_ff @(posedge ref_clk)
     if (arith_start) begin
+      seen_one <= 1'b0;
+      multiplier_negative <= 1'b0;
       case (state)
         GUESS, OFFSET: remainder <= '0;
         MEAN, LOCK_SLOPE: begin
           remainder <= '0;
-          quotient <= place_magnitude;
+          quotient <= 20'(place);
+          multiplier_negative <= place < 0;
           negative <= (span < 0) != (place < 0);
         end
         default: begin
           {remainder, quotient} <= 39'(ln_magnitude) << 17;
-          negative <= ln_difference < 0;
+          negative <= (ln_difference < 0) != (point == 2'd2 && !toward_step);
         end
       endcase
     end else if (multiplying) begin
       {remainder, quotient} <= {product_sum, quotient[19:1]};
+      seen_one <= seen_one || quotient[0];
     end else if (dividing) begin
       if (steps == 5'd19) overflow <= remainder >= divisor;
       if (!trial[20]) {remainder, quotient} <= {trial[18:0], quotient[18:0], 1'b1};
@@ -409,6 +448,32 @@ module pll_ctrl (
                             + (count_step > 4'd7 ? 6'sd7 : 6'(signed'({1'b0, count_step[2:0]})));
   assign slipped = count_error_next >= 6'sd2 || count_error_next <= -6'sd2;
 
+  assign ring_aligned = ring_phase == calc_level;
+  assign nearer = offset_distance < best_distance[0];
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n)
+    if (!ref_rst_n) ring_phase <= '0;
+    else ring_phase <= ring_phase == 4'(LEVELS - 1) ? '0 : ring_phase + 1'b1;
+
+  always_comb begin
+    kept_distance = best_distance[0];
+    kept_accepted = best_accepted[0];
+    kept_band = best_band[0];
+    kept_code = best_code[0];
+    if (ring_aligned) begin
+      if (state == LEVEL_START && cal_band == '0) begin
+        kept_distance = '1;
+        kept_accepted = 1'b0;
+      end
+      if (state == JUDGE && nearer) begin
+        kept_distance = offset_distance;
+        kept_accepted = offset_accepted;
+        kept_band = cal_band;
+      end
+      if (state == STORE_CODE) kept_code = code;
+    end
+  end
+
   // search storage, always written before it is read
   always_ff @(posedge ref_clk) begin
     count_last <= count_now[3:0];
@@ -420,28 +485,16 @@ module pll_ctrl (
     end
 
     if (state == SLOPE && arith_done) begin
-      if (point == 2'd1) slope_high <= 18'(quotient_signed);
-      else slope_low <= 18'(quotient_signed);
+      if (point == 2'd1) slope_high <= 18'(shared_sum);
+      else slope_low <= 18'(shared_sum);
     end
     if (state == TOWARD && arith_done) divisor_hold <= 19'(side);
     if (state == MEAN && arith_done) divisor_hold <= slope_sum > SLOPE_LIMIT ? 19'(SLOPE_LIMIT) : 19'(slope_sum);
 
-    if (state == LEVEL_START && cal_band == '0) begin
-      best_distance[0] <= '1;
-      best_accepted[0] <= 1'b0;
-    end
-    if (state == OFFSET && arith_done && offset_distance < best_distance[0]) begin
-      best_distance[0] <= offset_distance;
-      best_accepted[0] <= offset_accepted;
-      best_band[0] <= cal_band;
-    end
-    if (state == LOCK_SLOPE && arith_done) best_code[0] <= code;
-    if (state == NEXT_LEVEL) begin
-      best_distance <= {best_distance[0], best_distance[10:1]};
-      best_accepted <= {best_accepted[0], best_accepted[10:1]};
-      best_band <= {best_band[0], best_band[10:1]};
-      best_code <= {best_code[0], best_code[10:1]};
-    end
+    best_distance <= {kept_distance, best_distance[10:1]};
+    best_accepted <= {kept_accepted, best_accepted[10:1]};
+    best_band <= {kept_band, best_band[10:1]};
+    best_code <= {kept_code, best_code[10:1]};
   end
 
   always_ff @(posedge ref_clk or negedge ref_rst_n)
@@ -567,7 +620,9 @@ module pll_ctrl (
         // predicted lock offset of this band at each level searched; a band with a zero count is
         // skipped
         LEVEL_START:
-          if (band_counted && level_in_search) begin
+          if (cal_band == '0 && !ring_aligned) begin
+            state <= LEVEL_START;
+          end else if (band_counted && level_in_search) begin
             arith_start <= 1'b1;
             state <= TOWARD;
           end else begin
@@ -607,10 +662,13 @@ module pll_ctrl (
             state <= OFFSET;
           end
 
-        // a new nearest band takes its pump code while its slopes are at hand
         OFFSET:
-          if (arith_done) begin
-            if (offset_distance < best_distance[0] && offset_accepted) begin
+          if (arith_done) state <= JUDGE;
+
+        // a new nearest band takes its pump code while its slopes are at hand
+        JUDGE:
+          if (ring_aligned) begin
+            if (nearer && offset_accepted) begin
               arith_start <= 1'b1;
               state <= LOCK_SLOPE;
             end else begin
@@ -619,7 +677,10 @@ module pll_ctrl (
           end
 
         LOCK_SLOPE:
-          if (arith_done) state <= NEXT_LEVEL;
+          if (arith_done) state <= STORE_CODE;
+
+        STORE_CODE:
+          if (ring_aligned) state <= NEXT_LEVEL;
 
         NEXT_LEVEL:
           if (calc_level == 4'(LEVELS - 1)) begin
@@ -637,17 +698,19 @@ module pll_ctrl (
           end
 
         // a level written since the search began keeps what was written
-        SEARCH_END: begin
-          for (int i = 0; i < LEVELS; i++)
-            if ((every_level || 4'(i) == current_level) && !written[i]) begin
-              covered[i] <= best_accepted[i];
-              if (best_accepted[i]) begin
-                level_band[i] <= best_band[i];
-                level_icp[i] <= best_code[i];
+        // calc_level is back at 0, so the ring is in level order once aligned
+        SEARCH_END:
+          if (ring_aligned) begin
+            for (int i = 0; i < LEVELS; i++)
+              if ((every_level || 4'(i) == current_level) && !written[i]) begin
+                covered[i] <= best_accepted[i];
+                if (best_accepted[i]) begin
+                  level_band[i] <= best_band[i];
+                  level_icp[i] <= best_code[i];
+                end
               end
-            end
-          state <= SEARCH_DONE;
-        end
+            state <= SEARCH_DONE;
+          end
 
         SEARCH_DONE:
           if (!every_level) begin
