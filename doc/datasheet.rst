@@ -998,7 +998,7 @@ was missed. The whole of ``.ci/run`` took about 65 minutes on 8 cores.
   21 and the divider bench 18 to 19. Trials of .options (sparse, reltol, vntol and abstol) saved
   under 5% each and were not kept.
 - In pll_ctrl the flow bench took 39.4 CPU-minutes, most of it in detailed routing of a netlist of
-  11 378 cells. The controller was since rewritten to about half that netlist (Design failures,
+  11 378 cells. The controller was since rewritten to 4 298 cells (Design failures,
   Controller layout), and the layout is built on one thread.
 
 The layout fault would rebuild the layout, so it runs with ``--release`` only. Earlier cuts (the
