@@ -989,17 +989,19 @@ bench's total in each run. CI runs pll-w1, pll-w2 and pll_ctrl side by side
 (scripts/signoff_runs.sh), pll_ctrl on one core and the two analog runs sharing the others. The
 architecture's budget (Budgets) gives each analog run 95 CPU-minutes, pll_ctrl 10 and all of CI
 200, so that CI fits 120 minutes on a machine with 2 cores, and scripts/cpu.py prints every run
-against its line at the end of CI. In the clean-clone CI run at commit d812fdb the benches took
-143.2 CPU-minutes in pll-w1, 137.2 in pll-w2 and 40.7 in pll_ctrl, 321.2 together, and every line
-was missed. The whole of ``.ci/run`` took about 65 minutes on 8 cores.
+against its line at the end of CI. In the clean-clone CI run at commit 1ddd09a the benches took
+144.7 CPU-minutes in pll-w1, 141.7 in pll-w2 and 16.1 in pll_ctrl, 302.5 together, and every line
+was missed. The whole of ``.ci/run`` took about 69 minutes on 8 cores.
 
-- In each analog run the two closed-loop benches take 37 to 38 and 23 to 25 CPU-minutes, most of
+- In each analog run the two closed-loop benches take 40 to 41 and 26 to 27 CPU-minutes, most of
   it in the transistor transients at the step of at most 4 ps that R-4 sets, the model bench about
-  21 and the divider bench 18 to 19. Trials of .options (sparse, reltol, vntol and abstol) saved
-  under 5% each and were not kept.
-- In pll_ctrl the flow bench took 39.4 CPU-minutes, most of it in detailed routing of a netlist of
-  11 378 cells. The controller was since rewritten to 4 298 cells (Design failures,
-  Controller layout), and the layout is built on one thread.
+  22 and the divider bench 16. Trials of .options (sparse, reltol, vntol and abstol) saved under 5%
+  each and were not kept.
+- In pll_ctrl the flow bench took 14.7 CPU-minutes, 13.0 of them (781.5 CPU-seconds) in the layout build on
+  one thread, most of that in detailed routing of 5 287 placed cells, and the logic bench 1.3. The
+  controller was rewritten twice to bring its netlist from 11 378 cells to 4 298 (Design failures,
+  Controller layout), which took its run from 40.7 CPU-minutes at commit d812fdb to 16.1. No
+  routing setting tried on the present netlist moves the build by more than about 5%.
 
 The layout fault would rebuild the layout, so it runs with ``--release`` only. Earlier cuts (the
 band table at the run's own temperature in the loop benches, a ring bench of one transient per

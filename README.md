@@ -98,15 +98,15 @@ are open, and their attempts are not yet recorded with the change, figure and ru
 | logic_bench | at most 0 checks | 0 checks | pll_ctrl tt | RTL in Icarus, bench logic | pass |
 | logic_cases | at least 6 cases | 21 cases | pll_ctrl tt | RTL in Icarus, bench logic | pass |
 | logic_reset | at most 0 outputs | 0 outputs | pll_ctrl tt | RTL in Icarus, bench logic | pass |
-| flow_setup_slack | at least 0 ns | 0.0896 ns | pll_ctrl tt | routed layout, OpenROAD extraction, bench flow | pass |
-| flow_hold_slack | at least 0 ns | 0.0283 ns | pll_ctrl tt | routed layout, OpenROAD extraction, bench flow | pass |
+| flow_setup_slack | at least 0 ns | 0.0547 ns | pll_ctrl tt | routed layout, OpenROAD extraction, bench flow | pass |
+| flow_hold_slack | at least 0 ns | 0.0294 ns | pll_ctrl tt | routed layout, OpenROAD extraction, bench flow | pass |
 | flow_violations | at most 0 violations | 0 violations | pll_ctrl tt | routed layout, OpenROAD extraction, bench flow | pass |
 | relock_locked | at most 600 ns | 483 ns | pll_ctrl tt | RTL in Icarus, bench logic | pass |
 | flow_reset | at most 0 outputs | 0 outputs | pll_ctrl tt | routed netlist in Icarus, bench flow | pass |
 | flow_reset_values | at most 0 resets | 0 resets | pll_ctrl tt | routed netlist in Icarus, bench flow | pass |
-| flow_crossing_slack | at least 0 ns | 0.7692 ns | pll_ctrl tt | routed layout, OpenROAD extraction, bench flow | pass |
+| flow_crossing_slack | at least 0 ns | 0.7844 ns | pll_ctrl tt | routed layout, OpenROAD extraction, bench flow | pass |
 
-From runs pll-w1, pll-w2 and pll_ctrl of `.ci/run` on a clean clone at commit d812fdb, SIGNOFF OPEN, OPEN and PASS.
+From runs pll-w1, pll-w2 and pll_ctrl of `.ci/run` on a clean clone at commit 1ddd09a, SIGNOFF OPEN, OPEN and PASS.
 The datasheet gives both runs' figures side by side for every bench at every corner.
 
 The closed loop on transistors locks at every corner from a 100 ps phase step at level 10, and the
