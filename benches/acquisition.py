@@ -13,9 +13,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-from loop import (DRIVER, MAX_STEP, REFERENCE_HZ, STEPS_PER_CYCLE, BenchError, LoopBench, Stopwatch,  # noqa: E402
-                  bits, check_parameters, choose, measure_parameters, plain, predicted_lock, pwl, table_entry,
-                  table_points)
+from blocks import (Blocks, check_parameters, choose, measure_parameters, plain, predicted_lock,  # noqa: E402
+                    table_entry, table_points)
+from spice import DRIVER, MAX_STEP, REFERENCE_HZ, STEPS_PER_CYCLE, BenchError, Stopwatch, bits, pwl  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -107,8 +107,8 @@ def make_bench(folder, corner, temp, log, circuits):
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.sp"
     header.write_text(header_text(corner, temp))
-    return LoopBench(folder, header, [circuits / f"{cell}.sp" for cell in CELLS], CORNERS[corner][1],
-                     log=log, level=LEVEL)
+    return Blocks(folder, header, [circuits / f"{cell}.sp" for cell in CELLS], CORNERS[corner][1], log=log,
+                  level=LEVEL)
 
 
 def pfd_start_lines(pfd_start, vdd):

@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-from loop import STEPS_PER_CYCLE, BenchError, LoopBench, bits  # noqa: E402
+from spice import STEPS_PER_CYCLE, BenchError, Runner as LoopBench, bits  # noqa: E402
 from supply import SupplyBench  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-from loop import BenchError, LoopBench, bits, coverage_run, pfd_drivers, pwl  # noqa: E402
+from spice import BenchError, Runner as LoopBench, bits, coverage_run, pfd_drivers, pwl  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from mismatch_netlist import SIGMA_V, NetlistError, expand  # noqa: E402
 

@@ -13,7 +13,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import MeasureError, crossings, frequency, load_columns  # noqa: E402
-from loop import REFERENCE_HZ, BenchError, LoopBench, bits, choose_icp, pfd_drivers  # noqa: E402
+from blocks import Blocks, choose_icp  # noqa: E402
+from spice import REFERENCE_HZ, BenchError, bits, pfd_drivers  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["bias", "pfd", "charge_pump", "loop_filter", "regulator", "ring", "output_buffer", "prescaler",
@@ -614,7 +615,7 @@ def gated_noise(grid, density, fraction, offsets, rate=REFERENCE_HZ):
 def measure(bench, band, vctrl, icp_code, f_out, offsets):
     """Device-noise estimate at one lock point, for the random-jitter estimate; not a measured jitter.
 
-    bench is a LoopBench on the corner's header and netlists, f_out the expected ring frequency.
+    bench is a Blocks runner on the corner's header and netlists, f_out the expected ring frequency.
     Returns one-sided PSDs as arrays at the offsets (Hz):
     ring_phase, the free-running phase noise of the ring and so of clk_out (rad^2/Hz), vreg held
     noiseless and the buffer taken as noiseless, from the ring's impulse sensitivity (charge kicks on
@@ -741,7 +742,7 @@ def main():
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     header.write_text(f"* ss corner\n.include {pdk}/asap7/models/ngspice/7nm_SS.pm\n.option seed=1\n.temp 105\n"
                       ".param vdd=0.665\n.param rscale=1.15\n.param cscale=1.15\n.param wire=1\n")
-    bench = LoopBench(folder, header, [ROOT / "circuits" / f"{cell}.sp" for cell in CELLS], 0.665,
+    bench = Blocks(folder, header, [ROOT / "circuits" / f"{cell}.sp" for cell in CELLS], 0.665,
                       log=lambda text: print(text, file=sys.stderr, flush=True))
     offsets = np.logspace(4, 8, 21)
     failed = False

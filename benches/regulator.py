@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import regulator_post  # noqa: E402
-from loop import BenchError, LoopBench  # noqa: E402
+from spice import BenchError, Runner as LoopBench  # noqa: E402
 
 DECK = Path(__file__).resolve().parent / "regulator.sp"
 RESISTANCE = re.compile(r"ring dynamic resistance\s+(\S+)\s+(\S+)\s+(\S+)\s+ohm")

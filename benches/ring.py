@@ -14,7 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import ring_post  # noqa: E402
-from loop import EDGE, BenchError, LoopBench, bits, pwl  # noqa: E402
+from spice import EDGE, BenchError, Runner as LoopBench, bits, pwl  # noqa: E402
 from regulator import split_deck  # noqa: E402
 
 DECK = Path(__file__).resolve().parent / "ring.sp"

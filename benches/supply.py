@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-from loop import STEPS_PER_CYCLE, WINDOW_V, BenchError, LoopBench, bits  # noqa: E402
+from spice import STEPS_PER_CYCLE, WINDOW_V, BenchError, Runner as LoopBench, bits  # noqa: E402
 
 TARGETS_HZ = {"2g5": 2.5e9, "5g0": 5.0e9}
 HIGHEST_OFFSET_V = 0.10

@@ -20,8 +20,7 @@ SHIFT_PCT = 5.0
 # the shifts that the datasheet must explain: band table, K at the lock points, loop dynamics, power
 SHIFTED = {"ring": re.compile(r"^(f_(low|high|mid_b\d)_ghz|k_mid_b\d)$"),
            "model": re.compile(r"^(bw_m(in|ax)_mhz|pm_min_deg|(supply_)?jitter_\w+_ps|relock_ns|k_10_per_v)$"),
-           "loop": re.compile(r"^(k_lock_per_v|lock_ns|power_mw)$"),
-           "loop_low": re.compile(r"^k_lock_per_v$")}
+           "loop": re.compile(r"^(k_lock(_low)?_per_v|lock_ns|power_mw)$")}
 
 TABLES = [
     ("Loop, bench model (model)", "model", ["tt", "ss", "ff"], [
@@ -59,13 +58,12 @@ TABLES = [
         ("pump code", "icp_code", "{:.0f}"),
         ("lock vctrl (V)", "vctrl_lock_v", "{:.3f}"),
         ("K at the lock point (1/V)", "k_lock_per_v", "{:.2f}")]),
-    ("Closed loop at level 0, bench loop_low (schematic; agreement against the model)", "loop_low",
-     ["tt", "ss", "ff"], [
-        ("model against transistors (% of the step)", "model_error_pct", "{:.1f}"),
-        ("band", "band", "{:.0f}"),
-        ("pump code", "icp_code", "{:.0f}"),
-        ("lock vctrl (V)", "vctrl_lock_v", "{:.3f}"),
-        ("K at the lock point (1/V)", "k_lock_per_v", "{:.2f}")]),
+    ("Closed loop at level 0, bench loop (schematic; agreement against the model)", "loop", ["tt", "ss", "ff"], [
+        ("model against transistors (% of the step)", "model_error_low_pct", "{:.1f}"),
+        ("band", "band_low", "{:.0f}"),
+        ("pump code", "icp_code_low", "{:.0f}"),
+        ("lock vctrl (V)", "vctrl_lock_low_v", "{:.3f}"),
+        ("K at the lock point (1/V)", "k_lock_low_per_v", "{:.2f}")]),
     ("Ring, bench ring (schematic)", "ring",
      ["tt_temp_0", "tt_temp_105", "ss_temp_0", "ss_temp_105", "ff_temp_0", "ff_temp_105"], [
         ("lowest frequency in the window (GHz)", "f_low_ghz", "{:.3f}"),

@@ -78,7 +78,7 @@ def source_of(row, netlist):
         return "routed layout, OpenROAD extraction, bench flow"
     if bench == "model":
         return f"model on {netlist} block benches"
-    if figure == "model_error_pct":
+    if figure in ("model_error_pct", "model_error_low_pct"):
         return f"model against {netlist}, bench {bench}"
     return f"{netlist}, bench {bench}"
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Run the level-10 loop of benches/loop.py with a chosen set of blocks behavioural.
+"""Run the level-10 transistor loop of the loop bench with a chosen set of blocks behavioural.
 
     python3 scripts/swap_loop.py --behavioural all --folder build/swap/all
     python3 scripts/swap_loop.py --behavioural pfd,charge_pump --corner ss
@@ -67,7 +67,8 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--wire", default="1")
     parser.add_argument("--folder", default=str(ROOT / "build" / "swap"))
-    parser.add_argument("--stop-ns", type=float, default=loop.CLOSED_STOP * 1e9, help="length of the closed-loop run")
+    parser.add_argument("--stop-ns", type=float, default=None,
+                        help=f"length of the closed-loop run (default {loop.AFTER_STEP * 1e9:.1f} ns after the step)")
     arguments = parser.parse_args()
 
     chosen = {"all": set(BLOCKS), "none": set()}.get(arguments.behavioural)
@@ -83,10 +84,10 @@ def main():
     (folder / "cells.spice").write_text(netlist(chosen))
     print(f"behavioural: {', '.join(sorted(chosen)) or 'none'}; corner {arguments.corner}", flush=True)
 
-    bench = loop.LoopBench(folder, folder / "header.spice", [folder / "cells.spice"], corner["vdd"],
-                           log=lambda text: print(text, flush=True))
+    bench = loop.TransistorLoop(folder, folder / "header.spice", [folder / "cells.spice"], corner["vdd"],
+                                log=lambda text: print(text, flush=True))
     try:
-        figures = loop.run(bench, arguments.stop_ns * 1e-9)
+        figures = loop.run(bench, None if arguments.stop_ns is None else arguments.stop_ns * 1e-9)
     except (loop.BenchError, measure.MeasureError) as failure:
         print(f"loop failed: {failure}", flush=True)
         return 1

@@ -64,3 +64,13 @@ def test_controller_cells_come_from_the_run_that_has_the_bench():
     assert datasheet.cell(runs, "logic", "tt", "failures", "{:.0f}") == "0"
     assert datasheet.cell(runs, "model", "tt", "bw_min_mhz", "{:.1f}") == "7.5 / 7.2"
     assert datasheet.cell(runs, "flow", "tt", "cells", "{:.0f}") == "not run / not run / not run"
+
+
+def test_level_0_figures_come_from_the_loop_bench():
+    runs = [{"loop": {"ss": {"k_lock_per_v": 2.7, "k_lock_low_per_v": 3.0, "model_error_low_pct": 6.0}}},
+            {"loop": {"ss": {"k_lock_per_v": 2.7, "k_lock_low_per_v": 3.3, "model_error_low_pct": 9.0}}}]
+    assert [entry[2] for entry in datasheet.shifts(runs)] == ["k_lock_low_per_v"]
+    table = next(rows for title, bench, _, rows in datasheet.TABLES if title.startswith("Closed loop at level 0"))
+    assert {name for _, name, _ in table} == {"model_error_low_pct", "band_low", "icp_code_low", "vctrl_lock_low_v",
+                                             "k_lock_low_per_v"}
+    assert not any(bench == "loop_low" for _, bench, _, _ in datasheet.TABLES)

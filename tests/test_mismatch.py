@@ -386,7 +386,7 @@ def test_the_signoff_seeds_are_fixed_and_distinct():
 
 
 class StallingBench:
-    """Stands in for LoopBench: fails the first runs with ngspice's words, as a stalled solver does."""
+    """Stands in for the runner: fails the first runs with ngspice's words, as a stalled solver does."""
 
     def __init__(self, stalls, message="doAnalyses: TRAN:  Timestep too small; time = 6.475e-09"):
         self.stalls = stalls

@@ -6,8 +6,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import blocks
 import loop
 import measure
+import model_bench
+import spice
 from measure import MeasureError
 
 
@@ -50,23 +53,23 @@ def test_window_levels_rejects_a_window_outside_the_run():
 
 
 def test_staircase_knots_hold_each_level():
-    knots = loop.staircase_knots([0.2, 0.3, 0.4], [1e-9, 2e-9, 1e-9], edge=20e-12)
+    knots = spice.staircase_knots([0.2, 0.3, 0.4], [1e-9, 2e-9, 1e-9], edge=20e-12)
     expected = [(0.0, 0.2), (1e-9, 0.2), (1.02e-9, 0.3), (3e-9, 0.3), (3.02e-9, 0.4)]
     assert np.allclose(knots, expected, rtol=1e-9, atol=0)
 
 
 def test_table_points_rise_and_keep_the_bias_levels():
     bias = {"vmid_v": 0.355, "vcal_high_v": 0.405, "vcal_low_v": 0.305}
-    assert loop.table_points(bias) == pytest.approx([0.20, 0.2525, 0.305, 0.355, 0.405, 0.4525, 0.50])
-    high = loop.table_points({"vmid_v": 0.392, "vcal_high_v": 0.442, "vcal_low_v": 0.342})
+    assert blocks.table_points(bias) == pytest.approx([0.20, 0.2525, 0.305, 0.355, 0.405, 0.4525, 0.50])
+    high = blocks.table_points({"vmid_v": 0.392, "vcal_high_v": 0.442, "vcal_low_v": 0.342})
     assert high == pytest.approx([0.20, 0.271, 0.342, 0.392, 0.442, 0.471, 0.50])
 
 
 def test_table_points_refuse_levels_out_of_order():
-    with pytest.raises(loop.BenchError):
-        loop.table_points({"vmid_v": 0.355, "vcal_high_v": 0.355, "vcal_low_v": 0.305})
-    with pytest.raises(loop.BenchError):
-        loop.table_points({"vmid_v": 0.45, "vcal_high_v": 0.51, "vcal_low_v": 0.40})
+    with pytest.raises(spice.BenchError):
+        blocks.table_points({"vmid_v": 0.355, "vcal_high_v": 0.355, "vcal_low_v": 0.305})
+    with pytest.raises(spice.BenchError):
+        blocks.table_points({"vmid_v": 0.45, "vcal_high_v": 0.51, "vcal_low_v": 0.40})
 
 
 # operating point
@@ -271,7 +274,7 @@ def parameters():
 
 
 def test_check_parameters_accepts_a_whole_dict():
-    assert loop.check_parameters(parameters()) is not None
+    assert blocks.check_parameters(parameters()) is not None
 
 
 @pytest.mark.parametrize("path, value", [
@@ -286,8 +289,8 @@ def test_check_parameters_rejects_a_bad_entry(path, value):
     for key in path[:-1]:
         node = node[key]
     node[path[-1]] = value
-    with pytest.raises(loop.BenchError):
-        loop.check_parameters(params)
+    with pytest.raises(spice.BenchError):
+        blocks.check_parameters(params)
 
 
 @pytest.mark.parametrize("path", [("preset_residual_v",), ("pump", "settle_down_s"), ("delays", "divider_s"),
@@ -299,15 +302,15 @@ def test_check_parameters_rejects_a_missing_entry(path):
     for key in path[:-1]:
         node = node[key]
     del node[path[-1]]
-    with pytest.raises(loop.BenchError):
-        loop.check_parameters(params)
+    with pytest.raises(spice.BenchError):
+        blocks.check_parameters(params)
 
 
 def test_check_parameters_rejects_a_band_that_falls():
     params = parameters()
     params["band_table"]["0"]["f_hz"]["3"][4] = 1e8
-    with pytest.raises(loop.BenchError):
-        loop.check_parameters(params)
+    with pytest.raises(spice.BenchError):
+        blocks.check_parameters(params)
 
 
 def test_check_parameters_for_the_loop_needs_less():
@@ -316,38 +319,38 @@ def test_check_parameters_for_the_loop_needs_less():
         del params[name]
     params["band_table"] = {"25": params["band_table"]["0"]}
     del params["pump"]["settle_up_s"], params["pump"]["settle_down_s"]
-    assert loop.check_parameters(params, full=False) is not None
-    with pytest.raises(loop.BenchError):
-        loop.check_parameters(params)
+    assert blocks.check_parameters(params, full=False) is not None
+    with pytest.raises(spice.BenchError):
+        blocks.check_parameters(params)
 
 
 @pytest.mark.parametrize("gain, code", [(7.2, 0), (6.0, 1), (3.5, 4), (2.0, 7), (1.0, 7), (9.0, 0)])
 def test_choose_icp_steps_by_1_2(gain, code):
-    assert loop.choose_icp(gain) == code
+    assert blocks.choose_icp(gain) == code
 
 
 def test_predicted_lock_interpolates_in_log_frequency():
     points = [0.2, 0.3, 0.4]
     rows = {2: [2e9, 4e9, 8e9]}
-    assert loop.predicted_lock(rows, points, 2, 4e9 * math.sqrt(2)) == pytest.approx(0.35)
-    with pytest.raises(loop.BenchError):
-        loop.predicted_lock(rows, points, 2, 9e9)
+    assert blocks.predicted_lock(rows, points, 2, 4e9 * math.sqrt(2)) == pytest.approx(0.35)
+    with pytest.raises(spice.BenchError):
+        blocks.predicted_lock(rows, points, 2, 9e9)
 
 
 def test_checked_figures_refuse_a_missing_or_odd_figure():
-    assert loop.checked_figures({"a": 1.5, "b": 2}, ["a", "b"]) == [("a", 1.5), ("b", 2.0)]
-    with pytest.raises(loop.BenchError):
-        loop.checked_figures({"a": 1.5}, ["a", "b"])
-    with pytest.raises(loop.BenchError):
-        loop.checked_figures({"a": math.nan}, ["a"])
-    with pytest.raises(loop.BenchError):
-        loop.checked_figures({"a": "1.5"}, ["a"])
-    assert loop.checked_figures({"a": 1.5}, ["a", "b"], optional=["b"]) == [("a", 1.5)]
+    assert spice.checked_figures({"a": 1.5, "b": 2}, ["a", "b"]) == [("a", 1.5), ("b", 2.0)]
+    with pytest.raises(spice.BenchError):
+        spice.checked_figures({"a": 1.5}, ["a", "b"])
+    with pytest.raises(spice.BenchError):
+        spice.checked_figures({"a": math.nan}, ["a"])
+    with pytest.raises(spice.BenchError):
+        spice.checked_figures({"a": "1.5"}, ["a"])
+    assert spice.checked_figures({"a": 1.5}, ["a", "b"], optional=["b"]) == [("a", 1.5)]
 
 
-def test_main_refuses_an_unknown_bench():
-    assert loop.main(["both"]) == 2
-    assert loop.main([]) == 2
+def test_main_refuses_an_argument():
+    assert loop.main(["loop_low"]) == 2
+    assert model_bench.main(["model"]) == 2
 
 
 def bench_environment(monkeypatch, folder):
@@ -359,43 +362,47 @@ def bench_environment(monkeypatch, folder):
 
 def test_main_prints_the_loop_figures_in_order(tmp_path, monkeypatch, capsys):
     bench_environment(monkeypatch, tmp_path)
-    figures = {name: 1.0 for name in loop.LOOP_FIGURES}
+    figures = {name: 1.0 for name in loop.LOOP_FIGURES + list(loop.LOW_FIGURES.values())}
 
-    def fake(bench, environment, watch, judge_lock):
+    def fake(bench, environment, watch):
         watch("closed loop", lambda: None)
-        return figures | {"model_error_pct": 7.5, "extra": 3.0}
+        watch.labelled("low")("closed loop", lambda: None)
+        return figures | {"model_error_pct": 7.5, "model_error_low_pct": 4.5, "extra": 3.0}
 
     monkeypatch.setattr(loop, "loop_bench", fake)
-    assert loop.main(["loop"]) == 0
+    assert loop.main([]) == 0
     lines = capsys.readouterr().out.splitlines()
     names = [line.split(" = ")[0] for line in lines]
-    assert names == loop.LOOP_FIGURES + ["cpu_closed_loop_s", "cpu_s"]
+    assert names == loop.LOOP_FIGURES + list(loop.LOW_FIGURES.values()) + ["cpu_closed_loop_s", "cpu_low_closed_loop_s",
+                                                                            "cpu_s"]
     assert "model_error_pct = 7.5" in lines
+    assert "model_error_low_pct = 4.5" in lines
 
 
 @pytest.mark.parametrize("damage", ["missing", "nan", "raises"])
 def test_main_prints_nothing_when_a_figure_fails(tmp_path, monkeypatch, capsys, damage):
     bench_environment(monkeypatch, tmp_path)
 
-    def fake(bench, environment, watch, judge_lock):
-        figures = {name: 1.0 for name in loop.LOW_FIGURES}
+    def fake(bench, environment, watch):
+        figures = {name: 1.0 for name in loop.LOOP_FIGURES + list(loop.LOW_FIGURES.values())}
         if damage == "missing":
-            del figures["model_error_pct"]
+            del figures["model_error_low_pct"]
         elif damage == "nan":
-            figures["model_error_pct"] = math.nan
+            figures["model_error_low_pct"] = math.nan
         else:
-            raise loop.BenchError("no lock")
+            raise spice.BenchError("no lock")
         return figures
 
     monkeypatch.setattr(loop, "loop_bench", fake)
-    assert loop.main(["loop_low"]) == 1
+    assert loop.main([]) == 1
     assert " = " not in capsys.readouterr().out
 
 
 def test_main_prints_coverage_alone_in_a_coverage_run(tmp_path, monkeypatch, capsys):
     bench_environment(monkeypatch, tmp_path)
-    monkeypatch.setattr(loop, "model_bench", lambda bench, environment, watch: ({"uncovered_levels": 2}, {"coverage_only": 1}))
-    assert loop.main(["model"]) == 0
+    monkeypatch.setattr(model_bench, "model_bench",
+                        lambda bench, environment, watch: ({"uncovered_levels": 2}, {"coverage_only": 1}))
+    assert model_bench.main([]) == 0
     names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
     assert names == ["uncovered_levels", "cpu_s"]
 
@@ -408,14 +415,14 @@ def test_coverage_run_is_told_by_the_title_or_the_temperature(tmp_path, title, c
     header = tmp_path / "header.spice"
     header.write_text(title + "\n.temp " + temp + "\n")
     environment = {"SIGNOFF_HEADER": str(header), "SIGNOFF_CORNER": corner, "SIGNOFF_TEMP": temp}
-    assert loop.coverage_run(environment) == expected
+    assert spice.coverage_run(environment) == expected
 
 
 def test_coverage_run_refuses_an_unknown_corner(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* xx\n")
-    with pytest.raises(loop.BenchError):
-        loop.coverage_run({"SIGNOFF_HEADER": str(header), "SIGNOFF_CORNER": "xx", "SIGNOFF_TEMP": "25"})
+    with pytest.raises(spice.BenchError):
+        spice.coverage_run({"SIGNOFF_HEADER": str(header), "SIGNOFF_CORNER": "xx", "SIGNOFF_TEMP": "25"})
 
 
 def test_trailing_mean_removes_point_to_point_ringing():
@@ -429,8 +436,8 @@ def test_trailing_mean_removes_point_to_point_ringing():
         measure.trailing_mean(time, value[:-1], 50e-12)
 
 
-class StairBench(loop.LoopBench):
-    """LoopBench whose staircase answers from a ring model, failing as told."""
+class StairBench(blocks.Blocks):
+    """Blocks runner whose staircase answers from a ring model, failing as told."""
 
     def __init__(self, folder, failures=()):
         super().__init__(folder, folder / "header.sp", [], 0.7)
@@ -440,7 +447,7 @@ class StairBench(loop.LoopBench):
     def staircase(self, name, band, levels, holds, settles, step, temp=None):
         self.steps.append(step)
         if self.failures:
-            raise loop.BenchError(self.failures.pop(0))
+            raise spice.BenchError(self.failures.pop(0))
         found = []
         for level, hold, settle in zip(levels, holds, settles):
             frequency = 1e9 * (1 + band) * math.exp(3 * (level - 0.2))
@@ -458,7 +465,7 @@ def test_band_curve_retries_a_stalled_step_with_a_shorter_one(tmp_path):
 
 
 def test_band_curve_gives_up_on_other_failures(tmp_path):
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(spice.BenchError):
         StairBench(tmp_path, ["unknown subckt"]).band_curve("b", 2, [0.2, 0.3], [1e-9] * 2, 0.0)
 
 
@@ -488,19 +495,19 @@ def full_tables(**ring):
     from model.parameters import BandTable
     return {temp: BandTable(POINTS, np.log([[ring_rate(band, point, temp, **ring) for point in POINTS]
                                             for band in range(8)]))
-            for temp in loop.TEMPERATURES_C}
+            for temp in blocks.TEMPERATURES_C}
 
 
 def full_curves(scale=1.0):
-    tables = {temp: loop.MeasuredCurves(loop.WINDOW_V) for temp in loop.TEMPERATURES_C}
+    tables = {temp: model_bench.MeasuredCurves(spice.WINDOW_V) for temp in blocks.TEMPERATURES_C}
     for temp, curves in tables.items():
         for band in range(8):
             curves.add(band, POINTS, [ring_rate(band, point, temp, scale) for point in POINTS])
     return tables
 
 
-class RingBench(loop.LoopBench):
-    """LoopBench whose bias and staircases answer from ring_rate, noting each staircase."""
+class RingBench(blocks.Blocks):
+    """Blocks runner whose bias and staircases answer from ring_rate, noting each staircase."""
 
     def __init__(self, folder, **ring):
         super().__init__(folder, folder / "header.sp", [], 0.7)
@@ -531,26 +538,26 @@ def model_coverage(calibration, **ring):
 
 
 def test_coverage_figures_on_a_table_that_covers_every_level():
-    corner = loop.coverage_corner(coverage_params(), full_curves())
-    assert loop.coverage_figures(corner) == {"uncovered_levels": 0}
+    corner = model_bench.coverage_corner(coverage_params(), full_curves())
+    assert model_bench.coverage_figures(corner) == {"uncovered_levels": 0}
 
 
 def test_coverage_figures_count_the_levels_out_of_reach(capsys):
     # the whole table 40% slow leaves the top levels beyond band 7
-    corner = loop.coverage_corner(coverage_params(), full_curves(0.6))
-    assert loop.coverage_figures(corner)["uncovered_levels"] >= 1
+    corner = model_bench.coverage_corner(coverage_params(), full_curves(0.6))
+    assert model_bench.coverage_figures(corner)["uncovered_levels"] >= 1
     assert "uncovered" in capsys.readouterr().err
 
 
 def test_coverage_corner_refuses_a_missing_level_or_end():
     params = coverage_params()
     del params["vcal_low_v"]
-    with pytest.raises(loop.BenchError):
-        loop.coverage_corner(params, full_curves())
+    with pytest.raises(spice.BenchError):
+        model_bench.coverage_corner(params, full_curves())
     curves = full_curves()
     del curves[105.0]
-    with pytest.raises(loop.BenchError):
-        loop.coverage_corner(coverage_params(), curves)
+    with pytest.raises(spice.BenchError):
+        model_bench.coverage_corner(coverage_params(), curves)
 
 
 COVERAGE_CASES = {
@@ -565,7 +572,7 @@ def test_coverage_bench_judges_as_the_model_on_full_tables(tmp_path, capsys, tem
     expected, missed = model_coverage(temp, **ring)
     assert expected == uncovered
     bench = RingBench(tmp_path, **ring)
-    figures = loop.coverage_bench(bench, coverage_environment(temp), loop.Stopwatch(bench))
+    figures = model_bench.coverage_bench(bench, coverage_environment(temp), spice.Stopwatch(bench))
     assert figures == {"uncovered_levels": expected}
     printed = [line for line in capsys.readouterr().err.splitlines() if "uncovered" in line]
     assert printed == [f"level {item.level} uncovered, bands {item.bands}: {item.reason}" for item in missed]
@@ -575,19 +582,19 @@ def test_coverage_bench_judges_as_the_model_on_full_tables(tmp_path, capsys, tem
 
 def test_coverage_bench_reaches_a_window_end_only_where_a_level_needs_it(tmp_path):
     bench = RingBench(tmp_path, heat=0.7)
-    loop.coverage_bench(bench, coverage_environment(0.0), loop.Stopwatch(bench))
+    model_bench.coverage_bench(bench, coverage_environment(0.0), spice.Stopwatch(bench))
     names = [name for name, _, _, _ in bench.runs]
     assert any(name.startswith("bottom_105c") for name in names)
     assert not any(name.startswith("top_") for name in names)
     assert any(name.startswith("middle_105c") for name in names)
     bench = RingBench(tmp_path, lift=0.45)
-    loop.coverage_bench(bench, coverage_environment(105.0), loop.Stopwatch(bench))
+    model_bench.coverage_bench(bench, coverage_environment(105.0), spice.Stopwatch(bench))
     assert any(name.startswith("top_0c") for name, _, _, _ in bench.runs)
 
 
 def test_coverage_bench_counts_at_the_nearest_end(tmp_path):
     bench = RingBench(tmp_path)
-    loop.coverage_bench(bench, coverage_environment(105.0), loop.Stopwatch(bench))
+    model_bench.coverage_bench(bench, coverage_environment(105.0), spice.Stopwatch(bench))
     counted = [(temp, levels) for name, _, temp, levels in bench.runs if name.startswith("table_")]
     assert len(counted) == 8
     assert all(temp == 105.0 and levels == tuple(POINTS[2:5]) for temp, levels in counted)
@@ -597,23 +604,28 @@ def test_measured_curves_lock_as_the_full_table_near_each_end():
     from model.parameters import BandTable
     rates = [ring_rate(3, point, 0.0) for point in POINTS]
     full = BandTable(POINTS, np.log([rates]))
-    curves = loop.MeasuredCurves(loop.WINDOW_V)
+    curves = model_bench.MeasuredCurves(spice.WINDOW_V)
     curves.add(3, POINTS[:5], rates[:5])
     low = float(np.exp(full.log_f(0, 0.21)))
     for target in (low * 0.999, low * 1.001):
         assert curves.lock(3, target) == pytest.approx(full.lock(0, target), abs=1e-9)
     # nothing is measured above vcal, so a level beyond it can't be judged
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(spice.BenchError):
         curves.lock(3, rates[4] * 1.01)
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(spice.BenchError):
         curves.frequency(3, 0.45)
 
 
 def test_measured_curves_refuse_a_falling_band():
-    curves = loop.MeasuredCurves(loop.WINDOW_V)
+    curves = model_bench.MeasuredCurves(spice.WINDOW_V)
     curves.add(2, POINTS[2:5], [3e9, 2.9e9, 3.2e9])
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(spice.BenchError):
         curves.lock(2, 3e9)
+
+
+def fake_pump():
+    return {"up_a": [10e-6 * 1.2 ** code for code in range(8)], "down_a": [10e-6 * 1.2 ** code for code in range(8)],
+            "pfd_s": 50e-12}
 
 
 class LoopFake(RingBench):
@@ -623,7 +635,7 @@ class LoopFake(RingBench):
     def __init__(self, folder, level=10, closed_temp=25.0, **ring):
         super().__init__(folder, **ring)
         self.level = level
-        self.target = (10 + level) * loop.REFERENCE_HZ
+        self.target = (10 + level) * spice.REFERENCE_HZ
         self.closed_temp = closed_temp
         self.asked = {}
         cases = Path(__file__).resolve().parent / "cases" / "loop_tt.json"
@@ -636,12 +648,13 @@ class LoopFake(RingBench):
     def lock(self, band, guess, tries=3, tolerance=0.002):
         return {"vctrl_v": guess, "k_per_v": 3.0, "load_ohm": 400.0, "vreg_v": guess}
 
-    def pump(self, vctrl, codes=range(8), settle_code=None):
+    def pump(self, vctrl, codes=range(8), settle_code=None, overlap=True):
         self.asked["settle_code"] = settle_code
-        return {"up_a": [10e-6 * 1.2 ** code for code in range(8)], "down_a": [10e-6 * 1.2 ** code for code in range(8)],
-                "pfd_s": 50e-12, "overlap_s": 50e-12}
+        self.asked.setdefault("overlap", []).append(overlap)
+        return fake_pump() | ({"overlap_s": 50e-12} if overlap else {})
 
     def filter_values(self):
+        self.asked["filters"] = self.asked.get("filters", 0) + 1
         return {"r1_ohm": 4e3, "c1_f": 20e-12, "c2_f": 0.45e-12}
 
     def regulator_transfer(self, vctrl, load_ohm):
@@ -650,13 +663,14 @@ class LoopFake(RingBench):
     def closed_loop(self, band, icp_code, vlock, gain, stop=None, judge_lock=True, cycles=None):
         from model import packets
         from model.parameters import step_corner
+        self.asked.setdefault("closed", []).append((self.level, self.tag, judge_lock, cycles))
         self.divider_s = 80e-12
         table = {"vctrl_v": POINTS, "f_hz": {str(item): [ring_rate(item, point, self.closed_temp, **self.ring)
                                                          for point in POINTS]
                                               for item in range(8)}}
         params = {"corner": "tt", "temp_c": 25.0, "vdd": 0.7, "rscale": 1.0, "cscale": 1.0, "f_ref_hz": 250e6,
-                  "window_v": [0.2, 0.5], **BIAS, "band_table": {"25": table}, "pump": self.pump(vlock),
-                  "pump_design_ratio": 1.2, "filter": self.filter_values(), "regulator": self.regulator,
+                  "window_v": [0.2, 0.5], **BIAS, "band_table": {"25": table}, "pump": fake_pump(),
+                  "pump_design_ratio": 1.2, "filter": {"r1_ohm": 4e3, "c1_f": 20e-12, "c2_f": 0.45e-12}, "regulator": self.regulator,
                   "delays": {"pfd_s": 50e-12, "divider_s": 80e-12}, "pfd_overlap_s": 50e-12}
         params["pump"] = {key: params["pump"][key] for key in ("up_a", "down_a")}
         errors = packets.phase_step(step_corner(params, 25.0), self.level, band, vlock, icp_code, loop.PHASE_STEP,
@@ -667,31 +681,43 @@ class LoopFake(RingBench):
 
 def test_loop_bench_measures_at_its_own_temperature_only(tmp_path):
     bench = LoopFake(tmp_path)
-    watch = loop.Stopwatch(bench)
-    figures = loop.loop_bench(bench, coverage_environment(25.0), watch, judge_lock=True)
+    watch = spice.Stopwatch(bench)
+    figures = loop.loop_bench(bench, coverage_environment(25.0), watch)
     assert figures["model_error_pct"] == pytest.approx(0.0, abs=1e-9)
     assert {temp for _, _, temp, _ in bench.runs} == {25.0}
     assert all(levels == tuple(POINTS) for _, _, _, levels in bench.runs)
-    assert bench.asked == {"residual": False, "settle_code": None}
-    written = json.loads((tmp_path / "parameters.json").read_text())
-    assert set(written["band_table"]) == {"25"}
-    assert "supply" not in written and "settle_up_s" not in written["pump"]
+    assert bench.asked["residual"] is False and bench.asked["settle_code"] is None
+    for name in ("parameters.json", "parameters_low.json"):
+        written = json.loads((tmp_path / name).read_text())
+        assert set(written["band_table"]) == {"25"}
+        assert "supply" not in written and "settle_up_s" not in written["pump"]
     assert "band counts" not in watch.parts
 
 
-def test_loop_low_bench_gives_no_lock_figures(tmp_path):
-    bench = LoopFake(tmp_path, level=0)
-    figures = loop.loop_bench(bench, coverage_environment(25.0), loop.Stopwatch(bench), judge_lock=False)
-    assert figures["model_error_pct"] == pytest.approx(0.0, abs=1e-9)
-    assert "locked" not in figures
-    assert bench.asked["settle_code"] is None
+def test_loop_bench_runs_both_levels_on_one_table(tmp_path):
+    bench = LoopFake(tmp_path)
+    watch = spice.Stopwatch(bench)
+    figures = loop.loop_bench(bench, coverage_environment(25.0), watch)
+    assert len(bench.runs) == 8
+    assert bench.asked["closed"] == [(10, "", True, None), (0, "_low", False, loop.COMPARE_CYCLES - 0.5)]
+    # the filter and the PFD overlap are taken once, at level 10
+    assert bench.asked["overlap"] == [True, False] and bench.asked["filters"] == 1
+    assert figures["model_error_low_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["band_low"] != figures["band"]
+    assert "locked_low" not in figures and figures["locked"] is True
+    low = json.loads((tmp_path / "parameters_low.json").read_text())
+    high = json.loads((tmp_path / "parameters.json").read_text())
+    assert low["filter"] == high["filter"] and low["pfd_overlap_s"] == high["pfd_overlap_s"]
+    assert {"low closed loop", "closed loop", "low operating point"} <= set(watch.parts)
+    assert bench.level == 10
 
 
 def test_loop_bench_tells_a_step_on_another_table(tmp_path):
     # a ring that runs much faster hot has another slope at 0 C than at 25 C
     bench = LoopFake(tmp_path, closed_temp=0.0, heat=0.9)
-    figures = loop.loop_bench(bench, coverage_environment(25.0), loop.Stopwatch(bench), judge_lock=True)
+    figures = loop.loop_bench(bench, coverage_environment(25.0), spice.Stopwatch(bench))
     assert figures["model_error_pct"] > 1.0
+    assert figures["model_error_low_pct"] > 1.0
 
 
 # supply sensitivities
@@ -703,15 +729,15 @@ def warm_rate(band, vctrl, temp):
 
 def warm_table():
     return {temp: {band: [warm_rate(band, point, temp) for point in POINTS] for band in range(8)}
-            for temp in loop.TEMPERATURES_C}
+            for temp in blocks.TEMPERATURES_C}
 
 
 @pytest.mark.parametrize("temp", [25.0, 105.0])
 def test_supply_points_are_level_0_level_10_and_the_top_of_the_search(temp):
     table = warm_table()
-    spots = loop.supply_points(table, POINTS, BIAS, temp, 6, 0.3601)
+    spots = model_bench.supply_points(table, POINTS, BIAS, temp, 6, 0.3601)
     nearest = 0.0 if temp < 52.5 else 105.0
-    low = loop.choose(table[nearest], POINTS, BIAS, 0).band
+    low = blocks.choose(table[nearest], POINTS, BIAS, 0).band
     assert spots["2g5"]["band"] == low
     lock = 0.355 + (math.log(2.5e9 / (2.2e9 * 1.16 ** low)) - 0.1 * temp / 105) / 3.0
     assert spots["2g5"]["vctrl_v"] == pytest.approx(lock, abs=1e-9)
@@ -738,7 +764,7 @@ def test_supply_parameters_take_each_worst_over_the_points(tmp_path, monkeypatch
     monkeypatch.setattr(supply.SupplyBench, "sensitivity", fake_sensitivity(SENSITIVITIES))
     spots = {label: {"band": 6, "vctrl_v": 0.35, "f_hz": rate} for label, (rate, _, _) in SENSITIVITIES.items()}
     spots = dict(list(spots.items())[::order])
-    found = loop.supply_parameters(loop.LoopBench(tmp_path, tmp_path / "header.sp", [], 0.665), spots)
+    found = model_bench.supply_parameters(blocks.Blocks(tmp_path, tmp_path / "header.sp", [], 0.665), spots)
     assert found == {"df_rel_per_v": -0.0155, "buffer_delay_s_per_v": -197e-12}
 
 
@@ -747,8 +773,8 @@ def test_supply_parameters_refuse_a_point_off_its_frequency(tmp_path, monkeypatc
     values = dict(SENSITIVITIES, top=(6.3e9, -0.0155, -137e-12))
     monkeypatch.setattr(supply.SupplyBench, "sensitivity", fake_sensitivity(values))
     spots = {label: {"band": 6, "vctrl_v": 0.35, "f_hz": rate} for label, (rate, _, _) in SENSITIVITIES.items()}
-    with pytest.raises(loop.BenchError, match="top"):
-        loop.supply_parameters(loop.LoopBench(tmp_path, tmp_path / "header.sp", [], 0.665), spots)
+    with pytest.raises(spice.BenchError, match="top"):
+        model_bench.supply_parameters(blocks.Blocks(tmp_path, tmp_path / "header.sp", [], 0.665), spots)
 
 
 class ModelFake(LoopFake):
@@ -760,8 +786,8 @@ class ModelFake(LoopFake):
     def operating_point(self, band, vlock, temp=None):
         return {"vctrl_v": vlock, "k_per_v": 3.0, "load_ohm": 400.0, "vreg_v": vlock}
 
-    def pump(self, vctrl, codes=range(8), settle_code=None):
-        return super().pump(vctrl, codes, settle_code) | {"settle_up_s": 1e-9, "settle_down_s": 1e-9}
+    def pump(self, vctrl, codes=range(8), settle_code=None, overlap=True):
+        return super().pump(vctrl, codes, settle_code, overlap) | {"settle_up_s": 1e-9, "settle_down_s": 1e-9}
 
     def divider_delay(self):
         return 80e-12
@@ -772,7 +798,7 @@ def test_model_bench_prints_nothing_without_both_supply_parts(tmp_path, monkeypa
     import supply
     bench_environment(monkeypatch, tmp_path)
     (tmp_path / "header.sp").write_text("* tt\n")
-    monkeypatch.setattr(loop, "LoopBench", lambda folder, *arguments, **keywords: ModelFake(Path(folder)))
+    monkeypatch.setattr(model_bench, "Blocks", lambda folder, *arguments, **keywords: ModelFake(Path(folder)))
 
     def sensitivity(self, label, band, vctrl, expected_hz):
         found = {"rate": expected_hz, "df_rel_per_v": -0.01, "buffer_delay_s_per_v": -150e-12}
@@ -783,7 +809,7 @@ def test_model_bench_prints_nothing_without_both_supply_parts(tmp_path, monkeypa
         return found
 
     monkeypatch.setattr(supply.SupplyBench, "sensitivity", sensitivity)
-    result = loop.main(["model"])
+    result = model_bench.main([])
     captured = capsys.readouterr()
     if damage is None:
         assert result == 0

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 import noise
-from loop import BenchError
+from spice import BenchError
 from measure import MeasureError
 
 PERIOD = 200e-12

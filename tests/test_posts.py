@@ -7,11 +7,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import blocks
 import loop
 import preset_post
 import prescaler_post
 import regulator_post
 import ring_post
+import spice
 from measure import MeasureError, load_wrdata
 from wrdata_files import write_wrdata
 
@@ -773,8 +775,8 @@ def geometric_ring(base=3.9e9, ratio=1.16, gain=3.0, bend=0.0):
     return lambda band, vctrl: base * ratio ** (band - 4) * np.exp(gain * (vctrl - 0.35) + bend * (vctrl - 0.35) ** 2)
 
 
-class FakeLoop(loop.LoopBench):
-    """LoopBench with ngspice replaced by a model of the loop that writes what each deck would.
+class FakeLoop(loop.TransistorLoop):
+    """TransistorLoop with ngspice replaced by a model of the loop that writes what each deck would.
 
     The divider's first edge and the driver delay are fixed; in the closed run the divider edges
     follow a reference that leads the first one by 100 ps, late by phase_errors (then static_error).
@@ -815,15 +817,15 @@ class FakeLoop(loop.LoopBench):
     def write_clock(self, file, frequency, stop):
         # the ring starts 20% slow and is settled by RING_SETTLE
         period = 1 / frequency
-        early = np.arange(0.5e-9, loop.RING_SETTLE - 1.2 * period, 1.2 * period)
-        rises = loop.RING_SETTLE + period * np.arange(0.2, (stop - loop.RING_SETTLE) / period - 0.5)
+        early = np.arange(0.5e-9, blocks.RING_SETTLE - 1.2 * period, 1.2 * period)
+        rises = blocks.RING_SETTLE + period * np.arange(0.2, (stop - blocks.RING_SETTLE) / period - 0.5)
         time = np.concatenate((grid(0.4e-9, 100e-12), np.arange(0.4e-9, stop, period / 40)[1:], [stop]))
         falls = np.concatenate((early + 0.6 * period, rises + period / 2))
         clock = pulses(time, np.concatenate((early, rises)), falls, self.vdd, edge=period / 8)
         write_wrdata(self.folder / file, {"time": time, "v(clk_out)": clock})
 
     def write_loop(self, file, vectors, source, stop, closed):
-        period = 1 / loop.REFERENCE_HZ
+        period = 1 / spice.REFERENCE_HZ
         ref_rises, ref_falls = pulse_edges(source, stop)
         ref_rises, ref_falls = ref_rises + self.driver, ref_falls + self.driver
         cycles = np.arange(int(stop / period) + 1)
@@ -863,7 +865,7 @@ def fake_loop(folder, **settings):
 
 
 def nearest_band(ring):
-    return min(range(8), key=lambda band: abs(np.log(ring(band, 0.35) / loop.TARGET_HZ)))
+    return min(range(8), key=lambda band: abs(np.log(ring(band, 0.35) / spice.TARGET_HZ)))
 
 
 def lock_of(ring, band):
@@ -871,7 +873,7 @@ def lock_of(ring, band):
     low, high = 0.2, 0.5
     for _ in range(60):
         middle = (low + high) / 2
-        low, high = (middle, high) if ring(band, middle) < loop.TARGET_HZ else (low, middle)
+        low, high = (middle, high) if ring(band, middle) < spice.TARGET_HZ else (low, middle)
     return (low + high) / 2
 
 
@@ -897,7 +899,7 @@ def test_loop_lock_point(tmp_path, base, ratio, gain, bend):
     {"ring": geometric_ring(gain=-3.0)}, {"ring": geometric_ring(2e9, 1.05, 0.5)}, {"short": 0.5e-9},
 ], ids=["falls with vctrl", "target out of reach", "run short"])
 def test_loop_lock_point_rejects(tmp_path, settings):
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(spice.BenchError):
         fake_loop(tmp_path, **settings).lock_point()
 
 
@@ -911,7 +913,7 @@ def test_loop_ring_frequencies(tmp_path):
 @pytest.mark.parametrize("gain, code", [(3.0, 5), (6.42, 1), (1.0, 7), (20.0, 0), (4.0, 3), (7.2 / 1.2 ** 2.4, 2),
                                         (7.2 / 1.2 ** 2.6, 3), (7.2, 0), (7.2 / 1.2 ** 7, 7)])
 def test_loop_pump_code_nearest_the_design_product(gain, code):
-    assert loop.choose_icp(gain) == code
+    assert blocks.choose_icp(gain) == code
 
 
 @pytest.mark.parametrize("divider_high", [False, True], ids=["divider starts low", "divider starts high"])
@@ -919,7 +921,7 @@ def test_loop_closed_figures(tmp_path, divider_high):
     bench = fake_loop(tmp_path, divider_high=divider_high)
     figures = bench.closed_loop(6, 3, 0.34, 3.0, stop=120e-9)
     # the last edge outside 10 ps of the 2 ps mean is the fourth, 13 ps late
-    fourth = 2.5e-9 - 100e-12 + 3 / loop.REFERENCE_HZ + 13e-12
+    fourth = 2.5e-9 - 100e-12 + 3 / spice.REFERENCE_HZ + 13e-12
     assert figures["locked"] == 1
     assert figures["static_phase_error_ps"] == pytest.approx(2.0, abs=1e-3)
     assert figures["lock_ns"] == pytest.approx(fourth * 1e9, abs=1e-4)
@@ -947,7 +949,7 @@ def test_loop_closed_unlocked(tmp_path, settings, error):
 @pytest.mark.parametrize("settings", [{"dn_at": 1e-9}, {"start_shift": 20e-12}, {"divider_edges_open": 1}],
                          ids=["pump busy before the first edges", "first edges 120 ps apart", "one open edge"])
 def test_loop_closed_rejects(tmp_path, settings):
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(spice.BenchError):
         fake_loop(tmp_path, **settings).closed_loop(6, 3, 0.34, 3.0, stop=120e-9)
 
 
@@ -977,9 +979,9 @@ def test_loop_simulate_reads_the_log(tmp_path, monkeypatch, log, code, fails):
     (tools / "ngspice").write_text(f"#!/bin/sh\ncat <<'EOF'\n{log}EOF\nexit {code}\n")
     (tools / "ngspice").chmod(0o755)
     monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
-    bench = loop.LoopBench(tmp_path / "run", tmp_path / "header.sp", [], 0.7)
+    bench = spice.Runner(tmp_path / "run", tmp_path / "header.sp", [], 0.7)
     if fails:
-        with pytest.raises(loop.BenchError):
+        with pytest.raises(spice.BenchError):
             bench.simulate("check", "", [])
     else:
         bench.simulate("check", "", [])
@@ -998,11 +1000,11 @@ def test_loop_simulate_falls_back_to_gmin_stepping(tmp_path, monkeypatch, second
         + second + "EOF\nfi\nexit 0\n")
     (tools / "ngspice").chmod(0o755)
     monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
-    bench = loop.LoopBench(tmp_path / "run", tmp_path / "header.sp", [], 0.7)
+    bench = spice.Runner(tmp_path / "run", tmp_path / "header.sp", [], 0.7)
     if passes:
         bench.simulate("check", "", [])
     else:
-        with pytest.raises(loop.BenchError, match="operating point"):
+        with pytest.raises(spice.BenchError, match="operating point"):
             bench.simulate("check", "", [])
     assert "gminsteps=0" not in (tmp_path / "run" / "check.sp").read_text()
 
@@ -1013,8 +1015,8 @@ def test_loop_simulate_does_not_rerun_other_failures(tmp_path, monkeypatch):
     (tools / "ngspice").write_text("#!/bin/sh\necho run >> runs.txt\necho 'Error: unknown subckt: x1'\nexit 0\n")
     (tools / "ngspice").chmod(0o755)
     monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
-    bench = loop.LoopBench(tmp_path / "run", tmp_path / "header.sp", [], 0.7)
-    with pytest.raises(loop.BenchError):
+    bench = spice.Runner(tmp_path / "run", tmp_path / "header.sp", [], 0.7)
+    with pytest.raises(spice.BenchError):
         bench.simulate("check", "", [])
     assert (tmp_path / "run" / "runs.txt").read_text().count("run") == 1
 
@@ -1024,11 +1026,11 @@ def test_loop_bench_from_environment(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_VDD", "0.665")
-    bench = loop.LoopBench.from_environment(extra_netlists=[tmp_path / "divider.sp"], level=0)
+    bench = blocks.Blocks.from_environment(extra_netlists=[tmp_path / "divider.sp"], level=0)
     assert bench.folder == tmp_path / "run"
     assert bench.netlists == [tmp_path / "cells.spice", tmp_path / "divider.sp"]
     assert bench.vdd == pytest.approx(0.665)
     assert bench.target == pytest.approx(2.5e9)
     monkeypatch.delenv("SIGNOFF_HEADER")
     with pytest.raises(KeyError):
-        loop.LoopBench.from_environment()
+        blocks.Blocks.from_environment()

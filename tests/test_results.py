@@ -71,6 +71,12 @@ def test_source_names_the_flow_bench_view():
     assert results.source_of({"figure": "pump.mismatch_max_pct"}, "schematic") == "schematic, bench pump"
 
 
+def test_source_names_both_agreement_rows_of_the_loop_bench():
+    for figure in ("loop.model_error_pct", "loop.model_error_low_pct"):
+        assert results.source_of({"figure": figure}, "schematic") == "model against schematic, bench loop"
+    assert results.source_of({"figure": "loop.k_lock_low_per_v"}, "schematic") == "schematic, bench loop"
+
+
 TWO_SIDED = {"name": "preset_cal_low_step", "figure": "preset.vcal_low_step_mv", "min": -60, "max": -40,
              "unit": "mV"}
 

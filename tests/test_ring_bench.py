@@ -5,7 +5,7 @@ import pytest
 
 import ring
 import ring_post
-from loop import BenchError, bits
+from spice import BenchError, bits
 from regulator import split_deck
 
 VDD = 0.7
