@@ -22,7 +22,13 @@ COMPARE_CYCLES = 30
 POWER_CYCLES = 10
 RING_START_OFFSET = 0.012
 
-AFTER_STEP = 200e-9
+# The slowest lock seen came 84 ns into the run (ff). The run leaves five reference cycles of
+# margin past it, and lock must then hold for 16 cycles, the count of the controller's own lock
+# detector. The hold is judged on the 16 periods after the last edge outside the band, one edge more.
+SLOWEST_LOCK = 84e-9
+LOCK_MARGIN_CYCLES = 5
+HOLD_CYCLES = 16
+AFTER_STEP = SLOWEST_LOCK + (LOCK_MARGIN_CYCLES + HOLD_CYCLES + 1.5) / REFERENCE_HZ
 
 LOOP_FIGURES = ["locked", "static_phase_error_ps", "lock_ns", "power_mw", "model_error_pct", "band", "icp_code",
                 "vctrl_lock_v", "k_lock_per_v"]
@@ -146,7 +152,8 @@ Cw_clk_out clk_out 0 {{1f*wire}}
         self.log(f"first phase errors {np.round(errors[:4] * 1e12, 1)} ps, last {np.round(errors[-4:] * 1e12, 1)} ps")
         figures = {"cpu_s": seconds, "vctrl_lock_v": vlock, "errors": errors}
         if judge_lock:
-            locked, mean, lock_time = measure.lock_decision(div_edges, errors, np.diff(div_edges), 1 / REFERENCE_HZ)
+            locked, mean, lock_time = measure.lock_decision(div_edges, errors, np.diff(div_edges), 1 / REFERENCE_HZ,
+                                                            cycles=HOLD_CYCLES)
             end = time[-1]
             power = measure.average_power(time, -data["i(vdd)"], self.vdd, end - POWER_CYCLES / REFERENCE_HZ, end)
             figures |= {"locked": locked, "static_phase_error_ps": mean * 1e12, "lock_ns": lock_time * 1e9,

@@ -743,7 +743,7 @@ def main():
     header.write_text(f"* ss corner\n.include {pdk}/asap7/models/ngspice/7nm_SS.pm\n.option seed=1\n.temp 105\n"
                       ".param vdd=0.665\n.param rscale=1.15\n.param cscale=1.15\n.param wire=1\n")
     bench = Blocks(folder, header, [ROOT / "circuits" / f"{cell}.sp" for cell in CELLS], 0.665,
-                      log=lambda text: print(text, file=sys.stderr, flush=True))
+                   log=lambda text: print(text, file=sys.stderr, flush=True))
     offsets = np.logspace(4, 8, 21)
     failed = False
     try:

@@ -1034,3 +1034,14 @@ def test_loop_bench_from_environment(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER")
     with pytest.raises(KeyError):
         blocks.Blocks.from_environment()
+
+
+@pytest.mark.parametrize("outside, locked", [(26, 1), (27, 0)], ids=["held 16 cycles", "held 15 cycles"])
+def test_loop_closed_holds_lock_for_its_count_of_cycles(tmp_path, outside, locked):
+    # the default run ends AFTER_STEP past the first edge, which leaves 16 whole cycles after edge 26
+    errors = (100e-12,) + (30e-12,) * outside
+    figures = fake_loop(tmp_path, phase_errors=errors).closed_loop(6, 3, 0.34, 3.0)
+    assert figures["locked"] == locked
+    assert loop.HOLD_CYCLES == 16
+    if locked:
+        assert figures["lock_ns"] * 1e-9 >= loop.SLOWEST_LOCK + loop.LOCK_MARGIN_CYCLES / spice.REFERENCE_HZ
