@@ -1,4 +1,7 @@
-"""CPU seconds that each bench printed in one or more sign-off runs, by bench and in total."""
+"""CPU seconds that each bench printed in one or more sign-off runs, by bench and in total.
+
+The planted faults' reruns of a bench count in the row faults of their run.
+"""
 
 import re
 import sys
@@ -33,17 +36,41 @@ def run_seconds(folder):
     return seconds
 
 
+def bench_runs(spec):
+    """Each bench run folder, spec/BENCH/CORNER, under a spec folder."""
+    return [corner for bench in sorted(path for path in spec.iterdir() if path.is_dir())
+            for corner in sorted(path for path in bench.iterdir() if path.is_dir())]
+
+
+def fault_seconds(run):
+    """{FAULT/BENCH/CORNER: seconds} of the planted faults' reruns in a run folder, empty without faults."""
+    faults = Path(run) / "faults"
+    if not faults.is_dir():
+        return {}
+    found = {}
+    for fault in sorted(path for path in faults.iterdir() if path.is_dir()):
+        spec = fault / "run" / "spec"
+        runs = bench_runs(spec) if spec.is_dir() else []
+        if not runs:
+            raise CpuError(f"{fault}: the fault ran no bench")
+        for corner in runs:
+            found[f"{fault.name}/{corner.parent.name}/{corner.name}"] = run_seconds(corner)
+    return found
+
+
 def run_table(run):
-    """{bench: {corner: seconds}} of the run folder build/signoff/NAME."""
+    """{bench: {corner: seconds}} of the run folder build/signoff/NAME, with the faults' reruns as faults."""
     spec = Path(run) / "spec"
     if not spec.is_dir():
         raise CpuError(f"{run}: no spec folder")
     table = {}
-    for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
-        for corner in sorted(path for path in bench.iterdir() if path.is_dir()):
-            table.setdefault(bench.name, {})[corner.name] = run_seconds(corner)
+    for corner in bench_runs(spec):
+        table.setdefault(corner.parent.name, {})[corner.name] = run_seconds(corner)
     if not table:
         raise CpuError(f"{run}: no bench ran")
+    faults = fault_seconds(run)
+    if faults:
+        table["faults"] = faults
     return table
 
 

@@ -68,3 +68,35 @@ def test_missing_run_fails(tmp_path):
     with pytest.raises(cpu.CpuError, match="no spec folder"):
         cpu.report([tmp_path / "pll-w2"])
     assert cpu.main([str(tmp_path / "pll-w2")]) == 1
+
+
+def fault_run(root, fault, bench, corner, text):
+    return bench_run(root / "faults" / fault / "run", bench, corner, "command.log", text)
+
+
+def test_fault_reruns_count_in_their_run(tmp_path):
+    one, two = tmp_path / "pll-w1", tmp_path / "pll-w2"
+    bench_run(one, "model", "tt", "command.log", "cpu_s = 300\n")
+    bench_run(two, "model", "tt", "command.log", "cpu_s = 300\n")
+    fault_run(one, "loop_filter_c2_decimal", "model", "tt", "cpu_s = 240\n")
+    fault_run(one, "loop_filter_c2_decimal", "model", "ss", "cpu_s = 360\n")
+    fault_run(one, "prescaler_missing_pullup", "prescaler", "ss_temp_0", "cpu_s = 60\n")
+    table = cpu.run_table(one)
+    assert table["faults"] == {"loop_filter_c2_decimal/model/ss": 360.0, "loop_filter_c2_decimal/model/tt": 240.0,
+                               "prescaler_missing_pullup/prescaler/ss_temp_0": 60.0}
+    text, totals = cpu.report([one, two])
+    assert totals == pytest.approx({"pll-w1": 16.0, "pll-w2": 5.0})
+    assert "| faults | 3 | 11.0 | 0 | not run |" in text
+    assert "| total |  | 16.0 |  | 5.0 |" in text
+    assert "all runs: 21.0 CPU-minutes" in text
+
+
+@pytest.mark.parametrize("text", ["patched\n", "cpu_s = fast\n", None])
+def test_fault_without_its_cpu_fails(tmp_path, text):
+    bench_run(tmp_path / "pll-w1", "model", "tt", "command.log", "cpu_s = 5\n")
+    if text is None:
+        (tmp_path / "pll-w1" / "faults" / "loop_filter_c2_decimal" / "run").mkdir(parents=True)
+    else:
+        fault_run(tmp_path / "pll-w1", "loop_filter_c2_decimal", "model", "tt", text)
+    with pytest.raises(cpu.CpuError, match="loop_filter_c2_decimal"):
+        cpu.report([tmp_path / "pll-w1"])
