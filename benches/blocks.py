@@ -23,10 +23,11 @@ RING_STOP = 4.5e-9
 
 # band table staircases
 # A 50 mV step of vctrl rings in the regulator for about 2 ns, by about 0.7 % of frequency
-# after 1.2 ns. That is a lock vctrl 2 mV off, well inside the search's guard, so the
-# table holds each point only 1.2 ns before its window.
+# after 1.2 ns. Read after 1.0 ns the table lies up to 0.7 % lower again (tt), a lock vctrl
+# about 2 mV lower at K = 3 per volt. Both together stay inside the search's 10 mV guard, so
+# the table holds each point only 1.0 ns before its window.
 TABLE_FIRST_SETTLE = 1.8e-9
-TABLE_SETTLE = 1.2e-9
+TABLE_SETTLE = 1.0e-9
 TABLE_PERIODS = 2.0
 TABLE_MAX_STEP = 8e-12
 TABLE_STEPS_PER_CYCLE = 25
@@ -41,7 +42,7 @@ OPERATING_WINDOW = 1.0e-9
 CODE_HOLD = 2.5e-9
 CODE_WINDOW = 0.5e-9
 ENABLE_AT = 2e-9
-SETTLE_STOP = 20e-9
+SETTLE_STOP = 8e-9
 SETTLE_SHARE = 0.95
 SETTLE_MEAN = 50e-12
 
