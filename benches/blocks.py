@@ -23,9 +23,10 @@ RING_STOP = 4.5e-9
 
 # band table staircases
 # A 50 mV step of vctrl rings in the regulator for about 2 ns, by about 0.7 % of frequency
-# after 1.2 ns. Read after 1.0 ns the table lies up to 0.7 % lower again (tt), a lock vctrl
-# about 2 mV lower at K = 3 per volt. Both together stay inside the search's 10 mV guard, so
-# the table holds each point only 1.0 ns before its window.
+# after 1.2 ns. Read after 1.0 ns the table lies up to 0.8 % lower again near mid-rail and up to
+# 1.7 % lower next to the window's bottom, where K is highest (ss), a lock vctrl at most about
+# 3 mV lower. Both together stay inside the search's 10 mV guard, so the table holds each point
+# only 1.0 ns before its window.
 TABLE_FIRST_SETTLE = 1.8e-9
 TABLE_SETTLE = 1.0e-9
 TABLE_PERIODS = 2.0

@@ -761,12 +761,21 @@ either, and the passives at the corner's values and at ×0.85 and ×1.15 of nomi
 time from the boundary that applies N = 20 after level 6 (N = 16) until every later PFD error
 stays under 20 ps, with the stored band and code, the worst of the same conditions. A level is
 uncovered when the search rule refuses it or its lock point leaves the control window less 10 mV at
-either temperature end. The closed-loop benches run every block on transistors from the measured
-lock vctrl with the reference 100 ps ahead of the divider, with trap and a step of at most 4 ps and
-a 50th of a ring period: level 10 for 200 ns after the step and level 0 for 30 reference cycles.
-Their agreement figure is the largest difference between the model's and the transistors' PFD
-error over the first 30 reference cycles, as a share of the step. Power is that of the whole locked
-core at level 10, bench drivers excluded.
+either temperature end. The bench loop runs every block on transistors from the measured lock vctrl
+with the reference 100 ps ahead of the divider, with trap and a step of at most 4 ps and a 50th of
+a ring period. It measures the bias, the band table at the run's temperature, the filter and the
+PFD's up/dn overlap once, and then closes the loop at level 10 and at level 0, each from its own
+lock point, pump currents and regulator transfer. Level 10
+runs 174 ns after the step. That is the slowest lock seen (84 ns at ff) with five reference cycles
+of margin, followed by 16 cycles in which lock must hold, as many as the controller's lock
+detector counts. The loop is locked when the PFD error of each of those last 16 cycles lies within
+10 ps of their mean, the mean is under 50 ps and every divider period is within 1 ps of the
+reference period. Level 0 runs 30 reference cycles. The agreement figure of each level is the
+largest difference between the model's and the transistors' PFD error over the first 30 reference
+cycles, as a share of the step. Power is that of the whole locked core at level 10 over its last 10
+cycles, bench drivers excluded. The runs at commit 1ddd09a in the tables below were made with
+level 0 in a bench of its own (loop_low) and level 10 run 200 ns after the step and judged over its
+last 20 cycles.
 
 .. include:: measured.rst
 
