@@ -62,7 +62,6 @@ def choose_icp(gain):
     return min(7, max(0, math.floor(math.log(K_TOP_PER_V / gain) / math.log(PUMP_DESIGN_RATIO) + 0.5)))
 
 
-
 class Blocks(Runner):
     """Block runs at one loop level, whose rate, P and S set the lock point and the divider run.
 
@@ -629,7 +628,6 @@ def table_entry(points, rows):
             "f_hz": {str(band): [float(value) for value in row] for band, row in sorted(rows.items())}}
 
 
-
 def plain(value):
     """NumPy arrays and scalars as lists and floats, for the parameter dict."""
     if isinstance(value, dict):
@@ -643,11 +641,9 @@ def plain(value):
     return value
 
 
-
 def json_text(params):
     import json
     return json.dumps(params, indent=1)
-
 
 
 def measure_parameters(bench, params, watch, level, table, points, bias, lock_v, divider=True, operating=None,

@@ -175,7 +175,6 @@ ORDER = ["locked", "static_phase_error_ps", "lock_ns", "power_mw", "cpu_s", "ban
          "vctrl_lock_v", "k_lock_per_v", "bench_cpu_s"]
 
 
-
 def level_figures(bench, params, watch, rows, points, bias, temp, judge_lock, shared=None):
     """The closed loop at the bench's level and the model's phase step beside it.
 

@@ -43,7 +43,6 @@ Ndd2n div diva 0 0 nmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=2.86e-7 pdej
 """
 
 
-
 # ngspice can report a failed analysis and still exit 0
 FAILURE = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|error:|simulation\(s\) aborted|timestep too small|"
                      r"no such command|is not a valid|undefined parameter|unable to open|"
@@ -55,7 +54,6 @@ Np out in vdrv vdrv pmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=2.86e-7 pde
 Nn out in vss vss nmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=2.86e-7 pdej=2.86e-7
 .ends
 """
-
 
 
 class BenchError(RuntimeError):
@@ -154,7 +152,6 @@ class Runner:
         if time[-1] < stop * 0.999:
             raise BenchError(f"{file} ends at {time[-1]:.4g} s, short of {stop:.4g} s")
         return data
-
 
 
 class Stopwatch:
