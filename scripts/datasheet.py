@@ -226,7 +226,9 @@ def render(commit, run_folders):
     else:
         out += ["None.", ""]
     text, totals = cpu.report(run_folders)
-    out += ["CPU time", "~~~~~~~~", "", "Each bench prints its CPU seconds. CPU-minutes by bench, all its runs:", ""]
+    out += ["CPU time", "~~~~~~~~", "",
+            "Each bench prints its CPU seconds. CPU-minutes by bench, all its runs, with the planted faults' reruns "
+            "in the row faults:", ""]
     rows = [line.strip("|").split("|") for line in text.splitlines() if line.startswith("| ") and "---" not in line]
     header, body = rows[0], rows[1:]
     out += [list_table([item.strip() for item in header], [[item.strip() for item in row] for row in body]), ""]
