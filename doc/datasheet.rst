@@ -1012,6 +1012,34 @@ was missed. The whole of ``.ci/run`` took about 69 minutes on 8 cores.
   Controller layout), which took its run from 40.7 CPU-minutes at commit d812fdb to 16.1. No
   routing setting tried on the present netlist moves the build by more than about 5%.
 
+Bench loop now runs levels 10 and 0 on one set of block runs and ends level 10 174 ns after the
+step, and bench model holds each band-table point 1.0 ns before its window and runs the pump's
+enable transients for 8 ns. One run of each with ``signoff sim signoff/pll.toml BENCH --corner C``
+at wire = 1 (schematic; loop tt at commit 039d359, model ss and ff at 42da13c, the others at
+7745fcd, which differ only in comments and blank lines) took these CPU-seconds, with bench model's
+two added calibration-temperature runs in its column:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+     - CPU-minutes
+   * - loop, levels 10 and 0
+     - 1063.2
+     - 913.4
+     - 989.7
+     - 49.4
+   * - model
+     - 341.7
+     - 461.6
+     - 389.3
+     - 19.9
+
+scripts/cpu.py counts the planted faults' reruns as the row faults of each run.
+
 The layout fault would rebuild the layout, so it runs with ``--release`` only. Earlier cuts (the
 band table at the run's own temperature in the loop benches, a ring bench of one transient per
 vctrl point, and coverage runs that measure only the points the judgement reads) took one wire
