@@ -24,9 +24,6 @@ TOP_ROUNDING_HZ = 0.1e9
 TOP_STEP_S = 2.5e-12
 TOP_STOP_S = 3e-9
 MAX_STEP_S = 10e-12
-# with 7 and 10 ps steps ngspice stopped on a too-small step at ff and 0 C, now and then
-MAX_STEP_FF_S = 5e-12
-SOURCE_EDGE_STEPS = 5
 CHANGE_CYCLES = 6
 # the forced start state needs about 200 ps to settle, so no clock edge comes before
 FIRST_EDGE_S = 250e-12
@@ -37,8 +34,9 @@ BODY = """\
 vdd vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
 
-* clock driver; its source edges span five time steps or more
-vclock clock_source 0 pulse(0 {vdd} %(delay)s %(edge)s %(edge)s %(high)s %(period)s)
+* Clock driver. A sine source sets no breakpoints, which would cut the step at every
+* edge, and the two inverters square it up.
+vclock clock_source 0 sin({vdd/2} {vdd/2} %(frequency)s %(delay)s 0 -90)
 Nclock_n1 clock_mid clock_source 0 0 nmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=2.86e-7 pdej=2.86e-7
 Nclock_p1 clock_mid clock_source vdrv vdrv pmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=2.86e-7 pdej=2.86e-7
 * 8 fins give edges near those of the output buffer
@@ -149,26 +147,35 @@ def top_frequency(bench):
     return found[0], math.ceil(found[0] * TOP_MARGIN / TOP_ROUNDING_HZ) * TOP_ROUNDING_HZ
 
 
-def deck(pairs, frequency, vdd, process="tt"):
+def deck(pairs, frequency, vdd, longest_step=MAX_STEP_S):
     """Body, time step and stop time of one run through the sequence of pairs."""
     boundaries, changes = schedule(pairs, frequency)
     period = 1 / frequency
     stop = boundaries[-1] + TAIL_CYCLES * period
-    step = min(MAX_STEP_FF_S if process == "ff" else MAX_STEP_S, period / STEPS_PER_CYCLE)
-    # the source edge spans five steps or more, so that no step straddles its corners
-    edge = max(EDGE_S, SOURCE_EDGE_STEPS * step)
-    half = period / 2
-    body = BODY % {"delay": f"{boundaries[0]:.6g}", "edge": f"{edge:.6g}", "high": f"{half - edge:.6g}",
-                   "period": f"{period:.6g}", "codes": code_sources(pairs, changes, vdd)}
+    step = min(longest_step, period / STEPS_PER_CYCLE)
+    # the sine starts at its low peak and crosses mid-rail rising at the first boundary
+    body = BODY % {"frequency": f"{frequency:.6g}", "delay": f"{boundaries[0] - period / 4:.6g}",
+                   "codes": code_sources(pairs, changes, vdd)}
     return body, step, stop
 
 
-def run_divider(bench, frequency, rounds, name, process="tt"):
+def run_divider(bench, frequency, rounds, name):
+    """One run through the pairs, again at half the step if the solver stalls."""
     pairs = sequence(rounds)
-    body, step, stop = deck(pairs, frequency, bench.vdd, process)
-    bench.simulate(name, body, [f"tran {step:.6g} {stop:.6g} 0 {step:.6g} uic",
-                                f"wrdata {name}.txt v(clk) v(div_clk) v(vdd)"])
-    return judge_file(bench.folder / f"{name}.txt", pairs, stop)
+    longest_step = MAX_STEP_S
+    for label in (name, f"{name}_again"):
+        body, step, stop = deck(pairs, frequency, bench.vdd, longest_step)
+        try:
+            bench.simulate(label, body, [f"tran {step:.6g} {stop:.6g} 0 {step:.6g} uic",
+                                         f"wrdata {label}.txt v(clk) v(div_clk) v(vdd)"])
+        except BenchError as failure:
+            # at ff and 0 C ngspice has stopped on a too-small step at 7 and 10 ps, now and then
+            if "timestep too small" not in str(failure).lower() or label != name:
+                raise
+            bench.log(f"{label}: the solver stalled at a {step * 1e12:.2f} ps step; again at half of it")
+            longest_step = step / 2
+            continue
+        return judge_file(bench.folder / f"{label}.txt", pairs, stop)
 
 
 def judge_file(path, pairs, stop):
@@ -211,7 +218,7 @@ def main():
         results = {}
         for label, frequency, rounds in plan(top):
             name = f"divide_{label.replace('.', 'g')}"
-            answer = run_divider(bench, frequency, rounds, name, os.environ.get("SIGNOFF_PROCESS", "tt"))
+            answer = run_divider(bench, frequency, rounds, name)
             results[(label, frequency)] = answer
             log(f"{frequency / 1e9:.1f} GHz: counts {answer[2]}, expected "
                 f"{[3 * p + s for p, s in sequence(rounds)]}, {sum(answer[0].values()) + answer[3]} wrong")

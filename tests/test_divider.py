@@ -67,17 +67,18 @@ def test_code_sources_follow_the_sequence():
     assert text.count("{1k*rscale}") == 5
 
 
-@pytest.mark.parametrize("frequency, process, step, edge", [
-    (2e9, "tt", 10e-12, 50e-12), (2e9, "ff", 5e-12, 25e-12), (2.5e9, "ss", 8e-12, 40e-12),
-    (5e9, "ff", 4e-12, 20e-12), (11e9, "tt", 1 / 11e9 / 50, 20e-12)])
-def test_deck_sets_step_and_source_edges(frequency, process, step, edge):
+@pytest.mark.parametrize("frequency, longest_step, step", [
+    (2e9, 10e-12, 10e-12), (2e9, 5e-12, 5e-12), (2.5e9, 10e-12, 8e-12), (5e9, 10e-12, 4e-12),
+    (11e9, 10e-12, 1 / 11e9 / 50)])
+def test_deck_sets_step_and_clock(frequency, longest_step, step):
     pairs = divider.sequence(1)
-    body, found_step, stop = divider.deck(pairs, frequency, 0.7, process)
+    body, found_step, stop = divider.deck(pairs, frequency, 0.7, longest_step)
     assert found_step == pytest.approx(step)
     period = 1 / frequency
     first = max(period / 2, 250e-12)
     assert stop == pytest.approx(first + (sum(3 * p + s for p, s in pairs) + divider.TAIL_CYCLES) * period)
-    assert f"pulse(0 {{vdd}} {first:.6g} {edge:.6g} {edge:.6g} {period / 2 - edge:.6g} {period:.6g})" in body
+    assert f"sin({{vdd/2}} {{vdd/2}} {frequency:.6g} {first - period / 4:.6g} 0 -90)" in body
+    assert "pulse(" not in body
     assert "%" not in body and "xdivider vdd 0 clk p2 p1 p0 s1 s0 div_clk divider" in body
 
 
@@ -174,6 +175,42 @@ def test_judge_file_rejects_bad_runs(tmp_path, change):
     stop = write_run(path, pairs, 7e9, **change)
     with pytest.raises(MeasureError):
         divider.judge_file(path, pairs, stop * 0.99)
+
+
+class StallingBench:
+    """Writes a clean divider run for each deck, after the given number of solver stalls."""
+
+    def __init__(self, folder, frequency, stalls, message="timestep too small"):
+        self.folder, self.frequency, self.stalls, self.message = folder, frequency, stalls, message
+        self.vdd, self.log, self.steps = SUPPLY, lambda text: None, []
+
+    def simulate(self, name, body, control):
+        step, stop = (float(value) for value in control[0].split()[1:3])
+        self.steps.append(step)
+        if self.stalls:
+            self.stalls -= 1
+            raise divider.BenchError(f"{name}: ngspice exit 0: ['doAnalyses: {self.message}']")
+        pairs = divider.sequence(1)
+        clock, output, _ = edges_for(pairs, self.frequency)
+        period = 1 / self.frequency
+        time = np.arange(0.0, stop + period / 40, period / 40)
+        write_wrdata(self.folder / f"{name}.txt", {
+            "time": time, "v(clk)": square(time, clock, period / 2), "v(div_clk)": square(time, output, 3 * period),
+            "v(vdd)": np.full_like(time, SUPPLY)})
+
+
+def test_run_divider_halves_the_step_after_a_stall(tmp_path):
+    bench = StallingBench(tmp_path, 2e9, stalls=1)
+    wrong, judged, counts, extra = divider.run_divider(bench, 2e9, 1, "divide_2")
+    assert bench.steps == pytest.approx([10e-12, 5e-12])
+    assert sum(wrong.values()) == 0 and sum(judged.values()) == 11 and extra == 0
+    assert (tmp_path / "divide_2_again.txt").is_file()
+
+
+@pytest.mark.parametrize("stalls, message", [(2, "timestep too small"), (1, "singular matrix")])
+def test_run_divider_fails_on_a_second_stall_or_another_error(tmp_path, stalls, message):
+    with pytest.raises(divider.BenchError):
+        divider.run_divider(StallingBench(tmp_path, 2e9, stalls, message), 2e9, 1, "divide_2")
 
 
 def test_judge_file_rejects_a_missing_file(tmp_path):
