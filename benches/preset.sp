@@ -59,7 +59,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vdd) v(preset) v(vctrl) v(xfilter.nzero) v(vmid) v(vctrl_cal) v(xfilter_cal.nzero) v(vcal_cal)
 + v(vctrl_low) v(xfilter_low.nzero) v(vmid_low) v(vcal_low) i(vdd)
-tran 10p 38.5n 0 50p
+tran 5p 38.5n 0 10p
 let nzero = v(xfilter.nzero)
 let nzero_cal = v(xfilter_cal.nzero)
 let nzero_low = v(xfilter_low.nzero)
