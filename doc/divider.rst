@@ -6,19 +6,32 @@ control window, because the band search runs every band at vmid and vcal. The di
 (benches/divider.py, bench divider) therefore measures the ring's top frequency itself at each
 corner and temperature, as band 7 at vctrl = 0.50 V with the regulator, bias and output buffer, and
 runs the divider at that frequency plus 2%, rounded up to 0.1 GHz. It also runs 2.0 GHz, near the
-bottom of the ring's range, where leakage of the dynamic nodes matters most, and 7.0 GHz.
-The bottom of the range itself (1.89 GHz at ff and 105 °C in the first ring) is not run.
+bottom of the ring's range, where leakage of the dynamic nodes matters most, 5.0 GHz, the
+divider's input at level 10, and 7.0 GHz. The bottom of the range itself (1.89 GHz at ff and
+105 °C in the first ring) is not run.
 
-At 2.0 and 7.0 GHz one transient takes the divider through all eleven pairs in turn. At the top
+At 2.0, 5.0 and 7.0 GHz one transient takes the divider through all eleven pairs in turn. At the top
 frequency the transient takes it through them twice, the second time in reverse order, so that every
 pair is also loaded after a longer count. The pair (6, 2) at the turn is judged twice in a row with
 no change of code. The run starts one prescaler cycle before a terminal count, and the codes of the
 next pair change six input cycles after each boundary, as the controller applies a new level, so
 every period but the second of (6, 2) follows a real load of new codes. Each period must hold
-exactly 3P + S input edges, which gives 44 judged periods at each corner and temperature, 22 of them
+exactly 3P + S input edges, which gives 55 judged periods at each corner and temperature, 22 of them
 at the top frequency (rows divider_judged and divider_judged_top). The clock comes through two
 inverters with the edges of the output buffer, the codes through 1 kΩ, and div_clk drives one PFD
 input.
+
+Clock and time step
+-------------------
+
+The clock source is a sine from 0 to vdd, which starts at its low peak and crosses mid-rail rising
+at the first boundary. The two inverters square it. A pulse source, as used before, sets four
+breakpoints a cycle, and ngspice restarts its step from about 1 ps at each of them, which added
+about a quarter to the time points of every run. The time step is a 50th of the input period, at
+most 10 ps. If ngspice stops on a too-small step, the run is repeated once at half the step. This
+happened at ff and 0 °C in the 2.0 GHz run, at 3.8 ns into the run on the first clock inverter,
+and the repeat at 5 ps counted right. Earlier the bench ran every 2.0 GHz run at ff with a 5 ps
+step for the same reason.
 
 Delay to div_clk
 ----------------
@@ -80,6 +93,75 @@ frequency run between 7.2 GHz and the figure in the table counted right.
 
 Results
 -------
+
+Schematic, wire loads at 1, ``signoff sim -j 1 signoff/pll.toml divider --corner tt``, ``--corner
+ss`` and ``--corner ff``, run at commit 5264887 with the sine clock. Every run judged 55 periods,
+22 of them at the top frequency.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and temperature
+     - Band 7 at 0.50 V (GHz)
+     - Divider run (GHz)
+     - Wrong periods
+     - Pairs counted right
+     - CPU time (s)
+   * - tt, 0 °C
+     - 8.92
+     - 9.1
+     - 0 of 55
+     - 11
+     - 130.6
+   * - tt, 105 °C
+     - 8.98
+     - 9.2
+     - 0 of 55
+     - 11
+     - 136.0
+   * - ss, 0 °C
+     - 7.75
+     - 8.0
+     - 0 of 55
+     - 11
+     - 137.3
+   * - ss, 105 °C
+     - 7.77
+     - 8.0
+     - 0 of 55
+     - 11
+     - 117.4
+   * - ff, 0 °C
+     - 10.23
+     - 10.5
+     - 0 of 55
+     - 11
+     - 155.7
+   * - ff, 105 °C
+     - 10.32
+     - 10.6
+     - 0 of 55
+     - 11
+     - 128.3
+
+Rows divider_errors, divider_judged, divider_judged_top and divider_pairs are met in all six runs.
+At ff and 0 °C the 2.0 GHz run stopped at 3.8 ns on a too-small step and was repeated at 5 ps,
+which took 2.2 and 44.7 CPU-seconds. At ff and 105 °C the 2.0 GHz run went through at 10 ps in
+28.4 CPU-seconds. The six runs took 805.2 CPU-seconds (13.4 CPU-minutes).
+
+Against commit 602183a (the pulse clock, and 5 ps steps at ff in the 2.0 GHz run), the time points
+of one temperature fell from 52288 to 42282 at tt and 0 °C, and from 60732 to 42302 at ff and
+105 °C. The bench's CPU time fell less, because the points that the breakpoints added were cheap
+ones: at tt the two temperatures took 268.9 CPU-seconds before and 249.1 and 266.6 in two runs
+after, and at ff 353.7 before and 284.0 after (``signoff sim -j 1 signoff/pll.toml divider``,
+schematic, on a shared machine where one deck's CPU time spreads by up to a quarter). The counts,
+the ring's top frequency and the divider run's frequency are the same before and after. At tt and
+0 °C the 20 to 80% rise of clk went from 10.0 to 12.3 ps at 2.0 GHz and from 6.0 to 6.3 ps at the
+top frequency, and the delay from clk to div_clk from 62.4 to 63.9 ps at 2.0 GHz and from 56.3 to
+56.4 ps at the top frequency.
+
+Earlier runs
+~~~~~~~~~~~~
 
 Schematic, wire loads at 1, ``signoff sim -j 1 signoff/pll.toml divider --corner tt``, ``--corner
 ss`` and ``--corner ff`` (two rounds at the top frequency), tt and ss at commit 9cfa599 and ff at

@@ -20,8 +20,9 @@ table.
    1 ns) at the end of each band's hold, which keeps 0.5 ns before its window. The band nearest each level
    on a log scale is kept for 2.5 and for 5.0 GHz, or the next nearest where the first would lock
    outside the control window.
-2. Each kept band is measured at vdd/2 ± 40 mV, each point in a transient of its own, 4 ns from its
-   operating point, and a parabola in ln f through the three points gives the lock vctrl.
+2. Each kept band is measured at vdd/2 ± 40 mV, each point in a transient of its own, 3 ns from its
+   operating point and counted over the last 1.2 ns, and a parabola in ln f through the three points
+   gives the lock vctrl.
 3. vmid is the bias cell's output with preset asserted, from its operating point. The third point
    is vmid + 100 mV, the highest lock vctrl that the search accepts, in the band of the 5.0 GHz
    point. That band runs above 5.0 GHz there, since the row concerns the regulated ring's supply
@@ -33,7 +34,7 @@ Steps
 -----
 
 Each point runs three transients from one operating point: no step, a 10 mV step up and a 10 mV
-step down, each with a 20 ps edge at 3 ns, to 11.5 ns. The time step is a 50th of the point's
+step down, each with a 20 ps edge at 2 ns, to 10.5 ns. The time step is a 50th of the point's
 period (at most 5 ps). The time error of each rising clk_out edge is its distance from the same edge
 of the run without the step. Taking it against that run, rather than against the edges before the
 step, cancels the ring's own drift after its start (see the design failures).
@@ -58,9 +59,9 @@ the two nodes' settled time errors. Both are taken from the steps up and down.
 Results
 -------
 
-Schematic, wire loads at 1, from ``signoff sim signoff/pll.toml supply`` at each corner, run at
-commit 43cf4dc. A run at ss with every wire load doubled (``-D wire=2``, commit 3f07d9b) gave 0.071%
-and 21.0 ps.
+Schematic, from ``signoff sim -j 1 signoff/pll.toml supply --corner tt`` (and ``ss``, ``ff``, and
+``-D wire=2 --corner ss`` for the doubled wire loads), run at commit 5264887, wire loads at 1 unless
+stated.
 
 .. list-table::
    :header-rows: 1
@@ -69,69 +70,109 @@ and 21.0 ps.
      - tt
      - ss
      - ff
+     - ss, wire loads doubled
    * - 2.5 GHz point: band, vctrl (V), frequency (GHz)
-     - 1, 0.352, 2.496
-     - 2, 0.325, 2.495
-     - 0, 0.333, 2.501
+     - 0, 0.358, 2.499
+     - 2, 0.331, 2.498
+     - 0, 0.288, 2.504
+     - 2, 0.334, 2.498
    * - settled shift, +10 mV and −10 mV (%)
-     - −0.029, +0.028
-     - −0.059, +0.062
-     - −0.008, +0.010
+     - −0.0086, +0.0102
+     - +0.0017, +0.0097
+     - +0.0002, −0.0050
+     - −0.0004, +0.0099
    * - fast-step time error (ps)
-     - 15.6
-     - 21.2
-     - 13.8
+     - 7.11
+     - 13.55
+     - 7.14
+     - 13.36
    * - 5.0 GHz point: band, vctrl (V), frequency (GHz)
-     - 6, 0.336, 4.997
-     - 6, 0.333, 4.991
-     - 4, 0.371, 4.995
+     - 5, 0.356, 4.994
+     - 6, 0.353, 4.994
+     - 3, 0.371, 4.995
+     - 7, 0.311, 5.000
    * - settled shift, +10 mV and −10 mV (%)
-     - −0.022, +0.018
-     - −0.043, +0.045
-     - −0.019, +0.017
+     - −0.0124, +0.0063
+     - −0.0014, +0.0014
+     - −0.0145, +0.0105
+     - +0.0270, −0.0268
    * - fast-step time error (ps)
-     - 15.8
-     - 18.6
-     - 10.1
+     - 6.84
+     - 10.71
+     - 4.43
+     - 13.88
    * - vmid + 100 mV: band, vctrl (V), frequency (GHz)
-     - 6, 0.450, 6.987
-     - 6, 0.430, 6.302
-     - 4, 0.469, 6.518
+     - 5, 0.450, 6.280
+     - 6, 0.430, 5.967
+     - 3, 0.469, 6.191
+     - 7, 0.430, 6.737
    * - settled shift, +10 mV and −10 mV (%)
-     - −0.034, +0.036
-     - −0.071, +0.076
-     - −0.030, +0.032
+     - −0.0170, +0.0178
+     - −0.0160, +0.0173
+     - −0.0136, +0.0130
+     - +0.0097, −0.0097
    * - fast-step time error (ps)
-     - 8.7
-     - 12.1
-     - 6.3
+     - 4.12
+     - 7.08
+     - 2.56
+     - 6.85
    * - supply.df_max_pct, limit 0.1
-     - 0.036
-     - 0.076
-     - 0.032
+     - 0.0178
+     - 0.0173
+     - 0.0145
+     - 0.0270
    * - supply.fast_step_ps, limit 10
-     - 15.8
-     - 21.2
-     - 13.8
+     - 7.11
+     - 13.55
+     - 7.14
+     - 13.88
    * - df_rel_per_v at 5.0 GHz (1/V)
-     - −0.020
-     - −0.044
-     - −0.018
+     - −0.0094
+     - −0.0014
+     - −0.0125
+     - +0.0269
    * - buffer_delay_ps_per_v at 5.0 GHz (ps/V)
-     - −114
-     - −170
-     - −60
+     - −103
+     - −156
+     - −85
+     - −172
    * - CPU time (s)
-     - 95
-     - 96
-     - 108
+     - 98.6
+     - 96.8
+     - 100.5
+     - 100.9
 
-Row supply_step is met at every corner, with the least margin at vmid + 100 mV at ss. Row
-supply_fast_step was missed at every corner in these runs. In runs pll-w1 and pll-w2 at commit
-6307d77 (schematic) it is met at tt and ff with 7.1 and 7.5 ps and missed at ss with 13.4 ps, and
-13.9 ps with every wire load doubled, so it stands in signoff/pending. A rising supply slows the
+Row supply_step is met in all four runs, with the least margin at the 5.0 GHz point at ss with wire
+loads doubled (0.027%). Row supply_fast_step is met at tt and ff and missed at ss with 13.55 ps, and
+13.88 ps with every wire load doubled, so it stands in signoff/pending. A rising supply slows the
 ring once it has settled, while the fast step first speeds it up, because vreg follows the step for
 a few hundred picoseconds before the regulator pulls it back.
+
+The settled shifts at these points are a few thousandths of a percent, and they carry noise of
+about the same size. The shifts of the two steps at one point would add up to zero for a linear
+response, and their sum reaches 0.011% (the 2.5 GHz point at ss). For the same reason df_rel_per_v
+at 5.0 GHz changes between runs that differ only in settling.
+
+Run time
+~~~~~~~~
+
+The bench took 98.6, 96.8 and 100.5 CPU-seconds at tt, ss and ff, and 100.9 at ss with wire loads
+doubled. Three changes of settling time made it cheaper, with the method unchanged:
+
+* The supply step comes 2 ns after the start instead of 3 ns, and each run stops 1 ns sooner, so the
+  time after the step and the window of the settled shift are the same. The three runs of a point
+  are identical before the step.
+* Each probe of a lock curve runs for 3 ns instead of 4 ns and is still counted over its last
+  1.2 ns.
+
+At tt, the bench took 105.8 CPU-seconds at commit 602183a and 93.8 at commit 5264887. The run in
+the table above repeats the latter and took 98.6, and its survey alone took 15.0 CPU-seconds against
+12.1, so the CPU time of one deck spreads by up to a quarter on the shared machine. The
+lock points moved by at most 8 µV, supply.df_max_pct went from 0.01771% to 0.01783% and
+supply.fast_step_ps from 7.133 ps to 7.106 ps. The largest relative change was in the settled shifts
+at the 5.0 GHz point (−0.0119% and +0.0040% before, −0.0124% and +0.0063% after), which is within
+their noise as described above. The step runs took 79.3 CPU-seconds before and 69.4 after, and the
+two probes 12.6 and 9.6.
 
 Sensitivities for the model
 ---------------------------
@@ -143,7 +184,8 @@ runs this bench's step deck and measurements itself, at three lock points taken 
 table: level 0's (2.5 GHz), level 10's (5.0 GHz) and vmid + 100 mV in level 10's band. Each point
 has two runs, with the supply held and with the 10 mV step up, which is cheaper than the three
 runs here. The model takes each sensitivity at its largest size over the three points, with its
-sign.
+sign. Its runs take the step 2 ns after the start and stop at 10.5 ns, as here. The table below is
+from the earlier 3 ns and 11.5 ns, and the model bench has not been run since that change.
 
 Schematic, wire loads at 1, from ``signoff sim -j 1 signoff/pll.toml model --corner tt`` and
 ``--corner ss`` at commit 3c3caf8:
