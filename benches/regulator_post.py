@@ -64,6 +64,15 @@ def bandwidth(frequencies, response):
     return 10 ** (np.log10(frequencies[lower]) + share * np.log10(frequencies[upper] / frequencies[lower]))
 
 
+def peaking(response):
+    """Largest closed-loop gain over that at the lowest frequency, in dB; 0 when nothing rises."""
+    size = np.abs(np.asarray(response))
+    if size.ndim != 1 or len(size) < 2 or not np.all(np.isfinite(size) & (size > 0)):
+        raise MeasureError("the closed-loop response needs two or more finite, nonzero points")
+    gain = 20 * np.log10(size)
+    return float(max(0.0, np.max(gain) - gain[0]))
+
+
 def noise_density(frequency, spectrum, band=NOISE_BAND):
     """RMS density of a one-sided noise spectrum (V/rtHz) over band, in V/rtHz.
 
@@ -106,7 +115,7 @@ def main():
     if time[-1] < CONTROL_STEP + 24e-9:
         raise MeasureError("the step run stopped early")
     frequencies = np.logspace(5, 10.3, 400)
-    rejection_dc, rejection_1mhz, bandwidths, lags = [], [], [], []
+    rejection_dc, rejection_1mhz, bandwidths, lags, peaks = [], [], [], [], []
     for load in LOADS:
         vdd, ctrl, vreg = (steps[f"v({node}{load})"] for node in ("vdd_step", "vctrl_step", "vreg_step"))
         supply = transfer(time, vdd, vreg, SUPPLY_STEP - 1e-9, CONTROL_STEP - 1e-9, np.array([1e3, 1e6]))
@@ -114,6 +123,7 @@ def main():
         rejection_1mhz.append(-20 * np.log10(abs(supply[1])))
         closed = transfer(time, ctrl, vreg, CONTROL_STEP - 1e-9, time[-1], frequencies)
         bandwidths.append(bandwidth(frequencies, closed))
+        peaks.append(peaking(closed))
         lag = transfer(time, ctrl, vreg, CONTROL_STEP - 1e-9, time[-1], np.array([1e3, LOOP_FREQUENCY]))
         lags.append(-np.degrees(np.angle(lag[1] / lag[0])))
 
@@ -125,8 +135,9 @@ def main():
 
     for point, vreg, ratio, pad, current in zip(POINTS, means["v(vreg)"], gain, margin, means["iring"]):
         print(f"vctrl {point:.2f} V: vreg {vreg:.4f} V, gain {ratio:.4f}, margin {pad:.1f} mV, ring {1e3 * current:.3f} mA")
-    for load, bw, dc, low, lag in zip(LOADS, bandwidths, rejection_dc, rejection_1mhz, lags):
-        print(f"load at vctrl 0.{load[1:]} V: bandwidth {bw / 1e6:.1f} MHz, rejection {dc:.1f} dB at dc and {low:.1f} dB at 1 MHz, lag {lag:.2f} deg at 11.4 MHz")
+    for load, bw, peak, dc, low, lag in zip(LOADS, bandwidths, peaks, rejection_dc, rejection_1mhz, lags):
+        print(f"load at vctrl 0.{load[1:]} V: bandwidth {bw / 1e6:.1f} MHz, peaking {peak:.2f} dB, rejection {dc:.1f} dB "
+              f"at dc and {low:.1f} dB at 1 MHz, lag {lag:.2f} deg at 11.4 MHz")
     print(f"gain_min = {np.min(gain):.4f}")
     print(f"gain_max = {np.max(gain):.4f}")
     print(f"sat_margin_mv = {np.min(margin):.1f}")
@@ -135,6 +146,7 @@ def main():
     print(f"psrr_db_dc = {min(rejection_dc):.1f}")
     print(f"psrr_db_1mhz = {min(rejection_1mhz):.1f}")
     print(f"bw_mhz = {min(bandwidths) / 1e6:.1f}")
+    print(f"peaking_db = {max(peaks):.2f}")
     print(f"lag_11mhz_deg = {max(lags):.2f}")
     print(f"vreg_noise_nv = {1e9 * density:.3f}")
     print(f"vreg_noise_1mhz_nv = {1e9 * spot[0]:.3f}")

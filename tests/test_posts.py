@@ -68,6 +68,22 @@ def first_order(time, start, rise, tau):
     return (ramp(time - start) - ramp(time - start - rise)) / rise
 
 
+def second_order(time, start, rise, frequency, quality):
+    """Response of w0^2/(s^2 + s w0/Q + w0^2), Q above 0.5, to a unit input ramped from 0 to 1
+    between start and start + rise."""
+    omega = 2 * np.pi * frequency
+    decay = omega / (2 * quality)
+    ringing = omega * np.sqrt(1 - 1 / (4 * quality ** 2))
+
+    def ramp(moment):
+        moment = np.maximum(moment, 0.0)
+        tail = np.exp(-decay * moment) * (2 * decay / omega ** 2 * np.cos(ringing * moment)
+                                          + (decay ** 2 - ringing ** 2) / (omega ** 2 * ringing) * np.sin(ringing * moment))
+        return moment - 2 * decay / omega ** 2 + tail
+
+    return (ramp(time - start) - ramp(time - start - rise)) / rise
+
+
 def figures_of(text):
     found = {}
     for line in text.splitlines():
@@ -246,18 +262,23 @@ def regulator_sweep(folder, gains=REGULATOR_GAINS, margins=REGULATOR_MARGINS, cu
 
 def regulator_steps(folder, bandwidths=REGULATOR_BANDWIDTHS, supply=REGULATOR_SUPPLY,
                     stop=regulator_post.CONTROL_STEP + 25e-9,
-                    control_step=5e-3, supply_step=0.01):
+                    control_step=5e-3, supply_step=0.01, qualities=(None, None, None)):
+    """Supply and control steps of the three copies; a copy with a quality answers the control
+    step as a second-order system at its bandwidth, the others as a single pole."""
     time = grid(stop, 20e-12)
     columns = {"time": time}
-    for load, control, bandwidth, (settled, peak) in zip(regulator_post.LOADS, (0.20, 0.35, 0.50), bandwidths,
-                                                         supply):
+    for load, control, bandwidth, (settled, peak), quality in zip(regulator_post.LOADS, (0.20, 0.35, 0.50),
+                                                                  bandwidths, supply, qualities):
         tau = 1 / (2 * np.pi * bandwidth)
         supply_at, control_at = regulator_post.SUPPLY_STEP, regulator_post.CONTROL_STEP
         ripple = supply_step * ((settled + peak) * first_order(time, supply_at, 20e-12, 0)
                                 - peak * first_order(time, supply_at, 20e-12, SUPPLY_TAU))
         columns[f"v(vdd_step{load})"] = 0.7 + supply_step * first_order(time, supply_at, 20e-12, 0)
         columns[f"v(vctrl_step{load})"] = control + control_step * first_order(time, control_at, 20e-12, 0)
-        closed = control + control_step * first_order(time, control_at, 20e-12, tau)
+        if quality is None:
+            closed = control + control_step * first_order(time, control_at, 20e-12, tau)
+        else:
+            closed = control + control_step * second_order(time, control_at, 20e-12, bandwidth, quality)
         columns[f"v(vreg_step{load})"] = 1.05 * closed + ripple
     write_wrdata(folder / "steps.txt", columns)
 
@@ -292,14 +313,15 @@ def expected_regulator(gains=REGULATOR_GAINS, margins=REGULATOR_MARGINS, current
             "psrr_db_dc": min(-20 * np.log10(settled) for settled, _ in supply),
             "psrr_db_1mhz": min(rejection_db(settled, peak, 1e6) for settled, peak in supply),
             "bw_mhz": min(bandwidths) * np.sqrt(10 ** 0.3 - 1) / 1e6,
-            "lag_11mhz_deg": max(np.degrees(np.arctan(11.4e6 / bandwidth)) for bandwidth in bandwidths)} | noise_expected()
+            "lag_11mhz_deg": max(np.degrees(np.arctan(11.4e6 / bandwidth)) for bandwidth in bandwidths),
+            "peaking_db": 0.0} | noise_expected()
 
 
 def check_regulator(found, expected):
     assert set(found) == set(expected)
     for name in ("gain_min", "gain_max", "vreg_max_v"):
         assert found[name] == pytest.approx(expected[name], abs=2e-4), name
-    for name in ("sat_margin_mv", "psrr_db_dc", "psrr_db_1mhz", "lag_11mhz_deg"):
+    for name in ("sat_margin_mv", "psrr_db_dc", "psrr_db_1mhz", "lag_11mhz_deg", "peaking_db"):
         assert found[name] == pytest.approx(expected[name], abs=0.15), name
     assert found["ring_max_ma"] == pytest.approx(expected["ring_max_ma"], abs=2e-3)
     assert found["bw_mhz"] == pytest.approx(expected["bw_mhz"], rel=0.01)
@@ -322,6 +344,27 @@ def test_regulator_transfer_of_a_first_order_step():
     frequencies = np.array([1e3, 10e6, 100e6])
     found = regulator_post.transfer(time, stimulus, response, 4e-9, 30e-9, frequencies)
     np.testing.assert_allclose(found, 1.1 / (1 + 1j * frequencies / 100e6), rtol=2e-3)
+
+
+def test_regulator_peaking_of_known_responses():
+    frequencies = np.logspace(5, 10.3, 400)
+    ratio = 1j * frequencies / 300e6
+    # a second-order peak is Q / sqrt(1 - 1/(4 Q^2)), 6.30 dB at Q = 2
+    assert regulator_post.peaking(1.05 / (1 + ratio / 2 + ratio ** 2)) == pytest.approx(6.30, abs=0.02)
+    assert regulator_post.peaking(1.05 / (1 + ratio)) == 0.0
+    for garbled in (np.array([1.05]), np.array([1.05, np.nan, 1.0]), np.zeros(5)):
+        with pytest.raises(MeasureError):
+            regulator_post.peaking(garbled)
+
+
+@pytest.mark.parametrize("order", [slice(None), slice(None, None, -1)], ids=["as listed", "reversed"])
+def test_regulator_peaking_is_that_of_the_worst_load(tmp_path, monkeypatch, capsys, order):
+    qualities = (0.9, 2.0, 1.2)
+    regulator_sweep(tmp_path)
+    regulator_steps(tmp_path, bandwidths=REGULATOR_BANDWIDTHS[order], qualities=qualities[order])
+    regulator_noise(tmp_path)
+    found = run_main(regulator_post, tmp_path, monkeypatch, capsys)
+    assert found["peaking_db"] == pytest.approx(20 * np.log10(2.0 / np.sqrt(1 - 1 / 16)), abs=0.15)
 
 
 @pytest.mark.parametrize("order", [slice(None), slice(None, None, -1)], ids=["as listed", "reversed"])
