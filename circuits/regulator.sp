@@ -34,7 +34,7 @@ Nload_b load mirror vdd vdd pmos_slvt l=20n nfin=480 asej=4.8e-13 adej=4.8e-13 p
 * to vreg held the gate while vdd stepped, and the pass device then drove a nanosecond
 * of extra current into vreg. Both capacitors go to nodes that follow vdd (pass_mid
 * sits one triode drop below it), so the gate rides a supply step with Vsg unchanged.
-Ccomp gate comp {6p*cscale} ; dominant pole at the pass gate, no peaking at ff
+Ccomp gate comp {6p*cscale} ; dominant pole at the pass gate, peaking under 3 dB at ff
 Rzero comp pass_mid {50*rscale} ; zero near 530 MHz, the least peaking at ff
 Cgate gate vdd {1p*cscale} ; of the order of the pass gate's own 0.65 pF
 
@@ -47,10 +47,14 @@ Npass_b vreg gate pass_mid vdd pmos_slvt l=20n nfin=7200 asej=7.2e-12 adej=7.2e-
 Rtop vreg fb {150*rscale}
 Rbottom fb vss {855*rscale}
 Cdecouple vreg vss {2p*cscale}
+* bleed and fast shunt
 * At light load the pass gate sat within 65 mV of vdd at ss, which left the gate-side
-* load stack in triode and cost the loop its gain at vctrl = 0.20 V. A small constant
-* bleed lowers the gate there.
-Nbleed vreg ibias vss vss nmos_lvt l=20n nfin=480 asej=4.8e-13 adej=4.8e-13 psej=2.599e-5 pdej=2.599e-5 ; about 0.12 mA at ss, little enough to keep the gain and headroom rows
+* load stack in triode and cost the loop its gain at vctrl = 0.20 V. A small bleed lowers
+* the gate there. Its gate follows vreg above a few MHz, so it also answers a ring load
+* step within the first nanosecond, which the gate capacitors no longer do.
+Rbleed ibias bleed_gate {200k*rscale} ; with cbleed, a corner near 0.4 MHz
+Cbleed vreg bleed_gate {2p*cscale} ; well above the bleed device's own gate capacitance
+Nbleed vreg bleed_gate vss vss nmos_lvt l=20n nfin=480 asej=4.8e-13 adej=4.8e-13 psej=2.599e-5 pdej=2.599e-5 ; about 0.12 mA at ss, little enough to keep the gain and headroom rows
 
 Cw_enb enb vss {0.15f*wire}
 Cw_tail tail vss {0.15f*wire}
@@ -63,4 +67,5 @@ Cw_fb fb vss {0.15f*wire}
 Cw_mirror mirror vss {0.15f*wire}
 Cw_gate gate vss {0.15f*wire}
 Cw_pass_mid pass_mid vss {0.15f*wire}
+Cw_bleed_gate bleed_gate vss {0.15f*wire}
 .ends
