@@ -20,7 +20,7 @@ Nbias ibias ibias vss vss nmos_lvt l=20n nfin=32 asej=3.2e-14 adej=3.2e-14 psej=
 * filtered at about 10 MHz. Its supply dependence takes the same path and offsets
 * the pass device's own, so the corner must stay well above 1 MHz.
 Cfilter ibias vss {5p*cscale} ; about 10 MHz with the diode
-Ntail tail ibias vss vss nmos_lvt l=20n nfin=1440 asej=1.44e-12 adej=1.44e-12 psej=7.783e-5 pdej=7.783e-5 ; 450 uA holds vreg noise under 3.4 nV/rtHz at tt, still on at vctrl = 0.20 V
+Ntail tail ibias vss vss nmos_lvt l=20n nfin=1280 asej=1.28e-12 adej=1.28e-12 psej=6.919e-5 pdej=6.919e-5 ; 400 uA for about 3 nV/rtHz at vreg, still on at vctrl = 0.20 V
 Nin_fb_a mirror fb in_fb vss nmos_slvt l=20n nfin=4096 asej=4.096e-12 adej=4.096e-12 psej=2.2125e-4 pdej=2.2125e-4 ; cascode, keeps the mirror node's supply swing off the offset device
 Nin_fb_b in_fb fb tail vss nmos_rvt l=20n nfin=30720 asej=3.072e-11 adej=3.072e-11 psej=1.6589e-3 pdej=1.6589e-3 ; sets the offset and its -0.37 mV/C slope
 Nin_ctrl_a gate vctrl in_ctrl vss nmos_slvt l=20n nfin=384 asej=3.84e-13 adej=3.84e-13 psej=2.0806e-5 pdej=2.0806e-5 ; stacked for gain, weak inversion at vctrl = 0.20 V
@@ -29,32 +29,18 @@ Nload_d_a mirror mirror load_d vdd pmos_slvt l=20n nfin=480 asej=4.8e-13 adej=4.
 Nload_d_b load_d mirror vdd vdd pmos_slvt l=20n nfin=480 asej=4.8e-13 adej=4.8e-13 psej=2.599e-5 pdej=2.599e-5 ; stacked for gain, weak inversion leaves the mirror node room at vctrl = 0.50 V
 Nload_a gate mirror load vdd pmos_slvt l=20n nfin=480 asej=4.8e-13 adej=4.8e-13 psej=2.599e-5 pdej=2.599e-5 ; stacked for gain, weak inversion leaves the mirror node room at vctrl = 0.50 V
 Nload_b load mirror vdd vdd pmos_slvt l=20n nfin=480 asej=4.8e-13 adej=4.8e-13 psej=2.599e-5 pdej=2.599e-5 ; stacked for gain, weak inversion leaves the mirror node room at vctrl = 0.50 V
-* compensation
-* Nothing couples the pass gate to vreg but the pass device itself. A Miller capacitor
-* to vreg held the gate while vdd stepped, and the pass device then drove a nanosecond
-* of extra current into vreg. Both capacitors go to nodes that follow vdd (pass_mid
-* sits one triode drop below it), so the gate rides a supply step with Vsg unchanged.
-Ccomp gate comp {6p*cscale} ; dominant pole at the pass gate, peaking under 3 dB at ff
-Rzero comp pass_mid {50*rscale} ; zero near 530 MHz, the least peaking at ff
-Cgate gate vdd {1p*cscale} ; of the order of the pass gate's own 0.65 pF
+Ccomp gate comp {1p*cscale}
+Rzero comp vreg {200*rscale}
 
 * pass device and feedback
 * G = 1 + rtop/rbottom = 1.18 with the pair's offset on top. rtop is kept small because
 * its noise reaches vreg whole, and the divider's 0.2 to 0.6 mA is the light-load
 * floor that keeps the pass gate inside the amplifier's swing.
-Npass_a pass_mid gate vdd vdd pmos_slvt l=20n nfin=19200 asej=1.92e-11 adej=1.92e-11 psej=1.03687e-3 pdej=1.03687e-3 ; upper half wider, so the lower half keeps its saturation at vctrl = 0.50 V with the bleed
+Npass_a pass_mid gate vdd vdd pmos_slvt l=20n nfin=14400 asej=1.44e-11 adej=1.44e-11 psej=7.7767e-4 pdej=7.7767e-4 ; upper half twice as wide, so the lower half keeps its saturation at vctrl = 0.50 V
 Npass_b vreg gate pass_mid vdd pmos_slvt l=20n nfin=7200 asej=7.2e-12 adej=7.2e-12 psej=3.8887e-4 pdej=3.8887e-4 ; stacked for the output resistance that rejection needs at the top of the window
 Rtop vreg fb {150*rscale}
 Rbottom fb vss {855*rscale}
 Cdecouple vreg vss {2p*cscale}
-* bleed and fast shunt
-* At light load the pass gate sat within 65 mV of vdd at ss, which left the gate-side
-* load stack in triode and cost the loop its gain at vctrl = 0.20 V. A small bleed lowers
-* the gate there. Its gate follows vreg above a few MHz, so it also answers a ring load
-* step within the first nanosecond, which the gate capacitors no longer do.
-Rbleed ibias bleed_gate {200k*rscale} ; with cbleed, a corner near 0.4 MHz
-Cbleed vreg bleed_gate {2p*cscale} ; well above the bleed device's own gate capacitance
-Nbleed vreg bleed_gate vss vss nmos_lvt l=20n nfin=480 asej=4.8e-13 adej=4.8e-13 psej=2.599e-5 pdej=2.599e-5 ; about 0.12 mA at ss, little enough to keep the gain and headroom rows
 
 Cw_enb enb vss {0.15f*wire}
 Cw_tail tail vss {0.15f*wire}
@@ -67,5 +53,4 @@ Cw_fb fb vss {0.15f*wire}
 Cw_mirror mirror vss {0.15f*wire}
 Cw_gate gate vss {0.15f*wire}
 Cw_pass_mid pass_mid vss {0.15f*wire}
-Cw_bleed_gate bleed_gate vss {0.15f*wire}
 .ends

@@ -268,7 +268,7 @@ Fast supply step (R-8)
    A 10 mV step with a 20 ps edge moves clk_out by up to 21 ps at ss, 16 ps at tt and 14 ps at ff,
    against 10 ps. The time error builds up over about 2 ns after the step and stays, so it is the
    integral of vreg's excursion while the regulator recovers. The fix belongs to the regulator
-   (more decoupling on vreg or a faster loop) and is open. The row stands in signoff/pending.
+   (more decoupling on vreg or a faster loop) and is open (Regulator compensation and rejection).
 
 Divider bench
 -------------
@@ -334,7 +334,7 @@ Supply rejection of the unequal input pair
    supply through the load mirror, and to 28 dB at vctrl = 0.50 V, where the mirror node left it no
    headroom. An slvt cascode above the offset device and 480-fin loads in weak inversion restored
    43 to 48 dB at 1 MHz for vctrl = 0.35 and 0.50 V. At vctrl = 0.20 V and ss the figure is 39.7 dB,
-   0.3 dB short of the 40 dB line, and this is open.
+   0.3 dB short of the 40 dB line, and this is open (Regulator compensation and rejection).
 
 Bias filter against supply rejection
    A 1 µs filter on the tail bias cut the bias cell's noise, but the bias cell's supply dependence
@@ -361,7 +361,8 @@ Fast supply step through the Miller capacitor
    3.7 ps at ff, against 15 ps for the first regulator in the same deck and the 10 ps line. Larger
    decoupling on vreg and a capacitor from the gate to vdd did not change the figure, and moving the
    compensation to the gate or to the amplifier's stack node made the loop peak by 5 to 30 dB. This
-   is open.
+   check deck was not kept, and its three changes carry no sizes or runs. The attempts since are
+   in Regulator compensation and rejection.
 
 Model and loop benches
 ----------------------
@@ -913,3 +914,103 @@ Controller netlist cut again
    closing gave 4 326, and cfg_rdata rebuilt from the stored fields after its register 4 430. The
    cell counts of the stock mapping move by up to 100 for a small change of RTL, so each step was
    judged on its own count.
+
+Regulator compensation and rejection
+------------------------------------
+
+These are the attempts on rows supply_fast_step and regulator_rejection, in the order they were
+run, each with its change, its figures and its run. Every figure is schematic, and every run is
+``signoff sim signoff/pll.toml`` with the bench and corner named, wire loads at 1 unless stated.
+A run on a tree that was not committed names the commit it started from and the change. Values
+were chosen between runs with a check deck of one regulator copy under its ring load (a supply
+step, a load step, .ac and .noise), which is not kept. Its figures are given only where they show
+a cause, and are marked as such.
+
+At commit 602183a the supply bench at ss printed supply_fast_step = 13.37 ps (the 2.5 GHz point,
+band 2 at 0.331 V), and the regulator bench at ss printed 39.7 dB at 1 MHz at vctrl = 0.20 V
+(40.4 dB at DC). The bench's closed-loop peaking, taken later from the waveforms of those runs by
+the post script of commit 8ee9b67, was 0.16 dB at tt, 0 at ss and 3.30 dB at ff.
+
+Fast supply step, first attempt: gate capacitor alone
+   A 1 pF capacitor (Cgate) was added from the pass gate to vdd, with the Miller capacitor (1 pF
+   and 200 Ω to vreg) left in place. supply_fast_step grew from 13.37 to 13.67 ps at ss (bench
+   supply, tree of commit 602183a with Cgate added). The gate follows the supply more closely,
+   and the Miller capacitor carries that larger gate step into vreg, so the two effects cancel.
+
+Fast supply step, second attempt: compensation moved to pass_mid
+   The Miller capacitor and its resistor (1 pF, 200 Ω) were moved from vreg to pass_mid, the node
+   between the two halves of the pass stack, and Cgate (1 pF) was kept. supply_fast_step fell to
+   3.84 ps at ss (bench supply, tree of commit 602183a with that change). At ff the regulator bench
+   stopped with 'the step response has not settled by the end of the run', because the loop rang
+   (bench regulator at ff, tree of commit 8ee9b67 with this regulator). pass_mid follows vdd
+   within the upper device's triode drop, so the capacitor no longer splits the poles and only
+   loads the gate, and 1 pF left the gate pole too high at ff.
+
+Fast supply step, third attempt: a larger gate capacitor
+   The capacitor to pass_mid was raised to 6 pF and its resistor lowered to 50 Ω, which puts the
+   zero near 530 MHz, and Cgate stayed at 1 pF, of the order of the pass gate's own 0.65 pF. In
+   the check deck (not kept) this pair gave the least peaking at ff among 2 to 8 pF and 25 to
+   200 Ω. The upper pass device grew from 14 400 to 19 200 fins, the amplifier tail from 1 280 to
+   1 440 fins and a 480-fin bleed was added, for the rejection attempts below (commit 3b1e342).
+   supply_fast_step was 4.38 ps at ss (4.55 ps with wire loads doubled), 2.95 ps at tt and
+   2.91 ps at ff (bench supply at each corner), and the closed-loop peaking 1.89, 0.58 and
+   2.58 dB (bench regulator, commit 8ee9b67, whose regulator differs from 3b1e342 in comments
+   only). The ring bench then stopped at every corner, first at 0 °C in band 0 with 'period still
+   moving by 1.11% after settling' at tt, 1.02% at ss and 0.80% at ff (bench ring, commit
+   8ee9b67). The Miller capacitor had also been a fast local loop: a falling vreg pulled the gate
+   down at once, and the pass device answered a ring load step within a fraction of a
+   nanosecond. With 7 pF from the gate to vdd the pass device waits for the amplifier. In the check
+   deck (not kept) a 0.1 mA load step at vctrl = 0.20 V at tt took vreg 11.4 mV down, and 8.7 mV
+   down after 1 ns, against 4.6 and 0.1 mV for the regulator of commit 602183a.
+
+Fast supply step, fourth attempt: the bleed as a fast shunt
+   The bleed's gate was taken from the bias through 200 kΩ and tied to vreg through 2 pF, so that
+   above about 0.4 MHz the bleed follows vreg as a shunt referred to vss (commit 3565414). The
+   regulator bench's sweep then read vreg/vctrl 0.9906 to 1.0503 and a saturation margin of
+   −32 mV at ss (−9.6 mV at tt), because each 50 mV vctrl step of the sweep lifts the bleed's gate
+   for far longer than the 6 ns hold. With 4 kΩ and 0.25 pF (about 1 ns) the bench at ss read
+   1.0142 to 1.0703, 12.4 mV, 45.5 dB and a bandwidth of 158.9 MHz, and the ring bench at tt still
+   stopped at 0 °C ('period still moving by 0.52% after settling', tree of commit 3565414 with
+   those values). No design here met the ring bench and supply_fast_step together, so the
+   regulator of commit 602183a was restored, and both rows stay open.
+
+Rejection at the foot of the window, first attempt: equal input pair
+   The offset device on fb (30 720-fin rvt under a 4 096-fin slvt cascode) was replaced by the
+   same 384-fin slvt stack as on vctrl, on the compensation of the third attempt above and without
+   a bleed. Rejection at 1 MHz was 37.9 dB at vctrl = 0.20 V at ss, and vreg/vctrl rose to 1.18 to
+   1.26 with the temperature offset gone, which took the pass stack out of saturation at 0.50 V
+   (−44.5 mV, 33.1 dB there). With rtop lowered from 150 to 21 Ω, so that vreg/vctrl at 0.20 V
+   came back near its old value (1.036 to 1.111), rejection was 37.7 dB at 0.20 V and 39.2 dB at
+   0.35 V (bench regulator at ss, tree of commit 8ee9b67 with each change). The pair's gm is
+   therefore not what limits the loop there. At vctrl = 0.20 V and ss the regulator delivers
+   0.45 mA, for which the 21 600-fin pass stack needs a source-gate voltage of only about 65 mV
+   (check deck, not kept). The gate-side load stack of the amplifier has no more than that across
+   it, works in triode, and sets the amplifier's gain. The temperature slope was left in the pair.
+
+Rejection at the foot of the window, second attempt: a bleed on vreg
+   A 960-fin lvt device mirrored from the tail bias (about 0.25 mA at ss) was placed from vreg to
+   vss, so that the pass gate sits lower at light load, with the compensation of the third
+   fast-step attempt and the upper pass device at 19 200 fins to keep the headroom at 0.50 V.
+   Rejection rose to 47.9 dB at 1 MHz at ss (51.8 dB at vctrl = 0.20 V), but vreg/vctrl at
+   0.20 V fell to 0.9979 against 1.0 (bench regulator at ss and at tt, tree of commit 602183a with
+   these changes, the junction areas of the resized devices not yet scaled). With the loop's gain
+   restored, the systematic offset that the starved load had added at the foot of the window
+   (vreg 0.2079 V at commit 602183a) is gone (0.1996 V), and only the pair's designed offset of
+   about 30 mV at 105 °C is left. The noise at tt was 3.41 nV/√Hz against 3.4, and 3.411 with the
+   compensation alone and no bleed (bench regulator at tt, tree of commit 602183a with the
+   compensation only), so the compensation and not the bleed raised it from 3.352.
+
+Rejection at the foot of the window, third attempt: gain raised
+   On top of the second attempt rtop went from 150 to 156 Ω (G from 1.175 to 1.182) and the tail
+   from 1 280 to 1 440 fins. vreg/vctrl was 1.0025 to 1.077 at ss and the rejection 45.6 dB, with
+   noise 3.381 nV/√Hz at tt (``signoff sim signoff/pll.toml regulator --corner ss,tt``, same tree
+   and caveat). The gain row at ss kept 0.25% of margin, and the crossings, where vreg/vctrl
+   already reached 1.216, would have lost more, so this was not kept.
+
+Rejection at the foot of the window, fourth attempt: a smaller bleed
+   The bleed was halved to 480 fins (about 0.12 mA at ss) with rtop back at 150 Ω and the tail at
+   1 440 fins (commit 3b1e342). At ss the rejection was 45.5 dB at 1 MHz (45.5 dB at vctrl =
+   0.20 V), 46.0 dB at DC, vreg/vctrl 1.0163 to 1.0719, saturation margin 12.1 mV, and at tt
+   vreg/vctrl 1.1348 to 1.1481 and noise 3.345 nV/√Hz (bench regulator at ss and tt, commit
+   8ee9b67). This regulator carries the compensation of the third fast-step attempt, so it fails
+   the ring bench as described there, and it was not kept.
