@@ -98,6 +98,55 @@ def test_draws_have_the_stated_sigma():
     assert np.allclose(scaled, 2 * values[:50])
 
 
+UNITS = """\
+.subckt leg vdd vss g out
+Nsrc_u1 out g vss vss nmos_lvt l=20n nfin=2
+Nsrc_u2 out g vss vss nmos_lvt l=20n nfin=2
+Nsrc_u3 out g vss vss nmos_lvt l=20n nfin=2
+Nother out g mid vss nmos_lvt l=20n nfin=2
+Nlow mid g vss vss nmos_lvt l=20n nfin=2
+.ends
+"""
+
+UNITS_BODY = """\
+xleft vdd 0 g a leg
+xright vdd 0 g b leg
+Nbias_u1 g g 0 0 nmos_lvt l=20n nfin=1
+Nbias_u2 g g 0 0 nmos_lvt l=20n nfin=1
+"""
+
+
+def test_the_units_of_one_device_share_its_draw():
+    text, offsets = expand(UNITS_BODY, UNITS, seed=4)
+    for side in ("xleft", "xright"):
+        units = {offsets[f"{side}.nsrc_u{unit}"] for unit in (1, 2, 3)}
+        assert units == {draw(4, f"{side}.nsrc")}
+    assert offsets["xleft.nsrc_u1"] != offsets["xright.nsrc_u1"]
+    assert offsets["nbias_u1"] == offsets["nbias_u2"] == draw(4, "nbias")
+    assert len({offsets["xleft.nsrc_u1"], offsets["xleft.nother"], offsets["xleft.nlow"], offsets["nbias_u1"]}) == 4
+    # every instance still carries its value
+    assert len(offsets_of(text)) == 2 * 5 + 2
+    _, group = expand(UNITS_BODY, UNITS, seed=4, within=["xleft.nsrc"])
+    assert group["xleft.nsrc_u2"] == offsets["xleft.nsrc_u2"] and group["xright.nsrc_u2"] == 0.0
+
+
+@pytest.mark.parametrize("cells, body, words", [
+    (UNITS.replace("Nsrc_u2 out g vss", "Nsrc_u2 out g vdd"), UNITS_BODY, "not a copy"),
+    (UNITS.replace("Nsrc_u3 out g vss vss nmos_lvt l=20n nfin=2", "Nsrc_u3 out g vss vss nmos_lvt l=20n nfin=3"),
+     UNITS_BODY, "not a copy"),
+    (UNITS.replace("Nsrc_u3", "Nsrc_u4"), UNITS_BODY, "numbered"),
+    (UNITS.replace("Nsrc_u2 out g vss vss nmos_lvt l=20n nfin=2\nNsrc_u3 out g vss vss nmos_lvt l=20n nfin=2\n", ""),
+     UNITS_BODY, "numbered"),
+    (UNITS.replace("Nsrc_u3", "Nsrc"), UNITS_BODY, "both a device"),
+    (UNITS.replace("Nsrc_u3", "Nspare"), UNITS_BODY, "in parallel"),
+    (UNITS, UNITS_BODY.replace("Nbias_u2", "Nbias2"), "in parallel"),
+    (UNITS.replace("Nlow mid g vss vss nmos_lvt l=20n nfin=2", "Nlow mid g vss"), UNITS_BODY, "four terminals"),
+])
+def test_badly_drawn_units_fail(cells, body, words):
+    with pytest.raises(NetlistError, match=words):
+        expand(body, cells, seed=1)
+
+
 @pytest.mark.parametrize("cells, body, words", [
     (CELLS, BODY.replace("flop\n", "latch\n", 1), "does not define"),
     (CELLS.replace(".ends\n", "", 1), BODY, "not closed"),
