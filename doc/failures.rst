@@ -913,3 +913,30 @@ Controller netlist cut again
    closing gave 4 326, and cfg_rdata rebuilt from the stored fields after its register 4 430. The
    cell counts of the stock mapping move by up to 100 for a small change of RTL, so each step was
    judged on its own count.
+
+Pump legs at lower gm/ID
+------------------------
+
+Static phase error of the pump under mismatch, second pump
+   Every current-leg segment, main and replica, is now a stack (six nmos_lvt at 1 fin a unit for
+   down, four pmos_lvt at 2 fins a unit for up), the bias diode is a stack of six with 12 fins, and
+   the reset nand of the PFD is a 5-fin slvt gate. Sizes tried first, in a scratch operating-point
+   deck at ss and 105 °C that was not kept (seeds 1 to 40, code 5, vctrl 0.36 V): the old pump gave
+   an up/down sigma of 19.5%; stacks of four and four gave 6.0%; six and six with 1 fin a up unit
+   left up 9.8 to 12% below down at vctrl 0.50 V, because the replica amplifier cannot pull vbp
+   lower; six and six with 2 fins gave 4.5% but 4.0% at 0.50 V; six and five 4.7% and 2.9%; six
+   and four 5.1%, chosen for its margin at the top of the window. The overlap in the same scratch
+   way (tt, ss, ff) was 49, 65, 40 ps with the 3-fin rvt nand, 45, 58, 37 ps lvt, 42, 54, 35 ps
+   slvt and 39, 51, 33 ps with 5-fin slvt. Bench mismatch then gave 6.33 ps worst of seeds 1 to 8
+   at ss and 105 °C (``python3 benches/mismatch.py --corner ss --temp 105 --seeds 1-8 --part pump``)
+   and 6.86 ps at tt (``signoff sim signoff/pll.toml mismatch --corner tt``), against 24.0 and
+   24.9 ps before, schematic, on the working copy after commit bf71e08.
+
+Pump bench run time and a too-small step in a held run
+   The stacked pump took the pump bench from about 154 to 291 CPU-seconds at tt
+   (``signoff sim signoff/pll.toml pump --corner tt``, working copy after bf71e08). The held runs
+   were cut from 3.3 to 2.1 ns, the settle phases to 5.3 ns (still above the 5 ns row) and the
+   window sweep to -22 to +22 ps. With the faster reset the held run at code 0 and 0.20 V then
+   stopped at tt with "Timestep too small" at 1.205 ns (node refa) with a 10 ps largest step. A
+   5 ps step passed the four window-end held runs at tt in a scratch copy of the deck. The whole
+   bench has not yet been run on this step, so its CPU time is not known.

@@ -20,6 +20,27 @@ CRC-32 of the device's path (``xswallow.nloadbn``). This has three consequences:
 * a seed gives the same draws in every run, so the runs at 0 °C and 105 °C see the same chips;
 * a draw does not depend on the order of the lines, so a device added elsewhere moves no other.
 
+One device, one draw
+~~~~~~~~~~~~~~~~~~~~
+
+The specification gives 10 mV of sigma to each device, whatever its width. A device is normally
+one instance whose width is set by nfin. A device drawn as several instances in parallel (the
+project puts no m= on its own subcircuits) is still one device, and its instances share one draw.
+Such instances must be named after the device with ``_u1``, ``_u2`` and so on (``Nmirror_u1``,
+``Nmirror_u2``), and the draw is keyed on the device's path without the suffix
+(``xcp.nmirror``). The expansion fails when:
+
+* the units of a device are not numbered 1 to n, with n of 2 or more;
+* a unit differs from the first unit in a terminal, the model or a size;
+* a name is used both for a device and for units;
+* two instances of one subcircuit or of the bench body share all four terminals and the model
+  without being units of one device, since they would otherwise take two draws.
+
+A stack of devices in series, the kit's way of making a longer device, is several devices, and
+each takes its own draw. No circuit of the design holds parallel units at present, so the rule
+changes no draw of today's netlists. tests/test_mismatch.py checks one value for all units of a
+device, different values for different devices, and each of the failures above.
+
 The bench's own drivers get offsets too. After each run ngspice prints delvtrand of three devices
 in different cells, and the bench fails unless they equal the draws. tests/test_mismatch.py checks
 the expansion on a small netlist (four instances of one cell, a nested pair, repeatability, the
