@@ -50,10 +50,10 @@ def tuning_curves(runs, temp, vdd, output, label):
     plt.close(figure)
 
 
-def lock_transient(runs, bench, vdd, output, title):
+def lock_transient(runs, waveform, vdd, output, title):
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(5.4, 4.4), dpi=110, sharex=True)
     for style, run in zip(STYLES, runs):
-        data = measure.load_wrdata(run / "spec" / bench / "tt" / "closed.txt")
+        data = measure.load_wrdata(run / "spec" / "loop" / "tt" / waveform)
         time = data["time"]
         reference = measure.crossings(time, data["v(ref)"], vdd / 2)
         divider = measure.crossings(time, data["v(div_clk)"], vdd / 2)
@@ -88,10 +88,10 @@ def main(arguments):
     for temp in ("0", "105"):
         tuning_curves(runs, temp, 0.70, output / f"tuning_tt_{temp}c.png", label)
     names = ", ".join(run.name for run in runs)
-    lock_transient(runs, "loop", 0.70, output / "lock_tt.png",
+    lock_transient(runs, "closed.txt", 0.70, output / "lock_tt.png",
                    f"loop bench, level 10 (5.0 GHz), 100 ps step, tt, schematic\n{names}, {label}")
-    lock_transient(runs, "loop_low", 0.70, output / "lock_low_tt.png",
-                   f"loop_low bench, level 0 (2.5 GHz), 100 ps step, tt, schematic\n{names}, {label}")
+    lock_transient(runs, "closed_low.txt", 0.70, output / "lock_low_tt.png",
+                   f"loop bench, level 0 (2.5 GHz), 100 ps step, tt, schematic\n{names}, {label}")
     phase_noise(runs[-1], output / "phase_noise_5g0_ss.png", label)
 
 
