@@ -216,7 +216,8 @@ phase-domain model on the same run's block benches.
      - Benches loop (level 10, 200 ns after the step, row agreement) and loop_low (level 0, 30
        reference cycles, row agreement_low), both at every corner: the model stays within 2.5, 6.9
        and 2.8% of the step of the transistors at level 10 and within 3.8, 5.2 and 3.6% at level 0,
-       at tt, ss and ff (run pll-w1 at commit e8588a4).
+       at tt, ss and ff (run pll-w1 at commit e8588a4). Both levels now run in bench loop, rows
+       agreement and agreement_low.
    * - R-5, R-11
      - moderate
      - The transistor loop had only been started from its exact lock vctrl, so acquisition from
@@ -427,16 +428,23 @@ case that no run covers yet.
        leg from unit instances would lower its figure with no change in the real matching.
      - One draw a device, parallel instances sharing it; pump legs at lower gm/ID and an overlap
        nearer its floor.
-     - To be covered by the regulator and pump margin work: the mismatch bench with one draw a
-       device, row static_phase_error_mismatch.
+     - The mismatch bench gives one draw to each device, and parallel units named after their
+       device (suffix _u1, _u2 and so on) share it; tests in tests/test_mismatch.py. The pump's
+       legs are stacks (six nmos_lvt for down, four pmos_lvt for up) and the PFD's reset is faster.
+       Stretch row static_phase_error_mismatch: 6.86 ps at tt, worst of eight seeds, against 24.9
+       ps before (schematic, ``signoff sim signoff/pll.toml mismatch --corner tt`` on the pump later
+       committed as 97aab5f). Seeds 9 to 40 were not run again on the new pump.
    * - R-19
      - serious
      - A fast supply step moves clk_out 13.4 ps at ss (13.9 ps with doubled wire loads), through
        the 1 pF Miller capacitor on vreg; rejection at vctrl = 0.20 V is 39.7 dB.
      - Compensation off vreg, a capacitor from the pass gate to vdd and the zero re-tuned, judged
        together; the temperature slope moved out of the input pair.
-     - To be covered by the regulator and pump margin work: rows supply_fast_step and
-       regulator_rejection, each attempt recorded. Both stand on the pending list.
+     - Rows supply_fast_step and regulator_rejection on the supply and regulator benches. Four
+       attempts on each are recorded (Design failures, Regulator compensation and rejection). The
+       compensation at pass_mid met the fast-step row (3.84 ps at ss) and a bleed met the rejection
+       row (47.9 dB), but each left the ring bench unsettled or a gain row missed, so the regulator
+       is unchanged and both rows stand open on the pending list.
    * - R-20
      - rule
      - flow/run.sh kept the routed layout between runs and benches, so one run timed the layout
@@ -448,15 +456,19 @@ case that no run covers yet.
    * - R-21
      - budget
      - CI took 46 minutes and 260 to 304 CPU-minutes, against 30 minutes and 200.
-     - The controller's rows run once, in pll_ctrl; the remaining lines to be cut by the regulator
-       and pump margin work.
+     - The controller's rows run once, in pll_ctrl. Bench loop takes its block measurements once
+       for levels 10 and 0 and runs level 10 for 174 ns after the step; the model bench's band
+       tables settle 1.0 ns; the divider is clocked by a sine; the supply bench's runs are 1 ns
+       shorter. The CPU table counts the planted faults' reruns as well.
      - CPU table printed by CI, each run against its line and all of CI against 200 CPU-minutes.
    * - R-22
      - moderate
      - The two open rows were labelled unmet after three attempts that the records did not carry.
      - Each attempt is recorded with its change, its figure and its run; until three are, a row
        stands as open.
-     - To be covered by the regulator and pump margin work: doc/failures.rst and signoff/pending.
+     - doc/failures.rst (Regulator compensation and rejection, four attempts on each row with
+       change, figure and run) and signoff/pending, whose labels count them. The crossings rows of
+       the regulator have no attempt run at the crossings and stand as open.
    * - R-23
      - moderate
      - Row divider_judged_top had been lowered from 22 to 11 periods when the bench went to one
