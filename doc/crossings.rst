@@ -67,6 +67,71 @@ crossing's temperature. The drift bench still runs 0 and 105 °C itself. regulat
 as a stretch row and gates nothing, because its limit is the regulator's line of the jitter budget
 at tt.
 
+Run on the stacked pump
+-----------------------
+
+``make crossings`` and ``make crossings WIRE=1`` were run again in a clean clone at commit e4457a9,
+two ngspice runs at a time each (runs crossings-w2 and crossings-w1, schematic), after the pump's
+legs became stacks, the PFD's reset became faster, the divider bench moved to a sine clock and the
+supply bench's runs were shortened. The regulator is unchanged. The sections after this one are
+those of the earlier runs on the pump with single legs.
+
+The ring, prescaler, divider and supply_step rows are met at every crossing at both wire
+settings, as are the preset's rows wherever the preset bench ran. The regulator's and the supply
+path's misses are the same as before to the digits shown:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss_cold
+     - ff_hot_low
+     - ss_passives_low
+     - ff_passives_high
+   * - supply_fast_step, wire = 2 (1)
+     - at most 10 ps
+     - 12.75 (12.70)
+     - 12.09 (12.05)
+     - 10.37 (10.31)
+     - 6.757 (6.879)
+   * - regulator_gain_high
+     - at most 1.2
+     - 1.215
+     - 1.075
+     - 1.066
+     - 1.216
+   * - regulator_saturation
+     - at least 0 mV
+     - −7
+     - 13
+     - 9.7
+     - 64.8
+   * - regulator_rejection, wire = 2 (1)
+     - at least 40 dB
+     - 41.5
+     - 38
+     - 42 (42.1)
+     - 47.5
+   * - ring_drift, wire = 2 (1)
+     - at most 10 %
+     - 9.916 (9.927)
+     - 10.41 (10.42)
+     - 7.783 (7.787)
+     - 9.484 (9.471)
+
+The pump and preset benches found no operating point at ss_cold at either wire setting (ngspice:
+"Transient op failed, timestep too small" after gmin and source stepping failed), so every pump
+and preset row has no value there. With wire loads at 1 the pump bench at ff_passives_high also gave
+no value: its ngspice run ended normally and no post-processing log was written, and the cause was
+not found. Where the pump bench ran, its rows are met (wire loads doubled): code error 2.80 to
+2.86%, mismatch 0.24 to 3.57%, settling 0.08 to 0.11 ns, overlap 35.96 to 56.26 ps and lock window
+13.26 to 17.09 ps. The stacked legs add nodes that carry almost no current while their switches
+are off, and the operating-point search of the pump deck already needed source stepping at 0 °C and
+0.70 V (a check deck cut from the ss_cold run, not kept), where the bias diode stack sat at 0.357 V
+and so had headroom. This points to the solver rather than a missing operating point, but that
+has not been shown, and no mend has been run. The rows stand open on the pending list.
+
 Results with wire loads doubled
 -------------------------------
 

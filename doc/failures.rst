@@ -1041,3 +1041,15 @@ Pump bench run time and a too-small step in a held run
    stopped at tt with "Timestep too small" at 1.205 ns (node refa) with a 10 ps largest step. A
    5 ps step passed the four window-end held runs at tt in a scratch copy of the deck. The whole
    bench has not yet been run on this step, so its CPU time is not known.
+
+Stacked pump without an operating point at ss_cold
+   ``make crossings`` at commit e4457a9 (runs crossings-w2 and crossings-w1, clean clone) stopped
+   the pump and preset benches at ss_cold (ss, 0.665 V, 0 °C, passives ×1.15) at both wire
+   settings: gmin stepping and source stepping both failed and the transient's operating point
+   gave "timestep too small", so none of their rows has a value there. The same deck's operating
+   point converged at 105 °C at once and at 25 °C and 0.665 V or 0 °C and 0.70 V only by source
+   stepping (check deck cut from the ss_cold run, not kept). The stacked legs add many nodes that
+   carry almost no current while their switches are off. Not mended yet; a nodeset for the stack
+   nodes or a gentler homotopy in the pump and preset decks is the next step, then the two benches
+   at ss_cold.
+

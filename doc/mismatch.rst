@@ -127,6 +127,25 @@ reltol = 1e-4, then with a quarter of the step, and the log says so.
 Results
 -------
 
+Stacked pump legs
+~~~~~~~~~~~~~~~~~
+
+The static error is the up/down overlap times gm/ID times the offset of the current legs. Every
+leg segment of the pump is now a stack (six nmos_lvt for down, four pmos_lvt for up), so each leg
+runs at a lower gm/ID, and the PFD's faster reset brings the overlap from 49.5 to 40.9 ps at tt, 66.5 to 52.1 ps at ss and
+40.2 to 31.9 ps at ff, nearer its 30 ps floor (``signoff sim signoff/pll.toml pump --corner
+tt,ss,ff`` at commit 97aab5f, against the clean-clone run pll-w1 at commit 602183a). With the
+stacked legs the worst of seeds 1 to 8 at tt is +6.86 ps, against +24.9 ps before
+(``signoff sim signoff/pll.toml mismatch --corner tt``, working tree of commit bf71e08 with the
+pump later committed as 97aab5f), and at ss and 105 °C the worst of seeds 1 to 8 is 6.33 ps
+(seed 1) with a sigma of 2.61 ps (``python3 benches/mismatch.py --corner ss --temp 105 --seeds
+1-8 --part pump``, same tree). A seed now takes about 13 CPU-seconds, against 5 to 9 before.
+``make mismatch-seeds`` (seeds 9 to 40) has not been run on the new pump. The tables below are
+those of the pump with single legs.
+
+Single legs
+~~~~~~~~~~~
+
 Schematic, ``signoff sim signoff/pll.toml mismatch -j 2`` at commit 5b7e802, with wire loads at 1
 and again with ``-D wire=2``. The runs are those of a sign-off run: the pump at tt, ss and ff, the
 prescaler at ss and 0 °C and at ss and 105 °C.
