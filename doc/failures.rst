@@ -1049,7 +1049,12 @@ Stacked pump without an operating point at ss_cold
    gave "timestep too small", so none of their rows has a value there. The same deck's operating
    point converged at 105 °C at once and at 25 °C and 0.665 V or 0 °C and 0.70 V only by source
    stepping (check deck cut from the ss_cold run, not kept). The stacked legs add many nodes that
-   carry almost no current while their switches are off. Not mended yet; a nodeset for the stack
-   nodes or a gentler homotopy in the pump and preset decks is the next step, then the two benches
-   at ss_cold.
+   carry almost no current while their switches are off. In the same check deck the operating
+   point at ss_cold converged once the PFD was replaced by sources holding up and dn low, and also
+   with the PFD in place and ``.nodeset v(xpfd.uq)=0 v(xpfd.dq)=0 v(xpfd.uqb)=0.665
+   v(xpfd.dqb)=0.665``, with ibias at 0.353 V and up and dn near 0 V. rshunt of 1e10 and 1e12 and
+   200 gmin and source steps did not help. The cause is the PFD's reset loop, whose mid-level
+   solution the faster reset makes harder to find. The mend, a nodeset on the PFD's latches in the
+   pump and preset decks as the loop bench already starts them low, is not yet applied, and the two
+   benches have not been run with it at ss_cold.
 
