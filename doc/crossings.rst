@@ -129,9 +129,10 @@ not found. Where the pump bench ran, its rows are met (wire loads doubled): code
 13.26 to 17.09 ps. The stacked legs add nodes that carry almost no current while their switches
 are off, and the operating-point search of the pump deck already needed source stepping at 0 °C and
 0.70 V (a check deck cut from the ss_cold run, not kept), where the bias diode stack sat at 0.357 V
-and so had headroom. In that check deck the operating point at ss_cold was found once the PFD's
-latches were given a nodeset (up and dn low), so the PFD's reset loop is the cause. The nodeset is
-not yet in the pump and preset decks, and the rows stand open on the pending list.
+and so had headroom. In that check deck the pump deck's operating point at ss_cold was found once
+the PFD's latches were given a nodeset (up and dn low), but the preset deck, which holds no PFD and
+keeps its pumps disabled, failed there too, so the stacked pump itself is part of the cause. No
+mend is in the decks yet, and the rows stand open on the pending list.
 
 Results with wire loads doubled
 -------------------------------

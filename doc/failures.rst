@@ -1053,8 +1053,10 @@ Stacked pump without an operating point at ss_cold
    point at ss_cold converged once the PFD was replaced by sources holding up and dn low, and also
    with the PFD in place and ``.nodeset v(xpfd.uq)=0 v(xpfd.dq)=0 v(xpfd.uqb)=0.665
    v(xpfd.dqb)=0.665``, with ibias at 0.353 V and up and dn near 0 V. rshunt of 1e10 and 1e12 and
-   200 gmin and source steps did not help. The cause is the PFD's reset loop, whose mid-level
-   solution the faster reset makes harder to find. The mend, a nodeset on the PFD's latches in the
-   pump and preset decks as the loop bench already starts them low, is not yet applied, and the two
-   benches have not been run with it at ss_cold.
+   200 gmin and source steps did not help. The preset deck holds no PFD, and its operating point at
+   ss_cold (three pumps with en low, each beside its bias cell and filter) also failed in a check
+   deck cut from its run, so the PFD is not the only cause: the stacked pump with its switches off
+   is hard for the solver there as well. A nodeset on the PFD's latches in the pump deck, and
+   nodesets on the pump's stack nodes in both decks, are the next step. Neither is applied, and the
+   two benches have not been run with them at ss_cold.
 
