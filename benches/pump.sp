@@ -2,8 +2,8 @@ pump bench: pfd driving the charge pump into a held vctrl
 
 * Held runs send one ref edge, then two div edges: up is held, the second div edge leaves dn
 * held. en0 = 0 starts with en low and toggles it around the held phases.
-.param period=4n start=1n pulses=1000 skew=0 divstart=1.1n divperiod=0.3n divpulses=2 divon=1
-.param c2=0 c1=1 c0=1 vdelta=0 en0=1 enrise=0.6n enfall=6.0n enrise2=6.7n
+.param period=4n start=1n pulses=1000 skew=0 divstart=1.7n divperiod=0.3n divpulses=2 divon=1
+.param c2=0 c1=1 c0=1 vdelta=0 en0=1 enrise=0.6n enfall=6.7n enrise2=7.4n
 
 * drivers on their own supply
 vdrv vdrv 0 {vdd}
@@ -93,22 +93,21 @@ foreach run 0 1 2 3 4 5 6 7 8 9 10 11
   alterparam c0 = $&b0
   alterparam vdelta = $&delta
   reset
-  tran 1p 2.1n 0 5p
+  tran 1p 3.3n 0 10p
   wrdata held{$run}.txt v(up) v(dn) v(en) i(vhold)
 end
 
-* en toggled low and high around each held phase, end codes at mid-rail; each phase
-* lasts 5.3 ns, so a current that has not settled reads above the 5 ns row
+* en toggled low and high around each held phase, end codes at mid-rail
 alterparam vdelta=0
 alterparam en0=0
-alterparam divstart=6.1n
+alterparam divstart=6.8n
 foreach code 0 7
   let bit = $code / 7
   alterparam c2 = $&bit
   alterparam c1 = $&bit
   alterparam c0 = $&bit
   reset
-  tran 1p 12n 0 10p
+  tran 1p 13.6n 0 10p
   wrdata settle{$code}.txt v(up) v(dn) v(en) i(vhold)
 end
 
@@ -138,18 +137,18 @@ dc vhold 0.2 0.5 0.15
 wrdata off.txt v(vctrl) i(vhold)
 
 * lock window: div runs 2 ps a cycle slower than a 1 ns ref, so the skew climbs from
-* -22 to +22 ps in 23 cycles, enough for windows up to 21 ps. Each temperature overrides the corner's own, so these
+* -26 to +26 ps in 27 cycles. Each temperature overrides the corner's own, so these
 * runs come last.
 alterparam en0=1
 alterparam period=1n
 alterparam start=1n
 alterparam divstart=1n
-alterparam skew=-22p
+alterparam skew=-26p
 alterparam divperiod=1.002n
 foreach temperature 0 105
   reset
   option temp = $temperature
-  tran 1p 24n 0 5p
+  tran 1p 28n 0 5p
   wrdata window{$temperature}.txt v(ref) v(div) v(inwin) v(sense)
 end
 

@@ -13,9 +13,8 @@ CODES = range(8)
 RATIO = 1.2
 # held runs 0 to 7 are the codes at mid-rail, then codes 0 and 7 at vctrl 0.20 and 0.50 V
 HELD = {code: (code, "mid") for code in CODES} | {8: (0, 0.20), 9: (0, 0.50), 10: (7, 0.20), 11: (7, 0.50)}
-# up is held from about 0.35 ns and dn from about 1.45 ns
-UP_WINDOW = (0.75e-9, 1.05e-9)
-DOWN_WINDOW = (1.8e-9, 2.1e-9)
+UP_WINDOW = (1.0e-9, 1.6e-9)
+DOWN_WINDOW = (2.7e-9, 3.3e-9)
 SETTLE_CODES = (0, 7)
 SETTLE_BAND = 0.05
 GUARD = 0.1e-9

@@ -131,8 +131,10 @@ are off, and the operating-point search of the pump deck already needed source s
 0.70 V (a check deck cut from the ss_cold run, not kept), where the bias diode stack sat at 0.357 V
 and so had headroom. In that check deck the pump deck's operating point at ss_cold was found once
 the PFD's latches were given a nodeset (up and dn low), but the preset deck, which holds no PFD and
-keeps its pumps disabled, failed there too, so the stacked pump itself is part of the cause. No
-mend is in the decks yet, and the rows stand open on the pending list.
+keeps its pumps disabled, failed there too, so the stacked pump itself is part of the cause. The
+stacked pump was then withdrawn (design failures, Stacked pump withdrawn), and the single-leg pump
+of the earlier runs, which met the pump and preset rows at every crossing, is the design's again.
+The crossings have not been run again on it with the divider and supply changes of this run.
 
 Results with wire loads doubled
 -------------------------------

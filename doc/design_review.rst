@@ -429,11 +429,12 @@ case that no run covers yet.
      - One draw a device, parallel instances sharing it; pump legs at lower gm/ID and an overlap
        nearer its floor.
      - The mismatch bench gives one draw to each device, and parallel units named after their
-       device (suffix _u1, _u2 and so on) share it; tests in tests/test_mismatch.py. The pump's
-       legs are stacks (six nmos_lvt for down, four pmos_lvt for up) and the PFD's reset is faster.
-       Stretch row static_phase_error_mismatch: 6.86 ps at tt, worst of eight seeds, against 24.9
-       ps before (schematic, ``signoff sim signoff/pll.toml mismatch --corner tt`` on the pump later
-       committed as 97aab5f). Seeds 9 to 40 were not run again on the new pump.
+       device (suffix _u1, _u2 and so on) share it; tests in tests/test_mismatch.py. Stacked pump
+       legs and a faster PFD reset gave static_phase_error_mismatch 6.86 ps at tt, worst of eight
+       seeds (schematic, ``signoff sim signoff/pll.toml mismatch --corner tt``), but failed the
+       model and loop benches' pump measurement at ff in CI at commit fe4a3b2 and found no
+       operating point at ss_cold, and were withdrawn (Design failures, Stacked pump withdrawn).
+       The stretch row stands at about 24 ps with the single-leg pump.
    * - R-19
      - serious
      - A fast supply step moves clk_out 13.4 ps at ss (13.9 ps with doubled wire loads), through

@@ -1060,3 +1060,16 @@ Stacked pump without an operating point at ss_cold
    nodesets on the pump's stack nodes in both decks, are the next step. Neither is applied, and the
    two benches have not been run with them at ss_cold.
 
+Stacked pump withdrawn
+   The clean-clone CI at commit fe4a3b2, the first with the stacked pump, failed: the model and
+   loop benches stopped at ff at both wire settings with "pump_up: the current still moves 0.5 ns
+   after the code step", so bandwidth, phase margin, supply jitter, relock, lock and agreement had
+   no value there and the planted fault loop_filter_c2_decimal could catch nothing. The pump bench
+   had met its settling row at ff (0.074 ns from en), but the block measurement holds each code for
+   2.5 ns and judges the last 0.5 ns, and the stacked legs' internal nodes settle more slowly after
+   a code step. With the operating-point failure at ss_cold above, the stacked pump, its PFD reset
+   and its pump-bench trims were withdrawn (the single-leg pump and PFD of commit
+   602183a are back). The one-draw rule of the mismatch bench stays, since no circuit has parallel
+   units. The next try of the stacked legs must settle within the code hold at ff and find its
+   operating point at ss_cold before it is merged.
+

@@ -127,8 +127,8 @@ reltol = 1e-4, then with a quarter of the step, and the log says so.
 Results
 -------
 
-Stacked pump legs
-~~~~~~~~~~~~~~~~~
+Stacked pump legs, withdrawn
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The static error is the up/down overlap times gm/ID times the offset of the current legs. Every
 leg segment of the pump is now a stack (six nmos_lvt for down, four pmos_lvt for up), so each leg
@@ -140,8 +140,9 @@ stacked legs the worst of seeds 1 to 8 at tt is +6.86 ps, against +24.9 ps befor
 pump later committed as 97aab5f), and at ss and 105 °C the worst of seeds 1 to 8 is 6.33 ps
 (seed 1) with a sigma of 2.61 ps (``python3 benches/mismatch.py --corner ss --temp 105 --seeds
 1-8 --part pump``, same tree). A seed now takes about 13 CPU-seconds, against 5 to 9 before.
-``make mismatch-seeds`` (seeds 9 to 40) has not been run on the new pump. The tables below are
-those of the pump with single legs.
+``make mismatch-seeds`` (seeds 9 to 40) was not run on it. The stacked pump was withdrawn
+afterwards (design failures, Stacked pump withdrawn), so the design's pump has single legs again,
+and the tables below, of the pump with single legs, are the design's figures.
 
 Single legs
 ~~~~~~~~~~~

@@ -27,11 +27,11 @@ def pump_currents(worst=(7, 0.2), up_worst=30e-6, down_worst=31.5e-6, errors=Non
     return up, down
 
 
-def held_run(path, up_current, down_current, stop=2.1e-9, swapped=False, en=SUPPLY):
-    """ref edge at 0.33 ns holds up; div edges at 1.12 and 1.42 ns reset it and then hold dn."""
+def held_run(path, up_current, down_current, stop=3.3e-9, swapped=False, en=SUPPLY):
+    """ref edge at 0.33 ns holds up; div edges at 1.72 and 2.02 ns reset it and then hold dn."""
     time = grid(stop, 10e-12)
-    up = pulses(time, [0.33e-9], [1.15e-9], SUPPLY)
-    down = pulses(time, [1.12e-9, 1.42e-9], [1.15e-9], SUPPLY)
+    up = pulses(time, [0.33e-9], [1.75e-9], SUPPLY)
+    down = pulses(time, [1.72e-9, 2.02e-9], [1.75e-9], SUPPLY)
     if swapped:
         up, down = down, up
     current = up_current * up / SUPPLY - down_current * down / SUPPLY
@@ -376,7 +376,7 @@ def break_held_enable(folder):
 
 
 def break_held_length(folder):
-    held_run(folder / "held0.txt", 8e-6, 8e-6, stop=1.9e-9)
+    held_run(folder / "held0.txt", 8e-6, 8e-6, stop=2.5e-9)
 
 
 def break_settle_toggle(folder):
