@@ -538,5 +538,7 @@ case that no run covers yet.
        against "near 10", and each run building its own layout brought CI to about 370.
      - The controller's rows in their own configuration, run once with one layout; the flow's
        routing settings; a line per bench from measurement.
-     - CPU table printed by CI. The layout build stays near 30 CPU-minutes (Design failures,
-       Controller layout).
+     - CPU table printed by CI, with the planted faults' reruns in a row of their own. The layout
+       build runs on one thread and stays above its line (Design failures, Controller layout). The
+       clean-clone CI at commit fe4a3b2 printed no table, because the loop bench crashed at ff and
+       printed no CPU seconds (Design failures, Stacked pump withdrawn).
