@@ -28,11 +28,12 @@ set_false_path -from [get_ports inwin]
 # the launching clock pin, with no clock latency, and a false path would override these limits in
 # OpenSTA, so no clock-to-clock false path or clock group is declared. The Gray count must settle
 # within one div_clk period so that only one of its bits is ever in flight. The handshakes get one
-# reference period.
+# reference period. p and s can take the staged codes two div_clk periods after the request
+# arrives, so the staged codes are held to one div_clk period as well.
 set_max_delay -ignore_clock_latency $div_period -from [get_clocks div_clk] -to [get_pins {gray_meta*/D}]
 set_max_delay -ignore_clock_latency $ref_period -from [get_clocks ref_clk] -to [get_pins {ps_request_sync[0]*/D}]
 set_max_delay -ignore_clock_latency $ref_period -from [get_clocks div_clk] -to [get_pins {ps_ack_sync[0]*/D}]
-set_max_delay -ignore_clock_latency $ref_period -from [get_clocks ref_clk] -to [get_pins {p[*]*/D s[*]*/D}]
+set_max_delay -ignore_clock_latency $div_period -from [get_clocks ref_clk] -to [get_pins {p[*]*/D s[*]*/D}]
 set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks div_clk]
 set_false_path -hold -from [get_clocks div_clk] -to [get_clocks ref_clk]
 

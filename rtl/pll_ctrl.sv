@@ -117,12 +117,14 @@ module pll_ctrl (
   logic [COUNT_BITS-1:0] gray_sync;
   logic [COUNT_BITS-1:0] count_now;
 
-  // sampled on every reference edge, reset included, so they need no reset of their own
-  always_ff @(posedge ref_clk) begin
+  // Read on the falling edge of ref_clk, about 2 ns from a locked loop's div_clk edge, so every
+  // read of a locked loop is exact. Sampled on every edge, reset included, so no reset is needed.
+  always_ff @(negedge ref_clk) begin
     gray_meta <= edge_gray;
     gray_sync <= gray_meta;
-    count_now <= gray_to_binary(gray_sync);
   end
+
+  always_ff @(posedge ref_clk) count_now <= gray_to_binary(gray_sync);
 
   // P and S change on the falling edge of div_clk, which ends the divider's load pulse, so they
   // hold still through a whole count and the next load.
@@ -279,7 +281,9 @@ module pll_ctrl (
   logic signed [4:0] count_error;
   logic signed [5:0] count_error_next;
   logic slipped;
+  logic lost;
   logic [4:0] inwin_run;
+  logic window_fell;
 
   // arithmetic operands
   logic level_in_search;
@@ -448,6 +452,9 @@ module pll_ctrl (
                             + (count_step > 4'd7 ? 6'sd7 : 6'(signed'({1'b0, count_step[2:0]})));
   assign slipped = count_error_next >= 6'sd2 || count_error_next <= -6'sd2;
 
+  // in lock: one edge of count error, or inwin low for 16 cycles in a row
+  assign lost = count_error_next != '0 || (!inwin_sync[1] && inwin_run == 5'(LOCK_CYCLES - 1));
+
   assign ring_aligned = ring_phase == calc_level;
   assign nearer = offset_distance < best_distance[0];
 
@@ -517,6 +524,7 @@ module pll_ctrl (
       from_request <= 1'b0;
       count_error <= '0;
       inwin_run <= '0;
+      window_fell <= 1'b0;
       arith_start <= 1'b0;
       stage_p <= 3'd3;
       stage_s <= 2'd1;
@@ -709,7 +717,15 @@ module pll_ctrl (
                   level_icp[i] <= best_code[i];
                 end
               end
-            state <= SEARCH_DONE;
+            // A repeated search that finds the band already in use cannot mend the loop, so the
+            // level is held with cal_error rather than closed again on the same band.
+            if (!every_level && !written[current_level] && best_accepted[current_level]
+                && best_band[current_level] == level_band[current_level]) begin
+              cal_error <= 1'b1;
+              state <= HOLD;
+            end else begin
+              state <= SEARCH_DONE;
+            end
           end
 
         SEARCH_DONE:
@@ -745,12 +761,16 @@ module pll_ctrl (
             sel_cal <= 1'b0;
             cal_side <= 1'b0;
             cp_en <= 1'b1;
+            window_fell <= 1'b0;
             timer <= cp_en ? 11'(COLD_PRESET_CYCLES - PRESET_CYCLES) : '0;
             state <= PRESET;
           end
 
-        // the pump is on for the whole preset, so its currents have settled when the loop closes
-        PRESET:
+        // The pump is on for the whole preset, so its currents have settled when the loop closes.
+        // inwin is watched from the preset's start, because a loop can be released with its phase
+        // already in the window.
+        PRESET: begin
+          if (!inwin_sync[1]) window_fell <= 1'b1;
           if (timer == 11'(COLD_PRESET_CYCLES - 1)) begin
             preset <= 1'b0;
             count_error <= '0;
@@ -760,13 +780,18 @@ module pll_ctrl (
             from_request <= 1'b0;
             state <= RUN;
           end
+        end
 
         // lock detector and level requests
         RUN, HOLD: begin
-          // lock, or a slip before it, moves the count's origin to the present read. The
-          // acquisition may end whole cycles from where it began, and from a read taken in the
-          // window every later read of a locked loop lies within one edge.
-          if (state == RUN) begin
+          // Lock, or a slip before it, moves the count's origin to the present read. The
+          // acquisition may end whole cycles from where it began. Once locked, inwin_run counts
+          // cycles with inwin low instead.
+          if (state == RUN && locked) begin
+            count_error <= 5'(count_error_next);
+            inwin_run <= inwin_sync[1] ? '0 : inwin_run + 1'b1;
+          end else if (state == RUN) begin
+            if (!inwin_sync[1]) window_fell <= 1'b1;
             if (slipped) begin
               count_error <= '0;
               inwin_run <= '0;
@@ -774,9 +799,16 @@ module pll_ctrl (
               count_error <= 5'(count_error_next);
               if (!inwin_sync[1]) inwin_run <= '0;
               else if (inwin_run != 5'(LOCK_CYCLES)) inwin_run <= inwin_run + 1'b1;
-              if (!locked && inwin_sync[1] && inwin_run == 5'(LOCK_CYCLES - 1)) begin
-                locked <= 1'b1;
-                count_error <= '0;
+              // a window that has not fallen since the preset began is a stuck sampler
+              if (inwin_sync[1] && inwin_run == 5'(LOCK_CYCLES - 1)) begin
+                if (window_fell) begin
+                  locked <= 1'b1;
+                  count_error <= '0;
+                  inwin_run <= '0;
+                end else begin
+                  cal_error <= 1'b1;
+                  state <= HOLD;
+                end
               end
             end
           end
@@ -784,7 +816,7 @@ module pll_ctrl (
           if (!request_sync[2] && ready) ready <= 1'b0;
 
           // loss of lock, or no lock before the time-out: search this level again
-          if (state == RUN && (locked ? slipped : timer == 11'(LOCK_TIMEOUT - 1))) begin
+          if (state == RUN && (locked ? lost : timer == 11'(LOCK_TIMEOUT - 1))) begin
             locked <= 1'b0;
             cp_en <= 1'b0;
             preset <= 1'b1;

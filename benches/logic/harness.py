@@ -5,7 +5,7 @@ import os
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import First, ReadWrite, Timer
+from cocotb.triggers import Event, First, ReadWrite, Timer
 from cocotb.utils import get_sim_time
 
 import logic_measure
@@ -68,6 +68,8 @@ class Bench:
         self.inwin = 0
         self.watchers = []
         self.band_counts = [[0] * 8 for _ in range(3)]
+        self.halt = Event()
+        self.in_steady = False
 
     async def start(self, level, hold_cycles=8):
         dut = self.dut
@@ -86,15 +88,22 @@ class Bench:
         Clock(dut.ref_clk, plant.REF_PERIOD_FS, unit="fs", impl="gpi").start(start_high=True)
         self.loop = self.loop_factory(aligned)
         self.next_ref = aligned
-        self.task = cocotb.start_soon(self.drive())
+        self.halt = Event()
+        self.in_steady = False
+        self.task = cocotb.start_soon(self.drive(self.halt))
         self.band_counts = [[0] * 8 for _ in range(3)]
         self.watchers = [cocotb.start_soon(self.watch_counts(name)) for name in ("sel_cal", "cal_side")]
         await self.cycles(hold_cycles)
         dut.rst_n.value = 1
 
     def stop(self):
+        # A task cancelled inside First does not end cleanly in cocotb 2.1, so a drive waiting on the
+        # steady clock is told to return instead.
         if self.task is not None:
-            self.task.cancel()
+            if self.in_steady:
+                self.halt.set()
+            else:
+                self.task.cancel()
             self.task = None
         for watcher in self.watchers:
             watcher.cancel()
@@ -121,7 +130,7 @@ class Bench:
             count = value(dut.mid if point == 0 else dut.window_start)
             self.band_counts[point][value(dut.cal_band)] = count
 
-    async def drive(self):
+    async def drive(self, halt):
         dut = self.dut
         p, s = dut.p, dut.s
         while True:
@@ -139,7 +148,9 @@ class Bench:
                 dut.div_clk.value = level
                 self.sample_window()
                 if level and self.steady():
-                    await self.run_steady(edge)
+                    await self.run_steady(edge, halt)
+                    if halt.is_set():
+                        return
             else:
                 if self.next_ref > now:
                     await Timer(self.next_ref - now, "fs")
@@ -160,7 +171,7 @@ class Bench:
     def steady(self):
         return self.loop.steady()
 
-    async def run_steady(self, rise_fs):
+    async def run_steady(self, rise_fs, halt):
         """Hand div_clk to a simulator clock at the divided rate until a control, P or S moves.
 
         The plant keeps its phase, so the Python edges resume where the clock stopped.
@@ -178,7 +189,12 @@ class Bench:
         clock = Clock(dut.div_clk, period_fs, unit="fs", period_high=high_fs, impl="gpi")
         clock.start(start_high=True)
         watched = [getattr(dut, name).value_change for name in CONTROLS + ("p", "s")]
-        await First(*watched)
+        self.in_steady = True
+        await First(*watched, halt.wait())
+        self.in_steady = False
+        if halt.is_set():
+            clock.stop()
+            return
         # outputs that move on the same edge settle before they are read
         await ReadWrite()
         clock.stop()

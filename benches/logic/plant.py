@@ -15,6 +15,13 @@ IDEAL_PULSE_FS = 600_000
 # narrowest window of bench pump at ss, 14.93 ps at 105 C with wire loads at 1 (schematic, commit
 # 634272b); the narrower the window, the later locked rises
 WINDOW_S = 14.9e-12
+# Static phase error of the pump under mismatch, positive when div lags ref, at which the loop rests
+# and the window sees it. In place until the final pump's worst recorded seed is set here: the
+# stacked-leg pump's +6.86 ps, worst of seeds 1 to 8 at tt (schematic, design failures, Pump legs at
+# lower gm/ID).
+PUMP_OFFSET_S = 6.9e-12
+# single-leg pump, seed 3 at tt, +24.9 ps (schematic, mismatch document, Single legs), outside the window
+OUTSIDE_OFFSET_S = 24.9e-12
 
 
 def divided_period_fs(f_hz, cycles):
@@ -165,9 +172,11 @@ class Loop:
     """Ring, preset, pump and filter, and divider, stepped at reference and divider edges."""
 
     def __init__(self, table=TT, loop_filter=None, start_fs=0, record_rises=False, ideal_offset_fs=None,
-                 delay_s=0.0):
+                 delay_s=0.0, offset_s=0.0):
         if not math.isfinite(delay_s) or not 0 <= delay_s < REF_PERIOD_FS * FS:
             raise PlantError(f"loop delay must lie within one reference period, not {delay_s!r}")
+        if not math.isfinite(offset_s) or abs(offset_s) >= REF_PERIOD_FS * FS / 2:
+            raise PlantError(f"static phase offset must lie within half a reference period, not {offset_s!r}")
         self.table = table
         self.filter = loop_filter or Filter()
         self.time_fs = start_fs
@@ -194,6 +203,7 @@ class Loop:
         self.pending = []
         self.inwin = 0
         self.window_s = WINDOW_S
+        self.offset_s = offset_s
         self.railed_hz = None
 
     def ideal(self):
@@ -242,8 +252,9 @@ class Loop:
         self._update_frequency()
 
     def _error(self, time_fs, error_s):
+        # the pump's error is recorded; the window judges the skew, which carries the static offset too
         self.record.pfd_errors.append((time_fs, error_s))
-        self.inwin = int(abs(error_s) < self.window_s)
+        self.inwin = int(abs(error_s + self.offset_s) < self.window_s)
 
     def _advance(self, time_fs):
         if time_fs < self.time_fs:
@@ -271,11 +282,13 @@ class Loop:
         if self.ideal():
             if self.level_high:
                 return max(self.last_rise_fs + IDEAL_PULSE_FS, self.time_fs)
+            # An edge that fell due less than half a period ago, as when the offset has just moved
+            # from late to early, is given now rather than dropped.
             candidate = self.last_ref_fs + self.ideal_offset_fs
-            while candidate < self.time_fs or (self.last_rise_fs is not None
-                                               and candidate <= self.last_rise_fs + REF_PERIOD_FS // 2):
+            while candidate < self.time_fs - REF_PERIOD_FS // 2 or (
+                    self.last_rise_fs is not None and candidate <= self.last_rise_fs + REF_PERIOD_FS // 2):
                 candidate += REF_PERIOD_FS
-            return candidate
+            return max(candidate, self.time_fs)
         if self.frequency_hz <= 0:
             return None
         target = self.next_fall if self.level_high else self.next_rise

@@ -22,7 +22,8 @@ CASES = ("startup_every_level", "uncovered_level", "switch_16_20", "illegal_writ
          "exact_reference_edges", "highest_rate", "table_shifted_down_1pct", "table_shifted_up_2pct",
          "level0_fast_hot", "seeded_tables", "pump_code_worst_error", "loss_of_lock", "reset_mid_switch", "stuck_band_decode",
          "railed_off_0_2pct", "railed_off_1_5pct", "relock_16_20", "relock_20_16", "register_port",
-         "window_never_opens")
+         "window_never_opens", "offset_outside_window", "window_stuck_high", "railed_off_0_04pct",
+         "railed_off_0_01pct")
 
 
 class BenchError(RuntimeError):

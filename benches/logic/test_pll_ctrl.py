@@ -39,6 +39,22 @@ async def switch(bench, level, label=None):
     return locked
 
 
+class Rises:
+    """Rising edges of one output, in ns, from now until stopped."""
+
+    def __init__(self, handle):
+        self.times_ns = []
+        self.task = cocotb.start_soon(self._watch(handle))
+
+    async def _watch(self, handle):
+        while True:
+            await RisingEdge(handle)
+            self.times_ns.append(get_sim_time("ns"))
+
+    def stop(self):
+        self.task.cancel()
+
+
 def finish(bench, shortest=10):
     bench.check_divider(shortest)
     bench.check_presets()
@@ -48,8 +64,8 @@ def finish(bench, shortest=10):
 
 @cocotb.test()
 async def startup_every_level(dut):
-    """Start-up at level 5, the search checked against the model, then every level entered and locked."""
-    bench = Bench(dut, loop_on(plant.TT), Ledger("startup_every_level"))
+    """Start-up at level 5 with the pump's static offset, then every level entered and locked."""
+    bench = Bench(dut, loop_on(plant.TT, offset_s=plant.PUMP_OFFSET_S), Ledger("startup_every_level"))
     started = get_sim_time("ns")
     await start_and_lock(bench, 5)
     cocotb.log.info("start-up: locked %.1f us after reset", (get_sim_time("ns") - started) / 1e3)
@@ -426,26 +442,50 @@ async def stuck_band_decode(dut):
     finish(bench)
 
 
-async def rail_and_lose(bench, offset, limit_ns):
-    """Pin the ring offset from its locked rate: locked falls within limit_ns and the level is searched."""
+async def rail_and_lose(bench, offset, limit_ns, level=5, stuck=False):
+    """Pin the ring offset from its locked rate: locked falls within limit_ns and the level is searched.
+
+    With stuck set, inwin is held high from the rail until the search starts. The search finds the
+    band already in use, so the level is held with cal_error until the tile asks for it again.
+    """
     dut = bench.dut
     loop = bench.loop
     rises = bench.sel_cal_rises
     locked_hz = loop.loaded_n * plant.F_REF_HZ
     started = get_sim_time("ns")
+    if stuck:
+        loop.window_s = math.inf
     loop.rail(int(get_sim_time("fs")), locked_hz * (1 + offset))
-    label = f"railed {offset * 100:+.1f}%"
+    label = f"railed {offset * 100:+.2f}%{' with inwin stuck high' if stuck else ''}"
     fell = await bench.wait_for("locked", 0, limit_ns, step_ns=4)
     fell_ns = get_sim_time("ns") - started
-    bench.ledger.check(f"{label}: locked falls within {limit_ns / 1000:.0f} us", fell, "locked stayed high")
+    bench.ledger.check(f"{label}: locked falls within {limit_ns / 1000:g} us", fell, "locked stayed high")
     searched = await bench.wait_for("sel_cal", 1, 8_000, step_ns=4)
     loop.rail(int(get_sim_time("fs")), None)
+    loop.window_s = plant.WINDOW_S
     bench.ledger.check(f"{label}: the search starts", searched and bench.sel_cal_rises > rises,
                        f"{bench.sel_cal_rises - rises} rises of sel_cal")
-    cocotb.log.info("ring railed %+.1f%% off: locked fell %.0f ns later", offset * 100, fell_ns)
-    again = await bench.wait_for("locked", 1, START_NS, step_ns=40)
-    bench.ledger.check(f"{label}: locked again after the search", again, "locked never rose")
-    bench.check_applied(5, f"{label}: level 5 codes applied again")
+    cocotb.log.info("ring railed %+.2f%% off: locked fell %.0f ns later", offset * 100, fell_ns)
+    await held_on_same_band(bench, label)
+    await switch(bench, level, f"{label}: locked again on request")
+    bench.ledger.check(f"{label}: cal_error cleared by the request", value(dut.cal_error) == 0, "cal_error high")
+    bench.check_applied(level, f"{label}: level {level} codes applied again")
+    return fell_ns
+
+
+async def held_on_same_band(bench, label, quiet_cycles=2_500):
+    """After a repeated search that finds the band in use: cal_error, no lock and no further search."""
+    dut = bench.dut
+    rises = Rises(dut.locked)
+    refused = await bench.wait_for("cal_error", 1, START_NS, step_ns=40)
+    bench.ledger.check(f"{label}: cal_error once the search finds the band in use", refused, "cal_error stayed low")
+    searches = bench.sel_cal_rises
+    await bench.cycles(quiet_cycles)
+    rises.stop()
+    bench.ledger.check(f"{label}: no lock on the same band", not rises.times_ns and value(dut.locked) == 0,
+                       f"locked rose at {rises.times_ns} ns")
+    bench.ledger.check(f"{label}: no further search", bench.sel_cal_rises == searches,
+                       f"{bench.sel_cal_rises - searches} rises of sel_cal")
 
 
 @cocotb.test()
@@ -470,11 +510,11 @@ async def railed_off_1_5pct(dut):
 
 def slow_corner_loop(start_fs):
     return plant.Loop(plant.slow_corner_table(), loop_filter=plant.slow_corner_filter(), start_fs=start_fs,
-                      delay_s=plant.SS_LOOP_DELAY_S)
+                      delay_s=plant.SS_LOOP_DELAY_S, offset_s=plant.PUMP_OFFSET_S)
 
 
 async def relock(dut, case, first, second):
-    """Start-up at one level on the slow corner's loop, then a switch-over with its stored band."""
+    """Start-up at one level on the slow corner's loop with the pump's offset, then a switch-over with its stored band."""
     bench = Bench(dut, slow_corner_loop, Ledger(case))
     await start_and_lock(bench, first)
     bench.check_counts(plant.slow_corner_table())
@@ -610,7 +650,7 @@ def decode(word):
 
 @cocotb.test()
 async def window_never_opens(dut):
-    """inwin held low after the start-up search: no lock, and the level is searched again at the time-out."""
+    """inwin held low after the start-up search: no lock, one more search at the time-out, then cal_error."""
     bench = Bench(dut, loop_on(plant.TT), Ledger("window_never_opens"))
     await bench.start(5)
     bench.loop.window_s = 0.0
@@ -634,10 +674,89 @@ async def window_never_opens(dut):
     bench.ledger.check("locked never rose with the window shut", "ns" not in rise, f"rose at {rise}")
     watcher.cancel()
     cocotb.log.info("window shut: the search started again %.0f ns after the preset fell", waited)
-    bench.loop.window_s = plant.WINDOW_S
-    locked = await bench.wait_for("locked", 1, START_NS, step_ns=40)
-    bench.ledger.check("locked once the window works", locked, "locked never rose")
-    bench.ledger.check("the bands were counted again", bench.sel_cal_rises >= rises + 8,
+    await held_on_same_band(bench, "window shut")
+    bench.ledger.check("the bands were counted once more", bench.sel_cal_rises == rises + 8,
                        f"{bench.sel_cal_rises - rises} rises of sel_cal")
-    bench.check_applied(5)
+    bench.loop.window_s = plant.WINDOW_S
+    await switch(bench, 5, "locked on request once the window works")
     finish(bench)
+
+
+@cocotb.test()
+async def offset_outside_window(dut):
+    """The pump's static offset outside the window: never locked, one more search, then cal_error and no other."""
+    bench = Bench(dut, loop_on(plant.TT, offset_s=plant.OUTSIDE_OFFSET_S), Ledger("offset_outside_window"))
+    started = get_sim_time("ns")
+    await bench.start(5)
+    rises = Rises(dut.locked)
+    refused = await bench.wait_for("cal_error", 1, 3 * START_NS, step_ns=40)
+    bench.ledger.check("cal_error rises", refused, "cal_error stayed low")
+    cocotb.log.info("static offset %+.1f ps: cal_error %.1f us after reset", plant.OUTSIDE_OFFSET_S * 1e12,
+                    (get_sim_time("ns") - started) / 1e3)
+    bench.ledger.check("two searches, start-up and one after the time-out", bench.sel_cal_rises == 16,
+                       f"{bench.sel_cal_rises} rises of sel_cal")
+    searches = bench.sel_cal_rises
+    await bench.cycles(10_000)
+    rises.stop()
+    bench.ledger.check("locked never rose", not rises.times_ns, f"rose at {rises.times_ns} ns")
+    bench.ledger.check("no further search", bench.sel_cal_rises == searches,
+                       f"{bench.sel_cal_rises - searches} rises of sel_cal")
+    bench.ledger.check("cal_error held", value(dut.cal_error) == 1, "cal_error fell")
+    bench.check_outputs_known()
+    finish(bench)
+
+
+@cocotb.test()
+async def window_stuck_high(dut):
+    """inwin stuck high: a ring railed 0.2% fast loses lock by the count and is not locked again on
+    the same band, and a switch-over with the window never falling is refused as a PFD fault."""
+    bench = Bench(dut, loop_on(plant.TT), Ledger("window_stuck_high"))
+    await start_and_lock(bench, 5)
+    # 0.2% fast drifts 8 ps a cycle, so the div_clk edge reaches the read on the falling edge after 250 cycles
+    slip_ns = 4 / 0.002
+    fell_ns = await rail_and_lose(bench, 0.002, slip_ns, stuck=True)
+    bench.ledger.check("railed +0.20% with inwin stuck high: locked fell by the count, after half a slip",
+                       fell_ns >= 0.45 * slip_ns, f"{fell_ns:.0f} ns")
+
+    bench.loop.window_s = math.inf
+    searches = bench.sel_cal_rises
+    rises = Rises(dut.locked)
+    answered = await bench.request(6)
+    bench.ledger.check("request for level 6 answered", answered, "ready never rose and fell")
+    await bench.cycles(LOCK_NS // 4)
+    rises.stop()
+    bench.ledger.check("window never fell: no lock", not rises.times_ns, f"locked rose at {rises.times_ns} ns")
+    bench.ledger.check("window never fell: cal_error", value(dut.cal_error) == 1, "cal_error low")
+    bench.ledger.check("window never fell: no search", bench.sel_cal_rises == searches,
+                       f"{bench.sel_cal_rises - searches} rises of sel_cal")
+    bench.ledger.check("window never fell: loop left closed", value(dut.preset) == 0 and value(dut.cp_en) == 1,
+                       f"preset {value(dut.preset)}, cp_en {value(dut.cp_en)}")
+
+    bench.loop.window_s = plant.WINDOW_S
+    await switch(bench, 6, "locked on request once the window works")
+    bench.ledger.check("cal_error cleared", value(dut.cal_error) == 0, "cal_error high")
+    finish(bench)
+
+
+async def slow_drift(dut, case, offset):
+    """A ring railed slightly fast: locked falls before the first slip, by the window and by the count alone."""
+    bench = Bench(dut, loop_on(plant.TT), Ledger(case))
+    await start_and_lock(bench, 5)
+    slip_ns = 4 / offset
+    await rail_and_lose(bench, offset, slip_ns)
+    fell_ns = await rail_and_lose(bench, offset, slip_ns, stuck=True)
+    bench.ledger.check(f"railed {offset * 100:+.2f}% with inwin stuck high: locked fell by the count",
+                       fell_ns >= 0.45 * slip_ns, f"{fell_ns:.0f} ns")
+    finish(bench)
+
+
+@cocotb.test()
+async def railed_off_0_04pct(dut):
+    """The ring pinned 0.04% fast after lock, a slip every 10 us."""
+    await slow_drift(dut, "railed_off_0_04pct", 0.0004)
+
+
+@cocotb.test()
+async def railed_off_0_01pct(dut):
+    """The ring pinned 0.01% fast after lock, a slip every 40 us."""
+    await slow_drift(dut, "railed_off_0_01pct", 0.0001)
