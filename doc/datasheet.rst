@@ -308,7 +308,8 @@ The Reset column gives each output while rst_n is low.
      - out
      - ref_clk
      - 0
-     - the last level asked for (by request or at start-up) is not covered and was refused
+     - the last level asked for (by request or at start-up) is not covered and was refused, or
+       the loop on it could not be locked (Calibration error)
    * - cfg_error
      - out
      - ref_clk
@@ -328,8 +329,10 @@ The Reset column gives each output while rst_n is low.
 The div_clk rate of 1.07 GHz is that of band 7 at the top of the control window at ff and 105 °C in
 the first ring (10.7 GHz, divided by 10), as given in the architecture (section Logic). The present
 ring reaches 10.33 GHz there (bench ring, run pll-w1, schematic). The paths between ref_clk and
-div_clk are synchronisers (the edge count in Gray code through two flops, and P and S with a toggle
-handshake) and need timing exceptions. The document Controller (pll_ctrl) lists each crossing.
+div_clk are synchronisers (the edge count in Gray code through two flops on the falling edge of
+ref_clk, and P and S with a toggle handshake) and need timing exceptions. The Gray count and the
+staged P and S are each held to one div_clk period at 1.07 GHz (934.6 ps) of data path, and the
+handshake toggles to one reference period. The document Controller (pll_ctrl) lists each crossing.
 
 Connections
 ~~~~~~~~~~~
@@ -586,19 +589,18 @@ Lock detector
 ~~~~~~~~~~~~~
 
 While the loop is closed pll_ctrl accumulates the count error, the div_clk edges read into the
-ref_clk domain less the reference cycles, every cycle from the end of the preset. locked rises
-after 16 consecutive reference cycles (LOCK_CYCLES) with the synchronised inwin high and the count
-error within one edge. Once locked is high, a count error of two edges in either direction is loss
-of lock. A switch-over clears locked, so loss of lock is disarmed until the new level has locked.
-A loop that has not locked 2048 cycles (LOCK_TIMEOUT, 8.192 µs) after the preset ends is treated as
-a loss of lock.
-
-A read of the count can miss a div_clk edge that falls beside the sampling ref_clk edge, as every
-edge does in lock, so the count error moves by one edge with no change of phase. Its origin moves to
-the present read when locked rises, since the acquisition may end whole cycles from where it began,
-and when it reaches two edges before lock, which also restarts the 16 cycles. Loss of lock
-therefore needs a drift of one to two reference cycles. By this rule a ring 0.1% off frequency is
-seen within 2000 cycles (8 µs).
+ref_clk domain less the reference cycles, every cycle from the end of the preset. The count is read
+on the falling edge of ref_clk, about 2 ns from the rising edge of div_clk in lock, so a locked
+loop's reads are exact. locked rises after 16 consecutive reference cycles (LOCK_CYCLES) with the
+synchronised inwin high and the count error within one edge, once inwin has been low at least
+once since the preset began. Once locked is high, a count error of one edge in either direction,
+or inwin low for 16 consecutive cycles, is loss of lock. A drift of half a reference period
+(2 ns) gives one edge of error, so the count alone sees a ring 0.1% off frequency within 500
+cycles (2 µs), and the window sees a drift of 1 ps a cycle within about 40 cycles. A switch-over
+clears locked, so loss of lock is disarmed until the new level has locked. A loop that has not
+locked 2048 cycles (LOCK_TIMEOUT, 8.192 µs) after the preset ends is searched again, as after a
+loss of lock. Before lock, a count error of two edges restarts the 16 cycles, since the
+acquisition may slip whole cycles.
 
 .. list-table::
    :header-rows: 1
@@ -606,20 +608,28 @@ seen within 2000 cycles (8 µs).
    * - Figure
      - Value
    * - level_req to locked, levels 16 to 20 and 20 to 16 with stored bands, the slow corner's loop
-       (locked_after_switch_ns)
-     - 483.0 ns (16 to 20) and 459.0 ns (20 to 16)
+       with the pump's static offset (locked_after_switch_ns)
+     - 531.0 ns (16 to 20) and 507.0 ns (20 to 16)
    * - level_req to locked, levels 6 to 10 and 10 to 6, tt
      - 329 and 369 ns
    * - locked falling after the ring is railed 0.2% fast and 0.2% slow
-     - 2020 and 4016 ns
+     - 88 and 80 ns
    * - locked falling after the ring is railed 1.5% fast and 1.5% slow
-     - 284 and 552 ns
+     - 80 and 76 ns
+   * - locked falling after the ring is railed 0.04% and 0.01% fast
+     - 120 and 252 ns
+   * - the same with inwin stuck high, by the count alone, ring 0.2%, 0.04% and 0.01% fast
+     - 1016, 5020 and 20 040 ns
+   * - reset release to cal_error with the static offset outside the window (+24.9 ps)
+     - 288.8 µs
 
-These figures come from ``signoff sim signoff/pll_ctrl.toml logic --corner tt`` at commit 86059bb,
+These figures come from ``signoff sim signoff/pll_ctrl.toml logic -j 1`` at commit COMMIT_LOGIC,
 the RTL around the logic bench's behavioural loop. The slow corner's loop takes its parameters from
 run pll-w2 at commit 6307d77 (ss, 105 °C, schematic block benches), as the document Controller
 (pll_ctrl) lists them. The PFD's window is taken there as 14.9 ps, the narrowest that bench pump
-gives at ss (schematic, commit 634272b).
+gives at ss (schematic, commit 634272b). The relock and start-up cases carry a static phase error
+of +6.9 ps, the worst of seeds 1 to 8 at tt of the stacked-leg pump (schematic), which stands until
+the final pump's worst seed is recorded.
 
 Modes and status outputs
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -688,6 +698,12 @@ Modes and status outputs
      - held
      - cp_en low, preset at vmid, band 7, N = 10
      - band 7 at vmid, not a level
+   * - calibration error, window never fell (PFD fault)
+     - 0
+     - 1
+     - held
+     - cp_en high, preset low, the level's codes
+     - the loop closed on the level, not judged
 
 Held means unchanged from the mode before. clk_out is at the requested frequency only while locked
 is high. During a search it runs in every band at the preset levels, well above 5.0 GHz in the
@@ -701,20 +717,26 @@ Loss of lock, or a loop that has not locked within 2048 cycles, clears locked, t
 presets vctrl to vmid and starts the band search again for the level in use. Every band is counted
 anew (25 344 cycles, 101.4 µs), only that level's band and code are recomputed (about 1 900
 cycles, 7.6 µs, counted from the state machine as above), and the loop is closed on it with the
-32-cycle preset. If the level is accepted, locked rises again by the lock detector's rule, and no
-other output shows that a search took place. If the search refuses it, the controller enters the
-calibration error below.
+32-cycle preset. If the search keeps a new band for the level, locked rises again by the lock
+detector's rule, and no other output shows that a search took place. If it refuses the level, or
+keeps the band already in use, which a new search cannot mend, the controller enters the
+calibration error below. A loop whose static phase error lies outside the PFD's window therefore
+gets one repeated search after the time-out and then cal_error.
 
 Calibration error
 ~~~~~~~~~~~~~~~~~
 
 A level is covered when the band search has accepted it or a legal write has filled its register.
 A level that no band covers sets cal_error and is never entered. At start-up, or after a re-search
-that refuses the level in use, the loop stays open. Preset holds vctrl at vmid with the pump off,
+that refuses the level in use or keeps its band, the loop stays open. Preset holds vctrl at vmid with the pump off,
 the ring stays in band 7 and the divider at N = 10, and locked stays low. A request for a covered
 level, or a legal write followed by a request for its level, then closes the loop and clears
 cal_error. While the loop runs, a request for an uncovered level only sets cal_error and answers
 with ready, and the loop stays on the level in use.
+
+cal_error also rises in place of locked when inwin has stayed high from the start of a preset to
+the 16th cycle that would assert locked, as a window sampler stuck high does. The loop then stays
+closed on the level, locked stays low, and no search starts. A request clears cal_error as above.
 
 Loop components
 ---------------

@@ -1073,3 +1073,34 @@ Stacked pump withdrawn
    units. The next try of the stacked legs must settle within the code hold at ff and find its
    operating point at ss_cold before it is merged.
 
+
+Lock detector
+-------------
+
+Edge dropped by the bench's ideal divider
+   With the count read on the falling edge of ref_clk and one edge of count error taken as loss of
+   lock, case exact_reference_edges lost lock when the ideal divider's offset moved from +5 to
+   −5 ps, and the windows after it counted 56 or 57 edges in 64 cycles during the search that
+   followed (``python3 benches/logic/run.py`` with cases startup_every_level, relock_16_20,
+   relock_20_16, exact_reference_edges, railed_off_0_2pct and window_never_opens, working copy
+   after commit 14f9c32, RTL with the behavioural loop). The plant had planned the edge due 5 ps
+   after the reference edge and, once the offset moved, replanned it 5 ps before the next one, so
+   one div_clk edge was never given. The old rule allowed one edge of error, which hid it. The
+   plant now gives at once an edge that fell due less than half a period ago, and a plant test
+   checks that no gap between edges exceeds the offset's step.
+
+Cases that relocked on the band in use
+   In the same run railed_off_0_2pct and window_never_opens failed their checks that the level
+   locks again after the repeated search, because that search finds the band already in use and
+   now raises cal_error. The checks stood for the old rule, under which a stuck sampler could lock
+   and lose lock without end. Both cases, and railed_off_1_5pct, now check that cal_error rises,
+   that neither a lock nor a further search follows for 10 µs, and that a request for the level
+   locks it again on its own codes.
+
+Cancelled drive in cocotb 2.1
+   Case offset_outside_window ended with "Task was cancelled, but continued running" although
+   every check passed (``python3 benches/logic/run.py offset_outside_window``, working copy after
+   commit 14f9c32). The case ends with the loop open, where the bench's driver waits in First on
+   the controls beside a simulator clock, and a task cancelled inside First in cocotb 2.1 keeps
+   running while First's children are cancelled. The bench now ends such a wait with an event and
+   lets the driver return, and cancels only a driver that waits on a timer.

@@ -3,10 +3,11 @@ Controller (pll_ctrl)
 
 pll_ctrl starts the loop, searches the ring's bands, keeps a register for each frequency level,
 closes the loop, watches lock and changes level on request. It is synthesisable SystemVerilog in
-rtl/pll_ctrl.sv with an asynchronous active-low reset. Most of it runs on ref_clk (250 MHz). A
-small part runs on div_clk: an edge counter on its rising edge, and the register that drives p and
-s on its falling edge, which ends the divider's load pulse. Nothing else is sampled by div_clk, and
-ref_clk never samples div_clk itself.
+rtl/pll_ctrl.sv with an asynchronous active-low reset. Most of it runs on the rising edge of
+ref_clk (250 MHz), and the synchroniser of the edge count on its falling edge. A small part runs on
+div_clk: an edge counter on its rising edge, and the register that drives p and s on its falling
+edge, which ends the divider's load pulse. Nothing else is sampled by div_clk, and ref_clk never
+samples div_clk itself.
 
 Ports
 -----
@@ -20,7 +21,8 @@ Ports
      - Meaning
    * - ref_clk
      - in
-     - 250 MHz reference. Every register except the div_clk ones is clocked on its rising edge.
+     - 250 MHz reference. Every register except the div_clk ones and the edge count's
+       synchroniser (falling edge) is clocked on its rising edge.
    * - rst_n
      - in
      - Asynchronous reset, active low. Released into each clock domain through two flops.
@@ -66,7 +68,8 @@ Ports
      - The loop is locked (see Lock detector).
    * - cal_error
      - out
-     - The last level asked for (by request or at start-up) is not covered and was refused.
+     - The last level asked for (by request or at start-up) is not covered and was refused, or the
+       loop on it could not be locked (see Lock detector).
    * - cfg_error
      - out
      - The last write was refused. Set by a refused write and cleared by the next legal one.
@@ -274,32 +277,58 @@ Lock detector
 -------------
 
 Lock is judged on two things together: the PFD's window sampler (inwin) and the count error. The
-count error is the number of div_clk edges read into the ref_clk domain less the number of reference
-cycles, accumulated every cycle from the end of the preset.
+count error is the number of div_clk edges read into the ref_clk domain less the number of
+reference cycles, accumulated every cycle from the end of the preset. The Gray-coded count is read
+on the falling edge of ref_clk. In lock the rising edge of div_clk, which advances the count, lies
+within the window of the rising edge of ref_clk and about 2 ns from the read, so every read of a
+locked loop is exact and its count error stays at zero.
 
 locked rises after 16 consecutive reference cycles with the synchronised inwin high and the count
-error within one edge. After a switch-over with a stored band this happens within 600 ns of the
-request (Verification). Once locked is high, a count error of two edges in either direction is loss
-of lock. It clears locked and starts the band search again for the level in use: every band is
+error within one edge, provided that inwin has been low at least once since the preset began.
+After a switch-over with a stored band this happens within 600 ns of the request (Verification).
+Once locked is high, either of these is loss of lock:
+
+* a count error of one edge in either direction, which a ring reaches after half a reference period
+  (2 ns) of phase drift, since the read lies half a period from the edge;
+* inwin low for 16 consecutive cycles.
+
+Before lock, a count error of two edges moves the count's origin to the present read and restarts
+the 16 cycles, because the acquisition slips cycles when the preset leaves the ring far off
+frequency. Lock moves the origin to the present read again.
+
+Loss of lock clears locked and starts the band search again for the level in use: every band is
 counted anew, only that level's band and code are recomputed, and the loop is closed on it again.
 A loop that has not locked 2048 reference cycles (8.2 µs) after the preset ends is searched again
 in the same way. A switch-over clears locked, so loss of lock is disarmed until the new level has
 locked.
 
-Each read of the Gray-coded count can miss an edge that falls close to the sampling ref_clk edge,
-and in lock every div_clk edge does. The count error therefore moves by one edge with no change of
-phase, and two edges is the least error that a locked loop cannot show. Two places move the count's
-origin to the present read:
+Two faults cannot be mended by a search, and raise cal_error in place of locked:
 
-* Lock. The acquisition may end whole cycles away from where it began (the PFD slips cycles when
-  the preset leaves the ring far off frequency). When locked rises the phase lies inside the window,
-  so every later read of a locked loop lies within one edge of a read taken there.
-* A count error of two edges before lock. The acquisition has slipped a cycle, and the run of
-  cycles in the window starts again.
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
 
-Loss of lock therefore needs a phase drift of one to two reference cycles (4 to 8 ns). By this rule
-a ring railed 0.1% off frequency, which drifts one cycle in 1000 reference cycles, is seen within
-2000 cycles (8 µs).
+   * - Condition
+     - Controller
+   * - A repeated search (after loss of lock or the time-out) returns the band already in use,
+       and the level has not been written since the search began.
+     - cal_error high, locked low, the loop left open (preset at vmid, pump off).
+   * - inwin has not fallen from the start of the preset to the 16th cycle in the window (a
+       sampler stuck high).
+     - cal_error high, locked low, the loop left closed on the level.
+
+The controller then waits for a level request. A request for a covered level, the level in use
+included, clears cal_error and runs the switch-over. The window is watched from the start of the
+preset rather than from its release, because a loop can be released with its phase already in the
+window.
+
+The same-band rule also bounds the case in which the loop settles outside the window, as it does
+when the pump's static phase error exceeds the window on a chip. inwin then never rises, the level
+is searched once more after the time-out, the search finds the same band and cal_error rises. The
+plan asks for that error to lie well inside the window on every chip, so such a chip is reported
+as failed rather than searched without end. In the bench with a static error of +24.9 ps
+(case offset_outside_window) cal_error rose 288.8 µs after reset release, after two searches,
+and no third search followed.
 
 Clock domain crossings
 ----------------------
@@ -312,7 +341,7 @@ Clock domain crossings
      - Crossing
    * - edge counter, Gray code (div_clk rise)
      - ref_clk
-     - two flops; a Gray word moves one bit at a time
+     - two flops on the falling edge; a Gray word moves one bit at a time
    * - staged P and S with a toggle (ref_clk)
      - p, s (div_clk fall)
      - toggle through two div_clk flops; the staged word is held until acknowledged
@@ -343,7 +372,7 @@ clock latency ignored (set_max_delay -ignore_clock_latency), so that only the da
      - Limit
    * - Gray count
      - edge_gray (div_clk rise)
-     - gray_meta (ref_clk)
+     - gray_meta (ref_clk fall)
      - 934.6 ps
    * - P/S request
      - ps_request (ref_clk)
@@ -356,10 +385,12 @@ clock latency ignored (set_max_delay -ignore_clock_latency), so that only the da
    * - staged codes
      - stage_p, stage_s (ref_clk)
      - p, s (div_clk fall)
-     - 4000 ps
+     - 934.6 ps
 
 The Gray word's limit is one div_clk period at its fastest rate, so that no two of its bits are in
-flight at once. The handshakes get one reference period. The limits start from the launching clock
+flight at once. The handshakes get one reference period. p and s take the staged codes on the third
+falling edge of div_clk after the request toggles, which can come two div_clk periods (1.87 ns) after
+the request arrives, so the staged codes are held to one div_clk period too. The limits start from the launching clock
 rather than from named registers, because synthesis merges the top bit of edge_gray with the top
 bit of edge_count. No hold check is made between the clocks. No clock group or clock-to-clock false
 path is declared either, because in OpenSTA a false path overrides a maximum delay whatever the
@@ -382,6 +413,15 @@ under a window of 14.9 ps in magnitude. That is the narrowest window that bench 
 (14.93 ps at 105 °C with wire loads at 1, schematic, ``signoff sim signoff/pll.toml pump --corner
 ss`` at commit 634272b), since a narrower window makes locked rise later. While the loop is open and the pump off, div_clk comes
 from a simulator clock at the divided rate, so the search runs quickly.
+
+The loop can carry the pump's static phase error, positive when div lags ref. The plant's loop
+still settles at zero error, and the window judges the error plus this offset, as the sampler sees
+the skew at which the real loop rests. The cases that stand for the product (startup_every_level,
+relock_16_20 and relock_20_16) run with +6.9 ps, the worst of seeds 1 to 8 at tt of the stacked-leg
+pump (+6.86 ps, schematic, Design failures, Pump legs at lower gm/ID). That pump was withdrawn, and
+the value stands until the worst recorded seed of the final pump replaces it. Case
+offset_outside_window runs with +24.9 ps, seed 3 at tt of the single-leg pump (Mismatch, Single
+legs), which lies outside the window.
 
 The relock cases run the loop with the slow corner's parameters, from run pll-w2 at commit 6307d77
 (ss, 105 °C, every wire load doubled, schematic block benches as the datasheet's measured tables
@@ -429,8 +469,8 @@ count on the edge that ends its window (mid for the count at vmid, window_start 
    * - Case
      - Checks
    * - startup_every_level
-     - start-up at level 5, then every level entered and locked with its register's codes, no
-       search after start-up
+     - the pump's static offset of +6.9 ps: start-up at level 5, then every level entered and
+       locked with its register's codes, no search after start-up
    * - uncovered_level
      - a ring 41% slow: level 10, which the model leaves uncovered, is refused with cal_error while
        the loop stays locked, and a covered level still works and clears cal_error
@@ -459,7 +499,7 @@ count on the edge that ends its window (mid for the count at vmid, window_start 
        for every count error of one edge at vmid and both vcal levels
    * - loss_of_lock
      - the ring drops 35% while locked: locked falls, the bands are counted again, only the level
-       in use is recomputed, and it locks again
+       in use is recomputed, and it locks again in its new band
    * - reset_mid_switch
      - reset during a switch-over's preset: reset values at once, then a clean start-up and lock
    * - stuck_band_decode
@@ -467,10 +507,18 @@ count on the edge that ends its window (mid for the count at vmid, window_start 
        such a tie is met at least once
    * - railed_off_0_2pct, railed_off_1_5pct
      - after lock at level 5 the ring is pinned 0.2% (or 1.5%) fast and then as far slow, with no
-       vctrl able to pull it back: locked falls within 10 µs (2 µs at 1.5%), the search starts, and
-       the level locks again on its own codes once the ring is released
+       vctrl able to pull it back: locked falls within 10 µs (2 µs at 1.5%) and the search starts.
+       The ring is released as it starts, the search finds the band in use, cal_error rises, and no
+       lock and no further search follow for 10 µs. A request for level 5 then locks on its own
+       codes and clears cal_error.
+   * - railed_off_0_04pct, railed_off_0_01pct
+     - the ring pinned 0.04% (or 0.01%) fast after lock, a slip every 10 µs (40 µs): locked falls
+       before the first slip, and again with inwin stuck high from the rail on, when only the count
+       can see the drift and locked must fall after half a slip and before a whole one. Each time
+       the same band is held with cal_error and a request locks it again.
    * - relock_16_20, relock_20_16
-     - the slow corner's loop: start-up at level 6 (or 10), then a switch-over to level 10 (or 6)
+     - the slow corner's loop with the pump's static offset of +6.9 ps: start-up at level 6 (or
+       10), then a switch-over to level 10 (or 6)
        with its stored band. locked rises within 600 ns of level_req, the PFD error stays within
        20 ps for 64 cycles after it, and no search starts. The worse time of the two is the figure
        locked_after_switch_ns.
@@ -482,7 +530,17 @@ count on the edge that ends its window (mid for the count at vmid, window_start 
        entered as written.
    * - window_never_opens
      - inwin held low after the start-up search: locked never rises, the level is searched again
-       2048 reference cycles after the preset falls, and it locks once inwin works again
+       2048 reference cycles after the preset falls, that search finds the same band and cal_error
+       rises with no further search, and a request locks once inwin works again
+   * - offset_outside_window
+     - the pump's static offset of +24.9 ps, outside the window: locked never rises, the level is
+       searched once more after the time-out, cal_error rises, and no third search follows in
+       40 µs
+   * - window_stuck_high
+     - inwin stuck high with the ring pinned 0.2% fast after lock: locked falls by the count after
+       half a slip and before a whole one, the search finds the same band and cal_error rises with
+       no relock. A switch-over with inwin still stuck is refused as a PFD fault (cal_error, no
+       lock, no search, the loop left closed), and with inwin working again a request locks
 
 Every case also checks that every preset lasts at least 16 ns and ends with the pump on, and that
 no divider load happened while P or S moved.

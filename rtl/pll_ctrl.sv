@@ -719,8 +719,8 @@ module pll_ctrl (
               end
             // A repeated search that finds the band already in use cannot mend the loop, so the
             // level is held with cal_error rather than closed again on the same band.
-            if (!every_level && !written[current_level] && best_accepted[current_level]
-                && best_band[current_level] == level_band[current_level]) begin
+            if (!every_level && !written[current_level]
+                && best_band[current_level] == target_entry[5:3]) begin
               cal_error <= 1'b1;
               state <= HOLD;
             end else begin

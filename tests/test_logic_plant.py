@@ -281,3 +281,61 @@ def test_shut_window_never_opens():
     loop.window_s = 0.0
     loop._error(0, 0.0)
     assert loop.inwin == 0
+
+
+@pytest.mark.parametrize("error_ps, offset_ps, inside", [
+    (0.0, 6.9, 1), (7.0, 6.9, 1), (8.1, 6.9, 0), (-21.7, 6.9, 1), (-21.9, 6.9, 0),
+    (0.0, 24.9, 0), (-12.0, 24.9, 1), (0.0, -24.9, 0), (12.0, -24.9, 1),
+])
+def test_window_judges_the_error_with_the_static_offset(error_ps, offset_ps, inside):
+    # window 14.9 ps: with +6.9 ps the skew is inside for errors from -21.8 to +8.0 ps
+    loop = plant.Loop(offset_s=offset_ps * 1e-12)
+    loop._error(0, error_ps * 1e-12)
+    assert loop.inwin == inside
+    assert loop.record.pfd_errors[-1][1] == pytest.approx(error_ps * 1e-12)
+
+
+def test_offsets_are_the_recorded_seeds():
+    assert plant.PUMP_OFFSET_S == pytest.approx(6.9e-12)
+    assert plant.OUTSIDE_OFFSET_S == pytest.approx(24.9e-12)
+    assert abs(plant.PUMP_OFFSET_S) < plant.WINDOW_S < abs(plant.OUTSIDE_OFFSET_S)
+
+
+def test_locked_loop_with_offset_outside_the_window_never_opens_it():
+    loop = plant.Loop(offset_s=plant.OUTSIDE_OFFSET_S)
+    seen = []
+    controls = closed()
+
+    def note(k):
+        seen.append(loop.inwin)
+        return controls(k)
+    run(loop, note, lambda k: (5, 1), 400)
+    assert max(abs(error) for _, error in loop.record.pfd_errors[-20:]) < 1e-12
+    assert seen[-20:] == [0] * 20
+
+
+@pytest.mark.parametrize("offset_s", [2.0e-9, -2.5e-9, math.nan, math.inf])
+def test_garbled_offset_fails(offset_s):
+    with pytest.raises(plant.PlantError):
+        plant.Loop(offset_s=offset_s)
+
+
+@pytest.mark.parametrize("first, second", [(5_000, -5_000), (0, -5_000)])
+def test_ideal_divider_keeps_every_edge_when_its_offset_moves(first, second):
+    loop = plant.Loop(ideal_offset_fs=first, record_rises=True)
+    controls = lambda k: plant.Controls(band=3, icp=3, bias_en=1, reg_en=1, cp_en=1, preset=int(k < 4))
+    run(loop, controls, lambda k: (5, 1), 20)
+    before = len(loop.record.rises_fs)
+    loop.ideal_offset_fs = second
+    start = loop.time_fs
+    for k in range(1, 11):
+        edge_time = start + k * REF
+        while (edge := loop.next_div_fs()) is not None and edge < edge_time:
+            loop.div_edge(edge, 5, 1)
+        loop.ref_edge(edge_time, controls(30))
+    rises = loop.record.rises_fs[before - 2:]
+    # one rise a reference cycle, no gap longer or shorter than the offset's step allows
+    gaps = [later - earlier for earlier, later in zip(rises, rises[1:])]
+    step = abs(second - first)
+    assert REF - step <= min(gaps) < REF and max(gaps) <= REF + step
+    assert [rise % REF for rise in rises[-5:]] == [second % REF] * 5

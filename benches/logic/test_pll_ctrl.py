@@ -465,7 +465,7 @@ async def rail_and_lose(bench, offset, limit_ns, level=5, stuck=False):
     loop.window_s = plant.WINDOW_S
     bench.ledger.check(f"{label}: the search starts", searched and bench.sel_cal_rises > rises,
                        f"{bench.sel_cal_rises - rises} rises of sel_cal")
-    cocotb.log.info("ring railed %+.2f%% off: locked fell %.0f ns later", offset * 100, fell_ns)
+    cocotb.log.info("%s: locked fell %.0f ns later", label, fell_ns)
     await held_on_same_band(bench, label)
     await switch(bench, level, f"{label}: locked again on request")
     bench.ledger.check(f"{label}: cal_error cleared by the request", value(dut.cal_error) == 0, "cal_error high")
