@@ -552,8 +552,8 @@ first band's arithmetic, and after the last reset the test runs on until 1 µs i
 band's arithmetic again. It samples every output bit in the middle of every reference cycle and
 0.1 ns after each reset edge, and counts the bits ever seen as X or Z.
 
-Results of ``signoff sim signoff/pll_ctrl.toml logic --corner tt`` at commit e7169be (RTL
-simulation with the behavioural loop):
+Results of ``signoff sim signoff/pll_ctrl.toml logic -j 1`` at commit COMMIT_LOGIC (RTL simulation
+with the behavioural loop):
 
 .. list-table::
    :header-rows: 1
@@ -561,13 +561,14 @@ simulation with the behavioural loop):
    * - Figure
      - Value
    * - failed checks
-     - 0 of 758
+     - 0 of 859
    * - cases run
-     - 21
+     - 25
    * - output bits unknown during or after reset
      - 0 of 37
-   * - locked_after_switch_ns, slow corner's loop, 16 to 20 and 20 to 16
-     - 483.0 ns (483.0 and 459.0)
+   * - locked_after_switch_ns, slow corner's loop with +6.9 ps of static offset, 16 to 20 and 20 to
+       16
+     - 531.0 ns (531.0 and 507.0)
    * - preset after level_req, levels 6 to 10 and back, tt
      - from 44 to 60 ns and from 43 to 59 ns
    * - level 6 to 10 at tt, settled to within 20 ps and locked
@@ -575,21 +576,31 @@ simulation with the behavioural loop):
    * - level 10 to 6 at tt, settled to within 20 ps and locked
      - 275 ns and 369 ns
    * - locked falling after the ring is railed +0.2% and −0.2%
-     - 2020 ns and 4016 ns
+     - 88 ns and 80 ns
    * - locked falling after the ring is railed +1.5% and −1.5%
-     - 284 ns and 552 ns
-   * - start-up, reset release to locked, tt
+     - 80 ns and 76 ns
+   * - locked falling after the ring is railed +0.04% and +0.01%
+     - 120 ns and 252 ns
+   * - the same with inwin stuck high from the rail, +0.2%, +0.04% and +0.01%
+     - 1016 ns, 5020 ns and 20 040 ns
+   * - start-up with +6.9 ps of static offset, reset release to locked, tt
      - 171.0 µs
+   * - static offset of +24.9 ps, reset release to cal_error
+     - 288.8 µs
    * - fastest count, band 7 at vcal above
      - 4383 edges in 1024 reference cycles
    * - search started again with the window shut, after the preset fell
      - 8192 ns
    * - CPU time of the bench
-     - 80.1 s
+     - CPU_LOGIC s
 
-At 0.2% the ring drifts 8 ps a reference cycle, so the fast side lost lock after about one cycle
-of drift (505 reference cycles) and the slow side after about two. The rule allows that asymmetry
-when the read that set the count's origin at lock missed the div_clk edge beside it.
+With a working window, locked fell 19 to 63 reference cycles after the rail: the cycles the phase
+takes to leave the window, 16 cycles with inwin low, and the two-flop synchroniser. With inwin stuck
+high the count alone took 254, 1255 and 5010 cycles, half a slip at each rate, when the div_clk edge
+reached the read on the falling edge of ref_clk. The relock time rose from 483.0 ns without the
+static offset (commit e7169be) to 531.0 ns with it. With the offset the window spans −21.8 to
++8.0 ps of the loop's own error, in place of ±14.9 ps, so the loop must settle further on its late
+side before locked rises.
 
 At level 0 on the ff and 105 °C table the loop locks at 0.307 V, 67 mV below vmid, where K is 4.3
 per volt, while the secant over the 50 mV below vmid gives 3.0 per volt. The slope at the predicted

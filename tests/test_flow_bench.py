@@ -1,11 +1,13 @@
 import importlib.util
 import json
+import re
 import sys
 from pathlib import Path
 
 import pytest
 
 sys.dont_write_bytecode = True
+ROOT = Path(__file__).resolve().parent.parent
 SPEC = importlib.util.spec_from_file_location("flow_bench", Path(__file__).resolve().parent.parent / "benches" / "flow.py")
 flow_bench = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(flow_bench)
@@ -123,3 +125,22 @@ def test_worst_crossing_either_order():
     assert flow_bench.worst_crossing({"slow": (805.0, 20), "fast": (612.3, 21)}) == pytest.approx((0.6123, 20))
     with pytest.raises(flow_bench.BenchError):
         flow_bench.worst_crossing({"fast": (612.3, 21)})
+
+
+def crossing_limits(path):
+    """Each set_max_delay of an SDC file as (limit variable, launching clock, pins)."""
+    found = re.findall(r"^set_max_delay -ignore_clock_latency \$(\w+) -from \[get_clocks (\w+)\] -to \[get_pins \{(.+)\}\]$",
+                       path.read_text(), re.MULTILINE)
+    return {pins: (limit, clock) for limit, clock, pins in found}
+
+
+@pytest.mark.parametrize("path", [ROOT / "flow" / "pll_ctrl.sdc", ROOT / "benches" / "flow_signoff.sdc"])
+def test_crossing_limits(path):
+    # the staged codes can be taken two div_clk periods after the request, so they get one div_clk period
+    assert crossing_limits(path) == {
+        "gray_meta*/D": ("div_period", "div_clk"),
+        "ps_request_sync[0]*/D": ("ref_period", "ref_clk"),
+        "ps_ack_sync[0]*/D": ("ref_period", "div_clk"),
+        "p[*]*/D s[*]*/D": ("div_period", "ref_clk"),
+    }
+    assert re.search(r"^set div_period 934\.6$", path.read_text(), re.MULTILINE)
