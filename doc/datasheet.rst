@@ -523,8 +523,9 @@ product and quotient, 22 cycles for a division alone and 42 for a product divide
 1 936 cycles, and each time a band becomes a level's nearest accepted band its pump code takes 42
 more, once to eight times a level. Reset release to the closed loop therefore takes about 41 700
 to 44 900 reference cycles (167 to 180 µs). Lock then takes as long as the loop needs to settle
-into the PFD's window. In the logic bench's case startup_every_level locked rose 168.6 µs after
-reset release (RTL with the behavioural loop at tt, run logic at commit 04fe874).
+into the PFD's window. In the logic bench's case startup_every_level, with the pump's static phase
+error of +6.9 ps, locked rose 171.0 µs after reset release (RTL with the behavioural loop at tt,
+run logic at commit d85c16c).
 
 The band counts and the choice of band and code follow the band search model (model.search) bit
 for bit. From the three counts of each band the controller predicts each band's lock vctrl for
@@ -578,7 +579,7 @@ served when the loop is next closed.
 P and S change on a falling edge of div_clk, at the end of the load pulse, and hold through the
 whole count that follows, so the divider loads them at its next boundary, never loads a code that is
 moving and gives no short div_clk period. In the logic bench the preset began 43 to 44 ns after
-level_req rose, between levels 6 and 10 both ways (run logic at commit 86059bb, RTL with the
+level_req rose, between levels 6 and 10 both ways (run logic at commit d85c16c, RTL with the
 behavioural loop), against 12 ns of switch-over in the relock budget of the architecture (section
 Budgets). The relock row is judged on the model from the divider boundary that applies the new N.
 The model starts the preset at the first reference edge after that boundary, with the pump off for
@@ -623,7 +624,7 @@ acquisition may slip whole cycles.
    * - reset release to cal_error with the static offset outside the window (+24.9 ps)
      - 288.8 µs
 
-These figures come from ``signoff sim signoff/pll_ctrl.toml logic -j 1`` at commit COMMIT_LOGIC,
+These figures come from ``signoff sim signoff/pll_ctrl.toml logic -j 1`` at commit d85c16c,
 the RTL around the logic bench's behavioural loop. The slow corner's loop takes its parameters from
 run pll-w2 at commit 6307d77 (ss, 105 °C, schematic block benches), as the document Controller
 (pll_ctrl) lists them. The PFD's window is taken there as 14.9 ps, the narrowest that bench pump
@@ -1157,6 +1158,16 @@ timing step on a patched copy of the same commit.
        flow builds no reference clock tree and repairs no hold on it
      - flow_hold_slack
      - +0.0295 ns clean, −0.137 ns faulted (setup −0.027 ns as well), routed layout
+
+With the lock detector of commit d85c16c both controller faults were run again on patched copies.
+``signoff sim signoff/pll_ctrl.toml logic -j 1`` on ps_on_reference_clock gave 16 failed checks in
+8 of 25 cases (0 clean), loads while P or S move, illegal codes and short div_clk periods among
+them. ``signoff sim signoff/pll_ctrl.toml flow -j 1`` on ref_clock_on_wrong_port (patched copy of
+commit d85c16c) gave a hold slack of −0.135 ns at the fast corner and −0.088 ns at the slow one in
+its timing step (0.0297 ns clean, commit 32cb357). The bench then stopped, because the routed reset
+test in Icarus saw no lock within 250 µs on the faulted netlist, in which the reference is buffered
+as a signal rather than by a clock tree. The cause inside that simulation was not looked into.
+signoff reported flow_hold_slack as not measured, which fails the row.
 
 In ``.ci/run`` at commit 6307d77 the faults check of each run caught the first three (3 of 3
 items passed in pll-w1 and in pll-w2). The layout fault rebuilds the whole layout in its copy

@@ -173,7 +173,7 @@ on the level that level[3:0] names when the arithmetic ends. Each band's predict
 two estimates: the first divides by the secant on its side of vmid, and the second by the slope
 half-way to the first, which is the mean slope over the span when the slope is linear in vctrl.
 In the bench's start-up case locked rose 171.0 µs after reset release, on the behavioural plant at
-tt (commit e7169be).
+tt with +6.9 ps of static phase error (commit d85c16c).
 
 The search runs band by band. The count at vmid is kept, the secant above vmid is divided while
 the ring settles for the count below, and the secant below once that count ends. The band is
@@ -552,7 +552,7 @@ first band's arithmetic, and after the last reset the test runs on until 1 µs i
 band's arithmetic again. It samples every output bit in the middle of every reference cycle and
 0.1 ns after each reset edge, and counts the bits ever seen as X or Z.
 
-Results of ``signoff sim signoff/pll_ctrl.toml logic -j 1`` at commit COMMIT_LOGIC (RTL simulation
+Results of ``signoff sim signoff/pll_ctrl.toml logic -j 1`` at commit d85c16c (RTL simulation
 with the behavioural loop):
 
 .. list-table::
@@ -592,7 +592,7 @@ with the behavioural loop):
    * - search started again with the window shut, after the preset fell
      - 8192 ns
    * - CPU time of the bench
-     - CPU_LOGIC s
+     - 105.5 s
 
 With a working window, locked fell 19 to 63 reference cycles after the rail: the cycles the phase
 takes to leave the window, 16 cycles with inwin low, and the two-flop synchroniser. With inwin stuck
@@ -610,14 +610,17 @@ than linearly toward 0.2 V, and the model rows bandwidth_low and bandwidth_high 
 be judged.
 
 The design synthesises with `yosys -p "read_slang rtl/pll_ctrl.sv; synth -top pll_ctrl"` into
-4 018 generic cells at commit e7169be, against 9 826 at commit 8dcaf9b, before the band-outer
-search and the serial multiply-divide unit. The stock flow's synthesis (Layout) gives 4 298 cells
-with 720 flops against 11 378 with 1 282. Of the 720 flops, 433 carry no reset: the search's
-storage and arithmetic, which are always written before they are read, and the Gray count's and
-level's synchronisers, which sample on every reference edge, reset included.
+4 178 generic cells at commit d85c16c, against 4 018 at commit e7169be, before the lock detector
+of this section, and 9 826 at commit 8dcaf9b, before the band-outer search and the serial
+multiply-divide unit. The stock flow's synthesis (Layout) gives 4 409 cells with 724 flops, against
+4 298 with 720 at commit e7169be and 11 378 with 1 282 at commit 8dcaf9b. Of the 724 flops, 433
+carry no reset: the search's storage and arithmetic, which are always written before they are
+read, and the Gray count's and level's synchronisers, which sample on every edge, reset included.
+The Gray count's 28 synchroniser flops are clocked on the falling edge of ref_clk.
 `make logic-netlist` runs the same cases and the reset test on that generic netlist, outside CI.
-At commit e8ea722 it gave 0 failed checks in 21 cases (737 checks) and 0 unknown output bits in
-397.0 CPU-seconds. The bench reads the level registers as their stored fields (the index N − 10,
+At commit d85c16c (``python3 benches/logic/run.py --netlist``, the command that target runs) it
+gave 0 failed checks in 25 cases (859 checks), locked_after_switch_ns of 531.0 ns as in RTL, and
+0 unknown output bits, in 704.2 CPU-seconds on a machine shared with other runs. The bench reads the level registers as their stored fields (the index N − 10,
 band and icp), whose names the generic netlist keeps. The routed
 netlist from the OpenROAD flow runs the reset test in bench flow (Layout).
 
@@ -658,13 +661,13 @@ fast Liberty together.
      - 10 ps
      - the flow times both corners in one session, the bench one at a time
 
-In the run below, on one thread, the detailed router (5_2_route) took 9.5 of the build's 11.9
-CPU-minutes, 4.0 and 4.4 of them in its first two passes, each over every net. The build
-therefore still misses its line of about 8 CPU-minutes (Design failures, Controller layout). The
-bench's own CPU time includes the build.
+In the run below, on one thread, the detailed router (5_2_route) took 12.3 of the build's 15.3
+CPU-minutes, on a machine shared with other runs (load average 6 to 8 on 8 cores), against 9.5 of
+11.9 at commit e7169be. The build therefore still misses its line of about 8 CPU-minutes (Design
+failures, Controller layout). The bench's own CPU time includes the build.
 
-Results of ``FLOW_THREADS=1 signoff sim signoff/pll_ctrl.toml flow --corner tt`` at commit e7169be
-(routed layout, timed at the slow and fast corners with benches/flow_signoff.sdc):
+Results of ``signoff sim signoff/pll_ctrl.toml flow -j 1`` at commit 32cb357 (routed layout, timed
+at the slow and fast corners with benches/flow_signoff.sdc, the staged P and S held to 934.6 ps):
 
 .. list-table::
    :header-rows: 1
@@ -672,26 +675,28 @@ Results of ``FLOW_THREADS=1 signoff sim signoff/pll_ctrl.toml flow --corner tt``
    * - Figure
      - Value
    * - worst setup slack, 5% derate
-     - 0.0547 ns (slow 0.0547, fast 0.1684)
+     - 0.0969 ns (slow 0.0969, fast 0.1970)
    * - worst hold slack, 5% derate
-     - 0.0294 ns (slow 0.0593, fast 0.0294)
+     - 0.0297 ns (slow 0.0599, fast 0.0297)
    * - worst crossing slack
-     - 0.7844 ns (slow 0.7844, fast 0.8662)
+     - 0.7317 ns (slow 0.7317, fast 0.8405)
+   * - crossing slack at the slow corner: Gray count, request, acknowledge, staged P and S
+     - 0.7938, 3.8339, 3.8405 and 0.7317 ns
    * - crossing endpoints constrained
      - 21 (14 Gray bits, 1 request, 1 acknowledge, 5 P and S bits)
    * - routing violations
      - 0
    * - cells, fill excluded
-     - 5 287
+     - 5 410
    * - cell area
-     - 671.1 µm²
+     - 677.6 µm²
    * - die area
-     - 2827.3 µm²
+     - 2847.9 µm²
    * - power, the flow's estimate
-     - 0.72 mW
+     - 0.745 mW
    * - unknown output bits and wrong resets in the routed reset test
      - 0 and 0, in 6 resets
    * - CPU time of the build, from the flow's logs
-     - 715.3 s (11.9 minutes)
+     - 919.7 s (15.3 minutes)
    * - CPU time of the bench, build included
-     - 806.2 s
+     - 1028.4 s
