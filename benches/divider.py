@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 from spice import STEPS_PER_CYCLE, BenchError, Runner as LoopBench, bits  # noqa: E402
+from blocks import kit_process, step_cap  # noqa: E402
 from supply import SupplyBench  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,6 +25,8 @@ TOP_ROUNDING_HZ = 0.1e9
 TOP_STEP_S = 2.5e-12
 TOP_STOP_S = 3e-9
 MAX_STEP_S = 10e-12
+# At ff and 0 C a 10 ps step stopped ngspice on the clock driver in the 2.0 GHz run.
+STEP_CAPS_S = {("ff", 0.0): 5e-12}
 CHANGE_CYCLES = 6
 # the forced start state needs about 200 ps to settle, so no clock edge comes before
 FIRST_EDGE_S = 250e-12
@@ -159,23 +162,17 @@ def deck(pairs, frequency, vdd, longest_step=MAX_STEP_S):
     return body, step, stop
 
 
-def run_divider(bench, frequency, rounds, name):
-    """One run through the pairs, again at half the step if the solver stalls."""
+def longest_step(process, temp):
+    return step_cap(STEP_CAPS_S, MAX_STEP_S, process, temp)
+
+
+def run_divider(bench, frequency, rounds, name, longest=MAX_STEP_S):
+    """One run through the pairs, judged."""
     pairs = sequence(rounds)
-    longest_step = MAX_STEP_S
-    for label in (name, f"{name}_again"):
-        body, step, stop = deck(pairs, frequency, bench.vdd, longest_step)
-        try:
-            bench.simulate(label, body, [f"tran {step:.6g} {stop:.6g} 0 {step:.6g} uic",
-                                         f"wrdata {label}.txt v(clk) v(div_clk) v(vdd)"])
-        except BenchError as failure:
-            # at ff and 0 C ngspice has stopped on a too-small step at 7 and 10 ps, now and then
-            if "timestep too small" not in str(failure).lower() or label != name:
-                raise
-            bench.log(f"{label}: the solver stalled at a {step * 1e12:.2f} ps step; again at half of it")
-            longest_step = step / 2
-            continue
-        return judge_file(bench.folder / f"{label}.txt", pairs, stop)
+    body, step, stop = deck(pairs, frequency, bench.vdd, longest)
+    bench.simulate(name, body, [f"tran {step:.6g} {stop:.6g} 0 {step:.6g} uic",
+                                f"wrdata {name}.txt v(clk) v(div_clk) v(vdd)"])
+    return judge_file(bench.folder / f"{name}.txt", pairs, stop)
 
 
 def judge_file(path, pairs, stop):
@@ -213,12 +210,13 @@ def main():
                       os.environ["SIGNOFF_VDD"], log=log)
     log(f"corner {os.environ.get('SIGNOFF_CORNER', '?')} at {os.environ.get('SIGNOFF_TEMP', '?')} C")
     try:
+        longest = longest_step(kit_process(bench.header), os.environ["SIGNOFF_TEMP"])
         ring_top, top = top_frequency(bench)
         log(f"band {TOP_BAND} at vctrl {TOP_VCTRL} V runs at {ring_top / 1e9:.3f} GHz; divider run at {top / 1e9:.1f} GHz")
         results = {}
         for label, frequency, rounds in plan(top):
             name = f"divide_{label.replace('.', 'g')}"
-            answer = run_divider(bench, frequency, rounds, name)
+            answer = run_divider(bench, frequency, rounds, name, longest)
             results[(label, frequency)] = answer
             log(f"{frequency / 1e9:.1f} GHz: counts {answer[2]}, expected "
                 f"{[3 * p + s for p, s in sequence(rounds)]}, {sum(answer[0].values()) + answer[3]} wrong")

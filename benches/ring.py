@@ -30,6 +30,7 @@ BAND_SETTLE = 0.3e-9
 PROBE_SETTLE = 0.8e-9
 
 # windows and steps
+# Steps of 8 ps and more have stopped ngspice on clk_out edges, so the step stays at 7 ps or less.
 WINDOW_PERIODS = 3.05
 MAX_STEP = 7e-12
 TRIES = 3
@@ -123,26 +124,18 @@ class RingTable:
         wider bounds where a window holds too few edges or the step proves too coarse.
 
         A probe only bounds the runs after it, so it gives its mean frequency alone, unchecked.
+        A failed simulation is never run again: it fails the bench with ngspice's own words.
         """
         longest = list(longest)
-        cap = MAX_STEP
         for attempt in range(TRIES):
             label = f"{name}_{attempt}"
-            step = min(cap, 1 / (ring_post.STEPS_PER_PERIOD * fastest))
+            step = min(MAX_STEP, 1 / (ring_post.STEPS_PER_PERIOD * fastest))
             holds, windows = schedule(len(bands), longest, first)
             stop = sum(holds)
             body = stimulus(self.body, self.vdd, self.vctrl[index], bands, holds)
             control = [*self.control, f"tran {step:.6e} {stop:.9e} 0 {step:.6e}",
                        f"wrdata {label}.txt {' '.join(ring_post.COLUMNS)}"]
-            try:
-                self.bench.simulate(label, body, control)
-            except BenchError as failure:
-                # ngspice now and then stalls on a clk_out edge at the longest steps; a shorter one passes
-                if "timestep too small" not in str(failure).lower() or attempt == TRIES - 1:
-                    raise
-                self.bench.log(f"{label}: the solver stalled at a {step * 1e12:.1f} ps step; again at half of it")
-                cap = step / 2
-                continue
+            self.bench.simulate(label, body, control)
             data = self.bench.waveform(f"{label}.txt", stop)
             short, fast = self.survey(data, windows, longest, step)
             if not short and not fast and probe:

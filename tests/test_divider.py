@@ -199,18 +199,26 @@ class StallingBench:
             "v(vdd)": np.full_like(time, SUPPLY)})
 
 
-def test_run_divider_halves_the_step_after_a_stall(tmp_path):
-    bench = StallingBench(tmp_path, 2e9, stalls=1)
-    wrong, judged, counts, extra = divider.run_divider(bench, 2e9, 1, "divide_2")
-    assert bench.steps == pytest.approx([10e-12, 5e-12])
+@pytest.mark.parametrize("longest, step", [(10e-12, 10e-12), (5e-12, 5e-12)])
+def test_run_divider_runs_once_at_the_step_given(tmp_path, longest, step):
+    bench = StallingBench(tmp_path, 2e9, stalls=0)
+    wrong, judged, counts, extra = divider.run_divider(bench, 2e9, 1, "divide_2", longest)
+    assert bench.steps == pytest.approx([step])
     assert sum(wrong.values()) == 0 and sum(judged.values()) == 11 and extra == 0
-    assert (tmp_path / "divide_2_again.txt").is_file()
 
 
-@pytest.mark.parametrize("stalls, message", [(2, "timestep too small"), (1, "singular matrix")])
-def test_run_divider_fails_on_a_second_stall_or_another_error(tmp_path, stalls, message):
-    with pytest.raises(divider.BenchError):
-        divider.run_divider(StallingBench(tmp_path, 2e9, stalls, message), 2e9, 1, "divide_2")
+@pytest.mark.parametrize("message", ["timestep too small", "singular matrix"])
+def test_run_divider_fails_on_a_stall_without_another_run(tmp_path, message):
+    bench = StallingBench(tmp_path, 2e9, 1, message)
+    with pytest.raises(divider.BenchError, match=message):
+        divider.run_divider(bench, 2e9, 1, "divide_2")
+    assert len(bench.steps) == 1 and not list(tmp_path.glob("*again*"))
+
+
+@pytest.mark.parametrize("process, temp, step", [
+    ("ff", "0", 5e-12), ("ff", "105", 10e-12), ("ss", "0", 10e-12), ("tt", "0", 10e-12), ("ff", "0.2", 5e-12)])
+def test_longest_step_by_process_and_temperature(process, temp, step):
+    assert divider.longest_step(process, temp) == pytest.approx(step)
 
 
 def test_judge_file_rejects_a_missing_file(tmp_path):

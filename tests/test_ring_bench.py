@@ -149,11 +149,18 @@ def fake_table(bench):
     return table
 
 
-def test_column_halves_the_step_after_a_stall(tmp_path):
+def test_column_fails_on_a_stall_without_another_run(tmp_path):
     bench = FakeBench(tmp_path, 2e9, stalls=1)
-    found = fake_table(bench).column("ring_c3", 3, [0, 1], [0.6e-9, 0.6e-9], 4e9)
-    assert bench.steps == pytest.approx([5e-12, 2.5e-12])
-    assert found[1][0] == pytest.approx(2e9, rel=1e-3)
+    with pytest.raises(BenchError, match="timestep too small"):
+        fake_table(bench).column("ring_c3", 3, [0, 1], [0.6e-9, 0.6e-9], 4e9)
+    assert bench.steps == pytest.approx([5e-12])
+
+
+def test_column_steps_at_most_seven_picoseconds(tmp_path):
+    bench = FakeBench(tmp_path, 1e9)
+    found = fake_table(bench).column("ring_c0", 0, [0], [1.5e-9], 1.1e9)
+    assert bench.steps == pytest.approx([7e-12])
+    assert found[0][0] == pytest.approx(1e9, rel=1e-3)
 
 
 def test_column_widens_short_windows(tmp_path):
@@ -167,6 +174,7 @@ def test_column_widens_short_windows(tmp_path):
 
 
 def test_column_gives_up_after_its_tries(tmp_path):
-    bench = FakeBench(tmp_path, 2e9, stalls=3)
-    with pytest.raises(BenchError):
-        fake_table(bench).column("ring_c3", 3, [0, 1], [0.6e-9, 0.6e-9], 4e9)
+    bench = FakeBench(tmp_path, 2e9)
+    with pytest.raises(BenchError, match="no clean run after 3 tries"):
+        fake_table(bench).column("ring_c3", 3, [0, 1], [0.02e-9, 0.02e-9], 4e9)
+    assert len(bench.steps) == 3
