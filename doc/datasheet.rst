@@ -921,9 +921,9 @@ netlist, and the doubled wire loads of run pll-w2 stand in for a layout's parasi
 and the core have not been simulated together (Connections), and the switch-over (Level change)
 takes longer than its line in the relock budget of the architecture (section Budgets).
 
-signoff/pending lists every row that is not met, each with its reason. At commit 6307d77, the
-commit of the figures above, it held these rows, with each run's figure at the corner where the
-row is worst.
+signoff/pending lists every row that is not met, each with its reason. At commit 1ddd09a, the
+commit of the clean-clone CI runs whose figures are given above, it held these rows, with each
+run's figure at the corner where the row is worst.
 
 .. list-table::
    :header-rows: 1
@@ -938,20 +938,22 @@ row is worst.
      - at most 10 ps
      - 13.37 ps (ss, 105 °C)
      - 13.93 ps (ss, 105 °C)
-     - open, with fewer than three attempts recorded with their change, figure and run. The step reaches the ring through the regulator's 1 pF
-       Miller capacitor, and larger vreg decoupling, a gate-to-vdd capacitor and moving the
-       compensation were tried (design failure notes, R-8).
+     - open. The step reaches the ring through the regulator's 1 pF Miller capacitor. Of the four
+       tries in Design failures (Regulator compensation and rejection) only the third has its
+       change, figure and a committed run. The design that met the row (3.84 ps at ss, second
+       try) was never run on the ring bench.
    * - regulator_rejection
      - at least 40 dB
      - 39.7 dB (ss, 105 °C)
      - 39.7 dB (ss, 105 °C)
-     - open, with fewer than three attempts recorded with their change, figure and run. The figure is at 1 MHz and vctrl = 0.20 V (40.4 dB at
-       DC, 43 to 48 dB at 0.35 and 0.50 V), where the unequal input pair that carries the
-       temperature offset costs loop gain.
+     - open. The figure is at 1 MHz and vctrl = 0.20 V (40.4 dB at DC, 43 to 48 dB at 0.35 and
+       0.50 V), where the pass gate sits so near vdd that the amplifier's load works in triode. Of
+       the four tries in Design failures (Regulator compensation and rejection) only the fourth
+       has its change, figure and a committed run.
    * - static_phase_error_mismatch (stretch)
      - at most 10 ps
-     - 24.93 ps (tt, 25 °C)
-     - 25.63 ps (ss, 105 °C)
+     - 24.08 ps (tt, 25 °C)
+     - 25.13 ps (ss, 105 °C)
      - missed and printed, gates nothing (Mismatch)
 
 The crossings of the specification's ranges (Crossings) miss these rows, listed in signoff/pending
@@ -1000,7 +1002,8 @@ architecture's budget (Budgets) gives each analog run 95 CPU-minutes, pll_ctrl 1
 200, so that CI fits 120 minutes on a machine with 2 cores, and scripts/cpu.py prints every run
 against its line at the end of CI. In the clean-clone CI run at commit 1ddd09a the benches took
 144.7 CPU-minutes in pll-w1, 141.7 in pll-w2 and 16.1 in pll_ctrl, 302.5 together, and every line
-was missed. The whole of ``.ci/run`` took about 69 minutes on 8 cores.
+was missed. These figures leave out the planted faults' reruns, which scripts/cpu.py did not read
+at that commit. The whole of ``.ci/run`` took about 69 minutes on 8 cores.
 
 - In each analog run the two closed-loop benches take 40 to 41 and 26 to 27 CPU-minutes, most of
   it in the transistor transients at the step of at most 4 ps that R-4 sets, the model bench about
@@ -1038,7 +1041,8 @@ two added calibration-temperature runs in its column:
      - 389.3
      - 19.9
 
-scripts/cpu.py counts the planted faults' reruns as the row faults of each run.
+These single runs hold no planted fault. Since commit 0f43d69 scripts/cpu.py counts the planted
+faults' reruns in a row faults of each run, so CI's totals from then on include them.
 
 The layout fault would rebuild the layout, so it runs with ``--release`` only. Earlier cuts (the
 band table at the run's own temperature in the loop benches, a ring bench of one transient per

@@ -467,9 +467,15 @@ case that no run covers yet.
      - The two open rows were labelled unmet after three attempts that the records did not carry.
      - Each attempt is recorded with its change, its figure and its run; until three are, a row
        stands as open.
-     - doc/failures.rst (Regulator compensation and rejection, four attempts on each row with
-       change, figure and run) and signoff/pending, whose labels count them. The crossings rows of
-       the regulator have no attempt run at the crossings and stand as open.
+     - Design failures (Regulator compensation and rejection) holds four tries on each row, and
+       one on each has its change, its figure and a committed run: for supply_fast_step the
+       third (regulator of commit 3b1e342, 4.38 ps at ss, the ring bench stopped at every corner
+       at commit 8ee9b67), for regulator_rejection the fourth (the same regulator, 45.5 dB at ss,
+       bench regulator at commit 8ee9b67). The other tries ran on uncommitted trees, the fourth
+       fast-step try (commit 3565414) has no supply_fast_step figure, and the design that met
+       supply_fast_step (3.84 ps at ss, the second try) was never run on the ring bench. Both rows
+       stand as open in signoff/pending, which says the same. The crossings rows of the regulator
+       have no attempt run at the crossings and stand as open.
    * - R-23
      - moderate
      - Row divider_judged_top had been lowered from 22 to 11 periods when the bench went to one

@@ -40,8 +40,7 @@ Rows judged on the phase-domain model say so in the Source column; the model tak
 from the block benches of the same run at the same corner, and its random jitter is an estimate
 from simulated device noise and sensitivities. The controller's flow rows come from its routed layout, and
 every other figure from the schematic. The table was written by `scripts/results.py` from the
-three runs' reports. Rows marked pending are on the list in signoff/pending with their reasons: two rows
-are open, and their attempts are not yet recorded with the change, figure and run of each.
+three runs' reports. Rows marked pending are on the list in signoff/pending with their reasons.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -110,7 +109,7 @@ From runs pll-w1, pll-w2 and pll_ctrl of `.ci/run` on a clean clone at commit 1d
 The datasheet gives both runs' figures side by side for every bench at every corner.
 
 The closed loop on transistors locks at every corner from a 100 ps phase step at level 10, and the
-model follows the transistors' phase error within 7.5% of the step at levels 10 and 0. Power is that
+model follows the transistors' phase error within 7.666% of the step at level 10 and 6.926% at level 0. Power is that
 of the whole locked core at tt, bench drivers excluded.
 
 ![lock transient](doc/plots/lock_tt.png)
