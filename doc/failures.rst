@@ -113,7 +113,8 @@ Operating point at 0 °C
 
 Time step too small on clk_out edges
    Steps of 8 ps or more sometimes stopped ngspice on a clk_out edge. The ring bench caps the step
-   at 7 ps and runs a column again at half the step when ngspice stops.
+   at 7 ps. A column that stops ngspice is not run again, and the bench fails with ngspice's
+   message.
 
 Duty cycle at ss and 105 °C
    The buffer's last PMOS rose too slowly into 20 fF, giving 44% at 8.8 GHz. The last stage is now
@@ -139,8 +140,13 @@ Operating point of the TSPC stages
 
 Time step too small at ff
    With 10 ps steps ngspice stopped at ff and 0 °C shortly after the clock source's corners. Extra
-   driver capacitance, xmu, abstol and offset source levels did not hold. Capping the step at 5 ps
-   fixed it at every corner.
+   driver capacitance, xmu, abstol and offset source levels did not hold. With the sine clock the
+   2.0 GHz run at ff and 0 °C still stopped at a 10 ps step, 3.77 ns in on the driver node
+   clock_mid, at both wire settings, and the bench ran it again at 5 ps, which passed
+   (``signoff sim signoff/pll.toml divider --corner ff -j 1``, with and without ``-D wire=2``, at
+   commit 14f9c32). The bench now steps at most 5 ps at ff and 0 °C and 10 ps elsewhere, and a
+   run that stops ngspice is not repeated. Only the 2.0 GHz run is affected, since the step of
+   the others is a 50th of a shorter period.
 
 Divider bench run time
    Starting every pair from power-up and judging three periods took 6.4 CPU-minutes. Each pair now
