@@ -1,7 +1,6 @@
 """Block measurements on transistors at a loop level, and the loop's parameter dict."""
 
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -32,7 +31,6 @@ TABLE_FIRST_SETTLE = 1.8e-9
 TABLE_SETTLE = 1.0e-9
 TABLE_PERIODS = 2.0
 TABLE_MAX_STEP = 8e-12
-TABLE_STEP_CAPS = {}
 TABLE_STEPS_PER_CYCLE = 25
 TABLE_TRIES = 3
 
@@ -64,26 +62,6 @@ def choose_icp(gain):
     return min(7, max(0, math.floor(math.log(K_TOP_PER_V / gain) / math.log(PUMP_DESIGN_RATIO) + 0.5)))
 
 
-def kit_process(header):
-    """tt, ss or ff, from the kit's model card that a corner's header includes."""
-    try:
-        text = Path(header).read_text(errors="replace")
-    except OSError as failure:
-        raise BenchError(f"the corner's header can't be read: {failure}") from None
-    found = {name.lower() for name in re.findall(r"7nm_(TT|SS|FF)\.pm", text, re.I)}
-    if len(found) != 1:
-        raise BenchError(f"{header} includes {len(found)} of the kit's model cards, not one")
-    return found.pop()
-
-
-def step_cap(caps, default, process, temp):
-    """Largest time step at a process and temperature: caps keyed by (process, temp in C), else default."""
-    for (name, degrees), cap in caps.items():
-        if name == process and abs(degrees - float(temp)) < 0.5:
-            return cap
-    return default
-
-
 class Blocks(Runner):
     """Block runs at one loop level, whose rate, P and S set the lock point and the divider run.
 
@@ -93,11 +71,6 @@ class Blocks(Runner):
     def __init__(self, folder, header, netlists, vdd, log=None, level=10, tag=""):
         super().__init__(folder, header, netlists, vdd, log)
         self.set_level(level, tag)
-
-    def process(self):
-        if not hasattr(self, "_process"):
-            self._process = kit_process(self.header)
-        return self._process
 
     def set_level(self, level, tag=""):
         self.level = level
@@ -181,11 +154,10 @@ Cw_prescaled prescaled 0 {{1f*wire}}
         """
         periods = np.array(periods, dtype=float)
         shortest = periods.min() / 1.35 if shortest is None else shortest
-        cap = step_cap(TABLE_STEP_CAPS, TABLE_MAX_STEP, self.process(), temp)
         for attempt in range(TABLE_TRIES):
             settles = [TABLE_FIRST_SETTLE] + [TABLE_SETTLE] * (len(points) - 1)
             holds = [settle + TABLE_PERIODS * period for settle, period in zip(settles, periods)]
-            step = min(cap, shortest / TABLE_STEPS_PER_CYCLE)
+            step = min(TABLE_MAX_STEP, shortest / TABLE_STEPS_PER_CYCLE)
             found = self.staircase(f"{name}_{attempt}", band, points, holds, settles, step, temp)
             short = [index for index, point in enumerate(found) if point is None]
             fast = [point["f_hz"] for point in found if point is not None and point["f_hz"] * step > 1 / 20]

@@ -3,6 +3,7 @@ and, twice, at the ring's own top frequency at the corner and temperature."""
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -11,7 +12,6 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 from spice import STEPS_PER_CYCLE, BenchError, Runner as LoopBench, bits  # noqa: E402
-from blocks import kit_process, step_cap  # noqa: E402
 from supply import SupplyBench  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -162,8 +162,24 @@ def deck(pairs, frequency, vdd, longest_step=MAX_STEP_S):
     return body, step, stop
 
 
+def kit_process(header):
+    """tt, ss or ff, from the kit's model card that a corner's header includes."""
+    try:
+        text = Path(header).read_text(errors="replace")
+    except OSError as failure:
+        raise BenchError(f"the corner's header can't be read: {failure}") from None
+    found = {name.lower() for name in re.findall(r"7nm_(TT|SS|FF)\.pm", text, re.I)}
+    if len(found) != 1:
+        raise BenchError(f"{header} includes {len(found)} of the kit's model cards, not one")
+    return found.pop()
+
+
 def longest_step(process, temp):
-    return step_cap(STEP_CAPS_S, MAX_STEP_S, process, temp)
+    """Largest time step at a process and a temperature in C."""
+    for (name, degrees), step in STEP_CAPS_S.items():
+        if name == process and abs(degrees - float(temp)) < 0.5:
+            return step
+    return MAX_STEP_S
 
 
 def run_divider(bench, frequency, rounds, name, longest=MAX_STEP_S):

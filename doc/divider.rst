@@ -28,8 +28,8 @@ The clock source is a sine from 0 to vdd, which starts at its low peak and cross
 at the first boundary. The two inverters square it. A pulse source, as used before, sets four
 breakpoints a cycle, and ngspice restarts its step from about 1 ps at each of them, which added
 about a quarter to the time points of every run. The time step is a 50th of the input period, at
-most 10 ps, and at most 5 ps at ff and 0 °C. There a 10 ps step stopped ngspice 3.8 ns into the
-2.0 GHz run on the first clock inverter at both wire settings, and 5 ps passed (Design failures,
+most 10 ps, and at most 5 ps at ff and 0 °C. There a 10 ps step stopped ngspice 1.8 to 3.8 ns into
+the 2.0 GHz run on the first clock inverter at both wire settings, and 5 ps passed (Design failures,
 Divider). Only the 2.0 GHz run is affected, since the other runs' steps are shorter. A run that
 stops ngspice is not repeated, and the bench then fails with ngspice's message.
 

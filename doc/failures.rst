@@ -141,8 +141,9 @@ Operating point of the TSPC stages
 Time step too small at ff
    With 10 ps steps ngspice stopped at ff and 0 °C shortly after the clock source's corners. Extra
    driver capacitance, xmu, abstol and offset source levels did not hold. With the sine clock the
-   2.0 GHz run at ff and 0 °C still stopped at a 10 ps step, 3.77 ns in on the driver node
-   clock_mid, at both wire settings, and the bench ran it again at 5 ps, which passed
+   2.0 GHz run at ff and 0 °C still stopped at a 10 ps step on the driver node clock_mid, 3.77 ns
+   in with wire loads at 1 and 1.78 ns in with them doubled, and the bench ran it again at 5 ps,
+   which passed
    (``signoff sim signoff/pll.toml divider --corner ff -j 1``, with and without ``-D wire=2``, at
    commit 14f9c32). The bench now steps at most 5 ps at ff and 0 °C and 10 ps elsewhere, and a
    run that stops ngspice is not repeated. Only the 2.0 GHz run is affected, since the step of

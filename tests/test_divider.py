@@ -221,6 +221,25 @@ def test_longest_step_by_process_and_temperature(process, temp, step):
     assert divider.longest_step(process, temp) == pytest.approx(step)
 
 
+@pytest.mark.parametrize("text, process", [("* ff temp=0\n.include /pdk/models/ngspice/7nm_FF.pm\n", "ff"),
+                                           (".include 7nm_SS.pm\n.temp 0\n", "ss"),
+                                           (".include 7nm_TT.pm\n", "tt")])
+def test_kit_process_reads_the_model_card(tmp_path, text, process):
+    header = tmp_path / "header.spice"
+    header.write_text(text)
+    assert divider.kit_process(header) == process
+
+
+@pytest.mark.parametrize("text", ["* tt\n.temp 25\n", ".include 7nm_TT.pm\n.include 7nm_FF.pm\n", None],
+                         ids=["no card", "two cards", "no header"])
+def test_kit_process_fails_without_one_model_card(tmp_path, text):
+    header = tmp_path / "header.spice"
+    if text is not None:
+        header.write_text(text)
+    with pytest.raises(divider.BenchError):
+        divider.kit_process(header)
+
+
 def test_judge_file_rejects_a_missing_file(tmp_path):
     with pytest.raises(MeasureError):
         divider.judge_file(tmp_path / "absent.txt", divider.sequence(1), 1e-9)

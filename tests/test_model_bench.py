@@ -439,8 +439,7 @@ def test_trailing_mean_removes_point_to_point_ringing():
 class StairBench(blocks.Blocks):
     """Blocks runner whose staircase answers from a ring model, failing as told."""
 
-    def __init__(self, folder, failures=(), process="TT"):
-        (folder / "header.sp").write_text(f"* corner\n.include /kit/models/ngspice/7nm_{process}.pm\n")
+    def __init__(self, folder, failures=()):
         super().__init__(folder, folder / "header.sp", [], 0.7)
         self.failures = list(failures)
         self.steps = []
@@ -461,44 +460,18 @@ class StairBench(blocks.Blocks):
                                      "unknown subckt"])
 def test_band_curve_fails_on_a_stall_without_another_run(tmp_path, message):
     bench = StairBench(tmp_path, [message])
-    with pytest.raises(spice.BenchError, match=message[:20]):
+    with pytest.raises(spice.BenchError) as raised:
         bench.band_curve("b", 2, [0.2, 0.3, 0.4], [1e-9] * 3, 0.0)
+    assert str(raised.value) == message
     assert len(bench.steps) == 1
 
 
-@pytest.mark.parametrize("process, temp", [("FF", 0.0), ("FF", 105.0), ("SS", 0.0), ("TT", 25.0)])
-def test_band_curve_takes_the_step_cap_of_its_process_and_temperature(tmp_path, process, temp):
-    bench = StairBench(tmp_path, process=process)
-    bench.band_curve("b", 0, [0.2, 0.3], [1.2e-9, 1.2e-9], temp, shortest=1e-9)
-    expected = blocks.step_cap(blocks.TABLE_STEP_CAPS, blocks.TABLE_MAX_STEP, process.lower(), temp)
-    assert bench.steps == pytest.approx([expected])
-
-
-def test_step_cap_picks_the_entry_of_its_process_and_temperature():
-    caps = {("ff", 0.0): 4e-12, ("ss", 105.0): 6e-12}
-    assert blocks.step_cap(caps, 8e-12, "ff", 0) == pytest.approx(4e-12)
-    assert blocks.step_cap(caps, 8e-12, "ss", "105") == pytest.approx(6e-12)
-    assert blocks.step_cap(caps, 8e-12, "ff", 105) == pytest.approx(8e-12)
-    assert blocks.step_cap(caps, 8e-12, "tt", 0) == pytest.approx(8e-12)
-
-
-@pytest.mark.parametrize("text, process", [("* ff temp=0\n.include /pdk/models/ngspice/7nm_FF.pm\n", "ff"),
-                                           (".include 7nm_SS.pm\n.temp 0\n", "ss"),
-                                           (".include 7nm_TT.pm\n", "tt")])
-def test_kit_process_reads_the_model_card(tmp_path, text, process):
-    header = tmp_path / "header.spice"
-    header.write_text(text)
-    assert blocks.kit_process(header) == process
-
-
-@pytest.mark.parametrize("text", ["* tt\n.temp 25\n", ".include 7nm_TT.pm\n.include 7nm_FF.pm\n", None],
-                         ids=["no card", "two cards", "no header"])
-def test_kit_process_fails_without_one_model_card(tmp_path, text):
-    header = tmp_path / "header.spice"
-    if text is not None:
-        header.write_text(text)
-    with pytest.raises(spice.BenchError):
-        blocks.kit_process(header)
+def test_band_curve_steps_at_most_its_cap(tmp_path):
+    bench = StairBench(tmp_path)
+    bench.band_curve("b", 0, [0.2, 0.3], [1.2e-9, 1.2e-9], 0.0, shortest=1e-9)
+    assert bench.steps == pytest.approx([blocks.TABLE_MAX_STEP])
+    bench.band_curve("c", 7, [0.2, 0.3], [0.2e-9, 0.2e-9], 0.0, shortest=0.1e-9)
+    assert bench.steps[1] == pytest.approx(0.1e-9 / blocks.TABLE_STEPS_PER_CYCLE)
 
 
 def test_band_curve_lengthens_a_hold_without_a_period(tmp_path):
@@ -542,7 +515,6 @@ class RingBench(blocks.Blocks):
     """Blocks runner whose bias and staircases answer from ring_rate, noting each staircase."""
 
     def __init__(self, folder, **ring):
-        (folder / "header.sp").write_text("* tt\n.include 7nm_TT.pm\n")
         super().__init__(folder, folder / "header.sp", [], 0.7)
         self.ring = ring
         self.runs = []
@@ -830,7 +802,7 @@ class ModelFake(LoopFake):
 def test_model_bench_prints_nothing_without_both_supply_parts(tmp_path, monkeypatch, capsys, damage):
     import supply
     bench_environment(monkeypatch, tmp_path)
-    (tmp_path / "header.sp").write_text("* tt\n.include 7nm_TT.pm\n")
+    (tmp_path / "header.sp").write_text("* tt\n")
     monkeypatch.setattr(model_bench, "Blocks", lambda folder, *arguments, **keywords: ModelFake(Path(folder)))
 
     def sensitivity(self, label, band, vctrl, expected_hz):
