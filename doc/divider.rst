@@ -160,6 +160,15 @@ the ring's top frequency and the divider run's frequency are the same before and
 top frequency, and the delay from clk to div_clk from 62.4 to 63.9 ps at 2.0 GHz and from 56.3 to
 56.4 ps at the top frequency.
 
+With the step held at 5 ps at ff and 0 °C from the start, the bench was run at tt, ss and ff with
+wire loads at 1 and doubled (``signoff sim signoff/pll.toml divider --corner C -j 1``, with and
+without ``-D wire=2``, commit 07ac358, schematic). No run stopped, and rows divider_errors,
+divider_judged, divider_judged_top and divider_pairs were met at both temperatures of every corner.
+The runs at wire = 1 gave the same ring top frequencies and divider runs as the table above. The
+2.0 GHz run at ff and 0 °C took 58.3 CPU-seconds at wire = 1 and 53.5 at wire = 2, against 30.7
+and 32.0 at 105 °C, where it keeps 10 ps. The six runs took 896.0 CPU-seconds at wire = 1 and
+855.7 at wire = 2 on a machine shared with other simulations.
+
 Earlier runs
 ~~~~~~~~~~~~
 

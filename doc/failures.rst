@@ -408,9 +408,12 @@ Pump enable run stopped at ff
 
 Band-table staircase stopped at ff and 0 °C
    Band 0's staircase at ff and 0 °C stopped with 'timestep too small' on ibias_ota at an 8 ps
-   step. The same deck passes at 4 ps, so a stalled staircase is run again at half its step. The
-   bench's note of the retry leaves out ngspice's message, since signoff takes such a line in a
-   command's output as a failure of the run.
+   step, and the same deck passed at 4 ps. On the present blocks no staircase stops at 8 ps. Bench
+   model (``signoff sim signoff/pll.toml model --corner C -j 1``) ran at ss and ff with wire loads
+   doubled and at ss with them at 1 at commit 14f9c32, where a stalled staircase would still have
+   been run again and none was, and at tt, ss and ff with wire loads at 1 and at ss and ff with
+   them doubled at commit 07ac358, which runs none again, and every band table passed. The table
+   keeps its 8 ps cap at every corner, and a staircase that stops ngspice fails the bench.
 
 Noise notes in the parameters
    The noise estimate returns a note in words beside its spectra, which the parameter check refused
