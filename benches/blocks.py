@@ -146,27 +146,19 @@ Cw_prescaled prescaled 0 {{1f*wire}}
         return measure.window_levels(data["time"], data["v(n1)"], data["v(vreg)"], data["i(vload)"], windows)
 
     def band_curve(self, name, band, points, periods, temp, shortest=None):
-        """One band's frequency at each point, held in one staircase, retried with longer holds.
+        """One band's frequency at each point, held in one staircase, run again with longer holds
+        where a point saw no whole period or a shorter step where the ring ran too fast for it.
 
-        periods bounds each point's period from above, shortest the shortest one from below.
+        periods bounds each point's period from above, shortest the shortest one from below. A
+        failed simulation is never run again.
         """
         periods = np.array(periods, dtype=float)
         shortest = periods.min() / 1.35 if shortest is None else shortest
-        cap = TABLE_MAX_STEP
         for attempt in range(TABLE_TRIES):
             settles = [TABLE_FIRST_SETTLE] + [TABLE_SETTLE] * (len(points) - 1)
             holds = [settle + TABLE_PERIODS * period for settle, period in zip(settles, periods)]
-            step = min(cap, shortest / TABLE_STEPS_PER_CYCLE)
-            try:
-                found = self.staircase(f"{name}_{attempt}", band, points, holds, settles, step, temp)
-            except BenchError as failure:
-                # ngspice now and then stalls on an edge at the longest steps; a shorter one passes
-                if "timestep too small" not in str(failure).lower() or attempt == TABLE_TRIES - 1:
-                    raise
-                # the log must not repeat ngspice's words, which signoff takes as a failure
-                self.log(f"{name}_{attempt}: the solver stalled at a {step * 1e12:.1f} ps step; again at half of it")
-                cap = step / 2
-                continue
+            step = min(TABLE_MAX_STEP, shortest / TABLE_STEPS_PER_CYCLE)
+            found = self.staircase(f"{name}_{attempt}", band, points, holds, settles, step, temp)
             short = [index for index, point in enumerate(found) if point is None]
             fast = [point["f_hz"] for point in found if point is not None and point["f_hz"] * step > 1 / 20]
             if not short and not fast:

@@ -3,6 +3,7 @@ and, twice, at the ring's own top frequency at the corner and temperature."""
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -24,6 +25,8 @@ TOP_ROUNDING_HZ = 0.1e9
 TOP_STEP_S = 2.5e-12
 TOP_STOP_S = 3e-9
 MAX_STEP_S = 10e-12
+# At ff and 0 C a 10 ps step stopped ngspice on the clock driver in the 2.0 GHz run.
+STEP_CAPS_S = {("ff", 0.0): 5e-12}
 CHANGE_CYCLES = 6
 # the forced start state needs about 200 ps to settle, so no clock edge comes before
 FIRST_EDGE_S = 250e-12
@@ -159,23 +162,33 @@ def deck(pairs, frequency, vdd, longest_step=MAX_STEP_S):
     return body, step, stop
 
 
-def run_divider(bench, frequency, rounds, name):
-    """One run through the pairs, again at half the step if the solver stalls."""
+def kit_process(header):
+    """tt, ss or ff, from the kit's model card that a corner's header includes."""
+    try:
+        text = Path(header).read_text(errors="replace")
+    except OSError as failure:
+        raise BenchError(f"the corner's header can't be read: {failure}") from None
+    found = {name.lower() for name in re.findall(r"7nm_(TT|SS|FF)\.pm", text, re.I)}
+    if len(found) != 1:
+        raise BenchError(f"{header} includes {len(found)} of the kit's model cards, not one")
+    return found.pop()
+
+
+def longest_step(process, temp):
+    """Largest time step at a process and a temperature in C."""
+    for (name, degrees), step in STEP_CAPS_S.items():
+        if name == process and abs(degrees - float(temp)) < 0.5:
+            return step
+    return MAX_STEP_S
+
+
+def run_divider(bench, frequency, rounds, name, longest=MAX_STEP_S):
+    """One run through the pairs, judged."""
     pairs = sequence(rounds)
-    longest_step = MAX_STEP_S
-    for label in (name, f"{name}_again"):
-        body, step, stop = deck(pairs, frequency, bench.vdd, longest_step)
-        try:
-            bench.simulate(label, body, [f"tran {step:.6g} {stop:.6g} 0 {step:.6g} uic",
-                                         f"wrdata {label}.txt v(clk) v(div_clk) v(vdd)"])
-        except BenchError as failure:
-            # at ff and 0 C ngspice has stopped on a too-small step at 7 and 10 ps, now and then
-            if "timestep too small" not in str(failure).lower() or label != name:
-                raise
-            bench.log(f"{label}: the solver stalled at a {step * 1e12:.2f} ps step; again at half of it")
-            longest_step = step / 2
-            continue
-        return judge_file(bench.folder / f"{label}.txt", pairs, stop)
+    body, step, stop = deck(pairs, frequency, bench.vdd, longest)
+    bench.simulate(name, body, [f"tran {step:.6g} {stop:.6g} 0 {step:.6g} uic",
+                                f"wrdata {name}.txt v(clk) v(div_clk) v(vdd)"])
+    return judge_file(bench.folder / f"{name}.txt", pairs, stop)
 
 
 def judge_file(path, pairs, stop):
@@ -213,12 +226,13 @@ def main():
                       os.environ["SIGNOFF_VDD"], log=log)
     log(f"corner {os.environ.get('SIGNOFF_CORNER', '?')} at {os.environ.get('SIGNOFF_TEMP', '?')} C")
     try:
+        longest = longest_step(kit_process(bench.header), os.environ["SIGNOFF_TEMP"])
         ring_top, top = top_frequency(bench)
         log(f"band {TOP_BAND} at vctrl {TOP_VCTRL} V runs at {ring_top / 1e9:.3f} GHz; divider run at {top / 1e9:.1f} GHz")
         results = {}
         for label, frequency, rounds in plan(top):
             name = f"divide_{label.replace('.', 'g')}"
-            answer = run_divider(bench, frequency, rounds, name)
+            answer = run_divider(bench, frequency, rounds, name, longest)
             results[(label, frequency)] = answer
             log(f"{frequency / 1e9:.1f} GHz: counts {answer[2]}, expected "
                 f"{[3 * p + s for p, s in sequence(rounds)]}, {sum(answer[0].values()) + answer[3]} wrong")

@@ -28,10 +28,10 @@ The clock source is a sine from 0 to vdd, which starts at its low peak and cross
 at the first boundary. The two inverters square it. A pulse source, as used before, sets four
 breakpoints a cycle, and ngspice restarts its step from about 1 ps at each of them, which added
 about a quarter to the time points of every run. The time step is a 50th of the input period, at
-most 10 ps. If ngspice stops on a too-small step, the run is repeated once at half the step. This
-happened at ff and 0 °C in the 2.0 GHz run, at 3.8 ns into the run on the first clock inverter,
-and the repeat at 5 ps counted right. Earlier the bench ran every 2.0 GHz run at ff with a 5 ps
-step for the same reason.
+most 10 ps, and at most 5 ps at ff and 0 °C. There a 10 ps step stopped ngspice 1.8 to 3.8 ns into
+the 2.0 GHz run on the first clock inverter at both wire settings, and 5 ps passed (Design failures,
+Divider). Only the 2.0 GHz run is affected, since the other runs' steps are shorter. A run that
+stops ngspice is not repeated, and the bench then fails with ngspice's message.
 
 Delay to div_clk
 ----------------
@@ -159,6 +159,15 @@ the ring's top frequency and the divider run's frequency are the same before and
 0 °C the 20 to 80% rise of clk went from 10.0 to 12.3 ps at 2.0 GHz and from 6.0 to 6.3 ps at the
 top frequency, and the delay from clk to div_clk from 62.4 to 63.9 ps at 2.0 GHz and from 56.3 to
 56.4 ps at the top frequency.
+
+With the step held at 5 ps at ff and 0 °C from the start, the bench was run at tt, ss and ff with
+wire loads at 1 and doubled (``signoff sim signoff/pll.toml divider --corner C -j 1``, with and
+without ``-D wire=2``, commit 07ac358, schematic). No run stopped, and rows divider_errors,
+divider_judged, divider_judged_top and divider_pairs were met at both temperatures of every corner.
+The runs at wire = 1 gave the same ring top frequencies and divider runs as the table above. The
+2.0 GHz run at ff and 0 °C took 58.3 CPU-seconds at wire = 1 and 53.5 at wire = 2, against 30.7
+and 32.0 at 105 °C, where it keeps 10 ps. The six runs took 896.0 CPU-seconds at wire = 1 and
+855.7 at wire = 2 on a machine shared with other simulations.
 
 Earlier runs
 ~~~~~~~~~~~~

@@ -113,7 +113,8 @@ Operating point at 0 °C
 
 Time step too small on clk_out edges
    Steps of 8 ps or more sometimes stopped ngspice on a clk_out edge. The ring bench caps the step
-   at 7 ps and runs a column again at half the step when ngspice stops.
+   at 7 ps. A column that stops ngspice is not run again, and the bench fails with ngspice's
+   message.
 
 Duty cycle at ss and 105 °C
    The buffer's last PMOS rose too slowly into 20 fF, giving 44% at 8.8 GHz. The last stage is now
@@ -139,8 +140,14 @@ Operating point of the TSPC stages
 
 Time step too small at ff
    With 10 ps steps ngspice stopped at ff and 0 °C shortly after the clock source's corners. Extra
-   driver capacitance, xmu, abstol and offset source levels did not hold. Capping the step at 5 ps
-   fixed it at every corner.
+   driver capacitance, xmu, abstol and offset source levels did not hold. With the sine clock the
+   2.0 GHz run at ff and 0 °C still stopped at a 10 ps step on the driver node clock_mid, 3.77 ns
+   in with wire loads at 1 and 1.78 ns in with them doubled, and the bench ran it again at 5 ps,
+   which passed
+   (``signoff sim signoff/pll.toml divider --corner ff -j 1``, with and without ``-D wire=2``, at
+   commit 14f9c32). The bench now steps at most 5 ps at ff and 0 °C and 10 ps elsewhere, and a
+   run that stops ngspice is not repeated. Only the 2.0 GHz run is affected, since the step of
+   the others is a 50th of a shorter period.
 
 Divider bench run time
    Starting every pair from power-up and judging three periods took 6.4 CPU-minutes. Each pair now
@@ -401,9 +408,12 @@ Pump enable run stopped at ff
 
 Band-table staircase stopped at ff and 0 °C
    Band 0's staircase at ff and 0 °C stopped with 'timestep too small' on ibias_ota at an 8 ps
-   step. The same deck passes at 4 ps, so a stalled staircase is run again at half its step. The
-   bench's note of the retry leaves out ngspice's message, since signoff takes such a line in a
-   command's output as a failure of the run.
+   step, and the same deck passed at 4 ps. On the present blocks no staircase stops at 8 ps. Bench
+   model (``signoff sim signoff/pll.toml model --corner C -j 1``) ran at ss and ff with wire loads
+   doubled and at ss with them at 1 at commit 14f9c32, where a stalled staircase would still have
+   been run again and none was, and at tt, ss and ff with wire loads at 1 and at ss and ff with
+   them doubled at commit 07ac358, which runs none again, and every band table passed. The table
+   keeps its 8 ps cap at every corner, and a staircase that stops ngspice fails the bench.
 
 Noise notes in the parameters
    The noise estimate returns a note in words beside its spectra, which the parameter check refused

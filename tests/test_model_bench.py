@@ -456,17 +456,22 @@ class StairBench(blocks.Blocks):
         return found
 
 
-def test_band_curve_retries_a_stalled_step_with_a_shorter_one(tmp_path):
-    bench = StairBench(tmp_path, ["closed: ngspice exit 0: ['doAnalyses: TRAN:  Timestep too small; time = 1e-8']"])
-    points = [0.2, 0.3, 0.4]
-    found = bench.band_curve("b", 2, points, [1e-9] * 3, 0.0)
-    assert found == pytest.approx([3e9 * math.exp(3 * (point - 0.2)) for point in points])
-    assert bench.steps[1] == pytest.approx(bench.steps[0] / 2)
+@pytest.mark.parametrize("message", ["closed: ngspice exit 0: ['doAnalyses: TRAN:  Timestep too small; time = 1e-8']",
+                                     "unknown subckt"])
+def test_band_curve_fails_on_a_stall_without_another_run(tmp_path, message):
+    bench = StairBench(tmp_path, [message])
+    with pytest.raises(spice.BenchError) as raised:
+        bench.band_curve("b", 2, [0.2, 0.3, 0.4], [1e-9] * 3, 0.0)
+    assert str(raised.value) == message
+    assert len(bench.steps) == 1
 
 
-def test_band_curve_gives_up_on_other_failures(tmp_path):
-    with pytest.raises(spice.BenchError):
-        StairBench(tmp_path, ["unknown subckt"]).band_curve("b", 2, [0.2, 0.3], [1e-9] * 2, 0.0)
+def test_band_curve_steps_at_most_its_cap(tmp_path):
+    bench = StairBench(tmp_path)
+    bench.band_curve("b", 0, [0.2, 0.3], [1.2e-9, 1.2e-9], 0.0, shortest=1e-9)
+    assert bench.steps == pytest.approx([blocks.TABLE_MAX_STEP])
+    bench.band_curve("c", 7, [0.2, 0.3], [0.2e-9, 0.2e-9], 0.0, shortest=0.1e-9)
+    assert bench.steps[1] == pytest.approx(0.1e-9 / blocks.TABLE_STEPS_PER_CYCLE)
 
 
 def test_band_curve_lengthens_a_hold_without_a_period(tmp_path):
