@@ -30,8 +30,12 @@ LOCK_MARGIN_CYCLES = 5
 HOLD_CYCLES = 16
 AFTER_STEP = SLOWEST_LOCK + (LOCK_MARGIN_CYCLES + HOLD_CYCLES + 1.5) / REFERENCE_HZ
 
+# inwin is read a quarter period after the later edge of each held cycle, well past the sampler's
+# delay chain and before the run ends
+INWIN_READ = 0.25
+
 LOOP_FIGURES = ["locked", "static_phase_error_ps", "lock_ns", "power_mw", "model_error_pct", "band", "icp_code",
-                "vctrl_lock_v", "k_lock_per_v"]
+                "vctrl_lock_v", "k_lock_per_v", "inwin_low_cycles"]
 LOW_FIGURES = {"model_error_pct": "model_error_low_pct", "band": "band_low", "icp_code": "icp_code_low",
                "vctrl_lock_v": "vctrl_lock_low_v", "k_lock_per_v": "k_lock_low_per_v"}
 
@@ -87,7 +91,7 @@ Cw_clk_out clk_out 0 {{1f*wire}}
 .ic v(x1.vctrl)={vlock:.6g} v(x1.xfilter.nzero)={vlock:.6g} v(x1.n1)={half:.6g} v(x1.n2)={half:.6g}
 + v(x1.n3)={half + RING_START_OFFSET:.6g} v(x1.xpfd.uq)=0 v(x1.xpfd.dq)=0 v(x1.xpfd.uqb)={vdd:.6g}
 + v(x1.xpfd.dqb)={vdd:.6g}{held}
-.save v(ref) v(div_clk) v(x1.clk_div) v(x1.vctrl) v(x1.up) v(x1.dn) i(vdd)
+.save v(ref) v(div_clk) v(x1.clk_div) v(x1.vctrl) v(x1.up) v(x1.dn) v(inwin) i(vdd)
 """
 
     def time_step(self):
@@ -136,7 +140,8 @@ Cw_clk_out clk_out 0 {{1f*wire}}
         # each saved less than 5 %, so the solver keeps its defaults.
         name = f"closed{self.tag}"
         seconds = self.simulate(name, body, [f"tran 1p {stop:.6g} 0 {self.time_step():.6g}",
-                                             f"wrdata {name}.txt v(ref) v(div_clk) v(x1.vctrl) v(x1.up) v(x1.dn) i(vdd)"],
+                                             f"wrdata {name}.txt v(ref) v(div_clk) v(x1.vctrl) v(x1.up) v(x1.dn) v(inwin) "
+                                             "i(vdd)"],
                                 parents=True)
         data = self.waveform(f"{name}.txt", stop)
         time, half = data["time"], self.vdd / 2
@@ -158,7 +163,46 @@ Cw_clk_out clk_out 0 {{1f*wire}}
             power = measure.average_power(time, -data["i(vdd)"], self.vdd, end - POWER_CYCLES / REFERENCE_HZ, end)
             figures |= {"locked": locked, "static_phase_error_ps": mean * 1e12, "lock_ns": lock_time * 1e9,
                         "power_mw": power * 1e3}
+            if "v(inwin)" not in data:
+                raise BenchError(f"{name}.txt: no column v(inwin)")
+            low = inwin_low_cycles(time, data["v(inwin)"], ref_edges, div_edges, self.vdd, 1 / REFERENCE_HZ)
+            if low:
+                self.log(f"inwin low in held cycles at {np.round(np.asarray(low) * 1e9, 2)} ns")
+            figures["inwin_low_cycles"] = len(low)
         return figures
+
+
+def inwin_low_cycles(time, inwin, reference_edges, divider_edges, supply, period, cycles=HOLD_CYCLES,
+                     read=INWIN_READ):
+    """Read moments of the held cycles (the last cycles divider edges) at which inwin is not high.
+
+    Each divider edge is paired with the nearest reference edge, and inwin is read read periods
+    after the later of the two. A level short of nine tenths of the supply counts as low, since the
+    controller's flop would not take it as high.
+    """
+    time = np.asarray(time, dtype=float)
+    inwin = np.asarray(inwin, dtype=float)
+    reference_edges = np.sort(np.asarray(reference_edges, dtype=float))
+    divider_edges = np.sort(np.asarray(divider_edges, dtype=float))
+    if time.ndim != 1 or inwin.shape != time.shape or len(time) < 2:
+        raise BenchError("inwin needs one value for each time point")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(inwin))):
+        raise BenchError("inwin or its time holds a value that is not finite")
+    if not supply > 0 or not period > 0:
+        raise BenchError("the supply and the period must be positive")
+    if len(divider_edges) < cycles or len(reference_edges) < 1:
+        raise BenchError(f"{len(divider_edges)} divider edges are too few to judge inwin over {cycles} cycles")
+    low = []
+    for edge in divider_edges[-cycles:]:
+        nearest = reference_edges[np.argmin(np.abs(reference_edges - edge))]
+        if abs(nearest - edge) > period / 4:
+            raise BenchError(f"no reference edge within a quarter period of the divider edge at {edge:.4g} s")
+        moment = max(edge, nearest) + read * period
+        if moment > time[-1]:
+            raise BenchError(f"the run ends at {time[-1]:.4g} s, before inwin is read at {moment:.4g} s")
+        if np.interp(moment, time, inwin) < 0.9 * supply:
+            low.append(float(moment))
+    return low
 
 
 def run(bench, stop=None):
@@ -203,7 +247,8 @@ def level_figures(bench, params, watch, rows, points, bias, temp, judge_lock, sh
     result = {"model_error_pct": error, "band": band, "icp_code": code, "vctrl_lock_v": figures["vctrl_lock_v"],
               "k_lock_per_v": operating["k_per_v"]}
     if judge_lock:
-        result |= {name: figures[name] for name in ("locked", "static_phase_error_ps", "lock_ns", "power_mw")}
+        result |= {name: figures[name] for name in ("locked", "static_phase_error_ps", "lock_ns", "power_mw",
+                                                    "inwin_low_cycles")}
     return result, params
 
 

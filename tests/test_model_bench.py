@@ -676,7 +676,7 @@ class LoopFake(RingBench):
         errors = packets.phase_step(step_corner(params, 25.0), self.level, band, vlock, icp_code, loop.PHASE_STEP,
                                     loop.COMPARE_CYCLES, 25.0)
         return {"vctrl_lock_v": vlock, "errors": errors, "locked": True, "static_phase_error_ps": 1.0,
-                "lock_ns": 60.0, "power_mw": 1.0}
+                "lock_ns": 60.0, "power_mw": 1.0, "inwin_low_cycles": 0}
 
 
 def test_loop_bench_measures_at_its_own_temperature_only(tmp_path):

@@ -838,6 +838,7 @@ class FakeLoop(loop.TransistorLoop):
     short = 0.0
     open_slow = 1.0
     divider_delay = 80e-12
+    inwin_low = ()
 
     def simulate(self, name, body, control, parents=False, temp=None):
         state = {"vband2": 0, "vband1": 0, "vband0": 0, "vctrl": self.vdd / 2}
@@ -893,9 +894,13 @@ class FakeLoop(loop.TransistorLoop):
             events.append(clock_rises)
         time = event_grid(stop, np.concatenate(events), 200e-12, 2e-12, 20e-12)
         dn = np.zeros_like(time) if self.dn_at is None else pulses(time, [self.dn_at], [self.dn_at + 0.5e-9], self.vdd)
+        # inwin falls 0.1 ns after each divider edge named by its index in inwin_low and rises 3 ns later
+        dips = div_rises[list(self.inwin_low)] if closed else np.array([])
+        inwin = self.vdd - pulses(time, dips + 0.1e-9, dips + 3.1e-9, self.vdd)
         waves = {"v(ref)": pulses(time, ref_rises, ref_falls, self.vdd),
                  "v(div_clk)": pulses(time, div_rises, div_falls, self.vdd),
                  "v(x1.vctrl)": np.full_like(time, 0.34), "v(x1.up)": np.zeros_like(time), "v(x1.dn)": dn,
+                 "v(inwin)": inwin,
                  "v(x1.clk_div)": pulses(time, clock_rises, clock_rises + 100e-12, self.vdd) if "v(x1.clk_div)" in vectors else None,
                  "i(vdd)": pwl(time, [(stop - 41e-9 - 1e-12, -5e-3), (stop - 41e-9 + 1e-12, -1.2e-3)])}
         write_wrdata(self.folder / file, {"time": time} | {name: waves[name] for name in vectors})
