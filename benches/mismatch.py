@@ -1,4 +1,5 @@
-"""Mismatch bench: prescaler periods and the pump's static phase error over fixed seeds of 10 mV sigma delvtrand."""
+"""Mismatch bench: prescaler periods, the pump's static phase error and inwin at that error, over fixed seeds of
+10 mV sigma delvtrand."""
 
 import argparse
 import os
@@ -39,6 +40,17 @@ PUMP_VCTRL = (0.36,)
 PUMP_STEP = 10e-12
 EDGE = 20e-12
 
+# inwin at each seed's own zero-charge skew: one cycle in phase, then two at the skew, each read
+# three quarters of a period after its ref edge
+WINDOW_CYCLES = 2
+WINDOW_READ = 0.75
+# the skew run must land within this of the zero-charge skew, which the drivers' own offsets move
+SKEW_TOLERANCE = 0.5e-12
+
+# Leakage is largest at ff and 105 C, away from the corner's own 0 C, so the ff run takes the
+# pump again there. The static phase error figures stay at the corner's own temperature.
+EXTRA_TEMPS = {"ff": (105.0,)}
+
 # The default chgtol (10 fC) is far above the charge of a femtofarad node, so the error control
 # all but ignores those nodes: the pump's zero-charge skew moved by up to 4 ps between runs that
 # differed only in reltol and step. With 0.1 fC it stays within 0.3 ps of a run at a quarter of
@@ -47,7 +59,7 @@ CHARGE_TOLERANCE = "chgtol=1e-16"
 
 # devices whose offsets ngspice is asked to print back, one per cell
 PROBES = {"prescaler": ["xprescaler.nsample1_a", "xswallow.nloadbn", "xprogram.np2bn"],
-          "pump": ["xpfd.nug1p1", "xcp.nswu", "xbias.nenb_p"]}
+          "pump": ["xpfd.nug1p1", "xpfd.nwbt3n", "xcp.nswu", "xbias.nenb_p"]}
 
 PRESCALER_BODY = """\
 vdd vdd 0 {vdd}
@@ -138,28 +150,9 @@ class MismatchError(RuntimeError):
     """A seed's run that could not be judged."""
 
 
-def simulate_retrying(bench, name, body, control, ladder):
-    """Run a seed's deck, again down the ladder of (options, step) while the solver stalls.
-
-    With the default chgtol three or four pump seeds in eight stalled at ff and 0 C. None has
-    since, but a seed that does is run again with a tighter reltol, then a shorter step.
-    control(step, deck) gives the deck's control lines.
-    """
-    for attempt, (options, step) in enumerate(ladder):
-        deck = name if attempt == 0 else f"{name}_retry{attempt}"
-        # set in the control section, since the runner's own .options line comes last in the deck
-        settings = [f"option {options}"] if options else []
-        try:
-            bench.simulate(deck, body, settings + control(step, deck))
-            return deck
-        except BenchError as failure:
-            if "timestep too small" not in str(failure).lower() or attempt == len(ladder) - 1:
-                raise
-            # the log must not repeat ngspice's words, which signoff takes as a failure
-            following = ladder[attempt + 1]
-            bench.log(f"{deck}: the solver stalled; again with {following[0] or 'default options'} "
-                      f"and a {following[1] * 1e12:.1f} ps step")
-    raise MismatchError(f"{name}: no run")
+def control_options(options):
+    # set in the control section, since the runner's own .options line comes last in the deck
+    return [f"option {options}"]
 
 
 # prescaler
@@ -213,18 +206,14 @@ def prescaler_seed(bench, netlist_text, seed, sigma=SIGMA_V, within=None):
     if not MODES[0][1]:
         raise MismatchError("the first mode must start with mc high, as the mode source does")
 
-    def control(step, deck):
-        lines = []
-        for index, (ratio, mode_high) in enumerate(MODES):
-            if index:
-                lines.append(f"alter vmode dc = {bench.vdd if mode_high else 0:.6g}")
-            lines += [f"tran {step:.4g} {mode_stop(ratio):.6g} 0 {step:.4g} uic",
-                      f"wrdata {deck}_div{ratio}.txt v(clk) v(q) v(mc) v(vdd)"]
-        return lines + probe_lines(PROBES["prescaler"])
-
-    ladder = [(CHARGE_TOLERANCE, PRESCALER_STEP), (CHARGE_TOLERANCE + " reltol=1e-4", PRESCALER_STEP),
-              (CHARGE_TOLERANCE + " reltol=1e-4", PRESCALER_STEP / 2)]
-    deck = simulate_retrying(bench, f"prescaler_seed{seed}", body, control, ladder)
+    deck = f"prescaler_seed{seed}"
+    control = control_options(CHARGE_TOLERANCE)
+    for index, (ratio, mode_high) in enumerate(MODES):
+        if index:
+            control.append(f"alter vmode dc = {bench.vdd if mode_high else 0:.6g}")
+        control += [f"tran {PRESCALER_STEP:.4g} {mode_stop(ratio):.6g} 0 {PRESCALER_STEP:.4g} uic",
+                    f"wrdata {deck}_div{ratio}.txt v(clk) v(q) v(mc) v(vdd)"]
+    bench.simulate(deck, body, control + probe_lines(PROBES["prescaler"]))
     check_probes(bench.folder / f"{deck}.log", PROBES["prescaler"], offsets)
     errors, periods, details = 0, 0, []
     for ratio, mode_high in MODES:
@@ -254,11 +243,11 @@ def pump_stop(count):
     return FIRST_EDGE + (count + 0.5) * REFERENCE_PERIOD + 0.2e-9
 
 
-def pump_body(vdd, vctrl):
+def pump_body(vdd, vctrl, skews=SKEWS):
     code = bits(PUMP_CODE, 3)
     reference = (f"pulse(0 {{vdd}} {FIRST_EDGE:.6g} {EDGE:.6g} {EDGE:.6g} "
                  f"{REFERENCE_PERIOD / 2 - EDGE:.6g} {REFERENCE_PERIOD:.6g})")
-    return PUMP_BODY % {"drivers": pfd_drivers(reference, divider_source(SKEWS, vdd)), "vctrl": f"{vctrl:.6g}",
+    return PUMP_BODY % {"drivers": pfd_drivers(reference, divider_source(skews, vdd)), "vctrl": f"{vctrl:.6g}",
                         "icp2": f"{code[0] * vdd:.6g}", "icp1": f"{code[1] * vdd:.6g}",
                         "icp0": f"{code[2] * vdd:.6g}"}
 
@@ -314,43 +303,135 @@ def zero_charge_skew(skews, charges):
     return float(skews[low] - charges[low] * (skews[high] - skews[low]) / (charges[high] - charges[low]))
 
 
-def pump_seed(bench, netlist_text, seed, levels=PUMP_VCTRL, sigma=SIGMA_V, within=None):
-    """Zero-charge skew at each held vctrl for one seed, in seconds."""
+def source_skew(measured, target, set_skews=SKEWS):
+    """Skew of the divider's source that brings div to the PFD target after ref, from the skews measured
+    at the PFD for the set ones.
+
+    The drivers add an offset of their own, which moves by about 1 ps over ±25 ps of skew, so the
+    measured skews are interpolated, and extended beyond the skews run by the nearest pair.
+    """
+    measured = np.asarray(measured, dtype=float)
+    set_skews = np.asarray(set_skews, dtype=float)
+    if measured.shape != set_skews.shape or len(measured) < 2 or not np.all(np.isfinite(measured)):
+        raise MeasureError("one finite measured skew is needed for each set skew")
+    order = np.argsort(set_skews)
+    measured, set_skews = measured[order], set_skews[order]
+    if np.any(np.diff(measured) <= 0):
+        raise MeasureError(f"the measured skews {measured} do not rise with the set ones")
+    index = min(max(int(np.searchsorted(measured, target)), 1), len(measured) - 1)
+    low, high = index - 1, index
+    slope = (set_skews[high] - set_skews[low]) / (measured[high] - measured[low])
+    return float(set_skews[low] + (target - measured[low]) * slope)
+
+
+def window_states(time_s, inwin, reference_edges, divider_edges, period, supply, read=WINDOW_READ):
+    """Skew and inwin (True when high) of each cycle, inwin read read periods after its ref edge.
+
+    A level short of nine tenths of the supply counts as low, since the controller's flop would
+    not take it as high. A cycle whose read falls past the run's end is left out.
+    """
+    time_s = np.asarray(time_s, dtype=float)
+    inwin = np.asarray(inwin, dtype=float)
+    divider_edges = np.asarray(divider_edges, dtype=float)
+    if time_s.ndim != 1 or inwin.shape != time_s.shape or len(time_s) < 2:
+        raise MeasureError("inwin needs one value for each time point")
+    if not (np.all(np.isfinite(time_s)) and np.all(np.isfinite(inwin))):
+        raise MeasureError("inwin or its time holds a value that is not finite")
+    if not supply > 0:
+        raise MeasureError("the supply must be positive")
+    if len(divider_edges) == 0:
+        raise MeasureError("no divider edge")
+    skews, states = [], []
+    for edge in reference_edges:
+        moment = edge + read * period
+        if moment > time_s[-1]:
+            continue
+        nearest = divider_edges[np.argmin(np.abs(divider_edges - edge))]
+        if abs(nearest - edge) > period / 4:
+            raise MeasureError(f"no divider edge within a quarter period of the reference edge at {edge:.4g} s")
+        skews.append(float(nearest - edge))
+        states.append(bool(np.interp(moment, time_s, inwin) >= 0.9 * supply))
+    return np.array(skews), np.array(states, dtype=bool)
+
+
+def low_seeds(states):
+    """Seeds with inwin low in any judged cycle, from seed (or (seed, temperature)) to inwin states."""
+    if not states:
+        raise MeasureError("no seed was judged for inwin")
+    found = set()
+    for key, values in states.items():
+        values = list(values)
+        if not values or not all(isinstance(value, (bool, np.bool_)) for value in values):
+            raise MeasureError(f"{key}: inwin states must be one or more booleans, not {values!r}")
+        if not all(values):
+            found.add(key[0] if isinstance(key, tuple) else key)
+    return sorted(found)
+
+
+def run_columns(path, names, stop):
+    columns = measure.load_columns(path, names)
+    if columns["time"][-1] < stop * 0.999:
+        raise MeasureError(f"{path}: ends at {columns['time'][-1]:.4g} s, short of {stop:.4g} s")
+    return columns
+
+
+def input_edges(columns, after):
+    supply = float(np.max(columns["v(ref)"]))
+    reference = measure.crossings(columns["time"], columns["v(ref)"], supply / 2, "rise")
+    divider = measure.crossings(columns["time"], columns["v(div)"], supply / 2, "rise")
+    return reference[reference > after], divider, supply
+
+
+def pump_seed(bench, netlist_text, seed, levels=PUMP_VCTRL, sigma=SIGMA_V, within=None, temp=None):
+    """Zero-charge skew and inwin there at each held vctrl for one seed: lists of seconds and of inwin states."""
+    suffix = "" if temp is None else f"_t{temp:g}"
     body, offsets = expand(pump_body(bench.vdd, levels[0]), netlist_text, seed, sigma, within)
     stop = pump_stop(len(SKEWS))
-
-    def control(step, deck):
-        lines = []
-        for index, level in enumerate(levels):
-            if index:
-                lines.append(f"alter vhold dc = {level:.6g}")
-            lines += [f"tran 1p {stop:.6g} 0 {step:.4g}", f"wrdata {deck}_v{index}.txt v(ref) v(div) i(vhold)"]
-        return lines + probe_lines(PROBES["pump"])
-
-    ladder = [(CHARGE_TOLERANCE, PUMP_STEP), (CHARGE_TOLERANCE + " reltol=1e-4", PUMP_STEP),
-              (CHARGE_TOLERANCE + " reltol=1e-4", PUMP_STEP / 4)]
-    deck = simulate_retrying(bench, f"pump_seed{seed}", body, control, ladder)
+    deck = f"pump_seed{seed}{suffix}"
+    control = control_options(CHARGE_TOLERANCE)
+    for index, level in enumerate(levels):
+        if index:
+            control.append(f"alter vhold dc = {level:.6g}")
+        control += [f"tran 1p {stop:.6g} 0 {PUMP_STEP:.4g}", f"wrdata {deck}_v{index}.txt v(ref) v(div) i(vhold)"]
+    bench.simulate(deck, body, control + probe_lines(PROBES["pump"]), temp=temp)
     check_probes(bench.folder / f"{deck}.log", PROBES["pump"], offsets)
-    offsets_s = []
+
+    offsets_s, states = [], []
     for index, vctrl in enumerate(levels):
         path = bench.folder / f"{deck}_v{index}.txt"
-        columns = measure.load_columns(path, ("v(ref)", "v(div)", "i(vhold)"))
-        time_s = columns["time"]
-        if time_s[-1] < stop * 0.999:
-            raise MeasureError(f"{path}: ends at {time_s[-1]:.4g} s, short of {stop:.4g} s")
-        supply = float(np.max(columns["v(ref)"]))
-        reference = measure.crossings(time_s, columns["v(ref)"], supply / 2, "rise")
-        divider = measure.crossings(time_s, columns["v(div)"], supply / 2, "rise")
+        columns = run_columns(path, ("v(ref)", "v(div)", "i(vhold)"), stop)
         # the first cycle only settles the pump
-        reference = reference[reference > FIRST_EDGE + REFERENCE_PERIOD / 2]
-        skews, charges = cycle_charges(time_s, columns["i(vhold)"], reference, divider, REFERENCE_PERIOD)
+        reference, divider, _ = input_edges(columns, FIRST_EDGE + REFERENCE_PERIOD / 2)
+        skews, charges = cycle_charges(columns["time"], columns["i(vhold)"], reference, divider, REFERENCE_PERIOD)
         if len(skews) != len(SKEWS):
             raise MeasureError(f"{path}: {len(skews)} whole cycles where {len(SKEWS)} were run")
         offset = zero_charge_skew(skews, charges)
         offsets_s.append(offset)
-        bench.log(f"seed {seed}: vctrl {vctrl:.3f} V, charge {np.round(charges * 1e15, 3)} fC at skews "
+        bench.log(f"seed {seed}{suffix}: vctrl {vctrl:.3f} V, charge {np.round(charges * 1e15, 3)} fC at skews "
                   f"{np.round(skews * 1e12, 2)} ps, zero charge at {offset * 1e12:+.2f} ps")
-    return offsets_s
+
+        window_deck = f"window_seed{seed}{suffix}_v{index}"
+        window_body, _ = expand(pump_body(bench.vdd, vctrl, (source_skew(skews, offset),) * WINDOW_CYCLES),
+                                netlist_text, seed, sigma, within)
+        window_stop = FIRST_EDGE + (WINDOW_CYCLES + WINDOW_READ) * REFERENCE_PERIOD + 0.1e-9
+        bench.simulate(window_deck, window_body,
+                       control_options(CHARGE_TOLERANCE)
+                       + [f"tran 1p {window_stop:.6g} 0 {PUMP_STEP:.4g}",
+                          f"wrdata {window_deck}.txt v(ref) v(div) v(inwin)"] + probe_lines(PROBES["pump"]), temp=temp)
+        check_probes(bench.folder / f"{window_deck}.log", PROBES["pump"], offsets)
+        columns = run_columns(bench.folder / f"{window_deck}.txt", ("v(ref)", "v(div)", "v(inwin)"), window_stop)
+        reference, divider, supply = input_edges(columns, FIRST_EDGE + REFERENCE_PERIOD / 2)
+        window_skews, inside = window_states(columns["time"], columns["v(inwin)"], reference, divider,
+                                             REFERENCE_PERIOD, supply)
+        if len(inside) != WINDOW_CYCLES:
+            raise MeasureError(f"{window_deck}: {len(inside)} cycles read where {WINDOW_CYCLES} were run")
+        if np.max(np.abs(window_skews - offset)) > SKEW_TOLERANCE:
+            raise MeasureError(f"{window_deck}: skews {np.round(window_skews * 1e12, 2)} ps, not the zero-charge "
+                               f"skew {offset * 1e12:+.2f} ps")
+        states.append(list(inside))
+        bench.log(f"seed {seed}{suffix}: inwin {'high' if inside.all() else 'LOW'} at skews "
+                  f"{np.round(window_skews * 1e12, 2)} ps")
+    return offsets_s, states
 
 
 # probes of the drawn offsets
@@ -395,17 +476,28 @@ def run_prescaler(bench, netlist_text, seeds, sigma=SIGMA_V, within=None):
             "prescaler_failing_seeds": len(failing), "prescaler_seeds": len(seeds)}
 
 
-def run_pump(bench, netlist_text, seeds, levels=PUMP_VCTRL, sigma=SIGMA_V, within=None):
-    found = {}
-    for seed in seeds:
-        for index, offset in enumerate(pump_seed(bench, netlist_text, seed, levels, sigma, within)):
-            found[(seed, levels[index])] = offset
+def run_pump(bench, netlist_text, seeds, levels=PUMP_VCTRL, sigma=SIGMA_V, within=None, extra_temps=()):
+    """Static phase error over the seeds at the run's temperature, and inwin at each seed's own error there
+    and at each extra temperature."""
+    found, states = {}, {}
+    for temp in (None, *extra_temps):
+        for seed in seeds:
+            offsets, inside = pump_seed(bench, netlist_text, seed, levels, sigma, within, temp)
+            for index, offset in enumerate(offsets):
+                states[(seed, temp, levels[index])] = inside[index]
+                if temp is None:
+                    found[(seed, levels[index])] = offset
     (seed, vctrl), offset = worst(found)
     bench.log(f"pump: worst seed {seed} at vctrl {vctrl:.3f} V, {offset * 1e12:+.2f} ps")
     spread = np.array(list(found.values()))
+    for temp in (None, *extra_temps):
+        low = low_seeds({key: value for key, value in states.items() if key[1] == temp})
+        where = "the run's temperature" if temp is None else f"{temp:g} C"
+        bench.log(f"window: seeds with inwin low at their own zero-charge skew at {where}: "
+                  f"{', '.join(map(str, low)) or 'none'}")
     return {"static_phase_error_ps": abs(offset) * 1e12, "static_phase_error_signed_ps": offset * 1e12,
             "static_phase_error_seed": seed, "static_phase_error_sigma_ps": float(np.std(spread)) * 1e12,
-            "pump_seeds": len(seeds)}
+            "pump_seeds": len(seeds), "window_low_seeds": len(low_seeds(states))}
 
 
 def parse_seeds(text):
@@ -458,7 +550,8 @@ def signoff_run():
         figures |= run_prescaler(bench, netlist_text, PRESCALER_SEEDS)
         bench.log("pump not run: its row is judged at the corners' own temperatures")
     else:
-        figures |= run_pump(bench, netlist_text, PUMP_SEEDS)
+        extra = EXTRA_TEMPS.get(environment.get("SIGNOFF_CORNER", ""), ())
+        figures |= run_pump(bench, netlist_text, PUMP_SEEDS, extra_temps=extra)
         bench.log("prescaler not run: its row is judged in the runs added at 0 and 105 C")
     return bench, figures
 

@@ -1,4 +1,5 @@
 import os
+from pathlib import Path
 import re
 import shutil
 import subprocess
@@ -434,51 +435,92 @@ def test_the_signoff_seeds_are_fixed_and_distinct():
     assert mismatch_netlist.SIGMA_V == 0.010
 
 
-class StallingBench:
-    """Stands in for the runner: fails the first runs with ngspice's words, as a stalled solver does."""
+# inwin at the zero-charge skew
 
-    def __init__(self, stalls, message="doAnalyses: TRAN:  Timestep too small; time = 6.475e-09"):
-        self.stalls = stalls
-        self.message = message
-        self.runs = []
-        self.lines = []
-
-    def simulate(self, name, body, control):
-        self.runs.append((name, body, control))
-        if len(self.runs) <= self.stalls:
-            raise mismatch.BenchError(f"{name}: ngspice exit 0: [{self.message!r}]")
-        return 1.0
-
-    def log(self, text):
-        self.lines.append(text)
+def window_run(skews, inside, step=5e-12, supply=0.7, level=None):
+    """ref every 4 ns from 0.5 ns, div late by skews, inwin set 0.2 ns after each ref edge to the cycle's state."""
+    time = np.arange(0.0, mismatch.FIRST_EDGE + (len(skews) + 0.8) * REFERENCE, step)
+    references = mismatch.FIRST_EDGE + REFERENCE * np.arange(len(skews))
+    inwin = np.full_like(time, supply)
+    for edge, state in zip(references, inside):
+        inwin[time >= edge + 0.2e-9] = supply if state else (0.0 if level is None else level)
+    return time, inwin, references, references + np.asarray(skews)
 
 
-LADDER = [("", 10e-12), ("reltol=1e-4", 10e-12), ("reltol=1e-4", 2.5e-12)]
+def test_window_states_have_the_known_answer():
+    time, inwin, references, dividers = window_run([0.0, 14e-12, -14e-12], [True, False, True])
+    skews, states = mismatch.window_states(time, inwin, references, dividers, REFERENCE, 0.7)
+    assert np.allclose(skews, [0.0, 14e-12, -14e-12], atol=1e-16)
+    assert states.tolist() == [True, False, True]
 
 
-def control(step, deck):
-    return [f"tran 1p 10n 0 {step:.4g}", f"wrdata {deck}.txt v(a)"]
+def test_window_states_leave_out_a_cycle_read_past_the_end_and_count_a_weak_high_as_low():
+    time, inwin, references, dividers = window_run([0.0, 3e-12], [True, True])
+    cut = time < references[1] + 2e-9
+    _, states = mismatch.window_states(time[cut], inwin[cut], references, dividers, REFERENCE, 0.7)
+    assert states.tolist() == [True]
+    time, inwin, references, dividers = window_run([0.0, 3e-12], [True, False], level=0.6)
+    assert mismatch.window_states(time, inwin, references, dividers, REFERENCE, 0.7)[1].tolist() == [True, False]
 
 
-def test_a_stalled_seed_runs_again_down_the_ladder():
-    bench = StallingBench(stalls=2)
-    deck = mismatch.simulate_retrying(bench, "pump_seed2", "body\n", control, LADDER)
-    assert deck == "pump_seed2_retry2"
-    assert [run[0] for run in bench.runs] == ["pump_seed2", "pump_seed2_retry1", "pump_seed2_retry2"]
-    assert all(run[1] == "body\n" for run in bench.runs)
-    assert bench.runs[0][2] == ["tran 1p 10n 0 1e-11", "wrdata pump_seed2.txt v(a)"]
-    assert bench.runs[2][2] == ["option reltol=1e-4", "tran 1p 10n 0 2.5e-12", "wrdata pump_seed2_retry2.txt v(a)"]
-    assert len(bench.lines) == 2
-    assert not any("timestep too small" in line.lower() for line in bench.lines)
+def test_window_states_fail_on_garbled_input():
+    time, inwin, references, dividers = window_run([0.0, 3e-12], [True, True])
+    with pytest.raises(MeasureError):
+        mismatch.window_states(time, inwin[:-1], references, dividers, REFERENCE, 0.7)
+    broken = inwin.copy()
+    broken[3] = np.inf
+    with pytest.raises(MeasureError):
+        mismatch.window_states(time, broken, references, dividers, REFERENCE, 0.7)
+    with pytest.raises(MeasureError, match="quarter period"):
+        mismatch.window_states(time, inwin, references, dividers + 1.5e-9, REFERENCE, 0.7)
+    with pytest.raises(MeasureError):
+        mismatch.window_states(time, inwin, references, [], REFERENCE, 0.7)
 
 
-def test_a_seed_that_always_stalls_or_fails_otherwise_fails():
-    with pytest.raises(mismatch.BenchError):
-        mismatch.simulate_retrying(StallingBench(stalls=3), "pump_seed2", "body\n", control, LADDER)
-    other = StallingBench(stalls=1, message="unknown subckt")
-    with pytest.raises(mismatch.BenchError):
-        mismatch.simulate_retrying(other, "pump_seed2", "body\n", control, LADDER)
-    assert len(other.runs) == 1
+@pytest.mark.parametrize("states, low", [
+    ({1: [True, True], 2: [True, False], 3: [False, False]}, [2, 3]),
+    ({3: [False, False], 2: [True, False], 1: [True, True]}, [2, 3]),
+    ({(4, None, 0.36): [True], (4, 105.0, 0.36): [False], (5, None, 0.36): [True], (5, 105.0, 0.36): [True]}, [4]),
+    ({(5, 105.0, 0.36): [True], (4, 105.0, 0.36): [False], (4, None, 0.36): [False]}, [4]),
+    ({1: [True], 2: [True]}, []),
+], ids=["by seed", "other order", "hot only", "both temperatures, one seed", "none"])
+def test_low_seeds_in_either_order(states, low):
+    assert mismatch.low_seeds(states) == low
+
+
+@pytest.mark.parametrize("states", [{}, {1: []}, {1: [1, 0]}, {1: ["high"]}])
+def test_low_seeds_fail_without_states(states):
+    with pytest.raises(MeasureError):
+        mismatch.low_seeds(states)
+
+
+@pytest.mark.parametrize("target", [-40e-12, -17e-12, 0.0, 24e-12, 40e-12])
+def test_the_source_skew_undoes_the_drivers(target):
+    # the drivers add 0.5 ps at -25 ps, 1.0 ps at 0 and 1.5 ps at +25 ps
+    set_skews = np.array(mismatch.SKEWS)
+    measured = set_skews + 1e-12 + set_skews / 50
+    found = mismatch.source_skew(measured, target)
+    assert found + 1e-12 + found / 50 == pytest.approx(target, abs=1e-17)
+    assert mismatch.source_skew(measured[::-1], target, set_skews[::-1]) == pytest.approx(found, abs=1e-18)
+
+
+def test_the_source_skew_fails_on_garbled_input():
+    with pytest.raises(MeasureError):
+        mismatch.source_skew([1e-12, 0.0, -1e-12], 0.0)
+    with pytest.raises(MeasureError):
+        mismatch.source_skew([1e-12, np.nan, 2e-12], 0.0)
+    with pytest.raises(MeasureError):
+        mismatch.source_skew([1e-12, 2e-12], 0.0)
+
+
+def test_every_device_of_the_window_sampler_takes_a_draw():
+    root = Path(__file__).resolve().parent.parent
+    netlist = "\n".join((root / "circuits" / f"{cell}.sp").read_text() for cell in mismatch.CELLS)
+    _, offsets = expand(mismatch.pump_body(0.7, 0.36, (5e-12,) * mismatch.WINDOW_CYCLES), netlist, seed=3)
+    sampler = [path for path in offsets if path.startswith("xpfd.nw")]
+    assert len(sampler) > 80
+    assert all(offsets[path] != 0.0 for path in sampler)
+    assert any(path.startswith("xpfd.nw") for path in mismatch.PROBES["pump"])
 
 
 def test_a_header_outside_signoff_follows_the_locked_corner():
