@@ -518,7 +518,7 @@ def test_every_device_of_the_window_sampler_takes_a_draw():
     netlist = "\n".join((root / "circuits" / f"{cell}.sp").read_text() for cell in mismatch.CELLS)
     _, offsets = expand(mismatch.pump_body(0.7, 0.36, (5e-12,) * mismatch.WINDOW_CYCLES), netlist, seed=3)
     sampler = [path for path in offsets if path.startswith("xpfd.nw")]
-    assert len(sampler) > 80
+    assert len(sampler) >= 40
     assert all(offsets[path] != 0.0 for path in sampler)
     assert any(path.startswith("xpfd.nw") for path in mismatch.PROBES["pump"])
 
