@@ -22,6 +22,14 @@ SMOOTH = 50e-12
 STEP = 2e-12
 SKEWS = (-5e-12, 0.0, 5e-12)
 WINDOW_TEMPERATURES = (0, 105)
+# div's skew in each cycle of a window run, as the deck's window source sets it
+WINDOW_SKEWS = np.array([0.0] + [sign * skew for skew in [8.0, 10.0, *np.arange(12.0, 20.01, 0.5), 24.0]
+                                 for sign in (1, -1)]) * 1e-12
+WINDOW_PERIOD = 4e-9
+# the skews measured at the PFD stay within this of the source's
+WINDOW_SKEW_TOLERANCE = 1e-12
+# vctrl rests on the loop filter through the window runs and must stay in the tuning window
+VCTRL_WINDOW = (0.20, 0.50)
 # inwin is read three quarters of a reference period after each ref edge
 WINDOW_READ = 0.75
 # the lvt sensor diode falls 35 to 37 mV from 0 to 105 C
@@ -176,6 +184,10 @@ def window_cycles(path):
     ref = column(data, "v(ref)", path)
     inwin = column(data, "v(inwin)", path)
     sense = column(data, "v(sense)", path)
+    vctrl = column(data, "v(vctrl)", path)
+    if not (np.min(vctrl) >= VCTRL_WINDOW[0] and np.max(vctrl) <= VCTRL_WINDOW[1]):
+        raise MeasureError(f"{path}: vctrl runs from {np.min(vctrl):.3f} to {np.max(vctrl):.3f} V, outside the "
+                           "tuning window")
     supply = float(np.max(ref))
     half = supply / 2
     ref_edges = crossings(time, ref, half)
@@ -205,6 +217,11 @@ def window_edges(skews, inside):
     Each edge lies midway between the widest skew still inside and the narrowest one outside on its
     side. inwin must be high at the smallest skew and fall exactly once on each side.
     """
+    return tuple((inside_skew + outside_skew) / 2 for inside_skew, outside_skew in edge_brackets(skews, inside))
+
+
+def edge_brackets(skews, inside):
+    """(widest skew inside, narrowest skew outside) with ref early and with ref late, as magnitudes."""
     skews = np.asarray(skews, dtype=float)
     inside = np.asarray(inside)
     if skews.ndim != 1 or skews.shape != inside.shape or len(skews) < 4 or not np.all(np.isfinite(skews)):
@@ -214,7 +231,7 @@ def window_edges(skews, inside):
     centre = int(np.argmin(np.abs(skews)))
     if not inside[centre]:
         raise MeasureError(f"inwin is low at the smallest skew, {skews[centre] * 1e12:.1f} ps")
-    widths = []
+    brackets = []
     for sign in (1, -1):
         chosen = sign * skews > 0
         chosen[centre] = True
@@ -225,8 +242,8 @@ def window_edges(skews, inside):
         last = int(np.argmin(states)) - 1
         if states[last + 1:].any():
             raise MeasureError(f"inwin rises again beyond the {'ref early' if sign > 0 else 'ref late'} edge")
-        widths.append(float((values[last] + values[last + 1]) / 2))
-    return widths[0], widths[1]
+        brackets.append((float(values[last]), float(values[last + 1])))
+    return brackets[0], brackets[1]
 
 
 def window_extremes(widths):
@@ -237,17 +254,31 @@ def window_extremes(widths):
     return float(np.min(values)), float(np.max(values))
 
 
+def check_schedule(skews, path, expected=WINDOW_SKEWS, tolerance=WINDOW_SKEW_TOLERANCE):
+    """Fails unless the run's cycles are the deck's skews, one for one."""
+    skews = np.asarray(skews, dtype=float)
+    if skews.shape != np.shape(expected):
+        raise MeasureError(f"{path}: {len(skews)} cycles read where the deck runs {len(expected)}")
+    worst = float(np.max(np.abs(skews - expected)))
+    if worst > tolerance:
+        raise MeasureError(f"{path}: a cycle's skew is {worst * 1e12:.2f} ps off the deck's")
+
+
 def window_runs(folder):
-    """Window widths for both signs at each temperature, failing if the sensor shows no change of temperature."""
-    widths, sensors = {}, {}
+    """Window widths and the gap that brackets each edge, for both signs at each temperature, failing if the sensor
+    shows no change of temperature."""
+    widths, gaps, sensors = {}, [], {}
     for temperature in WINDOW_TEMPERATURES:
-        skews, inside, sensors[temperature] = window_cycles(folder / f"window{temperature}.txt")
+        path = folder / f"window{temperature}.txt"
+        skews, inside, sensors[temperature] = window_cycles(path)
+        check_schedule(skews, path)
         widths[temperature] = window_edges(skews, inside)
+        gaps += [outside - inside_skew for inside_skew, outside in edge_brackets(skews, inside)]
     drop = sensors[WINDOW_TEMPERATURES[0]] - sensors[WINDOW_TEMPERATURES[-1]]
     if drop < SENSOR_DROP:
         raise MeasureError(f"the sensor moved {1e3 * drop:.1f} mV between the window runs; "
                            "they did not take their temperatures")
-    return widths
+    return widths, max(gaps)
 
 
 def main():
@@ -288,7 +319,7 @@ def main():
     leakage = load_wrdata(folder / "off.txt")
     if len(column(leakage, "i(vhold)", "off.txt")) != 3:
         raise MeasureError("off.txt: the leakage sweep needs three points")
-    windows = window_runs(folder)
+    windows, window_step = window_runs(folder)
     narrowest, widest = window_extremes(width for pair in windows.values() for width in pair)
     seconds = cpu_seconds(folder / "cpu.txt")
 
@@ -299,6 +330,7 @@ def main():
         figure(f"window_ref_late_t{temperature}_ps", ref_late * 1e12)
     figure("window_min_ps", narrowest * 1e12)
     figure("window_max_ps", widest * 1e12)
+    figure("window_step_max_ps", window_step * 1e12)
     figure("up_ua", up[3, "mid"] * 1e6)
     figure("dn_ua", down[3, "mid"] * 1e6)
     figure("mismatch_max_pct", 100 * mismatch)

@@ -78,13 +78,14 @@ def skew_run(path, skew, overlaps=(30e-12, 48e-12, 52e-12), leak=-12.5e-9, curre
                         "i(vhold)": ((up_current or current) * up - current * down) / SUPPLY + leak})
 
 
-WINDOW_PERIOD = 1e-9
-WINDOW_SKEWS = np.arange(-26e-12, 27e-12, 2e-12)
-# the test pfd's window: ref early to 15 ps and ref late to 11 ps at 0 C, 17 and 13 ps at 105 C
-WINDOWS = {0: (15e-12, 11e-12), 105: (17e-12, 13e-12)}
+WINDOW_PERIOD = pump_post.WINDOW_PERIOD
+WINDOW_SKEWS = pump_post.WINDOW_SKEWS
+# the test pfd's window, midway between the fine steps: ref early to 15.25 ps and ref late to
+# 12.75 ps at 0 C, 17.25 and 13.75 ps at 105 C
+WINDOWS = {0: (15.25e-12, 12.75e-12), 105: (17.25e-12, 13.75e-12)}
 
 
-def window_run(path, inside, skews=WINDOW_SKEWS, sense=0.30, undecided=None):
+def window_run(path, inside, skews=WINDOW_SKEWS, sense=0.30, undecided=None, vctrl=0.35):
     """ref at 1 ns and div at the given skews, with inwin set 100 ps after each ref edge to inside(skew)."""
     refs = 1e-9 + WINDOW_PERIOD * np.arange(len(skews))
     divs = refs + skews
@@ -97,7 +98,8 @@ def window_run(path, inside, skews=WINDOW_SKEWS, sense=0.30, undecided=None):
         inwin[cycle == undecided] = SUPPLY / 2
     write_wrdata(path, {"time": time, "v(ref)": pulses(time, refs, refs + WINDOW_PERIOD / 2, SUPPLY, edge=10e-12),
                         "v(div)": pulses(time, divs, divs + WINDOW_PERIOD / 2, SUPPLY, edge=10e-12),
-                        "v(inwin)": inwin, "v(sense)": np.full_like(time, sense)})
+                        "v(inwin)": inwin, "v(sense)": np.full_like(time, sense),
+                        "v(vctrl)": np.linspace(vctrl, vctrl - 0.002, len(time))})
 
 
 def inside_of(early, late):
@@ -145,7 +147,7 @@ def expected_pump(currents=None, taus=None, leak=-12.5e-9, windows=None):
         figures[f"window_ref_early_t{temperature}_ps"] = 1e12 * early
         figures[f"window_ref_late_t{temperature}_ps"] = 1e12 * late
     widths = [width for pair in windows.values() for width in pair]
-    figures |= {"window_min_ps": 1e12 * min(widths), "window_max_ps": 1e12 * max(widths)}
+    figures |= {"window_min_ps": 1e12 * min(widths), "window_max_ps": 1e12 * max(widths), "window_step_max_ps": 0.5}
     return figures
 
 
@@ -226,18 +228,22 @@ def window_cycles_of(tmp_path, inside, **options):
 
 
 def test_window_cycles_read_skew_and_inwin(tmp_path):
-    skews, inside, sense = window_cycles_of(tmp_path, inside_of(15e-12, 11e-12), sense=0.31)
+    skews, inside, sense = window_cycles_of(tmp_path, inside_of(15.25e-12, 12.75e-12), sense=0.31)
     assert skews == pytest.approx(WINDOW_SKEWS, abs=0.05e-12)
-    assert list(inside) == [bool(-11e-12 < skew < 15e-12) for skew in WINDOW_SKEWS]
+    assert list(inside) == [bool(-12.75e-12 < skew < 15.25e-12) for skew in WINDOW_SKEWS]
     assert sense == pytest.approx(0.31)
 
 
-@pytest.mark.parametrize("early, late", [(15e-12, 11e-12), (11e-12, 15e-12), (13e-12, 13e-12), (25e-12, 3e-12)],
-                         ids=["ref early wider", "ref late wider", "equal", "far apart"])
-def test_window_edges_of_a_staircase(tmp_path, early, late):
-    # edges lie on odd picoseconds, midway between the 2 ps steps
+@pytest.mark.parametrize("early, late, gaps", [
+    (15.25e-12, 12.75e-12, (0.5e-12, 0.5e-12)), (12.75e-12, 15.25e-12, (0.5e-12, 0.5e-12)),
+    (13.75e-12, 13.75e-12, (0.5e-12, 0.5e-12)), (22e-12, 9e-12, (4e-12, 2e-12)), (11e-12, 19.75e-12, (2e-12, 0.5e-12)),
+], ids=["ref early wider", "ref late wider", "equal", "far apart", "one edge on the approach"])
+def test_window_edges_of_a_staircase(tmp_path, early, late, gaps):
+    # fine edges lie midway between the 0.5 ps steps; beyond the fine band the bracket is wider
     skews, inside, _ = window_cycles_of(tmp_path, inside_of(early, late))
     assert pump_post.window_edges(skews, inside) == pytest.approx((early, late), abs=0.05e-12)
+    brackets = pump_post.edge_brackets(skews, inside)
+    assert [outside - inside_skew for inside_skew, outside in brackets] == pytest.approx(gaps, abs=0.05e-12)
 
 
 def test_window_edges_swap_with_the_sign_of_the_skew():
@@ -256,8 +262,9 @@ def test_window_extremes_in_both_orders(widths, extremes):
     assert pump_post.window_extremes(widths) == pytest.approx(extremes)
 
 
-@pytest.mark.parametrize("windows", [{0: (15e-12, 11e-12), 105: (17e-12, 13e-12)},
-                                     {0: (17e-12, 13e-12), 105: (11e-12, 15e-12)}], ids=["hot wider", "cold wider"])
+@pytest.mark.parametrize("windows", [{0: (15.25e-12, 12.75e-12), 105: (17.25e-12, 13.75e-12)},
+                                     {0: (17.25e-12, 13.75e-12), 105: (12.75e-12, 15.25e-12)}],
+                         ids=["hot wider", "cold wider"])
 def test_window_figures_of_the_bench(tmp_path, monkeypatch, capsys, windows):
     pump_run(tmp_path, windows=windows)
     check_pump(run_main(pump_post, tmp_path, monkeypatch, capsys), expected_pump(windows=windows))
@@ -286,12 +293,27 @@ def test_window_extremes_reject(widths):
 
 def test_window_cycles_reject_an_undecided_inwin(tmp_path):
     with pytest.raises(MeasureError):
-        window_cycles_of(tmp_path, inside_of(15e-12, 11e-12), undecided=5)
+        window_cycles_of(tmp_path, inside_of(15.25e-12, 12.75e-12), undecided=5)
+
+
+@pytest.mark.parametrize("vctrl", [0.6, 0.15], ids=["high", "low"])
+def test_window_cycles_reject_vctrl_off_the_window(tmp_path, vctrl):
+    with pytest.raises(MeasureError, match="vctrl"):
+        window_cycles_of(tmp_path, inside_of(15.25e-12, 12.75e-12), vctrl=vctrl)
+
+
+@pytest.mark.parametrize("skews", [WINDOW_SKEWS[:-2], WINDOW_SKEWS + 1.5e-12, np.sort(WINDOW_SKEWS)],
+                         ids=["short", "shifted", "reordered"])
+def test_window_runs_reject_another_schedule(tmp_path, monkeypatch, capsys, skews):
+    pump_run(tmp_path)
+    window_run(tmp_path / "window0.txt", inside_of(15.25e-12, 12.75e-12), skews=skews, sense=0.32)
+    with pytest.raises(MeasureError):
+        run_main(pump_post, tmp_path, monkeypatch, capsys)
 
 
 def test_window_needs_both_temperatures(tmp_path, monkeypatch, capsys):
     pump_run(tmp_path)
-    window_run(tmp_path / "window105.txt", inside_of(15e-12, 11e-12), sense=0.315)
+    window_run(tmp_path / "window105.txt", inside_of(15.25e-12, 12.75e-12), sense=0.315)
     with pytest.raises(MeasureError):
         run_main(pump_post, tmp_path, monkeypatch, capsys)
     (tmp_path / "window105.txt").unlink()
