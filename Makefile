@@ -95,7 +95,8 @@ acquire-tt: requirements
 acquire-ss-hot: requirements
 	$(PYTHON) benches/acquisition.py ss-hot --plot doc/plots/acquisition_ss_hot.png $(ACQUIRE_FLAGS)
 
-# more mismatch seeds than CI runs, outside signoff; figures land in build/mismatch-seeds/*/figures.txt
+# more mismatch seeds than CI runs, outside signoff; figures land in build/mismatch-seeds/*/figures.txt, the
+# count of seeds whose inwin is low at their own static phase error as window_low_seeds
 SEEDS ?= 9-40
 TEMPS ?= 0 105
 CORNER ?= ss

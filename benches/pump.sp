@@ -4,7 +4,7 @@ pump bench: pfd driving the charge pump into a held vctrl
 * held. en0 = 0 starts with en low and toggles it around the held phases.
 .param period=4n start=1n pulses=1000 skew=0 divstart=1.7n divperiod=0.3n divpulses=2 divon=1
 .param c2=0 c1=1 c0=1 vdelta=0 en0=1 enrise=0.6n enfall=6.7n enrise2=7.4n
-.param win=0 rhold=1m rlink=1T
+.param windelay=1 rhold=1m rlink=1T
 
 * drivers on their own supply
 vdrv vdrv 0 {vdd}
@@ -14,50 +14,51 @@ vensrc ensrc 0 pwl(0 {en0*vdd} {enrise} {en0*vdd} {enrise+20p} {vdd} {enfall} {v
 + {enrise2} {en0*vdd} {enrise2+20p} {vdd})
 * The window runs step div's skew cycle by cycle, the signs alternating: 0, then 8 and 10 ps
 * on the approach, 12 to 20 ps in 0.5 ps steps across the edges, and 24 ps beyond them.
-* Elsewhere win = 0 holds this source at 0 V.
+* Elsewhere its start lies far past the end of every run, so it stays at 0 V and adds no
+* breakpoint to the other runs.
 vdivwin divwin 0 pwl(0 0
-+ 1.0000n 0 1.0200n {win*vdd} 3.0000n {win*vdd} 3.0200n 0
-+ 5.0080n 0 5.0280n {win*vdd} 7.0080n {win*vdd} 7.0280n 0
-+ 8.9920n 0 9.0120n {win*vdd} 10.9920n {win*vdd} 11.0120n 0
-+ 13.0100n 0 13.0300n {win*vdd} 15.0100n {win*vdd} 15.0300n 0
-+ 16.9900n 0 17.0100n {win*vdd} 18.9900n {win*vdd} 19.0100n 0
-+ 21.0120n 0 21.0320n {win*vdd} 23.0120n {win*vdd} 23.0320n 0
-+ 24.9880n 0 25.0080n {win*vdd} 26.9880n {win*vdd} 27.0080n 0
-+ 29.0125n 0 29.0325n {win*vdd} 31.0125n {win*vdd} 31.0325n 0
-+ 32.9875n 0 33.0075n {win*vdd} 34.9875n {win*vdd} 35.0075n 0
-+ 37.0130n 0 37.0330n {win*vdd} 39.0130n {win*vdd} 39.0330n 0
-+ 40.9870n 0 41.0070n {win*vdd} 42.9870n {win*vdd} 43.0070n 0
-+ 45.0135n 0 45.0335n {win*vdd} 47.0135n {win*vdd} 47.0335n 0
-+ 48.9865n 0 49.0065n {win*vdd} 50.9865n {win*vdd} 51.0065n 0
-+ 53.0140n 0 53.0340n {win*vdd} 55.0140n {win*vdd} 55.0340n 0
-+ 56.9860n 0 57.0060n {win*vdd} 58.9860n {win*vdd} 59.0060n 0
-+ 61.0145n 0 61.0345n {win*vdd} 63.0145n {win*vdd} 63.0345n 0
-+ 64.9855n 0 65.0055n {win*vdd} 66.9855n {win*vdd} 67.0055n 0
-+ 69.0150n 0 69.0350n {win*vdd} 71.0150n {win*vdd} 71.0350n 0
-+ 72.9850n 0 73.0050n {win*vdd} 74.9850n {win*vdd} 75.0050n 0
-+ 77.0155n 0 77.0355n {win*vdd} 79.0155n {win*vdd} 79.0355n 0
-+ 80.9845n 0 81.0045n {win*vdd} 82.9845n {win*vdd} 83.0045n 0
-+ 85.0160n 0 85.0360n {win*vdd} 87.0160n {win*vdd} 87.0360n 0
-+ 88.9840n 0 89.0040n {win*vdd} 90.9840n {win*vdd} 91.0040n 0
-+ 93.0165n 0 93.0365n {win*vdd} 95.0165n {win*vdd} 95.0365n 0
-+ 96.9835n 0 97.0035n {win*vdd} 98.9835n {win*vdd} 99.0035n 0
-+ 101.0170n 0 101.0370n {win*vdd} 103.0170n {win*vdd} 103.0370n 0
-+ 104.9830n 0 105.0030n {win*vdd} 106.9830n {win*vdd} 107.0030n 0
-+ 109.0175n 0 109.0375n {win*vdd} 111.0175n {win*vdd} 111.0375n 0
-+ 112.9825n 0 113.0025n {win*vdd} 114.9825n {win*vdd} 115.0025n 0
-+ 117.0180n 0 117.0380n {win*vdd} 119.0180n {win*vdd} 119.0380n 0
-+ 120.9820n 0 121.0020n {win*vdd} 122.9820n {win*vdd} 123.0020n 0
-+ 125.0185n 0 125.0385n {win*vdd} 127.0185n {win*vdd} 127.0385n 0
-+ 128.9815n 0 129.0015n {win*vdd} 130.9815n {win*vdd} 131.0015n 0
-+ 133.0190n 0 133.0390n {win*vdd} 135.0190n {win*vdd} 135.0390n 0
-+ 136.9810n 0 137.0010n {win*vdd} 138.9810n {win*vdd} 139.0010n 0
-+ 141.0195n 0 141.0395n {win*vdd} 143.0195n {win*vdd} 143.0395n 0
-+ 144.9805n 0 145.0005n {win*vdd} 146.9805n {win*vdd} 147.0005n 0
-+ 149.0200n 0 149.0400n {win*vdd} 151.0200n {win*vdd} 151.0400n 0
-+ 152.9800n 0 153.0000n {win*vdd} 154.9800n {win*vdd} 155.0000n 0
-+ 157.0240n 0 157.0440n {win*vdd} 159.0240n {win*vdd} 159.0440n 0
-+ 160.9760n 0 160.9960n {win*vdd} 162.9760n {win*vdd} 162.9960n 0
-+ )
++ 1.0000n 0 1.0200n {vdd} 3.0000n {vdd} 3.0200n 0
++ 5.0080n 0 5.0280n {vdd} 7.0080n {vdd} 7.0280n 0
++ 8.9920n 0 9.0120n {vdd} 10.9920n {vdd} 11.0120n 0
++ 13.0100n 0 13.0300n {vdd} 15.0100n {vdd} 15.0300n 0
++ 16.9900n 0 17.0100n {vdd} 18.9900n {vdd} 19.0100n 0
++ 21.0120n 0 21.0320n {vdd} 23.0120n {vdd} 23.0320n 0
++ 24.9880n 0 25.0080n {vdd} 26.9880n {vdd} 27.0080n 0
++ 29.0125n 0 29.0325n {vdd} 31.0125n {vdd} 31.0325n 0
++ 32.9875n 0 33.0075n {vdd} 34.9875n {vdd} 35.0075n 0
++ 37.0130n 0 37.0330n {vdd} 39.0130n {vdd} 39.0330n 0
++ 40.9870n 0 41.0070n {vdd} 42.9870n {vdd} 43.0070n 0
++ 45.0135n 0 45.0335n {vdd} 47.0135n {vdd} 47.0335n 0
++ 48.9865n 0 49.0065n {vdd} 50.9865n {vdd} 51.0065n 0
++ 53.0140n 0 53.0340n {vdd} 55.0140n {vdd} 55.0340n 0
++ 56.9860n 0 57.0060n {vdd} 58.9860n {vdd} 59.0060n 0
++ 61.0145n 0 61.0345n {vdd} 63.0145n {vdd} 63.0345n 0
++ 64.9855n 0 65.0055n {vdd} 66.9855n {vdd} 67.0055n 0
++ 69.0150n 0 69.0350n {vdd} 71.0150n {vdd} 71.0350n 0
++ 72.9850n 0 73.0050n {vdd} 74.9850n {vdd} 75.0050n 0
++ 77.0155n 0 77.0355n {vdd} 79.0155n {vdd} 79.0355n 0
++ 80.9845n 0 81.0045n {vdd} 82.9845n {vdd} 83.0045n 0
++ 85.0160n 0 85.0360n {vdd} 87.0160n {vdd} 87.0360n 0
++ 88.9840n 0 89.0040n {vdd} 90.9840n {vdd} 91.0040n 0
++ 93.0165n 0 93.0365n {vdd} 95.0165n {vdd} 95.0365n 0
++ 96.9835n 0 97.0035n {vdd} 98.9835n {vdd} 99.0035n 0
++ 101.0170n 0 101.0370n {vdd} 103.0170n {vdd} 103.0370n 0
++ 104.9830n 0 105.0030n {vdd} 106.9830n {vdd} 107.0030n 0
++ 109.0175n 0 109.0375n {vdd} 111.0175n {vdd} 111.0375n 0
++ 112.9825n 0 113.0025n {vdd} 114.9825n {vdd} 115.0025n 0
++ 117.0180n 0 117.0380n {vdd} 119.0180n {vdd} 119.0380n 0
++ 120.9820n 0 121.0020n {vdd} 122.9820n {vdd} 123.0020n 0
++ 125.0185n 0 125.0385n {vdd} 127.0185n {vdd} 127.0385n 0
++ 128.9815n 0 129.0015n {vdd} 130.9815n {vdd} 131.0015n 0
++ 133.0190n 0 133.0390n {vdd} 135.0190n {vdd} 135.0390n 0
++ 136.9810n 0 137.0010n {vdd} 138.9810n {vdd} 139.0010n 0
++ 141.0195n 0 141.0395n {vdd} 143.0195n {vdd} 143.0395n 0
++ 144.9805n 0 145.0005n {vdd} 146.9805n {vdd} 147.0005n 0
++ 149.0200n 0 149.0400n {vdd} 151.0200n {vdd} 151.0400n 0
++ 152.9800n 0 153.0000n {vdd} 154.9800n {vdd} 155.0000n 0
++ 157.0240n 0 157.0440n {vdd} 159.0240n {vdd} 159.0440n 0
++ 160.9760n 0 160.9960n {vdd} 162.9760n {vdd} 162.9960n 0
++ td={windelay})
 Nrd1p refa refsrc vdrv vdrv pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7
 Nrd1n refa refsrc 0 0 nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7
 Nrd2p ref refa vdrv vdrv pmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=2.86e-7 pdej=2.86e-7
@@ -195,7 +196,7 @@ alterparam en0=1
 alterparam period=4n
 alterparam start=1n
 alterparam divon=0
-alterparam win=1
+alterparam windelay=0
 alterparam rhold=1T
 alterparam rlink=1m
 foreach temperature 0 105
