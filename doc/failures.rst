@@ -1073,3 +1073,32 @@ Stacked pump withdrawn
    units. The next try of the stacked legs must settle within the code hold at ff and find its
    operating point at ss_cold before it is merged.
 
+
+Lock window
+-----------
+
+Static phase error outside the lock window on mismatched chips
+   With inwin read at each seed's own zero-charge skew, the mismatch bench found inwin low for
+   seed 3 (+24.1 ps) and seed 7 (−17.2 ps) at tt, for seed 3 (+24.0 ps) at ss and 105 °C, and for
+   seeds 3 and 7 at ff and 0 °C and seed 3 (+15.5 ps) at ff and 105 °C, with wire loads at 1
+   (``signoff sim signoff/pll.toml mismatch --corner CORNER -j 1`` at commit b3505f3). Such a chip
+   never asserts locked. The cause is the mismatch of the pump's current legs, which sets the
+   static error (Static phase error of the pump under mismatch, above). The window is not widened.
+   The fix is a pump whose legs bring every seed's error well inside the window, and it is not in
+   this design yet, so lock_window_mismatch is on the pending list.
+
+Window runs at the 4 ns reference
+   The first window runs at the 4 ns reference stopped with "timestep too small" at 1.06 ns (node
+   ena) with a 20 ps largest step, with and without the loop filter on vctrl, and a 10 ps step
+   placed both edges at tt and 0 °C near 14.7 ps, against 13.9 ps with 5 ps (check decks cut from
+   the bench at one temperature, not kept). The runs keep the 5 ps step, at about 1.1 CPU-seconds
+   for each nanosecond simulated, so the schedule is fine (0.5 ps) only across 12 to 20 ps.
+
+Window source moved the other pump figures
+   The window's divider source first held its knots at every run with its level at 0 V. Its
+   breakpoints alone moved the in-phase overlap at tt from 49.5 to 50.2 and 51.0 ps and the static
+   offset from 0.68 to 2.52 ps (``signoff sim signoff/pll.toml pump --corner tt -j 1`` at commit
+   ae5de2a, against the same command at commit 14f9c32). Outside the window runs the source's
+   start now lies 1 s away, and a check deck of the three skew runs gave 0.6776 ps and 49.48 ps
+   again. The offset and overlap figures therefore depend on the time points by up to about 2 ps,
+   which is left as it is.

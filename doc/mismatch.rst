@@ -2,8 +2,8 @@ Mismatch
 ========
 
 The mismatch bench (benches/mismatch.py, bench mismatch) gives every transistor of the prescaler,
-its two counters, the PFD, the charge pump and the bias cell a threshold offset of its own, and runs
-each seed of a fixed list as one chip. The offset is the BSIM-CMG instance parameter delvtrand, in
+its two counters, the PFD (its lock-window sampler included), the charge pump and the bias cell a
+threshold offset of its own, and runs each seed of a fixed list as one chip. The offset is the BSIM-CMG instance parameter delvtrand, in
 volts, drawn from a normal distribution with a sigma of 10 mV. No row of the ASAP7 configuration
 has samples, so the bench loops over its seeds itself.
 
@@ -89,14 +89,132 @@ The figure static_phase_error_ps is the largest magnitude over the seeds.
 static_phase_error_signed_ps gives its sign (positive when div lags ref), static_phase_error_seed
 the seed and static_phase_error_sigma_ps the spread over the seeds.
 
+Lock window
+-----------
+
+The controller asserts locked only while the PFD's window sampler holds inwin high, which it does
+while ref and div arrive within about ±13 to ±15 ps of each other. In lock the loop rests at the
+chip's static phase error, so a chip whose error lies outside its own window never asserts
+locked. Three benches judge this.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - What is judged
+   * - lock_window_mismatch
+     - mismatch.window_low_seeds
+     - at most 0 seeds
+     - inwin at each mismatch seed's own zero-charge skew
+   * - pfd_window_low, pfd_window_high
+     - pump.window_min_ps, pump.window_max_ps
+     - at least 10 ps, at most 20 ps
+     - the PFD's window without offsets, at 0 °C and 105 °C
+   * - lock_window_held
+     - loop.inwin_low_cycles
+     - at most 0 cycles
+     - inwin in the held cycles of the closed transistor loop at level 10
+
+On each seed
+~~~~~~~~~~~~
+
+After a seed's zero-charge skew is found, the bench runs a second transient on the same draws:
+one cycle in phase, then two cycles with div at that skew. The skew is set at the divider's
+source, and the drivers add an offset of their own (about 1 ps, moving by about 1 ps over ±25 ps),
+so the source skew is interpolated from the skews measured in the first run. The run fails unless
+both cycles land within 0.5 ps of the zero-charge skew, and the runs below landed within 0.35 ps.
+inwin is read three quarters of a reference period after each ref edge, and a level below 0.9 of
+the supply counts as low. A seed counts once in window_low_seeds if inwin is low in either cycle,
+at any temperature of the run. Every device of the sampler (80 in the PFD) takes a draw like
+every other device, and ngspice prints back the offset of one of them (``xpfd.nwbt3n``).
+
+Leakage is largest at ff and 105 °C, away from the ff corner's own 0 °C. The ff run therefore runs
+the pump part a second time at 105 °C (the deck's ``.temp`` after the header's) and counts its
+seeds in window_low_seeds, while the static phase error figures stay at the corner's own
+temperature. tt runs at 25 °C and ss at 105 °C as before, so the four cases cost no run of their
+own.
+
+Schematic, ``signoff sim signoff/pll.toml mismatch --corner CORNER -j 1`` at commit b3505f3 for
+tt, ss and ff, and with ``-D wire=2`` for ss:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Seeds with inwin low (their zero-charge skew)
+     - window_low_seeds
+     - Pump part CPU time (s)
+   * - tt, 25 °C, wire = 1
+     - 3 (+24.1 ps), 7 (−17.2 ps)
+     - 2
+     - 148.7
+   * - ss, 105 °C, wire = 1
+     - 3 (+24.0 ps)
+     - 1
+     - 163.9
+   * - ff, 0 °C and 105 °C, wire = 1
+     - 3 (+20.7 ps) and 7 (−15.7 ps) at 0 °C, 3 (+15.5 ps) at 105 °C
+     - 2
+     - 304.0
+   * - ss, 105 °C, wire = 2
+     - 3 (+25.1 ps)
+     - 1
+     - 149.3
+
+Every other seed held inwin high, seed 7 at ss and 105 °C at −17.7 ps and at ff and 105 °C at
+−13.9 ps among them. lock_window_mismatch is missed at every corner: two chips in eight would
+never assert locked at tt. The design failure notes give the cause. The pump part at tt took
+148.7 CPU-seconds against 88.1 before the window runs were added (same command at commit
+14f9c32), and the ff run twice that, for its second temperature.
+
+``make mismatch-seeds`` counts the window on more seeds (window_low_seeds in each run's
+figures.txt). MORESEEDS
+
+Window of the PFD
+~~~~~~~~~~~~~~~~~
+
+The pump bench (benches/pump.sp, bench pump) measures the window of the PFD without offsets, at
+0 °C and 105 °C, with the reference at the loop's 4 ns period. A second source in series with the
+divider's sets div's skew cycle by cycle, the signs alternating: 0, then 8 and 10 ps on the
+approach, 12 to 20 ps in 0.5 ps steps across the edges, and 24 ps beyond them, 41 cycles in all.
+In these runs the held source is opened (1 TΩ) and vctrl rests on the loop filter, started at
+mid-rail, where it moves by about 2 mV. Each edge is placed midway between the widest skew with
+inwin high and the narrowest with it low on its side, and window_step_max_ps gives the widest
+such bracket (0.5 ps within the fine band, plus the few tenths by which the measured skew differs
+from the source's). An edge below 12 ps or above 20 ps is found only to within 1 to 2 ps, which
+still decides the rows at 10 and 20 ps. The post script fails unless every cycle's measured skew
+lies within 1 ps of the deck's, and vctrl stays within 0.20 to 0.50 V.
+
+The window runs use a 5 ps largest step. A 20 ps step stopped at 1.06 ns, and a 10 ps step moved
+the edges at tt and 0 °C from 13.86 to 14.73 ps against 5 ps (check decks cut from the bench, one
+temperature). STEPCHECK
+
+Schematic, ``signoff sim signoff/pll.toml pump --corner CORNER -j 1`` at commit 9935fed, with
+``-D wire=2`` for ss:
+
+PUMPTABLE
+
+In the closed loop
+~~~~~~~~~~~~~~~~~~
+
+The loop bench saves inwin in its closed run at level 10 and reads it a quarter period after the
+later of ref and div_clk in each of the 16 held cycles on which lock is judged. A level below 0.9
+of the supply counts as low. ``signoff sim signoff/pll.toml loop --corner tt -j 1`` at commit
+519cf0e (schematic, wire = 1) locked with 4.84 ps of static phase error, and inwin was high from
+about 30 ns after the phase step to the end of the run, so inwin_low_cycles is 0. The bench took
+1364.7 CPU-seconds. The loop has no offsets, so this run does not cover a mismatched chip.
+
 Runs and budget
 ---------------
 
-The pump part runs in the corners' own runs (tt at 25 °C, ss at 105 °C, ff at 0 °C), which are the
-runs of static_phase_error_mismatch. The prescaler part runs in the runs that signoff adds at 0 °C
-and 105 °C for prescaler_mismatch, which the title line of the header names (``* ss temp=0``).
-Each run logs the part it leaves out. With eight pump seeds and six prescaler seeds the five runs
-stay within the bench's 8 CPU-minutes for each wire setting.
+The pump part runs in the corners' own runs (tt at 25 °C, ss at 105 °C, ff at 0 °C and again at
+105 °C), which are the runs of static_phase_error_mismatch and lock_window_mismatch. The prescaler
+part runs in the runs that signoff adds at 0 °C and 105 °C for prescaler_mismatch, which the title
+line of the header names (``* ss temp=0``). Each run logs the part it leaves out. With the window
+runs the five runs took 856 CPU-seconds with wire loads at 1 (tt 148.7, ss 163.9, ff 304.0, the
+prescaler at ss 130.6 and 109.1), on a machine shared with other runs.
 
 .. list-table::
    :header-rows: 1
@@ -105,10 +223,10 @@ stay within the bench's 8 CPU-minutes for each wire setting.
      - Seeds
      - Runs
      - CPU time a seed (s)
-   * - pump and PFD
+   * - pump and PFD, with inwin at the zero-charge skew
      - 1 to 8
-     - tt, ss, ff
-     - 5 to 9
+     - tt, ss, ff (ff at 0 °C and 105 °C)
+     - 17 to 21
    * - prescaler
      - 1 to 6
      - ss at 0 °C and 105 °C
@@ -121,8 +239,10 @@ Every deck of the bench sets ``chgtol=1e-16``. With the default of 10 fC, far ab
 a femtofarad node, the zero-charge skew of one seed moved by up to 4 ps between runs that differed
 only in reltol and step, and three to four seeds in eight stalled at ff and 0 °C. With 0.1 fC
 seed 7 at ff gave −16.17 ps, against −16.33 ps with 0.01 fC and −16.42 ps with a quarter of the
-step and reltol = 1e-4, and no seed stalled. A seed that still stalls is run again with
-reltol = 1e-4, then with a quarter of the step, and the log says so.
+step and reltol = 1e-4, and no seed stalled. Every deck runs once, with a 10 ps largest step for
+the pump and a 3.2 ps step for the prescaler at every corner and temperature. The bench does not
+run a deck again after a solver stall, and a stall fails the run. The runs recorded under Lock
+window passed the first time at tt, ss (wire loads at 1 and 2) and ff, 0 °C and 105 °C.
 
 Results
 -------
