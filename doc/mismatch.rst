@@ -170,7 +170,10 @@ never assert locked at tt. The design failure notes give the cause. The pump par
 14f9c32), and the ff run twice that, for its second temperature.
 
 ``make mismatch-seeds`` counts the window on more seeds (window_low_seeds in each run's
-figures.txt). MORESEEDS
+figures.txt). Seeds 9 and 10 alone, ``make mismatch-seeds SEEDS=9-10 PART=pump`` (schematic,
+ss, wire loads at 1, mismatch bench of commit b3505f3), gave window_low_seeds = 1 at 0 °C and at
+105 °C: seed 10 holds inwin low at +33.3 ps and +23.9 ps, and seed 9 holds it high at −3.5 and
+−5.9 ps. The two runs took 38.8 and 28.8 CPU-seconds. Seeds 9 to 40 were not run.
 
 Window of the PFD
 ~~~~~~~~~~~~~~~~~
@@ -189,7 +192,12 @@ lies within 1 ps of the deck's, and vctrl stays within 0.20 to 0.50 V.
 
 The window runs use a 5 ps largest step. A 20 ps step stopped at 1.06 ns, and a 10 ps step moved
 the edges at tt and 0 °C from 13.86 to 14.73 ps against 5 ps (check decks cut from the bench, one
-temperature). STEPCHECK
+temperature). The edges are known to about 1 ps, not to the 0.5 ps of the schedule. A check deck
+of nine cycles from 13.5 to 14.25 ps at tt and 0 °C put the edges at about 13.7 and 14.0 ps with
+the 5 ps step, but below 13.5 ps with a 2.5 ps step, and the same deck with other schedules gave
+13.86 ps on both sides (53 cycles from 5 to 30 ps) and 13.27 and 15.13 ps (the bench's own),
+so the time step and the order of the cycles move an edge by up to about 1.2 ps. The whole
+schedule at 2.5 ps would double the runs' CPU time and was not run.
 
 Schematic, ``signoff sim signoff/pll.toml pump --corner CORNER -j 1`` at commit 9935fed, with
 ``-D wire=2`` for ss:
