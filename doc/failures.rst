@@ -1102,3 +1102,12 @@ Window source moved the other pump figures
    start now lies 1 s away, and a check deck of the three skew runs gave 0.6776 ps and 49.48 ps
    again. The offset and overlap figures therefore depend on the time points by up to about 2 ps,
    which is left as it is.
+
+Loop filter on vctrl in the window runs
+   To rest vctrl on the loop filter in the window runs, the held source was put behind a 1 mΩ
+   resistor, raised to 1 TΩ in those runs, and the filter joined vctrl through a resistor that
+   was 1 TΩ elsewhere. The series resistor moved the pump-disabled leakage at tt from 11.26 to
+   12.90 pA (bench pump at commit 9935fed, against commit 14f9c32), and the first skew run at ff
+   stopped with "timestep too small" at 5.10 ns (node refa, ``signoff sim signoff/pll.toml pump
+   --corner ff -j 1`` at commit 9935fed), where the skew runs of commit 14f9c32 passed at ff in a
+   check deck. The window runs therefore keep vctrl on the held source (commit eceec39).

@@ -182,8 +182,9 @@ The pump bench (benches/pump.sp, bench pump) measures the window of the PFD with
 0 °C and 105 °C, with the reference at the loop's 4 ns period. A second source in series with the
 divider's sets div's skew cycle by cycle, the signs alternating: 0, then 8 and 10 ps on the
 approach, 12 to 20 ps in 0.5 ps steps across the edges, and 24 ps beyond them, 41 cycles in all.
-In these runs the held source is opened (1 TΩ) and vctrl rests on the loop filter, started at
-mid-rail, where it moves by about 2 mV. Each edge is placed midway between the widest skew with
+vctrl stays on the held source at mid-rail, as in the other runs of the bench, since opening it
+for the loop filter disturbed those runs (design failure notes, Loop filter on vctrl in the window
+runs). Each edge is placed midway between the widest skew with
 inwin high and the narrowest with it low on its side, and window_step_max_ps gives the widest
 such bracket (0.5 ps within the fine band, plus the few tenths by which the measured skew differs
 from the source's). An edge below 12 ps or above 20 ps is found only to within 1 to 2 ps, which
@@ -193,16 +194,61 @@ lies within 1 ps of the deck's, and vctrl stays within 0.20 to 0.50 V.
 The window runs use a 5 ps largest step. A 20 ps step stopped at 1.06 ns, and a 10 ps step moved
 the edges at tt and 0 °C from 13.86 to 14.73 ps against 5 ps (check decks cut from the bench, one
 temperature). The edges are known to about 1 ps, not to the 0.5 ps of the schedule. A check deck
-of nine cycles from 13.5 to 14.25 ps at tt and 0 °C put the edges at about 13.7 and 14.0 ps with
-the 5 ps step, but below 13.5 ps with a 2.5 ps step, and the same deck with other schedules gave
-13.86 ps on both sides (53 cycles from 5 to 30 ps) and 13.27 and 15.13 ps (the bench's own),
-so the time step and the order of the cycles move an edge by up to about 1.2 ps. The whole
+of nine cycles from 13.5 to 14.25 ps at tt and 0 °C (vctrl on the loop filter, not kept) put the edges at about 13.7 and 14.0 ps with
+the 5 ps step, but below 13.5 ps with a 2.5 ps step. With vctrl on the loop filter, a 53-cycle
+schedule from 5 to 30 ps gave 13.86 ps on both sides and the bench's own schedule 13.27 and
+15.13 ps (bench pump at commit 9935fed). The time step and the order of the cycles therefore move
+an edge by up to about 1.2 ps. The whole
 schedule at 2.5 ps would double the runs' CPU time and was not run.
 
-Schematic, ``signoff sim signoff/pll.toml pump --corner CORNER -j 1`` at commit 9935fed, with
+Schematic, ``signoff sim signoff/pll.toml pump --corner CORNER -j 1`` at commit eceec39, with
 ``-D wire=2`` for ss:
 
-PUMPTABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - ref early, 0 °C (ps)
+     - ref late, 0 °C (ps)
+     - ref early, 105 °C (ps)
+     - ref late, 105 °C (ps)
+     - Widest bracket (ps)
+     - Bench CPU time (s)
+   * - tt, wire = 1
+     - TTE0
+     - TTL0
+     - TTE1
+     - TTL1
+     - TTSTEP
+     - TTCPU
+   * - ss, wire = 1
+     - 14.84
+     - 13.73
+     - 15.90
+     - 15.18
+     - 0.56
+     - 574.7
+   * - ff, wire = 1
+     - 12.58
+     - 14.96
+     - 13.34
+     - 14.80
+     - 0.74
+     - 485.3
+   * - ss, wire = 2
+     - 17.98
+     - 15.73
+     - 19.81
+     - 17.32
+     - 0.61
+     - 467.2
+
+pfd_window_low and pfd_window_high are met in every run, the widest window at ss with wire loads
+doubled (19.81 ps) within 0.2 ps of its limit, well inside the edges' own uncertainty. The old
+bench (1 ns reference, 2 ps steps) gave 13.22 and 15.12 ps at tt in 197.9 CPU-seconds for the
+whole bench (same command at commit 14f9c32). The window runs now take most of the bench's time,
+about 1.1 CPU-seconds for each nanosecond simulated, so the bench costs about 2.4 times as much as
+before at each corner. The CPU times above were taken with other simulations on the machine.
 
 In the closed loop
 ~~~~~~~~~~~~~~~~~~
