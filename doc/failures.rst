@@ -1101,7 +1101,10 @@ Window source moved the other pump figures
    ae5de2a, against the same command at commit 14f9c32). Outside the window runs the source's
    start now lies 1 s away, and a check deck of the three skew runs gave 0.6776 ps and 49.48 ps
    again. The offset and overlap figures therefore depend on the time points by up to about 2 ps,
-   which is left as it is.
+   which is left as it is. With the window source in series with the divider's, the
+   pump-disabled leakage at tt still reads 12.17 pA against 11.26 pA before (bench pump at commit
+   eceec39, against commit 14f9c32), a change near the solver's 1 pA current tolerance, while
+   every other figure outside the window runs is unchanged.
 
 Loop filter on vctrl in the window runs
    To rest vctrl on the loop filter in the window runs, the held source was put behind a 1 mΩ

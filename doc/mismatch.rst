@@ -215,12 +215,12 @@ Schematic, ``signoff sim signoff/pll.toml pump --corner CORNER -j 1`` at commit 
      - Widest bracket (ps)
      - Bench CPU time (s)
    * - tt, wire = 1
-     - TTE0
-     - TTL0
-     - TTE1
-     - TTL1
-     - TTSTEP
-     - TTCPU
+     - 13.27
+     - 15.13
+     - 14.53
+     - 14.52
+     - 0.60
+     - 516.9
    * - ss, wire = 1
      - 14.84
      - 13.73
@@ -247,8 +247,8 @@ pfd_window_low and pfd_window_high are met in every run, the widest window at ss
 doubled (19.81 ps) within 0.2 ps of its limit, well inside the edges' own uncertainty. The old
 bench (1 ns reference, 2 ps steps) gave 13.22 and 15.12 ps at tt in 197.9 CPU-seconds for the
 whole bench (same command at commit 14f9c32). The window runs now take most of the bench's time,
-about 1.1 CPU-seconds for each nanosecond simulated, so the bench costs about 2.4 times as much as
-before at each corner. The CPU times above were taken with other simulations on the machine.
+about 1.1 CPU-seconds for each nanosecond simulated, so the bench costs about 2.6 times as much as
+before at tt. The CPU times above were taken with other simulations on the machine.
 
 In the closed loop
 ~~~~~~~~~~~~~~~~~~
