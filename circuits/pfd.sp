@@ -93,12 +93,13 @@ Ndk2p dn dnb vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pd
 Ndk2n dn dnb vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7
 
 * reset
-* Reset is taken from the latch nodes, ahead of the output buffers. The rvt nand is
-* the delay that sets the up/dn overlap, about 49 ps at tt, 40 ps at ff and 65 ps at ss.
-Nrgp1 rstb uq vdd vdd pmos_rvt l=20n nfin=3 asej=3e-15 adej=3e-15 psej=2.32e-7 pdej=2.32e-7 ; 3 fins rvt, sized for the overlap
-Nrgp2 rstb dq vdd vdd pmos_rvt l=20n nfin=3 asej=3e-15 adej=3e-15 psej=2.32e-7 pdej=2.32e-7
-Nrgn1 rstb uq rg_s1 vss nmos_rvt l=20n nfin=3 asej=3e-15 adej=3e-15 psej=2.32e-7 pdej=2.32e-7
-Nrgn2 rg_s1 dq vss vss nmos_rvt l=20n nfin=3 asej=3e-15 adej=3e-15 psej=2.32e-7 pdej=2.32e-7
+* Reset is taken from the latch nodes, ahead of the output buffers. The nand sets the
+* up/dn overlap, about 39 ps at tt, 33 ps at ff and 51 ps at ss. The overlap multiplies the
+* pump's up/down mismatch into static phase error, so it is kept near its 30 ps floor at ff.
+Nrgp1 rstb uq vdd vdd pmos_slvt l=20n nfin=5 asej=5e-15 adej=5e-15 psej=3.4e-7 pdej=3.4e-7 ; 5 fins slvt, the fastest reset that keeps 30 ps at ff
+Nrgp2 rstb dq vdd vdd pmos_slvt l=20n nfin=5 asej=5e-15 adej=5e-15 psej=3.4e-7 pdej=3.4e-7
+Nrgn1 rstb uq rg_s1 vss nmos_slvt l=20n nfin=5 asej=5e-15 adej=5e-15 psej=3.4e-7 pdej=3.4e-7
+Nrgn2 rg_s1 dq vss vss nmos_slvt l=20n nfin=5 asej=5e-15 adej=5e-15 psej=3.4e-7 pdej=3.4e-7
 
 * window taps
 Nwtup wut up vdd vdd pmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pdej=1.24e-7 ; 1-fin taps keep the load on up and dn small
