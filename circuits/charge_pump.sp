@@ -315,7 +315,12 @@ Nra2 vbp vctrl rat vss nmos_slvt l=20n nfin=16 asej=1.6e-14 adej=1.6e-14 psej=9.
 Nra3 ram ram vdd vdd pmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=3.94e-7 pdej=3.94e-7 ; as dense as an up unit, so vbp rests near its need
 Nra4 vbp ram vdd vdd pmos_lvt l=20n nfin=6 asej=6e-15 adej=6e-15 psej=3.94e-7 pdej=3.94e-7
 Nra5 rat ibias vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-07 pdej=1.24e-07 ; about 5 uA tail on the stacked diode, on whenever the bias runs
-Cbp vbp vdd {1p*cscale}
+Cbp vbpz vdd {1p*cscale}
+Rbpz vbp vbpz {10k*rscale} ; zero near 16 MHz, else vbp rings for over 2 ns after a code step at ff
+* The stacked legs leave r at several megohms, and the solver then finds no operating point for
+* the preset deck at ss and 0 C. 200 kohm to vdum brings r near a single leg's impedance and
+* costs about 0.1 uA of replica imbalance per 20 mV between r and vdum.
+Rrep r vdum {200k*rscale}
 
 * dummy follower
 * Holds vdum at vctrl for the dummy switches. With en low it carries both currents, which
