@@ -389,6 +389,7 @@ Cw_rn rn vss {0.15f*wire}
 Cw_r r vss {0.15f*wire}
 Cw_vdum vdum vss {0.15f*wire}
 Cw_vbp vbp vss {0.15f*wire}
+Cw_vbpz vbpz vss {0.15f*wire}
 Cw_ram ram vss {0.15f*wire}
 Cw_rat rat vss {0.15f*wire}
 Cw_fam fam vss {0.15f*wire}
