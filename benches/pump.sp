@@ -126,7 +126,8 @@ foreach step 0 1 2
   let shift = ($step - 1) * 5p
   alterparam skew = $&shift
   reset
-  tran 1p 11.5n 0 10p
+  * 10 ps stopped ngspice on a too-small step at ref's first edge at ff with the stacked pump
+  tran 1p 11.5n 0 5p
   wrdata skew{$step}.txt v(ref) v(div) v(up) v(dn) i(vhold)
 end
 
