@@ -826,9 +826,12 @@ Bench mismatch gives every device of the prescaler, its counters, the PFD, the c
 bias cell its own threshold offset (10 mV sigma) from fixed seeds, and runs in both sign-off runs:
 the prescaler at 6.25 GHz in both modes at ss, 0 and 105 °C, and the PFD and pump's static phase
 error at tt, ss and ff. The document Mismatch gives the method, and the table above the figures.
-The prescaler makes no wrong period over the seeds. The static phase error of the worst seed is
-about 25 ps against the 10 ps stretch line, carried by the single wide devices of the pump's
-current legs, and ``make mismatch-seeds`` with 32 seeds more found up to 71.5 ps (schematic).
+The prescaler makes no wrong period over the seeds. With the pump's current legs built as stacks
+(six nmos_lvt for down, four pmos_lvt for up), the static phase error of the worst of seeds 1 to
+8 is +6.82 ps at tt against the 10 ps stretch line (schematic, ``signoff sim signoff/pll.toml
+mismatch --corner tt -j 1`` at commit b96f930). The single wide devices of the earlier legs gave
+about 25 ps, and ``make mismatch-seeds`` with 32 seeds more found up to 71.5 ps on them; those
+seeds have not been run on the stacks.
 
 Crossings
 ~~~~~~~~~

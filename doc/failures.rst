@@ -1073,3 +1073,54 @@ Stacked pump withdrawn
    units. The next try of the stacked legs must settle within the code hold at ff and find its
    operating point at ss_cold before it is merged.
 
+
+Stacked pump, second try
+------------------------
+
+Code step of the stacked legs at ff
+   The block measurement of benches/blocks.py, run alone at ff and vctrl 0.37 V on the circuits
+   of commit 97aab5f with the benches of commit 14f9c32 (scratch script calling ``Blocks.pump``,
+   not kept), reproduced the miss: the up current at each code rose for 1.5 ns after the step,
+   overshot and fell again, and moved 1.7% between the two halves of the judged 0.5 ns. Two
+   causes showed in the waveforms. The inner nodes of an off up stack had drifted to 0 V, and had
+   to charge to about 0.67 V before the segment carried current. The replica loop rang after each
+   step, with r swinging about ±40 mV around vctrl with a period near 2 ns and vbp ±2.5 mV, and
+   the main up legs followed vbp.
+
+Inner nodes of the off segments (first mend)
+   Only the output-side device of each switched segment now takes the code's gate line, and the
+   others sit on ibias (down) or vbp (up), so the inner nodes of an off segment are held near
+   their rail by on channels. The stacks are unchanged when on. On commit cedcad5 the scratch
+   block measurement at ff passed, with the largest change between the halves 0.73% (code 6, up)
+   against the 1% limit. The pump bench found its operating point at ss_cold and met every row
+   there (``signoff sim benches/crossings.toml pump --corner ss_cold -j 1``, overlap 46.6 ps,
+   mismatch 0.62%, 282 CPU-seconds), and at tt every row was met in 273.9 CPU-seconds (``signoff
+   sim signoff/pll.toml pump --corner tt -j 1``). The preset bench still had no operating point at
+   ss_cold (``signoff sim benches/crossings.toml preset --corner ss_cold -j 1``, commit cedcad5).
+
+Preset deck at ss_cold and the replica node
+   In scratch copies of the preset deck at ss_cold (not kept), each of its three pump copies
+   alone found its operating point, while the vmid and vcal-above copies together did not.
+   Putting single devices back in the replica's up legs alone (main legs still stacked) gave an
+   operating point, and single devices in the main up legs alone did not. Nodesets on ibias and
+   on vbp, vdum and r did not help. The replica node r lies between two stacks, so its
+   resistance is several megohms and the replica loop's DC gain far above that of the single-leg
+   pump, and Newton's iterations ended in NaN.
+
+Replica loop mended (second mend)
+   A 200 kΩ resistor from r to vdum (Rrep) and 10 kΩ in series with the 1 pF vbp capacitor
+   (Rbpz) were added (commits be17bce and 2dea44d). The preset deck's transient operating point at
+   ss_cold then converged with Rrep at 100, 200 and 500 kΩ and failed at 1 MΩ (scratch deck, not
+   kept), so 200 kΩ was taken. The scratch block measurement at ff gave a largest change between
+   the halves of 0.13% with both resistors, 0.32% with Rrep alone, 0.14% with Rbpz alone and
+   0.15% with a 3 pF capacitor in place of the zero. The code hold of the block measurement was
+   not changed. Rrep costs a replica imbalance of the voltage between r and vdum over 200 kΩ. In
+   lock both currents meet at vdum between pulses and the imbalance is about 0.2%, but while one
+   switch is held on vdum carries the other leg's current and moves, so the held up current at ff
+   reads about 1% above the down current (0.2% with 1 MΩ).
+
+Skew runs of the pump bench at ff
+   With the mended pump the pump bench's third skew run stopped at ff on a too-small step at ref's
+   first edge (node refa, 1.077 ns, 10 ps largest step; ``signoff sim signoff/pll.toml pump
+   --corner ff -j 1`` at commit 2dea44d). A 5 ps step passed all three skew runs at ff in a
+   scratch copy of the deck, and the skew runs now use it (commit b96f930).

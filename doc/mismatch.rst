@@ -96,7 +96,9 @@ The pump part runs in the corners' own runs (tt at 25 °C, ss at 105 °C, ff at 
 runs of static_phase_error_mismatch. The prescaler part runs in the runs that signoff adds at 0 °C
 and 105 °C for prescaler_mismatch, which the title line of the header names (``* ss temp=0``).
 Each run logs the part it leaves out. With eight pump seeds and six prescaler seeds the five runs
-stay within the bench's 8 CPU-minutes for each wire setting.
+stayed within 8 CPU-minutes for each wire setting on the single-leg pump. The stacked legs take a
+pump seed from 5 to 9 CPU-seconds to 13 to 32 (run at tt under Stacked pump legs below, on a
+machine shared with other runs), so the three pump runs alone may now take about 9 CPU-minutes.
 
 .. list-table::
    :header-rows: 1
@@ -108,7 +110,7 @@ stay within the bench's 8 CPU-minutes for each wire setting.
    * - pump and PFD
      - 1 to 8
      - tt, ss, ff
-     - 5 to 9
+     - 13 to 32
    * - prescaler
      - 1 to 6
      - ss at 0 °C and 105 °C
@@ -127,22 +129,66 @@ reltol = 1e-4, then with a quarter of the step, and the log says so.
 Results
 -------
 
-Stacked pump legs, withdrawn
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Stacked pump legs
+~~~~~~~~~~~~~~~~~
 
 The static error is the up/down overlap times gm/ID times the offset of the current legs. Every
-leg segment of the pump is now a stack (six nmos_lvt for down, four pmos_lvt for up), so each leg
-runs at a lower gm/ID, and the PFD's faster reset brings the overlap from 49.5 to 40.9 ps at tt, 66.5 to 52.1 ps at ss and
-40.2 to 31.9 ps at ff, nearer its 30 ps floor (``signoff sim signoff/pll.toml pump --corner
-tt,ss,ff`` at commit 97aab5f, against the clean-clone run pll-w1 at commit 602183a). With the
-stacked legs the worst of seeds 1 to 8 at tt is +6.86 ps, against +24.9 ps before
-(``signoff sim signoff/pll.toml mismatch --corner tt``, working tree of commit bf71e08 with the
-pump later committed as 97aab5f), and at ss and 105 °C the worst of seeds 1 to 8 is 6.33 ps
-(seed 1) with a sigma of 2.61 ps (``python3 benches/mismatch.py --corner ss --temp 105 --seeds
-1-8 --part pump``, same tree). A seed now takes about 13 CPU-seconds, against 5 to 9 before.
-``make mismatch-seeds`` (seeds 9 to 40) was not run on it. The stacked pump was withdrawn
-afterwards (design failures, Stacked pump withdrawn), so the design's pump has single legs again,
-and the tables below, of the pump with single legs, are the design's figures.
+leg segment of the pump, main and replica, is a stack: six nmos_lvt for down at 1 fin a unit,
+four pmos_lvt for up at 2 fins a unit, and the bias diode is a stack of six at 12 fins. Each
+stack draws one offset for each of its devices and runs at a lower gm/ID than one device, so its
+current moves less. Only the output-side device of a switched segment takes the code's gate line,
+and the rest of the stack sits on ibias or vbp. The replica node r has 200 kΩ to vdum, and the vbp
+capacitor has 10 kΩ in series (design failures, Stacked pump, second try). The PFD's reset nand
+is a 5-fin slvt gate, which brings the overlap to 39.3 ps at tt, 52.1 ps at ss and 32.9 ps at ff
+(bench pump, ``signoff sim signoff/pll.toml pump --corner C -j 1``, tt and ff at commit b96f930,
+ss at commit 2dea44d), against 49.5, 66.5 and 40.2 ps with the single-leg pump and its 3-fin rvt
+nand.
+
+Schematic, ``signoff sim signoff/pll.toml mismatch --corner tt -j 1`` at commit b96f930 and
+``python3 benches/mismatch.py --corner ss --temp 105 --seeds 1-8 --part pump`` at the same
+commit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - tt, 25 °C (ps)
+     - ss, 105 °C (ps)
+   * - 1
+     - +6.82
+     - +6.34
+   * - 2
+     - +6.13
+     - +6.00
+   * - 3
+     - +4.66
+     - +4.76
+   * - 4
+     - +1.73
+     - +1.91
+   * - 5
+     - +6.61
+     - +6.14
+   * - 6
+     - −1.10
+     - −1.15
+   * - 7
+     - +1.49
+     - +1.68
+   * - 8
+     - +3.90
+     - +2.68
+   * - worst
+     - +6.82 (seed 1)
+     - +6.34 (seed 1)
+   * - sigma
+     - 2.66
+     - 2.52
+
+At tt the pump part took 178 CPU-seconds for the eight seeds, against 65 with single legs. The
+worst seed at tt meets the 10 ps stretch line (static_phase_error_mismatch), against +24.9 ps
+with single legs. Seeds 9 to 40 (``make mismatch-seeds``) and the ff run have not been run on the
+stacked legs. The tables below are those of the single-leg pump, which the stacked legs replaced.
 
 Single legs
 ~~~~~~~~~~~
