@@ -1124,3 +1124,20 @@ Skew runs of the pump bench at ff
    first edge (node refa, 1.077 ns, 10 ps largest step; ``signoff sim signoff/pll.toml pump
    --corner ff -j 1`` at commit 2dea44d). A 5 ps step passed all three skew runs at ff in a
    scratch copy of the deck, and the skew runs now use it (commit b96f930).
+
+Stacked pump, runs of the second try
+   On commit b96f930 (schematic, each ``signoff sim signoff/pll.toml pump --corner C -j 1``) the
+   pump bench met every row at tt and ff: overlap 39.3 and 32.9 ps, mismatch 0.33 and 0.62%,
+   code error 2.76 and 2.78%, settling 0.084 and 0.074 ns, in 276.3 and 285.8 CPU-seconds
+   against 206.7 at tt for the single-leg pump (commit 14f9c32). At ss on commit 2dea44d, whose
+   skew runs still used the 10 ps step, every row was met (overlap 52.1 ps, mismatch 2.03%, leakage
+   71 pA, 213.9 CPU-seconds), and with ``-D wire=2`` on commit b96f930 as well (overlap 54.8 ps,
+   mismatch 2.05%, 314.6 CPU-seconds). ``signoff sim benches/crossings.toml pump --corner ss_cold -j 1``
+   met every row (overlap 46.3 ps, mismatch 0.37%, 321.1 CPU-seconds), and the preset bench met
+   its rows at ss, ff, ss_cold and ff_hot_low (residuals 0.52 to 1.23 mV, cal-low step −46.0 to
+   −52.9 mV), all four on commit b96f930 with ``signoff sim`` and ``-j 1``. Bench loop at ff on
+   commit 2dea44d (``signoff sim signoff/pll.toml loop --corner ff -j 1``) met lock, lock_tt,
+   agreement (7.44% and 11.49% at level 0), power (1.43 mW) and static phase error (0.44 ps), with
+   the block measurement's pump currents settled at every code. Its closed-loop transients took
+   850.9 and 741.4 CPU-seconds and the bench 1764.8, on a machine shared with other runs, against
+   989.7 for the whole bench with the single-leg pump (datasheet, CPU budget).
