@@ -1133,11 +1133,14 @@ Stacked pump, runs of the second try
    skew runs still used the 10 ps step, every row was met (overlap 52.1 ps, mismatch 2.03%, leakage
    71 pA, 213.9 CPU-seconds), and with ``-D wire=2`` on commit b96f930 as well (overlap 54.8 ps,
    mismatch 2.05%, 314.6 CPU-seconds). ``signoff sim benches/crossings.toml pump --corner ss_cold -j 1``
-   met every row (overlap 46.3 ps, mismatch 0.37%, 321.1 CPU-seconds), and the preset bench met
+   met every row (overlap 46.3 ps, mismatch 0.37%, 321.1 CPU-seconds), as did the same at
+   ff_hot_low (overlap 39.6 ps, mismatch 1.87%, 277.0 CPU-seconds), and the preset bench met
    its rows at ss, ff, ss_cold and ff_hot_low (residuals 0.52 to 1.23 mV, cal-low step −46.0 to
    −52.9 mV), all four on commit b96f930 with ``signoff sim`` and ``-j 1``. Bench loop at ff on
    commit 2dea44d (``signoff sim signoff/pll.toml loop --corner ff -j 1``) met lock, lock_tt,
    agreement (7.44% and 11.49% at level 0), power (1.43 mW) and static phase error (0.44 ps), with
    the block measurement's pump currents settled at every code. Its closed-loop transients took
    850.9 and 741.4 CPU-seconds and the bench 1764.8, on a machine shared with other runs, against
-   989.7 for the whole bench with the single-leg pump (datasheet, CPU budget).
+   989.7 for the whole bench with the single-leg pump (datasheet, CPU budget). The same bench at
+   tt and ss on commit 232c5ed measured settled pump currents at every code (overlap 39.5 and
+   51.5 ps, up within 1.2% of down).
