@@ -1142,5 +1142,5 @@ Stacked pump, runs of the second try
    the block measurement's pump currents settled at every code. Its closed-loop transients took
    850.9 and 741.4 CPU-seconds and the bench 1764.8, on a machine shared with other runs, against
    989.7 for the whole bench with the single-leg pump (datasheet, CPU budget). The same bench at
-   tt and ss on commit 232c5ed measured settled pump currents at every code (overlap 39.5 and
-   51.5 ps, up within 1.2% of down).
+   tt and ss on commit 79e0985 measured settled pump currents at every code (overlap 39.5 and
+   51.5 ps, up within 1.3% of down).
