@@ -94,7 +94,7 @@ Ndk2n dn dnb vss vss nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 pd
 
 * reset
 * Reset is taken from the latch nodes, ahead of the output buffers. The nand sets the
-* up/dn overlap, about 39 ps at tt, 33 ps at ff and 51 ps at ss. The overlap multiplies the
+* up/dn overlap, about 39 ps at tt, 33 ps at ff and 52 ps at ss. The overlap multiplies the
 * pump's up/down mismatch into static phase error, so it is kept near its 30 ps floor at ff.
 Nrgp1 rstb uq vdd vdd pmos_slvt l=20n nfin=5 asej=5e-15 adej=5e-15 psej=3.4e-7 pdej=3.4e-7 ; 5 fins slvt, the fastest reset that keeps 30 ps at ff
 Nrgp2 rstb dq vdd vdd pmos_slvt l=20n nfin=5 asej=5e-15 adej=5e-15 psej=3.4e-7 pdej=3.4e-7
