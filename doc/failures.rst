@@ -1134,9 +1134,11 @@ Stacked pump, runs of the second try
    71 pA, 213.9 CPU-seconds), and with ``-D wire=2`` on commit b96f930 as well (overlap 54.8 ps,
    mismatch 2.05%, 314.6 CPU-seconds). ``signoff sim benches/crossings.toml pump --corner ss_cold -j 1``
    met every row (overlap 46.3 ps, mismatch 0.37%, 321.1 CPU-seconds), as did the same at
-   ff_hot_low (overlap 39.6 ps, mismatch 1.87%, 277.0 CPU-seconds), and the preset bench met
-   its rows at ss, ff, ss_cold and ff_hot_low (residuals 0.52 to 1.23 mV, cal-low step −46.0 to
-   −52.9 mV), all four on commit b96f930 with ``signoff sim`` and ``-j 1``. Bench loop at ff on
+   ff_hot_low and ff_passives_high on commit 232c5ed, whose circuits and benches are those of
+   b96f930 (overlap 39.6 and 32.9 ps, mismatch 1.87 and 0.44%, 277.0 and 285.5 CPU-seconds).
+   The preset bench met its rows at ss, ff, ss_cold and ff_hot_low (residuals 0.52 to 1.23 mV,
+   cal-low step −46.0 to −52.9 mV), all four on commit b96f930 with ``signoff sim`` and ``-j 1``,
+   and neither deck needed a nodeset. Bench loop at ff on
    commit 2dea44d (``signoff sim signoff/pll.toml loop --corner ff -j 1``) met lock, lock_tt,
    agreement (7.44% and 11.49% at level 0), power (1.43 mW) and static phase error (0.44 ps), with
    the block measurement's pump currents settled at every code. Its closed-loop transients took
