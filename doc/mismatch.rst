@@ -146,7 +146,8 @@ nand.
 
 Schematic, ``signoff sim signoff/pll.toml mismatch --corner tt -j 1`` at commit b96f930 and
 ``python3 benches/mismatch.py --corner ss --temp 105 --seeds 1-8 --part pump`` at the same
-commit:
+commit, and the same with ``--corner ff --temp 0`` at commit fbb4125, whose circuits are those of
+b96f930:
 
 .. list-table::
    :header-rows: 1
@@ -154,41 +155,53 @@ commit:
    * - Seed
      - tt, 25 °C (ps)
      - ss, 105 °C (ps)
+     - ff, 0 °C (ps)
    * - 1
      - +6.82
      - +6.34
+     - +5.71
    * - 2
      - +6.13
      - +6.00
+     - +5.37
    * - 3
      - +4.66
      - +4.76
+     - +2.81
    * - 4
      - +1.73
      - +1.91
+     - +0.69
    * - 5
      - +6.61
      - +6.14
+     - +5.41
    * - 6
      - −1.10
      - −1.15
+     - −2.39
    * - 7
      - +1.49
      - +1.68
+     - +0.78
    * - 8
      - +3.90
      - +2.68
+     - +3.65
    * - worst
      - +6.82 (seed 1)
      - +6.34 (seed 1)
+     - +5.71 (seed 1)
    * - sigma
      - 2.66
      - 2.52
+     - 2.70
 
 At tt the pump part took 178 CPU-seconds for the eight seeds, against 65 with single legs. The
 worst seed at tt meets the 10 ps stretch line (static_phase_error_mismatch), against +24.9 ps
-with single legs. Seeds 9 to 40 (``make mismatch-seeds``) and the ff run have not been run on the
-stacked legs. The tables below are those of the single-leg pump, which the stacked legs replaced.
+with single legs, and every corner's worst seed is within 6.9 ps. Seeds 9 to 40 (``make
+mismatch-seeds``) have not been run on the stacked legs. The tables below are those of the
+single-leg pump, which the stacked legs replaced.
 
 Single legs
 ~~~~~~~~~~~
