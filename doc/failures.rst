@@ -1145,4 +1145,6 @@ Stacked pump, runs of the second try
    850.9 and 741.4 CPU-seconds and the bench 1764.8, on a machine shared with other runs, against
    989.7 for the whole bench with the single-leg pump (datasheet, CPU budget). The same bench at
    tt and ss on commit 79e0985 measured settled pump currents at every code (overlap 39.5 and
-   51.5 ps, up within 1.3% of down).
+   51.5 ps, up within 1.3% of down), and its level-10 closed loop ended with phase errors of −0.9
+   to −0.4 ps at tt and 1.5 to 1.6 ps at ss (915.8 and 877.5 CPU-seconds). Level 0 of those two
+   runs had not finished when this note was written, so their rows have no figure here.
