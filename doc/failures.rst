@@ -1146,5 +1146,7 @@ Stacked pump, runs of the second try
    989.7 for the whole bench with the single-leg pump (datasheet, CPU budget). The same bench at
    tt and ss on commit 79e0985 measured settled pump currents at every code (overlap 39.5 and
    51.5 ps, up within 1.3% of down), and its level-10 closed loop ended with phase errors of −0.9
-   to −0.4 ps at tt and 1.5 to 1.6 ps at ss (915.8 and 877.5 CPU-seconds). Level 0 of those two
-   runs had not finished when this note was written, so their rows have no figure here.
+   to −0.4 ps at tt and 1.5 to 1.6 ps at ss (915.8 and 877.5 CPU-seconds). Both runs met lock,
+   lock_tt, agreement (5.62 and 10.29%, level 0 7.95 and 9.86%), power (1.08 and 0.87 mW) and
+   static phase error (1.96 and 1.17 ps), in 1733.4 and 1665.7 CPU-seconds against 1063.2 and
+   913.4 with the single-leg pump (datasheet, CPU budget).
