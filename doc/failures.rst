@@ -1155,3 +1155,80 @@ Loop filter on vctrl in the window runs
    stopped with "timestep too small" at 5.10 ns (node refa, ``signoff sim signoff/pll.toml pump
    --corner ff -j 1`` at commit 9935fed), where the skew runs of commit 14f9c32 passed at ff in a
    check deck. The window runs therefore keep vctrl on the held source (commit eceec39).
+
+Stacked pump, second try
+------------------------
+
+Code step of the stacked legs at ff
+   The block measurement of benches/blocks.py, run alone at ff and vctrl 0.37 V on the circuits
+   of commit 97aab5f with the benches of commit 14f9c32 (scratch script calling ``Blocks.pump``,
+   not kept), reproduced the miss: the up current at each code rose for 1.5 ns after the step,
+   overshot and fell again, and moved 1.7% between the two halves of the judged 0.5 ns. Two
+   causes showed in the waveforms. The inner nodes of an off up stack had drifted to 0 V, and had
+   to charge to about 0.67 V before the segment carried current. The replica loop rang after each
+   step, with r swinging about ±40 mV around vctrl with a period near 2 ns and vbp ±2.5 mV, and
+   the main up legs followed vbp.
+
+Inner nodes of the off segments (first mend)
+   Only the output-side device of each switched segment now takes the code's gate line, and the
+   others sit on ibias (down) or vbp (up), so the inner nodes of an off segment are held near
+   their rail by on channels. The stacks are unchanged when on. On commit cedcad5 the scratch
+   block measurement at ff passed, with the largest change between the halves 0.73% (code 6, up)
+   against the 1% limit. The pump bench found its operating point at ss_cold and met every row
+   there (``signoff sim benches/crossings.toml pump --corner ss_cold -j 1``, overlap 46.6 ps,
+   mismatch 0.62%, 282 CPU-seconds), and at tt every row was met in 273.9 CPU-seconds (``signoff
+   sim signoff/pll.toml pump --corner tt -j 1``). The preset bench still had no operating point at
+   ss_cold (``signoff sim benches/crossings.toml preset --corner ss_cold -j 1``, commit cedcad5).
+
+Preset deck at ss_cold and the replica node
+   In scratch copies of the preset deck at ss_cold (not kept), each of its three pump copies
+   alone found its operating point, while the vmid and vcal-above copies together did not.
+   Putting single devices back in the replica's up legs alone (main legs still stacked) gave an
+   operating point, and single devices in the main up legs alone did not. Nodesets on ibias and
+   on vbp, vdum and r did not help. The replica node r lies between two stacks, so its
+   resistance is several megohms and the replica loop's DC gain far above that of the single-leg
+   pump, and Newton's iterations ended in NaN.
+
+Replica loop mended (second mend)
+   A 200 kΩ resistor from r to vdum (Rrep) and 10 kΩ in series with the 1 pF vbp capacitor
+   (Rbpz) were added (commits be17bce and 2dea44d). The preset deck's transient operating point at
+   ss_cold then converged with Rrep at 100, 200 and 500 kΩ and failed at 1 MΩ (scratch deck, not
+   kept), so 200 kΩ was taken. The scratch block measurement at ff gave a largest change between
+   the halves of 0.13% with both resistors, 0.32% with Rrep alone, 0.14% with Rbpz alone and
+   0.15% with a 3 pF capacitor in place of the zero. The code hold of the block measurement was
+   not changed. Rrep costs a replica imbalance of the voltage between r and vdum over 200 kΩ. In
+   lock both currents meet at vdum between pulses and the imbalance is about 0.2%, but while one
+   switch is held on vdum carries the other leg's current and moves, so the held up current at ff
+   reads about 1% above the down current (0.2% with 1 MΩ).
+
+Skew runs of the pump bench at ff
+   With the mended pump the pump bench's third skew run stopped at ff on a too-small step at ref's
+   first edge (node refa, 1.077 ns, 10 ps largest step; ``signoff sim signoff/pll.toml pump
+   --corner ff -j 1`` at commit 2dea44d). A 5 ps step passed all three skew runs at ff in a
+   scratch copy of the deck, and the skew runs now use it (commit b96f930).
+
+Stacked pump, runs of the second try
+   On commit b96f930 (schematic, each ``signoff sim signoff/pll.toml pump --corner C -j 1``) the
+   pump bench met every row at tt and ff: overlap 39.3 and 32.9 ps, mismatch 0.33 and 0.62%,
+   code error 2.76 and 2.78%, settling 0.084 and 0.074 ns, in 276.3 and 285.8 CPU-seconds
+   against 206.7 at tt for the single-leg pump (commit 14f9c32). At ss on commit 2dea44d, whose
+   skew runs still used the 10 ps step, every row was met (overlap 52.1 ps, mismatch 2.03%, leakage
+   71 pA, 213.9 CPU-seconds), and with ``-D wire=2`` on commit b96f930 as well (overlap 54.8 ps,
+   mismatch 2.05%, 314.6 CPU-seconds). ``signoff sim benches/crossings.toml pump --corner ss_cold -j 1``
+   met every row (overlap 46.3 ps, mismatch 0.37%, 321.1 CPU-seconds), as did the same at
+   ff_hot_low and ff_passives_high on commit 232c5ed, whose circuits and benches are those of
+   b96f930 (overlap 39.6 and 32.9 ps, mismatch 1.87 and 0.44%, 277.0 and 285.5 CPU-seconds).
+   The preset bench met its rows at ss, ff, ss_cold and ff_hot_low (residuals 0.52 to 1.23 mV,
+   cal-low step −46.0 to −52.9 mV), all four on commit b96f930 with ``signoff sim`` and ``-j 1``,
+   and neither deck needed a nodeset. Bench loop at ff on
+   commit 2dea44d (``signoff sim signoff/pll.toml loop --corner ff -j 1``) met lock, lock_tt,
+   agreement (7.44% and 11.49% at level 0), power (1.43 mW) and static phase error (0.44 ps), with
+   the block measurement's pump currents settled at every code. Its closed-loop transients took
+   850.9 and 741.4 CPU-seconds and the bench 1764.8, on a machine shared with other runs, against
+   989.7 for the whole bench with the single-leg pump (datasheet, CPU budget). The same bench at
+   tt and ss on commit 79e0985 measured settled pump currents at every code (overlap 39.5 and
+   51.5 ps, up within 1.3% of down), and its level-10 closed loop ended with phase errors of −0.9
+   to −0.4 ps at tt and 1.5 to 1.6 ps at ss (915.8 and 877.5 CPU-seconds). Both runs met lock,
+   lock_tt, agreement (5.62 and 10.29%, level 0 7.95 and 9.86%), power (1.08 and 0.87 mW) and
+   static phase error (1.96 and 1.17 ps), in 1733.4 and 1665.7 CPU-seconds against 1063.2 and
+   913.4 with the single-leg pump (datasheet, CPU budget).
