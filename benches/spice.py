@@ -56,6 +56,12 @@ Nn out in vss vss nmos_lvt l=20n nfin=4 asej=4e-15 adej=4e-15 psej=2.86e-7 pdej=
 """
 
 
+# Dynamic gmin stepping can end on a false operating point of the ring and loop decks (vreg
+# at -426 V), so decks step the sources by default.
+SOURCE_STEPPING = "gminsteps=0"
+GMIN_STEPPING = ""
+
+
 class BenchError(RuntimeError):
     """A simulation that failed or a figure that can't be taken."""
 
@@ -99,35 +105,20 @@ class Runner:
                    [os.environ["SIGNOFF_NETLIST"], *extra_netlists], os.environ["SIGNOFF_VDD"],
                    log=lambda text: print(text, file=sys.stderr, flush=True), **keywords)
 
-    def simulate(self, name, body, control, parents=False, temp=None):
-        """Write NAME.sp, run it in the folder and return ngspice's CPU seconds.
+    def simulate(self, name, body, control, parents=False, temp=None, operating_point=SOURCE_STEPPING):
+        """Write NAME.sp, run it once in the folder and return ngspice's CPU seconds.
 
-        A deck whose operating point fails with the sources stepped is run once more with gmin
-        stepping, which the ring and regulator decks need at some corners.
+        operating_point is the deck's option for its DC solution, SOURCE_STEPPING unless the
+        caller asks for another. A failed operating point fails the bench like any other error.
         """
-        try:
-            return self.run_deck(name, body, control, parents, temp, "gminsteps=0")
-        except BenchError:
-            text = (self.folder / f"{name}.log").read_text(errors="replace")
-            if "operating point could not be simulated" not in text:
-                raise
-            self.log(f"{name}: no operating point with the sources stepped, run again with gmin stepping")
-            spent = self.cpu[name]
-            seconds = self.run_deck(name, body, control, parents, temp, "")
-            self.cpu[name] = spent + seconds
-            return spent + seconds
-
-    def run_deck(self, name, body, control, parents, temp, stepping):
         includes = [self.header, *self.netlists, *(PARENTS if parents else [])]
         # the header's own .temp comes first, and the last one holds
         heat = [] if temp is None else [f".temp {temp:g}"]
         # rshunt gives the TSPC and bank nodes that float at DC a path, without which the
         # operating point does not converge; 1 Gohm on vctrl moves the phase by 0.2 ps at most.
-        # Dynamic gmin stepping can end on a false operating point of the ring decks (vreg at
-        # -426 V), so the sources are stepped first.
         lines = [f"loop bench: {name}", *(f'.include "{path}"' for path in includes), *heat, "", body.strip(), "",
-                 f".options method=trap rshunt=1e9 {stepping}".rstrip(), ".control", "set wr_singlescale", "set wr_vecnames",
-                 *control, "quit", ".endc", ".end", ""]
+                 f".options method=trap rshunt=1e9 {operating_point}".rstrip(), ".control", "set wr_singlescale",
+                 "set wr_vecnames", *control, "quit", ".endc", ".end", ""]
         deck = self.folder / f"{name}.sp"
         deck.write_text("\n".join(lines))
         environment = {key: value for key, value in os.environ.items() if key != "SPICE_USERINIT_DIR"}

@@ -1031,35 +1031,40 @@ def test_loop_simulate_reads_the_log(tmp_path, monkeypatch, log, code, fails):
     assert (tmp_path / "run" / "check.sp").read_text().startswith("loop bench: check\n")
 
 
-@pytest.mark.parametrize("second, passes", [("Circuit: loop bench: check\n", True),
-                                            ("Error: The operating point could not be simulated successfully.\n", False)],
-                         ids=["gmin stepping converges", "both fail"])
-def test_loop_simulate_falls_back_to_gmin_stepping(tmp_path, monkeypatch, second, passes):
+def fake_ngspice(tmp_path, monkeypatch, script):
     tools = tmp_path / "bin"
     tools.mkdir()
-    failure = "Error: The operating point could not be simulated successfully.\n"
-    (tools / "ngspice").write_text(
-        "#!/bin/sh\nif grep -q gminsteps=0 \"$2\"; then\ncat <<'EOF'\n" + failure + "EOF\nelse\ncat <<'EOF'\n"
-        + second + "EOF\nfi\nexit 0\n")
+    (tools / "ngspice").write_text("#!/bin/sh\necho run >> runs.txt\n" + script)
     (tools / "ngspice").chmod(0o755)
     monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
-    bench = spice.Runner(tmp_path / "run", tmp_path / "header.sp", [], 0.7)
-    if passes:
+    return spice.Runner(tmp_path / "run", tmp_path / "header.sp", [], 0.7)
+
+
+def test_loop_simulate_steps_the_sources_by_default(tmp_path, monkeypatch):
+    bench = fake_ngspice(tmp_path, monkeypatch, "echo 'Circuit: loop bench: check'\nexit 0\n")
+    bench.simulate("check", "", [])
+    assert ".options method=trap rshunt=1e9 gminsteps=0\n" in (tmp_path / "run" / "check.sp").read_text()
+
+
+def test_loop_simulate_takes_the_callers_operating_point(tmp_path, monkeypatch):
+    bench = fake_ngspice(tmp_path, monkeypatch, "echo 'Circuit: loop bench: check'\nexit 0\n")
+    bench.simulate("check", "", [], operating_point=spice.GMIN_STEPPING)
+    assert ".options method=trap rshunt=1e9\n" in (tmp_path / "run" / "check.sp").read_text()
+
+
+def test_loop_simulate_fails_a_failed_operating_point_once(tmp_path, monkeypatch):
+    failure = "Error: The operating point could not be simulated successfully."
+    bench = fake_ngspice(tmp_path, monkeypatch, f"echo '{failure}'\nexit 0\n")
+    with pytest.raises(spice.BenchError, match="operating point could not be simulated"):
         bench.simulate("check", "", [])
-    else:
-        with pytest.raises(spice.BenchError, match="operating point"):
-            bench.simulate("check", "", [])
-    assert "gminsteps=0" not in (tmp_path / "run" / "check.sp").read_text()
+    assert (tmp_path / "run" / "runs.txt").read_text().count("run") == 1
+    assert failure in (tmp_path / "run" / "check.log").read_text()
+    assert "gminsteps=0" in (tmp_path / "run" / "check.sp").read_text()
 
 
-def test_loop_simulate_does_not_rerun_other_failures(tmp_path, monkeypatch):
-    tools = tmp_path / "bin"
-    tools.mkdir()
-    (tools / "ngspice").write_text("#!/bin/sh\necho run >> runs.txt\necho 'Error: unknown subckt: x1'\nexit 0\n")
-    (tools / "ngspice").chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
-    bench = spice.Runner(tmp_path / "run", tmp_path / "header.sp", [], 0.7)
-    with pytest.raises(spice.BenchError):
+def test_loop_simulate_runs_other_failures_once(tmp_path, monkeypatch):
+    bench = fake_ngspice(tmp_path, monkeypatch, "echo 'Error: unknown subckt: x1'\nexit 0\n")
+    with pytest.raises(spice.BenchError, match="unknown subckt"):
         bench.simulate("check", "", [])
     assert (tmp_path / "run" / "runs.txt").read_text().count("run") == 1
 
