@@ -513,9 +513,35 @@ Operating point of the ring and regulator decks with the sources stepped
    point ('Transient op failed, timestep too small'). The loop decks had been moved to source
    stepping (gminsteps=0), because gmin stepping could end on a false solution with the new bias
    cell, and the ring and regulator benches use the same runner, whose decks had been designed with
-   gmin stepping. The runner now runs a deck once more with gmin stepping when its operating point
-   fails with the sources stepped, and logs it. Both benches then passed (signoff sim at commit
-   cff85d4), the ring at ff and 0 °C at twice its CPU time.
+   gmin stepping. The runner was then made to run a deck once more with gmin stepping when its
+   operating point failed with the sources stepped, and to log it. Both benches then passed
+   (signoff sim at commit cff85d4), the ring at ff and 0 °C at twice its CPU time.
+
+Rerun with gmin stepping removed
+   The rerun overwrote the first log, so ngspice's message was lost and only the bench's own line
+   told of the failure. It was taken out. The runner now runs every deck once with the sources
+   stepped, unless the bench asks for gmin stepping or another option when it builds the deck, and
+   a failed operating point stops the bench with ngspice's message. No deck has needed a setting of
+   its own. In the runs listed below, the two cases above among them, every deck found its
+   operating point with the sources stepped on its first run (schematic, ``signoff sim
+   signoff/pll.toml BENCH --corner C -j 1``, with ``-D wire=2`` for the doubled wire loads, at
+   commit 5627213).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Wire loads at 1
+        - Wire loads doubled
+      * - ring
+        - ff (0 and 105 °C)
+        - ff (0 and 105 °C)
+      * - regulator, supply, drift
+        - tt, ss, ff
+        - ss
+      * - model
+        - ss (105 °C, and 0 and 105 °C for calibration_coverage)
+        - not run
 
 Supply bench lock point beyond its probes at ff
    At ff and 0 °C level 0 lies in band 0 near 0.29 V, 80 mV below vmid, while the bench probes
