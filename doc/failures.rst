@@ -542,6 +542,12 @@ Rerun with gmin stepping removed
       * - model
         - ss (105 °C, and 0 and 105 °C for calibration_coverage)
         - not run
+      * - divider
+        - ss (0 and 105 °C)
+        - not run
+      * - mismatch
+        - tt, ss, ff (each also at 0 and 105 °C)
+        - not run
 
 Supply bench lock point beyond its probes at ff
    At ff and 0 °C level 0 lies in band 0 near 0.29 V, 80 mV below vmid, while the bench probes
