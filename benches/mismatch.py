@@ -46,6 +46,9 @@ WINDOW_CYCLES = 2
 WINDOW_READ = 0.75
 # the skew run must land within this of the zero-charge skew, which the drivers' own offsets move
 SKEW_TOLERANCE = 0.5e-12
+# Far from zero the drivers' offset in the window run can differ from the charge runs' by more than
+# the tolerance, so the source skew is moved by the miss and the window run made again.
+WINDOW_TRIES = 3
 
 # Leakage is largest at ff and 105 C, away from the corner's own 0 C, so the ff run takes the
 # pump again there. The static phase error figures stay at the corner's own temperature.
@@ -410,28 +413,47 @@ def pump_seed(bench, netlist_text, seed, levels=PUMP_VCTRL, sigma=SIGMA_V, withi
         bench.log(f"seed {seed}{suffix}: vctrl {vctrl:.3f} V, charge {np.round(charges * 1e15, 3)} fC at skews "
                   f"{np.round(skews * 1e12, 2)} ps, zero charge at {offset * 1e12:+.2f} ps")
 
-        window_deck = f"window_seed{seed}{suffix}_v{index}"
-        window_body, _ = expand(pump_body(bench.vdd, vctrl, (source_skew(skews, offset),) * WINDOW_CYCLES),
-                                netlist_text, seed, sigma, within)
-        window_stop = FIRST_EDGE + (WINDOW_CYCLES + WINDOW_READ) * REFERENCE_PERIOD + 0.1e-9
-        bench.simulate(window_deck, window_body,
-                       control_options(CHARGE_TOLERANCE)
-                       + [f"tran 1p {window_stop:.6g} 0 {PUMP_STEP:.4g}",
-                          f"wrdata {window_deck}.txt v(ref) v(div) v(inwin)"] + probe_lines(PROBES["pump"]), temp=temp)
-        check_probes(bench.folder / f"{window_deck}.log", PROBES["pump"], offsets)
-        columns = run_columns(bench.folder / f"{window_deck}.txt", ("v(ref)", "v(div)", "v(inwin)"), window_stop)
-        reference, divider, supply = input_edges(columns, FIRST_EDGE + REFERENCE_PERIOD / 2)
-        window_skews, inside = window_states(columns["time"], columns["v(inwin)"], reference, divider,
-                                             REFERENCE_PERIOD, supply)
-        if len(inside) != WINDOW_CYCLES:
-            raise MeasureError(f"{window_deck}: {len(inside)} cycles read where {WINDOW_CYCLES} were run")
-        if np.max(np.abs(window_skews - offset)) > SKEW_TOLERANCE:
+        source = source_skew(skews, offset)
+        for attempt in range(WINDOW_TRIES):
+            window_deck = f"window_seed{seed}{suffix}_v{index}" + (f"_c{attempt}" if attempt else "")
+            window_skews, inside = window_run(bench, netlist_text, seed, sigma, within, vctrl, source,
+                                              window_deck, offsets, temp)
+            if np.max(np.abs(window_skews - offset)) <= SKEW_TOLERANCE:
+                break
+            bench.log(f"{window_deck}: skews {np.round(window_skews * 1e12, 2)} ps against the zero-charge skew "
+                      f"{offset * 1e12:+.2f} ps; source skew moved by the miss")
+            source = corrected_source(source, window_skews, offset)
+        else:
             raise MeasureError(f"{window_deck}: skews {np.round(window_skews * 1e12, 2)} ps, not the zero-charge "
-                               f"skew {offset * 1e12:+.2f} ps")
+                               f"skew {offset * 1e12:+.2f} ps after {WINDOW_TRIES} runs")
         states.append(list(inside))
         bench.log(f"seed {seed}{suffix}: inwin {'high' if inside.all() else 'LOW'} at skews "
                   f"{np.round(window_skews * 1e12, 2)} ps")
     return offsets_s, states
+
+
+def window_run(bench, netlist_text, seed, sigma, within, vctrl, source, deck, offsets, temp):
+    """Skews and inwin states of the cycles of one window run with the divider's source at source."""
+    body, _ = expand(pump_body(bench.vdd, vctrl, (source,) * WINDOW_CYCLES), netlist_text, seed, sigma, within)
+    stop = FIRST_EDGE + (WINDOW_CYCLES + WINDOW_READ) * REFERENCE_PERIOD + 0.1e-9
+    bench.simulate(deck, body, control_options(CHARGE_TOLERANCE)
+                   + [f"tran 1p {stop:.6g} 0 {PUMP_STEP:.4g}", f"wrdata {deck}.txt v(ref) v(div) v(inwin)"]
+                   + probe_lines(PROBES["pump"]), temp=temp)
+    check_probes(bench.folder / f"{deck}.log", PROBES["pump"], offsets)
+    columns = run_columns(bench.folder / f"{deck}.txt", ("v(ref)", "v(div)", "v(inwin)"), stop)
+    reference, divider, supply = input_edges(columns, FIRST_EDGE + REFERENCE_PERIOD / 2)
+    skews, inside = window_states(columns["time"], columns["v(inwin)"], reference, divider, REFERENCE_PERIOD, supply)
+    if len(inside) != WINDOW_CYCLES:
+        raise MeasureError(f"{deck}: {len(inside)} cycles read where {WINDOW_CYCLES} were run")
+    return skews, inside
+
+
+def corrected_source(source, landed, target):
+    """Source skew moved by the window run's mean miss of the target."""
+    landed = np.asarray(landed, dtype=float)
+    if landed.ndim != 1 or len(landed) == 0 or not np.all(np.isfinite(landed)) or not np.isfinite(target):
+        raise MeasureError("the landed skews and the target must be finite")
+    return float(source + target - np.mean(landed))
 
 
 # probes of the drawn offsets

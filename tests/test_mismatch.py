@@ -531,3 +531,20 @@ def test_a_header_outside_signoff_follows_the_locked_corner():
         assert line in header
     with pytest.raises(mismatch.MismatchError):
         mismatch.corner_header("sf", 25.0, 1.0)
+
+
+def test_the_window_source_moves_by_the_mean_miss():
+    # landed 0.3 and 0.6 ps past a +13 ps target: the source comes back by 0.45 ps
+    moved = mismatch.corrected_source(12.8e-12, [13.3e-12, 13.6e-12], 13.0e-12)
+    assert moved == pytest.approx(12.35e-12, abs=1e-16)
+    # short of a negative target, the source goes further out
+    assert mismatch.corrected_source(-10e-12, [-9e-12, -9.2e-12], -10e-12) == pytest.approx(-10.9e-12, abs=1e-16)
+
+
+def test_the_window_source_fails_on_garbled_input():
+    with pytest.raises(mismatch.MeasureError):
+        mismatch.corrected_source(0.0, [], 1e-12)
+    with pytest.raises(mismatch.MeasureError):
+        mismatch.corrected_source(0.0, [np.nan], 1e-12)
+    with pytest.raises(mismatch.MeasureError):
+        mismatch.corrected_source(0.0, [1e-12], np.inf)
