@@ -548,3 +548,103 @@ case that no run covers yet.
        build runs on one thread and stays above its line (Design failures, Controller layout). The
        clean-clone CI at commit fe4a3b2 printed no table, because the loop bench crashed at ff and
        printed no CPU seconds (Design failures, Stacked pump withdrawn).
+
+Review of the trusted lock and the margins work
+-----------------------------------------------
+
+The controller's own sign-off (run pll_ctrl, SIGNOFF PASS) and the regulator and pump margins work,
+on a clean clone of commit 14f9c32, were reviewed against the specification, the locked limits and
+the plan. "To be covered by" names the work that will carry a case that no run covers yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - R-30
+     - serious
+     - The lock window is ±13 to ±15 ps, but the single-leg pump's static phase error under
+       mismatch reached +24.1 ps for seed 3 at tt, with a sigma of 19 to 23 ps over seeds 9 to 40
+       at ss. Such a chip never asserts locked, and the logic bench's plant had no offset.
+     - Stacked current legs, each segment switched at its output-side device only, with a zero in
+       the replica loop and 200 kΩ from r to vdum (Design failures, Stacked pump, second try). The
+       mismatch bench mismatches the window sampler too and reads inwin at each seed's own
+       zero-charge skew. The loop bench counts held cycles with inwin low.
+     - Rows lock_window_mismatch (seeds with inwin low, at most 0, at tt, ss at 105 °C and ff at
+       0 and 105 °C) and lock_window_held (at most 0 cycles) at every corner; stretch row
+       static_phase_error_mismatch; ``make mismatch-seeds`` (Mismatch, Lock window); logic cases
+       startup_every_level, relock_16_20 and relock_20_16 with the pump's static offset and
+       offset_outside_window.
+   * - R-31
+     - serious
+     - With inwin stuck high a loop railed 0.2% fast stayed locked 3.0 µs, was searched, found the
+       same band and locked again, without end.
+     - inwin low for 16 cycles in a row while locked is a loss of lock; an inwin that never falls
+       from the preset to lock raises cal_error; a search that returns the band in use raises
+       cal_error and holds the level.
+     - Logic cases window_stuck_high, window_never_opens, railed_off_0_2pct and railed_off_1_5pct.
+   * - R-32
+     - serious
+     - A loop 0.04% fast with a working inwin stayed locked 20 µs while it slipped two cycles.
+     - The Gray count is read on ref_clk's falling edge, and one edge of count error is a loss of
+       lock.
+     - Logic cases railed_off_0_04pct and railed_off_0_01pct (locked falls 120 ns and 252 ns after
+       the first slip, RTL with the behavioural loop, ``signoff sim signoff/pll_ctrl.toml logic``
+       at commit d85c16c).
+   * - R-33
+     - serious (latent)
+     - The P and S data crossing was held to one reference period, though the data path may be as
+       short as two div_clk periods.
+     - The crossing held to one div_clk period at its fastest rate (934.6 ps) in both SDC files.
+     - Row flow_crossing_slack: 0.7317 ns (routed layout, ``signoff sim signoff/pll_ctrl.toml
+       flow`` at commit 32cb357); tests of both SDC files' limits.
+   * - R-34
+     - serious
+     - supply_fast_step stays 13.55 ps at ss. The compensation was never tried on the amplifier's
+       cascode node in_ctrl.
+     - Cascode compensation from vreg to in_ctrl with a capacitor from the pass gate to vdd.
+     - To be covered by the regulator work: rows supply_fast_step, regulator_rejection and
+       regulator_noise, and the ring bench's settling.
+   * - R-35
+     - moderate
+     - The 480-fin bleed was only tried on a compensation that fails the ring bench.
+     - The bleed with rtop re-centred, on the regulator as it stands or on R-34's.
+     - To be covered by the regulator work: row regulator_rejection.
+   * - R-36
+     - minor
+     - The supply bench fits its sensitivities before the buffer's ac coupling and the bias filter
+       have settled.
+     - df/f from the ring node, fitted after the slowest time constant.
+     - To be covered by the supply bench's rework: row supply_jitter.
+   * - R-37
+     - minor
+     - The supply-jitter model leaves out the divider's delay change, which the loop passes to
+       clk_out with the opposite sign.
+     - The divider's delay term through the loop's transfer, with its sign.
+     - To be covered by the model's rework: row supply_jitter and a model test with a known answer.
+   * - R-38
+     - minor
+     - The window bench ran a 1 ns reference in 2 ps skew steps with vctrl on an ideal source.
+     - The window at the 4 ns reference, 0.5 ps steps across each edge. vctrl stays on the held
+       source, since a series resistor to the loop filter stopped a skew run at ff and moved the
+       leakage figure (Design failures, Lock window).
+     - Rows pfd_window_low and pfd_window_high, bench pump at every corner.
+   * - R-39
+     - rule
+     - The ring, divider, band-table and mismatch benches caught "timestep too small" and ran again
+       at half the step, and the runner ran a deck again with gmin stepping after a failed
+       operating point, overwriting its log.
+     - Every deck runs once with the step and operating-point method chosen up front (the divider
+       steps 5 ps at ff and 0 °C). The divider's failure note is corrected.
+     - Design failures (Divider bench; Whole sign-off run, Rerun with gmin stepping removed); the CI
+       log of the clean-clone run named in the README.
+   * - R-40
+     - rule
+     - Published records no longer matched the runs or the tree.
+     - The pending lines, R-22's row and the datasheet say what the records hold, the CPU miss is
+       listed, and the README and measured tables come from a clean-clone CI at the head.
+     - Reading; the clean-clone CI named in the README.
