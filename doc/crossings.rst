@@ -136,6 +136,13 @@ stacked pump was then withdrawn (design failures, Stacked pump withdrawn), and t
 of the earlier runs, which met the pump and preset rows at every crossing, is the design's again.
 The crossings have not been run again on it with the divider and supply changes of this run.
 
+The stacked pump came back in a second form, each segment switched at its output-side device only,
+with a zero in the replica loop and 200 kΩ from r to vdum (design failures, Stacked pump, second
+try). Its pump bench then found its operating point and met every row at ss_cold, ff_hot_low and
+ff_passives_high, and its preset bench at ss_cold and ff_hot_low, with wire loads at 1 (``signoff
+sim benches/crossings.toml pump --corner C -j 1`` and the same for preset, commits b96f930 and
+232c5ed, schematic). ``make crossings`` has not been run on it at either wire setting.
+
 Results with wire loads doubled
 -------------------------------
 
