@@ -1157,8 +1157,19 @@ Static phase error outside the lock window on mismatched chips
    (``signoff sim signoff/pll.toml mismatch --corner CORNER -j 1`` at commit b3505f3). Such a chip
    never asserts locked. The cause is the mismatch of the pump's current legs, which sets the
    static error (Static phase error of the pump under mismatch, above). The window is not widened.
-   The fix is a pump whose legs bring every seed's error well inside the window, and it is not in
-   this design yet, so lock_window_mismatch is on the pending list.
+   The fix is a pump whose legs bring every seed's error well inside the window. With the stacked
+   pump of its second try (Stacked pump, second try) every seed of 1 to 8 held inwin high at tt,
+   ss and ff, the worst zero-charge skew +6.82 ps at tt (same command at commit 77181ed), and
+   lock_window_mismatch is met.
+
+Window run off its skew far from zero
+   In ``make mismatch-seeds`` on the stacked pump, seed 11 at ss and 0 °C rests at +13.18 ps, and
+   its window run landed at +13.51 and +13.82 ps, so the bench stopped on its 0.5 ps tolerance
+   (``python3 benches/mismatch.py --corner ss --temp 0 --wire 1 --seeds 9-40 --part pump`` at
+   commit 77181ed). The drivers' offset in the two-cycle window run differs from that of the
+   charge run by more than the tolerance this far from zero. The window run now moves its source by
+   the mean miss and runs again, up to three runs, and fails after the third. Seed 11 then landed at
+   +12.99 and +13.24 ps on its second run (commit 282d641).
 
 Window runs at the 4 ns reference
    The first window runs at the 4 ns reference stopped with "timestep too small" at 1.06 ns (node

@@ -169,6 +169,37 @@ never assert locked at tt. The design failure notes give the cause. The pump par
 148.7 CPU-seconds against 88.1 before the window runs were added (same command at commit
 14f9c32), and the ff run twice that, for its second temperature.
 
+On the stacked pump (Stacked pump legs below) every seed holds inwin high at its own zero-charge
+skew at every corner, and lock_window_mismatch is met (schematic, ``signoff sim signoff/pll.toml
+mismatch --corner CORNER -j 1`` at commit 77181ed, wire loads at 1):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Worst zero-charge skew (seed)
+     - Sigma
+     - window_low_seeds
+     - Bench CPU time (s)
+   * - tt, 25 °C
+     - +6.82 ps (1)
+     - 2.66 ps
+     - 0
+     - 239.1
+   * - ss, 105 °C
+     - +6.34 ps (1)
+     - 2.52 ps
+     - 0
+     - 236.2
+   * - ff, 0 °C and 105 °C
+     - +5.71 ps (1)
+     - 2.70 ps
+     - 0
+     - 438.4
+
+The CPU times are those of the pump part's runs and were taken with other simulations on the
+machine. The prescaler part's runs took 112.5 to 146.1 CPU-seconds each in the same runs.
+
 ``make mismatch-seeds`` counts the window on more seeds (window_low_seeds in each run's
 figures.txt). Seeds 9 and 10 alone, ``make mismatch-seeds SEEDS=9-10 PART=pump`` (schematic,
 ss, wire loads at 1, mismatch bench of commit b3505f3), gave window_low_seeds = 1 at 0 °C and at
