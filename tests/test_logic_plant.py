@@ -288,7 +288,7 @@ def test_shut_window_never_opens():
     (0.0, 24.9, 0), (-12.0, 24.9, 1), (0.0, -24.9, 0), (12.0, -24.9, 1),
 ])
 def test_window_judges_the_error_with_the_static_offset(error_ps, offset_ps, inside):
-    # window 14.9 ps: with +6.9 ps the skew is inside for errors from -21.8 to +8.0 ps
+    # window 14.96 ps: with +6.9 ps the skew is inside for errors from -21.86 to +8.06 ps
     loop = plant.Loop(offset_s=offset_ps * 1e-12)
     loop._error(0, error_ps * 1e-12)
     assert loop.inwin == inside
@@ -296,7 +296,7 @@ def test_window_judges_the_error_with_the_static_offset(error_ps, offset_ps, ins
 
 
 def test_offsets_are_the_recorded_seeds():
-    assert plant.PUMP_OFFSET_S == pytest.approx(6.9e-12)
+    assert plant.PUMP_OFFSET_S == pytest.approx(6.82e-12)
     assert plant.OUTSIDE_OFFSET_S == pytest.approx(24.9e-12)
     assert abs(plant.PUMP_OFFSET_S) < plant.WINDOW_S < abs(plant.OUTSIDE_OFFSET_S)
 
