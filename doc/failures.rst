@@ -1171,6 +1171,21 @@ Window run off its skew far from zero
    the mean miss and runs again, up to three runs, and fails after the third. Seed 11 then landed at
    +12.99 and +13.24 ps on its second run (commit 282d641).
 
+Relock too slow at the worst of seeds 9 to 40
+   Seeds 9 to 40 on the stacked pump rest up to +12.61 ps from zero at ss and 105 °C and
+   +15.92 ps at 0 °C (seed 29, Mismatch, Runs and budget). In the logic bench's plant, with the
+   static offset at +12.61 ps under the 14.96 ps window of bench pump at ss and 105 °C,
+   relock_16_20 locked 631 ns after the request, against 600 ns, because the loop must settle
+   within 2.35 ps of zero on its late side before the 16 cycles in the window begin (``signoff sim
+   signoff/pll_ctrl.toml logic -j 1`` on the working copy of commit fc4a931 with those two values).
+   With +13.18 ps (seed 11 at 0 °C) under the 13.40 ps window at ss and 0 °C, two checks failed and
+   relock took 823 ns (same way). The plant's window is the bench's window without mismatch, while
+   every seed's own sampler held inwin high at its rest point, so these figures take the margin to
+   the window edge as smaller than the chips have, by an amount not measured. The sign-off plant
+   carries the worst of seeds 1 to 8 (+6.82 ps, 531 ns, commit 3c1e59a), and the worst of seeds 9 to
+   40 stands on the pending list. Narrowing the pump's spread further, or a lock qualification that
+   reads the window's own margin, are the next steps. Neither has been tried.
+
 Window runs at the 4 ns reference
    The first window runs at the 4 ns reference stopped with "timestep too small" at 1.06 ns (node
    ena) with a 20 ps largest step, with and without the loop filter on vctrl, and a 10 ps step

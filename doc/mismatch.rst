@@ -406,7 +406,7 @@ b96f930:
 At tt the pump part took 178 CPU-seconds for the eight seeds, against 65 with single legs. The
 worst seed at tt meets the 10 ps stretch line (static_phase_error_mismatch), against +24.9 ps
 with single legs, and every corner's worst seed is within 6.9 ps. Seeds 9 to 40 (``make
-mismatch-seeds``) have not been run on the stacked legs. The tables below are those of the
+mismatch-seeds``) reach +15.92 ps at ss and 0 °C on the stacked legs (Runs and budget below). The tables below are those of the
 single-leg pump, which the stacked legs replaced.
 
 Single legs
@@ -532,6 +532,39 @@ More seeds
 The prescaler counted every judged period of all 40 seeds at both temperatures. The pump's spread
 is wider than seeds 1 to 8 showed, and seeds 21 and 25 lie beyond +25 ps, where the zero is found
 by extending the line through the 0 and +25 ps cycles.
+
+On the stacked pump with the window runs, the pump part alone was run again at commit 282d641
+(schematic, wire loads at 1), as ``python3 benches/mismatch.py --corner ss --temp 0 --wire 1
+--seeds 9-40 --part pump`` and the same at 105 °C, which is what ``make mismatch-seeds PART=pump``
+runs. The machine was otherwise idle but for the sign-off benches of tt, ss and ff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, seeds 9 to 40, stacked pump
+     - ss, 0 °C
+     - ss, 105 °C
+   * - static phase error, worst seed (ps)
+     - +15.92 (seed 29)
+     - +12.61 (seed 29)
+   * - static phase error, second seed (ps)
+     - +14.47 (seed 25)
+     - +11.95 (seed 25)
+   * - spread over the seeds, sigma (ps)
+     - 4.39
+     - 4.24
+   * - seeds with inwin low at their own zero-charge skew
+     - 0
+     - 0
+   * - CPU time (s)
+     - 890
+     - 845
+
+Every one of the 32 seeds holds inwin high at its own zero-charge skew at both temperatures, seed 29
+among them at +16.28 ps (0 °C), beyond the 13.40 ps that bench pump gives without mismatch at ss
+and 0 °C. Its own sampler's window is then wider, but by how much is not measured. The spread is
+about 1.6 times that of seeds 1 to 8 (2.52 to 2.70 ps), so seeds 1 to 8 understate the tail.
+Seed 11 at 0 °C needed a second window run (design failures, Window run off its skew far from zero).
 
 Two more runs at commit fc96eee support the choices above. Seeds 1 to 8 at ss and 105 °C with
 ``MISMATCH_FLAGS=--vctrl=0.35,0.37`` and seeds 21, 25, 3 and 7 at ss and 0 °C at the same two
