@@ -524,8 +524,8 @@ product and quotient, 22 cycles for a division alone and 42 for a product divide
 more, once to eight times a level. Reset release to the closed loop therefore takes about 41 700
 to 44 900 reference cycles (167 to 180 µs). Lock then takes as long as the loop needs to settle
 into the PFD's window. In the logic bench's case startup_every_level, with the pump's static phase
-error of +6.9 ps, locked rose 171.0 µs after reset release (RTL with the behavioural loop at tt,
-run logic at commit d85c16c).
+error of +6.82 ps, locked rose 171.0 µs after reset release (RTL with the behavioural loop at tt,
+run pll_ctrl of the clean-clone CI at commit 3c1e59a).
 
 The band counts and the choice of band and code follow the band search model (model.search) bit
 for bit. From the three counts of each band the controller predicts each band's lock vctrl for
@@ -610,7 +610,7 @@ acquisition may slip whole cycles.
      - Value
    * - level_req to locked, levels 16 to 20 and 20 to 16 with stored bands, the slow corner's loop
        with the pump's static offset (locked_after_switch_ns)
-     - 531.0 ns (16 to 20) and 507.0 ns (20 to 16)
+     - 531.0 ns (16 to 20) and 503.0 ns (20 to 16)
    * - level_req to locked, levels 6 to 10 and 10 to 6, tt
      - 329 and 369 ns
    * - locked falling after the ring is railed 0.2% fast and 0.2% slow
@@ -624,13 +624,14 @@ acquisition may slip whole cycles.
    * - reset release to cal_error with the static offset outside the window (+24.9 ps)
      - 288.8 µs
 
-These figures come from ``signoff sim signoff/pll_ctrl.toml logic -j 1`` at commit d85c16c,
+These figures come from the logic bench of run pll_ctrl in the clean-clone CI at commit 3c1e59a,
 the RTL around the logic bench's behavioural loop. The slow corner's loop takes its parameters from
 run pll-w2 at commit 6307d77 (ss, 105 °C, schematic block benches), as the document Controller
-(pll_ctrl) lists them. The PFD's window is taken there as 14.9 ps, the narrowest that bench pump
-gives at ss (schematic, commit 634272b). The relock and start-up cases carry a static phase error
-of +6.9 ps, the worst of seeds 1 to 8 at tt of the stacked-leg pump (schematic), which stands until
-the final pump's worst seed is recorded.
+(pll_ctrl) lists them. The PFD's window is taken there as 14.96 ps, the narrowest that bench pump
+gives at ss and 105 °C (schematic, commit 77181ed). The relock and start-up cases carry a static
+phase error of +6.82 ps, the worst of the sign-off run's mismatch seeds 1 to 8 on the stacked pump
+(schematic). Seeds 9 to 40 reach +12.61 ps at ss and 105 °C, with which relock takes 631 ns; that
+case stands on the pending list.
 
 Modes and status outputs
 ~~~~~~~~~~~~~~~~~~~~~~~~
