@@ -181,15 +181,21 @@ def test_window_is_the_same_for_either_sign(share, inside):
     assert loop.inwin == inside
 
 
-def test_window_opens_only_once_the_loop_settles():
-    loop = plant.Loop()
+def inwin_trace(loop, cycles=400):
+    """inwin at every cycle of a closed loop at level 5, band 1."""
     seen = []
     controls = closed()
 
     def note(k):
         seen.append(loop.inwin)
         return controls(k)
-    run(loop, note, lambda k: (5, 1), 400)
+    run(loop, note, lambda k: (5, 1), cycles)
+    return seen
+
+
+def test_window_opens_only_once_the_loop_settles():
+    loop = plant.Loop()
+    seen = inwin_trace(loop)
     assert seen[10] == 0
     assert seen[-20:] == [1] * 20
 
@@ -303,13 +309,7 @@ def test_offsets_are_the_recorded_seeds():
 
 def test_locked_loop_with_offset_outside_the_window_never_opens_it():
     loop = plant.Loop(offset_s=plant.OUTSIDE_OFFSET_S)
-    seen = []
-    controls = closed()
-
-    def note(k):
-        seen.append(loop.inwin)
-        return controls(k)
-    run(loop, note, lambda k: (5, 1), 400)
+    seen = inwin_trace(loop)
     assert max(abs(error) for _, error in loop.record.pfd_errors[-20:]) < 1e-12
     assert seen[-20:] == [0] * 20
 
