@@ -141,7 +141,7 @@ foreach run 0 1 2 3 4 5 6 7 8 9 10 11
   alterparam c0 = $&b0
   alterparam vdelta = $&delta
   reset
-  tran 1p 3.3n 0 10p
+  tran 1p 3.3n 0 5p
   wrdata held{$run}.txt v(up) v(dn) v(en) i(vhold)
 end
 
