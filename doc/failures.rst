@@ -1265,6 +1265,13 @@ Skew runs of the pump bench at ff
    --corner ff -j 1`` at commit 2dea44d). A 5 ps step passed all three skew runs at ff in a
    scratch copy of the deck, and the skew runs now use it (commit b96f930).
 
+Held runs of the pump bench at ff
+   In the clean-clone CI at commit 3c1e59a, the first with both the stacked pump and the window
+   runs at the 4 ns reference, the pump bench at ff with wire loads at 1 stopped in a held run on a
+   too-small step at 1.785 ns (node refa, 10 ps largest step), so its rows had no value and run
+   pll-w1 ended SIGNOFF FAIL. The held runs now take the 5 ps step of the skew runs (commit
+   d60c5bc).
+
 Stacked pump, runs of the second try
    On commit b96f930 (schematic, each ``signoff sim signoff/pll.toml pump --corner C -j 1``) the
    pump bench met every row at tt and ff: overlap 39.3 and 32.9 ps, mismatch 0.33 and 0.62%,
