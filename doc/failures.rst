@@ -1270,7 +1270,9 @@ Held runs of the pump bench at ff
    runs at the 4 ns reference, the pump bench at ff with wire loads at 1 stopped in a held run on a
    too-small step at 1.785 ns (node refa, 10 ps largest step), so its rows had no value and run
    pll-w1 ended SIGNOFF FAIL. The held runs now take the 5 ps step of the skew runs (commit
-   d60c5bc).
+   d60c5bc), and the whole bench then met its seven rows at tt, ss and ff with wire loads at 1 and
+   at ff with them doubled, without a stop (``signoff sim signoff/pll.toml pump --corner C -j 1``
+   at commit d60c5bc, schematic, four runs side by side).
 
 Stacked pump, runs of the second try
    On commit b96f930 (schematic, each ``signoff sim signoff/pll.toml pump --corner C -j 1``) the
