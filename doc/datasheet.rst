@@ -525,7 +525,7 @@ more, once to eight times a level. Reset release to the closed loop therefore ta
 to 44 900 reference cycles (167 to 180 µs). Lock then takes as long as the loop needs to settle
 into the PFD's window. In the logic bench's case startup_every_level, with the pump's static phase
 error of +6.82 ps, locked rose 171.0 µs after reset release (RTL with the behavioural loop at tt,
-run pll_ctrl of the clean-clone CI at commit 3c1e59a).
+run pll_ctrl of the clean-clone CI at commit ee1b732).
 
 The band counts and the choice of band and code follow the band search model (model.search) bit
 for bit. From the three counts of each band the controller predicts each band's lock vctrl for
@@ -624,7 +624,7 @@ acquisition may slip whole cycles.
    * - reset release to cal_error with the static offset outside the window (+24.9 ps)
      - 288.8 µs
 
-These figures come from the logic bench of run pll_ctrl in the clean-clone CI at commit 3c1e59a,
+These figures come from the logic bench of run pll_ctrl in the clean-clone CI at commit ee1b732,
 the RTL around the logic bench's behavioural loop. The slow corner's loop takes its parameters from
 run pll-w2 at commit 6307d77 (ss, 105 °C, schematic block benches), as the document Controller
 (pll_ctrl) lists them. The PFD's window is taken there as 14.96 ps, the narrowest that bench pump
@@ -948,9 +948,9 @@ netlist, and the doubled wire loads of run pll-w2 stand in for a layout's parasi
 and the core have not been simulated together (Connections), and the switch-over (Level change)
 takes longer than its line in the relock budget of the architecture (section Budgets).
 
-signoff/pending lists every row that is not met, each with its reason. At commit 1ddd09a, the
-commit of the clean-clone CI runs whose figures are given above, it held these rows, with each
-run's figure at the corner where the row is worst.
+signoff/pending lists every row that is not met, each with its reason. At commit ee1b732, the
+commit of the clean-clone CI runs whose figures are given above, it held these rows of the locked
+corners, with each run's figure at the corner where the row is worst.
 
 .. list-table::
    :header-rows: 1
@@ -963,8 +963,8 @@ run's figure at the corner where the row is worst.
      - State
    * - supply_fast_step
      - at most 10 ps
-     - 13.37 ps (ss, 105 °C)
-     - 13.93 ps (ss, 105 °C)
+     - 13.55 ps (ss, 105 °C)
+     - 13.88 ps (ss, 105 °C)
      - open. The step reaches the ring through the regulator's 1 pF Miller capacitor. Of the four
        tries in Design failures (Regulator compensation and rejection) only the third has its
        change, figure and a committed run. The design that met the row (3.84 ps at ss, second
@@ -977,11 +977,9 @@ run's figure at the corner where the row is worst.
        0.50 V), where the pass gate sits so near vdd that the amplifier's load works in triode. Of
        the four tries in Design failures (Regulator compensation and rejection) only the fourth
        has its change, figure and a committed run.
-   * - static_phase_error_mismatch (stretch)
-     - at most 10 ps
-     - 24.08 ps (tt, 25 °C)
-     - 25.13 ps (ss, 105 °C)
-     - missed and printed, gates nothing (Mismatch)
+
+The stretch row static_phase_error_mismatch, missed on the single-leg pump, is met on the stacked
+pump: 6.82 ps in pll-w1 and 9.03 ps in pll-w2, both at tt (worst of seeds 1 to 8).
 
 The crossings of the specification's ranges (Crossings) miss these rows, listed in signoff/pending
 under the key crossings. Every figure is schematic.
@@ -1027,16 +1025,22 @@ bench's total in each run. CI runs pll-w1, pll-w2 and pll_ctrl side by side
 (scripts/signoff_runs.sh), pll_ctrl on one core and the two analog runs sharing the others. The
 architecture's budget (Budgets) gives each analog run 95 CPU-minutes, pll_ctrl 10 and all of CI
 200, so that CI fits 120 minutes on a machine with 2 cores, and scripts/cpu.py prints every run
-against its line at the end of CI. In the clean-clone CI run at commit 1ddd09a the benches took
-144.7 CPU-minutes in pll-w1, 141.7 in pll-w2 and 16.1 in pll_ctrl, 302.5 together, and every line
-was missed. These figures leave out the planted faults' reruns, which scripts/cpu.py did not read
-at that commit. The whole of ``.ci/run`` took about 69 minutes on 8 cores.
+against its line at the end of CI. In the clean-clone CI run at commit ee1b732 the benches took
+198.1 CPU-minutes in pll-w1, 196.3 in pll-w2 and 19.1 in pll_ctrl, 413.4 together, and every line
+was missed. These figures include the planted faults' reruns (16.9, 16.7 and 1.7 CPU-minutes). The
+machine was not idle: four other ngspice processes ran beside CI's seven on its 8 cores for most
+of the run (load average 9 to 11), so these CPU seconds are larger than those of an idle machine
+by an amount that was not measured. The whole of ``.ci/run`` took about 97 minutes. The largest
+lines were the loop bench (76.5 and 75.2 CPU-minutes), the pump bench with its window runs (31.4
+and 31.8), the model bench (22.6 and 22.4), the mismatch bench (15.0 and 15.8) and the divider
+bench (12.3 and 11.8). The earlier clean-clone CI at commit 1ddd09a, before the stacked pump and
+the window runs, took 302.5 CPU-minutes without the faults' reruns.
 
-- In each analog run the two closed-loop benches take 40 to 41 and 26 to 27 CPU-minutes, most of
+- At commit 1ddd09a, in each analog run the two closed-loop benches took 40 to 41 and 26 to 27 CPU-minutes, most of
   it in the transistor transients at the step of at most 4 ps that R-4 sets, the model bench about
   22 and the divider bench 16. Trials of .options (sparse, reltol, vntol and abstol) saved under 5%
   each and were not kept.
-- In pll_ctrl the flow bench took 14.7 CPU-minutes, 13.0 of them (781.5 CPU-seconds) in the layout build on
+- At that commit, in pll_ctrl the flow bench took 14.7 CPU-minutes, 13.0 of them (781.5 CPU-seconds) in the layout build on
   one thread, most of that in detailed routing of 5 287 placed cells, and the logic bench 1.3. The
   controller was rewritten twice to bring its netlist from 11 378 cells to 4 298 (Design failures,
   Controller layout), which took its run from 40.7 CPU-minutes at commit d812fdb to 16.1. No

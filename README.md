@@ -47,45 +47,45 @@ three runs' reports. Rows marked pending are on the list in signoff/pending with
 | range_low | at most 2.5 GHz | 1.899 GHz | pll-w1 ff temp=105 | schematic, bench ring | pass |
 | range_high | at least 5 GHz | 7.493 GHz | pll-w2 ss temp=0 | schematic, bench ring | pass |
 | band_overlap | at least 10 % | 88.2 % | pll-w1 ss temp=105 | schematic, bench ring | pass |
-| supply_step | at most 0.1 % | 0.02724 % | pll-w2 ss | schematic, bench supply | pass |
+| supply_step | at most 0.1 % | 0.02702 % | pll-w2 ss | schematic, bench supply | pass |
 | prescaler_div | at most 0 periods | 0 periods | pll-w1 ss temp=0 | schematic, bench prescaler | pass |
 | prescaler_judged | at least 48 periods | 67 periods | pll-w1 ss temp=105 | schematic, bench prescaler | pass |
 | prescaler_mismatch | at most 0 periods | 0 periods | pll-w1 ss temp=0 | schematic, bench mismatch | pass |
-| bandwidth_low | at least 7 MHz | 7.711 MHz | pll-w1 tt | model on schematic block benches | pass |
-| bandwidth_high | at most 15 MHz | 12.37 MHz | pll-w1 ff | model on schematic block benches | pass |
-| phase_margin | at least 55 deg | 59.42 deg | pll-w2 ss | model on schematic block benches | pass |
-| jitter_2g5 | at most 5 ps | 3.046 ps | pll-w1 ss | model on schematic block benches | pass |
-| jitter_5g0 | at most 5 ps | 2.638 ps | pll-w1 ss | model on schematic block benches | pass |
-| supply_jitter | at most 30 ps | 7.442 ps | pll-w2 ss | model on schematic block benches | pass |
-| relock | at most 600 ns | 460 ns | pll-w2 ss | model on schematic block benches | pass |
+| bandwidth_low | at least 7 MHz | 7.634 MHz | pll-w2 ss | model on schematic block benches | pass |
+| bandwidth_high | at most 15 MHz | 12.3 MHz | pll-w1 ff | model on schematic block benches | pass |
+| phase_margin | at least 55 deg | 59.27 deg | pll-w2 ss | model on schematic block benches | pass |
+| jitter_2g5 | at most 5 ps | 3.015 ps | pll-w1 ss | model on schematic block benches | pass |
+| jitter_5g0 | at most 5 ps | 2.623 ps | pll-w1 ss | model on schematic block benches | pass |
+| supply_jitter | at most 30 ps | 7.083 ps | pll-w2 ss | model on schematic block benches | pass |
+| relock | at most 600 ns | 456 ns | pll-w2 ss | model on schematic block benches | pass |
 | calibration_coverage | at most 0 levels | 0 levels | pll-w1 tt temp=0 | model on schematic block benches | pass |
 | lock_tt | at least 1 | 1 | pll-w1 tt | schematic, bench loop | pass |
 | lock | at least 1 | 1 | pll-w1 tt | schematic, bench loop | pass |
-| agreement | at most 20 % | 7.666 % | pll-w2 ss | model against schematic, bench loop | pass |
-| power | at most 14 mW | 1.109 mW | pll-w2 tt | schematic, bench loop | pass |
+| agreement | at most 20 % | 12.87 % | pll-w2 ss | model against schematic, bench loop | pass |
+| power | at most 14 mW | 1.113 mW | pll-w2 tt | schematic, bench loop | pass |
 | frac_jitter_2g5 | at most 5 ps | not measured |  |  | pending |
 | frac_jitter_5g0 | at most 5 ps | not measured |  |  | pending |
 | frac_relock | at most 600 ns | not measured |  |  | pending |
 | frac_lock_tt | at least 1 | not measured |  |  | pending |
-| static_phase_error | at most 10 ps | 3.394 ps | pll-w1 tt | schematic, bench loop | stretch, met |
-| static_phase_error_mismatch | at most 10 ps | 25.13 ps | pll-w2 ss | schematic, bench mismatch | stretch, missed |
-| jitter_2g5_stretch | at most 4 ps | 3.046 ps | pll-w1 ss | model on schematic block benches | stretch, met |
-| jitter_5g0_stretch | at most 4 ps | 2.638 ps | pll-w1 ss | model on schematic block benches | stretch, met |
+| static_phase_error | at most 10 ps | 2.614 ps | pll-w2 ss | schematic, bench loop | stretch, met |
+| static_phase_error_mismatch | at most 10 ps | 9.033 ps | pll-w2 tt | schematic, bench mismatch | stretch, met |
+| jitter_2g5_stretch | at most 4 ps | 3.015 ps | pll-w1 ss | model on schematic block benches | stretch, met |
+| jitter_5g0_stretch | at most 4 ps | 2.623 ps | pll-w1 ss | model on schematic block benches | stretch, met |
 | frac_spur | at most -40 dBc | not measured |  |  | stretch, not measured |
-| pump_code_error | at most 5 % | 3.124 % | pll-w1 ss | schematic, bench pump | pass |
-| pump_settle | at most 5 ns | 0.1087 ns | pll-w2 ss | schematic, bench pump | pass |
+| pump_code_error | at most 5 % | 2.842 % | pll-w1 ss | schematic, bench pump | pass |
+| pump_settle | at most 5 ns | 0.11 ns | pll-w2 ss | schematic, bench pump | pass |
 | preset_cal_low_residual | at most 5 mV | 1.23 mV | pll-w1 ff | schematic, bench preset | pass |
 | preset_cal_low_step | at least -60 mV and at most -40 mV | -46 mV | pll-w1 ss | schematic, bench preset | pass |
 | divider_errors | at most 0 periods | 0 periods | pll-w1 tt temp=0 | schematic, bench divider | pass |
 | divider_judged | at least 55 periods | 55 periods | pll-w1 tt temp=0 | schematic, bench divider | pass |
 | divider_judged_top | at least 22 periods | 22 periods | pll-w1 tt temp=0 | schematic, bench divider | pass |
 | divider_pairs | at least 11 pairs | 11 pairs | pll-w1 tt temp=0 | schematic, bench divider | pass |
-| supply_fast_step | at most 10 ps | 13.93 ps | pll-w2 ss | schematic, bench supply | pending |
-| pump_mismatch | at most 5 % | 0.3867 % | pll-w2 ff | schematic, bench pump | pass |
-| pfd_overlap_low | at least 30 ps | 40.24 ps | pll-w1 ff | schematic, bench pump | pass |
-| pfd_overlap_high | at most 80 ps | 71.85 ps | pll-w2 ss | schematic, bench pump | pass |
-| pfd_window_low | at least 10 ps | 13.22 ps | pll-w1 tt | schematic, bench pump | pass |
-| pfd_window_high | at most 20 ps | 19.06 ps | pll-w2 ss | schematic, bench pump | pass |
+| supply_fast_step | at most 10 ps | 13.88 ps | pll-w2 ss | schematic, bench supply | pending |
+| pump_mismatch | at most 5 % | 2.051 % | pll-w2 ss | schematic, bench pump | pass |
+| pfd_overlap_low | at least 30 ps | 32.91 ps | pll-w1 ff | schematic, bench pump | pass |
+| pfd_overlap_high | at most 80 ps | 54.8 ps | pll-w2 ss | schematic, bench pump | pass |
+| pfd_window_low | at least 10 ps | 12.04 ps | pll-w1 ff | schematic, bench pump | pass |
+| pfd_window_high | at most 20 ps | 17.9 ps | pll-w2 ss | schematic, bench pump | pass |
 | preset_residual | at most 5 mV | 1.01 mV | pll-w2 ff | schematic, bench preset | pass |
 | regulator_gain_low | at least 1 | 1.036 | pll-w1 ss | schematic, bench regulator | pass |
 | regulator_gain_high | at most 1.2 | 1.152 | pll-w1 tt | schematic, bench regulator | pass |
@@ -93,23 +93,27 @@ three runs' reports. Rows marked pending are on the list in signoff/pending with
 | ring_drift | at most 10 % | 9.927 % | pll-w1 ss | schematic, bench drift | pass |
 | regulator_noise | at most 3.4 nV/rtHz | 3.352 nV/rtHz | pll-w1 tt | schematic, bench regulator | pass |
 | regulator_rejection | at least 40 dB | 39.7 dB | pll-w1 ss | schematic, bench regulator | pending |
-| agreement_low | at most 20 % | 6.926 % | pll-w2 ss | model against schematic, bench loop_low | pass |
+| agreement_low | at most 20 % | 17.63 % | pll-w2 ff | model against schematic, bench loop | pass |
+| lock_window_held | at most 0 cycles | 0 cycles | pll-w1 tt | schematic, bench loop | pass |
+| lock_window_mismatch | at most 0 seeds | 0 seeds | pll-w1 tt | schematic, bench mismatch | pass |
 | logic_bench | at most 0 checks | 0 checks | pll_ctrl tt | RTL in Icarus, bench logic | pass |
-| logic_cases | at least 6 cases | 21 cases | pll_ctrl tt | RTL in Icarus, bench logic | pass |
+| logic_cases | at least 6 cases | 25 cases | pll_ctrl tt | RTL in Icarus, bench logic | pass |
 | logic_reset | at most 0 outputs | 0 outputs | pll_ctrl tt | RTL in Icarus, bench logic | pass |
-| flow_setup_slack | at least 0 ns | 0.0547 ns | pll_ctrl tt | routed layout, OpenROAD extraction, bench flow | pass |
-| flow_hold_slack | at least 0 ns | 0.0294 ns | pll_ctrl tt | routed layout, OpenROAD extraction, bench flow | pass |
+| flow_setup_slack | at least 0 ns | 0.0969 ns | pll_ctrl tt | routed layout, OpenROAD extraction, bench flow | pass |
+| flow_hold_slack | at least 0 ns | 0.0297 ns | pll_ctrl tt | routed layout, OpenROAD extraction, bench flow | pass |
 | flow_violations | at most 0 violations | 0 violations | pll_ctrl tt | routed layout, OpenROAD extraction, bench flow | pass |
-| relock_locked | at most 600 ns | 483 ns | pll_ctrl tt | RTL in Icarus, bench logic | pass |
+| relock_locked | at most 600 ns | 531 ns | pll_ctrl tt | RTL in Icarus, bench logic | pass |
 | flow_reset | at most 0 outputs | 0 outputs | pll_ctrl tt | routed netlist in Icarus, bench flow | pass |
 | flow_reset_values | at most 0 resets | 0 resets | pll_ctrl tt | routed netlist in Icarus, bench flow | pass |
-| flow_crossing_slack | at least 0 ns | 0.7844 ns | pll_ctrl tt | routed layout, OpenROAD extraction, bench flow | pass |
+| flow_crossing_slack | at least 0 ns | 0.7317 ns | pll_ctrl tt | routed layout, OpenROAD extraction, bench flow | pass |
 
-From runs pll-w1, pll-w2 and pll_ctrl of `.ci/run` on a clean clone at commit 1ddd09a, SIGNOFF OPEN, OPEN and PASS.
+Worst of pll-w1 (verdict OPEN), pll-w2 (verdict OPEN), pll_ctrl (verdict PASS), each row over the runs of its own configuration.
+
+From runs pll-w1, pll-w2 and pll_ctrl of `.ci/run` on a clean clone at commit ee1b732, SIGNOFF OPEN, OPEN and PASS.
 The datasheet gives both runs' figures side by side for every bench at every corner.
 
 The closed loop on transistors locks at every corner from a 100 ps phase step at level 10, and the
-model follows the transistors' phase error within 7.666% of the step at level 10 and 6.926% at level 0. Power is that
+model follows the transistors' phase error within 12.87% of the step at level 10 and 17.63% at level 0. Power is that
 of the whole locked core at tt, bench drivers excluded.
 
 ![lock transient](doc/plots/lock_tt.png)
