@@ -290,11 +290,11 @@ def test_shut_window_never_opens():
 
 
 @pytest.mark.parametrize("error_ps, offset_ps, inside", [
-    (0.0, 6.9, 1), (7.0, 6.9, 1), (8.1, 6.9, 0), (-21.7, 6.9, 1), (-21.9, 6.9, 0),
+    (0.0, 6.9, 1), (7.0, 6.9, 1), (7.3, 6.9, 0), (-20.8, 6.9, 1), (-21.1, 6.9, 0),
     (0.0, 24.9, 0), (-12.0, 24.9, 1), (0.0, -24.9, 0), (12.0, -24.9, 1),
 ])
 def test_window_judges_the_error_with_the_static_offset(error_ps, offset_ps, inside):
-    # window 14.96 ps: with +6.9 ps the skew is inside for errors from -21.86 to +8.06 ps
+    # window 14.04 ps: with +6.9 ps the skew is inside for errors from -20.94 to +7.14 ps
     loop = plant.Loop(offset_s=offset_ps * 1e-12)
     loop._error(0, error_ps * 1e-12)
     assert loop.inwin == inside
@@ -302,7 +302,8 @@ def test_window_judges_the_error_with_the_static_offset(error_ps, offset_ps, ins
 
 
 def test_offsets_are_the_recorded_seeds():
-    assert plant.PUMP_OFFSET_S == pytest.approx(6.82e-12)
+    assert plant.PUMP_OFFSET_S == pytest.approx(9.03e-12)
+    assert plant.WINDOW_S == pytest.approx(14.04e-12)
     assert plant.OUTSIDE_OFFSET_S == pytest.approx(24.9e-12)
     assert abs(plant.PUMP_OFFSET_S) < plant.WINDOW_S < abs(plant.OUTSIDE_OFFSET_S)
 

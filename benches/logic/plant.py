@@ -12,14 +12,14 @@ F_REF_HZ = 250e6
 CAL_STEP_V = 0.05
 PULSE_CYCLES = 3
 IDEAL_PULSE_FS = 600_000
-# narrowest window of bench pump at ss and 105 C, the plant's own corner, 14.96 ps with wire loads
-# at 1 (schematic, commit 77181ed); the narrower the window, the later locked rises
-WINDOW_S = 14.96e-12
-# Static phase error of the pump under mismatch, positive when div lags ref, at which the loop rests
-# and the window sees it: the worst of the sign-off run's seeds 1 to 8 at tt, ss and ff, seed 1 at
-# tt (schematic, mismatch document, Lock window). Seeds 9 to 40 reach +12.61 ps at ss and 105 C, with
-# which relock takes longer than 600 ns (design failures, Lock window).
-PUMP_OFFSET_S = 6.82e-12
+# The window and the offset are the pair of one wire setting that leaves the least margin: the
+# narrowest window of bench pump over run pll-w2's corners (14.04 ps) and the worst static phase
+# error of its mismatch seeds 1 to 8 (+9.03 ps, seed at tt), clean-clone CI at commit ee1b732,
+# schematic. The offset is positive when div lags ref. Run pll-w1 leaves 5.2 ps (12.04 and 6.82 ps).
+# Seeds 9 to 40 reach +12.61 ps at ss and 105 C, with which relock takes longer than 600 ns
+# (design failures, Lock window).
+WINDOW_S = 14.04e-12
+PUMP_OFFSET_S = 9.03e-12
 # single-leg pump, seed 3 at tt, +24.9 ps (schematic, mismatch document, Single legs), outside the window
 OUTSIDE_OFFSET_S = 24.9e-12
 
