@@ -1057,6 +1057,31 @@ Rejection at the foot of the window, fourth attempt: a smaller bleed
    8ee9b67). This regulator carries the compensation of the third fast-step attempt, so it fails
    the ring bench as described there, and it was not kept.
 
+Fast supply step, fifth attempt: cascode compensation
+   The compensation was taken off the pass gate and placed from vreg to in_ctrl, the source of the
+   upper vctrl-side input device, at about 1/gm: Ccomp 6 pF and Rzero 1 Ω from vreg to in_ctrl,
+   and a new capacitor Cgate of 2.6 pF from the pass gate to vdd (commit 452385f). The values
+   came from the check deck (not kept). With 1 pF and 200 Ω and 0.65 pF on the gate, the
+   closed-loop response from vctrl peaked by 16 dB near 1.5 GHz at tt. The cascode node turns the
+   capacitor's current into a charge on the gate, so the gate capacitance to vdd now integrates
+   in the fast local loop, and the series resistance adds a pole with Ccomp. Peaking fell with a
+   smaller resistor and a larger Ccomp and Cgate, and the pair was chosen where band 0 at vctrl =
+   0.20 V and 0 °C settled in a copy of the ring bench's first column. With ``signoff sim
+   signoff/pll.toml BENCH --corner C -j 1`` at commit 452385f, supply_fast_step was 3.70 ps at ss
+   (bench supply, the 2.5 GHz point, band 2 at 0.331 V) against 13.55 ps before, and supply_step
+   0.019%. The regulator bench gave vreg/vctrl 1.1389 to 1.1518, a saturation margin of 34.3 mV,
+   44.1 dB, a bandwidth of 615 MHz, 0.73 dB of peaking and 3.305 nV/√Hz at tt, 1.0278 to 1.0736,
+   9.1 mV, 40.4 dB at 1 MHz and 0 dB at ss, and 1.73 dB of peaking at ff. The ring bench passed at
+   tt and ff but stopped at ss and 105 °C with 'ring_c6_0 band 1: period still moving by 0.50%
+   after settling' (vctrl = 0.50 V, the band step from 0 to 1). The supply bench at tt and ff and
+   with wire loads doubled was not run. That column sits at the bench's limit with any supply. On
+   the same deck, with the windows of that run, bands 1 to 3 moved by 0.48, 0.50 and 0.51% with the
+   regulator of commit ee1b732, by 0.50, 0.53 and 0.51% with this one, and by 0.49, 0.49 and 0.50%
+   with an ideal 0.537 V source in place of the regulator (check deck, not kept), while vreg moved
+   by less than 0.5 mV across the window. The same bands read 0.478, 0.494 and 0.500% in the
+   waveforms of the clean-clone CI at commit ee1b732 (run pll-w1, by the bench's rule in a scratch
+   script), so the ring's own settling after a band step, not the regulator, holds the row there.
+
 Pump legs at lower gm/ID
 ------------------------
 
