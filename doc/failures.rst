@@ -1071,7 +1071,7 @@ Fast supply step, fifth attempt: cascode compensation
    (bench supply, the 2.5 GHz point, band 2 at 0.331 V) against 13.55 ps before, and supply_step
    0.019%. The regulator bench gave vreg/vctrl 1.1389 to 1.1518, a saturation margin of 34.3 mV,
    44.1 dB, a bandwidth of 615 MHz, 0.73 dB of peaking and 3.305 nV/√Hz at tt, 1.0278 to 1.0736,
-   9.1 mV, 40.4 dB at 1 MHz and 0 dB at ss, and 1.73 dB of peaking at ff. The ring bench passed at
+   9.1 mV, 40.4 dB at 1 MHz and no peaking at ss, and 1.73 dB of peaking at ff. The ring bench passed at
    tt and ff but stopped at ss and 105 °C with 'ring_c6_0 band 1: period still moving by 0.50%
    after settling' (vctrl = 0.50 V, the band step from 0 to 1). The supply bench at tt and ff and
    with wire loads doubled was not run. That column sits at the bench's limit with any supply. On
@@ -1081,6 +1081,46 @@ Fast supply step, fifth attempt: cascode compensation
    by less than 0.5 mV across the window. The same bands read 0.478, 0.494 and 0.500% in the
    waveforms of the clean-clone CI at commit ee1b732 (run pll-w1, by the bench's rule in a scratch
    script), so the ring's own settling after a band step, not the regulator, holds the row there.
+
+Fast supply step, sixth attempt: smaller cascode pair
+   Ccomp went to 4 pF and Cgate to 2 pF, with Rzero at 1 Ω (commit b29abd2). supply_fast_step was
+   3.60 ps at ss (3.76 ps with wire loads doubled), 2.64 ps at tt and 2.53 ps at ff, and
+   supply_step at most 0.023% (bench supply at each corner, and at ss with ``-D wire=2``). The
+   regulator bench gave vreg/vctrl 1.1393 to 1.1518, 34.3 mV, 44.1 dB, 689.8 MHz, 1.53 dB of peaking
+   and 3.346 nV/√Hz at tt, 1.0325 to 1.0744, 8.7 mV, 40.4 dB at 1 MHz and no peaking at ss, and
+   2.52 dB of peaking at ff. The ring bench passed at tt and ff and stopped at ss and 105 °C with
+   'ring_c6_0 band 2: period still moving by 0.52% after settling' (bands 1 to 3 at 0.481, 0.525
+   and 0.508% in that run's waveforms). Every run was ``signoff sim signoff/pll.toml BENCH --corner
+   C -j 1`` at commit b29abd2. In the ideal-source run of the fifth attempt the first period after
+   the 0.3 ns band settle was still about 1.3 ps (0.5%) short of the next ones, so the row depends
+   on where the ring's first rising edge falls after the window opens.
+
+Fast supply step, seventh attempt: larger gate capacitor
+   Cgate went to 2.6 pF with Ccomp at 4 pF and Rzero at 1 Ω (commit 67d39d5), which in the check
+   deck (not kept) gave the least peaking at ff of the pairs whose band 0 settled at 0 °C. The ring
+   bench at ss (``signoff sim signoff/pll.toml ring --corner ss -j 1`` at commit 67d39d5) stopped at
+   both temperatures: at 105 °C with 'ring_c6_0 band 1: period still moving by 0.50% after
+   settling', and at 0 °C with 'ring_c2_0 band 0: period still moving by 0.52% after settling'
+   (vctrl = 0.30 V, periods of 689, 684 and 688 ps in the window). No other bench was run on it.
+
+Fast supply step, eighth attempt: both capacitors larger
+   Ccomp went to 8 pF and Cgate to 3.3 pF, with Rzero at 1 Ω (commit 94589e3), which in the check
+   deck (not kept) left no peaking at ss and 0 °C and 0.5 dB at ff. The ring bench at ss
+   (``signoff sim signoff/pll.toml ring --corner ss -j 1`` at commit 94589e3) stopped at 0 °C with
+   'ring_c2_0 band 0: period still moving by 0.51% after settling' and at 105 °C with 'ring_c6_0
+   band 1: period still moving by 0.52% after settling'. No other bench was run on it.
+
+   The four cascode designs fail the ring bench at ss in two ways. At 0 °C the start of the ring
+   at vctrl = 0.30 V in band 0 leaves periods of about 700, 690, 685 and 688 ps (seventh and
+   eighth attempts), where the regulator of commit ee1b732 gives 686.9 and 686.8 ps in the window
+   (clean-clone CI at commit ee1b732, run pll-w1), so the cascode loop settles from the ring's
+   start more slowly than the Miller loop at the cold slow corner. The fifth attempt passed there. At 105 °C and vctrl = 0.50 V the bench leaves
+   0.3 ns after each band step, and the ring's first period after that is about 0.5% short with
+   any supply (fifth attempt), so a design that moves the ring's phase there passes or fails that
+   column by chance. The two designs that ran the supply bench met supply_fast_step with about
+   6 ps to spare, but none met the ring bench, so the regulator of commit ee1b732 was restored.
+   A longer band settle in the ring bench would let the 105 °C column judge the regulator. The
+   bench was not changed.
 
 Pump legs at lower gm/ID
 ------------------------
