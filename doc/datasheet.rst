@@ -965,10 +965,10 @@ run's figure at the corner where the row is worst.
      - at most 10 ps
      - 13.37 ps (ss, 105 °C)
      - 13.93 ps (ss, 105 °C)
-     - open. The step reaches the ring through the regulator's 1 pF Miller capacitor. Of the four
-       tries in Design failures (Regulator compensation and rejection) only the third has its
-       change, figure and a committed run. The design that met the row (3.84 ps at ss, second
-       try) was never run on the ring bench.
+     - open. The step reaches the ring through the regulator's 1 pF Miller capacitor. Cascode
+       compensation from vreg to in_ctrl met the row (3.60 ps at ss) in Design failures
+       (Regulator compensation and rejection), but each of its four sizings stopped the ring
+       bench at ss, so the regulator keeps the Miller capacitor.
    * - regulator_rejection
      - at least 40 dB
      - 39.7 dB (ss, 105 °C)

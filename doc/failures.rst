@@ -1114,7 +1114,11 @@ Fast supply step, eighth attempt: both capacitors larger
    at vctrl = 0.30 V in band 0 leaves periods of about 700, 690, 685 and 688 ps (seventh and
    eighth attempts), where the regulator of commit ee1b732 gives 686.9 and 686.8 ps in the window
    (clean-clone CI at commit ee1b732, run pll-w1), so the cascode loop settles from the ring's
-   start more slowly than the Miller loop at the cold slow corner. The fifth attempt passed there. At 105 °C and vctrl = 0.50 V the bench leaves
+   start more slowly than the Miller loop at the cold slow corner. The fifth attempt passed there,
+   but without margin. In the check deck (not kept), twelve pairs from 5 to 8 pF for Ccomp and 1.6
+   to 2.3 pF for Cgate left band 0 moving by 0.30 to 0.46% after the ring's start in the worst of
+   four cases (0 °C at vctrl = 0.20 V at tt, ss and ff, and at 0.30 V at ss), against at most
+   0.044% for the regulator of commit ee1b732. At 105 °C and vctrl = 0.50 V the bench leaves
    0.3 ns after each band step, and the ring's first period after that is about 0.5% short with
    any supply (fifth attempt), so a design that moves the ring's phase there passes or fails that
    column by chance. The two designs that ran the supply bench met supply_fast_step with about
