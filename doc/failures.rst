@@ -1117,8 +1117,9 @@ Fast supply step, eighth attempt: both capacitors larger
    start more slowly than the Miller loop at the cold slow corner. The fifth attempt passed there,
    but without margin. In the check deck (not kept), twelve pairs from 5 to 8 pF for Ccomp and 1.6
    to 2.3 pF for Cgate left band 0 moving by 0.30 to 0.46% after the ring's start in the worst of
-   four cases (0 °C at vctrl = 0.20 V at tt, ss and ff, and at 0.30 V at ss), against at most
-   0.044% for the regulator of commit ee1b732. At 105 °C and vctrl = 0.50 V the bench leaves
+   four cases (0 °C at vctrl = 0.20 V at tt, ss and ff, and at 0.30 V at ss), and six pairs of 6
+   or 10 pF with 0.65 to 1.3 pF left 0.21 to 0.57%, against at most 0.044% for the regulator of
+   commit ee1b732. At 105 °C and vctrl = 0.50 V the bench leaves
    0.3 ns after each band step, and the ring's first period after that is about 0.5% short with
    any supply (fifth attempt), so a design that moves the ring's phase there passes or fails that
    column by chance. The two designs that ran the supply bench met supply_fast_step with about
