@@ -524,8 +524,8 @@ product and quotient, 22 cycles for a division alone and 42 for a product divide
 more, once to eight times a level. Reset release to the closed loop therefore takes about 41 700
 to 44 900 reference cycles (167 to 180 µs). Lock then takes as long as the loop needs to settle
 into the PFD's window. In the logic bench's case startup_every_level, with the pump's static phase
-error of +6.82 ps, locked rose 171.0 µs after reset release (RTL with the behavioural loop at tt,
-run pll_ctrl of the clean-clone CI at commit ee1b732).
+error of +9.03 ps, locked rose 171.0 µs after reset release (RTL with the behavioural loop at tt,
+``signoff sim signoff/pll_ctrl.toml logic`` at commit f3715e6).
 
 The band counts and the choice of band and code follow the band search model (model.search) bit
 for bit. From the three counts of each band the controller predicts each band's lock vctrl for
@@ -610,7 +610,7 @@ acquisition may slip whole cycles.
      - Value
    * - level_req to locked, levels 16 to 20 and 20 to 16 with stored bands, the slow corner's loop
        with the pump's static offset (locked_after_switch_ns)
-     - 531.0 ns (16 to 20) and 503.0 ns (20 to 16)
+     - 571.0 ns (16 to 20) and 539.0 ns (20 to 16)
    * - level_req to locked, levels 6 to 10 and 10 to 6, tt
      - 329 and 369 ns
    * - locked falling after the ring is railed 0.2% fast and 0.2% slow
@@ -618,19 +618,20 @@ acquisition may slip whole cycles.
    * - locked falling after the ring is railed 1.5% fast and 1.5% slow
      - 80 and 76 ns
    * - locked falling after the ring is railed 0.04% and 0.01% fast
-     - 120 and 252 ns
+     - 120 and 244 ns
    * - the same with inwin stuck high, by the count alone, ring 0.2%, 0.04% and 0.01% fast
      - 1016, 5020 and 20 040 ns
    * - reset release to cal_error with the static offset outside the window (+24.9 ps)
      - 288.8 µs
 
-These figures come from the logic bench of run pll_ctrl in the clean-clone CI at commit ee1b732,
-the RTL around the logic bench's behavioural loop. The slow corner's loop takes its parameters from
-run pll-w2 at commit 6307d77 (ss, 105 °C, schematic block benches), as the document Controller
-(pll_ctrl) lists them. The PFD's window is taken there as 14.96 ps, the narrowest that bench pump
-gives at ss and 105 °C (schematic, commit 77181ed). The relock and start-up cases carry a static
-phase error of +6.82 ps, the worst of the sign-off run's mismatch seeds 1 to 8 on the stacked pump
-(schematic). Seeds 9 to 40 reach +12.61 ps at ss and 105 °C, with which relock takes 631 ns; that
+These figures come from the logic bench at commit f3715e6 (``signoff sim signoff/pll_ctrl.toml
+logic``), the RTL around the logic bench's behavioural loop. The slow corner's loop takes its
+parameters from run pll-w2 at commit 6307d77 (ss, 105 °C, schematic block benches), as the
+document Controller (pll_ctrl) lists them. The PFD's window is taken there as 14.04 ps, the
+narrowest that bench pump gives over run pll-w2's corners, and the relock and start-up cases carry
+a static phase error of +9.03 ps, the worst of that run's mismatch seeds 1 to 8 (clean-clone CI at
+commit ee1b732, schematic). Of the two wire settings this pair leaves the least margin to the
+window's edge. Seeds 9 to 40 reach +12.61 ps at ss and 105 °C, with which relock takes 631 ns; that
 case stands on the pending list.
 
 Modes and status outputs

@@ -1252,7 +1252,11 @@ Relock too slow at the worst of seeds 9 to 40
    relock took 823 ns (same way). The plant's window is the bench's window without mismatch, while
    every seed's own sampler held inwin high at its rest point, so these figures take the margin to
    the window edge as smaller than the chips have, by an amount not measured. The sign-off plant
-   carries the worst of seeds 1 to 8 (+6.82 ps, 531 ns, commit 3c1e59a), and the worst of seeds 9 to
+   carried the worst of seeds 1 to 8 of run pll-w1 (+6.82 ps under 14.96 ps, 531 ns, commit
+   3c1e59a). The clean-clone CI at commit ee1b732 then gave +9.03 ps in run pll-w2 and narrowest
+   windows of 12.04 ps (pll-w1) and 14.04 ps (pll-w2), and the plant now carries pll-w2's pair,
+   which leaves the least margin: 571 ns (``signoff sim signoff/pll_ctrl.toml logic`` at commit
+   f3715e6), and 567 ns with pll-w1's pair (working copy of commit ee1b732). The worst of seeds 9 to
    40 stands on the pending list. Narrowing the pump's spread further, or a lock qualification that
    reads the window's own margin, are the next steps. Neither has been tried.
 

@@ -173,7 +173,7 @@ on the level that level[3:0] names when the arithmetic ends. Each band's predict
 two estimates: the first divides by the secant on its side of vmid, and the second by the slope
 half-way to the first, which is the mean slope over the span when the slope is linear in vctrl.
 In the bench's start-up case locked rose 171.0 µs after reset release, on the behavioural plant at
-tt with +6.82 ps of static phase error (run pll_ctrl of the clean-clone CI at commit 3c1e59a).
+tt with +9.03 ps of static phase error (``signoff sim signoff/pll_ctrl.toml logic`` at commit f3715e6).
 
 The search runs band by band. The count at vmid is kept, the secant above vmid is divided while
 the ring settles for the count below, and the secant below once that count ends. The band is
@@ -409,17 +409,20 @@ and a divider that counts N = 3P + S ring periods and gives a pulse of three. A 
 while div_clk is high is loaded bit by bit as the shortest count, so the bench sees the short
 period that such a change would give. The loop drives inwin from its own PFD error, once a
 reference cycle when the later of the two edges ends the up or dn pulse: high when the error is
-under a window of 14.96 ps in magnitude. That is the narrowest window that bench pump gives at ss
-and 105 °C, the plant's own corner, with wire loads at 1 (schematic, ``signoff sim
-signoff/pll.toml pump --corner ss`` at commit 77181ed), since a narrower window makes locked rise
-later. While the loop is open and the pump off, div_clk comes
+under a window of 14.04 ps in magnitude. That is the narrowest window that bench pump gives over
+the corners of run pll-w2 (clean-clone CI at commit ee1b732, schematic), since a narrower window
+makes locked rise later. While the loop is open and the pump off, div_clk comes
 from a simulator clock at the divided rate, so the search runs quickly.
 
 The loop can carry the pump's static phase error, positive when div lags ref. The plant's loop
 still settles at zero error, and the window judges the error plus this offset, as the sampler sees
 the skew at which the real loop rests. The cases that stand for the product (startup_every_level,
-relock_16_20 and relock_20_16) run with +6.82 ps, the worst of the sign-off run's seeds 1 to 8 at
-tt, ss and ff on the stacked pump (seed 1 at tt, schematic, Mismatch, Lock window). Seeds 9 to 40
+relock_16_20 and relock_20_16) run with +9.03 ps, the worst of run pll-w2's seeds 1 to 8 at tt, ss
+and ff on the stacked pump (at tt, clean-clone CI at commit ee1b732, schematic). Of the two wire
+settings this pair leaves the least margin to the window's edge, 5.0 ps, where run pll-w1 leaves
+5.2 ps (window 12.04 ps, offset +6.82 ps), and it takes the window and the offset each at its own
+worst corner. With run pll-w1's pair relock_16_20 took 567 ns (working copy of commit ee1b732 with
+those two figures). Seeds 9 to 40
 rest up to +12.61 ps from zero at ss and 105 °C, and with that offset relock_16_20 takes 631 ns,
 which stands on the pending list (Design failures, Relock too slow at the worst of seeds 9 to 40).
 Case
@@ -472,7 +475,7 @@ count on the edge that ends its window (mid for the count at vmid, window_start 
    * - Case
      - Checks
    * - startup_every_level
-     - the pump's static offset of +6.82 ps: start-up at level 5, then every level entered and
+     - the pump's static offset of +9.03 ps: start-up at level 5, then every level entered and
        locked with its register's codes, no search after start-up
    * - uncovered_level
      - a ring 41% slow: level 10, which the model leaves uncovered, is refused with cal_error while
@@ -520,7 +523,7 @@ count on the edge that ends its window (mid for the count at vmid, window_start 
        can see the drift and locked must fall after half a slip and before a whole one. Each time
        the same band is held with cal_error and a request locks it again.
    * - relock_16_20, relock_20_16
-     - the slow corner's loop with the pump's static offset of +6.82 ps: start-up at level 6 (or
+     - the slow corner's loop with the pump's static offset of +9.03 ps: start-up at level 6 (or
        10), then a switch-over to level 10 (or 6)
        with its stored band. locked rises within 600 ns of level_req, the PFD error stays within
        20 ps for 64 cycles after it, and no search starts. The worse time of the two is the figure
@@ -555,7 +558,7 @@ first band's arithmetic, and after the last reset the test runs on until 1 µs i
 band's arithmetic again. It samples every output bit in the middle of every reference cycle and
 0.1 ns after each reset edge, and counts the bits ever seen as X or Z.
 
-Results of the logic bench in run pll_ctrl of the clean-clone CI at commit 3c1e59a (RTL
+Results of the logic bench at commit f3715e6 (``signoff sim signoff/pll_ctrl.toml logic``, RTL
 simulation with the behavioural loop):
 
 .. list-table::
@@ -569,9 +572,9 @@ simulation with the behavioural loop):
      - 25
    * - output bits unknown during or after reset
      - 0 of 37
-   * - locked_after_switch_ns, slow corner's loop with +6.82 ps of static offset, 16 to 20 and 20 to
+   * - locked_after_switch_ns, slow corner's loop with +9.03 ps of static offset, 16 to 20 and 20 to
        16
-     - 531.0 ns (531.0 and 503.0)
+     - 571.0 ns (571.0 and 539.0)
    * - preset after level_req, levels 6 to 10 and back, tt
      - from 44 to 60 ns and from 43 to 59 ns
    * - level 6 to 10 at tt, settled to within 20 ps and locked
@@ -583,10 +586,10 @@ simulation with the behavioural loop):
    * - locked falling after the ring is railed +1.5% and −1.5%
      - 80 ns and 76 ns
    * - locked falling after the ring is railed +0.04% and +0.01%
-     - 120 ns and 252 ns
+     - 120 ns and 244 ns
    * - the same with inwin stuck high from the rail, +0.2%, +0.04% and +0.01%
      - 1016 ns, 5020 ns and 20 040 ns
-   * - start-up with +6.82 ps of static offset, reset release to locked, tt
+   * - start-up with +9.03 ps of static offset, reset release to locked, tt
      - 171.0 µs
    * - static offset of +24.9 ps, reset release to cal_error
      - 288.8 µs
@@ -595,15 +598,16 @@ simulation with the behavioural loop):
    * - search started again with the window shut, after the preset fell
      - 8192 ns
    * - CPU time of the bench
-     - 105.5 s
+     - 102 s
 
 With a working window, locked fell 19 to 63 reference cycles after the rail: the cycles the phase
 takes to leave the window, 16 cycles with inwin low, and the two-flop synchroniser. With inwin stuck
 high the count alone took 254, 1255 and 5010 cycles, half a slip at each rate, when the div_clk edge
 reached the read on the falling edge of ref_clk. The relock time rose from 483.0 ns without the
-static offset (commit e7169be) to 531.0 ns with +6.9 ps (commit d85c16c). With +6.82 ps the window
-spans −21.78 to +8.14 ps of the loop's own error, in place of ±14.96 ps, so the loop must settle further on its late
-side before locked rises.
+static offset (commit e7169be) to 531.0 ns with +6.82 ps under a window of 14.96 ps (commit
+ee1b732), and to 571.0 ns with +9.03 ps under 14.04 ps (commit f3715e6). With +9.03 ps the window
+spans −23.07 to +5.01 ps of the loop's own error, in place of ±14.04 ps, so the loop must settle
+further on its late side before locked rises.
 
 At level 0 on the ff and 105 °C table the loop locks at 0.307 V, 67 mV below vmid, where K is 4.3
 per volt, while the secant over the 50 mV below vmid gives 3.0 per volt. The slope at the predicted
