@@ -110,6 +110,9 @@ Nsense sense sense 0 0 nmos_lvt l=20n nfin=1 asej=1e-15 adej=1e-15 psej=1.24e-7 
 * the first steps can fail.
 .ic v(xpfd.uq)=0 v(xpfd.dq)=0
 
+* only what the post script reads, since every run's plot stays in memory
+.save v(vdd) v(ref) v(div) v(en) v(up) v(dn) v(inwin) v(sense) v(vctrl) i(vhold)
+
 .options method=trap
 
 .control
