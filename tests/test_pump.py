@@ -1,4 +1,5 @@
 import os
+import re
 
 import numpy as np
 import pytest
@@ -6,7 +7,7 @@ import pytest
 import ngspice_cpu
 import pump_post
 from measure import MeasureError
-from test_posts import event_grid, grid, pulses, pwl, run_main, run_script, write_wrdata
+from test_posts import ROOT, event_grid, grid, pulses, pwl, run_main, run_script, write_wrdata
 
 SUPPLY = 0.7
 MID_KEYS = [(code, "mid") for code in pump_post.CODES]
@@ -465,3 +466,31 @@ def test_cpu_seconds_rejects(tmp_path, text):
 def test_ngspice_seconds_needs_an_ngspice_parent():
     with pytest.raises(RuntimeError):
         ngspice_cpu.ngspice_seconds(os.getpid())
+
+
+# saved vectors of the deck
+
+def deck_vectors(text):
+    """Vectors that the deck's .save keeps, and those that its wrdata and let lines read."""
+    saved, read = set(), set()
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        vectors = {word.lower() for word in re.findall(r"[vi]\([^)]*\)", line)}
+        if words[0].lower() == ".save":
+            saved |= vectors
+        elif words[0].lower() in ("wrdata", "let"):
+            read |= vectors
+    return saved, read
+
+
+def test_pump_deck_saves_every_vector_it_writes():
+    saved, read = deck_vectors((ROOT / "benches" / "pump.sp").read_text())
+    assert {"v(inwin)", "v(sense)", "i(vhold)", "v(vdd)"} <= read
+    assert read <= saved
+
+
+def test_deck_vectors_find_an_unsaved_vector():
+    saved, read = deck_vectors(".save v(up) i(vhold)\nwrdata a.txt v(up) v(dn) i(vhold)\nlet x = v(vdd)\n")
+    assert read - saved == {"v(dn)", "v(vdd)"}
