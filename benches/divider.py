@@ -59,6 +59,9 @@ Ndiv_n div_clk_b div_clk 0 0 nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.
 Ndiv_p div_clk_b div_clk vdd vdd pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7
 Cw_div_clk_b div_clk_b 0 {1f*wire}
 
+* only what the judgement reads
+.save v(clk) v(div_clk) v(vdd)
+
 * Every run starts one prescaler cycle before a terminal count (program count 2, swallow count
 * 0, prescaler state 00 with q low), so the first div_clk edge comes on the first input edge.
 .ic v(xdivider.xprescaler.o1)={vdd} v(xdivider.xprescaler.o2)={vdd} v(xdivider.xprescaler.y1)={vdd}
