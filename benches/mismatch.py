@@ -96,6 +96,9 @@ Cw_q q 0 {1f*wire}
 Cw_load load 0 {1f*wire}
 Cw_mc_unused mc_unused 0 {1f*wire}
 Cw_div_clk div_clk 0 {1f*wire}
+
+* only what the judgement reads
+.save v(clk) v(q) v(mc) v(vdd)
 """
 
 PUMP_BODY = """\
@@ -143,6 +146,9 @@ Cw_ibias_ota ibias_ota 0 {1f*wire}
 Cw_vmid vmid 0 {1f*wire}
 Cw_vcal vcal 0 {1f*wire}
 Cw_vctrl vctrl 0 {1f*wire}
+
+* only what the judgement reads
+.save v(ref) v(div) v(inwin) i(vhold)
 
 * Both flops start cleared. Left alone, the operating point leaves them half set.
 .ic v(xpfd.uq)=0 v(xpfd.dq)=0

@@ -272,3 +272,19 @@ def test_figures_fail_every_pair_on_an_extra_edge():
     wrong, judged, counts, _ = answer(divider.sequence(1))
     figures = divider.figures_of({("2", 2e9): (wrong, judged, counts, 1)})
     assert figures["pairs_ok"] == 0 and figures["divider_errors"] == 1
+
+
+class RecordingBench(StallingBench):
+    def simulate(self, name, body, control):
+        self.decks = getattr(self, "decks", []) + [(body, control)]
+        super().simulate(name, body, control)
+
+
+def test_the_deck_saves_what_the_judgement_writes_out(tmp_path):
+    bench = RecordingBench(tmp_path, 2e9, stalls=0)
+    divider.run_divider(bench, 2e9, 1, "divide_2")
+    (body, control), = bench.decks
+    saved = [line.split()[1:] for line in body.splitlines() if line.startswith(".save")]
+    written = [line.split()[2:] for line in control if line.startswith("wrdata")]
+    assert len(saved) == 1 and len(written) == 1
+    assert set(written[0]) <= set(saved[0]) and "v(div_clk)" in saved[0]

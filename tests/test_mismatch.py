@@ -548,3 +548,11 @@ def test_the_window_source_fails_on_garbled_input():
         mismatch.corrected_source(0.0, [np.nan], 1e-12)
     with pytest.raises(mismatch.MeasureError):
         mismatch.corrected_source(0.0, [1e-12], np.inf)
+
+
+@pytest.mark.parametrize("body, written", [
+    (mismatch.PRESCALER_BODY, {"v(clk)", "v(q)", "v(mc)", "v(vdd)"}),
+    (mismatch.pump_body(0.7, 0.36), {"v(ref)", "v(div)", "v(inwin)", "i(vhold)"})])
+def test_bodies_save_what_the_runs_write_out(body, written):
+    saved = [set(line.split()[1:]) for line in body.splitlines() if line.startswith(".save")]
+    assert saved == [written]
