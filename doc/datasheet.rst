@@ -1077,6 +1077,117 @@ vctrl point, and coverage runs that measure only the points the judgement reads)
 setting from 131.7 CPU-minutes (run pll-w1 at commit 7a18507, alone on the machine) to 113.5
 without the mismatch bench.
 
+The clean-clone CI at commit ee1b732 ran beside other simulations (load average between about 4
+and 12 on 8 cores), so its seconds are inflated by an unknown amount. Its benches printed these CPU-minutes
+for pll-w1 (pll-w2 within 1.3 of each), 181.1 in all without the planted faults' reruns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU-minutes
+     - Largest parts
+   * - loop
+     - 3
+     - 76.5
+     - closed loop at level 10, 800 to 864 s a corner, and at level 0, 439 to 454 s
+   * - pump
+     - 3
+     - 31.4
+     - the two lock-window runs, about two thirds of each run
+   * - model
+     - 9
+     - 22.6
+     - band table 113 to 134 s, noise 150 s at ss, pump 56 to 69 s, supply 52 to 59 s
+   * - mismatch
+     - 5
+     - 15.0
+     - the ff run (386 s), which takes the pump's seeds at 0 and 105 °C
+   * - divider
+     - 6
+     - 12.3
+     - the four counting runs of each temperature
+   * - ring, supply, preset, drift, prescaler, regulator
+     - 6, 3, 3, 3, 2, 2
+     - 8.8, 5.5, 3.2, 2.6, 1.6, 1.6
+     -
+
+Nine tenths of a transistor transient's CPU time is device evaluation. The first 12 ns of the
+level-10 closed loop at tt (the bench's own deck, ngspice's ``rusage all``) took 3047 time
+points at the 4 ps step and 11 137 Newton iterations, 3.65 a point, and 49.4 of its 54.5 s of
+analysis went to loading the devices. The loop bench's block runs before the level-10 closed
+loop took 148.1 s at tt (run at commit ee1b732, ``signoff sim signoff/pll.toml loop --corner tt
+-j 1``, stopped by hand after them, load average about 10): band table 57.2, open loop 40.1, pump 36.1, operating point 13.3,
+preset 1.2, filter and regulator 0.2. Bench model at tt took 379.1 s in its three runs at the
+same commit (``signoff sim signoff/pll.toml model --corner tt -j 1``, load average about 10):
+band table at 0 and 105 °C 120.6, pump 53.6, supply 51.8, bias and preset 35.4, operating point
+8.2, divider 8.1, and 46.0 and 53.6 in the two calibration-temperature runs.
+
+The pump bench's lock-window runs (two runs of 164.5 ns at a 5 ps step, the full PFD and pump)
+are its largest part. A copy of the deck with only the run at 0 °C, on the bench's tt netlist,
+took 209.7 s (user and system) for 33 991 time points and 74 821 iterations, 186.5 s of it in
+loading the devices.
+
+The decks of the pump, divider and mismatch benches kept every node's vector of every run in
+memory, several hundred vectors where the judgement reads at most ten. A ``.save`` line now keeps
+only the vectors that are written out. ngspice then computes exactly the same points, so every
+figure is the same to the last digit, and each wrdata file of the runs below is the same byte
+for byte. Each pair of runs is schematic, at tt and wire = 1, with the command
+``signoff sim signoff/pll.toml BENCH --corner tt -j 1``, one after the other on a shared machine
+(load averages given).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Before (commit, load)
+     - After (commit, load)
+     - Figures
+   * - pump
+     - 664.65 s (ee1b732, 10.7 to 10.2)
+     - 620.30 s (3225382, 8.0 to 9.1)
+     - all 30 the same, for example window_min_ps 12.6736, window_max_ps 15.4862
+   * - divider
+     - 133.21 and 130.27 s at 0 and 105 °C (a9e3d87, 9.1 to 9.8)
+     - 128.08 and 133.62 s (2ea147d, 8.2 to 7.3)
+     - all the same, for example divider_errors 0, divider_periods 55, top_ghz 9.1 and 9.2
+   * - mismatch
+     - 168.25 s, and 101.47 and 98.18 s at 0 and 105 °C (2ea147d, 7.1 to 5.0)
+     - 184.29, 104.29 and 106.71 s (e2a0497, 3.6 to 4.1)
+     - all the same, for example static_phase_error_ps 6.8168, window_low_seeds 0
+
+The saving is small. The pump bench's one ngspice process keeps the plots of all its runs, and
+its drop of 44 s lies within the spread of a shared machine. On the copy of the window run at
+0 °C the ``.save`` line took memory from 394 MB to 23 MB and the time outside device loading,
+matrix solution and truncation from 4.8 s to 2.2 s, about 1% of the run; the rest of the
+difference between the two copies (209.7 and 195.6 s) lay in loading the devices, the same work
+in both, so it is spread. The divider and mismatch runs are short and one to a process, and they
+show no saving beyond that spread.
+
+A larger step in the window runs was tried and not kept. The copy of the pump bench's window run at 0 °C stopped on a too-small step at node refa 97 ns
+into the run at a 10 ps step (trap), and at the first reference edge at a 20 ps step with gear.
+At the bench's own 5 ps step the copy read the window edges at 13.19 and 15.59 ps against the
+bench's 12.67 and 14.66 ps, one and two steps of the skew schedule apart. The copy differs from
+the bench's deck only in the parameters that the earlier runs leave set, among them the timing of
+the idle divider source and so its breakpoints. The window figures therefore move with the time
+grid alone, and no change of the window runs' stepping can be shown to read the same figure.
+
+The loop's closed loops run at the 4 ps step that R-4 sets. The level-0 run ends half a cycle
+after the 30 compared edges. The level-10 run ends 84 ns and 22.5 reference cycles after its
+first divider edge, which covers the slowest lock seen (83.7 to 83.9 ns at ff on the stacked
+pump, Measured performance), 5 cycles of margin, the 16 held cycles and the read of inwin after
+them. Neither run has a stretch that its rows do not read. An end set by the run's own lock (16
+held cycles after it) would shorten the level-10 run at tt and ss but not at ff, and would read
+the static phase error and the power earlier. It has not been tried.
+
+With the cuts above, every line is still over. The loop bench alone took 76.5 and 75.2
+CPU-minutes in the two analog runs at commit ee1b732 (its line is 40), 152 of the 200 for all of
+CI. The pump bench (31.4 against the 8 that it shares with preset, regulator, prescaler and
+drift), the model (22.6 against 15), the mismatch bench (15.0 against 5) and the divider (12.3
+against 9) follow. Under R-4's step, the 30 compared cycles and the 16 held cycles, no
+shortening of runs brings CI to 200 CPU-minutes.
+
 Controller layout
 -----------------
 
