@@ -583,7 +583,7 @@ def check_parameters(params, full=True):
                 "regulator.h_re", "regulator.h_im", "delays.pfd_s", "delays.divider_s", "pfd_overlap_s"]
     if full:
         required += ["pump.settle_up_s", "pump.settle_down_s", "preset_residual_v", "supply.df_rel_per_v",
-                     "supply.buffer_delay_s_per_v", "noise"]
+                     "supply.buffer_delay_s_per_v", "supply.divider_delay_s_per_v", "noise"]
     for name in required:
         node = params
         for key in name.split("."):

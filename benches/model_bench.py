@@ -18,7 +18,8 @@ from spice import (REFERENCE_HZ, ROOT, TARGET_HZ, WINDOW_V, BenchError, Stopwatc
                    coverage_run)
 
 MODEL_FIGURES = ["bw_min_mhz", "bw_max_mhz", "pm_min_deg", "jitter_2g5_ps", "jitter_5g0_ps", "supply_jitter_pp_ps",
-                 "supply_jitter_loop_pp_ps", "supply_jitter_buffer_pp_ps", "relock_ns", "uncovered_levels"]
+                 "supply_jitter_loop_pp_ps", "supply_jitter_buffer_pp_ps", "supply_jitter_divider_pp_ps", "relock_ns",
+                 "uncovered_levels"]
 
 
 class MeasuredCurves:
@@ -176,7 +177,8 @@ def supply_points(table, points, bias, temp, band, vlock):
 
 
 def supply_parameters(bench, spots):
-    """Ring df/f and buffer delay change per volt of vdd, each at its worst over the lock points."""
+    """Ring df/f per volt of vdd at its worst over the lock points, and the buffer's and divider's
+    delay changes per volt from the point where they differ most."""
     import supply
     measured = supply.SupplyBench(bench)
     found = {}
@@ -187,7 +189,8 @@ def supply_parameters(bench, spots):
                              f"{spot['f_hz'] / 1e9:.4f} GHz")
     worst = supply.worst_sensitivities(found)
     bench.log(f"supply: worst df/f {worst['df_rel_per_v']:+.5f} per V, "
-              f"worst buffer delay {worst['buffer_delay_s_per_v'] * 1e12:+.1f} ps/V")
+              f"buffer delay {worst['buffer_delay_s_per_v'] * 1e12:+.1f} ps/V and "
+              f"divider delay {worst['divider_delay_s_per_v'] * 1e12:+.1f} ps/V, from the point where they differ most")
     return worst
 
 
@@ -232,7 +235,8 @@ def model_bench(bench, environment, watch):
         bench.log(f"{name}: " + ", ".join(f"{key} {value:.4g}" for key, value in item.items()))
     return figures, {"band_10": choice.band, "icp_code_10": choice.code, "vctrl_10_v": operating["vctrl_v"],
                      "k_10_per_v": operating["k_per_v"], "df_rel_per_v": params["supply"]["df_rel_per_v"],
-                     "buffer_delay_ps_per_v": params["supply"]["buffer_delay_s_per_v"] * 1e12}
+                     "buffer_delay_ps_per_v": params["supply"]["buffer_delay_s_per_v"] * 1e12,
+                     "divider_delay_ps_per_v": params["supply"]["divider_delay_s_per_v"] * 1e12}
 
 
 def main(arguments=None):

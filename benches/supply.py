@@ -30,8 +30,14 @@ PROBE_STOP_S = 3e-9
 PROBE_COUNT_S = 1.2e-9
 
 STEP_AT_S = 2e-9
-STEP_STOP_S = 10.5e-9
-TAIL_S = 3e-9
+# The regulator's bias filter (Cfilter, 5 pF x cscale, on its 10 uA diode in weak inversion) is the
+# slowest pole of the step deck, SLOWEST_NOTE. Every sensitivity is fitted only once it has settled.
+SLOWEST_TAU_S = 25e-9
+SETTLE_S = 3 * SLOWEST_TAU_S
+# holds one div_clk edge at 250 MHz
+TAIL_S = 4.2e-9
+STEP_STOP_S = STEP_AT_S + SETTLE_S + TAIL_S
+DIVIDER_PAIRS = {"2g5": (3, 1), "5g0": (6, 2), "top": (6, 2)}
 
 SINE_HZ = 1e6
 SINE_START_S = 20e-9
@@ -60,21 +66,26 @@ def window_frequency(edges, start, stop):
     return (len(inside) - 1) / (inside[-1] - inside[0])
 
 
-def step_response(reference, stepped, step_time, tail=TAIL_S):
+def paired(reference, stepped, names=("reference", "stepped run")):
+    """Two edge trains cut to the same count; a run may lose its last edge, no more."""
+    reference = edge_train(reference, names[0])
+    stepped = edge_train(stepped, names[1])
+    if abs(len(reference) - len(stepped)) > 1:
+        raise measure.MeasureError(f"{len(reference)} {names[0]} and {len(stepped)} {names[1]} edges do not pair")
+    count = min(len(reference), len(stepped))
+    return reference[:count], stepped[:count]
+
+
+def step_response(reference, stepped, step_time, settle=SETTLE_S):
     """Settled fractional frequency shift and the time error of a supply step.
 
-    reference and stepped are the rising clk_out edges of two runs that differ only by the step
-    at step_time. Each edge's time error is its distance from the reference edge of the same
-    index. A straight line fitted by least squares to the time error over the last tail seconds
-    gives the settled shift (its slope). That slope times the time since the step is removed
-    from every later edge, and the largest remainder, with its sign, is the time error.
+    reference and stepped are the edges of two runs that differ only by the step at step_time.
+    Each edge's time error is its distance from the reference edge of the same index. A straight
+    line fitted by least squares to the time error of the edges from step_time + settle on gives
+    the settled shift (its slope). That slope times the time since the step is removed from every
+    later edge, and the largest remainder, with its sign, is the time error.
     """
-    reference = edge_train(reference, "reference")
-    stepped = edge_train(stepped, "stepped run")
-    count = min(len(reference), len(stepped))
-    if abs(len(reference) - len(stepped)) > 1:
-        raise measure.MeasureError(f"{len(reference)} reference and {len(stepped)} stepped edges do not pair")
-    reference, stepped = reference[:count], stepped[:count]
+    reference, stepped = paired(reference, stepped)
     period = float(np.median(np.diff(reference)))
     errors = stepped - reference
     if np.any(np.abs(errors) > period / 4):
@@ -85,25 +96,81 @@ def step_response(reference, stepped, step_time, tail=TAIL_S):
     if np.abs(errors[before]).max() > 1e-3 * period:
         raise measure.MeasureError("the runs differ before the step")
     after = reference > step_time
-    settled = after & (reference >= reference[-1] - tail)
-    if np.count_nonzero(settled) < 5 or reference[-1] - tail <= step_time:
-        raise measure.MeasureError("too few settled edges after the step")
+    settled = reference >= step_time + settle
+    if np.count_nonzero(settled) < 5:
+        raise measure.MeasureError(f"{np.count_nonzero(settled)} edges after the step has settled, too few")
     slope, intercept = np.polyfit(reference[settled], errors[settled], 1)
     remainder = errors[after] - slope * (reference[after] - step_time)
     worst = remainder[np.argmax(np.abs(remainder))]
     return {"shift": float(-slope / (1 + slope)), "time_error": float(worst),
-            "offset": float(intercept + slope * step_time)}
+            "offset": float(intercept + slope * step_time), "slope": float(slope), "intercept": float(intercept),
+            "middle": float(np.mean(reference[settled])), "period": period}
 
 
-def delay_change(reference_out, stepped_out, reference_ring, stepped_ring, step_time, tail=TAIL_S):
+def delay_change(reference_out, stepped_out, reference_ring, stepped_ring, step_time, settle=SETTLE_S):
     """Settled change of the delay from a ring node to clk_out caused by a step.
 
-    Both pairs of edge trains go through step_response, and the settled time error of the ring
-    node is taken from that of clk_out, which leaves the output buffer's own part.
+    Both pairs of edge trains go through step_response, and the ring node's settled time error is
+    taken from that of clk_out in the middle of the settled span, which leaves the output buffer's
+    own part.
     """
-    out = step_response(reference_out, stepped_out, step_time, tail)
-    ring = step_response(reference_ring, stepped_ring, step_time, tail)
-    return out["offset"] - ring["offset"]
+    out = step_response(reference_out, stepped_out, step_time, settle)
+    ring = step_response(reference_ring, stepped_ring, step_time, settle)
+    middle = ring["middle"]
+    return (out["intercept"] + out["slope"] * middle) - (ring["intercept"] + ring["slope"] * middle)
+
+
+def launch_delay(ring, clock, divider):
+    """Mean delay from a ring node's edge through clk_div to the div_clk edge that it launches.
+
+    Each div_clk edge is traced back to the latest clk_div edge before it and that one to the
+    latest ring edge before it, since neither hop takes a whole ring period.
+    """
+    ring, clock, divider = (edge_train(edges, name) for edges, name in
+                            ((ring, "ring node"), (clock, "clk_div"), (divider, "div_clk")))
+    delays = []
+    for edge in divider:
+        clocks = clock[clock < edge]
+        if not len(clocks):
+            continue
+        rings = ring[ring < clocks[-1]]
+        if len(rings):
+            delays.append(edge - rings[-1])
+    if not delays:
+        raise measure.MeasureError("no div_clk edge can be traced back to a ring edge")
+    return float(np.mean(delays))
+
+
+def divider_delay_change(reference_ring, stepped_ring, reference_divider, stepped_divider, step_time, ratio, launch,
+                         settle=SETTLE_S):
+    """Settled change of the delay from a ring node to div_clk caused by a step.
+
+    The ring node's settled time error is the line that step_response fits. Each div_clk edge from
+    step_time + settle on has its own time error against the reference run, and the line's value
+    at the ring edge that launched it, launch seconds earlier, is taken from it. Read at the div_clk
+    edge itself, the line would count the ring's drift over the divider's delay with the divider.
+    The mean is the divider's part, with the clk_div path. div_clk must run at the ring's rate over
+    ratio after the step, which fails a divider that miscounts.
+    """
+    ring = step_response(reference_ring, stepped_ring, step_time, settle)
+    reference_divider, stepped_divider = paired(reference_divider, stepped_divider,
+                                                ("reference div_clk", "stepped div_clk"))
+    if not (math.isfinite(launch) and 0 <= launch < ratio * ring["period"]):
+        raise measure.MeasureError(f"a launch delay of {launch!r} s does not fit the divider")
+    after = reference_divider[reference_divider > step_time]
+    if len(after) < 2:
+        raise measure.MeasureError("fewer than two div_clk edges after the step")
+    divided = float(np.median(np.diff(after))) / ring["period"]
+    if abs(divided / ratio - 1) > 0.01:
+        raise measure.MeasureError(f"div_clk runs at the ring's rate over {divided:.3f}, not over {ratio}")
+    settled = reference_divider >= step_time + settle
+    if not np.any(settled):
+        raise measure.MeasureError("no div_clk edge after the step has settled")
+    errors = stepped_divider[settled] - reference_divider[settled]
+    if np.any(np.abs(errors) > ring["period"] / 4):
+        raise measure.MeasureError(f"div_clk edges drift apart by {np.abs(errors).max():.4g} s")
+    line = ring["intercept"] + ring["slope"] * (reference_divider[settled] - launch)
+    return float(np.mean(errors - line))
 
 
 def largest(values):
@@ -202,11 +269,23 @@ def code_waveform(levels, vdd):
     return pwl(knots)
 
 
-def ring_body(supply, vctrl, codes, saved=("clk_out",)):
+def divider_codes(pair, vdd):
+    """P and S of a (program, swallow) pair as the controller's register drives them."""
+    program, swallow = pair
+    lines = []
+    for name, bit in zip(("p2", "p1", "p0", "s1", "s0"), bits(program, 3) + bits(swallow, 2)):
+        lines += [f"vcode_{name} {name}_source 0 {vdd * bit:.6g}", f"Rcode_{name} {name}_source {name} {{1k*rscale}}",
+                  f"Cw_{name} {name} 0 {{1f*wire}}"]
+    return lines
+
+
+def ring_body(supply, vctrl, codes, saved=("clk_out",), divider=None, vdd=None):
     """Bias, regulator, ring, output buffer and prescaler on one supply source.
 
     codes holds the source value of band2, band1 and band0, each driven through two inverters
-    on the same supply, as the controller's register would drive them.
+    on the same supply, as the controller's register would drive them. With divider, a (program,
+    swallow) pair, the whole divider with a phase detector input as its load takes the
+    prescaler's place on clk_div.
     """
     lines = [f"vdd vdd 0 {supply}", f"vctrl vctrl 0 {vctrl}"]
     for bit, source in zip((2, 1, 0), codes):
@@ -225,11 +304,24 @@ def ring_body(supply, vctrl, codes, saved=("clk_out",)):
         "xregulator vdd 0 vdd ibias_ota vctrl vreg regulator",
         "xring vreg 0 vdd band2 band1 band0 n1 n2 n3 ring",
         "xbuffer vdd 0 vreg n1 n2 clk_out clk_div output_buffer",
-        "xprescaler vdd 0 clk_div vdd prescaled prescaler",
         "Cload clk_out 0 {20f*cscale}",
     ]
-    lines += [f"Cw_{net} {net} 0 {{1f*wire}}" for net in
-              ("vctrl", "ibias_cp", "ibias_ota", "vmid", "vcal", "vreg", "n1", "n2", "n3", "clk_out", "clk_div", "prescaled")]
+    nets = ["vctrl", "ibias_cp", "ibias_ota", "vmid", "vcal", "vreg", "n1", "n2", "n3", "clk_out", "clk_div"]
+    if divider is None:
+        lines.append("xprescaler vdd 0 clk_div vdd prescaled prescaler")
+        nets.append("prescaled")
+    else:
+        if vdd is None:
+            raise BenchError("the divider's codes need the supply's value")
+        lines += divider_codes(divider, vdd)
+        lines += [
+            "xdivider vdd 0 clk_div p2 p1 p0 s1 s0 div_clk divider",
+            "* phase detector input",
+            "Ndiv_n div_clk_b div_clk 0 0 nmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7",
+            "Ndiv_p div_clk_b div_clk vdd vdd pmos_lvt l=20n nfin=2 asej=2e-15 adej=2e-15 psej=1.78e-7 pdej=1.78e-7",
+        ]
+        nets += ["div_clk", "div_clk_b"]
+    lines += [f"Cw_{net} {net} 0 {{1f*wire}}" for net in nets]
     # .ic on a ring node made the first time step fail at some lock points, so a small charge
     # kick on n3 starts the ring from its operating point instead
     lines += ["ikick 0 n3 pulse(0 100u 20p 5p 5p 20p 1)", ".save " + " ".join(f"v({net})" for net in saved)]
@@ -364,14 +456,19 @@ class SupplyBench:
         return points, vmid
 
     def step_runs(self, label, band, vctrl, expected_hz, deltas):
-        """Rising clk_out and falling n1 edges of one run for each supply step in deltas, the first 0.
+        """Rising clk_out, falling n1 and rising div_clk edges of one run for each supply step in
+        deltas, the first 0.
 
-        Returns the first run's frequency after the step time and the edge trains in the order of deltas.
+        Returns the first run's frequency after the step time, the three lists of edge trains in
+        the order of deltas, and the first run's delay from n1 to div_clk.
         """
         vdd = self.vdd
+        if label not in DIVIDER_PAIRS:
+            raise BenchError(f"no divider setting for the point {label!r}")
         supply = f"pwl(0 {{vdd}} {STEP_AT_S:.6g} {{vdd}} {STEP_AT_S + EDGE_S:.6g} {{vdd+delta}})"
         codes = ["{vdd}" if bit else "0" for bit in bits(band, 3)]
-        body = ".param delta=0\n" + ring_body(supply, f"{vctrl:.6g}", codes, ("clk_out", "n1"))
+        body = ".param delta=0\n" + ring_body(supply, f"{vctrl:.6g}", codes, ("clk_out", "n1", "clk_div", "div_clk"),
+                                              divider=DIVIDER_PAIRS[label], vdd=vdd)
         if deltas[0] != 0:
             raise BenchError(f"{label}: the first run must hold the supply still, not step it by {deltas[0]} V")
         step = max_step(expected_hz)
@@ -379,8 +476,8 @@ class SupplyBench:
         control = []
         for index, delta in enumerate(deltas):
             control += [f"alterparam delta = {delta:.6g}", "reset", f"tran 1p {STEP_STOP_S:.6g} 0 {step:.6g}",
-                        f"wrdata {name}_{index}.txt v(clk_out) v(n1)", "destroy all"]
-        self.bench.simulate(name, body, control)
+                        f"wrdata {name}_{index}.txt v(clk_out) v(n1) v(clk_div) v(div_clk)", "destroy all"]
+        self.bench.simulate(name, body, control, parents=True)
         runs = [self.bench.waveform(f"{name}_{index}.txt", STEP_STOP_S) for index in range(len(deltas))]
 
         # n1 swings between the rails of vreg, so it is cut at its own middle before the step, on
@@ -389,44 +486,68 @@ class SupplyBench:
         middle = (runs[0]["v(n1)"][early].max() + runs[0]["v(n1)"][early].min()) / 2
         trains = [measure.crossings(data["time"], data["v(clk_out)"], vdd / 2) for data in runs]
         rings = [measure.crossings(data["time"], data["v(n1)"], middle, "fall") for data in runs]
-        return window_frequency(trains[0], STEP_AT_S, STEP_STOP_S), trains, rings
+        dividers = [measure.crossings(data["time"], data["v(div_clk)"], vdd / 2) for data in runs]
+        clock = measure.crossings(runs[0]["time"], runs[0]["v(clk_div)"], vdd / 2)
+        launch = launch_delay(rings[0], clock, dividers[0])
+        self.log(f"{label}: {launch * 1e12:.1f} ps from n1 to div_clk")
+        return window_frequency(trains[0], STEP_AT_S, STEP_STOP_S), trains, rings, dividers, launch
+
+    def changes(self, label, trains, rings, dividers, launch, index):
+        """Settled ring shift, buffer delay change and divider delay change of run index against run 0."""
+        program, swallow = DIVIDER_PAIRS[label]
+        return {"ring_shift": step_response(rings[0], rings[index], STEP_AT_S)["shift"],
+                "delay": delay_change(trains[0], trains[index], rings[0], rings[index], STEP_AT_S),
+                "divider": divider_delay_change(rings[0], rings[index], dividers[0], dividers[index], STEP_AT_S,
+                                                3 * program + swallow, launch)}
 
     def steps(self, label, band, vctrl, expected_hz):
         """Reference run and 10 mV steps both ways at one point; time errors and settled shifts."""
-        rate, trains, rings = self.step_runs(label, band, vctrl, expected_hz, (0.0, STEP_V, -STEP_V))
+        rate, trains, rings, dividers, launch = self.step_runs(label, band, vctrl, expected_hz, (0.0, STEP_V, -STEP_V))
         up = step_response(trains[0], trains[1], STEP_AT_S)
         down = step_response(trains[0], trains[2], STEP_AT_S)
-        up["delay"] = delay_change(trains[0], trains[1], rings[0], rings[1], STEP_AT_S)
-        down["delay"] = delay_change(trains[0], trains[2], rings[0], rings[2], STEP_AT_S)
+        up |= self.changes(label, trains, rings, dividers, launch, 1)
+        down |= self.changes(label, trains, rings, dividers, launch, 2)
         self.log(f"{label}: band {band} vctrl {vctrl:.4f} V at {rate / 1e9:.4f} GHz, "
-                 f"up {100 * up['shift']:+.4f} % {up['time_error'] * 1e12:+.2f} ps, "
-                 f"down {100 * down['shift']:+.4f} % {down['time_error'] * 1e12:+.2f} ps")
+                 f"up {100 * up['shift']:+.4f} % (ring {100 * up['ring_shift']:+.4f} %) {up['time_error'] * 1e12:+.2f} ps, "
+                 f"down {100 * down['shift']:+.4f} % (ring {100 * down['ring_shift']:+.4f} %) "
+                 f"{down['time_error'] * 1e12:+.2f} ps")
         return {"rate": rate, "up": up, "down": down}
 
     def sensitivity(self, label, band, vctrl, expected_hz):
-        """Settled df/f and buffer delay change per volt of vdd at one point, from a run without and
-        one with a 10 mV step up."""
-        rate, trains, rings = self.step_runs(label, band, vctrl, expected_hz, (0.0, STEP_V))
-        up = step_response(trains[0], trains[1], STEP_AT_S)
-        found = {"rate": rate, "df_rel_per_v": up["shift"] / STEP_V,
-                 "buffer_delay_s_per_v": delay_change(trains[0], trains[1], rings[0], rings[1], STEP_AT_S) / STEP_V}
+        """Settled ring df/f and the buffer's and divider's delay changes per volt of vdd at one
+        point, from a run without and one with a 10 mV step up."""
+        rate, trains, rings, dividers, launch = self.step_runs(label, band, vctrl, expected_hz, (0.0, STEP_V))
+        up = self.changes(label, trains, rings, dividers, launch, 1)
+        found = {"rate": rate, "df_rel_per_v": up["ring_shift"] / STEP_V, "buffer_delay_s_per_v": up["delay"] / STEP_V,
+                 "divider_delay_s_per_v": up["divider"] / STEP_V}
         if not all(math.isfinite(value) for value in found.values()):
             raise measure.MeasureError(f"{label}: a supply sensitivity is not finite: {found}")
         self.log(f"{label}: band {band} vctrl {vctrl:.4f} V at {rate / 1e9:.4f} GHz, "
-                 f"df/f {found['df_rel_per_v']:+.5f} per V, buffer {found['buffer_delay_s_per_v'] * 1e12:+.1f} ps/V")
+                 f"df/f {found['df_rel_per_v']:+.5f} per V, buffer {found['buffer_delay_s_per_v'] * 1e12:+.1f} ps/V, "
+                 f"divider {found['divider_delay_s_per_v'] * 1e12:+.1f} ps/V")
         return found
 
 
 def worst_sensitivities(results):
-    """df/f and buffer delay change per volt, each the one of largest magnitude over the points, with its sign."""
+    """df/f per volt, the largest in size over the points with its sign, and the buffer's and
+    divider's delay changes per volt, both from the point where they differ most.
+
+    The loop passes the divider's change to clk_out with the opposite sign, close to whole at
+    1 MHz, so the two partly cancel. They are kept together from one point, because the largest of
+    each, taken from different points, would cancel more than any point does.
+    """
     if not results:
         raise measure.MeasureError("no point to take the supply sensitivities from")
-    worst = {}
-    for name in ("df_rel_per_v", "buffer_delay_s_per_v"):
+    names = ("df_rel_per_v", "buffer_delay_s_per_v", "divider_delay_s_per_v")
+    for name in names:
         values = {label: result.get(name, math.nan) for label, result in results.items()}
-        if not all(math.isfinite(value) for value in values.values()):
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values.values()):
             raise measure.MeasureError(f"{name} is missing or not finite: {values}")
-        worst[name] = largest(values.values())
+    worst = {"df_rel_per_v": largest(result["df_rel_per_v"] for result in results.values())}
+    label = max(results, key=lambda key: abs(results[key]["buffer_delay_s_per_v"]
+                                             - results[key]["divider_delay_s_per_v"]))
+    worst["buffer_delay_s_per_v"] = float(results[label]["buffer_delay_s_per_v"])
+    worst["divider_delay_s_per_v"] = float(results[label]["divider_delay_s_per_v"])
     return worst
 
 
@@ -447,8 +568,9 @@ def step_figures(points, results):
     figures["df_max_pct"] = 100 * abs(largest(shifts))
     figures["fast_step_ps"] = 1e12 * abs(largest(errors))
     middle = results["5g0"]
-    figures["df_rel_per_v"] = (middle["up"]["shift"] - middle["down"]["shift"]) / (2 * STEP_V)
+    figures["df_rel_per_v"] = (middle["up"]["ring_shift"] - middle["down"]["ring_shift"]) / (2 * STEP_V)
     figures["buffer_delay_ps_per_v"] = 1e12 * (middle["up"]["delay"] - middle["down"]["delay"]) / (2 * STEP_V)
+    figures["divider_delay_ps_per_v"] = 1e12 * (middle["up"]["divider"] - middle["down"]["divider"]) / (2 * STEP_V)
     return figures
 
 

@@ -69,23 +69,31 @@ def conditions(corner):
 
 
 def supply_jitter_terms_s(corner, condition):
-    """Peak-to-peak clk_out time error for the 1 MHz supply sine through the loop and through the buffer.
+    """Peak-to-peak clk_out time error for the 1 MHz supply sine through the loop, the buffer and the
+    divider.
 
     The ring's frequency deviation, integrated to phase and high-passed by the error transfer, gives
-    the loop's part. The buffer's delay change reaches clk_out directly, since the divider is not
-    driven from clk_out.
+    the loop's part, as a size. The buffer's delay change reaches clk_out directly, since the
+    divider is not driven from clk_out. The divider's delay change moves div_clk, and the loop
+    moves the ring to hold div_clk on the reference, so clk_out moves by that change with the
+    opposite sign through the closed-loop transfer. The buffer's and divider's parts are signed
+    against the supply (positive where clk_out comes later as vdd rises), the divider's as its
+    part in phase with the supply. delays is the size of their complex sum.
     """
     f_out = f_out_hz(condition.level, corner.f_ref_hz)
     deviation_hz = abs(corner.df_rel_per_v) * f_out * SUPPLY_AMPLITUDE_V
     phase_rad = deviation_hz / SUPPLY_HZ * abs(complex(condition.loop.error(SUPPLY_HZ)))
-    loop_pp = 2 * phase_rad / (2 * math.pi * f_out)
-    buffer_pp = 2 * abs(corner.buffer_delay_s_per_v) * SUPPLY_AMPLITUDE_V
-    return loop_pp, buffer_pp
+    buffer = corner.buffer_delay_s_per_v
+    divider = -corner.divider_delay_s_per_v * complex(condition.loop.closed_loop(SUPPLY_HZ))
+    return {"loop": 2 * phase_rad / (2 * math.pi * f_out), "buffer": 2 * buffer * SUPPLY_AMPLITUDE_V,
+            "divider": 2 * divider.real * SUPPLY_AMPLITUDE_V, "delays": 2 * abs(buffer + divider) * SUPPLY_AMPLITUDE_V}
 
 
 def supply_jitter_s(corner, condition):
-    """Both parts added in size, which bounds the peak-to-peak sum at any phase between them."""
-    return sum(supply_jitter_terms_s(corner, condition))
+    """The loop's part and the delays' part added in size, which bounds the peak-to-peak sum at any
+    phase between them."""
+    terms = supply_jitter_terms_s(corner, condition)
+    return terms["loop"] + terms["delays"]
 
 
 def relock_worst_s(corner):
@@ -119,13 +127,12 @@ def evaluate(params):
     top = [item for item in found if item.level == SUPPLY_LEVEL]
     if top:
         slowest = min(top, key=lambda item: item.crossover_hz)
-        loop_pp, buffer_pp = supply_jitter_terms_s(corner, slowest)
+        terms = supply_jitter_terms_s(corner, slowest)
         figures["supply_jitter_pp_ps"] = supply_jitter_s(corner, slowest) * 1e12
-        figures["supply_jitter_loop_pp_ps"] = loop_pp * 1e12
-        figures["supply_jitter_buffer_pp_ps"] = buffer_pp * 1e12
+        for name in ("loop", "buffer", "divider"):
+            figures[f"supply_jitter_{name}_pp_ps"] = terms[name] * 1e12
     else:
-        figures |= {"supply_jitter_pp_ps": math.nan, "supply_jitter_loop_pp_ps": math.nan,
-                    "supply_jitter_buffer_pp_ps": math.nan}
+        figures |= {f"supply_jitter_{name}pp_ps": math.nan for name in ("", "loop_", "buffer_", "divider_")}
 
     figures["relock_ns"] = relock_worst_s(corner) * 1e9
 

@@ -205,6 +205,7 @@ class Corner:
     regulator: Regulator
     df_rel_per_v: float
     buffer_delay_s_per_v: float
+    divider_delay_s_per_v: float
     pfd_delay_s: float
     divider_delay_s: float
     pfd_overlap_s: float
@@ -336,6 +337,7 @@ def validate(params):
         preset_residual_v=number(params, ("preset_residual_v",), 0.0, 0.1),
         df_rel_per_v=number(params, ("supply", "df_rel_per_v")),
         buffer_delay_s_per_v=number(params, ("supply", "buffer_delay_s_per_v")),
+        divider_delay_s_per_v=number(params, ("supply", "divider_delay_s_per_v")),
         noise_f_hz=noise_f,
         noise=levels,
         calibration_temp_c=calibration,
@@ -359,5 +361,5 @@ def step_corner(params, temp_c):
     # The pump of a loop started in lock has been enabled since long before, so settling never
     # scales its current, and zero settling times give exactly the same steps.
     return Corner(**bias, **checked_loop(params), tables=tables, settle_up_s=0.0, settle_down_s=0.0,
-                  preset_residual_v=None, df_rel_per_v=None, buffer_delay_s_per_v=None, noise_f_hz=None,
-                  noise=None, calibration_temp_c=None)
+                  preset_residual_v=None, df_rel_per_v=None, buffer_delay_s_per_v=None,
+                  divider_delay_s_per_v=None, noise_f_hz=None, noise=None, calibration_temp_c=None)

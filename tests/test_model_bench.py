@@ -269,7 +269,7 @@ def parameters():
             "pump_design_ratio": 1.2, "filter": {"r1_ohm": 4e3, "c1_f": 20e-12, "c2_f": 0.45e-12},
             "preset_residual_v": 1e-3,
             "regulator": {"gain": 1.01, "f_hz": [1e3, 1e6, 1e9], "h_re": [1.01, 1.0, 0.1], "h_im": [0.0, -0.1, -0.5]},
-            "supply": {"df_rel_per_v": 0.03, "buffer_delay_s_per_v": -1.5e-10},
+            "supply": {"df_rel_per_v": 0.03, "buffer_delay_s_per_v": -1.5e-10, "divider_delay_s_per_v": -1.7e-10},
             "delays": {"pfd_s": 50e-12, "divider_s": 80e-12}, "pfd_overlap_s": 50e-12, "noise": None}
 
 
@@ -281,8 +281,10 @@ def test_check_parameters_accepts_a_whole_dict():
     (("pump", "up_a"), [5e-6] * 7), (("filter", "c1_f"), math.nan), (("vmid_v",), None),
     (("regulator", "h_re"), []), (("delays", "pfd_s"), "50p"), (("supply", "df_rel_per_v"), math.inf),
     (("pump", "settle_up_s"), True), (("supply", "buffer_delay_s_per_v"), math.nan),
-    (("supply", "buffer_delay_s_per_v"), None),
-], ids=["seven codes", "nan", "none", "empty", "text", "infinite", "bool", "buffer nan", "buffer none"])
+    (("supply", "buffer_delay_s_per_v"), None), (("supply", "divider_delay_s_per_v"), math.nan),
+    (("supply", "divider_delay_s_per_v"), None),
+], ids=["seven codes", "nan", "none", "empty", "text", "infinite", "bool", "buffer nan", "buffer none", "divider nan",
+        "divider none"])
 def test_check_parameters_rejects_a_bad_entry(path, value):
     params = parameters()
     node = params
@@ -295,7 +297,7 @@ def test_check_parameters_rejects_a_bad_entry(path, value):
 
 @pytest.mark.parametrize("path", [("preset_residual_v",), ("pump", "settle_down_s"), ("delays", "divider_s"),
                                   ("band_table", "105"), ("noise",), ("supply", "buffer_delay_s_per_v"),
-                                  ("supply", "df_rel_per_v")])
+                                  ("supply", "df_rel_per_v"), ("supply", "divider_delay_s_per_v")])
 def test_check_parameters_rejects_a_missing_entry(path):
     params = parameters()
     node = params
@@ -753,31 +755,33 @@ def test_supply_points_are_level_0_level_10_and_the_top_of_the_search(temp):
     assert spots["top"]["f_hz"] == pytest.approx(warm_rate(6, 0.455, temp), rel=1e-9)
 
 
-SENSITIVITIES = {"2g5": (2.5e9, -0.006, -197e-12), "5g0": (5.0e9, 0.0006, -145e-12), "top": (6.0e9, -0.0155, -137e-12)}
+SENSITIVITIES = {"2g5": (2.5e9, -0.006, -197e-12, -260e-12), "5g0": (5.0e9, 0.0006, -145e-12, -150e-12),
+                 "top": (6.0e9, -0.0155, -137e-12, -35e-12)}
 
 
 def fake_sensitivity(values):
     def sensitivity(self, label, band, vctrl, expected_hz):
-        rate, df, delay = values[label]
-        return {"rate": rate, "df_rel_per_v": df, "buffer_delay_s_per_v": delay}
+        rate, df, delay, divider = values[label]
+        return {"rate": rate, "df_rel_per_v": df, "buffer_delay_s_per_v": delay, "divider_delay_s_per_v": divider}
     return sensitivity
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_supply_parameters_take_each_worst_over_the_points(tmp_path, monkeypatch, order):
+    # the buffer is largest at 2g5 and the divider too, but the two differ most at top
     import supply
     monkeypatch.setattr(supply.SupplyBench, "sensitivity", fake_sensitivity(SENSITIVITIES))
-    spots = {label: {"band": 6, "vctrl_v": 0.35, "f_hz": rate} for label, (rate, _, _) in SENSITIVITIES.items()}
+    spots = {label: {"band": 6, "vctrl_v": 0.35, "f_hz": rate} for label, (rate, *_) in SENSITIVITIES.items()}
     spots = dict(list(spots.items())[::order])
     found = model_bench.supply_parameters(blocks.Blocks(tmp_path, tmp_path / "header.sp", [], 0.665), spots)
-    assert found == {"df_rel_per_v": -0.0155, "buffer_delay_s_per_v": -197e-12}
+    assert found == {"df_rel_per_v": -0.0155, "buffer_delay_s_per_v": -137e-12, "divider_delay_s_per_v": -35e-12}
 
 
 def test_supply_parameters_refuse_a_point_off_its_frequency(tmp_path, monkeypatch):
     import supply
-    values = dict(SENSITIVITIES, top=(6.3e9, -0.0155, -137e-12))
+    values = dict(SENSITIVITIES, top=(6.3e9, -0.0155, -137e-12, -35e-12))
     monkeypatch.setattr(supply.SupplyBench, "sensitivity", fake_sensitivity(values))
-    spots = {label: {"band": 6, "vctrl_v": 0.35, "f_hz": rate} for label, (rate, _, _) in SENSITIVITIES.items()}
+    spots = {label: {"band": 6, "vctrl_v": 0.35, "f_hz": rate} for label, (rate, *_) in SENSITIVITIES.items()}
     with pytest.raises(spice.BenchError, match="top"):
         model_bench.supply_parameters(blocks.Blocks(tmp_path, tmp_path / "header.sp", [], 0.665), spots)
 
@@ -798,17 +802,20 @@ class ModelFake(LoopFake):
         return 80e-12
 
 
-@pytest.mark.parametrize("damage", [None, "missing", "nan"])
-def test_model_bench_prints_nothing_without_both_supply_parts(tmp_path, monkeypatch, capsys, damage):
+@pytest.mark.parametrize("damage", [None, "missing", "nan", "no divider"])
+def test_model_bench_prints_nothing_without_every_supply_part(tmp_path, monkeypatch, capsys, damage):
     import supply
     bench_environment(monkeypatch, tmp_path)
     (tmp_path / "header.sp").write_text("* tt\n")
     monkeypatch.setattr(model_bench, "Blocks", lambda folder, *arguments, **keywords: ModelFake(Path(folder)))
 
     def sensitivity(self, label, band, vctrl, expected_hz):
-        found = {"rate": expected_hz, "df_rel_per_v": -0.01, "buffer_delay_s_per_v": -150e-12}
+        found = {"rate": expected_hz, "df_rel_per_v": -0.01, "buffer_delay_s_per_v": -150e-12,
+                 "divider_delay_s_per_v": -100e-12}
         if damage == "missing" and label == "top":
             del found["buffer_delay_s_per_v"]
+        elif damage == "no divider" and label == "5g0":
+            del found["divider_delay_s_per_v"]
         elif damage == "nan" and label == "2g5":
             found["df_rel_per_v"] = math.nan
         return found
@@ -819,7 +826,9 @@ def test_model_bench_prints_nothing_without_both_supply_parts(tmp_path, monkeypa
     if damage is None:
         assert result == 0
         assert "buffer_delay_ps_per_v = -150" in captured.out
-        assert "supply_jitter_buffer_pp_ps = 3" in captured.out
+        assert "divider_delay_ps_per_v = -100" in captured.out
+        assert "supply_jitter_buffer_pp_ps = -3" in captured.out
+        assert "supply_jitter_divider_pp_ps = 2" in captured.out
     else:
         assert result == 1
         assert " = " not in captured.out

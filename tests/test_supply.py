@@ -1,3 +1,4 @@
+import copy
 import math
 
 import numpy as np
@@ -9,6 +10,7 @@ from measure import MeasureError
 PERIOD = 200e-12
 STEP_AT = 3e-9
 STOP = 11.5e-9
+SETTLE = 6e-9
 
 
 def reference_train(period=PERIOD, start=0.1e-9, stop=STOP):
@@ -31,7 +33,7 @@ def stepped_train(reference, slope, **shape):
 @pytest.mark.parametrize("slope", [4e-4, -6e-4])
 def test_step_response_gives_the_settled_shift_and_the_bump(slope):
     reference = reference_train()
-    found = supply.step_response(reference, stepped_train(reference, slope), STEP_AT)
+    found = supply.step_response(reference, stepped_train(reference, slope), STEP_AT, SETTLE)
     assert found["shift"] == pytest.approx(-slope / (1 + slope), rel=1e-3)
     since = reference[reference > STEP_AT] - STEP_AT
     worst = bump(since)[np.argmax(np.abs(bump(since)))]
@@ -42,14 +44,14 @@ def test_step_response_gives_the_settled_shift_and_the_bump(slope):
 
 def test_a_slower_ring_after_the_step_reads_as_a_negative_shift():
     reference = reference_train()
-    found = supply.step_response(reference, stepped_train(reference, 1e-3, peak=15e-12, final=5e-12), STEP_AT)
+    found = supply.step_response(reference, stepped_train(reference, 1e-3, peak=15e-12, final=5e-12), STEP_AT, SETTLE)
     assert found["shift"] < 0
     assert found["time_error"] > 14e-12
 
 
 def test_step_response_pairs_a_run_that_lost_its_last_edge():
     reference = reference_train()
-    found = supply.step_response(reference, stepped_train(reference, 4e-4)[:-1], STEP_AT)
+    found = supply.step_response(reference, stepped_train(reference, 4e-4)[:-1], STEP_AT, SETTLE)
     assert found["shift"] == pytest.approx(-4e-4 / (1 + 4e-4), rel=1e-3)
 
 
@@ -67,13 +69,39 @@ def test_step_response_rejects_bad_trains(change):
     elif change == "differ before":
         stepped[2] += 1e-12
     elif change == "no tail":
-        step_at = STOP - 1e-9
+        step_at = STOP - SETTLE - 0.8e-9
     elif change == "far apart":
         stepped = stepped + np.where(reference > 6e-9, 60e-12, 0.0)
     elif change == "unpaired":
         stepped = stepped[:-3]
     with pytest.raises(MeasureError):
-        supply.step_response(reference, stepped, step_at)
+        supply.step_response(reference, stepped, step_at, SETTLE)
+
+
+def slow_train(reference, final, slow, tau, step_at=STEP_AT):
+    """Edges whose fractional period change after the step is final plus slow decaying with tau."""
+    since = np.maximum(reference - step_at, 0.0)
+    return reference + final * since + slow * tau * (1 - np.exp(-since / tau))
+
+
+def test_the_shift_is_fitted_only_after_the_slow_pole_has_settled():
+    # a slow part of the opposite sign that decays with 25 ns, as the regulator's bias filter does
+    reference = reference_train(stop=STEP_AT + 200e-9)
+    stepped = slow_train(reference, 2e-4, -5e-4, 25e-9)
+    settled = supply.step_response(reference, stepped, STEP_AT, settle=190e-9)
+    assert settled["shift"] == pytest.approx(-2e-4, rel=0.01)
+    short = reference < STEP_AT + 10.5e-9
+    early = supply.step_response(reference[short], stepped[short], STEP_AT, settle=3e-9)
+    assert early["shift"] > 0
+
+
+def test_the_settled_window_follows_the_settling_time():
+    reference = reference_train(stop=STEP_AT + 80e-9)
+    stepped = slow_train(reference, 2e-4, -5e-4, 25e-9)
+    with pytest.raises(MeasureError, match="settled"):
+        supply.step_response(reference, stepped, STEP_AT, settle=79.5e-9)
+    assert supply.SETTLE_S >= 3 * supply.SLOWEST_TAU_S
+    assert supply.STEP_STOP_S - supply.STEP_AT_S - supply.SETTLE_S >= 1 / 250e6
 
 
 @pytest.mark.parametrize("delay", [0.8e-12, -1.2e-12])
@@ -82,8 +110,74 @@ def test_delay_change_leaves_the_buffer_part(delay):
     ring_stepped = stepped_train(ring, 4e-4)
     since = np.maximum(ring - STEP_AT, 0.0)
     settling = delay * (1 - np.exp(-since / 0.5e-9))
-    found = supply.delay_change(ring + 30e-12, ring_stepped + 30e-12 + settling, ring, ring_stepped, STEP_AT)
+    found = supply.delay_change(ring + 30e-12, ring_stepped + 30e-12 + settling, ring, ring_stepped, STEP_AT, SETTLE)
     assert found == pytest.approx(delay, abs=0.02e-12)
+
+
+def test_delay_change_is_read_in_the_settled_span_not_at_the_step():
+    # a slope that differs by 1e-6 between the two trains would move an answer read back at the
+    # step by 70 fs
+    ring = reference_train(stop=STEP_AT + 80e-9)
+    ring_stepped = slow_train(ring, 2e-4, 0.0, 1e-9)
+    out_stepped = ring_stepped + np.where(ring > STEP_AT, 1.5e-12, 0.0) + 1e-6 * np.maximum(ring - STEP_AT - 75e-9, 0.0)
+    found = supply.delay_change(ring + 30e-12, out_stepped + 30e-12, ring, ring_stepped, STEP_AT, 75e-9)
+    # and the ring's drift over the buffer's own 30 ps is counted with the buffer
+    assert found == pytest.approx(1.5e-12 + 1e-6 * 2.5e-9 - 2e-4 * 30e-12, abs=0.5e-15)
+
+
+def divider_trains(delay, ratio=20, ring_period=PERIOD, stop=STEP_AT + 12e-9, slope=3e-4, skip=0):
+    """Ring edges of a reference and a stepped run, and div_clk edges every ratio ring edges, later
+    by 300 ps and by delay once the step has settled."""
+    ring = reference_train(ring_period, stop=stop)
+    ring_stepped = slow_train(ring, slope, 0.0, 0.5e-9)
+    picks = np.arange(skip, len(ring), ratio)
+    since = np.maximum(ring[picks] - STEP_AT, 0.0)
+    divider = ring[picks] + 300e-12
+    divider_stepped = ring_stepped[picks] + 300e-12 + delay * (1 - np.exp(-since / 0.5e-9))
+    return ring, ring_stepped, divider, divider_stepped
+
+
+@pytest.mark.parametrize("delay", [-1.68e-12, 0.9e-12])
+def test_divider_delay_change_gives_the_divider_part_with_its_sign(delay):
+    found = supply.divider_delay_change(*divider_trains(delay), STEP_AT, 20, 300e-12, SETTLE)
+    assert found == pytest.approx(delay, abs=2e-15)
+
+
+def test_divider_delay_change_leaves_out_the_ring_drift_over_the_launch_delay():
+    # read at the div_clk edges, the ring's 3e-4 slope over the divider's 300 ps would count
+    found = supply.divider_delay_change(*divider_trains(-1.68e-12), STEP_AT, 20, 0.0, SETTLE)
+    assert found == pytest.approx(-1.68e-12 - 3e-4 * 300e-12, abs=2e-15)
+
+
+@pytest.mark.parametrize("launch", [math.nan, -10e-12, 5e-9])
+def test_divider_delay_change_refuses_a_garbled_launch_delay(launch):
+    with pytest.raises(MeasureError, match="launch"):
+        supply.divider_delay_change(*divider_trains(-1.68e-12), STEP_AT, 20, launch, SETTLE)
+
+
+def test_divider_delay_change_refuses_a_divider_that_miscounts():
+    trains = divider_trains(-1.68e-12, ratio=10, stop=STEP_AT + 12e-9)
+    with pytest.raises(MeasureError, match="over"):
+        supply.divider_delay_change(*trains, STEP_AT, 20, 300e-12, SETTLE)
+    assert supply.divider_delay_change(*trains, STEP_AT, 10, 300e-12, SETTLE) == pytest.approx(-1.68e-12, abs=2e-15)
+
+
+@pytest.mark.parametrize("change", ["no settled edge", "empty", "nan", "unpaired", "far apart"])
+def test_divider_delay_change_rejects_bad_trains(change):
+    ring, ring_stepped, divider, divider_stepped = divider_trains(-1.68e-12)
+    settle = SETTLE
+    if change == "no settled edge":
+        settle = divider[-1] - STEP_AT + 0.1e-9
+    elif change == "empty":
+        divider_stepped = np.array([])
+    elif change == "nan":
+        divider_stepped[-1] = np.nan
+    elif change == "unpaired":
+        divider_stepped = divider_stepped[:-2]
+    elif change == "far apart":
+        divider_stepped = divider_stepped + np.where(divider > STEP_AT + 6e-9, 60e-12, 0.0)
+    with pytest.raises(MeasureError):
+        supply.divider_delay_change(ring, ring_stepped, divider, divider_stepped, STEP_AT, 20, 300e-12, settle)
 
 
 # worst of several
@@ -99,9 +193,13 @@ def test_largest_rejects_nothing_to_pick(values):
         supply.largest(values)
 
 
-def point(up_shift, down_shift, up_error, down_error, rate=5e9, up_delay=0.4e-12, down_delay=-0.3e-12):
-    return {"rate": rate, "up": {"shift": up_shift, "time_error": up_error, "delay": up_delay},
-            "down": {"shift": down_shift, "time_error": down_error, "delay": down_delay}}
+def point(up_shift, down_shift, up_error, down_error, rate=5e9, up_delay=0.4e-12, down_delay=-0.3e-12,
+          up_divider=-1.5e-12, down_divider=1.9e-12):
+    return {"rate": rate,
+            "up": {"shift": up_shift, "ring_shift": up_shift + 1e-5, "time_error": up_error, "delay": up_delay,
+                   "divider": up_divider},
+            "down": {"shift": down_shift, "ring_shift": down_shift - 1e-5, "time_error": down_error,
+                     "delay": down_delay, "divider": down_divider}}
 
 
 def test_step_figures_take_the_worst_point_and_direction():
@@ -112,8 +210,10 @@ def test_step_figures_take_the_worst_point_and_direction():
     assert figures["df_max_pct"] == pytest.approx(0.076)
     assert figures["fast_step_ps"] == pytest.approx(21)
     assert figures["fast_step_5g0_ps"] == pytest.approx(18)
-    assert figures["df_rel_per_v"] == pytest.approx(-0.0425)
+    # the ring node's shifts, 1e-5 off those of clk_out
+    assert figures["df_rel_per_v"] == pytest.approx(-0.0415)
     assert figures["buffer_delay_ps_per_v"] == pytest.approx(35)
+    assert figures["divider_delay_ps_per_v"] == pytest.approx(-170)
     swapped = {"2g5": point(6e-4, -5e-4, 21e-12, -20e-12), "5g0": results["5g0"],
                "top": point(7.6e-4, -7e-4, -12e-12, 11e-12)}
     figures = supply.step_figures(points, swapped)
@@ -348,63 +448,127 @@ def test_lock_points_fail_when_a_band_is_slower_than_the_pilot():
 # sensitivities for the model
 
 class StepBench:
-    """Stands in for the loop bench in a step deck: a ring whose frequency moves by df_rel_per_v and a
-    buffer whose delay moves by delay_per_v once the supply has stepped by the run's delta."""
+    """Stands in for the loop bench in a step deck, once the supply has stepped by the run's delta: a
+    ring whose frequency moves by df_rel_per_v, first the other way through a pole that settles
+    well within the bench's settling time, a buffer whose delay moves by delay_per_v and a divider
+    by 20 whose delay from clk_div moves by divider_per_v."""
 
-    def __init__(self, df_rel_per_v, delay_per_v, rate=5e9, vdd=0.665):
-        self.df_rel_per_v, self.delay_per_v, self.rate, self.vdd = df_rel_per_v, delay_per_v, rate, vdd
+    def __init__(self, df_rel_per_v, delay_per_v, divider_per_v, rate=5e9, vdd=0.665):
+        self.df_rel_per_v, self.delay_per_v, self.divider_per_v = df_rel_per_v, delay_per_v, divider_per_v
+        self.rate, self.vdd = rate, vdd
         self.log = lambda text: None
-        self.deltas = []
+        self.deltas, self.bodies = [], []
 
-    def simulate(self, name, body, control):
-        assert "{vdd+delta}" in body
+    def simulate(self, name, body, control, parents=False):
+        assert "{vdd+delta}" in body and parents
+        self.bodies.append(body)
         self.deltas = [float(line.split("=")[1]) for line in control if line.startswith("alterparam delta")]
 
     def phase(self, time, delta):
         since = np.maximum(time - supply.STEP_AT_S, 0.0)
-        return self.rate * (time + self.df_rel_per_v * delta * since)
+        tau = supply.SLOWEST_TAU_S / 3
+        return self.rate * (time + self.df_rel_per_v * delta * (since - 2.5 * tau * (1 - np.exp(-since / tau))))
 
     def waveform(self, name, stop):
         delta = self.deltas[int(name.rsplit("_", 1)[1].split(".")[0])]
         time = np.arange(0.0, stop + 0.25e-12, 0.5e-12)
-        since = np.maximum(time - supply.STEP_AT_S, 0.0)
-        delay = 25e-12 + self.delay_per_v * delta * (1 - np.exp(-since / 0.5e-9))
+        settling = 1 - np.exp(-np.maximum(time - supply.STEP_AT_S, 0.0) / 0.5e-9)
+        delay = 25e-12 + self.delay_per_v * delta * settling
+        # clk_div rises 50 ps after n1 falls, and div_clk 100 ps after clk_div
+        divider = 100e-12 + self.divider_per_v * delta * settling
+        clock = self.phase(time - 50e-12, delta) - 0.5
         return {"time": time, "v(n1)": 0.15 + 0.15 * np.sin(2 * np.pi * self.phase(time, delta)),
-                "v(clk_out)": self.vdd / 2 * (1 + np.sin(2 * np.pi * self.phase(time - delay, delta)))}
+                "v(clk_out)": self.vdd / 2 * (1 + np.sin(2 * np.pi * self.phase(time - delay, delta))),
+                "v(clk_div)": self.vdd / 2 * (1 + np.sin(2 * np.pi * clock)),
+                "v(div_clk)": self.vdd / 2 * (1 + np.sin(2 * np.pi * np.interp(time - divider, time, clock) / 20))}
 
 
-@pytest.mark.parametrize("df_rel_per_v, delay_per_v", [(-0.044, -170e-12), (0.02, 60e-12)])
-def test_sensitivity_gives_the_ring_and_buffer_parts(df_rel_per_v, delay_per_v):
-    bench = StepBench(df_rel_per_v, delay_per_v)
+@pytest.mark.parametrize("df_rel_per_v, delay_per_v, divider_per_v", [(-0.044, -170e-12, -120e-12),
+                                                                      (0.02, 60e-12, 180e-12)])
+def test_sensitivity_gives_the_ring_buffer_and_divider_parts(df_rel_per_v, delay_per_v, divider_per_v):
+    bench = StepBench(df_rel_per_v, delay_per_v, divider_per_v)
     found = supply.SupplyBench(bench).sensitivity("5g0", 6, 0.333, 5e9)
     assert bench.deltas == [0.0, supply.STEP_V]
     assert found["rate"] == pytest.approx(5e9, rel=1e-4)
     assert found["df_rel_per_v"] == pytest.approx(df_rel_per_v, rel=0.02)
     assert found["buffer_delay_s_per_v"] == pytest.approx(delay_per_v, rel=0.02)
+    assert found["divider_delay_s_per_v"] == pytest.approx(divider_per_v, rel=0.02)
+
+
+def test_step_deck_runs_the_divider_at_the_level_of_its_point():
+    bench = StepBench(-0.04, -1e-10, -1e-10)
+    measured = supply.SupplyBench(bench)
+    measured.sensitivity("5g0", 6, 0.333, 5e9)
+    assert "xdivider vdd 0 clk_div p2 p1 p0 s1 s0 div_clk divider" in bench.bodies[-1]
+    # P = 6 and S = 2 for N = 20
+    for name, level in (("p2", 0.665), ("p1", 0.665), ("p0", 0), ("s1", 0.665), ("s0", 0)):
+        assert f"vcode_{name} {name}_source 0 {level:.6g}" in bench.bodies[-1]
+    assert "xprescaler" not in bench.bodies[-1]
+    with pytest.raises(MeasureError, match="over"):
+        supply.SupplyBench(StepBench(-0.04, -1e-10, -1e-10, rate=2.5e9)).sensitivity("2g5", 2, 0.333, 2.5e9)
+    with pytest.raises(supply.BenchError):
+        measured.sensitivity("middle", 6, 0.333, 5e9)
+
+
+def test_steps_give_the_rows_from_clk_out_and_the_model_parts_from_the_ring():
+    bench = StepBench(-0.03, -150e-12, -160e-12)
+    found = supply.SupplyBench(bench).steps("5g0", 6, 0.333, 5e9)
+    assert bench.deltas == [0.0, supply.STEP_V, -supply.STEP_V]
+    for direction, sign in (("up", 1), ("down", -1)):
+        assert found[direction]["shift"] == pytest.approx(-0.03 * sign * supply.STEP_V, rel=0.02)
+        assert found[direction]["ring_shift"] == pytest.approx(-0.03 * sign * supply.STEP_V, rel=0.02)
+        assert found[direction]["delay"] == pytest.approx(-150e-12 * sign * supply.STEP_V, rel=0.02)
+        assert found[direction]["divider"] == pytest.approx(-160e-12 * sign * supply.STEP_V, rel=0.02)
 
 
 def test_step_runs_need_a_still_first_run():
     with pytest.raises(supply.BenchError):
-        supply.SupplyBench(StepBench(-0.04, -1e-10)).step_runs("5g0", 6, 0.333, 5e9, (supply.STEP_V, 0.0))
+        supply.SupplyBench(StepBench(-0.04, -1e-10, -1e-10)).step_runs("5g0", 6, 0.333, 5e9, (supply.STEP_V, 0.0))
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_worst_sensitivities_take_each_largest_with_its_sign(order):
-    found = {"2g5": {"df_rel_per_v": -0.059, "buffer_delay_s_per_v": -96e-12},
-             "5g0": {"df_rel_per_v": -0.044, "buffer_delay_s_per_v": -172e-12},
-             "top": {"df_rel_per_v": 0.071, "buffer_delay_s_per_v": 120e-12}}
-    found = dict(list(found.items())[::order])
-    assert supply.worst_sensitivities(found) == {"df_rel_per_v": 0.071, "buffer_delay_s_per_v": -172e-12}
+def test_launch_delay_traces_each_div_clk_edge_back(order):
+    ring = np.arange(0.1e-9, 20e-9, 180e-12)
+    clock = ring + 60e-12
+    divider = clock[::20] + 150e-12
+    assert supply.launch_delay(ring, clock, divider) == pytest.approx(210e-12)
+    with pytest.raises(MeasureError):
+        supply.launch_delay(ring, clock, divider[::order][:0])
+    with pytest.raises(MeasureError):
+        supply.launch_delay(ring, clock[::-1], divider)
 
 
-@pytest.mark.parametrize("damage", ["missing", "nan", "empty"])
+WORST = {"2g5": {"df_rel_per_v": -0.059, "buffer_delay_s_per_v": -96e-12, "divider_delay_s_per_v": -20e-12},
+         "5g0": {"df_rel_per_v": -0.044, "buffer_delay_s_per_v": -172e-12, "divider_delay_s_per_v": -168e-12},
+         "top": {"df_rel_per_v": 0.071, "buffer_delay_s_per_v": 120e-12, "divider_delay_s_per_v": -10e-12}}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_sensitivities_take_df_by_size_and_the_delays_where_they_differ_most(order):
+    # the buffer is largest at 5g0, but there the divider cancels it; top leaves 130 ps/V
+    found = dict(list(copy.deepcopy(WORST).items())[::order])
+    assert supply.worst_sensitivities(found) == {"df_rel_per_v": 0.071, "buffer_delay_s_per_v": 120e-12,
+                                                 "divider_delay_s_per_v": -10e-12}
+
+
+def test_worst_sensitivities_follow_a_swapped_divider_sign():
+    found = copy.deepcopy(WORST)
+    found["5g0"]["divider_delay_s_per_v"] = 168e-12
+    assert supply.worst_sensitivities(found)["buffer_delay_s_per_v"] == -172e-12
+    assert supply.worst_sensitivities(found)["divider_delay_s_per_v"] == 168e-12
+
+
+@pytest.mark.parametrize("damage", ["missing", "nan", "empty", "no divider", "text"])
 def test_worst_sensitivities_refuse_a_missing_part(damage):
-    found = {"2g5": {"df_rel_per_v": -0.059, "buffer_delay_s_per_v": -96e-12},
-             "5g0": {"df_rel_per_v": -0.044, "buffer_delay_s_per_v": -172e-12}}
+    found = copy.deepcopy(WORST)
     if damage == "missing":
         del found["5g0"]["buffer_delay_s_per_v"]
     elif damage == "nan":
         found["2g5"]["df_rel_per_v"] = math.nan
+    elif damage == "no divider":
+        del found["top"]["divider_delay_s_per_v"]
+    elif damage == "text":
+        found["top"]["divider_delay_s_per_v"] = "-10p"
     else:
         found = {}
     with pytest.raises(MeasureError):

@@ -91,7 +91,7 @@ def corner(name):
         "filter": {"r1_ohm": 4e3 * scale, "c1_f": 20e-12 * scale, "c2_f": 0.45e-12 * scale},
         "preset_residual_v": 1.0e-3,
         "regulator": regulator(regulator_hz, 1.03),
-        "supply": {"df_rel_per_v": 0.03, "buffer_delay_s_per_v": 1.0e-10},
+        "supply": {"df_rel_per_v": 0.03, "buffer_delay_s_per_v": 1.0e-10, "divider_delay_s_per_v": 1.5e-10},
         "delays": {"pfd_s": 30e-12, "divider_s": 60e-12},
         "pfd_overlap_s": overlap,
         "noise": None,
