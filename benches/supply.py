@@ -30,11 +30,12 @@ PROBE_STOP_S = 3e-9
 PROBE_COUNT_S = 1.2e-9
 
 STEP_AT_S = 2e-9
-# The regulator's bias filter (Cfilter, 5 pF x cscale, on its 10 uA diode in weak inversion) is the
-# slowest pole of the step deck, SLOWEST_NOTE. Every sensitivity is fitted only once it has settled.
+# The slowest pole of the step deck is the regulator's bias filter (Cfilter, 5 pF x cscale, on its
+# 10 uA diode in weak inversion), 25 ns at ss and 105 C against 2.6 ns for the buffer's ac coupling.
+# Every figure is fitted from three of its time constants after the step on.
 SLOWEST_TAU_S = 25e-9
 SETTLE_S = 3 * SLOWEST_TAU_S
-# holds one div_clk edge at 250 MHz
+# holds a div_clk edge at 250 MHz
 TAIL_S = 4.2e-9
 STEP_STOP_S = STEP_AT_S + SETTLE_S + TAIL_S
 DIVIDER_PAIRS = {"2g5": (3, 1), "5g0": (6, 2), "top": (6, 2)}
@@ -455,69 +456,74 @@ class SupplyBench:
         self.log(f"top: band {band} at vmid {vmid:.4f} V + {HIGHEST_OFFSET_V * 1e3:.0f} mV, about {guess / 1e9:.3f} GHz")
         return points, vmid
 
-    def step_runs(self, label, band, vctrl, expected_hz, deltas):
-        """Rising clk_out, falling n1 and rising div_clk edges of one run for each supply step in
-        deltas, the first 0.
+    def step_runs(self, label, band, vctrl, expected_hz, deltas, divider=False):
+        """Rising clk_out and falling n1 edges of one run for each supply step in deltas, the first 0,
+        and with divider the rising div_clk edges of a divider set to the point's level.
 
-        Returns the first run's frequency after the step time, the three lists of edge trains in
-        the order of deltas, and the first run's delay from n1 to div_clk.
+        Returns the first run's frequency after the step time, the edge trains in the order of
+        deltas, and with divider the first run's delay from n1 to div_clk.
         """
         vdd = self.vdd
-        if label not in DIVIDER_PAIRS:
+        if divider and label not in DIVIDER_PAIRS:
             raise BenchError(f"no divider setting for the point {label!r}")
-        supply = f"pwl(0 {{vdd}} {STEP_AT_S:.6g} {{vdd}} {STEP_AT_S + EDGE_S:.6g} {{vdd+delta}})"
-        codes = ["{vdd}" if bit else "0" for bit in bits(band, 3)]
-        body = ".param delta=0\n" + ring_body(supply, f"{vctrl:.6g}", codes, ("clk_out", "n1", "clk_div", "div_clk"),
-                                              divider=DIVIDER_PAIRS[label], vdd=vdd)
         if deltas[0] != 0:
             raise BenchError(f"{label}: the first run must hold the supply still, not step it by {deltas[0]} V")
+        supply = f"pwl(0 {{vdd}} {STEP_AT_S:.6g} {{vdd}} {STEP_AT_S + EDGE_S:.6g} {{vdd+delta}})"
+        codes = ["{vdd}" if bit else "0" for bit in bits(band, 3)]
+        nets = ["clk_out", "n1"] + (["clk_div", "div_clk"] if divider else [])
+        body = ".param delta=0\n" + ring_body(supply, f"{vctrl:.6g}", codes, nets,
+                                              divider=DIVIDER_PAIRS[label] if divider else None, vdd=vdd)
         step = max_step(expected_hz)
         name = f"steps_{label}"
         control = []
         for index, delta in enumerate(deltas):
             control += [f"alterparam delta = {delta:.6g}", "reset", f"tran 1p {STEP_STOP_S:.6g} 0 {step:.6g}",
-                        f"wrdata {name}_{index}.txt v(clk_out) v(n1) v(clk_div) v(div_clk)", "destroy all"]
-        self.bench.simulate(name, body, control, parents=True)
+                        f"wrdata {name}_{index}.txt " + " ".join(f"v({net})" for net in nets), "destroy all"]
+        self.bench.simulate(name, body, control, parents=divider)
         runs = [self.bench.waveform(f"{name}_{index}.txt", STEP_STOP_S) for index in range(len(deltas))]
 
         # n1 swings between the rails of vreg, so it is cut at its own middle before the step, on
         # the falling edge that leads to a rising clk_out
         early = (runs[0]["time"] > 1e-9) & (runs[0]["time"] < STEP_AT_S)
         middle = (runs[0]["v(n1)"][early].max() + runs[0]["v(n1)"][early].min()) / 2
-        trains = [measure.crossings(data["time"], data["v(clk_out)"], vdd / 2) for data in runs]
-        rings = [measure.crossings(data["time"], data["v(n1)"], middle, "fall") for data in runs]
-        dividers = [measure.crossings(data["time"], data["v(div_clk)"], vdd / 2) for data in runs]
-        clock = measure.crossings(runs[0]["time"], runs[0]["v(clk_div)"], vdd / 2)
-        launch = launch_delay(rings[0], clock, dividers[0])
-        self.log(f"{label}: {launch * 1e12:.1f} ps from n1 to div_clk")
-        return window_frequency(trains[0], STEP_AT_S, STEP_STOP_S), trains, rings, dividers, launch
+        edges = {"out": [measure.crossings(data["time"], data["v(clk_out)"], vdd / 2) for data in runs],
+                 "ring": [measure.crossings(data["time"], data["v(n1)"], middle, "fall") for data in runs]}
+        if divider:
+            edges["divider"] = [measure.crossings(data["time"], data["v(div_clk)"], vdd / 2) for data in runs]
+            clock = measure.crossings(runs[0]["time"], runs[0]["v(clk_div)"], vdd / 2)
+            edges["launch"] = launch_delay(edges["ring"][0], clock, edges["divider"][0])
+            self.log(f"{label}: {edges['launch'] * 1e12:.1f} ps from n1 to div_clk")
+        return window_frequency(edges["out"][0], STEP_AT_S, STEP_STOP_S), edges
 
-    def changes(self, label, trains, rings, dividers, launch, index):
-        """Settled ring shift, buffer delay change and divider delay change of run index against run 0."""
-        program, swallow = DIVIDER_PAIRS[label]
-        return {"ring_shift": step_response(rings[0], rings[index], STEP_AT_S)["shift"],
-                "delay": delay_change(trains[0], trains[index], rings[0], rings[index], STEP_AT_S),
-                "divider": divider_delay_change(rings[0], rings[index], dividers[0], dividers[index], STEP_AT_S,
-                                                3 * program + swallow, launch)}
+    def changes(self, label, edges, index):
+        """Settled ring shift and buffer delay change of run index against run 0, and the divider's
+        delay change where the runs have div_clk."""
+        out, ring = edges["out"], edges["ring"]
+        found = {"ring_shift": step_response(ring[0], ring[index], STEP_AT_S)["shift"],
+                 "delay": delay_change(out[0], out[index], ring[0], ring[index], STEP_AT_S)}
+        if "divider" in edges:
+            program, swallow = DIVIDER_PAIRS[label]
+            found["divider"] = divider_delay_change(ring[0], ring[index], edges["divider"][0], edges["divider"][index],
+                                                    STEP_AT_S, 3 * program + swallow, edges["launch"])
+        return found
 
     def steps(self, label, band, vctrl, expected_hz):
         """Reference run and 10 mV steps both ways at one point; time errors and settled shifts."""
-        rate, trains, rings, dividers, launch = self.step_runs(label, band, vctrl, expected_hz, (0.0, STEP_V, -STEP_V))
-        up = step_response(trains[0], trains[1], STEP_AT_S)
-        down = step_response(trains[0], trains[2], STEP_AT_S)
-        up |= self.changes(label, trains, rings, dividers, launch, 1)
-        down |= self.changes(label, trains, rings, dividers, launch, 2)
+        rate, edges = self.step_runs(label, band, vctrl, expected_hz, (0.0, STEP_V, -STEP_V))
+        out = edges["out"]
+        up = step_response(out[0], out[1], STEP_AT_S) | self.changes(label, edges, 1)
+        down = step_response(out[0], out[2], STEP_AT_S) | self.changes(label, edges, 2)
         self.log(f"{label}: band {band} vctrl {vctrl:.4f} V at {rate / 1e9:.4f} GHz, "
-                 f"up {100 * up['shift']:+.4f} % (ring {100 * up['ring_shift']:+.4f} %) {up['time_error'] * 1e12:+.2f} ps, "
-                 f"down {100 * down['shift']:+.4f} % (ring {100 * down['ring_shift']:+.4f} %) "
+                 f"up {100 * up['shift']:+.4f} % (n1 {100 * up['ring_shift']:+.4f} %) {up['time_error'] * 1e12:+.2f} ps, "
+                 f"down {100 * down['shift']:+.4f} % (n1 {100 * down['ring_shift']:+.4f} %) "
                  f"{down['time_error'] * 1e12:+.2f} ps")
         return {"rate": rate, "up": up, "down": down}
 
     def sensitivity(self, label, band, vctrl, expected_hz):
         """Settled ring df/f and the buffer's and divider's delay changes per volt of vdd at one
         point, from a run without and one with a 10 mV step up."""
-        rate, trains, rings, dividers, launch = self.step_runs(label, band, vctrl, expected_hz, (0.0, STEP_V))
-        up = self.changes(label, trains, rings, dividers, launch, 1)
+        rate, edges = self.step_runs(label, band, vctrl, expected_hz, (0.0, STEP_V), divider=True)
+        up = self.changes(label, edges, 1)
         found = {"rate": rate, "df_rel_per_v": up["ring_shift"] / STEP_V, "buffer_delay_s_per_v": up["delay"] / STEP_V,
                  "divider_delay_s_per_v": up["divider"] / STEP_V}
         if not all(math.isfinite(value) for value in found.values()):
@@ -570,7 +576,6 @@ def step_figures(points, results):
     middle = results["5g0"]
     figures["df_rel_per_v"] = (middle["up"]["ring_shift"] - middle["down"]["ring_shift"]) / (2 * STEP_V)
     figures["buffer_delay_ps_per_v"] = 1e12 * (middle["up"]["delay"] - middle["down"]["delay"]) / (2 * STEP_V)
-    figures["divider_delay_ps_per_v"] = 1e12 * (middle["up"]["divider"] - middle["down"]["divider"]) / (2 * STEP_V)
     return figures
 
 

@@ -213,7 +213,6 @@ def test_step_figures_take_the_worst_point_and_direction():
     # the ring node's shifts, 1e-5 off those of clk_out
     assert figures["df_rel_per_v"] == pytest.approx(-0.0415)
     assert figures["buffer_delay_ps_per_v"] == pytest.approx(35)
-    assert figures["divider_delay_ps_per_v"] == pytest.approx(-170)
     swapped = {"2g5": point(6e-4, -5e-4, 21e-12, -20e-12), "5g0": results["5g0"],
                "top": point(7.6e-4, -7e-4, -12e-12, 11e-12)}
     figures = supply.step_figures(points, swapped)
@@ -460,7 +459,8 @@ class StepBench:
         self.deltas, self.bodies = [], []
 
     def simulate(self, name, body, control, parents=False):
-        assert "{vdd+delta}" in body and parents
+        assert "{vdd+delta}" in body
+        assert parents == ("xdivider" in body)
         self.bodies.append(body)
         self.deltas = [float(line.split("=")[1]) for line in control if line.startswith("alterparam delta")]
 
@@ -510,15 +510,16 @@ def test_step_deck_runs_the_divider_at_the_level_of_its_point():
         measured.sensitivity("middle", 6, 0.333, 5e9)
 
 
-def test_steps_give_the_rows_from_clk_out_and_the_model_parts_from_the_ring():
+def test_steps_give_the_rows_from_clk_out_and_the_ring_shift_from_n1():
     bench = StepBench(-0.03, -150e-12, -160e-12)
     found = supply.SupplyBench(bench).steps("5g0", 6, 0.333, 5e9)
     assert bench.deltas == [0.0, supply.STEP_V, -supply.STEP_V]
+    assert "xprescaler vdd 0 clk_div vdd prescaled prescaler" in bench.bodies[-1]
     for direction, sign in (("up", 1), ("down", -1)):
         assert found[direction]["shift"] == pytest.approx(-0.03 * sign * supply.STEP_V, rel=0.02)
         assert found[direction]["ring_shift"] == pytest.approx(-0.03 * sign * supply.STEP_V, rel=0.02)
         assert found[direction]["delay"] == pytest.approx(-150e-12 * sign * supply.STEP_V, rel=0.02)
-        assert found[direction]["divider"] == pytest.approx(-160e-12 * sign * supply.STEP_V, rel=0.02)
+        assert "divider" not in found[direction]
 
 
 def test_step_runs_need_a_still_first_run():
