@@ -37,6 +37,8 @@ SLOWEST_TAU_S = 25e-9
 SETTLE_S = 3 * SLOWEST_TAU_S
 # holds a div_clk edge at 250 MHz
 TAIL_S = 4.2e-9
+# the fast step's time error is judged over the span after the step that the row has always read
+FAST_SPAN_S = 8.5e-9
 STEP_STOP_S = STEP_AT_S + SETTLE_S + TAIL_S
 DIVIDER_PAIRS = {"2g5": (3, 1), "5g0": (6, 2), "top": (6, 2)}
 
@@ -77,14 +79,14 @@ def paired(reference, stepped, names=("reference", "stepped run")):
     return reference[:count], stepped[:count]
 
 
-def step_response(reference, stepped, step_time, settle=SETTLE_S):
+def step_response(reference, stepped, step_time, settle=SETTLE_S, span=FAST_SPAN_S):
     """Settled fractional frequency shift and the time error of a supply step.
 
     reference and stepped are the edges of two runs that differ only by the step at step_time.
     Each edge's time error is its distance from the reference edge of the same index. A straight
     line fitted by least squares to the time error of the edges from step_time + settle on gives
     the settled shift (its slope). That slope times the time since the step is removed from every
-    later edge, and the largest remainder, with its sign, is the time error.
+    edge of the span after the step, and the largest remainder, with its sign, is the time error.
     """
     reference, stepped = paired(reference, stepped)
     period = float(np.median(np.diff(reference)))
@@ -96,10 +98,12 @@ def step_response(reference, stepped, step_time, settle=SETTLE_S):
         raise measure.MeasureError("fewer than two edges before the step")
     if np.abs(errors[before]).max() > 1e-3 * period:
         raise measure.MeasureError("the runs differ before the step")
-    after = reference > step_time
+    after = (reference > step_time) & (reference <= step_time + span)
     settled = reference >= step_time + settle
     if np.count_nonzero(settled) < 5:
         raise measure.MeasureError(f"{np.count_nonzero(settled)} edges after the step has settled, too few")
+    if not np.any(after):
+        raise measure.MeasureError("no edge in the span after the step")
     slope, intercept = np.polyfit(reference[settled], errors[settled], 1)
     remainder = errors[after] - slope * (reference[after] - step_time)
     worst = remainder[np.argmax(np.abs(remainder))]

@@ -95,6 +95,22 @@ def test_the_shift_is_fitted_only_after_the_slow_pole_has_settled():
     assert early["shift"] > 0
 
 
+def test_the_time_error_is_judged_over_the_span_after_the_step():
+    # the slow pole's phase keeps growing after the span, and only the span counts
+    reference = reference_train(stop=STEP_AT + 120e-9)
+    stepped = slow_train(reference, 2e-4, -5e-4, 25e-9)
+    found = supply.step_response(reference, stepped, STEP_AT, settle=110e-9, span=8.5e-9)
+    since = reference[(reference > STEP_AT) & (reference <= STEP_AT + 8.5e-9)] - STEP_AT
+    remainder = -5e-4 * 25e-9 * (1 - np.exp(-since / 25e-9))
+    settled = supply.step_response(reference, stepped, STEP_AT, settle=110e-9)
+    assert found["time_error"] == pytest.approx(remainder[-1], rel=0.02)
+    whole = supply.step_response(reference, stepped, STEP_AT, settle=110e-9, span=120e-9)
+    assert abs(whole["time_error"]) > 2 * abs(found["time_error"])
+    assert settled["time_error"] == found["time_error"]
+    with pytest.raises(MeasureError, match="span"):
+        supply.step_response(reference, stepped, STEP_AT, settle=110e-9, span=0.05e-9)
+
+
 def test_the_settled_window_follows_the_settling_time():
     reference = reference_train(stop=STEP_AT + 80e-9)
     stepped = slow_train(reference, 2e-4, -5e-4, 25e-9)
