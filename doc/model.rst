@@ -39,9 +39,10 @@ entry raises ParameterError with the entry's name, and no default stands in for 
    * - preset_residual_v
      - largest offset of vctrl or C1 left by a 16 ns preset from 100 mV
    * - supply
-     - the ring's settled fractional frequency change per volt of vdd (df_rel_per_v) and the
-       output buffer's delay change per volt (buffer_delay_s_per_v), each the largest in size over
-       three lock points, with its sign. Both are required.
+     - the ring's settled fractional frequency change per volt of vdd (df_rel_per_v), the largest
+       in size over three lock points with its sign, and the delay changes per volt from n1 to
+       clk_out (buffer_delay_s_per_v) and to div_clk (divider_delay_s_per_v), with their signs,
+       both from the point where they differ most. All three are required.
    * - noise (ss only)
      - one-sided PSDs at 2.5 and 5.0 GHz: free-running ring phase, vreg voltage, pump current
    * - calibration_temp_c (optional)
@@ -137,47 +138,65 @@ model/noise.py draws L(f) = S_φ/2 of each source.
 Supply-induced jitter
 ---------------------
 
-A supply sine of amplitude v_s = 10 mV at f_s = 1 MHz reaches clk_out by two paths. The ring's
+A supply sine of amplitude v_s = 10 mV at f_s = 1 MHz reaches clk_out by three paths. The ring's
 frequency moves by s_f · f_out · v_s, with s_f = df_rel_per_v, and the loop high-passes the phase
-that this builds by E. The output buffer's delay moves by s_d · v_s, with s_d =
-buffer_delay_s_per_v, and the loop does not see it, because the divider is clocked from clk_div,
-not clk_out. The peak-to-peak parts are
+that this builds by E. The output buffer's delay from the ring node n1 to clk_out moves by
+s_b · v_s, with s_b = buffer_delay_s_per_v, and the loop does not see it, because the divider is
+clocked from clk_div, not clk_out. The delay from n1 through the clk_div path and the divider to
+div_clk moves by s_d · v_s, with s_d = divider_delay_s_per_v. The loop holds div_clk on the
+reference, so it moves the ring, and clk_out with it, by −s_d · v_s through the closed-loop
+transfer H = 1 − E. The peak-to-peak parts are
 
 .. math::
 
    t_{loop} = \frac{2 \, |s_f| \, v_s \, |E(f_s)|}{2 \pi f_s},
    \qquad
-   t_{buf} = 2 \, |s_d| \, v_s
+   t_{buf} = 2 \, s_b \, v_s,
+   \qquad
+   t_{div} = -2 \, v_s \, \mathrm{Re}\{s_d \, H(f_s)\},
+   \qquad
+   t_{delay} = 2 \, v_s \, |s_b - s_d \, H(f_s)|
 
-f_out cancels because the ring's sensitivity is fractional. The settled sensitivity is used
-because 1 MHz lies far below the regulator's bandwidth. E is taken at level 10 in the condition of
-lowest bandwidth, where \|E(1 MHz)\| is largest.
+f_out cancels because the ring's sensitivity is fractional. The settled sensitivities are used
+because 1 MHz lies far below the regulator's bandwidth and the slowest pole of the supply path
+(the regulator's 10 MHz bias filter). E and H are taken at level 10 in the condition of lowest
+bandwidth, where \|E(1 MHz)\| is largest.
 
-Both parts are sines at f_s. The loop's part is the integral of the frequency deviation, a quarter
-cycle from the supply, turned further by the phase of E(f_s), while the buffer's part follows the
-supply itself. Their phases therefore differ by 90° plus the phase of E, with the signs of the two
-sensitivities on top, and they neither add nor cancel in full. supply_jitter_pp_ps is
-t_loop + t_buf, which bounds the peak-to-peak sum at any phase and for either sign.
-supply_jitter_loop_pp_ps and supply_jitter_buffer_pp_ps give the two parts.
+The buffer's and divider's parts both follow the supply, and H(1 MHz) lies close to 1, so with
+delays that fall as vdd rises (s_b and s_d both negative) the divider's part largely cancels the
+buffer's. t_buf and t_div are given with their signs against the supply (positive where clk_out
+comes later as vdd rises), t_div as its part in phase with the supply, and t_delay is the size of
+their complex sum. The loop's part is the integral of the frequency deviation, a quarter cycle
+from the supply, turned further by the phase of E(f_s). The phase between the two is therefore
+90° plus the phase of E, with the signs of the sensitivities on top, and they neither add nor
+cancel in full. supply_jitter_pp_ps is t_loop + t_delay, which bounds the peak-to-peak sum at any
+phase between them. supply_jitter_loop_pp_ps, supply_jitter_buffer_pp_ps and
+supply_jitter_divider_pp_ps give t_loop, t_buf and t_div.
 
-The model bench measures both sensitivities itself, on the supply bench's step deck (document
-Supply sensitivity), at three lock points at the run's temperature:
+The model bench measures the sensitivities itself, on the supply bench's step deck (document
+Supply sensitivity) with the whole divider on clk_div and a phase detector input on div_clk, at
+three lock points at the run's temperature:
 
-* level 0 (2.5 GHz), in the band that the search gives it on the table nearest the run, at the
-  vctrl where that band reaches 2.5 GHz on the table blended to the run's temperature;
-* level 10 (5.0 GHz), at its measured lock point;
-* vmid + 100 mV in level 10's band. The search accepts no lock point higher above vmid, so no
-  level calibrated at the run's temperature locks higher. The ring's sensitivity grows toward the
-  top of the window, and the supply bench uses the same point.
+* level 0 (2.5 GHz, N = 10), in the band that the search gives it on the table nearest the run, at
+  the vctrl where that band reaches 2.5 GHz on the table blended to the run's temperature;
+* level 10 (5.0 GHz, N = 20), at its measured lock point;
+* vmid + 100 mV in level 10's band, with N = 20. The search accepts no lock point higher above
+  vmid, so no level calibrated at the run's temperature locks higher. The ring's sensitivity grows
+  toward the top of the window, and the supply bench uses the same point.
 
 Each point runs the deck twice from one operating point, once with the supply held and once with
-a 10 mV step up at 3 ns, to 11.5 ns. df_rel_per_v is the settled shift of clk_out and
-buffer_delay_s_per_v the settled change of the delay from n1 to clk_out, both divided by 10 mV,
-measured as the supply bench measures them. Each entry is the value of largest size over the three
-points. The bench fails, and prints no figure, when a point runs more than 3% from its expected
-frequency or when either entry is missing or not finite. A lock point calibrated at one
-temperature end and run at the other can lie above vmid + 100 mV, and is not measured. Nor is
-the delay change of the clk_div path and the divider, which the loop follows at 1 MHz.
+a 10 mV step up at 2 ns, to 81.2 ns. Every sensitivity is fitted from 75 ns after the step on,
+three time constants of the bias filter at ss (25 ns). df_rel_per_v is the settled shift of n1,
+buffer_delay_s_per_v the settled change of the delay from n1 to clk_out, and
+divider_delay_s_per_v the settled change of the delay from n1 to div_clk, each divided by 10 mV.
+The last is the mean over the div_clk edges of the fitted window of each edge's time error less
+the ring's, read at the n1 edge that launched it (traced back through clk_div). df_rel_per_v is
+the value of largest size over the three points. buffer_delay_s_per_v and divider_delay_s_per_v
+are taken together from the point where they differ most, since the largest of each, taken from
+different points, would cancel more than any point does. The bench fails, and prints no figure,
+when a point runs more than 3% from its expected frequency, when div_clk does not run at the
+ring's rate over N, or when any entry is missing or not finite. A lock point calibrated at one
+temperature end and run at the other can lie above vmid + 100 mV, and is not measured.
 
 Schematic, wire loads at 1, ``signoff sim -j 1 signoff/pll.toml model --corner tt`` and
 ``--corner ss``, run at commit 3c3caf8. The figures are the model's on the measured sensitivities.
@@ -284,7 +303,7 @@ Interface
      - Returns
    * - evaluate(params)
      - dict of bw_min_mhz, bw_max_mhz, pm_min_deg, supply_jitter_pp_ps with its parts
-       supply_jitter_loop_pp_ps and supply_jitter_buffer_pp_ps, relock_ns, uncovered_levels, and with params["noise"] also jitter_2g5_ps, jitter_5g0_ps and the shares
+       supply_jitter_loop_pp_ps, supply_jitter_buffer_pp_ps and supply_jitter_divider_pp_ps, relock_ns, uncovered_levels, and with params["noise"] also jitter_2g5_ps, jitter_5g0_ps and the shares
        jitter_{2g5,5g0}_{ring,vreg,r1,pump}_ps. Bandwidth, margin and supply jitter are NaN when no
        level can lock.
    * - extremes(params)

@@ -34,27 +34,62 @@ Steps
 -----
 
 Each point runs three transients from one operating point: no step, a 10 mV step up and a 10 mV
-step down, each with a 20 ps edge at 2 ns, to 10.5 ns. The time step is a 50th of the point's
+step down, each with a 20 ps edge at 2 ns, to 81.2 ns. The time step is a 50th of the point's
 period (at most 5 ps). The time error of each rising clk_out edge is its distance from the same edge
 of the run without the step. Taking it against that run, rather than against the edges before the
-step, cancels the ring's own drift after its start (see the design failures).
+step, cancels the ring's own drift after its start (see the design failures), which at ss lasts
+beyond 100 ns.
 
-* The settled shift is the slope s of a least-squares line through the time error over the last
-  3 ns of the run (5.5 to 8.5 ns after the step), as Δf/f = −s/(1 + s). At ss, band 6 at vmid, a
-  40 ns run showed that the slope in that window still reads about 10% above its value 35 ns
-  after the step, so the figure errs high.
-* The fast-step time error (R-8) is what remains after the line's slope times the time since the
+The slowest pole in the path from vdd to the ring is the regulator's bias filter (Cfilter, 5 pF
+times cscale, on its 10 µA diode in weak inversion). The bias cell's current follows vdd, and the
+filtered change reaches vreg through the amplifier's unequal pair with the sign opposite to the
+pass device's own. Its time constant is about 25 ns at ss and 105 °C, against 2.6 ns for the output
+buffer's ac coupling there. Scaled by the diode's current, the temperature and cscale, it is about
+14 ns at tt and 9 ns at ff (estimated, not simulated). A one-off run of the step deck of commit
+5e395b4 at ss, band 6 at the 5.0 GHz lock point (vctrl 0.3527 V), to 150 ns after a 10 mV step,
+made by a script that is not kept in the project, gave the ring's shift fitted over 5 ns windows
+and a filter node (ibias_ota) that settles with 24 ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Window after the step (ns)
+     - 2 to 7
+     - 7 to 12
+     - 12 to 17
+     - 37 to 42
+     - 77 to 82
+     - 97 to 102
+     - 142 to 147
+   * - n1 shift for +10 mV (%)
+     - +0.0082
+     - +0.0005
+     - −0.0028
+     - −0.0117
+     - −0.0160
+     - −0.0166
+     - −0.0170
+
+The shift reverses its sign and settles with about 25 ns. Every figure is therefore fitted from
+75 ns after the step on, three time constants at ss, where the shift reads about 6% short of its
+value at 145 ns. The buffer's delay change settles within 12 ns (−1.20 ps for +10 mV there).
+
+* The settled shift is the slope s of a least-squares line through the time error of the edges
+  from 75 ns after the step to the end of the run, as Δf/f = −s/(1 + s).
+* The fast-step time error (R-8) is what remains after the settled slope times the time since the
   step is removed from every later edge, taken at its largest over the 8.5 ns after the step. It
   builds up over about 2 ns after the step and then stays, as the phase gained while vreg
   recovers.
 
-supply.df_max_pct (row supply_step) is the largest settled shift of both steps at the three points,
-and supply.fast_step_ps (row supply_fast_step) the largest time error. The bench also prints each
-point's band, vctrl, frequency, both shifts and time error, and vmid. It also prints two
-sensitivities at the 5.0 GHz point: df_rel_per_v, the settled fractional frequency change per volt
-of vdd, and buffer_delay_ps_per_v, the settled change of the delay from the ring node n1 (cut at
-the middle of its swing, falling) to a rising clk_out, per volt of vdd, which is the difference of
-the two nodes' settled time errors. Both are taken from the steps up and down.
+supply.df_max_pct (row supply_step) is the largest settled shift of clk_out of both steps at the
+three points, and supply.fast_step_ps (row supply_fast_step) the largest time error. The bench also
+prints each point's band, vctrl, frequency, both shifts and time error, and vmid. It also prints
+two sensitivities at the 5.0 GHz point: df_rel_per_v, the settled fractional frequency change of
+the ring node n1 (cut at the middle of its swing, falling) per volt of vdd, and
+buffer_delay_ps_per_v, the settled change of the delay from n1 to a rising clk_out, per volt of
+vdd, which is the difference of the two nodes' fitted lines in the middle of the fitted span. Both
+are taken from the steps up and down. The model bench runs the same deck with the divider on
+clk_div for its own sensitivities (document Phase-domain model, Supply-induced jitter).
 
 Results
 -------
