@@ -277,6 +277,20 @@ Fast supply step (R-8)
    integral of vreg's excursion while the regulator recovers. The fix belongs to the regulator
    (more decoupling on vreg or a faster loop) and is open (Regulator compensation and rejection).
 
+Shift fitted before the bias filter settled
+   The steps ran to 10.5 ns and fitted the settled shift 5.5 to 8.5 ns after the step, while the
+   regulator's bias filter, whose time constant is about 25 ns at ss, was still carrying the bias
+   cell's share of the step into vreg with the sign opposite to the pass device's. At ss, band 6 at
+   the 5.0 GHz lock point, the ring's shift for +10 mV read +0.0023% there and −0.0170% 145 ns after
+   the step. The steps now run to 81.2 ns and every figure is fitted from 75 ns after the step on,
+   and the model's df/f is taken from the ring node n1 rather than from clk_out.
+
+Time-out after the longer steps
+   The first run with the longer steps (``signoff sim signoff/pll.toml supply --corner tt -j 1`` at
+   commit 204e57d, on a machine shared with a clean-clone CI) stopped at the bench's 10-minute
+   time-out in the third lock point, after 141 and 191 CPU-seconds for the first two. The supply
+   bench's time-out is now 30 minutes and the model bench's 45 (commit 015f959).
+
 Divider bench
 -------------
 

@@ -94,9 +94,10 @@ clk_div for its own sensitivities (document Phase-domain model, Supply-induced j
 Results
 -------
 
-Schematic, from ``signoff sim -j 1 signoff/pll.toml supply --corner tt`` (and ``ss``, ``ff``, and
-``-D wire=2 --corner ss`` for the doubled wire loads), run at commit 5264887, wire loads at 1 unless
-stated.
+Schematic, wire loads at 1, from ``signoff sim signoff/pll.toml supply --corner tt -j 1`` and
+``--corner ss`` at commit 015f959, on a machine shared with a clean-clone CI. ff and the doubled
+wire loads were not run with these steps. The columns before give the same runs at commit ee1b732,
+whose steps ran to 10.5 ns and fitted the shift 5.5 to 8.5 ns after the step.
 
 .. list-table::
    :header-rows: 1
@@ -104,192 +105,84 @@ stated.
    * - Figure
      - tt
      - ss
-     - ff
-     - ss, wire loads doubled
+     - tt, ee1b732
+     - ss, ee1b732
    * - 2.5 GHz point: band, vctrl (V), frequency (GHz)
      - 0, 0.358, 2.499
+     - 2, 0.331, 2.497
+     - 0, 0.358, 2.499
      - 2, 0.331, 2.498
-     - 0, 0.288, 2.504
-     - 2, 0.334, 2.498
    * - settled shift, +10 mV and −10 mV (%)
+     - −0.0293, +0.0338
+     - −0.0171, +0.0212
      - −0.0086, +0.0102
      - +0.0017, +0.0097
-     - +0.0002, −0.0050
-     - −0.0004, +0.0099
    * - fast-step time error (ps)
+     - 8.96
+     - 14.50
      - 7.11
      - 13.55
-     - 7.14
-     - 13.36
    * - 5.0 GHz point: band, vctrl (V), frequency (GHz)
+     - 5, 0.356, 4.995
+     - 6, 0.353, 4.991
      - 5, 0.356, 4.994
      - 6, 0.353, 4.994
-     - 3, 0.371, 4.995
-     - 7, 0.311, 5.000
    * - settled shift, +10 mV and −10 mV (%)
+     - −0.0330, +0.0337
+     - −0.0163, +0.0165
      - −0.0124, +0.0063
      - −0.0014, +0.0014
-     - −0.0145, +0.0105
-     - +0.0270, −0.0268
    * - fast-step time error (ps)
+     - 8.73
+     - 11.90
      - 6.84
      - 10.71
-     - 4.43
-     - 13.88
    * - vmid + 100 mV: band, vctrl (V), frequency (GHz)
+     - 5, 0.450, 6.281
+     - 6, 0.430, 5.964
      - 5, 0.450, 6.280
      - 6, 0.430, 5.967
-     - 3, 0.469, 6.191
-     - 7, 0.430, 6.737
    * - settled shift, +10 mV and −10 mV (%)
+     - −0.0329, +0.0340
+     - −0.0288, +0.0302
      - −0.0170, +0.0178
      - −0.0160, +0.0173
-     - −0.0136, +0.0130
-     - +0.0097, −0.0097
    * - fast-step time error (ps)
+     - 5.47
+     - 8.15
      - 4.12
      - 7.08
-     - 2.56
-     - 6.85
    * - supply.df_max_pct, limit 0.1
+     - 0.0340
+     - 0.0302
      - 0.0178
      - 0.0173
-     - 0.0145
-     - 0.0270
    * - supply.fast_step_ps, limit 10
+     - 8.96
+     - 14.50
      - 7.11
      - 13.55
-     - 7.14
-     - 13.88
    * - df_rel_per_v at 5.0 GHz (1/V)
-     - −0.0094
-     - −0.0014
-     - −0.0125
-     - +0.0269
+     - −0.0335
+     - −0.0164
+     - −0.0094 (clk_out)
+     - −0.0014 (clk_out)
    * - buffer_delay_ps_per_v at 5.0 GHz (ps/V)
+     - −87
+     - −124
      - −103
      - −156
-     - −85
-     - −172
    * - CPU time (s)
-     - 98.6
-     - 96.8
-     - 100.5
-     - 100.9
+     - 635.8
+     - 584.2
+     - 111.2
+     - 97.8
 
-Row supply_step is met in all four runs, with the least margin at the 5.0 GHz point at ss with wire
-loads doubled (0.027%). Row supply_fast_step is met at tt and ff and missed at ss with 13.55 ps, and
-13.88 ps with every wire load doubled, so it stands in signoff/pending. A rising supply slows the
-ring once it has settled, while the fast step first speeds it up, because vreg follows the step for
-a few hundred picoseconds before the regulator pulls it back.
-
-The settled shifts at these points are a few thousandths of a percent, and they carry noise of
-about the same size. The shifts of the two steps at one point would add up to zero for a linear
-response, and their sum reaches 0.011% (the 2.5 GHz point at ss). For the same reason df_rel_per_v
-at 5.0 GHz changes between runs that differ only in settling.
-
-Run time
-~~~~~~~~
-
-The bench took 98.6, 96.8 and 100.5 CPU-seconds at tt, ss and ff, and 100.9 at ss with wire loads
-doubled. Three changes of settling time made it cheaper, with the method unchanged:
-
-* The supply step comes 2 ns after the start instead of 3 ns, and each run stops 1 ns sooner, so the
-  time after the step and the window of the settled shift are the same. The three runs of a point
-  are identical before the step.
-* Each probe of a lock curve runs for 3 ns instead of 4 ns and is still counted over its last
-  1.2 ns.
-
-At tt, the bench took 105.8 CPU-seconds at commit 602183a and 93.8 at commit 5264887. The run in
-the table above repeats the latter and took 98.6, and its survey alone took 15.0 CPU-seconds against
-12.1, so the CPU time of one deck spreads by up to a quarter on the shared machine. The
-lock points moved by at most 8 µV, supply.df_max_pct went from 0.01771% to 0.01783% and
-supply.fast_step_ps from 7.133 ps to 7.106 ps. The largest relative change was in the settled shifts
-at the 5.0 GHz point (−0.0119% and +0.0040% before, −0.0124% and +0.0063% after), which is within
-their noise as described above. The step runs took 79.3 CPU-seconds before and 69.4 after, and the
-two probes 12.6 and 9.6.
-
-Sensitivities for the model
----------------------------
-
-The supply-jitter figure of the model (row supply_jitter) adds the ring's path through the loop
-and the output buffer's path, as given in the document Phase-domain model, section Supply-induced
-jitter. The model bench does not read this bench's figures, since benches share no results. It
-runs this bench's step deck and measurements itself, at three lock points taken from its own band
-table: level 0's (2.5 GHz), level 10's (5.0 GHz) and vmid + 100 mV in level 10's band. Each point
-has two runs, with the supply held and with the 10 mV step up, which is cheaper than the three
-runs here. The model takes each sensitivity at its largest size over the three points, with its
-sign. Its runs take the step 2 ns after the start and stop at 10.5 ns, as here. The table below is
-from the earlier 3 ns and 11.5 ns, and the model bench has not been run since that change.
-
-Schematic, wire loads at 1, from ``signoff sim -j 1 signoff/pll.toml model --corner tt`` and
-``--corner ss`` at commit 3c3caf8:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Point
-     - tt: band, vctrl (V), GHz
-     - tt: df/f (1/V), buffer (ps/V)
-     - ss: band, vctrl (V), GHz
-     - ss: df/f (1/V), buffer (ps/V)
-   * - 2.5 GHz
-     - 0, 0.358, 2.496
-     - −0.0066, −110
-     - 2, 0.334, 2.524
-     - −0.0057, −197
-   * - 5.0 GHz
-     - 5, 0.356, 4.992
-     - −0.0108, −115
-     - 6, 0.353, 4.995
-     - +0.0006, −145
-   * - vmid + 100 mV
-     - 5, 0.450, 6.279
-     - −0.0158, −87
-     - 6, 0.430, 5.967
-     - −0.0155, −137
-   * - largest
-     -
-     - −0.0158, −115
-     -
-     - −0.0155, −197
-
-With these the model gives supply_jitter_pp_ps = 6.21 ps at tt (3.91 ps through the loop and
-2.30 ps in the buffer) and 7.19 ps at ss (3.24 ps and 3.95 ps). The three points took 55.8
-CPU-seconds at tt and 48.9 at ss. The model bench's lock-point run no longer carries a supply step,
-which shortens it by a third.
-
-Supply sine
------------
-
-``make supply-sine`` runs the 10 mV 1 MHz supply sine at ss on transistors, outside CI, through
-``signoff sim benches/supply_sine.toml supply_sine --corner ss``. It finds the 5.0 GHz lock point as
-the step bench does, starts the sine at 20 ns and runs one whole cycle of it. A mean, a straight
-drift and a sine and cosine at 1 MHz are fitted to the frequency of every clk_out period. The run
-prints the peak fractional frequency deviation (fm_peak_pct), its in-phase and quadrature parts per
-volt against the supply sine (fm_in_phase_rel_per_v, fm_quadrature_rel_per_v), their phase, and the
-peak time error that the deviation would cause with the loop open (time_error_peak_ps).
-
-The sine was run once, at commit 8387b0f (schematic, ss, wire loads at 1), and took 730 CPU-seconds,
-706 of them in the 1.02 µs transient.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - ss, 5.0 GHz point
-   * - lock point: band, vctrl (V), mean frequency (GHz)
-     - 6, 0.333, 4.987
-   * - peak frequency deviation for 10 mV at 1 MHz (%)
-     - 0.041
-   * - in-phase and quadrature parts (1/V)
-     - −0.040 and +0.011
-   * - phase against the supply sine (degrees)
-     - 165
-   * - peak time error with the loop open (ps)
-     - 66
-
-The in-phase part, −0.040 per volt, agrees with the settled step at the same corner and lock point
-(−0.044 per volt, which errs about 10% high as noted above), so the 1 MHz response can be taken from
-the settled step, as the budget assumes. The deviation is 0.041% against the 0.046% that the 15 ps
-supply line of the jitter budget allows.
+Row supply_step is met at both corners, with the least margin at tt (0.034%). Once settled, the
+shift is two to twelve times its earlier reading and has the same sign at every point: a rising supply
+slows the ring. Row supply_fast_step is met at tt and missed at ss with 14.50 ps, so it stands in
+signoff/pending. The fast step first speeds the ring up, because vreg follows the step for a few
+hundred picoseconds before the regulator pulls it back. Removing the settled slope instead of the
+one read 5.5 to 8.5 ns after the step adds about 1 to 2 ps to the time error over the 8.5 ns span.
+At the 2.5 GHz point at tt the settled shifts of clk_out and n1 differ by up to 0.003%, which
+is the resolution of the fit over the ten edges of the last 4.2 ns there.
