@@ -818,10 +818,10 @@ margin, random jitter or power figure moves by more than 5%. The shifts that do 
   therefore the wire = 1 one.
 * K at level 10's lock point at ss falls by 5.4% (2.72 to 2.58 per volt, bench loop): band 6 locks
   10 mV higher, where the ring tunes less steeply. The pump code is the same (6).
-* Supply-induced jitter moves from 1.49 to 0.09 ps at tt, from 1.31 to 1.73 ps at ss and from 0.06
-  to 0.23 ps at ff. It follows the settled sensitivity of clk_out to vdd at level 10's lock point,
-  which the regulator's offset brings close to zero there (−0.60 and −0.04% per volt at tt). A
-  few millivolts of lock point move it by a large share, while it stays under 2 ps against 30 ps.
+* Supply-induced jitter moves from 6.21 to 6.25 ps at tt, from 7.19 to 7.44 ps at ss and from 4.73
+  to 5.80 ps at ff, mostly through the output buffer's share, which grows by 12 to 24%. These are
+  figures of the model as it stood at commit 1ddd09a, without the divider's term and with
+  sensitivities fitted before the regulator's bias filter had settled (Supply-induced jitter).
 
 The divider needed a mend at wire = 2 (design failure notes, Doubled wire loads), and the search
 rule's pump code and lock-point prediction were changed for the bandwidth at ff, which the first
@@ -937,8 +937,81 @@ in the estimate. The loop is that of the lock point as measured (band, vctrl and
 the corner's passives. The summed phase noise is integrated from 10 kHz to 100 MHz, and the rms
 jitter is σ_φ/(2π f_out), given in all and for each source in the table Random jitter at ss above.
 The document Phase-domain model gives the transfers. Supply-induced jitter is not estimated in
-this way. The model takes it from the settled sensitivity of clk_out to vdd, simulated on the
-schematic at level 10's lock point.
+this way (next section).
+
+Supply-induced jitter
+---------------------
+
+Row supply_jitter is the model's peak-to-peak clk_out time error for a 10 mV, 1 MHz sine on vdd at
+5.0 GHz, at level 10 in the condition of lowest bandwidth. It has three parts. The ring's frequency
+follows vdd through the regulator's rejection, and the loop high-passes the phase that this builds
+(the loop's part). The output buffer's delay from the ring node n1 to clk_out follows vdd and
+reaches clk_out directly (the buffer's part). The delay from n1 through the buffer's clk_div path
+and the divider to div_clk also follows vdd, and the loop, which holds div_clk on the reference,
+moves clk_out by that change with the opposite sign through its closed-loop transfer, which is
+close to 1 at 1 MHz (the divider's part). Both delays fall as vdd rises, so the divider's part
+cancels most of the buffer's. The buffer's and divider's parts are added with their signs and
+phases, and the loop's part, a quarter cycle away from them, is added in size, which bounds the sum
+at any phase. The document Phase-domain model gives the equations.
+
+The model bench measures the three sensitivities on the schematic at the corner, at three lock
+points (2.5 GHz, 5.0 GHz and vmid + 100 mV in the 5.0 GHz band), each from a run without and one
+with a 10 mV supply step, with the whole divider on clk_div. The ring's fractional frequency change
+is taken from n1. The slowest pole of the supply path is the regulator's bias filter, about 25 ns
+at ss, and every sensitivity is fitted from 75 ns after the step on, three of its time constants.
+The ring's change is taken at the point where it is largest, and the two delay changes together
+from the point where they differ most. The supply bench (document Supply sensitivity) runs the same
+step deck, with the prescaler alone on clk_div, for rows supply_step and supply_fast_step, and
+fits the settled shift of clk_out in the same way.
+
+The figures below are from ``signoff sim signoff/pll.toml model --corner tt -j 1`` and
+``--corner ss`` at commit 015f959 (model on schematic sensitivities, wire loads at 1). The columns
+before are the same bench in run pll-w1 of the clean-clone CI at commit 1ddd09a, without the
+divider's part and with the sensitivities fitted 5.5 to 8.5 ns after the step, where the buffer's
+part was given as a size. ff and the doubled wire loads have not been run with the present model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - tt, 1ddd09a
+     - ss, 1ddd09a
+   * - ring df/f, largest (% per volt)
+     - −3.32
+     - −2.86
+     -
+     -
+   * - buffer and divider delay change, point where they differ most (ps/V)
+     - −93, −183
+     - −114, −179
+     -
+     -
+   * - loop's part (ps)
+     - 6.86
+     - 5.92
+     - 3.91
+     - 3.24
+   * - buffer's part (ps)
+     - −1.87
+     - −2.27
+     - 2.30
+     - 3.95
+   * - divider's part (ps)
+     - +3.86
+     - +3.77
+     -
+     -
+   * - supply_jitter, limit 30 (ps peak-to-peak)
+     - 8.86
+     - 7.42
+     - 6.21
+     - 7.19
+
+The divider's part outweighs the buffer's, and the two together leave 2.00 ps at tt and 1.50 ps
+at ss. The settled df/f is about twice the figure fitted before the bias filter had settled, so the
+loop's part, and with it the row, has grown at both corners.
 
 Limitations
 -----------

@@ -198,8 +198,10 @@ when a point runs more than 3% from its expected frequency, when div_clk does no
 ring's rate over N, or when any entry is missing or not finite. A lock point calibrated at one
 temperature end and run at the other can lie above vmid + 100 mV, and is not measured.
 
-Schematic, wire loads at 1, ``signoff sim -j 1 signoff/pll.toml model --corner tt`` and
-``--corner ss``, run at commit 3c3caf8. The figures are the model's on the measured sensitivities.
+Schematic, wire loads at 1, ``signoff sim signoff/pll.toml model --corner tt -j 1`` and
+``--corner ss`` at commit 015f959, on a machine shared with a clean-clone CI. The figures are the
+model's on the measured sensitivities. The columns before give the runs at commit 3c3caf8, whose
+steps ran to 11.5 ns, took df_rel_per_v from clk_out and had no divider term.
 
 .. list-table::
    :header-rows: 1
@@ -207,24 +209,50 @@ Schematic, wire loads at 1, ``signoff sim -j 1 signoff/pll.toml model --corner t
    * - Figure
      - tt
      - ss
+     - tt, 3c3caf8
+     - ss, 3c3caf8
    * - df_rel_per_v, largest (1/V)
+     - −0.0332 (5.0 GHz point)
+     - −0.0286 (vmid + 100 mV)
      - −0.0158 (vmid + 100 mV)
      - −0.0155 (vmid + 100 mV)
-   * - buffer_delay_s_per_v, largest (ps/V)
-     - −115 (5.0 GHz point)
-     - −197 (2.5 GHz point)
+   * - buffer_delay_s_per_v and divider_delay_s_per_v (ps/V)
+     - −93, −183 (2.5 GHz point)
+     - −114, −179 (vmid + 100 mV)
+     - −115 (5.0 GHz point), none
+     - −197 (2.5 GHz point), none
    * - supply_jitter_loop_pp_ps
+     - 6.86
+     - 5.92
      - 3.91
      - 3.24
    * - supply_jitter_buffer_pp_ps
-     - 2.30
-     - 3.95
+     - −1.87
+     - −2.27
+     - 2.30 (size)
+     - 3.95 (size)
+   * - supply_jitter_divider_pp_ps
+     - +3.86
+     - +3.77
+     -
+     -
    * - supply_jitter_pp_ps (row supply_jitter, limit 30)
+     - 8.86
+     - 7.42
      - 6.21
      - 7.19
    * - CPU time of the three points (s)
+     - 738.6
+     - 630.5
      - 55.8
      - 48.9
+
+The divider's delay change is larger than the buffer's at every point, so the two delay parts
+together leave 2.00 ps at tt and 1.50 ps at ss, where the buffer alone gave 2.30 and 3.95 ps. The
+settled df/f is about twice the one read at 11.5 ns, and the loop's part grows with it. At ss the
+points gave df/f of −0.0191, −0.0159 and −0.0286 per volt, buffer changes of −133, −120 and
+−114 ps/V and divider changes of −170, −175 and −179 ps/V (2.5 GHz, 5.0 GHz, vmid + 100 mV), with
+n1 to div_clk delays of 194, 151 and 141 ps.
 
 The sensitivities at each point are listed in the document Supply sensitivity.
 
