@@ -950,7 +950,7 @@ reaches clk_out directly (the buffer's part). The delay from n1 through the buff
 and the divider to div_clk also follows vdd, and the loop, which holds div_clk on the reference,
 moves clk_out by that change with the opposite sign through its closed-loop transfer, which is
 close to 1 at 1 MHz (the divider's part). Both delays fall as vdd rises, so the divider's part
-cancels most of the buffer's. The buffer's and divider's parts are added with their signs and
+works against the buffer's. The buffer's and divider's parts are added with their signs and
 phases, and the loop's part, a quarter cycle away from them, is added in size, which bounds the sum
 at any phase. The document Phase-domain model gives the equations.
 

@@ -163,7 +163,7 @@ because 1 MHz lies far below the regulator's bandwidth and the slowest pole of t
 bandwidth, where \|E(1 MHz)\| is largest.
 
 The buffer's and divider's parts both follow the supply, and H(1 MHz) lies close to 1, so with
-delays that fall as vdd rises (s_b and s_d both negative) the divider's part largely cancels the
+delays that fall as vdd rises (s_b and s_d both negative) the divider's part works against the
 buffer's. t_buf and t_div are given with their signs against the supply (positive where clk_out
 comes later as vdd rises), t_div as its part in phase with the supply, and t_delay is the size of
 their complex sum. The loop's part is the integral of the frequency deviation, a quarter cycle
