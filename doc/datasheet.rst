@@ -966,9 +966,10 @@ fits the settled shift of clk_out in the same way.
 
 The figures below are from ``signoff sim signoff/pll.toml model --corner tt -j 1`` and
 ``--corner ss`` at commit 015f959 (model on schematic sensitivities, wire loads at 1). The columns
-before are the same bench in run pll-w1 of the clean-clone CI at commit 1ddd09a, without the
-divider's part and with the sensitivities fitted 5.5 to 8.5 ns after the step, where the buffer's
-part was given as a size. ff and the doubled wire loads have not been run with the present model.
+before are the same commands at commit ee1b732, without the divider's part and with the
+sensitivities fitted 5.5 to 8.5 ns after the step, where the buffer's part was given as a size.
+All four ran on a machine shared with a clean-clone CI. ff and the doubled wire loads have not been
+run with the present model.
 
 .. list-table::
    :header-rows: 1
@@ -976,28 +977,28 @@ part was given as a size. ff and the doubled wire loads have not been run with t
    * - Figure
      - tt
      - ss
-     - tt, 1ddd09a
-     - ss, 1ddd09a
+     - tt, ee1b732
+     - ss, ee1b732
    * - ring df/f, largest (% per volt)
      - −3.32
      - −2.86
-     -
-     -
-   * - buffer and divider delay change, point where they differ most (ps/V)
+     - −1.71 (clk_out)
+     - −1.55 (clk_out)
+   * - buffer and divider delay change (ps/V)
      - −93, −183
      - −114, −179
-     -
-     -
+     - −133, none
+     - −174, none
    * - loop's part (ps)
      - 6.86
      - 5.92
-     - 3.91
-     - 3.24
+     - 3.53
+     - 3.22
    * - buffer's part (ps)
      - −1.87
      - −2.27
-     - 2.30
-     - 3.95
+     - 2.66
+     - 3.48
    * - divider's part (ps)
      - +3.86
      - +3.77
@@ -1006,8 +1007,13 @@ part was given as a size. ff and the doubled wire loads have not been run with t
    * - supply_jitter, limit 30 (ps peak-to-peak)
      - 8.86
      - 7.42
-     - 6.21
-     - 7.19
+     - 6.19
+     - 6.70
+   * - CPU time of the model bench (s)
+     - 937.5
+     - 975.2
+     - 259.3
+     - 443.4
 
 The divider's part outweighs the buffer's, and the two together leave 2.00 ps at tt and 1.50 ps
 at ss. The settled df/f is about twice the figure fitted before the bias filter had settled, so the
