@@ -22,7 +22,7 @@ Nbias ibias ibias vss vss nmos_lvt l=20n nfin=32 asej=3.2e-14 adej=3.2e-14 psej=
 Cfilter ibias vss {5p*cscale} ; about 10 MHz with the diode
 Ntail tail ibias vss vss nmos_lvt l=20n nfin=1280 asej=1.28e-12 adej=1.28e-12 psej=6.919e-5 pdej=6.919e-5 ; 400 uA for about 3 nV/rtHz at vreg, still on at vctrl = 0.20 V
 Nin_fb_a mirror fb in_fb vss nmos_slvt l=20n nfin=4096 asej=4.096e-12 adej=4.096e-12 psej=2.2125e-4 pdej=2.2125e-4 ; cascode, keeps the mirror node's supply swing off the offset device
-Nin_fb_b in_fb fb tail vss nmos_rvt l=20n nfin=40320 asej=4.032e-11 adej=4.032e-11 psej=2.17735e-3 pdej=2.17735e-3 ; density ratio 210, a steeper offset slope for the ring's drift at 0.665 V
+Nin_fb_b in_fb fb tail vss nmos_rvt l=20n nfin=30720 asej=3.072e-11 adej=3.072e-11 psej=1.6589e-3 pdej=1.6589e-3 ; sets the offset and its -0.37 mV/C slope
 Nin_ctrl_a gate vctrl in_ctrl vss nmos_slvt l=20n nfin=384 asej=3.84e-13 adej=3.84e-13 psej=2.0806e-5 pdej=2.0806e-5 ; stacked for gain, weak inversion at vctrl = 0.20 V
 Nin_ctrl_b in_ctrl vctrl tail vss nmos_slvt l=20n nfin=384 asej=3.84e-13 adej=3.84e-13 psej=2.0806e-5 pdej=2.0806e-5 ; stacked for gain, weak inversion at vctrl = 0.20 V
 Nload_d_a mirror mirror load_d vdd pmos_slvt l=20n nfin=480 asej=4.8e-13 adej=4.8e-13 psej=2.599e-5 pdej=2.599e-5 ; stacked for gain, weak inversion leaves the mirror node room at vctrl = 0.50 V
@@ -42,7 +42,7 @@ Rzero comp vreg {200*rscale}
 * the window, and rtop was raised to win that back for the gain rows.
 Npass_a pass_mid gate vdd vdd pmos_slvt l=20n nfin=14400 asej=1.44e-11 adej=1.44e-11 psej=7.7767e-4 pdej=7.7767e-4 ; upper half twice as wide, so the lower half keeps its saturation at vctrl = 0.50 V
 Npass_b vreg gate pass_mid vdd pmos_slvt l=20n nfin=7200 asej=7.2e-12 adej=7.2e-12 psej=3.8887e-4 pdej=3.8887e-4 ; stacked for the output resistance that rejection needs at the top of the window
-Rtop vreg fb {175*rscale} ; vreg/vctrl at least 1.0 at vctrl = 0.20 V at ss with the larger offset
+Rtop vreg fb {152*rscale} ; vreg/vctrl at least 1.0 at vctrl = 0.20 V when hot, with the bleed
 Rbottom fb vss {855*rscale}
 Cdecouple vreg vss {2p*cscale}
 Nbleed vreg ibias vss vss nmos_lvt l=20n nfin=240 asej=2.4e-13 adej=2.4e-13 psej=1.303e-5 pdej=1.303e-5 ; about 75 uA, no more, since each extra fin costs gain at the foot when hot
