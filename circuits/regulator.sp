@@ -40,7 +40,7 @@ Rzero comp vreg {200*rscale}
 * the gate-side load stack falls into triode and rejection drops below 40 dB. The bleed
 * also removes the few millivolts of offset that the starved load gave at the foot of
 * the window, and rtop was raised to win that back for the gain rows.
-Npass_a pass_mid gate vdd vdd pmos_slvt l=20n nfin=14400 asej=1.44e-11 adej=1.44e-11 psej=7.7767e-4 pdej=7.7767e-4 ; upper half twice as wide, so the lower half keeps its saturation at vctrl = 0.50 V
+Npass_a pass_mid gate vdd vdd pmos_slvt l=20n nfin=16800 asej=1.68e-11 adej=1.68e-11 psej=9.0727e-4 pdej=9.0727e-4 ; upper half wider than the lower, so the lower half keeps its saturation at vctrl = 0.50 V with the bleed
 Npass_b vreg gate pass_mid vdd pmos_slvt l=20n nfin=7200 asej=7.2e-12 adej=7.2e-12 psej=3.8887e-4 pdej=3.8887e-4 ; stacked for the output resistance that rejection needs at the top of the window
 Rtop vreg fb {152*rscale} ; vreg/vctrl at least 1.0 at vctrl = 0.20 V when hot, with the bleed
 Rbottom fb vss {855*rscale}
