@@ -35,13 +35,17 @@ Rzero comp vreg {200*rscale}
 * pass device and feedback
 * G = 1 + rtop/rbottom = 1.18 with the pair's offset on top. rtop is kept small because
 * its noise reaches vreg whole, and the divider's 0.2 to 0.6 mA is the light-load
-* floor that keeps the pass gate inside the amplifier's swing.
+* floor that keeps the pass gate inside the amplifier's swing. The bleed adds to that
+* floor: without it the pass gate sits within 50 mV of vdd at vctrl = 0.20 V when hot,
+* the gate-side load stack falls into triode and rejection is lost. A larger bleed also
+* removes the offset that the starved load gives there, which the gain rows need, and
+* slows the ring's settling at the top of the window.
 Npass_a pass_mid gate vdd vdd pmos_slvt l=20n nfin=14400 asej=1.44e-11 adej=1.44e-11 psej=7.7767e-4 pdej=7.7767e-4 ; upper half twice as wide, so the lower half keeps its saturation at vctrl = 0.50 V
 Npass_b vreg gate pass_mid vdd pmos_slvt l=20n nfin=7200 asej=7.2e-12 adej=7.2e-12 psej=3.8887e-4 pdej=3.8887e-4 ; stacked for the output resistance that rejection needs at the top of the window
 Rtop vreg fb {150*rscale}
 Rbottom fb vss {855*rscale}
 Cdecouple vreg vss {2p*cscale}
-Nbleed vreg ibias vss vss nmos_lvt l=20n nfin=120 asej=1.2e-13 adej=1.2e-13 psej=6.55e-6 pdej=6.55e-6 ; about 40 uA, lowers the pass gate at light load for rejection at vctrl = 0.20 V
+Nbleed vreg ibias vss vss nmos_lvt l=20n nfin=120 asej=1.2e-13 adej=1.2e-13 psej=6.55e-6 pdej=6.55e-6 ; about 35 uA, enough for 40 dB at ss, while twice this slowed the ring bench at ss
 
 Cw_enb enb vss {0.15f*wire}
 Cw_tail tail vss {0.15f*wire}

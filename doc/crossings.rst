@@ -363,14 +363,16 @@ Ring drift at ff_hot_low
    from 30720 to about 40000 fins). This estimate was not simulated. It lowers vreg/vctrl at 105 °C
    by about 0.5%, which regulator_gain_low (1.018 at ss_passives_low) can take.
 
-   The estimate was then tried (design failure notes, Regulator at the crossings). The offset
-   device at 40 320 fins, with rtop raised to 175 Ω to hold vreg/vctrl at ss, gave 9.25% at
-   ff_hot_low. The offset fell by about 7 mV at 0 °C and 8 mV at 105 °C, so its slope gained
-   about 1 mV, and the drift fell mostly through the higher G. That regulator left the gain rows
-   at three crossings and raised the noise at tt to 3.498 nV/√Hz, and it was not kept. The
-   regulator now kept has a 240-fin bleed on vreg and rtop at 157 Ω, with the pair unchanged, and
-   gives 9.907% at ff_hot_low (``signoff sim benches/crossings.toml drift --corner ff_hot_low -j
-   1`` at commit f3a0183, wire loads at 1, schematic). ``make crossings`` has not been run on it.
+   The estimate was tried, and so was a higher G alone (design failure notes, Regulator at the
+   crossings). The offset device at 40 320 fins, with rtop raised to 175 Ω to hold vreg/vctrl at
+   ss, gave 9.25% at ff_hot_low. The offset fell by about 7 mV at 0 °C and 8 mV at 105 °C, so its
+   slope gained only about 1 mV and the drift fell mostly through the higher G, and that regulator
+   left the gain rows at three crossings and raised the noise at tt to 3.498 nV/√Hz. rtop at
+   157 Ω with a 240-fin bleed on vreg gave 9.907% at ff_hot_low, but the ring bench at ss stopped
+   on it at the top of the window. Neither was kept. On the regulator now kept (a 120-fin bleed,
+   commit 881e7f3) the drift bench found no operating point at ff_hot_low, at 0 °C in band 7
+   (``signoff sim benches/crossings.toml drift --corner ff_hot_low -j 1``, wire loads at 1), so
+   the row has no value there. The same bench gave 10.11% with the 240-fin bleed.
 
 Divider at the ring's top frequency at ss_passives_low, wire loads at 1
    Band 7 runs 9.64 GHz at vctrl = 0.50 V, so the divider bench runs 9.9 GHz, and the pair P = 3, S
@@ -416,14 +418,15 @@ Regulator headroom and gain at 0 °C
    moving the gain.
 
    Both mends were tried together (design failure notes, Regulator at the crossings). rtop at
-   137 Ω with a 19 200-fin upper pass device met both rows at every crossing (at most 1.1998, and
-   2.7 mV at ss_cold), but lost regulator_gain_low at ss_passives_low (0.9973), the rejection at
-   ff_hot_low (39.2 dB) and ring_drift at ss, a locked row (10.48%). The 0.5% that the ratio
-   seemed to leave is gone once a bleed removes the starved load's offset at 105 °C, and the
-   drift asks for a higher G, not a lower one. On the regulator now kept (bleed and rtop 157 Ω,
-   commit f3a0183) the rows read GH_SSC at ss_cold, GH_FPH at ff_passives_high and SAT_SSC mV at
-   ss_cold (``signoff sim benches/crossings.toml regulator --corner C -j 1``, wire loads at 1,
-   schematic).
+   137 Ω with a 19 200-fin upper pass device, on a regulator with a 240-fin bleed, met both rows at
+   every crossing (at most 1.1998, and 2.7 mV at ss_cold), but lost regulator_gain_low at
+   ss_passives_low (0.9973), the rejection at ff_hot_low (39.2 dB) and ring_drift at ss, a locked
+   row (10.48%), and was not kept. The 0.5% that the ratio seemed to leave is gone once a bleed
+   removes the starved load's offset at 105 °C, and the drift asks for a higher G, not a lower
+   one. The ratio at 0.20 V and 0 °C is set by the amplifier's tail, which is in triode there. On
+   the regulator now kept (commit 881e7f3) the rows read 1.2146 at ss_cold, 1.2153 at
+   ff_passives_high and −7.3 mV at ss_cold (``signoff sim benches/crossings.toml regulator
+   --corner C -j 1``, wire loads at 1, schematic).
 
 Regulator rejection at ff_hot_low
    Rejection at 1 MHz is 38.0 dB at vctrl = 0.20 V (38.1 dB at DC), against 40 dB, at both wire
@@ -432,11 +435,12 @@ Regulator rejection at ff_hot_low
    the window, where its current density is lowest. The 2.5 GHz level locks at 0.254 V at this
    crossing.
 
-   A 240-fin bleed from vreg to vss, mirrored from the tail bias, now lowers the pass gate at
-   light load. On the regulator now kept (commit f3a0183) the rejection at 1 MHz is REJ_FHL dB
-   at ff_hot_low and REJ_MIN dB or more at every crossing (``signoff sim benches/crossings.toml
-   regulator --corner C -j 1``, wire loads at 1, schematic), and REJ_SS dB at ss in the locked
-   run's bench.
+   A bleed from vreg to vss, mirrored from the tail bias, now lowers the pass gate at light load
+   (design failure notes, Regulator compensation and rejection). 240 fins met the row at every
+   crossing (40.9 dB at ff_hot_low), but the ring bench at ss stopped on that regulator. The
+   120-fin bleed now kept (commit 881e7f3) gives 39.5 dB at ff_hot_low and 41.5 dB or more at
+   the other crossings (``signoff sim benches/crossings.toml regulator --corner C -j 1``, wire
+   loads at 1, schematic), and 41.1 dB at ss in the locked corners' bench.
 
 Supply bench survey at ss_cold
    The supply bench counted clk_out over the last 1 ns of each 1.5 ns band hold at vdd/2. At

@@ -1057,6 +1057,247 @@ Rejection at the foot of the window, fourth attempt: a smaller bleed
    8ee9b67). This regulator carries the compensation of the third fast-step attempt, so it fails
    the ring bench as described there, and it was not kept.
 
+Rejection at the foot of the window, fifth attempt: a bleed on the regulator as it stands
+   A 240-fin lvt device mirrored from the tail bias was placed from vreg to vss on the regulator as
+   it stands (1 pF Miller capacitor and 200 Ω to vreg, tail 1 280 fins, pass stack 14 400 over
+   7 200 fins), and rtop went from 150 to 152 Ω to win back, for the gain rows, the offset that the
+   starved load had added at vctrl = 0.20 V when hot (commit f091bab). The size was chosen in a
+   check deck (not kept) of one regulator copy loaded by the ring's current as the regulator bench
+   measured it at each corner, which gave the bench's vreg/vctrl to within 0.0005 and its
+   rejection to within 0.5 dB. There the bleed carries 62 µA at ss and 76 µA at tt, and with rtop
+   at 150 Ω bleeds of 160, 240, 320 and 480 fins raised the rejection at 1 MHz at ff_hot_low from
+   38.0 to 40.0, 41.0, 41.9 and 43.8 dB, and lowered vreg/vctrl at vctrl = 0.20 V at
+   ss_passives_low from 1.018 to 1.007, 1.002, 0.998 and 0.991. 240 fins keeps that ratio above
+   1.0 with a decibel of rejection to spare at ff_hot_low.
+
+   The bench regulator gave these schematic figures at commit f091bab, wire loads at 1, with
+   ``signoff sim signoff/pll.toml regulator --corner C -j 1`` at tt, ss and ff and ``signoff sim
+   benches/crossings.toml regulator --corner C -j 1`` at the crossings (each with ``--out
+   build/signoff/NAME`` of its own):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - vreg/vctrl
+        - Saturation margin (mV)
+        - Rejection at 1 MHz (dB)
+        - Noise (nV/√Hz)
+      * - tt
+        - 1.1411 to 1.1527
+        - 32.6
+        - 43.5
+        - 3.365
+      * - ss
+        - 1.0236 to 1.0760
+        - 7.1
+        - 42.4
+        - 4.173
+      * - ff
+        - 1.1688 to 1.2116
+        - 64.6
+        - 44.6
+        - 3.012
+      * - ss_cold
+        - 1.1689 to 1.2167
+        - −8.8
+        - 41.4
+        - 3.396
+      * - ff_hot_low
+        - 1.0279 to 1.0759
+        - 11.7
+        - 40.9
+        - 3.717
+      * - ss_passives_low
+        - 1.0040 to 1.0675
+        - 8.0
+        - 42.3
+        - 3.824
+      * - ff_passives_high
+        - 1.1756 to 1.2173
+        - 63.3
+        - 47.7
+        - 3.228
+
+   regulator_rejection is met at ss (42.4 dB against 39.7 dB before) and at every crossing, where
+   ff_hot_low had 38.0 dB, and at ss_cold with wire loads doubled (``-D wire=2``) the figures are
+   the same to the digits shown. The noise at tt rose from 3.352 to 3.365 nV/√Hz, and
+   regulator_gain_high at ss_cold and ff_passives_high and regulator_saturation at ss_cold, missed
+   before, are missed by a little more (1.2167, 1.2173 and −8.8 mV against 1.215, 1.216 and
+   −7.0 mV). The bench drift gave 8.79, 9.59 and 7.65% at tt, ss and ff and 10.11% at ff_hot_low
+   (commit 515913e, whose regulator is that of f091bab). The ring bench at ss then stopped at
+   105 °C at vctrl = 0.50 V ('ring_c6_0 band 2: period still moving by 0.50% after settling',
+   ``signoff sim signoff/pll.toml ring --corner ss -j 1`` at commit 5be41de, same regulator). The
+   regulator as it stands is already at that limit: in its clean-clone CI run at commit ee1b732
+   the same point moves by 0.500% in band 3 and 0.494% in band 2 after settling (read from that
+   run's waveforms with the ring bench's own windows and measure). The bench's limit is 0.5%, so
+   any change that slows the load-step response at the top of the window by a little stops it.
+   This regulator was not kept.
+
+Rejection at the foot of the window, sixth attempt: a wider upper pass device
+   On top of the fifth attempt the upper pass device went from 14 400 to 16 800 fins, which gives
+   back at vctrl = 0.50 V at ss the headroom that the bleed takes (8.7 mV at ss in the check deck of
+   the fifth attempt, against 6.9 mV with 14 400 fins and 8.5 mV without the bleed) and costs a
+   decibel of rejection at ff_hot_low there (commit 8e24962). The ring bench at ss stopped at the same point ('period still moving by
+   0.51% after settling', ``signoff sim signoff/pll.toml ring --corner ss -j 1``, same commit).
+   The headroom is therefore not what slows the top of the window. The bench regulator was not run
+   on this regulator, which was not kept.
+
+Rejection at the foot of the window, seventh attempt: a smaller bleed
+   The bleed of the fifth attempt was halved to 120 fins (31 µA at ss and 38 µA at tt in the
+   check deck) on the regulator as it stands, with rtop left at 150 Ω and the pass stack at
+   14 400 over 7 200 fins (commit 881e7f3). In the check deck this bleed keeps vreg/vctrl at
+   vctrl = 0.20 V at 1.01 or more at 105 °C, so rtop needs no re-centring. The benches gave these
+   schematic figures with wire loads at 1, run with the commands of the fifth attempt and the
+   bench drift in the same way:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - vreg/vctrl
+        - Saturation margin (mV)
+        - Rejection at 1 MHz (dB)
+        - Noise (nV/√Hz)
+        - ring_drift (%)
+      * - tt
+        - 1.1391 to 1.1511
+        - 34
+        - 43.5
+        - 3.353
+        - 8.9568
+      * - ss
+        - 1.0298 to 1.0742
+        - 8.4
+        - 41.1
+        - 4.155
+        - 9.7919
+      * - ff
+        - 1.1666 to 1.2096
+        - 66
+        - 44.7
+        - 3.001
+        - 7.7879
+      * - ss_cold
+        - 1.1667 to 1.2146
+        - −7.3
+        - 41.5
+        - 3.384
+        - not run
+      * - ff_hot_low
+        - 1.0339 to 1.0741
+        - 12.9
+        - 39.5
+        - 3.699
+        - no value
+      * - ss_passives_low
+        - 1.0095 to 1.0658
+        - 9.4
+        - 42.9
+        - 3.804
+        - not run
+      * - ff_passives_high
+        - 1.1733 to 1.2153
+        - 64.6
+        - 47.7
+        - 3.216
+        - not run
+
+   regulator_rejection is met at ss, 41.1 dB against 39.7 dB before, and at ff_hot_low it rises
+   from 38.0 to 39.5 dB, still short of 40 dB. With wire loads doubled (``-D wire=2``) the bench
+   regulator gave the same figures as with wire loads at 1 at ss and at ss_cold.
+
+   The ring bench met its rows at ss (range_low 0.938 GHz, range_high 7.759 GHz, band overlap
+   88.43%), at tt (1.337 GHz, 8.932 GHz, 88.55%) and at ff (1.871 GHz, 10.25 GHz, 89.35%), and at
+   ss with wire loads doubled (0.932 GHz, 7.493 GHz, 88.98%), with ``signoff sim
+   signoff/pll.toml ring --corner C -j 1``. At ss and 105 °C the point at vctrl = 0.50 V moves by
+   0.498% after settling in band 3, against 0.500% for the regulator as it stands, so the bench's
+   margin there is as thin as before. The supply bench at ss gave supply_step 0.0175% and
+   supply_fast_step 13.47 ps, against 13.55 ps before (``signoff sim signoff/pll.toml supply
+   --corner ss -j 1``).
+
+   The bench drift at ff_hot_low found no operating point at 0 °C in band 7: source stepping
+   ended with every node at nan ('Timestep too small; initial timepoint: trouble with node
+   "band2_mid"', ``signoff sim benches/crossings.toml drift --corner ff_hot_low -j 1``), where
+   the 240-fin bleed had given 10.11%. This was not mended, so ring_drift has no value at that
+   crossing on this regulator.
+
+   This regulator is kept. Its comments were written in the commit after 881e7f3, whose only
+   change to the regulator is in its comments.
+
+Regulator at the crossings
+--------------------------
+
+These are the attempts on the crossings' rows regulator_gain_high, regulator_saturation and
+ring_drift, each on the regulator of the fifth rejection attempt above (the 240-fin bleed), in the
+order they were run. Every figure is schematic with wire loads at 1. The regulator's figures come
+from ``signoff sim benches/crossings.toml regulator --corner C -j 1`` at the crossings and
+``signoff sim signoff/pll.toml regulator --corner C -j 1`` at tt, ss and ff, and the drift figures
+from the same commands with the bench drift, each with ``--out build/signoff/NAME`` of its own.
+
+All three rows turn on vreg/vctrl at vctrl = 0.20 V. At 0 °C there the amplifier's tail is in
+triode: in the check deck of the fifth rejection attempt (not kept) it has 16 mV across it at
+ss_cold and carries 129 µA of its 300 µA, and fb sits about 6 mV higher against vctrl than at
+0.30 V, so that vreg/vctrl is 1.215 at 0.20 V and 1.178 at 0.30 V. Neither a bleed nor the pass
+device moves that point (1.214 with a 480-fin bleed, 1.219 with a 28 800 over 14 400 pass stack,
+same deck). At 105 °C the same point follows the pass gate: whatever lowers the gate at light load
+raises the rejection and lowers the ratio. Between the crossings at 0 °C and those at 105 °C the
+ratio at 0.20 V therefore spans a factor of 1.194 without the bleed and 1.212 with it, against
+the factor of 1.2 between the gain rows' limits, and a steeper offset slope for the drift widens
+it. A lower G meets the 0 °C rows and costs the drift, a higher G does the opposite.
+
+Gain and headroom at 0 °C, first attempt: rtop 137 Ω and a wider upper pass device
+   rtop went from 152 to 137 Ω (G from 1.178 to 1.160) and the upper pass device from 14 400 to
+   19 200 fins, which both give the lower pass device more headroom at vctrl = 0.50 V (commit
+   04c9fce). At the crossings the bench regulator gave vreg/vctrl 1.1518 to 1.1990, saturation
+   margin 2.7 mV and rejection 41.6 dB at ss_cold, 1.1583 to 1.1998, 74.6 mV and 47.7 dB at
+   ff_passives_high, 0.9973 to 1.0528, 19.4 mV and 43.4 dB at ss_passives_low, and 1.0234 to
+   1.0611, 22.7 mV and 39.2 dB at ff_hot_low. At tt, ss and ff it gave 1.1246 to 1.1364, 1.0183 to
+   1.0611 and 1.1516 to 1.1941, rejection 41.2 dB at ss and noise 3.278 nV/√Hz at tt. The bench
+   drift gave 10.96% at ff_hot_low, and 9.57, 10.48 and 8.33% at tt, ss and ff. Both target rows
+   are met at every crossing, but regulator_gain_low is lost at ss_passives_low (0.9973),
+   regulator_rejection at ff_hot_low (39.2 dB) and ring_drift at ss, a locked row (10.48%),
+   because vreg at mid-rail is 1.3% lower. This regulator was not kept.
+
+Ring drift at 0.665 V, first attempt: a larger offset device and rtop 175 Ω
+   The offset device on fb went from 30 720 to 40 320 fins (the pair's density ratio from 160 to
+   210) and rtop from 152 to 175 Ω (G 1.205), which keeps vreg/vctrl at ss at 1.0 or more, with the
+   pass stack as in the fifth rejection attempt (commit d5b1ee1). The bench drift gave 9.25% at
+   ff_hot_low, and 7.92, 8.60 and 6.89% at tt, ss and ff, so the row is met. In the check deck
+   of the fifth rejection attempt the offset fell by about 7 mV at 0 °C and 8 mV at 105 °C
+   (vctrl = 0.35 V at ss_cold and ss), so its slope gained only about 1 mV over the range against
+   the 3.3 mV that the estimate under Misses in the crossings document asked of it, while the
+   whole offset moved and G had to rise by 2.3% to hold the gain rows at ss. Most of the drift's
+   fall comes from that higher G. The bench regulator gave vreg/vctrl 1.1804 to 1.2070 and a
+   saturation margin of −14.8 mV at ss_cold, 1.1874 to 1.2077 at ff_passives_high, 0.9824 to 1.0731 at ss_passives_low and 1.0079 to 1.0818 at
+   ff_hot_low, with rejection 40.9 to 47.8 dB at the crossings. At ss it gave 1.0030 to 1.0816,
+   4.3 mV and 42.5 dB, and at tt noise of 3.498 nV/√Hz against the 3.4 line of regulator_noise.
+   regulator_gain_high, regulator_gain_low and regulator_saturation are missed at the crossings,
+   and regulator_noise at tt, so this regulator was not kept.
+
+The regulator of the fifth rejection attempt itself, with rtop at 152 Ω, gave 10.11% at
+ff_hot_low (10.42% before the bleed), and 8.79, 9.59 and 7.65% at tt, ss and ff (bench drift,
+commit 515913e, whose regulator is that of f091bab).
+
+Ring drift at 0.665 V, second attempt: rtop 157 Ω
+   Between the two runs above at rtop 137 and 152 Ω the drift at ff_hot_low falls by about 0.57%
+   for each 1% of G, so rtop went from 152 to 157 Ω (G from 1.178 to 1.184) with the offset
+   device back at 30 720 fins and the bleed kept (commit f3a0183). The bench drift gave 9.907% at
+   ff_hot_low, so the row is met there with 0.09% to spare. The bench regulator gave vreg/vctrl
+   1.1467 to 1.1584 and noise 3.394 nV/√Hz at tt, against the 3.4 line of regulator_noise, with
+   wire loads at 1 and doubled alike, and 1.0283 to 1.0812, a saturation margin of 4.4 mV and
+   42.4 dB at ss. The ring bench at ss stopped at 105 °C at vctrl = 0.50 V ('ring_c6_0 band 2:
+   period still moving by 0.50% after settling', ``signoff sim signoff/pll.toml ring --corner ss
+   -j 1``, same commit), as for the fifth rejection attempt, while the ring bench at tt met its
+   rows (range_low 1.333 GHz, range_high 8.976 GHz, band overlap 88.68%). This regulator was not
+   kept.
+
+Meeting the three rows together needs an offset at the foot of the window that does not depend on
+the tail's headroom at 0 °C, which lies outside the devices changed here (the vctrl side of the
+input pair and the bias). The regulator kept is that of the seventh rejection attempt above (a
+120-fin bleed), whose figures at the crossings are given there. regulator_gain_high and
+regulator_saturation have one attempt each and ring_drift two, and all three stay open.
+
 Pump legs at lower gm/ID
 ------------------------
 
