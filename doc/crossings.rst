@@ -370,9 +370,11 @@ Ring drift at ff_hot_low
    left the gain rows at three crossings and raised the noise at tt to 3.498 nV/√Hz. rtop at
    157 Ω with a 240-fin bleed on vreg gave 9.907% at ff_hot_low, but the ring bench at ss stopped
    on it at the top of the window. Neither was kept. On the regulator now kept (a 120-fin bleed,
-   commit 881e7f3) the drift bench found no operating point at ff_hot_low, at 0 °C in band 7
-   (``signoff sim benches/crossings.toml drift --corner ff_hot_low -j 1``, wire loads at 1), so
-   the row has no value there. The same bench gave 10.11% with the 240-fin bleed.
+   commits 881e7f3 and da3f3d0) the drift bench found no operating point at 0 °C in band 7 at
+   ff_hot_low, with wire loads at 1 and doubled, and at ss_passives_low (``signoff sim
+   benches/crossings.toml drift --corner C -j 1``), so the row has no value there, and it gave
+   9.79% at ss_cold and 9.41% at ff_passives_high. The same bench gave 10.11% at ff_hot_low with
+   the 240-fin bleed.
 
 Divider at the ring's top frequency at ss_passives_low, wire loads at 1
    Band 7 runs 9.64 GHz at vctrl = 0.50 V, so the divider bench runs 9.9 GHz, and the pair P = 3, S

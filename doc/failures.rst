@@ -1183,7 +1183,7 @@ Rejection at the foot of the window, seventh attempt: a smaller bleed
         - −7.3
         - 41.5
         - 3.384
-        - not run
+        - 9.7919
       * - ff_hot_low
         - 1.0339 to 1.0741
         - 12.9
@@ -1195,13 +1195,13 @@ Rejection at the foot of the window, seventh attempt: a smaller bleed
         - 9.4
         - 42.9
         - 3.804
-        - not run
+        - no value
       * - ff_passives_high
         - 1.1733 to 1.2153
         - 64.6
         - 47.7
         - 3.216
-        - not run
+        - 9.4085
 
    regulator_rejection is met at ss, 41.1 dB against 39.7 dB before, and at ff_hot_low it rises
    from 38.0 to 39.5 dB, still short of 40 dB. With wire loads doubled (``-D wire=2``) the bench
@@ -1219,8 +1219,16 @@ Rejection at the foot of the window, seventh attempt: a smaller bleed
    The bench drift at ff_hot_low found no operating point at 0 °C in band 7: source stepping
    ended with every node at nan ('Timestep too small; initial timepoint: trouble with node
    "band2_mid"', ``signoff sim benches/crossings.toml drift --corner ff_hot_low -j 1``), where
-   the 240-fin bleed had given 10.11%. This was not mended, so ring_drift has no value at that
-   crossing on this regulator.
+   the 240-fin bleed had given 10.11%. The drift figures at the other crossings were taken
+   afterwards at commit da3f3d0, whose regulator differs from 881e7f3 in comments only. There the
+   same failure came at ss_passives_low (source stepping failed at 0 °C in band 7, and the
+   transient's own operating point after it), and again at ff_hot_low with wire loads doubled.
+   ss_cold gives the figure of ss, because the bench sets both temperatures itself and the two
+   corners are otherwise the same. These operating points were not mended, so ring_drift has no
+   value at ff_hot_low and ss_passives_low on this regulator. The divider bench, whose deck also holds
+   the regulator, met its rows at tt, ss and ff at commit da3f3d0 (0 wrong periods of 55 and 11
+   pairs right at both temperatures, ``signoff sim signoff/pll.toml divider --corner C -j 1``).
+   The loop, loop_low, model, acquisition and mismatch benches were not run on this regulator.
 
    This regulator is kept. Its comments were written in the commit after 881e7f3, whose only
    change to the regulator is in its comments.
