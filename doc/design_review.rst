@@ -619,13 +619,20 @@ the plan. "To be covered by" names the work that will carry a case that no run c
      - The supply bench fits its sensitivities before the buffer's ac coupling and the bias filter
        have settled.
      - df/f from the ring node, fitted after the slowest time constant.
-     - To be covered by the supply bench's rework: row supply_jitter.
+     - Bench supply fits every figure from 75 ns after the step (three time constants of the
+       regulator's bias filter, about 25 ns at ss) and takes df/f from ring node n1, with tests
+       test_the_shift_is_fitted_only_after_the_slow_pole_has_settled and
+       test_steps_give_the_rows_from_clk_out_and_the_ring_shift_from_n1; row supply_jitter (bench
+       model at tt and ss at commit 015f959, and the clean-clone CI).
    * - R-37
      - minor
      - The supply-jitter model leaves out the divider's delay change, which the loop passes to
        clk_out with the opposite sign.
      - The divider's delay term through the loop's transfer, with its sign.
-     - To be covered by the model's rework: row supply_jitter and a model test with a known answer.
+     - The model adds the divider's delay change (n1 to div_clk, from bench supply) through the
+       closed-loop transfer with its sign, beside the buffer's; tests
+       test_supply_jitter_terms_by_hand and test_evaluate_takes_the_divider_through_the_closed_loop;
+       row supply_jitter and the printed figure supply_jitter_divider_pp_ps.
    * - R-38
      - minor
      - The window bench ran a 1 ns reference in 2 ps skew steps with vctrl on an ideal source.
