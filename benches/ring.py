@@ -23,10 +23,12 @@ SOURCES = {"vctrl": "vctrl vctrl 0 0.2", "vband2": "vband2 band2_in 0 0", "vband
 
 # settling
 # From the operating point band 0 needs about 0.5 ns, or two and a half periods at the foot of the
-# window. A band step at fixed vctrl moves vreg little, and the frequency is within 0.1% after 0.3 ns.
+# window. After a band step at ss and 105 C the period that follows the one holding the switch is
+# still about 0.5% short, with an ideal supply too. Windows that open 0.6 ns or more after the
+# step drift by less than 0.1%, so the band settle is 0.8 ns.
 FIRST_SETTLE = 0.6e-9
 START_PERIODS = 2.5
-BAND_SETTLE = 0.3e-9
+BAND_SETTLE = 0.8e-9
 PROBE_SETTLE = 0.8e-9
 
 # windows and steps

@@ -1125,7 +1125,32 @@ Fast supply step, eighth attempt: both capacitors larger
    column by chance. The two designs that ran the supply bench met supply_fast_step with about
    6 ps to spare, but none met the ring bench, so the regulator of commit ee1b732 was restored.
    A longer band settle in the ring bench would let the 105 °C column judge the regulator. The
-   bench was not changed.
+   band settle was then raised from 0.3 to 0.8 ns, as the next note describes.
+
+Ring bench read the band switch at ss and 105 °C
+   After a band step the ring's period recovers within two periods, but at vctrl = 0.50 V that is
+   longer than the bench's 0.3 ns band settle. In the waveforms of ``signoff sim signoff/pll.toml
+   ring --corner ss -j 1`` at commit 5acf818 (schematic, column at 0.50 V and 105 °C), the period
+   that holds the switch is long (292.7 ps in band 2), the next one starts about 0.3 ns after the
+   step and is 0.5% short (317.8, 273.0 and 234.7 ps in bands 1 to 3), and the periods after it are
+   within 0.06% of each other. The bench's windows there drifted by 0.478, 0.494 and 0.500%, just
+   under the 0.5% limit, where the cascode regulators read 0.50 to 0.52%. A check deck of the same column with each band held
+   2.5 ns (not kept) gave a drift by the bench's rule of up to 0.12% for windows opening 0.3 or
+   0.5 ns after the step, and at most 0.057% from 0.6 ns on, with the regulator of this commit and
+   with the cascode regulator of commit b29abd2 alike. The band settle is now 0.8 ns, and the
+   same windows drift by 0.036, 0.034 and 0.026%. The start from the operating point was left as it
+   was. With this regulator, band 0 at 0 °C is within 0.22% of its final period 3.4 ns after
+   the start at vctrl = 0.20 V and within 0.14% after 2.0 ns at 0.30 V (same check deck), and the
+   bench opens the window at 3.9 and 1.8 ns.
+
+   The same run on the commit that carries this note left band 0 and range_low
+   unchanged (0.675685 and 0.952112 against 0.952128 GHz), and moved the bands above it down by
+   up to 0.2%, because the short period is no longer in the window. range_high went from 7.7593
+   to 7.7533 GHz at 0 °C and from 7.7774 to 7.7653 GHz at 105 °C, band_overlap from 88.196 to
+   88.163% (at 105 °C) and from 92.604 to 92.603% (at 0 °C), and k_high of bands 1 to 3, whose
+   window at 0.50 V held the short period, fell by 1.4 to 2.0%. The bench's CPU time at ss went
+   from 90.2 and 71.0 s to 127.2 and 100.4 s (0 and 105 °C), with three to four other
+   simulations sharing the machine.
 
 Pump legs at lower gm/ID
 ------------------------
