@@ -1143,7 +1143,8 @@ Ring bench read the band switch at ss and 105 °C
    the start at vctrl = 0.20 V and within 0.14% after 2.0 ns at 0.30 V (same check deck), and the
    bench opens the window at 3.9 and 1.8 ns.
 
-   The same run on the commit that carries this note left band 0 and range_low
+   The same run with the band settle at 0.8 ns (tree of the commit that carries this note, whose
+   bench comment was then worded differently) left band 0 and range_low
    unchanged (0.675685 and 0.952112 against 0.952128 GHz), and moved the bands above it down by
    up to 0.2%, because the short period is no longer in the window. range_high went from 7.7593
    to 7.7533 GHz at 0 °C and from 7.7774 to 7.7653 GHz at 105 °C, band_overlap from 88.196 to
