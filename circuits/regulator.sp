@@ -29,12 +29,8 @@ Nload_d_a mirror mirror load_d vdd pmos_slvt l=20n nfin=480 asej=4.8e-13 adej=4.
 Nload_d_b load_d mirror vdd vdd pmos_slvt l=20n nfin=480 asej=4.8e-13 adej=4.8e-13 psej=2.599e-5 pdej=2.599e-5 ; stacked for gain, weak inversion leaves the mirror node room at vctrl = 0.50 V
 Nload_a gate mirror load vdd pmos_slvt l=20n nfin=480 asej=4.8e-13 adej=4.8e-13 psej=2.599e-5 pdej=2.599e-5 ; stacked for gain, weak inversion leaves the mirror node room at vctrl = 0.50 V
 Nload_b load mirror vdd vdd pmos_slvt l=20n nfin=480 asej=4.8e-13 adej=4.8e-13 psej=2.599e-5 pdej=2.599e-5 ; stacked for gain, weak inversion leaves the mirror node room at vctrl = 0.50 V
-* Compensation goes from vreg to the cascode source in_ctrl (about 1/gm), not to the
-* pass gate, so the gate can be held to vdd by Cgate and a supply step stays off the
-* pass device's source-gate voltage.
-Ccomp in_ctrl comp {4p*cscale} ; a rising vreg lifts the gate through Nin_ctrl_a, the fast answer to ring load steps
-Rzero comp vreg {1*rscale} ; in_ctrl's own 1/gm sets the zero, more resistance adds peaking at ff
-Cgate gate vdd {2p*cscale} ; about three times the pass gate's own, keeps the local loop damped at ff
+Ccomp gate comp {1p*cscale}
+Rzero comp vreg {200*rscale}
 
 * pass device and feedback
 * G = 1 + rtop/rbottom = 1.18 with the pair's offset on top. rtop is kept small because

@@ -1149,9 +1149,39 @@ Ring bench read the band switch at ss and 105 °C
    up to 0.2%, because the short period is no longer in the window. range_high went from 7.7593
    to 7.7533 GHz at 0 °C and from 7.7774 to 7.7653 GHz at 105 °C, band_overlap from 88.196 to
    88.163% (at 105 °C) and from 92.604 to 92.603% (at 0 °C), and k_high of bands 1 to 3, whose
-   window at 0.50 V held the short period, fell by 1.4 to 2.0%. The bench's CPU time at ss went
-   from 90.2 and 71.0 s to 127.2 and 100.4 s (0 and 105 °C), with three to four other
-   simulations sharing the machine.
+   window at 0.50 V held the short period, fell by 1.4 to 2.0%. The largest drift of any window,
+   by the bench's rule on those runs' waveforms, fell from 0.374 and 0.500% to 0.067 and 0.169%
+   (0 and 105 °C). The bench's CPU time at ss went from 90.2 and 71.0 s to 127.2 and 100.4 s,
+   with three to four other simulations sharing the machine.
+
+Fast supply step, ninth attempt: the sixth attempt's sizing on the longer band settle
+   The compensation of the sixth attempt (Ccomp 4 pF from in_ctrl to comp, Rzero 1 Ω from comp to
+   vreg, Cgate 2 pF from the pass gate to vdd) was put on the regulator again, with the ring
+   bench's band settle at 0.8 ns (commit 288c327). Every run was ``signoff sim signoff/pll.toml
+   BENCH --corner C -j 1`` at commit 288c327, and the supply bench at ss also with ``-D wire=2``.
+   supply_fast_step was 3.60 ps at ss (3.76 ps with wire loads doubled), 2.64 ps at tt and
+   2.53 ps at ff, and supply_step 0.018, 0.023, 0.019 and 0.015% in the same order. The regulator
+   bench repeated the sixth attempt's figures: vreg/vctrl 1.1393 to 1.1518, 34.3 mV, 44.1 dB at
+   1 MHz, 689.8 MHz, 1.53 dB of peaking and 3.346 nV/√Hz at tt, 1.0325 to 1.0744, 8.7 mV, 40.4 dB
+   and no peaking at ss (4.11 nV/√Hz, a corner where regulator_noise is not judged), and 1.1667 to
+   1.2101, 66.3 mV, 45.0 dB and 2.52 dB of peaking at ff (regulator_gain_high is judged at tt and
+   ss only). The ring bench passed at every corner. range_low, range_high and band_overlap were
+   1.357 GHz, 8.927 GHz and 88.31% at tt, 0.952 GHz, 7.752 GHz and 88.17% at ss, and 1.899 GHz,
+   10.247 GHz and 89.09% at ff. The largest window drift in those runs' waveforms, by the bench's
+   rule, was 0.24 to 0.31%, each time in band 0 after the ring's start (0.288% at ss, 0 °C and
+   vctrl = 0.20 V), against 0.067% at ss for the regulator of commit c9a2de7. ring_drift was 9.06%
+   at tt and 9.92% at ss. At ff the drift bench stopped at 0 °C in band 1 with 'Transient op
+   failed, timestep too small' after source stepping had failed, so ring_drift was not measured
+   there.
+
+   The drift deck runs its sixteen band and temperature points in one ngspice session, and each
+   operating point starts from the state the previous run left. The same deck, built from that
+   run's files with the regulator of commit c9a2de7, ran all sixteen points, and with this
+   regulator the failing point alone, started afresh, converged at 3.85 GHz (check decks, not
+   kept). The two regulators differ at DC only in Rzero (1 against 200 Ω), so the failure comes
+   from the solver's path out of the previous band's end state and not from a missing operating
+   point. The row could not be judged at ff, so the regulator of commit c9a2de7 was restored and
+   supply_fast_step stays open. The loop bench was not run.
 
 Pump legs at lower gm/ID
 ------------------------
