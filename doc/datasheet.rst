@@ -967,8 +967,10 @@ corners, with each run's figure at the corner where the row is worst.
      - 13.88 ps (ss, 105 °C)
      - open. The step reaches the ring through the regulator's 1 pF Miller capacitor. Cascode
        compensation from vreg to in_ctrl met the row (3.60 ps at ss) in Design failures
-       (Regulator compensation and rejection), but each of its four sizings stopped the ring
-       bench at ss, so the regulator keeps the Miller capacitor.
+       (Regulator compensation and rejection). Four sizings stopped the ring bench at ss, and
+       the one tried again after the ring bench's band settle was lengthened passed the ring,
+       supply and regulator benches but stopped the drift bench at ff, so the regulator keeps
+       the Miller capacitor.
    * - regulator_rejection
      - at least 40 dB
      - 39.7 dB (ss, 105 °C)
