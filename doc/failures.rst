@@ -1152,7 +1152,9 @@ Ring bench read the band switch at ss and 105 °C
    window at 0.50 V held the short period, fell by 1.4 to 2.0%. The largest drift of any window,
    by the bench's rule on those runs' waveforms, fell from 0.374 and 0.500% to 0.067 and 0.169%
    (0 and 105 °C). The bench's CPU time at ss went from 90.2 and 71.0 s to 127.2 and 100.4 s,
-   with three to four other simulations sharing the machine.
+   with three to four other simulations sharing the machine. With the same regulator at commit
+   f2af8c6 the bench passed at tt (1.357 GHz, 8.927 GHz, 88.30%) and ff (1.899 GHz, 10.246 GHz,
+   89.08%), with no window drifting by more than 0.27%.
 
 Fast supply step, ninth attempt: the sixth attempt's sizing on the longer band settle
    The compensation of the sixth attempt (Ccomp 4 pF from in_ctrl to comp, Rzero 1 Ω from comp to
@@ -1180,8 +1182,12 @@ Fast supply step, ninth attempt: the sixth attempt's sizing on the longer band s
    regulator the failing point alone, started afresh, converged at 3.85 GHz (check decks, not
    kept). The two regulators differ at DC only in Rzero (1 against 200 Ω), so the failure comes
    from the solver's path out of the previous band's end state and not from a missing operating
-   point. The row could not be judged at ff, so the regulator of commit c9a2de7 was restored and
-   supply_fast_step stays open. The loop bench was not run.
+   point. The row could not be judged at ff, so the regulator of commit c9a2de7 was restored
+   (commit efeccb5), and supply_fast_step stays open. With it the drift bench at ff read 7.87% at
+   commit f2af8c6. The loop bench was not run. The model bench at ss, run at commit 288c327 before
+   the drift result was known, gave supply_jitter 7.07 ps, jitter 2.96 ps at 2.5 GHz and 2.60 ps at
+   5.0 GHz (random jitter, an estimate), relock 444 ns, a bandwidth of 8.02 to 10.90 MHz and a
+   phase margin of 60.2° (model, from schematic measurements).
 
 Pump legs at lower gm/ID
 ------------------------
