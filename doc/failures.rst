@@ -1139,9 +1139,9 @@ Ring bench read the band switch at ss and 105 °C
    0.5 ns after the step, and at most 0.057% from 0.6 ns on, with the regulator of this commit and
    with the cascode regulator of commit b29abd2 alike. The band settle is now 0.8 ns, and the
    same windows drift by 0.036, 0.034 and 0.026%. The start from the operating point was left as it
-   was. With this regulator, band 0 at 0 °C is within 0.22% of its final period 3.4 ns after
-   the start at vctrl = 0.20 V and within 0.14% after 2.0 ns at 0.30 V (same check deck), and the
-   bench opens the window at 3.9 and 1.8 ns.
+   was. With this regulator at 0 °C, the band 0 periods that begin 3.4 ns after the start at
+   vctrl = 0.20 V and 1.3 ns after it at 0.30 V are within 0.22 and 0.14% of the final period
+   (same check deck, each point held 8 ns), and the bench opens those windows at 3.9 and 1.8 ns.
 
    The same run with the band settle at 0.8 ns (tree of the commit that carries this note, whose
    bench comment was then worded differently) left band 0 and range_low
