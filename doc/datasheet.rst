@@ -762,8 +762,8 @@ Loop components
      - 60 µA/V, by the code chosen for K at the predicted lock point (code = round(log1.2(7.2 per
        volt / K)))
    * - Regulator gain G = vreg/vctrl
-     - 1.04 to 1.07 at ss, 1.14 to 1.15 at tt, over vctrl = 0.20 to 0.50 V (bench regulator,
-       schematic)
+     - 1.03 to 1.07 at ss, 1.14 to 1.15 at tt, over vctrl = 0.20 to 0.50 V (bench regulator,
+       schematic, commit ba3742b)
 
 Measured performance
 --------------------
@@ -1045,7 +1045,7 @@ corners, with each run's figure at the corner where the row is worst.
      - at most 10 ps
      - 13.55 ps (ss, 105 °C)
      - 13.88 ps (ss, 105 °C)
-     - open. The step reaches the ring through the regulator's 1 pF Miller capacitor. Cascode
+     - open. The step reached the ring through the regulator's 1 pF Miller capacitor. Cascode
        compensation from vreg to in_ctrl met the row (3.60 ps at ss) in Design failures
        (Regulator compensation and rejection). Four sizings stopped the ring bench at ss, and
        the one tried again after the ring bench's band settle was lengthened passed the ring,
@@ -1059,6 +1059,10 @@ corners, with each run's figure at the corner where the row is worst.
        0.50 V), where the pass gate sits so near vdd that the amplifier's load works in triode. Of
        the four tries in Design failures (Regulator compensation and rejection) only the fourth
        has its change, figure and a committed run.
+
+Both rows were met afterwards by the regulator's cascode compensation and a 120-fin bleed on vreg
+(Design failures, Fast supply step, tenth attempt): supply_fast_step 3.58 to 3.68 ps and
+regulator_rejection 42.1 dB at ss, in runs of each bench alone at commit ba3742b (schematic).
 
 The stretch row static_phase_error_mismatch, missed on the single-leg pump, is met on the stacked
 pump: 6.82 ps in pll-w1 and 9.03 ps in pll-w2, both at tt (worst of seeds 1 to 8).

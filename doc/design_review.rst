@@ -607,13 +607,19 @@ the plan. "To be covered by" names the work that will carry a case that no run c
      - supply_fast_step stays 13.55 ps at ss. The compensation was never tried on the amplifier's
        cascode node in_ctrl.
      - Cascode compensation from vreg to in_ctrl with a capacitor from the pass gate to vdd.
-     - To be covered by the regulator work: rows supply_fast_step, regulator_rejection and
-       regulator_noise, and the ring bench's settling.
+     - Design failures, Regulator compensation and rejection, fifth to tenth fast-step attempts:
+       the tenth (commit ba3742b, with the bleed of R-35 and the ring bench's band settle at
+       0.8 ns) met supply_fast_step at tt, ss and ff and passed the ring, regulator, drift and loop
+       (tt) benches; rows supply_fast_step, regulator_rejection and regulator_noise in the
+       clean-clone CI.
    * - R-35
      - moderate
      - The 480-fin bleed was only tried on a compensation that fails the ring bench.
      - The bleed with rtop re-centred, on the regulator as it stands or on R-34's.
-     - To be covered by the regulator work: row regulator_rejection.
+     - Design failures, Regulator compensation and rejection, fifth to seventh rejection
+       attempts: a 120-fin bleed (commit 881e7f3) met regulator_rejection at ss (41.1 dB) with the
+       Miller capacitor, and 42.1 dB beside the cascode compensation (commit ba3742b); row
+       regulator_rejection in the clean-clone CI.
    * - R-36
      - minor
      - The supply bench fits its sensitivities before the buffer's ac coupling and the bias filter

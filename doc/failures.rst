@@ -1453,6 +1453,29 @@ Fast supply step, ninth attempt: the sixth attempt's sizing on the longer band s
    5.0 GHz (random jitter, an estimate), relock 444 ns, a bandwidth of 8.02 to 10.90 MHz and a
    phase margin of 60.2° (model, from schematic measurements).
 
+Fast supply step, tenth attempt: cascode compensation beside the bleed
+   The ninth attempt's compensation (Ccomp 4 pF from in_ctrl to comp, Rzero 1 Ω, Cgate 2 pF from
+   the pass gate to vdd) was put on the regulator with the 120-fin bleed of the seventh rejection
+   attempt, with the ring bench's band settle at 0.8 ns (commit ba3742b, the supply bench fitting
+   its settled shift 75 ns after the step). Every run was ``signoff sim signoff/pll.toml BENCH
+   --corner C -j 1`` at commit ba3742b, schematic. supply_fast_step was 3.58, 3.66 and 3.68 ps at
+   tt, ss and ff (supply_step 0.035, 0.031 and 0.029%), and SS_W2_FIGURE. The regulator bench gave
+   vreg/vctrl 1.1391 to 1.1511, 34 mV, 44.0 dB at 1 MHz and 3.347 nV/√Hz at tt, 1.0282 to 1.0741,
+   8.5 mV and 42.1 dB at ss, and 1.1666 to 1.2096, 66 mV and 44.9 dB at ff (regulator_gain_high is
+   judged at tt and ss only). The ring bench passed at every corner (range_low 1.337, 0.938 and
+   1.871 GHz, range_high 8.927, 7.752 and 10.247 GHz, band_overlap 88.55, 88.43 and 89.36% at tt,
+   ss and ff). The drift bench ran every point at every corner: ring_drift 8.96, 9.78 and 7.78% at
+   tt, ss and ff, and 10.30% at the crossing ff_hot_low (``signoff sim benches/crossings.toml drift
+   --corner ff_hot_low -j 1``). The loop bench at tt locked with a static phase error of 3.38 ps,
+   agreement 4.62% at level 10 and 7.77% at level 0, 1.100 mW and no held cycle with inwin low,
+   and the model bench at ss gave supply_jitter 7.34 ps, jitter 2.98 and 2.60 ps (random jitter,
+   an estimate) and relock 448 ns (model, from schematic measurements). The drift bench's
+   operating point at ff, which stopped the ninth attempt, was found with the bleed in place; the
+   bench still starts each point from the previous one's end state, so this is a property of the
+   solver's path and not a margin. This regulator is kept, and supply_fast_step and
+   regulator_rejection are met at the locked corners. The loop bench at ss and ff and the model
+   bench at tt and ff were left to the clean-clone CI.
+
 Pump legs at lower gm/ID
 ------------------------
 
