@@ -1459,7 +1459,8 @@ Fast supply step, tenth attempt: cascode compensation beside the bleed
    attempt, with the ring bench's band settle at 0.8 ns (commit ba3742b, the supply bench fitting
    its settled shift 75 ns after the step). Every run was ``signoff sim signoff/pll.toml BENCH
    --corner C -j 1`` at commit ba3742b, schematic. supply_fast_step was 3.58, 3.66 and 3.68 ps at
-   tt, ss and ff (supply_step 0.035, 0.031 and 0.029%), and SS_W2_FIGURE. The regulator bench gave
+   tt, ss and ff (supply_step 0.035, 0.031 and 0.029%), and 3.84 ps at ss with wire loads doubled
+   (supply_step 0.024%). The regulator bench gave
    vreg/vctrl 1.1391 to 1.1511, 34 mV, 44.0 dB at 1 MHz and 3.347 nV/√Hz at tt, 1.0282 to 1.0741,
    8.5 mV and 42.1 dB at ss, and 1.1666 to 1.2096, 66 mV and 44.9 dB at ff (regulator_gain_high is
    judged at tt and ss only). The ring bench passed at every corner (range_low 1.337, 0.938 and
