@@ -1139,7 +1139,9 @@ Fast supply step, eighth attempt: both capacitors larger
    column by chance. The two designs that ran the supply bench met supply_fast_step with about
    6 ps to spare, but none met the ring bench, so the regulator of commit ee1b732 was restored.
    A longer band settle in the ring bench would let the 105 °C column judge the regulator. The
-   bench was not changed.
+   band settle was then raised from 0.3 to 0.8 ns (Ring bench read the band switch at ss and
+   105 °C, below).
+
 Rejection at the foot of the window, fifth attempt: a bleed on the regulator as it stands
    A 240-fin lvt device mirrored from the tail bias was placed from vreg to vss on the regulator as
    it stands (1 pF Miller capacitor and 200 Ω to vreg, tail 1 280 fins, pass stack 14 400 over
@@ -1388,6 +1390,92 @@ the tail's headroom at 0 °C, which lies outside the devices changed here (the v
 input pair and the bias). The regulator kept is that of the seventh rejection attempt above (a
 120-fin bleed), whose figures at the crossings are given there. regulator_gain_high and
 regulator_saturation have one attempt each and ring_drift two, and all three stay open.
+
+Ring bench read the band switch at ss and 105 °C
+   After a band step the ring's period recovers within two periods, but at vctrl = 0.50 V that is
+   longer than the bench's 0.3 ns band settle. In the waveforms of ``signoff sim signoff/pll.toml
+   ring --corner ss -j 1`` at commit 5acf818 (schematic, column at 0.50 V and 105 °C), the period
+   that holds the switch is long (292.7 ps in band 2), the next one starts about 0.3 ns after the
+   step and is 0.5% short (317.8, 273.0 and 234.7 ps in bands 1 to 3), and the periods after it are
+   within 0.06% of each other. The bench's windows there drifted by 0.478, 0.494 and 0.500%, just
+   under the 0.5% limit, where the cascode regulators read 0.50 to 0.52%. A check deck of the same column with each band held
+   2.5 ns (not kept) gave a drift by the bench's rule of up to 0.12% for windows opening 0.3 or
+   0.5 ns after the step, and at most 0.057% from 0.6 ns on, with the regulator of this commit and
+   with the cascode regulator of commit b29abd2 alike. The band settle is now 0.8 ns, and the
+   same windows drift by 0.036, 0.034 and 0.026%. The start from the operating point was left as it
+   was. With this regulator at 0 °C, the band 0 periods that begin 3.4 ns after the start at
+   vctrl = 0.20 V and 1.3 ns after it at 0.30 V are within 0.22 and 0.14% of the final period
+   (same check deck, each point held 8 ns), and the bench opens those windows at 3.9 and 1.8 ns.
+
+   The same run with the band settle at 0.8 ns (tree of the commit that carries this note, whose
+   bench comment was then worded differently) left band 0 and range_low
+   unchanged (0.675685 and 0.952112 against 0.952128 GHz), and moved the bands above it down by
+   up to 0.2%, because the short period is no longer in the window. range_high went from 7.7593
+   to 7.7533 GHz at 0 °C and from 7.7774 to 7.7653 GHz at 105 °C, band_overlap from 88.196 to
+   88.163% (at 105 °C) and from 92.604 to 92.603% (at 0 °C), and k_high of bands 1 to 3, whose
+   window at 0.50 V held the short period, fell by 1.4 to 2.0%. The largest drift of any window,
+   by the bench's rule on those runs' waveforms, fell from 0.374 and 0.500% to 0.067 and 0.169%
+   (0 and 105 °C). The bench's CPU time at ss went from 90.2 and 71.0 s to 127.2 and 100.4 s,
+   with three to four other simulations sharing the machine. With the same regulator at commit
+   f2af8c6 the bench passed at tt (1.357 GHz, 8.927 GHz, 88.30%) and ff (1.899 GHz, 10.246 GHz,
+   89.08%), with no window drifting by more than 0.27%.
+
+Fast supply step, ninth attempt: the sixth attempt's sizing on the longer band settle
+   The compensation of the sixth attempt (Ccomp 4 pF from in_ctrl to comp, Rzero 1 Ω from comp to
+   vreg, Cgate 2 pF from the pass gate to vdd) was put on the regulator again, with the ring
+   bench's band settle at 0.8 ns (commit 288c327). Every run was ``signoff sim signoff/pll.toml
+   BENCH --corner C -j 1`` at commit 288c327, and the supply bench at ss also with ``-D wire=2``.
+   supply_fast_step was 3.60 ps at ss (3.76 ps with wire loads doubled), 2.64 ps at tt and
+   2.53 ps at ff, and supply_step 0.018, 0.023, 0.019 and 0.015% in the same order. The regulator
+   bench repeated the sixth attempt's figures: vreg/vctrl 1.1393 to 1.1518, 34.3 mV, 44.1 dB at
+   1 MHz, 689.8 MHz, 1.53 dB of peaking and 3.346 nV/√Hz at tt, 1.0325 to 1.0744, 8.7 mV, 40.4 dB
+   and no peaking at ss (4.11 nV/√Hz, a corner where regulator_noise is not judged), and 1.1667 to
+   1.2101, 66.3 mV, 45.0 dB and 2.52 dB of peaking at ff (regulator_gain_high is judged at tt and
+   ss only). The ring bench passed at every corner. range_low, range_high and band_overlap were
+   1.357 GHz, 8.927 GHz and 88.31% at tt, 0.952 GHz, 7.752 GHz and 88.17% at ss, and 1.899 GHz,
+   10.247 GHz and 89.09% at ff. The largest window drift in those runs' waveforms, by the bench's
+   rule, was 0.24 to 0.31%, each time in band 0 after the ring's start (0.288% at ss, 0 °C and
+   vctrl = 0.20 V), against 0.067% at ss for the regulator of commit c9a2de7. ring_drift was 9.06%
+   at tt and 9.92% at ss. At ff the drift bench stopped at 0 °C in band 1 with 'Transient op
+   failed, timestep too small' after source stepping had failed, so ring_drift was not measured
+   there.
+
+   The drift deck runs its sixteen band and temperature points in one ngspice session, and each
+   operating point starts from the state the previous run left. The same deck, built from that
+   run's files with the regulator of commit c9a2de7, ran all sixteen points, and with this
+   regulator the failing point alone, started afresh, converged at 3.85 GHz (check decks, not
+   kept). The two regulators differ at DC only in Rzero (1 against 200 Ω), so the failure comes
+   from the solver's path out of the previous band's end state and not from a missing operating
+   point. The row could not be judged at ff, so the regulator of commit c9a2de7 was restored
+   (commit efeccb5), and supply_fast_step stays open. With it the drift bench at ff read 7.87% at
+   commit f2af8c6. The loop bench was not run. The model bench at ss, run at commit 288c327 before
+   the drift result was known, gave supply_jitter 7.07 ps, jitter 2.96 ps at 2.5 GHz and 2.60 ps at
+   5.0 GHz (random jitter, an estimate), relock 444 ns, a bandwidth of 8.02 to 10.90 MHz and a
+   phase margin of 60.2° (model, from schematic measurements).
+
+Fast supply step, tenth attempt: cascode compensation beside the bleed
+   The ninth attempt's compensation (Ccomp 4 pF from in_ctrl to comp, Rzero 1 Ω, Cgate 2 pF from
+   the pass gate to vdd) was put on the regulator with the 120-fin bleed of the seventh rejection
+   attempt, with the ring bench's band settle at 0.8 ns (commit ba3742b, the supply bench fitting
+   its settled shift 75 ns after the step). Every run was ``signoff sim signoff/pll.toml BENCH
+   --corner C -j 1`` at commit ba3742b, schematic. supply_fast_step was 3.58, 3.66 and 3.68 ps at
+   tt, ss and ff (supply_step 0.035, 0.031 and 0.029%), and 3.84 ps at ss with wire loads doubled
+   (supply_step 0.024%). The regulator bench gave
+   vreg/vctrl 1.1391 to 1.1511, 34 mV, 44.0 dB at 1 MHz and 3.347 nV/√Hz at tt, 1.0282 to 1.0741,
+   8.5 mV and 42.1 dB at ss, and 1.1666 to 1.2096, 66 mV and 44.9 dB at ff (regulator_gain_high is
+   judged at tt and ss only). The ring bench passed at every corner (range_low 1.337, 0.938 and
+   1.871 GHz, range_high 8.927, 7.752 and 10.247 GHz, band_overlap 88.55, 88.43 and 89.36% at tt,
+   ss and ff). The drift bench ran every point at every corner: ring_drift 8.96, 9.78 and 7.78% at
+   tt, ss and ff, and 10.30% at the crossing ff_hot_low (``signoff sim benches/crossings.toml drift
+   --corner ff_hot_low -j 1``). The loop bench at tt locked with a static phase error of 3.38 ps,
+   agreement 4.62% at level 10 and 7.77% at level 0, 1.100 mW and no held cycle with inwin low,
+   and the model bench at ss gave supply_jitter 7.34 ps, jitter 2.98 and 2.60 ps (random jitter,
+   an estimate) and relock 448 ns (model, from schematic measurements). The drift bench's
+   operating point at ff, which stopped the ninth attempt, was found with the bleed in place; the
+   bench still starts each point from the previous one's end state, so this is a property of the
+   solver's path and not a margin. This regulator is kept, and supply_fast_step and
+   regulator_rejection are met at the locked corners. The loop bench at ss and ff and the model
+   bench at tt and ff were left to the clean-clone CI.
 
 Pump legs at lower gm/ID
 ------------------------
