@@ -67,6 +67,81 @@ crossing's temperature. The drift bench still runs 0 and 105 °C itself. regulat
 as a stretch row and gates nothing, because its limit is the regulator's line of the jitter budget
 at tt.
 
+Run on the cascode regulator
+----------------------------
+
+``make crossings`` and ``make crossings WIRE=1`` were run at commit ba3742b (runs crossings-w2 and
+crossings-w1, two ngspice runs at a time each, schematic), whose regulator carries the cascode
+compensation and the 120-fin bleed (design failures, Fast supply step, tenth attempt). For most of
+both runs the machine also ran a clean-clone CI, and the two runs were lowered to the least
+priority once that CI started. Three benches gave no value for that reason or for their own
+time-outs, and those runs are not a judgement of the design. The supply bench stopped at its
+10-minute time-out at every crossing at both wire settings, because its settled steps now run to
+81 ns while benches/crossings.toml still gave it the time-out of the shorter runs (now 30 minutes,
+as in the sign-off configuration, commit 8f0575e). With wire loads at 1 the pump bench at
+ss_passives_low and ff_passives_high stopped at ngspice's 30-minute time-out. The ring, prescaler,
+divider and preset rows are met at every crossing at both wire settings, and the pump's rows
+wherever the pump bench ran. The regulator's and the ring drift's figures are the same at both
+wire settings to the digits shown, except where the wire = 1 figure is given in brackets:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss_cold
+     - ff_hot_low
+     - ss_passives_low
+     - ff_passives_high
+   * - regulator_gain_low
+     - at least 1
+     - 1.167
+     - 1.034
+     - 1.01 (1.009)
+     - 1.173
+   * - regulator_gain_high
+     - at most 1.2
+     - 1.215
+     - 1.074
+     - 1.066
+     - 1.215
+   * - regulator_saturation
+     - at least 0 mV
+     - −7.4
+     - 12.9
+     - 9.4
+     - 64.6
+   * - regulator_rejection
+     - at least 40 dB
+     - 42
+     - 39.6
+     - 43.4
+     - 49.5
+   * - regulator_noise (stretch)
+     - at most 3.4 nV/√Hz
+     - 3.376
+     - 3.687
+     - 3.793
+     - 3.208
+   * - ring_drift, wire = 2 (1)
+     - at most 10 %
+     - 9.776 (9.78)
+     - 10.29 (10.3)
+     - 7.633 (7.638)
+     - 9.402 (9.408)
+
+The compensation leaves the regulator's DC rows where the seventh rejection attempt put them
+(Regulator at the crossings, in the design failure notes), and rejection at ff_hot_low rose from
+39.5 to 39.6 dB. The drift bench ran every point at every crossing, where the bleed alone had found
+no operating point at ff_hot_low and ss_passives_low.
+
+The supply bench was then run alone at each crossing with wire loads doubled and the 30-minute
+time-out (``signoff sim benches/crossings.toml supply --corner C -D wire=2 -j 1`` at commit
+8f0575e, schematic, at the least priority beside the same CI). supply_fast_step was 5.43 ps at
+ss_cold, 3.92 ps at ff_hot_low, 4.31 ps at ss_passives_low and 3.24 ps at ff_passives_high, against
+10 ps, and supply_step 0.050, 0.034, 0.043 and 0.025%, against 0.1%. The supply bench has not been
+run at the crossings with wire loads at 1 on this regulator.
+
 Run on the stacked pump
 -----------------------
 

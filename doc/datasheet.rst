@@ -1080,28 +1080,27 @@ under the key crossings. Every figure is schematic.
      - Run
    * - ring_drift
      - at most 10 %
-     - 10.41 % at ff_hot_low, band 0
-     - crossings-w2 (10.42 % in crossings-w1), commit 51f31b3
+     - 10.29 % at ff_hot_low
+     - crossings-w2 (10.3 % in crossings-w1), commit ba3742b
    * - regulator_gain_high
      - at most 1.2
-     - 1.215 at ss_cold and 1.216 at ff_passives_high, vctrl = 0.20 V
-     - regulator bench alone at ss_cold at commit f48e615, and crossings-w2 at commit 51f31b3,
-       both wire settings alike
+     - 1.215 at ss_cold and at ff_passives_high, vctrl = 0.20 V
+     - crossings-w2 and crossings-w1, commit ba3742b
    * - regulator_saturation
      - at least 0 mV
-     - −7.0 mV at ss_cold, vctrl = 0.50 V
-     - regulator bench alone at ss_cold at commit f48e615, both wire settings
+     - −7.4 mV at ss_cold, vctrl = 0.50 V
+     - crossings-w2 and crossings-w1, commit ba3742b
    * - regulator_rejection
      - at least 40 dB
-     - 38.0 dB at ff_hot_low, 1 MHz, vctrl = 0.20 V
-     - crossings-w2 and crossings-w1, commit 51f31b3
-   * - supply_fast_step
-     - at most 10 ps
-     - 12.70 ps at ss_cold, 12.23 ps at ff_hot_low, 10.43 ps at ss_passives_low
-     - supply bench alone at each crossing with wire loads doubled, commit f48e615
+     - 39.6 dB at ff_hot_low, 1 MHz, vctrl = 0.20 V
+     - crossings-w2 and crossings-w1, commit ba3742b
 
-The mends proposed for the ring drift and the regulator's headroom and gain are in the document
-Crossings and have not been applied or simulated.
+supply_fast_step, missed at three crossings before, is met at all four with the cascode
+compensation (3.24 to 5.43 ps with wire loads doubled, supply bench alone at each crossing at
+commit 8f0575e, schematic; Crossings). The attempts on the rows above are in Design failures
+(Regulator at the crossings). The amplifier's
+tail is in triode at the foot of the window at 0 °C, which adds about 6 mV of offset there, and
+the rows regulator_gain_high and ring_drift pull the regulator's gain in opposite directions.
 
 CPU budget
 ~~~~~~~~~~
