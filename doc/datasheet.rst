@@ -762,8 +762,8 @@ Loop components
      - 60 µA/V, by the code chosen for K at the predicted lock point (code = round(log1.2(7.2 per
        volt / K)))
    * - Regulator gain G = vreg/vctrl
-     - 1.03 to 1.07 at ss, 1.14 to 1.15 at tt, over vctrl = 0.20 to 0.50 V (bench regulator,
-       schematic, commit ba3742b)
+     - 1.04 to 1.07 at ss, 1.14 to 1.15 at tt, over vctrl = 0.20 to 0.50 V (bench regulator,
+       schematic)
 
 Measured performance
 --------------------
@@ -1060,9 +1060,10 @@ corners, with each run's figure at the corner where the row is worst.
        the four tries in Design failures (Regulator compensation and rejection) only the fourth
        has its change, figure and a committed run.
 
-Both rows were met afterwards by the regulator's cascode compensation and a 120-fin bleed on vreg
-(Design failures, Fast supply step, tenth attempt): supply_fast_step 3.58 to 3.68 ps and
-regulator_rejection 42.1 dB at ss, in runs of each bench alone at commit ba3742b (schematic).
+The regulator's cascode compensation with a 120-fin bleed on vreg met both rows (Design failures,
+Fast supply step, tenth attempt: supply_fast_step 3.58 to 3.68 ps and regulator_rejection 42.1 dB
+at ss, each bench alone at commit ba3742b, schematic), but stopped the model bench at ff in the
+clean-clone CI at commit c67b3a4, and the regulator above was restored.
 
 The stretch row static_phase_error_mismatch, missed on the single-leg pump, is met on the stacked
 pump: 6.82 ps in pll-w1 and 9.03 ps in pll-w2, both at tt (worst of seeds 1 to 8).
@@ -1095,8 +1096,8 @@ under the key crossings. Every figure is schematic.
      - 39.6 dB at ff_hot_low, 1 MHz, vctrl = 0.20 V
      - crossings-w2 and crossings-w1, commit ba3742b
 
-supply_fast_step, missed at three crossings before, is met at all four with the cascode
-compensation (3.24 to 5.43 ps with wire loads doubled, supply bench alone at each crossing at
+supply_fast_step, missed at three crossings with the regulator above, was met at all four with
+the withdrawn cascode compensation (3.24 to 5.43 ps with wire loads doubled, supply bench alone at each crossing at
 commit 8f0575e, schematic; Crossings). The attempts on the rows above are in Design failures
 (Regulator at the crossings). The amplifier's
 tail is in triode at the foot of the window at 0 °C, which adds about 6 mV of offset there, and

@@ -1477,6 +1477,13 @@ Fast supply step, tenth attempt: cascode compensation beside the bleed
    regulator_rejection are met at the locked corners. The loop bench at ss and ff and the model
    bench at tt and ff were left to the clean-clone CI.
 
+   That CI (clean clone at commit c67b3a4, the same regulator) met every row of run pll-w1 but
+   one bench: the model bench at ff stopped in its band table at 0 °C in band 0 with 'Timestep
+   too small' at node xbias.enb, so bandwidth, phase margin, supply jitter, relock and calibration
+   coverage had no value at ff. No step for that deck could be tried and run through CI in the time
+   left, so the regulator of commit ee1b732 was restored (commit 014d253), and supply_fast_step and
+   regulator_rejection are open again.
+
 Pump legs at lower gm/ID
 ------------------------
 
