@@ -72,7 +72,10 @@ Run on the cascode regulator
 
 ``make crossings`` and ``make crossings WIRE=1`` were run at commit ba3742b (runs crossings-w2 and
 crossings-w1, two ngspice runs at a time each, schematic), whose regulator carries the cascode
-compensation and the 120-fin bleed (design failures, Fast supply step, tenth attempt). For most of
+compensation and the 120-fin bleed (design failures, Fast supply step, tenth attempt). That
+regulator was later withdrawn, because its model bench stopped at ff in the clean-clone CI, and the
+regulator of commit ee1b732, whose figures are in the sections after this one, is the design's
+again. For most of
 both runs the machine also ran a clean-clone CI, and the two runs were lowered to the least
 priority once that CI started. Three benches gave no value for that reason or for their own
 time-outs, and those runs are not a judgement of the design. The supply bench stopped at its

@@ -610,16 +610,16 @@ the plan. "To be covered by" names the work that will carry a case that no run c
      - Design failures, Regulator compensation and rejection, fifth to tenth fast-step attempts:
        the tenth (commit ba3742b, with the bleed of R-35 and the ring bench's band settle at
        0.8 ns) met supply_fast_step at tt, ss and ff and passed the ring, regulator, drift and loop
-       (tt) benches; rows supply_fast_step, regulator_rejection and regulator_noise in the
-       clean-clone CI.
+       (tt) benches, then stopped the model bench at ff in the clean-clone CI at commit c67b3a4
+       and was withdrawn; rows supply_fast_step and regulator_rejection stay open.
    * - R-35
      - moderate
      - The 480-fin bleed was only tried on a compensation that fails the ring bench.
      - The bleed with rtop re-centred, on the regulator as it stands or on R-34's.
      - Design failures, Regulator compensation and rejection, fifth to seventh rejection
        attempts: a 120-fin bleed (commit 881e7f3) met regulator_rejection at ss (41.1 dB) with the
-       Miller capacitor, and 42.1 dB beside the cascode compensation (commit ba3742b); row
-       regulator_rejection in the clean-clone CI.
+       Miller capacitor, and 42.1 dB beside the cascode compensation (commit ba3742b), withdrawn
+       with that regulator; row regulator_rejection stays open.
    * - R-36
      - minor
      - The supply bench fits its sensitivities before the buffer's ac coupling and the bias filter
