@@ -1099,7 +1099,9 @@ under the key crossings. Every figure is schematic.
 supply_fast_step, missed at three crossings with the regulator above, was met at all four with
 the withdrawn cascode compensation (3.24 to 5.43 ps with wire loads doubled, supply bench alone at each crossing at
 commit 8f0575e, schematic; Crossings). The attempts on the rows above are in Design failures
-(Regulator at the crossings). The amplifier's
+(Regulator at the crossings). The table's figures are those of the withdrawn cascode regulator; the
+regulator in the design (commit ee1b732) gave 10.41 % drift, a gain of 1.215 and 1.216, −7.0 mV and
+38.0 dB at the same crossings (runs crossings-w2 and crossings-w1 at commit e4457a9, schematic). The amplifier's
 tail is in triode at the foot of the window at 0 °C, which adds about 6 mV of offset there, and
 the rows regulator_gain_high and ring_drift pull the regulator's gain in opposite directions.
 
