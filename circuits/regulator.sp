@@ -21,10 +21,10 @@ Nbias ibias ibias vss vss nmos_lvt l=20n nfin=32 asej=3.2e-14 adej=3.2e-14 psej=
 * the pass device's own, so the corner must stay well above 1 MHz.
 Cfilter ibias vss {5p*cscale} ; about 10 MHz with the diode
 Ntail tail ibias vss vss nmos_lvt l=20n nfin=1280 asej=1.28e-12 adej=1.28e-12 psej=6.919e-5 pdej=6.919e-5 ; 400 uA for about 3 nV/rtHz at vreg, still on at vctrl = 0.20 V
-Nin_fb_a mirror fb in_fb vss nmos_slvt l=20n nfin=8192 asej=8.192e-12 adej=8.192e-12 psej=4.4244e-4 pdej=4.4244e-4 ; cascode, keeps the mirror node's supply swing off the offset device
-Nin_fb_b in_fb fb tail vss nmos_rvt l=20n nfin=61440 asej=6.144e-11 adej=6.144e-11 psej=3.3178e-3 pdej=3.3178e-3 ; sets the offset and its -0.37 mV/C slope
-Nin_ctrl_a gate vctrl in_ctrl vss nmos_slvt l=20n nfin=768 asej=7.68e-13 adej=7.68e-13 psej=4.1542e-05 pdej=4.1542e-05 ; stacked for gain, weak inversion at vctrl = 0.20 V, and wide enough to leave the tail out of triode there at 0 C
-Nin_ctrl_b in_ctrl vctrl tail vss nmos_slvt l=20n nfin=768 asej=7.68e-13 adej=7.68e-13 psej=4.1542e-05 pdej=4.1542e-05 ; stacked for gain, weak inversion at vctrl = 0.20 V, and wide enough to leave the tail out of triode there at 0 C
+Nin_fb_a mirror fb in_fb vss nmos_slvt l=20n nfin=4096 asej=4.096e-12 adej=4.096e-12 psej=2.2125e-4 pdej=2.2125e-4 ; cascode, keeps the mirror node's supply swing off the offset device
+Nin_fb_b in_fb fb tail vss nmos_rvt l=20n nfin=30720 asej=3.072e-11 adej=3.072e-11 psej=1.6589e-3 pdej=1.6589e-3 ; sets the offset and its -0.37 mV/C slope
+Nin_ctrl_a gate vctrl in_ctrl vss nmos_slvt l=20n nfin=384 asej=3.84e-13 adej=3.84e-13 psej=2.0806e-5 pdej=2.0806e-5 ; stacked for gain, weak inversion at vctrl = 0.20 V
+Nin_ctrl_b in_ctrl vctrl tail vss nmos_slvt l=20n nfin=384 asej=3.84e-13 adej=3.84e-13 psej=2.0806e-5 pdej=2.0806e-5 ; stacked for gain, weak inversion at vctrl = 0.20 V
 Nload_d_a mirror mirror load_d vdd pmos_slvt l=20n nfin=480 asej=4.8e-13 adej=4.8e-13 psej=2.599e-5 pdej=2.599e-5 ; stacked for gain, weak inversion leaves the mirror node room at vctrl = 0.50 V
 Nload_d_b load_d mirror vdd vdd pmos_slvt l=20n nfin=480 asej=4.8e-13 adej=4.8e-13 psej=2.599e-5 pdej=2.599e-5 ; stacked for gain, weak inversion leaves the mirror node room at vctrl = 0.50 V
 Nload_a gate mirror load vdd pmos_slvt l=20n nfin=480 asej=4.8e-13 adej=4.8e-13 psej=2.599e-5 pdej=2.599e-5 ; stacked for gain, weak inversion leaves the mirror node room at vctrl = 0.50 V
@@ -36,7 +36,7 @@ Rzero comp vreg {200*rscale}
 * G = 1 + rtop/rbottom = 1.18 with the pair's offset on top. rtop is kept small because
 * its noise reaches vreg whole, and the divider's 0.2 to 0.6 mA is the light-load
 * floor that keeps the pass gate inside the amplifier's swing.
-Npass_a pass_mid gate vdd vdd pmos_slvt l=20n nfin=19200 asej=1.92e-11 adej=1.92e-11 psej=1.0369e-3 pdej=1.0369e-3 ; upper half wider than the lower, so the lower half keeps its saturation at vctrl = 0.50 V
+Npass_a pass_mid gate vdd vdd pmos_slvt l=20n nfin=14400 asej=1.44e-11 adej=1.44e-11 psej=7.7767e-4 pdej=7.7767e-4 ; upper half twice as wide, so the lower half keeps its saturation at vctrl = 0.50 V
 Npass_b vreg gate pass_mid vdd pmos_slvt l=20n nfin=7200 asej=7.2e-12 adej=7.2e-12 psej=3.8887e-4 pdej=3.8887e-4 ; stacked for the output resistance that rejection needs at the top of the window
 Rtop vreg fb {150*rscale}
 Rbottom fb vss {855*rscale}

@@ -1385,11 +1385,27 @@ Ring drift at 0.665 V, second attempt: rtop 157 Ω
    rows (range_low 1.333 GHz, range_high 8.976 GHz, band overlap 88.68%). This regulator was not
    kept.
 
-Meeting the three rows together needs an offset at the foot of the window that does not depend on
-the tail's headroom at 0 °C, which lies outside the devices changed here (the vctrl side of the
-input pair and the bias). The regulator kept is that of the seventh rejection attempt above (a
-120-fin bleed), whose figures at the crossings are given there. regulator_gain_high and
-regulator_saturation have one attempt each and ring_drift two, and all three stay open.
+Gain and headroom at 0 °C, second attempt: the input pair at half its current density
+   Both sides of the input pair were doubled (vctrl side 768 fins a device, the rvt offset device
+   61 440 fins and its cascode 8192), which keeps the density ratio of 160 and so the offset's
+   design, and should lift the tail node by about n·kT/q·ln 2 at vctrl = 0.20 V. The upper pass
+   device went from 14 400 to 19 200 fins for headroom at 0.50 V, with rtop at 150 Ω and no bleed
+   (the regulator of commit ee1b732 otherwise; commit 5799897). The bench regulator gave vreg/vctrl
+   1.1806 to 1.2245, a saturation margin of −11.5 mV and rejection 46.4 dB at ss_cold, 1.1845 to
+   1.2285 and 45.9 dB at ff_passives_high, and 1.0619 to 1.0889 with 34.6 dB and noise 3.455 nV/√Hz
+   at ff_hot_low (``signoff sim benches/crossings.toml regulator --corner C -D wire=1 -j 1``,
+   schematic). Both target rows moved the wrong way: the whole ratio rose by about 1% at 0 °C, so
+   vreg at vctrl = 0.50 V rose by 7 mV and took more headroom than the wider pass device gave, and
+   rejection and noise at ff_hot_low were lost. The tail's headroom is not what holds the ratio at
+   the foot of the window: with the additive offset, vreg/vctrl = G·(1 + Vos/vctrl) spreads by the
+   offset over vctrl wherever Vos is not zero, and the drift needs Vos to fall by about 35 mV from
+   0 to 105 °C. Not kept.
+
+Meeting the three rows together needs a temperature slope that scales with vctrl (in G itself)
+rather than an offset added to it, a different regulator from the one kept. The regulator kept is
+that of commit ee1b732, whose figures at the crossings are in the crossings document.
+regulator_gain_high and regulator_saturation have two attempts each and ring_drift two, and all
+three stay open.
 
 Ring bench read the band switch at ss and 105 °C
    After a band step the ring's period recovers within two periods, but at vctrl = 0.50 V that is
