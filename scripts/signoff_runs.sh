@@ -7,10 +7,10 @@ control=${2:-signoff/pll_ctrl.toml}
 wires=${WIRES:-1 2}
 mkdir -p build
 
-# the controller's run is mostly one layout build, so it takes one core and the two analog runs share
-# the rest
+# The analog runs share every core. The controller's run, one layout build on one core, ends
+# within the first quarter of theirs, and a core left to it would stand idle for the rest.
 count=$(echo $wires | wc -w)
-jobs=${JOBS:-$(( ($(nproc) - 1) / count ))}
+jobs=${JOBS:-$(( $(nproc) / count ))}
 [ "$jobs" -ge 1 ] || jobs=1
 
 names=()
