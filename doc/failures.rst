@@ -1401,11 +1401,20 @@ Gain and headroom at 0 °C, second attempt: the input pair at half its current d
    offset over vctrl wherever Vos is not zero, and the drift needs Vos to fall by about 35 mV from
    0 to 105 °C. Not kept.
 
+Headroom at 0 °C, third attempt: the pass stack at twice its width
+   Both pass devices were doubled (28 800 fins over 14 400) at the same rtop, input pair and
+   compensation as commit ee1b732 (commit 0c9b3d6), since the second attempt showed that a wider
+   upper half alone gave about 3 mV. The bench regulator gave a saturation margin of −1.4 mV at
+   ss_cold, vreg/vctrl 1.1682 to 1.2177 and rejection 41.4 dB there, and at ff_hot_low rejection
+   32.2 dB and noise 3.663 nV/√Hz (same command as the second attempt, schematic). The twice larger
+   gate capacitance lowers the loop's gain at 1 MHz where the load is lightest, so rejection at
+   ff_hot_low fell by 6 dB while the headroom still missed by 1.4 mV. Not kept.
+
 Meeting the three rows together needs a temperature slope that scales with vctrl (in G itself)
 rather than an offset added to it, a different regulator from the one kept. The regulator kept is
 that of commit ee1b732, whose figures at the crossings are in the crossings document.
-regulator_gain_high and regulator_saturation have two attempts each and ring_drift two, and all
-three stay open.
+regulator_gain_high has two attempts, regulator_saturation three and ring_drift two, and all three
+stay open.
 
 Ring bench read the band switch at ss and 105 °C
    After a band step the ring's period recovers within two periods, but at vctrl = 0.50 V that is
