@@ -38,7 +38,7 @@ Rzero comp vreg {200*rscale}
 * floor that keeps the pass gate inside the amplifier's swing.
 Npass_a pass_mid gate vdd vdd pmos_slvt l=20n nfin=14400 asej=1.44e-11 adej=1.44e-11 psej=7.7767e-4 pdej=7.7767e-4 ; upper half twice as wide, so the lower half keeps its saturation at vctrl = 0.50 V
 Npass_b vreg gate pass_mid vdd pmos_slvt l=20n nfin=7200 asej=7.2e-12 adej=7.2e-12 psej=3.8887e-4 pdej=3.8887e-4 ; stacked for the output resistance that rejection needs at the top of the window
-Rtop vreg fb {160*rscale}
+Rtop vreg fb {150*rscale}
 Rbottom fb vss {855*rscale}
 Cdecouple vreg vss {2p*cscale}
 

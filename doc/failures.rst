@@ -1410,11 +1410,21 @@ Headroom at 0 °C, third attempt: the pass stack at twice its width
    gate capacitance lowers the loop's gain at 1 MHz where the load is lightest, so rejection at
    ff_hot_low fell by 6 dB while the headroom still missed by 1.4 mV. Not kept.
 
+Ring drift at 0.665 V, third attempt: rtop 160 Ω without the bleed
+   The ring bench that stopped the second attempt at ss has since had its band settle mended, but
+   the bleed is not in the design, so rtop alone went from 150 to 160 Ω (G from 1.175 to 1.187) on
+   the regulator of commit ee1b732 (commit 613e614). By the slope of the second attempt this was to
+   take the drift at ff_hot_low from 10.41% to about 9.8%. The bench drift gave 10.004% there
+   (``signoff sim benches/crossings.toml drift --corner ff_hot_low -D wire=1 -j 1``), and the bench
+   regulator gave noise 3.409 nV/√Hz at tt against the 3.4 line of regulator_noise and 39.8 dB at
+   ss (``signoff sim signoff/pll.toml regulator --corner tt -j 1``, and ss; schematic). rtop's own
+   noise reaches vreg whole, so every ohm added for the drift comes out of the noise row. Not kept.
+
 Meeting the three rows together needs a temperature slope that scales with vctrl (in G itself)
 rather than an offset added to it, a different regulator from the one kept. The regulator kept is
 that of commit ee1b732, whose figures at the crossings are in the crossings document.
-regulator_gain_high has two attempts, regulator_saturation three and ring_drift two, and all three
-stay open.
+regulator_gain_high has two attempts, regulator_saturation and ring_drift three each, and all
+three stay open.
 
 Ring bench read the band switch at ss and 105 °C
    After a band step the ring's period recovers within two periods, but at vctrl = 0.50 V that is
