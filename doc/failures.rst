@@ -1420,11 +1420,24 @@ Ring drift at 0.665 V, third attempt: rtop 160 Ω without the bleed
    ss (``signoff sim signoff/pll.toml regulator --corner tt -j 1``, and ss; schematic). rtop's own
    noise reaches vreg whole, so every ohm added for the drift comes out of the noise row. Not kept.
 
+Gain at 0 °C, third attempt: a smaller density ratio in the input pair
+   With the additive offset the ratio at vctrl = 0.20 V spreads over temperature by
+   (1 + Vos(0 °C)/0.2)/(1 + Vos(105 °C)/0.2), which is smaller where both offsets are more
+   positive. The offset device went from 30 720 to 17 280 fins (density ratio 160 to 90, about
+   19 mV more offset), with the regulator of commit ee1b732 otherwise (commit 4cd0619). The bench
+   regulator gave vreg/vctrl 1.1980 to 1.2929 at ss_cold, 1.2045 to 1.2935 at ff_passives_high,
+   1.0936 to 1.1087 at ss_passives_low and 1.1071 to 1.1312 at ff_hot_low, with saturation margins
+   of −23.2, 49.1, −11.0 and −7.0 mV (``signoff sim benches/crossings.toml regulator --corner C -D
+   wire=1 -j 1``, schematic), and the bench drift gave 10.39% at ff_hot_low (same command with
+   drift). The spread over the crossings narrowed from 1.19 to 1.18, but G would have to fall by
+   about 8% to bring it inside 1.0 to 1.2, and the drift, already over its limit with the flatter
+   offset slope, rises as G falls. Not kept.
+
 Meeting the three rows together needs a temperature slope that scales with vctrl (in G itself)
 rather than an offset added to it, a different regulator from the one kept. The regulator kept is
 that of commit ee1b732, whose figures at the crossings are in the crossings document.
-regulator_gain_high has two attempts, regulator_saturation and ring_drift three each, and all
-three stay open.
+regulator_gain_high, regulator_saturation and ring_drift have three attempts each, and all three
+stay open.
 
 Ring bench read the band switch at ss and 105 °C
    After a band step the ring's period recovers within two periods, but at vctrl = 0.50 V that is
