@@ -35,12 +35,17 @@ Rzero comp vreg {200*rscale}
 * pass device and feedback
 * G = 1 + rtop/rbottom = 1.18 with the pair's offset on top. rtop is kept small because
 * its noise reaches vreg whole, and the divider's 0.2 to 0.6 mA is the light-load
-* floor that keeps the pass gate inside the amplifier's swing.
+* floor that keeps the pass gate inside the amplifier's swing. The bleed adds to that
+* floor: without it the pass gate sits within 50 mV of vdd at vctrl = 0.20 V when hot,
+* the gate-side load stack falls into triode and rejection drops below 40 dB. The bleed
+* also removes the few millivolts of offset that the starved load gave at the foot of
+* the window, and rtop was raised to win that back for the gain rows.
 Npass_a pass_mid gate vdd vdd pmos_slvt l=20n nfin=14400 asej=1.44e-11 adej=1.44e-11 psej=7.7767e-4 pdej=7.7767e-4 ; upper half twice as wide, so the lower half keeps its saturation at vctrl = 0.50 V
 Npass_b vreg gate pass_mid vdd pmos_slvt l=20n nfin=7200 asej=7.2e-12 adej=7.2e-12 psej=3.8887e-4 pdej=3.8887e-4 ; stacked for the output resistance that rejection needs at the top of the window
-Rtop vreg fb {150*rscale}
+Rtop vreg fb {152*rscale} ; vreg/vctrl at least 1.0 at vctrl = 0.20 V when hot, with the bleed
 Rbottom fb vss {855*rscale}
 Cdecouple vreg vss {2p*cscale}
+Nbleed vreg ibias vss vss nmos_lvt l=20n nfin=240 asej=2.4e-13 adej=2.4e-13 psej=1.303e-5 pdej=1.303e-5 ; about 75 uA, no more, since each extra fin costs gain at the foot when hot
 
 Cw_enb enb vss {0.15f*wire}
 Cw_tail tail vss {0.15f*wire}
