@@ -1,6 +1,7 @@
 """Block measurements on transistors at a loop level, and the loop's parameter dict."""
 
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -9,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 from spice import (DRIVER, EDGE, MAX_STEP, REFERENCE_HZ, STEPS_PER_CYCLE, WINDOW_V, BenchError, Runner,  # noqa: E402
-                   bits, pwl, staircase_knots)
+                   bits, kit_process, pwl, staircase_knots)
 
 PROGRAM, SWALLOW = 6, 2
 DIVIDER_CODES = {0: (3, 1), 10: (6, 2)}
@@ -31,6 +32,9 @@ TABLE_FIRST_SETTLE = 1.8e-9
 TABLE_SETTLE = 1.0e-9
 TABLE_PERIODS = 2.0
 TABLE_MAX_STEP = 8e-12
+# At ff and 0 C an 8 ps step stopped ngspice on a band curve just after a vctrl step, with the
+# 240-fin bleed on vreg ('trouble with node xbias.enb'); 4 ps ran through.
+TABLE_STEP_CAPS = {("ff", 0.0): 4e-12}
 TABLE_STEPS_PER_CYCLE = 25
 TABLE_TRIES = 3
 
@@ -60,6 +64,14 @@ def choose_icp(gain):
     if not gain > 0:
         raise BenchError(f"no pump code for a gain of {gain}")
     return min(7, max(0, math.floor(math.log(K_TOP_PER_V / gain) / math.log(PUMP_DESIGN_RATIO) + 0.5)))
+
+
+def table_max_step(process, temp):
+    """Largest step of a band curve at a process and a temperature in C."""
+    for (name, degrees), step in TABLE_STEP_CAPS.items():
+        if name == process and abs(degrees - temp) < 0.5:
+            return step
+    return TABLE_MAX_STEP
 
 
 class Blocks(Runner):
@@ -145,6 +157,15 @@ Cw_prescaled prescaled 0 {{1f*wire}}
         windows = [(end - hold + settle, end) for end, hold, settle in zip(ends, holds, settles)]
         return measure.window_levels(data["time"], data["v(n1)"], data["v(vreg)"], data["i(vload)"], windows)
 
+    def table_step(self, temp):
+        """Largest step of a band curve at the corner's process and a temperature in C, the
+        corner's own where temp is None."""
+        if temp is None:
+            temp = os.environ.get("SIGNOFF_TEMP")
+        if temp is None or not any(abs(degrees - float(temp)) < 0.5 for _, degrees in TABLE_STEP_CAPS):
+            return TABLE_MAX_STEP
+        return table_max_step(kit_process(self.header), float(temp))
+
     def band_curve(self, name, band, points, periods, temp, shortest=None):
         """One band's frequency at each point, held in one staircase, run again with longer holds
         where a point saw no whole period or a shorter step where the ring ran too fast for it.
@@ -157,7 +178,7 @@ Cw_prescaled prescaled 0 {{1f*wire}}
         for attempt in range(TABLE_TRIES):
             settles = [TABLE_FIRST_SETTLE] + [TABLE_SETTLE] * (len(points) - 1)
             holds = [settle + TABLE_PERIODS * period for settle, period in zip(settles, periods)]
-            step = min(TABLE_MAX_STEP, shortest / TABLE_STEPS_PER_CYCLE)
+            step = min(self.table_step(temp), shortest / TABLE_STEPS_PER_CYCLE)
             found = self.staircase(f"{name}_{attempt}", band, points, holds, settles, step, temp)
             short = [index for index, point in enumerate(found) if point is None]
             fast = [point["f_hz"] for point in found if point is not None and point["f_hz"] * step > 1 / 20]

@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-from spice import STEPS_PER_CYCLE, BenchError, Runner as LoopBench, bits  # noqa: E402
+from spice import STEPS_PER_CYCLE, BenchError, Runner as LoopBench, bits, kit_process  # noqa: E402
 from supply import SupplyBench  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -163,18 +163,6 @@ def deck(pairs, frequency, vdd, longest_step=MAX_STEP_S):
     body = BODY % {"frequency": f"{frequency:.6g}", "delay": f"{boundaries[0] - period / 4:.6g}",
                    "codes": code_sources(pairs, changes, vdd)}
     return body, step, stop
-
-
-def kit_process(header):
-    """tt, ss or ff, from the kit's model card that a corner's header includes."""
-    try:
-        text = Path(header).read_text(errors="replace")
-    except OSError as failure:
-        raise BenchError(f"the corner's header can't be read: {failure}") from None
-    found = {name.lower() for name in re.findall(r"7nm_(TT|SS|FF)\.pm", text, re.I)}
-    if len(found) != 1:
-        raise BenchError(f"{header} includes {len(found)} of the kit's model cards, not one")
-    return found.pop()
 
 
 def longest_step(process, temp):

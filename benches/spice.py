@@ -66,6 +66,18 @@ class BenchError(RuntimeError):
     """A simulation that failed or a figure that can't be taken."""
 
 
+def kit_process(header):
+    """tt, ss or ff, from the kit's model card that a corner's header includes."""
+    try:
+        text = Path(header).read_text(errors="replace")
+    except OSError as failure:
+        raise BenchError(f"the corner's header can't be read: {failure}") from None
+    found = {name.lower() for name in re.findall(r"7nm_(TT|SS|FF)\.pm", text, re.I)}
+    if len(found) != 1:
+        raise BenchError(f"{header} includes {len(found)} of the kit's model cards, not one")
+    return found.pop()
+
+
 def bits(value, width):
     return [(value >> shift) & 1 for shift in reversed(range(width))]
 

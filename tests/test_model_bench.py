@@ -441,7 +441,8 @@ def test_trailing_mean_removes_point_to_point_ringing():
 class StairBench(blocks.Blocks):
     """Blocks runner whose staircase answers from a ring model, failing as told."""
 
-    def __init__(self, folder, failures=()):
+    def __init__(self, folder, failures=(), process="TT"):
+        (folder / "header.sp").write_text(f"* corner\n.include 7nm_{process}.pm\n")
         super().__init__(folder, folder / "header.sp", [], 0.7)
         self.failures = list(failures)
         self.steps = []
@@ -474,6 +475,20 @@ def test_band_curve_steps_at_most_its_cap(tmp_path):
     assert bench.steps == pytest.approx([blocks.TABLE_MAX_STEP])
     bench.band_curve("c", 7, [0.2, 0.3], [0.2e-9, 0.2e-9], 0.0, shortest=0.1e-9)
     assert bench.steps[1] == pytest.approx(0.1e-9 / blocks.TABLE_STEPS_PER_CYCLE)
+
+
+def test_band_curve_steps_at_the_fast_cold_cap(tmp_path):
+    bench = StairBench(tmp_path, process="FF")
+    bench.band_curve("b", 0, [0.2, 0.3], [1.2e-9, 1.2e-9], 0.0, shortest=1e-9)
+    bench.band_curve("c", 0, [0.2, 0.3], [1.2e-9, 1.2e-9], 105.0, shortest=1e-9)
+    assert bench.steps == pytest.approx([4e-12, blocks.TABLE_MAX_STEP])
+
+
+def test_band_curve_fails_on_a_header_without_a_model_card(tmp_path):
+    bench = StairBench(tmp_path)
+    (tmp_path / "header.sp").write_text("* no card\n")
+    with pytest.raises(spice.BenchError):
+        bench.band_curve("b", 0, [0.2, 0.3], [1.2e-9, 1.2e-9], 0.0, shortest=1e-9)
 
 
 def test_band_curve_lengthens_a_hold_without_a_period(tmp_path):
@@ -517,6 +532,7 @@ class RingBench(blocks.Blocks):
     """Blocks runner whose bias and staircases answer from ring_rate, noting each staircase."""
 
     def __init__(self, folder, **ring):
+        (folder / "header.sp").write_text("* tt\n.include 7nm_TT.pm\n")
         super().__init__(folder, folder / "header.sp", [], 0.7)
         self.ring = ring
         self.runs = []
@@ -833,3 +849,9 @@ def test_model_bench_prints_nothing_without_every_supply_part(tmp_path, monkeypa
         assert result == 1
         assert " = " not in captured.out
         assert "model bench failed" in captured.err
+
+
+@pytest.mark.parametrize("process, temp, step", [("ff", 0.0, 4e-12), ("ff", 105.0, 8e-12), ("tt", 0.0, 8e-12),
+                                                 ("ss", 0.0, 8e-12)])
+def test_table_step_is_capped_only_where_a_band_curve_stalled(process, temp, step):
+    assert blocks.table_max_step(process, temp) == step
