@@ -30,16 +30,15 @@ PROBE_STOP_S = 3e-9
 PROBE_COUNT_S = 1.2e-9
 
 STEP_AT_S = 2e-9
-# The slowest pole of the step deck is the regulator's bias filter (Cfilter, 5 pF x cscale, on its
-# 10 uA diode in weak inversion), 25 ns at ss and 105 C against 2.6 ns for the buffer's ac coupling.
-# Every figure is fitted from three of its time constants after the step on.
-SLOWEST_TAU_S = 25e-9
-SETTLE_S = 3 * SLOWEST_TAU_S
-# holds a div_clk edge at 250 MHz
-TAIL_S = 4.2e-9
 # the fast step's time error is judged over the span after the step that the row has always read
 FAST_SPAN_S = 8.5e-9
-STEP_STOP_S = STEP_AT_S + SETTLE_S + TAIL_S
+STEP_STOP_S = STEP_AT_S + FAST_SPAN_S + 0.5e-9
+# A step's settled response takes three time constants of the regulator's bias filter (25 ns at ss
+# and 105 C) to read, so the settled figures come from runs held at the other supply from their own
+# operating point instead. They are counted against the reference run once the buffer's ac coupling
+# (2.6 ns at ss) has settled from the start, over four div_clk periods at 250 MHz.
+SETTLED_FROM_S = 8e-9
+HELD_STOP_S = 24e-9
 DIVIDER_PAIRS = {"2g5": (3, 1), "5g0": (6, 2), "top": (6, 2)}
 
 SINE_HZ = 1e6
@@ -79,16 +78,46 @@ def paired(reference, stepped, names=("reference", "stepped run")):
     return reference[:count], stepped[:count]
 
 
-def step_response(reference, stepped, step_time, settle=SETTLE_S, span=FAST_SPAN_S):
-    """Settled fractional frequency shift and the time error of a supply step.
+def settled_shift(reference, held, start=SETTLED_FROM_S, stop=HELD_STOP_S):
+    """Fractional frequency shift of a run held at another supply against the reference run, over
+    the same window.
+
+    Each reference edge in the window is paired with the nearest edge of the held run, and a
+    least-squares line through their distances gives the shift from its slope s as -s/(1 + s). A
+    line through every edge pair, rather than the first and last edge, averages out the delay
+    pattern that the prescaler's cycle leaves on clk_out.
+    """
+    reference = edge_train(reference, "reference")
+    held = edge_train(held, "held run")
+    period = float(np.median(np.diff(reference)))
+    if held[-1] < min(stop, reference[-1]) - period:
+        raise measure.MeasureError("the held run ends before the window")
+    # the reference's last edge may have no partner left in the held run
+    inside = reference[(reference >= start) & (reference <= min(stop, held[-1] + period / 4))]
+    if len(inside) < 5:
+        raise measure.MeasureError(f"{len(inside)} edges between {start:.4g} and {stop:.4g} s, too few for a shift")
+    later = np.clip(np.searchsorted(held, inside), 1, len(held) - 1)
+    nearest = np.where(np.abs(held[later] - inside) < np.abs(held[later - 1] - inside), later, later - 1)
+    errors = held[nearest] - inside
+    if np.any(np.diff(nearest) != 1) or np.any(np.abs(errors) > period / 4):
+        raise measure.MeasureError("the held run's edges do not pair with the reference's in the window")
+    slope = float(np.polyfit(inside, errors, 1)[0])
+    return -slope / (1 + slope)
+
+
+def step_time_error(reference, stepped, step_time, shift, span=FAST_SPAN_S, stop=math.inf):
+    """Time error of a supply step, with the settled shift taken out.
 
     reference and stepped are the edges of two runs that differ only by the step at step_time.
-    Each edge's time error is its distance from the reference edge of the same index. A straight
-    line fitted by least squares to the time error of the edges from step_time + settle on gives
-    the settled shift (its slope). That slope times the time since the step is removed from every
-    edge of the span after the step, and the largest remainder, with its sign, is the time error.
+    Each edge's time error is its distance from the reference edge of the same index. The phase
+    that the settled shift builds since the step is removed from every edge of the span after the
+    step, and the largest remainder, with its sign, is the time error. A reference run that goes on
+    after the stepped one is cut at stop.
     """
-    reference, stepped = paired(reference, stepped)
+    reference = edge_train(reference, "reference")
+    reference, stepped = paired(reference[reference <= stop], stepped)
+    if not math.isfinite(shift) or abs(shift) >= 0.5:
+        raise measure.MeasureError(f"a settled shift of {shift!r} does not fit a supply step")
     period = float(np.median(np.diff(reference)))
     errors = stepped - reference
     if np.any(np.abs(errors) > period / 4):
@@ -99,34 +128,40 @@ def step_response(reference, stepped, step_time, settle=SETTLE_S, span=FAST_SPAN
     if np.abs(errors[before]).max() > 1e-3 * period:
         raise measure.MeasureError("the runs differ before the step")
     after = (reference > step_time) & (reference <= step_time + span)
-    settled = reference >= step_time + settle
-    if np.count_nonzero(settled) < 5:
-        raise measure.MeasureError(f"{np.count_nonzero(settled)} edges after the step has settled, too few")
     if not np.any(after):
         raise measure.MeasureError("no edge in the span after the step")
-    slope, intercept = np.polyfit(reference[settled], errors[settled], 1)
+    if reference[-1] < step_time + span - period:
+        raise measure.MeasureError("the runs end before the span after the step")
+    slope = -shift / (1 + shift)
     remainder = errors[after] - slope * (reference[after] - step_time)
-    worst = remainder[np.argmax(np.abs(remainder))]
-    return {"shift": float(-slope / (1 + slope)), "time_error": float(worst),
-            "offset": float(intercept + slope * step_time), "slope": float(slope), "intercept": float(intercept),
-            "middle": float(np.mean(reference[settled])), "period": period}
+    return float(remainder[np.argmax(np.abs(remainder))])
 
 
-def delay_change(reference_out, stepped_out, reference_ring, stepped_ring, step_time, settle=SETTLE_S):
-    """Settled change of the delay from a ring node to clk_out caused by a step.
+def buffer_delay(ring, out, start=SETTLED_FROM_S, stop=HELD_STOP_S):
+    """Mean delay from a ring node's edge to the clk_out edge that it leads to, over the clk_out
+    edges between start and stop.
 
-    Both pairs of edge trains go through step_response, and the ring node's settled time error is
-    taken from that of clk_out in the middle of the settled span, which leaves the output buffer's
-    own part.
+    Each clk_out edge is traced back to the latest ring edge before it, so the buffer must take
+    less than a ring period, and the delays must agree to a quarter period.
     """
-    out = step_response(reference_out, stepped_out, step_time, settle)
-    ring = step_response(reference_ring, stepped_ring, step_time, settle)
-    middle = ring["middle"]
-    return (out["intercept"] + out["slope"] * middle) - (ring["intercept"] + ring["slope"] * middle)
+    ring, out = edge_train(ring, "ring node"), edge_train(out, "clk_out")
+    period = float(np.median(np.diff(ring)))
+    delays = []
+    for edge in out[(out >= start) & (out <= stop)]:
+        rings = ring[ring < edge]
+        if len(rings):
+            delays.append(edge - rings[-1])
+    if len(delays) < 5:
+        raise measure.MeasureError(f"{len(delays)} clk_out edges between {start:.4g} and {stop:.4g} s trace back "
+                                   "to a ring edge, too few")
+    if max(delays) - min(delays) > period / 4:
+        raise measure.MeasureError(f"buffer delays from {min(delays):.4g} to {max(delays):.4g} s, no single edge pair")
+    return float(np.mean(delays))
 
 
-def launch_delay(ring, clock, divider):
-    """Mean delay from a ring node's edge through clk_div to the div_clk edge that it launches.
+def launch_delay(ring, clock, divider, start=-math.inf, stop=math.inf):
+    """Mean delay from a ring node's edge through clk_div to the div_clk edge that it launches,
+    over the div_clk edges between start and stop.
 
     Each div_clk edge is traced back to the latest clk_div edge before it and that one to the
     latest ring edge before it, since neither hop takes a whole ring period.
@@ -134,7 +169,7 @@ def launch_delay(ring, clock, divider):
     ring, clock, divider = (edge_train(edges, name) for edges, name in
                             ((ring, "ring node"), (clock, "clk_div"), (divider, "div_clk")))
     delays = []
-    for edge in divider:
+    for edge in divider[(divider >= start) & (divider <= stop)]:
         clocks = clock[clock < edge]
         if not len(clocks):
             continue
@@ -146,36 +181,24 @@ def launch_delay(ring, clock, divider):
     return float(np.mean(delays))
 
 
-def divider_delay_change(reference_ring, stepped_ring, reference_divider, stepped_divider, step_time, ratio, launch,
-                         settle=SETTLE_S):
-    """Settled change of the delay from a ring node to div_clk caused by a step.
+def divider_delay_change(reference, held, ratio, start=SETTLED_FROM_S, stop=HELD_STOP_S):
+    """Change of the delay from a ring node through clk_div to div_clk in a run held at another
+    supply, against the reference run.
 
-    The ring node's settled time error is the line that step_response fits. Each div_clk edge from
-    step_time + settle on has its own time error against the reference run, and the line's value
-    at the ring edge that launched it, launch seconds earlier, is taken from it. Read at the div_clk
-    edge itself, the line would count the ring's drift over the divider's delay with the divider.
-    The mean is the divider's part, with the clk_div path. div_clk must run at the ring's rate over
-    ratio after the step, which fails a divider that miscounts.
+    reference and held are (ring, clk_div, div_clk) edge trains. Both runs need two or more div_clk
+    edges in the window, at the ring's rate over ratio, which fails a divider that miscounts.
     """
-    ring = step_response(reference_ring, stepped_ring, step_time, settle)
-    reference_divider, stepped_divider = paired(reference_divider, stepped_divider,
-                                                ("reference div_clk", "stepped div_clk"))
-    if not (math.isfinite(launch) and 0 <= launch < ratio * ring["period"]):
-        raise measure.MeasureError(f"a launch delay of {launch!r} s does not fit the divider")
-    after = reference_divider[reference_divider > step_time]
-    if len(after) < 2:
-        raise measure.MeasureError("fewer than two div_clk edges after the step")
-    divided = float(np.median(np.diff(after))) / ring["period"]
-    if abs(divided / ratio - 1) > 0.01:
-        raise measure.MeasureError(f"div_clk runs at the ring's rate over {divided:.3f}, not over {ratio}")
-    settled = reference_divider >= step_time + settle
-    if not np.any(settled):
-        raise measure.MeasureError("no div_clk edge after the step has settled")
-    errors = stepped_divider[settled] - reference_divider[settled]
-    if np.any(np.abs(errors) > ring["period"] / 4):
-        raise measure.MeasureError(f"div_clk edges drift apart by {np.abs(errors).max():.4g} s")
-    line = ring["intercept"] + ring["slope"] * (reference_divider[settled] - launch)
-    return float(np.mean(errors - line))
+    delays = []
+    for (ring, clock, divider), name in ((reference, "reference"), (held, "held run")):
+        ring, divider = edge_train(ring, f"{name} ring node"), edge_train(divider, f"{name} div_clk")
+        inside = divider[(divider >= start) & (divider <= stop)]
+        if len(inside) < 2:
+            raise measure.MeasureError(f"{name}: {len(inside)} div_clk edges between {start:.4g} and {stop:.4g} s")
+        divided = float(np.median(np.diff(inside))) / float(np.median(np.diff(ring)))
+        if abs(divided / ratio - 1) > 0.01:
+            raise measure.MeasureError(f"{name}: div_clk runs at the ring's rate over {divided:.3f}, not over {ratio}")
+        delays.append(launch_delay(ring, clock, divider, start, stop))
+    return delays[1] - delays[0]
 
 
 def largest(values):
@@ -460,73 +483,86 @@ class SupplyBench:
         self.log(f"top: band {band} at vmid {vmid:.4f} V + {HIGHEST_OFFSET_V * 1e3:.0f} mV, about {guess / 1e9:.3f} GHz")
         return points, vmid
 
-    def step_runs(self, label, band, vctrl, expected_hz, deltas, divider=False):
-        """Rising clk_out and falling n1 edges of one run for each supply step in deltas, the first 0,
-        and with divider the rising div_clk edges of a divider set to the point's level.
+    def supply_runs(self, label, band, vctrl, expected_hz, runs, divider=False):
+        """Rising clk_out and falling n1 edges of one run for each (held, step) pair of supply changes
+        in runs, the first (0, 0), and with divider the n1, clk_div and rising div_clk edges of a
+        divider set to the point's level.
 
-        Returns the first run's frequency after the step time, the edge trains in the order of
-        deltas, and with divider the first run's delay from n1 to div_clk.
+        A run with a step holds vdd until STEP_AT_S and ends after the span that the time error is
+        judged over. The others hold vdd plus their offset from their operating point on, to
+        HELD_STOP_S. Returns the reference run's frequency in the settled window and the edge trains
+        in the order of runs.
         """
         vdd = self.vdd
         if divider and label not in DIVIDER_PAIRS:
             raise BenchError(f"no divider setting for the point {label!r}")
-        if deltas[0] != 0:
-            raise BenchError(f"{label}: the first run must hold the supply still, not step it by {deltas[0]} V")
-        supply = f"pwl(0 {{vdd}} {STEP_AT_S:.6g} {{vdd}} {STEP_AT_S + EDGE_S:.6g} {{vdd+delta}})"
+        if tuple(runs[0]) != (0, 0):
+            raise BenchError(f"{label}: the first run must hold the supply at vdd, not change it by {runs[0]}")
+        if any(held and step for held, step in runs):
+            raise BenchError(f"{label}: a run either holds another supply or steps it, not both")
+        supply = (f"pwl(0 {{vdd+held}} {STEP_AT_S:.6g} {{vdd+held}} {STEP_AT_S + EDGE_S:.6g} "
+                  "{vdd+held+delta})")
         codes = ["{vdd}" if bit else "0" for bit in bits(band, 3)]
         nets = ["clk_out", "n1"] + (["clk_div", "div_clk"] if divider else [])
-        body = ".param delta=0\n" + ring_body(supply, f"{vctrl:.6g}", codes, nets,
-                                              divider=DIVIDER_PAIRS[label] if divider else None, vdd=vdd)
+        body = ".param held=0 delta=0\n" + ring_body(supply, f"{vctrl:.6g}", codes, nets,
+                                                      divider=DIVIDER_PAIRS[label] if divider else None, vdd=vdd)
         step = max_step(expected_hz)
         name = f"steps_{label}"
+        stops = [STEP_STOP_S if delta else HELD_STOP_S for _, delta in runs]
         control = []
-        for index, delta in enumerate(deltas):
-            control += [f"alterparam delta = {delta:.6g}", "reset", f"tran 1p {STEP_STOP_S:.6g} 0 {step:.6g}",
+        for index, ((held, delta), stop) in enumerate(zip(runs, stops)):
+            control += [f"alterparam held = {held:.6g}", f"alterparam delta = {delta:.6g}", "reset",
+                        f"tran 1p {stop:.6g} 0 {step:.6g}",
                         f"wrdata {name}_{index}.txt " + " ".join(f"v({net})" for net in nets), "destroy all"]
         self.bench.simulate(name, body, control, parents=divider)
-        runs = [self.bench.waveform(f"{name}_{index}.txt", STEP_STOP_S) for index in range(len(deltas))]
+        data = [self.bench.waveform(f"{name}_{index}.txt", stop) for index, stop in enumerate(stops)]
 
         # n1 swings between the rails of vreg, so it is cut at its own middle before the step, on
         # the falling edge that leads to a rising clk_out
-        early = (runs[0]["time"] > 1e-9) & (runs[0]["time"] < STEP_AT_S)
-        middle = (runs[0]["v(n1)"][early].max() + runs[0]["v(n1)"][early].min()) / 2
-        edges = {"out": [measure.crossings(data["time"], data["v(clk_out)"], vdd / 2) for data in runs],
-                 "ring": [measure.crossings(data["time"], data["v(n1)"], middle, "fall") for data in runs]}
+        early = (data[0]["time"] > 1e-9) & (data[0]["time"] < STEP_AT_S)
+        middle = (data[0]["v(n1)"][early].max() + data[0]["v(n1)"][early].min()) / 2
+        edges = {"out": [measure.crossings(run["time"], run["v(clk_out)"], vdd / 2) for run in data],
+                 "ring": [measure.crossings(run["time"], run["v(n1)"], middle, "fall") for run in data]}
         if divider:
-            edges["divider"] = [measure.crossings(data["time"], data["v(div_clk)"], vdd / 2) for data in runs]
-            clock = measure.crossings(runs[0]["time"], runs[0]["v(clk_div)"], vdd / 2)
-            edges["launch"] = launch_delay(edges["ring"][0], clock, edges["divider"][0])
-            self.log(f"{label}: {edges['launch'] * 1e12:.1f} ps from n1 to div_clk")
-        return window_frequency(edges["out"][0], STEP_AT_S, STEP_STOP_S), edges
+            edges["clock"] = [measure.crossings(run["time"], run["v(clk_div)"], vdd / 2) for run in data]
+            edges["divider"] = [measure.crossings(run["time"], run["v(div_clk)"], vdd / 2) for run in data]
+            launch = launch_delay(edges["ring"][0], edges["clock"][0], edges["divider"][0], SETTLED_FROM_S,
+                                  HELD_STOP_S)
+            self.log(f"{label}: {launch * 1e12:.1f} ps from n1 to div_clk")
+        return window_frequency(edges["out"][0], SETTLED_FROM_S, HELD_STOP_S), edges
 
     def changes(self, label, edges, index):
-        """Settled ring shift and buffer delay change of run index against run 0, and the divider's
-        delay change where the runs have div_clk."""
+        """Settled shifts of clk_out and n1 and the buffer's delay change of run index, held at
+        another supply, against run 0, and the divider's delay change where the runs have div_clk."""
         out, ring = edges["out"], edges["ring"]
-        found = {"ring_shift": step_response(ring[0], ring[index], STEP_AT_S)["shift"],
-                 "delay": delay_change(out[0], out[index], ring[0], ring[index], STEP_AT_S)}
+        found = {"shift": settled_shift(out[0], out[index]), "ring_shift": settled_shift(ring[0], ring[index]),
+                 "delay": buffer_delay(ring[index], out[index]) - buffer_delay(ring[0], out[0])}
         if "divider" in edges:
             program, swallow = DIVIDER_PAIRS[label]
-            found["divider"] = divider_delay_change(ring[0], ring[index], edges["divider"][0], edges["divider"][index],
-                                                    STEP_AT_S, 3 * program + swallow, edges["launch"])
+            trains = [(ring[run], edges["clock"][run], edges["divider"][run]) for run in (0, index)]
+            found["divider"] = divider_delay_change(*trains, 3 * program + swallow)
         return found
 
     def steps(self, label, band, vctrl, expected_hz):
-        """Reference run and 10 mV steps both ways at one point; time errors and settled shifts."""
-        rate, edges = self.step_runs(label, band, vctrl, expected_hz, (0.0, STEP_V, -STEP_V))
+        """Reference run, 10 mV steps both ways and runs held 10 mV off both ways at one point;
+        time errors and settled shifts."""
+        runs = ((0.0, 0.0), (0.0, STEP_V), (0.0, -STEP_V), (STEP_V, 0.0), (-STEP_V, 0.0))
+        rate, edges = self.supply_runs(label, band, vctrl, expected_hz, runs)
         out = edges["out"]
-        up = step_response(out[0], out[1], STEP_AT_S) | self.changes(label, edges, 1)
-        down = step_response(out[0], out[2], STEP_AT_S) | self.changes(label, edges, 2)
+        up, down = self.changes(label, edges, 3), self.changes(label, edges, 4)
+        up["time_error"] = step_time_error(out[0], out[1], STEP_AT_S, up["shift"], stop=STEP_STOP_S)
+        down["time_error"] = step_time_error(out[0], out[2], STEP_AT_S, down["shift"], stop=STEP_STOP_S)
         self.log(f"{label}: band {band} vctrl {vctrl:.4f} V at {rate / 1e9:.4f} GHz, "
                  f"up {100 * up['shift']:+.4f} % (n1 {100 * up['ring_shift']:+.4f} %) {up['time_error'] * 1e12:+.2f} ps, "
                  f"down {100 * down['shift']:+.4f} % (n1 {100 * down['ring_shift']:+.4f} %) "
-                 f"{down['time_error'] * 1e12:+.2f} ps")
+                 f"{down['time_error'] * 1e12:+.2f} ps, buffer {up['delay'] * 1e12:+.3f} and "
+                 f"{down['delay'] * 1e12:+.3f} ps")
         return {"rate": rate, "up": up, "down": down}
 
     def sensitivity(self, label, band, vctrl, expected_hz):
         """Settled ring df/f and the buffer's and divider's delay changes per volt of vdd at one
-        point, from a run without and one with a 10 mV step up."""
-        rate, edges = self.step_runs(label, band, vctrl, expected_hz, (0.0, STEP_V), divider=True)
+        point, from the reference run and one held 10 mV higher."""
+        rate, edges = self.supply_runs(label, band, vctrl, expected_hz, ((0.0, 0.0), (STEP_V, 0.0)), divider=True)
         up = self.changes(label, edges, 1)
         found = {"rate": rate, "df_rel_per_v": up["ring_shift"] / STEP_V, "buffer_delay_s_per_v": up["delay"] / STEP_V,
                  "divider_delay_s_per_v": up["divider"] / STEP_V}

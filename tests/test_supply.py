@@ -10,7 +10,6 @@ from measure import MeasureError
 PERIOD = 200e-12
 STEP_AT = 3e-9
 STOP = 11.5e-9
-SETTLE = 6e-9
 
 
 def reference_train(period=PERIOD, start=0.1e-9, stop=STOP):
@@ -28,38 +27,110 @@ def stepped_train(reference, slope, **shape):
     return reference + slope * since + bump(since, **shape)
 
 
-# settled shift and time error
+def phase_train(rate, stop=supply.HELD_STOP_S, drift=-5e-4, tau=10e-9, start_up=0.0, quick=0.5e-9):
+    """Edges where the phase rate (t + drift tau (1 - exp(-t/tau)) + start_up quick (1 - exp(-t/quick)))
+    passes a whole cycle: a ring whose frequency drifts by drift after its start, as every run does,
+    and moves by start_up over the first nanoseconds, as a run from another operating point may."""
+    time = np.arange(0.0, stop, 0.1e-12)
+    phase = rate * (time + drift * tau * (1 - np.exp(-time / tau)) + start_up * quick * (1 - np.exp(-time / quick)))
+    return np.interp(np.arange(1, int(phase[-1])), phase, time)
 
-@pytest.mark.parametrize("slope", [4e-4, -6e-4])
-def test_step_response_gives_the_settled_shift_and_the_bump(slope):
+
+# settled shift of a held run
+
+@pytest.mark.parametrize("shift", [3.4e-4, -1.7e-4])
+def test_settled_shift_reads_the_held_run_against_the_reference(shift):
+    reference = phase_train(5e9)
+    held = phase_train(5e9 * (1 + shift), start_up=2e-3)
+    assert supply.settled_shift(reference, held) == pytest.approx(shift, rel=1e-3)
+    assert supply.settled_shift(held, reference) == pytest.approx(-shift / (1 + shift), rel=1e-3)
+
+
+def test_settled_shift_averages_a_delay_pattern_on_the_edges():
+    # a 30 fs pattern every fourth edge, as the prescaler leaves on clk_out
+    reference = phase_train(5e9)
+    held = phase_train(5e9 * (1 + 3.4e-4))
+    pattern = 30e-15 * np.resize([0, 1, 2, 1], len(held))
+    assert supply.settled_shift(reference, held + pattern) == pytest.approx(3.4e-4, rel=0.01)
+
+
+def test_settled_shift_is_counted_after_the_start():
+    reference = phase_train(5e9)
+    held = phase_train(5e9 * (1 + 3.4e-4), start_up=-2e-2, quick=1e-9)
+    assert abs(supply.settled_shift(reference, held, start=0.5e-9) / 3.4e-4 - 1) > 0.2
+    assert supply.settled_shift(reference, held) == pytest.approx(3.4e-4, rel=0.02)
+
+
+@pytest.mark.parametrize("change", ["empty", "falling", "nan", "short", "unpaired", "ends early"])
+def test_settled_shift_rejects_bad_trains(change):
+    reference = phase_train(5e9)
+    held = phase_train(5e9 * (1 + 3.4e-4))
+    stop = supply.HELD_STOP_S
+    if change == "empty":
+        held = np.array([])
+    elif change == "falling":
+        held = held[::-1]
+    elif change == "nan":
+        held[30] = np.nan
+    elif change == "short":
+        stop = supply.SETTLED_FROM_S + 0.5e-9
+    elif change == "unpaired":
+        held = phase_train(10e9)
+    elif change == "ends early":
+        held = held[held < 16e-9]
+    with pytest.raises(MeasureError):
+        supply.settled_shift(reference, held, stop=stop)
+
+
+# time error of a step
+
+@pytest.mark.parametrize("slope", [2e-3, -2e-3])
+def test_step_time_error_removes_the_settled_shift(slope):
     reference = reference_train()
-    found = supply.step_response(reference, stepped_train(reference, slope), STEP_AT, SETTLE)
-    assert found["shift"] == pytest.approx(-slope / (1 + slope), rel=1e-3)
+    stepped = stepped_train(reference, slope)
+    shift = -slope / (1 + slope)
     since = reference[reference > STEP_AT] - STEP_AT
     worst = bump(since)[np.argmax(np.abs(bump(since)))]
     assert worst < -20e-12
-    assert found["time_error"] == pytest.approx(worst, abs=0.05e-12)
-    assert found["offset"] == pytest.approx(-8e-12, abs=0.05e-12)
+    assert supply.step_time_error(reference, stepped, STEP_AT, shift) == pytest.approx(worst, abs=0.05e-12)
+    # the shift with its sign swapped leaves 34 ps at the span's end
+    assert abs(supply.step_time_error(reference, stepped, STEP_AT, -shift) - worst) > 10e-12
 
 
-def test_a_slower_ring_after_the_step_reads_as_a_negative_shift():
+def test_a_later_edge_after_the_step_reads_as_a_positive_time_error():
     reference = reference_train()
-    found = supply.step_response(reference, stepped_train(reference, 1e-3, peak=15e-12, final=5e-12), STEP_AT, SETTLE)
-    assert found["shift"] < 0
-    assert found["time_error"] > 14e-12
+    stepped = stepped_train(reference, 1e-3, peak=15e-12, final=5e-12)
+    assert supply.step_time_error(reference, stepped, STEP_AT, -1e-3 / (1 + 1e-3)) > 14e-12
 
 
-def test_step_response_pairs_a_run_that_lost_its_last_edge():
-    reference = reference_train()
-    found = supply.step_response(reference, stepped_train(reference, 4e-4)[:-1], STEP_AT, SETTLE)
-    assert found["shift"] == pytest.approx(-4e-4 / (1 + 4e-4), rel=1e-3)
+def test_the_time_error_is_judged_over_the_span_after_the_step():
+    # a slow part keeps growing after the span, and only the span counts
+    reference = reference_train(stop=STEP_AT + 20e-9)
+    since = np.maximum(reference - STEP_AT, 0.0)
+    stepped = reference - 1e-3 * since
+    found = supply.step_time_error(reference, stepped, STEP_AT, 0.0, span=8.5e-9)
+    assert found == pytest.approx(-1e-3 * (reference[reference <= STEP_AT + 8.5e-9][-1] - STEP_AT), rel=1e-6)
+    assert supply.step_time_error(reference, stepped, STEP_AT, 0.0, span=16e-9) < 1.8 * found
+    with pytest.raises(MeasureError, match="span"):
+        supply.step_time_error(reference, stepped, STEP_AT, 0.0, span=0.05e-9)
 
 
-@pytest.mark.parametrize("change", ["empty", "falling", "nan", "differ before", "no tail", "far apart", "unpaired"])
-def test_step_response_rejects_bad_trains(change):
+def test_a_longer_reference_is_cut_at_the_stepped_run_end():
+    reference = reference_train(stop=supply.HELD_STOP_S)
+    stepped = stepped_train(reference_train(stop=STOP), 4e-4)
+    shift = -4e-4 / (1 + 4e-4)
+    with pytest.raises(MeasureError, match="pair"):
+        supply.step_time_error(reference, stepped, STEP_AT, shift)
+    found = supply.step_time_error(reference, stepped, STEP_AT, shift, stop=STOP)
+    assert found == pytest.approx(supply.step_time_error(reference_train(), stepped, STEP_AT, shift))
+
+
+@pytest.mark.parametrize("change", ["empty", "falling", "nan", "differ before", "far apart", "unpaired", "ends early",
+                                    "no shift"])
+def test_step_time_error_rejects_bad_trains(change):
     reference = reference_train()
     stepped = stepped_train(reference, 4e-4)
-    step_at = STEP_AT
+    shift = -4e-4 / (1 + 4e-4)
     if change == "empty":
         stepped = np.array([])
     elif change == "falling":
@@ -68,132 +139,94 @@ def test_step_response_rejects_bad_trains(change):
         stepped[30] = np.nan
     elif change == "differ before":
         stepped[2] += 1e-12
-    elif change == "no tail":
-        step_at = STOP - SETTLE - 0.8e-9
     elif change == "far apart":
         stepped = stepped + np.where(reference > 6e-9, 60e-12, 0.0)
     elif change == "unpaired":
         stepped = stepped[:-3]
+    elif change == "ends early":
+        reference, stepped = reference[reference < 8e-9], stepped[reference < 8e-9]
+    elif change == "no shift":
+        shift = math.nan
     with pytest.raises(MeasureError):
-        supply.step_response(reference, stepped, step_at, SETTLE)
+        supply.step_time_error(reference, stepped, STEP_AT, shift)
 
 
-def slow_train(reference, final, slow, tau, step_at=STEP_AT):
-    """Edges whose fractional period change after the step is final plus slow decaying with tau."""
-    since = np.maximum(reference - step_at, 0.0)
-    return reference + final * since + slow * tau * (1 - np.exp(-since / tau))
+# buffer and divider delays
+
+@pytest.mark.parametrize("delay", [41e-12, 120e-12])
+def test_buffer_delay_traces_each_clk_out_edge_to_its_ring_edge(delay):
+    ring = phase_train(5e9)
+    assert supply.buffer_delay(ring, ring + delay) == pytest.approx(delay, abs=1e-16)
+    # the change of a held run, with its sign
+    held = phase_train(5e9 * (1 + 3e-4))
+    change = supply.buffer_delay(held, held + delay - 0.85e-12) - supply.buffer_delay(ring, ring + delay)
+    assert change == pytest.approx(-0.85e-12, abs=1e-16)
 
 
-def test_the_shift_is_fitted_only_after_the_slow_pole_has_settled():
-    # a slow part of the opposite sign that decays with 25 ns, as the regulator's bias filter does
-    reference = reference_train(stop=STEP_AT + 200e-9)
-    stepped = slow_train(reference, 2e-4, -5e-4, 25e-9)
-    settled = supply.step_response(reference, stepped, STEP_AT, settle=190e-9)
-    assert settled["shift"] == pytest.approx(-2e-4, rel=0.01)
-    short = reference < STEP_AT + 10.5e-9
-    early = supply.step_response(reference[short], stepped[short], STEP_AT, settle=3e-9)
-    assert early["shift"] > 0
+def test_buffer_delay_reads_only_the_window():
+    ring = phase_train(5e9)
+    late = np.where(ring < supply.SETTLED_FROM_S - 0.3e-9, 2e-12, 0.0)
+    assert supply.buffer_delay(ring, ring + 41e-12 + late) == pytest.approx(41e-12, abs=1e-16)
 
 
-def test_the_time_error_is_judged_over_the_span_after_the_step():
-    # the slow pole's phase keeps growing after the span, and only the span counts
-    reference = reference_train(stop=STEP_AT + 120e-9)
-    stepped = slow_train(reference, 2e-4, -5e-4, 25e-9)
-    found = supply.step_response(reference, stepped, STEP_AT, settle=110e-9, span=8.5e-9)
-    since = reference[(reference > STEP_AT) & (reference <= STEP_AT + 8.5e-9)] - STEP_AT
-    remainder = -5e-4 * 25e-9 * (1 - np.exp(-since / 25e-9))
-    settled = supply.step_response(reference, stepped, STEP_AT, settle=110e-9)
-    assert found["time_error"] == pytest.approx(remainder[-1], rel=0.02)
-    whole = supply.step_response(reference, stepped, STEP_AT, settle=110e-9, span=120e-9)
-    assert abs(whole["time_error"]) > 2 * abs(found["time_error"])
-    assert settled["time_error"] == found["time_error"]
-    with pytest.raises(MeasureError, match="span"):
-        supply.step_response(reference, stepped, STEP_AT, settle=110e-9, span=0.05e-9)
+@pytest.mark.parametrize("change", ["empty", "nan", "falling", "short", "spread"])
+def test_buffer_delay_rejects_bad_trains(change):
+    ring = phase_train(5e9)
+    out = ring + 41e-12
+    stop = supply.HELD_STOP_S
+    if change == "empty":
+        out = np.array([])
+    elif change == "nan":
+        out[40] = np.nan
+    elif change == "falling":
+        ring = ring[::-1]
+    elif change == "short":
+        stop = supply.SETTLED_FROM_S + 0.5e-9
+    elif change == "spread":
+        # half the edges a period later: no single pairing
+        out = out + np.where(np.arange(len(out)) % 2 == 0, 0.0, 150e-12)
+        out = np.sort(out)
+    with pytest.raises(MeasureError):
+        supply.buffer_delay(ring, out, stop=stop)
 
 
-def test_the_settled_window_follows_the_settling_time():
-    reference = reference_train(stop=STEP_AT + 80e-9)
-    stepped = slow_train(reference, 2e-4, -5e-4, 25e-9)
-    with pytest.raises(MeasureError, match="settled"):
-        supply.step_response(reference, stepped, STEP_AT, settle=79.5e-9)
-    assert supply.SETTLE_S >= 3 * supply.SLOWEST_TAU_S
-    assert supply.STEP_STOP_S - supply.STEP_AT_S - supply.SETTLE_S >= 1 / 250e6
-
-
-@pytest.mark.parametrize("delay", [0.8e-12, -1.2e-12])
-def test_delay_change_leaves_the_buffer_part(delay):
-    ring = reference_train()
-    ring_stepped = stepped_train(ring, 4e-4)
-    since = np.maximum(ring - STEP_AT, 0.0)
-    settling = delay * (1 - np.exp(-since / 0.5e-9))
-    found = supply.delay_change(ring + 30e-12, ring_stepped + 30e-12 + settling, ring, ring_stepped, STEP_AT, SETTLE)
-    assert found == pytest.approx(delay, abs=0.02e-12)
-
-
-def test_delay_change_is_read_in_the_settled_span_not_at_the_step():
-    # a slope that differs by 1e-6 between the two trains would move an answer read back at the
-    # step by 70 fs
-    ring = reference_train(stop=STEP_AT + 80e-9)
-    ring_stepped = slow_train(ring, 2e-4, 0.0, 1e-9)
-    out_stepped = ring_stepped + np.where(ring > STEP_AT, 1.5e-12, 0.0) + 1e-6 * np.maximum(ring - STEP_AT - 75e-9, 0.0)
-    found = supply.delay_change(ring + 30e-12, out_stepped + 30e-12, ring, ring_stepped, STEP_AT, 75e-9)
-    # and the ring's drift over the buffer's own 30 ps is counted with the buffer
-    assert found == pytest.approx(1.5e-12 + 1e-6 * 2.5e-9 - 2e-4 * 30e-12, abs=0.5e-15)
-
-
-def divider_trains(delay, ratio=20, ring_period=PERIOD, stop=STEP_AT + 12e-9, slope=3e-4, skip=0):
-    """Ring edges of a reference and a stepped run, and div_clk edges every ratio ring edges, later
-    by 300 ps and by delay once the step has settled."""
-    ring = reference_train(ring_period, stop=stop)
-    ring_stepped = slow_train(ring, slope, 0.0, 0.5e-9)
-    picks = np.arange(skip, len(ring), ratio)
-    since = np.maximum(ring[picks] - STEP_AT, 0.0)
-    divider = ring[picks] + 300e-12
-    divider_stepped = ring_stepped[picks] + 300e-12 + delay * (1 - np.exp(-since / 0.5e-9))
-    return ring, ring_stepped, divider, divider_stepped
+def divider_run(delay, ratio=20, rate=5e9, skip=0):
+    """n1, clk_div 50 ps later, and div_clk every ratio clk_div edges, 100 ps plus delay after it."""
+    ring = phase_train(rate)
+    clock = ring + 50e-12
+    divider = clock[skip::ratio] + 100e-12 + delay
+    return ring, clock, divider
 
 
 @pytest.mark.parametrize("delay", [-1.68e-12, 0.9e-12])
 def test_divider_delay_change_gives_the_divider_part_with_its_sign(delay):
-    found = supply.divider_delay_change(*divider_trains(delay), STEP_AT, 20, 300e-12, SETTLE)
-    assert found == pytest.approx(delay, abs=2e-15)
-
-
-def test_divider_delay_change_leaves_out_the_ring_drift_over_the_launch_delay():
-    # read at the div_clk edges, the ring's 3e-4 slope over the divider's 300 ps would count
-    found = supply.divider_delay_change(*divider_trains(-1.68e-12), STEP_AT, 20, 0.0, SETTLE)
-    assert found == pytest.approx(-1.68e-12 - 3e-4 * 300e-12, abs=2e-15)
-
-
-@pytest.mark.parametrize("launch", [math.nan, -10e-12, 5e-9])
-def test_divider_delay_change_refuses_a_garbled_launch_delay(launch):
-    with pytest.raises(MeasureError, match="launch"):
-        supply.divider_delay_change(*divider_trains(-1.68e-12), STEP_AT, 20, launch, SETTLE)
+    reference = divider_run(0.0)
+    held = divider_run(delay, rate=5e9 * (1 - 3e-4), skip=7)
+    assert supply.divider_delay_change(reference, held, 20) == pytest.approx(delay, abs=1e-16)
+    assert supply.divider_delay_change(held, reference, 20) == pytest.approx(-delay, abs=1e-16)
 
 
 def test_divider_delay_change_refuses_a_divider_that_miscounts():
-    trains = divider_trains(-1.68e-12, ratio=10, stop=STEP_AT + 12e-9)
+    reference, held = divider_run(0.0, ratio=10), divider_run(-1.68e-12, ratio=10)
     with pytest.raises(MeasureError, match="over"):
-        supply.divider_delay_change(*trains, STEP_AT, 20, 300e-12, SETTLE)
-    assert supply.divider_delay_change(*trains, STEP_AT, 10, 300e-12, SETTLE) == pytest.approx(-1.68e-12, abs=2e-15)
+        supply.divider_delay_change(reference, held, 20)
+    assert supply.divider_delay_change(reference, held, 10) == pytest.approx(-1.68e-12, abs=1e-16)
 
 
-@pytest.mark.parametrize("change", ["no settled edge", "empty", "nan", "unpaired", "far apart"])
+@pytest.mark.parametrize("change", ["empty", "nan", "one edge", "no ring"])
 def test_divider_delay_change_rejects_bad_trains(change):
-    ring, ring_stepped, divider, divider_stepped = divider_trains(-1.68e-12)
-    settle = SETTLE
-    if change == "no settled edge":
-        settle = divider[-1] - STEP_AT + 0.1e-9
-    elif change == "empty":
-        divider_stepped = np.array([])
+    reference = divider_run(0.0)
+    ring, clock, divider = divider_run(-1.68e-12)
+    if change == "empty":
+        divider = np.array([])
     elif change == "nan":
-        divider_stepped[-1] = np.nan
-    elif change == "unpaired":
-        divider_stepped = divider_stepped[:-2]
-    elif change == "far apart":
-        divider_stepped = divider_stepped + np.where(divider > STEP_AT + 6e-9, 60e-12, 0.0)
+        divider[-1] = np.nan
+    elif change == "one edge":
+        divider = divider[(divider > 10e-9)][:1]
+    elif change == "no ring":
+        ring = ring[:1]
     with pytest.raises(MeasureError):
-        supply.divider_delay_change(ring, ring_stepped, divider, divider_stepped, STEP_AT, 20, 300e-12, settle)
+        supply.divider_delay_change(reference, (ring, clock, divider), 20)
 
 
 # worst of several
@@ -463,38 +496,43 @@ def test_lock_points_fail_when_a_band_is_slower_than_the_pilot():
 # sensitivities for the model
 
 class StepBench:
-    """Stands in for the loop bench in a step deck, once the supply has stepped by the run's delta: a
-    ring whose frequency moves by df_rel_per_v, first the other way through a pole that settles
-    well within the bench's settling time, a buffer whose delay moves by delay_per_v and a divider
-    by 20 whose delay from clk_div moves by divider_per_v."""
+    """Stands in for the loop bench in a supply deck. Every run's ring drifts after its start. A run
+    held at vdd + held runs faster by df_rel_per_v, its buffer's delay moves by delay_per_v and its
+    divider's delay by divider_per_v, all from the start. A run stepped by delta at the step time
+    takes the same changes on with a 0.5 ns settling and gains a further kick of phase."""
 
-    def __init__(self, df_rel_per_v, delay_per_v, divider_per_v, rate=5e9, vdd=0.665):
+    def __init__(self, df_rel_per_v, delay_per_v, divider_per_v, rate=5e9, vdd=0.665, kick=10e-12):
         self.df_rel_per_v, self.delay_per_v, self.divider_per_v = df_rel_per_v, delay_per_v, divider_per_v
-        self.rate, self.vdd = rate, vdd
+        self.rate, self.vdd, self.kick = rate, vdd, kick
         self.log = lambda text: None
-        self.deltas, self.bodies = [], []
+        self.runs, self.stops, self.bodies = [], [], []
 
     def simulate(self, name, body, control, parents=False):
-        assert "{vdd+delta}" in body
+        assert "{vdd+held+delta}" in body
         assert parents == ("xdivider" in body)
         self.bodies.append(body)
-        self.deltas = [float(line.split("=")[1]) for line in control if line.startswith("alterparam delta")]
+        helds = [float(line.split("=")[1]) for line in control if line.startswith("alterparam held")]
+        deltas = [float(line.split("=")[1]) for line in control if line.startswith("alterparam delta")]
+        self.runs = list(zip(helds, deltas))
+        self.stops = [float(line.split()[2]) for line in control if line.startswith("tran")]
 
-    def phase(self, time, delta):
+    def phase(self, time, held, delta):
         since = np.maximum(time - supply.STEP_AT_S, 0.0)
-        tau = supply.SLOWEST_TAU_S / 3
-        return self.rate * (time + self.df_rel_per_v * delta * (since - 2.5 * tau * (1 - np.exp(-since / tau))))
+        settling = since - 0.5e-9 * (1 - np.exp(-since / 0.5e-9))
+        drift = -5e-4 * 10e-9 * (1 - np.exp(-time / 10e-9))
+        kick = np.sign(delta) * self.kick * (1 - np.exp(-since / 0.3e-9))
+        return self.rate * (time + drift + self.df_rel_per_v * (held * time + delta * settling) + kick)
 
     def waveform(self, name, stop):
-        delta = self.deltas[int(name.rsplit("_", 1)[1].split(".")[0])]
+        held, delta = self.runs[int(name.rsplit("_", 1)[1].split(".")[0])]
         time = np.arange(0.0, stop + 0.25e-12, 0.5e-12)
-        settling = 1 - np.exp(-np.maximum(time - supply.STEP_AT_S, 0.0) / 0.5e-9)
-        delay = 25e-12 + self.delay_per_v * delta * settling
+        settling = held + delta * (1 - np.exp(-np.maximum(time - supply.STEP_AT_S, 0.0) / 0.5e-9))
+        delay = 25e-12 + self.delay_per_v * settling
         # clk_div rises 50 ps after n1 falls, and div_clk 100 ps after clk_div
-        divider = 100e-12 + self.divider_per_v * delta * settling
-        clock = self.phase(time - 50e-12, delta) - 0.5
-        return {"time": time, "v(n1)": 0.15 + 0.15 * np.sin(2 * np.pi * self.phase(time, delta)),
-                "v(clk_out)": self.vdd / 2 * (1 + np.sin(2 * np.pi * self.phase(time - delay, delta))),
+        divider = 100e-12 + self.divider_per_v * settling
+        clock = self.phase(time - 50e-12, held, delta) - 0.5
+        return {"time": time, "v(n1)": 0.15 + 0.15 * np.sin(2 * np.pi * self.phase(time, held, delta)),
+                "v(clk_out)": self.vdd / 2 * (1 - np.sin(2 * np.pi * self.phase(time - delay, held, delta))),
                 "v(clk_div)": self.vdd / 2 * (1 + np.sin(2 * np.pi * clock)),
                 "v(div_clk)": self.vdd / 2 * (1 + np.sin(2 * np.pi * np.interp(time - divider, time, clock) / 20))}
 
@@ -504,8 +542,9 @@ class StepBench:
 def test_sensitivity_gives_the_ring_buffer_and_divider_parts(df_rel_per_v, delay_per_v, divider_per_v):
     bench = StepBench(df_rel_per_v, delay_per_v, divider_per_v)
     found = supply.SupplyBench(bench).sensitivity("5g0", 6, 0.333, 5e9)
-    assert bench.deltas == [0.0, supply.STEP_V]
-    assert found["rate"] == pytest.approx(5e9, rel=1e-4)
+    assert bench.runs == [(0.0, 0.0), (supply.STEP_V, 0.0)]
+    assert bench.stops == [supply.HELD_STOP_S] * 2
+    assert found["rate"] == pytest.approx(5e9, rel=1e-3)
     assert found["df_rel_per_v"] == pytest.approx(df_rel_per_v, rel=0.02)
     assert found["buffer_delay_s_per_v"] == pytest.approx(delay_per_v, rel=0.02)
     assert found["divider_delay_s_per_v"] == pytest.approx(divider_per_v, rel=0.02)
@@ -526,21 +565,29 @@ def test_step_deck_runs_the_divider_at_the_level_of_its_point():
         measured.sensitivity("middle", 6, 0.333, 5e9)
 
 
-def test_steps_give_the_rows_from_clk_out_and_the_ring_shift_from_n1():
-    bench = StepBench(-0.03, -150e-12, -160e-12)
+@pytest.mark.parametrize("kick", [10e-12, -6e-12])
+def test_steps_give_the_rows_from_clk_out_and_the_ring_shift_from_n1(kick):
+    bench = StepBench(-0.03, -150e-12, -160e-12, kick=kick)
     found = supply.SupplyBench(bench).steps("5g0", 6, 0.333, 5e9)
-    assert bench.deltas == [0.0, supply.STEP_V, -supply.STEP_V]
+    step, held = supply.STEP_STOP_S, supply.HELD_STOP_S
+    assert bench.runs == [(0.0, 0.0), (0.0, supply.STEP_V), (0.0, -supply.STEP_V), (supply.STEP_V, 0.0),
+                          (-supply.STEP_V, 0.0)]
+    assert bench.stops == [held, step, step, held, held]
     assert "xprescaler vdd 0 clk_div vdd prescaled prescaler" in bench.bodies[-1]
     for direction, sign in (("up", 1), ("down", -1)):
         assert found[direction]["shift"] == pytest.approx(-0.03 * sign * supply.STEP_V, rel=0.02)
         assert found[direction]["ring_shift"] == pytest.approx(-0.03 * sign * supply.STEP_V, rel=0.02)
         assert found[direction]["delay"] == pytest.approx(-150e-12 * sign * supply.STEP_V, rel=0.02)
+        # the kick, the buffer's change and the ring's 0.5 ns lag behind its settled shift
+        expected = sign * (-kick - 150e-12 * supply.STEP_V - 0.03 * supply.STEP_V * 0.5e-9)
+        assert found[direction]["time_error"] == pytest.approx(expected, abs=0.06e-12)
         assert "divider" not in found[direction]
 
 
-def test_step_runs_need_a_still_first_run():
+@pytest.mark.parametrize("runs", [((supply.STEP_V, 0.0), (0.0, 0.0)), ((0.0, 0.0), (supply.STEP_V, supply.STEP_V))])
+def test_supply_runs_need_a_still_first_run_and_one_change_a_run(runs):
     with pytest.raises(supply.BenchError):
-        supply.SupplyBench(StepBench(-0.04, -1e-10, -1e-10)).step_runs("5g0", 6, 0.333, 5e9, (supply.STEP_V, 0.0))
+        supply.SupplyBench(StepBench(-0.04, -1e-10, -1e-10)).supply_runs("5g0", 6, 0.333, 5e9, runs)
 
 
 @pytest.mark.parametrize("order", [1, -1])
