@@ -84,8 +84,8 @@ def settled_shift(reference, held, start=SETTLED_FROM_S, stop=HELD_STOP_S):
 
     Each reference edge in the window is paired with the nearest edge of the held run, and a
     least-squares line through their distances gives the shift from its slope s as -s/(1 + s). A
-    line through every edge pair, rather than the first and last edge, averages out the delay
-    pattern that the prescaler's cycle leaves on clk_out.
+    line through every edge pair, rather than the first and last edge, averages out the sawtooth
+    of up to 0.1 ps that interpolating between time steps leaves on clk_out's edges.
     """
     reference = edge_train(reference, "reference")
     held = edge_train(held, "held run")

@@ -956,14 +956,15 @@ phases, and the loop's part, a quarter cycle away from them, is added in size, w
 at any phase. The document Phase-domain model gives the equations.
 
 The model bench measures the three sensitivities on the schematic at the corner, at three lock
-points (2.5 GHz, 5.0 GHz and vmid + 100 mV in the 5.0 GHz band), each from a run without and one
-with a 10 mV supply step, with the whole divider on clk_div. The ring's fractional frequency change
-is taken from n1. The slowest pole of the supply path is the regulator's bias filter, about 25 ns
-at ss, and every sensitivity is fitted from 75 ns after the step on, three of its time constants.
-The ring's change is taken at the point where it is largest, and the two delay changes together
-from the point where they differ most. The supply bench (document Supply sensitivity) runs the same
-step deck, with the prescaler alone on clk_div, for rows supply_step and supply_fast_step, and
-fits the settled shift of clk_out in the same way.
+points (2.5 GHz, 5.0 GHz and vmid + 100 mV in the 5.0 GHz band), each from a run at vdd and one
+held at vdd + 10 mV from its own operating point, with the whole divider on clk_div. The ring's
+fractional frequency change is taken from n1. The slowest pole of the supply path is the
+regulator's bias filter, about 25 ns at ss, which a run held at the other supply does not need to
+settle. The ring's change is taken at the point where it is largest, and the two delay changes
+together from the point where they differ most. The supply bench (document Supply sensitivity)
+runs the same deck, with the prescaler alone on clk_div, for rows supply_step and
+supply_fast_step, with runs held 10 mV above and below vdd for the settled shift of clk_out and
+10 mV steps over 8.5 ns for the fast-step time error.
 
 The figures below are from ``signoff sim signoff/pll.toml model --corner tt -j 1`` and
 ``--corner ss`` at commit 015f959 (model on schematic sensitivities, wire loads at 1). The columns

@@ -625,11 +625,13 @@ the plan. "To be covered by" names the work that will carry a case that no run c
      - The supply bench fits its sensitivities before the buffer's ac coupling and the bias filter
        have settled.
      - df/f from the ring node, fitted after the slowest time constant.
-     - Bench supply fits every figure from 75 ns after the step (three time constants of the
-       regulator's bias filter, about 25 ns at ss) and takes df/f from ring node n1, with tests
-       test_the_shift_is_fitted_only_after_the_slow_pole_has_settled and
-       test_steps_give_the_rows_from_clk_out_and_the_ring_shift_from_n1; row supply_jitter (bench
-       model at tt and ss at commit 015f959, and the clean-clone CI).
+     - Bench supply takes every settled figure from runs held 10 mV above and below vdd from
+       their own operating point, against the reference run from 8 ns on, so the regulator's
+       bias filter (about 25 ns at ss) needs no settling, and takes df/f from ring node n1, with
+       tests test_settled_shift_is_counted_after_the_start and
+       test_steps_give_the_rows_from_clk_out_and_the_ring_shift_from_n1; rows supply_step and
+       supply_fast_step (bench supply at tt, ss and ff at commit dfa69ca) and supply_jitter (bench
+       model at tt at commit dfa69ca).
    * - R-37
      - minor
      - The supply-jitter model leaves out the divider's delay change, which the loop passes to

@@ -282,8 +282,10 @@ Shift fitted before the bias filter settled
    regulator's bias filter, whose time constant is about 25 ns at ss, was still carrying the bias
    cell's share of the step into vreg with the sign opposite to the pass device's. At ss, band 6 at
    the 5.0 GHz lock point, the ring's shift for +10 mV read +0.0023% there and −0.0170% 145 ns after
-   the step. The steps now run to 81.2 ns and every figure is fitted from 75 ns after the step on,
-   and the model's df/f is taken from the ring node n1 rather than from clk_out.
+   the step. The steps then ran to 81.2 ns and every figure was fitted from 75 ns after the step on,
+   and the model's df/f is taken from the ring node n1 rather than from clk_out. Since commit
+   dfa69ca the settled figures come from runs held at the other supply from their own operating
+   point, which need no settling of the filter (document Supply sensitivity).
 
 Time-out after the longer steps
    The first run with the longer steps (``signoff sim signoff/pll.toml supply --corner tt -j 1`` at

@@ -184,75 +184,93 @@ three lock points at the run's temperature:
   vmid, so no level calibrated at the run's temperature locks higher. The ring's sensitivity grows
   toward the top of the window, and the supply bench uses the same point.
 
-Each point runs the deck twice from one operating point, once with the supply held and once with
-a 10 mV step up at 2 ns, to 81.2 ns. Every sensitivity is fitted from 75 ns after the step on,
-three time constants of the bias filter at ss (25 ns). df_rel_per_v is the settled shift of n1,
-buffer_delay_s_per_v the settled change of the delay from n1 to clk_out, and
-divider_delay_s_per_v the settled change of the delay from n1 to div_clk, each divided by 10 mV.
-The last is the mean over the div_clk edges of the fitted window of each edge's time error less
-the ring's, read at the n1 edge that launched it (traced back through clk_div). df_rel_per_v is
-the value of largest size over the three points. buffer_delay_s_per_v and divider_delay_s_per_v
-are taken together from the point where they differ most, since the largest of each, taken from
-different points, would cancel more than any point does. The bench fails, and prints no figure,
-when a point runs more than 3% from its expected frequency, when div_clk does not run at the
-ring's rate over N, or when any entry is missing or not finite. A lock point calibrated at one
-temperature end and run at the other can lie above vmid + 100 mV, and is not measured.
+Each point runs the deck twice, each run from its own operating point to 24 ns: once at vdd (the
+reference) and once held at vdd + 10 mV. A ring held at the other supply from its operating point
+needs no settling of the regulator's bias filter (25 ns at ss), which a step would need for three
+time constants. Every sensitivity compares the held run with the reference over the window from
+8 ns to 24 ns, after the buffer's ac coupling has settled from the start, so that the ring's own
+drift after its start cancels. df_rel_per_v is the shift of n1 (a line through the distances of
+paired edges), buffer_delay_s_per_v the change of the mean delay from n1 to clk_out, and
+divider_delay_s_per_v the change of the mean delay from n1 to div_clk over the window's four div_clk
+edges, each traced back through clk_div to the n1 edge that launched it, all divided by 10 mV.
+df_rel_per_v is the value of largest size over the three points. buffer_delay_s_per_v and
+divider_delay_s_per_v are taken together from the point where they differ most, since the largest
+of each, taken from different points, would cancel more than any point does. The bench fails, and
+prints no figure, when a point runs more than 3% from its expected frequency, when div_clk does not
+run at the ring's rate over N, or when any entry is missing or not finite. A lock point calibrated
+at one temperature end and run at the other can lie above vmid + 100 mV, and is not measured.
 
-Schematic, wire loads at 1, ``signoff sim signoff/pll.toml model --corner tt -j 1`` and
-``--corner ss`` at commit 015f959, on a machine shared with a clean-clone CI. The figures are the
-model's on the measured sensitivities. The columns before give the runs at commit 3c3caf8, whose
-steps ran to 11.5 ns, took df_rel_per_v from clk_out and had no divider term.
+Schematic, wire loads at 1. The column after is ``signoff sim signoff/pll.toml model --corner tt -j
+1 --out build/signoff/after_model_tt`` at commit dfa69ca, on a machine that ran three to six other
+simulations beside it. The columns before are ``signoff sim signoff/pll.toml model --corner tt -j
+1`` and ``--corner ss`` at commit 015f959, on a machine shared with a clean-clone CI, whose decks
+ran a 10 mV step at 2 ns to 81.2 ns and fitted every sensitivity from 75 ns after the step on. ss
+has not been run with the held runs. The figures are the model's on the measured sensitivities.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
-     - ss
-     - tt, 3c3caf8
-     - ss, 3c3caf8
+     - tt, 015f959
+     - ss, 015f959
    * - df_rel_per_v, largest (1/V)
+     - −0.0335 (5.0 GHz point)
      - −0.0332 (5.0 GHz point)
      - −0.0286 (vmid + 100 mV)
-     - −0.0158 (vmid + 100 mV)
-     - −0.0155 (vmid + 100 mV)
    * - buffer_delay_s_per_v and divider_delay_s_per_v (ps/V)
+     - −75.6, −121.2 (vmid + 100 mV)
      - −93, −183 (2.5 GHz point)
      - −114, −179 (vmid + 100 mV)
-     - −115 (5.0 GHz point), none
-     - −197 (2.5 GHz point), none
    * - supply_jitter_loop_pp_ps
+     - 6.92
      - 6.86
      - 5.92
-     - 3.91
-     - 3.24
    * - supply_jitter_buffer_pp_ps
+     - −1.51
      - −1.87
      - −2.27
-     - 2.30 (size)
-     - 3.95 (size)
    * - supply_jitter_divider_pp_ps
+     - +2.55
      - +3.86
      - +3.77
-     -
-     -
    * - supply_jitter_pp_ps (row supply_jitter, limit 30)
+     - 7.96
      - 8.86
      - 7.42
-     - 6.21
-     - 7.19
    * - CPU time of the three points (s)
+     - 239.7
      - 738.6
      - 630.5
-     - 55.8
-     - 48.9
 
-The divider's delay change is larger than the buffer's at every point, so the two delay parts
-together leave 2.00 ps at tt and 1.50 ps at ss, where the buffer alone gave 2.30 and 3.95 ps. The
-settled df/f is about twice the one read at 11.5 ns, and the loop's part grows with it. At ss the
-points gave df/f of −0.0191, −0.0159 and −0.0286 per volt, buffer changes of −133, −120 and
-−114 ps/V and divider changes of −170, −175 and −179 ps/V (2.5 GHz, 5.0 GHz, vmid + 100 mV), with
-n1 to div_clk delays of 194, 151 and 141 ps.
+At tt the points gave df/f of −0.0325, −0.0335 and −0.0332 per volt, buffer changes of −90.1,
+−81.3 and −75.6 ps/V and divider changes of −119.9, −125.7 and −121.2 ps/V (2.5 GHz, 5.0 GHz,
+vmid + 100 mV), with n1 to div_clk delays of 165, 123 and 112 ps. The divider's delay change is
+larger than the buffer's at every point, so the two delay parts together leave 1.04 ps, where the
+buffer alone gives 1.51 ps.
+
+The loop's part moved by 1% with df/f. supply_jitter_pp_ps fell by 10%, from the divider's part.
+The fit read the divider's change from the one div_clk edge in its last 4.2 ns. Edge by edge, the
+delay from n1 to div_clk wanders by about ±0.3 ps from one div_clk edge to the next, in a pattern
+that differs between the two runs, and at the 2.5 GHz point at tt that one edge read −183 ps/V. A
+one-off run of the deck of commit dfa69ca at that point, the reference, the step and the held run
+each to 81.2 ns, made by a script that is not kept in the project, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Divider delay change for +10 mV at the 2.5 GHz point, tt (ps)
+     - Value
+   * - step run, the fit from 75 ns after the step (one div_clk edge)
+     - −1.83
+   * - held run, 8 to 24 ns (four edges, as the bench)
+     - −1.20
+   * - held run, 24 to 50 ns and 50 to 81.2 ns
+     - −1.20, −1.21
+
+The buffer's change at the same point was −0.93 ps by the fit and −0.90 ps in the held run, as in
+the supply bench, where the fit's lines through the last 4.2 ns scattered by about 3%. With the
+divider's change a third smaller, the point where the two differ most is now vmid + 100 mV.
 
 The sensitivities at each point are listed in the document Supply sensitivity.
 

@@ -33,22 +33,73 @@ A lock point whose reference run lands more than 3% from its level fails the ben
 Steps
 -----
 
-Each point runs three transients from one operating point: no step, a 10 mV step up and a 10 mV
-step down, each with a 20 ps edge at 2 ns, to 81.2 ns. The time step is a 50th of the point's
-period (at most 5 ps). The time error of each rising clk_out edge is its distance from the same edge
-of the run without the step. Taking it against that run, rather than against the edges before the
-step, cancels the ring's own drift after its start (see the design failures), which at ss lasts
-beyond 100 ns.
+Each point runs five transients in one deck, each from its own operating point. The time step is a
+50th of the point's period (at most 5 ps).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Supply
+     - Length (ns)
+   * - reference
+     - vdd
+     - 24
+   * - step up and step down
+     - vdd, stepped by +10 mV or −10 mV with a 20 ps edge at 2 ns
+     - 11
+   * - held up and held down
+     - vdd + 10 mV or vdd − 10 mV from the operating point on
+     - 24
 
 The slowest pole in the path from vdd to the ring is the regulator's bias filter (Cfilter, 5 pF
 times cscale, on its 10 µA diode in weak inversion). The bias cell's current follows vdd, and the
 filtered change reaches vreg through the amplifier's unequal pair with the sign opposite to the
 pass device's own. Its time constant is about 25 ns at ss and 105 °C, against 2.6 ns for the output
-buffer's ac coupling there. Scaled by the diode's current, the temperature and cscale, it is about
-14 ns at tt and 9 ns at ff (estimated, not simulated). A one-off run of the step deck of commit
-5e395b4 at ss, band 6 at the 5.0 GHz lock point (vctrl 0.3527 V), to 150 ns after a 10 mV step,
-made by a script that is not kept in the project, gave the ring's shift fitted over 5 ns windows
-and a filter node (ibias_ota) that settles with 24 ns:
+buffer's ac coupling there, and about 14 ns at tt and 9 ns at ff (scaled by the diode's current, the
+temperature and cscale, estimated and not simulated). A step's settled response can only be read
+about three time constants after the step. The settled response is the response of a ring that
+runs at the other supply, so the settled figures are taken from the held runs, whose operating
+point already holds the filter at its settled level.
+
+After any start from its operating point the ring still drifts, by about 0.05% between 10 and
+30 ns (design failures, Start-up drift of the ring). Each held run is therefore compared with the
+reference run, which starts in the same way, over the same window, so that the drift cancels. The
+window runs from 8 ns to the end of the run at 24 ns, after the buffer's ac coupling has settled
+from the start.
+
+* The settled shift of clk_out and of n1 (cut at the middle of its swing, falling): each reference
+  edge in the window is paired with the nearest edge of the held run, and the slope s of a
+  least-squares line through their distances gives Δf/f = −s/(1 + s). A line through every edge,
+  rather than a count between the first and last edge, averages out the sawtooth of up to 0.1 ps
+  that the linear interpolation between time steps leaves on clk_out's edges as they slide along
+  the time grid.
+* The buffer's delay change: the mean delay from each falling n1 edge in the window to the rising
+  clk_out edge that it leads to, in the held run less that in the reference run.
+* The fast-step time error (R-8): the time error of each rising clk_out edge of a step run is its
+  distance from the same edge of the reference run. The phase that the held run's settled shift of
+  clk_out builds since the step is removed from every edge of the 8.5 ns after the step, and the
+  largest remainder, with its sign, is the time error. It builds up over about 2 ns after the step
+  and then stays, as the phase gained while vreg recovers. Taking it against the reference run,
+  rather than against the edges before the step, cancels the ring's start-up drift.
+
+supply.df_max_pct (row supply_step) is the largest settled shift of clk_out of both directions at
+the three points, and supply.fast_step_ps (row supply_fast_step) the largest time error. The bench
+also prints each point's band, vctrl, frequency (reference run, over the window), both shifts and
+time errors, and vmid, and in its log the buffer's delay changes. It prints two sensitivities at
+the 5.0 GHz point, both from the held runs up and down: df_rel_per_v, the settled shift of n1 per
+volt of vdd, and buffer_delay_ps_per_v, the buffer's delay change per volt of vdd. The model bench
+runs the reference and the held-up run with the divider on clk_div for its own sensitivities
+(document Phase-domain model, Supply-induced jitter).
+
+Settling of the steps
+---------------------
+
+Until commit e814b6e the steps ran to 81.2 ns and every settled figure was the slope of a line
+fitted to the step run's time error from 75 ns after the step on. A one-off run of the step deck of
+commit 5e395b4 at ss, band 6 at the 5.0 GHz lock point (vctrl 0.3527 V), to 150 ns after a 10 mV
+step, made by a script that is not kept in the project, gave the ring's shift fitted over 5 ns
+windows and a filter node (ibias_ota) that settles with 24 ns:
 
 .. list-table::
    :header-rows: 1
@@ -70,34 +121,66 @@ and a filter node (ibias_ota) that settles with 24 ns:
      - −0.0166
      - −0.0170
 
-The shift reverses its sign and settles with about 25 ns. Every figure is therefore fitted from
-75 ns after the step on, three time constants at ss, where the shift reads about 6% short of its
-value at 145 ns. The buffer's delay change settles within 12 ns (−1.20 ps for +10 mV there).
+The shift reverses its sign and settles with about 25 ns, so the fit from 75 ns read it about 6%
+short at ss. The held runs read the settled value itself. Two one-off checks, made by scripts that
+are not kept in the project, compare the two methods (schematic):
 
-* The settled shift is the slope s of a least-squares line through the time error of the edges
-  from 75 ns after the step to the end of the run, as Δf/f = −s/(1 + s).
-* The fast-step time error (R-8) is what remains after the settled slope times the time since the
-  step is removed from every later edge, taken at its largest over the 8.5 ns after the step. It
-  builds up over about 2 ns after the step and then stays, as the phase gained while vreg
-  recovers.
+* At tt, band 5 at the 5.0 GHz lock point (vctrl 0.3561 V), the step deck of commit e814b6e was run
+  to 81.2 ns with its supply held at vdd, vdd + 10 mV and vdd − 10 mV. The shift of the held runs
+  read the same in every window, so the ring's start-up drift cancels against the reference run:
 
-supply.df_max_pct (row supply_step) is the largest settled shift of clk_out of both steps at the
-three points, and supply.fast_step_ps (row supply_fast_step) the largest time error. The bench also
-prints each point's band, vctrl, frequency, both shifts and time error, and vmid. It also prints
-two sensitivities at the 5.0 GHz point: df_rel_per_v, the settled fractional frequency change of
-the ring node n1 (cut at the middle of its swing, falling) per volt of vdd, and
-buffer_delay_ps_per_v, the settled change of the delay from n1 to a rising clk_out, per volt of
-vdd, which is the difference of the two nodes' fitted lines in the middle of the fitted span. Both
-are taken from the steps up and down. The model bench runs the same deck with the divider on
-clk_div for its own sensitivities (document Phase-domain model, Supply-induced jitter).
+  .. list-table::
+     :header-rows: 1
+
+     * - Window (ns)
+       - 8 to 24
+       - 24 to 40
+       - 40 to 60
+       - 60 to 81
+     * - n1 shift, +10 mV and −10 mV (%)
+       - −0.03345, +0.03427
+       - −0.03347, +0.03427
+       - −0.03349, +0.03427
+       - −0.03349, +0.03429
+     * - clk_out shift, +10 mV and −10 mV (%)
+       - −0.03353, +0.03427
+       - −0.03355, +0.03438
+       - −0.03349, +0.03429
+       - −0.03353, +0.03423
+
+* At ss, the step deck of commit dfa69ca at the 2.5 and 5.0 GHz lock points was run with the steps
+  and the reference to 150 ns, and the step runs' shift of n1 fitted over windows after the step.
+  From 118 ns after the step on it agrees with the held runs of the bench to about 1%. Over the
+  window from 75 ns on, which the bench fitted until commit e814b6e, it reads 5 to 8% short of them:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - n1 shift, +10 mV and −10 mV (%)
+       - 2.5 GHz point
+       - 5.0 GHz point
+     * - held runs, 8 to 24 ns (bench at commit dfa69ca)
+       - −0.0184, +0.0202
+       - −0.0171, +0.0183
+     * - step runs, 118 to 148 ns after the step
+       - −0.0183, +0.0200
+       - −0.0169, +0.0181
+     * - step runs, 75 to 79.2 ns after the step
+       - −0.0172, +0.0188
+       - −0.0160, +0.0169
+
 
 Results
 -------
 
-Schematic, wire loads at 1, from ``signoff sim signoff/pll.toml supply --corner tt -j 1`` and
-``--corner ss`` at commit 015f959, on a machine shared with a clean-clone CI. ff and the doubled
-wire loads were not run with these steps. The columns before give the same runs at commit ee1b732,
-whose steps ran to 10.5 ns and fitted the shift 5.5 to 8.5 ns after the step.
+Schematic, wire loads at 1. The columns after are ``signoff sim signoff/pll.toml supply --corner tt
+-j 1 --out build/signoff/after_supply_tt`` and the same with ``--corner ss`` and ``--corner ff``
+(each with its own --out folder) at commit dfa69ca. The column before is ``signoff sim
+signoff/pll.toml supply --corner tt -j 1 --out build/signoff/before_supply`` at commit e814b6e, whose
+steps ran to 81.2 ns and fitted every settled figure from 75 ns after the step on. The last column is
+the same fit at ss at commit 015f959, on a machine shared with a clean-clone CI. The run before at
+tt had the machine nearly to itself; the runs after shared it with three to six other simulations,
+which inflates their CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -105,84 +188,117 @@ whose steps ran to 10.5 ns and fitted the shift 5.5 to 8.5 ns after the step.
    * - Figure
      - tt
      - ss
-     - tt, ee1b732
-     - ss, ee1b732
+     - ff
+     - tt, e814b6e
+     - ss, 015f959
    * - 2.5 GHz point: band, vctrl (V), frequency (GHz)
      - 0, 0.358, 2.499
      - 2, 0.331, 2.497
+     - 0, 0.288, 2.504
      - 0, 0.358, 2.499
-     - 2, 0.331, 2.498
+     - 2, 0.331, 2.497
    * - settled shift, +10 mV and −10 mV (%)
+     - −0.0327, +0.0332
+     - −0.0184, +0.0202
+     - −0.0272, +0.0274
      - −0.0293, +0.0338
      - −0.0171, +0.0212
-     - −0.0086, +0.0102
-     - +0.0017, +0.0097
    * - fast-step time error (ps)
+     - 8.90
+     - 14.42
+     - 9.56
      - 8.96
      - 14.50
-     - 7.11
-     - 13.55
    * - 5.0 GHz point: band, vctrl (V), frequency (GHz)
+     - 5, 0.356, 4.994
+     - 6, 0.353, 4.991
+     - 3, 0.371, 4.995
      - 5, 0.356, 4.995
      - 6, 0.353, 4.991
-     - 5, 0.356, 4.994
-     - 6, 0.353, 4.994
    * - settled shift, +10 mV and −10 mV (%)
+     - −0.0336, +0.0341
+     - −0.0170, +0.0183
+     - −0.0266, +0.0275
      - −0.0330, +0.0337
      - −0.0163, +0.0165
-     - −0.0124, +0.0063
-     - −0.0014, +0.0014
    * - fast-step time error (ps)
+     - 8.77
+     - 12.03
+     - 5.55
      - 8.73
      - 11.90
-     - 6.84
-     - 10.71
    * - vmid + 100 mV: band, vctrl (V), frequency (GHz)
+     - 5, 0.450, 6.280
+     - 6, 0.430, 5.964
+     - 3, 0.469, 6.191
      - 5, 0.450, 6.281
      - 6, 0.430, 5.964
-     - 5, 0.450, 6.280
-     - 6, 0.430, 5.967
    * - settled shift, +10 mV and −10 mV (%)
+     - −0.0332, +0.0343
+     - −0.0296, +0.0310
+     - −0.0249, +0.0256
      - −0.0329, +0.0340
      - −0.0288, +0.0302
-     - −0.0170, +0.0178
-     - −0.0160, +0.0173
    * - fast-step time error (ps)
+     - 5.48
+     - 8.22
+     - 3.55
      - 5.47
      - 8.15
-     - 4.12
-     - 7.08
    * - supply.df_max_pct, limit 0.1
+     - 0.0343
+     - 0.0310
+     - 0.0275
      - 0.0340
      - 0.0302
-     - 0.0178
-     - 0.0173
    * - supply.fast_step_ps, limit 10
+     - 8.90
+     - 14.42
+     - 9.56
      - 8.96
      - 14.50
-     - 7.11
-     - 13.55
    * - df_rel_per_v at 5.0 GHz (1/V)
+     - −0.0339
+     - −0.0177
+     - −0.0270
      - −0.0335
      - −0.0164
-     - −0.0094 (clk_out)
-     - −0.0014 (clk_out)
    * - buffer_delay_ps_per_v at 5.0 GHz (ps/V)
-     - −87
+     - −83.8
+     - −122.9
+     - −54.2
+     - −86.6
      - −124
-     - −103
-     - −156
+   * - CPU time of the steps at the three points (s)
+     - 219.6
+     - 212.0
+     - 258.7
+     - 533.6
+     - not recorded
    * - CPU time (s)
-     - 635.8
+     - 248.7
+     - 244.2
+     - 288.7
+     - 557.4
      - 584.2
-     - 111.2
-     - 97.8
 
-Row supply_step is met at both corners, with the least margin at tt (0.034%). Once settled, the
-shift is two to twelve times its earlier reading and has the same sign at every point: a rising supply
-slows the ring. Row supply_fast_step is met at tt and missed at ss with 14.50 ps, so it stands in
-signoff/pending. The fast step first speeds the ring up, because vreg follows the step for a few
-hundred picoseconds before the regulator pulls it back. Removing the settled slope instead of the
-one read 5.5 to 8.5 ns after the step adds about 1 to 2 ps to the time error over the 8.5 ns span.
-At the 2.5 GHz point at tt the settled shifts of clk_out and n1 differ by up to 0.003%, which
-is the resolution of the fit over the ten edges of the last 4.2 ns there.
+Rows supply_step and supply_fast_step keep their verdicts. supply_step is met at every corner, with
+the least margin at tt (0.034%), and a rising supply slows the ring at every point. The fast step
+first speeds the ring up, because vreg follows the step for a few hundred picoseconds before the
+regulator pulls it back. supply_fast_step is met at tt and ff, at ff with 0.44 ps to spare, and
+missed at ss with 14.42 ps, so it stands in signoff/pending.
+
+Against the fit from 75 ns, the time errors moved by 1.1% or less, because the change of the
+removed shift builds at most 0.3 ps over the 8.5 ns span. The settled shifts moved by 0.7 to 2% at
+tt, where the bias filter's 14 ns had left about 0.5% unsettled, and by −5 to +11% at ss, where
+its 25 ns left about 5%. On top of that settling, a line through the ten clk_out edges of the last
+4.2 ns at the 2.5 GHz point scattered by up to 0.003%, from the interpolation's sawtooth on the
+edges. At tt the 2.5 GHz point's step up read −0.0293% on clk_out and
+−0.0321% on n1 in the run before (−0.0320% on both when the same runs are fitted from 58 ns after
+the step), and reads −0.0327 and −0.0325% now. At ss the largest moves are the 5.0 GHz point's step
+down (+0.0165 to +0.0183%) and the 2.5 GHz point's step up (−0.0171 to −0.0184%), which the step
+runs to 150 ns read as +0.0181 and −0.0183% (Settling of the steps). The buffer's
+delay change is now the mean over the window's edges and moved by 3% at tt, where the run before
+gives −0.812 and +0.866 ps at the 5.0 GHz point as the mean over its edges from 58 ns on, against
+−0.813 and +0.862 ps now. The frequencies are now counted from 8 to 24 ns of the reference run,
+where the ring's start-up drift leaves them about 0.02% below the count from the step to 81 ns.

@@ -46,12 +46,12 @@ def test_settled_shift_reads_the_held_run_against_the_reference(shift):
     assert supply.settled_shift(held, reference) == pytest.approx(-shift / (1 + shift), rel=1e-3)
 
 
-def test_settled_shift_averages_a_delay_pattern_on_the_edges():
-    # a 30 fs pattern every fourth edge, as the prescaler leaves on clk_out
+def test_settled_shift_averages_the_interpolation_sawtooth_on_the_edges():
+    # edges that slide along a 4 ps time grid, each read up to 0.1 ps off
     reference = phase_train(5e9)
     held = phase_train(5e9 * (1 + 3.4e-4))
-    pattern = 30e-15 * np.resize([0, 1, 2, 1], len(held))
-    assert supply.settled_shift(reference, held + pattern) == pytest.approx(3.4e-4, rel=0.01)
+    sawtooth = 0.1e-12 * ((held % 4e-12) / 4e-12 - 0.5)
+    assert supply.settled_shift(reference, held + sawtooth) == pytest.approx(3.4e-4, rel=0.03)
 
 
 def test_settled_shift_is_counted_after_the_start():
