@@ -169,7 +169,6 @@ are not kept in the project, compare the two methods (schematic):
        - −0.0172, +0.0188
        - −0.0160, +0.0169
 
-
 Results
 -------
 
@@ -179,8 +178,8 @@ Schematic, wire loads at 1. The columns after are ``signoff sim signoff/pll.toml
 signoff/pll.toml supply --corner tt -j 1 --out build/signoff/before_supply`` at commit e814b6e, whose
 steps ran to 81.2 ns and fitted every settled figure from 75 ns after the step on. The last column is
 the same fit at ss at commit 015f959, on a machine shared with a clean-clone CI. The run before at
-tt had the machine nearly to itself; the runs after shared it with three to six other simulations,
-which inflates their CPU time.
+tt started on an idle machine and ended beside two or three other simulations. The runs after
+shared it with three to six, which inflates their CPU time.
 
 .. list-table::
    :header-rows: 1
