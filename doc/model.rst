@@ -191,8 +191,9 @@ time constants. Every sensitivity compares the held run with the reference over 
 8 ns to 24 ns, after the buffer's ac coupling has settled from the start, so that the ring's own
 drift after its start cancels. df_rel_per_v is the shift of n1 (a line through the distances of
 paired edges), buffer_delay_s_per_v the change of the mean delay from n1 to clk_out, and
-divider_delay_s_per_v the change of the mean delay from n1 to div_clk over the window's four div_clk
-edges, each traced back through clk_div to the n1 edge that launched it, all divided by 10 mV.
+divider_delay_s_per_v the change of the mean delay from n1 to div_clk over the window's four or
+five div_clk edges, each traced back through clk_div to the n1 edge that launched it, all divided
+by 10 mV.
 df_rel_per_v is the value of largest size over the three points. buffer_delay_s_per_v and
 divider_delay_s_per_v are taken together from the point where they differ most, since the largest
 of each, taken from different points, would cancel more than any point does. The bench fails, and
