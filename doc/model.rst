@@ -201,56 +201,71 @@ prints no figure, when a point runs more than 3% from its expected frequency, wh
 run at the ring's rate over N, or when any entry is missing or not finite. A lock point calibrated
 at one temperature end and run at the other can lie above vmid + 100 mV, and is not measured.
 
-Schematic, wire loads at 1. The column after is ``signoff sim signoff/pll.toml model --corner tt -j
-1 --out build/signoff/after_model_tt`` at commit dfa69ca, on a machine that ran three to six other
-simulations beside it. The columns before are ``signoff sim signoff/pll.toml model --corner tt -j
-1`` and ``--corner ss`` at commit 015f959, on a machine shared with a clean-clone CI, whose decks
-ran a 10 mV step at 2 ns to 81.2 ns and fitted every sensitivity from 75 ns after the step on. ss
-has not been run with the held runs. The figures are the model's on the measured sensitivities.
+Schematic, wire loads at 1. The columns after are ``signoff sim signoff/pll.toml model --corner tt
+-j 1 --out build/signoff/after_model_tt`` at commit dfa69ca and the same with ``--corner ss`` and
+``--out build/signoff/after_model_ss`` at commit 7868ab9 (the same bench), on a machine that ran
+three to six other simulations beside them. The columns before are ``signoff sim signoff/pll.toml
+model --corner tt -j 1`` and ``--corner ss`` at commit 015f959, on a machine shared with a
+clean-clone CI, whose decks ran a 10 mV step at 2 ns to 81.2 ns and fitted every sensitivity from
+75 ns after the step on. The figures are the model's on the measured sensitivities.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
+     - ss
      - tt, 015f959
      - ss, 015f959
    * - df_rel_per_v, largest (1/V)
      - −0.0335 (5.0 GHz point)
+     - −0.0296 (vmid + 100 mV)
      - −0.0332 (5.0 GHz point)
      - −0.0286 (vmid + 100 mV)
    * - buffer_delay_s_per_v and divider_delay_s_per_v (ps/V)
      - −75.6, −121.2 (vmid + 100 mV)
+     - −111.9, −173.3 (vmid + 100 mV)
      - −93, −183 (2.5 GHz point)
      - −114, −179 (vmid + 100 mV)
    * - supply_jitter_loop_pp_ps
      - 6.92
+     - 6.13
      - 6.86
      - 5.92
    * - supply_jitter_buffer_pp_ps
      - −1.51
+     - −2.24
      - −1.87
      - −2.27
    * - supply_jitter_divider_pp_ps
      - +2.55
+     - +3.65
      - +3.86
      - +3.77
    * - supply_jitter_pp_ps (row supply_jitter, limit 30)
      - 7.96
+     - 7.55
      - 8.86
      - 7.42
    * - CPU time of the three points (s)
      - 239.7
+     - 193.0
      - 738.6
      - 630.5
 
 At tt the points gave df/f of −0.0325, −0.0335 and −0.0332 per volt, buffer changes of −90.1,
 −81.3 and −75.6 ps/V and divider changes of −119.9, −125.7 and −121.2 ps/V (2.5 GHz, 5.0 GHz,
-vmid + 100 mV), with n1 to div_clk delays of 165, 123 and 112 ps. The divider's delay change is
-larger than the buffer's at every point, so the two delay parts together leave 1.04 ps, where the
-buffer alone gives 1.51 ps.
+vmid + 100 mV), with n1 to div_clk delays of 165, 123 and 112 ps. At ss they gave df/f of −0.0204,
+−0.0171 and −0.0296 per volt, buffer changes of −130.6, −119.2 and −111.9 ps/V and divider changes
+of −178.2, −175.0 and −173.3 ps/V, with n1 to div_clk delays of 194, 151 and 141 ps. The divider's
+delay change is larger than the buffer's at every point, so the two delay parts together leave
+1.04 ps at tt and 1.42 ps at ss, where the buffer alone gives 1.51 and 2.24 ps.
 
-The loop's part moved by 1% with df/f. supply_jitter_pp_ps fell by 10%, from the divider's part.
+Row supply_jitter keeps its verdict at both corners. The loop's part moved with df/f, by 1% at tt
+and 3.5% at ss, where the fit from 75 ns had left the bias filter about 5% short (document Supply
+sensitivity, Settling of the steps). df/f at the 2.5 and 5.0 GHz points at ss moved by 7%, from
+−0.0191 and −0.0159 per volt. At ss the delay changes moved by 5% or less and
+supply_jitter_pp_ps by 2%. At tt supply_jitter_pp_ps fell by 10%, from the divider's part.
 The fit read the divider's change from the one div_clk edge in its last 4.2 ns. Edge by edge, the
 delay from n1 to div_clk wanders by about ±0.3 ps from one div_clk edge to the next, in a pattern
 that differs between the two runs, and at the 2.5 GHz point at tt that one edge read −183 ps/V. A
