@@ -29,23 +29,27 @@ Nload_d_a mirror mirror load_d vdd pmos_slvt l=20n nfin=480 asej=4.8e-13 adej=4.
 Nload_d_b load_d mirror vdd vdd pmos_slvt l=20n nfin=480 asej=4.8e-13 adej=4.8e-13 psej=2.599e-5 pdej=2.599e-5 ; stacked for gain, weak inversion leaves the mirror node room at vctrl = 0.50 V
 Nload_a gate mirror load vdd pmos_slvt l=20n nfin=480 asej=4.8e-13 adej=4.8e-13 psej=2.599e-5 pdej=2.599e-5 ; stacked for gain, weak inversion leaves the mirror node room at vctrl = 0.50 V
 Nload_b load mirror vdd vdd pmos_slvt l=20n nfin=480 asej=4.8e-13 adej=4.8e-13 psej=2.599e-5 pdej=2.599e-5 ; stacked for gain, weak inversion leaves the mirror node room at vctrl = 0.50 V
-Ccomp gate comp {1p*cscale}
-Rzero comp vreg {200*rscale}
+* Compensation goes from vreg to the cascode source in_ctrl (about 1/gm), not to the
+* pass gate, so the gate can be held to vdd by Cgate and a supply step stays off the
+* pass device's source-gate voltage.
+Ccomp in_ctrl comp {4p*cscale} ; a rising vreg lifts the gate through Nin_ctrl_a, the fast answer to ring load steps
+Rzero comp vreg {1*rscale} ; in_ctrl's own 1/gm sets the zero, more resistance adds peaking at ff
+Cgate gate vdd {2p*cscale} ; about three times the pass gate's own, keeps the local loop damped at ff
 
 * pass device and feedback
 * G = 1 + rtop/rbottom = 1.18 with the pair's offset on top. rtop is kept small because
 * its noise reaches vreg whole, and the divider's 0.2 to 0.6 mA is the light-load
 * floor that keeps the pass gate inside the amplifier's swing. The bleed adds to that
 * floor: without it the pass gate sits within 50 mV of vdd at vctrl = 0.20 V when hot,
-* the gate-side load stack falls into triode and rejection drops below 40 dB. The bleed
-* also removes the few millivolts of offset that the starved load gave at the foot of
-* the window, and rtop was raised to win that back for the gain rows.
+* the gate-side load stack falls into triode and rejection is lost. A larger bleed also
+* removes the offset that the starved load gives there, which the gain rows need, and
+* slows the ring's settling at the top of the window.
 Npass_a pass_mid gate vdd vdd pmos_slvt l=20n nfin=14400 asej=1.44e-11 adej=1.44e-11 psej=7.7767e-4 pdej=7.7767e-4 ; upper half twice as wide, so the lower half keeps its saturation at vctrl = 0.50 V
 Npass_b vreg gate pass_mid vdd pmos_slvt l=20n nfin=7200 asej=7.2e-12 adej=7.2e-12 psej=3.8887e-4 pdej=3.8887e-4 ; stacked for the output resistance that rejection needs at the top of the window
-Rtop vreg fb {152*rscale} ; vreg/vctrl at least 1.0 at vctrl = 0.20 V when hot, with the bleed
+Rtop vreg fb {150*rscale}
 Rbottom fb vss {855*rscale}
 Cdecouple vreg vss {2p*cscale}
-Nbleed vreg ibias vss vss nmos_lvt l=20n nfin=240 asej=2.4e-13 adej=2.4e-13 psej=1.303e-5 pdej=1.303e-5 ; about 75 uA, no more, since each extra fin costs gain at the foot when hot
+Nbleed vreg ibias vss vss nmos_lvt l=20n nfin=120 asej=1.2e-13 adej=1.2e-13 psej=6.55e-6 pdej=6.55e-6 ; about 35 uA, enough for 40 dB at ss, while twice this slowed the ring bench at ss
 
 Cw_enb enb vss {0.15f*wire}
 Cw_tail tail vss {0.15f*wire}
