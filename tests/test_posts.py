@@ -1098,3 +1098,41 @@ def test_loop_closed_holds_lock_for_its_count_of_cycles(tmp_path, outside, locke
     assert loop.HOLD_CYCLES == 16
     if locked:
         assert figures["lock_ns"] * 1e-9 >= loop.SLOWEST_LOCK + loop.LOCK_MARGIN_CYCLES / spice.REFERENCE_HZ
+
+
+def settling(lock_edge, count=loop.PREDICTED_CYCLES, settled=2e-12):
+    """Model errors: the step, 40 ps up to lock_edge, then settled."""
+    errors = np.full(count, settled)
+    errors[0] = loop.PHASE_STEP
+    errors[1:lock_edge + 1] = 40e-12
+    return errors
+
+
+@pytest.mark.parametrize("lock_edge, cycles", [(3, loop.COMPARE_CYCLES - 0.5), (8, 30.5), (20, 42.5)],
+                         ids=["compared cycles longer", "just past them", "late lock"])
+def test_loop_run_length_from_the_models_lock(lock_edge, cycles):
+    assert loop.model_lock_edge(settling(lock_edge)) == lock_edge
+    assert loop.run_cycles(settling(lock_edge)) == cycles
+
+
+@pytest.mark.parametrize("errors", [settling(50), np.full(10, 2e-12), np.where(np.arange(60) % 2, 30e-12, 0.0)],
+                         ids=["locks too late to hold", "too few cycles", "never settles"])
+def test_loop_run_length_refuses_a_model_that_does_not_hold_lock(errors):
+    with pytest.raises((spice.BenchError, MeasureError)):
+        loop.run_cycles(errors)
+
+
+def test_loop_closed_run_ends_after_the_models_lock(tmp_path):
+    # the fake loop settles at edge 3, and the model at edge 20 sets the end
+    bench = fake_loop(tmp_path)
+    figures = bench.closed_loop(6, 3, 0.34, 3.0, predicted=settling(20))
+    end = load_wrdata(tmp_path / "closed.txt")["time"][-1]
+    assert end == pytest.approx(bench.first_divider + 42.5 / spice.REFERENCE_HZ, abs=1e-12)
+    assert figures["locked"] == 1 and figures["lock_ns"] < 20
+
+
+def test_loop_closed_run_fails_when_the_transistors_lock_after_the_model(tmp_path):
+    # lock at edge 20 leaves only 9 held cycles in a run that the model's lock at edge 3 ends after 29.5
+    late = (100e-12,) + (30e-12,) * 20
+    with pytest.raises(spice.BenchError, match="has not held lock"):
+        fake_loop(tmp_path, phase_errors=late).closed_loop(6, 3, 0.34, 3.0, predicted=settling(3))
