@@ -22,16 +22,12 @@ COMPARE_CYCLES = 30
 POWER_CYCLES = 10
 RING_START_OFFSET = 0.012
 
-# The transistor loop is held for 16 cycles, the count of the controller's own lock detector,
-# after the model's predicted lock and five reference cycles of margin, and the hold is judged on
-# the 16 periods after the last edge outside the band, one edge more. The model runs 60 cycles
-# to find its own lock.
+# The slowest lock seen came 84 ns into the run (ff). The run leaves five reference cycles of
+# margin past it, and lock must then hold for 16 cycles, the count of the controller's own lock
+# detector. The hold is judged on the 16 periods after the last edge outside the band, one edge more.
+SLOWEST_LOCK = 84e-9
 LOCK_MARGIN_CYCLES = 5
 HOLD_CYCLES = 16
-PREDICTED_CYCLES = 60
-
-# run() has no model beside it, so it runs past the slowest lock seen (84 ns at ff) instead
-SLOWEST_LOCK = 84e-9
 AFTER_STEP = SLOWEST_LOCK + (LOCK_MARGIN_CYCLES + HOLD_CYCLES + 1.5) / REFERENCE_HZ
 
 # inwin is read a quarter period after the later edge of each held cycle, well past the sampler's
@@ -124,38 +120,20 @@ Cw_clk_out clk_out 0 {{1f*wire}}
                  f"driver delay {driver * 1e12:.1f} ps, divider period {np.diff(div_edges).mean() * 1e9:.4f} ns")
         return div_edges[0], start_high, driver, slow
 
-    def open_loop(self, band, icp_code, vlock, gain):
-        """Start of the closed run: the lock vctrl moved for the divider's own rate, the divider's
-        first edge scaled to match, its level at t = 0 and the reference driver's delay."""
+    def closed_loop(self, band, icp_code, vlock, gain, stop=None, judge_lock=True, cycles=None):
+        """Returns the figures, the transistor phase errors and the lock vctrl that the loop was started from."""
         first_divider, start_high, driver, slow = self.first_edges(band, icp_code, vlock)
 
         # The ring bench runs 0.1 to 0.4 % faster than the whole loop at one vctrl, so the start is
         # moved by the divider's own frequency error, and its first edge scaled to match.
         vlock += float(np.log(slow)) / gain
+        first_divider /= slow
         self.log(f"lock vctrl moved to {vlock:.5f} V for a divider {100 * (slow - 1):.3f} % slow")
-        return {"vctrl_lock_v": vlock, "first_divider_s": first_divider / slow, "start_high": start_high,
-                "driver_s": driver}
-
-    def closed_loop(self, band, icp_code, vlock, gain, stop=None, judge_lock=True, cycles=None, start=None,
-                    predicted=None):
-        """Returns the figures, the transistor phase errors and the lock vctrl that the loop was started from.
-
-        start is what open_loop returned, and the open run is made here without it. predicted holds
-        the model's phase errors after the step from that start. A run judged for lock ends its
-        margin and hold after the model's lock, and fails if the transistors have not held lock by
-        then.
-        """
-        start = start or self.open_loop(band, icp_code, vlock, gain)
-        vlock, first_divider = start["vctrl_lock_v"], start["first_divider_s"]
-        start_high, driver = start["start_high"], start["driver_s"]
         delay = first_divider - PHASE_STEP - driver
         if delay < 0:
             raise BenchError(f"the divider's first edge at {first_divider:.4g} s leaves no room for the reference")
         if stop is None:
-            if cycles is None:
-                cycles = AFTER_STEP * REFERENCE_HZ if predicted is None else run_cycles(predicted)
-            stop = first_divider + cycles / REFERENCE_HZ
-        self.log(f"closed run to {stop * 1e9:.2f} ns, {(stop - first_divider) * REFERENCE_HZ:.1f} cycles after the step")
+            stop = first_divider + (AFTER_STEP if cycles is None else cycles / REFERENCE_HZ)
         body = self.loop_body(band, icp_code, vlock, True, delay, start_high)
         # Nine tenths of this run's CPU time is device evaluation, at 3.6 Newton iterations a point with
         # every step at its limit. Sparse in place of KLU, reltol 2e-3 and a looser vntol and abstol
@@ -181,12 +159,6 @@ Cw_clk_out clk_out 0 {{1f*wire}}
         if judge_lock:
             locked, mean, lock_time = measure.lock_decision(div_edges, errors, np.diff(div_edges), 1 / REFERENCE_HZ,
                                                             cycles=HOLD_CYCLES)
-            if predicted is not None and not locked:
-                after = (stop - first_divider) * REFERENCE_HZ
-                raise BenchError(f"the transistor loop has not held lock for {HOLD_CYCLES} cycles by the run's end "
-                                 f"at {stop * 1e9:.2f} ns, {after:.1f} cycles after the step, which the model's lock "
-                                 f"at edge {model_lock_edge(predicted)} set; its last edge outside the band is at "
-                                 f"{lock_time * 1e9:.2f} ns")
             end = time[-1]
             power = measure.average_power(time, -data["i(vdd)"], self.vdd, end - POWER_CYCLES / REFERENCE_HZ, end)
             figures |= {"locked": locked, "static_phase_error_ps": mean * 1e12, "lock_ns": lock_time * 1e9,
@@ -198,24 +170,6 @@ Cw_clk_out clk_out 0 {{1f*wire}}
                 self.log(f"inwin low in held cycles at {np.round(np.asarray(low) * 1e9, 2)} ns")
             figures["inwin_low_cycles"] = len(low)
         return figures
-
-
-def model_lock_edge(predicted):
-    """Index of the model's last edge whose error lies outside the lock band of its settled mean."""
-    predicted = np.asarray(predicted, dtype=float)
-    period = 1 / REFERENCE_HZ
-    edges = np.arange(len(predicted), dtype=float)
-    locked, _, last = measure.lock_decision(edges, predicted, np.full(len(predicted), period), period,
-                                            cycles=HOLD_CYCLES)
-    if not locked:
-        raise BenchError(f"the model does not hold lock over its last {HOLD_CYCLES} of {len(predicted)} cycles")
-    return int(last)
-
-
-def run_cycles(predicted):
-    """Reference cycles from the first compared edge to the end of a run judged for lock: the compared
-    cycles, or the model's lock with the margin, the hold and the read of inwin if that is longer."""
-    return max(COMPARE_CYCLES - 0.5, model_lock_edge(predicted) + LOCK_MARGIN_CYCLES + HOLD_CYCLES + 1.5)
 
 
 def inwin_low_cycles(time, inwin, reference_edges, divider_edges, supply, period, cycles=HOLD_CYCLES,
@@ -279,19 +233,16 @@ def level_figures(bench, params, watch, rows, points, bias, temp, judge_lock, sh
     measure_parameters(bench, params, watch, level, rows, points, bias, operating["vctrl_v"], divider=False,
                        operating=operating, settle=False, shared=shared)
     band, code = choice.band, choice.code
-    start = watch("open loop", bench.open_loop, band, code, operating["vctrl_v"], operating["k_per_v"])
+    cycles = None if judge_lock else COMPARE_CYCLES - 0.5
+    figures = watch("closed loop", bench.closed_loop, band, code, operating["vctrl_v"], operating["k_per_v"],
+                    cycles=cycles, judge_lock=judge_lock)
     params["delays"]["divider_s"] = bench.divider_s
     params = check_parameters(plain(params), full=False)
     (bench.folder / f"parameters{bench.tag}.json").write_text(json_text(params))
-
-    # the model goes first, since its lock sets the end of the run judged for lock
-    count = PREDICTED_CYCLES if judge_lock else COMPARE_CYCLES
     predicted = watch("model", lambda: packets.phase_step(parameters.step_corner(params, temp), level, band,
-                                                          start["vctrl_lock_v"], code, PHASE_STEP, count, temp))
+                                                          figures["vctrl_lock_v"], code, PHASE_STEP, COMPARE_CYCLES,
+                                                          temp))
     bench.log(f"level {level}: model phase errors {np.round(np.asarray(predicted[:8]) * 1e12, 1)} ps")
-    cycles = None if judge_lock else COMPARE_CYCLES - 0.5
-    figures = watch("closed loop", bench.closed_loop, band, code, operating["vctrl_v"], operating["k_per_v"],
-                    cycles=cycles, judge_lock=judge_lock, start=start, predicted=predicted if judge_lock else None)
     error = measure.model_error_pct(predicted, figures["errors"], PHASE_STEP, COMPARE_CYCLES)
     result = {"model_error_pct": error, "band": band, "icp_code": code, "vctrl_lock_v": figures["vctrl_lock_v"],
               "k_lock_per_v": operating["k_per_v"]}

@@ -667,17 +667,11 @@ class LoopFake(RingBench):
     def regulator_transfer(self, vctrl, load_ohm):
         return self.regulator
 
-    def open_loop(self, band, icp_code, vlock, gain):
-        self.divider_s = 80e-12
-        return {"vctrl_lock_v": vlock, "first_divider_s": 4e-9, "start_high": False, "driver_s": 25e-12}
-
-    def closed_loop(self, band, icp_code, vlock, gain, stop=None, judge_lock=True, cycles=None, start=None,
-                    predicted=None):
+    def closed_loop(self, band, icp_code, vlock, gain, stop=None, judge_lock=True, cycles=None):
         from model import packets
         from model.parameters import step_corner
         self.asked.setdefault("closed", []).append((self.level, self.tag, judge_lock, cycles))
-        self.asked.setdefault("predicted", []).append(None if predicted is None else len(predicted))
-        vlock = start["vctrl_lock_v"]
+        self.divider_s = 80e-12
         table = {"vctrl_v": POINTS, "f_hz": {str(item): [ring_rate(item, point, self.closed_temp, **self.ring)
                                                          for point in POINTS]
                                               for item in range(8)}}
@@ -713,8 +707,6 @@ def test_loop_bench_runs_both_levels_on_one_table(tmp_path):
     figures = loop.loop_bench(bench, coverage_environment(25.0), watch)
     assert len(bench.runs) == 8
     assert bench.asked["closed"] == [(10, "", True, None), (0, "_low", False, loop.COMPARE_CYCLES - 0.5)]
-    # the model runs first, and only the run judged for lock takes its end from it
-    assert bench.asked["predicted"] == [loop.PREDICTED_CYCLES, None]
     # the filter and the PFD overlap are taken once, at level 10
     assert bench.asked["overlap"] == [True, False] and bench.asked["filters"] == 1
     assert figures["model_error_low_pct"] == pytest.approx(0.0, abs=1e-9)
@@ -723,7 +715,7 @@ def test_loop_bench_runs_both_levels_on_one_table(tmp_path):
     low = json.loads((tmp_path / "parameters_low.json").read_text())
     high = json.loads((tmp_path / "parameters.json").read_text())
     assert low["filter"] == high["filter"] and low["pfd_overlap_s"] == high["pfd_overlap_s"]
-    assert {"low closed loop", "closed loop", "low operating point", "open loop", "model"} <= set(watch.parts)
+    assert {"low closed loop", "closed loop", "low operating point"} <= set(watch.parts)
     assert bench.level == 10
 
 
