@@ -25,6 +25,8 @@ RING_START_OFFSET = 0.012
 # The slowest lock seen came 84 ns into the run (ff). The run leaves five reference cycles of
 # margin past it, and lock must then hold for 16 cycles, the count of the controller's own lock
 # detector. The hold is judged on the 16 periods after the last edge outside the band, one edge more.
+# Keep the end fixed: the error still settles through the filter's zero at the end, so an earlier
+# end moves the static phase error, and at ff the lock time, even where lock holds.
 SLOWEST_LOCK = 84e-9
 LOCK_MARGIN_CYCLES = 5
 HOLD_CYCLES = 16

@@ -802,6 +802,57 @@ cycles, bench drivers excluded. The runs at commit 1ddd09a in the tables below w
 level 0 in a bench of its own (loop_low) and level 10 run 200 ns after the step and judged over its
 last 20 cycles.
 
+Level 10 keeps its fixed end because its error is still settling there. After the step the PFD
+error overshoots to about −9 ps at tt and −11 ps at ff and returns through the filter's zero
+(R1·C1 about 80 ns), so the static phase error, the mean of the last 16 errors, reads the tail of
+the step response, and the lock time depends on that mean. The table gives the figures that the
+bench's own measurements read from its level-10 waveform cut at earlier ends (schematic, runs of
+``signoff sim signoff/pll.toml loop --corner tt -j 1`` and ``--corner ff`` at commit e814b6e). The
+last row is the run's own end, 174 ns after the step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - End (cycles after the step)
+     - Static phase error at tt (ps)
+     - Static phase error at ff (ps)
+     - Lock time at ff (ns)
+   * - 29.5, just past the last compared edge
+     - 5.949
+     - 5.757, not locked
+     - 23.70
+   * - 33.5
+     - 4.628
+     - 3.560, not locked
+     - 23.70
+   * - 34.5
+     - 4.317
+     - 3.106
+     - 23.70
+   * - 41.5
+     - 2.413
+     - 0.849
+     - 23.70
+   * - 42.5
+     - 2.181
+     - 0.639
+     - 55.68
+   * - 43.5
+     - 1.956
+     - 0.444
+     - 59.68
+
+The lock time at tt (23.92 ns) and the inwin count (0) read the same at every end from 29.5 cycles,
+and the power over the last 10 cycles reads the same to 0.02% (1.0778 to 1.0779 mW at tt, 1.4302
+to 1.4304 mW at ff). A trial at commit 5e8e806 ended the run at the model's own lock instead, the
+last model edge outside 10 ps of its settled error, with the same margin, hold and read of inwin
+after it. With edges counted from 0 at the step, the model locks at edge 19 at tt and 23 at ff, so
+the run would end 41.5 cycles after the step at tt and 45.5 at ff, two cycles shorter and two
+longer than now. Its run at tt (same command) read a static phase error of 2.4131 ps against
+1.9564, every other figure the same, and its waveform matched the full run's point for point up to
+its last point. Level 0 keeps its 30 compared cycles too, since its largest difference from the
+model falls at edge 23 at tt and 19 at ff.
+
 .. include:: measured.rst
 
 Shifts between the two wire settings
