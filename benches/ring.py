@@ -1,8 +1,8 @@
 """Ring bench: every band at every vctrl point of the window on benches/ring.sp, then ring_post's table.
 
-Each run holds vctrl at one point and steps the band code up through a few neighbouring bands,
-so the regulator never sees a vctrl step. The columns run from the top of the window down, and
-each one takes its runs, steps and hold times from the column above it.
+Each run holds vctrl at one point and steps the band code up from band 0, so the regulator
+never sees a vctrl step. The columns run from the top of the window down, and each one takes
+its step and its hold times from the column above it.
 """
 
 import json
@@ -48,13 +48,6 @@ TOP_GROWTH_MAX = 1.2
 CURVATURE = 1.7
 STEP_MARGIN = 1.01
 PROBE_MARGIN = 1.02
-BAND_RATIO_MIN = 1.10
-
-# runs
-# A run's step is a 50th of the period of its fastest band, so a column is split into runs of
-# neighbouring bands wherever the steps saved outweigh a start from the operating point. Reading
-# the kit and solving the operating point cost about as much CPU as 160 steps.
-RUN_COST_STEPS = 160
 
 
 def stimulus(body, vdd, vctrl, bands, holds):
@@ -93,14 +86,13 @@ def schedule(count, longest, first=None):
 
 
 def top_bounds(probe):
-    """Longest period and fastest frequency of each band at the top of the window, from the probe."""
+    """Longest period of each band and the fastest frequency at the top of the window, from the probe."""
     longest = [BAND_RATIO_MAX ** (7 - band) / probe for band in range(8)]
-    fastest = [probe * PROBE_MARGIN / BAND_RATIO_MIN ** (7 - band) for band in range(8)]
-    return longest, fastest
+    return longest, probe * PROBE_MARGIN
 
 
 def next_bounds(vctrl, index, above, twice_above=None):
-    """Longest period and fastest frequency of each band at point index, from the columns above it.
+    """Longest period of each band and the fastest frequency at point index, from the columns above it.
 
     above and twice_above are the frequencies of bands 0 to 7 at points index + 1 and index + 2.
     """
@@ -115,34 +107,7 @@ def next_bounds(vctrl, index, above, twice_above=None):
         span = vctrl[index + 1] - vctrl[index]
         low, high = np.exp(gain * span), np.exp(CURVATURE * gain * span)
     longest = high / above
-    return longest.tolist(), (above / low * STEP_MARGIN).tolist()
-
-
-def run_steps(longest, fastest):
-    """Estimated time steps of one run through the given bands, its start included."""
-    holds, _ = schedule(len(longest), longest)
-    return sum(holds) / run_step(max(fastest)) + RUN_COST_STEPS
-
-
-def run_step(fastest):
-    return min(MAX_STEP, 1 / (ring_post.STEPS_PER_PERIOD * fastest))
-
-
-def band_runs(longest, fastest):
-    """(first, last) bands of each run that takes a column through all its bands in the fewest steps."""
-    count = len(longest)
-    best = [0.0] + [float("inf")] * count
-    start = [0] * (count + 1)
-    for end in range(1, count + 1):
-        for first in range(end):
-            steps = best[first] + run_steps(longest[first:end], fastest[first:end])
-            if steps < best[end]:
-                best[end], start[end] = steps, first
-    runs, end = [], count
-    while end:
-        runs.append((start[end], end - 1))
-        end = start[end]
-    return runs[::-1]
+    return longest.tolist(), float(np.max(above / low)) * STEP_MARGIN
 
 
 class RingTable:
@@ -166,7 +131,7 @@ class RingTable:
         longest = list(longest)
         for attempt in range(TRIES):
             label = f"{name}_{attempt}"
-            step = run_step(fastest)
+            step = min(MAX_STEP, 1 / (ring_post.STEPS_PER_PERIOD * fastest))
             holds, windows = schedule(len(bands), longest, first)
             stop = sum(holds)
             body = stimulus(self.body, self.vdd, self.vctrl[index], bands, holds)
@@ -211,21 +176,13 @@ class RingTable:
         """The probe, then each column from the top of the window down."""
         top = len(self.vctrl) - 1
         probe = self.column("ring_probe", top, [7], [1 / PROBE_SLOWEST], PROBE_FASTEST, PROBE_SETTLE, probe=True)
-        frequencies = {top: self.frequencies(self.point_runs(top, *top_bounds(probe[7][0])))}
+        longest, fastest = top_bounds(probe[7][0])
+        frequencies = {top: self.frequencies(self.column(f"ring_c{top}", top, range(8), longest, fastest))}
         for index in range(top - 1, -1, -1):
-            bounds = next_bounds(self.vctrl, index, frequencies[index + 1], frequencies.get(index + 2))
-            frequencies[index] = self.frequencies(self.point_runs(index, *bounds))
+            longest, fastest = next_bounds(self.vctrl, index, frequencies[index + 1], frequencies.get(index + 2))
+            frequencies[index] = self.frequencies(self.column(f"ring_c{index}", index, range(8), longest, fastest))
         plan = {"vctrl": self.vctrl, "runs": self.runs}
         (self.bench.folder / ring_post.PLAN).write_text(json.dumps(plan, indent=1))
-
-    def point_runs(self, index, longest, fastest):
-        """Every band at point index, in the runs that band_runs chooses."""
-        found = {}
-        for first, last in band_runs(longest, fastest):
-            bands = range(first, last + 1)
-            found |= self.column(f"ring_c{index}_b{first}", index, bands, longest[first:last + 1],
-                                 max(fastest[first:last + 1]))
-        return found
 
     @staticmethod
     def frequencies(found):

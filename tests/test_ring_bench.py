@@ -65,59 +65,26 @@ def test_top_bounds_from_the_probe():
     longest, fastest = ring.top_bounds(8e9)
     assert longest[7] == pytest.approx(1 / 8e9)
     assert longest[0] == pytest.approx(ring.BAND_RATIO_MAX ** 7 / 8e9)
-    assert fastest[7] == pytest.approx(8e9 * ring.PROBE_MARGIN)
-    assert fastest[0] == pytest.approx(8e9 * ring.PROBE_MARGIN / ring.BAND_RATIO_MIN ** 7)
+    assert fastest == pytest.approx(8e9 * ring.PROBE_MARGIN)
     truth = column(6)
-    longest, fastest = ring.top_bounds(truth[7])
+    longest, _ = ring.top_bounds(truth[7])
     assert all(bound >= 1 / value for bound, value in zip(longest, truth))
-    assert all(bound >= value for bound, value in zip(fastest, truth))
 
 
 @pytest.mark.parametrize("index", range(5))
 def test_next_bounds_bracket_the_column(index):
     longest, fastest = ring.next_bounds(VCTRL, index, column(index + 1), column(index + 2))
     truth = np.array(column(index))
-    assert np.all(np.array(fastest) >= truth)
-    assert np.all(np.array(fastest) < 1.25 * truth)
+    assert fastest >= truth.max()
+    assert fastest < 1.25 * truth.max()
     assert np.all(np.array(longest) >= 1 / truth)
     assert np.all(np.array(longest) < 1.15 / truth)
 
 
 def test_next_bounds_below_the_top():
     longest, fastest = ring.next_bounds(VCTRL, 5, column(6))
-    assert fastest == pytest.approx([value * ring.STEP_MARGIN for value in column(6)])
+    assert fastest == pytest.approx(max(column(6)) * ring.STEP_MARGIN)
     assert longest == pytest.approx([ring.TOP_GROWTH_MAX / value for value in column(6)])
-
-
-def covers_every_band(runs, count=8):
-    return [band for first, last in runs for band in range(first, last + 1)] == list(range(count))
-
-
-def test_band_runs_split_a_wide_column():
-    longest, fastest = ring.next_bounds(VCTRL, 5, column(6), None)
-    runs = ring.band_runs(longest, fastest)
-    assert covers_every_band(runs)
-    assert len(runs) > 1
-    steps = sum(ring.run_steps(longest[first:last + 1], fastest[first:last + 1]) for first, last in runs)
-    assert steps < ring.run_steps(longest, fastest)
-
-
-def test_band_runs_keep_equal_bands_in_one_run():
-    longest, fastest = [0.5e-9] * 8, [2.1e9] * 8
-    assert ring.band_runs(longest, fastest) == [(0, 7)]
-
-
-def test_band_runs_part_a_fast_band_from_slow_ones():
-    longest = [1.0e-9, 1.0e-9, 1.0e-9, 0.1e-9]
-    fastest = [1.1e9, 1.1e9, 1.1e9, 11e9]
-    assert ring.band_runs(longest, fastest) == [(0, 2), (3, 3)]
-    assert ring.band_runs(longest[::-1], fastest[::-1]) == [(0, 0), (1, 3)]
-
-
-def test_run_steps_follow_the_fastest_band():
-    slow = ring.run_steps([1e-9, 1e-9], [4e9, 4e9])
-    fast = ring.run_steps([1e-9, 1e-9], [4e9, 8e9])
-    assert fast - ring.RUN_COST_STEPS == pytest.approx(2 * (slow - ring.RUN_COST_STEPS))
 
 
 def test_next_bounds_need_a_rising_curve():
@@ -211,13 +178,3 @@ def test_column_gives_up_after_its_tries(tmp_path):
     with pytest.raises(BenchError, match="no clean run after 3 tries"):
         fake_table(bench).column("ring_c3", 3, [0, 1], [0.02e-9, 0.02e-9], 4e9)
     assert len(bench.steps) == 3
-
-
-def test_point_runs_take_each_band_once_at_its_run_step(tmp_path):
-    bench = FakeBench(tmp_path, 2e9)
-    table = fake_table(bench)
-    found = table.point_runs(3, [0.6e-9] * 4, [2.2e9, 2.2e9, 2.2e9, 20e9])
-    assert sorted(found) == [0, 1, 2, 3]
-    assert bench.steps == pytest.approx([7e-12, 1e-12])
-    assert [run["file"] for run in table.runs] == ["ring_c3_b0_0.txt", "ring_c3_b3_0.txt"]
-    assert [[point["band"] for point in run["points"]] for run in table.runs] == [[0, 1, 2], [3]]
