@@ -1730,3 +1730,23 @@ Stacked pump, runs of the second try
    lock_tt, agreement (5.62 and 10.29%, level 0 7.95 and 9.86%), power (1.08 and 0.87 mW) and
    static phase error (1.96 and 1.17 ps), in 1733.4 and 1665.7 CPU-seconds against 1063.2 and
    913.4 with the single-leg pump (datasheet, CPU budget).
+
+Ring bench runs
+---------------
+
+Ring bench split into runs of neighbouring bands
+   Each column's single run steps at a 50th of band 7's period, so band 0 gets about 140 steps
+   a period. Commit 569396a split each column into runs of neighbouring bands, each started from
+   the operating point with the bench's first settle (0.6 ns or two and a half periods) and
+   stepped at a 50th of its own fastest band's period, with the split chosen for the fewest
+   estimated steps. With ``signoff sim signoff/pll.toml ring --corner tt -j 1`` (schematic) the
+   run at 0 °C stopped in band 7 alone at vctrl = 0.20 V (run ring_c0_b7_0), with the period still
+   moving by 0.82% in its window. At 105 °C the bench passed with 24 153 time points against
+   34 822 at commit e814b6e, but every band that opened a run read fast, by up to 0.64% (band 6
+   at vctrl = 0.50 V), because the regulator had not settled from the operating point. f_high_ghz
+   moved from 8.9737 to 8.9863 and overlap_min_pct from 88.304 to 88.334. The coarser step alone
+   moved the band-0 figures by −0.015 to −0.079%. The bench took 89.3 CPU-seconds against 89.2,
+   with the machine busier than in the run before (the probe deck, the same in both, took 4.6
+   against 2.9 s). The change was reverted (commit d3ffc21). A run that starts from the operating
+   point needs more settling above band 0 than the band settle it saves, and any change of a
+   column's step moves its figures, so the bench keeps one run per column.
