@@ -32,8 +32,8 @@ TABLE_FIRST_SETTLE = 1.8e-9
 TABLE_SETTLE = 1.0e-9
 TABLE_PERIODS = 2.0
 TABLE_MAX_STEP = 8e-12
-# At ff and 0 C an 8 ps step stopped ngspice on a band curve just after a vctrl step, with the
-# 240-fin bleed on vreg ('trouble with node xbias.enb'); 4 ps ran through.
+# At ff and 0 C an 8 ps step stopped ngspice on a band curve just after a vctrl step once vreg
+# carried a bleed ('trouble with node xbias.enb'); 4 ps ran through.
 TABLE_STEP_CAPS = {("ff", 0.0): 4e-12}
 TABLE_STEPS_PER_CYCLE = 25
 TABLE_TRIES = 3

@@ -1534,6 +1534,36 @@ Fast supply step, tenth attempt: cascode compensation beside the bleed
    left, so the regulator of commit ee1b732 was restored (commit 014d253), and supply_fast_step and
    regulator_rejection are open again.
 
+Rejection at the foot of the window, eighth attempt: the fifth attempt's bleed again
+   The regulator of the fifth rejection attempt (a 240-fin bleed, rtop 152 Ω, the Miller
+   capacitor) was put back once the ring bench's band settle had been lengthened, since that
+   bench's stop at ss was the only reason it was not kept (commit 3bd96af). Runs of ``signoff sim
+   signoff/pll.toml BENCH --corner C -j 1`` at that commit, schematic: the ring bench passed at
+   tt, ss and ff (range_low 1.324, 0.929 and 1.851 GHz, range_high 8.941, 7.765 and 10.259 GHz) and
+   at ss with wire loads doubled; the regulator bench gave 43.5, 42.4 and 44.6 dB at 1 MHz at tt,
+   ss and ff, noise 3.365 nV/√Hz at tt, and the drift bench 8.79, 9.59 and 7.65%. At the
+   crossings with wire loads doubled the regulator bench gave 41.4, 40.9, 42.3 and 47.7 dB at
+   ss_cold, ff_hot_low, ss_passives_low and ff_passives_high (``signoff sim
+   benches/crossings.toml regulator --corner C -D wire=2 -j 1``). The loop bench at tt locked
+   (static phase error 1.93 ps, agreement 5.66% and 7.90%). The model bench at ff stopped in its
+   calibration-coverage run at 105 °C, on the band curve of band 1 at 0 °C, with 'Timestep too
+   small' at node xbias.enb 0.12 ns after a vctrl step, as the tenth fast-step attempt had in CI.
+   The same deck ran through at a 4 ps step in place of 8 ps, so band curves at ff and 0 °C now
+   step at most 4 ps (commit bb0232c), and the model bench then met every row at ff, ss and tt
+   (commit 564c846). supply_fast_step stayed at 14.62 ps at ss (held-run method, commit 564c846),
+   so this regulator was not kept: the eleventh fast-step attempt below meets both rows.
+
+Fast supply step, eleventh attempt: the tenth attempt's regulator with the finer band-curve step
+   The regulator of the tenth attempt (cascode compensation beside the 120-fin bleed) was put back
+   on top of the 4 ps band-curve step at ff and 0 °C (commit fbdcd0f). The model bench at ff, the
+   run that stopped it in CI, met every row (bandwidth 8.00 to 12.57 MHz, phase margin 61.08°,
+   supply_jitter 6.91 ps, relock 424 ns, no uncovered level at 0 or 105 °C), and the supply bench
+   at ss gave 3.67 ps with supply_step 0.032% (``signoff sim signoff/pll.toml BENCH --corner C -j
+   1`` at that commit, schematic, held-run method). The other benches' figures are those of the
+   tenth attempt, whose regulator this is. This regulator is kept, and supply_fast_step and
+   regulator_rejection are met at the locked corners. The clean-clone CI runs every other bench
+   on it.
+
 Pump legs at lower gm/ID
 ------------------------
 
