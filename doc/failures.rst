@@ -1437,7 +1437,8 @@ Gain at 0 °C, third attempt: a smaller density ratio in the input pair
 
 Meeting the three rows together needs a temperature slope that scales with vctrl (in G itself)
 rather than an offset added to it, a different regulator from the one kept. The regulator kept is
-that of commit ee1b732, whose figures at the crossings are in the crossings document.
+that of the eleventh fast-step attempt below (cascode compensation beside a 120-fin bleed), whose
+figures at the crossings are in the crossings document.
 regulator_gain_high, regulator_saturation and ring_drift have three attempts each, and all three
 stay open.
 
