@@ -73,9 +73,10 @@ Run on the cascode regulator
 ``make crossings`` and ``make crossings WIRE=1`` were run at commit ba3742b (runs crossings-w2 and
 crossings-w1, two ngspice runs at a time each, schematic), whose regulator carries the cascode
 compensation and the 120-fin bleed (design failures, Fast supply step, tenth attempt). That
-regulator was later withdrawn, because its model bench stopped at ff in the clean-clone CI, and the
-regulator of commit ee1b732, whose figures are in the sections after this one, is the design's
-again. For most of
+regulator was withdrawn for a time, because its model bench stopped at ff in the clean-clone CI at
+commit c67b3a4, and was put back once band curves at ff and 0 °C stepped at most 4 ps (design
+failures, Fast supply step, eleventh attempt). It is the design's regulator. The sections after
+this one give the figures of the regulator of commit ee1b732, which stood in meanwhile. For most of
 both runs the machine also ran a clean-clone CI, and the two runs were lowered to the least
 priority once that CI started. Three benches gave no value for that reason or for their own
 time-outs, and those runs are not a judgement of the design. The supply bench stopped at its
@@ -142,8 +143,14 @@ The supply bench was then run alone at each crossing with wire loads doubled and
 time-out (``signoff sim benches/crossings.toml supply --corner C -D wire=2 -j 1`` at commit
 8f0575e, schematic, at the least priority beside the same CI). supply_fast_step was 5.43 ps at
 ss_cold, 3.92 ps at ff_hot_low, 4.31 ps at ss_passives_low and 3.24 ps at ff_passives_high, against
-10 ps, and supply_step 0.050, 0.034, 0.043 and 0.025%, against 0.1%. The supply bench has not been
-run at the crossings with wire loads at 1 on this regulator.
+10 ps, and supply_step 0.050, 0.034, 0.043 and 0.025%, against 0.1%.
+
+Once this regulator was back and the supply bench took its settled shifts from held runs, the
+supply bench was run alone at each crossing with wire loads at 1 (``signoff sim
+benches/crossings.toml supply --corner C -D wire=1 -j 1`` at commit f047080, schematic).
+supply_fast_step read 5.36, 3.68, 4.14 and 2.50 ps at ss_cold, ff_hot_low, ss_passives_low and
+ff_passives_high, and supply_step 0.050, 0.034, 0.046 and 0.020%, so both rows are met at every
+crossing at both wire settings.
 
 Run on the stacked pump
 -----------------------
