@@ -444,8 +444,9 @@ case that no run covers yet.
      - Rows supply_fast_step and regulator_rejection on the supply and regulator benches. Four
        attempts on each are recorded (Design failures, Regulator compensation and rejection). The
        compensation at pass_mid met the fast-step row (3.84 ps at ss) and a bleed met the rejection
-       row (47.9 dB), but each left the ring bench unsettled or a gain row missed, so the regulator
-       is unchanged and both rows stand open on the pending list.
+       row (47.9 dB), but each left the ring bench unsettled or a gain row missed. Both rows are
+       now met by the cascode compensation beside a 120-fin bleed (eleventh fast-step attempt,
+       under R-34).
    * - R-20
      - rule
      - flow/run.sh kept the routed layout between runs and benches, so one run timed the layout
@@ -611,15 +612,21 @@ the plan. "To be covered by" names the work that will carry a case that no run c
        the tenth (commit ba3742b, with the bleed of R-35 and the ring bench's band settle at
        0.8 ns) met supply_fast_step at tt, ss and ff and passed the ring, regulator, drift and loop
        (tt) benches, then stopped the model bench at ff in the clean-clone CI at commit c67b3a4
-       and was withdrawn; rows supply_fast_step and regulator_rejection stay open.
+       and was withdrawn. The eleventh put it back with band curves at ff and 0 °C stepped at
+       4 ps (commit fbdcd0f): the model bench met every row at ff and supply_fast_step read
+       3.67 ps at ss (``signoff sim signoff/pll.toml BENCH --corner C -j 1``, schematic), and the
+       clean-clone CI at commit 71618c2 runs every bench on it.
    * - R-35
      - moderate
      - The 480-fin bleed was only tried on a compensation that fails the ring bench.
      - The bleed with rtop re-centred, on the regulator as it stands or on R-34's.
      - Design failures, Regulator compensation and rejection, fifth to seventh rejection
        attempts: a 120-fin bleed (commit 881e7f3) met regulator_rejection at ss (41.1 dB) with the
-       Miller capacitor, and 42.1 dB beside the cascode compensation (commit ba3742b), withdrawn
-       with that regulator; row regulator_rejection stays open.
+       Miller capacitor, and 42.1 dB beside the cascode compensation (commit ba3742b). The eighth
+       put the 240-fin bleed with rtop 152 Ω back on the Miller regulator once the ring bench was
+       mended (commit 3bd96af): 42.4 dB at ss and 40.9 dB or more at every crossing, but
+       supply_fast_step 14.62 ps at ss, so the cascode regulator with the 120-fin bleed is kept
+       (eleventh fast-step attempt) and meets regulator_rejection at ss.
    * - R-36
      - minor
      - The supply bench fits its sensitivities before the buffer's ac coupling and the bias filter
