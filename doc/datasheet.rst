@@ -6,9 +6,11 @@ multiplies a 250 MHz reference by N = 10 to 20 to give 2.5 to 5.0 GHz in 250 MHz
 tile's own 0.7 V supply. A three-stage inverter ring on a regulated supply is divided by N = 3P + S
 through a TSPC divide-by-3/4 prescaler and TSPC program and swallow counters, compared with the
 reference in a NAND-based tri-state PFD, and steered by a charge pump through a second-order
-passive filter. The ring's supply (vreg) follows the control voltage through a five-transistor OTA
-and a PMOS pass device, which also isolates the ring from the tile's supply and carries an offset
-that cancels most of the ring's drift with temperature. Eight switched-capacitor bands, decoded to
+passive filter. The ring's supply (vreg) follows the control voltage through a cascoded OTA and a
+PMOS pass stack, which also isolates the ring from the tile's supply and carries an offset that
+cancels most of the ring's drift with temperature. The OTA is compensated from vreg into its
+cascode node, so a fast supply step stays off the pass device's gate, and a small bleed on vreg
+keeps the pass gate clear of vdd at light load. Eight switched-capacitor bands, decoded to
 equal frequency ratios, set the range. The controller pll_ctrl starts the loop, searches the bands
 by counting the divider against the reference, keeps a band and a pump code for every level,
 watches lock and changes level on request.
