@@ -17,7 +17,7 @@ their timing, the modes of operation and the measured figures.
 ```
              +-----+  up/dn  +----------+ vctrl +-----------+ vreg +------------------+  +---------------+
  ref_clk --->| PFD |-------->| CP, 3-bit|--+--->| regulator |----->| ring, 3 stages,  |->| output buffer |--> clk_out
-             +-----+         | current  |  |    | 5T OTA +  |      | 3-bit cap bands  |  | level restore |
+             +-----+         | current  |  |    | OTA +     |      | 3-bit cap bands  |  | level restore |
                 ^            +----------+  |    | PMOS pass |      +------------------+  +---------------+
                 |                     +--------+  +-----------+                ^ band[2:0]        | clk_div
                 |                     | loop   |<- preset, vmid/vcal           |                  v
@@ -44,33 +44,33 @@ three runs' reports. Rows marked pending are on the list in signoff/pending with
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| range_low | at most 2.5 GHz | 1.899 GHz | pll-w1 ff temp=105 | schematic, bench ring | pass |
-| range_high | at least 5 GHz | 7.493 GHz | pll-w2 ss temp=0 | schematic, bench ring | pass |
-| band_overlap | at least 10 % | 88.2 % | pll-w1 ss temp=105 | schematic, bench ring | pass |
-| supply_step | at most 0.1 % | 0.02702 % | pll-w2 ss | schematic, bench supply | pass |
+| range_low | at most 2.5 GHz | 1.871 GHz | pll-w1 ff temp=105 | schematic, bench ring | pass |
+| range_high | at least 5 GHz | 7.487 GHz | pll-w2 ss temp=0 | schematic, bench ring | pass |
+| band_overlap | at least 10 % | 88.43 % | pll-w1 ss temp=105 | schematic, bench ring | pass |
+| supply_step | at most 0.1 % | 0.03461 % | pll-w1 tt | schematic, bench supply | pass |
 | prescaler_div | at most 0 periods | 0 periods | pll-w1 ss temp=0 | schematic, bench prescaler | pass |
 | prescaler_judged | at least 48 periods | 67 periods | pll-w1 ss temp=105 | schematic, bench prescaler | pass |
 | prescaler_mismatch | at most 0 periods | 0 periods | pll-w1 ss temp=0 | schematic, bench mismatch | pass |
-| bandwidth_low | at least 7 MHz | 7.634 MHz | pll-w2 ss | model on schematic block benches | pass |
-| bandwidth_high | at most 15 MHz | 12.3 MHz | pll-w1 ff | model on schematic block benches | pass |
-| phase_margin | at least 55 deg | 59.27 deg | pll-w2 ss | model on schematic block benches | pass |
-| jitter_2g5 | at most 5 ps | 3.015 ps | pll-w1 ss | model on schematic block benches | pass |
-| jitter_5g0 | at most 5 ps | 2.623 ps | pll-w1 ss | model on schematic block benches | pass |
-| supply_jitter | at most 30 ps | 7.083 ps | pll-w2 ss | model on schematic block benches | pass |
-| relock | at most 600 ns | 456 ns | pll-w2 ss | model on schematic block benches | pass |
+| bandwidth_low | at least 7 MHz | 7.179 MHz | pll-w2 tt | model on schematic block benches | pass |
+| bandwidth_high | at most 15 MHz | 12.57 MHz | pll-w1 ff | model on schematic block benches | pass |
+| phase_margin | at least 55 deg | 59.85 deg | pll-w2 ss | model on schematic block benches | pass |
+| jitter_2g5 | at most 5 ps | 2.977 ps | pll-w1 ss | model on schematic block benches | pass |
+| jitter_5g0 | at most 5 ps | 2.605 ps | pll-w1 ss | model on schematic block benches | pass |
+| supply_jitter | at most 30 ps | 10.56 ps | pll-w2 tt | model on schematic block benches | pass |
+| relock | at most 600 ns | 464 ns | pll-w2 ss | model on schematic block benches | pass |
 | calibration_coverage | at most 0 levels | 0 levels | pll-w1 tt temp=0 | model on schematic block benches | pass |
 | lock_tt | at least 1 | 1 | pll-w1 tt | schematic, bench loop | pass |
 | lock | at least 1 | 1 | pll-w1 tt | schematic, bench loop | pass |
-| agreement | at most 20 % | 12.87 % | pll-w2 ss | model against schematic, bench loop | pass |
-| power | at most 14 mW | 1.113 mW | pll-w2 tt | schematic, bench loop | pass |
+| agreement | at most 20 % | 13.33 % | pll-w2 ss | model against schematic, bench loop | pass |
+| power | at most 14 mW | 1.143 mW | pll-w2 tt | schematic, bench loop | pass |
 | frac_jitter_2g5 | at most 5 ps | not measured |  |  | pending |
 | frac_jitter_5g0 | at most 5 ps | not measured |  |  | pending |
 | frac_relock | at most 600 ns | not measured |  |  | pending |
 | frac_lock_tt | at least 1 | not measured |  |  | pending |
-| static_phase_error | at most 10 ps | 2.614 ps | pll-w2 ss | schematic, bench loop | stretch, met |
+| static_phase_error | at most 10 ps | 3.383 ps | pll-w1 tt | schematic, bench loop | stretch, met |
 | static_phase_error_mismatch | at most 10 ps | 9.033 ps | pll-w2 tt | schematic, bench mismatch | stretch, met |
-| jitter_2g5_stretch | at most 4 ps | 3.015 ps | pll-w1 ss | model on schematic block benches | stretch, met |
-| jitter_5g0_stretch | at most 4 ps | 2.623 ps | pll-w1 ss | model on schematic block benches | stretch, met |
+| jitter_2g5_stretch | at most 4 ps | 2.977 ps | pll-w1 ss | model on schematic block benches | stretch, met |
+| jitter_5g0_stretch | at most 4 ps | 2.605 ps | pll-w1 ss | model on schematic block benches | stretch, met |
 | frac_spur | at most -40 dBc | not measured |  |  | stretch, not measured |
 | pump_code_error | at most 5 % | 2.842 % | pll-w1 ss | schematic, bench pump | pass |
 | pump_settle | at most 5 ns | 0.11 ns | pll-w2 ss | schematic, bench pump | pass |
@@ -80,20 +80,20 @@ three runs' reports. Rows marked pending are on the list in signoff/pending with
 | divider_judged | at least 55 periods | 55 periods | pll-w1 tt temp=0 | schematic, bench divider | pass |
 | divider_judged_top | at least 22 periods | 22 periods | pll-w1 tt temp=0 | schematic, bench divider | pass |
 | divider_pairs | at least 11 pairs | 11 pairs | pll-w1 tt temp=0 | schematic, bench divider | pass |
-| supply_fast_step | at most 10 ps | 13.88 ps | pll-w2 ss | schematic, bench supply | pending |
+| supply_fast_step | at most 10 ps | 3.842 ps | pll-w2 ss | schematic, bench supply | pass |
 | pump_mismatch | at most 5 % | 2.051 % | pll-w2 ss | schematic, bench pump | pass |
 | pfd_overlap_low | at least 30 ps | 32.91 ps | pll-w1 ff | schematic, bench pump | pass |
 | pfd_overlap_high | at most 80 ps | 54.8 ps | pll-w2 ss | schematic, bench pump | pass |
 | pfd_window_low | at least 10 ps | 12.04 ps | pll-w1 ff | schematic, bench pump | pass |
 | pfd_window_high | at most 20 ps | 17.9 ps | pll-w2 ss | schematic, bench pump | pass |
 | preset_residual | at most 5 mV | 1.01 mV | pll-w2 ff | schematic, bench preset | pass |
-| regulator_gain_low | at least 1 | 1.036 | pll-w1 ss | schematic, bench regulator | pass |
-| regulator_gain_high | at most 1.2 | 1.152 | pll-w1 tt | schematic, bench regulator | pass |
-| regulator_saturation | at least 0 mV | 8.7 mV | pll-w1 ss | schematic, bench regulator | pass |
-| ring_drift | at most 10 % | 9.927 % | pll-w1 ss | schematic, bench drift | pass |
-| regulator_noise | at most 3.4 nV/rtHz | 3.352 nV/rtHz | pll-w1 tt | schematic, bench regulator | pass |
-| regulator_rejection | at least 40 dB | 39.7 dB | pll-w1 ss | schematic, bench regulator | pending |
-| agreement_low | at most 20 % | 17.63 % | pll-w2 ff | model against schematic, bench loop | pass |
+| regulator_gain_low | at least 1 | 1.028 | pll-w1 ss | schematic, bench regulator | pass |
+| regulator_gain_high | at most 1.2 | 1.151 | pll-w1 tt | schematic, bench regulator | pass |
+| regulator_saturation | at least 0 mV | 8.5 mV | pll-w1 ss | schematic, bench regulator | pass |
+| ring_drift | at most 10 % | 9.78 % | pll-w1 ss | schematic, bench drift | pass |
+| regulator_noise | at most 3.4 nV/rtHz | 3.347 nV/rtHz | pll-w1 tt | schematic, bench regulator | pass |
+| regulator_rejection | at least 40 dB | 42.1 dB | pll-w1 ss | schematic, bench regulator | pass |
+| agreement_low | at most 20 % | 17.11 % | pll-w2 ff | model against schematic, bench loop | pass |
 | lock_window_held | at most 0 cycles | 0 cycles | pll-w1 tt | schematic, bench loop | pass |
 | lock_window_mismatch | at most 0 seeds | 0 seeds | pll-w1 tt | schematic, bench mismatch | pass |
 | logic_bench | at most 0 checks | 0 checks | pll_ctrl tt | RTL in Icarus, bench logic | pass |
@@ -102,18 +102,18 @@ three runs' reports. Rows marked pending are on the list in signoff/pending with
 | flow_setup_slack | at least 0 ns | 0.0969 ns | pll_ctrl tt | routed layout, OpenROAD extraction, bench flow | pass |
 | flow_hold_slack | at least 0 ns | 0.0297 ns | pll_ctrl tt | routed layout, OpenROAD extraction, bench flow | pass |
 | flow_violations | at most 0 violations | 0 violations | pll_ctrl tt | routed layout, OpenROAD extraction, bench flow | pass |
-| relock_locked | at most 600 ns | 531 ns | pll_ctrl tt | RTL in Icarus, bench logic | pass |
+| relock_locked | at most 600 ns | 571 ns | pll_ctrl tt | RTL in Icarus, bench logic | pass |
 | flow_reset | at most 0 outputs | 0 outputs | pll_ctrl tt | routed netlist in Icarus, bench flow | pass |
 | flow_reset_values | at most 0 resets | 0 resets | pll_ctrl tt | routed netlist in Icarus, bench flow | pass |
 | flow_crossing_slack | at least 0 ns | 0.7317 ns | pll_ctrl tt | routed layout, OpenROAD extraction, bench flow | pass |
 
 Worst of pll-w1 (verdict OPEN), pll-w2 (verdict OPEN), pll_ctrl (verdict PASS), each row over the runs of its own configuration.
 
-From runs pll-w1, pll-w2 and pll_ctrl of `.ci/run` on a clean clone at commit ee1b732, SIGNOFF OPEN, OPEN and PASS.
+From runs pll-w1, pll-w2 and pll_ctrl of `.ci/run` on a clean clone at commit 71618c2, SIGNOFF OPEN, OPEN and PASS.
 The datasheet gives both runs' figures side by side for every bench at every corner.
 
 The closed loop on transistors locks at every corner from a 100 ps phase step at level 10, and the
-model follows the transistors' phase error within 12.87% of the step at level 10 and 17.63% at level 0. Power is that
+model follows the transistors' phase error within 13.33% of the step at level 10 and 17.11% at level 0. Power is that
 of the whole locked core at tt, bench drivers excluded.
 
 ![lock transient](doc/plots/lock_tt.png)
