@@ -1019,12 +1019,9 @@ runs the same deck, with the prescaler alone on clk_div, for rows supply_step an
 supply_fast_step, with runs held 10 mV above and below vdd for the settled shift of clk_out and
 10 mV steps over 8.5 ns for the fast-step time error.
 
-The figures below are from ``signoff sim signoff/pll.toml model --corner tt -j 1`` and
-``--corner ss`` at commit 015f959 (model on schematic sensitivities, wire loads at 1). The columns
-before are the same commands at commit ee1b732, without the divider's part and with the
-sensitivities fitted 5.5 to 8.5 ns after the step, where the buffer's part was given as a size.
-All four ran on a machine shared with a clean-clone CI. ff and the doubled wire loads have not been
-run with the present model.
+The figures below are those of the model bench in the clean-clone CI at commit 71618c2 (runs
+pll-w1 and pll-w2, model on schematic sensitivities), whose regulator carries the cascode
+compensation and the 120-fin bleed.
 
 .. list-table::
    :header-rows: 1
@@ -1032,47 +1029,47 @@ run with the present model.
    * - Figure
      - tt
      - ss
-     - tt, ee1b732
-     - ss, ee1b732
+     - ff
+     - tt, pll-w2
    * - ring df/f, largest (% per volt)
-     - −3.32
-     - −2.86
-     - −1.71 (clk_out)
-     - −1.55 (clk_out)
+     - −3.37
+     - −3.06
+     - −2.77
+     - −3.28
    * - buffer and divider delay change (ps/V)
-     - −93, −183
-     - −114, −179
-     - −133, none
-     - −174, none
+     - −76, −121
+     - −112, −175
+     - −60, −4
+     - −81, −159
    * - loop's part (ps)
-     - 6.86
-     - 5.92
-     - 3.53
-     - 3.22
+     - 8.44
+     - 6.15
+     - 5.80
+     - 8.79
    * - buffer's part (ps)
-     - −1.87
-     - −2.27
-     - 2.66
-     - 3.48
+     - −1.51
+     - −2.24
+     - −1.20
+     - −1.62
    * - divider's part (ps)
-     - +3.86
-     - +3.77
-     -
-     -
+     - +2.59
+     - +3.69
+     - +0.09
+     - +3.39
    * - supply_jitter, limit 30 (ps peak-to-peak)
-     - 8.86
-     - 7.42
-     - 6.19
-     - 6.70
-   * - CPU time of the model bench (s)
-     - 937.5
-     - 975.2
-     - 259.3
-     - 443.4
+     - 9.52
+     - 7.61
+     - 6.91
+     - 10.56
+   * - CPU time of the model bench at the corner (s)
+     - 471.9
+     - 591.6
+     - 495.6
+     - 462.1
 
-The divider's part outweighs the buffer's, and the two together leave 2.00 ps at tt and 1.50 ps
-at ss. The settled df/f is about twice the figure fitted before the bias filter had settled, so the
-loop's part, and with it the row, has grown at both corners.
+The divider's part outweighs the buffer's except at ff, where the two delay changes come from the
+vmid + 100 mV point and the divider's is small. The loop's part is the largest, and the row has
+about three times its value to spare.
 
 Limitations
 -----------
