@@ -1068,7 +1068,7 @@ compensation and the 120-fin bleed.
      - 462.1
 
 The divider's part outweighs the buffer's except at ff, where the two delay changes come from the
-vmid + 100 mV point and the divider's is small. The loop's part is the largest, and the row has
+2.5 GHz point (−60.0 and −4.4 ps/V), at which they differ most. The loop's part is the largest, and the row has
 about three times its value to spare.
 
 Limitations
