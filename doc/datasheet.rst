@@ -1079,42 +1079,16 @@ netlist, and the doubled wire loads of run pll-w2 stand in for a layout's parasi
 and the core have not been simulated together (Connections), and the switch-over (Level change)
 takes longer than its line in the relock budget of the architecture (section Budgets).
 
-signoff/pending lists every row that is not met, each with its reason. At commit ee1b732, the
-commit of the clean-clone CI runs whose figures are given above, it held these rows of the locked
-corners, with each run's figure at the corner where the row is worst.
+signoff/pending lists every row that is not met, each with its reason. At commit 71618c2, the
+commit of the clean-clone CI runs whose figures are given above, every row of the locked corners
+is met in both runs except the fractional mode's, which is not built yet (frac_jitter_2g5,
+frac_jitter_5g0, frac_relock and frac_lock_tt, and the stretch row frac_spur, not measured).
 
-.. list-table::
-   :header-rows: 1
-   :widths: 18 14 16 16 36
-
-   * - Row
-     - Limit
-     - pll-w1
-     - pll-w2
-     - State
-   * - supply_fast_step
-     - at most 10 ps
-     - 13.55 ps (ss, 105 °C)
-     - 13.88 ps (ss, 105 °C)
-     - open. The step reached the ring through the regulator's 1 pF Miller capacitor. Cascode
-       compensation from vreg to in_ctrl met the row (3.60 ps at ss) in Design failures
-       (Regulator compensation and rejection). Four sizings stopped the ring bench at ss, and
-       the one tried again after the ring bench's band settle was lengthened passed the ring,
-       supply and regulator benches but stopped the drift bench at ff, so the regulator keeps
-       the Miller capacitor.
-   * - regulator_rejection
-     - at least 40 dB
-     - 39.7 dB (ss, 105 °C)
-     - 39.7 dB (ss, 105 °C)
-     - open. The figure is at 1 MHz and vctrl = 0.20 V (40.4 dB at DC, 43 to 48 dB at 0.35 and
-       0.50 V), where the pass gate sits so near vdd that the amplifier's load works in triode. Of
-       the four tries in Design failures (Regulator compensation and rejection) only the fourth
-       has its change, figure and a committed run.
-
-The regulator's cascode compensation with a 120-fin bleed on vreg met both rows (Design failures,
-Fast supply step, tenth attempt: supply_fast_step 3.58 to 3.68 ps and regulator_rejection 42.1 dB
-at ss, each bench alone at commit ba3742b, schematic), but stopped the model bench at ff in the
-clean-clone CI at commit c67b3a4, and the regulator above was restored.
+supply_fast_step and regulator_rejection, long open, are met by the regulator's cascode
+compensation beside a 120-fin bleed on vreg (Design failures, Fast supply step, eleventh attempt):
+3.84 ps at worst (pll-w2, ss, 105 °C) against 10 ps, and 42.1 dB at worst (pll-w1, ss, 105 °C)
+against 40 dB. The same regulator had stopped the model bench at ff in the clean-clone CI at commit
+c67b3a4, on a band curve at 0 °C, and band curves at ff and 0 °C now step at most 4 ps.
 
 The stretch row static_phase_error_mismatch, missed on the single-leg pump, is met on the stacked
 pump: 6.82 ps in pll-w1 and 9.03 ps in pll-w2, both at tt (worst of seeds 1 to 8).
@@ -1147,14 +1121,14 @@ under the key crossings. Every figure is schematic.
      - 39.6 dB at ff_hot_low, 1 MHz, vctrl = 0.20 V
      - crossings-w2 and crossings-w1, commit ba3742b
 
-supply_fast_step, missed at three crossings with the regulator above, was met at all four with
-the withdrawn cascode compensation (3.24 to 5.43 ps with wire loads doubled, supply bench alone at each crossing at
-commit 8f0575e, schematic; Crossings). The attempts on the rows above are in Design failures
-(Regulator at the crossings). The table's figures are those of the withdrawn cascode regulator; the
-regulator in the design (commit ee1b732) gave 10.41 % drift, a gain of 1.215 and 1.216, −7.0 mV and
-38.0 dB at the same crossings (runs crossings-w2 and crossings-w1 at commit e4457a9, schematic). The amplifier's
-tail is in triode at the foot of the window at 0 °C, which adds about 6 mV of offset there, and
-the rows regulator_gain_high and ring_drift pull the regulator's gain in opposite directions.
+The table's figures are those of the regulator in the design. supply_fast_step is met at all four
+crossings at both wire settings (2.50 to 5.36 ps with wire loads at 1, supply bench alone at each
+crossing at commit f047080, and 3.24 to 5.43 ps with wire loads doubled at commit 8f0575e,
+schematic; Crossings). The attempts on the rows above are in Design failures (Regulator at the
+crossings, and Regulator compensation and rejection for the rejection), three or more on each row.
+The pair's offset, which falls with temperature by design so that vreg cancels most of the ring's
+drift, adds to vctrl, so vreg/vctrl at the foot of the window spreads over temperature, and the
+rows regulator_gain_high and ring_drift pull the regulator's gain in opposite directions.
 
 CPU budget
 ~~~~~~~~~~
