@@ -1135,19 +1135,68 @@ CPU budget
 
 Each bench prints its CPU seconds, and the table CPU time under Measured performance gives each
 bench's total in each run. CI runs pll-w1, pll-w2 and pll_ctrl side by side
-(scripts/signoff_runs.sh), pll_ctrl on one core and the two analog runs sharing the others. The
-architecture's budget (Budgets) gives each analog run 95 CPU-minutes, pll_ctrl 10 and all of CI
-200, so that CI fits 120 minutes on a machine with 2 cores, and scripts/cpu.py prints every run
-against its line at the end of CI. In the clean-clone CI run at commit ee1b732 the benches took
-198.1 CPU-minutes in pll-w1, 196.3 in pll-w2 and 19.1 in pll_ctrl, 413.4 together, and every line
-was missed. These figures include the planted faults' reruns (16.9, 16.7 and 1.7 CPU-minutes). The
-machine was not idle: four other ngspice processes ran beside CI's seven on its 8 cores for most
-of the run (load average 9 to 11), so these CPU seconds are larger than those of an idle machine
-by an amount that was not measured. The whole of ``.ci/run`` took about 97 minutes. The largest
-lines were the loop bench (76.5 and 75.2 CPU-minutes), the pump bench with its window runs (31.4
-and 31.8), the model bench (22.6 and 22.4), the mismatch bench (15.0 and 15.8) and the divider
-bench (12.3 and 11.8). The earlier clean-clone CI at commit 1ddd09a, before the stacked pump and
-the window runs, took 302.5 CPU-minutes without the faults' reruns.
+(scripts/signoff_runs.sh), the two analog runs sharing every core and pll_ctrl's one layout build
+beside them. The architecture's budget (Budgets) gives each analog run 95 CPU-minutes, pll_ctrl 10
+and all of CI 200, so that CI fits 120 minutes on a machine with 2 cores, and scripts/cpu.py prints
+every run against its line at the end of CI. In the clean-clone CI at commit 71618c2 the benches
+took 226.9 CPU-minutes in pll-w1, 223.5 in pll-w2 and 18.8 in pll_ctrl, 469.2 together, and every
+line was missed. These figures include the planted faults' reruns (25.0, 24.6 and 1.6
+CPU-minutes). CI's nine processes had the 8 cores to themselves apart from three helpers that
+edited files and ran short Python tests (load average 8 to 10.6), and the whole of ``.ci/run``
+took 75 minutes. Per analog run the lines were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - pll-w1 (CPU-minutes)
+     - pll-w2 (CPU-minutes)
+     - Largest parts
+   * - loop
+     - 76.1
+     - 74.3
+     - the closed loops at levels 10 and 0, 1439 to 1567 s a corner in all
+   * - model
+     - 31.8
+     - 31.1
+     - 462 to 592 s a corner, of which the held supply runs 214 to 243 s
+   * - pump
+     - 29.4
+     - 28.8
+     - the two lock-window runs
+   * - faults
+     - 25.0
+     - 24.6
+     - the model bench's rerun for the loop filter fault
+   * - mismatch
+     - 16.5
+     - 17.0
+     - the ff run, 420 s
+   * - supply
+     - 13.9
+     - 14.1
+     - 259 to 296 s a corner
+   * - divider
+     - 13.3
+     - 12.9
+     - the four counting runs of each temperature
+   * - ring
+     - 11.3
+     - 11.0
+     - one staircase a vctrl column, 107 to 121 s a run
+   * - drift, preset, regulator, prescaler
+     - 3.0, 2.9, 2.0, 1.8
+     - 3.0, 3.0, 1.8, 1.8
+     -
+
+The supply bench and the model's supply sensitivities now take every settled figure from runs held
+10 mV above and below vdd from their own operating point, and end the step runs after the
+fast-step span (document Supply sensitivity). That took the supply bench from 557.4 to 248.7 CPU-s
+at tt and the model bench's supply runs from 738.6 to 239.7 CPU-s at tt, with every verdict the
+same and the fast-step figure within 1.1% (commit dfa69ca against e814b6e, ``signoff sim
+signoff/pll.toml BENCH --corner tt -j 1``, schematic). Before that change, with the settled figures
+fitted 75 ns after the step, the two benches had cost about 90 CPU-minutes more in each analog run
+once the model's fault rerun is counted, and CI did not finish within 120 minutes.
 
 - At commit 1ddd09a, in each analog run the two closed-loop benches took 40 to 41 and 26 to 27 CPU-minutes, most of
   it in the transistor transients at the step of at most 4 ps that R-4 sets, the model bench about
@@ -1298,12 +1347,23 @@ them. Neither run has a stretch that its rows do not read. An end set by the run
 held cycles after it) would shorten the level-10 run at tt and ss but not at ff, and would read
 the static phase error and the power earlier. It has not been tried.
 
-With the cuts above, every line is still over. The loop bench alone took 76.5 and 75.2
-CPU-minutes in the two analog runs at commit ee1b732 (its line is 40), 152 of the 200 for all of
-CI. The pump bench (31.4 against the 8 that it shares with preset, regulator, prescaler and
-drift), the model (22.6 against 15), the mismatch bench (15.0 against 5) and the divider (12.3
-against 9) follow. Under R-4's step, the 30 compared cycles and the 16 held cycles, no
-shortening of runs brings CI to 200 CPU-minutes.
+Three further cuts were tried and not kept, each shown on one corner before and after. Ending the
+level-10 closed loop at the model's own predicted lock plus the margin and hold (commit 5e8e806)
+moved static_phase_error at tt from 1.9564 to 2.4131 ps, because the error is still settling
+through the filter's zero at the run's end, and would have lengthened the ff run (section
+Transistor loop above). Lock-window runs on a 3 ns cycle in place of the loop's 4 ns reference
+read the same window figures at tt, ff and ss (about 80 CPU-s less a corner, commit 717560c), but
+the window is judged at the loop's own reference period, so the change was not taken. A ring bench
+that stepped each band at its own rate, with runs started from the operating point, stopped at
+0 °C and moved the figures at 105 °C (design failures, Ring bench runs). The divider bench
+simulates only periods that its rows judge, at 50 steps a cycle.
+
+With these cuts every line is still over. The loop bench alone took 76.1 and 74.3 CPU-minutes in
+the two analog runs at commit 71618c2 (its line is 40), 150 of the 200 for all of CI. The model
+(31.8 against 15, with its fault rerun another 25), the pump bench (29.4 against the 8 that it
+shares with preset, regulator, prescaler and drift), the mismatch bench (16.5 against 5), the
+supply bench and the divider follow. Under R-4's step, the 30 compared cycles, the 16 held cycles
+and a static phase error read at a fixed end, no shortening of runs brings CI to 200 CPU-minutes.
 
 Controller layout
 -----------------
