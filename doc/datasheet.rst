@@ -1343,15 +1343,14 @@ The loop's closed loops run at the 4 ps step that R-4 sets. The level-0 run ends
 after the 30 compared edges. The level-10 run ends 84 ns and 22.5 reference cycles after its
 first divider edge, which covers the slowest lock seen (83.7 to 83.9 ns at ff on the stacked
 pump, Measured performance), 5 cycles of margin, the 16 held cycles and the read of inwin after
-them. Neither run has a stretch that its rows do not read. An end set by the run's own lock (16
-held cycles after it) would shorten the level-10 run at tt and ss but not at ff, and would read
-the static phase error and the power earlier. It has not been tried.
+them. Neither run has a stretch that its rows do not read. An end set by the model's predicted lock
+was tried and not kept (below).
 
 Three further cuts were tried and not kept, each shown on one corner before and after. Ending the
 level-10 closed loop at the model's own predicted lock plus the margin and hold (commit 5e8e806)
 moved static_phase_error at tt from 1.9564 to 2.4131 ps, because the error is still settling
-through the filter's zero at the run's end, and would have lengthened the ff run (section
-Transistor loop above). Lock-window runs on a 3 ns cycle in place of the loop's 4 ns reference
+through the filter's zero at the run's end, and would have lengthened the ff run (Measured
+performance). Lock-window runs on a 3 ns cycle in place of the loop's 4 ns reference
 read the same window figures at tt, ff and ss (about 80 CPU-s less a corner, commit 717560c), but
 the window is judged at the loop's own reference period, so the change was not taken. A ring bench
 that stepped each band at its own rate, with runs started from the operating point, stopped at
