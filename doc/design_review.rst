@@ -614,8 +614,10 @@ the plan. "To be covered by" names the work that will carry a case that no run c
        (tt) benches, then stopped the model bench at ff in the clean-clone CI at commit c67b3a4
        and was withdrawn. The eleventh put it back with band curves at ff and 0 °C stepped at
        4 ps (commit fbdcd0f): the model bench met every row at ff and supply_fast_step read
-       3.67 ps at ss (``signoff sim signoff/pll.toml BENCH --corner C -j 1``, schematic), and the
-       clean-clone CI at commit 71618c2 runs every bench on it.
+       3.67 ps at ss (``signoff sim signoff/pll.toml BENCH --corner C -j 1``, schematic). In the
+       clean-clone CI at commit 71618c2 rows supply_fast_step (3.84 ps at worst, pll-w2 at ss) and
+       regulator_rejection (42.1 dB at worst, pll-w1 at ss) are met in both runs, with every other
+       row of the locked corners but the fractional mode's.
    * - R-35
      - moderate
      - The 480-fin bleed was only tried on a compensation that fails the ring bench.
