@@ -1562,8 +1562,10 @@ Fast supply step, eleventh attempt: the tenth attempt's regulator with the finer
    at ss gave 3.67 ps with supply_step 0.032% (``signoff sim signoff/pll.toml BENCH --corner C -j
    1`` at that commit, schematic, held-run method). The other benches' figures are those of the
    tenth attempt, whose regulator this is. This regulator is kept, and supply_fast_step and
-   regulator_rejection are met at the locked corners. The clean-clone CI runs every other bench
-   on it.
+   regulator_rejection are met at the locked corners. The clean-clone CI at commit 71618c2 ran
+   every bench on it, at both wire settings: every row of the locked corners was met but the
+   fractional mode's, which is not built, with supply_fast_step at 3.84 ps and regulator_rejection
+   at 42.1 dB at worst.
 
 Pump legs at lower gm/ID
 ------------------------
