@@ -3,7 +3,6 @@ and, twice, at the ring's own top frequency at the corner and temperature."""
 
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
